@@ -1,0 +1,54 @@
+# Sasra: the project's commands. `make lock` runs the transistor loop (the main job), `make test` the tests.
+# Every simulation goes through the sign-off tool `signoff` (one bench at one corner with `signoff sim`);
+# only the last line SIGNOFF PASS of `make signoff` is a sign-off.
+
+SHELL := /bin/bash
+CONFIG := signoff/sasra.toml
+CORNERS := tt_0p70v_25c ss_0p665v_100c ff_0p735v_0c
+N ?= 16
+CORNER ?= tt_0p70v_25c
+export TMPDIR := /tmp
+
+.PHONY: help lock fast ring test signoff check-args rtl-test py-test
+
+help:
+	@echo "make lock   [N=12..18] [CORNER=name]  the transistor loop (typical, N = 16 by default): figures and lock PNG"
+	@echo "make fast   [N=12..18]                the same loop on behavioural blocks with the real logic"
+	@echo "make ring   [CORNER=name]             ring tuning at 0 and 100 C: range, band overlap, tuning PNG at typical"
+	@echo "make test                             the project's tests (what .ci/run calls)"
+	@echo "make signoff                          the whole sign-off: signoff run $(CONFIG)"
+	@echo "corners: $(CORNERS)"
+
+check-args:
+	@case "$(N)" in 12|13|14|15|16|17|18) ;; \
+	  *) echo "make: N=$(N) is not a divide ratio of Sasra: N is an integer from 12 to 18" >&2; exit 2;; esac
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
+	  *) echo "make: there is no corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2;; esac
+	@command -v signoff >/dev/null || { echo "make: the sign-off tool 'signoff' is not on PATH; Sasra needs it" >&2; exit 2; }
+
+lock: check-args
+	signoff sim $(CONFIG) loop --corner $(CORNER) --at ndiv=$(N)
+	@png=$$(ls -t build/signoff/sasra.sim.loop/spec/loop/*/lock_transient.png 2>/dev/null | head -1); \
+	  test -n "$$png" || { echo "make: the loop bench wrote no lock transient" >&2; exit 1; }; \
+	  cp "$$png" doc/plots/lock_transient_$(CORNER)_n$(N).png && echo "lock transient: doc/plots/lock_transient_$(CORNER)_n$(N).png"
+
+fast: check-args
+	signoff sim $(CONFIG) loop_fast --corner $(CORNER) --at ndiv=$(N)
+
+ring: check-args
+	signoff sim $(CONFIG) ring --corner $(CORNER)
+	@csv=$$(ls -t build/signoff/sasra.sim.ring/spec/ring/$(CORNER)*/*.csv 2>/dev/null | head -1); \
+	  test -n "$$csv" || { echo "make: the ring bench wrote no table" >&2; exit 1; }; \
+	  if [ "$(CORNER)" = tt_0p70v_25c ]; then python3 benches/plot_ring.py build/signoff/sasra.sim.ring/spec/ring doc/plots/ring_tuning_tt.png; fi
+
+rtl-test:
+	@out=$$(bash tb/run.sh) || { echo "make: the RTL bench did not run" >&2; exit 1; }; \
+	  echo "$$out"; echo "$$out" | tail -1 | grep -qx 'failures = 0' || { echo "make: the RTL bench has failures" >&2; exit 1; }
+
+py-test:
+	python3 -m pytest -q tests
+
+test: rtl-test py-test
+
+signoff:
+	signoff run $(CONFIG)

@@ -1,0 +1,221 @@
+#!/usr/bin/env python3
+"""bbpd bench: the detector's zero against the mux's zero (review DR-2), hysteresis and window.
+
+Cells refbuf, bbpd, rmux, divider, wired as in the loop: xin -> refbuf; rp rn -> the mux's reference
+leg; dp -> the detector's ck; the divider's sel -> the mux; its fb -> the detector's d. The ring is a
+ring-like driver: ideal pulses at N x 250 MHz through two copies of one ring stage (the ring block's
+stage: pseudo-differential, current-starved, cross-coupled, 42 nm devices), each output loaded by the
+band loads of the band that gives N x 250 MHz at mid-code (N = 12: band 4, about 3 GHz; N = 18: band 10,
+about 4.5 GHz, from the ring's 3.87 GHz at band 8 and its 6.7 % steps), so that its edges have the
+ring's shape at that N; the second copy's pair drives the mux's fp fn and the divider's ckp ckn, as the
+ring's op on do (with the outbuf's input on fp).
+
+The time that counts is measured at the mux's inputs: dt = (fp's rising crossing of vdd/2 at the
+divider's Nth edge) - (rp's rising crossing), the mux's zero being dt = 0. A calibration run finds the
+ring edge on which the divider, from its operating point, makes fb. Each trial then places that edge at
+dt from the first reference edge with room for it, with the detector's previous decision (its slave
+latch and early) set by .ic to early = vdd or to 0, and reads early 150 ps after rp's edge. A bisection
+(counted steps) finds the dt where early flips, after each previous decision (the two run side by side).
+
+Figures:
+  bbpd_skew_ps     mean of the two flip points: the detector's zero less the mux's zero
+  bbpd_hyst_ps     |flip after a late decision - flip after an early one|
+  bbpd_window_ps   width of the dt band where early has not settled (10 % / 90 % of vdd) 100 ps after
+                   rp's edge, bounded by the last bisection bracket (both its ends settled)
+  bbpd_settle_ps   the latest time, after rp's edge, at which early crossed vdd/2 at the bracket's ends
+  bbpd_steps       bisection runs made for each flip point
+"""
+import concurrent.futures as cf
+
+import numpy as np
+
+import spicerun as sr
+
+TREF = 4e-9
+SPAN = 12e-12         # the search bracket: dt in [-SPAN, +SPAN]
+RESOLUTION = 0.02e-12  # stop when the bracket is this narrow
+READ = 150e-12        # early is read this long after rp's edge
+SETTLE = 100e-12      # the settling time of the interface (Sasra block interfaces, early)
+
+# Ring-like driver: a copy of one stage of the ring block (its stage 1: devices, sizes, lengths), starved at
+# the ring's mid-band gate voltage; each output carries the band loads of the band for that N, as the
+# ring's do: the switches of the loads that are on summed into one, their capacitors into one, and the
+# same for the loads that are off (the ring block's load table: switch fins 16 17 18 19 21 22 24 25 27 29
+# 31 33 35 37 40, capacitors 0.5 fF x 1.067^(k-1)).
+STAGE = """
+.subckt ringstage vdd vss vb ia ib oa ob fon con foff coff
+Npa oa ia vdd vdd pmos_lvt nfin=20 l=42n
+Nna oa ia fa vss nmos_lvt nfin=20 l=42n
+Nfa fa vb vss vss nmos_lvt nfin=30 l=42n
+Nca fa vb vss vss nmos_lvt nfin=20 l=42n
+Npb ob ib vdd vdd pmos_lvt nfin=20 l=42n
+Nnb ob ib fb vss nmos_lvt nfin=20 l=42n
+Nfb fb vb vss vss nmos_lvt nfin=30 l=42n
+Ncb fb vb vss vss nmos_lvt nfin=20 l=42n
+Nx1 ob oa vdd vdd pmos_lvt nfin=10 l=42n
+Nx2 ob oa vss vss nmos_lvt nfin=10 l=42n
+Nx3 oa ob vdd vdd pmos_lvt nfin=10 l=42n
+Nx4 oa ob vss vss nmos_lvt nfin=10 l=42n
+Nsa1 oa vdd ca1 vss nmos_lvt nfin={fon} l=21n
+Cla1 ca1 vss {con*cscale}
+Nsa2 oa vss ca2 vss nmos_lvt nfin={foff} l=21n
+Cla2 ca2 vss {coff*cscale}
+Rla2 ca2 vss {1e10*rscale}
+Nsb1 ob vdd cb1 vss nmos_lvt nfin={fon} l=21n
+Clb1 cb1 vss {con*cscale}
+Nsb2 ob vss cb2 vss nmos_lvt nfin={foff} l=21n
+Clb2 cb2 vss {coff*cscale}
+Rlb2 cb2 vss {1e10*rscale}
+Cfa fa vss {cw_ring}
+Cfb fb vss {cw_ring}
+.ends ringstage
+"""
+SWITCH_FINS = [16, 17, 18, 19, 21, 22, 24, 25, 27, 29, 31, 33, 35, 37, 40]
+LOAD_FF = [0.5 * 1.067 ** k for k in range(15)]
+BAND = {12: 4, 18: 10}   # the band that holds N x 250 MHz near mid-code at typical
+
+
+def band(n):
+    """Band for N: 6.7 % a band, from band 8 at 3.87 GHz (the ring at mid-band, typical)."""
+    return BAND.get(n, int(round(8 + np.log(n * 0.25 / 3.87) / np.log(1.067))))
+
+
+def band_loads(n):
+    """(fins on, capacitance on, fins off, capacitance off) of band b: loads k <= 15 - b on."""
+    on = 15 - band(n)
+    return (sum(SWITCH_FINS[:on]), sum(LOAD_FF[:on]), sum(SWITCH_FINS[on:]), sum(LOAD_FF[on:]))
+
+
+def body(n, start, period, stop, name, prior=None):
+    fon, con, foff, coff = band_loads(n)
+    ic = ""
+    if prior is not None:
+        # the detector's previous decision, held in its slave latch: s1 = early, s2 = not early, s3 = early
+        hi, lo = ("{vdd}", "0") if prior else ("0", "{vdd}")
+        ic = f".ic v(xbb.s1)={hi} v(xbb.s2)={lo} v(xbb.s3)={hi} v(early)={hi}"
+    bits = "\n".join(f"Vn{b} n{b} 0 {{vdd}}" if (n >> b) & 1 else f"Vn{b} n{b} 0 0" for b in range(5))
+    half = period / 2
+    return f"""
+.options method=trap rshunt=1e12
+{STAGE}
+Vdd vdd 0 {{vdd}}
+* the reference: 250 MHz, 0.3 V peak; its phase puts the rising zero crossings at 2 ns, 6 ns, ...
+Vx xin 0 sin(0 0.3 250e6 0 0 180)
+Xrb vdd 0 xin rp rn dp clk refbuf
+Cclk clk 0 {{5f*cscale}}
+* the ring-like driver: ideal pulses, rising at start + i x period, through two copies of a ring stage
+Vsa sa 0 pulse({{vdd}} 0 {start:.9e} 2p 2p {half - 2e-12:.9e} {period:.9e})
+Vsb sb 0 pulse(0 {{vdd}} {start:.9e} 2p 2p {half - 2e-12:.9e} {period:.9e})
+Vvb vb 0 {{0.45*vdd/0.7}}
+Xs1 vdd 0 vb sa sb qa qb ringstage fon={fon} con={con:.4f}f foff={foff} coff={coff:.4f}f
+Xs2 vdd 0 vb qb qa fp fn ringstage fon={fon} con={con:.4f}f foff={foff} coff={coff:.4f}f
+* the outbuf's input on the ring's op
+Cob fp 0 {{0.4f*cscale}}
+{bits}
+Vrl rl_en 0 {{vdd}}
+Xmux vdd 0 sel rp rn fp fn mop mon rmux
+Cmp mop 0 {{1f*cscale}}
+Cmn mon 0 {{1f*cscale}}
+Xdiv vdd 0 fp fn n0 n1 n2 n3 n4 rl_en sel fb cnt divider
+Ccnt cnt 0 {{1f*cscale}}
+Xbb vdd 0 dp fb early bbpd
+Cearly early 0 {{1f*cscale}}
+{ic}
+.tran 1p {stop:.9e}
+.control
+run
+wrdata {name}.txt v(rp) v(fp) v(fb) v(early) v(sa)
+.endc
+"""
+
+
+def waves(name, vdd):
+    t, (rp, fp, fb, early, sa) = sr.wrdata(sr.folder() / f"{name}.txt", 5)
+    half = 0.5 * vdd
+    return dict(t=t, early=early,
+                rp=sr.crossings(t, rp, half, True), fp=sr.crossings(t, fp, half, True),
+                fb=sr.crossings(t, fb, half, True), src=sr.crossings(t, sa, half, False))
+
+
+def main():
+    vdd = sr.vdd()
+    n = sr.ndiv()
+    period = TREF / n
+
+    # 1. calibration: from its operating point the divider makes fb on some ring edge k; find k, the
+    # driver's delay and rp's edges. The run lasts long enough for the counter to come into its cycle.
+    stop = max(2.4e-9, (36 + n) * period + 0.3e-9)
+    sr.run("cal", body(n, 0.2e-9, period, stop, "cal"), f"bbpd calibration, N = {n}")
+    w = waves("cal", vdd)
+    if w["fb"].size == 0:
+        sr.fail("the divider made no fb edge in the calibration run")
+    before = np.nonzero(w["fp"] < w["fb"][0])[0]
+    if before.size == 0:
+        sr.fail("no ring edge before the first fb edge")
+    k = before[-1]                          # 0-based index of the ring edge that made fb
+    stage = np.median(w["fp"][:k + 1] - (0.2e-9 + period * np.arange(k + 1)))
+    rp = w["rp"][w["rp"] > 1e-9]
+    sr.note(f"bbpd: N = {n}; fb on ring edge {k} (0-based) of the driver; driver delay "
+            f"{stage * 1e12:.2f} ps; rp edges at {', '.join(f'{x * 1e9:.4f}' for x in rp[:4])} ns")
+
+    # the reference edge of the trials: the first with room for k ring edges (and the margin) before it
+    a = next((i for i, x in enumerate(rp) if x - SPAN - stage - k * period > 0.15e-9), None)
+    if a is None:
+        sr.fail("the calibration run is too short to place the trial's reference edge")
+    ta = rp[a]
+
+    def trial(prior, dt, tag):
+        """Nth edge at ta + dt after a previous decision prior; returns (measured dt, early at +100 ps and at
+        +READ, both as fractions of vdd, and the last vdd/2 crossing of early after rp's edge)."""
+        start = ta + dt - stage - k * period
+        name = f"run_{tag}"
+        sr.run(name, body(n, start, period, ta + READ + 5e-12, name, prior), f"bbpd trial {tag}")
+        w = waves(name, vdd)
+        rpa = w["rp"][np.argmin(np.abs(w["rp"] - ta))]
+        near = w["fp"][np.argmin(np.abs(w["fp"] - (rpa + dt)))]
+        if not np.any(np.abs(w["fb"] - near) < 0.1e-9):
+            sr.fail(f"trial {tag}: no fb edge from the ring edge at {near * 1e9:.4f} ns")
+        t, e = w["t"], w["early"]
+        flips = np.concatenate([sr.crossings(t, e, 0.5 * vdd, True), sr.crossings(t, e, 0.5 * vdd, False)])
+        flips = flips[flips > rpa]
+        settle = (flips.max() - rpa) if flips.size else 0.0
+        return near - rpa, np.interp(rpa + SETTLE, t, e) / vdd, np.interp(rpa + READ, t, e) / vdd, settle
+
+    def search(prior, label):
+        """Bisection on the target dt; returns (flip, bracket, settled at both ends, runs, settle time)."""
+        lo, hi = -SPAN, SPAN
+        rlo, rhi = trial(prior, lo, f"{label}_lo"), trial(prior, hi, f"{label}_hi")
+        runs = 2
+        if not (rlo[2] > 0.5 and rhi[2] < 0.5):
+            sr.fail(f"{label}: early does not flip inside +-{SPAN * 1e12:.0f} ps "
+                    f"(early {rlo[2]:.2f} at {rlo[0] * 1e12:.2f} ps, {rhi[2]:.2f} at {rhi[0] * 1e12:.2f} ps)")
+        while hi - lo > RESOLUTION:
+            mid = 0.5 * (lo + hi)
+            r = trial(prior, mid, f"{label}_{runs}")
+            runs += 1
+            if r[2] > 0.5:
+                lo, rlo = mid, r
+            else:
+                hi, rhi = mid, r
+        flip = 0.5 * (rlo[0] + rhi[0])
+        settled = rlo[1] > 0.9 and rhi[1] < 0.1
+        sr.note(f"bbpd {label}: flip at {flip * 1e12:.4f} ps (measured dt {rlo[0] * 1e12:.4f} .. "
+                f"{rhi[0] * 1e12:.4f} ps; early at +100 ps {rlo[1]:.3f} / {rhi[1]:.3f} of vdd), {runs} runs")
+        return flip, abs(rhi[0] - rlo[0]), settled, runs, max(rlo[3], rhi[3])
+
+    with cf.ThreadPoolExecutor(max_workers=2) as pool:
+        after_early = pool.submit(search, True, "after_early")
+        after_late = pool.submit(search, False, "after_late")
+        fe, be, se, ne, te = after_early.result()
+        fl, bl, sl, nl, tl = after_late.result()
+    if not (se and sl):
+        sr.fail("early has not settled 100 ps after the reference edge at the ends of the last bracket")
+    sr.figure("bbpd_skew_ps", 0.5 * (fe + fl) * 1e12)
+    sr.figure("bbpd_hyst_ps", abs(fl - fe) * 1e12)
+    sr.figure("bbpd_window_ps", max(be, bl) * 1e12)
+    sr.figure("bbpd_settle_ps", max(te, tl) * 1e12)
+    sr.figure("bbpd_steps", max(ne, nl))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,65 @@
+#!/usr/bin/env bash
+# cosim_build.sh DIR: builds the d_cosim library of the loop logic (rtl/sasra_loop_cosim.sv and the
+# modules it instantiates) into DIR with `ngspice vlnggen` (Verilator), and prints the library's full
+# path as its only stdout line; all else goes to stderr. Works from any folder and with an empty HOME.
+#
+# vlnggen names the library after the first .v file among its arguments; with .sv sources only it
+# writes DIR/.so (a hidden name), so the library is renamed sasra_loop_cosim.so here. vlnggen exits 0
+# even when Verilator or the compiler fails, so success is judged by the library and the port lists.
+# Its shim handles ports of at most 32 bits: the wrapper's 73-bit dout is three ports, and the port
+# order that the shim reads is checked below (d_cosim's node lists follow it, each port msb first).
+set -euo pipefail
+
+if [ $# -ne 1 ]; then
+  echo "usage: cosim_build.sh DIR" >&2
+  exit 2
+fi
+root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+mkdir -p "$1"
+dir=$(cd "$1" && pwd)
+cd "$dir"
+
+# A fresh build: vlnggen refuses to run beside stale headers, and a stale library must not pass.
+rm -rf _obj_dir verilated_obj_dir sasra_loop_cosim_obj_dir .so verilated.so sasra_loop_cosim.so \
+  inputs.h outputs.h inouts.h vlnggen.log
+
+rtl="$root/rtl"
+sources=("$rtl/sasra_loop_cosim.sv" "$rtl/early_capture.sv" "$rtl/pi_filter.sv" "$rtl/dsm2.sv"
+  "$rtl/therm.sv")
+for f in "${sources[@]}"; do
+  [ -f "$f" ] || { echo "cosim_build: missing $f" >&2; exit 1; }
+done
+
+# No inherited compiler flags (nothing like -march=native reaches the build); one job.
+status=0
+env -u CFLAGS -u CXXFLAGS -u CPPFLAGS -u LDFLAGS -u OPT -u OPT_FAST -u OPT_SLOW -u OPT_GLOBAL \
+  -u MAKEFLAGS ngspice vlnggen -- --top-module sasra_loop_cosim "${sources[@]}" \
+  >vlnggen.log 2>&1 || status=$?
+
+lib=""
+for cand in .so verilated.so; do
+  [ -f "$cand" ] && lib="$cand"
+done
+if [ "$status" -ne 0 ] || [ -z "$lib" ] || grep -q -E '%Error|error:' vlnggen.log; then
+  cat vlnggen.log >&2
+  echo "cosim_build: vlnggen failed (exit $status), no library in $dir" >&2
+  exit 1
+fi
+if grep -q -e '-march=native' vlnggen.log; then
+  echo "cosim_build: the build used -march=native" >&2
+  exit 1
+fi
+
+# The port lists that the shim was built from: one input vector, dout as three ports, in this order.
+want_in='VL_DATA(,din,27,0)'
+want_out=$'VL_DATA(,dout_hi,24,0)\nVL_DATA(,dout_mid,23,0)\nVL_DATA(,dout_lo,23,0)'
+got_in=$(grep -v '^/\*' _obj_dir/inputs.h)
+got_out=$(grep -v '^/\*' _obj_dir/outputs.h)
+if [ "$got_in" != "$want_in" ] || [ "$got_out" != "$want_out" ] || grep -q VL_DATA _obj_dir/inouts.h; then
+  echo "cosim_build: unexpected d_cosim port lists:" >&2
+  cat _obj_dir/inputs.h _obj_dir/outputs.h _obj_dir/inouts.h >&2
+  exit 1
+fi
+
+mv -f "$lib" sasra_loop_cosim.so
+echo "$dir/sasra_loop_cosim.so"

@@ -1,0 +1,328 @@
+#!/usr/bin/env python3
+"""Sasra loop bench: the whole MDLL in transistors, with the loop logic through d_cosim (Verilator).
+
+The sign-off bench `loop` (rows loop_lock, realigned_cycle, power, model_match, loop_lock_typical). It runs at
+one corner and one N (SIGNOFF_NDIV) and, like every bench of the project, measures only the blocks it is
+given ($SIGNOFF_NETLIST at the corner of $SIGNOFF_HEADER): it reads no other bench's results.
+
+1. Find the operating point, as the start-up sequence's searches would (Sasra architecture, Operating
+   sequence, steps 2 and 3; the sequencer itself is not built yet): short open-loop runs of the whole deck,
+   logic held in reset, realignment off, give the ring frequency at mid-code for a binary search of the band
+   (the band whose mid-code frequency is nearest N * 250 MHz is kept), then at two codes of that band; the
+   lock code is interpolated between them.
+2. Preset: the integrator is loaded with the lock code plus an offset (a frequency error) and held; the ring
+   runs free. A first run (pass 1) finds when the ring's Nth edges fall; the reference's phase is then set so
+   that its edge reaches the mux a set time away from one of them (a phase error).
+3. Pass 2, the loop: the same start, then realignment on and the logic released with the acquisition gains
+   for ACQ_CYCLES reference cycles and the tracking gains after; SETTLE_CYCLES cycles to settle, then
+   HOLD_CYCLES held cycles in which lock, the realigned-cycle error and the power are measured.
+
+Figures: locked (1 = yes), rl_err_noskew_ps, power_mw, and the operating point. The realigned-cycle row of the
+specification includes the detector's 3-sigma offset from its mismatch runs, which this bench does not apply
+yet, so its figure is printed under its own name and the row stays pending (signoff/pending).
+
+`--behavioural` runs the same loop with the stand-ins of benches/behavioural/blocks.sp (the fast bench).
+"""
+
+import argparse
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spicerun as sr  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+TREF = 4e-9                  # 250 MHz reference
+SETTLE_CYCLES = 20           # Sasra architecture, Run time: settle <= 20 cycles
+HOLD_CYCLES = 40             # held-lock window of the realigned-cycle figure (review DR-10)
+ACQ_CYCLES = 12              # acquisition gains for this many cycles after release, then tracking gains
+PRESET_OFFSET_CODES = 0.25   # integrator preset above the found lock code: the ring starts fast
+PHASE_ERROR_PS = 12.0        # the reference edge reaches the mux this long after the ring's Nth edge
+MID_CODE = 15.5
+LOCK_DELTA_PS = 9.75         # half a DAC code of per-cycle error (Sasra architecture, Budgets: 19.5 ps a code)
+STEP_PS = 1.0                # largest time step (kit notes: ASAP7 needs 1 ps or less)
+FRAC_BITS = 9                # integrator: 5 integer + 9 fraction bits
+
+
+def controls(code, band, n, rl_en, t_on=None):
+    """Sources for the mdll's logic-side inputs while the logic is not in the deck (open-loop runs)."""
+    lines = [f"Vrl rl_en 0 {{vdd*{int(rl_en)}}}", "Vfast fast 0 0"]
+    lines += [f"Vn{k} n{k} 0 {{vdd*{(n >> k) & 1}}}" for k in range(5)]
+    lines += [f"Vt{i} t{i} 0 {{vdd*{int(code > i)}}}" for i in range(31)]
+    lines += [f"Vb{k} b{k} 0 {{vdd*{int(k <= 15 - band)}}}" for k in range(1, 16)]
+    return "\n".join(lines)
+
+
+def mdll_instance():
+    t = " ".join(f"t{i}" for i in range(31))
+    b = " ".join(f"b{k}" for k in range(1, 16))
+    return (f"xmdll vdd 0 xin clk early cnt out rl_en n0 n1 n2 n3 n4 fast\n+ {t}\n+ {b} mdll\n"
+            "* the logic's inputs: its clock tree, the capture flop and the counter's first stage\n"
+            "Cclk clk 0 2f\nCearly early 0 0.5f\nCcnt cnt 0 0.5f")
+
+
+def common(phase_deg, extra_includes):
+    return "\n".join([
+        *[f'.include "{path}"' for path in extra_includes],
+        f'.include "{ROOT / "blocks" / "mdll.sp"}"',
+        "Vdd vdd 0 {vdd}",
+        f"Vx xin 0 sin(0 0.3 250meg 0 0 {phase_deg:.6f})",
+        mdll_instance(),
+        # Start the ring from a defined state; without it the operating point sits at the ring's balance.
+        ".ic v(xmdll.rop)={vdd} v(xmdll.ron)=0",
+        ".options method=trap",
+    ])
+
+
+def open_loop(name, code, band, n, t_stop, includes):
+    """Frequency of the ring at a static code and band, realignment off (ring edges over the last 2 ns)."""
+    body = "\n".join([
+        common(0.0, includes), controls(code, band, n, rl_en=False),
+        f".tran {STEP_PS}p {t_stop * 1e9:.4f}n 0 {STEP_PS}p",
+        ".control", "run", f"wrdata {name}.dat v(xmdll.rop)", ".endc",
+    ])
+    sr.run(name, body, f"open-loop ring, code {code}, band {band}")
+    t, (v,) = sr.wrdata(sr.folder() / f"{name}.dat", 1)
+    edges = sr.crossings(t, v, sr.vdd() / 2)
+    edges = edges[edges > t_stop - 2e-9]
+    if len(edges) < 4:
+        sr.fail(f"the ring does not oscillate in run {name} (code {code}, band {band})")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def find_operating_point(n, includes):
+    """Binary search of the band at mid-code, then the lock code by interpolation (Sasra architecture,
+    Operating sequence steps 2 and 3; the band kept is the one nearest the target at mid-code)."""
+    target = n / TREF
+    tried = {}
+
+    def freq(band, code):
+        if (band, code) not in tried:
+            tried[band, code] = open_loop(f"ol_b{band:02d}_c{code:02d}", code, band, n, 4e-9, includes)
+            sr.note(f"open loop: band {band:2d} code {code:2d}: {tried[band, code] / 1e9:.4f} GHz")
+        return tried[band, code]
+
+    band = 0
+    for bit in (8, 4, 2, 1):
+        if freq(band + bit, int(MID_CODE)) <= target:
+            band += bit
+    near = [b for b in (band, band + 1) if b <= 15]
+    band = min(near, key=lambda b: abs(math.log(freq(b, int(MID_CODE)) / target)))
+    low, high = 8, 23
+    f_low, f_high = freq(band, low), freq(band, high)
+    gain = (f_high - f_low) / (high - low)
+    code = low + (target - f_low) / gain
+    return band, code, gain / target * 100, tried
+
+
+def dac_state(code, band, n, includes):
+    """The DAC's and its RC poles' node voltages at a static code (an operating point of the whole deck), as
+    .ic lines: the logic shows that code from time 0 in reset, and the poles would take tens of cycles to get
+    there from anything else."""
+    body = "\n".join([
+        common(0.0, includes), controls(code, band, n, rl_en=False),
+        ".control", "op", "print all", ".endc",
+    ])
+    text = sr.run(f"dac_op_c{code:02d}", body, f"operating point at code {code}")
+    nodes = {name: float(value) for name, value in
+             re.findall(rf"(?m)^\s*(xmdll\.xdac\.[\w.#]+|xmdll\.vctl)\s*=\s*({sr.NUMBER})", text)}
+    if "xmdll.vctl" not in nodes:
+        sr.fail(f"the operating point at code {code} printed no vctl")
+    return ".ic " + " ".join(f"v({name})={value:.9g}" for name, value in nodes.items() if "#" not in name), nodes["xmdll.vctl"]
+
+
+def logic_block(lib, preload, band, n, t_on, t_acq_end):
+    """The loop logic through d_cosim: one input and one output vector, most significant bit first."""
+    def level(bit):
+        return "hi" if bit else "lo"
+    din = ["clk", "early", "rst", "acq", "rlin"]
+    din += [level((band >> k) & 1) for k in range(4)]
+    din += [level((n >> k) & 1) for k in range(5)]
+    din += [level((preload >> k) & 1) for k in range(14)]
+    dout = [f"t{i}" for i in range(31)] + [f"b{k}" for k in range(1, 16)] + ["rl_en"]
+    dout += [f"n{k}" for k in range(5)] + ["fast"] + [f"i{k}" for k in range(14)] + ["earlyq"] + [f"c{k}" for k in range(5)]
+    digital_in = [f"d_{name}{k}" for k, name in enumerate(din)]
+    digital_out = [f"q_{name}" for name in dout]
+    msb_first = lambda names: " ".join(reversed(names))  # noqa: E731
+    edge = 10e-12
+    return "\n".join([
+        "Vhi hi 0 {vdd}", "Vlo lo 0 0",
+        f"Vrst rst 0 pwl(0 {{vdd}} {t_on:.5e} {{vdd}} {t_on + edge:.5e} 0)",
+        f"Vacq acq 0 pwl(0 {{vdd}} {t_acq_end:.5e} {{vdd}} {t_acq_end + edge:.5e} 0)",
+        f"Vrlin rlin 0 pwl(0 0 {t_on:.5e} 0 {t_on + edge:.5e} {{vdd}})",
+        f"alg_in [{msb_first(din)}] [{msb_first(digital_in)}] lg_adc",
+        f"alg [{msb_first(digital_in)}] [{msb_first(digital_out)}] lg_logic",
+        f"alg_out [{msb_first(digital_out)}] [{msb_first(dout)}] lg_dac",
+        # The routed logic's clock-to-output delay stands in the input bridge; edges of 20 ps at its outputs.
+        ".model lg_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=50e-12 fall_delay=50e-12)",
+        ".model lg_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20e-12 t_fall=20e-12)",
+        f'.model lg_logic d_cosim simulation="{lib}"',
+    ])
+
+
+def build(script_args, what):
+    done = subprocess.run(script_args, cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0 or not done.stdout.strip():
+        sr.fail(f"{what} did not build: {(done.stderr or done.stdout).strip()[-400:]}")
+    return done.stdout.strip().split("\n")[-1]
+
+
+def behavioural_netlist(n):
+    """The stand-ins of benches/behavioural/blocks.sp, with N written into the divider's count."""
+    text = (ROOT / "benches/behavioural/blocks.sp").read_text().replace("@NDIV@", str(n))
+    path = sr.folder() / "behavioural.sp"
+    path.write_text(text)
+    return [path]
+
+
+def nearest(times, t):
+    return times[np.argmin(np.abs(times - t))]
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--behavioural", action="store_true", help="run with the behavioural stand-ins")
+    args = parser.parse_args()
+    n, vdd = sr.ndiv(), sr.vdd()
+    includes = behavioural_netlist(n) if args.behavioural else []
+    lib = build(["bash", "benches/cosim_build.sh", str(sr.folder() / "logic")], "the loop logic")
+
+    band, code, pct_per_code, tried = find_operating_point(n, includes)
+    sr.note(f"operating point: band {band}, lock code {code:.3f}, {pct_per_code:.3f} % a code")
+    if not 2 <= code <= 29:
+        sr.fail(f"the lock code {code:.2f} lies outside the integrator's rails in the nearest band {band}")
+    preload = int(round((code + PRESET_OFFSET_CODES) * 2 ** FRAC_BITS))
+    reset_code = int(np.floor(preload / 2 ** FRAC_BITS + 0.5))      # what the DAC shows while in reset
+    preset_ic, vctl0 = dac_state(reset_code, band, n, includes)
+    sr.note(f"preset: integrator {preload / 2 ** FRAC_BITS:.4f} codes, DAC {reset_code} in reset, vctl {vctl0 * 1e3:.1f} mV")
+
+    # Pass 1: logic held in reset at the preset, realignment off: when do the ring's Nth edges fall?
+    t_pass1 = 7 * TREF
+    body = "\n".join([
+        common(0.0, includes), preset_ic, logic_block(lib, preload, band, n, t_pass1, t_pass1),
+        f".tran {STEP_PS}p {t_pass1 * 1e9:.4f}n 0 {STEP_PS}p",
+        ".control", "run", "wrdata pass1.dat v(xmdll.rop) v(xmdll.rp) v(xmdll.fb)", ".endc",
+    ])
+    sr.run("pass1", body, "pass 1: preset, free-running")
+    t, (rop, rp, fb) = sr.wrdata(sr.folder() / "pass1.dat", 3)
+    half = vdd / 2
+    ring_edges, ref_edges, fb_edges = (sr.crossings(t, v, half) for v in (rop, rp, fb))
+    fb_edges = fb_edges[fb_edges > 4 * TREF]
+    if len(fb_edges) < 1 or len(ref_edges) < 3:
+        sr.fail("pass 1 shows no fb pulse or no reference edge: the divider or the reference buffer does not run")
+    t_nth = ring_edges[ring_edges < fb_edges[0]][-1]       # the ring's Nth edge that made this fb pulse
+    period = float(np.mean(np.diff(ring_edges[ring_edges > 2 * TREF])))
+    t_on = t_nth - 0.45 * TREF                               # realignment on, logic released, window closed
+    wanted = t_nth + PHASE_ERROR_PS * 1e-12
+    shift = (ref_edges[-1] - wanted) % TREF                  # advance the reference by this much
+    phase = 360.0 * shift / TREF
+    sr.note(f"pass 1: Nth edge at {t_nth * 1e9:.4f} ns, ring period {period * 1e12:.2f} ps; reference advanced {shift * 1e12:.1f} ps")
+
+    # Pass 2: the loop.
+    cycles = SETTLE_CYCLES + HOLD_CYCLES + 2
+    t_stop = t_on + cycles * TREF
+    body = "\n".join([
+        common(phase, includes), preset_ic, logic_block(lib, preload, band, n, t_on, t_on + ACQ_CYCLES * TREF),
+        f".tran {STEP_PS}p {t_stop * 1e9:.4f}n 0 {STEP_PS}p",
+        ".control", "run",
+        "wrdata loop.dat v(xmdll.rop) v(xmdll.rp) v(out) v(clk) v(earlyq) i(Vdd) v(xmdll.vctl) "
+        + " ".join(f"v(i{k})" for k in range(14)),
+        ".endc",
+    ])
+    sr.run("loop", body, "pass 2: the loop")
+    t, columns = sr.wrdata(sr.folder() / "loop.dat", 7 + 14)
+    rop, rp, out, clk, eq, idd, vctl = columns[:7]
+    bits = columns[7:]
+    ring_edges, ref_edges, out_edges = (sr.crossings(t, v, half) for v in (rop, rp, out))
+    clk_rise = sr.crossings(t, clk, half)
+    clk_fall = sr.crossings(t, clk, half, rising=False)
+
+    ref_edges = ref_edges[ref_edges > t_on]
+    if len(ref_edges) < SETTLE_CYCLES + HOLD_CYCLES + 1:
+        sr.fail(f"only {len(ref_edges)} reference edges after release")
+    delta = np.array([nearest(ring_edges, r) - r for r in ref_edges]) * 1e12    # ring's Nth edge vs reference, ps
+
+    def sample(v, times, after):
+        return np.array([np.interp(x + after, t, v) for x in times])
+
+    # The integrator after each rising clock edge, and the captured decision.
+    rises = clk_rise[clk_rise > t_on]
+    word = sum((sample(bit, rises, 1e-9) > half).astype(int) << k for k, bit in enumerate(bits))
+    integ = word / 2 ** FRAC_BITS
+    decisions = (sample(eq, rises, 1e-9) > half).astype(int)
+
+    hold = slice(SETTLE_CYCLES, SETTLE_CYCLES + HOLD_CYCLES)
+    t_a, t_b = ref_edges[SETTLE_CYCLES], ref_edges[SETTLE_CYCLES + HOLD_CYCLES]
+    counts = [int(np.sum((out_edges > a) & (out_edges <= b))) for a, b in zip(ref_edges[hold], ref_edges[SETTLE_CYCLES + 1:SETTLE_CYCLES + HOLD_CYCLES + 1])]
+    held_integ = integ[(rises > t_a) & (rises <= t_b)]
+    held_dec = decisions[(rises > t_a) & (rises <= t_b)]
+    # Lock: over the held window every reference period holds exactly N output cycles, the ring's Nth edge
+    # stays within half a DAC code's error of the reference (LOCK_DELTA_PS), the integrator moves less than
+    # a code, and the decisions are not one-sided over the window (the limit cycle of a bang-bang loop with
+    # the DAC's two poles runs tens of cycles, so a shorter window may be one-sided in lock).
+    both_signs = 0 < held_dec.sum() < len(held_dec)
+    in_band = bool(np.all(np.abs(delta[hold]) <= LOCK_DELTA_PS))
+    steady = len(held_integ) > 0 and (held_integ.max() - held_integ.min()) <= 1.0
+    locked = int(all(c == n for c in counts) and in_band and both_signs and steady)
+    sr.note(f"held window: counts {sorted(set(counts))}, |delta| max {np.max(np.abs(delta[hold])):.2f} ps, "
+            f"early decisions {held_dec.sum()} of {len(held_dec)}, integrator {held_integ.min():.3f}..{held_integ.max():.3f}")
+
+    # Realigned-cycle error: the output period that ends at the first out edge half a period after each
+    # reference edge (the cycle the reference edge started), against the mean period of the held window.
+    held_out = out_edges[(out_edges > t_a) & (out_edges <= t_b)]
+    mean_period = (held_out[-1] - held_out[0]) / (len(held_out) - 1)
+    errors = []
+    for r in ref_edges[hold]:
+        later = out_edges[out_edges > r + period / 2]
+        if len(later) and later[0] <= t_b:
+            k = np.searchsorted(out_edges, later[0])
+            errors.append(abs(out_edges[k] - out_edges[k - 1] - mean_period))
+    rl_err = max(errors) * 1e12 if errors else float("nan")
+
+    window = (t > t_a) & (t <= t_b)
+    power = -np.trapezoid(idd[window], t[window]) / (t_b - t_a) * vdd * 1e3
+
+    settled = next((k for k in range(len(delta)) if np.all(np.abs(delta[k:k + 10]) < 0.5 * 19.5)), -1)
+    plot(t, vctl, ref_edges, delta, rises, integ, t_on, n, band)
+    sr.figure("locked", locked)
+    sr.figure("rl_err_noskew_ps", rl_err)
+    sr.figure("power_mw", power)
+    sr.figure("band", band)
+    sr.figure("lock_code", code)
+    sr.figure("pct_per_code", pct_per_code)
+    sr.figure("settle_cycles", settled)
+    sr.figure("delta_rms_ps", float(np.sqrt(np.mean(delta[hold] ** 2))))
+    sr.figure("mean_period_ps", mean_period * 1e12)
+
+
+def plot(t, vctl, ref_edges, delta, rises, integ, t_on, n, band):
+    """The lock transient as a small PNG in the run folder (make lock copies it to doc/plots)."""
+    try:
+        import matplotlib
+        matplotlib.use("Agg")
+        import matplotlib.pyplot as plt
+    except ImportError:
+        sr.fail("matplotlib is missing: the lock transient can't be drawn (pip install matplotlib)")
+    fig, axes = plt.subplots(3, 1, figsize=(6.4, 6.0), sharex=True)
+    cycles = (ref_edges - t_on) / TREF
+    axes[0].plot(cycles, delta, ".-", ms=3)
+    axes[0].set_ylabel("ring Nth edge\n- reference (ps)")
+    axes[0].axvspan(SETTLE_CYCLES, SETTLE_CYCLES + HOLD_CYCLES, color="0.9")
+    axes[1].step((rises - t_on) / TREF, integ, where="post")
+    axes[1].set_ylabel("integrator\n(DAC codes)")
+    keep = t > t_on
+    axes[2].plot((t[keep] - t_on) / TREF, vctl[keep] * 1e3, lw=0.8)
+    axes[2].set_ylabel("vctl (mV)")
+    axes[2].set_xlabel("reference cycles after release (grey: held window)")
+    fig.suptitle(f"Sasra loop at {sr.corner()}, N = {n}, band {band}", fontsize=10)
+    fig.tight_layout()
+    fig.savefig(sr.folder() / "lock_transient.png", dpi=80)
+
+
+if __name__ == "__main__":
+    main()

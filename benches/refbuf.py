@@ -1,0 +1,157 @@
+#!/usr/bin/env python3
+"""refbuf bench: the reference buffer against a ring stage (review DR-3).
+
+xin is the reference, a 250 MHz sine of 0.3 V peak from an ideal source to ground. rp rn and dp each carry
+a copy of the mux's reference rail (what they drive in the loop: the rmux block's rail, and the detector's
+replica of it), clk 5 fF of logic clock. Beside it the ring block runs free at mid-band (band 8: loads
+t1..t7 on; vctl and vfix at the ring's mid-band 0.45 V, scaled with vdd as the replica's divider is),
+its output pair closed on its input pair through a copy of the mux's rail each (the ring inverts once,
+the rails do not), and the edge of one of its inner stage outputs is the yardstick for rp's.
+
+Figures:
+  refbuf_rp_rise_ps, refbuf_ring_rise_ps   20-80 % rising edges of rp and of the ring's stage output
+  refbuf_rp_fall_ps, refbuf_ring_fall_ps   the same, falling
+  refbuf_slew_ratio                       rp's rising 20-80 % time over the ring stage's (1 = the same edge)
+  refbuf_dp_duty_pct, refbuf_clk_duty_pct duty at vdd/2 of one whole reference cycle
+  refbuf_rp_dp_skew_ps                    |rp - dp| at vdd/2 on the rising (reference) edge
+  refbuf_power_mw                         refbuf supply power over that cycle
+"""
+import numpy as np
+
+import spicerun as sr
+
+TREF = 4e-9
+RING_STAGE = "xring.s2p"   # an inner stage output of the ring (the ring block's second stage, rail p)
+
+# A copy of one rail of the mux (the rmux block: a reference leg enabled, a ring leg disabled with its input
+# held, the shared node x, the output inverter and one half of the cross-coupled pair as its load): what rp,
+# rn and dp drive in the loop, written here as the bench's load.
+MUXRAIL = """
+.subckt muxrail vdd vss in o
+Np1 vdd vss a vdd pmos_lvt nfin=4 l=21n
+Np2 x in a vdd pmos_lvt nfin=4 l=21n
+Nn2 x in b vss nmos_lvt nfin=4 l=21n
+Nn1 b vdd vss vss nmos_lvt nfin=4 l=21n
+Nq1 vdd vdd c vdd pmos_lvt nfin=4 l=21n
+Nq2 x vss c vdd pmos_lvt nfin=4 l=21n
+Nq3 x vss d vss nmos_lvt nfin=4 l=21n
+Nq4 d vss vss vss nmos_lvt nfin=4 l=21n
+No1 o x vdd vdd pmos_lvt nfin=4 l=21n
+No2 o x vss vss nmos_lvt nfin=4 l=21n
+Nh1 h o vdd vdd pmos_lvt nfin=1 l=21n
+Nh2 h o vss vss nmos_lvt nfin=1 l=21n
+Ca a vss {cw_rmux}
+Cb b vss {cw_rmux}
+Cc c vss {cw_rmux}
+Cd d vss {cw_rmux}
+Cx x vss {cw_rmux}
+.ends muxrail
+"""
+
+
+def edge_times(t, v, vdd, rising, t0, t1):
+    """20-80 % times of the edges that start inside [t0, t1)."""
+    lo = sr.crossings(t, v, 0.2 * vdd, rising)
+    hi = sr.crossings(t, v, 0.8 * vdd, rising)
+    first, second = (lo, hi) if rising else (hi, lo)
+    out = []
+    for a in first[(first >= t0) & (first < t1)]:
+        later = second[second > a]
+        if later.size:
+            out.append(later[0] - a)
+    return np.array(out)
+
+
+def main():
+    vdd = sr.vdd()
+    stop = 2 * TREF + 0.35e-9
+    bands = "\n".join(f"Vt{k} t{k} 0 {{vdd}}" if k <= 7 else f"Vt{k} t{k} 0 0" for k in range(1, 16))
+    tports = " ".join(f"t{k}" for k in range(1, 16))
+    body = f"""
+.options method=trap
+{MUXRAIL}
+Vdd vdd 0 {{vdd}}
+Vring vddr 0 {{vdd}}
+Vx xin 0 sin(0 0.3 250e6)
+Xrb vdd 0 xin rp rn dp clk refbuf
+Xlp vddr 0 rp olp muxrail
+Xln vddr 0 rn oln muxrail
+Xld vddr 0 dp old muxrail
+Cclk clk 0 {{5f*cscale}}
+.tran 1p {stop:.6e}
+.control
+run
+wrdata refbuf_wave.txt v(rp) v(dp) v(clk) i(vdd) v(rn)
+.endc
+"""
+    sr.run("refbuf", body, "refbuf: rp rn dp into copies of the mux's reference rail")
+    # the ring at mid-band in its own deck: a ring has no operating point to start from, so it starts from
+    # its initial conditions (uic), its outputs closed on its inputs through the mux-rail copies
+    ring_stop = 40 / 4e9
+    body = f"""
+.options method=trap
+{MUXRAIL}
+Vring vddr 0 {{vdd}}
+Vctl vctl 0 {{0.45*vdd/0.7}}
+Vfix vfix 0 {{0.45*vdd/0.7}}
+{bands}
+Xring vddr 0 vctl vfix {tports} rip rin rop ron ring
+Xrp vddr 0 rop rip muxrail
+Xrn vddr 0 ron rin muxrail
+.ic v(rip)={{vdd}} v(rin)=0 v(rop)=0 v(ron)={{vdd}}
+.tran 1p {ring_stop:.6e} uic
+.control
+run
+wrdata ring_wave.txt v({RING_STAGE})
+.endc
+"""
+    sr.run("ring", body, "the ring at mid-band, closed through copies of the mux's ring rail")
+    t, (rp, dp, clk, idd, rn) = sr.wrdata(sr.folder() / "refbuf_wave.txt", 5)
+    tr, (ring,) = sr.wrdata(sr.folder() / "ring_wave.txt", 1)
+    half = 0.5 * vdd
+
+    # the reference cycle measured: from rp's rising edge after the first reference period to the next
+    up_rp = sr.crossings(t, rp, half, True)
+    up_rp = up_rp[up_rp > 0.5 * TREF]
+    if up_rp.size < 2:
+        sr.fail("rp made fewer than two rising edges after the first reference period")
+    c0, c1 = up_rp[0], up_rp[1]
+
+    def duty(v, name):
+        up = sr.crossings(t, v, half, True)
+        down = sr.crossings(t, v, half, False)
+        a = up[(up > c0 - 0.5 * TREF) & (up < c0 + 0.5 * TREF)]
+        b = up[up > a[0] + 0.5 * TREF] if a.size else up[:0]
+        d = down[down > a[0]] if a.size else down[:0]
+        if not (a.size and b.size and d.size):
+            sr.fail(f"no whole cycle of {name}")
+        return (d[0] - a[0]) / (b[0] - a[0])
+
+    up_dp = sr.crossings(t, dp, half, True)
+    skews = [np.min(np.abs(up_dp - x)) for x in (c0, c1)]
+    rp_rise = edge_times(t, rp, vdd, True, c0 - 0.1e-9, c1)
+    rp_fall = edge_times(t, rp, vdd, False, c0, c1)
+    ring_rise = edge_times(tr, ring, vdd, True, ring_stop / 2, ring_stop)
+    ring_fall = edge_times(tr, ring, vdd, False, ring_stop / 2, ring_stop)
+    if not (rp_rise.size and rp_fall.size and ring_rise.size and ring_fall.size):
+        sr.fail("missing edges on rp or on the ring stage")
+    ring_up = sr.crossings(tr, ring, half, True)
+    ring_up = ring_up[ring_up > ring_stop / 2]
+    sr.note(f"refbuf: ring at {1e-9 / np.mean(np.diff(ring_up)):.3f} GHz (closed through the mux-rail copies); "
+            f"rp edges {c0 * 1e9:.4f} and {c1 * 1e9:.4f} ns")
+    inside = (t >= c0) & (t <= c1)
+    power = -vdd * np.trapezoid(idd[inside], t[inside]) / (c1 - c0)
+
+    sr.figure("refbuf_rp_rise_ps", np.mean(rp_rise) * 1e12)
+    sr.figure("refbuf_rp_fall_ps", np.mean(rp_fall) * 1e12)
+    sr.figure("refbuf_ring_rise_ps", np.mean(ring_rise) * 1e12)
+    sr.figure("refbuf_ring_fall_ps", np.mean(ring_fall) * 1e12)
+    sr.figure("refbuf_slew_ratio", np.mean(rp_rise) / np.mean(ring_rise))
+    sr.figure("refbuf_dp_duty_pct", 100 * duty(dp, "dp"))
+    sr.figure("refbuf_clk_duty_pct", 100 * duty(clk, "clk"))
+    sr.figure("refbuf_rp_dp_skew_ps", max(skews) * 1e12)
+    sr.figure("refbuf_power_mw", power * 1e3)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,113 @@
+"""Runs ngspice decks for Sasra's command benches, and reads what they wrote.
+
+A command bench of the sign-off configuration starts with these variables set: SIGNOFF_HEADER (models,
+temperature, vdd, rscale, cscale and the wire-load parameters), SIGNOFF_NETLIST (the blocks under test),
+SIGNOFF_DIR (the run folder) and SIGNOFF_CORNER, _PROCESS, _VDD, _TEMP and the row's conditions. Every deck
+written here includes the first two, so its figures are those of the blocks at that corner.
+
+Only figures go to standard output ('name = number'); everything else goes to standard error, and any
+failed simulation stops the bench with a non-zero exit.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ERRORS = re.compile(r"(?im)^\s*(error\b(?!\s*=)|fatal\b)|simulation\(s\) aborted|Timestep too small|"
+                    r"doAnalyses: .*(abort|too small)|no such command|Unable to open input file|"
+                    r"Too (few|many) parameters for subcircuit|Undefined parameter|syntax error|PPerror")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def fail(message):
+    print(f"bench stopped: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def note(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+def env(name, default=None):
+    value = os.environ.get(f"SIGNOFF_{name.upper()}", default)
+    if value is None:
+        fail(f"SIGNOFF_{name.upper()} is not set: run this bench through 'signoff sim' or 'signoff run'")
+    return value
+
+
+def folder():
+    return Path(env("dir"))
+
+
+def corner():
+    return env("corner")
+
+
+def vdd():
+    return float(env("vdd"))
+
+
+def ndiv():
+    value = int(float(env("ndiv", "16")))
+    if not 12 <= value <= 18:
+        fail(f"N = {value} is outside 12..18")
+    return value
+
+
+def deck(name, body, title=None):
+    """Write folder/name.sp: the header, the blocks under test, then body."""
+    path = folder() / f"{name}.sp"
+    path.write_text("\n".join([
+        f"* {title or name} at {corner()}",
+        f'.include "{env("header")}"',
+        f'.include "{env("netlist")}"',
+        body.strip(),
+        ".end",
+    ]) + "\n")
+    return path
+
+
+def run(name, body, title=None):
+    """Run one deck in the run folder and return its log. A failed run stops the bench."""
+    path = deck(name, body, title)
+    log = path.with_suffix(".log")
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, stdout=out, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    found = [line.strip() for line in text.split("\n") if ERRORS.search(line)]
+    if done.returncode != 0 or found:
+        fail(f"ngspice run {name} failed ({(found or ['exit code %d' % done.returncode])[0][:160]}); see {log}")
+    return text
+
+
+def measures(text):
+    """{name: value} of the 'name = number' lines that .meas and print wrote."""
+    found = {}
+    for name, value in re.findall(rf"(?m)^\s*(\w+)\s*=\s*({NUMBER})\b", text):
+        found[name.lower()] = float(value)
+    return found
+
+
+def wrdata(path, columns):
+    """Read a file of ngspice's wrdata: pairs of (time, value) columns. Returns time and one array a vector."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * columns:
+        fail(f"{path} holds {data.shape[1]} columns, not {2 * columns}")
+    return data[:, 0], [data[:, 2 * k + 1] for k in range(columns)]
+
+
+def crossings(t, v, level, rising=True):
+    """The times at which v crosses level (rising or falling), by linear interpolation."""
+    above = v >= level
+    index = np.nonzero(above[1:] & ~above[:-1])[0] if rising else np.nonzero(~above[1:] & above[:-1])[0]
+    t0, t1, v0, v1 = t[index], t[index + 1], v[index], v[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def figure(name, value, digits=6):
+    """Print one figure for the sign-off."""
+    print(f"{name} = {value:.{digits}g}", flush=True)

@@ -1,0 +1,80 @@
+# Sasra block interfaces and conventions
+
+The rules every block in `blocks/` keeps, so that the blocks close one loop when `blocks/mdll.sp` wires
+them. The ports and budgets are those of the architecture (Sasra architecture, section Blocks); this page
+fixes what that table leaves open: levels, polarities, which edge means what, and the bias levels that
+pass between blocks.
+
+## Writing a block
+- One `.subckt` a file, `blocks/<block>.sp`, named as the block, ports in the order of the architecture's
+  table. No `.include`, `.lib`, `.model`, `.param` or `.end` inside a block file: the models, `vdd`,
+  `rscale`, `cscale` and the wire-load parameters come from the deck's header (`blocks/params.sp` holds
+  the wire-load defaults).
+- Devices: ASAP7 low-threshold FinFETs only, `nmos_lvt` and `pmos_lvt`, instance names starting with `N`
+  (the model is Verilog-A), sized by `nfin` and `l` (21 nm is the minimum; twice that where speed allows,
+  for flicker). The reason for each size stands in a short comment beside the device.
+- Every resistor is written `{R*rscale}` and every capacitor `{C*cscale}` (the corners spread them 20 %).
+- Every local net (every net inside the block that is not a port) carries `C<n> <net> vss {cw_<block>}`,
+  0.15 fF by default; `cw_bbpd` and `cw_rmux` are separate so that the wire-load study can double them alone.
+- Supplies are the ports `vdd` and `vss`; nothing in a block names node 0 or a global.
+
+## Levels and polarities
+All logic-level signals are full-swing CMOS, 0 to `vdd`. A control bit is "on" at `vdd`.
+
+| Net (driver -> loads) | Meaning |
+|---|---|
+| `xin` (bench -> refbuf) | 250 MHz sine, 0.3 V peak, from an ideal source to ground; refbuf AC-couples it. |
+| `rp rn` (refbuf -> rmux) | reference, complementary; `rp` rises once a reference period, through a replica of one starved ring stage, so its edge has the ring's shape. |
+| `dp` (refbuf -> bbpd `ck`) | the detector's tap of the same edge as `rp`: same stage, same load; its rising edge is the reference edge. |
+| `clk` (refbuf -> logic) | logic clock, same phase as `rp`, its own buffer, so the logic's load is off the matched taps. The logic captures `early` on its falling edge. |
+| `sel` (divider -> rmux) | `vdd` passes the reference (`rp rn`), 0 passes the ring (`fp fn`). |
+| `op on` (rmux -> ring `ip in`) | mux output, non-inverting from the selected pair. |
+| `op on` (ring -> rmux `fp fn`, divider `ckp ckn`, outbuf `in` = ring `op`) | ring output; the ring inverts once overall (its last stage's outputs are crossed), so ring and mux oscillate with no crossing outside. Half a period is the mux's delay plus four stage delays. |
+| `t1 .. t15` (logic -> ring) | band loads, thermometer; `t_k` at `vdd` connects load k. Band code b (0..15) sets `t_k` for k <= 15 - b: band 15 is the fastest (no load), band 0 the slowest; adjacent bands about 6.7 % apart in frequency (equal ratio steps). |
+| `vctl` (dac -> ring) | fine control; a higher `vctl` makes the ring faster. At typical `vctl` runs from about 0.30 V (code 0) to 0.60 V (code 31), near-linear in code. |
+| `vfix` (bias -> ring) | gate voltage of the ring's fixed starving share (an NMOS gate, about 0.45 V at typical). |
+| `ibdac` (bias) -> `ibias` (dac) | a 10 uA current that the bias cell sources from `vdd` into the DAC's diode-connected NMOS. Because the bias current is set by an ideal resistor (I ~ V/R) and the DAC turns it back into a voltage on another ideal resistor, `vctl` holds its code-to-voltage law over the corners' rscale. |
+| `t0 .. t30` (logic -> dac) | DAC thermometer; the code is the number of inputs at `vdd`. |
+| `fast` (logic -> dac) | a rising edge starts the DAC's own one-shot (a fraction of a reference cycle) that bypasses both series resistors. |
+| `n0 .. n4` (logic -> divider) | N = 12..18 in binary, `n0` the least significant bit; static while realigning. |
+| `rl_en` (logic -> divider) | `vdd`: realignment on (`sel` follows the window); 0: `sel` held at 0 and the ring runs free. `fb` is made in both cases. |
+| `fb` (divider -> bbpd `d`) | the ring leg's Nth rising edge, through a replica of the mux's ring leg and the divider's gate: a pulse that rises with the Nth ring edge and falls when the window closes. |
+| `early` (bbpd -> logic) | `vdd` when `fb` was already high at `ck`'s rising edge: the ring's Nth edge came first, the ring is fast, the code must fall. Settled within about 100 ps of the reference edge and held until the next one. |
+| `cnt` (divider -> logic) | the ring clock divided by 4, full swing, for the frequency counter. |
+| `out` (outbuf -> clock spine) | the fabric clock, into 30 fF of spine load placed by the level above. |
+
+## The select window (divider and rmux; review DR-8)
+The window W opens after the ring leg's falling edge that precedes its Nth rising edge (both the ring
+leg and `rp` are then low, so the switch makes no edge), and closes only after both the reference edge
+and the ring's Nth edge have passed, and before the ring leg's next falling edge (half a period, 111 ps at
+4.5 GHz). In lock the two rising edges coincide at the mux inputs; the window must tolerate the reference
+edge about 1.4 % of N ring periods late or early (56 ps at N = 18, 4.5 GHz).
+
+## The detector's zero (bbpd and divider; review DR-2)
+`fb` = ring leg -> replica of the mux's ring leg -> the divider's gate. `ck` = `dp` -> replica of the mux's
+reference leg (its select held on the reference) -> replica of the divider's gate (held open), with loads
+equal to the `fb` path; the latch's setup is balanced in that path. The detector then flips where the
+ring's Nth edge and the reference edge reach the mux together.
+
+## Simulation
+- Corners are those of the locked limits: `tt_0p70v_25c`, `ss_0p665v_100c`, `ff_0p735v_0c`.
+- Transient: trap, a step of 1 ps or less (`.tran 1p ...`), one thread a run, limits by cycle count.
+- ASAP7 aborts can exit 0: read the log for `aborted` or `Timestep too small`.
+
+## The logic through d_cosim (`rtl/sasra_loop_cosim.sv`)
+ngspice's d_cosim (Verilator, built by `ngspice vlnggen`) reorders ports, so the wrapper has one input vector
+and one output vector. Gains are in LSBs of 2^-9 of a DAC code (the integrator is 5 integer + 9 fraction bits).
+
+| Bits | Input `din` (28 bits) | Bits | Output `dout` (73 bits) |
+|---|---|---|---|
+| 0 | `clk`, the reference logic clock | 30:0 | DAC thermometer `t0..t30` (`t_i` = code > i) |
+| 1 | `early` from the detector | 45:31 | band loads `t1..t15` (bit 31 is `t1`; `t_k` = k <= 15 - band) |
+| 2 | `rst`: while 1 the integrator holds `preload` and the modulator is cleared | 46 | `rl_en` (passed through) |
+| 3 | `acq`: 1 selects the acquisition (gear) alpha and beta, 0 the tracking ones | 51:47 | `ndiv` (passed through) |
+| 4 | `rl_en` | 52 | `fast` (the DAC's one-shot trigger; 0 until drift tracking is built) |
+| 8:5 | `band[3:0]` | 66:53 | the integrator `I[13:0]` (observation) |
+| 13:9 | `ndiv[4:0]` | 67 | the captured decision `early_q` (observation) |
+| 27:14 | `preload[13:0]` | 72:68 | the modulator's output code (observation) |
+
+Timing: `early` is captured on the falling edge of `clk` (review DR-5); the filter and the modulator update on
+its rising edge, and the DAC code changes just after the rising edge.
