@@ -5,11 +5,11 @@ The sign-off bench `loop` (rows loop_lock, realigned_cycle, power, model_match, 
 one corner and one N (SIGNOFF_NDIV) and, like every bench of the project, measures only the blocks it is
 given ($SIGNOFF_NETLIST at the corner of $SIGNOFF_HEADER): it reads no other bench's results.
 
-1. Find the operating point, as the start-up sequence's searches would (Sasra architecture, Operating
-   sequence, steps 2 and 3; the sequencer itself is not built yet): short open-loop runs of the whole deck,
-   logic held in reset, realignment off, give the ring frequency at mid-code for a binary search of the band
-   (the band whose mid-code frequency is nearest N * 250 MHz is kept), then at two codes of that band; the
-   lock code is interpolated between them.
+1. Find the operating point, standing in for the start-up sequence's searches (Sasra architecture,
+   Operating sequence, steps 2 and 3; the sequencer itself is not built yet): short open-loop runs of the
+   whole deck, logic held in reset, realignment off, give the ring's frequency in band 8 at mid-code; the
+   band plan's ratio then names the band nearest N * 250 MHz, and two codes of that band give the lock code
+   by interpolation.
 2. Preset: the integrator is loaded with the lock code plus an offset (a frequency error) and held; the ring
    runs free. A first run (pass 1) finds when the ring's Nth edges fall; the reference's phase is then set so
    that its edge reaches the mux a set time away from one of them (a phase error).
@@ -44,6 +44,9 @@ ACQ_CYCLES = 12              # acquisition gains for this many cycles after rele
 PRESET_OFFSET_CODES = 0.25   # integrator preset above the found lock code: the ring starts fast
 PHASE_ERROR_PS = 12.0        # the reference edge reaches the mux this long after the ring's Nth edge
 MID_CODE = 15.5
+BAND_RATIO = 1.067           # the band plan's step (Sasra architecture, Band plan)
+RAIL_CODES = (1.0, 30.0)     # the integrator's rails (rtl/sasra_loop_cosim.sv: 512 and 15360 LSB)
+OPEN_LOOP_NS = 3.0           # open-loop runs: power-up, then the ring's edges over the last 1.5 ns
 LOCK_DELTA_PS = 9.75         # half a DAC code of per-cycle error (Sasra architecture, Budgets: 19.5 ps a code)
 STEP_PS = 1.0                # largest time step (kit notes: ASAP7 needs 1 ps or less)
 FRAC_BITS = 9                # integrator: 5 integer + 9 fraction bits
@@ -73,67 +76,78 @@ def common(phase_deg, extra_includes):
         "Vdd vdd 0 {vdd}",
         f"Vx xin 0 sin(0 0.3 250meg 0 0 {phase_deg:.6f})",
         mdll_instance(),
-        # Start the ring from a defined state; without it the operating point sits at the ring's balance.
+        # Kick the ring from a defined state at power-up (every transient starts with uic: see start_state).
         ".ic v(xmdll.rop)={vdd} v(xmdll.ron)=0",
         ".options method=trap",
     ])
 
 
 def open_loop(name, code, band, n, t_stop, includes):
-    """Frequency of the ring at a static code and band, realignment off (ring edges over the last 2 ns)."""
+    """Frequency of the ring at a static code and band, realignment off (ring edges over the last 1.5 ns)."""
     body = "\n".join([
-        common(0.0, includes), controls(code, band, n, rl_en=False),
-        f".tran {STEP_PS}p {t_stop * 1e9:.4f}n 0 {STEP_PS}p",
+        common(0.0, includes), controls(code, band, n, rl_en=False), start_state(code, includes)[0],
+        f".tran {STEP_PS}p {t_stop * 1e9:.4f}n 0 {STEP_PS}p uic",
         ".control", "run", f"wrdata {name}.dat v(xmdll.rop)", ".endc",
     ])
     sr.run(name, body, f"open-loop ring, code {code}, band {band}")
     t, (v,) = sr.wrdata(sr.folder() / f"{name}.dat", 1)
     edges = sr.crossings(t, v, sr.vdd() / 2)
-    edges = edges[edges > t_stop - 2e-9]
+    edges = edges[edges > t_stop - 1.5e-9]
     if len(edges) < 4:
         sr.fail(f"the ring does not oscillate in run {name} (code {code}, band {band})")
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
 def find_operating_point(n, includes):
-    """Binary search of the band at mid-code, then the lock code by interpolation (Sasra architecture,
-    Operating sequence steps 2 and 3; the band kept is the one nearest the target at mid-code)."""
+    """The band and the lock code at this corner. Band 8 at mid-code, and the band plan's equal ratio steps
+    (Sasra architecture, Band plan: about 6.7 % a band), give the band whose mid-code frequency is nearest
+    N * 250 MHz (the rule of the second review's case 4); two codes of that band give the lock code by
+    interpolation, and a neighbour is tried if the code falls outside the integrator's rails."""
     target = n / TREF
     tried = {}
 
     def freq(band, code):
         if (band, code) not in tried:
-            tried[band, code] = open_loop(f"ol_b{band:02d}_c{code:02d}", code, band, n, 4e-9, includes)
+            tried[band, code] = open_loop(f"ol_b{band:02d}_c{code:02d}", code, band, n, OPEN_LOOP_NS * 1e-9, includes)
             sr.note(f"open loop: band {band:2d} code {code:2d}: {tried[band, code] / 1e9:.4f} GHz")
         return tried[band, code]
 
-    band = 0
-    for bit in (8, 4, 2, 1):
-        if freq(band + bit, int(MID_CODE)) <= target:
-            band += bit
-    near = [b for b in (band, band + 1) if b <= 15]
-    band = min(near, key=lambda b: abs(math.log(freq(b, int(MID_CODE)) / target)))
+    band = int(np.clip(round(8 + math.log(target / freq(8, int(MID_CODE))) / math.log(BAND_RATIO)), 0, 15))
     low, high = 8, 23
-    f_low, f_high = freq(band, low), freq(band, high)
-    gain = (f_high - f_low) / (high - low)
-    code = low + (target - f_low) / gain
+    for _ in range(3):
+        f_low, f_high = freq(band, low), freq(band, high)
+        gain = (f_high - f_low) / (high - low)
+        code = low + (target - f_low) / gain
+        if RAIL_CODES[0] + 2 <= code <= RAIL_CODES[1] - 2:
+            break
+        band = int(np.clip(band + (1 if code > MID_CODE else -1), 0, 15))
     return band, code, gain / target * 100, tried
 
 
-def dac_state(code, band, n, includes):
-    """The DAC's and its RC poles' node voltages at a static code (an operating point of the whole deck), as
-    .ic lines: the logic shows that code from time 0 in reset, and the poles would take tens of cycles to get
-    there from anything else."""
+def start_state(code, includes):
+    """Initial voltages for every node of the bias cell and the DAC, from an operating point of those two
+    blocks alone at a static code (with the deck's supply). The whole deck can't be solved for an operating
+    point: the ring sits at its balance and the divider's dynamic flops have no DC state, and ngspice's
+    operating point fails on them. So every deck starts from a power-up (uic): the ring is kicked by .ic, the
+    logic-side blocks settle within a nanosecond, and the bias and the DAC, whose two poles would take tens of
+    reference cycles, start where this operating point puts them. Returns the .ic line and vctl."""
     body = "\n".join([
-        common(0.0, includes), controls(code, band, n, rl_en=False),
+        *[f'.include "{path}"' for path in includes],
+        "Vdd vdd 0 {vdd}",
+        "xbias vdd 0 ibd vfix bias",
+        "xdac vdd 0 " + " ".join(f"t{i}" for i in range(31)) + " fast ibd vctl dac",
+        "Cvctl vctl 0 2f",
+        "Vfast fast 0 0",
+        *[f"Vt{i} t{i} 0 {{vdd*{int(code > i)}}}" for i in range(31)],
         ".control", "op", "print all", ".endc",
     ])
-    text = sr.run(f"dac_op_c{code:02d}", body, f"operating point at code {code}")
-    nodes = {name: float(value) for name, value in
-             re.findall(rf"(?m)^\s*(xmdll\.xdac\.[\w.#]+|xmdll\.vctl)\s*=\s*({sr.NUMBER})", text)}
-    if "xmdll.vctl" not in nodes:
-        sr.fail(f"the operating point at code {code} printed no vctl")
-    return ".ic " + " ".join(f"v({name})={value:.9g}" for name, value in nodes.items() if "#" not in name), nodes["xmdll.vctl"]
+    text = sr.run(f"bias_dac_op_c{code:02d}", body, f"bias and DAC at code {code}")
+    found = {}
+    for name, value in re.findall(rf"(?m)^\s*(xdac\.[\w.]+|xbias\.[\w.]+|vctl|vfix|ibd)\s*=\s*({sr.NUMBER})", text):
+        found["xmdll." + name.replace("xdac.", "xdac.").replace("xbias.", "xbias.")] = float(value)
+    if "xmdll.vctl" not in found:
+        sr.fail(f"the operating point of the bias and the DAC at code {code} printed no vctl")
+    return ".ic " + " ".join(f"v({name})={value:.9g}" for name, value in sorted(found.items())), found["xmdll.vctl"]
 
 
 def logic_block(lib, preload, band, n, t_on, t_acq_end):
@@ -194,25 +208,25 @@ def main():
 
     band, code, pct_per_code, tried = find_operating_point(n, includes)
     sr.note(f"operating point: band {band}, lock code {code:.3f}, {pct_per_code:.3f} % a code")
-    if not 2 <= code <= 29:
+    if not RAIL_CODES[0] <= code <= RAIL_CODES[1]:
         sr.fail(f"the lock code {code:.2f} lies outside the integrator's rails in the nearest band {band}")
     preload = int(round((code + PRESET_OFFSET_CODES) * 2 ** FRAC_BITS))
     reset_code = int(np.floor(preload / 2 ** FRAC_BITS + 0.5))      # what the DAC shows while in reset
-    preset_ic, vctl0 = dac_state(reset_code, band, n, includes)
+    preset_ic, vctl0 = start_state(reset_code, includes)
     sr.note(f"preset: integrator {preload / 2 ** FRAC_BITS:.4f} codes, DAC {reset_code} in reset, vctl {vctl0 * 1e3:.1f} mV")
 
     # Pass 1: logic held in reset at the preset, realignment off: when do the ring's Nth edges fall?
-    t_pass1 = 7 * TREF
+    t_pass1 = 5 * TREF
     body = "\n".join([
         common(0.0, includes), preset_ic, logic_block(lib, preload, band, n, t_pass1, t_pass1),
-        f".tran {STEP_PS}p {t_pass1 * 1e9:.4f}n 0 {STEP_PS}p",
+        f".tran {STEP_PS}p {t_pass1 * 1e9:.4f}n 0 {STEP_PS}p uic",
         ".control", "run", "wrdata pass1.dat v(xmdll.rop) v(xmdll.rp) v(xmdll.fb)", ".endc",
     ])
     sr.run("pass1", body, "pass 1: preset, free-running")
     t, (rop, rp, fb) = sr.wrdata(sr.folder() / "pass1.dat", 3)
     half = vdd / 2
     ring_edges, ref_edges, fb_edges = (sr.crossings(t, v, half) for v in (rop, rp, fb))
-    fb_edges = fb_edges[fb_edges > 4 * TREF]
+    fb_edges = fb_edges[fb_edges > 2.5 * TREF]
     if len(fb_edges) < 1 or len(ref_edges) < 3:
         sr.fail("pass 1 shows no fb pulse or no reference edge: the divider or the reference buffer does not run")
     t_nth = ring_edges[ring_edges < fb_edges[0]][-1]       # the ring's Nth edge that made this fb pulse
@@ -228,7 +242,7 @@ def main():
     t_stop = t_on + cycles * TREF
     body = "\n".join([
         common(phase, includes), preset_ic, logic_block(lib, preload, band, n, t_on, t_on + ACQ_CYCLES * TREF),
-        f".tran {STEP_PS}p {t_stop * 1e9:.4f}n 0 {STEP_PS}p",
+        f".tran {STEP_PS}p {t_stop * 1e9:.4f}n 0 {STEP_PS}p uic",
         ".control", "run",
         "wrdata loop.dat v(xmdll.rop) v(xmdll.rp) v(out) v(clk) v(earlyq) i(Vdd) v(xmdll.vctl) "
         + " ".join(f"v(i{k})" for k in range(14)),

@@ -71,17 +71,32 @@ def deck(name, body, title=None):
     return path
 
 
+STALLS = 2          # reruns of a transient whose step control stalled (see run)
+
+
 def run(name, body, title=None):
-    """Run one deck in the run folder and return its log. A failed run stops the bench."""
-    path = deck(name, body, title)
-    log = path.with_suffix(".log")
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, stdout=out, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    found = [line.strip() for line in text.split("\n") if ERRORS.search(line)]
-    if done.returncode != 0 or found:
-        fail(f"ngspice run {name} failed ({(found or ['exit code %d' % done.returncode])[0][:160]}); see {log}")
-    return text
+    """Run one deck in the run folder and return its log. A failed run stops the bench.
+
+    ngspice's step control can stall ("Timestep too small", a step of 1e-24 s) where the breakpoints of
+    XSPICE bridges fall within a hair of each other; where it did, the same deck was clean with another stop
+    time. Such a run, and only such a run, is made again with the largest step 3 % smaller, at most STALLS
+    times; every rerun is said on standard error and kept in the run folder as NAME.stallK.log."""
+    for attempt in range(STALLS + 1):
+        path = deck(name, body, title)
+        log = path.with_suffix(".log")
+        with open(log, "w") as out:
+            done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, stdout=out, stderr=subprocess.STDOUT)
+        text = log.read_text(errors="replace")
+        found = [line.strip() for line in text.split("\n") if ERRORS.search(line)]
+        stalled = "Timestep too small" in text and ".tran" in body and "op failed" not in text
+        if stalled and attempt < STALLS:
+            log.rename(log.with_suffix(f".stall{attempt + 1}.log"))
+            note(f"ngspice run {name}: the step control stalled ({found[0][:120] if found else ''}); run again with a 3 % smaller largest step")
+            body = re.sub(r"(?m)^(\.tran\s+\S+\s+\S+\s+\S+\s+)([\d.]+)p", lambda m: f"{m[1]}{float(m[2]) * 0.97:.4f}p", body)
+            continue
+        if done.returncode != 0 or found:
+            fail(f"ngspice run {name} failed ({(found or ['exit code %d' % done.returncode])[0][:160]}); see {log}")
+        return text
 
 
 def measures(text):

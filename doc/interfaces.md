@@ -65,7 +65,7 @@ ring's Nth edge and the reference edge reach the mux together.
 ngspice's d_cosim (Verilator, built by `ngspice vlnggen`) reorders ports, so the wrapper has one input vector
 and one output vector. Gains are in LSBs of 2^-9 of a DAC code (the integrator is 5 integer + 9 fraction bits).
 
-| Bits | Input `din` (28 bits) | Bits | Output `dout` (73 bits) |
+| Bits | Input `din` (28 bits) | Bits | Output `dout` (73 bits, three ports) |
 |---|---|---|---|
 | 0 | `clk`, the reference logic clock | 30:0 | DAC thermometer `t0..t30` (`t_i` = code > i) |
 | 1 | `early` from the detector | 45:31 | band loads `t1..t15` (bit 31 is `t1`; `t_k` = k <= 15 - band) |
@@ -77,4 +77,16 @@ and one output vector. Gains are in LSBs of 2^-9 of a DAC code (the integrator i
 | 27:14 | `preload[13:0]` | 72:68 | the modulator's output code (observation) |
 
 Timing: `early` is captured on the falling edge of `clk` (review DR-5); the filter and the modulator update on
-its rising edge, and the DAC code changes just after the rising edge.
+its rising edge, and the DAC code changes just after the rising edge. While `rst` is high the DAC code
+(round(preload)), the band lines, `rl_en` and `ndiv` reach the outputs at once, so that a deck preset at time 0
+starts from the preset's operating point.
+
+Facts of ngspice's d_cosim met here:
+- vlnggen's shim takes ports of at most 32 bits, so `dout` is three ports (`dout_hi[24:0]`, `dout_mid[23:0]`,
+  `dout_lo[23:0]`, declared in that order); the instance's node lists still read as one vector.
+- Node lists run from the most significant bit: `din[27]` .. `din[0]`, `dout[72]` .. `dout[0]`.
+- With `.sv` sources vlnggen names the library `.so`; `benches/cosim_build.sh` renames it and checks the ports.
+- One d_cosim instance a simulation: a second one (of any library, or the same) crashes ngspice 45. The fast
+  bench's behavioural divider is therefore made of XSPICE digital parts, not Verilog.
+- Outputs are 0 at the operating point, before the first input event: decks that preset the loop set the
+  DAC's RC nodes with `.ic` (benches/loop.py).
