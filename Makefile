@@ -9,7 +9,7 @@ N ?= 16
 CORNER ?= tt_0p70v_25c
 export TMPDIR := /tmp
 
-.PHONY: help lock fast ring test signoff check-args rtl-test py-test
+.PHONY: help deps lock fast ring test signoff check-args rtl-test py-test
 
 help:
 	@echo "make lock   [N=12..18] [CORNER=name]  the transistor loop (typical, N = 16 by default): figures and lock PNG"
@@ -19,7 +19,10 @@ help:
 	@echo "make signoff                          the whole sign-off: signoff run $(CONFIG)"
 	@echo "corners: $(CORNERS)"
 
-check-args:
+deps:
+	@python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+
+check-args: deps
 	@case "$(N)" in 12|13|14|15|16|17|18) ;; \
 	  *) echo "make: N=$(N) is not a divide ratio of Sasra: N is an integer from 12 to 18" >&2; exit 2;; esac
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
@@ -48,7 +51,7 @@ rtl-test:
 py-test:
 	python3 -m pytest -q tests
 
-test: rtl-test py-test
+test: deps rtl-test py-test
 
 signoff:
 	signoff run $(CONFIG)

@@ -20,9 +20,16 @@ latch and early) set by .ic to early = vdd or to 0, and reads early 150 ps after
 Figures:
   bbpd_skew_ps     mean of the two flip points: the detector's zero less the mux's zero
   bbpd_hyst_ps     |flip after a late decision - flip after an early one|
-  bbpd_window_ps   width of the dt band where early has not settled (10 % / 90 % of vdd) 100 ps after
-                   rp's edge, bounded by the last bisection bracket (both its ends settled)
-  bbpd_settle_ps   the latest time, after rp's edge, at which early crossed vdd/2 at the bracket's ends
+  bbpd_skew_out_ps the flip point less the mux's output zero: the dt at which the mux's output edge for the
+                   reference (sel on the reference) and the one it would make for the ring's edge (sel on the
+                   ring, measured on the ring's edge before the Nth) coincide; the two edges' shapes differ
+                   (the ring's with N, the reference's at mid-band), and this is the skew the realigned
+                   cycle sees
+  bbpd_window_ps   width of the dt band where early has not settled (10 % / 90 % of vdd) 150 ps after
+                   rp's edge (the metastable band), bounded by the last bisection bracket (both its ends
+                   settled; the run fails if either has not)
+  bbpd_settle_ps   the time, after rp's edge, at which early crossed vdd/2 when a clear decision (dt at the
+                   ends of the search span, +-5 ps) changed it (the interface asks for about 100 ps)
   bbpd_steps       bisection runs made for each flip point
 """
 import concurrent.futures as cf
@@ -32,8 +39,8 @@ import numpy as np
 import spicerun as sr
 
 TREF = 4e-9
-SPAN = 12e-12         # the search bracket: dt in [-SPAN, +SPAN]
-RESOLUTION = 0.02e-12  # stop when the bracket is this narrow
+SPAN = 5e-12          # the search bracket: dt in [-SPAN, +SPAN]
+RESOLUTION = 0.04e-12  # stop when the bracket is this narrow
 READ = 150e-12        # early is read this long after rp's edge
 SETTLE = 100e-12      # the settling time of the interface (Sasra block interfaces, early)
 
@@ -43,7 +50,7 @@ SETTLE = 100e-12      # the settling time of the interface (Sasra block interfac
 # same for the loads that are off (the ring block's load table: switch fins 16 17 18 19 21 22 24 25 27 29
 # 31 33 35 37 40, capacitors 0.5 fF x 1.067^(k-1)).
 STAGE = """
-.subckt ringstage vdd vss vb ia ib oa ob fon con foff coff
+.subckt ringstage vdd vss vb ia ib oa ob fon=1 con=1f foff=1 coff=1f
 Npa oa ia vdd vdd pmos_lvt nfin=20 l=42n
 Nna oa ia fa vss nmos_lvt nfin=20 l=42n
 Nfa fa vb vss vss nmos_lvt nfin=30 l=42n
@@ -88,11 +95,16 @@ def band_loads(n):
 
 def body(n, start, period, stop, name, prior=None):
     fon, con, foff, coff = band_loads(n)
-    ic = ""
+    # the divider's count state set to 3 (divider block: state bits s0..s4 at its flops' direct outputs,
+    # their complements s0b..s4b, the terminal flag p = 0), so that fb comes on the ring's third rising edge
+    # and the runs stay short; the calibration run finds the edge that makes fb whatever the state was
+    state = 3
+    ic = ".ic " + " ".join(f"v(xdiv.s{b})={{vdd}} v(xdiv.s{b}b)=0" if (state >> b) & 1 else
+                           f"v(xdiv.s{b})=0 v(xdiv.s{b}b)={{vdd}}" for b in range(5)) + " v(xdiv.p)=0 v(xdiv.pb)={vdd}"
     if prior is not None:
-        # the detector's previous decision, held in its slave latch: s1 = early, s2 = not early, s3 = early
+        # the detector's previous decision, held in its slave latch: s1 = s3 = not early, early its output
         hi, lo = ("{vdd}", "0") if prior else ("0", "{vdd}")
-        ic = f".ic v(xbb.s1)={hi} v(xbb.s2)={lo} v(xbb.s3)={hi} v(early)={hi}"
+        ic += f"\n.ic v(xbb.s1)={lo} v(xbb.s3)={lo} v(early)={hi}"
     bits = "\n".join(f"Vn{b} n{b} 0 {{vdd}}" if (n >> b) & 1 else f"Vn{b} n{b} 0 0" for b in range(5))
     half = period / 2
     return f"""
@@ -120,19 +132,27 @@ Xdiv vdd 0 fp fn n0 n1 n2 n3 n4 rl_en sel fb cnt divider
 Ccnt cnt 0 {{1f*cscale}}
 Xbb vdd 0 dp fb early bbpd
 Cearly early 0 {{1f*cscale}}
+* the wiring between the blocks, as the loop's top level (mdll block) loads it
+Cw1 rp 0 {{cw_mdll}}
+Cw2 rn 0 {{cw_mdll}}
+Cw3 dp 0 {{cw_mdll}}
+Cw4 sel 0 {{cw_mdll}}
+Cw5 fb 0 {{cw_mdll}}
+Cw6 fp 0 {{cw_mdll}}
+Cw7 fn 0 {{cw_mdll}}
 {ic}
 .tran 1p {stop:.9e}
 .control
 run
-wrdata {name}.txt v(rp) v(fp) v(fb) v(early) v(sa)
+wrdata {name}.txt v(rp) v(fp) v(fb) v(early) v(sa) v(mop)
 .endc
 """
 
 
 def waves(name, vdd):
-    t, (rp, fp, fb, early, sa) = sr.wrdata(sr.folder() / f"{name}.txt", 5)
+    t, (rp, fp, fb, early, sa, mop) = sr.wrdata(sr.folder() / f"{name}.txt", 6)
     half = 0.5 * vdd
-    return dict(t=t, early=early,
+    return dict(t=t, early=early, mop=sr.crossings(t, mop, half, True),
                 rp=sr.crossings(t, rp, half, True), fp=sr.crossings(t, fp, half, True),
                 fb=sr.crossings(t, fb, half, True), src=sr.crossings(t, sa, half, False))
 
@@ -142,9 +162,9 @@ def main():
     n = sr.ndiv()
     period = TREF / n
 
-    # 1. calibration: from its operating point the divider makes fb on some ring edge k; find k, the
-    # driver's delay and rp's edges. The run lasts long enough for the counter to come into its cycle.
-    stop = max(2.4e-9, (36 + n) * period + 0.3e-9)
+    # 1. calibration: from its initial state the divider makes fb on some ring edge k; find k, the driver's
+    # delay and rp's edges. The run lasts long enough for the counter to come into its cycle.
+    stop = max(2.4e-9, (6 + n) * period + 0.3e-9)
     sr.run("cal", body(n, 0.2e-9, period, stop, "cal"), f"bbpd calibration, N = {n}")
     w = waves("cal", vdd)
     if w["fb"].size == 0:
@@ -179,12 +199,19 @@ def main():
         flips = np.concatenate([sr.crossings(t, e, 0.5 * vdd, True), sr.crossings(t, e, 0.5 * vdd, False)])
         flips = flips[flips > rpa]
         settle = (flips.max() - rpa) if flips.size else 0.0
-        return near - rpa, np.interp(rpa + SETTLE, t, e) / vdd, np.interp(rpa + READ, t, e) / vdd, settle
+        # the mux's own delays: the reference edge (sel on the reference) and the ring's edge before the Nth
+        # (sel on the ring), each to the mux's output op
+        prev = w["fp"][w["fp"] < near - 0.5 * period]
+        d_ref = w["mop"][w["mop"] > rpa][0] - rpa
+        d_ring = w["mop"][w["mop"] > prev[-1]][0] - prev[-1] if prev.size else np.nan
+        return (near - rpa, np.interp(rpa + SETTLE, t, e) / vdd, np.interp(rpa + READ, t, e) / vdd, settle,
+                d_ref - d_ring)
 
     def search(prior, label):
         """Bisection on the target dt; returns (flip, bracket, settled at both ends, runs, settle time)."""
         lo, hi = -SPAN, SPAN
         rlo, rhi = trial(prior, lo, f"{label}_lo"), trial(prior, hi, f"{label}_hi")
+        ends = max(rlo[3], rhi[3])   # settling of a clear decision that changes early (one end changes it)
         runs = 2
         if not (rlo[2] > 0.5 and rhi[2] < 0.5):
             sr.fail(f"{label}: early does not flip inside +-{SPAN * 1e12:.0f} ps "
@@ -198,21 +225,22 @@ def main():
             else:
                 hi, rhi = mid, r
         flip = 0.5 * (rlo[0] + rhi[0])
-        settled = rlo[1] > 0.9 and rhi[1] < 0.1
+        settled = rlo[2] > 0.9 and rhi[2] < 0.1
         sr.note(f"bbpd {label}: flip at {flip * 1e12:.4f} ps (measured dt {rlo[0] * 1e12:.4f} .. "
-                f"{rhi[0] * 1e12:.4f} ps; early at +100 ps {rlo[1]:.3f} / {rhi[1]:.3f} of vdd), {runs} runs")
-        return flip, abs(rhi[0] - rlo[0]), settled, runs, max(rlo[3], rhi[3])
+                f"{rhi[0] * 1e12:.4f} ps; early at +100 ps {rlo[1]:.3f} / {rhi[1]:.3f}, at +{READ * 1e12:.0f} ps {rlo[2]:.3f} / {rhi[2]:.3f} of vdd), {runs} runs")
+        return flip, abs(rhi[0] - rlo[0]), settled, runs, ends, 0.5 * (rlo[4] + rhi[4])
 
     with cf.ThreadPoolExecutor(max_workers=2) as pool:
         after_early = pool.submit(search, True, "after_early")
         after_late = pool.submit(search, False, "after_late")
-        fe, be, se, ne, te = after_early.result()
-        fl, bl, sl, nl, tl = after_late.result()
+        fe, be, se, ne, te, ze = after_early.result()
+        fl, bl, sl, nl, tl, zl = after_late.result()
     if not (se and sl):
-        sr.fail("early has not settled 100 ps after the reference edge at the ends of the last bracket")
+        sr.fail(f"early has not settled {READ * 1e12:.0f} ps after the reference edge at the ends of the last bracket")
     sr.figure("bbpd_skew_ps", 0.5 * (fe + fl) * 1e12)
     sr.figure("bbpd_hyst_ps", abs(fl - fe) * 1e12)
     sr.figure("bbpd_window_ps", max(be, bl) * 1e12)
+    sr.figure("bbpd_skew_out_ps", (0.5 * (fe + fl) - 0.5 * (ze + zl)) * 1e12)
     sr.figure("bbpd_settle_ps", max(te, tl) * 1e12)
     sr.figure("bbpd_steps", max(ne, nl))
 

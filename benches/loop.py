@@ -77,7 +77,9 @@ def common(phase_deg, extra_includes):
         f"Vx xin 0 sin(0 0.3 250meg 0 0 {phase_deg:.6f})",
         mdll_instance(),
         # Kick the ring from a defined state at power-up (every transient starts with uic: see start_state).
-        ".ic v(xmdll.rop)={vdd} v(xmdll.ron)=0",
+        # v(vdd) too: under uic a capacitor to vdd takes its first charge from the .ic values, with vdd at 0
+        # unless it is named, and a 1 pF bias hold in the DAC then starts 0.7 V too high.
+        ".ic v(vdd)={vdd} v(xmdll.rop)={vdd} v(xmdll.ron)=0",
         ".options method=trap",
     ])
 
@@ -162,20 +164,27 @@ def logic_block(lib, preload, band, n, t_on, t_acq_end):
     dout += [f"n{k}" for k in range(5)] + ["fast"] + [f"i{k}" for k in range(14)] + ["earlyq"] + [f"c{k}" for k in range(5)]
     digital_in = [f"d_{name}{k}" for k, name in enumerate(din)]
     digital_out = [f"q_{name}" for name in dout]
+    # Only the lines that the blocks take become analog; the integrator, the captured decision and the code
+    # stay digital and are recorded by eprvcd (a bridge each would add breakpoints for nothing).
+    driven = [name for name in dout if name[0] in "tbn" or name in ("rl_en", "fast")]
     msb_first = lambda names: " ".join(reversed(names))  # noqa: E731
     edge = 10e-12
     return "\n".join([
         "Vhi hi 0 {vdd}", "Vlo lo 0 0",
-        f"Vrst rst 0 pwl(0 {{vdd}} {t_on:.5e} {{vdd}} {t_on + edge:.5e} 0)",
-        f"Vacq acq 0 pwl(0 {{vdd}} {t_acq_end:.5e} {{vdd}} {t_acq_end + edge:.5e} 0)",
+        # rst and acq rise in the first picosecond: the event wakes the logic at once, so that its reset
+        # outputs (the preset code, band, N) reach the blocks within its bridge delay, not at the first
+        # clock edge (until the first event d_cosim's outputs are 0: code 0 would pull the DAC's poles).
+        f"Vrst rst 0 pwl(0 0 1p {{vdd}} {t_on:.5e} {{vdd}} {t_on + edge:.5e} 0)",
+        f"Vacq acq 0 pwl(0 0 1p {{vdd}} {t_acq_end:.5e} {{vdd}} {t_acq_end + edge:.5e} 0)",
         f"Vrlin rlin 0 pwl(0 0 {t_on:.5e} 0 {t_on + edge:.5e} {{vdd}})",
         f"alg_in [{msb_first(din)}] [{msb_first(digital_in)}] lg_adc",
         f"alg [{msb_first(digital_in)}] [{msb_first(digital_out)}] lg_logic",
-        f"alg_out [{msb_first(digital_out)}] [{msb_first(dout)}] lg_dac",
-        # The routed logic's clock-to-output delay stands in the input bridge; edges of 20 ps at its outputs.
+        f"alg_out [{msb_first([f'q_{name}' for name in driven])}] [{msb_first(driven)}] lg_dac",
+        # Explicit delays (XSPICE's defaults are 1 ns): 50 ps in the input bridge and 10 ps in d_cosim stand for
+        # the routed logic's clock-to-output; edges of 20 ps at its outputs.
         ".model lg_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=50e-12 fall_delay=50e-12)",
         ".model lg_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20e-12 t_fall=20e-12)",
-        f'.model lg_logic d_cosim simulation="{lib}"',
+        f'.model lg_logic d_cosim(simulation="{lib}" delay=10e-12)',
     ])
 
 
@@ -244,14 +253,13 @@ def main():
         common(phase, includes), preset_ic, logic_block(lib, preload, band, n, t_on, t_on + ACQ_CYCLES * TREF),
         f".tran {STEP_PS}p {t_stop * 1e9:.4f}n 0 {STEP_PS}p uic",
         ".control", "run",
-        "wrdata loop.dat v(xmdll.rop) v(xmdll.rp) v(out) v(clk) v(earlyq) i(Vdd) v(xmdll.vctl) "
-        + " ".join(f"v(i{k})" for k in range(14)),
+        "wrdata loop.dat v(xmdll.rop) v(xmdll.rp) v(out) v(clk) i(Vdd) v(xmdll.vctl)",
+        "eprvcd q_earlyq " + " ".join(f"q_i{k}" for k in range(14)) + " > loop.vcd",
         ".endc",
     ])
     sr.run("loop", body, "pass 2: the loop")
-    t, columns = sr.wrdata(sr.folder() / "loop.dat", 7 + 14)
-    rop, rp, out, clk, eq, idd, vctl = columns[:7]
-    bits = columns[7:]
+    t, (rop, rp, out, clk, idd, vctl) = sr.wrdata(sr.folder() / "loop.dat", 6)
+    events = sr.vcd(sr.folder() / "loop.vcd")
     ring_edges, ref_edges, out_edges = (sr.crossings(t, v, half) for v in (rop, rp, out))
     clk_rise = sr.crossings(t, clk, half)
     clk_fall = sr.crossings(t, clk, half, rising=False)
@@ -261,14 +269,19 @@ def main():
         sr.fail(f"only {len(ref_edges)} reference edges after release")
     delta = np.array([nearest(ring_edges, r) - r for r in ref_edges]) * 1e12    # ring's Nth edge vs reference, ps
 
-    def sample(v, times, after):
-        return np.array([np.interp(x + after, t, v) for x in times])
+    def sample(node, times):
+        """The digital node's value just before each of these times (from its recorded changes)."""
+        when, value = events[node]
+        index = np.searchsorted(when, times, side="right") - 1
+        if np.any(index < 0) or np.any(value[index] < 0):
+            sr.fail(f"the logic's {node} is unknown at a sampled time")
+        return value[index]
 
-    # The integrator after each rising clock edge, and the captured decision.
+    # The integrator and the captured decision, 1 ns after each rising clock edge.
     rises = clk_rise[clk_rise > t_on]
-    word = sum((sample(bit, rises, 1e-9) > half).astype(int) << k for k, bit in enumerate(bits))
+    word = sum(sample(f"q_i{k}", rises + 1e-9).astype(int) << k for k in range(14))
     integ = word / 2 ** FRAC_BITS
-    decisions = (sample(eq, rises, 1e-9) > half).astype(int)
+    decisions = sample("q_earlyq", rises + 1e-9).astype(int)
 
     hold = slice(SETTLE_CYCLES, SETTLE_CYCLES + HOLD_CYCLES)
     t_a, t_b = ref_edges[SETTLE_CYCLES], ref_edges[SETTLE_CYCLES + HOLD_CYCLES]

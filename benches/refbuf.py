@@ -6,12 +6,13 @@ a copy of the mux's reference rail (what they drive in the loop: the rmux block'
 replica of it), clk 5 fF of logic clock. Beside it the ring block runs free at mid-band (band 8: loads
 t1..t7 on; vctl and vfix at the ring's mid-band 0.45 V, scaled with vdd as the replica's divider is),
 its output pair closed on its input pair through a copy of the mux's rail each (the ring inverts once,
-the rails do not), and the edge of one of its inner stage outputs is the yardstick for rp's.
+the rails do not), op and on also carrying the divider's input copies and op the outbuf's first stage,
+as in the loop. The ring's op, the edge the mux sees on fp, is the yardstick for rp's.
 
 Figures:
-  refbuf_rp_rise_ps, refbuf_ring_rise_ps   20-80 % rising edges of rp and of the ring's stage output
+  refbuf_rp_rise_ps, refbuf_ring_rise_ps   20-80 % rising edges of rp and of the ring's op
   refbuf_rp_fall_ps, refbuf_ring_fall_ps   the same, falling
-  refbuf_slew_ratio                       rp's rising 20-80 % time over the ring stage's (1 = the same edge)
+  refbuf_slew_ratio                       rp's rising 20-80 % time over the ring's op's (1 = the same edge)
   refbuf_dp_duty_pct, refbuf_clk_duty_pct duty at vdd/2 of one whole reference cycle
   refbuf_rp_dp_skew_ps                    |rp - dp| at vdd/2 on the rising (reference) edge
   refbuf_power_mw                         refbuf supply power over that cycle
@@ -21,7 +22,7 @@ import numpy as np
 import spicerun as sr
 
 TREF = 4e-9
-RING_STAGE = "xring.s2p"   # an inner stage output of the ring (the ring block's second stage, rail p)
+RING_STAGE = "rop"   # the ring's op: its last stage's output, loaded as in the loop (what the mux sees as fp)
 
 # A copy of one rail of the mux (the rmux block: a reference leg enabled, a ring leg disabled with its input
 # held, the shared node x, the output inverter and one half of the cross-coupled pair as its load): what rp,
@@ -46,6 +47,21 @@ Cc c vss {cw_rmux}
 Cd d vss {cw_rmux}
 Cx x vss {cw_rmux}
 .ends muxrail
+
+* what else the ring's op and on drive in the loop: the divider's copy of the mux's ring rail (its leg
+* input and output inverter), and on op the outbuf's first stage
+.subckt ringload vdd vss in
+Np1 vdd vss a vdd pmos_lvt nfin=4 l=21n
+Np2 x in a vdd pmos_lvt nfin=4 l=21n
+Nn2 x in b vss nmos_lvt nfin=4 l=21n
+Nn1 b vdd vss vss nmos_lvt nfin=4 l=21n
+No1 o x vdd vdd pmos_lvt nfin=4 l=21n
+No2 o x vss vss nmos_lvt nfin=4 l=21n
+Ca a vss {cw_divider}
+Cb b vss {cw_divider}
+Cx x vss {cw_divider}
+Co o vss {cw_divider}
+.ends ringload
 """
 
 
@@ -98,6 +114,13 @@ Vfix vfix 0 {{0.45*vdd/0.7}}
 Xring vddr 0 vctl vfix {tports} rip rin rop ron ring
 Xrp vddr 0 rop rip muxrail
 Xrn vddr 0 ron rin muxrail
+Xdp vddr 0 rop ringload
+Xdn vddr 0 ron ringload
+Nob1 obx rop vddr vddr pmos_lvt nfin=4 l=21n
+Nob2 obx rop 0 0 nmos_lvt nfin=3 l=21n
+Cobx obx 0 {{cw_outbuf}}
+Cwp rop 0 {{cw_mdll}}
+Cwn ron 0 {{cw_mdll}}
 .ic v(rip)={{vdd}} v(rin)=0 v(rop)=0 v(ron)={{vdd}}
 .tran 1p {ring_stop:.6e} uic
 .control

@@ -83,19 +83,22 @@ def run(name, body, title=None):
     times; every rerun is said on standard error and kept in the run folder as NAME.stallK.log."""
     for attempt in range(STALLS + 1):
         path = deck(name, body, title)
-        log = path.with_suffix(".log")
-        with open(log, "w") as out:
-            done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, stdout=out, stderr=subprocess.STDOUT)
+        log, err = path.with_suffix(".log"), path.with_suffix(".err")
+        # ngspice's notes go to stderr, which can land inside a number on stdout: keep the two apart.
+        with open(log, "w") as out, open(err, "w") as errors:
+            done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, stdout=out, stderr=errors)
         text = log.read_text(errors="replace")
-        found = [line.strip() for line in text.split("\n") if ERRORS.search(line)]
-        stalled = "Timestep too small" in text and ".tran" in body and "op failed" not in text
+        found = [line.strip() for line in (text + "\n" + err.read_text(errors="replace")).split("\n") if ERRORS.search(line)]
+        text_all = text + "\n" + err.read_text(errors="replace")
+        stalled = "Timestep too small" in text_all and ".tran" in body and "op failed" not in text_all
         if stalled and attempt < STALLS:
             log.rename(log.with_suffix(f".stall{attempt + 1}.log"))
+            err.rename(err.with_suffix(f".stall{attempt + 1}.err"))
             note(f"ngspice run {name}: the step control stalled ({found[0][:120] if found else ''}); run again with a 3 % smaller largest step")
             body = re.sub(r"(?m)^(\.tran\s+\S+\s+\S+\s+\S+\s+)([\d.]+)p", lambda m: f"{m[1]}{float(m[2]) * 0.97:.4f}p", body)
             continue
         if done.returncode != 0 or found:
-            fail(f"ngspice run {name} failed ({(found or ['exit code %d' % done.returncode])[0][:160]}); see {log}")
+            fail(f"ngspice run {name} failed ({(found or ['exit code %d' % done.returncode])[0][:160]}); see {log} and {err}")
         return text
 
 
@@ -113,6 +116,26 @@ def wrdata(path, columns):
     if data.shape[1] != 2 * columns:
         fail(f"{path} holds {data.shape[1]} columns, not {2 * columns}")
     return data[:, 0], [data[:, 2 * k + 1] for k in range(columns)]
+
+
+def vcd(path):
+    """The value changes of a VCD file that ngspice's eprvcd wrote: {name: (times in s, values)}, scalar nodes."""
+    text = Path(path).read_text()
+    scale = {"fs": 1e-15, "ps": 1e-12, "ns": 1e-9}
+    unit = re.search(r"\$timescale\s+1\s*(fs|ps|ns)\s+\$end", text)
+    if not unit:
+        fail(f"{path} has no timescale that this reader knows")
+    codes = dict(re.findall(r"\$var\s+\w+\s+1\s+(\S+)\s+(\S+)\s+\$end", text))
+    changes = {code: ([], []) for code in codes}
+    now = 0.0
+    for line in text[text.index("$enddefinitions"):].split("\n")[1:]:
+        line = line.strip()
+        if line.startswith("#"):
+            now = int(line[1:]) * scale[unit[1]]
+        elif line[:1] in "01xXzZ" and line[1:] in changes:
+            changes[line[1:]][0].append(now)
+            changes[line[1:]][1].append(1 if line[0] == "1" else 0 if line[0] == "0" else -1)
+    return {codes[code]: (np.array(times), np.array(values)) for code, (times, values) in changes.items()}
 
 
 def crossings(t, v, level, rising=True):

@@ -4,18 +4,20 @@
 * copy of the mux's ring rail and its gate) does from the same instant at the mux's inputs.
 * The core is symmetric in ck and d, so it has no setup time of its own to balance:
 *   catchers  two identical set-reset latches, one set by ckg (ck after the copies), one by d; each holds
-*             its rising edge until a reset pulse on ck's falling edge, so fb may fall at any time;
+*             its rising edge until a reset pulse after ck's falling edge, so fb may fall at any time;
 *   arbiter   two cross-coupled NAND gates on the catchers' outputs: the first to rise wins, whichever
 *             input it is; the loser stays high. a1 high = d (the ring's Nth edge) came first = early;
-*   latches   a master latch samples the arbiter about 20 ps after the ck catcher rose (the arbiter has
-*             resolved by then), a two-inverter delay stage, then the slave (thesis "Reference Buffer,
+*   latches   a master latch samples the arbiter about 40 ps after the ck catcher rose (the arbiter has
+*             resolved by then), a one-inverter delay stage, then the slave (thesis "Reference Buffer,
 *             CML Driver and Multiplying Delay Locked Loop (MDLL)", section 4.1.1: the delay between
 *             master and slave removes the hysteresis); early follows the slave and holds a whole cycle.
 * Every node that ckg's side drives has its twin on d's side with the same load (dummy gates where the
 * ck side alone drives the reset and the latch clock).
 *
-* The copies follow the divider block's fb path as its helper drafted it (devices named beside each copy);
-* check them against the divider block when it is committed.
+* The copies follow the divider block's fb path device for device (names beside each copy), so a change
+* there must be made here too. Systematic skew against the mux at the mux's inputs (bbpd bench): +0.70 ps
+* at N = 18, -0.83 ps at N = 12 (typical); the part that moves with N is the mux legs' response to the
+* ring's edge rate, which the mux itself has too.
 .subckt bbpd vdd vss ck d early
 
 * ---- copy of the divider block's fb path input (its copy of the mux's ring rail, devices NIpfl_*,
@@ -42,23 +44,21 @@ Ng2_n gs vdd vss vss nmos_lvt nfin=2 l=21n       $ series NMOS, the window input
 Ng3_p ckg gn vdd vdd pmos_lvt nfin=2 l=21n       $ gate output inverter (divider Nfbi_p): drives the core as fb drives d
 Ng3_n ckg gn vss vss nmos_lvt nfin=2 l=21n       $ as the PMOS (divider Nfbi_n)
 
-* ---- catchers: NOR set-reset latches, c (set by ckg) and t (set by d): q rises with the input, holds until r
-Ncs1 cn1 ckg vdd vdd pmos_lvt nfin=4 l=21n       $ NOR(ckg, qc) series PMOS: 4 fins so the stack pulls up as fast as one NMOS
-Ncs2 cnb qc cn1 vdd pmos_lvt nfin=4 l=21n        $ NOR(ckg, qc) series PMOS
-Ncs3 cnb ckg vss vss nmos_lvt nfin=2 l=21n       $ NOR(ckg, qc): the set edge's pull-down, 2 fins (offset: matched to the d side)
-Ncs4 cnb qc vss vss nmos_lvt nfin=2 l=21n        $ NOR(ckg, qc): holds cnb low while qc is high
-Ncr1 cn2 r vdd vdd pmos_lvt nfin=4 l=21n         $ NOR(r, cnb) series PMOS
-Ncr2 qc cnb cn2 vdd pmos_lvt nfin=4 l=21n        $ NOR(r, cnb) series PMOS: qc's rising edge
-Ncr3 qc cnb vss vss nmos_lvt nfin=2 l=21n        $ NOR(r, cnb)
-Ncr4 qc r vss vss nmos_lvt nfin=2 l=21n          $ NOR(r, cnb): the reset
-Nts1 tn1 d vdd vdd pmos_lvt nfin=4 l=21n         $ the d side: the same devices as the ck side
-Nts2 tnb qd tn1 vdd pmos_lvt nfin=4 l=21n        $ as the ck side
-Nts3 tnb d vss vss nmos_lvt nfin=2 l=21n         $ as the ck side
-Nts4 tnb qd vss vss nmos_lvt nfin=2 l=21n        $ as the ck side
-Ntr1 tn2 r vdd vdd pmos_lvt nfin=4 l=21n         $ as the ck side
-Ntr2 qd tnb tn2 vdd pmos_lvt nfin=4 l=21n        $ as the ck side
-Ntr3 qd tnb vss vss nmos_lvt nfin=2 l=21n        $ as the ck side
-Ntr4 qd r vss vss nmos_lvt nfin=2 l=21n          $ as the ck side
+* ---- catchers, c (set by ckg) and t (set by d): a node precharged high by the reset, pulled low by the
+* input's rising edge, and held either way by a weak keeper; q = not (that node) rises with the input and
+* holds until the next reset, so fb may fall at any time
+Ncs1 cnb ckg vss vss nmos_lvt nfin=3 l=21n       $ set: the input pulls cnb low (3 fins overpower the keeper's 1-fin, 42 nm PMOS)
+Ncs2 cnb rb vdd vdd pmos_lvt nfin=3 l=21n        $ reset: precharges cnb while rb is low (overpowers the keeper's NMOS)
+Ncs3 qc cnb vdd vdd pmos_lvt nfin=3 l=21n        $ output inverter: qc = not cnb, drives the arbiter and the latch clock
+Ncs4 qc cnb vss vss nmos_lvt nfin=3 l=21n        $ as the PMOS
+Ncs5 cnb qc vdd vdd pmos_lvt nfin=1 l=42n        $ keeper: holds cnb high until set; weak by its length
+Ncs6 cnb qc vss vss nmos_lvt nfin=1 l=42n        $ keeper: holds cnb low after the input falls, until reset
+Nts1 tnb d vss vss nmos_lvt nfin=3 l=21n         $ the d side: the same devices as the ck side
+Nts2 tnb rb vdd vdd pmos_lvt nfin=3 l=21n        $ as the ck side
+Nts3 qd tnb vdd vdd pmos_lvt nfin=3 l=21n        $ as the ck side
+Nts4 qd tnb vss vss nmos_lvt nfin=3 l=21n        $ as the ck side
+Nts5 tnb qd vdd vdd pmos_lvt nfin=1 l=42n        $ as the ck side
+Nts6 tnb qd vss vss nmos_lvt nfin=1 l=42n        $ as the ck side
 
 * ---- arbiter: a1 = NAND(qc, a2), a2 = NAND(qd, a1); the input that rises first pulls its output low
 Na1p1 a1 qc vdd vdd pmos_lvt nfin=2 l=21n        $ NAND a1, input qc
@@ -69,10 +69,14 @@ Na2p1 a2 qd vdd vdd pmos_lvt nfin=2 l=21n        $ NAND a2: as NAND a1
 Na2p2 a2 a1 vdd vdd pmos_lvt nfin=2 l=21n        $ as NAND a1
 Na2n1 a2 qd a2s vss nmos_lvt nfin=3 l=21n        $ as NAND a1
 Na2n2 a2s a1 vss vss nmos_lvt nfin=3 l=21n       $ as NAND a1
-Nb1p e1 a1 vdd vdd pmos_lvt nfin=1 l=21n         $ buffer of a1 for the master latch (e1 = not a1); one fin keeps the arbiter light
-Nb1n e1 a1 vss vss nmos_lvt nfin=1 l=21n         $ as the PMOS
-Nb2p e2 a2 vdd vdd pmos_lvt nfin=1 l=21n         $ dummy on a2, the twin of the a1 buffer
-Nb2n e2 a2 vss vss nmos_lvt nfin=1 l=21n         $ as the PMOS
+Nb1p e1 a1 vdd vdd pmos_lvt nfin=2 l=21n         $ buffer of a1 for the master latch (e1 = not a1); 2 fins drive the master in a few ps
+Nb1n e1 a1 vss vss nmos_lvt nfin=2 l=21n         $ as the PMOS
+Nb2p e2 a2 vdd vdd pmos_lvt nfin=2 l=21n         $ dummy on a2, the twin of the a1 buffer
+Nb2n e2 a2 vss vss nmos_lvt nfin=2 l=21n         $ as the PMOS
+Nde1 e2 vss m1d vdd pmos_lvt nfin=1 l=21n        $ e2's load, twin of the master's open input pass gate (PMOS)
+Nde2 e2 vdd m1d vss nmos_lvt nfin=1 l=21n        $ as above (NMOS)
+Nde3 m2d m1d vdd vdd pmos_lvt nfin=1 l=21n       $ twin of the master's forward inverter, so e2 drives what e1 drives
+Nde4 m2d m1d vss vss nmos_lvt nfin=1 l=21n       $ as the PMOS
 
 * ---- reset pulse on ck's falling edge: r = NOR(ckg, not ckg delayed), about 60 ps long
 Nrd1p k1 ckg vdd vdd pmos_lvt nfin=1 l=21n       $ delay chain input; its twin on d is Ndd1
@@ -89,22 +93,31 @@ Nrn1 rn1 ckg vdd vdd pmos_lvt nfin=2 l=21n       $ NOR(ckg, k5) series PMOS (ckg
 Nrn2 r k5 rn1 vdd pmos_lvt nfin=2 l=21n          $ NOR(ckg, k5) series PMOS
 Nrn3 r ckg vss vss nmos_lvt nfin=1 l=21n         $ NOR(ckg, k5)
 Nrn4 r k5 vss vss nmos_lvt nfin=1 l=21n          $ NOR(ckg, k5)
+Nrb1 rb r vdd vdd pmos_lvt nfin=2 l=21n          $ rb = not r: the catchers' precharge, active low
+Nrb2 rb r vss vss nmos_lvt nfin=2 l=21n          $ as the PMOS
 Ndd1p z1 d vdd vdd pmos_lvt nfin=1 l=21n         $ dummy on d, twin of the delay chain's input
 Ndd1n z1 d vss vss nmos_lvt nfin=1 l=21n         $ as the PMOS
-Ndd2p z2 d vdd vdd pmos_lvt nfin=2 l=21n         $ dummy on d, twin of the NOR's ckg PMOS
-Ndd2n z2 d vss vss nmos_lvt nfin=1 l=21n         $ dummy on d, twin of the NOR's ckg NMOS (with Ndd2p an inverter, so z2 is never left floating)
+Ndd2p z3 d vdd vdd pmos_lvt nfin=2 l=21n         $ dummy on d: a copy of the reset NOR with k5 held at vdd (its level at ck's rising edge)
+Ndd3p z2 vdd z3 vdd pmos_lvt nfin=2 l=21n        $ the copy's series PMOS, off as Nrn2 is at ck's rising edge
+Ndd2n z2 d vss vss nmos_lvt nfin=1 l=21n         $ the copy's NMOS on d, twin of Nrn3
+Ndd3n z2 vdd vss vss nmos_lvt nfin=1 l=21n       $ the copy's NMOS on k5, held on: holds z2 low as r is held
 
-* ---- latch clock: qc delayed by four inverters (about 20 ps: the arbiter resolves first)
-Nm1p w1 qc vdd vdd pmos_lvt nfin=1 l=21n         $ latch clock chain input; its twin on qd is Nqd
-Nm1n w1 qc vss vss nmos_lvt nfin=1 l=21n         $ as the PMOS
-Nm2p w2 w1 vdd vdd pmos_lvt nfin=1 l=21n         $ latch clock chain
-Nm2n w2 w1 vss vss nmos_lvt nfin=1 l=21n         $ as the PMOS
-Nm3p cmb w2 vdd vdd pmos_lvt nfin=2 l=21n        $ cmb = not cm
-Nm3n cmb w2 vss vss nmos_lvt nfin=2 l=21n        $ as the PMOS
+* ---- latch clock: qc delayed by six inverters (about 40 ps at typical): the master samples only after the
+* arbiter has resolved and its decision has reached the master's storage node, even for edges 0.1 ps apart
+Nm1p w1 qc vdd vdd pmos_lvt nfin=1 l=42n         $ latch clock chain input; its twin on qd is Nqd
+Nm1n w1 qc vss vss nmos_lvt nfin=1 l=42n         $ as the PMOS
+Nm2p w2 w1 vdd vdd pmos_lvt nfin=1 l=42n         $ latch clock chain, 42 nm for delay
+Nm2n w2 w1 vss vss nmos_lvt nfin=1 l=42n         $ as the PMOS
+Nm5p w4 w2 vdd vdd pmos_lvt nfin=1 l=42n         $ latch clock chain
+Nm5n w4 w2 vss vss nmos_lvt nfin=1 l=42n         $ as the PMOS
+Nm6p w5 w4 vdd vdd pmos_lvt nfin=1 l=42n         $ latch clock chain
+Nm6n w5 w4 vss vss nmos_lvt nfin=1 l=42n         $ as the PMOS
+Nm3p cmb w5 vdd vdd pmos_lvt nfin=2 l=21n        $ cmb = not cm
+Nm3n cmb w5 vss vss nmos_lvt nfin=2 l=21n        $ as the PMOS
 Nm4p cm cmb vdd vdd pmos_lvt nfin=2 l=21n        $ cm: the master latches on its rising edge
 Nm4n cm cmb vss vss nmos_lvt nfin=2 l=21n        $ as the PMOS
-Nqdp w3 qd vdd vdd pmos_lvt nfin=1 l=21n         $ dummy on qd, twin of the latch clock chain's input
-Nqdn w3 qd vss vss nmos_lvt nfin=1 l=21n         $ as the PMOS
+Nqdp w3 qd vdd vdd pmos_lvt nfin=1 l=42n         $ dummy on qd, twin of the latch clock chain's input
+Nqdn w3 qd vss vss nmos_lvt nfin=1 l=42n         $ as the PMOS
 
 * ---- master latch: transparent while cm is low, holds from cm's rising edge
 Nma1 e1 cm m1 vdd pmos_lvt nfin=1 l=21n         $ master input pass gate, PMOS (on while cm low)
@@ -116,22 +129,18 @@ Nmf2 m3 m2 vss vss nmos_lvt nfin=1 l=21n         $ as the PMOS
 Nmk1 m3 cmb m1 vdd pmos_lvt nfin=1 l=21n          $ master feedback pass gate, PMOS (on while cm high)
 Nmk2 m3 cm m1 vss nmos_lvt nfin=1 l=21n         $ master feedback pass gate, NMOS
 * ---- delay stage between master and slave (removes the hysteresis: the slave's kick cannot reach m1)
-Ndl1 y1 m2 vdd vdd pmos_lvt nfin=1 l=21n         $ delay stage, first inverter
+Ndl1 y1 m2 vdd vdd pmos_lvt nfin=1 l=21n         $ delay stage: one inverter, so that the slave's output is early itself
 Ndl2 y1 m2 vss vss nmos_lvt nfin=1 l=21n         $ as the PMOS
-Ndl3 y2 y1 vdd vdd pmos_lvt nfin=1 l=21n         $ delay stage, second inverter
-Ndl4 y2 y1 vss vss nmos_lvt nfin=1 l=21n         $ as the PMOS
-* ---- slave latch: transparent while cm is high, holds from cm's falling edge
-Nsa1 y2 cmb s1 vdd pmos_lvt nfin=1 l=21n          $ slave input pass gate, PMOS (on while cm high)
-Nsa2 y2 cm s1 vss nmos_lvt nfin=1 l=21n         $ slave input pass gate, NMOS
-Nsi1 s2 s1 vdd vdd pmos_lvt nfin=1 l=21n         $ slave forward inverter
-Nsi2 s2 s1 vss vss nmos_lvt nfin=1 l=21n         $ as the PMOS
-Nsf1 s3 s2 vdd vdd pmos_lvt nfin=1 l=21n         $ slave feedback inverter
-Nsf2 s3 s2 vss vss nmos_lvt nfin=1 l=21n         $ as the PMOS
-Nsk1 s3 cm s1 vdd pmos_lvt nfin=1 l=21n         $ slave feedback pass gate, PMOS (on while cm low)
-Nsk2 s3 cmb s1 vss nmos_lvt nfin=1 l=21n          $ slave feedback pass gate, NMOS
-* ---- output: e1 = not a1, m2 = a1, y2 = a1, s2 = not a1, early = a1 (high when d came first)
-Nob1 early s2 vdd vdd pmos_lvt nfin=2 l=21n      $ output driver into the logic's capture flop and wire
-Nob2 early s2 vss vss nmos_lvt nfin=2 l=21n      $ as the PMOS
+* ---- slave latch: transparent while cm is high, holds from cm's falling edge; its output is early
+Nsa1 y1 cmb s1 vdd pmos_lvt nfin=1 l=21n         $ slave input pass gate, PMOS (on while cm high)
+Nsa2 y1 cm s1 vss nmos_lvt nfin=1 l=21n          $ slave input pass gate, NMOS
+Nsi1 early s1 vdd vdd pmos_lvt nfin=3 l=21n      $ slave forward inverter, drives early: the logic's capture flop and its wire
+Nsi2 early s1 vss vss nmos_lvt nfin=3 l=21n      $ as the PMOS
+Nsf1 s3 early vdd vdd pmos_lvt nfin=1 l=21n      $ slave feedback inverter
+Nsf2 s3 early vss vss nmos_lvt nfin=1 l=21n      $ as the PMOS
+Nsk1 s3 cm s1 vdd pmos_lvt nfin=1 l=21n          $ slave feedback pass gate, PMOS (on while cm low)
+Nsk2 s3 cmb s1 vss nmos_lvt nfin=1 l=21n         $ slave feedback pass gate, NMOS
+* polarity: e1 = not a1, m2 = a1, y1 = not a1, s1 = not a1, early = a1 (high when d came first)
 
 * ---- wire load of the local nets
 C1 arp vss {cw_bbpd}
@@ -144,13 +153,9 @@ C7 hr vss {cw_bbpd}
 C8 gn vss {cw_bbpd}
 C9 gs vss {cw_bbpd}
 C10 ckg vss {cw_bbpd}
-C11 cn1 vss {cw_bbpd}
 C12 cnb vss {cw_bbpd}
-C13 cn2 vss {cw_bbpd}
 C14 qc vss {cw_bbpd}
-C15 tn1 vss {cw_bbpd}
 C16 tnb vss {cw_bbpd}
-C17 tn2 vss {cw_bbpd}
 C18 qd vss {cw_bbpd}
 C19 a1 vss {cw_bbpd}
 C20 a2 vss {cw_bbpd}
@@ -176,8 +181,12 @@ C40 m1 vss {cw_bbpd}
 C41 m2 vss {cw_bbpd}
 C42 m3 vss {cw_bbpd}
 C43 y1 vss {cw_bbpd}
-C44 y2 vss {cw_bbpd}
 C45 s1 vss {cw_bbpd}
-C46 s2 vss {cw_bbpd}
 C47 s3 vss {cw_bbpd}
+C48 rb vss {cw_bbpd}
+C49 w4 vss {cw_bbpd}
+C50 w5 vss {cw_bbpd}
+C51 z3 vss {cw_bbpd}
+C52 m1d vss {cw_bbpd}
+C53 m2d vss {cw_bbpd}
 .ends bbpd

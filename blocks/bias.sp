@@ -1,23 +1,27 @@
-* Sasra bias cell: self-biased current reference (beta multiplier) with start-up.
-* NN2 (8 x NN1) with RB in its source: I*RB = Vgs(NN1) - Vgs(NN2) sets I = 10 uA at typical (I ~ V/R, so
-* the DAC's law, a current times an ideal resistor, follows the ratio of resistors over rscale).
-* ibdac: 10 uA sourced from vdd into the DAC's diode-connected NMOS. vfix: gate voltage of the ring's fixed
-* starving share, a diode-connected NMOS fed 10 uA (about 0.45 V at typical), a mirror for the ring's device.
+* Sasra bias cell: Vgs/R current reference with start-up, 10 uA into the DAC and vfix for the ring.
+* NN1's gate-source voltage stands across RA: I = Vgs(NN1)/RA. The loop NN1 -> b -> NN3 -> PMOS diode c -> NPA
+* holds node a at Vgs(NN1) with the PMOS mirror's current I; NPB feeds NN1 the same I. At 0.7 V every device
+* keeps >= 0.25 V across it. I*R is nearly flat in temperature (-0.1 %/K: NN1's Vgs falls slowly; this kit's
+* lvt models have no kt1) and follows rscale to -3..+4 % (Vgs moves a little with I), so the DAC's law, the
+* current times another ideal resistor, holds over the corners.
 .subckt bias vdd vss ibdac vfix
-NP2 vbp vbp vdd vdd pmos_lvt nfin=4 l=84n    $ PMOS mirror diode; 84 nm for matching and output resistance
-NP1 vbn vbp vdd vdd pmos_lvt nfin=4 l=84n    $ mirror into the NMOS diode branch
-NN1 vbn vbn vss vss nmos_lvt nfin=2 l=84n    $ 1x NMOS diode of the multiplier
-NN2 vbp vbn nr vss nmos_lvt nfin=16 l=84n    $ 8x NMOS with RB: the Vgs difference across RB sets the current
-RB nr vss {12e3*rscale}                       $ 12 k: 10 uA at typical
-NP3 ibdac vbp vdd vdd pmos_lvt nfin=4 l=84n  $ output: 10 uA into the DAC
-NP4 vfix vbp vdd vdd pmos_lvt nfin=4 l=84n   $ 10 uA into the vfix diode
-NNF vfix vfix vss vss nmos_lvt nfin=1 l=42n  $ vfix diode: 1 fin at 10 uA gives ~0.45 V at typical
+NPC c c vdd vdd pmos_lvt nfin=4 l=84n        $ PMOS mirror diode, 2.5 uA/fin; 84 nm for matching
+NPA a c vdd vdd pmos_lvt nfin=4 l=84n        $ feeds RA: I = Vgs(NN1)/RA
+NPB b c vdd vdd pmos_lvt nfin=4 l=84n        $ feeds NN1 the same I
+NN1 b a vss vss nmos_lvt nfin=8 l=84n        $ the reference Vgs (~0.28 V at 1.25 uA/fin, moderate inversion:
+*                                              more fins flatten rscale tracking but steepen the temperature slope)
+RA a vss {31e3*rscale}                        $ 31 k: 10 uA at typical
+NN3 c b vss vss nmos_lvt nfin=2 l=84n        $ closes the loop: b high -> more current in NPC -> a up -> b down
+CB b vss {50e-15*cscale}                      $ dominant pole of the loop (b is its high-impedance node)
+NP3 ibdac c vdd vdd pmos_lvt nfin=4 l=84n    $ output: 10 uA into the DAC's diode (ibdac sits near 0.33 V)
+NP4 vfix c vdd vdd pmos_lvt nfin=9 l=84n     $ 22.5 uA into the vfix diode
+NNF vfix vfix vss vss nmos_lvt nfin=2 l=42n  $ vfix diode, 11 uA/fin: ~0.45 V at typical; 2 fins: sigma(Vt) 10 mV
 CF vfix vss {100e-15*cscale}                  $ holds vfix against the ring's gate kicks
-RS vdd s {500e3*rscale}                       $ start-up: pulls s high (1.4 uA) while the core is off
-NS2 s vbn vss vss nmos_lvt nfin=2 l=21n      $ start-up: pulls s low once the core runs (vbn ~ 0.35 V)
-NS1 vbp s vss vss nmos_lvt nfin=1 l=21n      $ start-up: pulls vbp low (turns the PMOS on) while s is high
-C1 vbp vss {cw_bias}
-C2 vbn vss {cw_bias}
-C3 nr vss {cw_bias}
+RS vdd s {1e6*rscale}                         $ start-up: pulls s high (0.7 uA) while the core is off
+NS2 s a vss vss nmos_lvt nfin=2 l=21n        $ start-up: pulls s low once a reaches Vgs (core running)
+NS1 c s vss vss nmos_lvt nfin=1 l=84n        $ start-up: pulls c low (PMOS on) while s is high; off at s ~ 10 mV
+C1 a vss {cw_bias}
+C2 b vss {cw_bias}
+C3 c vss {cw_bias}
 C4 s vss {cw_bias}
 .ends bias

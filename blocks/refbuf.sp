@@ -6,7 +6,10 @@
 * A phase splitter makes the complementary pair sa (= m) and sb (= not m), pulled together by a weak
 * cross-coupled pair. Two identical copies of one starved ring stage take that pair: copy A gives rp rn for
 * the mux, copy B gives dp for the detector (its complement dn carries a copy of the mux's rn load), so rp
-* and dp are the same edge through the same stage and the same load. The replica's starving gates sit
+* and dp are the same edge through the same stage and the same load. Each copy's outputs carry what the
+* ring's op and on carry in the loop besides the mux (the divider's input copies, the outbuf on op) and
+* band 8's loads, so that rp's edge is the edge the mux sees on fp at mid-band (refbuf bench: 20-80 % rise
+* within 7 % of the ring's op at typical). The replica's starving gates sit
 * at vbias, an internal resistive divider near the ring's mid-band point (0.45 V at 0.7 V), whose ratio
 * does not move with rscale. clk has its own buffer from m, so the logic's load is off the matched taps.
 .subckt refbuf vdd vss xin rp rn dp clk
@@ -25,14 +28,14 @@ Nn3 o3 o2 vss vss nmos_lvt nfin=3 l=21n          $ as the PMOS
 Np4 m o3 vdd vdd pmos_lvt nfin=8 l=21n           $ drives the splitter and the clk buffer
 Nn4 m o3 vss vss nmos_lvt nfin=7 l=21n           $ PMOS one fin wider for equal rise and fall
 * ---- phase splitter: sa = m through two inverters, sb = not m through a pass gate and one inverter
-Np5 ma m vdd vdd pmos_lvt nfin=5 l=21n           $ path a, first inverter: its delay matches the pass gate of path b
-Nn5 ma m vss vss nmos_lvt nfin=4 l=21n           $ as the PMOS
-Np6 sa ma vdd vdd pmos_lvt nfin=16 l=21n         $ path a driver: two replica stages' inputs (80 fins at 42 nm), with a ring-like edge
-Nn6 sa ma vss vss nmos_lvt nfin=14 l=21n          $ as the PMOS
-Ntgn mb vdd m vss nmos_lvt nfin=4 l=21n          $ path b pass gate, always on: the delay of one inverter, no inversion
-Ntgp mb vss m vdd pmos_lvt nfin=4 l=21n          $ as the NMOS
-Np7 sb mb vdd vdd pmos_lvt nfin=16 l=21n          $ path b driver, as path a's
-Nn7 sb mb vss vss nmos_lvt nfin=14 l=21n          $ as the PMOS
+Np5 ma m vdd vdd pmos_lvt nfin=7 l=21n           $ path a, first inverter: its delay matches the pass gate of path b
+Nn5 ma m vss vss nmos_lvt nfin=6 l=21n           $ as the PMOS
+Np6 sa ma vdd vdd pmos_lvt nfin=24 l=21n         $ path a driver: two replica stages' inputs (80 fins at 42 nm), with a ring-like edge
+Nn6 sa ma vss vss nmos_lvt nfin=20 l=21n          $ as the PMOS
+Ntgn mb vdd m vss nmos_lvt nfin=6 l=21n          $ path b pass gate, always on: the delay of one inverter, no inversion
+Ntgp mb vss m vdd pmos_lvt nfin=6 l=21n          $ as the NMOS
+Np7 sb mb vdd vdd pmos_lvt nfin=24 l=21n          $ path b driver, as path a's
+Nn7 sb mb vss vss nmos_lvt nfin=20 l=21n          $ as the PMOS
 Nxa sb sa vdd vdd pmos_lvt nfin=2 l=21n          $ weak cross-coupled pair: pulls sa and sb into complementary timing
 Nxb sb sa vss vss nmos_lvt nfin=2 l=21n          $ as above
 Nxc sa sb vdd vdd pmos_lvt nfin=2 l=21n          $ as above, the other way
@@ -44,8 +47,10 @@ Rb2 vbias vss {100k*rscale}                      $ bottom; the ratio, not rscale
 Cb vbias vss {200f*cscale}                       $ holds vbias through the replica's edges (coupling from the footers' gates)
 
 * ---- replica stage, copy A: rp (rail a, input sb) and rn (rail b, input sa): one stage of the ring block
-* (devices, sizes and lengths as its stage 1), its outputs loaded as a ring stage's at mid-band: the next
-* stage's input and band 8's loads (loads 1..7 on, 8..15 off, each group as one switch and one capacitor)
+* (devices, sizes and lengths as its stages), its outputs loaded as the ring's last stage's op and on are
+* in the loop: beside the mux's leg (the real one, on rp and rn), a copy of the divider's ring-leg input on
+* each, the outbuf's first stage on rail a (as on op), and band 8's loads (loads 1..7 on, 8..15 off, each
+* group as one switch and one capacitor)
 NRAap rp sb vdd vdd pmos_lvt nfin=20 l=42n       $ ring stage pull-up, not starved (ring Np1p): 20 fins, 42 nm
 NRAan rp sb fa1 vss nmos_lvt nfin=20 l=42n       $ ring stage pull-down (ring Nn1p)
 NRAaf fa1 vbias vss vss nmos_lvt nfin=30 l=42n   $ ring stage fixed starving share (ring Nf1p), gate at the vfix level
@@ -58,15 +63,21 @@ NRAx1 rn rp vdd vdd pmos_lvt nfin=10 l=42n       $ ring stage cross-coupled pair
 NRAx2 rn rp vss vss nmos_lvt nfin=10 l=42n       $ as above (ring Nxn1p)
 NRAx3 rp rn vdd vdd pmos_lvt nfin=10 l=42n       $ as above, the other way (ring Nxp1n)
 NRAx4 rp rn vss vss nmos_lvt nfin=10 l=42n       $ as above (ring Nxn1n)
-NRArpi1 rarpi rp vdd vdd pmos_lvt nfin=16 l=42n  $ the next ring stage's input, less the mux leg's 4 fins that the output drives
-NRArpi2 rarpi rp vss vss nmos_lvt nfin=16 l=42n  $ as the PMOS
+NRArpl1 vdd vss rarpla vdd pmos_lvt nfin=4 l=21n $ copy of the divider's ring-leg input (divider NIpfl_p1, enable held on): the ring's op drives it
+NRArpl2 rarpi rp rarpla vdd pmos_lvt nfin=4 l=21n $ as above (divider NIpfl_p2)
+NRArpl3 rarpi rp rarplb vss nmos_lvt nfin=4 l=21n $ as above (divider NIpfl_n2)
+NRArpl4 rarplb vdd vss vss nmos_lvt nfin=4 l=21n $ as above (divider NIpfl_n1, enable held on)
+NRArpo1 rarpo rp vdd vdd pmos_lvt nfin=4 l=21n   $ copy of the outbuf's first stage (outbuf Np1), which the ring's op drives
+NRArpo2 rarpo rp vss vss nmos_lvt nfin=3 l=21n   $ as above (outbuf Nn1)
 NRArps1 rp vdd rarpc1 vss nmos_lvt nfin=137 l=21n $ band loads 1..7 on (band 8, mid-band): their switches' fins summed
 CRArp1 rarpc1 vss {4.286f*cscale}                $ band loads 1..7: their capacitors summed
 NRArps2 rp vss rarpc2 vss nmos_lvt nfin=257 l=21n $ band loads 8..15 off: their switches summed (drain load)
 CRArp2 rarpc2 vss {7.99f*cscale}                 $ band loads 8..15: their capacitors summed
 RRArp2 rarpc2 vss {1e10*rscale}                  $ DC path for the off loads' node, as in the ring
-NRArni1 rarni rn vdd vdd pmos_lvt nfin=16 l=42n  $ the next ring stage's input, less the mux leg's 4 fins that the output drives
-NRArni2 rarni rn vss vss nmos_lvt nfin=16 l=42n  $ as the PMOS
+NRArnl1 vdd vss rarnla vdd pmos_lvt nfin=4 l=21n $ copy of the divider's ring-leg input (divider NIpfl_p1, enable held on): the ring's on drives it
+NRArnl2 rarni rn rarnla vdd pmos_lvt nfin=4 l=21n $ as above (divider NIpfl_p2)
+NRArnl3 rarni rn rarnlb vss nmos_lvt nfin=4 l=21n $ as above (divider NIpfl_n2)
+NRArnl4 rarnlb vdd vss vss nmos_lvt nfin=4 l=21n $ as above (divider NIpfl_n1, enable held on)
 NRArns1 rn vdd rarnc1 vss nmos_lvt nfin=137 l=21n $ band loads 1..7 on (band 8, mid-band): their switches' fins summed
 CRArn1 rarnc1 vss {4.286f*cscale}                $ band loads 1..7: their capacitors summed
 NRArns2 rn vss rarnc2 vss nmos_lvt nfin=257 l=21n $ band loads 8..15 off: their switches summed (drain load)
@@ -85,15 +96,21 @@ NDAx1 dn dp vdd vdd pmos_lvt nfin=10 l=42n       $ as copy A
 NDAx2 dn dp vss vss nmos_lvt nfin=10 l=42n       $ as copy A
 NDAx3 dp dn vdd vdd pmos_lvt nfin=10 l=42n       $ as copy A
 NDAx4 dp dn vss vss nmos_lvt nfin=10 l=42n       $ as copy A
-NDAdpi1 dadpi dp vdd vdd pmos_lvt nfin=16 l=42n  $ as copy A
-NDAdpi2 dadpi dp vss vss nmos_lvt nfin=16 l=42n  $ as copy A
+NDAdpl1 vdd vss dadpla vdd pmos_lvt nfin=4 l=21n $ copy of the divider's ring-leg input (divider NIpfl_p1, enable held on): the ring's op drives it
+NDAdpl2 dadpi dp dadpla vdd pmos_lvt nfin=4 l=21n $ as above (divider NIpfl_p2)
+NDAdpl3 dadpi dp dadplb vss nmos_lvt nfin=4 l=21n $ as above (divider NIpfl_n2)
+NDAdpl4 dadplb vdd vss vss nmos_lvt nfin=4 l=21n $ as above (divider NIpfl_n1, enable held on)
+NDAdpo1 dadpo dp vdd vdd pmos_lvt nfin=4 l=21n   $ copy of the outbuf's first stage (outbuf Np1), which the ring's op drives
+NDAdpo2 dadpo dp vss vss nmos_lvt nfin=3 l=21n   $ as above (outbuf Nn1)
 NDAdps1 dp vdd dadpc1 vss nmos_lvt nfin=137 l=21n $ as copy A
 CDAdp1 dadpc1 vss {4.286f*cscale}                $ band loads 1..7: their capacitors summed
 NDAdps2 dp vss dadpc2 vss nmos_lvt nfin=257 l=21n $ as copy A
 CDAdp2 dadpc2 vss {7.99f*cscale}                 $ band loads 8..15: their capacitors summed
 RDAdp2 dadpc2 vss {1e10*rscale}                  $ DC path for the off loads' node, as in the ring
-NDAdni1 dadni dn vdd vdd pmos_lvt nfin=16 l=42n  $ as copy A
-NDAdni2 dadni dn vss vss nmos_lvt nfin=16 l=42n  $ as copy A
+NDAdnl1 vdd vss dadnla vdd pmos_lvt nfin=4 l=21n $ copy of the divider's ring-leg input (divider NIpfl_p1, enable held on): the ring's on drives it
+NDAdnl2 dadni dn dadnla vdd pmos_lvt nfin=4 l=21n $ as above (divider NIpfl_p2)
+NDAdnl3 dadni dn dadnlb vss nmos_lvt nfin=4 l=21n $ as above (divider NIpfl_n2)
+NDAdnl4 dadnlb vdd vss vss nmos_lvt nfin=4 l=21n $ as above (divider NIpfl_n1, enable held on)
 NDAdns1 dn vdd dadnc1 vss nmos_lvt nfin=137 l=21n $ as copy A
 CDAdn1 dadnc1 vss {4.286f*cscale}                $ band loads 1..7: their capacitors summed
 NDAdns2 dn vss dadnc2 vss nmos_lvt nfin=257 l=21n $ as copy A
@@ -153,4 +170,14 @@ C31 dadpc2 vss {cw_refbuf}
 C32 dadni vss {cw_refbuf}
 C33 dadnc1 vss {cw_refbuf}
 C34 dadnc2 vss {cw_refbuf}
+C35 rarpla vss {cw_refbuf}
+C36 rarplb vss {cw_refbuf}
+C37 rarpo vss {cw_refbuf}
+C38 rarnla vss {cw_refbuf}
+C39 rarnlb vss {cw_refbuf}
+C40 dadpla vss {cw_refbuf}
+C41 dadplb vss {cw_refbuf}
+C42 dadpo vss {cw_refbuf}
+C43 dadnla vss {cw_refbuf}
+C44 dadnlb vss {cw_refbuf}
 .ends refbuf

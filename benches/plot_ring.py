@@ -1,0 +1,61 @@
+#!/usr/bin/env python3
+"""Draw the ring's tuning ranges from the ring bench's CSV: plot_ring.py CSV [CSV ...] PNG [RUN].
+
+For every band the frequencies at the two held DAC codes (2 and 29) are drawn as a bar from one to the other,
+against the band; with two or more CSVs (the two temperatures of a run, say) the bars stand side by side. The
+dashed lines are the range the loop must cover with its 5 % margin (3.0/1.05 GHz and 4.5 x 1.05 GHz). The
+title names the corner and temperatures read from the CSVs, and RUN (the run's name, for instance its
+sign-off command) when it is given.
+"""
+import csv
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+COLOURS = ["#4a7ab5", "#d08a3a", "#5aa05a", "#a05aa0"]
+
+
+def main():
+    args = sys.argv[1:]
+    out = next((i for i, a in enumerate(args) if a.lower().endswith(".png")), None)
+    if not out or len(args) - out > 2:
+        print("usage: plot_ring.py CSV [CSV ...] PNG [RUN]", file=sys.stderr)
+        sys.exit(2)
+    sets = []
+    for path in args[:out]:
+        rows = list(csv.DictReader(open(path)))
+        if len(rows) != 16:
+            print(f"{path}: {len(rows)} bands, 16 expected", file=sys.stderr)
+            sys.exit(1)
+        sets.append(rows)
+    fig, ax = plt.subplots(figsize=(5.4, 3.5), dpi=100)
+    width = 0.8 / len(sets)
+    for n, rows in enumerate(sets):
+        x = [int(r["band"]) - 0.4 + width * (n + 0.5) for r in rows]
+        lo = [float(r["f_code2_ghz"]) for r in rows]
+        hi = [float(r["f_code29_ghz"]) for r in rows]
+        ax.bar(x, [h - l for l, h in zip(lo, hi)], bottom=lo, width=0.9 * width, color=COLOURS[n % 4],
+               label=f"{rows[0]['temp_c']} C, codes 2 to 29")
+    ax.axhline(3.0 / 1.05, ls="--", lw=0.8, color="#b54a4a", label="3.0/1.05 and 4.5x1.05 GHz")
+    ax.axhline(4.5 * 1.05, ls="--", lw=0.8, color="#b54a4a")
+    ax.set_yscale("log")
+    ax.set_yticks([1.5, 2, 2.5, 3, 4, 5, 6, 7, 8])
+    ax.set_yticklabels(["1.5", "2", "2.5", "3", "4", "5", "6", "7", "8"])
+    ax.minorticks_off()
+    ax.set_xticks(range(0, 16))
+    ax.set_xlabel("band (15 = no load)")
+    ax.set_ylabel("ring frequency (GHz)")
+    corners = sorted({r["corner"] for rows in sets for r in rows})
+    run = f"\n{args[out + 1]}" if len(args) > out + 1 else ""
+    ax.set_title(f"Ring tuning at {', '.join(corners)}{run}", fontsize=8)
+    ax.legend(fontsize=7, loc="upper left")
+    ax.grid(axis="y", lw=0.3)
+    fig.tight_layout()
+    fig.savefig(args[out])
+
+
+if __name__ == "__main__":
+    main()

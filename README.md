@@ -23,7 +23,32 @@ phase-domain model, a register map, C bring-up code and a datasheet (all three t
 
 ## Results
 
-RESULTS_TABLE
+Status: the first transistor loop (issue "The whole loop in first-cut transistors, locked at typical").
+Every figure names the run that made it; runs are `signoff sim signoff/sasra.toml BENCH --corner NAME` on the
+blocks as committed, on 2026-12-20, unless the row says otherwise.
+
+| Specification row | Limit | Result | Run |
+|---|---|---|---|
+| range_low (ring.f_lo_ghz) | at most 3.0 GHz | met: 1.67 to 2.59 GHz | `ring`, all three corners at 0 and 100 °C |
+| range_high (ring.f_hi_ghz) | at least 4.5 GHz | met: 4.96 to 7.77 GHz | `ring`, as above |
+| band_overlap (ring.overlap_pct) | at least 5 % | met: 9.3 to 12.5 % | `ring`, as above |
+| loop_lock_typical, loop_lock (loop.locked) | 1 | LOOP_LOCK | LOOP_RUN |
+| power (loop.power_mw), typical, 4 GHz | at most 12 mW | LOOP_POWER | LOOP_RUN |
+| realigned_cycle (loop.rl_err_ps) | at most 8 ps | pending: the detector's 3-sigma offset is not applied yet; without it LOOP_RLERR | LOOP_RUN |
+| model_match, jitter, bandwidth, lock_time, ramp_*, bringup_*, logic_setup/hold/drc | | pending: the model, the rest of the logic, the bring-up and the flow are not built | `signoff/pending` |
+| logic_bench (logic.failures) | 0 | met: 0 failures in 119 cases | `logic` (`tb/run.sh`) |
+
+Block figures (not rows of the specification):
+
+| Block | Figure | Result | Run |
+|---|---|---|---|
+| ring | fine span over codes 2..29; band step; power at 4 GHz (typical) | 15.7 to 26.3 %; 6.2 to 6.7 %; 0.57 mW | `ring`, all corners |
+| dac | step; worst DNL (static); poles at tt / ss / ff | 9.74 mV; 0.034 code; 6.9 and 12.6 / 5.3 and 8.1 / 10.4 and 19.8 MHz | `dac` at each corner, run on this DAC's file through a scratch configuration before it replaced the first DAC |
+| loop, behavioural blocks | locked; realigned-cycle error | 1; 1.5 ps | `loop_fast` at typical (`make fast`) |
+| all | MOS devices in the loop | 563 (ring 108, divider 118, dac 87, bbpd 100, refbuf 86, rmux 46, bias 10, outbuf 8) | `grep -c '^N' blocks/*.sp` |
+
+The tuning curves at typical are in `doc/plots/ring_tuning_tt.png`, drawn by `benches/plot_ring.py` from the
+`ring` run at typical.
 
 Every figure above names the run that made it; `signoff/pending` lists every row not met and every part of the
 specification not built yet, each with its reason. Only the last line `SIGNOFF PASS` of `signoff run` is a

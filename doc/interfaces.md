@@ -58,6 +58,13 @@ ring's Nth edge and the reference edge reach the mux together.
 
 ## Simulation
 - Corners are those of the locked limits: `tt_0p70v_25c`, `ss_0p665v_100c`, `ff_0p735v_0c`.
+- Device budget: the transistor loop simulates every block at a 1 ps step for about 70 reference cycles at
+  each corner, and ngspice evaluates every BSIM-CMG device at every point (about 9 us a device an iteration
+  here), so the loop's MOS count sets CI's time. The loop is held near 500 MOS devices; count a block's with
+  `grep -c '^N' blocks/<block>.sp`. Budgets: ring 110, divider 120, dac 100, bbpd 60, refbuf 50, rmux 30,
+  outbuf 10, bias 15 (the first cut's bbpd, refbuf and rmux are still over theirs: see signoff/pending).
+- The loop's decks have no operating point (the divider's dynamic flops, the ring's balance): they start
+  from a power-up (`uic`) with the ring kicked and the bias and DAC preset (benches/loop.py).
 - Transient: trap, a step of 1 ps or less (`.tran 1p ...`), one thread a run, limits by cycle count.
 - ASAP7 aborts can exit 0: read the log for `aborted` or `Timestep too small`.
 
