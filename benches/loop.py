@@ -46,6 +46,7 @@ PHASE_ERROR_PS = 12.0        # the reference edge reaches the mux this long afte
 MID_CODE = 15.5
 BAND_RATIO = 1.067           # the band plan's step (Sasra architecture, Band plan)
 RAIL_CODES = (1.0, 30.0)     # the integrator's rails (rtl/sasra_loop_cosim.sv: 512 and 15360 LSB)
+PASS1_CYCLES = 8             # pass 1: the reference buffer starts and the ring's Nth edges are found
 OPEN_LOOP_NS = 3.0           # open-loop runs: power-up, then the ring's edges over the last 1.5 ns
 LOCK_DELTA_PS = 9.75         # half a DAC code of per-cycle error (Sasra architecture, Budgets: 19.5 ps a code)
 STEP_PS = 1.0                # largest time step (kit notes: ASAP7 needs 1 ps or less)
@@ -225,7 +226,7 @@ def main():
     sr.note(f"preset: integrator {preload / 2 ** FRAC_BITS:.4f} codes, DAC {reset_code} in reset, vctl {vctl0 * 1e3:.1f} mV")
 
     # Pass 1: logic held in reset at the preset, realignment off: when do the ring's Nth edges fall?
-    t_pass1 = 5 * TREF
+    t_pass1 = PASS1_CYCLES * TREF
     body = "\n".join([
         common(0.0, includes), preset_ic, logic_block(lib, preload, band, n, t_pass1, t_pass1),
         f".tran {STEP_PS}p {t_pass1 * 1e9:.4f}n 0 {STEP_PS}p uic",
@@ -235,9 +236,13 @@ def main():
     t, (rop, rp, fb) = sr.wrdata(sr.folder() / "pass1.dat", 3)
     half = vdd / 2
     ring_edges, ref_edges, fb_edges = (sr.crossings(t, v, half) for v in (rop, rp, fb))
-    fb_edges = fb_edges[fb_edges > 2.5 * TREF]
-    if len(fb_edges) < 1 or len(ref_edges) < 3:
-        sr.fail("pass 1 shows no fb pulse or no reference edge: the divider or the reference buffer does not run")
+    if len(ref_edges) < 2:
+        sr.fail(f"pass 1 shows {len(ref_edges)} reference edges in {PASS1_CYCLES} cycles: the reference buffer does not run")
+    # The reference buffer's self-bias takes up to a few cycles to start from power-up (longest at the slow
+    # corner): align to a ring edge a half cycle after its second edge, and not before 2.5 cycles.
+    fb_edges = fb_edges[fb_edges > max(2.5 * TREF, ref_edges[1] + 0.5 * TREF)]
+    if len(fb_edges) < 1:
+        sr.fail("pass 1 shows no fb pulse after the reference buffer started: the divider does not run")
     t_nth = ring_edges[ring_edges < fb_edges[0]][-1]       # the ring's Nth edge that made this fb pulse
     period = float(np.mean(np.diff(ring_edges[ring_edges > 2 * TREF])))
     t_on = t_nth - 0.45 * TREF                               # realignment on, logic released, window closed

@@ -2,31 +2,39 @@
 * from n4..n0), the realignment select window, the detector's feedback edge and the ring clock / 4.
 *
 * Input: one copy of the multiplexer's ring rail (ring leg on, reference leg held off with its input at
-* vss, 4/4-fin output inverter) takes ckp to rr; rr carries the fb gate and the 2/2-fin inverter ckb,
-* the load the detector's clock path repeats. ckn carries one 4/4-fin inverter, the same gate load as
-* the rail's input, and its output ck (ckp's phase) clocks the counter.
+* vss, 4/4-fin output inverter) takes ckp to rr. rr carries the fb gate and a 2/2-fin inverter (ckb,
+* which drives nothing): the load that the detector's clock path repeats. ckn carries one 3/3-fin
+* inverter and one 3-fin gate of the window, about the rail's 4/4-fin input; the inverter's output ck
+* (ckp's phase) clocks the counter and cnt.
 *
-* Counter (no binary state: N = 12 + 4 n4 + 2 n1 + n0 over 12..18, where n3 = n2 = not n4, so n2 and n3
-* carry no information and are not used). A is a three-flop shift register on ck whose feedback gives a
-* cycle of 3, 4 or 5 ring periods (states a1a2a3: 100 010 001; 100 110 011 001; 100 110 111 011 001).
-* B is two ripple toggle flops clocked by A's cycle end (a3 falling): four slots X Y Z W. The slot's
-* literal picks A's length: X and Y 3 + 2 n4, Z 3 + 2 n1, W 3 + n0, so four A cycles are N ring periods.
-* Feedback a1' = not g, g = a2 (a3 + m + w) + m a1, with m = not(slot literal) (3 periods) and w = slot W
-* (4 instead of 5). The slot literal mb comes from the n ports through four transmission gates.
-* p = (A in 001) and (slot W): high through the ring period that ends on the Nth rising edge.
-* Every state runs into the N cycle within two B rounds. Flop outputs (plain TSPC, inverting):
-* s2 = not a1, s0 = a2, s3 = not a3, s4 = B's first bit, s1 = B's second bit (s4b, s1b their
-* complements). The benches' preset "state 3" (s0 = s1 = 1, s2 = s3 = s4 = 0, p = 0) is A = 111 in
-* slot W, two ring edges before the terminal period at every N.
+* Counter. Over 12..18, n3 = n2 = not n4, so N = 12 + 4 n4 + 2 n1 + n0; n2 and n3 carry nothing and are
+* not used. A: three TSPC flops on ck, a shift register whose feedback makes a cycle of 3, 4 or 5 ring
+* periods (a1a2a3: 100 010 001 / 100 110 011 001 / 100 110 111 011 001), a1' = not g,
+* g = a2 (a3 + m + w) + m a1: m = 1 gives 3 periods, m = w = 0 gives 5, w = 1 gives 4. B: two ripple
+* toggle flops, the first clocked when a3 falls (A's cycle end): four slots X Y Z W, whose literal
+* mb = not m (four transmission gates from the n ports: n4, n4, n1, n0) sets A's length to
+* 3 + 2 n4, 3 + 2 n4, 3 + 2 n1 and 3 + n0 (w = 1 in slot W), so that four A cycles are N ring periods.
+* The terminal period (the one that ends on the Nth rising edge) is A in 001 in slot W. From any state
+* the count is in this cycle after at most 18 ring edges. No binary count exists: the nodes named
+* s0..s4 are the flop outputs s0 = a2, s1 = B's second bit, s2 = not a1, s3 = not a3, s4 = B's first
+* bit (s1b, s4b their complements), chosen so that the benches' preset "state 3" (s0 = s1 = 1, others
+* 0) is A = 111 in slot W, two ring edges before the terminal period at every N, with B's clocks low.
 *
-* Window (interface conventions, section The select window): xb falls when ckb rises (the ring leg's
-* falling edge) while p is high, and is reset high while ck is low and p is low. fb = rr and w, w = not
-* xb; fb itself, one slow inverter later (wdb), pulls xb high and so closes the window. sel = w and
-* rl_en. cnt = ring / 4: two toggle flops, the second one's output is the port.
+* Window (interface conventions, section The select window): xb (low = open) is pulled down through a
+* five-high stack while ckn is high (the ring leg low) in the terminal period: it opens on the ring
+* leg's falling edge before the Nth rising edge. It closes when slot W ends: s4 rises two flop delays
+* after the Nth edge (A3, then B's first flop) and s4b pulls xb up, so the closing tracks the flops.
+* w = not xb; fb = rr and w (rises with the Nth edge, falls when the window closes); sel = not xb,
+* its pull-up taken from rl_en, so that rl_en = 0 holds sel at 0 with no gate of its own.
+* At N = 18 (4.5 GHz) the window at the multiplexer's legs, ff / tt / ss: opens 76 / 74 / 68 ps before the
+* Nth edge, shut 62 / 76 / 97 ps after it, free of the ring leg 45 / 30 / 7 ps before its next falling edge.
+* The counter and cnt count right to at least 12 GHz at every corner (div bench).
 *
-* Trades for the budget: no keepers (every flop is refreshed within a few ring periods; the benches
-* preset the counter with .ic), no clock buffer beyond the balancing inverter, the closing delay is a
-* single slow inverter.
+* Trades for the budget, acceptable for a first cut: no keepers on the flops (each is rewritten within
+* a few ring periods, B's within two A cycles, about 2 ns at most) and the operating point is defined by
+* 1 Gohm bleed resistors on the dynamic nodes instead; no clock buffer (the balancing inverter drives
+* the clocks); the closing delay is that of two flops, not a matched delay, so the window spreads with
+* the gates over the corners (about 1.6:1), as in the first version; sel's pull-up draws from rl_en.
 .subckt divider vdd vss ckp ckn n0 n1 n2 n3 n4 rl_en sel fb cnt
 * ---- input: copy of the mux's ring rail p (see the multiplexer's header), select held on the ring
 NIpfl_p1 vdd vss xr_af vdd pmos_lvt nfin=4 l=21n         $ ring leg enable PMOS, held on (gate vss); 4 fins as in the mux
@@ -39,7 +47,7 @@ NIprl_n2 xr vss xr_br vss nmos_lvt nfin=4 l=21n          $ reference leg input N
 NIprl_n1 xr_br vss vss vss nmos_lvt nfin=4 l=21n         $ reference leg enable NMOS, held off (gate vss); 4 fins as in the mux
 NIpo_p rr xr vdd vdd pmos_lvt nfin=4 l=21n               $ rail output inverter, 4/4 fins as in the mux
 NIpo_n rr xr vss vss nmos_lvt nfin=4 l=21n               $ as the PMOS
-Nckb_p ckb rr vdd vdd pmos_lvt nfin=2 l=21n              $ 2/2 fins: part of rr's load that the detector's copy repeats; opens the window
+Nckb_p ckb rr vdd vdd pmos_lvt nfin=2 l=21n              $ 2/2 fins: rr's load that the detector's copy repeats; its output drives nothing
 Nckb_n ckb rr vss vss nmos_lvt nfin=2 l=21n              $ as the PMOS
 Nck_p ck ckn vdd vdd pmos_lvt nfin=3 l=21n               $ balancing load on ckn: 3/3 fins plus the window's 3-fin gate = the rail's 4/4-fin input; the counter clock
 Nck_n ck ckn vss vss nmos_lvt nfin=3 l=21n               $ as the PMOS
@@ -95,7 +103,7 @@ Nfa3_n9 fa3_w fa3_b vss vss nmos_lvt nfin=1 l=21n        $ stage 3 pull-down
 Nfb0_p1 fb0_u s4 vdd vdd pmos_lvt nfin=1 l=21n           $ toggle: D = own output
 Nfb0_p2 fb0_a s3 fb0_u vdd pmos_lvt nfin=1 l=21n         $ stage 1 clock (s3)
 Nfb0_n3 fb0_a s4 vss vss nmos_lvt nfin=1 l=21n           $ stage 1 pull-down
-Nfb0_p4 fb0_b s3 vdd vdd pmos_lvt nfin=2 l=21n           $ stage 2 precharge
+Nfb0_p4 fb0_b s3 vdd vdd pmos_lvt nfin=2 l=21n           $ stage 2 precharge; 2 fins in stages 2 and 3: the window closes through this flop
 Nfb0_n5 fb0_b fb0_a fb0_v vss nmos_lvt nfin=2 l=21n      $ stage 2 evaluate
 Nfb0_n6 fb0_v s3 vss vss nmos_lvt nfin=2 l=21n           $ stage 2 foot
 Nfb0_p7 s4 fb0_b vdd vdd pmos_lvt nfin=2 l=21n           $ stage 3 pull-up
@@ -110,11 +118,11 @@ Nfb1_n6 fb1_v s4 vss vss nmos_lvt nfin=1 l=21n           $ stage 2 foot
 Nfb1_p7 s1 fb1_b vdd vdd pmos_lvt nfin=1 l=21n           $ stage 3 pull-up
 Nfb1_n8 s1 s4 fb1_w vss nmos_lvt nfin=1 l=21n            $ stage 3 clock
 Nfb1_n9 fb1_w fb1_b vss vss nmos_lvt nfin=1 l=21n        $ stage 3 pull-down
-Ns0i_p s0b s0 vdd vdd pmos_lvt nfin=1 l=21n              $ not a2, settled a period before the window opens
+Ns0i_p s0b s0 vdd vdd pmos_lvt nfin=1 l=21n              $ not a2 for the window's stack, settled half a period before it opens
 Ns0i_n s0b s0 vss vss nmos_lvt nfin=1 l=21n              $ as the PMOS
-Ns4i_p s4b s4 vdd vdd pmos_lvt nfin=1 l=21n              $ complement for the transmission gates
+Ns4i_p s4b s4 vdd vdd pmos_lvt nfin=1 l=21n              $ complement for the transmission gates, the window's stack and its closing
 Ns4i_n s4b s4 vss vss nmos_lvt nfin=1 l=21n              $ as the PMOS
-Ns1i_p s1b s1 vdd vdd pmos_lvt nfin=1 l=21n              $ complement for the gates, A1's network and p
+Ns1i_p s1b s1 vdd vdd pmos_lvt nfin=1 l=21n              $ complement for the gates and A1's network
 Ns1i_n s1b s1 vss vss nmos_lvt nfin=1 l=21n              $ as the PMOS
 * slot literal mb: X (s4 s1 = 1 0) and Y (0 0): n4; Z (1 1): n1; W (0 1): n0 (static ports, one fin each)
 Ntg1_n my s4 n1 vss nmos_lvt nfin=1 l=21n                $ my = n1 when s4
@@ -126,8 +134,8 @@ Ntg3_p mb s1b my vdd pmos_lvt nfin=1 l=21n               $ as above
 Ntg4_n mb s1b n4 vss nmos_lvt nfin=1 l=21n               $ mb = n4 when not s1
 Ntg4_p mb s1 n4 vdd pmos_lvt nfin=1 l=21n                $ as above
 * ---- window latch xb (low = open), w, closing, sel
-* xb falls through the set stack when the ring leg is low (ckb) in the terminal period: A in 001
-* (s2 = not a1, fa3_a = not a2, A3's latched input, valid while ck is low) and slot W (s4b, s1).
+* xb falls through the set stack while ckn is high in the terminal period: A in 001 (s2 = not a1,
+* s0b = not a2) and slot W (s4b, s1).
 Nwx_n1 xb ckn wx_m1 vss nmos_lvt nfin=3 l=21n           $ opens: the ring leg low, ckn itself (a rail delay sooner than rr); the late input nearest xb; 3 fins for the stack of five
 Nwx_n2 wx_m1 s0b wx_m2 vss nmos_lvt nfin=3 l=21n         $ not a2
 Nwx_n3 wx_m2 s2 wx_m3 vss nmos_lvt nfin=3 l=21n          $ not a1
@@ -148,7 +156,6 @@ Nft1_n5 ft1_b ft1_a vft vss nmos_lvt nfin=1 l=21n        $ stage 2 evaluate (sha
 Nft1_p7 t1 ft1_b vdd vdd pmos_lvt nfin=1 l=21n           $ stage 3 pull-up
 Nft1_n8 t1 ck ft1_w vss nmos_lvt nfin=1 l=21n            $ stage 3 clock
 Nft1_n9 ft1_w ft1_b vss vss nmos_lvt nfin=1 l=21n        $ stage 3 pull-down
-Nlk_t1 t1 vss vss vss nmos_lvt nfin=1 l=21n             $ leaker: an off NMOS gives the toggle's output a defined DC level (the operating point converges); its nA is nothing against the ps edges
 Nft2_p1 ft2_u cnt vdd vdd pmos_lvt nfin=1 l=21n          $ toggle: D = own output
 Nft2_p2 ft2_a t1 ft2_u vdd pmos_lvt nfin=1 l=21n         $ stage 1 clock (t1)
 Nft2_n3 ft2_a cnt vss vss nmos_lvt nfin=1 l=21n          $ stage 1 pull-down
@@ -158,6 +165,32 @@ Nft2_n6 ft2_v t1 vss vss nmos_lvt nfin=1 l=21n           $ stage 2 foot
 Nft2_p7 cnt ft2_b vdd vdd pmos_lvt nfin=2 l=21n          $ stage 3 pull-up, 2 fins: drives the port
 Nft2_n8 cnt t1 ft2_w vss nmos_lvt nfin=2 l=21n           $ stage 3 clock
 Nft2_n9 ft2_w ft2_b vss vss nmos_lvt nfin=2 l=21n        $ stage 3 pull-down
+* ---- bleed resistors: every dynamic node (each flop's three stage nodes) gets 1 Gohm to vss, xb to vdd
+*      (its shut level), so the
+*      operating point is defined at either clock level without .ic; 0.7 nA moves a node by a few mV in the
+*      longest float (two B slots, about 2 ns), nothing against its edges
+Rb1 s2 vss {1e9*rscale}
+Rb2 s0 vss {1e9*rscale}
+Rb3 s3 vss {1e9*rscale}
+Rb4 s4 vss {1e9*rscale}
+Rb5 s1 vss {1e9*rscale}
+Rb6 t1 vss {1e9*rscale}
+Rb7 cnt vss {1e9*rscale}
+Rb8 fa1_a vss {1e9*rscale}
+Rb9 fa2_a vss {1e9*rscale}
+Rb10 fa3_a vss {1e9*rscale}
+Rb11 fb0_a vss {1e9*rscale}
+Rb12 fb1_a vss {1e9*rscale}
+Rb13 ft1_a vss {1e9*rscale}
+Rb14 ft2_a vss {1e9*rscale}
+Rb15 fa1_b vss {1e9*rscale}
+Rb16 fa2_b vss {1e9*rscale}
+Rb17 fa3_b vss {1e9*rscale}
+Rb18 fb0_b vss {1e9*rscale}
+Rb19 fb1_b vss {1e9*rscale}
+Rb20 ft1_b vss {1e9*rscale}
+Rb21 ft2_b vss {1e9*rscale}
+Rb22 xb vdd {1e9*rscale}
 * ---- wire load on every local net
 C1 ck vss {cw_divider}
 C2 ckb vss {cw_divider}

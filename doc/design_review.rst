@@ -16,8 +16,10 @@ A divider that drops edges there makes the count read low, and the search climbs
 
 Rule: the divider's count path and ``cnt`` work up to the ring's top band at the integrator's upper rail,
 at every corner and temperature; the frequency counter and the flow's ``cnt`` clock are constrained to that
-figure, divided by four. Status: the divider's requirement is in its description and its bench prints
-``div_fmax_ghz``; the counter and the flow are not built yet (``freq_count`` in the pending list).
+figure, divided by four. Status: the divider's requirement is in its description; its bench counts correctly
+up to 12.1 GHz at typical (``div_fmax_ghz``, ``div`` run at typical on the committed divider), above the
+ring's 6.6 GHz top band there; not yet run at the slow and fast corners. The counter and the flow are not
+built yet (``freq_count`` in the pending list).
 
 2. The divider can't restart the ring from a reference edge
 -----------------------------------------------------------

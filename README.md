@@ -32,9 +32,9 @@ blocks as committed, on 2026-12-20, unless the row says otherwise.
 | range_low (ring.f_lo_ghz) | at most 3.0 GHz | met: 1.67 to 2.59 GHz | `ring`, all three corners at 0 and 100 °C |
 | range_high (ring.f_hi_ghz) | at least 4.5 GHz | met: 4.96 to 7.77 GHz | `ring`, as above |
 | band_overlap (ring.overlap_pct) | at least 5 % | met: 9.3 to 12.5 % | `ring`, as above |
-| loop_lock_typical, loop_lock (loop.locked) | 1 | LOOP_LOCK | LOOP_RUN |
-| power (loop.power_mw), typical, 4 GHz | at most 12 mW | LOOP_POWER | LOOP_RUN |
-| realigned_cycle (loop.rl_err_ps) | at most 8 ps | pending: the detector's 3-sigma offset is not applied yet; without it LOOP_RLERR | LOOP_RUN |
+| loop_lock_typical, loop_lock (loop.locked) | 1 | not yet measured in a full run: the first full runs of the loop bench at the three corners are CI's (`signoff run`) | `loop`, N = 16, each corner |
+| power (loop.power_mw), typical, 4 GHz | at most 12 mW | not yet measured in a full run, as above | `loop`, N = 16, typical |
+| realigned_cycle (loop.rl_err_ps) | at most 8 ps | pending: the detector's 3-sigma offset is not applied yet; the bench prints rl_err_noskew_ps in its place | `loop`, N = 16, each corner |
 | model_match, jitter, bandwidth, lock_time, ramp_*, bringup_*, logic_setup/hold/drc | | pending: the model, the rest of the logic, the bring-up and the flow are not built | `signoff/pending` |
 | logic_bench (logic.failures) | 0 | met: 0 failures in 119 cases | `logic` (`tb/run.sh`) |
 
@@ -44,8 +44,11 @@ Block figures (not rows of the specification):
 |---|---|---|---|
 | ring | fine span over codes 2..29; band step; power at 4 GHz (typical) | 15.7 to 26.3 %; 6.2 to 6.7 %; 0.57 mW | `ring`, all corners |
 | dac | step; worst DNL (static); poles at tt / ss / ff | 9.74 mV; 0.034 code; 6.9 and 12.6 / 5.3 and 8.1 / 10.4 and 19.8 MHz | `dac` at each corner, run on this DAC's file through a scratch configuration before it replaced the first DAC |
+| divider and rmux | highest clock counted; review DR-8 case (late and early reference): runts, extra or missed counts; window close after the Nth edge | 12.1 GHz; 0, 0, 0; 75 ps | `div` at typical, N = 16 |
+| outbuf | rise, fall into 30 fF; duty error; power at 4 GHz | 10.8 ps, 10.4 ps; 0.04 %; 0.08 mW | `outbuf` at typical |
+| refbuf | rp rise/fall against a ring stage's; rp-dp skew; duty of dp and clk | 17.6/24.9 ps against 6.3/12.5 ps (review DR-3 open); 0.04 ps; 49.6 % | `refbuf` at typical |
 | loop, behavioural blocks | locked; realigned-cycle error | 1; 1.5 ps | `loop_fast` at typical (`make fast`) |
-| all | MOS devices in the loop | 563 (ring 108, divider 118, dac 87, bbpd 100, refbuf 86, rmux 46, bias 10, outbuf 8) | `grep -c '^N' blocks/*.sp` |
+| all | MOS devices in the loop | 562 (ring 108, divider 117, dac 87, bbpd 100, refbuf 86, rmux 46, bias 10, outbuf 8) | `grep -c '^N' blocks/*.sp` |
 
 The tuning curves at typical are in `doc/plots/ring_tuning_tt.png`, drawn by `benches/plot_ring.py` from the
 `ring` run at typical.

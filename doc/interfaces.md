@@ -50,6 +50,13 @@ and the ring's Nth edge have passed, and before the ring leg's next falling edge
 4.5 GHz). In lock the two rising edges coincide at the mux inputs; the window must tolerate the reference
 edge about 1.4 % of N ring periods late or early (56 ps at N = 18, 4.5 GHz).
 
+A reference edge that comes e early ends the ring leg's high phase at T/2 - e, so a window timed from the ring
+edge alone would have to close between e and T/2 - e, an empty interval for e = 56 ps at 4.5 GHz. The rmux
+therefore hands its output back to the ring by itself: a latch, set when its output and `fp` are both high and
+cleared while `sel` is low, switches the legs back to the ring about 30 ps (typical) to 45 ps (slow) after the
+later of the two rising edges; the divider's window only has to open in time and close before the next
+falling edge.
+
 ## The detector's zero (bbpd and divider; review DR-2)
 `fb` = ring leg -> replica of the mux's ring leg -> the divider's gate. `ck` = `dp` -> replica of the mux's
 reference leg (its select held on the reference) -> replica of the divider's gate (held open), with loads

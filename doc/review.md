@@ -15,6 +15,6 @@ those that the run printed.
 | DR-5 | `early` is sampled on the edge where it changes | `logic` (`tb/run.sh`): the capture-latency case | fixed in the RTL and the d_cosim wrapper (capture on the falling reference edge; 0 failures in 119 cases); the flow's constraints wait for the flow |
 | DR-6 | a band hop copies the modulator's sample into the control | `hop` (transistor hop bench) | not yet run: drift tracking and the hop bench are not built; the DAC's fast one-shot exists (fast settle 1.0 ns at typical) |
 | DR-7 | step calibration by relocking in neighbour bands | rows lock_time, ramp_* (model) | not yet run: band search and the model are not built |
-| DR-8 | the select window closes on the reference edge | `div` (DR-8 case, a late and an early reference edge) | built (the window closes a fixed delay after the Nth ring edge); DIV_DR8 |
+| DR-8 | the select window closes on the reference edge | `div` (DR-8 case, a late and an early reference edge) | fixed at typical: with the reference edge late and early against the Nth ring edge the mux makes no runt and the divider counts no extra or missed edge (dr8_runts = 0, dr8_extra_counts = 0, dr8_missed = 0, N = 16); the window opens 88 ps before the Nth edge and closes 75 ps after it, 45 ps before the next falling edge (`div`, typical, on the committed lean divider); not yet run at ss and ff, nor at N = 12 and 18 |
 | DR-9 | the phase-step comparison can't fail | row model_match | not yet run: the model and the phase step are not built |
 | DR-10 | a 20-cycle window hides the worst realigned cycle | `loop` (40 held cycles) | the loop bench holds 40 cycles after 20 to settle; the model's long-run peak waits for the model |
