@@ -3,12 +3,12 @@
 
 Cells refbuf, bbpd, rmux, divider, wired as in the loop: xin -> refbuf; rp rn -> the mux's reference
 leg; dp -> the detector's ck; the divider's sel -> the mux; its fb -> the detector's d. The ring is a
-ring-like driver: ideal pulses at N x 250 MHz through copies of the ring block's stages 3 and 4
-(pseudo-differential, current-starved, cross-coupled), the first loaded by the band loads of the band
-that gives N x 250 MHz at mid-code (N = 12: band 3, about 3 GHz; N = 18: band 10, about 4.5 GHz, from
-the ring near 4.04 GHz at band 8 and its 6.7 % steps), so that the edges have the ring's shape at that N;
-the second copy's pair drives the mux's fp fn and the divider's ckp ckn, as the ring's op on do (with
-the outbuf's input on fp).
+ring-like driver: ideal pulses at N x 250 MHz through two copies of one ring stage (the ring block's
+stage: pseudo-differential, current-starved, cross-coupled, 42 nm devices), each output loaded by the
+band loads of the band that gives N x 250 MHz at mid-code (N = 12: band 4, about 3 GHz; N = 18: band 10,
+about 4.5 GHz, from the ring's 3.87 GHz at band 8 and its 6.7 % steps), so that its edges have the
+ring's shape at that N; the second copy's pair drives the mux's fp fn and the divider's ckp ckn, as the
+ring's op on do (with the outbuf's input on fp).
 
 The time that counts is measured at the mux's inputs: dt = (fp's rising crossing of vdd/2 at the
 divider's Nth edge) - (rp's rising crossing), the mux's zero being dt = 0. A calibration run finds the
@@ -33,7 +33,6 @@ Figures:
   bbpd_steps       bisection runs made for each flip point
 """
 import concurrent.futures as cf
-import re
 
 import numpy as np
 
@@ -45,46 +44,47 @@ RESOLUTION = 0.04e-12  # stop when the bracket is this narrow
 READ = 150e-12        # early is read this long after rp's edge
 SETTLE = 100e-12      # the settling time of the interface (Sasra block interfaces, early)
 
-# Ring-like driver: copies of the ring block's stages 3 and 4 (devices, sizes, lengths), starved at the
-# ring's mid-code gate voltage. The ring has its band loads on the outputs of stages 1 and 3 only, so the
-# first copy (stage 3) carries the loads of the band for that N, the switches of the loads that are on
-# summed into one, their capacitors into one, and the same for those that are off (the ring block's load
-# table: load k is 48 fins and 0.8 fF times 1.067^(k-1)); the second copy (stage 4, the ring's op and on)
-# carries what op and on carry in the loop: the mux, the divider and, on op, the outbuf.
+# Ring-like driver: a copy of one stage of the ring block (its stage 1: devices, sizes, lengths), starved at
+# the ring's mid-band gate voltage; each output carries the band loads of the band for that N, as the
+# ring's do: the switches of the loads that are on summed into one, their capacitors into one, and the
+# same for the loads that are off (the ring block's load table: switch fins 16 17 18 19 21 22 24 25 27 29
+# 31 33 35 37 40, capacitors 0.5 fF x 1.067^(k-1)).
 STAGE = """
 .subckt ringstage vdd vss vb ia ib oa ob fon=1 con=1f foff=1 coff=1f
-Npa oa ia vdd vdd pmos_lvt nfin=28 l=21n
-Nna oa ia fa vss nmos_lvt nfin=28 l=21n
-Nfa fa vb vss vss nmos_lvt nfin=20 l=42n
-Nca fa vb vss vss nmos_lvt nfin=8 l=42n
-Npb ob ib vdd vdd pmos_lvt nfin=28 l=21n
-Nnb ob ib fb vss nmos_lvt nfin=28 l=21n
-Nfb fb vb vss vss nmos_lvt nfin=20 l=42n
-Ncb fb vb vss vss nmos_lvt nfin=8 l=42n
-Nx1 ob oa vdd vdd pmos_lvt nfin=14 l=21n
-Nx2 ob oa vss vss nmos_lvt nfin=14 l=21n
-Nx3 oa ob vdd vdd pmos_lvt nfin=14 l=21n
-Nx4 oa ob vss vss nmos_lvt nfin=14 l=21n
+Npa oa ia vdd vdd pmos_lvt nfin=20 l=42n
+Nna oa ia fa vss nmos_lvt nfin=20 l=42n
+Nfa fa vb vss vss nmos_lvt nfin=30 l=42n
+Nca fa vb vss vss nmos_lvt nfin=20 l=42n
+Npb ob ib vdd vdd pmos_lvt nfin=20 l=42n
+Nnb ob ib fb vss nmos_lvt nfin=20 l=42n
+Nfb fb vb vss vss nmos_lvt nfin=30 l=42n
+Ncb fb vb vss vss nmos_lvt nfin=20 l=42n
+Nx1 ob oa vdd vdd pmos_lvt nfin=10 l=42n
+Nx2 ob oa vss vss nmos_lvt nfin=10 l=42n
+Nx3 oa ob vdd vdd pmos_lvt nfin=10 l=42n
+Nx4 oa ob vss vss nmos_lvt nfin=10 l=42n
+Nsa1 oa vdd ca1 vss nmos_lvt nfin={fon} l=21n
+Cla1 ca1 vss {con*cscale}
+Nsa2 oa vss ca2 vss nmos_lvt nfin={foff} l=21n
+Cla2 ca2 vss {coff*cscale}
+Rla2 ca2 vss {1e10*rscale}
+Nsb1 ob vdd cb1 vss nmos_lvt nfin={fon} l=21n
+Clb1 cb1 vss {con*cscale}
+Nsb2 ob vss cb2 vss nmos_lvt nfin={foff} l=21n
+Clb2 cb2 vss {coff*cscale}
+Rlb2 cb2 vss {1e10*rscale}
 Cfa fa vss {cw_ring}
 Cfb fb vss {cw_ring}
 .ends ringstage
-
-.subckt bandload vdd vss o fon=1 con=1f foff=1 coff=1f
-Ns1 o vdd c1 vss nmos_lvt nfin={fon} l=21n
-Cl1 c1 vss {con*cscale}
-Ns2 o vss c2 vss nmos_lvt nfin={foff} l=21n
-Cl2 c2 vss {coff*cscale}
-Rl2 c2 vss {1e10*rscale}
-.ends bandload
 """
-SWITCH_FINS = [48, 52, 54, 58, 62, 66, 70, 76, 80, 86, 92, 98, 104, 112, 118]
-LOAD_FF = [0.8 * 1.067 ** k for k in range(15)]
-BAND = {12: 3, 18: 10}   # the band that holds N x 250 MHz near mid-code at typical
+SWITCH_FINS = [16, 17, 18, 19, 21, 22, 24, 25, 27, 29, 31, 33, 35, 37, 40]
+LOAD_FF = [0.5 * 1.067 ** k for k in range(15)]
+BAND = {12: 4, 18: 10}   # the band that holds N x 250 MHz near mid-code at typical
 
 
 def band(n):
-    """Band for N: 6.7 % a band, from band 8 at 4.04 GHz (the ring at mid-code, typical)."""
-    return BAND.get(n, int(round(8 + np.log(n * 0.25 / 4.04) / np.log(1.067))))
+    """Band for N: 6.7 % a band, from band 8 at 3.87 GHz (the ring at mid-band, typical)."""
+    return BAND.get(n, int(round(8 + np.log(n * 0.25 / 3.87) / np.log(1.067))))
 
 
 def band_loads(n):
@@ -93,32 +93,14 @@ def band_loads(n):
     return (sum(SWITCH_FINS[:on]), sum(LOAD_FF[:on]), sum(SWITCH_FINS[on:]), sum(LOAD_FF[on:]))
 
 
-DIVIDER_PRESET = {"s0": 1, "s1": 1, "s2": 0, "s3": 0, "s4": 0, "s0b": 0, "s1b": 0, "s2b": 1, "s3b": 1, "s4b": 1,
-                  "p": 0, "pb": 1}
-
-
-def divider_nets():
-    """The nets of the divider subcircuit in the netlist under test."""
-    text = open(sr.env("netlist")).read()
-    m = re.search(r"(?ims)^\.subckt\s+divider\b(.*?)^\.ends", text)
-    if not m:
-        sr.fail("no divider subcircuit in the netlist")
-    nets = set()
-    for line in m.group(1).split("\n"):
-        words = line.split("$")[0].split()
-        if words and words[0][:1].upper() == "N":
-            nets.update(words[1:5])
-    return nets
-
-
 def body(n, start, period, stop, name, prior=None):
     fon, con, foff, coff = band_loads(n)
-    # the divider's count state preset to 3 (the divider block's own preset: s0 = s1 = 1, s2 = s3 = s4 = 0,
-    # p = 0, with the complements of those it has), so that fb comes two ring edges after the start and the
-    # runs stay short; only the nets the divider in the netlist has are set, and the calibration run finds
-    # the edge that makes fb whatever the state was
-    ic = ".ic " + " ".join(f"v(xdiv.{net})={{vdd}}" if high else f"v(xdiv.{net})=0"
-                           for net, high in DIVIDER_PRESET.items() if net in divider_nets())
+    # the divider's count state set to 3 (divider block: state bits s0..s4 at its flops' direct outputs,
+    # their complements s0b..s4b, the terminal flag p = 0), so that fb comes on the ring's third rising edge
+    # and the runs stay short; the calibration run finds the edge that makes fb whatever the state was
+    state = 3
+    ic = ".ic " + " ".join(f"v(xdiv.s{b})={{vdd}} v(xdiv.s{b}b)=0" if (state >> b) & 1 else
+                           f"v(xdiv.s{b})=0 v(xdiv.s{b}b)={{vdd}}" for b in range(5)) + " v(xdiv.p)=0 v(xdiv.pb)={vdd}"
     if prior is not None:
         # the detector's previous decision, held in its slave latch: s1 = s3 = not early, early its output
         hi, lo = ("{vdd}", "0") if prior else ("0", "{vdd}")
@@ -137,10 +119,8 @@ Cclk clk 0 {{5f*cscale}}
 Vsa sa 0 pulse({{vdd}} 0 {start:.9e} 2p 2p {half - 2e-12:.9e} {period:.9e})
 Vsb sb 0 pulse(0 {{vdd}} {start:.9e} 2p 2p {half - 2e-12:.9e} {period:.9e})
 Vvb vb 0 {{0.45*vdd/0.7}}
-Xs1 vdd 0 vb sa sb qa qb ringstage
-Xla vdd 0 qa bandload fon={fon} con={con:.4f}f foff={foff} coff={coff:.4f}f
-Xlb vdd 0 qb bandload fon={fon} con={con:.4f}f foff={foff} coff={coff:.4f}f
-Xs2 vdd 0 vb qb qa fp fn ringstage
+Xs1 vdd 0 vb sa sb qa qb ringstage fon={fon} con={con:.4f}f foff={foff} coff={coff:.4f}f
+Xs2 vdd 0 vb qb qa fp fn ringstage fon={fon} con={con:.4f}f foff={foff} coff={coff:.4f}f
 * the outbuf's input on the ring's op
 Cob fp 0 {{0.4f*cscale}}
 {bits}

@@ -15,8 +15,3 @@ replica copied the wrong node's load, and the mux legs (and their copies) turn e
 **Fix.** The replica's outputs carry the divider's input-leg copy and (rail a) the outbuf's first
 stage instead of a next-stage input, as the ring's op and on do; the refbuf bench now compares rp with
 the ring's op loaded as in the loop. rp 17.6 ps against the op's 16.4 ps at typical (ratio 1.07).
-
-**Later.** The ring block was then redrawn (28-fin stages at 21 nm, band loads on stages 1 and 3
-only, none on op and on): its op rises in 6.3 ps. The replica became a copy of the new stage 4 with no
-band loads, and the splitter's drivers went down to 5/4 fins so that the replica's inputs have the slow
-edges of the ring's band-loaded stage 3: slew ratio 0.96 (tt), 0.99 (ss), 0.98 (ff).
