@@ -11,10 +11,13 @@ ring's shape at that N; the second copy's pair drives the mux's fp fn and the di
 ring's op on do (with the outbuf's input on fp).
 
 The time that counts is measured at the mux's inputs: dt = (fp's rising crossing of vdd/2 at the
-divider's Nth edge) - (rp's rising crossing), the mux's zero being dt = 0. A calibration run finds the
-ring edge on which the divider, from its operating point, makes fb. Each trial then places that edge at
-dt from the first reference edge with room for it, with the detector's previous decision (its slave
-latch and early) set by .ic to early = vdd or to 0, and reads early 150 ps after rp's edge. A bisection
+divider's Nth edge) - (rp's rising crossing), the mux's zero being dt = 0. The divider starts every run
+from one preset: its count state set by .ic two ring edges before its terminal period (the divider
+block's state 3). A calibration run finds the ring edge on which the divider, from that preset, makes fb,
+and checks that its next fb edge comes N ring edges later. Each trial then places that edge at dt from
+the first reference edge with room for it, with the detector's previous decision (its master and slave
+latches, the delay stage between them, and early) set by .ic to early = vdd or to 0, checks that early
+holds that decision from the start up to rp's edge, and reads early 150 ps after rp's edge. A bisection
 (counted steps) finds the dt where early flips, after each previous decision (the two run side by side).
 
 Figures:
@@ -95,16 +98,17 @@ def band_loads(n):
 
 def body(n, start, period, stop, name, prior=None):
     fon, con, foff, coff = band_loads(n)
-    # the divider's count state set to 3 (divider block: state bits s0..s4 at its flops' direct outputs,
-    # their complements s0b..s4b, the terminal flag p = 0), so that fb comes on the ring's third rising edge
-    # and the runs stay short; the calibration run finds the edge that makes fb whatever the state was
-    state = 3
-    ic = ".ic " + " ".join(f"v(xdiv.s{b})={{vdd}} v(xdiv.s{b}b)=0" if (state >> b) & 1 else
-                           f"v(xdiv.s{b})=0 v(xdiv.s{b}b)={{vdd}}" for b in range(5)) + " v(xdiv.p)=0 v(xdiv.pb)={vdd}"
+    # the divider's preset (spicerun.DIVIDER_PRESET); the calibration run finds the edge that makes fb from it
+    ic = sr.divider_preset("xdiv")
     if prior is not None:
-        # the detector's previous decision, held in its slave latch: s1 = s3 = not early, early its output
+        # the detector's previous decision, in its slave latch (s1 = s3 = not early, early its output) and in its
+        # master latch and the delay stage between them (m1 = m3 = not early, m2 = early, y1 = not early): at
+        # t = 0 the reference buffer's dp can be high, the latch clock cm then high and the slave transparent
+        # to the master, which must hold the same decision, or the slave takes the master's operating point
+        # within a few ps; the slave holds the decision from cm's fall after dp's first falling edge
         hi, lo = ("{vdd}", "0") if prior else ("0", "{vdd}")
-        ic += f"\n.ic v(xbb.s1)={lo} v(xbb.s3)={lo} v(early)={hi}"
+        ic += (f"\n.ic v(xbb.s1)={lo} v(xbb.s3)={lo} v(early)={hi} v(xbb.m1)={lo} v(xbb.m2)={hi} v(xbb.m3)={lo} "
+               f"v(xbb.y1)={lo}")
     bits = "\n".join(f"Vn{b} n{b} 0 {{vdd}}" if (n >> b) & 1 else f"Vn{b} n{b} 0 0" for b in range(5))
     half = period / 2
     return f"""
@@ -162,21 +166,27 @@ def main():
     n = sr.ndiv()
     period = TREF / n
 
-    # 1. calibration: from its initial state the divider makes fb on some ring edge k; find k, the driver's
-    # delay and rp's edges. The run lasts long enough for the counter to come into its cycle.
+    # 1. calibration: from its preset state the divider makes fb on some ring edge k (the preset's third edge,
+    # k = 2, if the divider counts as its block says); find k, the driver's delay and rp's edges, and check
+    # that the next fb edge comes N ring edges later, so that the edge the trials place is the divider's Nth.
+    sr.divider_preset("xdiv")        # stops here if the divider under test lacks a net of the preset
     stop = max(2.4e-9, (6 + n) * period + 0.3e-9)
     sr.run("cal", body(n, 0.2e-9, period, stop, "cal"), f"bbpd calibration, N = {n}")
     w = waves("cal", vdd)
-    if w["fb"].size == 0:
-        sr.fail("the divider made no fb edge in the calibration run")
+    if w["fb"].size < 2:
+        sr.fail(f"the divider made {w['fb'].size} fb edges in the calibration run, not two")
     before = np.nonzero(w["fp"] < w["fb"][0])[0]
     if before.size == 0:
         sr.fail("no ring edge before the first fb edge")
     k = before[-1]                          # 0-based index of the ring edge that made fb
+    k2 = np.nonzero(w["fp"] < w["fb"][1])[0][-1]
+    if k2 - k != n:
+        sr.fail(f"the divider's fb edges came on ring edges {k} and {k2} (0-based): {k2 - k} apart, not N = {n}")
     stage = np.median(w["fp"][:k + 1] - (0.2e-9 + period * np.arange(k + 1)))
     rp = w["rp"][w["rp"] > 1e-9]
-    sr.note(f"bbpd: N = {n}; fb on ring edge {k} (0-based) of the driver; driver delay "
-            f"{stage * 1e12:.2f} ps; rp edges at {', '.join(f'{x * 1e9:.4f}' for x in rp[:4])} ns")
+    sr.note(f"bbpd: N = {n}; fb on ring edges {k} and {k2} (0-based) of the driver, "
+            f"{(w['fb'][0] - w['fp'][k]) * 1e12:.2f} ps after its ring edge; driver delay {stage * 1e12:.2f} ps; "
+            f"rp edges at {', '.join(f'{x * 1e9:.4f}' for x in rp[:4])} ns")
 
     # the reference edge of the trials: the first with room for k ring edges (and the margin) before it
     a = next((i for i, x in enumerate(rp) if x - SPAN - stage - k * period > 0.15e-9), None)
@@ -196,6 +206,10 @@ def main():
         if not np.any(np.abs(w["fb"] - near) < 0.1e-9):
             sr.fail(f"trial {tag}: no fb edge from the ring edge at {near * 1e9:.4f} ns")
         t, e = w["t"], w["early"]
+        held = e[t <= rpa] / vdd
+        if (held.min() < 0.5) if prior else (held.max() > 0.5):
+            sr.fail(f"trial {tag}: early did not hold the preset decision ({'vdd' if prior else '0'}) up to rp's edge "
+                    f"(between {held.min():.2f} and {held.max():.2f} of vdd)")
         flips = np.concatenate([sr.crossings(t, e, 0.5 * vdd, True), sr.crossings(t, e, 0.5 * vdd, False)])
         flips = flips[flips > rpa]
         settle = (flips.max() - rpa) if flips.size else 0.0

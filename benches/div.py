@@ -44,13 +44,11 @@ def nbits():
 
 
 def preset(inst, state):
-    """.ic for the divider's flops: state s (3 = two edges before the terminal cycle), p low."""
-    ic = []
-    for k in range(5):
-        bit = (state >> k) & 1
-        ic += [f"v({inst}.s{k})={VDD * bit}", f"v({inst}.s{k}b)={VDD * (1 - bit)}"]
-    ic += [f"v({inst}.p)=0", f"v({inst}.pb)={VDD}"]
-    return ".ic " + " ".join(ic)
+    """.ic for the divider's state nets: state 3, two ring edges before the terminal period (the only
+    state the bench uses; benches/spicerun.py, DIVIDER_PRESET)."""
+    if state != 3:
+        sr.fail(f"the divider's preset knows state 3 only, not {state}")
+    return sr.divider_preset(inst, f"{VDD}")
 
 
 def pwl_clock(name_p, name_n, t_first, period, count):

@@ -11,8 +11,10 @@ given ($SIGNOFF_NETLIST at the corner of $SIGNOFF_HEADER): it reads no other ben
    band plan's ratio then names the band nearest N * 250 MHz, and two codes of that band give the lock code
    by interpolation.
 2. Preset: the integrator is loaded with the lock code plus an offset (a frequency error) and held; the ring
-   runs free. A first run (pass 1) finds when the ring's Nth edges fall; the reference's phase is then set so
-   that its edge reaches the mux a set time away from one of them (a phase error).
+   runs free. The blocks with slow time constants start where they settle: the bias and the DAC (both RC poles
+   at the preset's mean code) and the reference buffer's self-bias and replica bias (see start_state). A first
+   run (pass 1, two reference cycles) finds when the ring's Nth edges fall; the reference's phase is then set
+   so that its edge reaches the mux a set time away from one of them (a phase error).
 3. Pass 2, the loop: the same start, then realignment on and the logic released with the acquisition gains
    for ACQ_CYCLES reference cycles and the tracking gains after; SETTLE_CYCLES cycles to settle, then
    HOLD_CYCLES held cycles in which lock, the realigned-cycle error and the power are measured.
@@ -25,6 +27,7 @@ yet, so its figure is printed under its own name and the row stays pending (sign
 """
 
 import argparse
+import concurrent.futures as cf
 import math
 import re
 import subprocess
@@ -38,15 +41,23 @@ import spicerun as sr  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 TREF = 4e-9                  # 250 MHz reference
-SETTLE_CYCLES = 20           # Sasra architecture, Run time: settle <= 20 cycles
+SETTLE_CYCLES = 16           # Sasra architecture, Run time: settle <= 20 cycles
 HOLD_CYCLES = 40             # held-lock window of the realigned-cycle figure (review DR-10)
-ACQ_CYCLES = 12              # acquisition gains for this many cycles after release, then tracking gains
+ACQ_CYCLES = 4               # acquisition gains for this many cycles after release, then tracking gains (the
+                             # DAC's two poles delay the loop by about 9 to 13 cycles: a longer gear overshoots
+                             # by alpha times that, which the tracking alpha then takes tens of cycles to undo)
 PRESET_OFFSET_CODES = 0.25   # integrator preset above the found lock code: the ring starts fast
 PHASE_ERROR_PS = 12.0        # the reference edge reaches the mux this long after the ring's Nth edge
 MID_CODE = 15.5
 BAND_RATIO = 1.067           # the band plan's step (Sasra architecture, Band plan)
 RAIL_CODES = (1.0, 30.0)     # the integrator's rails (rtl/sasra_loop_cosim.sv: 512 and 15360 LSB)
-PASS1_CYCLES = 8             # pass 1: the reference buffer starts and the ring's Nth edges are found
+PASS1_CYCLES = 2             # pass 1: the ring's Nth edges are found (every slow node starts settled)
+ALIGN_AFTER = 1.0            # align to the first fb pulse after this many reference cycles
+XIN_PEAK = 0.3               # the reference sine's peak (Sasra architecture, refbuf: 0.3 V peak)
+# The reference buffer's nodes with slow time constants (blocks/refbuf.sp): the self-biased inverter's input
+# behind the coupling capacitor (R*C near 100 ns) and the replica's bias divider (7 ns). Started at 0 (uic),
+# the first walks the reference edge by hundreds of ps over the whole run (doc/failures).
+REFBUF_SLOW_NODES = ("g1", "vbias")
 OPEN_LOOP_NS = 3.0           # open-loop runs: power-up, then the ring's edges over the last 1.5 ns
 LOCK_DELTA_PS = 9.75         # half a DAC code of per-cycle error (Sasra architecture, Budgets: 19.5 ps a code)
 STEP_PS = 1.0                # largest time step (kit notes: ASAP7 needs 1 ps or less)
@@ -75,12 +86,12 @@ def common(phase_deg, extra_includes):
         *[f'.include "{path}"' for path in extra_includes],
         f'.include "{ROOT / "blocks" / "mdll.sp"}"',
         "Vdd vdd 0 {vdd}",
-        f"Vx xin 0 sin(0 0.3 250meg 0 0 {phase_deg:.6f})",
+        f"Vx xin 0 sin(0 {XIN_PEAK} 250meg 0 0 {phase_deg:.6f})",
         mdll_instance(),
         # Kick the ring from a defined state at power-up (every transient starts with uic: see start_state).
         # v(vdd) too: under uic a capacitor to vdd takes its first charge from the .ic values, with vdd at 0
         # unless it is named, and a 1 pF bias hold in the DAC then starts 0.7 V too high.
-        ".ic v(vdd)={vdd} v(xmdll.rop)={vdd} v(xmdll.ron)=0",
+        f".ic v(vdd)={{vdd}} v(xin)={XIN_PEAK * math.sin(math.radians(phase_deg)):.6f} v(xmdll.rop)={{vdd}} v(xmdll.ron)=0",
         ".options method=trap",
     ])
 
@@ -88,7 +99,7 @@ def common(phase_deg, extra_includes):
 def open_loop(name, code, band, n, t_stop, includes):
     """Frequency of the ring at a static code and band, realignment off (ring edges over the last 1.5 ns)."""
     body = "\n".join([
-        common(0.0, includes), controls(code, band, n, rl_en=False), start_state(code, includes)[0],
+        common(0.0, includes), controls(code, band, n, rl_en=False), start_state(code, includes, behavioural=bool(includes))[0],
         f".tran {STEP_PS}p {t_stop * 1e9:.4f}n 0 {STEP_PS}p uic",
         ".control", "run", f"wrdata {name}.dat v(xmdll.rop)", ".endc",
     ])
@@ -104,37 +115,59 @@ def open_loop(name, code, band, n, t_stop, includes):
 def find_operating_point(n, includes):
     """The band and the lock code at this corner. Band 8 at mid-code, and the band plan's equal ratio steps
     (Sasra architecture, Band plan: about 6.7 % a band), give the band whose mid-code frequency is nearest
-    N * 250 MHz (the rule of the second review's case 4); two codes of that band give the lock code by
-    interpolation, and a neighbour is tried if the code falls outside the integrator's rails."""
+    N * 250 MHz (the rule of the second review's case 4); two codes of that band give a first lock code by
+    interpolation (a neighbour is tried if it falls outside the integrator's rails), and the two codes on
+    either side of it give the lock code (the ring's gain per code bends over the fine range, so the wide
+    interpolation alone can be a few tenths of a code off). Runs that do not depend on each other run two
+    at a time (one thread a run)."""
     target = n / TREF
     tried = {}
 
-    def freq(band, code):
-        if (band, code) not in tried:
-            tried[band, code] = open_loop(f"ol_b{band:02d}_c{code:02d}", code, band, n, OPEN_LOOP_NS * 1e-9, includes)
-            sr.note(f"open loop: band {band:2d} code {code:2d}: {tried[band, code] / 1e9:.4f} GHz")
-        return tried[band, code]
+    def freq(pairs):
+        todo = [pair for pair in dict.fromkeys(pairs) if pair not in tried]
+        with cf.ThreadPoolExecutor(max_workers=2) as pool:
+            for (band, code), f in zip(todo, pool.map(
+                    lambda pair: open_loop(f"ol_b{pair[0]:02d}_c{pair[1]:02d}", pair[1], pair[0], n,
+                                           OPEN_LOOP_NS * 1e-9, includes), todo)):
+                tried[band, code] = f
+                sr.note(f"open loop: band {band:2d} code {code:2d}: {f / 1e9:.4f} GHz")
+        return [tried[pair] for pair in pairs]
 
-    band = int(np.clip(round(8 + math.log(target / freq(8, int(MID_CODE))) / math.log(BAND_RATIO)), 0, 15))
+    (f_mid,) = freq([(8, int(MID_CODE))])
+    band = int(np.clip(round(8 + math.log(target / f_mid) / math.log(BAND_RATIO)), 0, 15))
     low, high = 8, 23
     for _ in range(3):
-        f_low, f_high = freq(band, low), freq(band, high)
-        gain = (f_high - f_low) / (high - low)
-        code = low + (target - f_low) / gain
+        f_low, f_high = freq([(band, low), (band, high)])
+        code = low + (target - f_low) * (high - low) / (f_high - f_low)
         if RAIL_CODES[0] + 2 <= code <= RAIL_CODES[1] - 2:
             break
         band = int(np.clip(band + (1 if code > MID_CODE else -1), 0, 15))
+    below = int(np.clip(math.floor(code), RAIL_CODES[0], RAIL_CODES[1] - 1))
+    f_below, f_above = freq([(band, below), (band, below + 1)])
+    gain = f_above - f_below
+    code = below + (target - f_below) / gain
     return band, code, gain / target * 100, tried
 
 
-def start_state(code, includes):
-    """Initial voltages for every node of the bias cell and the DAC, from an operating point of those two
-    blocks alone at a static code (with the deck's supply). The whole deck can't be solved for an operating
-    point: the ring sits at its balance and the divider's dynamic flops have no DC state, and ngspice's
-    operating point fails on them. So every deck starts from a power-up (uic): the ring is kicked by .ic, the
-    logic-side blocks settle within a nanosecond, and the bias and the DAC, whose two poles would take tens of
-    reference cycles, start where this operating point puts them. Returns the .ic line and vctl."""
-    body = "\n".join([
+def op_nodes(name, body_lines, prefixes, title):
+    """Node voltages of an operating point, named as inside xmdll (prefixes: the instances to keep)."""
+    body = "\n".join([*body_lines, ".control", "op", "print all", ".endc"])
+    text = sr.run(name, body, title)
+    pattern = "|".join(re.escape(p) for p in prefixes)
+    found = {f"xmdll.{key}": float(value)
+             for key, value in re.findall(rf"(?m)^\s*((?:{pattern})[\w.]*)\s*=\s*({sr.NUMBER})", text)}
+    return found
+
+
+_OPS = {}
+
+
+def bias_dac_op(code, includes):
+    """The bias cell and the DAC alone at a static code (with the deck's supply): every node's voltage.
+    Kept for the bench's later runs (each code is solved once; the open-loop runs ask for distinct codes)."""
+    if ("dac", code) in _OPS:
+        return dict(_OPS["dac", code])
+    found = op_nodes(f"bias_dac_op_c{code:02d}", [
         *[f'.include "{path}"' for path in includes],
         "Vdd vdd 0 {vdd}",
         "xbias vdd 0 ibd vfix bias",
@@ -142,14 +175,54 @@ def start_state(code, includes):
         "Cvctl vctl 0 2f",
         "Vfast fast 0 0",
         *[f"Vt{i} t{i} 0 {{vdd*{int(code > i)}}}" for i in range(31)],
-        ".control", "op", "print all", ".endc",
-    ])
-    text = sr.run(f"bias_dac_op_c{code:02d}", body, f"bias and DAC at code {code}")
-    found = {}
-    for name, value in re.findall(rf"(?m)^\s*(xdac\.[\w.]+|xbias\.[\w.]+|vctl|vfix|ibd)\s*=\s*({sr.NUMBER})", text):
-        found["xmdll." + name.replace("xdac.", "xdac.").replace("xbias.", "xbias.")] = float(value)
+    ], ("xdac.", "xbias.", "vctl", "vfix", "ibd"), f"bias and DAC at code {code}")
     if "xmdll.vctl" not in found:
         sr.fail(f"the operating point of the bias and the DAC at code {code} printed no vctl")
+    _OPS["dac", code] = found
+    return dict(found)
+
+
+def refbuf_op(includes):
+    """The reference buffer alone with its input at 0 V: its slow nodes' voltages (solved once, before the
+    open-loop runs start two at a time)."""
+    if "refbuf" not in _OPS:
+        ref = op_nodes("refbuf_op", [
+            *[f'.include "{path}"' for path in includes],
+            "Vdd vdd 0 {vdd}", "Vx xin 0 0",
+            "xrefbuf vdd 0 xin rp rn dp clk refbuf",
+            "Crp rp 0 3f", "Crn rn 0 3f", "Cdp dp 0 3f", "Cclk clk 0 2f",
+        ], ("xrefbuf.",), "the reference buffer, input at 0 V")
+        missing = [node for node in REFBUF_SLOW_NODES if f"xmdll.xrefbuf.{node}" not in ref]
+        if missing:
+            sr.fail(f"the reference buffer's operating point printed no {', '.join(missing)}: it can't be preset")
+        _OPS["refbuf"] = {f"xmdll.xrefbuf.{node}": ref[f"xmdll.xrefbuf.{node}"] for node in REFBUF_SLOW_NODES}
+    return dict(_OPS["refbuf"])
+
+
+def start_state(code, includes, mean=None, phase_deg=0.0, behavioural=False):
+    """Initial voltages for the nodes with slow time constants, where they settle. The whole deck can't be
+    solved for an operating point: the ring sits at its balance and the divider's dynamic flops have no DC
+    state, and ngspice's operating point fails on them. So every deck starts from a power-up (uic): the ring
+    is kicked by .ic, the logic-side blocks settle within a nanosecond, and these start settled:
+    - the bias cell and the DAC at the code the DAC shows (an operating point of those two blocks alone), or,
+      where the integrator is preset between two codes, at its mean code `mean` (interpolated between the
+      operating points of the codes on either side), so that the DAC's two RC poles start where the
+      modulator's dither about that mean holds them, with no step at release;
+    - the reference buffer's self-bias (its first inverter's input at the operating point's trip point, plus
+      the sine's value at time 0 across the coupling capacitor) and its replica bias: from an operating point
+      of the reference buffer alone with its input at 0 V.
+    Returns the .ic line and vctl."""
+    found = bias_dac_op(code, includes)
+    if mean is not None and abs(mean - code) > 1e-9:
+        low, high = int(math.floor(mean)), int(math.floor(mean)) + 1
+        ops = {c: (found if c == code else bias_dac_op(c, includes)) for c in (low, high)}
+        frac = mean - low
+        # Every node between the two operating points: the RC nodes are the slow ones; the one cell that
+        # differs between the two codes settles at the reset code within picoseconds.
+        found = {node: ops[low][node] + frac * (ops[high][node] - ops[low][node]) for node in ops[low] if node in ops[high]}
+    if not behavioural:
+        found.update(refbuf_op(includes))
+        found["xmdll.xrefbuf.g1"] += XIN_PEAK * math.sin(math.radians(phase_deg))
     return ".ic " + " ".join(f"v({name})={value:.9g}" for name, value in sorted(found.items())), found["xmdll.vctl"]
 
 
@@ -216,14 +289,18 @@ def main():
     includes = behavioural_netlist(n) if args.behavioural else []
     lib = build(["bash", "benches/cosim_build.sh", str(sr.folder() / "logic")], "the loop logic")
 
+    if not args.behavioural:
+        refbuf_op(includes)
     band, code, pct_per_code, tried = find_operating_point(n, includes)
     sr.note(f"operating point: band {band}, lock code {code:.3f}, {pct_per_code:.3f} % a code")
     if not RAIL_CODES[0] <= code <= RAIL_CODES[1]:
         sr.fail(f"the lock code {code:.2f} lies outside the integrator's rails in the nearest band {band}")
     preload = int(round((code + PRESET_OFFSET_CODES) * 2 ** FRAC_BITS))
-    reset_code = int(np.floor(preload / 2 ** FRAC_BITS + 0.5))      # what the DAC shows while in reset
-    preset_ic, vctl0 = start_state(reset_code, includes)
-    sr.note(f"preset: integrator {preload / 2 ** FRAC_BITS:.4f} codes, DAC {reset_code} in reset, vctl {vctl0 * 1e3:.1f} mV")
+    mean = preload / 2 ** FRAC_BITS
+    reset_code = int(np.floor(mean + 0.5))      # what the DAC shows while in reset (the logic's round)
+    behavioural = bool(args.behavioural)
+    preset_ic, vctl0 = start_state(reset_code, includes, mean=mean, behavioural=behavioural)
+    sr.note(f"preset: integrator {mean:.4f} codes, DAC {reset_code} in reset, its poles at {mean:.4f}, vctl {vctl0 * 1e3:.2f} mV")
 
     # Pass 1: logic held in reset at the preset, realignment off: when do the ring's Nth edges fall?
     t_pass1 = PASS1_CYCLES * TREF
@@ -238,18 +315,20 @@ def main():
     ring_edges, ref_edges, fb_edges = (sr.crossings(t, v, half) for v in (rop, rp, fb))
     if len(ref_edges) < 2:
         sr.fail(f"pass 1 shows {len(ref_edges)} reference edges in {PASS1_CYCLES} cycles: the reference buffer does not run")
-    # The reference buffer's self-bias takes up to a few cycles to start from power-up (longest at the slow
-    # corner): align to a ring edge a half cycle after its second edge, and not before 2.5 cycles.
-    fb_edges = fb_edges[fb_edges > max(2.5 * TREF, ref_edges[1] + 0.5 * TREF)]
+    # Every slow node starts settled, so the ring's period and the reference's phase hold from the first
+    # nanoseconds: align to the first fb pulse after ALIGN_AFTER cycles.
+    fb_edges = fb_edges[fb_edges > ALIGN_AFTER * TREF]
     if len(fb_edges) < 1:
-        sr.fail("pass 1 shows no fb pulse after the reference buffer started: the divider does not run")
+        sr.fail(f"pass 1 shows no fb pulse after {ALIGN_AFTER} reference cycles: the divider does not run")
     t_nth = ring_edges[ring_edges < fb_edges[0]][-1]       # the ring's Nth edge that made this fb pulse
-    period = float(np.mean(np.diff(ring_edges[ring_edges > 2 * TREF])))
+    period = float(np.mean(np.diff(ring_edges[ring_edges > 0.5 * TREF])))
     t_on = t_nth - 0.45 * TREF                               # realignment on, logic released, window closed
     wanted = t_nth + PHASE_ERROR_PS * 1e-12
     shift = (ref_edges[-1] - wanted) % TREF                  # advance the reference by this much
     phase = 360.0 * shift / TREF
     sr.note(f"pass 1: Nth edge at {t_nth * 1e9:.4f} ns, ring period {period * 1e12:.2f} ps; reference advanced {shift * 1e12:.1f} ps")
+    # The same start with the reference advanced: the reference buffer's input starts at the sine's new value.
+    preset_ic, _ = start_state(reset_code, includes, mean=mean, phase_deg=phase, behavioural=behavioural)
 
     # Pass 2: the loop.
     cycles = SETTLE_CYCLES + HOLD_CYCLES + 2

@@ -149,3 +149,35 @@ def crossings(t, v, level, rising=True):
 def figure(name, value, digits=6):
     """Print one figure for the sign-off."""
     print(f"{name} = {value:.{digits}g}", flush=True)
+
+
+# The divider's preset: its count state 3 (divider block, section Counter: s0 = a2, s1 = B's second bit,
+# s2 = not a1, s3 = not a3, s4 = B's first bit, and the complements s0b s1b s4b that it has), that is A = 111
+# in slot W, two ring edges before its terminal period at every N. With the ring leg held low at t = 0 every
+# flop holds its output, and the preset stands until the first ring edge.
+DIVIDER_PRESET = {"s0": 1, "s1": 1, "s2": 0, "s3": 0, "s4": 0, "s0b": 0, "s1b": 0, "s4b": 1}
+
+
+def subckt_nets(name):
+    """The nets of a subcircuit of the netlist under test (its devices' terminals)."""
+    text = open(env("netlist")).read()
+    found = re.search(rf"(?ims)^\.subckt\s+{re.escape(name)}\b(.*?)^\.ends", text)
+    if not found:
+        fail(f"no {name} subcircuit in the netlist")
+    nets = set()
+    for line in found.group(1).split("\n"):
+        words = line.split("$")[0].split()
+        if words and words[0][:1].upper() == "N":
+            nets.update(words[1:5])
+        elif words and words[0][:1].upper() in "RC":
+            nets.update(words[1:3])
+    return nets
+
+
+def divider_preset(inst, high="{vdd}"):
+    """.ic of the divider instance inst at DIVIDER_PRESET (high: the text of a 1); stops if a net is missing."""
+    missing = sorted(set(DIVIDER_PRESET) - subckt_nets("divider"))
+    if missing:
+        fail(f"the divider has no net {', '.join(missing)} to preset")
+    return ".ic " + " ".join(f"v({inst}.{net})={high if bit else 0}" for net, bit in DIVIDER_PRESET.items())
+

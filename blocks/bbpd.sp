@@ -15,8 +15,9 @@
 * ck side alone drives the reset and the latch clock).
 *
 * The copies follow the divider block's fb path device for device (names beside each copy), so a change
-* there must be made here too. Systematic skew against the mux at the mux's inputs (bbpd bench): +0.70 ps
-* at N = 18, -0.83 ps at N = 12 (typical); the part that moves with N is the mux legs' response to the
+* there must be made here too. Systematic skew against the mux at the mux's inputs (bbpd bench, lean
+* divider): +0.61 ps at N = 18, -0.92 ps at N = 12 (typical); -1.54 ps at N = 12, slow (0.04 ps over the
+* review's 1.5 ps, listed as pending); the part that moves with N is the mux legs' response to the
 * ring's edge rate, which the mux itself has too.
 .subckt bbpd vdd vss ck d early
 
@@ -33,8 +34,8 @@ Nfp_n2 xr vss bfp vss nmos_lvt nfin=4 l=21n      $ ring leg input NMOS, input he
 Nfp_n1 bfp vss vss vss nmos_lvt nfin=4 l=21n     $ ring leg enable NMOS, held off (rmux Nfp_n1); 4 fins as in the mux
 Nop_p cr xr vdd vdd pmos_lvt nfin=4 l=21n        $ rail output inverter (rmux Nop_p, divider NIpo_p), 4/4 fins
 Nop_n cr xr vss vss nmos_lvt nfin=4 l=21n        $ as the PMOS (rmux Nop_n, divider NIpo_n)
-Nck_p hr cr vdd vdd pmos_lvt nfin=2 l=21n        $ copy of the divider's window-clock inverter on rr (Nckbi_p), as cr's load
-Nck_n hr cr vss vss nmos_lvt nfin=2 l=21n        $ as the PMOS (divider Nckbi_n)
+Nck_p hr cr vdd vdd pmos_lvt nfin=2 l=21n        $ copy of the divider's 2/2-fin inverter on rr (Nckb_p), as cr's load
+Nck_n hr cr vss vss nmos_lvt nfin=2 l=21n        $ as the PMOS (divider Nckb_n)
 
 * ---- copy of the divider's fb gate (Ngfb_*, Nfbi_*), held open: its window input w at vdd
 Ng1_p gn cr vdd vdd pmos_lvt nfin=2 l=21n        $ gate PMOS on the signal input (divider Ngfb_pa), 2 fins

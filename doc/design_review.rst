@@ -16,10 +16,11 @@ A divider that drops edges there makes the count read low, and the search climbs
 
 Rule: the divider's count path and ``cnt`` work up to the ring's top band at the integrator's upper rail,
 at every corner and temperature; the frequency counter and the flow's ``cnt`` clock are constrained to that
-figure, divided by four. Status: the divider's requirement is in its description; its bench counts correctly
-up to 12.1 GHz at typical (``div_fmax_ghz``, ``div`` run at typical on the committed divider), above the
-ring's 6.6 GHz top band there; not yet run at the slow and fast corners. The counter and the flow are not
-built yet (``freq_count`` in the pending list).
+figure, divided by four. Status: fixed for the divider. The project's row ``div_fmax`` asks the divider's
+count and ``cnt`` to follow a ring clock of at least 8.2 GHz at every corner: the ring's highest frequency at
+any corner (7.77 GHz, ``ring`` bench, fast corner at 0 °C) plus 5 %. The ``div`` bench, N = 16, on
+2026-12-20, counts right up to 12.1 GHz at typical, 9.2 GHz at slow and 14.8 GHz at fast. The counter and the
+flow are not built yet (``freq_count`` in the pending list, with the same figure divided by four).
 
 2. The divider can't restart the ring from a reference edge
 -----------------------------------------------------------

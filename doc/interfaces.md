@@ -71,7 +71,12 @@ ring's Nth edge and the reference edge reach the mux together.
   `grep -c '^N' blocks/<block>.sp`. Budgets: ring 110, divider 120, dac 100, bbpd 60, refbuf 50, rmux 30,
   outbuf 10, bias 15 (the first cut's bbpd, refbuf and rmux are still over theirs: see signoff/pending).
 - The loop's decks have no operating point (the divider's dynamic flops, the ring's balance): they start
-  from a power-up (`uic`) with the ring kicked and the bias and DAC preset (benches/loop.py).
+  from a power-up (`uic`) with the ring kicked and every node with a slow time constant preset where it
+  settles (benches/loop.py): the bias cell and the DAC from their own operating point (the DAC's RC poles
+  at the preset's mean code), and the reference buffer's self-biased input `g1` (behind its coupling
+  capacitor, about 100 ns) and replica bias `vbias` from the buffer's operating point with its input at
+  0 V. A refbuf that renames those nodes must rename them in the loop bench (REFBUF_SLOW_NODES), which
+  stops if they are missing.
 - Transient: trap, a step of 1 ps or less (`.tran 1p ...`), one thread a run, limits by cycle count.
 - ASAP7 aborts can exit 0: read the log for `aborted` or `Timestep too small`.
 

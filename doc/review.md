@@ -9,12 +9,12 @@ those that the run printed.
 | ID | Fault | Run that shows it | Status |
 |---|---|---|---|
 | DR-1 | band plan does not close | `ring` at every corner, 0 and 100 °C (rows range_low, range_high, band_overlap) | fixed: 15 thermometer loads in equal ratio steps (largest step 6.7 %), fine span 15.7 to 26.3 % over codes 2..29, least overlap 9.3 % (limit 5), range 1.67 to 7.77 GHz; all three rows met |
-| DR-2 | the detector's zero is not the mux's zero | `bbpd` at typical, N = 12 and 18 (figure bbpd_skew_ps) | built (the detector's clock passes replicas of the mux's reference leg and of the fb gate), not shown: the `bbpd` bench stops on the lean divider that the loop now uses (it probes the first divider's nodes); pending under own_rows |
+| DR-2 | the detector's zero is not the mux's zero | `bbpd` at every corner, N = 12 and 18 (figures bbpd_skew_ps, bbpd_hyst_ps, bbpd_window_ps) | fixed at typical and fast, 0.04 ps short at slow: the detector's clock passes replicas of the mux's reference leg and of the fb gate (matched device for device to the lean divider's fb path); skew -0.92/+0.61 ps (tt), -1.54/+1.00 ps (ss), -0.63/+0.42 ps (ff) at N = 12/18 (limit 1.5: ss at N = 12 is listed as pending, bbpd_skew); hysteresis and window below the bench's 0.04 ps resolution everywhere (`bbpd`, 2026-12-20) |
 | DR-3 | the reference buffer can't feed the mux as planned | `refbuf` at typical | partly: `rp rn` pass a replica ring stage and `clk` has its own buffer (rp-dp skew 0.04 ps, duty 49.6 %), but the replica copies the ring's first stage, not its final one: rp's edges are 17.6/24.9 ps against the ring stage's 6.3/12.5 ps (slew ratio 2.8); still open, listed under refbuf_replica |
 | DR-4 | one RC pole leaves the modulator's error in every cycle | `dac` at each corner (pole figures) | fixed in the DAC: poles 6.9/12.6 MHz (tt), 5.3/8.1 (ss), 10.4/19.8 (ff); the long-run peak (model.rl_err_ps) waits for the model |
 | DR-5 | `early` is sampled on the edge where it changes | `logic` (`tb/run.sh`): the capture-latency case | fixed in the RTL and the d_cosim wrapper (capture on the falling reference edge; 0 failures in 119 cases); the flow's constraints wait for the flow |
 | DR-6 | a band hop copies the modulator's sample into the control | `hop` (transistor hop bench) | not yet run: drift tracking and the hop bench are not built; the DAC's fast one-shot exists (fast settle 1.0 ns at typical) |
 | DR-7 | step calibration by relocking in neighbour bands | rows lock_time, ramp_* (model) | not yet run: band search and the model are not built |
-| DR-8 | the select window closes on the reference edge | `div` (DR-8 case, a late and an early reference edge) | fixed at typical: with the reference edge late and early against the Nth ring edge the mux makes no runt and the divider counts no extra or missed edge (dr8_runts = 0, dr8_extra_counts = 0, dr8_missed = 0, N = 16); the window opens 88 ps before the Nth edge and closes 75 ps after it, 45 ps before the next falling edge (`div`, typical, on the committed lean divider); not yet run at ss and ff, nor at N = 12 and 18 |
+| DR-8 | the select window closes on the reference edge | `div` (DR-8 case, a late and an early reference edge) | fixed at typical: with the reference edge late and early against the Nth ring edge the mux makes no runt and the divider counts no extra or missed edge (dr8_runts = 0, dr8_extra_counts = 0, dr8_missed = 0, N = 16); the window opens 88 ps before the Nth edge and closes 75 ps after it, 45 ps before the next falling edge (`div`, typical, on the committed lean divider); at ss and ff (N = 16, `div` on 2026-12-20): 0 runts, 0 extra, 0 missed at both; the reference may come 82/97 ps early/late at ss and 90/62 ps at ff (56 ps needed), with 35/22 ps and 30/59 ps to the ring leg's falling edges; not yet run at N = 12 and 18 |
 | DR-9 | the phase-step comparison can't fail | row model_match | not yet run: the model and the phase step are not built |
-| DR-10 | a 20-cycle window hides the worst realigned cycle | `loop` (40 held cycles) | the loop bench holds 40 cycles after 20 to settle; the model's long-run peak waits for the model |
+| DR-10 | a 20-cycle window hides the worst realigned cycle | `loop` (40 held cycles) | the loop bench holds 40 cycles after 16 to settle (the architecture allows up to 20); the model's long-run peak waits for the model |
