@@ -99,7 +99,7 @@ def common(phase_deg, extra_includes):
 def open_loop(name, code, band, n, t_stop, includes):
     """Frequency of the ring at a static code and band, realignment off (ring edges over the last 1.5 ns)."""
     body = "\n".join([
-        common(0.0, includes), controls(code, band, n, rl_en=False), start_state(code, includes, behavioural=bool(includes))[0],
+        common(0.0, includes), controls(code, band, n, rl_en=False), start_state(code, includes)[0],
         f".tran {STEP_PS}p {t_stop * 1e9:.4f}n 0 {STEP_PS}p uic",
         ".control", "run", f"wrdata {name}.dat v(xmdll.rop)", ".endc",
     ])
@@ -146,7 +146,7 @@ def find_operating_point(n, includes):
     f_below, f_above = freq([(band, below), (band, below + 1)])
     gain = f_above - f_below
     code = below + (target - f_below) / gain
-    return band, code, gain / target * 100, tried
+    return band, code, gain / target * 100
 
 
 def op_nodes(name, body_lines, prefixes, title):
@@ -199,7 +199,7 @@ def refbuf_op(includes):
     return dict(_OPS["refbuf"])
 
 
-def start_state(code, includes, mean=None, phase_deg=0.0, behavioural=False):
+def start_state(code, includes, mean=None, phase_deg=0.0):
     """Initial voltages for the nodes with slow time constants, where they settle. The whole deck can't be
     solved for an operating point: the ring sits at its balance and the divider's dynamic flops have no DC
     state, and ngspice's operating point fails on them. So every deck starts from a power-up (uic): the ring
@@ -210,7 +210,8 @@ def start_state(code, includes, mean=None, phase_deg=0.0, behavioural=False):
       modulator's dither about that mean holds them, with no step at release;
     - the reference buffer's self-bias (its first inverter's input at the operating point's trip point, plus
       the sine's value at time 0 across the coupling capacitor) and its replica bias: from an operating point
-      of the reference buffer alone with its input at 0 V.
+      of the reference buffer alone with its input at 0 V (transistor blocks only: the behavioural stand-ins,
+      given as includes, have no such nodes).
     Returns the .ic line and vctl."""
     found = bias_dac_op(code, includes)
     if mean is not None and abs(mean - code) > 1e-9:
@@ -220,7 +221,7 @@ def start_state(code, includes, mean=None, phase_deg=0.0, behavioural=False):
         # Every node between the two operating points: the RC nodes are the slow ones; the one cell that
         # differs between the two codes settles at the reset code within picoseconds.
         found = {node: ops[low][node] + frac * (ops[high][node] - ops[low][node]) for node in ops[low] if node in ops[high]}
-    if not behavioural:
+    if not includes:
         found.update(refbuf_op(includes))
         found["xmdll.xrefbuf.g1"] += XIN_PEAK * math.sin(math.radians(phase_deg))
     return ".ic " + " ".join(f"v({name})={value:.9g}" for name, value in sorted(found.items())), found["xmdll.vctl"]
@@ -289,17 +290,16 @@ def main():
     includes = behavioural_netlist(n) if args.behavioural else []
     lib = build(["bash", "benches/cosim_build.sh", str(sr.folder() / "logic")], "the loop logic")
 
-    if not args.behavioural:
-        refbuf_op(includes)
-    band, code, pct_per_code, tried = find_operating_point(n, includes)
+    if not includes:
+        refbuf_op(includes)     # solved once here, before the open-loop runs start two at a time
+    band, code, pct_per_code = find_operating_point(n, includes)
     sr.note(f"operating point: band {band}, lock code {code:.3f}, {pct_per_code:.3f} % a code")
     if not RAIL_CODES[0] <= code <= RAIL_CODES[1]:
         sr.fail(f"the lock code {code:.2f} lies outside the integrator's rails in the nearest band {band}")
     preload = int(round((code + PRESET_OFFSET_CODES) * 2 ** FRAC_BITS))
     mean = preload / 2 ** FRAC_BITS
     reset_code = int(np.floor(mean + 0.5))      # what the DAC shows while in reset (the logic's round)
-    behavioural = bool(args.behavioural)
-    preset_ic, vctl0 = start_state(reset_code, includes, mean=mean, behavioural=behavioural)
+    preset_ic, vctl0 = start_state(reset_code, includes, mean=mean)
     sr.note(f"preset: integrator {mean:.4f} codes, DAC {reset_code} in reset, its poles at {mean:.4f}, vctl {vctl0 * 1e3:.2f} mV")
 
     # Pass 1: logic held in reset at the preset, realignment off: when do the ring's Nth edges fall?
@@ -328,7 +328,7 @@ def main():
     phase = 360.0 * shift / TREF
     sr.note(f"pass 1: Nth edge at {t_nth * 1e9:.4f} ns, ring period {period * 1e12:.2f} ps; reference advanced {shift * 1e12:.1f} ps")
     # The same start with the reference advanced: the reference buffer's input starts at the sine's new value.
-    preset_ic, _ = start_state(reset_code, includes, mean=mean, phase_deg=phase, behavioural=behavioural)
+    preset_ic, _ = start_state(reset_code, includes, mean=mean, phase_deg=phase)
 
     # Pass 2: the loop.
     cycles = SETTLE_CYCLES + HOLD_CYCLES + 2
@@ -398,7 +398,7 @@ def main():
     window = (t > t_a) & (t <= t_b)
     power = -np.trapezoid(idd[window], t[window]) / (t_b - t_a) * vdd * 1e3
 
-    settled = next((k for k in range(len(delta)) if np.all(np.abs(delta[k:k + 10]) < 0.5 * 19.5)), -1)
+    settled = next((k for k in range(len(delta)) if np.all(np.abs(delta[k:k + 10]) < LOCK_DELTA_PS)), -1)
     plot(t, vctl, ref_edges, delta, rises, integ, t_on, n, band)
     sr.figure("locked", locked)
     sr.figure("rl_err_noskew_ps", rl_err)
