@@ -1,29 +1,41 @@
 #!/usr/bin/env python3
 """Sasra loop bench: the whole MDLL in transistors, with the loop logic through d_cosim (Verilator).
 
-The sign-off bench `loop` (rows loop_lock, realigned_cycle, power, model_match, loop_lock_typical). It runs at
-one corner and one N (SIGNOFF_NDIV) and, like every bench of the project, measures only the blocks it is
-given ($SIGNOFF_NETLIST at the corner of $SIGNOFF_HEADER): it reads no other bench's results.
+The sign-off bench `loop` (rows loop_lock, realigned_cycle, power, model_match, loop_lock_typical and the
+project's quiet_start). It runs at one corner and one N (SIGNOFF_NDIV) and, like every bench of the project,
+measures only the blocks it is given ($SIGNOFF_NETLIST at the corner of $SIGNOFF_HEADER): it reads no other
+bench's results.
+
+Every deck starts from its operating point, not from a power-up (review DR-11): only the ring's two output
+nodes are set by .ic (held through the operating point, released at time 0, which starts the ring), and
+every line that the logic drives into the blocks comes from a B-source that gives the logic's reset value
+while the hand-over line is high (through the operating point and the first HANDOVER_PS) and the bridge's
+output after (d_cosim evaluates nothing at the operating point: its outputs read 0 there).
 
 1. Find the operating point, standing in for the start-up sequence's searches (Sasra architecture,
    Operating sequence, steps 2 and 3; the sequencer itself is not built yet): short open-loop runs of the
    whole deck, logic held in reset, realignment off, give the ring's frequency in band 8 at mid-code; the
    band plan's ratio then names the band nearest N * 250 MHz, and two codes of that band give the lock code
-   by interpolation.
-2. Preset: the integrator is loaded with the lock code plus an offset (a frequency error) and held; the ring
-   runs free. The blocks with slow time constants start where they settle: the bias and the DAC (both RC poles
-   at the preset's mean code) and the reference buffer's self-bias and replica bias (see start_state). A first
-   run (pass 1, two reference cycles) finds when the ring's Nth edges fall; the reference's phase is then set
-   so that its edge reaches the mux a set time away from one of them (a phase error).
-3. Pass 2, the loop: the same start, then realignment on and the logic released with the acquisition gains
-   for ACQ_CYCLES reference cycles and the tracking gains after; SETTLE_CYCLES cycles to settle, then
-   HOLD_CYCLES held cycles in which lock, the realigned-cycle error and the power are measured.
+   by interpolation, refined from the two whole codes on either side of it, which also give the gain per
+   code (the ps a code of per-cycle error that every tolerance below is stated in; review DR-13, DR-17).
+2. Preset: the integrator is loaded with the found lock code; while the logic is in reset the DAC shows its
+   rounded code (the operating point is solved there) and after release the modulator's mean is the preset,
+   so the two RC poles move by less than half a code within the settle window. A first run (pass 1, two
+   reference cycles, logic in reset, realignment off) finds when the ring's Nth edges fall and how quiet the
+   start is; the reference's phase is then set so that its edge reaches the mux PHASE_ERROR_PS after the
+   ring's Nth edge (the phase error that the specification's start asks for).
+3. Pass 2, the loop: the same start, then realignment on and the logic released with the tracking gains
+   (ACQ_CYCLES of the acquisition gear first, none by default: the preset is at the found lock code, so the
+   gear would only chase the poles' move); SETTLE_CYCLES cycles to settle, then HOLD_CYCLES held cycles in
+   which lock, the realigned-cycle error and the power are measured.
 
-Figures: locked (1 = yes), rl_err_noskew_ps, power_mw, and the operating point. The realigned-cycle row of the
-specification includes the detector's 3-sigma offset from its mismatch runs, which this bench does not apply
-yet, so its figure is printed under its own name and the row stays pending (signoff/pending).
+Figures: locked (1 = yes), rl_err_noskew_ps, power_mw, quiet_start (codes), and the operating point. The
+realigned-cycle row of the specification includes the detector's 3-sigma offset from its mismatch runs, which
+this bench does not apply yet, so its figure is printed under its own name and the row stays pending.
 
 `--behavioural` runs the same loop with the stand-ins of benches/behavioural/blocks.sp (the fast bench).
+`--step-ps` sets the largest time step (the sign-off runs use STEP_PS; a 1 ps run is the comparison that
+allows the 2 ps step: review DR-12).
 """
 
 import argparse
@@ -41,26 +53,27 @@ import spicerun as sr  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 TREF = 4e-9                  # 250 MHz reference
-SETTLE_CYCLES = 16           # Sasra architecture, Run time: settle <= 20 cycles
+SETTLE_CYCLES = 16           # the poles' move after release (at most half a code) is within 0.05 code by then
 HOLD_CYCLES = 40             # held-lock window of the realigned-cycle figure (review DR-10)
-ACQ_CYCLES = 4               # acquisition gains for this many cycles after release, then tracking gains (the
-                             # DAC's two poles delay the loop by about 9 to 13 cycles: a longer gear overshoots
-                             # by alpha times that, which the tracking alpha then takes tens of cycles to undo)
-PRESET_OFFSET_CODES = 0.25   # integrator preset above the found lock code: the ring starts fast
+ACQ_CYCLES = 0               # acquisition gear after release: none, the preset is the found lock code (step 2)
 PHASE_ERROR_PS = 12.0        # the reference edge reaches the mux this long after the ring's Nth edge
 MID_CODE = 15.5
 BAND_RATIO = 1.067           # the band plan's step (Sasra architecture, Band plan)
 RAIL_CODES = (1.0, 30.0)     # the integrator's rails (rtl/sasra_loop_cosim.sv: 512 and 15360 LSB)
-PASS1_CYCLES = 2             # pass 1: the ring's Nth edges are found (every slow node starts settled)
+PASS1_CYCLES = 2             # pass 1: the ring's Nth edges and the quiet start
 ALIGN_AFTER = 1.0            # align to the first fb pulse after this many reference cycles
 XIN_PEAK = 0.3               # the reference sine's peak (Sasra architecture, refbuf: 0.3 V peak)
-# The reference buffer's nodes with slow time constants (blocks/refbuf.sp): the self-biased inverter's input
-# behind the coupling capacitor (R*C near 100 ns) and the replica's bias divider (7 ns). Started at 0 (uic),
-# the first walks the reference edge by hundreds of ps over the whole run (doc/failures).
-REFBUF_SLOW_NODES = ("g1", "vbias")
-OPEN_LOOP_NS = 3.0           # open-loop runs: power-up, then the ring's edges over the last 1.5 ns
-LOCK_DELTA_PS = 9.75         # half a DAC code of per-cycle error (Sasra architecture, Budgets: 19.5 ps a code)
-STEP_PS = 1.0                # largest time step (kit notes: ASAP7 needs 1 ps or less)
+HANDOVER_PS = 400.0          # the B-sources give the reset values until then, the bridges after (DR-11)
+WAKE_PS = 200.0              # the logic's clock reaches it from then on (after its reset has)
+OPEN_LOOP_NS = 2.5           # open-loop runs: the ring's edges over the last 1.5 ns
+OPEN_LOOP_AT_ONCE = 1        # open-loop runs one at a time: one ngspice process a bench run (review DR-12)
+LOCK_TOL_CODES = 0.5         # lock: every held cycle's per-cycle error within half a code (in ps from the gain)
+STEADY_TOL_CODES = 0.05      # lock: the integrator's mean moves less than this between the held halves
+QUIET_LIMIT_CODES = 0.05     # the project's row quiet_start (review DR-11)
+STEP_PS = 2.0                # largest time step; review DR-12's comparison at typical against 1 ps allows it
+# The DAC's nodes with slow time constants (blocks/dac.sp): the first pole's node, the pull-up's gate bias
+# and the offset's gate; vctl (the second pole) is measured by its cycle mean.
+SLOW_NODES = {"transistor": ("xdac.a", "xdac.pg", "xdac.vbo"), "behavioural": ("xdac.m",)}
 FRAC_BITS = 9                # integrator: 5 integer + 9 fraction bits
 
 
@@ -82,25 +95,29 @@ def mdll_instance():
 
 
 def common(phase_deg, extra_includes):
+    """The deck's supply, reference and blocks. The ring's two outputs are the only .ic: held through the
+    operating point in one phase of the ring's balance, released at time 0, which starts the ring (kit notes,
+    ngspice: with .ic on many nodes the whole deck's operating point fails)."""
     return "\n".join([
         *[f'.include "{path}"' for path in extra_includes],
         f'.include "{ROOT / "blocks" / "mdll.sp"}"',
         "Vdd vdd 0 {vdd}",
         f"Vx xin 0 sin(0 {XIN_PEAK} 250meg 0 0 {phase_deg:.6f})",
         mdll_instance(),
-        # Kick the ring from a defined state at power-up (every transient starts with uic: see start_state).
-        # v(vdd) too: under uic a capacitor to vdd takes its first charge from the .ic values, with vdd at 0
-        # unless it is named, and a 1 pF bias hold in the DAC then starts 0.7 V too high.
-        f".ic v(vdd)={{vdd}} v(xin)={XIN_PEAK * math.sin(math.radians(phase_deg)):.6f} v(xmdll.rop)={{vdd}} v(xmdll.ron)=0",
+        ".ic v(xmdll.rop)={vdd} v(xmdll.ron)=0",
         ".options method=trap",
     ])
+
+
+def tran(t_stop):
+    """The transient from the operating point (no uic), trap, the largest step STEP_PS."""
+    return f".tran {STEP_PS}p {t_stop * 1e9:.4f}n 0 {STEP_PS}p"
 
 
 def open_loop(name, code, band, n, t_stop, includes):
     """Frequency of the ring at a static code and band, realignment off (ring edges over the last 1.5 ns)."""
     body = "\n".join([
-        common(0.0, includes), controls(code, band, n, rl_en=False), start_state(code, includes)[0],
-        f".tran {STEP_PS}p {t_stop * 1e9:.4f}n 0 {STEP_PS}p uic",
+        common(0.0, includes), controls(code, band, n, rl_en=False), tran(t_stop),
         ".control", "run", f"wrdata {name}.dat v(xmdll.rop)", ".endc",
     ])
     sr.run(name, body, f"open-loop ring, code {code}, band {band}")
@@ -113,19 +130,19 @@ def open_loop(name, code, band, n, t_stop, includes):
 
 
 def find_operating_point(n, includes):
-    """The band and the lock code at this corner. Band 8 at mid-code, and the band plan's equal ratio steps
-    (Sasra architecture, Band plan: about 6.7 % a band), give the band whose mid-code frequency is nearest
-    N * 250 MHz (the rule of the second review's case 4); two codes of that band give a first lock code by
-    interpolation (a neighbour is tried if it falls outside the integrator's rails), and the two codes on
-    either side of it give the lock code (the ring's gain per code bends over the fine range, so the wide
-    interpolation alone can be a few tenths of a code off). Runs that do not depend on each other run two
-    at a time (one thread a run)."""
+    """The band, the lock code and the gain per code at this corner. Band 8 at mid-code, and the band plan's
+    equal ratio steps (Sasra architecture, Band plan: about 6.7 % a band), give the band whose mid-code
+    frequency is nearest N * 250 MHz (the rule of the second review's case 4); two codes of that band give a
+    first lock code by interpolation (a neighbour is tried if it falls outside the integrator's rails), and
+    the two whole codes on either side of it give the lock code and the gain per code there (the ring's gain
+    per code bends over the fine range, so the wide interpolation alone can be a few tenths of a code off).
+    Runs that do not depend on each other run OPEN_LOOP_AT_ONCE at a time (one thread a run)."""
     target = n / TREF
     tried = {}
 
     def freq(pairs):
         todo = [pair for pair in dict.fromkeys(pairs) if pair not in tried]
-        with cf.ThreadPoolExecutor(max_workers=2) as pool:
+        with cf.ThreadPoolExecutor(max_workers=OPEN_LOOP_AT_ONCE) as pool:
             for (band, code), f in zip(todo, pool.map(
                     lambda pair: open_loop(f"ol_b{pair[0]:02d}_c{pair[1]:02d}", pair[1], pair[0], n,
                                            OPEN_LOOP_NS * 1e-9, includes), todo)):
@@ -145,29 +162,27 @@ def find_operating_point(n, includes):
     below = int(np.clip(math.floor(code), RAIL_CODES[0], RAIL_CODES[1] - 1))
     f_below, f_above = freq([(band, below), (band, below + 1)])
     gain = f_above - f_below
+    if gain <= 0:
+        sr.fail(f"the ring's frequency does not rise from code {below} to {below + 1} in band {band}")
     code = below + (target - f_below) / gain
     return band, code, gain / target * 100
 
 
 def op_nodes(name, body_lines, prefixes, title):
-    """Node voltages of an operating point, named as inside xmdll (prefixes: the instances to keep)."""
+    """Node voltages of an operating point (prefixes: the names to keep)."""
     body = "\n".join([*body_lines, ".control", "op", "print all", ".endc"])
     text = sr.run(name, body, title)
     pattern = "|".join(re.escape(p) for p in prefixes)
-    found = {f"xmdll.{key}": float(value)
-             for key, value in re.findall(rf"(?m)^\s*((?:{pattern})[\w.]*)\s*=\s*({sr.NUMBER})", text)}
-    return found
+    return {key: float(value)
+            for key, value in re.findall(rf"(?m)^\s*((?:{pattern})[\w.]*)\s*=\s*({sr.NUMBER})", text)}
 
 
-_OPS = {}
-
-
-def bias_dac_op(code, includes):
-    """The bias cell and the DAC alone at a static code (with the deck's supply): every node's voltage.
-    Kept for the bench's later runs (each code is solved once; the open-loop runs ask for distinct codes)."""
-    if ("dac", code) in _OPS:
-        return dict(_OPS["dac", code])
-    found = op_nodes(f"bias_dac_op_c{code:02d}", [
+def bias_dac_op(code, includes, inject=None):
+    """The bias cell and the DAC alone at a static code (with the deck's supply): vctl and the DAC's slow
+    nodes. inject = (node, amps) adds a small current into one node: the change it makes at vctl, over the
+    change at the node, is that node's gain to vctl (quiet_start states every slow node's drift in codes)."""
+    tag = f"bias_dac_op_c{code:02d}" + (f"_{inject[0].replace('.', '_')}" if inject else "")
+    found = op_nodes(tag, [
         *[f'.include "{path}"' for path in includes],
         "Vdd vdd 0 {vdd}",
         "xbias vdd 0 ibd vfix bias",
@@ -175,60 +190,60 @@ def bias_dac_op(code, includes):
         "Cvctl vctl 0 2f",
         "Vfast fast 0 0",
         *[f"Vt{i} t{i} 0 {{vdd*{int(code > i)}}}" for i in range(31)],
-    ], ("xdac.", "xbias.", "vctl", "vfix", "ibd"), f"bias and DAC at code {code}")
-    if "xmdll.vctl" not in found:
+        *([f"Iinj 0 {inject[0]} {inject[1]:.3e}"] if inject else []),
+    ], ("xdac.", "vctl"), f"bias and DAC at code {code}")
+    if "vctl" not in found:
         sr.fail(f"the operating point of the bias and the DAC at code {code} printed no vctl")
-    _OPS["dac", code] = found
-    return dict(found)
+    return found
 
 
-def refbuf_op(includes):
-    """The reference buffer alone with its input at 0 V: its slow nodes' voltages (solved once, before the
-    open-loop runs start two at a time)."""
-    if "refbuf" not in _OPS:
-        ref = op_nodes("refbuf_op", [
-            *[f'.include "{path}"' for path in includes],
-            "Vdd vdd 0 {vdd}", "Vx xin 0 0",
-            "xrefbuf vdd 0 xin rp rn dp clk refbuf",
-            "Crp rp 0 3f", "Crn rn 0 3f", "Cdp dp 0 3f", "Cclk clk 0 2f",
-        ], ("xrefbuf.",), "the reference buffer, input at 0 V")
-        missing = [node for node in REFBUF_SLOW_NODES if f"xmdll.xrefbuf.{node}" not in ref]
-        if missing:
-            sr.fail(f"the reference buffer's operating point printed no {', '.join(missing)}: it can't be preset")
-        _OPS["refbuf"] = {f"xmdll.xrefbuf.{node}": ref[f"xmdll.xrefbuf.{node}"] for node in REFBUF_SLOW_NODES}
-    return dict(_OPS["refbuf"])
+def code_scales(code, slow_nodes, includes):
+    """Volts of vctl a code at this code, and each slow node's gain to vctl (codes a volt at the node)."""
+    base, above = bias_dac_op(code, includes), bias_dac_op(code + 1, includes)
+    step = above["vctl"] - base["vctl"]
+    if step <= 0:
+        sr.fail(f"the DAC's vctl does not rise from code {code} to {code + 1}")
+    scales = {"vctl": 1.0 / step}
+    for node in slow_nodes:
+        if node not in base:
+            sr.fail(f"the DAC has no node {node} (the bench's quiet start reads it)")
+        moved = bias_dac_op(code, includes, inject=(node, 10e-9))
+        if abs(moved[node] - base[node]) < 1e-7:
+            sr.fail(f"a 10 nA probe current does not move the DAC's node {node}: its gain to vctl can't be read")
+        scales[node] = abs((moved["vctl"] - base["vctl"]) / (moved[node] - base[node])) / step
+    return step, scales
 
 
-def start_state(code, includes, mean=None, phase_deg=0.0):
-    """Initial voltages for the nodes with slow time constants, where they settle. The whole deck can't be
-    solved for an operating point: the ring sits at its balance and the divider's dynamic flops have no DC
-    state, and ngspice's operating point fails on them. So every deck starts from a power-up (uic): the ring
-    is kicked by .ic, the logic-side blocks settle within a nanosecond, and these start settled:
-    - the bias cell and the DAC at the code the DAC shows (an operating point of those two blocks alone), or,
-      where the integrator is preset between two codes, at its mean code `mean` (interpolated between the
-      operating points of the codes on either side), so that the DAC's two RC poles start where the
-      modulator's dither about that mean holds them, with no step at release;
-    - the reference buffer's self-bias (its first inverter's input at the operating point's trip point, plus
-      the sine's value at time 0 across the coupling capacitor) and its replica bias: from an operating point
-      of the reference buffer alone with its input at 0 V (transistor blocks only: the behavioural stand-ins,
-      given as includes, have no such nodes).
-    Returns the .ic line and vctl."""
-    found = bias_dac_op(code, includes)
-    if mean is not None and abs(mean - code) > 1e-9:
-        low, high = int(math.floor(mean)), int(math.floor(mean)) + 1
-        ops = {c: (found if c == code else bias_dac_op(c, includes)) for c in (low, high)}
-        frac = mean - low
-        # Every node between the two operating points: the RC nodes are the slow ones; the one cell that
-        # differs between the two codes settles at the reset code within picoseconds.
-        found = {node: ops[low][node] + frac * (ops[high][node] - ops[low][node]) for node in ops[low] if node in ops[high]}
-    if not includes:
-        found.update(refbuf_op(includes))
-        found["xmdll.xrefbuf.g1"] += XIN_PEAK * math.sin(math.radians(phase_deg))
-    return ".ic " + " ".join(f"v({name})={value:.9g}" for name, value in sorted(found.items())), found["xmdll.vctl"]
+def quiet(t, traces, t_end, ring_edges, scales):
+    """The largest drift over [0, t_end] of each node's mean over whole ring cycles, in codes (the node's
+    gain to vctl over vctl's volts a code): {node: codes}."""
+    edges = ring_edges[(ring_edges > 0) & (ring_edges <= t_end)]
+    if len(edges) < 4:
+        sr.fail(f"only {len(edges)} ring edges in the held reset: the quiet start can't be measured")
+    drift = {}
+    for node, v in traces.items():
+        means = []
+        for a, b in zip(edges[:-1], edges[1:]):
+            keep = (t >= a) & (t <= b)
+            means.append(np.trapezoid(v[keep], t[keep]) / (t[keep][-1] - t[keep][0]))
+        drift[node] = (max(means) - min(means)) * scales[node]
+    return drift
+
+
+def reset_levels(code, band, n):
+    """The logic's reset values of the lines it drives into the blocks (rtl/sasra_loop_cosim.sv while rst is
+    high: the DAC at the rounded preload, the band lines, realignment off, N), as multiples of vdd."""
+    levels = {f"t{i}": int(code > i) for i in range(31)}
+    levels.update({f"b{k}": int(k <= 15 - band) for k in range(1, 16)})
+    levels.update({f"n{k}": (n >> k) & 1 for k in range(5)})
+    levels.update({"rl_en": 0, "fast": 0})
+    return levels
 
 
 def logic_block(lib, preload, band, n, t_on, t_acq_end):
-    """The loop logic through d_cosim: one input and one output vector, most significant bit first."""
+    """The loop logic through d_cosim: one input and one output vector, most significant bit first. Every
+    line it drives into the blocks passes a B-source that gives the reset value while `hand` is high (the
+    operating point and the first HANDOVER_PS), then the bridge's output (review DR-11)."""
     def level(bit):
         return "hi" if bit else "lo"
     din = ["clk", "early", "rst", "acq", "rlin"]
@@ -242,19 +257,30 @@ def logic_block(lib, preload, band, n, t_on, t_acq_end):
     # Only the lines that the blocks take become analog; the integrator, the captured decision and the code
     # stay digital and are recorded by eprvcd (a bridge each would add breakpoints for nothing).
     driven = [name for name in dout if name[0] in "tbn" or name in ("rl_en", "fast")]
+    reset = reset_levels(int(np.floor(preload / 2 ** FRAC_BITS + 0.5)), band, n)
     msb_first = lambda names: " ".join(reversed(names))  # noqa: E731
     edge = 10e-12
+    t_hand = HANDOVER_PS * 1e-12
     return "\n".join([
-        "Vhi hi 0 {vdd}", "Vlo lo 0 0",
-        # rst and acq rise in the first picosecond: the event wakes the logic at once, so that its reset
-        # outputs (the preset code, band, N) reach the blocks within its bridge delay, not at the first
-        # clock edge (until the first event d_cosim's outputs are 0: code 0 would pull the DAC's poles).
+        # The logic's constant inputs, and rst, rise in the first picosecond: from an operating point d_cosim
+        # sees no event on a line that holds its level from time 0 and keeps its own 0 there, so a constant
+        # high line must change after time 0 to reach the logic; the event also wakes the logic at once, so
+        # that its reset outputs reach the bridges within their delays, long before the hand-over.
+        "Vhi hi 0 pwl(0 0 1p {vdd})", "Vlo lo 0 0",
         f"Vrst rst 0 pwl(0 0 1p {{vdd}} {t_on:.5e} {{vdd}} {t_on + edge:.5e} 0)",
-        f"Vacq acq 0 pwl(0 0 1p {{vdd}} {t_acq_end:.5e} {{vdd}} {t_acq_end + edge:.5e} 0)",
+        (f"Vacq acq 0 pwl(0 0 1p {{vdd}} {t_acq_end:.5e} {{vdd}} {t_acq_end + edge:.5e} 0)" if t_acq_end > t_on
+         else "Vacq acq 0 0"),
         f"Vrlin rlin 0 pwl(0 0 {t_on:.5e} 0 {t_on + edge:.5e} {{vdd}})",
-        f"alg_in [{msb_first(din)}] [{msb_first(digital_in)}] lg_adc",
+        f"Vhand hand 0 pwl(0 1 {t_hand:.5e} 1 {t_hand + 2 * edge:.5e} 0)",
+        # The logic's clock is held low until the logic has taken its reset (WAKE_PS): a clock edge that reaches
+        # d_cosim before its first other event leaves some of its outputs wrong through the reset (doc/failures:
+        # loop-dcosim-first-event); from then on clkl is clk itself.
+        f"Vwake wake 0 pwl(0 0 {WAKE_PS:.1f}p 0 {WAKE_PS + 10:.1f}p 1)",
+        "Bclkl clkl 0 V={v(clk)*v(wake)}",
+        f"alg_in [{msb_first(['clkl'] + din[1:])}] [{msb_first(digital_in)}] lg_adc",
         f"alg [{msb_first(digital_in)}] [{msb_first(digital_out)}] lg_logic",
-        f"alg_out [{msb_first([f'q_{name}' for name in driven])}] [{msb_first(driven)}] lg_dac",
+        f"alg_out [{msb_first([f'q_{name}' for name in driven])}] [{msb_first([f'l_{name}' for name in driven])}] lg_dac",
+        *[f"Bh_{name} {name} 0 V={{v(hand)*vdd*{reset[name]}+(1-v(hand))*v(l_{name})}}" for name in driven],
         # Explicit delays (XSPICE's defaults are 1 ns): 50 ps in the input bridge and 10 ps in d_cosim stand for
         # the routed logic's clock-to-output; edges of 20 ps at its outputs.
         ".model lg_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=50e-12 fall_delay=50e-12)",
@@ -283,40 +309,49 @@ def nearest(times, t):
 
 
 def main():
+    global STEP_PS
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--behavioural", action="store_true", help="run with the behavioural stand-ins")
+    parser.add_argument("--step-ps", type=float, default=STEP_PS, help="largest time step in ps (default %(default)s)")
     args = parser.parse_args()
+    if not 0 < args.step_ps <= 2.0:
+        sr.fail(f"a largest step of {args.step_ps} ps: the loop deck runs at 2 ps or less (review DR-12)")
+    STEP_PS = args.step_ps
     n, vdd = sr.ndiv(), sr.vdd()
     includes = behavioural_netlist(n) if args.behavioural else []
+    slow_nodes = SLOW_NODES["behavioural" if includes else "transistor"]
     lib = build(["bash", "benches/cosim_build.sh", str(sr.folder() / "logic")], "the loop logic")
+    sr.note(f"largest step {STEP_PS} ps")
 
-    if not includes:
-        refbuf_op(includes)     # solved once here, before the open-loop runs start two at a time
     band, code, pct_per_code = find_operating_point(n, includes)
-    sr.note(f"operating point: band {band}, lock code {code:.3f}, {pct_per_code:.3f} % a code")
+    code_ps = pct_per_code / 100 * TREF * 1e12              # per-cycle error of one code, ps (DR-13)
+    sr.note(f"operating point: band {band}, lock code {code:.3f}, {pct_per_code:.3f} % a code ({code_ps:.1f} ps)")
     if not RAIL_CODES[0] <= code <= RAIL_CODES[1]:
         sr.fail(f"the lock code {code:.2f} lies outside the integrator's rails in the nearest band {band}")
-    preload = int(round((code + PRESET_OFFSET_CODES) * 2 ** FRAC_BITS))
+    preload = int(round(code * 2 ** FRAC_BITS))
     mean = preload / 2 ** FRAC_BITS
     reset_code = int(np.floor(mean + 0.5))      # what the DAC shows while in reset (the logic's round)
-    preset_ic, vctl0 = start_state(reset_code, includes, mean=mean)
-    sr.note(f"preset: integrator {mean:.4f} codes, DAC {reset_code} in reset, its poles at {mean:.4f}, vctl {vctl0 * 1e3:.2f} mV")
+    step_v, scales = code_scales(reset_code, slow_nodes, includes)
+    sr.note(f"preset: integrator {mean:.4f} codes, DAC {reset_code} in reset ({step_v * 1e3:.2f} mV a code at vctl); "
+            "slow nodes' gain to vctl: " + ", ".join(f"{k} {v * step_v:.3g}" for k, v in scales.items()))
+    probes = ["v(xmdll.vctl)"] + [f"v(xmdll.{node})" for node in slow_nodes]
+    names = ["vctl", *slow_nodes]
 
     # Pass 1: logic held in reset at the preset, realignment off: when do the ring's Nth edges fall?
-    t_pass1 = PASS1_CYCLES * TREF
+    t_pass1 = (PASS1_CYCLES + 0.25) * TREF                 # a quarter more: the edge at the end is whole
     body = "\n".join([
-        common(0.0, includes), preset_ic, logic_block(lib, preload, band, n, t_pass1, t_pass1),
-        f".tran {STEP_PS}p {t_pass1 * 1e9:.4f}n 0 {STEP_PS}p uic",
-        ".control", "run", "wrdata pass1.dat v(xmdll.rop) v(xmdll.rp) v(xmdll.fb)", ".endc",
+        common(0.0, includes), logic_block(lib, preload, band, n, t_pass1, t_pass1), tran(t_pass1),
+        ".control", "run", "wrdata pass1.dat v(xmdll.rop) v(xmdll.rp) v(xmdll.fb) " + " ".join(probes), ".endc",
     ])
-    sr.run("pass1", body, "pass 1: preset, free-running")
-    t, (rop, rp, fb) = sr.wrdata(sr.folder() / "pass1.dat", 3)
+    sr.run("pass1", body, "pass 1: preset, logic in reset, free-running")
+    t, (rop, rp, fb, *slow) = sr.wrdata(sr.folder() / "pass1.dat", 3 + len(probes))
     half = vdd / 2
     ring_edges, ref_edges, fb_edges = (sr.crossings(t, v, half) for v in (rop, rp, fb))
+    drift1 = quiet(t, dict(zip(names, slow)), t_pass1, ring_edges, scales)
     if len(ref_edges) < 2:
         sr.fail(f"pass 1 shows {len(ref_edges)} reference edges in {PASS1_CYCLES} cycles: the reference buffer does not run")
-    # Every slow node starts settled, so the ring's period and the reference's phase hold from the first
-    # nanoseconds: align to the first fb pulse after ALIGN_AFTER cycles.
+    # Every node starts at its operating point, so the ring's period and the reference's phase hold from the
+    # first nanoseconds: align to the first fb pulse after ALIGN_AFTER cycles.
     fb_edges = fb_edges[fb_edges > ALIGN_AFTER * TREF]
     if len(fb_edges) < 1:
         sr.fail(f"pass 1 shows no fb pulse after {ALIGN_AFTER} reference cycles: the divider does not run")
@@ -326,27 +361,29 @@ def main():
     wanted = t_nth + PHASE_ERROR_PS * 1e-12
     shift = (ref_edges[-1] - wanted) % TREF                  # advance the reference by this much
     phase = 360.0 * shift / TREF
-    sr.note(f"pass 1: Nth edge at {t_nth * 1e9:.4f} ns, ring period {period * 1e12:.2f} ps; reference advanced {shift * 1e12:.1f} ps")
-    # The same start with the reference advanced: the reference buffer's input starts at the sine's new value.
-    preset_ic, _ = start_state(reset_code, includes, mean=mean, phase_deg=phase)
+    sr.note(f"pass 1: Nth edge at {t_nth * 1e9:.4f} ns, ring period {period * 1e12:.2f} ps; reference advanced "
+            f"{shift * 1e12:.1f} ps; drift in reset (codes): " + ", ".join(f"{k} {v:.4f}" for k, v in drift1.items()))
 
-    # Pass 2: the loop.
-    cycles = SETTLE_CYCLES + HOLD_CYCLES + 2
-    t_stop = t_on + cycles * TREF
+    # Pass 2, the loop: the same start with the reference advanced (the operating point is solved with the
+    # sine at its new value at time 0, so the reference buffer's self-bias starts where it runs).
+    cycles = SETTLE_CYCLES + HOLD_CYCLES + 1
+    t_stop = t_on + cycles * TREF + 0.25 * TREF
     body = "\n".join([
-        common(phase, includes), preset_ic, logic_block(lib, preload, band, n, t_on, t_on + ACQ_CYCLES * TREF),
-        f".tran {STEP_PS}p {t_stop * 1e9:.4f}n 0 {STEP_PS}p uic",
+        common(phase, includes), logic_block(lib, preload, band, n, t_on, t_on + ACQ_CYCLES * TREF), tran(t_stop),
         ".control", "run",
-        "wrdata loop.dat v(xmdll.rop) v(xmdll.rp) v(out) v(clk) i(Vdd) v(xmdll.vctl)",
+        "wrdata loop.dat v(xmdll.rop) v(xmdll.rp) v(out) v(clk) i(Vdd) " + " ".join(probes),
         "eprvcd q_earlyq " + " ".join(f"q_i{k}" for k in range(14)) + " > loop.vcd",
         ".endc",
     ])
     sr.run("loop", body, "pass 2: the loop")
-    t, (rop, rp, out, clk, idd, vctl) = sr.wrdata(sr.folder() / "loop.dat", 6)
+    t, (rop, rp, out, clk, idd, *slow) = sr.wrdata(sr.folder() / "loop.dat", 5 + len(probes))
+    vctl = slow[0]
     events = sr.vcd(sr.folder() / "loop.vcd")
     ring_edges, ref_edges, out_edges = (sr.crossings(t, v, half) for v in (rop, rp, out))
     clk_rise = sr.crossings(t, clk, half)
-    clk_fall = sr.crossings(t, clk, half, rising=False)
+    drift2 = quiet(t, dict(zip(names, slow)), t_on, ring_edges, scales)
+    quiet_start = max(max(drift1.values()), max(drift2.values()))
+    sr.note("pass 2: drift in reset (codes): " + ", ".join(f"{k} {v:.4f}" for k, v in drift2.items()))
 
     ref_edges = ref_edges[ref_edges > t_on]
     if len(ref_edges) < SETTLE_CYCLES + HOLD_CYCLES + 1:
@@ -370,18 +407,29 @@ def main():
     hold = slice(SETTLE_CYCLES, SETTLE_CYCLES + HOLD_CYCLES)
     t_a, t_b = ref_edges[SETTLE_CYCLES], ref_edges[SETTLE_CYCLES + HOLD_CYCLES]
     counts = [int(np.sum((out_edges > a) & (out_edges <= b))) for a, b in zip(ref_edges[hold], ref_edges[SETTLE_CYCLES + 1:SETTLE_CYCLES + HOLD_CYCLES + 1])]
-    held_integ = integ[(rises > t_a) & (rises <= t_b)]
-    held_dec = decisions[(rises > t_a) & (rises <= t_b)]
-    # Lock: over the held window every reference period holds exactly N output cycles, the ring's Nth edge
-    # stays within half a DAC code's error of the reference (LOCK_DELTA_PS), the integrator moves less than
-    # a code, and the decisions are not one-sided over the window (the limit cycle of a bang-bang loop with
-    # the DAC's two poles runs tens of cycles, so a shorter window may be one-sided in lock).
-    both_signs = 0 < held_dec.sum() < len(held_dec)
-    in_band = bool(np.all(np.abs(delta[hold]) <= LOCK_DELTA_PS))
-    steady = len(held_integ) > 0 and (held_integ.max() - held_integ.min()) <= 1.0
-    locked = int(all(c == n for c in counts) and in_band and both_signs and steady)
-    sr.note(f"held window: counts {sorted(set(counts))}, |delta| max {np.max(np.abs(delta[hold])):.2f} ps, "
-            f"early decisions {held_dec.sum()} of {len(held_dec)}, integrator {held_integ.min():.3f}..{held_integ.max():.3f}")
+    in_window = (rises > t_a) & (rises <= t_b)
+    held_integ, held_dec = integ[in_window], decisions[in_window]
+    # Lock (review DR-17: every part can fail on a real miss; tolerances in ps from the gain per code measured
+    # above): over the held window every reference period holds exactly N output cycles; every cycle's error
+    # (the ring's Nth edge against the reference) is within LOCK_TOL_CODES of a code; the decisions are not
+    # one-sided (the limit cycle of a bang-bang loop with the DAC's two poles runs tens of cycles, so a
+    # shorter window may be one-sided in lock); and the integrator's mean over the window's second half is
+    # within STEADY_TOL_CODES of its mean over the first (a loop still walking moves it by alpha a cycle:
+    # 2 LSB, 0.004 code, so 13 one-sided cycles exceed it).
+    lock_tol_ps = LOCK_TOL_CODES * code_ps
+    halves = np.array_split(held_integ, 2)
+    walk = abs(float(np.mean(halves[1]) - np.mean(halves[0]))) if len(held_integ) >= 2 else float("inf")
+    checks = {
+        "counts": all(c == n for c in counts),
+        "in_band": bool(np.all(np.abs(delta[hold]) <= lock_tol_ps)),
+        "both_signs": bool(0 < held_dec.sum() < len(held_dec)),
+        "steady": walk <= STEADY_TOL_CODES,
+    }
+    locked = int(all(checks.values()))
+    sr.note(f"held window: counts {sorted(set(counts))}, |delta| max {np.max(np.abs(delta[hold])):.2f} ps "
+            f"(tolerance {lock_tol_ps:.2f} ps), early decisions {held_dec.sum()} of {len(held_dec)}, integrator "
+            f"{held_integ.min():.3f}..{held_integ.max():.3f}, halves' means moved {walk:.4f} code; "
+            + ", ".join(f"{k} {'yes' if v else 'NO'}" for k, v in checks.items()))
 
     # Realigned-cycle error: the output period that ends at the first out edge half a period after each
     # reference edge (the cycle the reference edge started), against the mean period of the held window.
@@ -393,22 +441,27 @@ def main():
         if len(later) and later[0] <= t_b:
             k = np.searchsorted(out_edges, later[0])
             errors.append(abs(out_edges[k] - out_edges[k - 1] - mean_period))
-    rl_err = max(errors) * 1e12 if errors else float("nan")
+    if len(errors) < HOLD_CYCLES - 1:
+        sr.fail(f"only {len(errors)} realigned cycles found in the held window of {HOLD_CYCLES}")
+    rl_err = max(errors) * 1e12
 
     window = (t > t_a) & (t <= t_b)
     power = -np.trapezoid(idd[window], t[window]) / (t_b - t_a) * vdd * 1e3
 
-    settled = next((k for k in range(len(delta)) if np.all(np.abs(delta[k:k + 10]) < LOCK_DELTA_PS)), -1)
+    settled = next((k for k in range(len(delta)) if np.all(np.abs(delta[k:k + 10]) < lock_tol_ps)), -1)
     plot(t, vctl, ref_edges, delta, rises, integ, t_on, n, band)
     sr.figure("locked", locked)
     sr.figure("rl_err_noskew_ps", rl_err)
     sr.figure("power_mw", power)
+    sr.figure("quiet_start", quiet_start)
     sr.figure("band", band)
     sr.figure("lock_code", code)
     sr.figure("pct_per_code", pct_per_code)
+    sr.figure("code_ps", code_ps)
     sr.figure("settle_cycles", settled)
     sr.figure("delta_rms_ps", float(np.sqrt(np.mean(delta[hold] ** 2))))
     sr.figure("mean_period_ps", mean_period * 1e12)
+    sr.figure("step_ps", STEP_PS)
 
 
 def plot(t, vctl, ref_edges, delta, rises, integ, t_on, n, band):

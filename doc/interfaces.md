@@ -70,14 +70,19 @@ ring's Nth edge and the reference edge reach the mux together.
   here), so the loop's MOS count sets CI's time. The loop is held near 500 MOS devices; count a block's with
   `grep -c '^N' blocks/<block>.sp`. Budgets: ring 110, divider 120, dac 100, bbpd 60, refbuf 50, rmux 30,
   outbuf 10, bias 15 (the first cut's bbpd, refbuf and rmux are still over theirs: see signoff/pending).
-- The loop's decks have no operating point (the divider's dynamic flops, the ring's balance): they start
-  from a power-up (`uic`) with the ring kicked and every node with a slow time constant preset where it
-  settles (benches/loop.py): the bias cell and the DAC from their own operating point (the DAC's RC poles
-  at the preset's mean code), and the reference buffer's self-biased input `g1` (behind its coupling
-  capacitor, about 100 ns) and replica bias `vbias` from the buffer's operating point with its input at
-  0 V. A refbuf that renames those nodes must rename them in the loop bench (REFBUF_SLOW_NODES), which
-  stops if they are missing.
-- Transient: trap, a step of 1 ps or less (`.tran 1p ...`), one thread a run, limits by cycle count.
+- The loop's decks start from their operating point, not from a power-up (review DR-11; benches/loop.py):
+  only the ring's two outputs are set by `.ic` (held through the operating point, released at time 0, which
+  starts the ring); every line that the logic drives into the blocks passes a B-source that gives the logic's
+  reset value through the operating point and the first 400 ps, then the bridge's output. The integrator is
+  preset at the found lock code and the DAC shows its rounded code through the reset, so every block starts
+  where it settles: over the held reset the DAC's slow nodes and vctl's cycle mean move by at most 0.013 code
+  (own row quiet_start, at most 0.05; `loop` at typical and slow, 2026-12-20).
+- Two facts of d_cosim that such a start meets (doc/failures, loop-dcosim-first-event): it sees no event on a
+  line that holds its level from the operating point on, so every constant high input of the logic rises at
+  1 ps; and a clock edge that reaches it before its first other event leaves outputs wrong, so the logic's
+  clock input is the reference clock gated by a line that rises at 200 ps.
+- Transient: trap, a largest step of 2 ps in the transistor loop (allowed by the comparison with a 1 ps run at
+  typical, review DR-12) and 1 ps elsewhere, one thread a run, one ngspice process a bench run, limits by cycle count.
 - ASAP7 aborts can exit 0: read the log for `aborted` or `Timestep too small`.
 
 ## The logic through d_cosim (`rtl/sasra_loop_cosim.sv`)
@@ -107,5 +112,5 @@ Facts of ngspice's d_cosim met here:
 - With `.sv` sources vlnggen names the library `.so`; `benches/cosim_build.sh` renames it and checks the ports.
 - One d_cosim instance a simulation: a second one (of any library, or the same) crashes ngspice 45. The fast
   bench's behavioural divider is therefore made of XSPICE digital parts, not Verilog.
-- Outputs are 0 at the operating point, before the first input event: decks that preset the loop set the
-  DAC's RC nodes with `.ic` (benches/loop.py).
+- Outputs are 0 at the operating point, before the first input event: the loop's decks hold the logic's lines
+  at their reset values by B-sources until the bridges have them (see Simulation).
