@@ -88,6 +88,10 @@ module band_search #(
   logic        dv_start, dv_busy, dv_done;
   logic [31:0] dv_num, dv_quo;
   logic [15:0] dv_den;
+  logic [18:0] dv_q19;  // a remainder's quotient (< 2^19 for any count)
+  logic [17:0] dv_sat;  // X, saturated
+  assign dv_q19 = dv_quo[31:19] != '0 ? 19'h7FFFF : dv_quo[18:0];
+  assign dv_sat = dv_quo[31:18] != '0 ? 18'h3FFFF : dv_quo[17:0];
   udiv #(.NW(32), .DW(16)) u_div (
       .clk(clk), .rst(rst), .start(dv_start), .num(dv_num), .den(dv_den),
       .busy(dv_busy), .done(dv_done), .quo(dv_quo));
@@ -266,7 +270,8 @@ module band_search #(
               done_n  = 1'b1;
               up_ok_n = 1'b0;
               dn_ok_n = 1'b0;
-              dj_n    = kb != 4'd15 ? DJ_UP : DJ_DN;
+              if (kb != 4'd15) dj_n = DJ_UP;
+              else dj_n = DJ_DN;
               // the divider starts next cycle (the last count is registered first)
             end
           end
@@ -278,7 +283,7 @@ module band_search #(
     case (dj)
       DJ_X:
         if (dv_done) begin
-          x_q8_n    = dv_quo > 32'h3FFFF ? 18'h3FFFF : dv_quo[17:0];
+          x_q8_n    = dv_sat;
           x_valid_n = 1'b1;
           dj_n      = DJ_IDLE;
         end
@@ -289,7 +294,7 @@ module band_search #(
           dv_den   = span_u;
         end else if (dv_done) begin
           step_up_n = clamps(20'sd512 * 20'(THR_HI - int'(lh))
-                             - (d_up < 0 ? -$signed(20'(dv_quo[18:0])) : $signed(20'(dv_quo[18:0]))));
+                             - (d_up < 0 ? -$signed(20'(dv_q19)) : $signed(20'(dv_q19))));
           if (kb != 4'd0) dj_n = DJ_DN;
           else begin
             dj_n = DJ_IDLE; up_ok_n = 1'b1; st_valid_n = 1'b1;
@@ -302,7 +307,7 @@ module band_search #(
           dv_den   = span_u;
         end else if (dv_done) begin
           step_dn_n = clamps(20'sd512 * 20'(int'(ll) - THR_LO)
-                             + (d_dn < 0 ? -$signed(20'(dv_quo[18:0])) : $signed(20'(dv_quo[18:0]))));
+                             + (d_dn < 0 ? -$signed(20'(dv_q19)) : $signed(20'(dv_q19))));
           dj_n = DJ_IDLE; up_ok_n = kb != 4'd15; dn_ok_n = 1'b1; st_valid_n = 1'b1;
         end
       default: ;

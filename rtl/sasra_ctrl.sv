@@ -207,7 +207,7 @@ module sasra_ctrl #(
   assign rl_en   = rst ? preset : rl_q;
   assign ndiv    = rst ? ndiv_in : ndiv_q;
   assign restart = rst ? !preset : rs_q;
-  assign fast    = fast_q;
+  assign fast    = !rst && fast_q;
   assign code    = rst ? code_nxt : code_q;
 
   /* verilator lint_off UNUSEDSIGNAL */

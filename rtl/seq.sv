@@ -51,7 +51,7 @@ module seq #(
   logic [7:0]  cnt;
   logic [12:0] okc;
   logic [4:0]  n_pend;
-  logic        from_q;
+  logic [2:0]  last_st;  // the search's last state, shown while the search reports idle
   logic        n_legal, n_new, fail2;
 
   assign n_legal = n_in >= 5'd12 && n_in <= 5'd18;
@@ -76,12 +76,13 @@ module seq #(
   assign bs_abort = n_new;
 
   always_ff @(posedge clk) begin
+    if (q != Q_SEARCH) last_st <= bs_from_band ? 3'd2 : 3'd3;  // the state a search starts in
+    else if (bs_phase != 2'd0) last_st <= 3'd1 + 3'(bs_phase);
     if (rst) begin
       q      <= Q_HOLD;
       cnt    <= '0;
       okc    <= '0;
       fails  <= '0;
-      from_q <= 1'b1;
       n_q    <= n_legal ? n_in : 5'd16;
       n_pend <= n_legal ? n_in : 5'd16;
     end else if (n_new && q != Q_NCHG) begin
@@ -89,7 +90,6 @@ module seq #(
       cnt    <= 8'(RESTART_CYC);
       n_pend <= n_in;
       fails  <= '0;
-      from_q <= 1'b1;
     end else begin
       case (q)
         Q_HOLD:
@@ -103,7 +103,6 @@ module seq #(
         Q_RESET:
           if (cnt == 0) begin
             q      <= Q_SEARCH;
-            from_q <= 1'b1;
           end else cnt <= cnt - 1'b1;
         Q_SEARCH:
           if (bs_done) begin
@@ -122,13 +121,11 @@ module seq #(
             cnt    <= 8'(RESTART_CYC);
           end else if (cnt == 0) begin
             q      <= Q_SEARCH;
-            from_q <= 1'b1;
           end else cnt <= cnt - 1'b1;
         end
         default: begin  // Q_ACQ, Q_TRACK
           if (loss) begin
             q      <= Q_SEARCH;
-            from_q <= fail2;
             fails  <= fail2 ? 2'd0 : 2'd1;
             okc    <= '0;
           end else begin
@@ -149,7 +146,7 @@ module seq #(
     case (q)
       Q_HOLD:   state = 3'd0;
       Q_RESET:  state = 3'd1;
-      Q_SEARCH: state = bs_phase == 2'd0 ? (from_q ? 3'd2 : 3'd3) : 3'd1 + 3'(bs_phase);
+      Q_SEARCH: state = bs_phase == 2'd0 ? last_st : 3'd1 + 3'(bs_phase);
       Q_ACQ:    state = 3'd5;
       Q_TRACK:  state = 3'd6;
       default:  state = 3'd7;  // Q_LOAD, Q_NCHG

@@ -1,0 +1,760 @@
+`timescale 1ns / 1fs
+// RTL bench of the loop's sequencing logic: freq_count, band_search (with udiv), gain_norm, lock_detect,
+// drift, seq through sasra_ctrl, and the d_cosim wrapper sasra_ctrl_cosim. Known answers on a synthetic
+// ring model written here (bands in equal ratio RR, a gain per code with curvature), a behavioural loop
+// (DAC pole, fast-settle, detector with jitter) for the sequence from reset to track, a hop and the losses.
+// Each failed case prints one line on stderr ("FAIL name: ..."); figures go to stderr as "info:"; the only
+// stdout line is the last: "failures = N". Icarus Verilog 13, -g2012; fixed seeds; lengths by cycle count.
+module tb_ctrl;
+  localparam int STDERR = 32'h8000_0002;
+  localparam real TREF = 4.0;  // ns
+
+  int nfail = 0;
+  int ncase = 0;
+  task automatic check(input bit ok, input string name, input string msg);
+    ncase++;
+    if (!ok) begin
+      nfail++;
+      $fdisplay(STDERR, "FAIL %s: %s", name, msg);
+    end
+  endtask
+  task automatic note(input string msg);
+    $fdisplay(STDERR, "info: %s", msg);
+  endtask
+
+  logic [31:0] rng = 32'h1234_5678;
+  function automatic int unsigned rnd();
+    rng ^= rng << 13;
+    rng ^= rng >> 17;
+    rng ^= rng << 5;
+    return rng;
+  endfunction
+  function automatic real urand();  // (0, 1)
+    return (real'(rnd() >> 8) + 0.5) / 16777216.0;
+  endfunction
+  function automatic real gauss();
+    return $sqrt(-2.0 * $ln(urand())) * $cos(6.283185307179586 * urand());
+  endfunction
+
+  function automatic int ones(input logic [31:0] v);  // Icarus 13's $countones misreads expressions
+    int c;
+    c = 0;
+    for (int i = 0; i < 32; i++) c += v[i];
+    return c;
+  endfunction
+
+  // ---------------------------------------------------------------- clocks and the ring model
+  logic clk = 0;
+  always #2 clk = ~clk;  // rising edges at 2 + 4k ns
+  real f_ring = 4.0;     // GHz, ring frequency
+  logic cnt = 0;
+  initial begin
+    #0.123;
+    forever #(2.0 / f_ring) cnt = ~cnt;  // cnt = ring / 4: half a period is 2 ring periods
+  end
+
+  // synthetic ring: f(b, c) = F0 * RR^b * (1 + KK (c - 16) + K2 (c - 16)^2) * scale
+  real F0 = 2.0, RR = 1.07, KK = 0.008, K2 = -0.00005, scale = 1.0;
+  function automatic real fmod(input int b, input real c);
+    return scale * F0 * $pow(RR, b) * (1.0 + KK * (c - 16.0) + K2 * (c - 16.0) * (c - 16.0));
+  endfunction
+  // code c in band b with f(b, c) = f_t (bisection over -20..60)
+  function automatic real code_for(input int b, input real f_t);
+    real lo, hi, m;
+    lo = -20.0; hi = 60.0;
+    for (int i = 0; i < 60; i++) begin
+      m = 0.5 * (lo + hi);
+      if (fmod(b, m) < f_t) lo = m; else hi = m;
+    end
+    return 0.5 * (lo + hi);
+  endfunction
+  // local gain per code (fraction of frequency a code) at c
+  function automatic real kloc(input real c);
+    return (KK + 2.0 * K2 * (c - 16.0)) / (1.0 + KK * (c - 16.0) + K2 * (c - 16.0) * (c - 16.0));
+  endfunction
+
+  int mode = 0;  // who sets f_ring: 0 the bench, 1 band_search, 2 sasra_ctrl, 3 the wrapper
+
+  // ---------------------------------------------------------------- 1. freq_count
+  logic fc_rst = 1, fc_start = 0, fc_busy, fc_done;
+  logic [15:0] fc_win = 32, fc_count;
+  freq_count #(.CW(5), .NW(16)) u_fc (
+      .clk(clk), .rst(fc_rst), .cnt(cnt), .start(fc_start), .win(fc_win), .busy(fc_busy),
+      .done(fc_done), .count(fc_count));
+
+  int gray_bad = 0, gray_edges = 0;
+  logic [4:0] g_prev = 0;
+  always @(posedge cnt) begin
+    #0.01;
+    if (!u_fc.rst_c && mode == 0) begin  // the cnt domain's own (registered) reset
+      gray_edges++;
+      if (ones(32'(u_fc.g_c ^ g_prev)) != 1 || u_fc.g_c != (u_fc.b_c ^ (u_fc.b_c >> 1))) begin
+        gray_bad++;
+        if (gray_bad <= 3) note($sformatf("Gray at %.3f ns: %b after %b", $realtime, u_fc.g_c, g_prev));
+      end
+    end
+    g_prev = u_fc.g_c;
+  end
+  int dmax = 0, dmin = 99;
+  always @(posedge clk) begin
+    #0.01;
+    if (!fc_rst && mode == 0 && u_fc.busy) begin
+      if (u_fc.delta > dmax) dmax = u_fc.delta;
+      if (u_fc.delta < dmin) dmin = u_fc.delta;
+    end
+  end
+
+  task automatic fc_measure(input real fcnt, input int w, output int got);
+    f_ring = 4.0 * fcnt;
+    repeat (4) @(posedge clk);
+    #0.5 fc_win = 16'(w); fc_start = 1;
+    @(posedge clk);
+    #0.5 fc_start = 0;
+    @(posedge fc_done);
+    #0.5 got = fc_count;
+  endtask
+
+  task automatic test_freq_count();
+    real fs[5];
+    int ws[3];
+    int got, bad;
+    real exp_c;
+    mode = 0;
+    fc_rst = 1; repeat (4) @(posedge clk); #0.5 fc_rst = 0;
+    fs = '{0.75, 1.0, 1.1247, 1.6, 2.05};  // cnt in GHz; 2.05 = 8.2 GHz / 4 (second review, case 1)
+    ws = '{32, 128, 256};
+    foreach (fs[i]) begin
+      dmax = 0; dmin = 99;
+      foreach (ws[j]) begin
+        fc_measure(fs[i], ws[j], got);
+        exp_c = fs[i] * TREF * ws[j];
+        check(got >= $floor(exp_c) - 1 && got <= $ceil(exp_c) + 1,
+              $sformatf("freq_count cnt %.4f GHz, window %0d", fs[i], ws[j]),
+              $sformatf("count %0d, expected %.2f +- 1", got, exp_c));
+      end
+      check(dmin >= $floor(fs[i] * TREF) - 1 && dmax <= $ceil(fs[i] * TREF) + 1,
+            $sformatf("freq_count crossing, counts a reference cycle at %.4f GHz", fs[i]),
+            $sformatf("%0d..%0d, expected %.2f +- 1", dmin, dmax, fs[i] * TREF));
+    end
+    check(gray_bad == 0 && gray_edges > 1000, "freq_count Gray register: one bit a cnt edge",
+          $sformatf("%0d bad of %0d edges", gray_bad, gray_edges));
+    note($sformatf("freq_count: %0d cnt edges checked, Gray register one bit an edge", gray_edges));
+    // a window of 1 cycle and a start while busy restarts the window
+    fc_measure(1.0, 1, got);
+    check(got >= 3 && got <= 5, "freq_count one-cycle window", $sformatf("count %0d, expected 4 +- 1", got));
+    fc_win = 256; fc_start = 1; @(posedge clk); #0.5 fc_start = 0;
+    repeat (10) @(posedge clk);
+    #0.5 fc_win = 32; fc_start = 1; @(posedge clk); #0.5 fc_start = 0;
+    @(posedge fc_done); #0.5 got = fc_count;
+    check(got >= 127 && got <= 129, "freq_count start while busy begins a new window",
+          $sformatf("count %0d, expected 128 +- 1", got));
+    bad = 0;
+  endtask
+
+  // ---------------------------------------------------------------- 2..4. band_search on the ring model
+  logic bs_rst = 1, bs_abort = 0, bs_start = 0, bs_from_band = 1;
+  logic [3:0] bs_band_in = 8;
+  logic [4:0] bs_n = 16;
+  logic bs_fcs, bs_fcbusy, bs_fcdone, bs_set, bs_busy, bs_done, bs_xv, bs_kbad, bs_stv, bs_upok, bs_dnok;
+  logic [15:0] bs_fcwin, bs_fccount;
+  logic [3:0] bs_band, bs_bfound;
+  logic [4:0] bs_code, bs_cfound;
+  logic [1:0] bs_phase;
+  logic [17:0] bs_x;
+  logic [13:0] bs_up, bs_dn;
+  freq_count #(.CW(5), .NW(16)) u_fc2 (
+      .clk(clk), .rst(bs_rst), .cnt(cnt), .start(bs_fcs), .win(bs_fcwin), .busy(bs_fcbusy),
+      .done(bs_fcdone), .count(bs_fccount));
+  band_search u_bs (
+      .clk(clk), .rst(bs_rst), .abort(bs_abort), .start(bs_start), .from_band(bs_from_band),
+      .band_in(bs_band_in), .n(bs_n), .lw_band(4'd5), .lw_fine(4'd7), .lw_step(4'd8), .settle(8'd16),
+      .fc_start(bs_fcs), .fc_win(bs_fcwin), .fc_done(bs_fcdone), .fc_count(bs_fccount),
+      .band(bs_band), .code(bs_code), .set(bs_set), .phase(bs_phase), .busy(bs_busy), .done(bs_done),
+      .band_found(bs_bfound), .code_found(bs_cfound), .x_valid(bs_xv), .x_q8(bs_x), .k_bad(bs_kbad),
+      .st_valid(bs_stv), .step_up(bs_up), .step_dn(bs_dn), .up_ok(bs_upok), .dn_ok(bs_dnok));
+  always @(bs_band or bs_code or mode) if (mode == 1) f_ring = fmod(bs_band, bs_code);
+
+  // one search on the model with the target sitting at band position `pos` at mid-code
+  task automatic bs_case(input int n, input real pos);
+    real ft, d, dbest, d2, f_found, err, x_true, kc, s_true, tol_x, c_true;
+    int b_exp, b_alt, c_exp, cycles, clo, chi;
+    string nm;
+    nm = $sformatf("N = %0d, target at band %.2f", n, pos);
+    ft = 0.25 * n;
+    F0 = ft / $pow(RR, pos);
+    scale = 1.0;
+    mode = 1;
+    bs_n = 5'(n);
+    bs_rst = 1; repeat (3) @(posedge clk); #0.5 bs_rst = 0;
+    bs_from_band = 1; bs_start = 1; @(posedge clk); #0.5 bs_start = 0;
+    cycles = 0;
+    while (!bs_done) begin @(posedge clk); cycles++; end
+    #0.5;
+    // case 4: the band whose mid-code frequency is nearest the target (either of two within a count)
+    dbest = 1e9; b_exp = 0; b_alt = -1;
+    for (int b = 0; b < 16; b++) begin
+      d = $abs(fmod(b, 16.0) - ft);
+      if (d < dbest) begin dbest = d; b_exp = b; end
+    end
+    for (int b = 0; b < 16; b++) begin
+      d2 = $abs(fmod(b, 16.0) - ft);
+      if (b != b_exp && d2 - dbest < 2.0 * ft / (n * 8.0)) b_alt = b;  // 2 counts of the 32-cycle window
+    end
+    check(bs_bfound == b_exp || bs_bfound == b_alt, {"band choice nearest at mid-code, ", nm},
+          $sformatf("band %0d, expected %0d (or %0d)", bs_bfound, b_exp, b_alt));
+    // fine search: the code nearest the target in the found band, within +-0.5 %
+    c_true = code_for(bs_bfound, ft);
+    f_found = fmod(bs_bfound, bs_cfound);
+    err = 100.0 * (f_found / ft - 1.0);
+    if (c_true > 1.5 && c_true < 29.5)
+      check($abs(err) <= 0.5, {"fine search within 0.5 %, ", nm},
+            $sformatf("code %0d: %.3f %% (exact code %.2f)", bs_cfound, err, c_true));
+    // K: the secant of the widest pair of trial codes, to the count resolution
+    wait (bs_xv);
+    clo = u_bs.c_lo; chi = u_bs.c_hi;
+    kc = (fmod(bs_bfound, chi) - fmod(bs_bfound, clo)) / (chi - clo) / ft;
+    x_true = 1.0 / kc;
+    tol_x = 2.5 / ((chi - clo) * kc * n * 32.0);  // 2.5 counts of the difference
+    check($abs(bs_x / 256.0 / x_true - 1.0) <= tol_x, {"gain per code K from the fine counts, ", nm},
+          $sformatf("1/K = %.2f codes, expected %.2f (+-%.1f %%), codes %0d..%0d", bs_x / 256.0, x_true,
+                    100.0 * tol_x, clo, chi));
+    note($sformatf("band_search %s: band %0d, code %0d (%.3f %%), K %.3f %% (model %.3f %%), %0d cycles",
+                   nm, bs_bfound, bs_cfound, err, 25600.0 / bs_x, 100.0 * kc, cycles));
+    // step table: the hop steps against the model's exact landing codes (DR-7: 0.3 code)
+    @(posedge bs_stv); #0.5;
+    if (bs_bfound < 15) begin
+      s_true = 28.0 - code_for(bs_bfound + 1, fmod(bs_bfound, 28.0));
+      check(bs_upok && $abs(bs_up / 512.0 - s_true) <= 0.3, {"step table, hop up, ", nm},
+            $sformatf("%.3f codes, model %.3f", bs_up / 512.0, s_true));
+      note($sformatf("band_search %s: step up %.3f codes (model %.3f)", nm, bs_up / 512.0, s_true));
+    end else check(!bs_upok, {"step table: no hop up from band 15, ", nm}, "up_ok set");
+    if (bs_bfound > 0) begin
+      s_true = code_for(bs_bfound - 1, fmod(bs_bfound, 3.0)) - 3.0;
+      check(bs_dnok && $abs(bs_dn / 512.0 - s_true) <= 0.3, {"step table, hop down, ", nm},
+            $sformatf("%.3f codes, model %.3f", bs_dn / 512.0, s_true));
+      note($sformatf("band_search %s: step down %.3f codes (model %.3f)", nm, bs_dn / 512.0, s_true));
+    end else check(!bs_dnok, {"step table: no hop down from band 0, ", nm}, "dn_ok set");
+  endtask
+
+  task automatic test_band_search();
+    int n0;
+    bs_case(16, 7.3);
+    bs_case(16, 7.6);    // case 4: above mid of band 7 by more than half a band: band 8
+    bs_case(16, 7.45);
+    bs_case(12, 0.2);
+    bs_case(12, -0.4);   // below band 0's mid-code: band 0 (its own fifth trial)
+    bs_case(18, 14.9);
+    bs_case(18, 15.3);   // above band 15
+    bs_case(14, 1.45);
+    bs_case(17, 3.55);
+    bs_case(13, 11.2);
+    // the fine search alone (from step 3, band given), and the trial changes fire `set`
+    F0 = 4.0 / $pow(RR, 9.1); mode = 1; bs_n = 16;
+    bs_rst = 1; repeat (3) @(posedge clk); #0.5 bs_rst = 0;
+    bs_from_band = 0; bs_band_in = 9; bs_start = 1; @(posedge clk); #0.1;
+    n0 = bs_set;
+    #0.4 bs_start = 0;
+    while (!bs_done) begin @(posedge clk); #0.1 if (bs_set) n0++; if (bs_phase == 1) n0 = 100; end
+    check(bs_bfound == 9 && n0 == 9, "fine search from step 3 in band 9: 5 fine and 4 step trials",
+          $sformatf("band %0d, %0d trials", bs_bfound, n0));
+    // abort: back to idle at once
+    bs_from_band = 1; bs_start = 1; @(posedge clk); #0.5 bs_start = 0;
+    repeat (40) @(posedge clk);
+    #0.5 bs_abort = 1; @(posedge clk); #0.5 bs_abort = 0;
+    @(posedge clk); #0.5;
+    check(bs_phase == 0 && !bs_busy, "band_search abort", $sformatf("phase %0d, busy %0d", bs_phase, bs_busy));
+    mode = 0;
+  endtask
+
+  // ---------------------------------------------------------------- 5. gain_norm
+  logic gn_xv = 0;
+  logic [17:0] gn_x = 0;
+  logic [7:0] gn_ai = 2, gn_bi = 14, gn_a, gn_b;
+  gain_norm u_gn (.clk(clk), .x_valid(gn_xv), .x_q8(gn_x), .alpha_in(gn_ai), .beta_in(gn_bi),
+                  .alpha(gn_a), .beta(gn_b));
+
+  function automatic int gexp(input int g, input int x);  // the law, in integers: round(g K_REF X)
+    longint p;
+    int r;
+    p = longint'(g) * 321 * x + (longint'(1) << 23);
+    r = int'(p >>> 24);
+    if (g == 0) return 0;
+    if (r < 1) return 1;
+    if (r > 255) return 255;
+    return r;
+  endfunction
+
+  task automatic test_gain_norm();
+    real ks[4];
+    int bad, x;
+    real kick_ref, kick, worst;
+    // known answers at the built ring's gains per code (0.55, 0.843, 0.97 %) and the reference (0.49 %)
+    ks = '{0.0055, 0.00843, 0.0097, 0.0049};
+    worst = 0;
+    foreach (ks[i]) begin
+      x = int'($floor(256.0 / ks[i] + 0.5));
+      gn_xv = 1; gn_x = 18'(x); gn_ai = 2; gn_bi = 14;
+      @(posedge clk); #0.5;
+      check(gn_a == gexp(2, x) && gn_b == gexp(14, x),
+            $sformatf("gain_norm alpha 2, beta 14 at K = %.3f %%", 100 * ks[i]),
+            $sformatf("alpha %0d, beta %0d; expected %0d, %0d", gn_a, gn_b, gexp(2, x), gexp(14, x)));
+      // beta's kick in ps of per-cycle error (Tref * K * beta / 512) against the reference's
+      kick_ref = 4000.0 * 0.0049 * 14 / 512.0;
+      kick = 4000.0 * ks[i] * gn_b / 512.0;
+      if ($abs(kick / kick_ref - 1.0) > worst) worst = $abs(kick / kick_ref - 1.0);
+      check($abs(kick / kick_ref - 1.0) <= 0.5 / 14.0 * 2.0,
+            $sformatf("gain_norm beta kick held in ps at K = %.3f %%", 100 * ks[i]),
+            $sformatf("%.3f ps against %.3f ps", kick, kick_ref));
+      note($sformatf("gain_norm K = %.3f %%: alpha %0d, beta %0d, beta kick %.3f ps (reference %.3f ps)",
+                     100 * ks[i], gn_a, gn_b, kick, kick_ref));
+    end
+    // exhaustive over the gains at four X, random X
+    bad = 0;
+    for (int g = 0; g < 256; g++) begin
+      x = (g % 4 == 0) ? 26000 : (g % 4 == 1) ? 30368 : (g % 4 == 2) ? 52245 : int'(rnd() % 262144);
+      gn_ai = 8'(g); gn_bi = 8'(255 - g); gn_x = 18'(x);
+      @(posedge clk); #0.5;
+      if (gn_a != gexp(g, x) || gn_b != gexp(255 - g, x)) bad++;
+    end
+    check(bad == 0, "gain_norm law over every gain setting", $sformatf("%0d of 256 wrong", bad));
+    // no measurement: unscaled
+    gn_xv = 0; gn_ai = 16; gn_bi = 32; gn_x = 12345;
+    @(posedge clk); #0.5;
+    check(gn_a == 16 && gn_b == 32, "gain_norm passes the settings without a measured K",
+          $sformatf("alpha %0d, beta %0d", gn_a, gn_b));
+  endtask
+
+  // ---------------------------------------------------------------- 6. lock_detect
+  logic ld_rst = 1, ld_en = 0, ld_eq = 0, ld_rail = 0, ld_clr = 0, ld_lock, ld_loss, ld_sticky;
+  logic [7:0] ld_cnt;
+  lock_detect u_ld (
+      .clk(clk), .rst(ld_rst), .en(ld_en), .early_q(ld_eq), .rail_loss(ld_rail), .lw_lock(4'd6),
+      .lock_min(8'd16), .lw_loss(4'd8), .loss_min(8'd16), .clr_status(ld_clr), .lock(ld_lock),
+      .loss(ld_loss), .loss_sticky(ld_sticky), .loss_cnt(ld_cnt));
+
+  task automatic ld_cycle(input bit e);
+    #0.5 ld_eq = e;
+    @(posedge clk);
+  endtask
+
+  task automatic test_lock_detect();
+    int when, nloss;
+    ld_rst = 1; repeat (2) @(posedge clk); #0.5 ld_rst = 0; ld_en = 1;
+    // alternating decisions: lock at the end of the first 64-cycle window
+    when = -1;
+    for (int k = 0; k < 70; k++) begin ld_cycle(k % 2); #0.1 if (ld_lock && when < 0) when = k; end
+    check(when == 63, "lock declared after one window of alternating decisions",
+          $sformatf("lock at cycle %0d, expected 63", when));
+    // a window with too few of one decision (12 early in 64) does not declare lock
+    ld_en = 0; @(posedge clk); #0.5 ld_en = 1;
+    for (int k = 0; k < 130; k++) ld_cycle(k % 16 < 3);
+    #0.1 check(!ld_lock, "no lock on mostly one-sided decisions (12 of 64)", "lock declared");
+    // exactly 16 of 64 locks
+    ld_en = 0; @(posedge clk); #0.5 ld_en = 1;
+    for (int k = 0; k < 64; k++) ld_cycle(k % 4 == 0);
+    #0.1 check(ld_lock, "lock on 16 of 64 (the minimum)", "no lock");
+    // one-sided decisions: loss at the end of the 256-cycle window; sticky and counted
+    for (int k = 0; k < 192; k++) ld_cycle(k % 2);  // to the end of the present loss window
+    nloss = 0; when = -1;
+    for (int k = 0; k < 300; k++) begin
+      ld_cycle(k < 5 ? 0 : 1);  // 5 late then early: fewer than 16 late in the window
+      #0.1 if (ld_loss) begin nloss++; if (when < 0) when = k; end
+    end
+    check(when == 255 && nloss == 1, "loss on one-sided decisions over the 256-cycle window",
+          $sformatf("loss at cycle %0d (%0d events), expected 255 (1)", when, nloss));
+    check(!ld_lock && ld_sticky && ld_cnt == 1, "loss clears lock, sets the sticky bit, counts 1",
+          $sformatf("lock %0d, sticky %0d, count %0d", ld_lock, ld_sticky, ld_cnt));
+    // relock (the windows restarted at the loss, 44 cycles ago), then the rail with no band left
+    for (int k = 0; k < 84; k++) ld_cycle(k % 2);
+    #0.1 check(ld_lock, "relock after a loss", "no lock");
+    #0.5 ld_rail = 1; @(posedge clk); #0.5 ld_rail = 0;
+    #0.1 check(!ld_lock && ld_cnt == 2 && ld_loss, "loss on a rail with no band left",
+               $sformatf("lock %0d, count %0d", ld_lock, ld_cnt));
+    ld_clr = 1; @(posedge clk); #0.5 ld_clr = 0;
+    check(!ld_sticky && ld_cnt == 2, "clr_status clears the sticky bit, keeps the count",
+          $sformatf("sticky %0d, count %0d", ld_sticky, ld_cnt));
+    // en low clears lock
+    for (int k = 0; k < 64; k++) ld_cycle(k % 2);
+    #0.5 ld_en = 0; @(posedge clk); #0.1;
+    check(!ld_lock, "lock cleared when the detector is disabled", "lock held");
+    ld_en = 0;
+  endtask
+
+  // ---------------------------------------------------------------- 7. drift alone (the hop's decision)
+  logic dr_rst = 1, dr_en = 0, dr_ld = 0, dr_load, dr_frz, dr_hop, dr_ref, dr_upok, dr_dnok;
+  logic [13:0] dr_i = 8192, dr_pre, dr_up, dr_dn;
+  logic [3:0] dr_band = 7, dr_bn;
+  drift u_dr (
+      .clk(clk), .rst(dr_rst), .en(dr_en), .i_q(dr_i), .band(dr_band), .st_ld(dr_ld),
+      .st_up_in(14'd5120 + 14'd100), .st_dn_in(14'd5376), .up_ok_in(1'b1), .dn_ok_in(1'b1),
+      .hop_load(dr_load), .hop_pre(dr_pre), .hop_freeze(dr_frz), .band_nxt(dr_bn), .hop(dr_hop),
+      .refined(dr_ref), .step_up(dr_up), .step_dn(dr_dn), .up_ok(dr_upok), .dn_ok(dr_dnok));
+
+  task automatic test_drift();
+    int ok, seen;
+    dr_rst = 1; repeat (2) @(posedge clk); #0.5 dr_rst = 0;
+    dr_ld = 1; @(posedge clk); #0.5 dr_ld = 0; dr_en = 1;
+    // in the threshold zone with a large preload fraction: no hop; (28.0 codes - 10.195) has fraction .805
+    dr_i = 14'(28 * 512 + 0); #0.1;
+    check(!dr_load, "drift waits while the preload's fraction is large", $sformatf("hop_load %0d", dr_load));
+    // the fraction small: I - step = 14436 - 5220 = 9216 = 18.0 codes
+    dr_i = 14'(28 * 512 + 100); #0.1;
+    check(dr_load && dr_pre == 9216 && dr_bn == 8, "drift hops up on a small fraction",
+          $sformatf("hop_load %0d, preload %0d, band_nxt %0d", dr_load, dr_pre, dr_bn));
+    @(posedge clk); #0.1;
+    check(dr_hop && !dr_load, "drift: hop high for the hop cycle, one decision only",
+          $sformatf("hop %0d, hop_load %0d", dr_hop, dr_load));
+    @(posedge clk); #0.1;
+    check(!dr_hop, "drift: hop one cycle", "hop still high");
+    // refinement after 256 cycles: the settled I is 9216 + 40 -> step_up falls by 40
+    dr_i = 14'(9216 + 40);
+    seen = 0;
+    repeat (260) begin @(posedge clk); #0.1 if (dr_ref) seen++; end
+    check(seen == 1 && dr_up == 5220 - 40, "drift refines the up step from the settled integrator",
+          $sformatf("refined %0d times, step_up %0d, expected %0d", seen, dr_up, 5220 - 40));
+    // within 1 code of the rail: hop whatever the fraction
+    dr_band = 8;
+    dr_i = 14'(29 * 512 + 300); #0.1;
+    check(dr_load && dr_pre == 29 * 512 + 300 - (5220 - 40), "drift forced hop within 1 code of the rail",
+          $sformatf("hop_load %0d, preload %0d", dr_load, dr_pre));
+    @(posedge clk); #0.5 dr_i = 8192;  // landed mid-range
+    repeat (257) @(posedge clk);
+    // down: I < 3 codes, step_dn 5376 (10.5 codes): 1500 + 5376 = 6876 (fraction 220 LSB: wait)
+    dr_i = 14'(1500); #0.1;
+    check(!dr_load, "drift down waits on a large fraction", $sformatf("hop_load %0d", dr_load));
+    dr_i = 14'(1280); #0.1;  // 1280 + 5376 = 6656 = 13.0 codes: fraction 0
+    check(dr_load && dr_pre == 6656 && dr_bn == 7, "drift hops down on a small fraction",
+          $sformatf("hop_load %0d, preload %0d, band_nxt %0d", dr_load, dr_pre, dr_bn));
+    @(posedge clk); #0.5;
+    // no band left: band 15 at the upper threshold, band 0 at the lower one
+    repeat (257) @(posedge clk);
+    dr_band = 15; dr_i = 14'(29 * 512 + 300); #0.1;
+    ok = !dr_load;
+    dr_band = 0; dr_i = 14'(600); #0.1;
+    ok = ok && !dr_load;
+    check(ok, "drift: no hop beyond band 15 or below band 0", "hop_load set");
+    // disabled: no hop
+    dr_band = 7; dr_i = 14'(29 * 512 + 300); dr_en = 0; #0.1;
+    check(!dr_load, "drift: no hop when not tracking", "hop_load set");
+  endtask
+
+  // ---------------------------------------------------------------- 8. sasra_ctrl on a behavioural loop
+  logic c_rst = 1, c_early = 0, c_preset = 0, c_clr = 0;
+  logic [3:0] c_bpre = 8;
+  logic [13:0] c_pre = 8192;
+  logic [4:0] c_n = 16;
+  logic [7:0] c_acq = 64;
+  logic [30:0] c_t;
+  logic [15:1] c_bt;
+  logic c_fast, c_rl, c_rs, c_hop, c_lock, c_sticky, c_eq, c_nbad, c_kbad;
+  logic [4:0] c_ndiv, c_code;
+  logic [7:0] c_lcnt, c_a, c_b;
+  logic [2:0] c_state;
+  logic [3:0] c_band;
+  logic [13:0] c_i, c_up, c_dn;
+  logic [17:0] c_x;
+  sasra_ctrl u_ctrl (
+      .clk(clk), .rst(c_rst), .cnt(cnt), .early(c_early), .preset(c_preset), .band_pre(c_bpre),
+      .preload(c_pre), .ndiv_in(c_n), .alpha_trk(8'd2), .beta_trk(8'd14), .alpha_acq(8'd16),
+      .beta_acq(8'd32), .lw_band(4'd5), .lw_fine(4'd7), .lw_step(4'd8), .settle(8'd16),
+      .rst_cyc(8'd50), .acq_cyc(c_acq), .lw_lock(4'd6), .lock_min(8'd16), .lw_loss(4'd8),
+      .loss_min(8'd16), .clr_status(c_clr), .t(c_t), .bt(c_bt), .fast(c_fast), .rl_en(c_rl),
+      .ndiv(c_ndiv), .restart(c_rs), .hop(c_hop), .lock(c_lock), .loss_sticky(c_sticky),
+      .loss_cnt(c_lcnt), .state(c_state), .band(c_band), .i_q(c_i), .code(c_code), .early_q(c_eq),
+      .n_bad(c_nbad), .k_bad(c_kbad), .alpha(c_a), .beta(c_b), .x_q8(c_x), .step_up(c_up),
+      .step_dn(c_dn));
+
+  // behavioural loop: the DAC's output v (codes) follows the thermometer count through one pole of
+  // TAU_C cycles, jumps to it on the fast-settle one-shot; the band from the load lines; the detector
+  // compares the ring's N periods with Tref, with JIT_PS rms of per-cycle jitter, every realigned cycle.
+  real v_dac = 16.0, TAU_C = 3.0, JIT_PS = 1.5, drift_rel = 0.0, delta_ps = 0.0;
+  bit det_stuck = 0;
+  int cyc = 0;
+  function automatic int band_of(input logic [15:1] b);
+    return 15 - ones(32'(b));
+  endfunction
+  always @(posedge clk) begin
+    cyc++;
+    #0.2;
+    if (mode == 2) begin
+      if (c_fast) v_dac = ones(32'(c_t));
+      else v_dac = v_dac + (ones(32'(c_t)) - v_dac) * (1.0 - $exp(-1.0 / TAU_C));
+      scale = 1.0 + drift_rel;
+      f_ring = fmod(band_of(c_bt), v_dac);
+      delta_ps = 1000.0 * (c_ndiv / f_ring - TREF) + JIT_PS * gauss();
+      if (det_stuck) c_early = 1;
+      else if (c_rl) c_early = delta_ps < 0.0;
+      else c_early = rnd() & 1;
+    end
+  end
+
+  int st_seen[$], st_cyc[$];
+  always @(posedge clk) begin
+    #0.3;
+    if (mode == 2 && (st_seen.size() == 0 || st_seen[$] != c_state)) begin
+      st_seen.push_back(c_state);
+      st_cyc.push_back(cyc);
+    end
+  end
+
+  function automatic string st_list();
+    string s;
+    s = "";
+    foreach (st_seen[i]) s = {s, $sformatf("%0d", st_seen[i])};
+    return s;
+  endfunction
+
+  function automatic string pfx(input int n);  // the first n states seen
+    string s;
+    s = "";
+    foreach (st_seen[i]) if (i < n) s = {s, $sformatf("%0d", st_seen[i])};
+    return s;
+  endfunction
+
+  // one drift hop: the ring's frequency ramps at 4e-6 a cycle until the drift hops, then 300 cycles on
+  real dnj = 0.0;  // per-cycle error without the jitter, ps
+  always @(posedge clk) begin
+    #0.25;
+    if (mode == 2) dnj = 1000.0 * (c_ndiv / f_ring - TREF);
+  end
+
+  task automatic hop_run(input bit up);
+    int k, hop_cyc, ok, i_b, p_exp, b0, st0;
+    real s_mod, pk_hop, rms_pre, acc;
+    string d;
+    d = up ? "up" : "down";
+    hop_cyc = -1; ok = 1; b0 = c_band; acc = 0.0; pk_hop = 0.0;
+    st0 = up ? c_up : c_dn;
+    for (k = 0; k < 60000 && hop_cyc < 0; k++) begin
+      @(posedge clk);
+      #0.1;
+      drift_rel = drift_rel + (up ? -4.0e-6 : 4.0e-6);
+      acc = 0.97 * acc + 0.03 * dnj * dnj;
+      if (u_ctrl.hop_load) begin  // the cycle before the hop edge
+        i_b = c_i;
+        p_exp = up ? c_i - c_up : c_i + c_dn;
+        rms_pre = $sqrt(acc);
+        @(posedge clk); #0.1;
+        hop_cyc = k;
+        check(c_i == p_exp && u_ctrl.y_q == p_exp, {"hop ", d, ": integrator and y loaded with the preload (no beta)"},
+              $sformatf("I %0d, y %0d, expected %0d", c_i, u_ctrl.y_q, p_exp));
+        check(c_code == (p_exp + 256) / 512 && ones(32'(c_t)) == c_code,
+              {"hop ", d, ": the DAC shows the rounded preload"},
+              $sformatf("code %0d, lines %0d, expected %0d", c_code, ones(32'(c_t)), (p_exp + 256) / 512));
+        check(u_ctrl.u_dsm.r1 == 0 && u_ctrl.u_dsm.r2 == 0, {"hop ", d, ": the modulator's residues cleared"},
+              $sformatf("r1 %0d, r2 %0d", u_ctrl.u_dsm.r1, u_ctrl.u_dsm.r2));
+        check(c_fast && c_hop && c_band == (up ? b0 + 1 : b0 - 1) && band_of(c_bt) == c_band,
+              {"hop ", d, ": fast, hop and the band lines move at the hop edge"},
+              $sformatf("fast %0d, hop %0d, band %0d (lines %0d) from %0d", c_fast, c_hop, c_band,
+                        band_of(c_bt), b0));
+        check((p_exp % 512) <= 64 || (p_exp % 512) >= 448 || (up ? i_b >= 29 * 512 : i_b < 2 * 512),
+              {"hop ", d, ": taken where the preload's fraction is small"},
+              $sformatf("preload %0d (fraction %0d LSB), I %0d", p_exp, p_exp % 512, i_b));
+        for (int j = 0; j < 8; j++) begin
+          #0.2 if ($abs(dnj) > pk_hop) pk_hop = $abs(dnj);
+          if (j == 0) check(!u_ctrl.hop_load, {"hop ", d, ": one hop"}, "a second hop at once");
+          @(posedge clk); #0.1;
+          if (j == 0) check(!c_fast && !c_hop, {"hop ", d, ": fast one cycle"}, $sformatf("fast %0d", c_fast));
+        end
+        note($sformatf("ctrl: hop %s: per-cycle error (no jitter) %.2f ps rms before, %.2f ps peak over the 8 cycles from the hop edge (behavioural DAC and ring)",
+                       d, rms_pre, pk_hop));
+      end
+      if (!c_lock) ok = 0;
+    end
+    check(hop_cyc > 0, {"hop ", d, ": the drift reaches the threshold and hops"}, "no hop in 60000 cycles");
+    repeat (300) @(posedge clk);
+    #0.4;
+    s_mod = up ? 28.0 - code_for(b0 + 1, fmod(b0, 28.0)) : code_for(b0 - 1, fmod(b0, 3.0)) - 3.0;
+    check(ok && c_lock && c_lcnt == 0, {"hop ", d, ": lock held through the drift and the hop"},
+          $sformatf("lock %0d, losses %0d", c_lock, c_lcnt));
+    check($abs((up ? c_up : c_dn) / 512.0 - s_mod) <= 0.3, {"hop ", d, ": the refined step within 0.3 code of the model"},
+          $sformatf("%.3f codes, model %.3f", (up ? c_up : c_dn) / 512.0, s_mod));
+    note($sformatf("ctrl: hop %s %0d -> %0d after %0d cycles of drift; step %.3f codes measured, %.3f refined (model %.3f)",
+                   d, b0, c_band, hop_cyc, st0 / 512.0, (up ? c_up : c_dn) / 512.0, s_mod));
+  endtask
+
+  task automatic test_ctrl();
+    int t0, t_lock, k, ok, rs_before, t_n;
+    real ft, c_true;
+    // a ring whose target sits at band 6.4 at mid-code (N = 16)
+    ft = 4.0; F0 = ft / $pow(RR, 6.4); drift_rel = 0.0; scale = 1.0;
+    mode = 2;
+    c_n = 16; c_preset = 0; c_acq = 64;
+    c_rst = 1;
+    #0.1;
+    check(c_code == 16 && c_bt == 15'h007F && c_rl == 0 && c_rs == 1 && c_ndiv == 16,
+          "ctrl in reset: DAC mid-code, band 8, realignment off, restart, N on the outputs at once",
+          $sformatf("code %0d, bt %b, rl_en %0d, restart %0d, ndiv %0d", c_code, c_bt, c_rl, c_rs, c_ndiv));
+    repeat (4) @(posedge clk);
+    st_seen.delete(); st_cyc.delete();
+    #0.5 c_rst = 0; t0 = cyc;
+    t_lock = -1;
+    for (k = 0; k < 4000 && t_lock < 0; k++) begin
+      @(posedge clk); #0.4;
+      if (c_lock) t_lock = cyc - t0;
+    end
+    check(t_lock > 0 && t_lock <= 2500, "ctrl: lock from reset within 2,500 reference cycles (10 us)",
+          $sformatf("lock after %0d cycles", t_lock));
+    note($sformatf("ctrl: lock after %0d reference cycles from reset (%.2f us), band %0d, I %.3f codes",
+                   t_lock, t_lock * 0.004, c_band, c_i / 512.0));
+    begin
+      string b;
+      b = "";
+      foreach (st_seen[i]) if (i > 0) b = {b, $sformatf(" %0d@%0d", st_seen[i], st_cyc[i] - t0)};
+      note($sformatf("ctrl: state entries (state@cycle from reset):%s, lock@%0d", b, t_lock));
+    end
+    repeat (200) @(posedge clk);
+    #0.4;
+    check(st_list() == "01234756", "ctrl: states 0 held in reset, 1 reset, 2 band, 3 fine, 4 step, 7 restart, 5 acquire, 6 track",
+          $sformatf("states seen %s", st_list()));
+    c_true = code_for(c_band, ft);
+    check(c_band == 6 && $abs(c_i / 512.0 - c_true) < 0.25 && c_lock,
+          "ctrl: locked in band 6 at the model's code",
+          $sformatf("band %0d, I %.3f codes, model %.3f", c_band, c_i / 512.0, c_true));
+    check(c_x != 0 && c_a == gexp(2, c_x) && c_b == gexp(14, c_x), "ctrl: tracking gains scaled by the measured K",
+          $sformatf("alpha %0d, beta %0d at 1/K = %.1f codes", c_a, c_b, c_x / 256.0));
+    note($sformatf("ctrl: K %.3f %% a code, tracking alpha %0d, beta %0d; steps up %.2f, down %.2f codes",
+                   25600.0 / c_x, c_a, c_b, c_up / 512.0, c_dn / 512.0));
+    // ---- drift: the ring slows (as with heat): the integrator climbs to the upper threshold and hops
+    // up; then it speeds up (cooling) until the integrator falls to the lower threshold and hops down
+    hop_run(1'b1);
+    hop_run(1'b0);
+    // ---- loss of lock: the detector stuck early; back to 3, then to 2 on the second failure
+    st_seen.delete();
+    det_stuck = 1;
+    for (k = 0; k < 1200; k++) @(posedge clk);
+    #0.4;
+    check(c_sticky && c_lcnt >= 1 && pfx(2) == "63",
+          "loss of lock (one-sided decisions) goes back to the fine search",
+          $sformatf("sticky %0d, count %0d, states %s", c_sticky, c_lcnt, st_list()));
+    for (k = 0; k < 3000 && c_lcnt < 2; k++) @(posedge clk);
+    repeat (3) @(posedge clk);
+    #0.4;
+    check(c_lcnt == 2 && c_state == 2, "the second failure in a row goes back to the band search",
+          $sformatf("count %0d, state %0d, states %s", c_lcnt, c_state, st_list()));
+    det_stuck = 0;
+    t_lock = -1;
+    for (k = 0; k < 4000 && t_lock < 0; k++) begin @(posedge clk); #0.4 if (c_lock) t_lock = k; end
+    check(t_lock > 0, "relock after the losses", "no lock in 4000 cycles");
+    c_clr = 1; @(posedge clk); #0.5 c_clr = 0;
+    check(!c_sticky && c_lcnt == 2, "clr_status clears the sticky loss bit", $sformatf("sticky %0d", c_sticky));
+    // ---- case 5: a new N while locked clears lock; restart before the new N; band search; relock
+    repeat (100) @(posedge clk);
+    #0.5 c_n = 15;
+    @(posedge clk); #0.4;   // the seq takes the new N at this edge; the pins move at the next two
+    check(!c_rs && c_ndiv == 16, "case 5: the pins one edge after the new N", $sformatf("restart %0d", c_rs));
+    @(posedge clk); #0.4;
+    rs_before = c_rs;
+    ok = c_ndiv == 16;
+    @(posedge clk); #0.4;
+    check(rs_before && ok && !c_lock, "case 5: restart rises before the new N reaches the divider, lock cleared",
+          $sformatf("restart %0d with ndiv still 16: %0d, lock %0d", rs_before, ok, c_lock));
+    check(c_ndiv == 15 && c_rs, "case 5: the new N loaded while the divider is held clear",
+          $sformatf("ndiv %0d, restart %0d", c_ndiv, c_rs));
+    st_seen.delete();
+    t_lock = -1; t_n = cyc;
+    for (k = 0; k < 4000 && t_lock < 0; k++) begin @(posedge clk); #0.4 if (c_lock) t_lock = cyc - t_n; end
+    check(t_lock > 0 && t_lock <= 2500 && pfx(3) == "723",
+          "case 5: band search and lock at N = 15",
+          $sformatf("lock after %0d cycles, states %s", t_lock, st_list()));
+    c_true = code_for(c_band, 3.75);  // fmod carries the drift
+    check($abs(c_i / 512.0 - c_true) < 0.3, "case 5: locked at the model's code for N = 15",
+          $sformatf("band %0d, I %.3f codes, model %.3f", c_band, c_i / 512.0, c_true));
+    // an illegal N is refused
+    #0.5 c_n = 19;
+    repeat (3) @(posedge clk); #0.4;
+    check(c_nbad && c_ndiv == 15 && c_lock, "an illegal N (19) is refused and lock kept",
+          $sformatf("n_bad %0d, ndiv %0d, lock %0d", c_nbad, c_ndiv, c_lock));
+    c_n = 15;
+    // ---- preset start (benches): acquire at once from the preset band and code
+    c_rst = 1; c_preset = 1; c_bpre = 4'(c_band); c_pre = 14'(c_i); c_acq = 8;
+    #0.1;
+    check(c_rl == 1 && c_rs == 0 && c_code == (c_pre + 256) / 512 && band_of(c_bt) == c_bpre,
+          "preset reset: realignment on, no restart, preset code and band at once",
+          $sformatf("rl_en %0d, restart %0d, code %0d, band %0d", c_rl, c_rs, c_code, band_of(c_bt)));
+    repeat (3) @(posedge clk);
+    #0.5 c_rst = 0;
+    @(posedge clk); #0.4;
+    check(c_state == 5 && c_rl == 1 && c_a == 16, "preset: acquire with the unscaled gear gains",
+          $sformatf("state %0d, rl_en %0d, alpha %0d", c_state, c_rl, c_a));
+    t_lock = -1;
+    for (k = 0; k < 400 && t_lock < 0; k++) begin @(posedge clk); #0.4 if (c_lock) t_lock = k; end
+    check(t_lock > 0 && t_lock <= 100 && c_state == 6, "preset: lock within 100 cycles, track",
+          $sformatf("lock after %0d cycles, state %0d", t_lock, c_state));
+    c_preset = 0;
+    mode = 0;
+  endtask
+
+  // ---------------------------------------------------------------- 9. the d_cosim wrapper's vector map
+  logic w_clk = 0, w_early = 0, w_cnt = 0, w_rst = 1, w_pre = 1, w_clr = 0;
+  logic [4:0] w_n = 16;
+  logic [3:0] w_band = 5;
+  logic [13:0] w_preload = 8392;
+  logic [7:0] w_at = 2, w_bt = 14, w_aa = 16, w_ba = 32, w_acq = 4;
+  logic [68:0] w_din;
+  logic [92:0] w_dout;
+  logic [20:0] w_d3;
+  logic [23:0] w_d2, w_d1, w_d0;
+  assign w_din = {w_acq, w_ba, w_aa, w_bt, w_at, w_preload, w_band, w_n, w_clr, w_pre, w_rst, w_cnt,
+                  w_early, w_clk};
+  sasra_ctrl_cosim u_cos (.din_hi(w_din[68:46]), .din_mid(w_din[45:23]), .din_lo(w_din[22:0]),
+                          .dout_3(w_d3), .dout_2(w_d2), .dout_1(w_d1), .dout_0(w_d0));
+  assign w_dout = {w_d3, w_d2, w_d1, w_d0};
+
+  task automatic w_tick();
+    #2 w_clk = 1;
+    #2 w_clk = 0;
+  endtask
+
+  task automatic test_wrapper();
+    int i0;
+    // preset reset: the outputs at once
+    #0.1;
+    check(w_dout[72:68] == 16 && w_dout[30:0] == 31'h0000_FFFF && w_dout[45:31] == 15'b000_0011_1111_1111
+          && w_dout[46] == 1 && w_dout[51:47] == 16 && w_dout[52] == 0 && w_dout[73] == 0,
+          "wrapper preset reset: code, DAC lines, band lines, rl_en, ndiv, fast, restart",
+          $sformatf("code %0d, bt %b, rl_en %0d, ndiv %0d, fast %0d, restart %0d", w_dout[72:68],
+                    w_dout[45:31], w_dout[46], w_dout[51:47], w_dout[52], w_dout[73]));
+    repeat (3) w_tick();
+    check(w_dout[66:53] == 8392 && w_dout[87:85] == 0 && w_dout[91:88] == 5 && w_dout[92] == 0,
+          "wrapper: I, state 0 in reset, band, n_bad",
+          $sformatf("I %0d, state %0d, band %0d, n_bad %0d", w_dout[66:53], w_dout[87:85], w_dout[91:88],
+                    w_dout[92]));
+    w_rst = 0; w_early = 0;
+    w_tick(); w_tick();
+    i0 = w_dout[66:53];
+    w_tick();
+    check(w_dout[66:53] == i0 + 16 && w_dout[87:85] == 5, "wrapper: acquire, gear alpha 16 from din",
+          $sformatf("I %0d from %0d, state %0d", w_dout[66:53], i0, w_dout[87:85]));
+    repeat (6) w_tick();
+    i0 = w_dout[66:53];
+    w_tick();
+    check(w_dout[66:53] == i0 + 2 && w_dout[87:85] == 6, "wrapper: track after acq_cyc = 4, alpha 2",
+          $sformatf("I %0d from %0d, state %0d", w_dout[66:53], i0, w_dout[87:85]));
+    // alternating decisions: lock (bit 75) after the 64-cycle window
+    for (int k = 0; k < 80; k++) begin w_early = k[0]; w_tick(); end
+    check(w_dout[75] == 1 && w_dout[76] == 0 && w_dout[84:77] == 0, "wrapper: lock bit, no loss",
+          $sformatf("lock %0d, loss %0d, count %0d", w_dout[75], w_dout[76], w_dout[84:77]));
+    w_early = 1;
+    for (int k = 0; k < 520; k++) w_tick();  // a whole 256-cycle loss window of one-sided decisions
+    check(w_dout[75] == 0 && w_dout[76] == 1 && w_dout[84:77] == 1 && w_dout[87:85] == 3,
+          "wrapper: loss bit, count and the fine search's state",
+          $sformatf("lock %0d, loss %0d, count %0d, state %0d", w_dout[75], w_dout[76], w_dout[84:77],
+                    w_dout[87:85]));
+    w_n = 20; w_tick();
+    check(w_dout[92] == 1, "wrapper: n_bad for N = 20", $sformatf("n_bad %0d", w_dout[92]));
+  endtask
+
+  initial begin
+    test_freq_count();
+    test_band_search();
+    test_gain_norm();
+    test_lock_detect();
+    test_drift();
+    test_ctrl();
+    test_wrapper();
+    note($sformatf("%0d cases, %0d failed", ncase, nfail));
+    $display("failures = %0d", nfail);
+    $finish(0);
+  end
+endmodule
