@@ -1,17 +1,25 @@
 #!/usr/bin/env bash
-# cosim_build.sh DIR: builds the d_cosim library of the loop logic (rtl/sasra_loop_cosim.sv and the
-# modules it instantiates) into DIR with `ngspice vlnggen` (Verilator), and prints the library's full
-# path as its only stdout line; all else goes to stderr. Works from any folder and with an empty HOME.
+# cosim_build.sh [--top TOP] DIR: builds the d_cosim library of a logic wrapper and the modules it
+# instantiates into DIR with `ngspice vlnggen` (Verilator), and prints the library's full path as its
+# only stdout line; all else goes to stderr. Works from any folder and with an empty HOME.
+#   TOP = sasra_loop_cosim (the default): the loop's filter, modulator and decoders (the loop benches);
+#   TOP = sasra_ctrl_cosim: the whole logic, sasra_ctrl (sequencer, searches, lock, drift).
 #
 # vlnggen names the library after the first .v file among its arguments; with .sv sources only it
-# writes DIR/.so (a hidden name), so the library is renamed sasra_loop_cosim.so here. vlnggen exits 0
-# even when Verilator or the compiler fails, so success is judged by the library and the port lists.
-# Its shim handles ports of at most 32 bits: the wrapper's 73-bit dout is three ports, and the port
-# order that the shim reads is checked below (d_cosim's node lists follow it, each port msb first).
+# writes DIR/.so (a hidden name), so the library is renamed TOP.so here. vlnggen exits 0 even when
+# Verilator or the compiler fails, so success is judged by the library and the port lists.
+# Its shim handles ports of at most 32 bits: each wrapper splits its vectors into ports declared from
+# the top down, and the port order that the shim reads is checked below (d_cosim's node lists follow
+# it, each port msb first).
 set -euo pipefail
 
+top=sasra_loop_cosim
+if [ $# -ge 2 ] && [ "$1" = "--top" ]; then
+  top=$2
+  shift 2
+fi
 if [ $# -ne 1 ]; then
-  echo "usage: cosim_build.sh DIR" >&2
+  echo "usage: cosim_build.sh [--top sasra_loop_cosim|sasra_ctrl_cosim] DIR" >&2
   exit 2
 fi
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
@@ -20,12 +28,29 @@ dir=$(cd "$1" && pwd)
 cd "$dir"
 
 # A fresh build: vlnggen refuses to run beside stale headers, and a stale library must not pass.
-rm -rf _obj_dir verilated_obj_dir sasra_loop_cosim_obj_dir .so verilated.so sasra_loop_cosim.so \
+rm -rf _obj_dir verilated_obj_dir "${top}_obj_dir" .so verilated.so "$top.so" \
   inputs.h outputs.h inouts.h vlnggen.log
 
 rtl="$root/rtl"
-sources=("$rtl/sasra_loop_cosim.sv" "$rtl/early_capture.sv" "$rtl/pi_filter.sv" "$rtl/dsm2.sv"
-  "$rtl/therm.sv")
+case "$top" in
+  sasra_loop_cosim)
+    sources=("$rtl/sasra_loop_cosim.sv" "$rtl/early_capture.sv" "$rtl/pi_filter.sv" "$rtl/dsm2.sv"
+      "$rtl/therm.sv")
+    want_in='VL_DATA(,din,27,0)'
+    want_out=$'VL_DATA(,dout_hi,24,0)\nVL_DATA(,dout_mid,23,0)\nVL_DATA(,dout_lo,23,0)'
+    ;;
+  sasra_ctrl_cosim)
+    sources=("$rtl/sasra_ctrl_cosim.sv" "$rtl/sasra_ctrl.sv" "$rtl/seq.sv" "$rtl/freq_count.sv"
+      "$rtl/band_search.sv" "$rtl/udiv.sv" "$rtl/gain_norm.sv" "$rtl/lock_detect.sv" "$rtl/drift.sv"
+      "$rtl/early_capture.sv" "$rtl/pi_filter.sv" "$rtl/dsm2.sv" "$rtl/therm.sv")
+    want_in=$'VL_DATA(,din_hi,22,0)\nVL_DATA(,din_mid,22,0)\nVL_DATA(,din_lo,22,0)'
+    want_out=$'VL_DATA(,dout_3,20,0)\nVL_DATA(,dout_2,23,0)\nVL_DATA(,dout_1,23,0)\nVL_DATA(,dout_0,23,0)'
+    ;;
+  *)
+    echo "cosim_build: unknown top '$top' (sasra_loop_cosim or sasra_ctrl_cosim)" >&2
+    exit 2
+    ;;
+esac
 for f in "${sources[@]}"; do
   [ -f "$f" ] || { echo "cosim_build: missing $f" >&2; exit 1; }
 done
@@ -33,7 +58,7 @@ done
 # No inherited compiler flags (nothing like -march=native reaches the build); one job.
 status=0
 env -u CFLAGS -u CXXFLAGS -u CPPFLAGS -u LDFLAGS -u OPT -u OPT_FAST -u OPT_SLOW -u OPT_GLOBAL \
-  -u MAKEFLAGS ngspice vlnggen -- --top-module sasra_loop_cosim "${sources[@]}" \
+  -u MAKEFLAGS ngspice vlnggen -- --top-module "$top" "${sources[@]}" \
   >vlnggen.log 2>&1 || status=$?
 
 lib=""
@@ -50,9 +75,7 @@ if grep -q -e '-march=native' vlnggen.log; then
   exit 1
 fi
 
-# The port lists that the shim was built from: one input vector, dout as three ports, in this order.
-want_in='VL_DATA(,din,27,0)'
-want_out=$'VL_DATA(,dout_hi,24,0)\nVL_DATA(,dout_mid,23,0)\nVL_DATA(,dout_lo,23,0)'
+# The port lists that the shim was built from: the input and output vectors' ports, in this order.
 got_in=$(grep -v '^/\*' _obj_dir/inputs.h)
 got_out=$(grep -v '^/\*' _obj_dir/outputs.h)
 if [ "$got_in" != "$want_in" ] || [ "$got_out" != "$want_out" ] || grep -q VL_DATA _obj_dir/inouts.h; then
@@ -61,5 +84,5 @@ if [ "$got_in" != "$want_in" ] || [ "$got_out" != "$want_out" ] || grep -q VL_DA
   exit 1
 fi
 
-mv -f "$lib" sasra_loop_cosim.so
-echo "$dir/sasra_loop_cosim.so"
+mv -f "$lib" "$top.so"
+echo "$dir/$top.so"

@@ -152,10 +152,11 @@ module seq #(
       default:  state = 3'd7;  // Q_LOAD, Q_NCHG
     endcase
   end
-  assign s_reset  = q == Q_RESET || q == Q_NCHG;
+  assign s_reset  = q == Q_RESET || q == Q_NCHG || (q == Q_HOLD && !preset);  // HOLD: the cycle rst falls
   assign s_search = q == Q_SEARCH;
   assign s_load   = q == Q_LOAD;
-  assign restart  = (q == Q_RESET && cnt >= rst_cyc - 8'(RESTART_CYC - 1)) || q == Q_LOAD || q == Q_NCHG;
+  assign restart  = (q == Q_HOLD && !preset) || (q == Q_RESET && cnt >= rst_cyc - 8'(RESTART_CYC - 1))
+                 || q == Q_LOAD || q == Q_NCHG;
   assign rl_en    = q == Q_ACQ || q == Q_TRACK || (q == Q_HOLD && preset);  // no gap as rst falls
   assign gear     = q == Q_ACQ || (q == Q_HOLD && preset);
   assign track    = q == Q_TRACK;

@@ -588,6 +588,18 @@ module tb_ctrl;
     repeat (4) @(posedge clk);
     st_seen.delete(); st_cyc.delete();
     #0.5 c_rst = 0; t0 = cyc;
+    begin  // restart stays up with no gap as rst falls, for RESTART_CYC cycles of step 1; I at mid-code
+      string rs;
+      int ibad;
+      rs = ""; ibad = 0;
+      for (int j = 0; j < 6; j++) begin
+        @(posedge clk); #0.4;
+        rs = {rs, $sformatf("%0d", c_rs)};
+        if (c_i != 8192 || c_code != 16) ibad++;
+      end
+      check(rs == "111000" && ibad == 0, "ctrl: step 1 restart with no gap as rst falls, DAC at mid-code",
+            $sformatf("restart after each edge %s, %0d cycles off mid-code", rs, ibad));
+    end
     t_lock = -1;
     for (k = 0; k < 4000 && t_lock < 0; k++) begin
       @(posedge clk); #0.4;
