@@ -5,7 +5,8 @@
 //                reference edge (restart for the first RESTART_CYC cycles)
 //   2..4         band search, fine search, step measurement (band_search; its phase gives the state)
 //   5 acquire    after RESTART_CYC cycles of restart with the found band and code loaded (the ring
-//                started again from a reference edge), realignment on, the gear's gains for acq_cyc cycles
+//                started again from a reference edge), realignment on, the gear's gains for acq_cyc
+//                reference edges (the filter's updates), then the tracking gains
 //   6 track      tracking gains; drift hops enabled
 //   7 loss       a loss of lock in 5 or 6 goes back to 3 (fine search in the present band); the second
 //                failure in a row goes to 2. Lock held for OK_CYC cycles clears the failure count.
@@ -14,7 +15,8 @@
 // illegal N is refused (n_bad) and the last legal one kept.
 // `restart` asks the divider to hold its count clear and the mux on the reference, so that the ring starts
 // from the next reference edge when it falls; the divider has no such input yet.
-// preset (benches): when rst falls, straight to acquire with the preset band and code (no restart).
+// preset (benches): when rst falls, straight to acquire with the preset band and code (no restart); the
+// edge at which rst is first seen low is the gear's first.
 module seq #(
     parameter int RESTART_CYC = 2,
     parameter int OK_CYC      = 4096
@@ -93,9 +95,12 @@ module seq #(
     end else begin
       case (q)
         Q_HOLD:
-          if (preset) begin
-            q   <= Q_ACQ;
-            cnt <= acq_cyc;
+          if (preset) begin  // this edge is the gear's first
+            if (acq_cyc <= 8'd1) q <= Q_TRACK;
+            else begin
+              q   <= Q_ACQ;
+              cnt <= acq_cyc - 8'd2;
+            end
           end else begin
             q   <= Q_RESET;
             cnt <= rst_cyc;
@@ -111,8 +116,11 @@ module seq #(
           end
         Q_LOAD:
           if (cnt == 0) begin
-            q   <= Q_ACQ;
-            cnt <= acq_cyc;
+            if (acq_cyc == 8'd0) q <= Q_TRACK;
+            else begin
+              q   <= Q_ACQ;
+              cnt <= acq_cyc - 8'd1;
+            end
           end else cnt <= cnt - 1'b1;
         Q_NCHG: begin
           if (cnt == 8'(RESTART_CYC)) n_q <= n_pend;
@@ -158,7 +166,7 @@ module seq #(
   assign restart  = (q == Q_HOLD && !preset) || (q == Q_RESET && cnt >= rst_cyc - 8'(RESTART_CYC - 1))
                  || q == Q_LOAD || q == Q_NCHG;
   assign rl_en    = q == Q_ACQ || q == Q_TRACK || (q == Q_HOLD && preset);  // no gap as rst falls
-  assign gear     = q == Q_ACQ || (q == Q_HOLD && preset);
+  assign gear     = q == Q_ACQ || (q == Q_HOLD && preset && acq_cyc != 8'd0);
   assign track    = q == Q_TRACK;
   assign lock_en  = q == Q_ACQ || q == Q_TRACK;
 endmodule

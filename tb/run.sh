@@ -2,9 +2,12 @@
 # RTL bench of the loop logic (the sign-off bench `logic`, and `make test`). From the repository root,
 # whatever the current folder:
 #   1. tb/tb_logic.sv on Icarus Verilog (-g2012): known answers, decoders, the modulator's mean,
-#      shaping and range, the capture latency, the d_cosim wrapper's vector map;
-#   2. Verilator lint (-Wall) of the synthesisable sources;
-#   3. the d_cosim library built by benches/cosim_build.sh and driven by ngspice (tb/cosim_smoke.sp).
+#      shaping and range, the capture latency, the loop wrapper's vector map;
+#   2. tb/tb_ctrl.sv on Icarus: the counter, the searches, the gain scaling, lock, drift hops, the
+#      sequence on a behavioural loop, the whole logic's wrapper (sasra_ctrl_cosim);
+#   3. Verilator lint (-Wall) of the synthesisable sources, under each wrapper as top;
+#   4. each d_cosim library built by benches/cosim_build.sh and driven by ngspice (tb/cosim_smoke.sp for
+#      sasra_loop_cosim, tb/ctrl_smoke.sp for sasra_ctrl_cosim).
 # Each failed case is one line on stderr; the last stdout line, and the only one, is "failures = N".
 # Exits 0 when everything ran (whatever N), non-zero when something could not be built or run.
 set -uo pipefail
@@ -15,46 +18,63 @@ work=$(mktemp -d -t sasra_logic.XXXXXX) || exit 2
 trap 'rm -rf "$work"' EXIT
 
 rtl=(rtl/early_capture.sv rtl/therm.sv rtl/pi_filter.sv rtl/dsm2.sv rtl/sasra_loop_cosim.sv)
+rtl_ctrl=(rtl/early_capture.sv rtl/therm.sv rtl/pi_filter.sv rtl/dsm2.sv rtl/freq_count.sv rtl/udiv.sv
+  rtl/gain_norm.sv rtl/band_search.sv rtl/lock_detect.sv rtl/drift.sv rtl/seq.sv rtl/sasra_ctrl.sv
+  rtl/sasra_ctrl_cosim.sv)
 failures=0
 
-# 1. Icarus bench
-if ! iverilog -g2012 -o "$work/tb_logic.vvp" "${rtl[@]}" tb/tb_logic.sv >&2; then
-  echo "run.sh: the RTL bench does not build" >&2
-  exit 3
-fi
-vvp -n "$work/tb_logic.vvp" >"$work/tb_logic.out" || { echo "run.sh: vvp failed" >&2; exit 3; }
-line=$(grep -E '^failures = [0-9]+$' "$work/tb_logic.out" | tail -n 1)
-grep -v -E '^failures = [0-9]+$' "$work/tb_logic.out" >&2
-if [ -z "$line" ]; then
-  echo "run.sh: the RTL bench did not finish" >&2
-  exit 3
-fi
-failures=$((failures + ${line#failures = }))
+# 1, 2. Icarus benches: each prints "failures = N" as its last line
+run_bench() {  # run_bench NAME SOURCES...
+  local name=$1 line
+  shift
+  if ! iverilog -g2012 -o "$work/$name.vvp" "$@" "tb/$name.sv" >&2; then
+    echo "run.sh: the RTL bench $name does not build" >&2
+    exit 3
+  fi
+  vvp -n "$work/$name.vvp" >"$work/$name.out" || { echo "run.sh: vvp failed on $name" >&2; exit 3; }
+  line=$(grep -E '^failures = [0-9]+$' "$work/$name.out" | tail -n 1)
+  grep -v -E '^failures = [0-9]+$' "$work/$name.out" >&2
+  if [ -z "$line" ]; then
+    echo "run.sh: the RTL bench $name did not finish" >&2
+    exit 3
+  fi
+  failures=$((failures + ${line#failures = }))
+}
+run_bench tb_logic "${rtl[@]}"
+run_bench tb_ctrl "${rtl_ctrl[@]}"
 
-# 2. Verilator lint, all warnings on
-if ! verilator --lint-only -Wall --top-module sasra_loop_cosim "${rtl[@]}" >"$work/lint.log" 2>&1; then
-  echo "FAIL verilator lint -Wall:" >&2
-  grep -E '^%' "$work/lint.log" >&2
-  failures=$((failures + 1))
-fi
+# 3. Verilator lint, all warnings on
+for top in sasra_loop_cosim sasra_ctrl_cosim; do
+  if [ "$top" = sasra_loop_cosim ]; then srcs=("${rtl[@]}"); else srcs=("${rtl_ctrl[@]}"); fi
+  if ! verilator --lint-only -Wall --top-module "$top" "${srcs[@]}" >"$work/lint.log" 2>&1; then
+    echo "FAIL verilator lint -Wall ($top):" >&2
+    grep -E '^%' "$work/lint.log" >&2
+    failures=$((failures + 1))
+  fi
+done
 
-# 3. d_cosim library and the ngspice smoke deck (run beside the library: the deck loads ./)
-if ! lib=$(bash benches/cosim_build.sh "$work/cosim"); then
-  echo "run.sh: the d_cosim library does not build" >&2
-  exit 4
-fi
-echo "info: d_cosim library built as $(basename "$lib")" >&2
-(cd "$work/cosim" && ngspice -b "$root/tb/cosim_smoke.sp" >smoke.log 2>&1)
-if ! grep -q '^smoke_done' "$work/cosim/smoke.log" ||
-  grep -q -i -E 'could not|cannot|error' "$work/cosim/smoke.log"; then
-  cat "$work/cosim/smoke.log" >&2
-  echo "run.sh: the d_cosim smoke deck did not run" >&2
-  exit 4
-fi
-grep '^smoke: ' "$work/cosim/smoke.log" | sed 's/^/info: /' >&2
-nsmoke=$(grep -c '^smoke_fail' "$work/cosim/smoke.log")
-grep '^smoke_fail' "$work/cosim/smoke.log" | sed 's/^smoke_fail: /FAIL cosim /' >&2
-failures=$((failures + nsmoke))
+# 4. d_cosim libraries and their ngspice smoke decks (each run beside its library: the deck loads ./)
+smoke() {  # smoke TOP DECK
+  local top=$1 deck=$2 lib nsmoke
+  if ! lib=$(bash benches/cosim_build.sh --top "$top" "$work/$top"); then
+    echo "run.sh: the d_cosim library $top does not build" >&2
+    exit 4
+  fi
+  echo "info: d_cosim library built as $(basename "$lib")" >&2
+  (cd "$work/$top" && ngspice -b "$root/$deck" >smoke.log 2>&1)
+  if ! grep -q '^smoke_done' "$work/$top/smoke.log" ||
+    grep -q -i -E 'could not|cannot|error' "$work/$top/smoke.log"; then
+    cat "$work/$top/smoke.log" >&2
+    echo "run.sh: the d_cosim smoke deck $deck did not run" >&2
+    exit 4
+  fi
+  grep '^smoke: ' "$work/$top/smoke.log" | sed "s/^/info: $top /" >&2
+  nsmoke=$(grep -c '^smoke_fail' "$work/$top/smoke.log")
+  grep '^smoke_fail' "$work/$top/smoke.log" | sed "s/^smoke_fail: /FAIL cosim $top /" >&2
+  failures=$((failures + nsmoke))
+}
+smoke sasra_loop_cosim tb/cosim_smoke.sp
+smoke sasra_ctrl_cosim tb/ctrl_smoke.sp
 
 echo "failures = $failures"
 exit 0

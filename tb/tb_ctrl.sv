@@ -733,16 +733,20 @@ module tb_ctrl;
           $sformatf("I %0d, state %0d, band %0d, n_bad %0d", w_dout[66:53], w_dout[87:85], w_dout[91:88],
                     w_dout[92]));
     w_rst = 0; w_early = 0;
-    w_tick(); w_tick();
-    i0 = w_dout[66:53];
-    w_tick();
-    check(w_dout[66:53] == i0 + 16 && w_dout[87:85] == 5, "wrapper: acquire, gear alpha 16 from din",
-          $sformatf("I %0d from %0d, state %0d", w_dout[66:53], i0, w_dout[87:85]));
-    repeat (6) w_tick();
-    i0 = w_dout[66:53];
-    w_tick();
-    check(w_dout[66:53] == i0 + 2 && w_dout[87:85] == 6, "wrapper: track after acq_cyc = 4, alpha 2",
-          $sformatf("I %0d from %0d, state %0d", w_dout[66:53], i0, w_dout[87:85]));
+    begin  // the gear's alpha 16 at acq_cyc = 4 edges (the first is the edge that sees rst low), then 2
+      string steps;
+      steps = "";
+      i0 = w_dout[66:53];
+      for (int k = 0; k < 8; k++) begin
+        w_tick();
+        steps = {steps, $sformatf(" %0d", int'(w_dout[66:53]) - i0)};
+        i0 = w_dout[66:53];
+        if (k == 0) check(w_dout[87:85] == 5, "wrapper: acquire after rst", $sformatf("state %0d", w_dout[87:85]));
+      end
+      check(steps == " 16 16 16 16 2 2 2 2" && w_dout[87:85] == 6,
+            "wrapper: gear alpha 16 for acq_cyc = 4 edges, then track with alpha 2",
+            $sformatf("steps of I:%s, state %0d", steps, w_dout[87:85]));
+    end
     // alternating decisions: lock (bit 75) after the 64-cycle window
     for (int k = 0; k < 80; k++) begin w_early = k[0]; w_tick(); end
     check(w_dout[75] == 1 && w_dout[76] == 0 && w_dout[84:77] == 0, "wrapper: lock bit, no loss",
