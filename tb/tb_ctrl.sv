@@ -179,7 +179,7 @@ module tb_ctrl;
     real ft, d, dbest, d2, f_found, err, x_true, kc, s_true, tol_x, c_true;
     int b_exp, b_alt, c_exp, cycles, clo, chi;
     string nm;
-    nm = $sformatf("N = %0d, target at band %.2f", n, pos);
+    nm = $sformatf("N = %0d, target at band %.2f, K %.2f %%, ratio %.3f", n, pos, 100.0 * KK, RR);
     ft = 0.25 * n;
     F0 = ft / $pow(RR, pos);
     scale = 1.0;
@@ -248,6 +248,14 @@ module tb_ctrl;
     bs_case(14, 1.45);
     bs_case(17, 3.55);
     bs_case(13, 11.2);
+    // the built ring's spread of gain per code (0.55 to 0.97 %) and band ratios 1.06 and 1.075
+    KK = 0.0055; RR = 1.06; K2 = -0.00008;
+    bs_case(16, 5.3);
+    bs_case(12, 9.7);
+    KK = 0.0097; RR = 1.075; K2 = -0.00003;
+    bs_case(18, 2.4);
+    bs_case(16, 12.65);
+    KK = 0.008; RR = 1.07; K2 = -0.00005;
     // the fine search alone (from step 3, band given), and the trial changes fire `set`
     F0 = 4.0 / $pow(RR, 9.1); mode = 1; bs_n = 16;
     bs_rst = 1; repeat (3) @(posedge clk); #0.5 bs_rst = 0;
@@ -669,6 +677,7 @@ module tb_ctrl;
     check(t_lock > 0 && t_lock <= 2500 && pfx(3) == "723",
           "case 5: band search and lock at N = 15",
           $sformatf("lock after %0d cycles, states %s", t_lock, st_list()));
+    note($sformatf("ctrl: case 5: lock at N = 15 after %0d reference cycles from the new N", t_lock));
     c_true = code_for(c_band, 3.75);  // fmod carries the drift
     check($abs(c_i / 512.0 - c_true) < 0.3, "case 5: locked at the model's code for N = 15",
           $sformatf("band %0d, I %.3f codes, model %.3f", c_band, c_i / 512.0, c_true));
