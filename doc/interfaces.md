@@ -109,3 +109,70 @@ Facts of ngspice's d_cosim met here:
   bench's behavioural divider is therefore made of XSPICE digital parts, not Verilog.
 - Outputs are 0 at the operating point, before the first input event: decks that preset the loop set the
   DAC's RC nodes with `.ic` (benches/loop.py).
+
+## The whole logic: `sasra_ctrl` and its d_cosim wrapper `sasra_ctrl_cosim`
+`rtl/sasra_ctrl.sv` instantiates `seq`, `freq_count`, `band_search` (with `udiv`), two `gain_norm`,
+`pi_filter`, `dsm2`, `therm`, `early_capture`, `lock_detect` and `drift`. All of it runs on the reference
+clock's rising edge except `early_capture` (falling edge) and the counter's Gray register (on `cnt`). The
+settings that the register block will hold are inputs until it exists.
+
+New lines to the blocks, besides `t0..t30`, `t1..t15`, `rl_en`, `n0..n4` and `fast`:
+
+| Line | Meaning |
+|---|---|
+| `cnt` (divider -> logic) | counted in a 5-bit Gray register clocked by `cnt` (up to 8.2 GHz / 4 = 2.05 GHz; second review, case 1); the reference domain samples it through two flops. The flow must bound the skew among the five bits below one `cnt` period (488 ps). |
+| `restart` (logic -> divider) | 1: hold the divider's count clear and `sel` on the reference, so that the ring starts from the next reference edge when it falls (step 1, entering acquisition, a new N). The divider has no such input yet (second review, case 2). A new N reaches `n0..n4` one edge after `restart` rises and `restart` stays up two more edges. |
+| `fast` (logic -> dac) | one reference cycle high on each search trial, on entering acquisition, on a new N and on the hop edge. |
+| `hop` (logic -> band drivers) | high for the hop cycle; the band line that moved at that edge is a hop's. |
+
+Timing of a hop (review DR-6, DR-15): the decision is taken on the integrator during a cycle; at the next
+rising reference edge (right after that edge's realignment) the integrator and the filter's output take the
+preload (no beta kick), the modulator is cleared so that the DAC code is round(preload), `fast` and `hop`
+rise, and the band lines move by one. The band line is meant to switch at the DAC's settling midpoint: the
+logic issues it at the edge and the ring's band drivers delay it by half the one-shot's settling (a replica
+of the one-shot's timing). That delay is analog and not built yet; without it the band steps at the edge.
+
+`sasra_ctrl` ports (all on the reference clock unless said):
+
+| Port | Dir | Bits | Meaning |
+|---|---|---|---|
+| `clk`, `rst`, `cnt`, `early` | in | 1 each | reference clock; synchronous reset; ring/4; detector decision |
+| `preset`, `band_pre`, `preload` | in | 1, 4, 14 | bench start: acquire at once from this band and integrator value when `rst` falls |
+| `ndiv_in` | in | 5 | N; 12..18 accepted, others refused (`n_bad`), a change restarts at the band search |
+| `alpha_trk`, `beta_trk`, `alpha_acq`, `beta_acq` | in | 8 each | gains in LSB of 2^-9 code at the reference gain per code 0.49 %, scaled by the measured K |
+| `lw_band`, `lw_fine`, `lw_step` | in | 4 each | log2 of the count windows (5, 7, 8: 32, 128, 256 cycles) |
+| `settle`, `rst_cyc`, `acq_cyc` | in | 8 each | cycles from a trial's change to its count (16); step 1 (50); the gear's edges (64) |
+| `lw_lock`, `lock_min` | in | 4, 8 | lock: both decisions at least `lock_min` times in 2^`lw_lock` cycles (6, 16) |
+| `lw_loss`, `loss_min` | in | 4, 8 | loss: one decision fewer than `loss_min` times in 2^`lw_loss` cycles (8, 16) |
+| `clr_status` | in | 1 | clears the sticky loss bit |
+| `t`, `bt`, `fast`, `rl_en`, `ndiv`, `restart`, `hop` | out | 31, 15, 1, 1, 5, 1, 1 | the lines to the blocks, registers that change just after the rising edge (in reset: `t`, `bt`, `rl_en` = `preset`, `ndiv` = `ndiv_in`, `restart` = not `preset` at once) |
+| `lock`, `loss_sticky`, `loss_cnt` | out | 1, 1, 8 | lock bit; sticky loss bit; losses (and failed acquisitions), saturating |
+| `state` | out | 3 | 0 held in reset, 1 reset, 2 band search, 3 fine search, 4 step measurement, 5 acquire, 6 track, 7 ring restart |
+| `band`, `i_q`, `code`, `early_q` | out | 4, 14, 5, 1 | band, integrator, DAC code, captured decision |
+| `n_bad`, `k_bad` | out | 1, 1 | N refused; the fine search's counts did not rise with the code |
+| `alpha`, `beta`, `x_q8`, `step_up`, `step_dn` | out | 8, 8, 18, 14, 14 | gains in use, 1/K in codes (Q8), hop steps in LSB |
+
+`sasra_ctrl_cosim` (`benches/cosim_build.sh --top sasra_ctrl_cosim DIR`): din is 69 bits in three ports
+(`din_hi[22:0]` = din[68:46], `din_mid`, `din_lo`), dout 93 bits in four (`dout_3[20:0]` = dout[92:72],
+`dout_2`, `dout_1`, `dout_0`); node lists run from din[68] and dout[92]. The windows, settle, reset
+length and lock windows are the wrapper's parameters (the values in brackets above).
+
+| Bits | Input `din` | Bits | Output `dout` |
+|---|---|---|---|
+| 0 | `clk` | 72:0 | as `sasra_loop_cosim`: `t0..t30`, band `t1..t15`, `rl_en`, `ndiv`, `fast`, `I`, `early_q`, code |
+| 1 | `early` | 73 | `restart` |
+| 2 | `cnt` | 74 | `hop` |
+| 3 | `rst` | 75 | `lock` |
+| 4 | `preset` | 76 | sticky loss bit |
+| 5 | `clr_status` | 84:77 | loss count |
+| 10:6 | `ndiv` | 87:85 | state |
+| 14:11 | `band_pre` | 91:88 | band |
+| 28:15 | `preload` | 92 | `n_bad` |
+| 36:29, 44:37 | `alpha_trk`, `beta_trk` | | |
+| 52:45, 60:53 | `alpha_acq`, `beta_acq` | | |
+| 68:61 | `acq_cyc` | | |
+
+With `preset` = 1 the wrapper starts as `sasra_loop_cosim` does (preload, DAC code, band lines, `rl_en` = 1
+and `ndiv` on the outputs during reset), then acquires with the gear for `acq_cyc` edges (the edge at which
+`rst` is first low is the first) and tracks; the gains pass unscaled, since no K has been measured, and no
+hop is taken, since no step has been measured.
