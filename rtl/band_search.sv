@@ -57,8 +57,8 @@ module band_search #(
     output logic        done,
     output logic [3:0]  band_found,
     output logic [4:0]  code_found,
-    output logic        x_valid,
-    output logic [17:0] x_q8,       // 1 / K in codes, Q8
+    output logic        x_valid,    // a K was measured (not after k_bad)
+    output logic [17:0] x_q8,       // 1 / K in codes, Q8 (saturated after k_bad)
     output logic        k_bad,      // the fine search's counts did not rise with the code
     output logic        st_valid,   // one-cycle pulse: step_up, step_dn, up_ok, dn_ok valid
     output logic [13:0] step_up,    // LSB of 2^-9 code
@@ -243,7 +243,7 @@ module band_search #(
               end
               3'd1: begin
                 n_c_n = nl;
-                if (!x_valid) st_n = S_EVAL;  // S0 not known yet: wait for the division
+                if (dj == DJ_X) st_n = S_EVAL;  // S0 not known yet: wait for the division
                 else begin
                   lh_n = clampc(THR_HI - int'(s0_c));
                   ll_n = clampc(THR_LO + int'(s0_c));
@@ -284,7 +284,7 @@ module band_search #(
       DJ_X:
         if (dv_done) begin
           x_q8_n    = dv_sat;
-          x_valid_n = 1'b1;
+          x_valid_n = !k_bad;  // no K from counts that did not rise: the gains stay unscaled
           dj_n      = DJ_IDLE;
         end
       DJ_UP:

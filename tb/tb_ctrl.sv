@@ -265,6 +265,15 @@ module tb_ctrl;
     while (!bs_done) begin @(posedge clk); #0.1 if (bs_set) n0++; if (bs_phase == 1) n0 = 100; end
     check(bs_bfound == 9 && n0 == 9, "fine search from step 3 in band 9: 5 fine and 4 step trials",
           $sformatf("band %0d, %0d trials", bs_bfound, n0));
+    // a ring that does not tune (no gain per code): k_bad, no K, the search still ends
+    KK = 0.0; K2 = 0.0; F0 = 4.0 / $pow(RR, 9.1); mode = 1; bs_n = 16;
+    bs_rst = 1; repeat (3) @(posedge clk); #0.5 bs_rst = 0;
+    bs_from_band = 0; bs_band_in = 9; bs_start = 1; @(posedge clk); #0.5 bs_start = 0;
+    n0 = 0;
+    while (!bs_done && n0 < 5000) begin @(posedge clk); #0.1 n0++; end
+    check(bs_done && bs_kbad && !bs_xv, "fine search on a ring with no gain: k_bad, no K, the search ends",
+          $sformatf("done %0d after %0d cycles, k_bad %0d, x_valid %0d", bs_done, n0, bs_kbad, bs_xv));
+    KK = 0.008; K2 = -0.00005;
     // abort: back to idle at once
     bs_from_band = 1; bs_start = 1; @(posedge clk); #0.5 bs_start = 0;
     repeat (40) @(posedge clk);
@@ -272,6 +281,37 @@ module tb_ctrl;
     @(posedge clk); #0.5;
     check(bs_phase == 0 && !bs_busy, "band_search abort", $sformatf("phase %0d, busy %0d", bs_phase, bs_busy));
     mode = 0;
+  endtask
+
+  // ---------------------------------------------------------------- the searches' divider
+  logic ud_rst = 1, ud_start = 0, ud_busy, ud_done;
+  logic [31:0] ud_num = 0, ud_quo;
+  logic [15:0] ud_den = 1;
+  udiv #(.NW(32), .DW(16)) u_ud (.clk(clk), .rst(ud_rst), .start(ud_start), .num(ud_num), .den(ud_den),
+                                 .busy(ud_busy), .done(ud_done), .quo(ud_quo));
+  task automatic test_udiv();
+    int bad, cyc_n;
+    longint unsigned q;
+    ud_rst = 1; repeat (2) @(posedge clk); #0.5 ud_rst = 0;
+    bad = 0;
+    for (int k = 0; k < 300; k++) begin
+      ud_num = k < 3 ? (k == 0 ? 32'hFFFF_FFFF : k == 1 ? 32'd0 : 32'd65535) : rnd() >> (rnd() % 24);
+      ud_den = k < 3 ? (k == 0 ? 16'd1 : k == 1 ? 16'd7 : 16'hFFFF) : 16'(rnd() >> (16 + rnd() % 16));
+      if (ud_den == 0) ud_den = 1;
+      ud_start = 1; @(posedge clk); #0.5 ud_start = 0;
+      cyc_n = 0;
+      while (!ud_done && cyc_n < 100) begin @(posedge clk); #0.1 cyc_n++; end
+      q = longint'(ud_num) / longint'(ud_den);
+      if (ud_quo != 32'(q) || cyc_n != 32) begin
+        bad++;
+        if (bad <= 3) note($sformatf("udiv %0d / %0d = %0d, expected %0d, %0d cycles", ud_num, ud_den, ud_quo, q, cyc_n));
+      end
+    end
+    check(bad == 0, "udiv: 300 divisions against integer division, 32 cycles each", $sformatf("%0d wrong", bad));
+    ud_num = 12345; ud_den = 0;
+    ud_start = 1; @(posedge clk); #0.5 ud_start = 0;
+    @(posedge ud_done); #0.5;
+    check(ud_quo == 32'hFFFF_FFFF, "udiv: a zero divisor saturates", $sformatf("quotient %h", ud_quo));
   endtask
 
   // ---------------------------------------------------------------- 5. gain_norm
@@ -773,6 +813,7 @@ module tb_ctrl;
   initial begin
     test_freq_count();
     test_band_search();
+    test_udiv();
     test_gain_norm();
     test_lock_detect();
     test_drift();
