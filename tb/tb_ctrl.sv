@@ -438,8 +438,19 @@ module tb_ctrl;
       .hop_load(dr_load), .hop_pre(dr_pre), .hop_freeze(dr_frz), .band_nxt(dr_bn), .hop(dr_hop),
       .refined(dr_ref), .step_up(dr_up), .step_dn(dr_dn), .up_ok(dr_upok), .dn_ok(dr_dnok));
 
+  // a drift with a 3-cycle hop: the filter and the modulator frozen for the two cycles after the hop edge
+  logic d3_load, d3_frz, d3_hop, d3_ref, d3_upok, d3_dnok;
+  logic [13:0] d3_pre, d3_up, d3_dn;
+  logic [3:0] d3_bn;
+  drift #(.HOLD(3), .REFINE(16)) u_d3 (
+      .clk(clk), .rst(dr_rst), .en(dr_en), .i_q(dr_i), .band(dr_band), .st_ld(dr_ld),
+      .st_up_in(14'd5120 + 14'd100), .st_dn_in(14'd5376), .up_ok_in(1'b1), .dn_ok_in(1'b1),
+      .hop_load(d3_load), .hop_pre(d3_pre), .hop_freeze(d3_frz), .band_nxt(d3_bn), .hop(d3_hop),
+      .refined(d3_ref), .step_up(d3_up), .step_dn(d3_dn), .up_ok(d3_upok), .dn_ok(d3_dnok));
+
   task automatic test_drift();
     int ok, seen;
+    string fz;
     dr_rst = 1; repeat (2) @(posedge clk); #0.5 dr_rst = 0;
     dr_ld = 1; @(posedge clk); #0.5 dr_ld = 0; dr_en = 1;
     // in the threshold zone with a large preload fraction: no hop; (28.0 codes - 10.195) has fraction .805
@@ -484,6 +495,22 @@ module tb_ctrl;
     // disabled: no hop
     dr_band = 7; dr_i = 14'(29 * 512 + 300); dr_en = 0; #0.1;
     check(!dr_load, "drift: no hop when not tracking", "hop_load set");
+    // HOLD = 3 (u_d3): the hop edge, then the filter and the modulator frozen two cycles; refined after
+    dr_rst = 1; repeat (2) @(posedge clk); #0.5 dr_rst = 0;
+    dr_ld = 1; @(posedge clk); #0.5 dr_ld = 0; dr_en = 1; dr_band = 7;
+    dr_i = 14'(28 * 512 + 100); #0.1;
+    fz = "";
+    for (int j = 0; j < 5; j++) begin
+      fz = {fz, $sformatf("%0d%0d", d3_load, d3_frz)};
+      @(posedge clk); #0.1;
+      if (j == 0) dr_i = 9216 + 40;
+    end
+    check(fz == "1001010000", "drift with HOLD = 3: the hop edge, then two frozen cycles",
+          $sformatf("(hop_load, freeze) a cycle: %s", fz));
+    repeat (16) @(posedge clk); #0.1;
+    check(d3_up == 5220 - 40, "drift with HOLD = 3: refined after the hold and REFINE cycles",
+          $sformatf("step_up %0d", d3_up));
+    dr_en = 0;
   endtask
 
   // ---------------------------------------------------------------- 8. sasra_ctrl on a behavioural loop
