@@ -10,9 +10,9 @@
 //   6 track      tracking gains; drift hops enabled
 //   7 loss       a loss of lock in 5 or 6 goes back to 3 (fine search in the present band); the second
 //                failure in a row goes to 2. Lock held for OK_CYC cycles clears the failure count.
-// A new legal N (12..18) accepted outside reset clears lock and restarts at the band search: restart rises
-// one edge before the new N reaches the divider and stays up RESTART_CYC cycles after it (case 5). An
-// illegal N is refused (n_bad) and the last legal one kept.
+// A new legal N (12..18) accepted outside reset clears lock and restarts at the band search: restart
+// rises one edge before the new N reaches the divider and stays up at least RESTART_CYC cycles after it
+// (case 5). An illegal N is refused (n_bad) and the last legal one kept.
 // `restart` asks the divider to hold its count clear and the mux on the reference, so that the ring starts
 // from the next reference edge when it falls; the divider has no such input yet.
 // preset (benches): when rst falls, straight to acquire with the preset band and code (no restart); the

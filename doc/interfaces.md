@@ -121,7 +121,7 @@ New lines to the blocks, besides `t0..t30`, `t1..t15`, `rl_en`, `n0..n4` and `fa
 | Line | Meaning |
 |---|---|
 | `cnt` (divider -> logic) | counted in a 5-bit Gray register clocked by `cnt` (up to 8.2 GHz / 4 = 2.05 GHz; second review, case 1); the reference domain samples it through two flops. The flow must bound the skew among the five bits below one `cnt` period (488 ps). |
-| `restart` (logic -> divider) | 1: hold the divider's count clear and `sel` on the reference, so that the ring starts from the next reference edge when it falls (step 1, entering acquisition, a new N). The divider has no such input yet (second review, case 2). A new N reaches `n0..n4` one edge after `restart` rises and `restart` stays up two more edges. |
+| `restart` (logic -> divider) | 1: hold the divider's count clear and `sel` on the reference, so that the ring starts from the next reference edge when it falls (step 1, entering acquisition, a new N). The divider has no such input yet (second review, case 2). A new N reaches `n0..n4` one edge after `restart` rises and `restart` stays up at least two more edges. |
 | `fast` (logic -> dac) | one reference cycle high on each search trial, on entering acquisition, on a new N and on the hop edge. |
 | `hop` (logic -> band drivers) | high for the hop cycle; the band line that moved at that edge is a hop's. |
 
