@@ -13,8 +13,8 @@
 //   start : one-cycle pulse; the count covers the `win` reference cycles after it (the synchroniser's
 //           two cycles of latency shift both ends of the window alike)
 //   done  : one-cycle pulse with `count` valid; count holds until the next start
-// rst, registered once, clears the cnt-domain counter asynchronously; its release needs no synchroniser because only
-// differences are used and no window is open at reset.
+// rst, registered once, clears the cnt-domain counter asynchronously; its release needs no synchroniser
+// because only differences are used and no window is open at reset.
 module freq_count #(
     parameter int CW = 5,   // Gray counter width, cnt domain
     parameter int NW = 16   // count and window width
