@@ -1,18 +1,24 @@
 #!/usr/bin/env python3
-"""refbuf bench: the reference buffer against a ring stage (review DR-3).
+"""refbuf bench: the reference buffer against a ring stage (review DR-3, DR-16).
 
 xin is the reference, a 250 MHz sine of 0.3 V peak from an ideal source to ground. rp rn and dp each carry
 a copy of the mux's reference rail (what they drive in the loop: the rmux block's rail, and the detector's
-replica of it), clk 5 fF of logic clock. Beside it the ring block runs free at mid-band (band 8: loads
-t1..t7 on; vctl and vfix at the ring's mid-band 0.45 V, scaled with vdd as the replica's divider is),
-its output pair closed on its input pair through a copy of the mux's rail each (the ring inverts once,
-the rails do not), op and on also carrying the divider's input copies and op the outbuf's first stage,
-as in the loop. The ring's op, the edge the mux sees on fp, is the yardstick for rp's.
+replica of it), clk 5 fF of logic clock, and the three the top level's wire load. Beside it the ring block
+runs free at mid-band (band 8: loads t1..t7 on; vctl and vfix at 0.45 V, where the bias cell's vfix and
+the DAC's mid-code vctl sit at every corner), its output pair closed on its input pair through a copy of
+the mux's rail each (the ring inverts once, the rails do not). op and on also carry what they carry in
+the loop (the Sasra block diagram, the mdll level): on op the divider's copy of the mux's ring rail, the
+mux's hand-back gate and the outbuf's first stage; on on the divider's clock inverter and window gate and
+the mux's hand-back dummy; both the top level's wire load. The ring's op, the edge the mux sees on fp, is
+the yardstick for rp's.
 
 Figures:
   refbuf_rp_rise_ps, refbuf_ring_rise_ps   20-80 % rising edges of rp and of the ring's op
   refbuf_rp_fall_ps, refbuf_ring_fall_ps   the same, falling
   refbuf_slew_ratio                       rp's rising 20-80 % time over the ring's op's (1 = the same edge)
+  refbuf_fall_ratio                       the same for the falling edges
+  refbuf_dp_rise_ps, refbuf_dp_fall_ps    20-80 % edges of dp, the detector's tap
+  refbuf_dp_delay_ps                      from xin's rising zero crossing to dp's rising edge at vdd/2
   refbuf_dp_duty_pct, refbuf_clk_duty_pct duty at vdd/2 of one whole reference cycle
   refbuf_rp_dp_skew_ps                    |rp - dp| at vdd/2 on the rising (reference) edge
   refbuf_power_mw                         refbuf supply power over that cycle
@@ -49,7 +55,7 @@ Cx x vss {cw_rmux}
 .ends muxrail
 
 * what else the ring's op and on drive in the loop: the divider's copy of the mux's ring rail (its leg
-* input and output inverter), and on op the outbuf's first stage
+* input and output inverter) on op; on on, the divider's clock inverter (3/3 fins) and its window's 3-fin gate
 .subckt ringload vdd vss in
 Np1 vdd vss a vdd pmos_lvt nfin=4 l=21n
 Np2 x in a vdd pmos_lvt nfin=4 l=21n
@@ -62,6 +68,20 @@ Cb b vss {cw_divider}
 Cx x vss {cw_divider}
 Co o vss {cw_divider}
 .ends ringload
+
+.subckt ckload vdd vss in
+Nc1 c in vdd vdd pmos_lvt nfin=3 l=21n
+Nc2 c in vss vss nmos_lvt nfin=3 l=21n
+Nw vss in vss vss nmos_lvt nfin=3 l=21n
+Cc c vss {cw_divider}
+.ends ckload
+
+* the mux's hand-back gate on fp (its input devices, rmux Nha_pb and Nha_nb) and its dummy on fn
+.subckt handback vdd vss in
+Np h in vdd vdd pmos_lvt nfin=2 l=21n
+Nn h in vss vss nmos_lvt nfin=2 l=21n
+Ch h vss {cw_rmux}
+.ends handback
 """
 
 
@@ -93,11 +113,14 @@ Xrb vdd 0 xin rp rn dp clk refbuf
 Xlp vddr 0 rp olp muxrail
 Xln vddr 0 rn oln muxrail
 Xld vddr 0 dp old muxrail
+Cw1 rp 0 {{cw_mdll}}
+Cw2 rn 0 {{cw_mdll}}
+Cw3 dp 0 {{cw_mdll}}
 Cclk clk 0 {{5f*cscale}}
 .tran 1p {stop:.6e}
 .control
 run
-wrdata refbuf_wave.txt v(rp) v(dp) v(clk) i(vdd) v(rn)
+wrdata refbuf_wave.txt v(rp) v(dp) v(clk) i(vdd) v(rn) v(xin)
 .endc
 """
     sr.run("refbuf", body, "refbuf: rp rn dp into copies of the mux's reference rail")
@@ -108,14 +131,16 @@ wrdata refbuf_wave.txt v(rp) v(dp) v(clk) i(vdd) v(rn)
 .options method=trap
 {MUXRAIL}
 Vring vddr 0 {{vdd}}
-Vctl vctl 0 {{0.45*vdd/0.7}}
-Vfix vfix 0 {{0.45*vdd/0.7}}
+Vctl vctl 0 0.45
+Vfix vfix 0 0.45
 {bands}
 Xring vddr 0 vctl vfix {tports} rip rin rop ron ring
 Xrp vddr 0 rop rip muxrail
 Xrn vddr 0 ron rin muxrail
 Xdp vddr 0 rop ringload
-Xdn vddr 0 ron ringload
+Xdn vddr 0 ron ckload
+Xhp vddr 0 rop handback
+Xhn vddr 0 ron handback
 Nob1 obx rop vddr vddr pmos_lvt nfin=4 l=21n
 Nob2 obx rop 0 0 nmos_lvt nfin=3 l=21n
 Cobx obx 0 {{cw_outbuf}}
@@ -129,7 +154,7 @@ wrdata ring_wave.txt v({RING_STAGE})
 .endc
 """
     sr.run("ring", body, "the ring at mid-band, closed through copies of the mux's ring rail")
-    t, (rp, dp, clk, idd, rn) = sr.wrdata(sr.folder() / "refbuf_wave.txt", 5)
+    t, (rp, dp, clk, idd, rn, xin) = sr.wrdata(sr.folder() / "refbuf_wave.txt", 6)
     tr, (ring,) = sr.wrdata(sr.folder() / "ring_wave.txt", 1)
     half = 0.5 * vdd
 
@@ -154,10 +179,18 @@ wrdata ring_wave.txt v({RING_STAGE})
     skews = [np.min(np.abs(up_dp - x)) for x in (c0, c1)]
     rp_rise = edge_times(t, rp, vdd, True, c0 - 0.1e-9, c1)
     rp_fall = edge_times(t, rp, vdd, False, c0, c1)
+    dp_rise = edge_times(t, dp, vdd, True, c0 - 0.1e-9, c1)
+    dp_fall = edge_times(t, dp, vdd, False, c0, c1)
+    # dp's delay: from the last rising zero crossing of xin before the measured cycle's first rp edge
+    xin_up = sr.crossings(t, xin, 0.0, True)
+    xin_up = xin_up[xin_up < c0]
+    dp_late = up_dp[up_dp > xin_up[-1]] if xin_up.size else up_dp[:0]
     ring_rise = edge_times(tr, ring, vdd, True, ring_stop / 2, ring_stop)
     ring_fall = edge_times(tr, ring, vdd, False, ring_stop / 2, ring_stop)
     if not (rp_rise.size and rp_fall.size and ring_rise.size and ring_fall.size):
         sr.fail("missing edges on rp or on the ring stage")
+    if not (dp_rise.size and dp_fall.size and dp_late.size):
+        sr.fail("missing edges on dp, or no rising zero crossing of xin before the measured cycle")
     ring_up = sr.crossings(tr, ring, half, True)
     ring_up = ring_up[ring_up > ring_stop / 2]
     sr.note(f"refbuf: ring at {1e-9 / np.mean(np.diff(ring_up)):.3f} GHz (closed through the mux-rail copies); "
@@ -170,6 +203,10 @@ wrdata ring_wave.txt v({RING_STAGE})
     sr.figure("refbuf_ring_rise_ps", np.mean(ring_rise) * 1e12)
     sr.figure("refbuf_ring_fall_ps", np.mean(ring_fall) * 1e12)
     sr.figure("refbuf_slew_ratio", np.mean(rp_rise) / np.mean(ring_rise))
+    sr.figure("refbuf_fall_ratio", np.mean(rp_fall) / np.mean(ring_fall))
+    sr.figure("refbuf_dp_rise_ps", np.mean(dp_rise) * 1e12)
+    sr.figure("refbuf_dp_fall_ps", np.mean(dp_fall) * 1e12)
+    sr.figure("refbuf_dp_delay_ps", (dp_late[0] - xin_up[-1]) * 1e12)
     sr.figure("refbuf_dp_duty_pct", 100 * duty(dp, "dp"))
     sr.figure("refbuf_clk_duty_pct", 100 * duty(clk, "clk"))
     sr.figure("refbuf_rp_dp_skew_ps", max(skews) * 1e12)

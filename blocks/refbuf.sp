@@ -1,17 +1,27 @@
-* refbuf: the reference buffer (Sasra architecture, section Blocks; review DR-3).
+* refbuf: the reference buffer (Sasra architecture, section Blocks; review DR-3, DR-16).
 * xin, a 250 MHz sine of 0.3 V peak from an ideal source, is AC-coupled into a self-biased inverter
 * (resistive feedback holds it at its own trip point, as the reference buffer of the thesis "Reference
 * Buffer, CML Driver and Multiplying Delay Locked Loop (MDLL)", section 2.1). A second inverter of the same
 * PMOS:NMOS ratio (same trip point) and two more square it to a 50 % clock m, in phase with xin.
 * A phase splitter makes the complementary pair sa (= m) and sb (= not m), pulled together by a weak
-* cross-coupled pair. Two identical copies of one starved ring stage take that pair: copy A gives rp rn for
-* the mux, copy B gives dp for the detector (its complement dn carries a copy of the mux's rn load), so rp
-* and dp are the same edge through the same stage and the same load. Each copy's outputs carry what the
-* ring's op and on carry in the loop besides the mux (the divider's input copies, the outbuf on op) and
-* band 8's loads, so that rp's edge is the edge the mux sees on fp at mid-band (refbuf bench: 20-80 % rise
-* within 7 % of the ring's op at typical). The replica's starving gates sit
-* at vbias, an internal resistive divider near the ring's mid-band point (0.45 V at 0.7 V), whose ratio
-* does not move with rscale. clk has its own buffer from m, so the logic's load is off the matched taps.
+* cross-coupled pair. Its drivers are small and load sa and sb with a scaled copy of a band load (a switch
+* held on and a capacitor), so that the replica's inputs rise and fall as the ring's third-stage outputs do
+* (they carry the band loads): the replica's output edge depends on its input edge as much as on its load.
+* The replica is the ring block's last stage as built (pull-ups and pull-downs 28 fins at 21 nm, feet of
+* 20 + 8 fins at 42 nm, here one 28-fin device a rail since both shares' gates sit at one level,
+* cross-coupled pair 14 fins), rp on rail a (input sb), rn on rail b (input sa).
+* rp and rn carry what the ring's op and on carry in the loop (Sasra block diagram, the mdll level) beside
+* the mux's ring leg: on op the divider's copy of the mux's ring rail, the mux's hand-back gate and the
+* outbuf's first stage; on on the divider's clock inverter and window gate and the mux's hand-back dummy.
+* The mux's reference leg stands for the ring leg (the same devices). dp is the replica's rail a itself,
+* through a short: the detector's copy of the mux's reference rail hangs on it as the divider's copy of the
+* ring rail hangs on op, so rp and dp are one edge with one load. The ring's op carries no band load (the
+* band loads sit on the first and third stages' outputs).
+* The replica's feet are gated by vbias, a copy of the bias cell's vfix diode (same device, same current
+* density at typical) fed from vdd through a resistor: vbias follows the diode's threshold over process and
+* temperature as the ring's vfix does, and the DAC's vctl at code 16 sits within 22 mV of vfix at every
+* corner (operating points of the bias and dac blocks), so one level serves both shares of the foot.
+* clk has its own two inverters from m, so the logic's load is off the matched tap.
 .subckt refbuf vdd vss xin rp rn dp clk
 
 * ---- AC coupling and self-biased first inverter
@@ -25,109 +35,55 @@ Nn2 o2 o1 vss vss nmos_lvt nfin=3 l=42n          $ as the first
 * ---- squaring inverters
 Np3 o3 o2 vdd vdd pmos_lvt nfin=3 l=21n          $ sharpens the edge; minimum length from here on: the signal is logic
 Nn3 o3 o2 vss vss nmos_lvt nfin=3 l=21n          $ as the PMOS
-Np4 m o3 vdd vdd pmos_lvt nfin=8 l=21n           $ drives the splitter and the clk buffer
-Nn4 m o3 vss vss nmos_lvt nfin=7 l=21n           $ PMOS one fin wider for equal rise and fall
+Np4 m o3 vdd vdd pmos_lvt nfin=4 l=21n           $ drives the splitter's first inverter and pass gate and the clk buffer
+Nn4 m o3 vss vss nmos_lvt nfin=3 l=21n           $ PMOS one fin wider for equal rise and fall
 * ---- phase splitter: sa = m through two inverters, sb = not m through a pass gate and one inverter
-Np5 ma m vdd vdd pmos_lvt nfin=7 l=21n           $ path a, first inverter: its delay matches the pass gate of path b
-Nn5 ma m vss vss nmos_lvt nfin=6 l=21n           $ as the PMOS
-Np6 sa ma vdd vdd pmos_lvt nfin=24 l=21n         $ path a driver: two replica stages' inputs (80 fins at 42 nm), with a ring-like edge
-Nn6 sa ma vss vss nmos_lvt nfin=20 l=21n          $ as the PMOS
-Ntgn mb vdd m vss nmos_lvt nfin=6 l=21n          $ path b pass gate, always on: the delay of one inverter, no inversion
-Ntgp mb vss m vdd pmos_lvt nfin=6 l=21n          $ as the NMOS
-Np7 sb mb vdd vdd pmos_lvt nfin=24 l=21n          $ path b driver, as path a's
-Nn7 sb mb vss vss nmos_lvt nfin=20 l=21n          $ as the PMOS
-Nxa sb sa vdd vdd pmos_lvt nfin=2 l=21n          $ weak cross-coupled pair: pulls sa and sb into complementary timing
+Np5 ma m vdd vdd pmos_lvt nfin=2 l=21n           $ path a, first inverter: its delay matches the pass gate of path b
+Nn5 ma m vss vss nmos_lvt nfin=2 l=21n           $ as the PMOS
+Ntgn mb vdd m vss nmos_lvt nfin=2 l=21n          $ path b pass gate, always on: the delay of one inverter, no inversion
+Ntgp mb vss m vdd pmos_lvt nfin=2 l=21n          $ as the NMOS
+Np6 sa ma vdd vdd pmos_lvt nfin=8 l=21n          $ path a driver into the replica's rail b input (28/28 fins): sa rises in about 19 ps (ring's s3: 28)
+Nn6 sa ma vss vss nmos_lvt nfin=3 l=21n          $ weaker than the PMOS: sa falls in about 37 ps (ring's s3, starved: 40), which sets rn's rise and so rp's fall
+Np7 sb mb vdd vdd pmos_lvt nfin=8 l=21n          $ path b driver into rail a, as path a's
+Nn7 sb mb vss vss nmos_lvt nfin=3 l=21n          $ as path a's
+Nxa sb sa vdd vdd pmos_lvt nfin=2 l=21n          $ weak cross-coupled pair: pulls sa and sb into complementary timing (1 fin: rp's fall 20 % slow)
 Nxb sb sa vss vss nmos_lvt nfin=2 l=21n          $ as above
 Nxc sa sb vdd vdd pmos_lvt nfin=2 l=21n          $ as above, the other way
 Nxd sa sb vss vss nmos_lvt nfin=2 l=21n          $ as above
+Nsa sa vdd xsa vss nmos_lvt nfin=100 l=21n       $ band-load copy, switch held on: its channel, like the ring's switches, does not spread with cscale, so the edge tracks the ring's over the corners (an ideal 12 fF alone: rp's rise 26 % slow at ss)
+Csa xsa vss {2f*cscale}                          $ the copy's capacitor; with the switch and the drivers it sets the edge above
+Nsb sb vdd xsb vss nmos_lvt nfin=100 l=21n       $ as on sa
+Csb xsb vss {2f*cscale}                          $ as on sa
 
-* ---- replica bias: a divider at 0.643 vdd (0.45 V at 0.7 V), the ring's mid-band vfix and vctl
-Rb1 vdd vbias {56k*rscale}                       $ top of the divider; 4.5 uA in all
-Rb2 vbias vss {100k*rscale}                      $ bottom; the ratio, not rscale, sets vbias
-Cb vbias vss {200f*cscale}                       $ holds vbias through the replica's edges (coupling from the footers' gates)
+* ---- replica bias: a copy of the bias cell's vfix diode (NNF: 2 fins, 42 nm, 11 uA a fin at typical)
+Rb vdd vbias {11k*rscale}                        $ 22 uA at typical: (0.7 - 0.45) V / 11 kOhm, the vfix diode's current (vbias 0.448 / 0.453 / 0.459 V at ss / tt / ff; vfix 0.449 / 0.448 / 0.442)
+Nbd vbias vbias vss vss nmos_lvt nfin=2 l=42n    $ the vfix diode's device and current density: its threshold moves as vfix's does
+Cb vbias vss {100f*cscale}                       $ as the bias cell's CF: holds vbias against the feet's gate kicks
 
-* ---- replica stage, copy A: rp (rail a, input sb) and rn (rail b, input sa): one stage of the ring block
-* (devices, sizes and lengths as its stages), its outputs loaded as the ring's last stage's op and on are
-* in the loop: beside the mux's leg (the real one, on rp and rn), a copy of the divider's ring-leg input on
-* each, the outbuf's first stage on rail a (as on op), and band 8's loads (loads 1..7 on, 8..15 off, each
-* group as one switch and one capacitor)
-NRAap rp sb vdd vdd pmos_lvt nfin=20 l=42n       $ ring stage pull-up, not starved (ring Np1p): 20 fins, 42 nm
-NRAan rp sb fa1 vss nmos_lvt nfin=20 l=42n       $ ring stage pull-down (ring Nn1p)
-NRAaf fa1 vbias vss vss nmos_lvt nfin=30 l=42n   $ ring stage fixed starving share (ring Nf1p), gate at the vfix level
-NRAac fa1 vbias vss vss nmos_lvt nfin=20 l=42n   $ ring stage control share (ring Nc1p), gate at mid-code vctl
-NRAbp rn sa vdd vdd pmos_lvt nfin=20 l=42n       $ the other rail, as rail a (ring Np1n)
-NRAbn rn sa fa2 vss nmos_lvt nfin=20 l=42n       $ as rail a (ring Nn1n)
-NRAbf fa2 vbias vss vss nmos_lvt nfin=30 l=42n   $ as rail a (ring Nf1n)
-NRAbc fa2 vbias vss vss nmos_lvt nfin=20 l=42n   $ as rail a (ring Nc1n)
-NRAx1 rn rp vdd vdd pmos_lvt nfin=10 l=42n       $ ring stage cross-coupled pair (ring Nxp1p)
-NRAx2 rn rp vss vss nmos_lvt nfin=10 l=42n       $ as above (ring Nxn1p)
-NRAx3 rp rn vdd vdd pmos_lvt nfin=10 l=42n       $ as above, the other way (ring Nxp1n)
-NRAx4 rp rn vss vss nmos_lvt nfin=10 l=42n       $ as above (ring Nxn1n)
-NRArpl1 vdd vss rarpla vdd pmos_lvt nfin=4 l=21n $ copy of the divider's ring-leg input (divider NIpfl_p1, enable held on): the ring's op drives it
-NRArpl2 rarpi rp rarpla vdd pmos_lvt nfin=4 l=21n $ as above (divider NIpfl_p2)
-NRArpl3 rarpi rp rarplb vss nmos_lvt nfin=4 l=21n $ as above (divider NIpfl_n2)
-NRArpl4 rarplb vdd vss vss nmos_lvt nfin=4 l=21n $ as above (divider NIpfl_n1, enable held on)
-NRArpo1 rarpo rp vdd vdd pmos_lvt nfin=4 l=21n   $ copy of the outbuf's first stage (outbuf Np1), which the ring's op drives
-NRArpo2 rarpo rp vss vss nmos_lvt nfin=3 l=21n   $ as above (outbuf Nn1)
-NRArps1 rp vdd rarpc1 vss nmos_lvt nfin=137 l=21n $ band loads 1..7 on (band 8, mid-band): their switches' fins summed
-CRArp1 rarpc1 vss {4.286f*cscale}                $ band loads 1..7: their capacitors summed
-NRArps2 rp vss rarpc2 vss nmos_lvt nfin=257 l=21n $ band loads 8..15 off: their switches summed (drain load)
-CRArp2 rarpc2 vss {7.99f*cscale}                 $ band loads 8..15: their capacitors summed
-RRArp2 rarpc2 vss {1e10*rscale}                  $ DC path for the off loads' node, as in the ring
-NRArnl1 vdd vss rarnla vdd pmos_lvt nfin=4 l=21n $ copy of the divider's ring-leg input (divider NIpfl_p1, enable held on): the ring's on drives it
-NRArnl2 rarni rn rarnla vdd pmos_lvt nfin=4 l=21n $ as above (divider NIpfl_p2)
-NRArnl3 rarni rn rarnlb vss nmos_lvt nfin=4 l=21n $ as above (divider NIpfl_n2)
-NRArnl4 rarnlb vdd vss vss nmos_lvt nfin=4 l=21n $ as above (divider NIpfl_n1, enable held on)
-NRArns1 rn vdd rarnc1 vss nmos_lvt nfin=137 l=21n $ band loads 1..7 on (band 8, mid-band): their switches' fins summed
-CRArn1 rarnc1 vss {4.286f*cscale}                $ band loads 1..7: their capacitors summed
-NRArns2 rn vss rarnc2 vss nmos_lvt nfin=257 l=21n $ band loads 8..15 off: their switches summed (drain load)
-CRArn2 rarnc2 vss {7.99f*cscale}                 $ band loads 8..15: their capacitors summed
-RRArn2 rarnc2 vss {1e10*rscale}                  $ DC path for the off loads' node, as in the ring
-* ---- replica stage, copy B: dp (rail a) and dn: the same devices and loads as copy A
-NDAap dp sb vdd vdd pmos_lvt nfin=20 l=42n       $ as copy A
-NDAan dp sb fb1 vss nmos_lvt nfin=20 l=42n       $ as copy A
-NDAaf fb1 vbias vss vss nmos_lvt nfin=30 l=42n   $ as copy A
-NDAac fb1 vbias vss vss nmos_lvt nfin=20 l=42n   $ as copy A
-NDAbp dn sa vdd vdd pmos_lvt nfin=20 l=42n       $ as copy A
-NDAbn dn sa fb2 vss nmos_lvt nfin=20 l=42n       $ as copy A
-NDAbf fb2 vbias vss vss nmos_lvt nfin=30 l=42n   $ as copy A
-NDAbc fb2 vbias vss vss nmos_lvt nfin=20 l=42n   $ as copy A
-NDAx1 dn dp vdd vdd pmos_lvt nfin=10 l=42n       $ as copy A
-NDAx2 dn dp vss vss nmos_lvt nfin=10 l=42n       $ as copy A
-NDAx3 dp dn vdd vdd pmos_lvt nfin=10 l=42n       $ as copy A
-NDAx4 dp dn vss vss nmos_lvt nfin=10 l=42n       $ as copy A
-NDAdpl1 vdd vss dadpla vdd pmos_lvt nfin=4 l=21n $ copy of the divider's ring-leg input (divider NIpfl_p1, enable held on): the ring's op drives it
-NDAdpl2 dadpi dp dadpla vdd pmos_lvt nfin=4 l=21n $ as above (divider NIpfl_p2)
-NDAdpl3 dadpi dp dadplb vss nmos_lvt nfin=4 l=21n $ as above (divider NIpfl_n2)
-NDAdpl4 dadplb vdd vss vss nmos_lvt nfin=4 l=21n $ as above (divider NIpfl_n1, enable held on)
-NDAdpo1 dadpo dp vdd vdd pmos_lvt nfin=4 l=21n   $ copy of the outbuf's first stage (outbuf Np1), which the ring's op drives
-NDAdpo2 dadpo dp vss vss nmos_lvt nfin=3 l=21n   $ as above (outbuf Nn1)
-NDAdps1 dp vdd dadpc1 vss nmos_lvt nfin=137 l=21n $ as copy A
-CDAdp1 dadpc1 vss {4.286f*cscale}                $ band loads 1..7: their capacitors summed
-NDAdps2 dp vss dadpc2 vss nmos_lvt nfin=257 l=21n $ as copy A
-CDAdp2 dadpc2 vss {7.99f*cscale}                 $ band loads 8..15: their capacitors summed
-RDAdp2 dadpc2 vss {1e10*rscale}                  $ DC path for the off loads' node, as in the ring
-NDAdnl1 vdd vss dadnla vdd pmos_lvt nfin=4 l=21n $ copy of the divider's ring-leg input (divider NIpfl_p1, enable held on): the ring's on drives it
-NDAdnl2 dadni dn dadnla vdd pmos_lvt nfin=4 l=21n $ as above (divider NIpfl_p2)
-NDAdnl3 dadni dn dadnlb vss nmos_lvt nfin=4 l=21n $ as above (divider NIpfl_n2)
-NDAdnl4 dadnlb vdd vss vss nmos_lvt nfin=4 l=21n $ as above (divider NIpfl_n1, enable held on)
-NDAdns1 dn vdd dadnc1 vss nmos_lvt nfin=137 l=21n $ as copy A
-CDAdn1 dadnc1 vss {4.286f*cscale}                $ band loads 1..7: their capacitors summed
-NDAdns2 dn vss dadnc2 vss nmos_lvt nfin=257 l=21n $ as copy A
-CDAdn2 dadnc2 vss {7.99f*cscale}                 $ band loads 8..15: their capacitors summed
-RDAdn2 dadnc2 vss {1e10*rscale}                  $ DC path for the off loads' node, as in the ring
-* ---- dn's load: a copy of the mux's reference leg on rail n (rmux block: devices Nrn_p1, _p2, _n2, _n1),
-* enabled, into a local node, so that dn loads copy B as rn loads copy A
-NLp1 vdd vss dla vdd pmos_lvt nfin=4 l=21n       $ copy of the mux leg's enable PMOS, held on
-NLp2 dlx dn dla vdd pmos_lvt nfin=4 l=21n        $ copy of the mux leg's input PMOS
-NLn2 dlx dn dlb vss nmos_lvt nfin=4 l=21n        $ copy of the mux leg's input NMOS
-NLn1 dlb vdd vss vss nmos_lvt nfin=4 l=21n       $ copy of the mux leg's enable NMOS, held on
-NLq1 vdd vdd dlc vdd pmos_lvt nfin=4 l=21n       $ the mux's ring leg on the same node, disabled: enable PMOS off
-NLq2 dlx vss dlc vdd pmos_lvt nfin=4 l=21n       $ its input PMOS, input held low
-NLq3 dlx vss dld vss nmos_lvt nfin=4 l=21n       $ its input NMOS, input held low: x sees the mux's drain load
-NLq4 dld vss vss vss nmos_lvt nfin=4 l=21n       $ its enable NMOS, off
-NLo1 dlo dlx vdd vdd pmos_lvt nfin=4 l=21n       $ the mux rail's output inverter, so x swings into the same load
-NLo2 dlo dlx vss vss nmos_lvt nfin=4 l=21n       $ as the PMOS
+* ---- replica: the ring's last stage (ring block, stage 4), rail a gives rp, rail b gives rn
+Nap rp sb vdd vdd pmos_lvt nfin=28 l=21n         $ pull-up, not starved (ring Np4n): 28 fins, 21 nm
+Nan rp sb fta vss nmos_lvt nfin=28 l=21n          $ pull-down (ring Nn4n)
+Naf fta vbias vss vss nmos_lvt nfin=28 l=42n      $ the foot (ring Nf4n and Nc4n, 20 + 8 fins): one device, both shares' gates at one level
+Nbp rn sa vdd vdd pmos_lvt nfin=28 l=21n         $ the other rail, as rail a (ring Np4p)
+Nbn rn sa ftb vss nmos_lvt nfin=28 l=21n          $ as rail a (ring Nn4p)
+Nbf ftb vbias vss vss nmos_lvt nfin=28 l=42n      $ as rail a (ring Nf4p and Nc4p)
+Nx1 rn rp vdd vdd pmos_lvt nfin=14 l=21n         $ cross-coupled pair, 14 fins (ring Nxp4n)
+Nx2 rn rp vss vss nmos_lvt nfin=14 l=21n         $ as above (ring Nxn4n)
+Nx3 rp rn vdd vdd pmos_lvt nfin=14 l=21n         $ as above, the other way (ring Nxp4p)
+Nx4 rp rn vss vss nmos_lvt nfin=14 l=21n         $ as above (ring Nxn4p)
+* ---- what the ring's op carries besides the mux's ring leg and the divider's rail copy (dp carries the
+* detector's rail copy in their place)
+Rdp rp dp {1*rscale}                             $ the detector's tap: a short (1 Ohm against a few fF: femtoseconds)
+Nlh1 rph rp vdd vdd pmos_lvt nfin=2 l=21n        $ copy of the mux's hand-back gate input on fp (rmux Nha_pb), as an inverter
+Nlh2 rph rp vss vss nmos_lvt nfin=2 l=21n        $ as above (rmux Nha_nb)
+Nlo1 rpo rp vdd vdd pmos_lvt nfin=4 l=21n        $ copy of the outbuf's first stage (outbuf Np1), which the ring's op drives
+Nlo2 rpo rp vss vss nmos_lvt nfin=3 l=21n        $ as above (outbuf Nn1)
+* ---- what the ring's on carries besides the mux's ring leg (the mux's reference leg stands for it)
+Nmh1 rnh rn vdd vdd pmos_lvt nfin=2 l=21n        $ copy of the mux's hand-back dummy on fn (rmux Nhd_pb), as an inverter
+Nmh2 rnh rn vss vss nmos_lvt nfin=2 l=21n        $ as above (rmux Nhd_nb)
+Nmc1 rnc rn vdd vdd pmos_lvt nfin=3 l=21n        $ copy of the divider's clock inverter on ckn (divider Nck_p)
+Nmc2 rnc rn vss vss nmos_lvt nfin=3 l=21n        $ as above (divider Nck_n)
+Nmw vss rn vss vss nmos_lvt nfin=3 l=21n         $ copy of the divider's window gate on ckn (divider Nwx_n1): its gate load, drain and source at vss
 
 * ---- logic clock: its own two inverters from m
 Np8 c1 m vdd vdd pmos_lvt nfin=2 l=21n           $ small: the splitter keeps m's load
@@ -146,38 +102,13 @@ C7 mb vss {cw_refbuf}
 C8 sa vss {cw_refbuf}
 C9 sb vss {cw_refbuf}
 C10 vbias vss {cw_refbuf}
-C11 fa1 vss {cw_refbuf}
-C12 fa2 vss {cw_refbuf}
-C13 fb1 vss {cw_refbuf}
-C14 fb2 vss {cw_refbuf}
-C15 dn vss {cw_refbuf}
-C16 dla vss {cw_refbuf}
-C17 dlb vss {cw_refbuf}
-C18 dlc vss {cw_refbuf}
-C19 dlx vss {cw_refbuf}
-C20 dlo vss {cw_refbuf}
-C21 c1 vss {cw_refbuf}
-C22 dld vss {cw_refbuf}
-C23 rarpi vss {cw_refbuf}
-C24 rarpc1 vss {cw_refbuf}
-C25 rarpc2 vss {cw_refbuf}
-C26 rarni vss {cw_refbuf}
-C27 rarnc1 vss {cw_refbuf}
-C28 rarnc2 vss {cw_refbuf}
-C29 dadpi vss {cw_refbuf}
-C30 dadpc1 vss {cw_refbuf}
-C31 dadpc2 vss {cw_refbuf}
-C32 dadni vss {cw_refbuf}
-C33 dadnc1 vss {cw_refbuf}
-C34 dadnc2 vss {cw_refbuf}
-C35 rarpla vss {cw_refbuf}
-C36 rarplb vss {cw_refbuf}
-C37 rarpo vss {cw_refbuf}
-C38 rarnla vss {cw_refbuf}
-C39 rarnlb vss {cw_refbuf}
-C40 dadpla vss {cw_refbuf}
-C41 dadplb vss {cw_refbuf}
-C42 dadpo vss {cw_refbuf}
-C43 dadnla vss {cw_refbuf}
-C44 dadnlb vss {cw_refbuf}
+C11 fta vss {cw_refbuf}
+C12 ftb vss {cw_refbuf}
+C18 xsa vss {cw_refbuf}
+C19 xsb vss {cw_refbuf}
+C13 rph vss {cw_refbuf}
+C14 rpo vss {cw_refbuf}
+C15 rnh vss {cw_refbuf}
+C16 rnc vss {cw_refbuf}
+C17 c1 vss {cw_refbuf}
 .ends refbuf
