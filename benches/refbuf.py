@@ -21,6 +21,9 @@ Figures:
   refbuf_dp_delay_ps                      from xin's rising zero crossing to dp's rising edge at vdd/2
   refbuf_dp_duty_pct, refbuf_clk_duty_pct duty at vdd/2 of one whole reference cycle
   refbuf_rp_dp_skew_ps                    |rp - dp| at vdd/2 on the rising (reference) edge
+  refbuf_leg_skew_ps                      the mux rail's shared node x falls that much later after rp's rising
+                                          edge than after the ring's op's (each from vdd/2 to vdd/2): what the
+                                          edges' difference in shape adds to the realigned cycle in the mux's leg
   refbuf_power_mw                         refbuf supply power over that cycle
 """
 import numpy as np
@@ -120,7 +123,7 @@ Cclk clk 0 {{5f*cscale}}
 .tran 1p {stop:.6e}
 .control
 run
-wrdata refbuf_wave.txt v(rp) v(dp) v(clk) i(vdd) v(rn) v(xin)
+wrdata refbuf_wave.txt v(rp) v(dp) v(clk) i(vdd) v(rn) v(xin) v(xlp.x)
 .endc
 """
     sr.run("refbuf", body, "refbuf: rp rn dp into copies of the mux's reference rail")
@@ -150,12 +153,12 @@ Cwn ron 0 {{cw_mdll}}
 .tran 1p {ring_stop:.6e} uic
 .control
 run
-wrdata ring_wave.txt v({RING_STAGE})
+wrdata ring_wave.txt v({RING_STAGE}) v(xrp.x)
 .endc
 """
     sr.run("ring", body, "the ring at mid-band, closed through copies of the mux's ring rail")
-    t, (rp, dp, clk, idd, rn, xin) = sr.wrdata(sr.folder() / "refbuf_wave.txt", 6)
-    tr, (ring,) = sr.wrdata(sr.folder() / "ring_wave.txt", 1)
+    t, (rp, dp, clk, idd, rn, xin, xrp) = sr.wrdata(sr.folder() / "refbuf_wave.txt", 7)
+    tr, (ring, xring) = sr.wrdata(sr.folder() / "ring_wave.txt", 2)
     half = 0.5 * vdd
 
     # the reference cycle measured: from rp's rising edge after the first reference period to the next
@@ -195,6 +198,16 @@ wrdata ring_wave.txt v({RING_STAGE})
     ring_up = ring_up[ring_up > ring_stop / 2]
     sr.note(f"refbuf: ring at {1e-9 / np.mean(np.diff(ring_up)):.3f} GHz (closed through the mux-rail copies); "
             f"rp edges {c0 * 1e9:.4f} and {c1 * 1e9:.4f} ns")
+    # the mux leg's response to each edge: rising input at vdd/2 to the shared node's fall through vdd/2 (the
+    # rail copy on rp drives no ring, the one on the ring's op drives its input pair: x sees that only through
+    # the output inverter's gate-drain capacitance)
+    def leg_delays(tt, vx, ups):
+        down = sr.crossings(tt, vx, half, False)
+        return np.array([down[down > u][0] - u for u in ups if (down > u).any()])
+    leg_rp = leg_delays(t, xrp, [c0, c1])
+    leg_ring = leg_delays(tr, xring, ring_up)
+    if not (leg_rp.size == 2 and leg_ring.size):
+        sr.fail("no fall of the mux rail's shared node after rp's or the ring's rising edge")
     inside = (t >= c0) & (t <= c1)
     power = -vdd * np.trapezoid(idd[inside], t[inside]) / (c1 - c0)
 
@@ -210,6 +223,7 @@ wrdata ring_wave.txt v({RING_STAGE})
     sr.figure("refbuf_dp_duty_pct", 100 * duty(dp, "dp"))
     sr.figure("refbuf_clk_duty_pct", 100 * duty(clk, "clk"))
     sr.figure("refbuf_rp_dp_skew_ps", max(skews) * 1e12)
+    sr.figure("refbuf_leg_skew_ps", (np.mean(leg_rp) - np.mean(leg_ring)) * 1e12)
     sr.figure("refbuf_power_mw", power * 1e3)
 
 
