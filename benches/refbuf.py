@@ -3,7 +3,7 @@
 
 xin is the reference, a 250 MHz sine of 0.3 V peak from an ideal source to ground. rp rn and dp each carry
 a copy of the mux's reference rail (what they drive in the loop: the rmux block's rail, and the detector's
-replica of it), clk 5 fF of logic clock, and the three the top level's wire load. Beside it the ring block
+replica of it), clk 5 fF of logic clock; rp, rn and dp also carry the top level's wire load. Beside it the ring block
 runs free at mid-band (band 8: loads t1..t7 on; vctl and vfix at 0.45 V, where the bias cell's vfix and
 the DAC's mid-code vctl sit at every corner), its output pair closed on its input pair through a copy of
 the mux's rail each (the ring inverts once, the rails do not). op and on also carry what they carry in

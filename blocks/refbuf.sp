@@ -104,11 +104,11 @@ C9 sb vss {cw_refbuf}
 C10 vbias vss {cw_refbuf}
 C11 fta vss {cw_refbuf}
 C12 ftb vss {cw_refbuf}
-C18 xsa vss {cw_refbuf}
-C19 xsb vss {cw_refbuf}
-C13 rph vss {cw_refbuf}
-C14 rpo vss {cw_refbuf}
-C15 rnh vss {cw_refbuf}
-C16 rnc vss {cw_refbuf}
-C17 c1 vss {cw_refbuf}
+C13 xsa vss {cw_refbuf}
+C14 xsb vss {cw_refbuf}
+C15 rph vss {cw_refbuf}
+C16 rpo vss {cw_refbuf}
+C17 rnh vss {cw_refbuf}
+C18 rnc vss {cw_refbuf}
+C19 c1 vss {cw_refbuf}
 .ends refbuf
