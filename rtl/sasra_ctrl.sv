@@ -13,8 +13,9 @@
 //   6 track             the filter with the tracking gains; drift loads the hop's preload and moves the band
 // Every line to the blocks (t, bt, fast, rl_en, ndiv, restart) is a register that changes just after the
 // rising reference edge. While rst = 1 the DAC code (round(preload) or mid-code), the band lines, rl_en
-// (= preset) and ndiv (= ndiv_in) pass combinationally, so that a deck preset at time 0 starts from the
-// preset's operating point (as the loop wrapper sasra_loop_cosim does).
+// (0: the ring runs free while held, and realignment starts at the first edge after rst falls, as the
+// loop wrapper sasra_loop_cosim does it) and ndiv (= ndiv_in) pass combinationally, so that a deck preset
+// at time 0 starts from the preset's operating point.
 module sasra_ctrl #(
     parameter int RAIL_LO     = 512,    // integrator rails, LSB (1.0 and 30.0 codes)
     parameter int RAIL_HI     = 15360,
@@ -196,7 +197,7 @@ module sasra_ctrl #(
     t_q       <= t_nxt;
     bt_q      <= bt_nxt;
     fast_q    <= !rst && fast_nxt;
-    rl_q      <= rst ? preset : rl_seq;
+    rl_q      <= rst ? 1'b0 : rl_seq;
     rs_q      <= rst ? !preset : rs_seq;
     ndiv_q    <= rst ? ndiv_in : n_q;
     s_load_q  <= s_load;
@@ -204,7 +205,7 @@ module sasra_ctrl #(
   end
   assign t       = rst ? t_nxt : t_q;
   assign bt      = rst ? bt_nxt : bt_q;
-  assign rl_en   = rst ? preset : rl_q;
+  assign rl_en   = rst ? 1'b0 : rl_q;
   assign ndiv    = rst ? ndiv_in : ndiv_q;
   assign restart = rst ? !preset : rs_q;
   assign fast    = !rst && fast_q;

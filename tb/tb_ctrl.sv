@@ -757,8 +757,8 @@ module tb_ctrl;
     // ---- preset start (benches): acquire at once from the preset band and code
     c_rst = 1; c_preset = 1; c_bpre = 4'(c_band); c_pre = 14'(c_i); c_acq = 8;
     #0.1;
-    check(c_rl == 1 && c_rs == 0 && c_code == (c_pre + 256) / 512 && band_of(c_bt) == c_bpre,
-          "preset reset: realignment on, no restart, preset code and band at once",
+    check(c_rl == 0 && c_rs == 0 && c_code == (c_pre + 256) / 512 && band_of(c_bt) == c_bpre,
+          "preset reset: realignment off (the ring free while held), no restart, preset code and band at once",
           $sformatf("rl_en %0d, restart %0d, code %0d, band %0d", c_rl, c_rs, c_code, band_of(c_bt)));
     repeat (3) @(posedge clk);
     #0.5 c_rst = 0;
@@ -799,7 +799,7 @@ module tb_ctrl;
     // preset reset: the outputs at once
     #0.1;
     check(w_dout[72:68] == 16 && w_dout[30:0] == 31'h0000_FFFF && w_dout[45:31] == 15'b000_0011_1111_1111
-          && w_dout[46] == 1 && w_dout[51:47] == 16 && w_dout[52] == 0 && w_dout[73] == 0,
+          && w_dout[46] == 0 && w_dout[51:47] == 16 && w_dout[52] == 0 && w_dout[73] == 0,
           "wrapper preset reset: code, DAC lines, band lines, rl_en, ndiv, fast, restart",
           $sformatf("code %0d, bt %b, rl_en %0d, ndiv %0d, fast %0d, restart %0d", w_dout[72:68],
                     w_dout[45:31], w_dout[46], w_dout[51:47], w_dout[52], w_dout[73]));

@@ -150,7 +150,7 @@ of the one-shot's timing). That delay is analog and not built yet; without it th
 | `lw_lock`, `lock_min` | in | 4, 8 | lock: both decisions at least `lock_min` times in 2^`lw_lock` cycles (6, 16) |
 | `lw_loss`, `loss_min` | in | 4, 8 | loss: one decision fewer than `loss_min` times in 2^`lw_loss` cycles (8, 16) |
 | `clr_status` | in | 1 | clears the sticky loss bit |
-| `t`, `bt`, `fast`, `rl_en`, `ndiv`, `restart`, `hop` | out | 31, 15, 1, 1, 5, 1, 1 | the lines to the blocks, registers that change just after the rising edge (in reset: `t`, `bt`, `rl_en` = `preset`, `ndiv` = `ndiv_in`, `restart` = not `preset` at once) |
+| `t`, `bt`, `fast`, `rl_en`, `ndiv`, `restart`, `hop` | out | 31, 15, 1, 1, 5, 1, 1 | the lines to the blocks, registers that change just after the rising edge (in reset: `t`, `bt`, `rl_en` = 0, `ndiv` = `ndiv_in`, `restart` = not `preset` at once) |
 | `lock`, `loss_sticky`, `loss_cnt` | out | 1, 1, 8 | lock bit; sticky loss bit; losses (and failed acquisitions), saturating |
 | `state` | out | 3 | 0 held in reset, 1 reset, 2 band search, 3 fine search, 4 step measurement, 5 acquire, 6 track, 7 ring restart |
 | `band`, `i_q`, `code`, `early_q` | out | 4, 14, 5, 1 | band, integrator, DAC code, captured decision |
@@ -177,7 +177,7 @@ length and lock windows are the wrapper's parameters (the values in brackets abo
 | 52:45, 60:53 | `alpha_acq`, `beta_acq` | | |
 | 68:61 | `acq_cyc` | | |
 
-With `preset` = 1 the wrapper starts as `sasra_loop_cosim` does (preload, DAC code, band lines, `rl_en` = 1
+With `preset` = 1 the wrapper starts as `sasra_loop_cosim` does (preload, DAC code, band lines, `rl_en` = 0
 and `ndiv` on the outputs during reset), then acquires with the gear for `acq_cyc` edges (the edge at which
 `rst` is first low is the first) and tracks; the gains pass unscaled, since no K has been measured, and no
 hop is taken, since no step has been measured.
