@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
-"""Draw the ring's tuning ranges from the ring bench's CSV: plot_ring.py CSV [CSV ...] PNG [RUN].
+"""Draw the ring's tuning ranges from the ring bench's CSV: plot_ring.py CSV|FOLDER [...] PNG [RUN].
+
+A FOLDER stands for every ring_bands_*.csv beneath it (the sign-off's run folder of the bench, with one
+sub-folder a temperature, as `make ring` passes it); one that holds none stops the plot.
 
 For every band the frequencies at the two held DAC codes (2 and 29) are drawn as a bar from one to the other,
 against the band; with two or more CSVs (the two temperatures of a run, say) the bars stand side by side. The
@@ -9,6 +12,7 @@ sign-off command) when it is given.
 """
 import csv
 import sys
+from pathlib import Path
 
 import matplotlib
 
@@ -22,15 +26,26 @@ def main():
     args = sys.argv[1:]
     out = next((i for i, a in enumerate(args) if a.lower().endswith(".png")), None)
     if not out or len(args) - out > 2:
-        print("usage: plot_ring.py CSV [CSV ...] PNG [RUN]", file=sys.stderr)
+        print("usage: plot_ring.py CSV|FOLDER [...] PNG [RUN]", file=sys.stderr)
         sys.exit(2)
+    paths = []
+    for arg in args[:out]:
+        if Path(arg).is_dir():
+            found = sorted(Path(arg).rglob("ring_bands_*.csv"))
+            if not found:
+                print(f"{arg}: no ring_bands_*.csv in this folder", file=sys.stderr)
+                sys.exit(1)
+            paths += found
+        else:
+            paths.append(arg)
     sets = []
-    for path in args[:out]:
+    for path in paths:
         rows = list(csv.DictReader(open(path)))
         if len(rows) != 16:
             print(f"{path}: {len(rows)} bands, 16 expected", file=sys.stderr)
             sys.exit(1)
         sets.append(rows)
+    sets.sort(key=lambda rows: (rows[0]["corner"], float(rows[0]["temp_c"])))
     fig, ax = plt.subplots(figsize=(5.4, 3.5), dpi=100)
     width = 0.8 / len(sets)
     for n, rows in enumerate(sets):

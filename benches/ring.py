@@ -18,9 +18,20 @@ that level (the DAC's static devices would more than double the run time, and it
 capacitors make its impedance nil at the ring's frequency), while the bias cell runs live in every ring
 deck, so vfix carries the ring's gate kicks. Each case starts from an operating point with the ring's ports
 held in one phase (.ic); the ring then runs a counted number of cycles: SETTLE cycles are dropped and the
-mean period is taken over COUNT cycles (rising zero crossings of op - on). All 32 cases run in one deck,
-each sized from the band plan's nominal law and a slow guess of the corner; a case that comes out short of
-cycles (a corner faster than guessed cannot, a slower one can) is run again, longer, in a second deck.
+mean period is taken over COUNT cycles (rising zero crossings of op - on).
+
+Run time (review DR-12: each ring run about 10 minutes of CI's 90). The bands run from 0 up, one deck a band
+(one ngspice process at a time, the two codes in one deck), and each case's stop time is counted in cycles:
+SETTLE + COUNT + MARGIN periods of the same code one band down, the slower band (a band step is 6 to 7 %), so
+the stop falls at least a period after the last counted edge. Band 0, the first, is sized from the band
+plan's nominal law and a slow guess of the corner. A case that comes out short of cycles (a ring slower than
+its lower band, or than the guess) runs again, three times as long, in a deck of its own. The largest step is
+2 ps: at least 64 steps a cycle at the fastest band of the fastest corner (7.8 GHz, ff at 0 C), against the
+50 that Notes on the kit and the tools (ngspice) ask for a frequency. Against this bench as it was (1 ps, 8
+cycles counted after 3, every case from one static guess), at typical and slow, 0 and 100 C: every band's two
+frequencies within 0.07 %, the overlap, step and span figures within 0.04 points, power_4g_mw within 0.05 %,
+in 0.3 of the CPU time. The comparison, and why the live bias cell needs 3 settling cycles, are in the
+failure note 'Ring bench: over its share of CI's time'.
 
 Figures:
   f_lo_ghz        band 0 at code 2 (the lowest frequency the loop can hold)
@@ -41,9 +52,10 @@ import numpy as np
 import spicerun as sr
 
 CODES = (2, 29)          # the integrator's rails less the modulator's excursion (Sasra architecture, Budgets)
-SETTLE = 3               # cycles dropped after the start (the ring settles within one)
-COUNT = 8                # cycles counted for the mean period
-TSTEP = 1e-12            # ASAP7 needs 1 ps or less
+SETTLE = 3               # cycles dropped: the start kicks vfix up about 1.2 mV, which decays in about 0.6 ns
+COUNT = 4                # cycles counted for the mean period; even: at 2 ps single periods alternate by 0.05 %
+MARGIN = 1.5             # periods of stop time past the last counted edge (the first comes at half a period)
+TSTEP = 2e-12            # 64 steps a cycle or more; the ring's frequency within 0.08 % of that at 1 ps
 
 
 def band_levels(band, vdd):
@@ -132,16 +144,21 @@ def measure(path, vdd, label):
     second = (edges[-1] - edges[half]) / (COUNT - half)
     if abs(first / second - 1) > 2e-3:
         sr.note(f"{label}: period still moving, {first * 1e12:.3f} then {second * 1e12:.3f} ps")
-    inside = (t >= edges[0]) & (t <= edges[-1])
-    span = edges[-1] - edges[0]
-    power = -vdd * np.trapezoid(iring[inside], t[inside]) / span
-    return dict(f=1.0 / period, p=power, vctl=np.trapezoid(vctl[inside], t[inside]) / span,
-                vfix=np.trapezoid(vfix[inside], t[inside]) / span)
+    return dict(f=1.0 / period, p=-vdd * mean(t, iring, edges[0], edges[-1]),
+                vctl=mean(t, vctl, edges[0], edges[-1]), vfix=mean(t, vfix, edges[0], edges[-1]))
 
 
-def tstop(freq):
-    """Simulated time for SETTLE + COUNT cycles and a margin of two cycles, at a frequency guessed low."""
-    return (SETTLE + COUNT + 2) / freq + 20e-12
+def mean(t, y, start, end):
+    """The mean of y from start to end, both ends interpolated (a step of 2 ps is 0.3 % of four cycles)."""
+    inside = (t > start) & (t < end)
+    tt = np.concatenate(([start], t[inside], [end]))
+    yy = np.concatenate(([np.interp(start, t, y)], y[inside], [np.interp(end, t, y)]))
+    return np.trapezoid(yy, tt) / (end - start)
+
+
+def tstop(period):
+    """Simulated time for SETTLE + COUNT cycles and MARGIN more, at a period no shorter than the case's."""
+    return (SETTLE + COUNT + MARGIN) * period + 20e-12
 
 
 def guess(band, code):
@@ -176,17 +193,17 @@ def main():
     sr.note("DAC: " + ", ".join(f"vctl {vctl[c]:.4f} V at code {c}" for c in CODES)
             + f", vfix {levels.get('vfix_' + str(CODES[0]), float('nan')):.4f} V")
 
-    cases = [(b, c, tstop(guess(b, c))) for b in range(15, -1, -1) for c in CODES]
-    for (b, c, _), m in zip(cases, run_deck("ring_bands", cases, vdd, vctl, vibd)):
-        if m is not None:
-            found[(b, c)] = m
-    # a case short of cycles runs again, three times as long (none oscillating at a third of the guess fails)
-    again = [(b, c, 3 * ts) for b, c, ts in cases if (b, c) not in found]
-    if again:
-        for (b, c, _), m in zip(again, run_deck("ring_again", again, vdd, vctl, vibd)):
+    # bands from 0 up: each case's stop is counted in periods of the same code one band down (the slower band)
+    for b in range(16):
+        cases = [(b, c, tstop(1.0 / guess(b, c) if b == 0 else 1.0 / found[(b - 1, c)]["f"])) for c in CODES]
+        name = f"ring_band{b:02d}"
+        for (_, c, ts), m in zip(cases, run_deck(name, cases, vdd, vctl, vibd)):
             if m is None:
-                sr.fail(f"band {b}, code {c}: too few cycles in {3 * tstop(guess(b, c)) * 1e9:.1f} ns "
-                        "(the ring did not oscillate, or runs below a third of the guess)")
+                # short of cycles: once more, three times as long (none oscillating by then fails)
+                m = run_deck(f"{name}_code{c}_again", [(b, c, 3 * ts)], vdd, vctl, vibd)[0]
+                if m is None:
+                    sr.fail(f"band {b}, code {c}: too few cycles in {3 * ts * 1e9:.2f} ns (the ring did not "
+                            "oscillate, or runs below a third of its lower band's frequency or of the guess)")
             found[(b, c)] = m
 
     lo = np.array([found[(b, CODES[0])]["f"] for b in range(16)])
