@@ -28,10 +28,10 @@ plan's nominal law and a slow guess of the corner. A case that comes out short o
 its lower band, or than the guess) runs again, three times as long, in a deck of its own. The largest step is
 2 ps: at least 64 steps a cycle at the fastest band of the fastest corner (7.8 GHz, ff at 0 C), against the
 50 that Notes on the kit and the tools (ngspice) ask for a frequency. Against this bench as it was (1 ps, 8
-cycles counted after 3, every case from one static guess), at typical and slow, 0 and 100 C: every band's two
-frequencies within 0.07 %, the overlap, step and span figures within 0.04 points, power_4g_mw within 0.05 %,
-in 0.3 of the CPU time. The comparison, and why the live bias cell needs 3 settling cycles, are in the
-failure note 'Ring bench: over its share of CI's time'.
+cycles counted after 3, every case from one static guess), at all three corners, 0 and 100 C: every band's
+two frequencies within 0.1 % (most at band 15, which runs slow at 2 ps), the overlap, step and span figures
+within 0.04 points, power_4g_mw within 0.06 %, in 0.3 of the CPU time. The comparison, and why the live bias
+cell needs 3 settling cycles, are in the failure note 'Ring bench: over its share of CI's time'.
 
 Figures:
   f_lo_ghz        band 0 at code 2 (the lowest frequency the loop can hold)
@@ -55,7 +55,7 @@ CODES = (2, 29)          # the integrator's rails less the modulator's excursion
 SETTLE = 3               # cycles dropped: the start kicks vfix up about 1.2 mV, which decays in about 0.6 ns
 COUNT = 4                # cycles counted for the mean period; even: at 2 ps single periods alternate by 0.05 %
 MARGIN = 1.5             # periods of stop time past the last counted edge (the first comes at half a period)
-TSTEP = 2e-12            # 64 steps a cycle or more; the ring's frequency within 0.08 % of that at 1 ps
+TSTEP = 2e-12            # 64 steps a cycle or more; the ring's frequency within 0.1 % of that at 1 ps
 
 
 def band_levels(band, vdd):
