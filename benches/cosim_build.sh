@@ -1,9 +1,12 @@
 #!/usr/bin/env bash
-# cosim_build.sh [--top TOP] DIR: builds the d_cosim library of a logic wrapper and the modules it
+# cosim_build.sh [--top TOP] [--param NAME=VALUE]... DIR: builds the d_cosim library of a logic wrapper and the modules it
 # instantiates into DIR with `ngspice vlnggen` (Verilator), and prints the library's full path as its
 # only stdout line; all else goes to stderr. Works from any folder and with an empty HOME.
 #   TOP = sasra_loop_cosim (the default): the loop's filter, modulator and decoders (the loop benches);
 #   TOP = sasra_ctrl_cosim: the whole logic, sasra_ctrl (sequencer, searches, lock, drift).
+#
+#   --param NAME=VALUE sets one of the wrapper's parameters (Verilator -G): the settings that the register
+#   block will hold, such as the lock window; Verilator stops on a name the wrapper does not have.
 #
 # vlnggen names the library after the first .v file among its arguments; with .sv sources only it
 # writes DIR/.so (a hidden name), so the library is renamed TOP.so here. vlnggen exits 0 even when
@@ -14,12 +17,18 @@
 set -euo pipefail
 
 top=sasra_loop_cosim
-if [ $# -ge 2 ] && [ "$1" = "--top" ]; then
-  top=$2
-  shift 2
-fi
+params=()
+while [ $# -ge 2 ]; do
+  case "$1" in
+    --top) top=$2; shift 2 ;;
+    --param)
+      [[ "$2" =~ ^[A-Z_][A-Z0-9_]*=[0-9]+$ ]] || { echo "cosim_build: --param takes NAME=NUMBER, not '$2'" >&2; exit 2; }
+      params+=("-G$2"); shift 2 ;;
+    *) break ;;
+  esac
+done
 if [ $# -ne 1 ]; then
-  echo "usage: cosim_build.sh [--top sasra_loop_cosim|sasra_ctrl_cosim] DIR" >&2
+  echo "usage: cosim_build.sh [--top sasra_loop_cosim|sasra_ctrl_cosim] [--param NAME=VALUE]... DIR" >&2
   exit 2
 fi
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
@@ -58,7 +67,7 @@ done
 # No inherited compiler flags (nothing like -march=native reaches the build); one job.
 status=0
 env -u CFLAGS -u CXXFLAGS -u CPPFLAGS -u LDFLAGS -u OPT -u OPT_FAST -u OPT_SLOW -u OPT_GLOBAL \
-  -u MAKEFLAGS ngspice vlnggen -- --top-module "$top" "${sources[@]}" \
+  -u MAKEFLAGS ngspice vlnggen -- --top-module "$top" ${params[@]+"${params[@]}"} "${sources[@]}" \
   >vlnggen.log 2>&1 || status=$?
 
 lib=""

@@ -56,6 +56,15 @@ TREF = 4e-9                  # 250 MHz reference
 SETTLE_CYCLES = 16           # the poles' move after release (at most half a code) is within 0.05 code by then
 HOLD_CYCLES = 40             # held-lock window of the realigned-cycle figure (review DR-10)
 ACQ_CYCLES = 0               # acquisition gear after release: none, the preset is the found lock code (step 2)
+ALPHA_TRK, BETA_TRK = 2, 14  # the tracking gains' settings at K_REF (Sasra architecture, Budgets: alpha ~ 2, beta ~ 14)
+ALPHA_ACQ, BETA_ACQ = 16, 32 # the gear's settings (unused with ACQ_CYCLES = 0)
+K_REF = 321 / 65536          # the logic's reference gain per code (rtl/gain_norm.sv)
+# The logic's lock window (a setting that the register block will hold): both decisions at least LOCK_MIN
+# times in 2^LW_LOCK back-to-back cycles from the release. The bench sets 16 cycles and 4 (the product's
+# default is 64 and 16, the same share), so that the lock bit can rise within the settle and held windows
+# that a 45-minute run allows (windows end at cycles 16, 32 and 48; the run ends at 57; review DR-12,
+# DR-17); the bench's own checks over the 40 held cycles stand beside it.
+LW_LOCK, LOCK_MIN = 4, 4
 PHASE_ERROR_PS = 12.0        # the reference edge reaches the mux this long after the ring's Nth edge
 MID_CODE = 15.5
 BAND_RATIO = 1.067           # the band plan's step (Sasra architecture, Band plan)
@@ -231,8 +240,8 @@ def quiet(t, traces, t_end, ring_edges, scales):
 
 
 def reset_levels(code, band, n):
-    """The logic's reset values of the lines it drives into the blocks (rtl/sasra_loop_cosim.sv while rst is
-    high: the DAC at the rounded preload, the band lines, realignment off, N), as multiples of vdd."""
+    """The logic's reset values of the lines it drives into the blocks (sasra_ctrl with preset = 1 while rst
+    is high: the DAC at the rounded preload, the preset band, realignment off, N), as multiples of vdd."""
     levels = {f"t{i}": int(code > i) for i in range(31)}
     levels.update({f"b{k}": int(k <= 15 - band) for k in range(1, 16)})
     levels.update({f"n{k}": (n >> k) & 1 for k in range(5)})
@@ -240,23 +249,37 @@ def reset_levels(code, band, n):
     return levels
 
 
-def logic_block(lib, preload, band, n, t_on, t_acq_end):
-    """The loop logic through d_cosim: one input and one output vector, most significant bit first. Every
-    line it drives into the blocks passes a B-source that gives the reset value while `hand` is high (the
-    operating point and the first HANDOVER_PS), then the bridge's output (review DR-11)."""
+def scaled_gains(pct_per_code):
+    """The tracking gains normalised by the gain per code that this bench measured, by the logic's own law
+    (rtl/gain_norm.sv, review DR-13: g' = round(g * K_REF / K), at least 1; K_REF = 321/65536). In the preset
+    start the bench stands in for the fine search that measures K, so it hands the logic the scaled gains."""
+    k = pct_per_code / 100
+    return tuple(max(1, min(255, int(math.floor(g * K_REF / k + 0.5)))) for g in (ALPHA_TRK, BETA_TRK))
+
+
+def logic_block(lib, preload, band, n, t_on, gains):
+    """The loop logic (sasra_ctrl through its d_cosim wrapper, preset start): one input and one output vector,
+    most significant bit first. Every line it drives into the blocks passes a B-source that gives the reset
+    value while `hand` is high (the operating point and the first HANDOVER_PS), then the bridge's output
+    (review DR-11). The lines that no block takes yet (restart, hop) and the status stay digital and are
+    recorded by eprvcd."""
     def level(bit):
         return "hi" if bit else "lo"
-    din = ["clk", "early", "rst", "acq", "rlin"]
-    din += [level((band >> k) & 1) for k in range(4)]
-    din += [level((n >> k) & 1) for k in range(5)]
-    din += [level((preload >> k) & 1) for k in range(14)]
+
+    def bits(value, width):
+        return [level((value >> k) & 1) for k in range(width)]
+    alpha, beta = gains
+    # din: clk early cnt rst preset clr_status ndiv band_pre preload alpha_trk beta_trk alpha_acq beta_acq
+    # acq_cyc (doc/interfaces.md, sasra_ctrl_cosim). cnt is held low: the preset start runs no search.
+    din = ["clkl", "early", "lo", "rst", "hi", "lo"] + bits(n, 5) + bits(band, 4) + bits(preload, 14)
+    din += bits(alpha, 8) + bits(beta, 8) + bits(ALPHA_ACQ, 8) + bits(BETA_ACQ, 8) + bits(ACQ_CYCLES, 8)
     dout = [f"t{i}" for i in range(31)] + [f"b{k}" for k in range(1, 16)] + ["rl_en"]
-    dout += [f"n{k}" for k in range(5)] + ["fast"] + [f"i{k}" for k in range(14)] + ["earlyq"] + [f"c{k}" for k in range(5)]
+    dout += [f"n{k}" for k in range(5)] + ["fast"] + [f"i{k}" for k in range(14)] + ["earlyq"]
+    dout += [f"c{k}" for k in range(5)] + ["restart", "hop", "lock", "loss"] + [f"lc{k}" for k in range(8)]
+    dout += [f"st{k}" for k in range(3)] + [f"bd{k}" for k in range(4)] + ["n_bad"]
     digital_in = [f"d_{name}{k}" for k, name in enumerate(din)]
     digital_out = [f"q_{name}" for name in dout]
-    # Only the lines that the blocks take become analog; the integrator, the captured decision and the code
-    # stay digital and are recorded by eprvcd (a bridge each would add breakpoints for nothing).
-    driven = [name for name in dout if name[0] in "tbn" or name in ("rl_en", "fast")]
+    driven = [name for name in dout[:53] if name[0] in "tbn" or name in ("rl_en", "fast")]
     reset = reset_levels(int(np.floor(preload / 2 ** FRAC_BITS + 0.5)), band, n)
     msb_first = lambda names: " ".join(reversed(names))  # noqa: E731
     edge = 10e-12
@@ -268,16 +291,13 @@ def logic_block(lib, preload, band, n, t_on, t_acq_end):
         # that its reset outputs reach the bridges within their delays, long before the hand-over.
         "Vhi hi 0 pwl(0 0 1p {vdd})", "Vlo lo 0 0",
         f"Vrst rst 0 pwl(0 0 1p {{vdd}} {t_on:.5e} {{vdd}} {t_on + edge:.5e} 0)",
-        (f"Vacq acq 0 pwl(0 0 1p {{vdd}} {t_acq_end:.5e} {{vdd}} {t_acq_end + edge:.5e} 0)" if t_acq_end > t_on
-         else "Vacq acq 0 0"),
-        f"Vrlin rlin 0 pwl(0 0 {t_on:.5e} 0 {t_on + edge:.5e} {{vdd}})",
         f"Vhand hand 0 pwl(0 1 {t_hand:.5e} 1 {t_hand + 2 * edge:.5e} 0)",
         # The logic's clock is held low until the logic has taken its reset (WAKE_PS): a clock edge that reaches
         # d_cosim before its first other event leaves some of its outputs wrong through the reset (doc/failures:
         # loop-dcosim-first-event); from then on clkl is clk itself.
         f"Vwake wake 0 pwl(0 0 {WAKE_PS:.1f}p 0 {WAKE_PS + 10:.1f}p 1)",
         "Bclkl clkl 0 V={v(clk)*v(wake)}",
-        f"alg_in [{msb_first(['clkl'] + din[1:])}] [{msb_first(digital_in)}] lg_adc",
+        f"alg_in [{msb_first(din)}] [{msb_first(digital_in)}] lg_adc",
         f"alg [{msb_first(digital_in)}] [{msb_first(digital_out)}] lg_logic",
         f"alg_out [{msb_first([f'q_{name}' for name in driven])}] [{msb_first([f'l_{name}' for name in driven])}] lg_dac",
         *[f"Bh_{name} {name} 0 V={{v(hand)*vdd*{reset[name]}+(1-v(hand))*v(l_{name})}}" for name in driven],
@@ -320,7 +340,8 @@ def main():
     n, vdd = sr.ndiv(), sr.vdd()
     includes = behavioural_netlist(n) if args.behavioural else []
     slow_nodes = SLOW_NODES["behavioural" if includes else "transistor"]
-    lib = build(["bash", "benches/cosim_build.sh", str(sr.folder() / "logic")], "the loop logic")
+    lib = build(["bash", "benches/cosim_build.sh", "--top", "sasra_ctrl_cosim", "--param", f"LW_LOCK={LW_LOCK}",
+                 "--param", f"LOCK_MIN={LOCK_MIN}", str(sr.folder() / "logic")], "the loop logic")
     sr.note(f"largest step {STEP_PS} ps")
 
     band, code, pct_per_code = find_operating_point(n, includes)
@@ -329,18 +350,20 @@ def main():
     if not RAIL_CODES[0] <= code <= RAIL_CODES[1]:
         sr.fail(f"the lock code {code:.2f} lies outside the integrator's rails in the nearest band {band}")
     preload = int(round(code * 2 ** FRAC_BITS))
+    gains = scaled_gains(pct_per_code)
     mean = preload / 2 ** FRAC_BITS
     reset_code = int(np.floor(mean + 0.5))      # what the DAC shows while in reset (the logic's round)
     step_v, scales = code_scales(reset_code, slow_nodes, includes)
     sr.note(f"preset: integrator {mean:.4f} codes, DAC {reset_code} in reset ({step_v * 1e3:.2f} mV a code at vctl); "
-            "slow nodes' gain to vctl: " + ", ".join(f"{k} {v * step_v:.3g}" for k, v in scales.items()))
+            "slow nodes' gain to vctl: " + ", ".join(f"{k} {v * step_v:.3g}" for k, v in scales.items())
+            + f"; tracking gains alpha {gains[0]}, beta {gains[1]} (scaled from {ALPHA_TRK}, {BETA_TRK})")
     probes = ["v(xmdll.vctl)"] + [f"v(xmdll.{node})" for node in slow_nodes]
     names = ["vctl", *slow_nodes]
 
     # Pass 1: logic held in reset at the preset, realignment off: when do the ring's Nth edges fall?
     t_pass1 = (PASS1_CYCLES + 0.25) * TREF                 # a quarter more: the edge at the end is whole
     body = "\n".join([
-        common(0.0, includes), logic_block(lib, preload, band, n, t_pass1, t_pass1), tran(t_pass1),
+        common(0.0, includes), logic_block(lib, preload, band, n, t_pass1, gains), tran(t_pass1),
         ".control", "run", "wrdata pass1.dat v(xmdll.rop) v(xmdll.rp) v(xmdll.fb) " + " ".join(probes), ".endc",
     ])
     sr.run("pass1", body, "pass 1: preset, logic in reset, free-running")
@@ -369,10 +392,11 @@ def main():
     cycles = SETTLE_CYCLES + HOLD_CYCLES + 1
     t_stop = t_on + cycles * TREF + 0.25 * TREF
     body = "\n".join([
-        common(phase, includes), logic_block(lib, preload, band, n, t_on, t_on + ACQ_CYCLES * TREF), tran(t_stop),
+        common(phase, includes), logic_block(lib, preload, band, n, t_on, gains), tran(t_stop),
         ".control", "run",
         "wrdata loop.dat v(xmdll.rop) v(xmdll.rp) v(out) v(clk) i(Vdd) " + " ".join(probes),
-        "eprvcd q_earlyq " + " ".join(f"q_i{k}" for k in range(14)) + " > loop.vcd",
+        "eprvcd q_earlyq q_lock q_loss " + " ".join(f"q_i{k}" for k in range(14)) + " "
+        + " ".join(f"q_st{k}" for k in range(3)) + " > loop.vcd",
         ".endc",
     ])
     sr.run("loop", body, "pass 2: the loop")
@@ -410,7 +434,8 @@ def main():
     in_window = (rises > t_a) & (rises <= t_b)
     held_integ, held_dec = integ[in_window], decisions[in_window]
     # Lock (review DR-17: every part can fail on a real miss; tolerances in ps from the gain per code measured
-    # above): over the held window every reference period holds exactly N output cycles; every cycle's error
+    # above): the logic's own lock bit is set at the window's end, the logic tracking (state 6); over the held
+    # window every reference period holds exactly N output cycles; every cycle's error
     # (the ring's Nth edge against the reference) is within LOCK_TOL_CODES of a code; the decisions are not
     # one-sided (the limit cycle of a bang-bang loop with the DAC's two poles runs tens of cycles, so a
     # shorter window may be one-sided in lock); and the integrator's mean over the window's second half is
@@ -419,7 +444,10 @@ def main():
     lock_tol_ps = LOCK_TOL_CODES * code_ps
     halves = np.array_split(held_integ, 2)
     walk = abs(float(np.mean(halves[1]) - np.mean(halves[0]))) if len(held_integ) >= 2 else float("inf")
+    lock_bit = int(sample("q_lock", np.array([t_b]))[0])
+    state = sum(int(sample(f"q_st{k}", np.array([t_b]))[0]) << k for k in range(3))
     checks = {
+        "lock_bit": lock_bit == 1 and state == 6,
         "counts": all(c == n for c in counts),
         "in_band": bool(np.all(np.abs(delta[hold]) <= lock_tol_ps)),
         "both_signs": bool(0 < held_dec.sum() < len(held_dec)),
@@ -454,6 +482,7 @@ def main():
     sr.figure("rl_err_noskew_ps", rl_err)
     sr.figure("power_mw", power)
     sr.figure("quiet_start", quiet_start)
+    sr.figure("lock_bit", lock_bit)
     sr.figure("band", band)
     sr.figure("lock_code", code)
     sr.figure("pct_per_code", pct_per_code)

@@ -93,9 +93,14 @@ if abs(b_rst - 10) gt 0.5
   echo "smoke_fail: preset: band 5 sets 10 band lines: $&b_rst, expected 10"
 end
 meas tran rl_rst find v(a46) at=12n
-echo "smoke: rl_rst = $&rl_rst (expected 1)"
-if abs(rl_rst - 1) gt 0.1
-  echo "smoke_fail: preset: rl_en on in reset: $&rl_rst, expected 1"
+echo "smoke: rl_rst = $&rl_rst (expected 0)"
+if abs(rl_rst) gt 0.1
+  echo "smoke_fail: preset: rl_en off until the first edge after rst falls (12.99 ns): $&rl_rst, expected 0"
+end
+meas tran rl_on find v(a46) at=14n
+echo "smoke: rl_on = $&rl_on (expected 1)"
+if abs(rl_on - 1) gt 0.1
+  echo "smoke_fail: preset: rl_en on after the first edge after rst falls: $&rl_on, expected 1"
 end
 meas tran nd_rst find v(ndiv) at=12n
 echo "smoke: nd_rst = $&nd_rst (expected 16)"
