@@ -8,8 +8,13 @@
    clock. The window is timed at the multiplexer's legs (its buffered select sele, selb), against the
    ring leg's Nth rising edge at ckp and the falling edges either side: win_early_ps and win_late_ps
    are how early and how late the reference may come and still be passed (both >= 56 ps wanted, 1.4 %
-   of 4 ns), win_after_fall_ps and win_before_fall_ps the margins to the ring leg's falling edges
-   (both > 0). Supply power of each block over one divider cycle at that rate. Then both of the
+   of 4 ns), win_after_fall_ps the margin to the ring leg's falling edge before (> 0). The window now
+   closes only once the ring leg has fallen after its Nth edge (the divider's closing waits for ck low,
+   so that a ring held at the mux keeps its window until the reference comes; the mux's latch has handed
+   back to the ring before that fall whenever a reference edge came): win_shut_after_fall_ps, the legs'
+   return to the ring less that falling edge, is > 0 by design, and win_late_ps is a lower bound (the
+   clock of this run does not wait; a ring in the loop does). Supply power of each block over one divider
+   cycle at that rate. Then both of the
    multiplexer's legs on one edge (as in lock): rmux_skew_ps, their largest delay difference.
 3. Review DR-8: divider and multiplexer in a loop closed by an ideal ring (inverting delay line whose
    period is set 1 % fast or 1 % slow of 4 ns / N), realignment on, a 250 MHz reference at rp rn. The
@@ -17,7 +22,7 @@
    Nth edge. Each reference cycle must give one clean rising edge at op (no runt), one fb edge per N
    ring edges, and the realigned edge must follow the reference.
 
-Figures (stdout): win_early_ps, win_late_ps, win_after_fall_ps, win_before_fall_ps, fb_delay_ps,
+Figures (stdout): win_early_ps, win_late_ps, win_after_fall_ps, win_shut_after_fall_ps, fb_delay_ps,
 win_extra_edges, div_power_uw, rmux_power_uw, rmux_skew_ps, dr8_late_ps, dr8_early_ps, dr8_runts, dr8_extra_counts,
 dr8_missed, sel_off_edges, div_fmax_ghz.
 """
@@ -87,7 +92,8 @@ vss vss 0 0
 {pwl_clock('ckp', 'ckn', t_first, period, n_edges)}
 {nbits()}
 vrl rl_en 0 {VDD if rl_en else 0}
-x1 vdd vss ckp ckn n0 n1 n2 n3 n4 rl_en sel fb cnt divider
+vrs rs 0 0
+x1 vdd vss ckp ckn n0 n1 n2 n3 n4 rl_en sel fb cnt rs divider
 {preset('x1', 3)}
 .tran 1p {stop:.4e}
 .control
@@ -137,7 +143,7 @@ def window():
     period = 1 / freq
     t_first = 100e-12
     n_edges = N + 4
-    stop = t_first + (N + 2.75) * period
+    stop = t_first + (N + 3.5) * period     # past the closing, which waits for the ring leg's fall after the Nth edge
     body = f"""
 .temp {sr.env('temp')}
 vdd vdd 0 {VDD}
@@ -147,9 +153,10 @@ vss vss 0 0
 {pwl_clock('ckp', 'ckn', t_first, period, n_edges)}
 {nbits()}
 vrl rl_en 0 {VDD}
+vrs rs 0 0
 vrp rp 0 0
 vrn rn 0 {VDD}
-x1 vddd vss ckp ckn n0 n1 n2 n3 n4 rl_en sel fb cnt divider
+x1 vddd vss ckp ckn n0 n1 n2 n3 n4 rl_en sel fb cnt rs divider
 x2 vddm vss sel rp rn ckp ckn op on rmux
 * the ring's input stage as the multiplexer's load: 28/28 fins of 21 nm gate on each output
 Nlp_p lp op vdd vdd pmos_lvt nfin=28 l=21n
@@ -190,7 +197,7 @@ wrdata window.txt v(ckp) v(sel) v(x2.sele) v(x2.selb) v(fb) i(vddd) i(vddm)
     sr.figure("win_early_ps", (t_n - t_open) * 1e12)
     sr.figure("win_late_ps", (t_close - t_n) * 1e12)
     sr.figure("win_after_fall_ps", (t_let_go - fall_before) * 1e12)
-    sr.figure("win_before_fall_ps", (fall_after - t_free) * 1e12)
+    sr.figure("win_shut_after_fall_ps", (t_free - fall_after) * 1e12)
     sr.figure("fb_delay_ps", (fb_r[1] - t_n) * 1e12)
     # one opening and one closing of sel for each of the run's two terminal cycles, nothing else
     sr.figure("win_extra_edges", abs(len(sel_r) - 2) + abs(len(sel_f) - 2))
@@ -264,8 +271,9 @@ vdd vdd 0 {VDD}
 vss vss 0 0
 {nbits()}
 vrl rl_en 0 {VDD if rl_en else 0}
+vrs rs 0 0
 {ref}
-x1 vdd vss fp fn n0 n1 n2 n3 n4 rl_en sel fb cnt divider
+x1 vdd vss fp fn n0 n1 n2 n3 n4 rl_en sel fb cnt rs divider
 x2 vdd vss sel rp rn fp fn op on rmux
 * the ring's input stage as the multiplexer's load
 Nlp_p lp op vdd vdd pmos_lvt nfin=28 l=21n

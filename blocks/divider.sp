@@ -22,20 +22,44 @@
 *
 * Window (interface conventions, section The select window): xb (low = open) is pulled down through a
 * five-high stack while ckn is high (the ring leg low) in the terminal period: it opens on the ring
-* leg's falling edge before the Nth rising edge. It closes when slot W ends: s4 rises two flop delays
-* after the Nth edge (A3, then B's first flop) and s4b pulls xb up, so the closing tracks the flops.
-* w = not xb; fb = rr and w (rises with the Nth edge, falls when the window closes); sel = not xb,
-* its pull-up taken from rl_en, so that rl_en = 0 holds sel at 0 with no gate of its own.
-* At N = 18 (4.5 GHz) the window at the multiplexer's legs, ff / tt / ss: opens 76 / 74 / 68 ps before the
-* Nth edge, shut 62 / 76 / 97 ps after it, free of the ring leg 45 / 30 / 7 ps before its next falling edge.
-* The counter and cnt count right to at least 12 GHz at every corner (div bench).
+* leg's falling edge before the Nth rising edge. It closes once slot W has ended (s4 rises two flop
+* delays after the Nth edge: A3, then B's first flop) AND the ring leg has fallen again (ck low): xb's
+* pull-up is s4b in series with ck. The multiplexer has by then handed back to the ring by itself (its
+* latch, set by op and fp), so sel's later fall changes nothing at the legs; but a ring that reached its
+* Nth edge before the reference stays held at the mux (the reference leg low, fp high: no further edge,
+* ck stays high) with the window open until the reference edge restarts it. That is the restart below.
+* w = not xb; fb = rr and w (rises with the Nth edge, falls with rr, the window being open through rr's
+* high phase, as in the detector's copy whose window is held open); sel = not xb, its pull-up taken from
+* rl_en, so that rl_en = 0 holds sel at 0 with no gate of its own.
+* At N = 16 (4 GHz) the window at the multiplexer's legs, tt / ss / ff: opens 88 / 82 / 90 ps before the
+* Nth edge, after the ring leg's fall by 31 / 35 / 30 ps; shut 168 / 182 / 161 ps after it (with the ring
+* leg's fall, in the div bench's clock that does not wait). The counter and cnt count right to 11.7 / 9.2 /
+* 14.8 GHz (div bench).
+*
+* Restart (interfaces, the `restart` line; second review, case 2): while restart is high, A1's stage-1
+* node is held low (g = 0, a1 = 1 at every ring edge), so A fills with ones within three ring edges and
+* stays at 111 (a3 = 1: s3 low, so B's clock stops and its flops no longer drive their outputs); s1 is
+* held low and s4 is tied to n4: B in slot X (n4 = 1) or Y (n4 = 0), held for as long as restart is. The ring runs free meanwhile (rl_en is 0 in the
+* logic's restart). When restart falls (just after a reference edge) the count runs again from there:
+* A 111 -> 011 -> 001 -> 100 ends that slot's A cycle, and the terminal edge comes E = N - 2 (N = 16..18)
+* or N - 3 (N = 12..15) ring edges after the release: 2.67 to 3.56 ns (as the ring's phase falls) of the
+* 4 ns reference period, and the window opens half a ring period before it, so both fall in the
+* reference's low half (2 to 4 ns after the edge that restart fell after) for a ring within about 10 %
+* (slow, N = 18) or 20 % (fast, N = 12) of N times the reference. The window then opens with the reference
+* leg low (no edge at op), the ring stops at its Nth edge, and the next reference edge restarts the ring
+* through the mux (its latch hands back); the count is then at the start of slot X, exactly as after a
+* realigned Nth edge. No reference input is needed: the restart's timing comes from restart's own fall
+* (the logic's register, just after the reference edge) and the count.
 *
 * Trades for the budget, acceptable for a first cut: no keepers on the flops (each is rewritten within
 * a few ring periods, B's within two A cycles, about 2 ns at most) and the operating point is defined by
 * 1 Gohm bleed resistors on the dynamic nodes instead; no clock buffer (the balancing inverter drives
-* the clocks); the closing delay is that of two flops, not a matched delay, so the window spreads with
-* the gates over the corners (about 1.6:1), as in the first version; sel's pull-up draws from rl_en.
-.subckt divider vdd vss ckp ckn n0 n1 n2 n3 n4 rl_en sel fb cnt
+* the clocks); the opening's lead is that of the stack, not a matched delay, so it spreads with the
+* gates over the corners; sel's pull-up draws from rl_en.
+* Restart: four devices (three NMOS gated by restart, one PMOS in the closing), 121 in all, one over
+* the block's budget of 120; s4's forced high is n4 through one NMOS (vdd less a threshold), restored
+* to full swing by B's first toggle, three ring edges after the release.
+.subckt divider vdd vss ckp ckn n0 n1 n2 n3 n4 rl_en sel fb cnt restart
 * ---- input: copy of the mux's ring rail p (see the multiplexer's header), select held on the ring
 NIpfl_p1 vdd vss xr_af vdd pmos_lvt nfin=4 l=21n         $ ring leg enable PMOS, held on (gate vss); 4 fins as in the mux
 NIpfl_p2 xr ckp xr_af vdd pmos_lvt nfin=4 l=21n          $ ring leg input PMOS, at the shared node; 4 fins as in the mux
@@ -141,12 +165,17 @@ Nwx_n2 wx_m1 s0b wx_m2 vss nmos_lvt nfin=3 l=21n         $ not a2
 Nwx_n3 wx_m2 s2 wx_m3 vss nmos_lvt nfin=3 l=21n          $ not a1
 Nwx_n4 wx_m3 s4b wx_m4 vss nmos_lvt nfin=3 l=21n         $ slot W: B's first bit low
 Nwx_n5 wx_m4 s1 vss vss nmos_lvt nfin=3 l=21n            $ slot W: B's second bit high
-Nwx_pc xb s4b vdd vdd pmos_lvt nfin=1 l=21n              $ closes: slot W ends (s4 rises, s4b falls) two flop delays and an inverter after the Nth edge; holds xb high through slots X and Z
+Nwx_pk wx_c ck vdd vdd pmos_lvt nfin=2 l=21n            $ closing only while ck is low (the ring leg fallen after the Nth edge): a ring held at the mux keeps its window; 2 fins, nearest vdd so the pair's middle node is charged, not floating, between windows
+Nwx_pc xb s4b wx_c vdd pmos_lvt nfin=1 l=21n             $ closes: slot W has ended (s4 rises, s4b falls, two flop delays after the Nth edge) and ck is low; holds xb high at every ring low phase of slots X and Z
 Nwk_p xb w vdd vdd pmos_lvt nfin=1 l=42n                $ weak half keeper: holds xb high between windows against the set stack's charge sharing; the stack overpowers it
 Nwi_p w xb vdd vdd pmos_lvt nfin=2 l=21n                 $ w = not xb, the fb gate's window input
 Nwi_n w xb vss vss nmos_lvt nfin=2 l=21n                 $ as the PMOS
 Nsel_p sel xb rl_en vdd pmos_lvt nfin=4 l=21n            $ sel = not xb, pulled up from rl_en: with rl_en at 0 sel is only ever pulled down
 Nsel_n sel xb vss vss nmos_lvt nfin=2 l=21n              $ as above; 4/2 fins drive the mux's 4-fin select inverter
+* ---- restart: the count held clear (A = 111, B in slot X or Y by n4) while restart is high
+Nrs_a fa1_a restart vss vss nmos_lvt nfin=2 l=21n        $ g = 0, a1 = 1 at every ring edge: A fills with ones; 2 fins overpower the clocked pull-up (two 2-fin PMOS in series) within the ring's low half
+Nrs_s4 s4 restart n4 vss nmos_lvt nfin=1 l=21n           $ s4 = n4 while B's clock (s3) is stopped: slot X at N = 16..18, Y at 12..15; one fin, s4 floats then
+Nrs_s1 s1 restart vss vss nmos_lvt nfin=1 l=21n          $ s1 = 0 while B's clock (s4) is stopped; one fin, s1 floats then
 * ---- cnt = ring / 4: toggle t1 on ck (shared foot), toggle on t1 whose output is the port
 Nft1_p1 ft1_u t1 vdd vdd pmos_lvt nfin=1 l=21n           $ toggle: D = own output
 Nft1_p2 ft1_a ck ft1_u vdd pmos_lvt nfin=1 l=21n         $ stage 1 clock
@@ -257,4 +286,5 @@ C62 xr_af vss {cw_divider}
 C63 xr_ar vss {cw_divider}
 C64 xr_bf vss {cw_divider}
 C65 xr_br vss {cw_divider}
+C66 wx_c vss {cw_divider}
 .ends divider

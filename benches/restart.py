@@ -1,0 +1,269 @@
+"""Sasra sign-off bench `restart`: the ring restarted from a reference edge (second review, case 2).
+
+Transistor ring, realignment multiplexer and divider, wired as in the MDLL (ring op on -> mux fp fn and
+divider ckp ckn; mux op on -> ring ip in; divider sel -> mux), the bias cell giving vfix; vctl from an ideal
+source at the level that puts the ring near N * 250 MHz (the DAC's output, held static; the DAC's own
+devices would double the deck). The reference is an ideal complementary 250 MHz pair at rp rn with
+15 ps edges; restart and rl_en are ideal lines that change 40 ps after a reference edge, as the logic's
+registers do (interfaces, sasra_ctrl's lines).
+
+The sequence is the logic's entering acquisition (its states 7 then 5): the ring free-running (rl_en = 0,
+restart = 0) at a phase of its own against the reference; restart raised after reference edge 0 and
+dropped after edge 2, rl_en raised with that fall; then the ring should wait at the mux for edge 3, start
+from it, and run realigned at edges 4 and 5 (N ring edges a period).
+
+1. Calibration: bias cell and DAC alone at codes 2, 16 and 29 (.op) give vfix and the DAC's vctl levels;
+   then the ring, mux and divider free-running (realignment off) at codes 2 and 29 in the two bands either
+   side of the corner's guess; the band whose codes 2..29 hold the target nearest their middle is kept
+   (as the logic's band search would), and vctl is interpolated in it (linear in frequency). The main
+   deck's free-running cycles before the restart give the ring's actual error (ring_err_pct).
+2. Restart deck, one transient at a largest step of 1 ps, 5.6 reference periods.
+
+Figures (stdout):
+  restart_ok            1 when every check below holds, else 0
+  restart_first_ps      op's first rising edge after the restart less the reference edge at rp (both 50 %)
+  restart_first_err_ps  that delay less the mux's leg delay (op after fp on the free-running ring); the
+                        check: within 5 ps, the tolerance of the div bench's DR-8 realignment test
+  restart_stall_ps      how long the ring waited at the mux: reference edge 3 less the ring leg's last rise
+                        before it (> 0: the ring was stopped, its Nth edge before the reference); the slack
+                        on the slow side
+  restart_open_ps       sel's rise before edge 3 less rp's fall before it (> 0: the window opened with the
+                        reference leg low, so the switch made no edge); the slack on the fast side
+  restart_runts         op or on pulses, high or low, shorter than a quarter ring period from restart's rise
+                        to the end
+  restart_bad_counts    over the periods after edges 3 and 4: |ring edges in the period - N| summed, and fb
+                        edges other than one a period from edge 3 on
+  restart_missed        realigned edges 4 and 5 whose op lag from rp is more than 5 ps off the leg delay
+  ring_err_pct          the free-running ring's frequency against N * 250 MHz, in per cent
+"""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spicerun as sr  # noqa: E402
+
+FREF = 250e6
+TREF = 1 / FREF
+EDGE = 15e-12            # 0-100 % ramp of the ideal reference and of the logic's lines
+TCQ = 40e-12             # the logic's lines change this long after a reference edge
+T0 = 1.0e-9              # first reference edge; the ring runs free from time 0
+CODES = (2, 16, 29)
+LEG_TOL = 5e-12          # realigned edge against the mux's leg delay (div bench, DR-8)
+VDD = sr.vdd()
+N = sr.ndiv()
+HALF = VDD / 2
+OPTIONS = ".options method=trap abstol=1e-10"   # as the ring bench: the mux's off leg has near-floating nodes
+
+
+def nbits():
+    return "\n".join(f"vn{k} n{k} 0 {VDD if (N >> k) & 1 else 0}" for k in range(5))
+
+
+def bands(band):
+    """t_k at vdd for k <= 15 - band (interfaces: band 15 has no load)."""
+    return "\n".join(f"vt{k} t{k} 0 {VDD if k <= 15 - band else 0}" for k in range(1, 16))
+
+
+def levels():
+    """vfix, the bias cell's ibd level and vctl at CODES: the bias cell and DAC solved alone (.op)."""
+    dports = " ".join(f"d{i}" for i in range(31))
+    steps = []
+    for code in CODES:
+        steps += [f"alter vd{i} dc = {VDD if i < code else 0.0}" for i in range(31)]
+        steps += ["op", f"let vctl_{code} = v(vctl)", f"let vfix_{code} = v(vfix)", f"let ibd_{code} = v(ibd)",
+                  f"print vctl_{code} vfix_{code} ibd_{code}", "destroy all"]
+    body = f"""
+.temp {sr.env('temp')}
+vdd vdd 0 {VDD}
+{chr(10).join(f'vd{i} d{i} 0 0' for i in range(31))}
+vfast fast 0 0
+xbias vdd 0 ibd vfix bias
+xdac vdd 0 {dports} fast ibd vctl dac
+.control
+{chr(10).join(steps)}
+.endc
+"""
+    got = sr.measures(sr.run("levels", body, "restart bench: bias and DAC levels"))
+    for code in CODES:
+        for name in (f"vctl_{code}", f"ibd_{code}", f"vfix_{code}"):
+            if name not in got:
+                sr.fail(f"the levels deck printed no {name}")
+    return got
+
+
+def loop_deck(band, vctl, vibd, rest, control):
+    """Ring + mux + divider + bias, wired as in the MDLL; rest: the reference and logic lines."""
+    tports = " ".join(f"t{k}" for k in range(1, 16))
+    return f"""
+{OPTIONS}
+.temp {sr.env('temp')}
+vdd vdd 0 {VDD}
+vss vss 0 0
+{bands(band)}
+{nbits()}
+vctl vctl 0 {vctl:.6f}
+vibd ibd 0 {vibd:.6f}
+{rest}
+xbias vdd vss ibd vfix bias
+xring vdd vss vctl vfix {tports} mop mon rop ron ring
+xmux vdd vss sel rp rn rop ron mop mon rmux
+xdiv vdd vss rop ron n0 n1 n2 n3 n4 rl_en sel fb cnt restart divider
+* the output buffer's input on the ring's op (as the ring bench)
+cbuf rop 0 1f
+* one phase of the loop, released at time 0 (as the ring bench)
+.ic v(mop)={VDD} v(mon)=0
+.control
+{control}
+.endc
+"""
+
+
+def free_lines():
+    return f"vrp rp 0 0\nvrn rn 0 {VDD}\nvrl rl_en 0 0\nvrs restart 0 0"
+
+
+def period(t, v, skip=3):
+    up = sr.crossings(t, v, HALF, True)
+    if up.size < skip + 4:
+        return None
+    return float(np.mean(np.diff(up[skip:])))
+
+
+def calibrate(lv):
+    """Band and vctl for the ring at N * 250 MHz."""
+    target = N * FREF
+    speed = {"ss": 0.72, "tt": 1.0, "ff": 1.15}.get(sr.env("process", "tt"), 0.72)
+    # the band plan's nominal law at mid-code (about 6 GHz at band 15, 7 % a band), times the corner's speed
+    b0 = int(round(15 + math.log(target / (5.96e9 * speed)) / math.log(1.07)))
+    b0 = min(max(b0, 1), 14)
+    cands = (b0 - 1, b0, b0 + 1)
+    stop = 10 / (0.85 * target)   # at least 8 cycles in the slowest case (band b0 - 1, code 2), 3 dropped
+    runs = []
+    for n, (b, c) in enumerate([(b, c) for b in cands for c in (CODES[0], CODES[2])]):
+        lines = [f"alter vt{k} dc = {VDD if k <= 15 - b else 0}" for k in range(1, 16)]
+        lines += [f"alter vctl dc = {lv[f'vctl_{c}']:.6f}", f"tran 1p {stop:.4e}",
+                  f"wrdata cal_{n}.txt v(rop)", "destroy all"]
+        runs.append("\n".join(lines))
+    sr.run("cal", loop_deck(cands[0], lv["vctl_16"], lv["ibd_16"], free_lines(), "\n".join(runs)),
+           "restart bench: ring calibration")
+    best = None
+    for i, b in enumerate(cands):
+        f = []
+        for j in range(2):
+            t, (v,) = sr.wrdata(sr.folder() / f"cal_{2 * i + j}.txt", 1)
+            p = period(t, v)
+            if p is None:
+                sr.fail(f"calibration: band {b} made too few cycles")
+            f.append(1 / p)
+        sr.note(f"calibration: band {b}: {f[0] / 1e9:.4f} GHz (code 2) .. {f[1] / 1e9:.4f} GHz (code 29)")
+        x = (target - f[0]) / (f[1] - f[0])           # 0 at code 2, 1 at code 29
+        if best is None or abs(x - 0.5) < abs(best[1] - 0.5):
+            best = (b, x)
+    band, x = best
+    if not 0 <= x <= 1:
+        sr.fail(f"calibration: no band holds {target / 1e9:.3f} GHz between codes 2 and 29 (nearest band {band})")
+    vctl = lv["vctl_2"] + x * (lv["vctl_29"] - lv["vctl_2"])
+    sr.note(f"calibration: band {band}, vctl {vctl:.4f} V for {target / 1e9:.3f} GHz")
+    return band, vctl
+
+
+def ref_edges(k):
+    return T0 + k * TREF
+
+
+def restart_lines():
+    """Reference pulses from T0; restart up after edge 0, down after edge 2; rl_en up with restart's fall."""
+    ref = (f"vrp rp 0 pulse(0 {VDD} {T0 - EDGE / 2:.4e} {EDGE} {EDGE} {TREF / 2 - EDGE:.4e} {TREF})\n"
+           f"vrn rn 0 pulse({VDD} 0 {T0 - EDGE / 2:.4e} {EDGE} {EDGE} {TREF / 2 - EDGE:.4e} {TREF})")
+    up, down = ref_edges(0) + TCQ, ref_edges(2) + TCQ
+    rs = f"vrs restart 0 pwl(0 0 {up:.4e} 0 {up + EDGE:.4e} {VDD} {down:.4e} {VDD} {down + EDGE:.4e} 0)"
+    rl = f"vrl rl_en 0 pwl(0 0 {down:.4e} 0 {down + EDGE:.4e} {VDD})"
+    return "\n".join([ref, rs, rl])
+
+
+def main():
+    sr.note(f"restart bench at {sr.corner()}, vdd {VDD} V, N = {N}")
+    lv = levels()
+    band, vctl = calibrate(lv)
+    stop = ref_edges(5) + 0.6e-9
+    control = f"tran 1p {stop:.4e}\nwrdata main.txt v(rop) v(mop) v(mon) v(rp) v(fb) v(sel) v(restart)"
+    sr.run("main", loop_deck(band, vctl, lv["ibd_16"], restart_lines(), control),
+           f"restart at N = {N}, band {band}")
+    t, (fp, op, on, rp, fb, sel, rs) = sr.wrdata(sr.folder() / "main.txt", 7)
+
+    fp_r, fp_f = sr.crossings(t, fp, HALF), sr.crossings(t, fp, HALF, False)
+    op_r, op_f = sr.crossings(t, op, HALF), sr.crossings(t, op, HALF, False)
+    on_r, on_f = sr.crossings(t, on, HALF), sr.crossings(t, on, HALF, False)
+    rp_r, rp_f = sr.crossings(t, rp, HALF), sr.crossings(t, rp, HALF, False)
+    fb_r, sel_r = sr.crossings(t, fb, HALF), sr.crossings(t, sel, HALF)
+    rs_r = sr.crossings(t, rs, HALF)
+    if rp_r.size < 6 or rs_r.size != 1:
+        sr.fail(f"restart deck: {rp_r.size} reference edges, {rs_r.size} restart rises")
+
+    # the ring runs free (sel low) until restart falls: its period and the mux's leg delay (op after fp)
+    t_free = rp_r[2] + TCQ
+    free = fp_r[(fp_r > 0.3e-9) & (fp_r < t_free)]
+    if free.size < 4:
+        sr.fail("restart deck: the ring did not run before the restart")
+    per = float(np.mean(np.diff(free)))
+    err = (1 / per / (N * FREF) - 1) * 100
+    lags = [o - fp_r[fp_r < o][-1] for o in op_r if 0.3e-9 < o < t_free and np.any(fp_r < o)]
+    leg = float(np.median(lags))
+    sr.note(f"free-running: period {per * 1e12:.2f} ps ({err:+.2f} % from N x 250 MHz), leg delay {leg * 1e12:.2f} ps")
+
+    r3, r4, r5 = rp_r[3], rp_r[4], rp_r[5]
+    # 1. the ring stopped at the mux before edge 3 and started from it
+    last_fp = fp_r[fp_r < r3]
+    stall = r3 - last_fp[-1] if last_fp.size else -1.0
+    op_between = op_r[(op_r > (last_fp[-1] if last_fp.size else r3)) & (op_r < r3 - 100e-12)]
+    first = op_r[op_r > r3 - 100e-12]
+    if first.size == 0:
+        sr.fail("restart deck: op made no rising edge after reference edge 3")
+    first_ps = first[0] - r3
+    sel_open = sel_r[(sel_r < r3) & (sel_r > rp_r[2])]
+    fall = rp_f[rp_f < r3]
+    open_ps = (sel_open[-1] - fall[-1]) if sel_open.size and fall.size else -1.0
+    # 2. runts at the mux from restart's rise on
+    runts = 0
+    for r, f in ((op_r, op_f), (on_r, on_f)):
+        marks = np.sort(np.concatenate([r, f]))
+        marks = marks[marks > rs_r[0]]
+        runts += int(np.count_nonzero(np.diff(marks) < per / 4))
+    # 3. counts: N ring edges a reference period from edge 3; one fb edge a period
+    bad = 0
+    for a, b in ((r3, r4), (r4, r5)):
+        got = int(np.count_nonzero((fp_r > a + per / 2) & (fp_r <= b + per / 2)))
+        sr.note(f"ring edges in the period after {a * 1e9:.3f} ns: {got}")
+        bad += abs(got - N)
+    fb_after = fb_r[fb_r > (fall[-1] if fall.size else r3)]
+    fb_want = 3          # the Nth edge that waits for edge 3 (after rp's fall before it), then edges 4 and 5
+    bad += abs(fb_after.size - fb_want)
+    # 4. realigned edges 4 and 5
+    missed = 0
+    for r in (r4, r5):
+        o = op_r[op_r > r - 100e-12]
+        lag = o[0] - r if o.size else math.inf
+        sr.note(f"reference edge at {r * 1e9:.3f} ns: op {lag * 1e12:.2f} ps after it")
+        missed += int(abs(lag - leg) > LEG_TOL)
+    ok = (stall > 0 and op_between.size == 0 and abs(first_ps - leg) <= LEG_TOL and open_ps > 0
+          and runts == 0 and bad == 0 and missed == 0)
+    sr.note(f"restart: sel opened {open_ps * 1e12:.1f} ps after rp fell; ring held {stall * 1e12:.1f} ps; "
+            f"op {first_ps * 1e12:.2f} ps after reference edge 3 (leg {leg * 1e12:.2f} ps); "
+            f"op edges while held {op_between.size}; runts {runts}; bad counts {bad}; missed {missed}")
+    sr.figure("restart_ok", int(ok))
+    sr.figure("restart_first_ps", first_ps * 1e12)
+    sr.figure("restart_first_err_ps", (first_ps - leg) * 1e12)
+    sr.figure("restart_stall_ps", stall * 1e12)
+    sr.figure("restart_open_ps", open_ps * 1e12)
+    sr.figure("restart_runts", runts)
+    sr.figure("restart_bad_counts", bad)
+    sr.figure("restart_missed", missed)
+    sr.figure("ring_err_pct", err)
+
+
+if __name__ == "__main__":
+    main()
