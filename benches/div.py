@@ -22,9 +22,12 @@
    Nth edge. Each reference cycle must give one clean rising edge at op (no runt), one fb edge per N
    ring edges, and the realigned edge must follow the reference.
 
+4. Restart (interfaces, the restart line): the divider alone on the ideal clock, held by restart and
+   released; its first fb edge must come E = 9 + 2 n4 + n0 ring edges after the release, none while held.
+
 Figures (stdout): win_early_ps, win_late_ps, win_after_fall_ps, win_shut_after_fall_ps, fb_delay_ps,
 win_extra_edges, div_power_uw, rmux_power_uw, rmux_skew_ps, dr8_late_ps, dr8_early_ps, dr8_runts, dr8_extra_counts,
-dr8_missed, sel_off_edges, div_fmax_ghz.
+dr8_missed, sel_off_edges, restart_edges, restart_edges_err, div_fmax_ghz.
 """
 
 import math
@@ -135,6 +138,45 @@ def fmax():
         else:
             hi = mid
     return lo
+
+
+# ---- 1b. the count held by restart ----------------------------------------------------------------
+def restart_count():
+    """The divider alone on the ideal clock at N * 250 MHz, restart high over the first 8 ring edges: the
+    count must make no fb edge while held, and its first fb edge after restart falls must come on ring edge
+    E = 9 + 2 n4 + n0 (divider block, section Restart). Figures restart_edges (the edge that made fb,
+    counted from restart's fall) and restart_edges_err (its distance from E; 0 wanted)."""
+    period = 1 / (N * FREF)
+    t_first = 100e-12
+    n_edges = 24
+    t_fall = t_first + 7.5 * period + 40e-12   # restart falls 40 ps into a low phase of the clock
+    stop = t_first + (n_edges - 0.25) * period
+    body = f"""
+.temp {sr.env('temp')}
+vdd vdd 0 {VDD}
+vss vss 0 0
+{pwl_clock('ckp', 'ckn', t_first, period, n_edges)}
+{nbits()}
+vrl rl_en 0 {VDD}
+vrs rs 0 pwl(0 {VDD} {t_fall:.4e} {VDD} {t_fall + EDGE:.4e} 0)
+x1 vdd vss ckp ckn n0 n1 n2 n3 n4 rl_en sel fb cnt rs divider
+{preset('x1', 3)}
+.tran 1p {stop:.4e}
+.control
+run
+wrdata restart_count.txt v(ckp) v(fb)
+.endc
+"""
+    sr.run("restart_count", body, f"divider count held by restart, N = {N}")
+    t, (ck, fb) = sr.wrdata(sr.folder() / "restart_count.txt", 2)
+    ck_r, fb_r = edges(t, ck), edges(t, fb)
+    want = 9 + 2 * ((N >> 4) & 1) + (N & 1)
+    held = int(np.count_nonzero(fb_r < t_fall))
+    after = fb_r[fb_r > t_fall]
+    got = count_between(ck_r, t_fall, after[0] + period / 4) if after.size else 0
+    sr.note(f"restart: {held} fb edges while held; first fb on ring edge {got} after the release (E = {want})")
+    sr.figure("restart_edges", got)
+    sr.figure("restart_edges_err", abs(got - want) + held)
 
 
 # ---- 2. window and power at the locked rate -----------------------------------------------------
@@ -361,6 +403,7 @@ def dr8():
 def main():
     sr.note(f"div bench at {sr.corner()}, vdd {VDD} V, N = {N}")
     window()
+    restart_count()
     legs()
     dr8()
     f = fmax()

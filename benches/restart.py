@@ -95,7 +95,7 @@ xdac vdd 0 {dports} fast ibd vctl dac
     return got
 
 
-def loop_deck(band, vctl, vibd, rest, control):
+def loop_deck(band, vctl, vibd, rest, control, tran=""):
     """Ring + mux + divider + bias, wired as in the MDLL; rest: the reference and logic lines."""
     tports = " ".join(f"t{k}" for k in range(1, 16))
     return f"""
@@ -116,6 +116,7 @@ xdiv vdd vss rop ron n0 n1 n2 n3 n4 rl_en sel fb cnt restart divider
 cbuf rop 0 1f
 * one phase of the loop, released at time 0 (as the ring bench)
 .ic v(mop)={VDD} v(mon)=0
+{tran}
 .control
 {control}
 .endc
@@ -190,8 +191,9 @@ def main():
     lv = levels()
     band, vctl = calibrate(lv)
     stop = ref_edges(5) + 0.6e-9
-    control = f"tran 1p {stop:.4e}\nwrdata main.txt v(rop) v(mop) v(mon) v(rp) v(fb) v(sel) v(restart)"
-    sr.run("main", loop_deck(band, vctl, lv["ibd_16"], restart_lines(), control),
+    # a .tran line with its largest step: spicerun reruns a stalled step control with that step 3 % smaller
+    control = "run\nwrdata main.txt v(rop) v(mop) v(mon) v(rp) v(fb) v(sel) v(restart)"
+    sr.run("main", loop_deck(band, vctl, lv["ibd_16"], restart_lines(), control, f".tran 1p {stop:.4e} 0 1p"),
            f"restart at N = {N}, band {band}")
     t, (fp, op, on, rp, fb, sel, rs) = sr.wrdata(sr.folder() / "main.txt", 7)
 

@@ -12,8 +12,10 @@
 * periods (a1a2a3: 100 010 001 / 100 110 011 001 / 100 110 111 011 001), a1' = not g,
 * g = a2 (a3 + m + w) + m a1: m = 1 gives 3 periods, m = w = 0 gives 5, w = 1 gives 4. B: two ripple
 * toggle flops, the first clocked when a3 falls (A's cycle end): four slots X Y Z W, whose literal
-* mb = not m (four transmission gates from the n ports: n4, n4, n1, n0) sets A's length to
-* 3 + 2 n4, 3 + 2 n4, 3 + 2 n1 and 3 + n0 (w = 1 in slot W), so that four A cycles are N ring periods.
+* mb = not m (four transmission gates from the n ports: n4, n1, n4, n0) sets A's length to
+* 3 + 2 n4, 3 + 2 n1, 3 + 2 n4 and 3 + n0 (w = 1 in slot W), so that four A cycles are N ring periods.
+* (Y takes n1 and Z n4, not the other way round, so that the count held in slot Y by a restart is
+* E = 3 + Z + W = 9 + 2 n4 + n0 ring edges from its terminal edge at every N: see Restart.)
 * The terminal period (the one that ends on the Nth rising edge) is A in 001 in slot W. From any state
 * the count is in this cycle after at most 18 ring edges. No binary count exists: the nodes named
 * s0..s4 are the flop outputs s0 = a2, s1 = B's second bit, s2 = not a1, s3 = not a3, s4 = B's first
@@ -38,14 +40,15 @@
 *
 * Restart (interfaces, the `restart` line; second review, case 2): while restart is high, A1's stage-1
 * node is held low (g = 0, a1 = 1 at every ring edge), so A fills with ones within three ring edges and
-* stays at 111 (a3 = 1: s3 low, so B's clock stops and its flops no longer drive their outputs); s1 is
-* held low and s4 is tied to n4: B in slot X (n4 = 1) or Y (n4 = 0), held for as long as restart is. The ring runs free meanwhile (rl_en is 0 in the
+* stays at 111 (a3 = 1: s3 low, so B's clock stops and its flops no longer drive their outputs); s4 and
+* s1 are held low: B in slot Y (s4 low also stops B's second flop), held for as long as restart is. The ring runs free meanwhile (rl_en is 0 in the
 * logic's restart). When restart falls (just after a reference edge) the count runs again from there:
-* A 111 -> 011 -> 001 -> 100 ends that slot's A cycle, and the terminal edge comes E = N - 2 (N = 16..18)
-* or N - 3 (N = 12..15) ring edges after the release: 2.67 to 3.56 ns (as the ring's phase falls) of the
-* 4 ns reference period, and the window opens half a ring period before it, so both fall in the
-* reference's low half (2 to 4 ns after the edge that restart fell after) for a ring within about 10 %
-* (slow, N = 18) or 20 % (fast, N = 12) of N times the reference. The window then opens with the reference
+* A 111 -> 011 -> 001 -> 100 ends that slot's A cycle, then slots Z and W run, so the terminal edge comes
+* E = 9 + 2 n4 + n0 ring edges after the release (9 to 12): (E - 1) to E ring periods, 2.22 to 3.08 ns of
+* the 4 ns reference period as the ring's phase falls, and the window opens half a ring period before it
+* (plus about 40 ps to the legs), so both fall in the reference's low half (2 to 4 ns after the edge that
+* restart fell after) for a ring up to about 9 % fast (N = 18, the least margin: 190 ps at the nominal
+* rate) or 25 % slow of N times the reference. The window then opens with the reference
 * leg low (no edge at op), the ring stops at its Nth edge, and the next reference edge restarts the ring
 * through the mux (its latch hands back); the count is then at the start of slot X, exactly as after a
 * realigned Nth edge. No reference input is needed: the restart's timing comes from restart's own fall
@@ -57,8 +60,8 @@
 * the clocks); the opening's lead is that of the stack, not a matched delay, so it spreads with the
 * gates over the corners; sel's pull-up draws from rl_en.
 * Restart: four devices (three NMOS gated by restart, one PMOS in the closing), 121 in all, one over
-* the block's budget of 120; s4's forced high is n4 through one NMOS (vdd less a threshold), restored
-* to full swing by B's first toggle, three ring edges after the release.
+* the block's budget of 120. Holding every forced node low, each while its own flop does not drive it,
+* keeps the restart free of contention except at A1's stage-1 node, a ring half-period at a time.
 .subckt divider vdd vss ckp ckn n0 n1 n2 n3 n4 rl_en sel fb cnt restart
 * ---- input: copy of the mux's ring rail p (see the multiplexer's header), select held on the ring
 NIpfl_p1 vdd vss xr_af vdd pmos_lvt nfin=4 l=21n         $ ring leg enable PMOS, held on (gate vss); 4 fins as in the mux
@@ -148,15 +151,15 @@ Ns4i_p s4b s4 vdd vdd pmos_lvt nfin=1 l=21n              $ complement for the tr
 Ns4i_n s4b s4 vss vss nmos_lvt nfin=1 l=21n              $ as the PMOS
 Ns1i_p s1b s1 vdd vdd pmos_lvt nfin=1 l=21n              $ complement for the gates and A1's network
 Ns1i_n s1b s1 vss vss nmos_lvt nfin=1 l=21n              $ as the PMOS
-* slot literal mb: X (s4 s1 = 1 0) and Y (0 0): n4; Z (1 1): n1; W (0 1): n0 (static ports, one fin each)
-Ntg1_n my s4 n1 vss nmos_lvt nfin=1 l=21n                $ my = n1 when s4
-Ntg1_p my s4b n1 vdd pmos_lvt nfin=1 l=21n               $ as above
-Ntg2_n my s4b n0 vss nmos_lvt nfin=1 l=21n               $ my = n0 when not s4
-Ntg2_p my s4 n0 vdd pmos_lvt nfin=1 l=21n                $ as above
-Ntg3_n mb s1 my vss nmos_lvt nfin=1 l=21n                $ mb = my when s1
-Ntg3_p mb s1b my vdd pmos_lvt nfin=1 l=21n               $ as above
-Ntg4_n mb s1b n4 vss nmos_lvt nfin=1 l=21n               $ mb = n4 when not s1
-Ntg4_p mb s1 n4 vdd pmos_lvt nfin=1 l=21n                $ as above
+* slot literal mb: X (s4 s1 = 1 0) and Z (1 1): n4; Y (0 0): n1; W (0 1): n0 (static ports, one fin each)
+Ntg1_n my s1 n0 vss nmos_lvt nfin=1 l=21n                $ my = n0 when s1
+Ntg1_p my s1b n0 vdd pmos_lvt nfin=1 l=21n               $ as above
+Ntg2_n my s1b n1 vss nmos_lvt nfin=1 l=21n               $ my = n1 when not s1
+Ntg2_p my s1 n1 vdd pmos_lvt nfin=1 l=21n                $ as above
+Ntg3_n mb s4b my vss nmos_lvt nfin=1 l=21n               $ mb = my when not s4
+Ntg3_p mb s4 my vdd pmos_lvt nfin=1 l=21n                $ as above
+Ntg4_n mb s4 n4 vss nmos_lvt nfin=1 l=21n                $ mb = n4 when s4
+Ntg4_p mb s4b n4 vdd pmos_lvt nfin=1 l=21n               $ as above
 * ---- window latch xb (low = open), w, closing, sel
 * xb falls through the set stack while ckn is high in the terminal period: A in 001 (s2 = not a1,
 * s0b = not a2) and slot W (s4b, s1).
@@ -172,9 +175,9 @@ Nwi_p w xb vdd vdd pmos_lvt nfin=2 l=21n                 $ w = not xb, the fb ga
 Nwi_n w xb vss vss nmos_lvt nfin=2 l=21n                 $ as the PMOS
 Nsel_p sel xb rl_en vdd pmos_lvt nfin=4 l=21n            $ sel = not xb, pulled up from rl_en: with rl_en at 0 sel is only ever pulled down
 Nsel_n sel xb vss vss nmos_lvt nfin=2 l=21n              $ as above; 4/2 fins drive the mux's 4-fin select inverter
-* ---- restart: the count held clear (A = 111, B in slot X or Y by n4) while restart is high
+* ---- restart: the count held clear (A = 111, B in slot Y) while restart is high
 Nrs_a fa1_a restart vss vss nmos_lvt nfin=2 l=21n        $ g = 0, a1 = 1 at every ring edge: A fills with ones; 2 fins overpower the clocked pull-up (two 2-fin PMOS in series) within the ring's low half
-Nrs_s4 s4 restart n4 vss nmos_lvt nfin=1 l=21n           $ s4 = n4 while B's clock (s3) is stopped: slot X at N = 16..18, Y at 12..15; one fin, s4 floats then
+Nrs_s4 s4 restart vss vss nmos_lvt nfin=1 l=21n          $ s4 = 0 while B's clock (s3) is stopped: one fin, s4 floats then
 Nrs_s1 s1 restart vss vss nmos_lvt nfin=1 l=21n          $ s1 = 0 while B's clock (s4) is stopped; one fin, s1 floats then
 * ---- cnt = ring / 4: toggle t1 on ck (shared foot), toggle on t1 whose output is the port
 Nft1_p1 ft1_u t1 vdd vdd pmos_lvt nfin=1 l=21n           $ toggle: D = own output

@@ -23,9 +23,9 @@ reference edge only once, at the start of the hold, and then only if it rises wi
 the ring leg low, which needs the reference's phase in the divider (the review's second input).
 
 **Fix.** The divider holds its count, not `sel`: while `restart` is high the count is held at a known
-state (A = 111, B in slot X or Y by n4) and the ring runs free with `sel` low. The count's release at
-`restart`'s fall, just after a reference edge, puts the first terminal edge 2.7 to 3.6 ns later, in the
-reference's low half; that window opens with the reference leg low, the ring stops at its Nth edge (the
+state (A = 111, B in slot Y) and the ring runs free with `sel` low. The count's release at `restart`'s
+fall, just after a reference edge, puts the first terminal edge 2.2 to 3.1 ns later, in the reference's
+low half; that window opens with the reference leg low, the ring stops at its Nth edge (the
 reference leg low, fp high), and the window now closes only after the ring leg has fallen again, so the ring
 waits at the multiplexer until the next reference edge starts it. No reference input is needed. The
 `restart` bench shows it at every corner, N = 12 and 18.
