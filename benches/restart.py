@@ -13,11 +13,12 @@ dropped after edge 2, rl_en raised with that fall; then the ring should wait at 
 from it, and run realigned at edges 4 and 5 (N ring edges a period).
 
 1. Calibration: bias cell and DAC alone at codes 2, 16 and 29 (.op) give vfix and the DAC's vctl levels;
-   then the ring, mux and divider free-running (realignment off) at codes 2 and 29 in the two bands either
-   side of the corner's guess; the band whose codes 2..29 hold the target nearest their middle is kept
+   then the ring, mux and divider free-running (realignment off) at codes 2 and 29 in the band of the
+   corner's guess and the two either side; the band whose codes 2..29 hold the target nearest their middle is kept
    (as the logic's band search would), and vctl is interpolated in it (linear in frequency). The main
    deck's free-running cycles before the restart give the ring's actual error (ring_err_pct).
-2. Restart deck, one transient at a largest step of 1 ps, 5.6 reference periods.
+2. Restart deck: one transient at a largest step of 1 ps, 21.6 ns (the ring free from time 0, reference
+   edges 0..5 from 1 ns).
 
 Figures (stdout):
   restart_ok            1 when every check below holds, else 0

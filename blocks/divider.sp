@@ -35,8 +35,9 @@
 * rl_en, so that rl_en = 0 holds sel at 0 with no gate of its own.
 * At N = 16 (4 GHz) the window at the multiplexer's legs, tt / ss / ff: opens 88 / 82 / 90 ps before the
 * Nth edge, after the ring leg's fall by 31 / 35 / 30 ps; shut 168 / 182 / 161 ps after it (with the ring
-* leg's fall, in the div bench's clock that does not wait). The counter and cnt count right to 11.7 / 9.2 /
-* 14.8 GHz (div bench).
+* leg's fall, in the div bench's clock that does not wait). The counter and cnt count right to at least
+* 16 / 12.6 / 16 GHz (div bench; its search ends at 16 GHz): with X and Z on n4, B's second bit (s1, a
+* ripple flop later than s4) only picks between n1 and n0 while s4 is low, off the literal's critical path.
 *
 * Restart (interfaces, the `restart` line; second review, case 2): while restart is high, A1's stage-1
 * node is held low (g = 0, a1 = 1 at every ring edge), so A fills with ones within three ring edges and
@@ -48,7 +49,8 @@
 * the 4 ns reference period as the ring's phase falls, and the window opens half a ring period before it
 * (plus about 40 ps to the legs), so both fall in the reference's low half (2 to 4 ns after the edge that
 * restart fell after) for a ring up to about 9 % fast (N = 18, the least margin: 190 ps at the nominal
-* rate) or 25 % slow of N times the reference. The window then opens with the reference
+* rate, 204 to 318 ps in the restart bench; 65 ps with the ring 6.5 % fast at ss) or 25 % slow of N times
+* the reference. The window then opens with the reference
 * leg low (no edge at op), the ring stops at its Nth edge, and the next reference edge restarts the ring
 * through the mux (its latch hands back); the count is then at the start of slot X, exactly as after a
 * realigned Nth edge. No reference input is needed: the restart's timing comes from restart's own fall
