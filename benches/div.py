@@ -22,8 +22,9 @@
    Nth edge. Each reference cycle must give one clean rising edge at op (no runt), one fb edge per N
    ring edges, and the realigned edge must follow the reference.
 
-4. Restart (interfaces, the restart line): the divider alone on the ideal clock, held by restart and
-   released; its first fb edge must come E = 9 + 2 n4 + n0 ring edges after the release, none while held.
+4. Restart (Sasra block interfaces, the restart line): the divider alone on the ideal clock, held
+   by restart and released; its first fb edge must come E = 9 + 2 n4 + n0 ring edges after the
+   release, none while held.
 
 Figures (stdout): win_early_ps, win_late_ps, win_after_fall_ps, win_shut_after_fall_ps, fb_delay_ps,
 win_extra_edges, div_power_uw, rmux_power_uw, rmux_skew_ps, dr8_late_ps, dr8_early_ps, dr8_runts, dr8_extra_counts,

@@ -5,7 +5,7 @@ divider ckp ckn; mux op on -> ring ip in; divider sel -> mux), the bias cell giv
 source at the level that puts the ring near N * 250 MHz (the DAC's output, held static; the DAC's own
 devices would double the deck). The reference is an ideal complementary 250 MHz pair at rp rn with
 15 ps edges; restart and rl_en are ideal lines that change 40 ps after a reference edge, as the logic's
-registers do (interfaces, sasra_ctrl's lines).
+registers do (Sasra block interfaces, section The whole logic).
 
 The sequence is the logic's entering acquisition (its states 7 then 5): the ring free-running (rl_en = 0,
 restart = 0) at a phase of its own against the reference; restart raised after reference edge 0 and

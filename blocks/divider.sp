@@ -39,22 +39,22 @@
 * 16 / 12.6 / 16 GHz (div bench; its search ends at 16 GHz): with X and Z on n4, B's second bit (s1, a
 * ripple flop later than s4) only picks between n1 and n0 while s4 is low, off the literal's critical path.
 *
-* Restart (interfaces, the `restart` line; second review, case 2): while restart is high, A1's stage-1
-* node is held low (g = 0, a1 = 1 at every ring edge), so A fills with ones within three ring edges and
-* stays at 111 (a3 = 1: s3 low, so B's clock stops and its flops no longer drive their outputs); s4 and
-* s1 are held low: B in slot Y (s4 low also stops B's second flop), held for as long as restart is. The ring runs free meanwhile (rl_en is 0 in the
-* logic's restart). When restart falls (just after a reference edge) the count runs again from there:
-* A 111 -> 011 -> 001 -> 100 ends that slot's A cycle, then slots Z and W run, so the terminal edge comes
-* E = 9 + 2 n4 + n0 ring edges after the release (9 to 12): (E - 1) to E ring periods, 2.22 to 3.08 ns of
-* the 4 ns reference period as the ring's phase falls, and the window opens half a ring period before it
-* (plus about 40 ps to the legs), so both fall in the reference's low half (2 to 4 ns after the edge that
-* restart fell after) for a ring up to about 9 % fast (N = 18, the least margin: 190 ps at the nominal
-* rate, 204 to 318 ps in the restart bench; 65 ps with the ring 6.5 % fast at ss) or 25 % slow of N times
-* the reference. The window then opens with the reference
-* leg low (no edge at op), the ring stops at its Nth edge, and the next reference edge restarts the ring
-* through the mux (its latch hands back); the count is then at the start of slot X, exactly as after a
-* realigned Nth edge. No reference input is needed: the restart's timing comes from restart's own fall
-* (the logic's register, just after the reference edge) and the count.
+* Restart (Sasra block interfaces, the `restart` line; second review of the plan, case 2): while restart
+* is high, A1's stage-1 node is held low (g = 0, a1 = 1 at every ring edge), so A fills with ones within
+* three ring edges and stays at 111 (a3 = 1: s3 low, so B's clock stops and its flops no longer drive
+* their outputs); s4 and s1 are held low: B in slot Y (s4 low also stops B's second flop), held for as
+* long as restart is. The ring runs free meanwhile (rl_en is 0 in the logic's restart). When restart falls
+* (just after a reference edge) the count runs again from there: A 111 -> 011 -> 001 -> 100 ends that
+* slot's A cycle, then slots Z and W run, so the terminal edge comes E = 9 + 2 n4 + n0 ring edges after
+* the release (9 to 12): (E - 1) to E ring periods, 2.22 to 3.08 ns of the 4 ns reference period as the
+* ring's phase falls, and the window opens half a ring period before it (plus about 40 ps to the legs), so
+* both fall in the reference's low half (2 to 4 ns after the edge that restart fell after) for a ring up
+* to about 9 % fast (N = 18, the least margin: 190 ps at the nominal rate, 204 to 318 ps in the restart
+* bench; 65 ps with the ring 6.5 % fast at ss) or 25 % slow of N times the reference. The window then
+* opens with the reference leg low (no edge at op), the ring stops at its Nth edge, and the next reference
+* edge restarts the ring through the mux (its latch hands back); the count is then at the start of slot X,
+* exactly as after a realigned Nth edge. No reference input is needed: the restart's timing comes from
+* restart's own fall (the logic's register, just after the reference edge) and the count.
 *
 * Trades for the budget, acceptable for a first cut: no keepers on the flops (each is rewritten within
 * a few ring periods, B's within two A cycles, about 2 ns at most) and the operating point is defined by

@@ -1,6 +1,6 @@
 # Restart: `sel` held on the reference does not hold the ring
 
-**Tried.** The restart as the interfaces first wrote it: while `restart` is high the divider holds its
+**Tried.** The restart as the block interfaces first wrote it: while `restart` is high the divider holds its
 count clear and `sel` on the reference, so that the ring stops at the multiplexer and starts from the
 next reference edge. Before building it into the divider, `sel` was driven by an ideal line in a deck of
 the transistor ring, multiplexer and bias cell (typical corner, band 4, vctl 0.459 V, a 3.0 GHz ring; the
@@ -15,7 +15,7 @@ before and 166 ps after edge 1, 53 ps before and 263 ps after edge 2) while `sel
 came from the switch, not from a reference edge, and no later reference edge restarted it.
 
 **Cause.** The multiplexer's hand-back latch (set when op and fp are both high, cleared only while `sel` is
-low; doc/failures, rmux-early-reference) returns the legs to the ring at the first moment both are high:
+low; failure note "Multiplexer: an early reference shortens the ring leg's high phase under the window") returns the legs to the ring at the first moment both are high:
 within a ring half-period when `sel` rises with the reference high, at the first reference edge otherwise.
 With `sel` held high it stays set, so the ring runs free for the rest of the hold and no later reference
 edge (the one after `restart` falls) can restart it. A `sel` held high can start the ring from a
