@@ -12,8 +12,10 @@
 * periods (a1a2a3: 100 010 001 / 100 110 011 001 / 100 110 111 011 001), a1' = not g,
 * g = a2 (a3 + m + w) + m a1: m = 1 gives 3 periods, m = w = 0 gives 5, w = 1 gives 4. B: two ripple
 * toggle flops, the first clocked when a3 falls (A's cycle end): four slots X Y Z W, whose literal
-* mb = not m (four transmission gates from the n ports: n4, n4, n1, n0) sets A's length to
-* 3 + 2 n4, 3 + 2 n4, 3 + 2 n1 and 3 + n0 (w = 1 in slot W), so that four A cycles are N ring periods.
+* mb = not m (four transmission gates from the n ports: n4, n1, n4, n0) sets A's length to
+* 3 + 2 n4, 3 + 2 n1, 3 + 2 n4 and 3 + n0 (w = 1 in slot W), so that four A cycles are N ring periods.
+* (Y takes n1 and Z n4, not the other way round, so that the count held in slot Y by a restart is
+* E = 3 + Z + W = 9 + 2 n4 + n0 ring edges from its terminal edge at every N: see Restart.)
 * The terminal period (the one that ends on the Nth rising edge) is A in 001 in slot W. From any state
 * the count is in this cycle after at most 18 ring edges. No binary count exists: the nodes named
 * s0..s4 are the flop outputs s0 = a2, s1 = B's second bit, s2 = not a1, s3 = not a3, s4 = B's first
@@ -22,20 +24,47 @@
 *
 * Window (interface conventions, section The select window): xb (low = open) is pulled down through a
 * five-high stack while ckn is high (the ring leg low) in the terminal period: it opens on the ring
-* leg's falling edge before the Nth rising edge. It closes when slot W ends: s4 rises two flop delays
-* after the Nth edge (A3, then B's first flop) and s4b pulls xb up, so the closing tracks the flops.
-* w = not xb; fb = rr and w (rises with the Nth edge, falls when the window closes); sel = not xb,
-* its pull-up taken from rl_en, so that rl_en = 0 holds sel at 0 with no gate of its own.
-* At N = 18 (4.5 GHz) the window at the multiplexer's legs, ff / tt / ss: opens 76 / 74 / 68 ps before the
-* Nth edge, shut 62 / 76 / 97 ps after it, free of the ring leg 45 / 30 / 7 ps before its next falling edge.
-* The counter and cnt count right to at least 12 GHz at every corner (div bench).
+* leg's falling edge before the Nth rising edge. It closes once slot W has ended (s4 rises two flop
+* delays after the Nth edge: A3, then B's first flop) AND the ring leg has fallen again (ck low): xb's
+* pull-up is s4b in series with ck. The multiplexer has by then handed back to the ring by itself (its
+* latch, set by op and fp), so sel's later fall changes nothing at the legs; but a ring that reached its
+* Nth edge before the reference stays held at the mux (the reference leg low, fp high: no further edge,
+* ck stays high) with the window open until the reference edge restarts it. That is the restart below.
+* w = not xb; fb = rr and w (rises with the Nth edge, falls with rr, the window being open through rr's
+* high phase, as in the detector's copy whose window is held open); sel = not xb, its pull-up taken from
+* rl_en, so that rl_en = 0 holds sel at 0 with no gate of its own.
+* At N = 16 (4 GHz) the window at the multiplexer's legs, tt / ss / ff: opens 88 / 82 / 90 ps before the
+* Nth edge, after the ring leg's fall by 31 / 35 / 30 ps; shut 168 / 182 / 161 ps after it (with the ring
+* leg's fall, in the div bench's clock that does not wait). The counter and cnt count right to at least
+* 16 / 12.6 / 16 GHz (div bench; its search ends at 16 GHz): with X and Z on n4, B's second bit (s1, a
+* ripple flop later than s4) only picks between n1 and n0 while s4 is low, off the literal's critical path.
+*
+* Restart (Sasra block interfaces, the `restart` line; second review of the plan, case 2): while restart
+* is high, A1's stage-1 node is held low (g = 0, a1 = 1 at every ring edge), so A fills with ones within
+* three ring edges and stays at 111 (a3 = 1: s3 low, so B's clock stops and its flops no longer drive
+* their outputs); s4 and s1 are held low: B in slot Y (s4 low also stops B's second flop), held for as
+* long as restart is. The ring runs free meanwhile (rl_en is 0 in the logic's restart). When restart falls
+* (just after a reference edge) the count runs again from there: A 111 -> 011 -> 001 -> 100 ends that
+* slot's A cycle, then slots Z and W run, so the terminal edge comes E = 9 + 2 n4 + n0 ring edges after
+* the release (9 to 12): (E - 1) to E ring periods, 2.22 to 3.08 ns of the 4 ns reference period as the
+* ring's phase falls, and the window opens half a ring period before it (plus about 40 ps to the legs), so
+* both fall in the reference's low half (2 to 4 ns after the edge that restart fell after) for a ring up
+* to about 9 % fast (N = 18, the least margin: 190 ps at the nominal rate, 204 to 318 ps in the restart
+* bench; 65 ps with the ring 6.5 % fast at ss) or 25 % slow of N times the reference. The window then
+* opens with the reference leg low (no edge at op), the ring stops at its Nth edge, and the next reference
+* edge restarts the ring through the mux (its latch hands back); the count is then at the start of slot X,
+* exactly as after a realigned Nth edge. No reference input is needed: the restart's timing comes from
+* restart's own fall (the logic's register, just after the reference edge) and the count.
 *
 * Trades for the budget, acceptable for a first cut: no keepers on the flops (each is rewritten within
 * a few ring periods, B's within two A cycles, about 2 ns at most) and the operating point is defined by
 * 1 Gohm bleed resistors on the dynamic nodes instead; no clock buffer (the balancing inverter drives
-* the clocks); the closing delay is that of two flops, not a matched delay, so the window spreads with
-* the gates over the corners (about 1.6:1), as in the first version; sel's pull-up draws from rl_en.
-.subckt divider vdd vss ckp ckn n0 n1 n2 n3 n4 rl_en sel fb cnt
+* the clocks); the opening's lead is that of the stack, not a matched delay, so it spreads with the
+* gates over the corners; sel's pull-up draws from rl_en.
+* Restart: four devices (three NMOS gated by restart, one PMOS in the closing), 121 in all, one over
+* the block's budget of 120. Holding every forced node low, each while its own flop does not drive it,
+* keeps the restart free of contention except at A1's stage-1 node, a ring half-period at a time.
+.subckt divider vdd vss ckp ckn n0 n1 n2 n3 n4 rl_en sel fb cnt restart
 * ---- input: copy of the mux's ring rail p (see the multiplexer's header), select held on the ring
 NIpfl_p1 vdd vss xr_af vdd pmos_lvt nfin=4 l=21n         $ ring leg enable PMOS, held on (gate vss); 4 fins as in the mux
 NIpfl_p2 xr ckp xr_af vdd pmos_lvt nfin=4 l=21n          $ ring leg input PMOS, at the shared node; 4 fins as in the mux
@@ -124,15 +153,15 @@ Ns4i_p s4b s4 vdd vdd pmos_lvt nfin=1 l=21n              $ complement for the tr
 Ns4i_n s4b s4 vss vss nmos_lvt nfin=1 l=21n              $ as the PMOS
 Ns1i_p s1b s1 vdd vdd pmos_lvt nfin=1 l=21n              $ complement for the gates and A1's network
 Ns1i_n s1b s1 vss vss nmos_lvt nfin=1 l=21n              $ as the PMOS
-* slot literal mb: X (s4 s1 = 1 0) and Y (0 0): n4; Z (1 1): n1; W (0 1): n0 (static ports, one fin each)
-Ntg1_n my s4 n1 vss nmos_lvt nfin=1 l=21n                $ my = n1 when s4
-Ntg1_p my s4b n1 vdd pmos_lvt nfin=1 l=21n               $ as above
-Ntg2_n my s4b n0 vss nmos_lvt nfin=1 l=21n               $ my = n0 when not s4
-Ntg2_p my s4 n0 vdd pmos_lvt nfin=1 l=21n                $ as above
-Ntg3_n mb s1 my vss nmos_lvt nfin=1 l=21n                $ mb = my when s1
-Ntg3_p mb s1b my vdd pmos_lvt nfin=1 l=21n               $ as above
-Ntg4_n mb s1b n4 vss nmos_lvt nfin=1 l=21n               $ mb = n4 when not s1
-Ntg4_p mb s1 n4 vdd pmos_lvt nfin=1 l=21n                $ as above
+* slot literal mb: X (s4 s1 = 1 0) and Z (1 1): n4; Y (0 0): n1; W (0 1): n0 (static ports, one fin each)
+Ntg1_n my s1 n0 vss nmos_lvt nfin=1 l=21n                $ my = n0 when s1
+Ntg1_p my s1b n0 vdd pmos_lvt nfin=1 l=21n               $ as above
+Ntg2_n my s1b n1 vss nmos_lvt nfin=1 l=21n               $ my = n1 when not s1
+Ntg2_p my s1 n1 vdd pmos_lvt nfin=1 l=21n                $ as above
+Ntg3_n mb s4b my vss nmos_lvt nfin=1 l=21n               $ mb = my when not s4
+Ntg3_p mb s4 my vdd pmos_lvt nfin=1 l=21n                $ as above
+Ntg4_n mb s4 n4 vss nmos_lvt nfin=1 l=21n                $ mb = n4 when s4
+Ntg4_p mb s4b n4 vdd pmos_lvt nfin=1 l=21n               $ as above
 * ---- window latch xb (low = open), w, closing, sel
 * xb falls through the set stack while ckn is high in the terminal period: A in 001 (s2 = not a1,
 * s0b = not a2) and slot W (s4b, s1).
@@ -141,12 +170,17 @@ Nwx_n2 wx_m1 s0b wx_m2 vss nmos_lvt nfin=3 l=21n         $ not a2
 Nwx_n3 wx_m2 s2 wx_m3 vss nmos_lvt nfin=3 l=21n          $ not a1
 Nwx_n4 wx_m3 s4b wx_m4 vss nmos_lvt nfin=3 l=21n         $ slot W: B's first bit low
 Nwx_n5 wx_m4 s1 vss vss nmos_lvt nfin=3 l=21n            $ slot W: B's second bit high
-Nwx_pc xb s4b vdd vdd pmos_lvt nfin=1 l=21n              $ closes: slot W ends (s4 rises, s4b falls) two flop delays and an inverter after the Nth edge; holds xb high through slots X and Z
+Nwx_pk wx_c ck vdd vdd pmos_lvt nfin=2 l=21n            $ closing only while ck is low (the ring leg fallen after the Nth edge): a ring held at the mux keeps its window; 2 fins, nearest vdd so the pair's middle node is charged, not floating, between windows
+Nwx_pc xb s4b wx_c vdd pmos_lvt nfin=1 l=21n             $ closes: slot W has ended (s4 rises, s4b falls, two flop delays after the Nth edge) and ck is low; holds xb high at every ring low phase of slots X and Z
 Nwk_p xb w vdd vdd pmos_lvt nfin=1 l=42n                $ weak half keeper: holds xb high between windows against the set stack's charge sharing; the stack overpowers it
 Nwi_p w xb vdd vdd pmos_lvt nfin=2 l=21n                 $ w = not xb, the fb gate's window input
 Nwi_n w xb vss vss nmos_lvt nfin=2 l=21n                 $ as the PMOS
 Nsel_p sel xb rl_en vdd pmos_lvt nfin=4 l=21n            $ sel = not xb, pulled up from rl_en: with rl_en at 0 sel is only ever pulled down
 Nsel_n sel xb vss vss nmos_lvt nfin=2 l=21n              $ as above; 4/2 fins drive the mux's 4-fin select inverter
+* ---- restart: the count held clear (A = 111, B in slot Y) while restart is high
+Nrs_a fa1_a restart vss vss nmos_lvt nfin=2 l=21n        $ g = 0, a1 = 1 at every ring edge: A fills with ones; 2 fins overpower the clocked pull-up (two 2-fin PMOS in series) within the ring's low half
+Nrs_s4 s4 restart vss vss nmos_lvt nfin=1 l=21n          $ s4 = 0 while B's clock (s3) is stopped: one fin, s4 floats then
+Nrs_s1 s1 restart vss vss nmos_lvt nfin=1 l=21n          $ s1 = 0 while B's clock (s4) is stopped; one fin, s1 floats then
 * ---- cnt = ring / 4: toggle t1 on ck (shared foot), toggle on t1 whose output is the port
 Nft1_p1 ft1_u t1 vdd vdd pmos_lvt nfin=1 l=21n           $ toggle: D = own output
 Nft1_p2 ft1_a ck ft1_u vdd pmos_lvt nfin=1 l=21n         $ stage 1 clock
@@ -257,4 +291,5 @@ C62 xr_af vss {cw_divider}
 C63 xr_ar vss {cw_divider}
 C64 xr_bf vss {cw_divider}
 C65 xr_br vss {cw_divider}
+C66 wx_c vss {cw_divider}
 .ends divider
