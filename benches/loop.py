@@ -88,7 +88,7 @@ FRAC_BITS = 9                # integrator: 5 integer + 9 fraction bits
 
 def controls(code, band, n, rl_en, t_on=None):
     """Sources for the mdll's logic-side inputs while the logic is not in the deck (open-loop runs)."""
-    lines = [f"Vrl rl_en 0 {{vdd*{int(rl_en)}}}", "Vfast fast 0 0"]
+    lines = [f"Vrl rl_en 0 {{vdd*{int(rl_en)}}}", "Vfast fast 0 0", "Vrestart restart 0 0"]
     lines += [f"Vn{k} n{k} 0 {{vdd*{(n >> k) & 1}}}" for k in range(5)]
     lines += [f"Vt{i} t{i} 0 {{vdd*{int(code > i)}}}" for i in range(31)]
     lines += [f"Vb{k} b{k} 0 {{vdd*{int(k <= 15 - band)}}}" for k in range(1, 16)]
@@ -98,7 +98,7 @@ def controls(code, band, n, rl_en, t_on=None):
 def mdll_instance():
     t = " ".join(f"t{i}" for i in range(31))
     b = " ".join(f"b{k}" for k in range(1, 16))
-    return (f"xmdll vdd 0 xin clk early cnt out rl_en n0 n1 n2 n3 n4 fast\n+ {t}\n+ {b} mdll\n"
+    return (f"xmdll vdd 0 xin clk early cnt out rl_en n0 n1 n2 n3 n4 fast restart\n+ {t}\n+ {b} mdll\n"
             "* the logic's inputs: its clock tree, the capture flop and the counter's first stage\n"
             "Cclk clk 0 2f\nCearly early 0 0.5f\nCcnt cnt 0 0.5f")
 
@@ -245,7 +245,7 @@ def reset_levels(code, band, n):
     levels = {f"t{i}": int(code > i) for i in range(31)}
     levels.update({f"b{k}": int(k <= 15 - band) for k in range(1, 16)})
     levels.update({f"n{k}": (n >> k) & 1 for k in range(5)})
-    levels.update({"rl_en": 0, "fast": 0})
+    levels.update({"rl_en": 0, "fast": 0, "restart": 0})
     return levels
 
 
@@ -261,8 +261,8 @@ def logic_block(lib, preload, band, n, t_on, gains):
     """The loop logic (sasra_ctrl through its d_cosim wrapper, preset start): one input and one output vector,
     most significant bit first. Every line it drives into the blocks passes a B-source that gives the reset
     value while `hand` is high (the operating point and the first HANDOVER_PS), then the bridge's output
-    (review DR-11). The lines that no block takes yet (restart, hop) and the status stay digital and are
-    recorded by eprvcd."""
+    (review DR-11). The line that no block takes yet (hop) and the status stay digital and are
+    recorded by eprvcd. restart reaches the divider (0 throughout the preset start)."""
     def level(bit):
         return "hi" if bit else "lo"
 
@@ -279,7 +279,7 @@ def logic_block(lib, preload, band, n, t_on, gains):
     dout += [f"st{k}" for k in range(3)] + [f"bd{k}" for k in range(4)] + ["n_bad"]
     digital_in = [f"d_{name}{k}" for k, name in enumerate(din)]
     digital_out = [f"q_{name}" for name in dout]
-    driven = [name for name in dout[:53] if name[0] in "tbn" or name in ("rl_en", "fast")]
+    driven = [name for name in dout[:53] if name[0] in "tbn" or name in ("rl_en", "fast")] + ["restart"]
     reset = reset_levels(int(np.floor(preload / 2 ** FRAC_BITS + 0.5)), band, n)
     msb_first = lambda names: " ".join(reversed(names))  # noqa: E731
     edge = 10e-12

@@ -2,8 +2,9 @@
 * Included by the decks that need the whole loop, never listed as a cell: the leaves come from the
 * sign-off netlist ($SIGNOFF_NETLIST) or, in the fast bench, from their behavioural stand-ins.
 * Ports: supplies; the reference input; the logic's clock, decision and count; the fabric clock; then the
-* logic's controls (realignment, N, the DAC's one-shot, DAC thermometer t0..t30, band loads b1..b15).
-.subckt mdll vdd vss xin clk early cnt out rl_en n0 n1 n2 n3 n4 fast
+* logic's controls (realignment, N, the DAC's one-shot, the divider's restart, DAC thermometer t0..t30,
+* band loads b1..b15).
+.subckt mdll vdd vss xin clk early cnt out rl_en n0 n1 n2 n3 n4 fast restart
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28
 + t29 t30
 + b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15
@@ -14,8 +15,9 @@ xbbpd vdd vss dp fb early bbpd
 * Ring and realignment mux: ring op/on -> mux fp/fn -> mux op/on -> ring ip/in (the ring inverts once).
 xrmux vdd vss sel rp rn rop ron mop mon rmux
 xring vdd vss vctl vfix b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15 mop mon rop ron ring
-* Divider on the ring leg: the select window, the detector's fb and the logic's count.
-xdiv vdd vss rop ron n0 n1 n2 n3 n4 rl_en sel fb cnt divider
+* Divider on the ring leg: the select window, the detector's fb and the logic's count; restart holds its
+* count so that the ring restarts from a reference edge (second review, case 2).
+xdiv vdd vss rop ron n0 n1 n2 n3 n4 rl_en sel fb cnt restart divider
 * Fine control: bias current into the DAC, the DAC's two-pole RC output to the ring.
 xbias vdd vss ibd vfix bias
 xdac vdd vss t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25

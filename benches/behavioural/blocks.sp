@@ -62,12 +62,12 @@ Cp op vss 1f
 Cn on vss 1f
 .ends rmux
 
-* Divider: XSPICE digital parts (one d_cosim a simulation is all ngspice takes, and the logic has it).
+* Divider (restart is not modelled: the fast bench never raises it): XSPICE digital parts (one d_cosim a simulation is all ngspice takes, and the logic has it).
 * The count of falling ring edges (N, written in by the bench as @NDIV@) is high for the one cycle from the
 * falling edge before the Nth rising edge to the falling edge after it; the window W is that, less the time
 * after the ring leg, delayed by 60 ps, has risen: it closes 60 ps after the Nth rising edge (review DR-8).
 * fb is the ring leg gated by W, made in analog so that its edge is the ring's; cnt is the ring over 4.
-.subckt divider vdd vss ckp ckn n0 n1 n2 n3 n4 rl_en sel fb cnt
+.subckt divider vdd vss ckp ckn n0 n1 n2 n3 n4 rl_en sel fb cnt restart
 adv_in [ckp ckn rl_en] [dck dckn drl] dv_adc
 adv_cnt dckn dnth dv_nth
 adv_dly dck dckd dv_dly

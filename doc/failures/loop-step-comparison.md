@@ -1,0 +1,17 @@
+# The 2 ps step's first comparison with a 1 ps run missed by 0.28 ps
+
+**Tried:** the loop deck at a 2 ps largest step instead of 1 ps (review DR-12: the whole deck costs 0.61 of
+the time at 2 ps), allowed only where one recorded comparison at typical shows the realigned-cycle figure
+within 0.3 ps of the 1 ps run. `loop` at typical, N = 16, in copies of the tree on the blocks of that time
+(refbuf of 86 MOS, the loop wrapper sasra_loop_cosim, tracking gains 2 and 14 unscaled), run at 2 ps and at
+1 ps side by side.
+**Seen:** both locked (counts 16, both decision signs, in band, steady). 2 ps: lock code 15.951, rl_err_noskew
+11.74 ps, |delta| max 9.33 ps, 39.3 minutes. 1 ps: lock code 16.005, rl_err_noskew 12.32 ps, |delta| max
+9.87 ps, 58.5 minutes (a loaded machine). The figures differ by 0.58 ps, over the 0.3 ps allowed.
+**Cause:** not the step's error on one cycle: the ring at 2 ps runs 0.04 % fast (kit notes), so each run finds
+its own lock code (0.054 code apart), and from there the bang-bang loop's limit cycle, a deterministic but
+sensitive trajectory of decisions near zero, takes its own path; the largest of 40 realigned cycles follows
+the limit cycle's peak (|delta| max 9.3 against 9.9 ps).
+**Fix (under way):** the comparison is repeated on the loop as it now stands (the whole logic, the tracking
+gains normalised by the measured gain, which shrink the limit cycle); until a comparison meets 0.3 ps the
+sign-off runs the loop at 1 ps.
