@@ -38,7 +38,7 @@ All logic-level signals are full-swing CMOS, 0 to `vdd`. A control bit is "on" a
 | `fast` (logic -> dac) | a rising edge starts the DAC's own one-shot (a fraction of a reference cycle) that bypasses both series resistors. |
 | `n0 .. n4` (logic -> divider) | N = 12..18 in binary, `n0` the least significant bit; static while realigning. |
 | `rl_en` (logic -> divider) | `vdd`: realignment on (`sel` follows the window); 0: `sel` held at 0 and the ring runs free. `fb` is made in both cases. |
-| `fb` (divider -> bbpd `d`) | the ring leg's Nth rising edge, through a replica of the mux's ring leg and the divider's gate: a pulse that rises with the Nth ring edge and falls when the window closes. |
+| `fb` (divider -> bbpd `d`) | the ring leg's Nth rising edge, through a replica of the mux's ring leg and the divider's gate: a pulse that rises with the Nth ring edge and falls with the ring leg (half a period). The select window closes once slot W has ended and the ring leg has fallen after its Nth edge, so a ring that reaches its Nth edge before the reference waits at the mux for it. Slot literals: X and Z take n4, Y takes n1, W takes n0. |
 | `early` (bbpd -> logic) | `vdd` when `fb` was already high at `ck`'s rising edge: the ring's Nth edge came first, the ring is fast, the code must fall. Settled within about 100 ps of the reference edge and held until the next one. |
 | `cnt` (divider -> logic) | the ring clock divided by 4, full swing, for the frequency counter. |
 | `out` (outbuf -> clock spine) | the fabric clock, into 30 fF of spine load placed by the level above. |
@@ -126,7 +126,7 @@ New lines to the blocks, besides `t0..t30`, `t1..t15`, `rl_en`, `n0..n4` and `fa
 | Line | Meaning |
 |---|---|
 | `cnt` (divider -> logic) | counted in a 5-bit Gray register clocked by `cnt` (up to 8.2 GHz / 4 = 2.05 GHz; second review, case 1); the reference domain samples it through two flops. The flow must bound the skew among the five bits below one `cnt` period (488 ps). |
-| `restart` (logic -> divider) | 1: hold the divider's count clear and `sel` on the reference, so that the ring starts from the next reference edge when it falls (step 1, entering acquisition, a new N). The divider has no such input yet (second review, case 2). A new N reaches `n0..n4` one edge after `restart` rises and `restart` stays up at least two more edges. |
+| `restart` (logic -> divider) | 1: hold the divider's count clear (A = 111, slot Y) while the ring runs free (`rl_en` 0); `sel` is not held (a run showed the mux's hand-back latch returning to the ring within half a period: doc/failures, restart-sel-held-on-reference). It falls just after a rising reference edge, with `rl_en` rising at the same edge; the count's first terminal edge comes 9 + 2·n4 + n0 ring edges later, in the reference's low half; the ring stops at its Nth edge and waits at the mux, and the next reference edge restarts it with the count in step (step 1, entering acquisition, a new N; second review, case 2; `restart` bench at every corner, N = 12 and 18). The ring must be within about 9 % fast or 25 % slow of N × 250 MHz. A new N reaches `n0..n4` one edge after `restart` rises and `restart` stays up at least two more edges. |
 | `fast` (logic -> dac) | one reference cycle high on each search trial, on entering acquisition, on a new N and on the hop edge. |
 | `hop` (logic -> band drivers) | high for the hop cycle; the band line that moved at that edge is a hop's. |
 
