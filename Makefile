@@ -9,12 +9,13 @@ N ?= 16
 CORNER ?= tt_0p70v_25c
 export TMPDIR := /tmp
 
-.PHONY: help deps lock fast ring test signoff check-args rtl-test py-test
+.PHONY: help deps lock fast ring model test signoff check-args rtl-test py-test
 
 help:
 	@echo "make lock   [N=12..18] [CORNER=name]  the transistor loop (typical, N = 16 by default): figures and lock PNG"
 	@echo "make fast   [N=12..18]                the same loop on behavioural blocks with the real logic"
 	@echo "make ring   [CORNER=name]             ring tuning at 0 and 100 C: range, band overlap, tuning PNG at typical"
+	@echo "make model  [N=12..18] [CORNER=name]  the phase-domain model and jitter budget (typical, N = 16 by default): figures and phase-noise PNG"
 	@echo "make test                             the project's tests (what .ci/run calls)"
 	@echo "make signoff                          the whole sign-off: signoff run $(CONFIG)"
 	@echo "corners: $(CORNERS)"
@@ -43,6 +44,12 @@ ring: check-args
 	@csv=$$(ls -t build/signoff/sasra.sim.ring/spec/ring/$(CORNER)*/*.csv 2>/dev/null | head -1); \
 	  test -n "$$csv" || { echo "make: the ring bench wrote no table" >&2; exit 1; }; \
 	  if [ "$(CORNER)" = tt_0p70v_25c ]; then python3 benches/plot_ring.py build/signoff/sasra.sim.ring/spec/ring doc/plots/ring_tuning_tt.png; fi
+
+model: check-args
+	signoff sim $(CONFIG) model --corner $(CORNER) --at ndiv=$(N)
+	@png=$$(ls -t build/signoff/sasra.sim.model/spec/model/*/phase_noise.png 2>/dev/null | head -1); \
+	  test -n "$$png" || { echo "make: the model bench wrote no phase-noise plot" >&2; exit 1; }; \
+	  cp "$$png" doc/plots/phase_noise_$(CORNER)_n$(N).png && echo "phase noise: doc/plots/phase_noise_$(CORNER)_n$(N).png"
 
 rtl-test:
 	@out=$$(bash tb/run.sh) || { echo "make: the RTL bench did not run" >&2; exit 1; }; \

@@ -1,0 +1,1 @@
+"""Sasra phase-domain model and jitter budget (Sasra architecture, Model and budget)."""

@@ -1,0 +1,126 @@
+"""The phase-domain model of the Sasra loop as an ngspice deck (Sasra architecture, Model and budget).
+
+One reference cycle, one realignment: the deck is stepped by the reference clock, and every element stands
+for one term of the loop's equations.
+
+  ring      d(delta)/dt = 1 - f(vctl, band, T)/(N fref) + w        (model/ring_phase.va, OpenVAF)
+            delta is the ring's Nth edge less the reference edge, in ps; w the ring's frequency noise.
+  realign   a switch across delta's node closes for RL_PULSE just after each reference edge, while the
+            logic's rl_en is on: delta restarts from 0 (full realignment).
+  detector  early = [delta + n_det < offset], sampled on the reference edge (before the reset), by a
+            comparator whose input changes over the fitted window; n_det the detector's own noise.
+  logic     the loop's RTL through d_cosim (model/logic.py): capture on the falling edge, PI filter,
+            modulator and decoders; its thermometer and band lines drive the blocks below.
+  DAC       vo = law(code), the 32 static levels of the DAC block (one .op a code), code = lines at 1;
+            then the two RC poles as R1 C1 and R2 C2 with a unity buffer between them, so that each pole is
+            the fitted one; the one-shot (XSPICE oneshot, the fitted width) closes a switch across each
+            resistor after a rising edge of fast.
+  band      band = 15 - (band lines at 1), into the ring's law.
+  T         the junction temperature, a source in degrees C (1 V a degree): a ramp is a PWL.
+
+Figures come from the run's records: delta before each reset (wrdata) and the logic's integrator and
+decision (eprvcd).
+"""
+
+TREF = 4e-9            # 250 MHz reference
+T0 = 1e-9              # the first reference edge
+RL_DELAY = 20e-12      # the reset pulse starts this long after the reference edge (the detector has sampled)
+RL_PULSE = 100e-12     # and lasts this long (1 ohm on 1 pF: delta is 0 within a few ps)
+SAMPLE_BEFORE = 1e-12  # delta is read this long before each reference edge
+MAX_STEP = 50e-12      # largest time step: 80 points a reference cycle
+
+
+def _sum(nodes):
+    return " + ".join(f"v({n})" for n in nodes)
+
+
+def model_deck(fit, osdi, logic_lines, n, temp, cycles, ring_sigma_ps=0.0, det_sigma_ps=0.0, seed=1,
+               lines_of=None, temp_pwl=None, record="model"):
+    """The whole model deck as text.
+
+    fit: the corner's fit (model/fit.py's dict). osdi: the compiled ring_phase. logic_lines: model/logic.py's
+    instance text, lines_of its MODEL_LINES. ring_sigma_ps: the ring's per-cycle random error (rms, ps) as white frequency noise;
+    det_sigma_ps: the detector's input noise (rms, ps), one draw a reference cycle. temp_pwl: optional list of
+    (time, degrees C) pairs in place of the constant temp."""
+    r = fit["ring"]
+    d = fit["dac"]
+    det = fit["detector"]
+    # the logic's lines that the blocks take (model/logic.py, MODEL_LINES), as digital nodes d_<line>
+    band_lines = [f"d_{x}" for x in lines_of["band"]]
+    dac_lines = [f"d_{x}" for x in lines_of["dac"]]
+    rl_line, fast_line = f"d_{lines_of['rl_en']}", f"d_{lines_of['fast']}"
+    observe = [f"d_{lines_of['decision']}"] + [f"d_{x}" for x in lines_of["integrator"] + lines_of["code"]]
+    t_stop = T0 + cycles * TREF + 0.5e-9
+    ftgt = n / TREF
+    # white frequency noise as a PWL of one value a step TS: over Tref its integral has rms sigma when the
+    # per-step value (ps a ns) has rms sigma / sqrt(Tref * TS) (TS and Tref in ns)
+    ts = 0.5e-9
+    nz_sigma = ring_sigma_ps / ((TREF * 1e9) * (ts * 1e9)) ** 0.5
+    a_dac = [f"a_{x[2:]}" for x in dac_lines]
+    a_band = [f"a_{x[2:]}" for x in band_lines]
+    law = " ".join(f"{c} {v:.7g}" for c, v in enumerate(d["law_v"]))
+    temp_src = (f"Vtemp temp 0 {temp:g}" if not temp_pwl else
+                "Vtemp temp 0 pwl(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in temp_pwl) + ")")
+    lines = [
+        f"* Sasra phase-domain model at {fit['corner']}, N = {n}, {temp:g} C",
+        f'.control\npre_osdi {osdi}\n.endc',
+        f".options method=trap seed={seed}",
+        # ---- reference clock and realignment
+        f"Vref ref 0 pulse(0 1 {T0:.6e} 1e-12 1e-12 {TREF / 2 - 1e-12:.6e} {TREF:.6e})",
+        f"Vrlp rlp 0 pulse(0 1 {T0 + RL_DELAY:.6e} 1e-12 1e-12 {RL_PULSE:.6e} {TREF:.6e})",
+        "Am_ref [ref] [d_clk] m_adc",
+        f"Am_rl [{rl_line}] [a_rl_en] m_dac",
+        "Brl rlg 0 V = v(rlp) * v(a_rl_en)",
+        "Srl err 0 rlg 0 m_rlsw",
+        ".model m_rlsw sw(vt=0.5 vh=0.01 ron=1 roff=1e15)",
+        # ---- ring: per-cycle time error
+        "Nring vctl bandv temp nz err m_ring",
+        (f".model m_ring ring_phase ftgt={ftgt:.8e} vm={r['vm']:.6f} a0={r['a'][0]:.8e} a1={r['a'][1]:.8e} "
+         f"a2={r['a'][2]:.8e} b0c={r['b'][0]:.8e} b1={r['b'][1]:.8e} b2={r['b'][2]:.8e} band0={r['band']} "
+         f"rup={r['rup']:.8f} rdn={r['rdn']:.8f}"),
+        temp_src,
+        (f"Vnz nz 0 dc 0 trrandom(2 {ts:.3e} 0 {nz_sigma:.6g} 0)" if ring_sigma_ps > 0 else "Vnz nz 0 0"),
+        f"Am_band [{' '.join(band_lines)}] [{' '.join(a_band)}] m_dac",
+        f"Bband bandv 0 V = 15 - ({_sum(a_band)})",
+        # ---- detector: comparator over the window, sampled on the reference edge
+        (f"Vdn dnz 0 dc 0 trrandom(2 {TREF:.3e} {T0 - TREF / 2:.4e} {det_sigma_ps:.6g} 0)" if det_sigma_ps > 0
+         else "Vdn dnz 0 0"),
+        (f"Bcmp cmp 0 V = 0.5 * (1 - tanh((v(err) + v(dnz) - {det['offset_ps']:.6g}) / "
+         f"{max(det['window_ps'], 1e-3) / 2:.6g}))"),
+        "Am_cmp [cmp] [d_cmp] m_adc",
+        "Am_ff d_cmp d_clk d_zero d_zero d_early d_nearly m_dff",
+        # ---- DAC: static law, two poles, one-shot
+        f"Am_dac [{' '.join(dac_lines)}] [{' '.join(a_dac)}] m_dac",
+        f"Bcode code 0 V = {_sum(a_dac)}",
+        f"Bdac vo 0 V = pwl(v(code), {law.replace(' ', ', ')})",
+        f"R1 vo p1 {d['r1']:.6g}",
+        f"C1 p1 0 {d['c']:.6g}",
+        "Ebuf p1b 0 p1 0 1",
+        f"R2 p1b vctl {d['r2']:.6g}",
+        f"C2 vctl 0 {d['c']:.6g}",
+        "S1 vo p1 os 0 m_fastsw",
+        "S2 p1b vctl os 0 m_fastsw",
+        ".model m_fastsw sw(vt=0.5 vh=0.01 ron=10 roff=1e15)",
+        f"Am_fast [{fast_line}] [a_fast] m_dac",
+        "Vcntl cntl_os 0 0",
+        "Vclr clr_os 0 0",
+        "Am_os a_fast cntl_os clr_os os m_os",
+        (f".model m_os oneshot(cntl_array=[0 1] pw_array=[{d['oneshot_s']:.4e} {d['oneshot_s']:.4e}] clk_trig=0.5 "
+         "out_low=0 out_high=1 rise_time=1e-12 fall_time=1e-12 rise_delay=1e-12 fall_delay=1e-12)"),
+        # ---- bridges and flop: every delay set (XSPICE's default is 1 ns)
+        ".model m_adc adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1e-12 fall_delay=1e-12)",
+        ".model m_dac dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=10e-12 t_fall=10e-12)",
+        ".model m_dff d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)",
+        "Vm_zero m_zero 0 0",
+        "Am_zero [m_zero] [d_zero] m_adc",
+        logic_lines,
+        # ---- start: delta at 0, the DAC's poles at the preset's mean code
+        f".ic v(err)=0 v(p1)={fit['start_v']:.7g} v(p1b)={fit['start_v']:.7g} v(vctl)={fit['start_v']:.7g}",
+        ".control",
+        f"tran {MAX_STEP:.3e} {t_stop:.6e} 0 {MAX_STEP:.3e} uic",
+        f"wrdata {record}.dat v(err) v(vctl) v(ref) v(bandv) v(temp)",
+        f"eprvcd d_clk {' '.join(observe)} > {record}.vcd",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
