@@ -20,17 +20,19 @@ Figures:
   rj_ps           integrated random jitter, 10 kHz to 100 MHz, an estimate (budget.py's words)
   rl_err_ps       long-run realigned-cycle peak: max over the held cycles of |delta| (N-1)/N, noise-free run,
                   with the detector's fitted offset (not its 3-sigma mismatch offset: no mismatch runs here)
-  model_s_per_cycle, transistor_s_per_cycle, speedup
+  model_s_per_cycle, transistor_est_s_per_cycle, speedup
                   seconds of one core a reference cycle: the model's (its two runs), and the transistor loop's
-                  scaled from this bench's own ring runs by device count (the whole loop's MOS over the ring
-                  deck's), a benchmark figure
+                  estimated from this bench's own ring runs by device count (the whole loop's MOS over the ring
+                  deck's; every device costs the same at every point, kit notes), a benchmark figure; the loop
+                  deck itself, with its bridges and logic, measured about 80 s (kit notes: 20 s a ns)
   and the fit: lock_band, lock_code, k_pct_per_code, k_ps_per_code, temp_shift_pct (0 to 100 C at the lock
   code), band_up_pct, band_dn_pct, dac_step_mv, pole1_mhz, pole2_mhz, oneshot_ns, det_offset_ps,
   det_window_ps, det_hyst_ps, delta_rms_ps (noisy run), sigma_budget_ps (budget's own detector rms),
   rj_<source>_ps for each source.
 Not printed, because the present logic can't make them: lock_us (no start-up sequencer or band search in it)
 and ramp_err_ps, ramp_hops, ramp_lost (no drift tracking). They stand in signoff/pending.
-Run cost: about 12 minutes of one core (two ngspice processes at a time), mostly the ring's fit and ISF runs.
+Run cost: about 5 minutes of one core (3.3 minutes of wall time, two ngspice processes at a time) at typical,
+N = 16; mostly the ring's fit runs. The bench's child CPU is said on standard error at the end.
 """
 
 import concurrent.futures as cf
@@ -215,7 +217,7 @@ def main():
     sr.figure("det_window_ps", det["window_ps"])
     sr.figure("det_hyst_ps", det["hyst_ps"])
     sr.figure("model_s_per_cycle", model_rate)
-    sr.figure("transistor_s_per_cycle", tr_rate)
+    sr.figure("transistor_est_s_per_cycle", tr_rate)
     sr.figure("speedup", tr_rate / model_rate)
     sr.note(f"bench cost: {child_cpu() - cpu0:.0f} s of child CPU")
 
