@@ -45,11 +45,15 @@ ring: check-args
 	  test -n "$$csv" || { echo "make: the ring bench wrote no table" >&2; exit 1; }; \
 	  if [ "$(CORNER)" = tt_0p70v_25c ]; then python3 benches/plot_ring.py build/signoff/sasra.sim.ring/spec/ring doc/plots/ring_tuning_tt.png; fi
 
+# The model bench prints no lock_us or ramp figures yet (the present logic has no sequencer or drift
+# tracking), so signoff sim ends non-zero on those rows: the plot is still copied, then that status returned.
 model: check-args
-	signoff sim $(CONFIG) model --corner $(CORNER) --at ndiv=$(N)
-	@png=$$(ls -t build/signoff/sasra.sim.model/spec/model/*/phase_noise.png 2>/dev/null | head -1); \
+	@status=0; signoff sim $(CONFIG) model --corner $(CORNER) --at ndiv=$(N) || status=$$?; \
+	  png=$$(ls -t build/signoff/sasra.sim.model/spec/model/*/phase_noise.png 2>/dev/null | head -1); \
 	  test -n "$$png" || { echo "make: the model bench wrote no phase-noise plot" >&2; exit 1; }; \
-	  cp "$$png" doc/plots/phase_noise_$(CORNER)_n$(N).png && echo "phase noise: doc/plots/phase_noise_$(CORNER)_n$(N).png"
+	  cp "$$png" doc/plots/phase_noise_$(CORNER)_n$(N).png && echo "phase noise: doc/plots/phase_noise_$(CORNER)_n$(N).png"; \
+	  if [ $$status -ne 0 ]; then echo "make: signoff sim ended with status $$status: a row above is not met or not measured (signoff/pending says why)" >&2; fi; \
+	  exit $$status
 
 rtl-test:
 	@out=$$(bash tb/run.sh) || { echo "make: the RTL bench did not run" >&2; exit 1; }; \
