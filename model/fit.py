@@ -232,9 +232,19 @@ def ring_fit(vdd, n, temp, dac, vfix_probe=True):
     if vfix_probe:
         dv = 0.005
         cases = [(b0, vm, temp, dac["vfix"] + s * dv, g) for s in (-1, 1)]
-        fm, fp = _ring_runs("fit_ring_vfix", cases, vdd, "model fit: ring's vfix sensitivity")
+        # a corner between 0 and 100 C: band b0 at mid-code at the corner's own temperature (bias cell live, as in
+        # the fits), against the fit's linear interpolation
+        between = 0 < temp < 100
+        if between:
+            cases.append((b0, vm, temp, None, g))
+        found = _ring_runs("fit_ring_vfix", cases, vdd, "model fit: ring's vfix sensitivity")
+        fm, fp = found[:2]
         fit["kfix_per_v"] = (fp - fm) / (2 * dv) / c0
         sr.note(f"fit ring: vfix {dac['vfix'] * 1e3:.1f} mV +-5 mV: {fm / 1e9:.4f} / {fp / 1e9:.4f} GHz")
+        if between:
+            fit["temp_interp_err_pct"] = (c0 / found[2] - 1) * 100
+            sr.note(f"fit ring: band {b0} at code {MID} at {temp:g} C: {found[2] / 1e9:.4f} GHz run, "
+                    f"{c0 / 1e9:.4f} GHz by the 0 and 100 C fits")
     fit["simulated_ns"] = SIMULATED[0] - simulated0
     return fit
 
