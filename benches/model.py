@@ -28,8 +28,9 @@ Figures:
   and the fit: lock_band, lock_code, k_pct_per_code, k_ps_per_code, temp_shift_pct (0 to 100 C at the lock
   code), band_up_pct, band_dn_pct, dac_step_mv, pole1_mhz, pole2_mhz, oneshot_ns, det_offset_ps,
   det_window_ps, det_hyst_ps, delta_rms_ps (noisy run), sigma_budget_ps (budget's own detector rms),
-  rj_<source>_ps for each source; temp_interp_err_pct (a corner between 0 and 100 C: the ring at its own
-  temperature against the fit's interpolation); bench_cpu_s (the bench's ngspice and build processes).
+  rj_<source>_ps for each source; temp_bow_pct (the ring at 50 C against the line between 0 and 100 C);
+  temp_law_err_pct (a corner between 0 and 100 C: the temperature law against a run at the corner's own
+  temperature); bench_cpu_s (the bench's ngspice and build processes).
 Not printed, because the present logic can't make them: lock_us (no start-up sequencer or band search in it)
 and ramp_err_ps, ramp_hops, ramp_lost (no drift tracking). They stand in signoff/pending.
 Run cost: about 5 minutes of one core (3.3 minutes of wall time, two ngspice processes at a time) at typical,
@@ -207,7 +208,7 @@ def main():
     sr.figure("k_pct_per_code", k_code * 100)
     sr.figure("k_ps_per_code", k_code * deck.TREF * 1e12)
     t_lock = [ring["a"][0], ring["b"][0]]
-    sr.figure("temp_shift_pct", (t_lock[1] / t_lock[0] - 1) * 100)
+    sr.figure("temp_shift_pct", (t_lock[1] / t_lock[0] - 1) * 100)   # 0 to 100 C at the lock band, mid-code
     sr.figure("band_up_pct", (ring["rup"] - 1) * 100)
     sr.figure("band_dn_pct", (ring["rdn"] - 1) * 100)
     sr.figure("dac_step_mv", dac["step_v"] * 1e3)
@@ -220,8 +221,9 @@ def main():
     sr.figure("model_s_per_cycle", model_rate)
     sr.figure("transistor_est_s_per_cycle", tr_rate)
     sr.figure("speedup", tr_rate / model_rate)
-    if "temp_interp_err_pct" in ring:
-        sr.figure("temp_interp_err_pct", ring["temp_interp_err_pct"])
+    sr.figure("temp_bow_pct", ring["q_bow"] * 100)
+    if "temp_law_err_pct" in ring:
+        sr.figure("temp_law_err_pct", ring["temp_law_err_pct"])
     sr.figure("bench_cpu_s", child_cpu() - cpu0)
 
 

@@ -76,14 +76,14 @@ def model_deck(fit, osdi, logic_lines, n, temp, cycles, ring_sigma_ps=0.0, det_s
         # ---- ring: per-cycle time error
         "Nring vctl bandv temp nz err m_ring",
         (f".model m_ring ring_phase ftgt={ftgt:.8e} vm={r['vm']:.6f} a0={r['a'][0]:.8e} a1={r['a'][1]:.8e} "
-         f"a2={r['a'][2]:.8e} b0c={r['b'][0]:.8e} b1={r['b'][1]:.8e} b2={r['b'][2]:.8e} band0={r['band']} "
+         f"a2={r['a'][2]:.8e} b0c={r['b'][0]:.8e} b1={r['b'][1]:.8e} b2={r['b'][2]:.8e} q={r['q_bow']:.6e} band0={r['band']} "
          f"rup={r['rup']:.8f} rdn={r['rdn']:.8f}"),
         temp_src,
         (f"Vnz nz 0 dc 0 trrandom(2 {ts:.3e} 0 {nz_sigma:.6g} 0)" if ring_sigma_ps > 0 else "Vnz nz 0 0"),
         f"Am_band [{' '.join(band_lines)}] [{' '.join(a_band)}] m_dac",
         f"Bband bandv 0 V = 15 - ({_sum(a_band)})",
         # ---- detector: comparator over the window, sampled on the reference edge
-        (f"Vdn dnz 0 dc 0 trrandom(2 {TREF:.3e} {T0 - TREF / 2:.4e} {det_sigma_ps:.6g} 0)" if det_sigma_ps > 0
+        (f"Vdn dnz 0 dc 0 trrandom(2 {TREF:.3e} {T0 + TREF / 2:.4e} {det_sigma_ps:.6g} 0)" if det_sigma_ps > 0
          else "Vdn dnz 0 0"),
         (f"Bcmp cmp 0 V = 0.5 * (1 - tanh((v(err) + v(dnz) - {det['offset_ps']:.6g}) / "
          f"{max(det['window_ps'], 1e-3) / 2:.6g}))"),

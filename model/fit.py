@@ -9,7 +9,9 @@ The smallest decks that give each figure:
   ring      the ring, the realignment mux (passing the ring) and the bias cell, vctl from an ideal source at
             the DAC's levels: band 8 at mid-code at 0 and 100 C names the lock band b0 (nearest N fref at the
             corner's temperature); then at 0 and 100 C, band b0 at three codes (the gain per code and its bend)
-            and bands b0 - 1 and b0 + 1 at mid-code (the band steps). Each case runs SETTLE + COUNT cycles, as
+            and bands b0 - 1 and b0 + 1 at mid-code (the band steps); band b0 at mid-code at 50 C (the bow of
+            the temperature law) and, at a corner between 0 and 100 C, at its own temperature (a check); band
+            b0 at mid-code with vfix 5 mV either side of the bias cell's level (vfix's sensitivity). Each case runs SETTLE + COUNT cycles, as
             the ring bench does, at a 1 ps step.
   detector  the detector cell alone, ck and d from ideal edges of a ring stage's rise time, its catchers
             cleared and its latches holding a prior decision (early or late) from the operating point; a
@@ -229,22 +231,31 @@ def ring_fit(vdd, n, temp, dac, vfix_probe=True):
     fit["kv_per_v"] = c1 / c0                       # (1/f) df/dvctl at mid-code
     fit["k_per_code"] = c1 / c0 * dac["step_v"]     # relative frequency a code
     fit["f_mid"] = c0
+    # the temperature law's bow: band b0 at mid-code at 50 C (bias cell live, as in the fits) against the line
+    # between the 0 and 100 C fits gives q in f(v, T) = line(v, T) (1 + q T (100 - T) / 2500); a corner
+    # between 0 and 100 C also runs at its own temperature, a check of that law
+    cases = [(b0, vm, 50.0, None, g)]
+    between = 0 < temp < 100
+    if between:
+        cases.append((b0, vm, temp, None, g))
     if vfix_probe:
         dv = 0.005
-        cases = [(b0, vm, temp, dac["vfix"] + s * dv, g) for s in (-1, 1)]
-        # a corner between 0 and 100 C: band b0 at mid-code at the corner's own temperature (bias cell live, as in
-        # the fits), against the fit's linear interpolation
-        between = 0 < temp < 100
-        if between:
-            cases.append((b0, vm, temp, None, g))
-        found = _ring_runs("fit_ring_vfix", cases, vdd, "model fit: ring's vfix sensitivity")
-        fm, fp = found[:2]
-        fit["kfix_per_v"] = (fp - fm) / (2 * dv) / c0
+        cases += [(b0, vm, temp, dac["vfix"] + s * dv, g) for s in (-1, 1)]
+    found = _ring_runs("fit_ring_temp", cases, vdd, "model fit: ring at 50 C (and the corner's temperature), vfix")
+    line50 = 0.5 * (coef[0.0][0] + coef[100.0][0])
+    fit["q_bow"] = found[0] / line50 - 1
+    sr.note(f"fit ring: band {b0} at code {MID} at 50 C: {found[0] / 1e9:.4f} GHz run, {line50 / 1e9:.4f} GHz on the "
+            f"line between 0 and 100 C: bow {fit['q_bow'] * 100:+.3f} %")
+    bow = 1 + fit["q_bow"] * temp * (100 - temp) / 2500
+    if between:
+        fit["temp_law_err_pct"] = (c0 * bow / found[1] - 1) * 100
+        sr.note(f"fit ring: band {b0} at code {MID} at {temp:g} C: {found[1] / 1e9:.4f} GHz run, "
+                f"{c0 * bow / 1e9:.4f} GHz by the temperature law")
+    fit["f_mid"] = c0 * bow
+    if vfix_probe:
+        fm, fp = found[-2:]
+        fit["kfix_per_v"] = (fp - fm) / (2 * dv) / (c0 * bow)
         sr.note(f"fit ring: vfix {dac['vfix'] * 1e3:.1f} mV +-5 mV: {fm / 1e9:.4f} / {fp / 1e9:.4f} GHz")
-        if between:
-            fit["temp_interp_err_pct"] = (c0 / found[2] - 1) * 100
-            sr.note(f"fit ring: band {b0} at code {MID} at {temp:g} C: {found[2] / 1e9:.4f} GHz run, "
-                    f"{c0 / 1e9:.4f} GHz by the 0 and 100 C fits")
     fit["simulated_ns"] = SIMULATED[0] - simulated0
     return fit
 
@@ -257,7 +268,7 @@ def lock_code(fit, dac, n, temp):
     v = np.interp(codes, np.arange(32), law) - fit["vm"]
     f0 = fit["a"][0] + fit["a"][1] * v + fit["a"][2] * v * v
     f1 = fit["b"][0] + fit["b"][1] * v + fit["b"][2] * v * v
-    f = f0 + (f1 - f0) * temp / 100
+    f = (f0 + (f1 - f0) * temp / 100) * (1 + fit["q_bow"] * temp * (100 - temp) / 2500)
     if not (f[0] <= target <= f[-1]):
         return None
     return float(np.interp(target, f, codes))

@@ -16,7 +16,8 @@
 // The frequency law is the corner's fit (model/fit.py) from runs of the ring block:
 //   lock band b0, at 0 C:    f0(v) = a0 + a1 (v - vm) + a2 (v - vm)^2
 //                 at 100 C:  f1(v) = b0 + b1 (v - vm) + b2 (v - vm)^2
-//   f(v, T) = f0(v) + (f1(v) - f0(v)) T / 100            (temperature as the fitted frequency shift)
+//   f(v, T) = (f0(v) + (f1(v) - f0(v)) T / 100) (1 + q T (100 - T) / 2500)
+//                                                        (temperature as the fitted frequency shift; q from 50 C)
 //   band b:   times rup^(b - b0) above b0 and rdn^(b0 - b) below it (the measured steps to b0 +- 1, each
 //             taken as the ratio of every further step: the band plan's equal ratio steps)
 `include "disciplines.vams"
@@ -33,6 +34,7 @@ module ring_phase(vctl, band, temp, nz, err);
   parameter real b0c = 4e9;            // 100 C fit
   parameter real b1 = 0;
   parameter real b2 = 0;
+  parameter real q = 0;               // bow of the temperature law at 50 C
   parameter real band0 = 8;            // the band of the fit
   parameter real rup = 1.067;          // frequency ratio a band up
   parameter real rdn = 1.067;          // frequency ratio a band down
@@ -43,7 +45,7 @@ module ring_phase(vctl, band, temp, nz, err);
     v = V(vctl) - vm;
     f0 = a0 + a1 * v + a2 * v * v;
     f1 = b0c + b1 * v + b2 * v * v;
-    f = f0 + (f1 - f0) * V(temp) / 100.0;
+    f = (f0 + (f1 - f0) * V(temp) / 100.0) * (1.0 + q * V(temp) * (100.0 - V(temp)) / 2500.0);
     db = V(band) - band0;
     if (db >= 0)
       f = f * pow(rup, db);
