@@ -26,6 +26,7 @@ The smallest decks that give each figure:
 import concurrent.futures as cf
 import math
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -149,6 +150,7 @@ def _ring_runs(name, cases, vdd, title):
 
 
 SIMULATED = [0.0]           # ns of ring transient simulated so far (the bench's rate figure)
+_SIMULATED_LOCK = threading.Lock()
 
 
 def _ring_once(name, cases, vdd, title):
@@ -163,7 +165,8 @@ def _ring_once(name, cases, vdd, title):
             if vfix is not None:
                 lines += [f"alter Vfix dc = {vfix:.6f}"]
         stop = (SETTLE + COUNT + 2) / guess + 20e-12
-        SIMULATED[0] += stop * 1e9
+        with _SIMULATED_LOCK:
+            SIMULATED[0] += stop * 1e9
         lines += [f"option temp = {temp:g}", f"tran {STEP:.3g} {stop:.6e} 0 {STEP:.3g}",
                   f"wrdata {name}_{k}.txt v(op) v(on)", "destroy all"]
     lines.append(".endc")
@@ -238,10 +241,14 @@ def ring_fit(vdd, n, temp, dac, vfix_probe=True):
     between = 0 < temp < 100
     if between:
         cases.append((b0, vm, temp, None, g))
-    if vfix_probe:
-        dv = 0.005
-        cases += [(b0, vm, temp, dac["vfix"] + s * dv, g) for s in (-1, 1)]
-    found = _ring_runs("fit_ring_temp", cases, vdd, "model fit: ring at 50 C (and the corner's temperature), vfix")
+    dv = 0.005
+    with cf.ThreadPoolExecutor(2) as pool:
+        job_t = pool.submit(_ring_runs, "fit_ring_temp", cases, vdd,
+                            "model fit: ring at 50 C (and at the corner's temperature)")
+        job_v = (pool.submit(_ring_runs, "fit_ring_vfix", [(b0, vm, temp, dac["vfix"] + s * dv, g) for s in (-1, 1)],
+                             vdd, "model fit: ring's vfix sensitivity") if vfix_probe else None)
+        found = job_t.result()
+        fm, fp = job_v.result() if job_v else (None, None)
     line50 = 0.5 * (coef[0.0][0] + coef[100.0][0])
     fit["q_bow"] = found[0] / line50 - 1
     sr.note(f"fit ring: band {b0} at code {MID} at 50 C: {found[0] / 1e9:.4f} GHz run, {line50 / 1e9:.4f} GHz on the "
@@ -253,7 +260,6 @@ def ring_fit(vdd, n, temp, dac, vfix_probe=True):
                 f"{c0 * bow / 1e9:.4f} GHz by the temperature law")
     fit["f_mid"] = c0 * bow
     if vfix_probe:
-        fm, fp = found[-2:]
         fit["kfix_per_v"] = (fp - fm) / (2 * dv) / (c0 * bow)
         sr.note(f"fit ring: vfix {dac['vfix'] * 1e3:.1f} mV +-5 mV: {fm / 1e9:.4f} / {fp / 1e9:.4f} GHz")
     fit["simulated_ns"] = SIMULATED[0] - simulated0
