@@ -35,6 +35,7 @@ F_LO, F_HI = 10e3, 100e6          # integration band of the jitter row
 
 
 def freq_grid():
+    """100 Hz to 40 GHz, 4000 points: 0.5 % a step, the bandwidth figure's resolution."""
     return np.logspace(2, np.log10(40e9), 4000)
 
 
