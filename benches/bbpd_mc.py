@@ -47,6 +47,7 @@ and scale for an offset of +-3 sigma.
 """
 import concurrent.futures as cf
 import re
+import time
 
 import numpy as np
 
@@ -70,7 +71,7 @@ STEP = 1.25e-12        # first step out of the search from the zero-mismatch fli
 RESOLUTION = 0.02e-12  # the search stops when its bracket is this narrow or narrower
 SPAN = 20e-12          # the search steps out at most this far from its start: the trial edge of d stays after the
                        # preceding cycle's reset and well before the read (an offset this large is no detector)
-MAX_RUNS = 16          # trials a seed before the bench stops (4 steps out, then at most 7 + 1 halvings)
+MAX_RUNS = 16          # trials a seed before the bench stops (the start, at most 4 steps out, at most 9 halvings)
 TSTEP = 2e-12          # largest step of each transient (seeds 1 and 4: the same offsets within 0.001 ps as at 0.5 ps)
 
 
@@ -129,10 +130,13 @@ def edges(d_rise, d_fall, prior):
             f"Vd2 dm 0 pulse(0 {{vdd}} {T2:.6e} {rd:.6e} {fd:.6e} 1n 2n)"), rck, rd, fd
 
 
-def search_lines(vdd, start_ps, rck, rd, fd, tag):
-    """nutmeg lines: the search of one flip (dt in ps), from start_ps; prints 'FLIP tag lo hi runs' or 'NOFLIP'."""
+def search_lines(vdd, start_ps, rck, rd, fd, tag, prior_early=False):
+    """nutmeg lines: the search of one flip (dt in ps), from start_ps; prints 'FLIP tag lo hi runs' or 'NOFLIP',
+    and 'BADPRIOR tag count' if early did not hold the preceding cycle's decision at T2 in some trial."""
     shift = T2 * 1e12 + 0.5 * (rck - rd) * 1e12      # d's trial start, in ps, is dt + shift
+    wrong = "pe < " if prior_early else "pe > "
     return f"""
+let bad = 0
 let runs = 0
 let nlo = 0
 let nhi = 0
@@ -146,6 +150,10 @@ while runs < {MAX_RUNS}
   alter @vd2[pulse] = [ 0 {vdd:.6f} $&tdv {rd:.6e} {fd:.6e} 1n 2n ]
   tran {TSTEP:.3e} {T2 + READ:.6e}
   let ev = v(early)[length(v(early)) - 1]
+  meas tran pe find v(early) at={T2:.6e}
+  if {wrong}{0.5 * vdd:.6f}
+    let bad = bad + 1
+  end
   let runs = runs + 1
   if ev > {0.5 * vdd:.6f}
     let lo = tq
@@ -179,6 +187,9 @@ if done > 0.5
   echo "FLIP {tag} $&lo $&hi $&runs"
 else
   echo "NOFLIP {tag} $&runs"
+end
+if bad > 0.5
+  echo "BADPRIOR {tag} $&bad"
 end
 """
 
@@ -238,6 +249,9 @@ def flips(text, wanted):
     found = {}
     for tag, lo, hi, runs in re.findall(rf"(?m)^FLIP (\S+) ({sr.NUMBER}) ({sr.NUMBER}) ({sr.NUMBER})", text):
         found[tag] = (float(lo), float(hi), int(float(runs)))
+    held = re.findall(r"(?m)^BADPRIOR (\S+)", text)
+    if held:
+        sr.fail(f"early did not hold the preceding cycle's decision at ck's trial edge for {', '.join(held)}")
     bad = re.findall(r"(?m)^NOFLIP (\S+)", text)
     if bad:
         sr.fail(f"no flip found within +-{SPAN * 1e12:.0f} ps of the start in {MAX_RUNS} trials for {', '.join(bad)}")
@@ -264,7 +278,7 @@ class Bench:
         ctl = []
         for tag, deltas in groups:
             ctl += alter_lines("xdut", deltas)
-            ctl.append(search_lines(self.vdd, start, rck, rd, fd, tag))
+            ctl.append(search_lines(self.vdd, start, rck, rd, fd, tag, prior < 0))
         log = sr.run(name, body(text, "\n".join(ctl)), f"bbpd_mc {name}")
         found = flips(log, [tag for tag, _ in groups])
         self.trials += sum(r for _, _, r in found.values())
@@ -307,13 +321,32 @@ def pick_seed(offsets, target):
     return seed, target / same[seed]
 
 
-def main():
+def skew_lines(offsets, sigma, sign, inst="xmdll.xbbpd", devs=None):
+    """For the loop bench: the .control lines (before its run) that give its detector instance inst an offset of
+    sign x 3 sigma, from the seeds' offsets of run_seeds(); returns (lines, seed, scale). The flip moves by
+    about the offset: positive = d must come later to be taken as late, i.e. the detector calls early more."""
+    seed, scale = pick_seed(offsets, sign * 3 * sigma)
+    return alter_lines(inst, device_deltas(seed, scale, devs)), seed, scale
+
+
+def run_seeds(seeds=None):
+    """The zero-mismatch run and the seeds at the corner of the bench's environment: (bench, {seed: offset in s},
+    mean, sigma). A seed whose search fails stops the bench."""
+    seeds = list(seeds or range(1, SEEDS + 1))
+    start = time.monotonic()
     bench = Bench()
     bench.zero()
-    seeds = list(range(1, SEEDS + 1))
     offsets = bench.seeds(seeds)
     values = np.array([offsets[s] for s in seeds])
-    mean, sigma = values.mean(), values.std(ddof=1)
+    sr.note(f"bbpd_mc: {len(seeds)} seeds, {bench.trials} transients in {(time.monotonic() - start) / 60:.1f} minutes "
+            f"of {WORKERS} ngspice processes")
+    return bench, offsets, values.mean(), values.std(ddof=1)
+
+
+def main():
+    bench, offsets, mean, sigma = run_seeds()
+    seeds = sorted(offsets)
+    values = np.array([offsets[s] for s in seeds])
     worst = max(seeds, key=lambda s: abs(offsets[s]))
     sr.note("bbpd_mc offsets (ps), seed: " + " ".join(f"{s}:{offsets[s] * 1e12:+.3f}" for s in seeds))
 

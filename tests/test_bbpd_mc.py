@@ -74,19 +74,19 @@ def test_the_seed_for_a_target_is_the_nearest_of_its_sign():
 
 # A stand-in detector whose flip is known: from 30 ps before ck's trial edge x integrates v(d) - v(ck) (1 V s a
 # farad); both end high, each a straight ramp, so x ends at -vdd x dt (dt between their mid-points); early is
-# high while x is above x0: the flip lies at dt = -x0 / vdd.
+# high while x is above x0: the flip lies at dt = -x0 / vdd. Before ck's trial edge early is held times that.
 STANDIN = """.subckt bbpd vdd vss ck d early
 Bi vss x I = (v(d) - v(ck)) * (time > T2 - 30p ? 1 : 0)
 Cx x vss 1
 Rx x vss 1e15
-Be early vss V = {vdd} * (0.5 + 0.5 * tanh((v(x) - x0) / 1e-16))
+Be early vss V = {vdd} * (0.5 + 0.5 * tanh((v(x) - x0) / 1e-16)) * (time > T2 + 1p ? 1 : held)
 .ends bbpd
 """
 
 
-def standin_run(tmp_path, monkeypatch, x0, name):
+def standin_run(tmp_path, monkeypatch, x0, name, held=0):
     (tmp_path / "header.spice").write_text(f".param vdd=0.7 cscale=1 cw_mdll=0.15f x0={x0:.6e} "
-                                           f"T2={bbpd_mc.T2:.6e}\n")
+                                           f"T2={bbpd_mc.T2:.6e} held={held}\n")
     (tmp_path / "cells.spice").write_text(STANDIN)
     for key, value in dict(SIGNOFF_HEADER=tmp_path / "header.spice", SIGNOFF_NETLIST=tmp_path / "cells.spice",
                            SIGNOFF_DIR=tmp_path, SIGNOFF_CORNER="standin", SIGNOFF_VDD="0.7").items():
@@ -142,3 +142,10 @@ echo "CURRENT $&i1"
     # 30 mV of delvtrand at 0.35 V of gate, near the threshold, moves the current clearly; in BSIM-CMG as the kit
     # runs it a positive delvtrand lowers an NMOS's threshold (the current rose by 40 % when this test was written)
     assert found[0] > 0 and found[1] > 1.2 * found[0]
+
+
+def test_a_detector_that_loses_the_preceding_decision_stops_the_bench(tmp_path, monkeypatch, capsys):
+    # early high before the trial edge after a late preceding cycle
+    with pytest.raises(SystemExit):
+        standin_run(tmp_path, monkeypatch, -0.7 * 1e-12, "lost", held=1)
+    assert "did not hold the preceding cycle's decision" in capsys.readouterr().err
