@@ -56,7 +56,13 @@ TREF = 4e-9                  # 250 MHz reference
 SETTLE_CYCLES = 16           # the poles' move after release (at most half a code) is within 0.05 code by then
 HOLD_CYCLES = 40             # held-lock window of the realigned-cycle figure (review DR-10)
 ACQ_CYCLES = 0               # acquisition gear after release: none, the preset is the found lock code (step 2)
-ALPHA_TRK, BETA_TRK = 2, 14  # the tracking gains' settings at K_REF (Sasra architecture, Budgets: alpha ~ 2, beta ~ 14)
+# The tracking gains' settings, given at the logic's reference gain per code K_REF and scaled by it to the
+# measured gain (review DR-13). The plan's 2 and 14 (Sasra architecture, Budgets) were set for K = 0.49 %; the
+# built ring's 0.75 to 0.97 % scales them to alpha 1, which pulls the loop in from the open-loop lock code's
+# error (about 0.05 to 0.1 code) too slowly for the held window (doc/failures, loop-gain-normalised-alpha-one).
+# 3 and 24 scale to alpha 2 and beta 12 to 16 over the corners: the kicks the first transistor loops locked
+# with, held in ps (the architecture lets the model set the final values).
+ALPHA_TRK, BETA_TRK = 3, 24
 ALPHA_ACQ, BETA_ACQ = 16, 32 # the gear's settings (unused with ACQ_CYCLES = 0)
 K_REF = 321 / 65536          # the logic's reference gain per code (rtl/gain_norm.sv)
 # The logic's lock window (a setting that the register block will hold): both decisions at least LOCK_MIN
