@@ -2,13 +2,14 @@
 """bbpd bench: the detector's zero against the mux's zero (review DR-2), hysteresis and window.
 
 Cells refbuf, bbpd, rmux, divider, wired as in the loop: xin -> refbuf; rp rn -> the mux's reference
-leg; dp -> the detector's ck; the divider's sel -> the mux; its fb -> the detector's d. The ring is a
-ring-like driver: ideal pulses at N x 250 MHz through two copies of one ring stage (the ring block's
-stage: pseudo-differential, current-starved, cross-coupled, 42 nm devices), each output loaded by the
-band loads of the band that gives N x 250 MHz at mid-code (N = 12: band 4, about 3 GHz; N = 18: band 10,
-about 4.5 GHz, from the ring's 3.87 GHz at band 8 and its 6.7 % steps), so that its edges have the
-ring's shape at that N; the second copy's pair drives the mux's fp fn and the divider's ckp ckn, as the
-ring's op on do (with the outbuf's input on fp).
+leg; dp -> the detector's ck; the divider's sel -> the mux; its fb -> the detector's d. The ring leg is the
+ring block itself (review DR-16), driven as in the loop: its input pair from a multiplexer (a second rmux
+instance, sel held on its ring leg, passing ideal pulses at N x 250 MHz), vctl and vfix at the ring's
+mid-band 0.45 V (scaled with vdd), the band lines of the band that gives N x 250 MHz at mid-code (N = 12:
+band 4, about 3 GHz; N = 18: band 10, about 4.5 GHz, from the ring's 3.87 GHz at band 8 and its 6.7 %
+steps); its op on drive the mux's fp fn and the divider's ckp ckn, with the output buffer (and the clock
+spine's 30 fF) on op, as in the loop. Where the sign-off configuration does not list the ring or the
+output buffer among this bench's cells, the deck includes their blocks' netlists and the bench says so.
 
 The time that counts is measured at the mux's inputs: dt = (fp's rising crossing of vdd/2 at the
 divider's Nth edge) - (rp's rising crossing), the mux's zero being dt = 0. The divider starts every run
@@ -36,6 +37,8 @@ Figures:
   bbpd_steps       bisection runs made for each flip point
 """
 import concurrent.futures as cf
+import re
+from pathlib import Path
 
 import numpy as np
 
@@ -47,41 +50,12 @@ RESOLUTION = 0.04e-12  # stop when the bracket is this narrow
 READ = 150e-12        # early is read this long after rp's edge
 SETTLE = 100e-12      # the settling time of the interface (Sasra block interfaces, early)
 
-# Ring-like driver: a copy of one stage of the ring block (its stage 1: devices, sizes, lengths), starved at
-# the ring's mid-band gate voltage; each output carries the band loads of the band for that N, as the
-# ring's do: the switches of the loads that are on summed into one, their capacitors into one, and the
-# same for the loads that are off (the ring block's load table: switch fins 16 17 18 19 21 22 24 25 27 29
-# 31 33 35 37 40, capacitors 0.5 fF x 1.067^(k-1)).
-STAGE = """
-.subckt ringstage vdd vss vb ia ib oa ob fon=1 con=1f foff=1 coff=1f
-Npa oa ia vdd vdd pmos_lvt nfin=20 l=42n
-Nna oa ia fa vss nmos_lvt nfin=20 l=42n
-Nfa fa vb vss vss nmos_lvt nfin=30 l=42n
-Nca fa vb vss vss nmos_lvt nfin=20 l=42n
-Npb ob ib vdd vdd pmos_lvt nfin=20 l=42n
-Nnb ob ib fb vss nmos_lvt nfin=20 l=42n
-Nfb fb vb vss vss nmos_lvt nfin=30 l=42n
-Ncb fb vb vss vss nmos_lvt nfin=20 l=42n
-Nx1 ob oa vdd vdd pmos_lvt nfin=10 l=42n
-Nx2 ob oa vss vss nmos_lvt nfin=10 l=42n
-Nx3 oa ob vdd vdd pmos_lvt nfin=10 l=42n
-Nx4 oa ob vss vss nmos_lvt nfin=10 l=42n
-Nsa1 oa vdd ca1 vss nmos_lvt nfin={fon} l=21n
-Cla1 ca1 vss {con*cscale}
-Nsa2 oa vss ca2 vss nmos_lvt nfin={foff} l=21n
-Cla2 ca2 vss {coff*cscale}
-Rla2 ca2 vss {1e10*rscale}
-Nsb1 ob vdd cb1 vss nmos_lvt nfin={fon} l=21n
-Clb1 cb1 vss {con*cscale}
-Nsb2 ob vss cb2 vss nmos_lvt nfin={foff} l=21n
-Clb2 cb2 vss {coff*cscale}
-Rlb2 cb2 vss {1e10*rscale}
-Cfa fa vss {cw_ring}
-Cfb fb vss {cw_ring}
-.ends ringstage
-"""
-SWITCH_FINS = [16, 17, 18, 19, 21, 22, 24, 25, 27, 29, 31, 33, 35, 37, 40]
-LOAD_FF = [0.5 * 1.067 ** k for k in range(15)]
+# The ring leg: the ring block itself (Sasra architecture, section Blocks; review DR-16), driven as in the loop:
+# its input pair from a multiplexer (an rmux instance, sel held on its ring leg, passing the ideal pulses), vctl
+# and vfix at the ring's mid-band gate voltage, the band lines of the band that gives N x 250 MHz at mid-code,
+# and its outputs loaded as in the loop (the mux under test's ring leg, the divider's clock input, the output
+# buffer on op, the top level's wire). The pulses set when each edge starts; the ring's four stages and its band
+# loads give the edge its shape at that N.
 BAND = {12: 4, 18: 10}   # the band that holds N x 250 MHz near mid-code at typical
 
 
@@ -90,43 +64,60 @@ def band(n):
     return BAND.get(n, int(round(8 + np.log(n * 0.25 / 3.87) / np.log(1.067))))
 
 
-def band_loads(n):
-    """(fins on, capacitance on, fins off, capacitance off) of band b: loads k <= 15 - b on."""
-    on = 15 - band(n)
-    return (sum(SWITCH_FINS[:on]), sum(LOAD_FF[:on]), sum(SWITCH_FINS[on:]), sum(LOAD_FF[on:]))
+def missing_cells():
+    """.include lines for the blocks of the ring leg (ring, outbuf) that the netlist under test lacks.
+
+    The sign-off configuration lists this bench's cells; where it does not list the ring or the output buffer,
+    their netlists are read from the project's blocks (as built), and the bench says so."""
+    text = open(sr.env("netlist")).read()
+    lines = []
+    for cell in ("ring", "outbuf"):
+        if re.search(rf"(?im)^\.subckt\s+{cell}\b", text):
+            continue
+        path = Path("blocks") / f"{cell}.sp"
+        if not path.is_file():
+            sr.fail(f"the netlist under test has no {cell} and {path} is missing")
+        sr.note(f"bbpd: the netlist under test has no {cell}; the deck includes the block's netlist {path}")
+        lines.append(f'.include "{path.resolve()}"')
+    return "\n".join(lines)
 
 
-def body(n, start, period, stop, name, prior=None):
-    fon, con, foff, coff = band_loads(n)
+def body(n, start, period, stop, name, prior=None, cells=""):
+    bands = "\n".join(f"Vt{k} t{k} 0 {{vdd*{int(k <= 15 - band(n))}}}" for k in range(1, 16))
     # the divider's preset (spicerun.DIVIDER_PRESET); the calibration run finds the edge that makes fb from it
     ic = sr.divider_preset("xdiv")
     if prior is not None:
-        # the detector's previous decision, in its slave latch (s1 = s3 = not early, early its output) and in its
+        # the detector's previous decision, in its slave latch (s1 = not early, early its output) and in its
         # master latch and the delay stage between them (m1 = m3 = not early, m2 = early, y1 = not early): at
         # t = 0 the reference buffer's dp can be high, the latch clock cm then high and the slave transparent
         # to the master, which must hold the same decision, or the slave takes the master's operating point
         # within a few ps; the slave holds the decision from cm's fall after dp's first falling edge
         hi, lo = ("{vdd}", "0") if prior else ("0", "{vdd}")
-        ic += (f"\n.ic v(xbb.s1)={lo} v(xbb.s3)={lo} v(early)={hi} v(xbb.m1)={lo} v(xbb.m2)={hi} v(xbb.m3)={lo} "
-               f"v(xbb.y1)={lo}")
+        ic += f"\n.ic v(xbb.s1)={lo} v(early)={hi} v(xbb.m1)={lo} v(xbb.m2)={hi} v(xbb.m3)={lo} v(xbb.y1)={lo}"
     bits = "\n".join(f"Vn{b} n{b} 0 {{vdd}}" if (n >> b) & 1 else f"Vn{b} n{b} 0 0" for b in range(5))
     half = period / 2
     return f"""
 .options method=trap rshunt=1e12
-{STAGE}
+{cells}
 Vdd vdd 0 {{vdd}}
 * the reference: 250 MHz, 0.3 V peak; its phase puts the rising zero crossings at 2 ns, 6 ns, ...
 Vx xin 0 sin(0 0.3 250e6 0 0 180)
 Xrb vdd 0 xin rp rn dp clk refbuf
 Cclk clk 0 {{5f*cscale}}
-* the ring-like driver: ideal pulses, rising at start + i x period, through two copies of a ring stage
+* the ring leg: ideal pulses (sa falls at start + i x period) through a multiplexer with sel held on its ring leg
+* into the ring block, whose op (fp) then rises at start + i x period + the driver's delay
 Vsa sa 0 pulse({{vdd}} 0 {start:.9e} 2p 2p {half - 2e-12:.9e} {period:.9e})
 Vsb sb 0 pulse(0 {{vdd}} {start:.9e} 2p 2p {half - 2e-12:.9e} {period:.9e})
-Vvb vb 0 {{0.45*vdd/0.7}}
-Xs1 vdd 0 vb sa sb qa qb ringstage fon={fon} con={con:.4f}f foff={foff} coff={coff:.4f}f
-Xs2 vdd 0 vb qb qa fp fn ringstage fon={fon} con={con:.4f}f foff={foff} coff={coff:.4f}f
-* the outbuf's input on the ring's op
-Cob fp 0 {{0.4f*cscale}}
+Xdrv vdd 0 0 0 vdd sa sb rip rin rmux
+Vctl vctl 0 {{0.45*vdd/0.7}}
+Vfix vfix 0 {{0.45*vdd/0.7}}
+{bands}
+Xring vdd 0 vctl vfix t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 rip rin fp fn ring
+* the output buffer on the ring's op, into the clock spine's load (Sasra architecture, outbuf: 30 fF)
+Xob vdd 0 fp out outbuf
+Cspine out 0 {{30f*cscale}}
+Cw8 rip 0 {{cw_mdll}}
+Cw9 rin 0 {{cw_mdll}}
 {bits}
 Vrl rl_en 0 {{vdd}}
 Xmux vdd 0 sel rp rn fp fn mop mon rmux
@@ -170,8 +161,9 @@ def main():
     # k = 2, if the divider counts as its block says); find k, the driver's delay and rp's edges, and check
     # that the next fb edge comes N ring edges later, so that the edge the trials place is the divider's Nth.
     sr.divider_preset("xdiv")        # stops here if the divider under test lacks a net of the preset
+    cells = missing_cells()
     stop = max(2.4e-9, (6 + n) * period + 0.3e-9)
-    sr.run("cal", body(n, 0.2e-9, period, stop, "cal"), f"bbpd calibration, N = {n}")
+    sr.run("cal", body(n, 0.2e-9, period, stop, "cal", cells=cells), f"bbpd calibration, N = {n}")
     w = waves("cal", vdd)
     if w["fb"].size < 2:
         sr.fail(f"the divider made {w['fb'].size} fb edges in the calibration run, not two")
@@ -199,7 +191,7 @@ def main():
         +READ, both as fractions of vdd, and the last vdd/2 crossing of early after rp's edge)."""
         start = ta + dt - stage - k * period
         name = f"run_{tag}"
-        sr.run(name, body(n, start, period, ta + READ + 5e-12, name, prior), f"bbpd trial {tag}")
+        sr.run(name, body(n, start, period, ta + READ + 5e-12, name, prior, cells), f"bbpd trial {tag}")
         w = waves(name, vdd)
         rpa = w["rp"][np.argmin(np.abs(w["rp"] - ta))]
         near = w["fp"][np.argmin(np.abs(w["fp"] - (rpa + dt)))]

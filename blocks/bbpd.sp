@@ -3,22 +3,28 @@
 * gate held open, so that it reaches the detector's core as late as fb (the ring leg through the divider's
 * copy of the mux's ring rail and its gate) does from the same instant at the mux's inputs.
 * The core is symmetric in ck and d, so it has no setup time of its own to balance:
-*   catchers  two identical set-reset latches, one set by ckg (ck after the copies), one by d; each holds
-*             its rising edge until a reset pulse after ck's falling edge, so fb may fall at any time;
-*   arbiter   two cross-coupled NAND gates on the catchers' outputs: the first to rise wins, whichever
-*             input it is; the loser stays high. a1 high = d (the ring's Nth edge) came first = early;
-*   latches   a master latch samples the arbiter about 40 ps after the ck catcher rose (the arbiter has
-*             resolved by then), a one-inverter delay stage, then the slave (thesis "Reference Buffer,
-*             CML Driver and Multiplying Delay Locked Loop (MDLL)", section 4.1.1: the delay between
-*             master and slave removes the hysteresis); early follows the slave and holds a whole cycle.
-* Every node that ckg's side drives has its twin on d's side with the same load (dummy gates where the
-* ck side alone drives the reset and the latch clock).
+*   catchers  two identical precharged nodes (cnb for ckg, tnb for d), pulled low by their input's rising
+*             edge and left low until a reset pulse after ck's falling edge, so fb may fall at any time;
+*   arbiter   two cross-coupled NOR gates on the catchers' nodes: the first to fall wins, whichever input
+*             it is; the loser stays low. a2 high = d (the ring's Nth edge) came first = early;
+*   latches   a master latch follows the arbiter (through a buffer on each arbiter output, the second a
+*             twin for equal loads) while the latch clock cm is low and holds from cm's rise, about 42 ps
+*             after ckg's (the arbiter and the master have settled by then, even from a near tie); a one-inverter delay stage; then the slave,
+*             transparent while cm is high (thesis "Reference Buffer, CML Driver and Multiplying Delay
+*             Locked Loop (MDLL)", section 4.1.1: the delay between master and slave removes the
+*             hysteresis); early follows the slave and holds a whole cycle, from about 100 ps after one
+*             reference edge (at rp) to the same after the next (the logic captures it on the falling edge, DR-5).
+* The latch clock and the catchers' reset start at hr, the output of the copy of the divider's ckb inverter
+* (which drives nothing else in the divider), so ckg and d carry the same load (one catcher's set device
+* and the same wire each) with no dummy gates on d; hr's extra gates reach cr only through the 2-fin
+* inverter's gate-drain capacitance.
+* The master's feedback is clocked (its input is then a pure load on the arbiter's buffer); the slave's is a
+* weak unclocked inverter that the delay stage overpowers. The master always starts a decision from the
+* arbiter's reset state (it follows the reset while cm is low), so no previous decision sits on the
+* arbiter's nodes, and the delay stage keeps the slave's kick from the master.
 *
 * The copies follow the divider block's fb path device for device (names beside each copy), so a change
-* there must be made here too. Systematic skew against the mux at the mux's inputs (bbpd bench, lean
-* divider): +0.61 ps at N = 18, -0.92 ps at N = 12 (typical); -1.54 ps at N = 12, slow (0.04 ps over the
-* review's 1.5 ps, listed as pending); the part that moves with N is the mux legs' response to the
-* ring's edge rate, which the mux itself has too.
+* there must be made here too.
 .subckt bbpd vdd vss ck d early
 
 * ---- copy of the divider block's fb path input (its copy of the mux's ring rail, devices NIpfl_*,
@@ -34,7 +40,7 @@ Nfp_n2 xr vss bfp vss nmos_lvt nfin=4 l=21n      $ ring leg input NMOS, input he
 Nfp_n1 bfp vss vss vss nmos_lvt nfin=4 l=21n     $ ring leg enable NMOS, held off (rmux Nfp_n1); 4 fins as in the mux
 Nop_p cr xr vdd vdd pmos_lvt nfin=4 l=21n        $ rail output inverter (rmux Nop_p, divider NIpo_p), 4/4 fins
 Nop_n cr xr vss vss nmos_lvt nfin=4 l=21n        $ as the PMOS (rmux Nop_n, divider NIpo_n)
-Nck_p hr cr vdd vdd pmos_lvt nfin=2 l=21n        $ copy of the divider's 2/2-fin inverter on rr (Nckb_p), as cr's load
+Nck_p hr cr vdd vdd pmos_lvt nfin=2 l=21n        $ copy of the divider's 2/2-fin inverter on rr (Nckb_p), as cr's load; its output hr starts the latch clock and the reset
 Nck_n hr cr vss vss nmos_lvt nfin=2 l=21n        $ as the PMOS (divider Nckb_n)
 
 * ---- copy of the divider's fb gate (Ngfb_*, Nfbi_*), held open: its window input w at vdd
@@ -45,103 +51,68 @@ Ng2_n gs vdd vss vss nmos_lvt nfin=2 l=21n       $ series NMOS, the window input
 Ng3_p ckg gn vdd vdd pmos_lvt nfin=2 l=21n       $ gate output inverter (divider Nfbi_p): drives the core as fb drives d
 Ng3_n ckg gn vss vss nmos_lvt nfin=2 l=21n       $ as the PMOS (divider Nfbi_n)
 
-* ---- catchers, c (set by ckg) and t (set by d): a node precharged high by the reset, pulled low by the
-* input's rising edge, and held either way by a weak keeper; q = not (that node) rises with the input and
-* holds until the next reset, so fb may fall at any time
-Ncs1 cnb ckg vss vss nmos_lvt nfin=3 l=21n       $ set: the input pulls cnb low (3 fins overpower the keeper's 1-fin, 42 nm PMOS)
-Ncs2 cnb rb vdd vdd pmos_lvt nfin=3 l=21n        $ reset: precharges cnb while rb is low (overpowers the keeper's NMOS)
-Ncs3 qc cnb vdd vdd pmos_lvt nfin=3 l=21n        $ output inverter: qc = not cnb, drives the arbiter and the latch clock
-Ncs4 qc cnb vss vss nmos_lvt nfin=3 l=21n        $ as the PMOS
-Ncs5 cnb qc vdd vdd pmos_lvt nfin=1 l=42n        $ keeper: holds cnb high until set; weak by its length
-Ncs6 cnb qc vss vss nmos_lvt nfin=1 l=42n        $ keeper: holds cnb low after the input falls, until reset
-Nts1 tnb d vss vss nmos_lvt nfin=3 l=21n         $ the d side: the same devices as the ck side
+* ---- catchers, c (set by ckg) and t (set by d): a node precharged high by the reset pulse rb, pulled low by the
+* input's rising edge and then left floating low until the next reset (at most half a reference cycle after its
+* input fell); a 1 Gohm bleed to vdd gives each node its level at the operating point. Both nodes wait the same
+* time between the reset and the edges and leak alike, so what they lose does not move the zero
+Ncs1 cnb ckg vss vss nmos_lvt nfin=3 l=21n       $ set: ckg pulls cnb low; 3 fins fall in a few ps into the arbiter's gates
+Ncs2 cnb rb vdd vdd pmos_lvt nfin=3 l=21n        $ reset: precharges cnb within the pulse (about 30 ps at typical), even while ckg is still falling
+Nts1 tnb d vss vss nmos_lvt nfin=3 l=21n         $ the d side: the same devices as the ck side (d's load = ckg's load)
 Nts2 tnb rb vdd vdd pmos_lvt nfin=3 l=21n        $ as the ck side
-Nts3 qd tnb vdd vdd pmos_lvt nfin=3 l=21n        $ as the ck side
-Nts4 qd tnb vss vss nmos_lvt nfin=3 l=21n        $ as the ck side
-Nts5 tnb qd vdd vdd pmos_lvt nfin=1 l=42n        $ as the ck side
-Nts6 tnb qd vss vss nmos_lvt nfin=1 l=42n        $ as the ck side
+Rc1 cnb vdd {1e9*rscale}                         $ bleed: cnb's level at the operating point; 1 Gohm moves it under 0.2 mV in 100 ps
+Rt1 tnb vdd {1e9*rscale}                         $ as Rc1
 
-* ---- arbiter: a1 = NAND(qc, a2), a2 = NAND(qd, a1); the input that rises first pulls its output low
-Na1p1 a1 qc vdd vdd pmos_lvt nfin=2 l=21n        $ NAND a1, input qc
-Na1p2 a1 a2 vdd vdd pmos_lvt nfin=2 l=21n        $ NAND a1, cross input
-Na1n1 a1 qc a1s vss nmos_lvt nfin=3 l=21n        $ NAND a1: the input device at the output, so both NANDs see their input at the same place
-Na1n2 a1s a2 vss vss nmos_lvt nfin=3 l=21n       $ NAND a1: the cross device at the rail
-Na2p1 a2 qd vdd vdd pmos_lvt nfin=2 l=21n        $ NAND a2: as NAND a1
-Na2p2 a2 a1 vdd vdd pmos_lvt nfin=2 l=21n        $ as NAND a1
-Na2n1 a2 qd a2s vss nmos_lvt nfin=3 l=21n        $ as NAND a1
-Na2n2 a2s a1 vss vss nmos_lvt nfin=3 l=21n       $ as NAND a1
-Nb1p e1 a1 vdd vdd pmos_lvt nfin=2 l=21n         $ buffer of a1 for the master latch (e1 = not a1); 2 fins drive the master in a few ps
+* ---- arbiter: a1 = NOR(cnb, a2), a2 = NOR(tnb, a1); the catcher that falls first raises its output, which
+* holds the other output low; both outputs low while both catchers are precharged
+Na1p1 a1 cnb a1s vdd pmos_lvt nfin=3 l=21n       $ NOR a1: the catcher's PMOS at the output (the late input nearest the output); 3 fins for the stack of two
+Na1p2 a1s a2 vdd vdd pmos_lvt nfin=3 l=21n       $ NOR a1: the cross PMOS at the rail
+Na1n1 a1 cnb vss vss nmos_lvt nfin=2 l=21n       $ NOR a1: pull-down on the catcher
+Na1n2 a1 a2 vss vss nmos_lvt nfin=2 l=21n        $ NOR a1: cross pull-down, holds a1 low once a2 has won
+Na2p1 a2 tnb a2s vdd pmos_lvt nfin=3 l=21n       $ NOR a2: as NOR a1
+Na2p2 a2s a1 vdd vdd pmos_lvt nfin=3 l=21n       $ as NOR a1
+Na2n1 a2 tnb vss vss nmos_lvt nfin=2 l=21n       $ as NOR a1
+Na2n2 a2 a1 vss vss nmos_lvt nfin=2 l=21n        $ as NOR a1
+Nb1p e1 a1 vdd vdd pmos_lvt nfin=2 l=21n         $ buffer twin on a1: the same as a2's buffer, so a1 and a2 carry equal loads
 Nb1n e1 a1 vss vss nmos_lvt nfin=2 l=21n         $ as the PMOS
-Nb2p e2 a2 vdd vdd pmos_lvt nfin=2 l=21n         $ dummy on a2, the twin of the a1 buffer
+Nb2p e2 a2 vdd vdd pmos_lvt nfin=2 l=21n         $ buffer of a2 for the master latch (e2 = not a2); 2 fins charge m1 in a few ps
 Nb2n e2 a2 vss vss nmos_lvt nfin=2 l=21n         $ as the PMOS
-Nde1 e2 vss m1d vdd pmos_lvt nfin=1 l=21n        $ e2's load, twin of the master's open input pass gate (PMOS)
-Nde2 e2 vdd m1d vss nmos_lvt nfin=1 l=21n        $ as above (NMOS)
-Nde3 m2d m1d vdd vdd pmos_lvt nfin=1 l=21n       $ twin of the master's forward inverter, so e2 drives what e1 drives
-Nde4 m2d m1d vss vss nmos_lvt nfin=1 l=21n       $ as the PMOS
+Ce1 e1 vss {0.3f*cscale}                         $ e1's load in place of the master latch that e2 drives (pass gate, m1's gates, drains and wire); it reaches a1 only through the buffer's gate-drain capacitance
 
-* ---- reset pulse on ck's falling edge: r = NOR(ckg, not ckg delayed), about 60 ps long
-Nrd1p k1 ckg vdd vdd pmos_lvt nfin=1 l=21n       $ delay chain input; its twin on d is Ndd1
-Nrd1n k1 ckg vss vss nmos_lvt nfin=1 l=21n       $ as the PMOS
-Nrd2p k2 k1 vdd vdd pmos_lvt nfin=1 l=42n        $ delay chain, long devices for a slow stage
-Nrd2n k2 k1 vss vss nmos_lvt nfin=1 l=42n        $ as the PMOS
-Nrd3p k3 k2 vdd vdd pmos_lvt nfin=1 l=42n        $ delay chain
-Nrd3n k3 k2 vss vss nmos_lvt nfin=1 l=42n        $ as the PMOS
-Nrd4p k4 k3 vdd vdd pmos_lvt nfin=1 l=42n        $ delay chain
-Nrd4n k4 k3 vss vss nmos_lvt nfin=1 l=42n        $ as the PMOS
-Nrd5p k5 k4 vdd vdd pmos_lvt nfin=1 l=42n        $ delay chain: k5 = not ckg, delayed
-Nrd5n k5 k4 vss vss nmos_lvt nfin=1 l=42n        $ as the PMOS
-Nrn1 rn1 ckg vdd vdd pmos_lvt nfin=2 l=21n       $ NOR(ckg, k5) series PMOS (ckg's load: its twin on d is Ndd2)
-Nrn2 r k5 rn1 vdd pmos_lvt nfin=2 l=21n          $ NOR(ckg, k5) series PMOS
-Nrn3 r ckg vss vss nmos_lvt nfin=1 l=21n         $ NOR(ckg, k5)
-Nrn4 r k5 vss vss nmos_lvt nfin=1 l=21n          $ NOR(ckg, k5)
-Nrb1 rb r vdd vdd pmos_lvt nfin=2 l=21n          $ rb = not r: the catchers' precharge, active low
-Nrb2 rb r vss vss nmos_lvt nfin=2 l=21n          $ as the PMOS
-Ndd1p z1 d vdd vdd pmos_lvt nfin=1 l=21n         $ dummy on d, twin of the delay chain's input
-Ndd1n z1 d vss vss nmos_lvt nfin=1 l=21n         $ as the PMOS
-Ndd2p z3 d vdd vdd pmos_lvt nfin=2 l=21n         $ dummy on d: a copy of the reset NOR with k5 held at vdd (its level at ck's rising edge)
-Ndd3p z2 vdd z3 vdd pmos_lvt nfin=2 l=21n        $ the copy's series PMOS, off as Nrn2 is at ck's rising edge
-Ndd2n z2 d vss vss nmos_lvt nfin=1 l=21n         $ the copy's NMOS on d, twin of Nrn3
-Ndd3n z2 vdd vss vss nmos_lvt nfin=1 l=21n       $ the copy's NMOS on k5, held on: holds z2 low as r is held
+* ---- latch clock and reset, from hr (not ck, after the copies): w1 = ck delayed by a slow inverter; cmb, cm;
+* rb = NAND(hr, w1) is low for w1's delay after ck's falling edge (hr rises, w1 still high)
+Nk1p w1 hr vdd vdd pmos_lvt nfin=1 l=42n         $ slow inverter: 1 fin, 42 nm, into Cd1, about 30 ps: the reset pulse's length and most of cm's delay
+Nk1n w1 hr vss vss nmos_lvt nfin=1 l=42n         $ as the PMOS
+Cd1 w1 vss {1.2f*cscale}                         $ delay capacitor of the slow inverter: sets the reset pulse (about 30 ps; cnb, tnb precharged within it) and, with the next two inverters, cm about 42 ps after ckg (the master has settled about 15 ps before, even from a near tie)
+Nk2p cmb w1 vdd vdd pmos_lvt nfin=1 l=42n        $ cmb = not cm; 42 nm for delay
+Nk2n cmb w1 vss vss nmos_lvt nfin=1 l=42n        $ as the PMOS
+Nk3p cm cmb vdd vdd pmos_lvt nfin=2 l=21n        $ cm: the master holds and the slave opens on its rise; 2 fins drive the pass gates' gates
+Nk3n cm cmb vss vss nmos_lvt nfin=2 l=21n        $ as the PMOS
+Nr1p rb hr vdd vdd pmos_lvt nfin=1 l=21n         $ rb = NAND(hr, w1), the catchers' precharge, active low
+Nr2p rb w1 vdd vdd pmos_lvt nfin=1 l=21n         $ as above
+Nr1n rb hr rbs vss nmos_lvt nfin=2 l=21n         $ series pull-down, hr (the edge that starts the pulse) nearest the output; 2 fins for the stack of two driving 6 precharge fins
+Nr2n rbs w1 vss vss nmos_lvt nfin=2 l=21n        $ series pull-down, w1 at the rail
 
-* ---- latch clock: qc delayed by six inverters (about 40 ps at typical): the master samples only after the
-* arbiter has resolved and its decision has reached the master's storage node, even for edges 0.1 ps apart
-Nm1p w1 qc vdd vdd pmos_lvt nfin=1 l=42n         $ latch clock chain input; its twin on qd is Nqd
-Nm1n w1 qc vss vss nmos_lvt nfin=1 l=42n         $ as the PMOS
-Nm2p w2 w1 vdd vdd pmos_lvt nfin=1 l=42n         $ latch clock chain, 42 nm for delay
-Nm2n w2 w1 vss vss nmos_lvt nfin=1 l=42n         $ as the PMOS
-Nm5p w4 w2 vdd vdd pmos_lvt nfin=1 l=42n         $ latch clock chain
-Nm5n w4 w2 vss vss nmos_lvt nfin=1 l=42n         $ as the PMOS
-Nm6p w5 w4 vdd vdd pmos_lvt nfin=1 l=42n         $ latch clock chain
-Nm6n w5 w4 vss vss nmos_lvt nfin=1 l=42n         $ as the PMOS
-Nm3p cmb w5 vdd vdd pmos_lvt nfin=2 l=21n        $ cmb = not cm
-Nm3n cmb w5 vss vss nmos_lvt nfin=2 l=21n        $ as the PMOS
-Nm4p cm cmb vdd vdd pmos_lvt nfin=2 l=21n        $ cm: the master latches on its rising edge
-Nm4n cm cmb vss vss nmos_lvt nfin=2 l=21n        $ as the PMOS
-Nqdp w3 qd vdd vdd pmos_lvt nfin=1 l=42n         $ dummy on qd, twin of the latch clock chain's input
-Nqdn w3 qd vss vss nmos_lvt nfin=1 l=42n         $ as the PMOS
-
-* ---- master latch: transparent while cm is low, holds from cm's rising edge
-Nma1 e1 cm m1 vdd pmos_lvt nfin=1 l=21n         $ master input pass gate, PMOS (on while cm low)
-Nma2 e1 cmb m1 vss nmos_lvt nfin=1 l=21n          $ master input pass gate, NMOS
-Nmi1 m2 m1 vdd vdd pmos_lvt nfin=1 l=21n         $ master forward inverter
+* ---- master latch: transparent while cm is low (it then follows the arbiter, from its reset state), holds from
+* cm's rise; its feedback is clocked, so the buffer charges m1 with nothing to overpower
+Nma1 e2 cm m1 vdd pmos_lvt nfin=1 l=21n          $ master input pass gate, PMOS (on while cm low); 1 fin: m1 is a light node
+Nma2 e2 cmb m1 vss nmos_lvt nfin=1 l=21n         $ master input pass gate, NMOS
+Nmi1 m2 m1 vdd vdd pmos_lvt nfin=1 l=21n         $ master forward inverter: drives the feedback and the delay stage
 Nmi2 m2 m1 vss vss nmos_lvt nfin=1 l=21n         $ as the PMOS
 Nmf1 m3 m2 vdd vdd pmos_lvt nfin=1 l=21n         $ master feedback inverter
 Nmf2 m3 m2 vss vss nmos_lvt nfin=1 l=21n         $ as the PMOS
-Nmk1 m3 cmb m1 vdd pmos_lvt nfin=1 l=21n          $ master feedback pass gate, PMOS (on while cm high)
-Nmk2 m3 cm m1 vss nmos_lvt nfin=1 l=21n         $ master feedback pass gate, NMOS
-* ---- delay stage between master and slave (removes the hysteresis: the slave's kick cannot reach m1)
-Ndl1 y1 m2 vdd vdd pmos_lvt nfin=1 l=21n         $ delay stage: one inverter, so that the slave's output is early itself
-Ndl2 y1 m2 vss vss nmos_lvt nfin=1 l=21n         $ as the PMOS
-* ---- slave latch: transparent while cm is high, holds from cm's falling edge; its output is early
-Nsa1 y1 cmb s1 vdd pmos_lvt nfin=1 l=21n         $ slave input pass gate, PMOS (on while cm high)
-Nsa2 y1 cm s1 vss nmos_lvt nfin=1 l=21n          $ slave input pass gate, NMOS
+Nmk1 m3 cmb m1 vdd pmos_lvt nfin=1 l=21n         $ master feedback pass gate, PMOS (on while cm high)
+Nmk2 m3 cm m1 vss nmos_lvt nfin=1 l=21n          $ master feedback pass gate, NMOS
+* ---- delay stage between master and slave (the slave's kick cannot reach m1; no race when cm falls)
+Ndl1 y1 m2 vdd vdd pmos_lvt nfin=2 l=21n         $ delay stage: one inverter; 2 fins overpower the slave's feedback
+Ndl2 y1 m2 vss vss nmos_lvt nfin=2 l=21n         $ as the PMOS
+* ---- slave latch: transparent while cm is high, holds from cm's fall; its output is early
+Nsa1 y1 cmb s1 vdd pmos_lvt nfin=2 l=21n         $ slave pass gate, PMOS (on while cm high), 2 fins as the master's
+Nsa2 y1 cm s1 vss nmos_lvt nfin=2 l=21n          $ slave pass gate, NMOS
 Nsi1 early s1 vdd vdd pmos_lvt nfin=3 l=21n      $ slave forward inverter, drives early: the logic's capture flop and its wire
 Nsi2 early s1 vss vss nmos_lvt nfin=3 l=21n      $ as the PMOS
-Nsf1 s3 early vdd vdd pmos_lvt nfin=1 l=21n      $ slave feedback inverter
-Nsf2 s3 early vss vss nmos_lvt nfin=1 l=21n      $ as the PMOS
-Nsk1 s3 cm s1 vdd pmos_lvt nfin=1 l=21n          $ slave feedback pass gate, PMOS (on while cm low)
-Nsk2 s3 cmb s1 vss nmos_lvt nfin=1 l=21n         $ slave feedback pass gate, NMOS
-* polarity: e1 = not a1, m2 = a1, y1 = not a1, s1 = not a1, early = a1 (high when d came first)
+Nsf1 s1 early vdd vdd pmos_lvt nfin=1 l=42n      $ slave feedback: weak by its length, holds s1 while the pass gate is off
+Nsf2 s1 early vss vss nmos_lvt nfin=1 l=42n      $ as the PMOS
+* polarity: e2 = not a2, m1 = m3 = not a2, m2 = a2, y1 = not a2, s1 = not a2, early = a2 (high when d came first)
 
 * ---- wire load of the local nets
 C1 arp vss {cw_bbpd}
@@ -154,40 +125,22 @@ C7 hr vss {cw_bbpd}
 C8 gn vss {cw_bbpd}
 C9 gs vss {cw_bbpd}
 C10 ckg vss {cw_bbpd}
-C12 cnb vss {cw_bbpd}
-C14 qc vss {cw_bbpd}
-C16 tnb vss {cw_bbpd}
-C18 qd vss {cw_bbpd}
-C19 a1 vss {cw_bbpd}
-C20 a2 vss {cw_bbpd}
-C21 a1s vss {cw_bbpd}
-C22 a2s vss {cw_bbpd}
-C23 e1 vss {cw_bbpd}
-C24 e2 vss {cw_bbpd}
-C25 k1 vss {cw_bbpd}
-C26 k2 vss {cw_bbpd}
-C27 k3 vss {cw_bbpd}
-C28 k4 vss {cw_bbpd}
-C29 k5 vss {cw_bbpd}
-C30 rn1 vss {cw_bbpd}
-C31 r vss {cw_bbpd}
-C32 z1 vss {cw_bbpd}
-C33 z2 vss {cw_bbpd}
-C35 w1 vss {cw_bbpd}
-C36 w2 vss {cw_bbpd}
-C37 cmb vss {cw_bbpd}
-C38 cm vss {cw_bbpd}
-C39 w3 vss {cw_bbpd}
-C40 m1 vss {cw_bbpd}
-C41 m2 vss {cw_bbpd}
-C42 m3 vss {cw_bbpd}
-C43 y1 vss {cw_bbpd}
-C45 s1 vss {cw_bbpd}
-C47 s3 vss {cw_bbpd}
-C48 rb vss {cw_bbpd}
-C49 w4 vss {cw_bbpd}
-C50 w5 vss {cw_bbpd}
-C51 z3 vss {cw_bbpd}
-C52 m1d vss {cw_bbpd}
-C53 m2d vss {cw_bbpd}
+C11 cnb vss {cw_bbpd}
+C12 tnb vss {cw_bbpd}
+C13 a1 vss {cw_bbpd}
+C14 a2 vss {cw_bbpd}
+C15 a1s vss {cw_bbpd}
+C16 a2s vss {cw_bbpd}
+C17 e1 vss {cw_bbpd}
+C18 e2 vss {cw_bbpd}
+C19 w1 vss {cw_bbpd}
+C20 cmb vss {cw_bbpd}
+C21 cm vss {cw_bbpd}
+C22 rb vss {cw_bbpd}
+C23 rbs vss {cw_bbpd}
+C24 m1 vss {cw_bbpd}
+C25 m2 vss {cw_bbpd}
+C26 y1 vss {cw_bbpd}
+C28 m3 vss {cw_bbpd}
+C27 s1 vss {cw_bbpd}
 .ends bbpd
