@@ -8,7 +8,7 @@
 *   arbiter   two cross-coupled NOR gates on the catchers' nodes: the first to fall wins, whichever input
 *             it is; the loser stays low. a2 high = d (the ring's Nth edge) came first = early;
 *   latches   a master latch follows the arbiter (through a buffer on each arbiter output, the second a
-*             twin for equal loads) while the latch clock cm is low and holds from cm's rise, about 32 ps
+*             twin for equal loads) while the latch clock cm is low and holds from cm's rise, about 38 ps
 *             after ckg's (the arbiter and the master have settled by then, even from a near tie); a one-inverter delay stage; then the slave,
 *             transparent while cm is high (thesis "Reference Buffer, CML Driver and Multiplying Delay
 *             Locked Loop (MDLL)", section 4.1.1: the delay between master and slave removes the
@@ -25,6 +25,10 @@
 *
 * The copies follow the divider block's fb path device for device (names beside each copy), so a change
 * there must be made here too.
+* bbpd bench on the ring block (review DR-16): the first, 100-device detector and this one agree at typical,
+* N = 12 (skew 3.01 and 2.97 ps, against the mux's output zero 0.50 and 0.46 ps, hysteresis 0, window
+* 0.04 ps), with cm 42 ps after ckg. The skew at the mux's inputs (2.5 to 4.7 ps over the corners) comes from
+* rp's slow edge (the reference buffer's replica of the old ring stage, review DR-3), not from this block.
 .subckt bbpd vdd vss ck d early
 
 * ---- copy of the divider block's fb path input (its copy of the mux's ring rail, devices NIpfl_*,
@@ -54,9 +58,10 @@ Ng3_n ckg gn vss vss nmos_lvt nfin=2 l=21n       $ as the PMOS (divider Nfbi_n)
 * ---- catchers, c (set by ckg) and t (set by d): a node precharged high by the reset pulse rb, pulled low by the
 * input's rising edge and then left floating low until the next reset (at most half a reference cycle after its
 * input fell); a 1 Gohm bleed to vdd gives each node its level at the operating point. Both nodes wait the same
-* time between the reset and the edges and leak alike, so what they lose does not move the zero
+* time between the reset and the edges and leak alike, so what they lose does not move the zero (unit deck at the
+* slow, hot corner: both precharged nodes 0.668 V after 1.8 ns, within 0.1 mV of each other)
 Ncs1 cnb ckg vss vss nmos_lvt nfin=3 l=21n       $ set: ckg pulls cnb low; 3 fins fall in a few ps into the arbiter's gates
-Ncs2 cnb rb vdd vdd pmos_lvt nfin=3 l=21n        $ reset: precharges cnb within the pulse (about 25 ps at typical), even while ckg is still falling
+Ncs2 cnb rb vdd vdd pmos_lvt nfin=3 l=21n        $ reset: precharges cnb within the pulse (about 30 ps at typical), even while ckg is still falling
 Nts1 tnb d vss vss nmos_lvt nfin=3 l=21n         $ the d side: the same devices as the ck side (d's load = ckg's load)
 Nts2 tnb rb vdd vdd pmos_lvt nfin=3 l=21n        $ as the ck side
 Rc1 cnb vdd {1e9*rscale}                         $ bleed: cnb's level at the operating point; 1 Gohm moves it under 0.2 mV in 100 ps
@@ -80,9 +85,9 @@ Ce1 e1 vss {0.3f*cscale}                         $ e1's load in place of the mas
 
 * ---- latch clock and reset, from hr (not ck, after the copies): w1 = ck delayed by a slow inverter; cmb, cm;
 * rb = NAND(hr, w1) is low for w1's delay after ck's falling edge (hr rises, w1 still high)
-Nk1p w1 hr vdd vdd pmos_lvt nfin=1 l=42n         $ slow inverter: 1 fin, 42 nm, into Cd1, about 25 ps: the reset pulse's length and most of cm's delay
+Nk1p w1 hr vdd vdd pmos_lvt nfin=1 l=42n         $ slow inverter: 1 fin, 42 nm, into Cd1, about 30 ps: the reset pulse's length and most of cm's delay
 Nk1n w1 hr vss vss nmos_lvt nfin=1 l=42n         $ as the PMOS
-Cd1 w1 vss {0.8f*cscale}                         $ delay capacitor of the slow inverter: sets the reset pulse (about 25 ps; cnb, tnb precharged within it) and, with the next two inverters, cm about 32 ps after ckg (the master has settled about 10 ps before, even from a near tie)
+Cd1 w1 vss {1.2f*cscale}                         $ delay capacitor of the slow inverter: sets the reset pulse (about 30 ps; cnb, tnb precharged within it) and, with the next two inverters, cm about 38 ps after ckg at typical (at 30 ps the master closed on unfinished near ties)
 Nk2p cmb w1 vdd vdd pmos_lvt nfin=2 l=21n        $ cmb = not cm; 2 fins: a sharp edge into the pass gates and cm's inverter (the delay is the slow inverter's)
 Nk2n cmb w1 vss vss nmos_lvt nfin=2 l=21n        $ as the PMOS
 Nk3p cm cmb vdd vdd pmos_lvt nfin=2 l=21n        $ cm: the master holds and the slave opens on its rise; 2 fins drive the pass gates' gates
