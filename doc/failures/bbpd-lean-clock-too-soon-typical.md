@@ -16,6 +16,6 @@ Both the flip point and the hysteresis then come from the race, not from the bal
 **Fix.** Keep the sharp cmb driver and put the slow inverter's capacitor back to 1.2 fF (cm about
 38 to 40 ps after ckg at typical, about 60 ps at the slow corner), Run so far: typical, N = 12: skew 2.89 ps,
 hysteresis 0, window 0.04 ps, settle 81 ps; fast, N = 12: skew 1.63 ps, hysteresis 0.04 ps (one bisection
-step), window 0.04 ps, settle 57 ps. Still to run: the slow corner's settling near a tie (150 ps, the bench's
-reading time) and N = 18 at every corner. A delay set by gate load rather than an ideal capacitor would
+step), window 0.04 ps, settle 57 ps. slow, N = 18: skew 4.79 ps, hysteresis 0, window 0.04 ps,
+settle 124 ps (every bracket end settled by 150 ps). Still to run: typical and fast at N = 18, slow at N = 12. A delay set by gate load rather than an ideal capacitor would
 track the arbiter over the corners better (the capacitor spreads with cscale, the arbiter does not).
