@@ -123,7 +123,8 @@ Vrl rl_en 0 {{vdd}}
 Xmux vdd 0 sel rp rn fp fn mop mon rmux
 Cmp mop 0 {{1f*cscale}}
 Cmn mon 0 {{1f*cscale}}
-Xdiv vdd 0 fp fn n0 n1 n2 n3 n4 rl_en sel fb cnt divider
+Xdiv vdd 0 fp fn n0 n1 n2 n3 n4 rl_en sel fb cnt rs divider
+Vrs rs 0 0
 Ccnt cnt 0 {{1f*cscale}}
 Xbb vdd 0 dp fb early bbpd
 Cearly early 0 {{1f*cscale}}

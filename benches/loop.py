@@ -85,7 +85,8 @@ OPEN_LOOP_AT_ONCE = 1        # open-loop runs one at a time: one ngspice process
 LOCK_TOL_CODES = 0.5         # lock: every held cycle's per-cycle error within half a code (in ps from the gain)
 STEADY_TOL_CODES = 0.05      # lock: the integrator's mean moves less than this between the held halves
 QUIET_LIMIT_CODES = 0.05     # the project's row quiet_start (review DR-11)
-STEP_PS = 2.0                # largest time step; review DR-12's comparison at typical against 1 ps allows it
+STEP_PS = 1.0                # largest time step: 2 ps only once a comparison at typical shows the realigned-cycle
+                             # figure within 0.3 ps of a 1 ps run (review DR-12; doc/failures, loop-step-comparison)
 # The DAC's nodes with slow time constants (blocks/dac.sp): the first pole's node, the pull-up's gate bias
 # and the offset's gate; vctl (the second pole) is measured by its cycle mean.
 SLOW_NODES = {"transistor": ("xdac.a", "xdac.pg", "xdac.vbo"), "behavioural": ("xdac.m",)}
