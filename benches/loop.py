@@ -83,7 +83,10 @@ WAKE_PS = 200.0              # the logic's clock reaches it from then on (after 
 OPEN_LOOP_NS = 2.5           # open-loop runs: the ring's edges over the last 1.5 ns
 OPEN_LOOP_AT_ONCE = 1        # open-loop runs one at a time: one ngspice process a bench run (review DR-12)
 LOCK_TOL_CODES = 0.5         # lock: every held cycle's per-cycle error within half a code (in ps from the gain)
-STEADY_TOL_CODES = 0.05      # lock: the integrator's mean moves less than this between the held halves
+STEADY_TOL_CODES = 0.125     # lock: the integrator's mean moves less than this between the held halves: a quarter
+                             # of the lock tolerance; a loop still walking at alpha 2 LSB (0.004 code a cycle)
+                             # needs 32 one-sided cycles of 40 to pass it, while the bang-bang limit cycle with
+                             # the DAC's poles (about 10 cycles of delay) moves the halves' means 0.02 to 0.06 code
 QUIET_LIMIT_CODES = 0.05     # the project's row quiet_start (review DR-11)
 STEP_PS = 1.0                # largest time step: 2 ps only once a comparison at typical shows the realigned-cycle
                              # figure within 0.3 ps of a 1 ps run (review DR-12; doc/failures, loop-step-comparison)
@@ -118,7 +121,14 @@ def common(phase_deg, extra_includes):
         *[f'.include "{path}"' for path in extra_includes],
         f'.include "{ROOT / "blocks" / "mdll.sp"}"',
         "Vdd vdd 0 {vdd}",
-        f"Vx xin 0 sin(0 {XIN_PEAK} 250meg 0 0 {phase_deg:.6f})",
+        # The reference: a sine of phase phase_deg at time 0. The operating point sees the sine's mean (0 V), as
+        # the AC-coupled input has it in steady state; the value at time 0 then steps in within 1 ps through
+        # the coupling capacitor, so the self-biased input starts at its trip point plus that value, where it
+        # runs. (An operating point at the sine's value at time 0 charges the coupling capacitor with it and
+        # walks the reference's edges by hundreds of ps over its 100 ns time constant: doc/failures,
+        # loop-reference-start-offset.)
+        f"Vx xin xs sin(0 {XIN_PEAK} 250meg 0 0 {phase_deg:.6f})",
+        f"Vx0 xs 0 pwl(0 {-XIN_PEAK * math.sin(math.radians(phase_deg)):.6f} 1p 0)",
         mdll_instance(),
         ".ic v(xmdll.rop)={vdd} v(xmdll.ron)=0",
         ".options method=trap",
@@ -446,8 +456,7 @@ def main():
     # (the ring's Nth edge against the reference) is within LOCK_TOL_CODES of a code; the decisions are not
     # one-sided (the limit cycle of a bang-bang loop with the DAC's two poles runs tens of cycles, so a
     # shorter window may be one-sided in lock); and the integrator's mean over the window's second half is
-    # within STEADY_TOL_CODES of its mean over the first (a loop still walking moves it by alpha a cycle:
-    # 2 LSB, 0.004 code, so 13 one-sided cycles exceed it).
+    # within STEADY_TOL_CODES of its mean over the first (a loop still walking moves it by alpha a cycle).
     lock_tol_ps = LOCK_TOL_CODES * code_ps
     halves = np.array_split(held_integ, 2)
     walk = abs(float(np.mean(halves[1]) - np.mean(halves[0]))) if len(held_integ) >= 2 else float("inf")
