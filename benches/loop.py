@@ -426,6 +426,10 @@ def main():
     quiet_start = max(max(drift1.values()), max(drift2.values()))
     sr.note("pass 2: drift in reset (codes): " + ", ".join(f"{k} {v:.4f}" for k, v in drift2.items()))
 
+    # The reference's own edges at the mux: a start that is not quiet walks them (doc/failures,
+    # loop-reference-start-offset); their largest departure from 4 ns a period is printed.
+    ref_walk = float(np.max(np.abs(np.diff(ref_edges) - TREF))) * 1e12 if len(ref_edges) > 1 else float("nan")
+    sr.note(f"pass 2: the reference's periods at the mux depart at most {ref_walk:.2f} ps from 4 ns")
     ref_edges = ref_edges[ref_edges > t_on]
     if len(ref_edges) < SETTLE_CYCLES + HOLD_CYCLES + 1:
         sr.fail(f"only {len(ref_edges)} reference edges after release")
@@ -499,6 +503,7 @@ def main():
     sr.figure("power_mw", power)
     sr.figure("quiet_start", quiet_start)
     sr.figure("lock_bit", lock_bit)
+    sr.figure("ref_walk_ps", ref_walk)
     sr.figure("band", band)
     sr.figure("lock_code", code)
     sr.figure("pct_per_code", pct_per_code)
