@@ -1,6 +1,7 @@
 # Sasra review table
 
-The plan's design review (Design review of the Sasra plan, DR-1 to DR-10) named ten faults and their fixes.
+The plan's design review (Design review of the Sasra plan, DR-1 to DR-10) named ten faults and their fixes,
+and the review of the first transistor loop (same document, DR-11 to DR-17) seven more.
 This table names, for each, the run that shows whether the fix holds in the blocks as built, and its status.
 "Not yet run" marks the findings whose run belongs to a later part (the model, the hop bench, the mismatch
 runs). Runs are `signoff sim signoff/sasra.toml BENCH --corner NAME` unless said otherwise; the figures are
@@ -9,8 +10,8 @@ those that the run printed.
 | ID | Fault | Run that shows it | Status |
 |---|---|---|---|
 | DR-1 | band plan does not close | `ring` at every corner, 0 and 100 °C (rows range_low, range_high, band_overlap) | fixed: 15 thermometer loads in equal ratio steps (largest step 6.7 %), fine span 15.7 to 26.3 % over codes 2..29, least overlap 9.3 % (limit 5), range 1.67 to 7.77 GHz; all three rows met |
-| DR-2 | the detector's zero is not the mux's zero | `bbpd` at every corner, N = 12 and 18 (figures bbpd_skew_ps, bbpd_hyst_ps, bbpd_window_ps) | fixed at typical and fast, 0.04 ps short at slow: the detector's clock passes replicas of the mux's reference leg and of the fb gate (matched device for device to the lean divider's fb path); skew -0.92/+0.61 ps (tt), -1.54/+1.00 ps (ss), -0.63/+0.42 ps (ff) at N = 12/18 (limit 1.5: ss at N = 12 is listed as pending, bbpd_skew); hysteresis and window below the bench's 0.04 ps resolution everywhere (`bbpd`, 2026-12-20) |
-| DR-3 | the reference buffer can't feed the mux as planned | `refbuf` at typical | partly: `rp rn` pass a replica ring stage and `clk` has its own buffer (rp-dp skew 0.04 ps, duty 49.6 %), but the replica copies the ring's first stage, not its final one: rp's edges are 17.6/24.9 ps against the ring stage's 6.3/12.5 ps (slew ratio 2.8); still open, listed under refbuf_replica |
+| DR-2 | the detector's zero is not the mux's zero | `bbpd` at every corner, N = 12 and 18 (rows bbpd_skew, bbpd_hysteresis, bbpd_window), on the ring block itself (DR-16) | fixed: the detector's clock passes replicas of the mux's reference leg and of the fb gate; with the reference buffer's replica of the built ring's last stage (DR-16) and the 60-MOS detector, skew -0.11 (tt, N = 12), -0.08/-0.03 (ss, N = 12/18), -0.43/-0.40 ps (ff, N = 12/18) against 1.5 ps; hysteresis at most 0.043 ps, window at most 0.043 ps (`bbpd`, 2026-12-21; tt at N = 18 in signoff/pending until run) |
+| DR-3 | the reference buffer can't feed the mux as planned | `refbuf` at every corner | fixed: `rp rn` and `dp` come from one replica of the built ring's last stage with op's loop loads, `clk` has its own buffer; rp's rise/fall 6.65/12.87 ps against the ring's op 6.60/12.76 ps (tt), ratios 0.97 to 1.05 over the corners, the mux leg's delay after rp against after op within 0.02 to 0.11 ps, duty 49.4 to 49.8 % (`refbuf`, 2026-12-20); added jitter not measured (signoff/pending, refbuf_jitter) |
 | DR-4 | one RC pole leaves the modulator's error in every cycle | `dac` at each corner (pole figures) | fixed in the DAC: poles 6.9/12.6 MHz (tt), 5.3/8.1 (ss), 10.4/19.8 (ff); the long-run peak (model.rl_err_ps) waits for the model |
 | DR-5 | `early` is sampled on the edge where it changes | `logic` (`tb/run.sh`): the capture-latency case | fixed in the RTL and the d_cosim wrapper (capture on the falling reference edge; 0 failures in 119 cases); the flow's constraints wait for the flow |
 | DR-6 | a band hop copies the modulator's sample into the control | `hop` (transistor hop bench) | not yet run: drift tracking and the hop bench are not built; the DAC's fast one-shot exists (fast settle 1.0 ns at typical) |
