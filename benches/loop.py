@@ -509,6 +509,7 @@ def main():
     sr.figure("pct_per_code", pct_per_code)
     sr.figure("code_ps", code_ps)
     sr.figure("settle_cycles", settled)
+    sr.figure("start_delta_ps", float(delta[0]))      # the phase error at the first reference edge after release
     sr.figure("delta_rms_ps", float(np.sqrt(np.mean(delta[hold] ** 2))))
     sr.figure("mean_period_ps", mean_period * 1e12)
     sr.figure("step_ps", STEP_PS)

@@ -4,18 +4,18 @@ Sasra is a multiplying delay-locked loop (MDLL) on ASAP7 low-threshold FinFETs. 
 reference by N = 12..18 to make a 3.0 to 4.5 GHz fabric clock for a network-switch die. A bang-bang digital
 loop steers a current-starved pseudo-differential ring; a multiplexer inside the ring swaps every Nth ring edge
 for the clean reference edge, so the jitter that the ring accumulates is cleared once per reference cycle.
-It ships as transistor-level SPICE blocks, SystemVerilog logic (with its OpenROAD flow, to come), a
-phase-domain model, a register map, C bring-up code and a datasheet (all three to come).
+It ships as transistor-level SPICE blocks, SystemVerilog logic (its OpenROAD flow to come), a phase-domain
+model with its jitter budget, and (to come) a register map, C bring-up code and a datasheet.
 
 ```
-        ┌ rp,rn (ring-stage replica) ──────────────► rmux ◄── fp,fn ─────────────┐
+        ┌ rp,rn (replica of the ring's last stage) ─► rmux ◄── fp,fn ─────────────┐
  xin ─► refbuf ─ dp ─► [replica mux leg + gate] ─ck─► bbpd ◄─ d = fb ── divider ◄─┤
  250 MHz  └ clk (logic clock)                          │ early (captured on the    │ ring clock
           ┌────────────────────────────────────────────▼─ falling reference edge) │
-          │ logic, SystemVerilog: pi_filter · dsm2 · therm · capture flop          │
-          │ (to come: seq · freq_count · band_search · lock_detect · drift · regs) │
+          │ logic, SystemVerilog (sasra_ctrl): seq · freq_count · band_search ·    │
+          │ gain_norm · pi_filter · dsm2 · therm · lock_detect · drift (regs: to come)
           └──┬──────────────┬────────────────┬───────────────┬──────────────┘     │
-      therm[30:0], fast  bt[15:1]       rl_en, ndiv      cnt (ring/4) ◄── divider │
+      therm[30:0], fast  bt[15:1]   rl_en, ndiv, restart  cnt (ring/4) ◄── divider │
              ▼              ▼                                                     │
    bias ─► dac (31 cells,   ring: 4 starved pseudo-diff stages, cross-coupled ────┴─► outbuf ─► 30 fF
            2-pole RC) ─vctl─►  inverters, 15 thermometer loads (geometric steps)
@@ -23,42 +23,54 @@ phase-domain model, a register map, C bring-up code and a datasheet (all three t
 
 ## Results
 
-Status: the first transistor loop (issue "The whole loop in first-cut transistors, locked at typical").
-Every figure names the run that made it; runs are `signoff sim signoff/sasra.toml BENCH --corner NAME` on the
-blocks as committed, on 2026-12-20, unless the row says otherwise.
+Status: the transistor loop locks at all three corners from its operating point (issue "The whole loop in
+first-cut transistors, locked at typical", and part A of "Logic, model and corners"). Every figure names the run
+that made it; runs are `signoff sim signoff/sasra.toml BENCH --corner NAME` on the blocks, logic and benches as
+committed, on 2026-12-20 and 2026-12-21, unless the row says otherwise. Only the last line `SIGNOFF PASS` of
+`signoff run` is a sign-off; the project is not signed off while that line reads `SIGNOFF OPEN`, and
+`signoff/pending` lists every row not met and every part not built, each with its reason.
 
 | Specification row | Limit | Result | Run |
 |---|---|---|---|
-| range_low (ring.f_lo_ghz) | at most 3.0 GHz | met: 1.67 to 2.59 GHz | `ring`, all three corners at 0 and 100 °C |
-| range_high (ring.f_hi_ghz) | at least 4.5 GHz | met: 4.96 to 7.77 GHz | `ring`, as above |
-| band_overlap (ring.overlap_pct) | at least 5 % | met: 9.3 to 12.5 % | `ring`, as above |
-| loop_lock_typical, loop_lock (loop.locked) | 1 | not met at typical and slow (0), met at fast (1): the loop realigns every cycle, but a start transient of the bench (the DAC's vctl dips about 9 mV after the power-up start and recovers over about 100 ns) leaves it still walking in the held window; pending | `loop`, N = 16, each corner (runs of 2026-12-20 on these blocks and this bench) |
-| power (loop.power_mw), typical, 4 GHz | at most 12 mW | met: 0.99 mW (0.69 at slow, 1.43 at fast) | `loop`, N = 16, as above |
-| realigned_cycle (loop.rl_err_ps) | at most 8 ps | pending: the detector's 3-sigma offset is not applied yet; without it (rl_err_noskew_ps, in a held window that is not yet locked) 9.9 ps (tt), 6.6 ps (ss), 9.9 ps (ff) | `loop`, N = 16, as above |
-| model_match, jitter, bandwidth, lock_time, ramp_*, bringup_*, logic_setup/hold/drc | | pending: the model, the rest of the logic, the bring-up and the flow are not built | `signoff/pending` |
-| logic_bench (logic.failures) | 0 | met: 0 failures in 119 cases | `logic` (`tb/run.sh`) |
+| range_low (ring.f_lo_ghz) | at most 3.0 GHz | met: 1.67 to 2.60 GHz | `ring`, all three corners at 0 and 100 °C |
+| range_high (ring.f_hi_ghz) | at least 4.5 GHz | met: 4.96 to 7.76 GHz | `ring`, as above |
+| band_overlap (ring.overlap_pct) | at least 5 % | met: 9.29 to 12.55 % | `ring`, as above |
+| loop_lock (loop.locked), and the project's loop_lock_typical | 1 | met: 1 at tt, ss and ff: the logic's lock bit, every held period 16 output cycles, every held cycle's error within half a code (0.87 / 1.14 / 2.22 ps at most), both decisions, the integrator steady | `loop`, N = 16, each corner, 1 ps step (2026-12-21) |
+| power (loop.power_mw), typical, 4 GHz | at most 12 mW | met: 0.99 mW (0.69 at ss, 1.44 at ff) | `loop`, as above |
+| realigned_cycle (loop.rl_err_ps) | at most 8 ps | pending: the detector's 3-sigma offset is not yet put into the loop's deck; without it 0.99 / 1.44 / 1.64 ps (tt / ss / ff), and the offset is 1.07 / 1.52 ps at 3 sigma (tt / ss) | `loop` as above; `bbpd_mc` |
+| jitter (model.rj_ps) | at most 3.0 ps | see the model's rows below | `model` |
+| bandwidth (model.bw_mhz) | 0.5 to 5 MHz | see the model's rows below | `model` |
+| model_match, lock_time, ramp_*, bringup_*, logic_setup/hold/drc | | pending: the phase-step deck, the model on the whole logic, the register block, the bring-up and the flow are not built | `signoff/pending` |
+| logic_bench (logic.failures) | 0 | met: 0 failures (119 cases of the loop wrapper, 175 of the whole logic sasra_ctrl, lint of both wrappers, both d_cosim smoke decks) | `logic` (`tb/run.sh`) |
 
-Block figures and the project's own rows (not rows of the specification):
+The project's own rows (limits from the architecture and the reviews):
+
+| Row | Limit | Result | Run |
+|---|---|---|---|
+| quiet_start (loop.quiet_start): drift of the DAC's slow nodes and vctl's cycle mean over the held reset | at most 0.05 code | met: 0.0027 / 0.0035 / 0.028 code (tt / ss / ff) | `loop`, as above |
+| div_fmax, div_window_early, div_window_late, dr8_runts, dr8_extra_counts, dr8_missed | at least 8.2 GHz; 56 ps; 56 ps; 0; 0; 0 | met: at least 16 / 12.6 / at least 16 GHz (tt / ss / ff; 16 GHz is the search's top); early 88 / 82 / 90 ps; late at least 168 / 182 / 161 ps; 0, 0, 0 at every corner | `div`, N = 16, each corner |
+| restart_ok, restart_runts, restart_bad_counts, restart_missed (second review, case 2) | 1; 0; 0; 0 | met at every corner, N = 12 and 18: the ring's first edge after the restart 16.7 to 24.3 ps after the reference's (0.3 to 1.0 ps beyond the mux leg's delay); it waited 1.1 to 1.7 ns at the mux | `restart`, each corner, N = 12 and 18 |
+| bbpd_skew, bbpd_hysteresis, bbpd_window (review DR-2, DR-16) | within 1.5 ps; at most 0.1 ps; at most 0.3 ps | met: skew -0.11 / -0.07 (tt, N = 12 / 18), -0.08 / -0.03 (ss), -0.43 / -0.40 ps (ff); hysteresis and window at most 0.043 ps (the bench's resolution is 0.04 ps) | `bbpd`, each corner, N = 12 and 18 |
+| bbpd_offset, bbpd_seeds | at most 2.0 ps; at least 200 | 1.07 ps (tt), 1.52 ps (ss); 200 seeds each | `bbpd_mc`, each corner |
+| outbuf_rise, outbuf_fall, outbuf_duty, outbuf_power | at most 25 ps; 25 ps; 2 %; 0.4 mW | met: rise 10.8 / 19.0 / 6.5 ps, fall 10.4 / 16.9 / 6.5 ps (tt / ss / ff); duty error at most 0.49 %; 0.08 mW | `outbuf`, each corner (2026-12-20) |
+
+Block figures (not sign-off rows):
 
 | Block | Figure | Result | Run |
 |---|---|---|---|
 | ring | fine span over codes 2..29; band step; power at 4 GHz (typical) | 15.7 to 26.3 %; 6.2 to 6.7 %; 0.57 mW | `ring`, all corners |
-| dac | step; worst DNL (static); poles at tt / ss / ff | 9.74 mV; 0.034 code; 6.9 and 12.6 / 5.3 and 8.1 / 10.4 and 19.8 MHz | `dac` at each corner, run on this DAC's file through a scratch configuration before it replaced the first DAC |
-| divider and rmux | highest clock counted (row div_fmax, at least 8.2 GHz); review DR-8 case, late and early reference: runts, extra, missed counts (rows dr8_*); how early / late the reference may come (rows div_window_*, at least 56 ps) | 12.1 / 9.2 / 14.8 GHz (tt / ss / ff); 0, 0, 0 at every corner; 88 / 75 ps (tt), 82 / 97 ps (ss), 90 / 62 ps (ff) | `div` at each corner, N = 16 |
-| outbuf | rise, fall into 30 fF (rows outbuf_rise, outbuf_fall, at most 25 ps); duty error (outbuf_duty, at most 2 %); power at 4 GHz (outbuf_power, at most 0.4 mW) | 10.8 / 19.0 / 6.5 ps rise, 10.4 / 16.9 / 6.5 ps fall (tt / ss / ff); 0.04 / 0.49 / 0.21 %; 0.08 mW | `outbuf` at each corner |
-| bbpd | skew against the mux at N = 12 / 18 (review DR-2: within 1.5 ps); hysteresis (0.1 ps); metastable window (0.3 ps) | -0.92 / +0.61 ps (tt), -1.54 / +1.00 ps (ss: 0.04 ps over, pending), -0.63 / +0.42 ps (ff); below the bench's 0.04 ps resolution at every corner and N | `bbpd` at each corner, N = 12 and 18 (not yet a sign-off row: see `signoff/pending`) |
-| refbuf | rp rise/fall against a ring stage's; rp-dp skew; duty of dp and clk | 17.6/24.9 ps against 6.3/12.5 ps (review DR-3 open); 0.04 ps; 49.6 % | `refbuf` at typical |
-| loop, behavioural blocks | locked; realigned-cycle error | 1; 2.9 ps | `loop_fast` at typical (`make fast`) |
-| all | MOS devices in the loop | 562 (ring 108, divider 117, dac 87, bbpd 100, refbuf 86, rmux 46, bias 10, outbuf 8) | `grep -c '^N' blocks/*.sp` |
+| dac | step; worst DNL (static); poles at tt / ss / ff | 9.74 mV; 0.034 code; 6.9 and 12.6 / 5.3 and 8.1 / 10.4 and 19.8 MHz | `dac` at each corner (2026-12-20) |
+| refbuf | rp's rise/fall against the ring's op (review DR-3); the mux leg's delay after rp against after op; duty of dp and clk | 6.65/12.87 ps against 6.60/12.76 ps (tt; ratios 0.97 to 1.05 over the corners); 0.02 to 0.11 ps; 49.4 to 49.8 % | `refbuf` at each corner |
+| loop | the 2 ps step against 1 ps (review DR-12) | rl_err_noskew 1.22 ps at 2 ps against 0.99 ps at 1 ps (typical): within 0.3 ps, so 2 ps is allowed; the sign-off keeps 1 ps | `loop` at typical, both steps |
+| loop | minutes a run (review DR-12: at most 45) | 35.2 / 35.8 / 37.0 (tt / ss / ff) at 1 ps, 21.2 at 2 ps (typical), with seven other simulations on the machine's 8 cores; CI prints each run's minutes | `loop`, as above |
+| loop, behavioural blocks | locked; realigned-cycle error | 1; 1.6 ps | `loop_fast` at typical (`make fast`) |
+| all | MOS devices in the loop | 486 (ring 108, divider 121, dac 87, bbpd 60, refbuf 46, rmux 46, bias 10, outbuf 8) | `grep -c '^N' blocks/*.sp` |
 
 The tuning curves at typical are in `doc/plots/ring_tuning_tt.png`, drawn by `benches/plot_ring.py` from the
 `ring` run at typical. `doc/plots/lock_transient_tt_0p70v_25c_n16.png` is the loop bench's own plot of its run at
-typical (N = 16, 2026-12-20): the ring's Nth edge against the reference, the integrator and vctl from the release;
-it shows the start transient that keeps the row loop_lock_typical pending.
-
-Every figure above names the run that made it; `signoff/pending` lists every row not met and every part of the
-specification not built yet, each with its reason. Only the last line `SIGNOFF PASS` of `signoff run` is a
-sign-off; the project is not signed off while that line reads `SIGNOFF OPEN`.
+typical (N = 16, 1 ps, 2026-12-21): the ring's Nth edge against the reference, the integrator and vctl after
+the release. `doc/plots/phase_noise_tt_0p70v_25c_n16.png` is the model bench's phase noise by source at
+typical, N = 16.
 
 ## Set-up and use
 

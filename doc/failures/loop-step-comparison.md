@@ -12,6 +12,9 @@ within 0.3 ps of the 1 ps run. `loop` at typical, N = 16, in copies of the tree 
 its own lock code (0.054 code apart), and from there the bang-bang loop's limit cycle, a deterministic but
 sensitive trajectory of decisions near zero, takes its own path; the largest of 40 realigned cycles follows
 the limit cycle's peak (|delta| max 9.3 against 9.9 ps).
-**Fix (under way):** the comparison is repeated on the loop as it now stands (the whole logic, the tracking
-gains normalised by the measured gain, which shrink the limit cycle); until a comparison meets 0.3 ps the
-sign-off runs the loop at 1 ps.
+**Fix:** the comparison was repeated on the loop as it now stands (the whole logic, normalised tracking
+gains, the 486-MOS blocks, and the reference's start mended: doc/failures, loop-reference-start-offset,
+which was the walk behind the large limit cycle above). Typical, N = 16, 2026-12-21: rl_err_noskew 0.99 ps at
+1 ps (35.2 minutes) and 1.22 ps at 2 ps (21.2 minutes), 0.23 ps apart, within the 0.3 ps. The 2 ps step is
+therefore allowed; the sign-off still runs the loop at 1 ps, since the 1 ps run fits the 45-minute budget at
+every corner (35 to 37 minutes) and the 2 ps runs were made at typical only.
