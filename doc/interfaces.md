@@ -65,24 +65,28 @@ ring's Nth edge and the reference edge reach the mux together.
 
 ## Simulation
 - Corners are those of the locked limits: `tt_0p70v_25c`, `ss_0p665v_100c`, `ff_0p735v_0c`.
-- Device budget: the transistor loop simulates every block at a 1 ps step for about 70 reference cycles at
-  each corner, and ngspice evaluates every BSIM-CMG device at every point (about 9 us a device an iteration
-  here), so the loop's MOS count sets CI's time. The loop is held near 500 MOS devices; count a block's with
-  `grep -c '^N' blocks/<block>.sp`. Budgets: ring 110, divider 120, dac 100, bbpd 60, refbuf 50, rmux 30,
-  outbuf 10, bias 15 (the first cut's bbpd, refbuf and rmux are still over theirs: see signoff/pending).
+- Device budget: the transistor loop simulates every block at a 1 ps step for about 59 reference cycles at
+  each corner, and ngspice evaluates every BSIM-CMG device at every point, so the loop's MOS count sets CI's
+  time (35 to 37 minutes a run at 486 MOS). Count a block's with `grep -c '^N' blocks/<block>.sp`. Budgets:
+  ring 110, divider 120, dac 100, bbpd 60, refbuf 50, rmux 30, outbuf 10, bias 15 (rmux, 46, and the divider,
+  121 with its restart, are over theirs: see signoff/pending).
 - The loop's decks start from their operating point, not from a power-up (review DR-11; benches/loop.py):
   only the ring's two outputs are set by `.ic` (held through the operating point, released at time 0, which
   starts the ring); every line that the logic drives into the blocks passes a B-source that gives the logic's
   reset value through the operating point and the first 400 ps, then the bridge's output. The integrator is
   preset at the found lock code and the DAC shows its rounded code through the reset, so every block starts
-  where it settles: over the held reset the DAC's slow nodes and vctl's cycle mean move by at most 0.013 code
-  (own row quiet_start, at most 0.05; `loop` at typical and slow, 2026-12-20).
+  where it settles: over the held reset the DAC's slow nodes and vctl's cycle mean move by at most 0.028 code
+  (own row quiet_start, at most 0.05; 0.0027 / 0.0035 / 0.028 code at tt / ss / ff, `loop`, 2026-12-21).
+- The reference's operating point is the sine's mean (0 V): a second source in series steps from minus the
+  sine's value at time 0 to 0 within 1 ps, so the AC-coupled input starts at its trip point plus that value,
+  as in steady state (doc/failures, loop-reference-start-offset).
 - Two facts of d_cosim that such a start meets (doc/failures, loop-dcosim-first-event): it sees no event on a
   line that holds its level from the operating point on, so every constant high input of the logic rises at
   1 ps; and a clock edge that reaches it before its first other event leaves outputs wrong, so the logic's
   clock input is the reference clock gated by a line that rises at 200 ps.
-- Transient: trap, a largest step of 2 ps in the transistor loop (allowed by the comparison with a 1 ps run at
-  typical, review DR-12) and 1 ps elsewhere, one thread a run, one ngspice process a bench run, limits by cycle count.
+- Transient: trap, a largest step of 1 ps in the transistor loop (a 2 ps step is allowed by the comparison at
+  typical, review DR-12, and kept for design runs), one thread a run, one ngspice process a loop run, limits by
+  cycle count.
 - ASAP7 aborts can exit 0: read the log for `aborted` or `Timestep too small`.
 
 ## The logic through d_cosim (`rtl/sasra_loop_cosim.sv`)
