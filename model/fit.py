@@ -303,7 +303,7 @@ Xbb vdd 0 ck d early bbpd
 Cearly early 0 {{1f*cscale}}
 Cwck ck 0 {{cw_mdll}}
 Cwd d 0 {{cw_mdll}}
-.ic v(xbb.cnb)={{vdd}} v(xbb.tnb)={{vdd}} v(xbb.s1)={lo} v(xbb.s3)={lo} v(early)={hi} v(xbb.m1)={lo} v(xbb.m2)={hi} v(xbb.m3)={lo} v(xbb.y1)={lo}
+.ic v(xbb.cnb)={{vdd}} v(xbb.tnb)={{vdd}} v(xbb.s1)={lo} v(early)={hi} v(xbb.m1)={lo} v(xbb.m2)={hi} v(xbb.m3)={lo} v(xbb.y1)={lo}
 .control
 tran 1p {T_CK + max(dt, 0) + READ + 5e-12:.6e} 0 1p
 wrdata {name}.txt v(early) v(xbb.ckg)
