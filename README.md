@@ -37,7 +37,7 @@ committed, on 2026-12-20 and 2026-12-21, unless the row says otherwise. Only the
 | band_overlap (ring.overlap_pct) | at least 5 % | met: 9.29 to 12.55 % | `ring`, as above |
 | loop_lock (loop.locked), and the project's loop_lock_typical | 1 | met: 1 at tt, ss and ff: the logic's lock bit, every held period 16 output cycles, every held cycle's error within half a code (0.87 / 1.14 / 2.22 ps at most), both decisions, the integrator steady | `loop`, N = 16, each corner, 1 ps step (2026-12-21) |
 | power (loop.power_mw), typical, 4 GHz | at most 12 mW | met: 0.99 mW (0.69 at ss, 1.44 at ff) | `loop`, as above |
-| realigned_cycle (loop.rl_err_ps) | at most 8 ps | pending: the detector's 3-sigma offset is not yet put into the loop's deck; without it 0.99 / 1.44 / 1.64 ps (tt / ss / ff), and the offset is 1.07 / 1.52 ps at 3 sigma (tt / ss) | `loop` as above; `bbpd_mc` |
+| realigned_cycle (loop.rl_err_ps) | at most 8 ps | pending: the detector's 3-sigma offset is not yet put into the loop's deck; without it 0.99 / 1.44 / 1.64 ps (tt / ss / ff), and the offset is 1.07 / 1.52 / 0.88 ps at 3 sigma | `loop` as above; `bbpd_mc` |
 | jitter (model.rj_ps) | at most 3.0 ps | see the model's rows below | `model` |
 | bandwidth (model.bw_mhz) | 0.5 to 5 MHz | see the model's rows below | `model` |
 | model_match, lock_time, ramp_*, bringup_*, logic_setup/hold/drc | | pending: the phase-step deck, the model on the whole logic, the register block, the bring-up and the flow are not built | `signoff/pending` |
@@ -51,7 +51,7 @@ The project's own rows (limits from the architecture and the reviews):
 | div_fmax, div_window_early, div_window_late, dr8_runts, dr8_extra_counts, dr8_missed | at least 8.2 GHz; 56 ps; 56 ps; 0; 0; 0 | met: at least 16 / 12.6 / at least 16 GHz (tt / ss / ff; 16 GHz is the search's top); early 88 / 82 / 90 ps; late at least 168 / 182 / 161 ps; 0, 0, 0 at every corner | `div`, N = 16, each corner |
 | restart_ok, restart_runts, restart_bad_counts, restart_missed (second review, case 2) | 1; 0; 0; 0 | met at every corner, N = 12 and 18: the ring's first edge after the restart 16.7 to 24.3 ps after the reference's (0.3 to 1.0 ps beyond the mux leg's delay); it waited 1.1 to 1.7 ns at the mux | `restart`, each corner, N = 12 and 18 |
 | bbpd_skew, bbpd_hysteresis, bbpd_window (review DR-2, DR-16) | within 1.5 ps; at most 0.1 ps; at most 0.3 ps | met: skew -0.11 / -0.07 (tt, N = 12 / 18), -0.08 / -0.03 (ss), -0.43 / -0.40 ps (ff); hysteresis and window at most 0.043 ps (the bench's resolution is 0.04 ps) | `bbpd`, each corner, N = 12 and 18 |
-| bbpd_offset, bbpd_seeds | at most 2.0 ps; at least 200 | 1.07 ps (tt), 1.52 ps (ss); 200 seeds each | `bbpd_mc`, each corner |
+| bbpd_offset, bbpd_seeds | at most 2.0 ps; at least 200 | met: 1.07 / 1.52 / 0.88 ps (tt / ss / ff); 200 seeds each (sigma 0.36 / 0.51 / 0.29 ps) | `bbpd_mc`, each corner |
 | outbuf_rise, outbuf_fall, outbuf_duty, outbuf_power | at most 25 ps; 25 ps; 2 %; 0.4 mW | met: rise 10.8 / 19.0 / 6.5 ps, fall 10.4 / 16.9 / 6.5 ps (tt / ss / ff); duty error at most 0.49 %; 0.08 mW | `outbuf`, each corner (2026-12-20) |
 
 Block figures (not sign-off rows):
