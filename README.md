@@ -38,8 +38,8 @@ committed, on 2026-12-20 and 2026-12-21, unless the row says otherwise. Only the
 | loop_lock (loop.locked), and the project's loop_lock_typical | 1 | met: 1 at tt, ss and ff: the logic's lock bit, every held period 16 output cycles, every held cycle's error within half a code (0.87 / 1.14 / 2.22 ps at most), both decisions, the integrator steady | `loop`, N = 16, each corner, 1 ps step (2026-12-21) |
 | power (loop.power_mw), typical, 4 GHz | at most 12 mW | met: 0.99 mW (0.69 at ss, 1.44 at ff) | `loop`, as above |
 | realigned_cycle (loop.rl_err_ps) | at most 8 ps | pending: the detector's 3-sigma offset is not yet put into the loop's deck; without it 0.99 / 1.44 / 1.64 ps (tt / ss / ff), and the offset is 1.07 / 1.52 / 0.88 ps at 3 sigma | `loop` as above; `bbpd_mc` |
-| jitter (model.rj_ps) | at most 3.0 ps | see the model's rows below | `model` |
-| bandwidth (model.bw_mhz) | 0.5 to 5 MHz | see the model's rows below | `model` |
+| jitter (model.rj_ps), an estimate | at most 3.0 ps (stretch 2.5) | met: 1.16 to 1.47 ps (worst ff, N = 12); vctl and vfix dominate (0.96 and 0.93 ps at tt, N = 12) | `model`, every corner, N = 12 and 18 (2026-12-21) |
+| bandwidth (model.bw_mhz) | 0.5 to 5 MHz | met: 1.51 to 1.67 MHz | `model`, as above |
 | model_match, lock_time, ramp_*, bringup_*, logic_setup/hold/drc | | pending: the phase-step deck, the model on the whole logic, the register block, the bring-up and the flow are not built | `signoff/pending` |
 | logic_bench (logic.failures) | 0 | met: 0 failures (119 cases of the loop wrapper, 175 of the whole logic sasra_ctrl, lint of both wrappers, both d_cosim smoke decks) | `logic` (`tb/run.sh`) |
 
@@ -64,6 +64,7 @@ Block figures (not sign-off rows):
 | loop | the 2 ps step against 1 ps (review DR-12) | rl_err_noskew 1.22 ps at 2 ps against 0.99 ps at 1 ps (typical): within 0.3 ps, so 2 ps is allowed; the sign-off keeps 1 ps | `loop` at typical, both steps |
 | loop | minutes a run (review DR-12: at most 45) | 35.2 / 35.8 / 37.0 (tt / ss / ff) at 1 ps, 21.2 at 2 ps (typical), with seven other simulations on the machine's 8 cores; CI prints each run's minutes | `loop`, as above |
 | loop, behavioural blocks | locked; realigned-cycle error | 1; 1.6 ps | `loop_fast` at typical (`make fast`) |
+| model | long-run realigned-cycle peak over 2,800 cycles (review DR-10; not yet a row); speed | 0.93 to 2.86 ps (worst ff); about 0.01 s of one core a reference cycle, against about 35 s for the transistor loop | `model`, every corner, N = 12 and 18 |
 | all | MOS devices in the loop | 486 (ring 108, divider 121, dac 87, bbpd 60, refbuf 46, rmux 46, bias 10, outbuf 8) | `grep -c '^N' blocks/*.sp` |
 
 The tuning curves at typical are in `doc/plots/ring_tuning_tt.png`, drawn by `benches/plot_ring.py` from the
