@@ -30,11 +30,15 @@ check-args: deps
 	  *) echo "make: there is no corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2;; esac
 	@command -v signoff >/dev/null || { echo "make: the sign-off tool 'signoff' is not on PATH; Sasra needs it" >&2; exit 2; }
 
+# The loop bench does not yet print rl_err_ps (the detector's offset in its deck) or step_err_pct (the phase
+# step), so signoff sim ends non-zero on those rows: the plot is still copied, then that status returned.
 lock: check-args
-	signoff sim $(CONFIG) loop --corner $(CORNER) --at ndiv=$(N)
-	@png=$$(ls -t build/signoff/sasra.sim.loop/spec/loop/*/lock_transient.png 2>/dev/null | head -1); \
+	@status=0; signoff sim $(CONFIG) loop --corner $(CORNER) --at ndiv=$(N) || status=$$?; \
+	  png=$$(ls -t build/signoff/sasra.sim.loop/spec/loop/*/lock_transient.png 2>/dev/null | head -1); \
 	  test -n "$$png" || { echo "make: the loop bench wrote no lock transient" >&2; exit 1; }; \
-	  cp "$$png" doc/plots/lock_transient_$(CORNER)_n$(N).png && echo "lock transient: doc/plots/lock_transient_$(CORNER)_n$(N).png"
+	  cp "$$png" doc/plots/lock_transient_$(CORNER)_n$(N).png && echo "lock transient: doc/plots/lock_transient_$(CORNER)_n$(N).png"; \
+	  if [ $$status -ne 0 ]; then echo "make: signoff sim ended with status $$status: a row above is not met or not measured (signoff/pending says why)" >&2; fi; \
+	  exit $$status
 
 fast: check-args
 	signoff sim $(CONFIG) loop_fast --corner $(CORNER) --at ndiv=$(N)
