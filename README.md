@@ -81,13 +81,17 @@ this repository), ngspice 45 with OSDI and d_cosim, Verilator 5, Icarus Verilog,
 Python packages of `requirements.txt` first):
 
 ```
-make lock      # the transistor loop at typical, N = 16: prints its figures, writes doc/plots/lock_transient_*.png
-make test      # the project's tests: RTL bench, bench library, argument checks, the fast loop (what .ci/run calls)
+make lock      # the transistor loop at typical, N = 16 (about 35 minutes): its figures, doc/plots/lock_transient_*.png
+make test      # the project's tests: RTL benches, bench library, argument checks, the fast loop (what .ci/run calls)
 ```
+
+`make lock` ends with signoff's status: non-zero while a row of the loop bench is not measured yet (the
+realigned cycle with the detector's offset, the phase step), as `signoff/pending` says.
 
 `make lock N=12 CORNER=ss_0p665v_100c` runs another divide ratio or corner; a bad argument (N outside 12..18,
 an unknown corner) stops at once with a message. `make fast` runs the same loop on behavioural blocks with the
-real logic, `make ring` the ring's tuning bench, `make signoff` the whole sign-off (`signoff run
+real logic, `make ring` the ring's tuning bench, `make model` the phase-domain model and its jitter budget (N and
+CORNER as `make lock`; it draws doc/plots/phase_noise_*.png), `make signoff` the whole sign-off (`signoff run
 signoff/sasra.toml`). One bench at one corner while designing: `signoff sim signoff/sasra.toml BENCH --corner NAME`.
 
 ## Layout of the repository
@@ -95,13 +99,14 @@ signoff/sasra.toml`). One bench at one corner while designing: `signoff sim sign
 | Folder | What |
 |---|---|
 | `blocks/` | one hand-written SPICE subcircuit a file: `refbuf`, `bbpd`, `ring`, `rmux`, `divider`, `dac`, `bias`, `outbuf`; `mdll.sp` wires them (included by decks, never a cell); `params.sp` the wire loads |
-| `rtl/` | the loop logic in SystemVerilog and its d_cosim wrapper |
-| `tb/` | the RTL bench (`tb/run.sh`, prints `failures = N`) |
-| `benches/` | the sign-off benches (`loop`, `ring`, `dac`, `div`, `bbpd`, `refbuf`, `outbuf`, `logic`) and the behavioural stand-ins of the fast bench |
+| `rtl/` | the loop logic in SystemVerilog: `sasra_ctrl` (sequencer, frequency counter, band search, gain normalisation, filter, modulator, decoders, lock detect, drift) and its d_cosim wrappers |
+| `tb/` | the RTL benches and d_cosim smoke decks (`tb/run.sh`, prints `failures = N`) |
+| `benches/` | the sign-off benches (`loop`, `ring`, `model`, `dac`, `div`, `restart`, `bbpd`, `bbpd_mc`, `refbuf`, `outbuf`, `logic`), the behavioural stand-ins of the fast bench, and `run_minutes.py` (each run's minutes, printed by CI) |
+| `model/` | the phase-domain model (the ring's time error in Verilog-A, built with OpenVAF), its fits from fresh block runs, and the jitter budget |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | block interfaces, the review tables, plots, and one note a design failure in `doc/failures/` |
 | `tests/` | the project's own tests (pytest) |
 
-Documents: `doc/interfaces.md` (levels, polarities and timing between blocks), `doc/review.md` (the plan's
-review findings DR-1..DR-10 and the run that shows each), `doc/design_review.rst` (the cases of the second
+Documents: `doc/interfaces.md` (levels, polarities and timing between blocks, the logic's ports),
+`doc/review.md` (the review findings DR-1..DR-17 and the run that shows each), `doc/design_review.rst` (the cases of the second
 review of the plan), `doc/failures/` (designs that did not work, with cause and fix).
