@@ -39,6 +39,7 @@ N = 16; mostly the ring's fit runs. The bench's child CPU is said on standard er
 
 import concurrent.futures as cf
 import json
+import os
 import re
 import resource
 import subprocess
@@ -54,6 +55,11 @@ import spicerun as sr  # noqa: E402
 from model import budget, deck, fit, logic, noise  # noqa: E402
 
 GEAR_CYCLES = 4              # the gear gains after release (as the transistor loop bench)
+COLD_CYCLES = 3500           # the cold start's run after release: 14 us (the lock time's limit is 10 us)
+RAMP_START_CYCLES = 3000     # the ramp's start after release: the forced loss, searches, acquisition and lock
+RAMP_CYCLES = 250000         # the ramp: 1 ms
+RAMP_SPAN = RAMP_CYCLES * 4e-9
+RAMP_MAX_STEP = 50e-12       # the ramp run's largest time step
 HOLD_CYCLES = 3000           # model cycles after release
 SKIP_CYCLES = 200            # cycles dropped before the long-run figures (the preset's quarter code settles)
 PRESET_OFFSET_CODES = 0.25   # as the transistor loop bench
@@ -89,15 +95,199 @@ def osdi_build():
 
 
 def run_model(name, text):
+    """One model deck in ngspice; returns the run's CPU seconds (its own, also when two run at once)."""
     path = sr.folder() / f"{name}.sp"
     path.write_text(text)
     log, err = path.with_suffix(".log"), path.with_suffix(".err")
     with open(log, "w") as out, open(err, "w") as errors:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, stdout=out, stderr=errors)
+        proc = subprocess.Popen(["ngspice", "-b", path.name], cwd=path.parent, stdout=out, stderr=errors)
+        _, status, usage = os.wait4(proc.pid, 0)
+        proc.returncode = os.waitstatus_to_exitcode(status)
     found = [line for line in (log.read_text(errors="replace") + err.read_text(errors="replace")).split("\n")
              if sr.ERRORS.search(line)]
-    if done.returncode != 0 or found:
-        sr.fail(f"model run {name} failed ({(found or ['exit %d' % done.returncode])[0][:160]}); see {log}")
+    if proc.returncode != 0 or found:
+        sr.fail(f"model run {name} failed ({(found or ['exit %d' % proc.returncode])[0][:160]}); see {log}")
+    return usage.ru_utime + usage.ru_stime
+
+
+def timed_runs(decks):
+    """The decks, two at a time in the order given; {name: CPU seconds}."""
+    with cf.ThreadPoolExecutor(2) as pool:
+        jobs = {name: pool.submit(run_model, name, text) for name, text in decks.items()}
+        return {name: job.result() for name, job in jobs.items()}
+
+
+def start_fit(model_fit, dac, code):
+    """The model's fit with the DAC's poles started at the level of this code."""
+    return dict(model_fit, start_v=float(np.interp(code, np.arange(32), dac["law_v"])))
+
+
+def preset_deck(lib, osdi, model_fit, dac, n, temp, code, gains, record, ring_sigma_ps=0.0, det_sigma_ps=0.0):
+    """The preset start (as the transistor loop bench): band b0, a quarter code above the lock code, the gear's
+    gains for GEAR_CYCLES edges, gains normalised by the fitted K; HOLD_CYCLES after release."""
+    preload = int(round((code + PRESET_OFFSET_CODES) * 2 ** logic.FRAC_BITS))
+    t_release = deck.T0 + 0.5 * deck.TREF
+    lg = logic.instance(lib, n, t_release, preset=1, band=model_fit["ring"]["band"], preload=preload, gains=gains,
+                        acq_cyc=GEAR_CYCLES)
+    return deck.model_deck(start_fit(model_fit, dac, preload / 2 ** logic.FRAC_BITS), osdi, lg, n, temp,
+                           HOLD_CYCLES + 1, ring_sigma_ps=ring_sigma_ps, det_sigma_ps=det_sigma_ps,
+                           seed=SEED, lines_of=logic.MODEL_LINES, record=record)
+
+
+def cold_deck(lib, osdi, model_fit, dac, n, temp):
+    """The cold start at the corner's temperature: preset = 0, the logic's own windows (the wrapper's defaults)
+    and gear length, the settings unscaled (the fine search's K scales them); COLD_CYCLES after release."""
+    t_release = deck.T0 + 0.5 * deck.TREF
+    lg = logic.instance(lib, n, t_release, preset=0)
+    return deck.model_deck(start_fit(model_fit, dac, logic.MID), osdi, lg, n, temp, COLD_CYCLES,
+                           lines_of=logic.MODEL_LINES, record="cold")
+
+
+def cold_figures(n):
+    """lock_us: from the end of reset to the logic's lock bit; the band, code and state it locked with."""
+    t_release = deck.T0 + 0.5 * deck.TREF
+    events = sr.vcd(sr.folder() / "cold.vcd")
+    up = rises(events, "d_" + logic.MODEL_LINES["lock"], t_release)
+    t_end = deck.T0 + COLD_CYCLES * deck.TREF
+    state = word(events, lines("state"), np.array([t_release + k * deck.TREF for k in range(1, COLD_CYCLES)]))
+    changes = [(k + 1, int(v)) for k, v in enumerate(state) if k == 0 or v != state[k - 1]]
+    sr.note("cold start: state changes (cycle after release, state): " + ", ".join(f"{k}:{v}" for k, v in changes[:40]))
+    out = {}
+    if len(up) == 0:
+        sr.note(f"cold start: no lock within {COLD_CYCLES} cycles ({(t_end - t_release) * 1e6:.1f} us): lock_us "
+                "not measured")
+        return out
+    t_lock = float(up[0])
+    at = np.array([t_lock + 1e-9])
+    band = int(word(events, lines("band_code"), at)[0])
+    code = float(word(events, lines("integrator"), at)[0]) / 2 ** logic.FRAC_BITS
+    loss = int(word(events, lines("loss_count"), at)[0])
+    sr.note(f"cold start: lock at {(t_lock - t_release) * 1e6:.3f} us after reset's end, band {band}, integrator "
+            f"{code:.3f}, loss count {loss}")
+    out["lock_us"] = (t_lock - t_release) * 1e6
+    out["lock_cycles"] = (t_lock - t_release) / deck.TREF
+    out["cold_band"] = band
+    out["cold_code"] = code
+    out["cold_losses"] = loss
+    return out
+
+
+def band_codes(ring, dac, n, temp):
+    """The lock code of every band at temp by the fitted law (None where N fref is not between codes 0 and 31)."""
+    out = {}
+    for b in range(16):
+        db = b - ring["band"]
+        r = ring["rup"] ** db if db >= 0 else ring["rdn"] ** db
+        out[b] = fit.lock_code(dict(ring, a=[c * r for c in ring["a"]], b=[c * r for c in ring["b"]]), dac, n, temp)
+    return out
+
+
+def ramp_start(ring, dac, n):
+    """The ramp's start (Sasra specification: started with the integrator near the rail the drift drives it
+    toward). The drift's direction is the sign of the ring's shift from 0 to 100 C at the lock band (slower when
+    hot: up). The band is the one whose lock code at 0 C is nearest that rail's hop threshold from inside
+    (the code the loop holds there at 0 C, by the fitted law)."""
+    up = ring["b"][0] < ring["a"][0]
+    codes = band_codes(ring, dac, n, 0.0)
+    lo, hi = logic.THRESHOLDS
+    inside = {b: c for b, c in codes.items() if c is not None and lo + 0.5 <= c <= hi - 0.5 and 0 < b < 15}
+    if not inside:
+        sr.fail(f"no band holds {n * 0.25:.2f} GHz at 0 C inside the hop thresholds by the fitted law: {codes}")
+    band = max(inside, key=lambda b: inside[b]) if up else min(inside, key=lambda b: inside[b])
+    sr.note(f"ramp: the drift drives the integrator {'up' if up else 'down'}; lock codes at 0 C by band: "
+            + ", ".join(f"{b}: {c:.2f}" for b, c in codes.items() if c is not None) + f"; start in band {band}")
+    return dict(band=band, code=inside[band], up=up)
+
+
+def ramp_deck(lib, osdi, model_fit, dac, n, case):
+    """The thermal ramp: 0 C, the preset start in the chosen band at mid-code, so far from its lock code that the
+    logic's loss detection fires (a forced loss of lock) and the logic goes to its fine search in that band
+    (Sasra architecture, Operating sequence, step 7), measures K and the hop steps, acquires at the code near
+    the rail, locks and tracks; RAMP_START_CYCLES after release the junction ramps 0 to 100 C over RAMP_SPAN
+    (the fitted temperature law). The settings pass unscaled (the fine search's K scales them)."""
+    t_release = deck.T0 + 0.5 * deck.TREF
+    lg = logic.instance(lib, n, t_release, preset=1, band=case["band"], preload=logic.MID << logic.FRAC_BITS,
+                        gains=logic.SETTINGS, acq_cyc=GEAR_CYCLES)
+    t0 = deck.T0 + RAMP_START_CYCLES * deck.TREF
+    pwl = [(0.0, 0.0), (t0, 0.0), (t0 + RAMP_SPAN, 100.0)]
+    return deck.model_deck(start_fit(model_fit, dac, logic.MID), osdi, lg, n, 0.0,
+                           RAMP_START_CYCLES + RAMP_CYCLES, lines_of=logic.MODEL_LINES, temp_pwl=pwl,
+                           record="ramp", max_step=RAMP_MAX_STEP,
+                           observe=["hop", "lock", "loss_count", "state", "band_code", "integrator", "restart"])
+
+
+def ramp_figures(n, case):
+    """Over the ramp (RAMP_START_CYCLES to the end): the largest realigned-cycle error |delta| (N-1)/N, the band
+    hops (rises of the logic's hop line) and the losses of lock (falls of the lock bit, and 1 if the lock bit is
+    not set when the ramp starts)."""
+    cycles = RAMP_START_CYCLES + RAMP_CYCLES
+    t, (err, vctl, ref, bandv, temp) = sr.wrdata(sr.folder() / "ramp.dat", 5)
+    edges = deck.T0 + deck.TREF * np.arange(1, cycles + 1)
+    if t[-1] < edges[-1] - deck.SAMPLE_BEFORE:
+        sr.fail(f"the ramp run stopped at {t[-1] * 1e6:.3f} us, before its last reference edge")
+    d = np.interp(edges - deck.SAMPLE_BEFORE, t, err)
+    tc = np.interp(edges - deck.SAMPLE_BEFORE, t, temp)
+    events = sr.vcd(sr.folder() / "ramp.vcd")
+    t0 = deck.T0 + RAMP_START_CYCLES * deck.TREF
+    at0 = np.array([t0])
+    locked0 = int(word(events, ["d_" + logic.MODEL_LINES["lock"]], at0)[0])
+    state0 = int(word(events, lines("state"), at0)[0])
+    band0 = int(word(events, lines("band_code"), at0)[0])
+    code0 = float(word(events, lines("integrator"), at0)[0]) / 2 ** logic.FRAC_BITS
+    loss0 = int(word(events, lines("loss_count"), at0)[0])
+    loss_end = int(word(events, lines("loss_count"), np.array([edges[-1]]))[0])
+    band_end = int(word(events, lines("band_code"), np.array([edges[-1]]))[0])
+    hops = rises(events, "d_" + logic.MODEL_LINES["hop"], t0)
+    when, bits = events["d_" + logic.MODEL_LINES["lock"]]
+    falls = when[1:][(bits[1:] == 0) & (bits[:-1] == 1)]
+    falls = falls[falls >= t0]
+    ramp = edges >= t0
+    peak = float(np.max(np.abs(d[ramp])))
+    k_peak = int(np.argmax(np.abs(d) * ramp))
+    sr.note(f"ramp: at its start (0 C, {RAMP_START_CYCLES} cycles after release) lock {locked0}, state {state0}, "
+            f"band {band0}, integrator {code0:.3f} codes (hop thresholds {logic.THRESHOLDS}), loss count {loss0} "
+            f"(the forced loss); at its end band {band_end}, loss count {loss_end}, {tc[-1]:.2f} C")
+    sr.note(f"ramp: {len(hops)} hops at " + ", ".join(f"{(h - t0) * 1e6:.2f} us ({np.interp(h, edges, tc):.1f} C)"
+                                                    for h in hops[:12])
+            + f"; largest |delta| {peak:.2f} ps at {(edges[k_peak] - t0) * 1e6:.3f} us ({tc[k_peak]:.1f} C)")
+    for h in hops[:12]:
+        k = int(np.searchsorted(edges, h))
+        window = slice(max(k - 2, 0), min(k + 8, cycles))
+        sr.note(f"ramp: hop at {(h - t0) * 1e6:.3f} us: delta over the cycles from 2 before to 8 after: "
+                + " ".join(f"{x:+.1f}" for x in d[window]))
+    out = {"ramp_err_ps": peak * (n - 1) / n, "ramp_hops": len(hops),
+           "ramp_lost": len(falls) + (0 if locked0 else 1),
+           "ramp_loss_count": loss_end - loss0, "ramp_start_code": code0, "ramp_start_band": band0}
+    if len(hops):
+        k = np.searchsorted(edges, hops)
+        hop_err = max(float(np.max(np.abs(d[max(j - 1, 0):min(j + 8, cycles)]))) for j in k)
+        out["ramp_hop_err_ps"] = hop_err * (n - 1) / n
+    return out
+
+
+def word(events, nodes, times):
+    """The value of the digital word on nodes (bit 0 first) at each of times (fails on an unknown bit)."""
+    value = np.zeros(len(times), dtype=np.int64)
+    for k, node in enumerate(nodes):
+        when, bits = events[node]
+        idx = np.searchsorted(when, times, side="right") - 1
+        if np.any(idx < 0) or np.any(bits[idx] < 0):
+            sr.fail(f"the logic's line {node} is unknown at a sampled time")
+        value += bits[idx].astype(np.int64) << k
+    return value
+
+
+def rises(events, node, t_from=0.0, t_to=np.inf):
+    """The times at which a digital line rises (0 to 1) within [t_from, t_to)."""
+    when, bits = events[node]
+    up = when[1:][(bits[1:] == 1) & (bits[:-1] != 1)]
+    if len(bits) and bits[0] == 1:
+        up = np.concatenate([[when[0]], up])
+    return up[(up >= t_from) & (up < t_to)]
+
+
+def lines(key):
+    return [f"d_{x}" for x in logic.MODEL_LINES[key]]
 
 
 def deltas(name, cycles):
@@ -108,14 +298,7 @@ def deltas(name, cycles):
         sr.fail(f"model run {name} stopped at {t[-1] * 1e9:.1f} ns, before its last reference edge")
     d = np.interp(edges - deck.SAMPLE_BEFORE, t, err)
     events = sr.vcd(sr.folder() / f"{name}.vcd")
-    word = 0
-    for k, node in enumerate(f"d_{x}" for x in logic.MODEL_LINES["integrator"]):
-        when, value = events[node]
-        idx = np.searchsorted(when, edges + 1e-9, side="right") - 1
-        if np.any(idx < 0) or np.any(value[idx] < 0):
-            sr.fail(f"model run {name}: the logic's integrator is unknown at a sampled time")
-        word = word + (value[idx].astype(int) << k)
-    return d, word / 2 ** logic.FRAC_BITS
+    return d, word(events, lines("integrator"), edges + 1e-9) / 2 ** logic.FRAC_BITS
 
 
 def main():
@@ -147,34 +330,31 @@ def main():
                    vctl=ring["kv_per_v"] ** 2 * budget.interp_psd(f, fc, s_vctl),
                    vfix=ring["kfix_per_v"] ** 2 * budget.interp_psd(f, fc, s_vfix))
     k_code = ring["k_per_code"]
-    loop = dict(alpha=logic.GAINS["alpha_trk"] / 512, beta=logic.GAINS["beta_trk"] / 512, k_code=k_code,
-                poles=dac["poles_hz"])
+    gains = logic.scaled_gains(k_code)          # the preset start's gains (gain_norm's law at the fitted K)
+    loop = dict(alpha=gains["alpha_trk"] / 512, beta=gains["beta_trk"] / 512, k_code=k_code, poles=dac["poles_hz"])
     first = budget.evaluate(sources, loop, sigma_det=SIGMA_DET, sigma_ref=SIGMA_REF)
     sigma_fm = first["sigma_fm_cycle"]
     sr.note(f"budget: ring white S_w {white:.3e} /Hz; per-cycle rms of the FM sources above 10 kHz, open loop, "
             f"{sigma_fm * 1e12:.3f} ps; "
-            f"self-consistent detector rms {first['sigma_delta'] * 1e12:.3f} ps")
+            f"self-consistent detector rms {first['sigma_delta'] * 1e12:.3f} ps; preset gains {gains} "
+            f"(settings {logic.SETTINGS} at K {k_code * 100:.3f} % a code)")
 
-    # 3. the model: noise-free and noisy runs side by side
-    preload = int(round((code + PRESET_OFFSET_CODES) * 2 ** logic.FRAC_BITS))
-    t_release = deck.T0 + 0.5 * deck.TREF
-    lg = logic.instance(lib, ring["band"], n, preload, t_release, t_release + GEAR_CYCLES * deck.TREF)
+    # 3. the model: the preset start without and with noise, the cold start, the ramp (two runs at a time,
+    # the ramp first: it is the longest)
     model_fit = dict(corner=sr.corner(), ring=ring, dac=dict(law_v=dac["law_v"], oneshot_s=dac["oneshot_s"],
                                                              c=200e-15, r1=1 / (2 * np.pi * dac["poles_hz"][0] * 200e-15),
                                                              r2=1 / (2 * np.pi * dac["poles_hz"][1] * 200e-15)),
-                     detector=det, start_v=float(np.interp(preload / 512, np.arange(32), dac["law_v"])))
+                     detector=det)
     (sr.folder() / "model_fit.json").write_text(json.dumps(model_fit, indent=1))
+    ramp_case = ramp_start(ring, dac, n)
+    decks = {"ramp": ramp_deck(lib, osdi, model_fit, dac, n, ramp_case),
+             "quiet": preset_deck(lib, osdi, model_fit, dac, n, temp, code, gains, "quiet"),
+             "noisy": preset_deck(lib, osdi, model_fit, dac, n, temp, code, gains, "noisy",
+                                  ring_sigma_ps=sigma_fm * 1e12,
+                                  det_sigma_ps=float(np.hypot(SIGMA_DET, SIGMA_REF)) * 1e12),
+             "cold": cold_deck(lib, osdi, model_fit, dac, n, temp)}
+    cpu_run = timed_runs(decks)
     cycles = HOLD_CYCLES + 1
-    quiet = deck.model_deck(model_fit, osdi, lg, n, temp, cycles, lines_of=logic.MODEL_LINES, record="quiet")
-    noisy = deck.model_deck(model_fit, osdi, lg, n, temp, cycles, ring_sigma_ps=sigma_fm * 1e12,
-                            det_sigma_ps=float(np.hypot(SIGMA_DET, SIGMA_REF)) * 1e12, seed=SEED,
-                            lines_of=logic.MODEL_LINES, record="noisy")
-    cpu_m0 = child_cpu()
-    with cf.ThreadPoolExecutor(2) as pool:
-        jobs = [pool.submit(run_model, "quiet", quiet), pool.submit(run_model, "noisy", noisy)]
-        for job in jobs:
-            job.result()
-    cpu_model = child_cpu() - cpu_m0
     dq, iq = deltas("quiet", cycles)
     dn, inn = deltas("noisy", cycles)
     held = slice(SKIP_CYCLES, cycles)
@@ -183,6 +363,9 @@ def main():
     sr.note(f"model: quiet run delta {dq[held].min():+.2f} .. {dq[held].max():+.2f} ps (mean {dq[held].mean():+.3f}), "
             f"integrator {iq[held].min():.3f} .. {iq[held].max():.3f}; noisy run delta rms {sigma_model * 1e12:.3f} ps, "
             f"mean {dn[held].mean():+.3f} ps")
+    cold = cold_figures(n)
+    ramp = ramp_figures(n, ramp_case)
+    cpu_model = cpu_run["quiet"] + cpu_run["noisy"]
 
     # 4. the budget at the model's detector rms
     result = budget.evaluate(sources, loop, sigma_delta=sigma_model, sigma_det=SIGMA_DET, sigma_ref=SIGMA_REF)
@@ -195,10 +378,18 @@ def main():
     ring_ns = ring.pop("simulated_ns")
     tr_rate = cpu_ring / ring_ns / ring_mos * loop_mos * deck.TREF * 1e9
     model_rate = cpu_model / (2 * cycles)
+    ramp_rate = cpu_run["ramp"] / (RAMP_START_CYCLES + RAMP_CYCLES)
 
     sr.figure("bw_mhz", result["bw"] / 1e6)
     sr.figure("rj_ps", result["rj"] * 1e12)
     sr.figure("rl_err_ps", rl_err)
+    for name, value in cold.items():
+        sr.figure(name, value)
+    for name, value in ramp.items():
+        sr.figure(name, value)
+    sr.figure("ramp_s_per_cycle", ramp_rate)
+    sr.figure("ramp_cpu_s", cpu_run["ramp"])
+    sr.figure("cold_cpu_s", cpu_run["cold"])
     for name, value in result["rms"].items():
         sr.figure(f"rj_{name}_ps", value * 1e12)
     sr.figure("delta_rms_ps", sigma_model * 1e12)

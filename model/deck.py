@@ -9,8 +9,14 @@ for one term of the loop's equations.
             logic's rl_en is on: delta restarts from 0 (full realignment).
   detector  early = [delta + n_det < offset], sampled on the reference edge (before the reset), by a
             comparator whose input changes over the fitted window; n_det the detector's own noise.
-  logic     the loop's RTL through d_cosim (model/logic.py): capture on the falling edge, PI filter,
-            modulator and decoders; its thermometer and band lines drive the blocks below.
+  restart   while the logic's restart line is high the same switch holds delta at 0: the divider holds its
+            count clear and the ring, stopped at its Nth edge, starts again from the reference edge after
+            restart falls (the ring restarted from a reference edge).
+  cnt       the divider's ring / 4 for the logic's frequency counter: an edge train (XSPICE d_osc) at f / 4,
+            f the ring's frequency from ring_phase's node fq; it makes events only, no analog time points.
+  logic     the whole logic, sasra_ctrl, through d_cosim (model/logic.py): sequencer, counter, searches,
+            PI filter, modulator, decoders, lock detection and drift; its thermometer and band lines, fast,
+            rl_en and restart drive the blocks below, hop marks a band hop's cycle.
   DAC       vo = law(code), the 32 static levels of the DAC block (one .op a code), code = lines at 1;
             then the two RC poles as R1 C1 and R2 C2 with a unity buffer between them, so that each pole is
             the fitted one; the one-shot (XSPICE oneshot, the fitted width) closes a switch across each
@@ -18,16 +24,17 @@ for one term of the loop's equations.
   band      band = 15 - (band lines at 1), into the ring's law.
   T         the junction temperature, a source in degrees C (1 V a degree): a ramp is a PWL.
 
-Figures come from the run's records: delta before each reset (wrdata) and the logic's integrator and
-decision (eprvcd).
+Figures come from the run's records: delta just before each reference edge (wrdata; the output is
+interpolated onto a grid of one point a reference cycle, SAMPLE_BEFORE ahead of each edge, so that a long
+run keeps one row a cycle) and the logic's lines (eprvcd).
 """
 
 TREF = 4e-9            # 250 MHz reference
-T0 = 1e-9              # the first reference edge
+SAMPLE_BEFORE = 1e-12  # delta is read this long before each reference edge
+T0 = TREF + SAMPLE_BEFORE   # the first reference edge: the output grid k TREF sits SAMPLE_BEFORE ahead of edges
 RL_DELAY = 20e-12      # the reset pulse starts this long after the reference edge (the detector has sampled)
 RL_PULSE = 100e-12     # and lasts this long (1 ohm on 1 pF: delta is 0 within a few ps)
-SAMPLE_BEFORE = 1e-12  # delta is read this long before each reference edge
-MAX_STEP = 50e-12      # largest time step: 80 points a reference cycle
+MAX_STEP = 50e-12      # largest time step: 80 points a reference cycle (with the edges' own points, about 160)
 
 
 def _sum(nodes):
@@ -35,13 +42,14 @@ def _sum(nodes):
 
 
 def model_deck(fit, osdi, logic_lines, n, temp, cycles, ring_sigma_ps=0.0, det_sigma_ps=0.0, seed=1,
-               lines_of=None, temp_pwl=None, record="model"):
+               lines_of=None, temp_pwl=None, record="model", max_step=MAX_STEP, observe=None):
     """The whole model deck as text.
 
     fit: the corner's fit (model/fit.py's dict). osdi: the compiled ring_phase. logic_lines: model/logic.py's
     instance text, lines_of its MODEL_LINES. ring_sigma_ps: the ring's per-cycle random error (rms, ps) as white frequency noise;
     det_sigma_ps: the detector's input noise (rms, ps), one draw a reference cycle. temp_pwl: optional list of
-    (time, degrees C) pairs in place of the constant temp."""
+    (time, degrees C) pairs in place of the constant temp. max_step: the largest time step. observe: the
+    MODEL_LINES keys recorded by eprvcd (None: all of them)."""
     r = fit["ring"]
     d = fit["dac"]
     det = fit["detector"]
@@ -49,7 +57,9 @@ def model_deck(fit, osdi, logic_lines, n, temp, cycles, ring_sigma_ps=0.0, det_s
     band_lines = [f"d_{x}" for x in lines_of["band"]]
     dac_lines = [f"d_{x}" for x in lines_of["dac"]]
     rl_line, fast_line = f"d_{lines_of['rl_en']}", f"d_{lines_of['fast']}"
-    observe = [f"d_{lines_of['decision']}"] + [f"d_{x}" for x in lines_of["integrator"] + lines_of["code"]]
+    rs_line = f"d_{lines_of['restart']}"
+    keys = [k for k in lines_of if k not in ("dac", "band")] if observe is None else observe
+    observe = [f"d_{x}" for k in keys for x in ([lines_of[k]] if isinstance(lines_of[k], str) else lines_of[k])]
     t_stop = T0 + cycles * TREF + 0.5e-9
     ftgt = n / TREF
     # white frequency noise as a PWL of one value a step TS: over Tref its integral has rms sigma when the
@@ -69,12 +79,17 @@ def model_deck(fit, osdi, logic_lines, n, temp, cycles, ring_sigma_ps=0.0, det_s
         f"Vref ref 0 pulse(0 1 {T0:.6e} 1e-12 1e-12 {TREF / 2 - 1e-12:.6e} {TREF:.6e})",
         f"Vrlp rlp 0 pulse(0 1 {T0 + RL_DELAY:.6e} 1e-12 1e-12 {RL_PULSE:.6e} {TREF:.6e})",
         "Am_ref [ref] [d_clk] m_adc",
-        f"Am_rl [{rl_line}] [a_rl_en] m_dac",
-        "Brl rlg 0 V = v(rlp) * v(a_rl_en)",
+        f"Am_rl [{rl_line} {rs_line}] [a_rl_en a_restart] m_dac",
+        # realignment after each reference edge while rl_en is on; held at 0 while restart is on
+        "Brl rlg 0 V = max(v(rlp) * v(a_rl_en), v(a_restart))",
         "Srl err 0 rlg 0 m_rlsw",
         ".model m_rlsw sw(vt=0.5 vh=0.01 ron=1 roff=1e15)",
         # ---- ring: per-cycle time error
-        "Nring vctl bandv temp nz err m_ring",
+        "Nring vctl bandv temp nz err fq m_ring",
+        # the divider's cnt = ring / 4: an edge train at f / 4 (fq in GHz)
+        "Am_cnt fq d_cnt m_cnt",
+        (".model m_cnt d_osc(cntl_array=[0 20] freq_array=[1e3 5e9] duty_cycle=0.5 init_phase=0 "
+         "rise_delay=1e-12 fall_delay=1e-12)"),
         (f".model m_ring ring_phase ftgt={ftgt:.8e} vm={r['vm']:.6f} a0={r['a'][0]:.8e} a1={r['a'][1]:.8e} "
          f"a2={r['a'][2]:.8e} b0c={r['b'][0]:.8e} b1={r['b'][1]:.8e} b2={r['b'][2]:.8e} q={r['q_bow']:.6e} band0={r['band']} "
          f"rup={r['rup']:.8f} rdn={r['rdn']:.8f}"),
@@ -116,8 +131,10 @@ def model_deck(fit, osdi, logic_lines, n, temp, cycles, ring_sigma_ps=0.0, det_s
         logic_lines,
         # ---- start: delta at 0, the DAC's poles at the preset's mean code
         f".ic v(err)=0 v(p1)={fit['start_v']:.7g} v(p1b)={fit['start_v']:.7g} v(vctl)={fit['start_v']:.7g}",
+        # the output onto one point a reference cycle, SAMPLE_BEFORE ahead of each edge (T0's choice)
+        ".options interp",
         ".control",
-        f"tran {MAX_STEP:.3e} {t_stop:.6e} 0 {MAX_STEP:.3e} uic",
+        f"tran {TREF:.3e} {t_stop:.6e} 0 {max_step:.3e} uic",
         f"wrdata {record}.dat v(err) v(vctl) v(ref) v(bandv) v(temp)",
         f"eprvcd d_clk {' '.join(observe)} > {record}.vcd",
         ".endc",

@@ -1,39 +1,60 @@
 """The loop logic's hookup to the phase-domain model: the one place that names the logic's library and ports.
 
-The model runs the same RTL as the transistor loop, through ngspice's d_cosim (Verilator, built by
-`ngspice vlnggen`): one input vector and one output vector, each listed from its most significant bit
-(Sasra block interfaces, section The logic through d_cosim). Today that is the loop's present logic,
-sasra_loop_cosim (capture flop, PI filter, modulator, decoders), built by benches/cosim_build.sh. When the full
-controller sasra_ctrl replaces it, this file alone changes: BUILD, IN_PORTS, OUT_PORTS and the inputs that
-instance() drives; the model deck takes only the names listed in MODEL_LINES.
+The model runs the same RTL as the transistor loop, the whole logic sasra_ctrl (sequencer, frequency counter,
+band search with step measurement, gain normalisation, PI filter, modulator, decoders, lock detection, drift
+tracking) through its d_cosim wrapper sasra_ctrl_cosim (Verilator, built by benches/cosim_build.sh --top
+sasra_ctrl_cosim): one input and one output vector, listed from the most significant bit (Sasra block
+interfaces, section The whole logic: sasra_ctrl and its d_cosim wrapper sasra_ctrl_cosim). The count windows,
+the settle, the reset length and the lock windows are the wrapper's parameters, left at their defaults here.
 
-The model's digital nodes are the logic's own: clk (the reference), early (the detector's decision) go in as
-digital nodes with no bridge; the outputs the blocks take (the DAC's thermometer, the band lines, rl_en, fast)
-come out as digital nodes named d_<line>, which the model bridges to analog; the rest (integrator, captured
-decision, code) stay digital and are recorded by eprvcd.
+The model's digital nodes are the logic's own: clk (the reference), early (the detector's decision) and cnt
+(the ring's frequency over 4 as an edge train) go in as digital nodes with no bridge; the outputs the blocks
+take (the DAC's thermometer, the band lines, rl_en, fast, restart) come out as digital nodes named d_<line>,
+which the model bridges to analog; the rest (integrator, captured decision, code, hop, lock, loss count,
+state, band) stay digital and are recorded by eprvcd.
+
+Two starts (the port `preset`):
+  preset = 1  the bench's start, as the transistor loop bench uses it: the logic acquires at once from band_pre
+              and preload when rst falls, with the gear's gains for acq_cyc edges. No K is measured, so the
+              bench hands the logic gains already normalised by the fitted K (scaled_gains: the law of
+              gain_norm, review DR-13); no step is measured, so no hop is taken.
+  preset = 0  the cold start: reset, band search, fine search (which measures K: the logic scales the
+              settings itself), step measurement, acquire, track with drift hops.
 """
 
 import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-BUILD = ["bash", str(ROOT / "benches" / "cosim_build.sh")]   # + the output folder; prints the library's path
-NAME = "sasra_loop_cosim"
+NAME = "sasra_ctrl_cosim"
+BUILD = ["bash", str(ROOT / "benches" / "cosim_build.sh"), "--top", NAME]   # + the folder; prints the library
 FRAC_BITS = 9                 # integrator: 5 integer + 9 fraction bits (pi_filter)
-RAILS = (512, 15360)          # the integrator's rails in LSB (sasra_loop_cosim's RAIL_LO, RAIL_HI)
-GAINS = {"alpha_trk": 2, "beta_trk": 14, "alpha_acq": 16, "beta_acq": 32}   # sasra_loop_cosim's parameters
+RAILS = (512, 15360)          # the integrator's rails in LSB (sasra_ctrl's RAIL_LO, RAIL_HI)
+THRESHOLDS = (3, 28)          # drift's hop thresholds in codes (sasra_ctrl's THR_LO, THR_HI)
+MID = 16                      # the cold start's code (sasra_ctrl's MID)
+K_REF = 321 / 65536           # the settings' reference gain per code (gain_norm's K_REF_Q16)
+# the register settings: tracking alpha, beta ~ 2, 14 and the gear's 16, 32, in LSB of 2^-9 code at K_REF
+# (Sasra architecture, Budgets)
+SETTINGS = {"alpha_trk": 2, "beta_trk": 14, "alpha_acq": 16, "beta_acq": 32}
+ACQ_CYC_COLD = 64             # the gear's edges in the cold start (the interface's value)
 
-# din[27:0], bit 0 first: clk early rst acq rl_en band[3:0] ndiv[4:0] preload[13:0]
-IN_PORTS = ["clk", "early", "rst", "acq", "rlin"] + [f"band{k}" for k in range(4)] + \
-           [f"ndiv{k}" for k in range(5)] + [f"pre{k}" for k in range(14)]
-# dout[72:0], bit 0 first: t0..t30 | band lines bt1..bt15 | rl_en | ndiv[4:0] | fast | I[13:0] | early_q | code[4:0]
+# din[68:0], bit 0 first: clk early cnt rst preset clr_status ndiv[4:0] band_pre[3:0] preload[13:0]
+# alpha_trk[7:0] beta_trk[7:0] alpha_acq[7:0] beta_acq[7:0] acq_cyc[7:0]
+IN_PORTS = ["clk", "early", "cnt", "rst", "preset", "clr"] + [f"ndiv{k}" for k in range(5)] + \
+           [f"band{k}" for k in range(4)] + [f"pre{k}" for k in range(14)] + \
+           [f"{g}{k}" for g in ("atrk", "btrk", "aacq", "bacq", "acq") for k in range(8)]
+# dout[92:0], bit 0 first: t0..t30 | band lines bt1..bt15 | rl_en | ndiv[4:0] | fast | I[13:0] | early_q |
+# code[4:0] | restart | hop | lock | loss (sticky) | loss count[7:0] | state[2:0] | band[3:0] | n_bad
 OUT_PORTS = [f"t{i}" for i in range(31)] + [f"bt{k}" for k in range(1, 16)] + ["rl_en"] + \
             [f"nd{k}" for k in range(5)] + ["fast"] + [f"i{k}" for k in range(14)] + ["earlyq"] + \
-            [f"c{k}" for k in range(5)]
-# the lines the model's blocks take, as digital nodes d_<name>
+            [f"c{k}" for k in range(5)] + ["restart", "hop", "lock", "loss"] + [f"lc{k}" for k in range(8)] + \
+            [f"st{k}" for k in range(3)] + [f"bd{k}" for k in range(4)] + ["nbad"]
+# the lines the model's blocks take and the ones it records, as digital nodes d_<name>
 MODEL_LINES = {"dac": [f"t{i}" for i in range(31)], "band": [f"bt{k}" for k in range(1, 16)],
-               "rl_en": "rl_en", "fast": "fast", "integrator": [f"i{k}" for k in range(14)],
-               "decision": "earlyq", "code": [f"c{k}" for k in range(5)]}
+               "rl_en": "rl_en", "fast": "fast", "restart": "restart", "hop": "hop", "lock": "lock",
+               "integrator": [f"i{k}" for k in range(14)], "decision": "earlyq",
+               "code": [f"c{k}" for k in range(5)], "loss_count": [f"lc{k}" for k in range(8)],
+               "state": [f"st{k}" for k in range(3)], "band_code": [f"bd{k}" for k in range(4)]}
 
 
 def build(folder):
@@ -44,29 +65,46 @@ def build(folder):
     return done.stdout.strip().split("\n")[-1]
 
 
-def instance(lib, band, n, preload, t_release, t_gear_end, rl_on=True):
+def scale_gain(g, k):
+    """A setting g normalised by the gain per code k (relative frequency a code), as gain_norm does it:
+    g' = round(g K_REF / k), at least 1 for a non-zero setting, at most 255 (review DR-13)."""
+    if g == 0:
+        return 0
+    return max(1, min(255, int(g * K_REF / k + 0.5)))
+
+
+def scaled_gains(k):
+    """The four settings normalised by k: what the fine search's K would make of them (the preset start)."""
+    return {name: scale_gain(g, k) for name, g in SETTINGS.items()}
+
+
+def instance(lib, n, t_release, preset, band=8, preload=MID << FRAC_BITS, gains=None, acq_cyc=ACQ_CYC_COLD):
     """The logic's d_cosim instance and the sources of its static and timed inputs.
 
-    clk and early are the model's digital nodes d_clk and d_early. rst is held until t_release (the integrator
-    holds preload, the modulator is cleared); acq (the gear gains) until t_gear_end; rl_en comes on at
-    t_release when rl_on. Digital levels come from d_hi / d_lo."""
+    clk, early and cnt are the model's digital nodes d_clk, d_early and d_cnt. rst is held until t_release.
+    preset = 1: band and preload are the start's, gains the four settings as given (scaled_gains for the
+    preset start); preset = 0: the cold start, band and preload unused, gains the settings (the logic scales
+    them by its own K). Digital levels come from d_hi / d_lo."""
+    gains = dict(SETTINGS if gains is None else gains)
     edge = 1e-12
     lines = [
         "* ---- the loop logic (model/logic.py): " + NAME + " through d_cosim, one input and one output vector",
         "Vl_hi l_hi 0 1", "Vl_lo l_lo 0 0",
-        # rst and acq rise in the first picosecond: that event wakes the logic, whose reset outputs (the preset
+        # rst rises in the first picosecond: that event wakes the logic, whose reset outputs (the start's
         # code, the band) then reach the blocks at once (d_cosim's outputs read 0 until its first event)
         f"Vl_rst l_rst 0 pwl(0 0 {edge:.1e} 1 {t_release:.6e} 1 {t_release + edge:.6e} 0)",
-        f"Vl_acq l_acq 0 pwl(0 0 {edge:.1e} 1 {t_gear_end:.6e} 1 {t_gear_end + edge:.6e} 0)",
-        f"Vl_rl l_rl 0 pwl(0 0 {t_release:.6e} 0 {t_release + edge:.6e} {1 if rl_on else 0})",
-        "Al_in [l_hi l_lo l_rst l_acq l_rl] [d_hi d_lo d_rst d_acq d_rlin] l_adc",
+        "Al_in [l_hi l_lo l_rst] [d_hi d_lo d_rst] l_adc",
         ".model l_adc adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1e-12 fall_delay=1e-12)",
     ]
     level = {1: "d_hi", 0: "d_lo"}
-    din = {"clk": "d_clk", "early": "d_early", "rst": "d_rst", "acq": "d_acq", "rlin": "d_rlin"}
-    din.update({f"band{k}": level[(band >> k) & 1] for k in range(4)})
+    din = {"clk": "d_clk", "early": "d_early", "cnt": "d_cnt", "rst": "d_rst", "preset": level[int(preset)],
+           "clr": "d_lo"}
     din.update({f"ndiv{k}": level[(n >> k) & 1] for k in range(5)})
+    din.update({f"band{k}": level[(band >> k) & 1] for k in range(4)})
     din.update({f"pre{k}": level[(preload >> k) & 1] for k in range(14)})
+    for short, name in (("atrk", "alpha_trk"), ("btrk", "beta_trk"), ("aacq", "alpha_acq"), ("bacq", "beta_acq")):
+        din.update({f"{short}{k}": level[(gains[name] >> k) & 1] for k in range(8)})
+    din.update({f"acq{k}": level[(acq_cyc >> k) & 1] for k in range(8)})
     nodes_in = " ".join(din[p] for p in reversed(IN_PORTS))
     nodes_out = " ".join(f"d_{p}" for p in reversed(OUT_PORTS))
     # 10 ps in d_cosim stands for the routed logic's clock-to-output (as in the transistor loop bench)

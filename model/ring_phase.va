@@ -10,6 +10,8 @@
 // is done outside this module, by a switch across the node (Verilog-A here is continuous-time only).
 //
 // Node err carries delta in ps (1 V = 1 ps): a 1 pF capacitance fed by the rate in s/s makes 1 V a ps.
+// Node fq gives the ring's frequency f in GHz (1 V a GHz), from which the model makes the divider's cnt
+// (ring / 4) for the logic's frequency counter.
 // Node nz carries w in ps a ns (1 V = 1e-3 s/s). Node band carries the band code 0..15 (1 V a band), node
 // temp the junction temperature in degrees C (1 V a degree), node vctl the DAC's output in volts.
 //
@@ -22,9 +24,9 @@
 //             taken as the ratio of every further step: the band plan's equal ratio steps)
 `include "disciplines.vams"
 
-module ring_phase(vctl, band, temp, nz, err);
-  inout vctl, band, temp, nz, err;
-  electrical vctl, band, temp, nz, err;
+module ring_phase(vctl, band, temp, nz, err, fq);
+  inout vctl, band, temp, nz, err, fq;
+  electrical vctl, band, temp, nz, err, fq;
 
   parameter real ftgt = 4e9;           // N * fref, Hz
   parameter real vm = 0.45;            // centre of the fit, V
@@ -52,6 +54,7 @@ module ring_phase(vctl, band, temp, nz, err);
     else
       f = f * pow(rdn, db);
     I(err) <+ ddt(1e-12 * V(err)) - (1.0 - f / ftgt) - 1e-3 * V(nz);
+    V(fq) <+ 1e-9 * f;
     // the input nodes draw nothing
     I(vctl) <+ 0;
     I(band) <+ 0;
