@@ -59,7 +59,7 @@ COLD_CYCLES = 3500           # the cold start's run after release: 14 us (the lo
 RAMP_START_CYCLES = 3000     # the ramp's start after release: the forced loss, searches, acquisition and lock
 RAMP_CYCLES = 250000         # the ramp: 1 ms
 RAMP_SPAN = RAMP_CYCLES * 4e-9
-RAMP_MAX_STEP = 50e-12       # the ramp run's largest time step
+RAMP_MAX_STEP = 400e-12      # the ramp run's largest time step (the edges and the one-shot set their own)
 HOLD_CYCLES = 3000           # model cycles after release
 SKIP_CYCLES = 200            # cycles dropped before the long-run figures (the preset's quarter code settles)
 PRESET_OFFSET_CODES = 0.25   # as the transistor loop bench
@@ -207,7 +207,7 @@ def ramp_deck(lib, osdi, model_fit, dac, n, case):
     (the fitted temperature law). The settings pass unscaled (the fine search's K scales them)."""
     t_release = deck.T0 + 0.5 * deck.TREF
     lg = logic.instance(lib, n, t_release, preset=1, band=case["band"], preload=logic.MID << logic.FRAC_BITS,
-                        gains=logic.SETTINGS, acq_cyc=GEAR_CYCLES)
+                        gains=logic.SETTINGS, acq_cyc=logic.ACQ_CYC_COLD)
     t0 = deck.T0 + RAMP_START_CYCLES * deck.TREF
     pwl = [(0.0, 0.0), (t0, 0.0), (t0 + RAMP_SPAN, 100.0)]
     return deck.model_deck(start_fit(model_fit, dac, logic.MID), osdi, lg, n, 0.0,
