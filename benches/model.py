@@ -8,11 +8,22 @@ $SIGNOFF_NETLIST and reads no other bench's results. Steps, at one corner and on
     its band steps at 0 and 100 C; the detector's offset and window.
  2. Noise (model/noise.py): the ring's impulse sensitivity from charge kicks in one transient, .noise at the
     cycle's bias points, .noise of vctl and vfix.
- 3. The model (model/deck.py, model/ring_phase.va through OpenVAF, the loop logic through d_cosim as
-    model/logic.py hooks it up): preset a quarter code above the lock code, GEAR_CYCLES with the gear gains,
-    then the tracking gains for HOLD_CYCLES; once with no noise (the long-run realigned-cycle peak), once
-    with the ring's, the control lines' and the detector's noise from seeded sources (the detector's rms
-    input, which sets the bang-bang gain).
+ 3. The model (model/deck.py, model/ring_phase.va through OpenVAF, the whole logic sasra_ctrl through d_cosim
+    as model/logic.py hooks it up), four runs, two at a time:
+    quiet, noisy  the preset start (as the transistor loop bench): band b0, a quarter code above the lock
+                  code, GEAR_CYCLES with the gear's gains, then the tracking gains for HOLD_CYCLES, the gains
+                  normalised by the fitted K by gain_norm's law; once with no noise (the long-run
+                  realigned-cycle peak), once with the ring's, the control lines' and the detector's noise from
+                  seeded sources (the detector's rms input, which sets the bang-bang gain).
+    cold          the cold start at the corner's temperature: reset, band search, fine search, step
+                  measurement, acquire, lock, with the logic's own windows (the wrapper's defaults); the
+                  counter counts cnt, an edge train at the model ring's frequency over 4.
+    ramp          0 C; the preset start in the band whose lock code at 0 C is nearest the hop threshold
+                  that the drift drives toward, at mid-code, so far off that the logic's loss detection fires;
+                  the logic then runs its own fine search in that band (K), its step measurement, acquires at
+                  the code near the rail and locks (Sasra architecture, Operating sequence, step 7: a forced
+                  loss of lock, since the preset start measures no hop step); RAMP_START_CYCLES after release
+                  the junction ramps 0 to 100 C in 1 ms by the fitted temperature law.
  4. The budget (model/budget.py) at that bang-bang gain: closed-loop bandwidth and integrated jitter.
 
 Figures:
@@ -31,10 +42,18 @@ Figures:
   rj_<source>_ps for each source; temp_bow_pct (the ring at 50 C against the line between 0 and 100 C);
   temp_law_err_pct (a corner between 0 and 100 C: the temperature law against a run at the corner's own
   temperature); bench_cpu_s (the bench's ngspice and build processes).
-Not printed, because the present logic can't make them: lock_us (no start-up sequencer or band search in it)
-and ramp_err_ps, ramp_hops, ramp_lost (no drift tracking). They stand in signoff/pending.
-Run cost: about 5 minutes of one core (3.3 minutes of wall time, two ngspice processes at a time) at typical,
-N = 16; mostly the ring's fit runs. The bench's child CPU is said on standard error at the end.
+  lock_us         the cold start: from the end of reset to the logic's lock bit (not printed when the bit does
+                  not rise within COLD_CYCLES); lock_cycles, and cold_band, cold_code, cold_losses at lock
+  ramp_err_ps     the ramp: largest realigned-cycle error over the ramp, max |delta| (N-1)/N, noise-free
+  ramp_hops       band hops during the ramp (rises of the logic's hop line)
+  ramp_lost       losses of lock during the ramp (falls of the logic's lock bit, and 1 if the bit is not set
+                  when the ramp starts); ramp_loss_count the logic's own loss count over the ramp,
+                  ramp_start_band and ramp_start_code the start, ramp_hop_err_ps the largest |delta| (N-1)/N
+                  from the cycle before a hop to 7 after it
+  ramp_s_per_cycle, ramp_cpu_s, cold_cpu_s  the runs' own CPU (each run's, by wait4)
+Run cost at typical, N = 16: the fits about 5 minutes of one core, the preset and cold runs about 1.5 minutes,
+the ramp (253,000 reference cycles at a 400 ps largest step) about 14 minutes of one core; two ngspice
+processes at a time.
 """
 
 import concurrent.futures as cf

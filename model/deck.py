@@ -21,7 +21,8 @@ for one term of the loop's equations.
             then the two RC poles as R1 C1 and R2 C2 with a unity buffer between them, so that each pole is
             the fitted one; the one-shot (XSPICE oneshot, the fitted width) closes a switch across each
             resistor after a rising edge of fast.
-  band      band = 15 - (band lines at 1), into the ring's law.
+  band      band = 15 - (band lines at 1), into the ring's law, as the lines change at the logic's edge (the
+            band drivers' delay to the DAC's settling midpoint, review DR-15, is not built, so none here).
   T         the junction temperature, a source in degrees C (1 V a degree): a ramp is a PWL.
 
 Figures come from the run's records: delta just before each reference edge (wrdata; the output is
