@@ -15,7 +15,7 @@ help:
 	@echo "make lock   [N=12..18] [CORNER=name]  the transistor loop (typical, N = 16 by default): figures and lock PNG"
 	@echo "make fast   [N=12..18]                the same loop on behavioural blocks with the real logic"
 	@echo "make ring   [CORNER=name]             ring tuning at 0 and 100 C: range, band overlap, tuning PNG at typical"
-	@echo "make model  [N=12..18] [CORNER=name]  the phase-domain model on the whole logic: jitter budget, lock time, thermal ramp (typical, N = 16 by default; about 20 min)"
+	@echo "make model  [N=12..18] [CORNER=name]  the phase-domain model on the whole logic: jitter budget, lock time, thermal ramp (typical, N = 16 by default; about 25 min)"
 	@echo "make test                             the project's tests (what .ci/run calls)"
 	@echo "make signoff                          the whole sign-off: signoff run $(CONFIG)"
 	@echo "corners: $(CORNERS)"
@@ -46,7 +46,7 @@ ring: check-args
 	  if [ "$(CORNER)" = tt_0p70v_25c ]; then python3 benches/plot_ring.py build/signoff/sasra.sim.ring/spec/ring doc/plots/ring_tuning_tt.png; fi
 
 # The model bench runs the whole logic: the preset start (bandwidth, jitter, realigned-cycle peak), the cold
-# start (lock_us) and the 1 ms thermal ramp (ramp_*), about 20 minutes of wall time with two ngspice processes.
+# start (lock_us) and the 1 ms thermal ramp (ramp_*), about 22 minutes of wall time at typical with two ngspice processes.
 # A row not met ends signoff sim non-zero: the plot is still copied, then that status returned.
 model: check-args
 	@status=0; signoff sim $(CONFIG) model --corner $(CORNER) --at ndiv=$(N) || status=$$?; \

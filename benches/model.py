@@ -49,11 +49,12 @@ Figures:
   ramp_lost       losses of lock during the ramp (falls of the logic's lock bit, and 1 if the bit is not set
                   when the ramp starts); ramp_loss_count the logic's own loss count over the ramp,
                   ramp_start_band and ramp_start_code the start, ramp_hop_err_ps the largest |delta| (N-1)/N
-                  from the cycle before a hop to 7 after it
+                  from the cycle before a hop to 7 after it, ramp_hop_settle_cycles the most cycles from a hop
+                  until |delta| is first within HOP_SETTLE_PS
   ramp_s_per_cycle, ramp_cpu_s, cold_cpu_s  the runs' own CPU (each run's, by wait4)
 Run cost at typical, N = 16: the fits about 5 minutes of one core, the preset and cold runs about 1.5 minutes,
-the ramp (253,000 reference cycles at a 400 ps largest step) about 14 minutes of one core; two ngspice
-processes at a time.
+the ramp (253,000 reference cycles at a 400 ps largest step) about 19 minutes of one core (4.6 ms a cycle);
+two ngspice processes at a time: about 22 minutes of wall time in all.
 """
 
 import concurrent.futures as cf
@@ -78,6 +79,8 @@ COLD_CYCLES = 3500           # the cold start's run after release: 14 us (the lo
 RAMP_START_CYCLES = 3000     # the ramp's start after release: the forced loss, searches, acquisition and lock
 RAMP_CYCLES = 250000         # the ramp: 1 ms
 RAMP_SPAN = RAMP_CYCLES * 4e-9
+HOP_SETTLE_PS = 5.0          # a hop's settling: cycles until |delta| is first within this (at most HOP_SETTLE_SPAN)
+HOP_SETTLE_SPAN = 4000
 RAMP_MAX_STEP = 400e-12      # the ramp run's largest time step (the edges and the one-shot set their own)
 HOLD_CYCLES = 3000           # model cycles after release
 SKIP_CYCLES = 200            # cycles dropped before the long-run figures (the preset's quarter code settles)
@@ -269,11 +272,17 @@ def ramp_figures(n, case):
     sr.note(f"ramp: {len(hops)} hops at " + ", ".join(f"{(h - t0) * 1e6:.2f} us ({np.interp(h, edges, tc):.1f} C)"
                                                     for h in hops[:12])
             + f"; largest |delta| {peak:.2f} ps at {(edges[k_peak] - t0) * 1e6:.3f} us ({tc[k_peak]:.1f} C)")
-    for h in hops[:12]:
+    settle = []
+    for h in hops:
         k = int(np.searchsorted(edges, h))
         window = slice(max(k - 2, 0), min(k + 8, cycles))
+        after = np.abs(d[k:min(k + HOP_SETTLE_SPAN, cycles)])
+        small = np.nonzero(after <= HOP_SETTLE_PS)[0]
+        settle.append(int(small[0]) if len(small) else HOP_SETTLE_SPAN)
         sr.note(f"ramp: hop at {(h - t0) * 1e6:.3f} us: delta over the cycles from 2 before to 8 after: "
-                + " ".join(f"{x:+.1f}" for x in d[window]))
+                + " ".join(f"{x:+.1f}" for x in d[window]) + "; 50, 100, 200, 400 cycles after: "
+                + " ".join(f"{d[min(k + j, cycles - 1)]:+.1f}" for j in (50, 100, 200, 400))
+                + f"; |delta| first within {HOP_SETTLE_PS:g} ps {settle[-1]} cycles after")
     out = {"ramp_err_ps": peak * (n - 1) / n, "ramp_hops": len(hops),
            "ramp_lost": len(falls) + (0 if locked0 else 1),
            "ramp_loss_count": loss_end - loss0, "ramp_start_code": code0, "ramp_start_band": band0}
@@ -281,6 +290,7 @@ def ramp_figures(n, case):
         k = np.searchsorted(edges, hops)
         hop_err = max(float(np.max(np.abs(d[max(j - 1, 0):min(j + 8, cycles)]))) for j in k)
         out["ramp_hop_err_ps"] = hop_err * (n - 1) / n
+        out["ramp_hop_settle_cycles"] = max(settle)
     return out
 
 
