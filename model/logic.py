@@ -33,9 +33,11 @@ RAILS = (512, 15360)          # the integrator's rails in LSB (sasra_ctrl's RAIL
 THRESHOLDS = (3, 28)          # drift's hop thresholds in codes (sasra_ctrl's THR_LO, THR_HI)
 MID = 16                      # the cold start's code (sasra_ctrl's MID)
 K_REF = 321 / 65536           # the settings' reference gain per code (gain_norm's K_REF_Q16)
-# the register settings: tracking alpha, beta ~ 2, 14 and the gear's 16, 32, in LSB of 2^-9 code at K_REF
-# (Sasra architecture, Budgets)
-SETTINGS = {"alpha_trk": 2, "beta_trk": 14, "alpha_acq": 16, "beta_acq": 32}
+# the register settings, in LSB of 2^-9 code at K_REF: the tracking alpha and beta as the transistor loop
+# bench gives them (3 and 24, which the logic's scaling turns into alpha 2 and beta 12 to 16 at the built
+# ring's 0.75 to 0.97 % a code: doc/failures, loop-gain-normalised-alpha-one) and the gear's 16, 32 (Sasra
+# architecture, Budgets)
+SETTINGS = {"alpha_trk": 3, "beta_trk": 24, "alpha_acq": 16, "beta_acq": 32}
 ACQ_CYC_COLD = 64             # the gear's edges in the cold start (the interface's value)
 
 # din[68:0], bit 0 first: clk early cnt rst preset clr_status ndiv[4:0] band_pre[3:0] preload[13:0]
