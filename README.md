@@ -38,9 +38,12 @@ committed, on 2026-12-20 and 2026-12-21, unless the row says otherwise. Only the
 | loop_lock (loop.locked), and the project's loop_lock_typical | 1 | met: 1 at tt, ss and ff: the logic's lock bit, every held period 16 output cycles, every held cycle's error within half a code (0.87 / 1.14 / 2.22 ps at most), both decisions, the integrator steady | `loop`, N = 16, each corner, 1 ps step (2026-12-21) |
 | power (loop.power_mw), typical, 4 GHz | at most 12 mW | met: 0.99 mW (0.69 at ss, 1.44 at ff) | `loop`, as above |
 | realigned_cycle (loop.rl_err_ps) | at most 8 ps | pending: the detector's 3-sigma offset is not yet put into the loop's deck; without it 0.99 / 1.44 / 1.64 ps (tt / ss / ff), and the offset is 1.07 / 1.52 / 0.88 ps at 3 sigma | `loop` as above; `bbpd_mc` |
-| jitter (model.rj_ps), an estimate | at most 3.0 ps (stretch 2.5) | met: 1.16 to 1.47 ps (worst ff, N = 12); vctl and vfix dominate (0.96 and 0.93 ps at tt, N = 12) | `model`, every corner, N = 12 and 18 (2026-12-21) |
-| bandwidth (model.bw_mhz) | 0.5 to 5 MHz | met: 1.51 to 1.67 MHz | `model`, as above |
-| model_match, lock_time, ramp_*, bringup_*, logic_setup/hold/drc | | pending: the phase-step deck, the model on the whole logic, the register block, the bring-up and the flow are not built | `signoff/pending` |
+| jitter (model.rj_ps), an estimate | at most 3.0 ps (stretch 2.5) | met: 1.16 to 1.48 ps (worst ff, N = 12); vctl and vfix dominate (about 0.96 and 0.93 ps at tt, N = 12) | `model`, every corner, N = 12 and 18 (CI's run of 2026-12-21) |
+| bandwidth (model.bw_mhz) | 0.5 to 5 MHz | met: 1.38 to 2.51 MHz | `model`, as above |
+| lock_time (model.lock_us), cold start with the band search | at most 10 us | met: 8.68 us (2,170 reference cycles) at every corner and N but ff, N = 12: 7.79 us | `model`, every corner, N = 12 and 18 (CI's run of 2026-12-21) |
+| ramp_error, ramp_lock (model.ramp_err_ps, ramp_lost): 0 to 100 °C in 1 ms | at most 30 ps; 0 | met: 15.3 to 21.5 ps with two hops (3.7 ps at ff, N = 12, with none); 0 lost | `model`, as above |
+| ramp_hops (model.ramp_hops) | at least 1 | 2 at tt and ss (N = 12, 18) and at ff, N = 18; 0 at ff, N = 12: pending (the ramp's start band there; signoff/pending) | `model`, as above |
+| model_match, bringup_*, logic_setup/hold/drc | | pending: the phase-step deck, the register block, the bring-up and the flow are not built | `signoff/pending` |
 | logic_bench (logic.failures) | 0 | met: 0 failures (119 cases of the loop wrapper, 175 of the whole logic sasra_ctrl, lint of both wrappers, both d_cosim smoke decks) | `logic` (`tb/run.sh`) |
 
 The project's own rows (limits from the architecture and the reviews):
@@ -62,9 +65,9 @@ Block figures (not sign-off rows):
 | dac | step; worst DNL (static); poles at tt / ss / ff | 9.74 mV; 0.034 code; 6.9 and 12.6 / 5.3 and 8.1 / 10.4 and 19.8 MHz | `dac` at each corner (2026-12-20) |
 | refbuf | rp's rise/fall against the ring's op (review DR-3); the mux leg's delay after rp against after op; duty of dp and clk | 6.65/12.87 ps against 6.60/12.76 ps (tt; ratios 0.97 to 1.05 over the corners); 0.02 to 0.11 ps; 49.4 to 49.8 % | `refbuf` at each corner |
 | loop | the 2 ps step against 1 ps (review DR-12) | rl_err_noskew 1.22 ps at 2 ps against 0.99 ps at 1 ps (typical): within 0.3 ps, so 2 ps is allowed; the sign-off keeps 1 ps | `loop` at typical, both steps |
-| loop | minutes a run (review DR-12: at most 45) | 35.2 / 35.8 / 37.0 (tt / ss / ff) at 1 ps, 21.2 at 2 ps (typical), with seven other simulations on the machine's 8 cores; CI prints each run's minutes | `loop`, as above |
+| loop | minutes a run (review DR-12: at most 45) | 35.2 / 35.8 / 37.0 (tt / ss / ff) at 1 ps, 21.2 at 2 ps (typical), with seven other simulations on the machine's 8 cores; in CI's run 39.7 / 39.6 / 43.0, the whole of `.ci/run` about 57 minutes (2026-12-21) | `loop`, as above; `.ci/run` |
 | loop, behavioural blocks | locked; realigned-cycle error | 1; 1.6 ps | `loop_fast` at typical (`make fast`) |
-| model | long-run realigned-cycle peak over 2,800 cycles (review DR-10; not yet a row); speed | 0.93 to 2.86 ps (worst ff); about 0.01 s of one core a reference cycle, against about 35 s for the transistor loop | `model`, every corner, N = 12 and 18 |
+| model | long-run realigned-cycle peak over 2,800 cycles (review DR-10; not yet a row); speed | 1.13 to 3.01 ps (worst ff, N = 18); about 0.01 s of one core a reference cycle (0.0046 s in the ramp's run), against about 35 s for the transistor loop | `model`, every corner, N = 12 and 18 |
 | all | MOS devices in the loop | 486 (ring 108, divider 121, dac 87, bbpd 60, refbuf 46, rmux 46, bias 10, outbuf 8) | `grep -c '^N' blocks/*.sp` |
 
 The tuning curves at typical are in `doc/plots/ring_tuning_tt.png`, drawn by `benches/plot_ring.py` from the

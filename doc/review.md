@@ -15,13 +15,13 @@ those that the run printed.
 | DR-4 | one RC pole leaves the modulator's error in every cycle | `dac` at each corner (pole figures) | fixed in the DAC: poles 6.9/12.6 MHz (tt), 5.3/8.1 (ss), 10.4/19.8 (ff); the long-run peak (model.rl_err_ps) waits for the model |
 | DR-5 | `early` is sampled on the edge where it changes | `logic` (`tb/run.sh`): the capture-latency case | fixed in the RTL and the d_cosim wrapper (capture on the falling reference edge; 0 failures in 119 cases); the flow's constraints wait for the flow |
 | DR-6 | a band hop copies the modulator's sample into the control | `hop` (transistor hop bench) | not yet run: drift tracking and the hop bench are not built; the DAC's fast one-shot exists (fast settle 1.0 ns at typical) |
-| DR-7 | step calibration by relocking in neighbour bands | rows lock_time, ramp_* (model) | not yet run: band search and the model are not built |
+| DR-7 | step calibration by relocking in neighbour bands | rows lock_time, ramp_* (model); `logic` (step table cases) | fixed in the logic: bands k-1 and k+1 are counted open-loop before realignment and the step is refined after each hop (RTL cases: steps within 0.13 code of the synthetic ring); the model on the whole logic locks from a cold start in 2,170 cycles (8.68 us at tt and ss, 7.79 us at ff, N = 12; limit 10 us) and holds lock through the 1 ms ramp with two hops and 15.3 to 21.5 ps at every corner and N but ff, N = 12, where the ramp's start band reaches no threshold (CI's run of 2026-12-21; signoff/pending, ramp_hops); each hop lands 15 to 20 ps early (signoff/pending, hop_step_error) |
 | DR-8 | the select window closes on the reference edge | `div` (DR-8 case, a late and an early reference edge) | fixed at typical: with the reference edge late and early against the Nth ring edge the mux makes no runt and the divider counts no extra or missed edge (dr8_runts = 0, dr8_extra_counts = 0, dr8_missed = 0, N = 16); the window opens 88 ps before the Nth edge and closes 75 ps after it, 45 ps before the next falling edge (`div`, typical, on the committed lean divider); at ss and ff (N = 16, `div` on 2026-12-20): 0 runts, 0 extra, 0 missed at both; the reference may come 82/97 ps early/late at ss and 90/62 ps at ff (56 ps needed), with 35/22 ps and 30/59 ps to the ring leg's falling edges; not yet run at N = 12 and 18 |
 | DR-9 | the phase-step comparison can't fail | row model_match | not yet run: the model and the phase step are not built |
-| DR-10 | a 20-cycle window hides the worst realigned cycle | `loop` (40 held cycles); `model` (rl_err_ps) | the loop bench holds 40 cycles after 16 to settle (the architecture allows up to 20); the model prints the long-run peak over 2,800 cycles (0.93 to 2.86 ps at every corner, N = 12 and 18, `model`, 2026-12-21), not yet a sign-off row |
+| DR-10 | a 20-cycle window hides the worst realigned cycle | `loop` (40 held cycles); `model` (rl_err_ps) | the loop bench holds 40 cycles after 16 to settle (the architecture allows up to 20); the model prints the long-run peak over 2,800 cycles (1.13 to 3.01 ps at every corner, N = 12 and 18, `model` in CI's run of 2026-12-21), not yet a sign-off row |
 | DR-11 | the loop bench's own start kicks the DAC | `loop` at every corner (own row quiet_start) | fixed: every loop deck starts from its operating point (only the ring's two outputs by `.ic`; the logic's lines held at their reset values by B-sources through the operating point and the first 400 ps), the integrator preset at the found lock code; over the held reset the DAC's slow nodes and vctl's cycle mean drift 0.0027 / 0.0035 / 0.028 code (tt / ss / ff, limit 0.05); locked = 1 at every corner (`loop`, 1 ps, 2026-12-21). Two more faults of such a start were found and mended on the way: d_cosim's first events (doc/failures, loop-dcosim-first-event) and the reference's coupling capacitor charged at the sine's value at time 0, which walked the reference's edges (loop-reference-start-offset; the reference's periods now depart at most 0.3 to 1.1 ps from 4 ns) |
 | DR-12 | the transistor loop does not fit CI | `loop` at every corner; the minutes that CI prints (`benches/run_minutes.py`) | fixed in the bench runs: 35.2 / 35.8 / 37.0 minutes a run at 1 ps (tt / ss / ff) with 486 MOS (bbpd 60, refbuf 46: both within budget; rmux 46 of 30 and the divider 121 of 120 are not); the 2 ps step's comparison at typical: 1.22 against 0.99 ps, within 0.3 ps (a first comparison on the older blocks missed: doc/failures, loop-step-comparison), but the sign-off keeps 1 ps; one ngspice process a loop run; the ring bench runs in about a third of its time (doc/failures, ring-bench-run-time); CI's own minutes: see its log |
-| DR-13 | the ring's gain per code is twice the plan's | `logic` (gain normalisation cases); `loop` | the logic's gain_norm scales alpha and beta by the measured gain per code (RTL cases: the beta kick 0.516 to 0.536 ps over 0.49 to 0.97 % a code); the loop bench hands the logic the gains scaled from its own measured gain (settings 3 and 24 at the reference gain give alpha 2, beta 12 to 16; the plan's 2 and 14 gave alpha 1, too slow: doc/failures, loop-gain-normalised-alpha-one); lock tolerances in ps from the measured gain (0.84 / 0.75 / 0.91 % a code); rows realigned_cycle and bandwidth wait for the offset and the model on the whole logic |
+| DR-13 | the ring's gain per code is twice the plan's | `logic` (gain normalisation cases); `loop` | the logic's gain_norm scales alpha and beta by the measured gain per code (RTL cases: the beta kick 0.516 to 0.536 ps over 0.49 to 0.97 % a code); the loop bench hands the logic the gains scaled from its own measured gain (settings 3 and 24 at the reference gain give alpha 2, beta 12 to 16; the plan's 2 and 14 gave alpha 1, too slow: doc/failures, loop-gain-normalised-alpha-one); lock tolerances in ps from the measured gain (0.84 / 0.75 / 0.91 % a code); the model, on the whole logic with the same settings, gives a bandwidth of 1.38 to 2.51 MHz over the corners and N = 12, 18 (row bandwidth, CI's run of 2026-12-21); the row realigned_cycle waits for the detector's offset in the loop's deck |
 | DR-14 | the jitter budget leaves out the control lines | `model` (rj_ps by source; phase-noise plot) | the model's budget carries vctl and vfix as frequency-modulating sources from .noise; at typical, N = 12, they dominate (0.96 and 0.93 ps of 1.41 ps; rj 1.16 to 1.47 ps at every corner, N = 12 and 18, `model`, 2026-12-21); the control lines are not yet redesigned |
 | DR-15 | a band hop cannot meet 30 ps as planned | `hop` (transistor hop bench) | not yet run: drift tracking is in the logic (hop edge: preload, no beta kick, modulator cleared, fast), the band line's delay to the DAC's settling midpoint is not built (signoff/pending, hop_band_delay), and the DAC's one-shot settles in 1.0 ns at typical against 0.4 ns (dac_fast_settle) |
 | DR-16 | the reference buffer and the detector bench copy a ring that no longer exists | `refbuf` and `bbpd` at every corner, N = 12 and 18 | fixed: refbuf's replica is the built ring's last stage with op's loop loads (DR-3 above); the detector bench's ring leg is the ring block itself; skew within 0.43 ps at every corner and N |
