@@ -51,20 +51,17 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicerun as sr  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import logic as logic_settings  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 TREF = 4e-9                  # 250 MHz reference
 SETTLE_CYCLES = 16           # the poles' move after release (at most half a code) is within 0.05 code by then
 HOLD_CYCLES = 40             # held-lock window of the realigned-cycle figure (review DR-10)
 ACQ_CYCLES = 0               # acquisition gear after release: none, the preset is the found lock code (step 2)
-# The tracking gains' settings, given at the logic's reference gain per code K_REF and scaled by it to the
-# measured gain (review DR-13). The plan's 2 and 14 (Sasra architecture, Budgets) were set for K = 0.49 %; the
-# built ring's 0.75 to 0.97 % scales them to alpha 1, which pulls the loop in from the open-loop lock code's
-# error (about 0.05 to 0.1 code) too slowly for the held window (doc/failures, loop-gain-normalised-alpha-one).
-# 3 and 24 scale to alpha 2 and beta 12 to 16 over the corners: the kicks the first transistor loops locked
-# with, held in ps (the architecture lets the model set the final values).
-ALPHA_TRK, BETA_TRK = 3, 24
-ALPHA_ACQ, BETA_ACQ = 16, 32 # the gear's settings (unused with ACQ_CYCLES = 0)
-K_REF = 321 / 65536          # the logic's reference gain per code (rtl/gain_norm.sv)
+# The gains' register settings and the logic's scaling law stand in one place, model/logic.py (SETTINGS:
+# tracking 3 and 24, gear 16 and 32 at the reference gain; scale_gain: rtl/gain_norm.sv's law), shared by the
+# model (doc/failures, loop-gain-normalised-alpha-one).
 # The logic's lock window (a setting that the register block will hold): both decisions at least LOCK_MIN
 # times in 2^LW_LOCK back-to-back cycles from the release. The bench sets 16 cycles and 4 (the product's
 # default is 64 and 16, the same share), so that the lock bit can rise within the settle and held windows
@@ -268,10 +265,10 @@ def reset_levels(code, band, n):
 
 def scaled_gains(pct_per_code):
     """The tracking gains normalised by the gain per code that this bench measured, by the logic's own law
-    (rtl/gain_norm.sv, review DR-13: g' = round(g * K_REF / K), at least 1; K_REF = 321/65536). In the preset
-    start the bench stands in for the fine search that measures K, so it hands the logic the scaled gains."""
+    (review DR-13). In the preset start the bench stands in for the fine search that measures K, so it hands
+    the logic the scaled gains."""
     k = pct_per_code / 100
-    return tuple(max(1, min(255, int(math.floor(g * K_REF / k + 0.5)))) for g in (ALPHA_TRK, BETA_TRK))
+    return tuple(logic_settings.scale_gain(logic_settings.SETTINGS[name], k) for name in ("alpha_trk", "beta_trk"))
 
 
 def logic_block(lib, preload, band, n, t_on, gains):
@@ -289,7 +286,8 @@ def logic_block(lib, preload, band, n, t_on, gains):
     # din: clk early cnt rst preset clr_status ndiv band_pre preload alpha_trk beta_trk alpha_acq beta_acq
     # acq_cyc (doc/interfaces.md, sasra_ctrl_cosim). cnt is held low: the preset start runs no search.
     din = ["clkl", "early", "lo", "rst", "hi", "lo"] + bits(n, 5) + bits(band, 4) + bits(preload, 14)
-    din += bits(alpha, 8) + bits(beta, 8) + bits(ALPHA_ACQ, 8) + bits(BETA_ACQ, 8) + bits(ACQ_CYCLES, 8)
+    din += bits(alpha, 8) + bits(beta, 8) + bits(logic_settings.SETTINGS["alpha_acq"], 8)
+    din += bits(logic_settings.SETTINGS["beta_acq"], 8) + bits(ACQ_CYCLES, 8)
     dout = [f"t{i}" for i in range(31)] + [f"b{k}" for k in range(1, 16)] + ["rl_en"]
     dout += [f"n{k}" for k in range(5)] + ["fast"] + [f"i{k}" for k in range(14)] + ["earlyq"]
     dout += [f"c{k}" for k in range(5)] + ["restart", "hop", "lock", "loss"] + [f"lc{k}" for k in range(8)]
@@ -373,7 +371,8 @@ def main():
     step_v, scales = code_scales(reset_code, slow_nodes, includes)
     sr.note(f"preset: integrator {mean:.4f} codes, DAC {reset_code} in reset ({step_v * 1e3:.2f} mV a code at vctl); "
             "slow nodes' gain to vctl: " + ", ".join(f"{k} {v * step_v:.3g}" for k, v in scales.items())
-            + f"; tracking gains alpha {gains[0]}, beta {gains[1]} (scaled from {ALPHA_TRK}, {BETA_TRK})")
+            + f"; tracking gains alpha {gains[0]}, beta {gains[1]} (scaled from "
+            f"{logic_settings.SETTINGS['alpha_trk']}, {logic_settings.SETTINGS['beta_trk']})")
     probes = ["v(xmdll.vctl)"] + [f"v(xmdll.{node})" for node in slow_nodes]
     names = ["vctl", *slow_nodes]
 

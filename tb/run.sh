@@ -27,7 +27,7 @@ failures=0
 run_bench() {  # run_bench NAME SOURCES...
   local name=$1 line
   shift
-  if ! iverilog -g2012 -o "$work/$name.vvp" "$@" "tb/$name.sv" >&2; then
+  if ! iverilog -g2012 -I tb -o "$work/$name.vvp" "$@" "tb/$name.sv" >&2; then
     echo "run.sh: the RTL bench $name does not build" >&2
     exit 3
   fi

@@ -6,29 +6,10 @@
 // Each failed case prints one line on stderr ("FAIL name: ..."); figures go to stderr as "info:"; the only
 // stdout line is the last: "failures = N". Icarus Verilog 13, -g2012; fixed seeds; lengths by cycle count.
 module tb_ctrl;
-  localparam int STDERR = 32'h8000_0002;
   localparam real TREF = 4.0;  // ns
 
-  int nfail = 0;
-  int ncase = 0;
-  task automatic check(input bit ok, input string name, input string msg);
-    ncase++;
-    if (!ok) begin
-      nfail++;
-      $fdisplay(STDERR, "FAIL %s: %s", name, msg);
-    end
-  endtask
-  task automatic note(input string msg);
-    $fdisplay(STDERR, "info: %s", msg);
-  endtask
-
-  logic [31:0] rng = 32'h1234_5678;
-  function automatic int unsigned rnd();
-    rng ^= rng << 13;
-    rng ^= rng >> 17;
-    rng ^= rng << 5;
-    return rng;
-  endfunction
+  logic [31:0] rng = 32'h1234_5678;   // this bench's fixed seed
+  `include "tb_check.svh"
   function automatic real urand();  // (0, 1)
     return (real'(rnd() >> 8) + 0.5) / 16777216.0;
   endfunction

@@ -7,30 +7,8 @@
 module tb_logic;
   localparam int LO = 512;    // rails of the filter, LSB (1.0 and 30.0 codes)
   localparam int HI = 15360;
-  localparam int STDERR = 32'h8000_0002;
-
-  int nfail = 0;
-  int ncase = 0;
-
-  task automatic check(input bit ok, input string name, input string msg);
-    ncase++;
-    if (!ok) begin
-      nfail++;
-      $fdisplay(STDERR, "FAIL %s: %s", name, msg);
-    end
-  endtask
-
-  task automatic note(input string msg);
-    $fdisplay(STDERR, "info: %s", msg);
-  endtask
-
-  logic [31:0] rng = 32'h2545_F491;
-  function automatic int unsigned rnd();
-    rng ^= rng << 13;
-    rng ^= rng >> 17;
-    rng ^= rng << 5;
-    return rng;
-  endfunction
+  logic [31:0] rng = 32'h2545_F491;   // this bench's fixed seed
+  `include "tb_check.svh"
 
   // ---------------------------------------------------------------- pi_filter alone
   logic pf_clk = 0, pf_load = 0, pf_frz = 0, pf_eq = 0;
