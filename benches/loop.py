@@ -23,15 +23,26 @@ output after (d_cosim evaluates nothing at the operating point: its outputs read
    so the two RC poles move by less than half a code within the settle window. A first run (pass 1, two
    reference cycles, logic in reset, realignment off) finds when the ring's Nth edges fall and how quiet the
    start is; the reference's phase is then set so that its edge reaches the mux PHASE_ERROR_PS after the
-   ring's Nth edge (the phase error that the specification's start asks for).
-3. Pass 2, the loop: the same start, then realignment on and the logic released with the tracking gains
-   (ACQ_CYCLES of the acquisition gear first, none by default: the preset is at the found lock code, so the
-   gear would only chase the poles' move); SETTLE_CYCLES cycles to settle, then HOLD_CYCLES held cycles in
-   which lock, the realigned-cycle error and the power are measured.
+   ring's Nth edge (the phase error that the specification's start asks for). Pass 1 also calibrates the
+   phase step's load: STEP_CAL_F joined to the detector's dp at the sine's peak, and the delay it adds to dp's
+   rising edge.
+3. The detector's offset (Sasra specification, Realigned-cycle error): from the start, beside the search and
+   pass 1, the mismatch runs of benches/bbpd_mc.py (the detector and its replicas alone, 200 fixed seeds of
+   delvtrand, 10 mV at 2 fins scaled by sqrt(2/nfin), two ngspice processes) give sigma of the offset.
+4. Three decks side by side, each the same start, then realignment on and the logic released:
+   - hold_pos and hold_neg, the tracking gains, the loop's detector given the delvtrand pattern of the seed
+     whose offset is nearest +3 sigma (and -3 sigma), scaled to it (bbpd_mc.skew_lines). SETTLE_CYCLES to
+     settle, then HOLD_CYCLES held cycles in which lock, the realigned-cycle error and the power are measured.
+     The sign that adds to the error is the one whose figure is the larger: both are run and printed.
+   - step: the gear's gains (the logic's acquisition settings, scaled), no mismatch, and the phase step
+     (Sasra specification, Phase step; review DR-9): a load joins dp at the sine's peak before the STEP_AT-th
+     reference edge, delaying the detector's reference input by about STEP_TARGET_PS (measured in the deck:
+     dp's rising edges against the sine's crossings, before and after); the per-cycle response is printed.
 
-Figures: locked (1 = yes), rl_err_noskew_ps, power_mw, quiet_start (codes), and the operating point. The
-realigned-cycle row of the specification includes the detector's 3-sigma offset from its mismatch runs, which
-this bench does not apply yet, so its figure is printed under its own name and the row stays pending.
+Figures: locked (1 = both hold decks locked), rl_err_ps (the larger of rl_err_pos_ps and rl_err_neg_ps),
+power_mw (the hold decks' mean), quiet_start (codes), the detector's offset (bbpd_offset_sigma_ps,
+bbpd_offset_3sigma_ps, seeds_run), step_meas_ps, and the operating point. The model's side of the phase step
+(step_err_pct) is not built in this bench yet.
 
 `--behavioural` runs the same loop with the stand-ins of benches/behavioural/blocks.sp (the fast bench).
 `--step-ps` sets the largest time step (the sign-off runs use STEP_PS; a 1 ps run is the comparison that
@@ -50,6 +61,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicerun as sr  # noqa: E402
+import bbpd_mc  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import logic as logic_settings  # noqa: E402
@@ -85,8 +97,16 @@ STEADY_TOL_CODES = 0.125     # lock: the integrator's mean moves less than this 
                              # needs 32 one-sided cycles of 40 to pass it, while the bang-bang limit cycle with
                              # the DAC's poles (about 10 cycles of delay) moves the halves' means 0.02 to 0.06 code
 QUIET_LIMIT_CODES = 0.05     # the project's row quiet_start (review DR-11)
-STEP_PS = 1.0                # largest time step: 2 ps only once a comparison at typical shows the realigned-cycle
-                             # figure within 0.3 ps of a 1 ps run (review DR-12; doc/failures, loop-step-comparison)
+STEP_PS = 2.0                # largest time step: 2 ps, allowed by the recorded comparison at typical (1.22 ps of
+                             # realigned-cycle error at 2 ps against 0.99 at 1 ps, within the 0.3 ps of review
+                             # DR-12; doc/failures, loop-step-comparison); three decks a corner fit 45 minutes so
+# The phase step (Sasra specification, Phase step; review DR-9): a load switched onto the detector's dp.
+STEP_AT = SETTLE_CYCLES      # the first reference edge after release whose decision sees the step
+STEP_TARGET_PS = 5.0         # the step asked for; the deck measures the step it made (dp's edges against the sine)
+STEP_CAL_F = 2e-15           # pass 1's calibration load: its delay of dp's edge sets the step deck's load by ratio
+STEP_R = 100.0               # ohms between dp and the load once joined (small against dp's driver)
+STEP_RAMP = 5e-12            # the join's ramp
+STEP_FOLLOW_S = 1e-3         # siemens: the load's node follows dp until the join (a time constant of a few ps)
 # The DAC's nodes with slow time constants (blocks/dac.sp): the first pole's node, the pull-up's gate bias
 # and the offset's gate; vctl (the second pole) is measured by its cycle mean.
 SLOW_NODES = {"transistor": ("xdac.a", "xdac.pg", "xdac.vbo"), "behavioural": ("xdac.m",)}
@@ -263,12 +283,12 @@ def reset_levels(code, band, n):
     return levels
 
 
-def scaled_gains(pct_per_code):
-    """The tracking gains normalised by the gain per code that this bench measured, by the logic's own law
+def scaled_gains(pct_per_code, names=("alpha_trk", "beta_trk")):
+    """The gains (tracking by default; the gear's with names alpha_acq, beta_acq) normalised by the gain per code that this bench measured, by the logic's own law
     (review DR-13). In the preset start the bench stands in for the fine search that measures K, so it hands
     the logic the scaled gains."""
     k = pct_per_code / 100
-    return tuple(logic_settings.scale_gain(logic_settings.SETTINGS[name], k) for name in ("alpha_trk", "beta_trk"))
+    return tuple(logic_settings.scale_gain(logic_settings.SETTINGS[name], k) for name in names)
 
 
 def logic_block(lib, preload, band, n, t_on, gains):
@@ -343,6 +363,145 @@ def nearest(times, t):
     return times[np.argmin(np.abs(times - t))]
 
 
+def step_load(c_farads, t_switch):
+    """The phase step at the detector's reference input (Sasra specification, Phase step): a capacitor c_farads
+    joins the detector's dp at t_switch through STEP_R, which delays dp's edges (and dp alone: the mux's rp and
+    rn come from their own outputs of the reference buffer). Until t_switch the capacitor's node follows dp
+    through an ideal controlled source that takes no current from dp, so that the switch moves no charge;
+    t_switch falls at the reference sine's peak, a quarter period from its edges, where dp is still."""
+    return "\n".join([
+        f"Vgstep gstep 0 pwl(0 0 {t_switch:.5e} 0 {t_switch + STEP_RAMP:.5e} 1)",
+        f"Bstfollow cstep 0 I={{(v(cstep)-v(xmdll.dp))*(1-v(gstep))*{STEP_FOLLOW_S}}}",
+        f"Bstjoin xmdll.dp cstep I={{(v(xmdll.dp)-v(cstep))*v(gstep)/{STEP_R}}}",
+        f"Cstep cstep 0 {c_farads:.4e}",
+    ])
+
+
+def sine_edges(phase_deg, t_stop):
+    """The reference sine's rising zero crossings (Vx: 0.3 sin(2 pi f t + phase))."""
+    k = np.arange(0, int(t_stop / TREF) + 2)
+    times = (k - phase_deg / 360.0) * TREF
+    return times[(times > 0) & (times < t_stop)]
+
+
+def dp_shift(t, dp, phase_deg, t_switch):
+    """dp's rising edges against the sine's rising crossings before them: (mean before t_switch, mean after), s."""
+    rises = sr.crossings(t, dp, sr.vdd() / 2)
+    sine = sine_edges(phase_deg, t[-1])
+    lag = []
+    for r in rises:
+        before = sine[sine < r]
+        if len(before):
+            lag.append((r, r - before[-1]))
+    pre = [d for r, d in lag if r < t_switch]
+    post = [d for r, d in lag if r > t_switch + STEP_RAMP]
+    if not pre or not post:
+        sr.fail(f"dp has {len(pre)} rising edges before and {len(post)} after the step's switch at "
+                f"{t_switch * 1e9:.3f} ns: the step can't be measured")
+    return float(np.mean(pre)), float(np.mean(post))
+
+
+def hold_deck(name, phase, lib, preload, band, n, t_on, gains, t_stop, probes, includes, before_run=(), extra=""):
+    """One loop deck from the common start: the logic released at t_on with gains; before_run are .control lines
+    (the detector's mismatch), extra deck lines (the step's load). Returns the run's records."""
+    body = "\n".join([
+        common(phase, includes), logic_block(lib, preload, band, n, t_on, gains), extra, tran(t_stop),
+        ".control", *before_run, "run",
+        f"wrdata {name}.dat v(xmdll.rop) v(xmdll.rp) v(out) v(clk) i(Vdd) v(xmdll.dp) " + " ".join(probes),
+        "eprvcd q_earlyq q_lock q_loss " + " ".join(f"q_i{k}" for k in range(14)) + " "
+        + " ".join(f"q_st{k}" for k in range(3)) + f" > {name}.vcd",
+        ".endc",
+    ])
+    sr.run(name, body, f"the loop: {name}")
+    t, (rop, rp, out, clk, idd, dp, *slow) = sr.wrdata(sr.folder() / f"{name}.dat", 6 + len(probes))
+    return {"t": t, "rop": rop, "rp": rp, "out": out, "clk": clk, "idd": idd, "dp": dp, "slow": slow,
+            "events": sr.vcd(sr.folder() / f"{name}.vcd")}
+
+
+def per_cycle(run, t_on, cycles):
+    """Per reference cycle after release: delta (ps: the ring's Nth edge less the reference edge at the mux),
+    the integrator (codes) and the captured decision 1 ns after each rise of the logic's clock, and the edges."""
+    half = sr.vdd() / 2
+    t, events = run["t"], run["events"]
+    ring_edges, ref_all, out_edges = (sr.crossings(t, run[k], half) for k in ("rop", "rp", "out"))
+    ref_edges = ref_all[ref_all > t_on]
+    if len(ref_edges) < cycles:
+        sr.fail(f"only {len(ref_edges)} reference edges after release, {cycles} wanted")
+    delta = np.array([nearest(ring_edges, r) - r for r in ref_edges]) * 1e12
+
+    def sample(node, times):
+        """The digital node's value just before each of these times (from its recorded changes)."""
+        when, value = events[node]
+        index = np.searchsorted(when, times, side="right") - 1
+        if np.any(index < 0) or np.any(value[index] < 0):
+            sr.fail(f"the logic's {node} is unknown at a sampled time")
+        return value[index]
+
+    clk_rise = sr.crossings(t, run["clk"], half)
+    rises = clk_rise[clk_rise > t_on]
+    word = sum(sample(f"q_i{k}", rises + 1e-9).astype(int) << k for k in range(14))
+    return {"delta": delta, "integ": word / 2 ** FRAC_BITS, "early": sample("q_earlyq", rises + 1e-9).astype(int),
+            "rises": rises, "ring_edges": ring_edges, "ref_edges": ref_edges, "ref_all": ref_all,
+            "out_edges": out_edges, "sample": sample}
+
+
+def hold_figures(label, run, t_on, n, code_ps, period):
+    """Lock, the realigned-cycle error and the power over the held window of one hold deck (review DR-17: every
+    part can fail on a real miss; tolerances in ps from the gain per code measured in this run)."""
+    c = per_cycle(run, t_on, SETTLE_CYCLES + HOLD_CYCLES + 1)
+    delta, ref_edges, out_edges, rises = c["delta"], c["ref_edges"], c["out_edges"], c["rises"]
+    hold = slice(SETTLE_CYCLES, SETTLE_CYCLES + HOLD_CYCLES)
+    t_a, t_b = ref_edges[SETTLE_CYCLES], ref_edges[SETTLE_CYCLES + HOLD_CYCLES]
+    counts = [int(np.sum((out_edges > a) & (out_edges <= b)))
+              for a, b in zip(ref_edges[hold], ref_edges[SETTLE_CYCLES + 1:SETTLE_CYCLES + HOLD_CYCLES + 1])]
+    in_window = (rises > t_a) & (rises <= t_b)
+    held_integ, held_dec = c["integ"][in_window], c["early"][in_window]
+    # Lock: the logic's own lock bit is set at the window's end, the logic tracking (state 6); over the held
+    # window every reference period holds exactly N output cycles; every cycle's error is within
+    # LOCK_TOL_CODES of a code; the decisions are not one-sided (the limit cycle of a bang-bang loop with the
+    # DAC's two poles runs tens of cycles, so a shorter window may be one-sided in lock); and the integrator's
+    # mean over the window's second half is within STEADY_TOL_CODES of its mean over the first.
+    lock_tol_ps = LOCK_TOL_CODES * code_ps
+    halves = np.array_split(held_integ, 2)
+    walk = abs(float(np.mean(halves[1]) - np.mean(halves[0]))) if len(held_integ) >= 2 else float("inf")
+    lock_bit = int(c["sample"]("q_lock", np.array([t_b]))[0])
+    state = sum(int(c["sample"](f"q_st{k}", np.array([t_b]))[0]) << k for k in range(3))
+    checks = {
+        "lock_bit": lock_bit == 1 and state == 6,
+        "counts": all(k == n for k in counts),
+        "in_band": bool(np.all(np.abs(delta[hold]) <= lock_tol_ps)),
+        "both_signs": bool(0 < held_dec.sum() < len(held_dec)),
+        "steady": walk <= STEADY_TOL_CODES,
+    }
+    sr.note(f"{label}, held window: counts {sorted(set(counts))}, |delta| max {np.max(np.abs(delta[hold])):.2f} ps "
+            f"(tolerance {lock_tol_ps:.2f} ps), early decisions {held_dec.sum()} of {len(held_dec)}, integrator "
+            f"{held_integ.min():.3f}..{held_integ.max():.3f}, halves' means moved {walk:.4f} code; "
+            + ", ".join(f"{k} {'yes' if v else 'NO'}" for k, v in checks.items()))
+    # Realigned-cycle error: the output period that ends at the first out edge half a period after each
+    # reference edge (the cycle the reference edge started), against the mean period of the held window.
+    held_out = out_edges[(out_edges > t_a) & (out_edges <= t_b)]
+    mean_period = (held_out[-1] - held_out[0]) / (len(held_out) - 1)
+    errors = []
+    for r in ref_edges[hold]:
+        later = out_edges[out_edges > r + period / 2]
+        if len(later) and later[0] <= t_b:
+            k = np.searchsorted(out_edges, later[0])
+            errors.append(out_edges[k] - out_edges[k - 1] - mean_period)
+    if len(errors) < HOLD_CYCLES - 1:
+        sr.fail(f"{label}: only {len(errors)} realigned cycles found in the held window of {HOLD_CYCLES}")
+    errors = np.array(errors) * 1e12
+    t, idd = run["t"], run["idd"]
+    window = (t > t_a) & (t <= t_b)
+    power = -np.trapezoid(idd[window], t[window]) / (t_b - t_a) * sr.vdd() * 1e3
+    sr.note(f"{label}: realigned cycles against the mean period: mean {errors.mean():+.3f} ps, "
+            f"from {errors.min():+.3f} to {errors.max():+.3f} ps")
+    settled = next((k for k in range(len(delta)) if np.all(np.abs(delta[k:k + 10]) < lock_tol_ps)), -1)
+    return {"locked": int(all(checks.values())), "rl_err": float(np.max(np.abs(errors))),
+            "rl_mean": float(errors.mean()), "power": power, "lock_bit": lock_bit, "mean_period": mean_period,
+            "settled": settled, "start_delta": float(delta[0]),
+            "delta_rms": float(np.sqrt(np.mean(delta[hold] ** 2))), "cycles": c}
+
+
 def main():
     global STEP_PS
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
@@ -354,10 +513,15 @@ def main():
     STEP_PS = args.step_ps
     n, vdd = sr.ndiv(), sr.vdd()
     includes = behavioural_netlist(n) if args.behavioural else []
-    slow_nodes = SLOW_NODES["behavioural" if includes else "transistor"]
+    transistor = not includes
+    slow_nodes = SLOW_NODES["transistor" if transistor else "behavioural"]
     lib = build(["bash", "benches/cosim_build.sh", "--top", "sasra_ctrl_cosim", "--param", f"LW_LOCK={LW_LOCK}",
                  "--param", f"LOCK_MIN={LOCK_MIN}", str(sr.folder() / "logic")], "the loop logic")
     sr.note(f"largest step {STEP_PS} ps")
+    # Up to three ngspice processes at once from here: the detector's mismatch seeds (two) beside the
+    # operating-point search and pass 1; then the step deck beside the seeds; then the two hold decks beside it.
+    pool = cf.ThreadPoolExecutor(max_workers=3)
+    seeds_job = pool.submit(bbpd_mc.run_seeds) if transistor else None
 
     band, code, pct_per_code = find_operating_point(n, includes)
     code_ps = pct_per_code / 100 * TREF * 1e12              # per-cycle error of one code, ps (DR-13)
@@ -366,29 +530,41 @@ def main():
         sr.fail(f"the lock code {code:.2f} lies outside the integrator's rails in the nearest band {band}")
     preload = int(round(code * 2 ** FRAC_BITS))
     gains = scaled_gains(pct_per_code)
+    gear = scaled_gains(pct_per_code, ("alpha_acq", "beta_acq"))
     mean = preload / 2 ** FRAC_BITS
     reset_code = int(np.floor(mean + 0.5))      # what the DAC shows while in reset (the logic's round)
     step_v, scales = code_scales(reset_code, slow_nodes, includes)
     sr.note(f"preset: integrator {mean:.4f} codes, DAC {reset_code} in reset ({step_v * 1e3:.2f} mV a code at vctl); "
             "slow nodes' gain to vctl: " + ", ".join(f"{k} {v * step_v:.3g}" for k, v in scales.items())
             + f"; tracking gains alpha {gains[0]}, beta {gains[1]} (scaled from "
-            f"{logic_settings.SETTINGS['alpha_trk']}, {logic_settings.SETTINGS['beta_trk']})")
+            f"{logic_settings.SETTINGS['alpha_trk']}, {logic_settings.SETTINGS['beta_trk']}); the step deck's gear "
+            f"alpha {gear[0]}, beta {gear[1]}")
     probes = ["v(xmdll.vctl)"] + [f"v(xmdll.{node})" for node in slow_nodes]
     names = ["vctl", *slow_nodes]
 
-    # Pass 1: logic held in reset at the preset, realignment off: when do the ring's Nth edges fall?
+    # Pass 1: logic held in reset at the preset, realignment off: when do the ring's Nth edges fall? The step's
+    # load is calibrated here too: STEP_CAL_F joins dp at the sine's peak after the first cycle.
     t_pass1 = (PASS1_CYCLES + 0.25) * TREF                 # a quarter more: the edge at the end is whole
+    t_cal = 1.25 * TREF
     body = "\n".join([
-        common(0.0, includes), logic_block(lib, preload, band, n, t_pass1, gains), tran(t_pass1),
-        ".control", "run", "wrdata pass1.dat v(xmdll.rop) v(xmdll.rp) v(xmdll.fb) " + " ".join(probes), ".endc",
+        common(0.0, includes), logic_block(lib, preload, band, n, t_pass1, gains), step_load(STEP_CAL_F, t_cal),
+        tran(t_pass1), ".control", "run",
+        "wrdata pass1.dat v(xmdll.rop) v(xmdll.rp) v(xmdll.fb) v(xmdll.dp) " + " ".join(probes), ".endc",
     ])
-    sr.run("pass1", body, "pass 1: preset, logic in reset, free-running")
-    t, (rop, rp, fb, *slow) = sr.wrdata(sr.folder() / "pass1.dat", 3 + len(probes))
+    sr.run("pass1", body, "pass 1: preset, logic in reset, free-running; the step's load calibrated")
+    t, (rop, rp, fb, dp, *slow) = sr.wrdata(sr.folder() / "pass1.dat", 4 + len(probes))
     half = vdd / 2
     ring_edges, ref_edges, fb_edges = (sr.crossings(t, v, half) for v in (rop, rp, fb))
     drift1 = quiet(t, dict(zip(names, slow)), t_pass1, ring_edges, scales)
     if len(ref_edges) < 2:
         sr.fail(f"pass 1 shows {len(ref_edges)} reference edges in {PASS1_CYCLES} cycles: the reference buffer does not run")
+    pre, post = dp_shift(t, dp, 0.0, t_cal)
+    cal_ps = (post - pre) * 1e12
+    if cal_ps <= 0.2:
+        sr.fail(f"{STEP_CAL_F * 1e15:.1f} fF on dp delays its edges by {cal_ps:.3f} ps: the step's load can't be calibrated")
+    c_step = STEP_CAL_F * STEP_TARGET_PS / cal_ps
+    sr.note(f"pass 1: {STEP_CAL_F * 1e15:.1f} fF on dp delays its rising edge {cal_ps:.3f} ps; the step deck's load "
+            f"{c_step * 1e15:.3f} fF")
     # Every node starts at its operating point, so the ring's period and the reference's phase hold from the
     # first nanoseconds: align to the first fb pulse after ALIGN_AFTER cycles.
     fb_edges = fb_edges[fb_edges > ALIGN_AFTER * TREF]
@@ -403,114 +579,88 @@ def main():
     sr.note(f"pass 1: Nth edge at {t_nth * 1e9:.4f} ns, ring period {period * 1e12:.2f} ps; reference advanced "
             f"{shift * 1e12:.1f} ps; drift in reset (codes): " + ", ".join(f"{k} {v:.4f}" for k, v in drift1.items()))
 
-    # Pass 2, the loop: the same start with the reference advanced (the operating point is solved with the
-    # sine at its new value at time 0, so the reference buffer's self-bias starts where it runs).
     cycles = SETTLE_CYCLES + HOLD_CYCLES + 1
     t_stop = t_on + cycles * TREF + 0.25 * TREF
-    body = "\n".join([
-        common(phase, includes), logic_block(lib, preload, band, n, t_on, gains), tran(t_stop),
-        ".control", "run",
-        "wrdata loop.dat v(xmdll.rop) v(xmdll.rp) v(out) v(clk) i(Vdd) " + " ".join(probes),
-        "eprvcd q_earlyq q_lock q_loss " + " ".join(f"q_i{k}" for k in range(14)) + " "
-        + " ".join(f"q_st{k}" for k in range(3)) + " > loop.vcd",
-        ".endc",
-    ])
-    sr.run("loop", body, "pass 2: the loop")
-    t, (rop, rp, out, clk, idd, *slow) = sr.wrdata(sr.folder() / "loop.dat", 5 + len(probes))
-    vctl = slow[0]
-    events = sr.vcd(sr.folder() / "loop.vcd")
-    ring_edges, ref_edges, out_edges = (sr.crossings(t, v, half) for v in (rop, rp, out))
-    clk_rise = sr.crossings(t, clk, half)
-    drift2 = quiet(t, dict(zip(names, slow)), t_on, ring_edges, scales)
-    quiet_start = max(max(drift1.values()), max(drift2.values()))
-    sr.note("pass 2: drift in reset (codes): " + ", ".join(f"{k} {v:.4f}" for k, v in drift2.items()))
+    # The step deck: the same start with the gear's gains (the logic's acquisition settings, scaled), and the
+    # step's load joining dp at the sine's peak before the STEP_AT-th reference edge after release.
+    sine = sine_edges(phase, t_stop)
+    k0 = int(np.searchsorted(sine, t_on))                    # the sine's first rising crossing after release
+    t_step = sine[k0 + STEP_AT - 1] + TREF / 4
+    step_job = pool.submit(hold_deck, "step", phase, lib, preload, band, n, t_on, gear, t_stop, probes, includes,
+                           (), step_load(c_step, t_step))
 
-    # The reference's own edges at the mux: a start that is not quiet walks them (doc/failures,
-    # loop-reference-start-offset); their largest departure from 4 ns a period is printed.
-    ref_walk = float(np.max(np.abs(np.diff(ref_edges) - TREF))) * 1e12 if len(ref_edges) > 1 else float("nan")
-    sr.note(f"pass 2: the reference's periods at the mux depart at most {ref_walk:.2f} ps from 4 ns")
-    ref_edges = ref_edges[ref_edges > t_on]
-    if len(ref_edges) < SETTLE_CYCLES + HOLD_CYCLES + 1:
-        sr.fail(f"only {len(ref_edges)} reference edges after release")
-    delta = np.array([nearest(ring_edges, r) - r for r in ref_edges]) * 1e12    # ring's Nth edge vs reference, ps
+    # The hold decks: the detector skewed by +3 and -3 sigma of its mismatch runs, side by side; the sign that
+    # adds to the error is the one whose figure is larger (Sasra specification, Realigned-cycle error).
+    decks = {}
+    if transistor:
+        mc_bench, offsets, mc_mean, sigma = seeds_job.result()
+        for sign, label in ((1, "pos"), (-1, "neg")):
+            lines, seed, scale = bbpd_mc.skew_lines(offsets, sigma, sign, "xmdll.xbbpd", mc_bench.devs)
+            sr.note(f"hold deck {label}: the detector skewed by {sign * 3 * sigma * 1e12:+.3f} ps (seed {seed}, "
+                    f"delvtrand scaled by {scale:.4f})")
+            decks[label] = pool.submit(hold_deck, f"hold_{label}", phase, lib, preload, band, n, t_on, gains,
+                                       t_stop, probes, includes, lines)
+    else:
+        sr.note("behavioural blocks: the detector has no devices to mismatch, so one hold deck runs unskewed")
+        decks["noskew"] = pool.submit(hold_deck, "hold_noskew", phase, lib, preload, band, n, t_on, gains,
+                                      t_stop, probes, includes)
+    runs = {label: job.result() for label, job in decks.items()}
+    step_run = step_job.result()
+    pool.shutdown()
 
-    def sample(node, times):
-        """The digital node's value just before each of these times (from its recorded changes)."""
-        when, value = events[node]
-        index = np.searchsorted(when, times, side="right") - 1
-        if np.any(index < 0) or np.any(value[index] < 0):
-            sr.fail(f"the logic's {node} is unknown at a sampled time")
-        return value[index]
+    results = {}
+    quiet_all = [max(drift1.values())]
+    for label, run in runs.items():
+        results[label] = hold_figures(f"hold deck {label}", run, t_on, n, code_ps, period)
+        drift = quiet(run["t"], dict(zip(names, run["slow"])), t_on, results[label]["cycles"]["ring_edges"], scales)
+        quiet_all.append(max(drift.values()))
+        sr.note(f"hold deck {label}: drift in reset (codes): " + ", ".join(f"{k} {v:.4f}" for k, v in drift.items()))
+        ref_walk = float(np.max(np.abs(np.diff(results[label]["cycles"]["ref_all"]) - TREF))) * 1e12
+        results[label]["ref_walk"] = ref_walk
+        sr.note(f"hold deck {label}: the reference's periods at the mux depart at most {ref_walk:.2f} ps from 4 ns")
 
-    # The integrator and the captured decision, 1 ns after each rising clock edge.
-    rises = clk_rise[clk_rise > t_on]
-    word = sum(sample(f"q_i{k}", rises + 1e-9).astype(int) << k for k in range(14))
-    integ = word / 2 ** FRAC_BITS
-    decisions = sample("q_earlyq", rises + 1e-9).astype(int)
+    # The step deck's response: per cycle after release, and the step as dp's edges moved (rp's beside it).
+    step_cycles = per_cycle(step_run, t_on, SETTLE_CYCLES + HOLD_CYCLES + 1)
+    pre, post = dp_shift(step_run["t"], step_run["dp"], phase, t_step)
+    step_meas = (post - pre) * 1e12
+    rp_pre, rp_post = dp_shift(step_run["t"], step_run["rp"], phase, t_step)
+    first = int(np.searchsorted(step_cycles["ref_edges"], t_step))
+    sr.note(f"step deck: dp's rising edges moved {step_meas:+.3f} ps at {t_step * 1e9:.3f} ns (rp's "
+            f"{(rp_post - rp_pre) * 1e12:+.3f} ps); the first reference edge after it is edge {first} after release")
+    sr.note("step deck, per cycle after release: delta (ps) " + " ".join(f"{d:+.2f}" for d in step_cycles["delta"]))
+    sr.note("step deck, per cycle after release: integrator (codes) "
+            + " ".join(f"{v:.4f}" for v in step_cycles["integ"]))
+    sr.note("step deck, per cycle after release: early " + "".join(str(v) for v in step_cycles["early"]))
 
-    hold = slice(SETTLE_CYCLES, SETTLE_CYCLES + HOLD_CYCLES)
-    t_a, t_b = ref_edges[SETTLE_CYCLES], ref_edges[SETTLE_CYCLES + HOLD_CYCLES]
-    counts = [int(np.sum((out_edges > a) & (out_edges <= b))) for a, b in zip(ref_edges[hold], ref_edges[SETTLE_CYCLES + 1:SETTLE_CYCLES + HOLD_CYCLES + 1])]
-    in_window = (rises > t_a) & (rises <= t_b)
-    held_integ, held_dec = integ[in_window], decisions[in_window]
-    # Lock (review DR-17: every part can fail on a real miss; tolerances in ps from the gain per code measured
-    # above): the logic's own lock bit is set at the window's end, the logic tracking (state 6); over the held
-    # window every reference period holds exactly N output cycles; every cycle's error
-    # (the ring's Nth edge against the reference) is within LOCK_TOL_CODES of a code; the decisions are not
-    # one-sided (the limit cycle of a bang-bang loop with the DAC's two poles runs tens of cycles, so a
-    # shorter window may be one-sided in lock); and the integrator's mean over the window's second half is
-    # within STEADY_TOL_CODES of its mean over the first (a loop still walking moves it by alpha a cycle).
-    lock_tol_ps = LOCK_TOL_CODES * code_ps
-    halves = np.array_split(held_integ, 2)
-    walk = abs(float(np.mean(halves[1]) - np.mean(halves[0]))) if len(held_integ) >= 2 else float("inf")
-    lock_bit = int(sample("q_lock", np.array([t_b]))[0])
-    state = sum(int(sample(f"q_st{k}", np.array([t_b]))[0]) << k for k in range(3))
-    checks = {
-        "lock_bit": lock_bit == 1 and state == 6,
-        "counts": all(c == n for c in counts),
-        "in_band": bool(np.all(np.abs(delta[hold]) <= lock_tol_ps)),
-        "both_signs": bool(0 < held_dec.sum() < len(held_dec)),
-        "steady": walk <= STEADY_TOL_CODES,
-    }
-    locked = int(all(checks.values()))
-    sr.note(f"held window: counts {sorted(set(counts))}, |delta| max {np.max(np.abs(delta[hold])):.2f} ps "
-            f"(tolerance {lock_tol_ps:.2f} ps), early decisions {held_dec.sum()} of {len(held_dec)}, integrator "
-            f"{held_integ.min():.3f}..{held_integ.max():.3f}, halves' means moved {walk:.4f} code; "
-            + ", ".join(f"{k} {'yes' if v else 'NO'}" for k, v in checks.items()))
-
-    # Realigned-cycle error: the output period that ends at the first out edge half a period after each
-    # reference edge (the cycle the reference edge started), against the mean period of the held window.
-    held_out = out_edges[(out_edges > t_a) & (out_edges <= t_b)]
-    mean_period = (held_out[-1] - held_out[0]) / (len(held_out) - 1)
-    errors = []
-    for r in ref_edges[hold]:
-        later = out_edges[out_edges > r + period / 2]
-        if len(later) and later[0] <= t_b:
-            k = np.searchsorted(out_edges, later[0])
-            errors.append(abs(out_edges[k] - out_edges[k - 1] - mean_period))
-    if len(errors) < HOLD_CYCLES - 1:
-        sr.fail(f"only {len(errors)} realigned cycles found in the held window of {HOLD_CYCLES}")
-    rl_err = max(errors) * 1e12
-
-    window = (t > t_a) & (t <= t_b)
-    power = -np.trapezoid(idd[window], t[window]) / (t_b - t_a) * vdd * 1e3
-
-    settled = next((k for k in range(len(delta)) if np.all(np.abs(delta[k:k + 10]) < lock_tol_ps)), -1)
-    plot(t, vctl, ref_edges, delta, rises, integ, t_on, n, band)
-    sr.figure("locked", locked)
-    sr.figure("rl_err_noskew_ps", rl_err)
-    sr.figure("power_mw", power)
-    sr.figure("quiet_start", quiet_start)
-    sr.figure("lock_bit", lock_bit)
-    sr.figure("ref_walk_ps", ref_walk)
+    worst = max(results, key=lambda label: results[label]["rl_err"])
+    main_run = results[worst]
+    c = main_run["cycles"]
+    plot(runs[worst]["t"], runs[worst]["slow"][0], c["ref_edges"], c["delta"], c["rises"], c["integ"], t_on, n, band)
+    sr.figure("locked", int(all(r["locked"] for r in results.values())))
+    if transistor:
+        sr.figure("rl_err_ps", main_run["rl_err"])
+        for label in ("pos", "neg"):
+            sr.figure(f"rl_err_{label}_ps", results[label]["rl_err"])
+            sr.figure(f"rl_mean_{label}_ps", results[label]["rl_mean"])
+        sr.figure("bbpd_offset_sigma_ps", sigma * 1e12)
+        sr.figure("bbpd_offset_3sigma_ps", 3 * sigma * 1e12)
+        sr.figure("bbpd_offset_mean_ps", mc_mean * 1e12)
+        sr.figure("seeds_run", len(offsets))
+    else:
+        sr.figure("rl_err_noskew_ps", main_run["rl_err"])
+    sr.figure("power_mw", float(np.mean([r["power"] for r in results.values()])))
+    sr.figure("quiet_start", max(quiet_all))
+    sr.figure("lock_bit", min(r["lock_bit"] for r in results.values()))
+    sr.figure("ref_walk_ps", max(r["ref_walk"] for r in results.values()))
     sr.figure("band", band)
     sr.figure("lock_code", code)
     sr.figure("pct_per_code", pct_per_code)
     sr.figure("code_ps", code_ps)
-    sr.figure("settle_cycles", settled)
-    sr.figure("start_delta_ps", float(delta[0]))      # the phase error at the first reference edge after release
-    sr.figure("delta_rms_ps", float(np.sqrt(np.mean(delta[hold] ** 2))))
-    sr.figure("mean_period_ps", mean_period * 1e12)
+    sr.figure("settle_cycles", max(r["settled"] for r in results.values()))
+    sr.figure("start_delta_ps", main_run["start_delta"])   # the phase error at the first reference edge after release
+    sr.figure("delta_rms_ps", main_run["delta_rms"])
+    sr.figure("mean_period_ps", main_run["mean_period"] * 1e12)
+    sr.figure("step_meas_ps", step_meas)
     sr.figure("step_ps", STEP_PS)
 
 

@@ -13,7 +13,11 @@ Bp vss rp I={(vdd*0.5*(1+tanh(v(xin)/0.01))-v(rp))/1k}
 Cp rp vss 10f
 Bn vss rn I={(vdd-vdd*0.5*(1+tanh(v(xin)/0.01))-v(rn))/1k}
 Cn rn vss 10f
-Ed dp vss rp vss 1
+* dp leaves through 1 kohm, as a driver has an output resistance: a load on dp (the loop bench's phase
+* step) delays its edges
+Ed dpi vss rp vss 1
+Rd dpi dp 1k
+Cd dp vss 1f
 Ec clk vss rp vss 1
 .ends refbuf
 
