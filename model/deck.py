@@ -8,7 +8,8 @@ for one term of the loop's equations.
   realign   a switch across delta's node closes for RL_PULSE just after each reference edge, while the
             logic's rl_en is on: delta restarts from 0 (full realignment).
   detector  early = [delta + n_det < offset], sampled on the reference edge (before the reset), by a
-            comparator whose input changes over the fitted window; n_det the detector's own noise.
+            comparator whose input changes over the fitted window; n_det the detector's own noise. A phase
+            step at the detector's reference input is a step of offset (a PWL source in place of the number).
   restart   while the logic's restart line is high the same switch holds delta at 0: the divider holds its
             count clear and the ring, stopped at its Nth edge, starts again from the reference edge after
             restart falls (the ring restarted from a reference edge).
@@ -43,14 +44,17 @@ def _sum(nodes):
 
 
 def model_deck(fit, osdi, logic_lines, n, temp, cycles, ring_sigma_ps=0.0, det_sigma_ps=0.0, seed=1,
-               lines_of=None, temp_pwl=None, record="model", max_step=MAX_STEP, observe=None):
+               lines_of=None, temp_pwl=None, record="model", max_step=MAX_STEP, observe=None,
+               det_step=None):
     """The whole model deck as text.
 
     fit: the corner's fit (model/fit.py's dict). osdi: the compiled ring_phase. logic_lines: model/logic.py's
     instance text, lines_of its MODEL_LINES. ring_sigma_ps: the ring's per-cycle random error (rms, ps) as white frequency noise;
     det_sigma_ps: the detector's input noise (rms, ps), one draw a reference cycle. temp_pwl: optional list of
     (time, degrees C) pairs in place of the constant temp. max_step: the largest time step. observe: the
-    MODEL_LINES keys recorded by eprvcd (None: all of them)."""
+    MODEL_LINES keys recorded by eprvcd (None: all of them). det_step: optional (time, ps): the detector's
+    offset steps by ps at time (a phase step at the detector's reference input, positive = that input later:
+    the loop then moves the ring's Nth edge later by as much, Sasra specification, Phase step)."""
     r = fit["ring"]
     d = fit["dac"]
     det = fit["detector"]
@@ -70,6 +74,7 @@ def model_deck(fit, osdi, logic_lines, n, temp, cycles, ring_sigma_ps=0.0, det_s
     a_dac = [f"a_{x[2:]}" for x in dac_lines]
     a_band = [f"a_{x[2:]}" for x in band_lines]
     law = " ".join(f"{c} {v:.7g}" for c, v in enumerate(d["law_v"]))
+    offset = f"{det['offset_ps']:.6g}" if det_step is None else "v(doff)"
     temp_src = (f"Vtemp temp 0 {temp:g}" if not temp_pwl else
                 "Vtemp temp 0 pwl(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in temp_pwl) + ")")
     lines = [
@@ -101,7 +106,10 @@ def model_deck(fit, osdi, logic_lines, n, temp, cycles, ring_sigma_ps=0.0, det_s
         # ---- detector: comparator over the window, sampled on the reference edge
         (f"Vdn dnz 0 dc 0 trrandom(2 {TREF:.3e} {T0 + TREF / 2:.4e} {det_sigma_ps:.6g} 0)" if det_sigma_ps > 0
          else "Vdn dnz 0 0"),
-        (f"Bcmp cmp 0 V = 0.5 * (1 - tanh((v(err) + v(dnz) - {det['offset_ps']:.6g}) / "
+        *([] if det_step is None else
+          [f"Vdoff doff 0 pwl(0 {det['offset_ps']:.6g} {det_step[0]:.6e} {det['offset_ps']:.6g} "
+           f"{det_step[0] + 1e-12:.6e} {det['offset_ps'] + det_step[1]:.6g})"]),
+        (f"Bcmp cmp 0 V = 0.5 * (1 - tanh((v(err) + v(dnz) - {offset}) / "
          f"{max(det['window_ps'], 1e-3) / 2:.6g}))"),
         "Am_cmp [cmp] [d_cmp] m_adc",
         "Am_ff d_cmp d_clk d_zero d_zero d_early d_nearly m_dff",
