@@ -274,6 +274,24 @@ def step_err_pct(transistor, model, step_at, window):
     return float(100 * abs(g - g_ref) / g_ref)
 
 
+def decision_lag(response, step_at, step_ps, max_lag=4):
+    """The latency of the decisions: the lag L (cycles) and threshold h for which early[k] = [delta[k - L] <
+    h + step_ps (k - L >= step_at)] holds on the most cycles; returns (L, the share of cycles it holds on, h).
+    The model's is 1 (the detector decides on delta[k] at edge k, the logic captures it half a cycle later
+    and it reads as early[k + 1]); a transistor deck indexed the same way should show the same."""
+    d = np.asarray(response["delta_ps"], dtype=float)
+    e = np.asarray(response["early"]).astype(int)
+    best = (None, -1.0, None)
+    for lag in range(0, max_lag + 1):
+        k = np.arange(max(lag, 1), min(len(d) + lag, len(e)))
+        moved = d[k - lag] - step_ps * (k - lag >= step_at)
+        for h in np.concatenate([[moved.min() - 1], np.sort(moved) + 1e-9]):
+            share = float(np.mean((moved < h).astype(int) == e[k]))
+            if share > best[1]:
+                best = (lag, share, float(h))
+    return best
+
+
 # ---------------------------------------------------------------------------------------------- the bench's call
 def step_figures(transistor, n, band, preload, gains, step_at, step_ps, window, *, acq_cyc=ACQ_CYC,
                  lock_code=None, fits=None, lib=None):
@@ -308,6 +326,9 @@ def step_figures(transistor, n, band, preload, gains, step_at, step_ps, window, 
            "step_gain_transistor": response_gain(transistor, model["plant"], step_at, window),
            "step_gain_model": response_gain(model, model["plant"], step_at, window),
            "model_lock_moved_codes": model["lock_moved_codes"],
+           "decision_lag_transistor": decision_lag(transistor, step_at, step_ps)[0],
+           "decision_lag_model": decision_lag(model, step_at, step_ps)[0],
+           "decision_share_transistor": decision_lag(transistor, step_at, step_ps)[1],
            "step_fit_cpu_s": fits["cpu_s"],
            "step_model_cpu_s": sum(r["cpu_s"] for r in runs.values())}
     out["step_err_dac_pct"] = min(out["step_err_dac13_pct"], out["step_err_dac07_pct"])

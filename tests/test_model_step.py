@@ -104,3 +104,14 @@ def test_a_value_that_is_not_a_number_fails():
     bad["delta_ps"][STEP_AT + 3] = np.nan
     with pytest.raises(ValueError):
         step.step_err_pct(bad, r, STEP_AT, WINDOW)
+
+
+@pytest.mark.parametrize("lag", [1, 2])
+def test_the_decisions_latency_is_read_back(lag):
+    rng = np.random.default_rng(5)
+    delta = rng.uniform(-6, 10, CYCLES)
+    k = np.arange(CYCLES)
+    early = np.zeros(CYCLES, int)
+    early[lag:] = (delta[:-lag] < -0.9 + 5.0 * (k[:-lag] >= STEP_AT)).astype(int)
+    found, share, threshold = step.decision_lag({"delta_ps": delta, "early": early}, STEP_AT, 5.0)
+    assert (found, share) == (lag, 1.0)
