@@ -65,6 +65,7 @@ import bbpd_mc  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import logic as logic_settings  # noqa: E402
+from model import step as step_model  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 TREF = 4e-9                  # 250 MHz reference
@@ -103,10 +104,17 @@ STEP_PS = 2.0                # largest time step: 2 ps, allowed by the recorded 
 # The phase step (Sasra specification, Phase step; review DR-9): a load switched onto the detector's dp.
 STEP_AT = SETTLE_CYCLES      # the first reference edge after release whose decision sees the step
 STEP_TARGET_PS = 5.0         # the step asked for; the deck measures the step it made (dp's edges against the sine)
-STEP_CAL_F = 2e-15           # pass 1's calibration load: its delay of dp's edge sets the step deck's load by ratio
+STEP_CAL_F = 0.5e-15         # pass 1's calibration load (about 4.5 ps on gn at typical): its delay sets the step deck's load by ratio
 STEP_R = 100.0               # ohms between dp and the load once joined (small against dp's driver)
 STEP_RAMP = 5e-12            # the join's ramp
 STEP_FOLLOW_S = 1e-3         # siemens: the load's node follows dp until the join (a time constant of a few ps)
+# Where the step's load joins, and where its delay is read: inside the detector, on the output of its copy of
+# the divider's fb gate's first stage (gn, which drives only the gate's inverter to ckg), so that the detector's
+# reference input alone moves (refbuf's dp is rp through 1 ohm, so a load there would move the mux's reference
+# edge too: a step of the reference itself); read at ckg against rp. The behavioural detector's ck stage is ckr.
+STEP_NODES = {"transistor": ("xmdll.xbbpd.gn", "xmdll.xbbpd.ckg"), "behavioural": ("xmdll.xbbpd.ckr", "xmdll.xbbpd.ckr")}
+STEP_WINDOW = HOLD_CYCLES    # the response compared with the model's: the cycles from STEP_AT
+STEP_ACQ_CYCLES = 255        # the step deck's logic stays in its gear (acquire) through the deck: acq_cyc's top
 # The DAC's nodes with slow time constants (blocks/dac.sp): the first pole's node, the pull-up's gate bias
 # and the offset's gate; vctl (the second pole) is measured by its cycle mean.
 SLOW_NODES = {"transistor": ("xdac.a", "xdac.pg", "xdac.vbo"), "behavioural": ("xdac.m",)}
@@ -302,12 +310,11 @@ def logic_block(lib, preload, band, n, t_on, gains):
 
     def bits(value, width):
         return [level((value >> k) & 1) for k in range(width)]
-    alpha, beta = gains
     # din: clk early cnt rst preset clr_status ndiv band_pre preload alpha_trk beta_trk alpha_acq beta_acq
     # acq_cyc (doc/interfaces.md, sasra_ctrl_cosim). cnt is held low: the preset start runs no search.
     din = ["clkl", "early", "lo", "rst", "hi", "lo"] + bits(n, 5) + bits(band, 4) + bits(preload, 14)
-    din += bits(alpha, 8) + bits(beta, 8) + bits(logic_settings.SETTINGS["alpha_acq"], 8)
-    din += bits(logic_settings.SETTINGS["beta_acq"], 8) + bits(ACQ_CYCLES, 8)
+    din += bits(gains["alpha_trk"], 8) + bits(gains["beta_trk"], 8) + bits(gains["alpha_acq"], 8)
+    din += bits(gains["beta_acq"], 8) + bits(gains["acq_cyc"], 8)
     dout = [f"t{i}" for i in range(31)] + [f"b{k}" for k in range(1, 16)] + ["rl_en"]
     dout += [f"n{k}" for k in range(5)] + ["fast"] + [f"i{k}" for k in range(14)] + ["earlyq"]
     dout += [f"c{k}" for k in range(5)] + ["restart", "hop", "lock", "loss"] + [f"lc{k}" for k in range(8)]
@@ -363,16 +370,16 @@ def nearest(times, t):
     return times[np.argmin(np.abs(times - t))]
 
 
-def step_load(c_farads, t_switch):
+def step_load(c_farads, t_switch, node):
     """The phase step at the detector's reference input (Sasra specification, Phase step): a capacitor c_farads
-    joins the detector's dp at t_switch through STEP_R, which delays dp's edges (and dp alone: the mux's rp and
-    rn come from their own outputs of the reference buffer). Until t_switch the capacitor's node follows dp
-    through an ideal controlled source that takes no current from dp, so that the switch moves no charge;
-    t_switch falls at the reference sine's peak, a quarter period from its edges, where dp is still."""
+    joins the detector's node (STEP_NODES) at t_switch through STEP_R, which delays the detector's reference
+    edge into its core and nothing else. Until t_switch the capacitor's node follows the detector's node
+    through an ideal controlled source that takes no current from it, so that the switch moves no charge;
+    t_switch falls at the reference sine's peak, a quarter period from its edges, where the node is still."""
     return "\n".join([
         f"Vgstep gstep 0 pwl(0 0 {t_switch:.5e} 0 {t_switch + STEP_RAMP:.5e} 1)",
-        f"Bstfollow cstep 0 I={{(v(cstep)-v(xmdll.dp))*(1-v(gstep))*{STEP_FOLLOW_S}}}",
-        f"Bstjoin xmdll.dp cstep I={{(v(xmdll.dp)-v(cstep))*v(gstep)/{STEP_R}}}",
+        f"Bstfollow cstep 0 I={{(v(cstep)-v({node}))*(1-v(gstep))*{STEP_FOLLOW_S}}}",
+        f"Bstjoin {node} cstep I={{(v({node})-v(cstep))*v(gstep)/{STEP_R}}}",
         f"Cstep cstep 0 {c_farads:.4e}",
     ])
 
@@ -384,37 +391,38 @@ def sine_edges(phase_deg, t_stop):
     return times[(times > 0) & (times < t_stop)]
 
 
-def dp_shift(t, dp, phase_deg, t_switch):
-    """dp's rising edges against the sine's rising crossings before them: (mean before t_switch, mean after), s."""
-    rises = sr.crossings(t, dp, sr.vdd() / 2)
-    sine = sine_edges(phase_deg, t[-1])
+def edge_shift(t, sense, rp, t_switch):
+    """The detector's reference edge (sense's rising edges) against rp's rising edges before them: (mean lag
+    before t_switch, mean lag after), s. rp's own drift (the reference buffer's self-bias) drops out."""
+    rises, refs = sr.crossings(t, sense, sr.vdd() / 2), sr.crossings(t, rp, sr.vdd() / 2)
     lag = []
     for r in rises:
-        before = sine[sine < r]
+        before = refs[(refs < r) & (refs > r - TREF / 2)]
         if len(before):
             lag.append((r, r - before[-1]))
     pre = [d for r, d in lag if r < t_switch]
     post = [d for r, d in lag if r > t_switch + STEP_RAMP]
     if not pre or not post:
-        sr.fail(f"dp has {len(pre)} rising edges before and {len(post)} after the step's switch at "
-                f"{t_switch * 1e9:.3f} ns: the step can't be measured")
+        sr.fail(f"the detector's reference edge has {len(pre)} rising edges before and {len(post)} after the step's "
+                f"switch at {t_switch * 1e9:.3f} ns: the step can't be measured")
     return float(np.mean(pre)), float(np.mean(post))
 
 
-def hold_deck(name, phase, lib, preload, band, n, t_on, gains, t_stop, probes, includes, before_run=(), extra=""):
+def hold_deck(name, phase, lib, preload, band, n, t_on, gains, t_stop, probes, includes, before_run=(), extra="",
+              sense="xmdll.dp"):
     """One loop deck from the common start: the logic released at t_on with gains; before_run are .control lines
     (the detector's mismatch), extra deck lines (the step's load). Returns the run's records."""
     body = "\n".join([
         common(phase, includes), logic_block(lib, preload, band, n, t_on, gains), extra, tran(t_stop),
         ".control", *before_run, "run",
-        f"wrdata {name}.dat v(xmdll.rop) v(xmdll.rp) v(out) v(clk) i(Vdd) v(xmdll.dp) " + " ".join(probes),
+        f"wrdata {name}.dat v(xmdll.rop) v(xmdll.rp) v(out) v(clk) i(Vdd) v({sense}) " + " ".join(probes),
         "eprvcd q_earlyq q_lock q_loss " + " ".join(f"q_i{k}" for k in range(14)) + " "
         + " ".join(f"q_st{k}" for k in range(3)) + f" > {name}.vcd",
         ".endc",
     ])
     sr.run(name, body, f"the loop: {name}")
-    t, (rop, rp, out, clk, idd, dp, *slow) = sr.wrdata(sr.folder() / f"{name}.dat", 6 + len(probes))
-    return {"t": t, "rop": rop, "rp": rp, "out": out, "clk": clk, "idd": idd, "dp": dp, "slow": slow,
+    t, (rop, rp, out, clk, idd, sensed, *slow) = sr.wrdata(sr.folder() / f"{name}.dat", 6 + len(probes))
+    return {"t": t, "rop": rop, "rp": rp, "out": out, "clk": clk, "idd": idd, "sense": sensed, "slow": slow,
             "events": sr.vcd(sr.folder() / f"{name}.vcd")}
 
 
@@ -529,42 +537,49 @@ def main():
     if not RAIL_CODES[0] <= code <= RAIL_CODES[1]:
         sr.fail(f"the lock code {code:.2f} lies outside the integrator's rails in the nearest band {band}")
     preload = int(round(code * 2 ** FRAC_BITS))
-    gains = scaled_gains(pct_per_code)
-    gear = scaled_gains(pct_per_code, ("alpha_acq", "beta_acq"))
+    # The logic's gains in the preset start (no fine search measures K there, so the bench hands the logic its
+    # settings scaled by the K it measured): tracking from the release (ACQ_CYCLES of gear first, none) in the
+    # hold decks; the step deck holds the gear through the deck (STEP_ACQ_CYCLES).
+    names = ("alpha_trk", "beta_trk", "alpha_acq", "beta_acq")
+    gains = dict(zip(names, scaled_gains(pct_per_code, names)), acq_cyc=ACQ_CYCLES)
+    step_gains = dict(gains, acq_cyc=STEP_ACQ_CYCLES)
     mean = preload / 2 ** FRAC_BITS
     reset_code = int(np.floor(mean + 0.5))      # what the DAC shows while in reset (the logic's round)
     step_v, scales = code_scales(reset_code, slow_nodes, includes)
     sr.note(f"preset: integrator {mean:.4f} codes, DAC {reset_code} in reset ({step_v * 1e3:.2f} mV a code at vctl); "
             "slow nodes' gain to vctl: " + ", ".join(f"{k} {v * step_v:.3g}" for k, v in scales.items())
-            + f"; tracking gains alpha {gains[0]}, beta {gains[1]} (scaled from "
+            + f"; tracking gains alpha {gains['alpha_trk']}, beta {gains['beta_trk']} (scaled from "
             f"{logic_settings.SETTINGS['alpha_trk']}, {logic_settings.SETTINGS['beta_trk']}); the step deck's gear "
-            f"alpha {gear[0]}, beta {gear[1]}")
+            f"alpha {gains['alpha_acq']}, beta {gains['beta_acq']} (from {logic_settings.SETTINGS['alpha_acq']}, "
+            f"{logic_settings.SETTINGS['beta_acq']})")
     probes = ["v(xmdll.vctl)"] + [f"v(xmdll.{node})" for node in slow_nodes]
     names = ["vctl", *slow_nodes]
+    load_node, sense_node = STEP_NODES["transistor" if transistor else "behavioural"]
 
     # Pass 1: logic held in reset at the preset, realignment off: when do the ring's Nth edges fall? The step's
     # load is calibrated here too: STEP_CAL_F joins dp at the sine's peak after the first cycle.
     t_pass1 = (PASS1_CYCLES + 0.25) * TREF                 # a quarter more: the edge at the end is whole
     t_cal = 1.25 * TREF
     body = "\n".join([
-        common(0.0, includes), logic_block(lib, preload, band, n, t_pass1, gains), step_load(STEP_CAL_F, t_cal),
-        tran(t_pass1), ".control", "run",
-        "wrdata pass1.dat v(xmdll.rop) v(xmdll.rp) v(xmdll.fb) v(xmdll.dp) " + " ".join(probes), ".endc",
+        common(0.0, includes), logic_block(lib, preload, band, n, t_pass1, gains),
+        step_load(STEP_CAL_F, t_cal, load_node), tran(t_pass1), ".control", "run",
+        f"wrdata pass1.dat v(xmdll.rop) v(xmdll.rp) v(xmdll.fb) v({sense_node}) " + " ".join(probes), ".endc",
     ])
     sr.run("pass1", body, "pass 1: preset, logic in reset, free-running; the step's load calibrated")
-    t, (rop, rp, fb, dp, *slow) = sr.wrdata(sr.folder() / "pass1.dat", 4 + len(probes))
+    t, (rop, rp, fb, sensed, *slow) = sr.wrdata(sr.folder() / "pass1.dat", 4 + len(probes))
     half = vdd / 2
     ring_edges, ref_edges, fb_edges = (sr.crossings(t, v, half) for v in (rop, rp, fb))
     drift1 = quiet(t, dict(zip(names, slow)), t_pass1, ring_edges, scales)
     if len(ref_edges) < 2:
         sr.fail(f"pass 1 shows {len(ref_edges)} reference edges in {PASS1_CYCLES} cycles: the reference buffer does not run")
-    pre, post = dp_shift(t, dp, 0.0, t_cal)
+    pre, post = edge_shift(t, sensed, rp, t_cal)
     cal_ps = (post - pre) * 1e12
     if cal_ps <= 0.2:
-        sr.fail(f"{STEP_CAL_F * 1e15:.1f} fF on dp delays its edges by {cal_ps:.3f} ps: the step's load can't be calibrated")
+        sr.fail(f"{STEP_CAL_F * 1e15:.1f} fF on {load_node} delays the detector's reference edge by {cal_ps:.3f} ps: "
+                "the step's load can't be calibrated")
     c_step = STEP_CAL_F * STEP_TARGET_PS / cal_ps
-    sr.note(f"pass 1: {STEP_CAL_F * 1e15:.1f} fF on dp delays its rising edge {cal_ps:.3f} ps; the step deck's load "
-            f"{c_step * 1e15:.3f} fF")
+    sr.note(f"pass 1: {STEP_CAL_F * 1e15:.1f} fF on {load_node} delays {sense_node}'s rising edge {cal_ps:.3f} ps "
+            f"against rp's; the step deck's load {c_step * 1e15:.3f} fF")
     # Every node starts at its operating point, so the ring's period and the reference's phase hold from the
     # first nanoseconds: align to the first fb pulse after ALIGN_AFTER cycles.
     fb_edges = fb_edges[fb_edges > ALIGN_AFTER * TREF]
@@ -586,8 +601,8 @@ def main():
     sine = sine_edges(phase, t_stop)
     k0 = int(np.searchsorted(sine, t_on))                    # the sine's first rising crossing after release
     t_step = sine[k0 + STEP_AT - 1] + TREF / 4
-    step_job = pool.submit(hold_deck, "step", phase, lib, preload, band, n, t_on, gear, t_stop, probes, includes,
-                           (), step_load(c_step, t_step))
+    step_job = pool.submit(hold_deck, "step", phase, lib, preload, band, n, t_on, step_gains, t_stop, probes,
+                           includes, (), step_load(c_step, t_step, load_node), sense_node)
 
     # The hold decks: the detector skewed by +3 and -3 sigma of its mismatch runs, side by side; the sign that
     # adds to the error is the one whose figure is larger (Sasra specification, Realigned-cycle error).
@@ -604,33 +619,56 @@ def main():
         sr.note("behavioural blocks: the detector has no devices to mismatch, so one hold deck runs unskewed")
         decks["noskew"] = pool.submit(hold_deck, "hold_noskew", phase, lib, preload, band, n, t_on, gains,
                                       t_stop, probes, includes)
-    runs = {label: job.result() for label, job in decks.items()}
+    # The step deck's response: per cycle after release, and the step as the detector's reference edge moved
+    # against rp (rp's own edges against the sine beside it: the reference itself does not move).
     step_run = step_job.result()
-    pool.shutdown()
+    step_cycles = per_cycle(step_run, t_on, SETTLE_CYCLES + HOLD_CYCLES + 1)
+    pre, post = edge_shift(step_run["t"], step_run["sense"], step_run["rp"], t_step)
+    step_meas = (post - pre) * 1e12
+    first = int(np.searchsorted(step_cycles["ref_edges"], t_step))
+    if first != STEP_AT:
+        sr.fail(f"the step's load joined before reference edge {first} after release, not {STEP_AT}")
+    sr.note(f"step deck: {sense_node}'s rising edge moved {step_meas:+.3f} ps against rp's at {t_step * 1e9:.3f} ns, "
+            f"before reference edge {first} after release")
+    cycles_run = SETTLE_CYCLES + HOLD_CYCLES + 1
+    transistor_step = {"delta_ps": step_cycles["delta"][:cycles_run], "integ_codes": step_cycles["integ"][:cycles_run],
+                       "early": step_cycles["early"][:cycles_run]}
+    if min(len(v) for v in transistor_step.values()) < cycles_run:
+        sr.fail(f"the step deck holds fewer than {cycles_run} cycles after release")
+    sr.note("step deck, per cycle after release: delta (ps) " + " ".join(f"{d:+.2f}" for d in transistor_step["delta_ps"]))
+    sr.note("step deck, per cycle after release: integrator (codes) "
+            + " ".join(f"{v:.4f}" for v in transistor_step["integ_codes"]))
+    sr.note("step deck, per cycle after release: early " + "".join(str(v) for v in transistor_step["early"]))
+    # The model takes the same start and step at this corner, fitted from its own block runs (model/step.py;
+    # two ngspice processes, beside the hold decks, about a minute of CPU).
+    step_out = None
+    if transistor:
+        step_out = step_model.step_figures(transistor_step, n, band, preload, step_gains, STEP_AT, step_meas,
+                                           STEP_WINDOW, acq_cyc=STEP_ACQ_CYCLES, lock_code=code, lib=lib)
+        sr.note("step: model against transistors, integrator gap as a share of the transistors' excursion "
+                f"{step_out['step_err_pct']:.2f} %; the model against itself with its DAC step 1.3 and 0.7 times "
+                f"{step_out['step_err_dac13_pct']:.2f} and {step_out['step_err_dac07_pct']:.2f} %")
+    else:
+        sr.note("behavioural blocks: the step's model comparison is not made (the model's fits need the "
+                "transistor blocks)")
 
+    runs = {label: job.result() for label, job in decks.items()}
+    pool.shutdown()
     results = {}
     quiet_all = [max(drift1.values())]
-    for label, run in runs.items():
-        results[label] = hold_figures(f"hold deck {label}", run, t_on, n, code_ps, period)
-        drift = quiet(run["t"], dict(zip(names, run["slow"])), t_on, results[label]["cycles"]["ring_edges"], scales)
+    for label, run in list(runs.items()) + [("step", step_run)]:
+        if label != "step":
+            results[label] = hold_figures(f"hold deck {label}", run, t_on, n, code_ps, period)
+            edges_of = results[label]["cycles"]
+        else:
+            edges_of = step_cycles
+        drift = quiet(run["t"], dict(zip(names, run["slow"])), t_on, edges_of["ring_edges"], scales)
         quiet_all.append(max(drift.values()))
-        sr.note(f"hold deck {label}: drift in reset (codes): " + ", ".join(f"{k} {v:.4f}" for k, v in drift.items()))
-        ref_walk = float(np.max(np.abs(np.diff(results[label]["cycles"]["ref_all"]) - TREF))) * 1e12
-        results[label]["ref_walk"] = ref_walk
-        sr.note(f"hold deck {label}: the reference's periods at the mux depart at most {ref_walk:.2f} ps from 4 ns")
-
-    # The step deck's response: per cycle after release, and the step as dp's edges moved (rp's beside it).
-    step_cycles = per_cycle(step_run, t_on, SETTLE_CYCLES + HOLD_CYCLES + 1)
-    pre, post = dp_shift(step_run["t"], step_run["dp"], phase, t_step)
-    step_meas = (post - pre) * 1e12
-    rp_pre, rp_post = dp_shift(step_run["t"], step_run["rp"], phase, t_step)
-    first = int(np.searchsorted(step_cycles["ref_edges"], t_step))
-    sr.note(f"step deck: dp's rising edges moved {step_meas:+.3f} ps at {t_step * 1e9:.3f} ns (rp's "
-            f"{(rp_post - rp_pre) * 1e12:+.3f} ps); the first reference edge after it is edge {first} after release")
-    sr.note("step deck, per cycle after release: delta (ps) " + " ".join(f"{d:+.2f}" for d in step_cycles["delta"]))
-    sr.note("step deck, per cycle after release: integrator (codes) "
-            + " ".join(f"{v:.4f}" for v in step_cycles["integ"]))
-    sr.note("step deck, per cycle after release: early " + "".join(str(v) for v in step_cycles["early"]))
+        sr.note(f"deck {label}: drift in reset (codes): " + ", ".join(f"{k} {v:.4f}" for k, v in drift.items()))
+        if label != "step":
+            ref_walk = float(np.max(np.abs(np.diff(edges_of["ref_all"]) - TREF))) * 1e12
+            results[label]["ref_walk"] = ref_walk
+            sr.note(f"hold deck {label}: the reference's periods at the mux depart at most {ref_walk:.2f} ps from 4 ns")
 
     worst = max(results, key=lambda label: results[label]["rl_err"])
     main_run = results[worst]
@@ -661,6 +699,12 @@ def main():
     sr.figure("delta_rms_ps", main_run["delta_rms"])
     sr.figure("mean_period_ps", main_run["mean_period"] * 1e12)
     sr.figure("step_meas_ps", step_meas)
+    if step_out:
+        for key in ("step_err_pct", "step_err_dac_pct", "step_err_dac13_pct", "step_err_dac07_pct",
+                    "step_gain_err_pct", "step_gain_dac13_pct", "step_gain_dac07_pct", "step_gain_transistor",
+                    "step_gain_model", "model_lock_moved_codes", "decision_lag_transistor", "decision_lag_model",
+                    "decision_share_transistor"):
+            sr.figure(key, step_out[key])
     sr.figure("step_ps", STEP_PS)
 
 

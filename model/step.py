@@ -26,7 +26,11 @@ Fits (the least block runs the step needs, model/fit.py's decks):
             moves)
   detector  the core's offset and window (bisections over d's time after an early and a late decision)
 
-The metric (step_err_pct), over the response: the `window` cycles from step_at.
+The row's figure (step_err_pct), as the specification's limit states it: the largest gap of the integrator
+trajectories, each from its value in the cycle before the step, over the `window` cycles from step_at, as a
+share of the transistor's excursion over them (step_err_pct below).
+
+A diagnostic beside it (gain_err_pct), over the same window:
   y[k] = I[k] + beta e[k] / 512         the filter's output, whose mean the modulator puts on the DAC at edge k
                                         (e = -1 after an early decision, +1 after a late one)
   x[k] = sum_n w[n] y[k - 1 - n]        the code the ring saw over the cycle that delta[k] closes: y through
@@ -37,8 +41,10 @@ The metric (step_err_pct), over the response: the `window` cycles from step_at.
 With the gear's gains the bang-bang loop answers the step with a limit cycle of about +-5 ps and a period
 near 28 cycles, as large as the step itself: a comparison cycle by cycle (or of a smoothed response, or of
 the two swings' ratio) measures that cycle's phase, which a 0.5 ps offset or a noise seed moves. The fit
-takes each response through its own decisions, so the dither is its excitation, not its error. It was chosen
-from model runs at each corner (the metrics tried and their figures: doc/failures, model-step-metric).
+takes each response through its own decisions, so the dither is its excitation, not its error. It was found
+from model runs at each corner (the metrics tried and their figures: doc/failures, model-step-metric), where a
+gap metric swung 14 to 49 % between noise seeds; the row keeps the specification's gap metric, and the gain
+is printed beside it.
 """
 
 import concurrent.futures as cf
@@ -264,14 +270,37 @@ def response_gain(response, plant, step_at, window):
     return float(-slope)
 
 
-def step_err_pct(transistor, model, step_at, window):
-    """100 |G_model - G_transistor| / G_transistor, G = response_gain of each through the plant terms that
+def gain_err_pct(transistor, model, step_at, window):
+    """A diagnostic beside the row's figure: 100 |G_model - G_transistor| / G_transistor, G = response_gain of each through the plant terms that
     the model carries (model['plant']: the logic's beta in use, the DAC's code before release, the fitted
     poles; the same for both). The first argument is the reference."""
     plant = model["plant"]
     g_ref = response_gain(transistor, plant, step_at, window)
     g = response_gain(model, plant, step_at, window)
     return float(100 * abs(g - g_ref) / g_ref)
+
+
+def step_err_pct(transistor, model, step_at, window):
+    """The row's figure (Sasra specification, model_match, as its limit states it: the largest gap of the
+    integrator trajectories, as a share of the transistors' excursion). Each integrator is taken from its value
+    in the last cycle before the step (k = step_at - 1) over that cycle and the `window` cycles from step_at:
+        dI[k] = I[k] - I[step_at - 1]
+        e = 100 max_k |dI_model[k] - dI_transistor[k]| / (max_k dI_transistor[k] - min_k dI_transistor[k])
+    The first argument is the reference. Raises ValueError when the arrays are short, hold a value that is not a
+    number, or the reference's integrator does not move."""
+    a = np.asarray(transistor["integ_codes"], dtype=float)
+    b = np.asarray(model["integ_codes"], dtype=float)
+    if step_at < 1 or window < 1 or step_at + window > min(len(a), len(b)):
+        raise ValueError(f"the trajectories need {window} cycles from the step at {step_at}, and one before it; "
+                         f"there are {len(a)} and {len(b)}")
+    k = slice(step_at - 1, step_at + window)
+    da, db = a[k] - a[step_at - 1], b[k] - b[step_at - 1]
+    if not (np.all(np.isfinite(da)) and np.all(np.isfinite(db))):
+        raise ValueError("a trajectory holds a value that is not a number")
+    excursion = float(da.max() - da.min())
+    if excursion <= 0:
+        raise ValueError("the reference's integrator does not move after the step: no excursion to compare with")
+    return float(100 * np.max(np.abs(db - da)) / excursion)
 
 
 def decision_lag(response, step_at, step_ps, max_lag=4):
@@ -304,9 +333,10 @@ def step_figures(transistor, n, band, preload, gains, step_at, step_ps, window, 
     that moved the model's own lock code is a figure. Fits at the bench's corner unless fits are given.
     Three model runs (the fitted model, and its DAC step 1.3 and 0.7 times), two at a time.
 
-    Returns the figures: step_err_pct (model against transistor, row model_match), step_err_dac13_pct and
-    step_err_dac07_pct (the fitted model against the one with its DAC step 30 % off: review DR-9's own row,
-    step_err_dac_pct their smaller), step_gain_transistor and step_gain_model (G, ps a code),
+    Returns the figures: step_err_pct (model against transistor, row model_match: the integrators' largest
+    gap as a share of the transistor's excursion), step_err_dac13_pct and step_err_dac07_pct (the same between
+    the fitted model and the one with its DAC step 30 % off: review DR-9's own row, step_err_dac_pct their
+    smaller), the response-gain diagnostic step_gain_err_pct (and _dac13, _dac07), step_gain_transistor and step_gain_model (G, ps a code),
     model_lock_moved_codes, step_fit_cpu_s and step_model_cpu_s."""
     fits = fits or fit_step(n, band, preload)
     cycles = len(transistor["delta_ps"])
@@ -323,6 +353,9 @@ def step_figures(transistor, n, band, preload, gains, step_at, step_ps, window, 
     out = {"step_err_pct": step_err_pct(transistor, model, step_at, window),
            "step_err_dac13_pct": step_err_pct(model, runs["dac13"], step_at, window),
            "step_err_dac07_pct": step_err_pct(model, runs["dac07"], step_at, window),
+           "step_gain_err_pct": gain_err_pct(transistor, model, step_at, window),
+           "step_gain_dac13_pct": gain_err_pct(model, runs["dac13"], step_at, window),
+           "step_gain_dac07_pct": gain_err_pct(model, runs["dac07"], step_at, window),
            "step_gain_transistor": response_gain(transistor, model["plant"], step_at, window),
            "step_gain_model": response_gain(model, model["plant"], step_at, window),
            "model_lock_moved_codes": model["lock_moved_codes"],

@@ -1,6 +1,7 @@
-"""The phase-step comparison's metric (model/step.py) on known answers, with no simulation:
-x = the code the ring saw (the filter's output through the DAC's two poles), delta = c - G x fitted over the
-response, e = 100 |G_model - G_transistor| / G_transistor."""
+"""The phase-step comparison's figures (model/step.py) on known answers, with no simulation: the row's
+figure step_err_pct (the integrators' largest gap as a share of the reference's excursion after the step), and
+the diagnostic gain_err_pct (x = the code the ring saw, delta = c - G x fitted over the response,
+e = 100 |G_model - G_transistor| / G_transistor)."""
 
 import sys
 from pathlib import Path
@@ -34,28 +35,28 @@ def test_the_fit_returns_the_gain_that_made_the_response():
 
 def test_identical_responses_give_zero():
     r = _response()
-    assert step.step_err_pct(r, dict(r), STEP_AT, WINDOW) == 0.0
+    assert step.gain_err_pct(r, dict(r), STEP_AT, WINDOW) == 0.0
 
 
 def test_a_gain_30_percent_higher_gives_30():
-    assert step.step_err_pct(_response(), _response(1.3 * G_TRUE), STEP_AT, WINDOW) == pytest.approx(30.0, abs=1e-6)
+    assert step.gain_err_pct(_response(), _response(1.3 * G_TRUE), STEP_AT, WINDOW) == pytest.approx(30.0, abs=1e-6)
 
 
 def test_a_gain_30_percent_lower_gives_30():
-    assert step.step_err_pct(_response(), _response(0.7 * G_TRUE), STEP_AT, WINDOW) == pytest.approx(30.0, abs=1e-6)
+    assert step.gain_err_pct(_response(), _response(0.7 * G_TRUE), STEP_AT, WINDOW) == pytest.approx(30.0, abs=1e-6)
 
 
 def test_the_first_argument_is_the_reference():
     # e = 100 |G_ref / 1.3 - G_ref| / (G_ref / 1.3) = 100 (1.3 - 1) exactly, and 100 (1 - 1 / 1.3) the other way
     low, high = _response(G_TRUE / 1.3), _response(G_TRUE)
-    assert step.step_err_pct(low, high, STEP_AT, WINDOW) == pytest.approx(30.0, abs=1e-6)
-    assert step.step_err_pct(high, low, STEP_AT, WINDOW) == pytest.approx(100 * (1 - 1 / 1.3), abs=1e-6)
+    assert step.gain_err_pct(low, high, STEP_AT, WINDOW) == pytest.approx(30.0, abs=1e-6)
+    assert step.gain_err_pct(high, low, STEP_AT, WINDOW) == pytest.approx(100 * (1 - 1 / 1.3), abs=1e-6)
 
 
 def test_an_offset_of_delta_changes_nothing():
     r = _response()
     m = dict(r, delta_ps=r["delta_ps"] + 0.5)
-    assert step.step_err_pct(r, m, STEP_AT, WINDOW) == pytest.approx(0.0, abs=1e-9)
+    assert step.gain_err_pct(r, m, STEP_AT, WINDOW) == pytest.approx(0.0, abs=1e-9)
 
 
 def test_only_the_window_counts():
@@ -63,7 +64,7 @@ def test_only_the_window_counts():
     m = {k: (v.copy() if isinstance(v, np.ndarray) else v) for k, v in r.items()}
     m["delta_ps"][:STEP_AT] *= 3.0
     m["delta_ps"][STEP_AT + WINDOW:] *= 3.0
-    assert step.step_err_pct(r, m, STEP_AT, WINDOW) == pytest.approx(0.0, abs=1e-9)
+    assert step.gain_err_pct(r, m, STEP_AT, WINDOW) == pytest.approx(0.0, abs=1e-9)
 
 
 def test_the_kernel_holds_the_dc_gain_and_its_first_cycle():
@@ -88,14 +89,14 @@ def test_the_code_seen_follows_a_held_code_through_the_poles():
 def test_a_window_outside_the_arrays_fails(step_at, window):
     r = _response()
     with pytest.raises(ValueError):
-        step.step_err_pct(r, r, step_at, window)
+        step.gain_err_pct(r, r, step_at, window)
 
 
 def test_a_response_with_no_gain_fails():
     r = _response()
     wrong = dict(r, delta_ps=-r["delta_ps"])
     with pytest.raises(ValueError):
-        step.step_err_pct(wrong, r, STEP_AT, WINDOW)
+        step.gain_err_pct(wrong, r, STEP_AT, WINDOW)
 
 
 def test_a_value_that_is_not_a_number_fails():
@@ -103,7 +104,7 @@ def test_a_value_that_is_not_a_number_fails():
     bad = dict(r, delta_ps=r["delta_ps"].copy())
     bad["delta_ps"][STEP_AT + 3] = np.nan
     with pytest.raises(ValueError):
-        step.step_err_pct(bad, r, STEP_AT, WINDOW)
+        step.gain_err_pct(bad, r, STEP_AT, WINDOW)
 
 
 @pytest.mark.parametrize("lag", [1, 2])
@@ -115,3 +116,45 @@ def test_the_decisions_latency_is_read_back(lag):
     early[lag:] = (delta[:-lag] < -0.9 + 5.0 * (k[:-lag] >= STEP_AT)).astype(int)
     found, share, threshold = step.decision_lag({"delta_ps": delta, "early": early}, STEP_AT, 5.0)
     assert (found, share) == (lag, 1.0)
+
+
+def _trajectory(values):
+    return {"integ_codes": np.asarray(values, dtype=float)}
+
+
+def test_the_gap_of_identical_trajectories_is_zero():
+    r = _response()
+    assert step.step_err_pct(r, dict(r), STEP_AT, WINDOW) == 0.0
+
+
+def test_the_gap_is_a_share_of_the_reference_excursion():
+    # reference: 0 before the step, then +0.2 code and back to -0.2; the other 0.05 code higher from the step on:
+    # excursion 0.4 code, gap 0.05 code: 12.5 %
+    ref = np.zeros(CYCLES)
+    ref[STEP_AT:STEP_AT + 10] = 0.2
+    ref[STEP_AT + 10:] = -0.2
+    other = ref.copy()
+    other[STEP_AT:] += 0.05
+    assert step.step_err_pct(_trajectory(16 + ref), _trajectory(16 + other), STEP_AT, WINDOW) == pytest.approx(12.5)
+
+
+def test_the_gap_is_taken_from_the_cycle_before_the_step():
+    # a constant difference of the whole trajectory (an other start) is no gap
+    ref = 16 + np.concatenate([np.zeros(STEP_AT), np.linspace(0, -0.3, CYCLES - STEP_AT)])
+    assert step.step_err_pct(_trajectory(ref), _trajectory(ref + 0.7), STEP_AT, WINDOW) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_a_dac_step_30_percent_off_scales_the_trajectory():
+    # the other trajectory's excursion 1/1.3 of the reference's (a DAC step 1.3 times larger needs fewer codes):
+    # gap = (1 - 1/1.3) of the largest |dI|, which is the whole excursion here (dI from 0 to -0.3)
+    ref = 16 + np.concatenate([np.zeros(STEP_AT), np.linspace(0, -0.3, CYCLES - STEP_AT)])
+    other = 16 + np.concatenate([np.zeros(STEP_AT), np.linspace(0, -0.3 / 1.3, CYCLES - STEP_AT)])
+    got = step.step_err_pct(_trajectory(ref), _trajectory(other), STEP_AT, WINDOW)
+    dI = np.linspace(0, -0.3, CYCLES - STEP_AT)[:WINDOW]
+    assert got == pytest.approx(100 * (1 - 1 / 1.3) * abs(dI[-1]) / 0.3 * 0.3 / (dI.max() - dI.min()))
+
+
+def test_a_still_reference_fails():
+    flat = _trajectory(np.full(CYCLES, 16.0))
+    with pytest.raises(ValueError):
+        step.step_err_pct(flat, _trajectory(np.linspace(16, 17, CYCLES)), STEP_AT, WINDOW)
