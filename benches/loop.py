@@ -85,7 +85,8 @@ PHASE_ERROR_PS = 12.0        # the reference edge reaches the mux this long afte
 MID_CODE = 15.5
 BAND_RATIO = 1.067           # the band plan's step (Sasra architecture, Band plan)
 RAIL_CODES = (1.0, 30.0)     # the integrator's rails (rtl/sasra_loop_cosim.sv: 512 and 15360 LSB)
-PASS1_CYCLES = 2             # pass 1: the ring's Nth edges and the quiet start
+PASS1_CYCLES = 3             # pass 1: the ring's Nth edges, the quiet start, and the loads' calibration (fb edges
+                             # before and after the switch at 1.25 cycles)
 ALIGN_AFTER = 1.0            # align to the first fb pulse after this many reference cycles
 XIN_PEAK = 0.3               # the reference sine's peak (Sasra architecture, refbuf: 0.3 V peak)
 HANDOVER_PS = 400.0          # the B-sources give the reset values until then, the bridges after (DR-11)
@@ -113,6 +114,14 @@ STEP_FOLLOW_S = 1e-3         # siemens: the load's node follows dp until the joi
 # reference input alone moves (refbuf's dp is rp through 1 ohm, so a load there would move the mux's reference
 # edge too: a step of the reference itself); read at ckg against rp. The behavioural detector's ck stage is ckr.
 STEP_NODES = {"transistor": ("xmdll.xbbpd.gn", "xmdll.xbbpd.ckg"), "behavioural": ("xmdll.xbbpd.ckr", "xmdll.xbbpd.ckr")}
+# The detector's 3-sigma offset is applied as a skew at the detector (Sasra specification, Realigned-cycle error):
+# +3 sigma as a load on gn (the reference input later), -3 sigma as a load on the divider's fbb, the same
+# stage in the fb path (the divider's fb gate, of which the detector's gate is a device-for-device copy), so
+# that d comes later. Each load is sized from its calibration in pass 1 (ps a fF, linear over the fraction of a
+# fF that 3 sigma needs) and present from the operating point on (a capacitor moves no operating point; the
+# detector's delvtrand patterns, put into the loop's deck, left its operating point unsolved: doc/failures,
+# loop-skew-delvtrand-op). The skew each hold deck carries is read back against the step deck's first cycles.
+FB_LOAD_NODE = "xmdll.xdiv.fbb"
 STEP_WINDOW = HOLD_CYCLES    # the response compared with the model's: the cycles from STEP_AT
 STEP_ACQ_CYCLES = 255        # the step deck's logic stays in its gear (acquire) through the deck: acq_cyc's top
 # The DAC's nodes with slow time constants (blocks/dac.sp): the first pole's node, the pull-up's gate bias
@@ -370,17 +379,17 @@ def nearest(times, t):
     return times[np.argmin(np.abs(times - t))]
 
 
-def step_load(c_farads, t_switch, node):
+def step_load(c_farads, t_switch, node, tag="step"):
     """The phase step at the detector's reference input (Sasra specification, Phase step): a capacitor c_farads
     joins the detector's node (STEP_NODES) at t_switch through STEP_R, which delays the detector's reference
     edge into its core and nothing else. Until t_switch the capacitor's node follows the detector's node
     through an ideal controlled source that takes no current from it, so that the switch moves no charge;
     t_switch falls at the reference sine's peak, a quarter period from its edges, where the node is still."""
     return "\n".join([
-        f"Vgstep gstep 0 pwl(0 0 {t_switch:.5e} 0 {t_switch + STEP_RAMP:.5e} 1)",
-        f"Bstfollow cstep 0 I={{(v(cstep)-v({node}))*(1-v(gstep))*{STEP_FOLLOW_S}}}",
-        f"Bstjoin {node} cstep I={{(v({node})-v(cstep))*v(gstep)/{STEP_R}}}",
-        f"Cstep cstep 0 {c_farads:.4e}",
+        f"Vg{tag} g{tag} 0 pwl(0 0 {t_switch:.5e} 0 {t_switch + STEP_RAMP:.5e} 1)",
+        f"B{tag}follow c{tag} 0 I={{(v(c{tag})-v({node}))*(1-v(g{tag}))*{STEP_FOLLOW_S}}}",
+        f"B{tag}join {node} c{tag} I={{(v({node})-v(c{tag}))*v(g{tag})/{STEP_R}}}",
+        f"C{tag} c{tag} 0 {c_farads:.4e}",
     ])
 
 
@@ -391,20 +400,26 @@ def sine_edges(phase_deg, t_stop):
     return times[(times > 0) & (times < t_stop)]
 
 
-def edge_shift(t, sense, rp, t_switch):
-    """The detector's reference edge (sense's rising edges) against rp's rising edges before them: (mean lag
-    before t_switch, mean lag after), s. rp's own drift (the reference buffer's self-bias) drops out."""
-    rises, refs = sr.crossings(t, sense, sr.vdd() / 2), sr.crossings(t, rp, sr.vdd() / 2)
-    lag = []
+def edge_lags(t, sig, ref, span):
+    """[(time, lag)]: each rising edge of sig against the last rising edge of ref within span before it, s."""
+    rises, refs = sr.crossings(t, sig, sr.vdd() / 2), sr.crossings(t, ref, sr.vdd() / 2)
+    out = []
     for r in rises:
-        before = refs[(refs < r) & (refs > r - TREF / 2)]
+        before = refs[(refs < r) & (refs > r - span)]
         if len(before):
-            lag.append((r, r - before[-1]))
-    pre = [d for r, d in lag if r < t_switch]
-    post = [d for r, d in lag if r > t_switch + STEP_RAMP]
+            out.append((r, r - before[-1]))
+    return out
+
+
+def edge_shift(t, sense, ref, t_switch, span=TREF / 2, t_from=0.0, t_to=np.inf, what="the detector's reference edge"):
+    """sense's rising edges against ref's before them (within span): (mean lag over [t_from, t_switch), mean lag
+    over (t_switch + STEP_RAMP, t_to]), s. ref's own drift (the reference buffer's self-bias) drops out."""
+    lag = edge_lags(t, sense, ref, span)
+    pre = [d for r, d in lag if t_from <= r < t_switch]
+    post = [d for r, d in lag if t_switch + STEP_RAMP < r <= t_to]
     if not pre or not post:
-        sr.fail(f"the detector's reference edge has {len(pre)} rising edges before and {len(post)} after the step's "
-                f"switch at {t_switch * 1e9:.3f} ns: the step can't be measured")
+        sr.fail(f"{what} has {len(pre)} rising edges before and {len(post)} after the switch at "
+                f"{t_switch * 1e9:.3f} ns: the shift can't be measured")
     return float(np.mean(pre)), float(np.mean(post))
 
 
@@ -415,14 +430,14 @@ def hold_deck(name, phase, lib, preload, band, n, t_on, gains, t_stop, probes, i
     body = "\n".join([
         common(phase, includes), logic_block(lib, preload, band, n, t_on, gains), extra, tran(t_stop),
         ".control", *before_run, "run",
-        f"wrdata {name}.dat v(xmdll.rop) v(xmdll.rp) v(out) v(clk) i(Vdd) v({sense}) " + " ".join(probes),
+        f"wrdata {name}.dat v(xmdll.rop) v(xmdll.rp) v(out) v(clk) i(Vdd) v({sense}) v(xmdll.fb) " + " ".join(probes),
         "eprvcd q_earlyq q_lock q_loss " + " ".join(f"q_i{k}" for k in range(14)) + " "
         + " ".join(f"q_st{k}" for k in range(3)) + f" > {name}.vcd",
         ".endc",
     ])
     sr.run(name, body, f"the loop: {name}")
-    t, (rop, rp, out, clk, idd, sensed, *slow) = sr.wrdata(sr.folder() / f"{name}.dat", 6 + len(probes))
-    return {"t": t, "rop": rop, "rp": rp, "out": out, "clk": clk, "idd": idd, "sense": sensed, "slow": slow,
+    t, (rop, rp, out, clk, idd, sensed, fb, *slow) = sr.wrdata(sr.folder() / f"{name}.dat", 7 + len(probes))
+    return {"t": t, "rop": rop, "rp": rp, "out": out, "clk": clk, "idd": idd, "sense": sensed, "fb": fb, "slow": slow,
             "events": sr.vcd(sr.folder() / f"{name}.vcd")}
 
 
@@ -562,10 +577,11 @@ def main():
     t_cal = 1.25 * TREF
     body = "\n".join([
         common(0.0, includes), logic_block(lib, preload, band, n, t_pass1, gains),
-        step_load(STEP_CAL_F, t_cal, load_node), tran(t_pass1), ".control", "run",
+        step_load(STEP_CAL_F, t_cal, load_node), step_load(STEP_CAL_F, t_cal, FB_LOAD_NODE, "fbcal") if transistor else "",
+        tran(t_pass1), ".control", "run",
         f"wrdata pass1.dat v(xmdll.rop) v(xmdll.rp) v(xmdll.fb) v({sense_node}) " + " ".join(probes), ".endc",
     ])
-    sr.run("pass1", body, "pass 1: preset, logic in reset, free-running; the step's load calibrated")
+    sr.run("pass1", body, "pass 1: preset, logic in reset, free-running; the step's and the skews' loads calibrated")
     t, (rop, rp, fb, sensed, *slow) = sr.wrdata(sr.folder() / "pass1.dat", 4 + len(probes))
     half = vdd / 2
     ring_edges, ref_edges, fb_edges = (sr.crossings(t, v, half) for v in (rop, rp, fb))
@@ -580,6 +596,15 @@ def main():
     c_step = STEP_CAL_F * STEP_TARGET_PS / cal_ps
     sr.note(f"pass 1: {STEP_CAL_F * 1e15:.1f} fF on {load_node} delays {sense_node}'s rising edge {cal_ps:.3f} ps "
             f"against rp's; the step deck's load {c_step * 1e15:.3f} fF")
+    if transistor:
+        ring_period = float(np.mean(np.diff(ring_edges[ring_edges > 0.5 * TREF])))
+        pre, post = edge_shift(t, fb, rop, t_cal, span=0.75 * ring_period, what="fb")
+        fb_cal_ps = (post - pre) * 1e12
+        if fb_cal_ps <= 0.2:
+            sr.fail(f"{STEP_CAL_F * 1e15:.1f} fF on {FB_LOAD_NODE} delays fb by {fb_cal_ps:.3f} ps: the skew's load "
+                    "can't be calibrated")
+        sr.note(f"pass 1: {STEP_CAL_F * 1e15:.1f} fF on {FB_LOAD_NODE} delays fb's rising edge {fb_cal_ps:.3f} ps "
+                "against the ring's edge before it")
     # Every node starts at its operating point, so the ring's period and the reference's phase hold from the
     # first nanoseconds: align to the first fb pulse after ALIGN_AFTER cycles.
     fb_edges = fb_edges[fb_edges > ALIGN_AFTER * TREF]
@@ -609,12 +634,13 @@ def main():
     decks = {}
     if transistor:
         mc_bench, offsets, mc_mean, sigma = seeds_job.result()
-        for sign, label in ((1, "pos"), (-1, "neg")):
-            lines, seed, scale = bbpd_mc.skew_lines(offsets, sigma, sign, "xmdll.xbbpd", mc_bench.devs)
-            sr.note(f"hold deck {label}: the detector skewed by {sign * 3 * sigma * 1e12:+.3f} ps (seed {seed}, "
-                    f"delvtrand scaled by {scale:.4f})")
+        skew_ps = 3 * sigma * 1e12
+        loads = {"pos": (load_node, STEP_CAL_F * skew_ps / cal_ps), "neg": (FB_LOAD_NODE, STEP_CAL_F * skew_ps / fb_cal_ps)}
+        for label, (node, farads) in loads.items():
+            sr.note(f"hold deck {label}: the detector skewed by {'+' if label == 'pos' else '-'}{skew_ps:.3f} ps "
+                    f"(3 sigma) by {farads * 1e15:.4f} fF on {node}")
             decks[label] = pool.submit(hold_deck, f"hold_{label}", phase, lib, preload, band, n, t_on, gains,
-                                       t_stop, probes, includes, lines)
+                                       t_stop, probes, includes, (), f"Cskew {node} 0 {farads:.5e}", sense_node)
     else:
         sr.note("behavioural blocks: the detector has no devices to mismatch, so one hold deck runs unskewed")
         decks["noskew"] = pool.submit(hold_deck, "hold_noskew", phase, lib, preload, band, n, t_on, gains,
@@ -630,6 +656,9 @@ def main():
         sr.fail(f"the step's load joined before reference edge {first} after release, not {STEP_AT}")
     sr.note(f"step deck: {sense_node}'s rising edge moved {step_meas:+.3f} ps against rp's at {t_step * 1e9:.3f} ns, "
             f"before reference edge {first} after release")
+    nominal = {"ck": edge_shift(step_run["t"], step_run["sense"], step_run["rp"], t_step, t_from=t_on)[0],
+               "fb": edge_shift(step_run["t"], step_run["fb"], step_run["rop"], t_step, span=0.75 * period, t_from=t_on,
+                                what="fb")[0]}
     cycles_run = SETTLE_CYCLES + HOLD_CYCLES + 1
     transistor_step = {"delta_ps": step_cycles["delta"][:cycles_run], "integ_codes": step_cycles["integ"][:cycles_run],
                        "early": step_cycles["early"][:cycles_run]}
@@ -665,6 +694,16 @@ def main():
         drift = quiet(run["t"], dict(zip(names, run["slow"])), t_on, edges_of["ring_edges"], scales)
         quiet_all.append(max(drift.values()))
         sr.note(f"deck {label}: drift in reset (codes): " + ", ".join(f"{k} {v:.4f}" for k, v in drift.items()))
+        if label in ("pos", "neg"):
+            # the skew the deck carried: the detector's reference edge (pos) or fb (neg) against the step deck's
+            # first cycles (the same start, no load), over the same cycles
+            if label == "pos":
+                lag = np.mean([d for r, d in edge_lags(run["t"], run["sense"], run["rp"], TREF / 2) if t_on <= r < t_step])
+                results[label]["skew_ps"] = (lag - nominal["ck"]) * 1e12
+            else:
+                lag = np.mean([d for r, d in edge_lags(run["t"], run["fb"], run["rop"], 0.75 * period) if t_on <= r < t_step])
+                results[label]["skew_ps"] = -(lag - nominal["fb"]) * 1e12
+            sr.note(f"hold deck {label}: the skew read back at the detector {results[label]['skew_ps']:+.3f} ps")
         if label != "step":
             ref_walk = float(np.max(np.abs(np.diff(edges_of["ref_all"]) - TREF))) * 1e12
             results[label]["ref_walk"] = ref_walk
@@ -680,6 +719,7 @@ def main():
         for label in ("pos", "neg"):
             sr.figure(f"rl_err_{label}_ps", results[label]["rl_err"])
             sr.figure(f"rl_mean_{label}_ps", results[label]["rl_mean"])
+            sr.figure(f"skew_{label}_ps", results[label]["skew_ps"])
         sr.figure("bbpd_offset_sigma_ps", sigma * 1e12)
         sr.figure("bbpd_offset_3sigma_ps", 3 * sigma * 1e12)
         sr.figure("bbpd_offset_mean_ps", mc_mean * 1e12)
