@@ -20,8 +20,15 @@
 //     scaled by band k's own gain over the fine range, Ks = (n(k,THR_HI) - n(k,THR_LO)) / (THR_HI - THR_LO):
 //       step_up = (THR_HI - L_hi) - (n(k,THR_HI) - n(k+1,L_hi)) / Ks     (hop k -> k+1 at the upper threshold)
 //       step_dn = (L_lo - THR_LO) + (n(k,THR_LO) - n(k-1,L_lo)) / Ks     (hop k -> k-1 at the lower threshold)
-//     in integrator LSB (2^-9 code), so the gain scales only the small remainder. Band 15 has no up step,
-//     band 0 no down step (up_ok, dn_ok).
+//     in integrator LSB (2^-9 code), so the gain scales only the small remainder. An end band measures
+//     the pair next to it instead of the one it does not have, so that the step table is whole after the
+//     first hop away from it (drift never hops beyond band 0 or 15):
+//       band 0:  step_dn of the hop 1 -> 0: band 0 at L_lo and band 1 at THR_LO (trials D and E),
+//                step_dn = (L_lo - THR_LO) + (n(1,THR_LO) - n(0,L_lo)) / Ks
+//       band 15: step_up of the hop 14 -> 15: band 15 at L_hi and band 14 at THR_HI (trials B and E),
+//                step_up = (THR_HI - L_hi) - (n(14,THR_HI) - n(15,L_hi)) / Ks
+//     Ks is then the landing band's own gain. Trials: A, C, B, D in bands 1 to 14; A, C, B, D, E in
+//     band 0; A, C, B, E, D in band 15.
 // `done` pulses when the counts are over (band_found and code_found valid); the two step divisions finish
 // about 70 cycles later (st_valid), while the caller already acquires.
 module band_search #(
@@ -79,7 +86,7 @@ module band_search #(
   logic [4:0]  tc, tc_n, best_c, best_c_n, c_lo, c_lo_n, c_hi, c_hi_n, lh, lh_n, ll, ll_n;
   logic [7:0]  wcnt, wcnt_n;
   logic [15:0] nl, nl_n, best_d, best_d_n, n_lo, n_lo_n, n_hi, n_hi_n;
-  logic [15:0] n_a, n_a_n, n_b, n_b_n, n_c, n_c_n, n_d, n_d_n;
+  logic [15:0] n_a, n_a_n, n_b, n_b_n, n_c, n_c_n, n_d, n_d_n, n_e, n_e_n;
   logic        done_n, x_valid_n, k_bad_n, st_valid_n, up_ok_n, dn_ok_n;
   logic [17:0] x_q8_n;
   logic [13:0] step_up_n, step_dn_n;
@@ -141,8 +148,9 @@ module band_search #(
   logic signed [16:0] span, d_up, d_dn;
   logic [15:0] span_u, m_up, m_dn;
   assign span   = $signed({1'b0, n_a}) - $signed({1'b0, n_c});
-  assign d_up   = $signed({1'b0, n_a}) - $signed({1'b0, n_b});
-  assign d_dn   = $signed({1'b0, n_c}) - $signed({1'b0, n_d});
+  // the count of the band a hop leaves at its threshold: band k's own, or at an end band trial E's
+  assign d_up   = $signed({1'b0, kb == 4'd15 ? n_e : n_a}) - $signed({1'b0, n_b});
+  assign d_dn   = $signed({1'b0, kb == 4'd0 ? n_e : n_c}) - $signed({1'b0, n_d});
   assign span_u = span > 0 ? span[15:0] : 16'd0;
   assign m_up   = d_up < 0 ? 16'(-d_up) : d_up[15:0];
   assign m_dn   = d_dn < 0 ? 16'(-d_dn) : d_dn[15:0];
@@ -168,7 +176,7 @@ module band_search #(
     st_n = st; ph_n = ph; idx_n = idx; tb_n = tb; tc_n = tc; wcnt_n = wcnt; nl_n = nl;
     best_b_n = best_b; best_c_n = best_c; best_d_n = best_d; kb_n = kb;
     c_lo_n = c_lo; c_hi_n = c_hi; n_lo_n = n_lo; n_hi_n = n_hi; lh_n = lh; ll_n = ll;
-    n_a_n = n_a; n_b_n = n_b; n_c_n = n_c; n_d_n = n_d;
+    n_a_n = n_a; n_b_n = n_b; n_c_n = n_c; n_d_n = n_d; n_e_n = n_e;
     done_n = 1'b0; fc_start = 1'b0; x_valid_n = x_valid; x_q8_n = x_q8; k_bad_n = k_bad;
     st_valid_n = 1'b0; step_up_n = step_up; step_dn_n = step_dn; up_ok_n = up_ok; dn_ok_n = dn_ok;
     dj_n = dj; dv_start = 1'b0; dv_num = '0; dv_den = '0;
@@ -234,7 +242,7 @@ module band_search #(
               idx_n     = '0;
             end
           end
-          default: begin  // PH_STEP: A (k, THR_HI), C (k, THR_LO), B (k+1, L_hi), D (k-1, L_lo)
+          default: begin  // PH_STEP: A (k, THR_HI), C (k, THR_LO), B (k+1, L_hi), D (k-1, L_lo), E at an end
             case (idx)
               3'd0: begin
                 n_a_n = nl;
@@ -245,24 +253,32 @@ module band_search #(
                 n_c_n = nl;
                 if (dj == DJ_X) st_n = S_EVAL;  // S0 not known yet: wait for the division
                 else begin
-                  lh_n = clampc(THR_HI - int'(s0_c));
-                  ll_n = clampc(THR_LO + int'(s0_c));
-                  if (kb != 4'd15) begin
-                    tb_n = kb + 1'b1; tc_n = clampc(THR_HI - int'(s0_c)); idx_n = 3'd2;
-                  end else if (kb != 4'd0) begin
-                    tb_n = kb - 1'b1; tc_n = clampc(THR_LO + int'(s0_c)); idx_n = 3'd3;
-                  end else st_n = S_IDLE;  // not reached: kb is 15 here
+                  lh_n  = clampc(THR_HI - int'(s0_c));
+                  ll_n  = clampc(THR_LO + int'(s0_c));
+                  tb_n  = kb == 4'd15 ? kb : kb + 1'b1;  // B: band k+1 (band 15: itself) at L_hi
+                  tc_n  = clampc(THR_HI - int'(s0_c));
+                  idx_n = 3'd2;
                 end
               end
               3'd2: begin
                 n_b_n = nl;
-                if (kb != 4'd0) begin
-                  tb_n = kb - 1'b1; tc_n = ll; idx_n = 3'd3;
+                if (kb == 4'd15) begin  // E: band 14 at the upper threshold
+                  tb_n = 4'd14; tc_n = 5'(THR_HI); idx_n = 3'd4;
+                end else begin          // D: band k-1 (band 0: itself) at L_lo
+                  tb_n = kb == 4'd0 ? kb : kb - 1'b1; tc_n = ll; idx_n = 3'd3;
+                end
+              end
+              3'd3: begin
+                n_d_n = nl;
+                if (kb == 4'd0) begin   // E: band 1 at the lower threshold
+                  tb_n = 4'd1; tc_n = 5'(THR_LO); idx_n = 3'd4;
                 end else st_n = S_IDLE;
               end
               default: begin
-                n_d_n = nl;
-                st_n  = S_IDLE;
+                n_e_n = nl;
+                if (kb == 4'd15) begin  // D: band 14 at L_lo
+                  tb_n = 4'd14; tc_n = ll; idx_n = 3'd3;
+                end else st_n = S_IDLE;
               end
             endcase
             if (st_n == S_IDLE) begin  // counts over: report, then the two divisions
@@ -270,8 +286,7 @@ module band_search #(
               done_n  = 1'b1;
               up_ok_n = 1'b0;
               dn_ok_n = 1'b0;
-              if (kb != 4'd15) dj_n = DJ_UP;
-              else dj_n = DJ_DN;
+              dj_n    = DJ_UP;
               // the divider starts next cycle (the last count is registered first)
             end
           end
@@ -295,10 +310,7 @@ module band_search #(
         end else if (dv_done) begin
           step_up_n = clamps(20'sd512 * 20'(THR_HI - int'(lh))
                              - (d_up < 0 ? -$signed(20'(dv_q19)) : $signed(20'(dv_q19))));
-          if (kb != 4'd0) dj_n = DJ_DN;
-          else begin
-            dj_n = DJ_IDLE; up_ok_n = 1'b1; st_valid_n = 1'b1;
-          end
+          dj_n = DJ_DN;
         end
       DJ_DN:
         if (!dv_busy && !dv_done && st == S_IDLE && !done) begin
@@ -308,7 +320,7 @@ module band_search #(
         end else if (dv_done) begin
           step_dn_n = clamps(20'sd512 * 20'(int'(ll) - THR_LO)
                              + (d_dn < 0 ? -$signed(20'(dv_q19)) : $signed(20'(dv_q19))));
-          dj_n = DJ_IDLE; up_ok_n = kb != 4'd15; dn_ok_n = 1'b1; st_valid_n = 1'b1;
+          dj_n = DJ_IDLE; up_ok_n = 1'b1; dn_ok_n = 1'b1; st_valid_n = 1'b1;
         end
       default: ;
     endcase
@@ -322,14 +334,14 @@ module band_search #(
     if (rst) begin
       st <= S_IDLE; ph <= PH_IDLE; dj <= DJ_IDLE; idx <= '0; tb <= 4'd8; tc <= 5'(MID); wcnt <= '0;
       nl <= '0; best_b <= '0; best_c <= '0; best_d <= '0; kb <= '0; c_lo <= '0; c_hi <= '0;
-      n_lo <= '0; n_hi <= '0; lh <= '0; ll <= '0; n_a <= '0; n_b <= '0; n_c <= '0; n_d <= '0;
+      n_lo <= '0; n_hi <= '0; lh <= '0; ll <= '0; n_a <= '0; n_b <= '0; n_c <= '0; n_d <= '0; n_e <= '0;
       done <= 1'b0; x_valid <= 1'b0; x_q8 <= '0; k_bad <= 1'b0; st_valid <= 1'b0;
       step_up <= '0; step_dn <= '0; up_ok <= 1'b0; dn_ok <= 1'b0;
     end else begin
       st <= st_n; ph <= ph_n; dj <= dj_n; idx <= idx_n; tb <= tb_n; tc <= tc_n; wcnt <= wcnt_n;
       nl <= nl_n; best_b <= best_b_n; best_c <= best_c_n; best_d <= best_d_n; kb <= kb_n;
       c_lo <= c_lo_n; c_hi <= c_hi_n; n_lo <= n_lo_n; n_hi <= n_hi_n; lh <= lh_n; ll <= ll_n;
-      n_a <= n_a_n; n_b <= n_b_n; n_c <= n_c_n; n_d <= n_d_n;
+      n_a <= n_a_n; n_b <= n_b_n; n_c <= n_c_n; n_d <= n_d_n; n_e <= n_e_n;
       done <= done_n; x_valid <= x_valid_n; x_q8 <= x_q8_n; k_bad <= k_bad_n; st_valid <= st_valid_n;
       step_up <= step_up_n; step_dn <= step_dn_n; up_ok <= up_ok_n; dn_ok <= dn_ok_n;
     end

@@ -208,13 +208,23 @@ module tb_ctrl;
       check(bs_upok && $abs(bs_up / 512.0 - s_true) <= 0.3, {"step table, hop up, ", nm},
             $sformatf("%.3f codes, model %.3f", bs_up / 512.0, s_true));
       note($sformatf("band_search %s: step up %.3f codes (model %.3f)", nm, bs_up / 512.0, s_true));
-    end else check(!bs_upok, {"step table: no hop up from band 15, ", nm}, "up_ok set");
+    end else begin  // band 15: the up step of the hop 14 -> 15 (the pair next to it)
+      s_true = 28.0 - code_for(15, fmod(14, 28.0));
+      check(bs_upok && $abs(bs_up / 512.0 - s_true) <= 0.3, {"step table, band 15: hop up 14 -> 15, ", nm},
+            $sformatf("%.3f codes, model %.3f", bs_up / 512.0, s_true));
+      note($sformatf("band_search %s: step up 14 -> 15 %.3f codes (model %.3f)", nm, bs_up / 512.0, s_true));
+    end
     if (bs_bfound > 0) begin
       s_true = code_for(bs_bfound - 1, fmod(bs_bfound, 3.0)) - 3.0;
       check(bs_dnok && $abs(bs_dn / 512.0 - s_true) <= 0.3, {"step table, hop down, ", nm},
             $sformatf("%.3f codes, model %.3f", bs_dn / 512.0, s_true));
       note($sformatf("band_search %s: step down %.3f codes (model %.3f)", nm, bs_dn / 512.0, s_true));
-    end else check(!bs_dnok, {"step table: no hop down from band 0, ", nm}, "dn_ok set");
+    end else begin  // band 0: the down step of the hop 1 -> 0 (the pair next to it)
+      s_true = code_for(0, fmod(1, 3.0)) - 3.0;
+      check(bs_dnok && $abs(bs_dn / 512.0 - s_true) <= 0.3, {"step table, band 0: hop down 1 -> 0, ", nm},
+            $sformatf("%.3f codes, model %.3f", bs_dn / 512.0, s_true));
+      note($sformatf("band_search %s: step down 1 -> 0 %.3f codes (model %.3f)", nm, bs_dn / 512.0, s_true));
+    end
   endtask
 
   task automatic test_band_search();
@@ -499,7 +509,7 @@ module tb_ctrl;
   logic [3:0] c_bpre = 8;
   logic [13:0] c_pre = 8192;
   logic [4:0] c_n = 16;
-  logic [7:0] c_acq = 64;
+  logic [7:0] c_acq = 64, c_atrk = 2, c_btrk = 14;
   logic [30:0] c_t;
   logic [15:1] c_bt;
   logic c_fast, c_rl, c_rs, c_hop, c_lock, c_sticky, c_eq, c_nbad, c_kbad;
@@ -511,7 +521,7 @@ module tb_ctrl;
   logic [17:0] c_x;
   sasra_ctrl u_ctrl (
       .clk(clk), .rst(c_rst), .cnt(cnt), .early(c_early), .preset(c_preset), .band_pre(c_bpre),
-      .preload(c_pre), .ndiv_in(c_n), .alpha_trk(8'd2), .beta_trk(8'd14), .alpha_acq(8'd16),
+      .preload(c_pre), .ndiv_in(c_n), .alpha_trk(c_atrk), .beta_trk(c_btrk), .alpha_acq(8'd16),
       .beta_acq(8'd32), .lw_band(4'd5), .lw_fine(4'd7), .lw_step(4'd8), .settle(8'd16),
       .rst_cyc(8'd50), .acq_cyc(c_acq), .lw_lock(4'd6), .lock_min(8'd16), .lw_loss(4'd8),
       .loss_min(8'd16), .clr_status(c_clr), .t(c_t), .bt(c_bt), .fast(c_fast), .rl_en(c_rl),
@@ -754,6 +764,86 @@ module tb_ctrl;
     mode = 0;
   endtask
 
+
+  // ---- the bottom band (doc/failures, model-ramp-bottom-band): N = 12 held at 0 C only in bands 0 to 2
+  // (lock codes about 18.2, 11.5 and 5.0, as the model's fit at fast, N = 12), the model's settings
+  // (tracking 3 and 24, the gear's 64 edges). The model bench's ramp start: the preset start in band 0 six
+  // codes below its lock code (the bench's RAMP_FORCE_CODES), so that the loss detection fires and the
+  // logic runs its fine search and step measurement in band 0; then the ring slows (heat) until the drift
+  // hops up to band 1, and speeds up again (cooling) until it hops back down to band 0. Known answers: lock
+  // held through both hops, no search, and each step within 0.3 code of the model's (DR-7). Before band 0
+  // measured the down step of the hop 1 -> 0, band 1 had none after the hop up: the cooling walked the
+  // integrator to the lower rail and lock was lost.
+  task automatic bottom_band();
+    int k, hop_cyc, lost, lcnt0;
+    real c0, s_up, s_dn;
+    KK = 0.0097; RR = 1.067; K2 = -0.00003;
+    F0 = 3.0 / (1.0 + KK * 2.24 + K2 * 2.24 * 2.24);  // band 0 holds 3.0 GHz at 18.24 codes
+    drift_rel = 0.0; scale = 1.0; det_stuck = 0;
+    mode = 2;
+    c0 = code_for(0, 3.0);
+    c_n = 12; c_preset = 1; c_bpre = 0; c_pre = 14'($rtoi((c0 - 6.0) * 512.0)); c_acq = 64;
+    c_atrk = 3; c_btrk = 24;
+    c_rst = 1;
+    repeat (4) @(posedge clk);
+    st_seen.delete(); st_cyc.delete();
+    #0.5 c_rst = 0;
+    repeat (3000) @(posedge clk);
+    #0.4;
+    note($sformatf("ctrl: bottom band (N = 12, band 0 at %.2f codes): 3000 cycles after the preset start 6 codes below: lock %0d, band %0d, I %.3f codes, loss count %0d, up_ok %0d, dn_ok %0d, steps up %.3f, down %.3f codes, states %s",
+                   c0, c_lock, c_band, c_i / 512.0, c_lcnt, u_ctrl.up_ok, u_ctrl.dn_ok, c_up / 512.0,
+                   c_dn / 512.0, st_list()));
+    begin
+      string b;
+      b = "";
+      foreach (st_seen[i]) if (i > 0) b = {b, $sformatf(" %0d@%0d", st_seen[i], st_cyc[i] - st_cyc[0])};
+      note($sformatf("ctrl: bottom band: state entries (state@cycle from release):%s", b));
+    end
+    check(c_lock && c_band == 0 && c_lcnt == 1 && u_ctrl.up_ok && pfx(6) == "056347",
+          "bottom band: the forced loss, the fine search and step measurement in band 0, locked",
+          $sformatf("lock %0d, band %0d, losses %0d, up_ok %0d, states %s", c_lock, c_band, c_lcnt,
+                    u_ctrl.up_ok, st_list()));
+    s_up = 28.0 - code_for(1, fmod(0, 28.0));
+    check(u_ctrl.up_ok && $abs(c_up / 512.0 - s_up) <= 0.3, "bottom band: the measured up step 0 -> 1",
+          $sformatf("%.3f codes, model %.3f", c_up / 512.0, s_up));
+    // heat: up to band 1
+    lcnt0 = c_lcnt; st_seen.delete(); st_cyc.delete();
+    hop_cyc = -1; lost = 0;
+    for (k = 0; k < 80000 && (hop_cyc < 0 || k < hop_cyc + 600); k++) begin
+      @(posedge clk); #0.4;
+      if (hop_cyc < 0) drift_rel = drift_rel - 2.0e-6;
+      if (c_hop && hop_cyc < 0) hop_cyc = k;
+      if (!c_lock) lost++;
+    end
+    check(hop_cyc > 0 && c_band == 1 && lost == 0 && c_lcnt == lcnt0 && st_list() == "6",
+          "bottom band: hop up 0 -> 1 with lock held",
+          $sformatf("hop at cycle %0d, band %0d, %0d cycles unlocked, %0d losses, states %s", hop_cyc, c_band,
+                    lost, c_lcnt - lcnt0, st_list()));
+    note($sformatf("ctrl: bottom band: hop up after %0d cycles of heat, band %0d, I %.3f codes; up_ok %0d, dn_ok %0d, steps up %.3f, down %.3f codes",
+                   hop_cyc, c_band, c_i / 512.0, u_ctrl.up_ok, u_ctrl.dn_ok, c_up / 512.0, c_dn / 512.0));
+    // cooling: back down to band 0
+    s_dn = code_for(0, fmod(1, 3.0)) - 3.0;
+    check(u_ctrl.dn_ok && $abs(c_dn / 512.0 - s_dn) <= 0.3,
+          "bottom band: in band 1 after the hop, a down step 1 -> 0 within 0.3 code of the model",
+          $sformatf("dn_ok %0d, %.3f codes, model %.3f", u_ctrl.dn_ok, c_dn / 512.0, s_dn));
+    hop_cyc = -1; lost = 0;
+    for (k = 0; k < 120000 && (hop_cyc < 0 || k < hop_cyc + 600); k++) begin
+      @(posedge clk); #0.4;
+      if (hop_cyc < 0) drift_rel = drift_rel + 2.0e-6;
+      if (c_hop && hop_cyc < 0) hop_cyc = k;
+      if (!c_lock) lost++;
+    end
+    check(hop_cyc > 0 && c_band == 0 && lost == 0 && c_lcnt == lcnt0 && st_list() == "6",
+          "bottom band: hop down 1 -> 0 with lock held",
+          $sformatf("hop at cycle %0d, band %0d, %0d cycles unlocked, %0d losses, states %s", hop_cyc, c_band,
+                    lost, c_lcnt - lcnt0, st_list()));
+    note($sformatf("ctrl: bottom band: hop down after %0d cycles of cooling, band %0d, I %.3f codes, lock %0d",
+                   hop_cyc, c_band, c_i / 512.0, c_lock));
+    c_preset = 0; c_atrk = 2; c_btrk = 14; drift_rel = 0.0;
+    KK = 0.008; RR = 1.07; K2 = -0.00005;
+    mode = 0;
+  endtask
+
   // ---------------------------------------------------------------- 9. the d_cosim wrapper's vector map
   logic w_clk = 0, w_early = 0, w_cnt = 0, w_rst = 1, w_pre = 1, w_clr = 0;
   logic [4:0] w_n = 16;
@@ -826,6 +916,7 @@ module tb_ctrl;
     test_lock_detect();
     test_drift();
     test_ctrl();
+    bottom_band();
     test_wrapper();
     note($sformatf("%0d cases, %0d failed", ncase, nfail));
     $display("failures = %0d", nfail);
