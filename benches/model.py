@@ -19,7 +19,9 @@ $SIGNOFF_NETLIST and reads no other bench's results. Steps, at one corner and on
                   measurement, acquire, lock, with the logic's own windows (the wrapper's defaults); the
                   counter counts cnt, an edge train at the model ring's frequency over 4.
     ramp          0 C; the preset start in the band whose lock code at 0 C is nearest the hop threshold
-                  that the drift drives toward, at mid-code, so far off that the logic's loss detection fires;
+                  that the drift drives toward, at mid-code or, where that band's lock code is within
+                  RAMP_FORCE_CODES of mid-code, that far from it away from the drift's rail: so far off that the
+                  logic's loss detection fires;
                   the logic then runs its own fine search in that band (K), its step measurement, acquires at
                   the code near the rail and locks (Sasra architecture, Operating sequence, step 7: a forced
                   loss of lock, since the preset start measures no hop step); RAMP_START_CYCLES after release
@@ -78,6 +80,8 @@ GEAR_CYCLES = 4              # the gear gains after release (as the transistor l
 COLD_CYCLES = 3500           # the cold start's run after release: 14 us (the lock time's limit is 10 us)
 RAMP_START_CYCLES = 3000     # the ramp's start after release: the forced loss, searches, acquisition and lock
 RAMP_CYCLES = 250000         # the ramp: 1 ms
+RAMP_FORCE_CODES = 6         # the ramp's start at least this far from the lock code: twice what the gear (16 LSB
+                             # for 64 edges) and the tracking alpha (3 LSB) walk before the first loss window ends
 RAMP_SPAN = RAMP_CYCLES * 4e-9
 HOP_SETTLE_PS = 5.0          # a hop's settling: cycles until |delta| is first within this (at most HOP_SETTLE_SPAN)
 HOP_SETTLE_SPAN = 4000
@@ -207,32 +211,42 @@ def band_codes(ring, dac, n, temp):
 def ramp_start(ring, dac, n):
     """The ramp's start (Sasra specification: started with the integrator near the rail the drift drives it
     toward). The drift's direction is the sign of the ring's shift from 0 to 100 C at the lock band (slower when
-    hot: up). The band is the one whose lock code at 0 C is nearest that rail's hop threshold from inside
-    (the code the loop holds there at 0 C, by the fitted law)."""
+    hot: up). The band is the one whose lock code at 0 C is nearest that rail's hop threshold from inside (the
+    code the loop holds there at 0 C, by the fitted law), among the bands that have a band to hop to: every band
+    but the top one for an upward drift, every band but band 0 for a downward one. The preset's code (start) is
+    mid-code, or RAMP_FORCE_CODES from the lock code away from the drift's rail where mid-code is nearer than
+    that: the forced loss of lock needs a start that the gear and the first loss window do not walk to lock."""
     up = ring["b"][0] < ring["a"][0]
     codes = band_codes(ring, dac, n, 0.0)
     lo, hi = logic.THRESHOLDS
-    inside = {b: c for b, c in codes.items() if c is not None and lo + 0.5 <= c <= hi - 0.5 and 0 < b < 15}
+    inside = {b: c for b, c in codes.items()
+              if c is not None and lo + 0.5 <= c <= hi - 0.5 and (b < 15 if up else b > 0)}
     if not inside:
         sr.fail(f"no band holds {n * 0.25:.2f} GHz at 0 C inside the hop thresholds by the fitted law: {codes}")
     band = max(inside, key=lambda b: inside[b]) if up else min(inside, key=lambda b: inside[b])
+    code = inside[band]
+    start = float(logic.MID)
+    if abs(code - start) < RAMP_FORCE_CODES:
+        start = code - RAMP_FORCE_CODES if up else code + RAMP_FORCE_CODES
     sr.note(f"ramp: the drift drives the integrator {'up' if up else 'down'}; lock codes at 0 C by band: "
-            + ", ".join(f"{b}: {c:.2f}" for b, c in codes.items() if c is not None) + f"; start in band {band}")
-    return dict(band=band, code=inside[band], up=up)
+            + ", ".join(f"{b}: {c:.2f}" for b, c in codes.items() if c is not None)
+            + f"; start in band {band} (lock code {code:.2f}) at code {start:.2f}")
+    return dict(band=band, code=code, up=up, start=start)
 
 
 def ramp_deck(lib, osdi, model_fit, dac, n, case):
-    """The thermal ramp: 0 C, the preset start in the chosen band at mid-code, so far from its lock code that the
-    logic's loss detection fires (a forced loss of lock) and the logic goes to its fine search in that band
+    """The thermal ramp: 0 C, the preset start in the chosen band at the chosen code, so far from its lock code that
+    the logic's loss detection fires (a forced loss of lock) and the logic goes to its fine search in that band
     (Sasra architecture, Operating sequence, step 7), measures K and the hop steps, acquires at the code near
     the rail, locks and tracks; RAMP_START_CYCLES after release the junction ramps 0 to 100 C over RAMP_SPAN
     (the fitted temperature law). The settings pass unscaled (the fine search's K scales them)."""
     t_release = deck.T0 + 0.5 * deck.TREF
-    lg = logic.instance(lib, n, t_release, preset=1, band=case["band"], preload=logic.MID << logic.FRAC_BITS,
+    preload = int(round(case["start"] * 2 ** logic.FRAC_BITS))
+    lg = logic.instance(lib, n, t_release, preset=1, band=case["band"], preload=preload,
                         gains=logic.SETTINGS, acq_cyc=logic.ACQ_CYC_COLD)
     t0 = deck.T0 + RAMP_START_CYCLES * deck.TREF
     pwl = [(0.0, 0.0), (t0, 0.0), (t0 + RAMP_SPAN, 100.0)]
-    return deck.model_deck(start_fit(model_fit, dac, logic.MID), osdi, lg, n, 0.0,
+    return deck.model_deck(start_fit(model_fit, dac, case["start"]), osdi, lg, n, 0.0,
                            RAMP_START_CYCLES + RAMP_CYCLES, lines_of=logic.MODEL_LINES, temp_pwl=pwl,
                            record="ramp", max_step=RAMP_MAX_STEP,
                            observe=["hop", "lock", "loss_count", "state", "band_code", "integrator", "restart"])

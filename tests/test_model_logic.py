@@ -103,6 +103,29 @@ def test_ramp_starts_near_the_rail_the_drift_drives_to():
     ring = _ring(4.0e9, 4.0e9 * 0.8, 1.1)
     case = bench.ramp_start(ring, dac, 16)
     assert not case["up"] and case["band"] == 9 and 3.5 < case["code"] < 10
+    # both start at mid-code: their lock codes are more than RAMP_FORCE_CODES from it
+    assert case["start"] == logic.MID
+
+
+def test_ramp_starts_in_an_end_band_with_a_band_to_hop_to():
+    """Only the band at the far end of the drift has no band to hop to: band 0 is a start for an upward drift,
+    band 15 for a downward one (as fast, N = 12: 3.0 GHz held only in bands 0 to 2). A lock code within
+    RAMP_FORCE_CODES of mid-code moves the start that far from it, away from the drift's rail."""
+    bench = _bench()
+    law = list(0.3 + 0.01 * np.arange(32))
+    dac = dict(law_v=law)
+    # band 0 holds 3 GHz at code 15 at 0 C (0.8 % a code): band 1 near code 7, band 2 below the threshold
+    ring = _ring(3.0e9, 3.0e9 * 0.8, 0.9, band=0)
+    case = bench.ramp_start(ring, dac, 12)
+    assert case["up"] and case["band"] == 0 and abs(case["code"] - 15.0) < 0.01
+    assert abs(case["start"] - (case["code"] - bench.RAMP_FORCE_CODES)) < 1e-9
+    # band 15 at code 17, speeding up when hot (down): band 15, the start above its lock code
+    ring = _ring(4.5e9, 4.5e9 * 0.8, 1.1, band=15)
+    ring["a"][0] = 4.5e9 * (1 - 0.016)                          # 4.5 GHz at code 17 at 0 C
+    ring["b"][0] = ring["a"][0] * 1.1
+    case = bench.ramp_start(ring, dac, 18)
+    assert not case["up"] and case["band"] == 15 and abs(case["code"] - 17.0) < 0.05
+    assert abs(case["start"] - (case["code"] + bench.RAMP_FORCE_CODES)) < 1e-9
 
 
 def test_cnt_counts_the_ring_over_four(tmp_path):
