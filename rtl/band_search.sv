@@ -22,13 +22,15 @@
 //       step_dn = (L_lo - THR_LO) + (n(k,THR_LO) - n(k-1,L_lo)) / Ks     (hop k -> k-1 at the lower threshold)
 //     in integrator LSB (2^-9 code), so the gain scales only the small remainder. An end band measures
 //     the pair next to it instead of the one it does not have, so that the step table is whole after the
-//     first hop away from it (drift never hops beyond band 0 or 15):
-//       band 0:  step_dn of the hop 1 -> 0: band 0 at L_lo and band 1 at THR_LO (trials D and E),
+//     first hop away from it (drift never hops beyond band 0 or 15), in four counts as every band:
+//       band 0:  A (0, THR_HI), D (0, L_lo), B (1, L_hi), E (1, THR_LO); step_dn is the hop 1 -> 0:
 //                step_dn = (L_lo - THR_LO) + (n(1,THR_LO) - n(0,L_lo)) / Ks
-//       band 15: step_up of the hop 14 -> 15: band 15 at L_hi and band 14 at THR_HI (trials B and E),
+//       band 15: C (15, THR_LO), B (15, L_hi), E (14, THR_HI), D (14, L_lo); step_up is the hop 14 -> 15:
 //                step_up = (THR_HI - L_hi) - (n(14,THR_HI) - n(15,L_hi)) / Ks
-//     Ks is then the landing band's own gain. Trials: A, C, B, D in bands 1 to 14; A, C, B, D, E in
-//     band 0; A, C, B, E, D in band 15.
+//     As in the other bands, each remainder is scaled by the gain of the band the hop leaves, here between
+//     that band's two counts, which bracket the landing code: step_up of band 0 by band 0's (THR_HI, L_lo),
+//     step_dn of band 0 by band 1's (L_hi, THR_LO); step_up of band 15 by band 14's (THR_HI, L_lo), step_dn
+//     of band 15 by band 15's (L_hi, THR_LO).
 // `done` pulses when the counts are over (band_found and code_found valid); the two step divisions finish
 // about 70 cycles later (st_valid), while the caller already acquires.
 module band_search #(
@@ -76,7 +78,6 @@ module band_search #(
   localparam logic [1:0] PH_IDLE = 2'd0, PH_BAND = 2'd1, PH_FINE = 2'd2, PH_STEP = 2'd3;
   typedef enum logic [2:0] {S_IDLE, S_SET, S_WAIT, S_CNT, S_EVAL} st_t;
   typedef enum logic [1:0] {DJ_IDLE, DJ_X, DJ_UP, DJ_DN} dj_t;
-  localparam int DTHR = THR_HI - THR_LO;
 
   st_t st, st_n;
   dj_t dj, dj_n;
@@ -144,14 +145,39 @@ module band_search #(
   assign s0_q9 = (36'(R_M1_Q16) * 36'(x_q8)) >> 15;
   assign s0_c  = s0_q9 > 36'(31 * 512 - 256) ? 5'd31 : 5'((s0_q9 + 36'd256) >> 9);
 
-  // the remainders' operands
-  logic signed [16:0] span, d_up, d_dn;
-  logic [15:0] span_u, m_up, m_dn;
-  assign span   = $signed({1'b0, n_a}) - $signed({1'b0, n_c});
-  // the count of the band a hop leaves at its threshold: band k's own, or at an end band trial E's
+  // the remainders' operands: the gain of the band a hop leaves, span / spc (counts over codes); bands
+  // 1..14: band k's (THR_HI, THR_LO) for both; band 0: (0, THR_HI), (0, L_lo) up and (1, L_hi), (1, THR_LO)
+  // down; band 15: (14, THR_HI), (14, L_lo) up and (15, L_hi), (15, THR_LO) down
+  logic signed [16:0] span_us, span_ds, d_up, d_dn;
+  logic signed [6:0]  spc_us, spc_ds;
+  logic [15:0] span_up, span_dn, m_up, m_dn;
+  logic [4:0]  spc_up, spc_dn;
+  always_comb begin
+    if (kb == 4'd15) begin
+      span_us = $signed({1'b0, n_e}) - $signed({1'b0, n_d});
+      spc_us  = 7'(THR_HI) - $signed({2'b00, ll});
+      span_ds = $signed({1'b0, n_b}) - $signed({1'b0, n_c});
+      spc_ds  = $signed({2'b00, lh}) - 7'(THR_LO);
+    end else if (kb == 4'd0) begin
+      span_us = $signed({1'b0, n_a}) - $signed({1'b0, n_d});
+      spc_us  = 7'(THR_HI) - $signed({2'b00, ll});
+      span_ds = $signed({1'b0, n_b}) - $signed({1'b0, n_e});
+      spc_ds  = $signed({2'b00, lh}) - 7'(THR_LO);
+    end else begin
+      span_us = $signed({1'b0, n_a}) - $signed({1'b0, n_c});
+      spc_us  = 7'(THR_HI - THR_LO);
+      span_ds = span_us;
+      spc_ds  = spc_us;
+    end
+  end
+  assign span_up = span_us > 0 ? span_us[15:0] : 16'd0;
+  assign span_dn = span_ds > 0 ? span_ds[15:0] : 16'd0;
+  assign spc_up  = spc_us > 0 ? spc_us[4:0] : 5'd0;
+  assign spc_dn  = spc_ds > 0 ? spc_ds[4:0] : 5'd0;
+  // the count of the band a hop leaves at its threshold, less the landing band's count: band k's own, or at
+  // an end band trial E's
   assign d_up   = $signed({1'b0, kb == 4'd15 ? n_e : n_a}) - $signed({1'b0, n_b});
   assign d_dn   = $signed({1'b0, kb == 4'd0 ? n_e : n_c}) - $signed({1'b0, n_d});
-  assign span_u = span > 0 ? span[15:0] : 16'd0;
   assign m_up   = d_up < 0 ? 16'(-d_up) : d_up[15:0];
   assign m_dn   = d_dn < 0 ? 16'(-d_dn) : d_dn[15:0];
 
@@ -238,43 +264,52 @@ module band_search #(
               k_bad_n   = dn_e == 0;
               ph_n      = PH_STEP;
               kb_n      = tb;
-              tc_n      = 5'(THR_HI);
-              idx_n     = '0;
+              tc_n      = tb == 4'd15 ? 5'(THR_LO) : 5'(THR_HI);  // band 15 starts with C, the others A
+              idx_n     = tb == 4'd15 ? 3'd1 : 3'd0;
             end
           end
-          default: begin  // PH_STEP: A (k, THR_HI), C (k, THR_LO), B (k+1, L_hi), D (k-1, L_lo), E at an end
+          default: begin  // PH_STEP: idx names the trial counted: A (k, THR_HI), C (k, THR_LO), B (k+1, L_hi),
+                          // D (k-1, L_lo), E (an end band's); bands 1..14: A C B D, 0: A D B E, 15: C B E D
             case (idx)
-              3'd0: begin
+              3'd0: begin  // A
                 n_a_n = nl;
-                tc_n  = 5'(THR_LO);
-                idx_n = 3'd1;
+                if (kb != 4'd0) begin
+                  tc_n = 5'(THR_LO); idx_n = 3'd1;
+                end else if (dj == DJ_X) st_n = S_EVAL;  // S0 not known yet: wait for the division
+                else begin  // band 0: D in band 0 itself
+                  lh_n = clampc(THR_HI - int'(s0_c));
+                  ll_n = clampc(THR_LO + int'(s0_c));
+                  tc_n = clampc(THR_LO + int'(s0_c)); idx_n = 3'd3;
+                end
               end
-              3'd1: begin
+              3'd1: begin  // C
                 n_c_n = nl;
                 if (dj == DJ_X) st_n = S_EVAL;  // S0 not known yet: wait for the division
-                else begin
+                else begin  // B in band k+1 (band 15: itself)
                   lh_n  = clampc(THR_HI - int'(s0_c));
                   ll_n  = clampc(THR_LO + int'(s0_c));
-                  tb_n  = kb == 4'd15 ? kb : kb + 1'b1;  // B: band k+1 (band 15: itself) at L_hi
+                  tb_n  = kb == 4'd15 ? kb : kb + 1'b1;
                   tc_n  = clampc(THR_HI - int'(s0_c));
                   idx_n = 3'd2;
                 end
               end
-              3'd2: begin
+              3'd2: begin  // B
                 n_b_n = nl;
-                if (kb == 4'd15) begin  // E: band 14 at the upper threshold
+                if (kb == 4'd15) begin        // E: band 14 at the upper threshold
                   tb_n = 4'd14; tc_n = 5'(THR_HI); idx_n = 3'd4;
-                end else begin          // D: band k-1 (band 0: itself) at L_lo
-                  tb_n = kb == 4'd0 ? kb : kb - 1'b1; tc_n = ll; idx_n = 3'd3;
+                end else if (kb == 4'd0) begin  // E: band 1 at the lower threshold
+                  tb_n = 4'd1; tc_n = 5'(THR_LO); idx_n = 3'd4;
+                end else begin                // D: band k-1 at L_lo
+                  tb_n = kb - 1'b1; tc_n = ll; idx_n = 3'd3;
                 end
               end
-              3'd3: begin
+              3'd3: begin  // D
                 n_d_n = nl;
-                if (kb == 4'd0) begin   // E: band 1 at the lower threshold
-                  tb_n = 4'd1; tc_n = 5'(THR_LO); idx_n = 3'd4;
+                if (kb == 4'd0) begin  // B: band 1 at L_hi
+                  tb_n = 4'd1; tc_n = lh; idx_n = 3'd2;
                 end else st_n = S_IDLE;
               end
-              default: begin
+              default: begin  // E
                 n_e_n = nl;
                 if (kb == 4'd15) begin  // D: band 14 at L_lo
                   tb_n = 4'd14; tc_n = ll; idx_n = 3'd3;
@@ -305,8 +340,8 @@ module band_search #(
       DJ_UP:
         if (!dv_busy && !dv_done && st == S_IDLE && !done) begin
           dv_start = 1'b1;
-          dv_num   = 32'(m_up) * 32'(DTHR * 512) + 32'(span_u >> 1);
-          dv_den   = span_u;
+          dv_num   = 32'(m_up) * 32'(spc_up) * 32'd512 + 32'(span_up >> 1);
+          dv_den   = span_up;
         end else if (dv_done) begin
           step_up_n = clamps(20'sd512 * 20'(THR_HI - int'(lh))
                              - (d_up < 0 ? -$signed(20'(dv_q19)) : $signed(20'(dv_q19))));
@@ -315,8 +350,8 @@ module band_search #(
       DJ_DN:
         if (!dv_busy && !dv_done && st == S_IDLE && !done) begin
           dv_start = 1'b1;
-          dv_num   = 32'(m_dn) * 32'(DTHR * 512) + 32'(span_u >> 1);
-          dv_den   = span_u;
+          dv_num   = 32'(m_dn) * 32'(spc_dn) * 32'd512 + 32'(span_dn >> 1);
+          dv_den   = span_dn;
         end else if (dv_done) begin
           step_dn_n = clamps(20'sd512 * 20'(int'(ll) - THR_LO)
                              + (d_dn < 0 ? -$signed(20'(dv_q19)) : $signed(20'(dv_q19))));
