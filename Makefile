@@ -30,8 +30,8 @@ check-args: deps
 	  *) echo "make: there is no corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2;; esac
 	@command -v signoff >/dev/null || { echo "make: the sign-off tool 'signoff' is not on PATH; Sasra needs it" >&2; exit 2; }
 
-# The loop bench does not yet print rl_err_ps (the detector's offset in its deck) or step_err_pct (the phase
-# step), so signoff sim ends non-zero on those rows: the plot is still copied, then that status returned.
+# The loop bench (three decks side by side after the detector's mismatch runs and the model's step fits): a row
+# not met ends signoff sim non-zero (signoff/pending says which); the plot is still copied, then that status returned.
 lock: check-args
 	@status=0; signoff sim $(CONFIG) loop --corner $(CORNER) --at ndiv=$(N) || status=$$?; \
 	  png=$$(ls -t build/signoff/sasra.sim.loop/spec/loop/*/lock_transient.png 2>/dev/null | head -1); \

@@ -159,7 +159,7 @@ of the one-shot's timing). That delay is analog and not built yet; without it th
 | `state` | out | 3 | 0 held in reset, 1 reset, 2 band search, 3 fine search, 4 step measurement, 5 acquire, 6 track, 7 ring restart |
 | `band`, `i_q`, `code`, `early_q` | out | 4, 14, 5, 1 | band, integrator, DAC code, captured decision |
 | `n_bad`, `k_bad` | out | 1, 1 | N refused; the fine search's counts did not rise with the code |
-| `alpha`, `beta`, `x_q8`, `step_up`, `step_dn` | out | 8, 8, 18, 14, 14 | gains in use, 1/K in codes (Q8), hop steps in LSB |
+| `alpha`, `beta`, `x_q8`, `step_up`, `step_dn` | out | 8, 8, 18, 14, 14 | gains in use, 1/K in codes (Q8), hop steps in LSB (at band 0, step_dn is the 1 to 0 hop's; at band 15, step_up is the 14 to 15 hop's) |
 
 `sasra_ctrl_cosim` (`benches/cosim_build.sh --top sasra_ctrl_cosim DIR`): din is 69 bits in three ports
 (`din_hi[22:0]` = din[68:46], `din_mid`, `din_lo`), dout 93 bits in four (`dout_3[20:0]` = dout[92:72],

@@ -11,6 +11,8 @@ the model's error then hundreds of ns while it relocked).
 **Cause:** the first: the bench's band choice leaves out the end bands whichever way the drift runs, though
 only the band at the far end of the drift has no band to hop to. The second: not found yet; the step
 measurement and the loss detection of the logic in its bottom band (no band k-1 to count) are the suspects.
-**Fix (to do):** find why lock is lost at the hop out of band 0 (the logic's RTL bench can stage it on its
-behavioural ring), then let the bench start in band 0 for an upward drift; listed as ramp_hops in
-signoff/pending with both records.
+**Fix (done):** the loss was not a bottom-band fault: the forced loss that starts the ramp never fired,
+since mid-code lay only 2.24 codes from band 0's lock code, so no hop step was measured (doc/failures,
+model-ramp-band0-start-within-gear). The bench now starts an end band six codes from its lock code, and an end
+band measures the step of the pair next to it (logic-end-band-no-neighbour-step). The model bench at ff,
+N = 12 then hopped once with lock held (ramp_hops 1, ramp_lost 0, ramp_err 24.6 ps; 2026-12-21).
