@@ -1,0 +1,416 @@
+#!/usr/bin/env python3
+"""Sasra hop bench: one band hop of drift tracking on the whole MDLL in transistors (review DR-6, DR-15).
+
+The sign-off bench `hop` (row hop: the hop cycle's per-cycle error Delta within 16 ps at every corner, N = 16;
+Sasra architecture, Budgets, drift hop). It runs at one corner and one N (SIGNOFF_NDIV) on the blocks it is
+given ($SIGNOFF_NETLIST at the corner of $SIGNOFF_HEADER), through the loop bench's own deck: the blocks wired
+by the mdll top level, the reference, the operating-point start and the open-loop frequency runs are imported
+from benches/loop.py (common, controls, tran, open_loop, find_operating_point, bias_dac_op), not copied.
+
+What the bench stands in for. The logic is not in these decks: the lines that sasra_ctrl drives into the blocks
+are given by the bench, timed as sasra_ctrl issues them on a hop (rtl/drift.sv, rtl/sasra_ctrl.sv). The drift's
+decision acts at a rising edge of the logic's clock (refbuf's clk), the hop edge, right after the realignment
+that the reference edge makes; at that edge the DAC's thermometer takes round(preload) (the modulator is
+cleared and the beta path frozen), the band lines move by one, and `fast` (the registered hop) rises and stays
+high for one reference cycle; all three are registers of the same edge. Here two XSPICE flops on the deck's own
+clock stand in for those registers, with the loop bench's d_cosim hookup as the routed logic's clock-to-output
+(50 ps in the input bridge, 10 ps in the logic, 20 ps edges at the output bridges), and B-sources turn their
+outputs into the lines that move; the other lines are constant sources. No filter runs in the deck (the loop is
+open apart from realignment): the DAC holds one whole code before the hop and the rounded preload after it, so
+each cycle's Delta is the ring's own over that cycle, and the hop's transient is what the bands' and vctl's
+steps and their timing add to it.
+
+1. Operating point (loop.find_operating_point: short open-loop runs, realignment off): the band k that holds
+   N * 250 MHz and its lock code. Then the landing codes at the same frequency in bands k+1 (hop up) and k-1
+   (hop down), interpolated between the two whole codes around each (more open-loop runs): the ideal preload
+   of a measured step table. The DAC holds round(lock code) before the hop and takes round(landing code) at
+   the hop, rounded as the logic's modulator rounds a cleared preload (floor(x + 1/2)); the preload's fraction
+   (landing code less its rounding) is printed. The open-loop frequency of each code that the DAC shows gives
+   that code's static Delta: N / f - 4 ns.
+2. Pass 1 (as the loop bench's): the deck at band k and the holding code from its operating point, realignment
+   off, 2.25 reference cycles: when the ring's Nth edges and the logic's clock edges fall; the reference is then
+   advanced so that its edge reaches the mux PHASE_ERROR_PS after the ring's Nth edge.
+3. The DAC alone (bias and DAC, 2 fF for the ring's vctl gates, as the loop and dac benches stand it in) takes
+   the same code step with `fast`: the time from the lines' midpoint to vctl's midpoint (the DAC's settling
+   midpoint, where review DR-15 puts the band line), and what is left of the step a reference cycle later.
+4. Four hop decks, JOBS at a time, each started from its operating point (review DR-11: no uic, only the ring's
+   two outputs by .ic): realignment on after pass 1's alignment, HOLD_CYCLES realigned cycles at band k, the hop
+   up (or down), AFTER_CYCLES cycles more. Decks "up" and "dn" are the design as built (the band line switches
+   with the DAC code at the hop edge). Decks "up_delayed" and "dn_delayed" are a stand-in, labelled as such, for
+   the band line's delay that is not built (pending key hop_band_delay): the bench moves the band line's PWL to
+   the DAC's settling midpoint of step 3; nothing else changes.
+
+Figures. Per cycle (standard error): the raw Delta (the ring's Nth edge against the reference at the mux, as
+the loop bench measures it) and Delta less the landing code's static Delta. hop_err_ps, the row: over both
+directions, the largest |Delta - static Delta of the landing code| over the hop cycle (the cycle in which the
+lines change) and the AFTER_CYCLES cycles after it, so that the figure is the hop's transient, not the
+whole-code quantisation of an open loop. hop_err_up_ps, hop_err_dn_ps per direction; hop_err_delayed_*_ps the
+same for the stand-in decks (not a row). hold_offset_*_ps: the held cycles' mean Delta less the holding code's
+static Delta (how far the open-loop statics stand from the realigned deck's own). vctl_lag_*_ps: vctl's lag
+after the hop (its area above its settled value over the hop cycle, in codes of the landing band's gain) as
+Delta; dac_mid_*_ps: the DAC's settling midpoint for the step (the DAC alone), dac_left_*_code: how much of
+the step vctl has still to go one reference cycle after the lines (the DAC alone, in codes).
+"""
+
+import concurrent.futures as cf
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spicerun as sr  # noqa: E402
+import loop  # noqa: E402
+
+TREF = loop.TREF
+JOBS = 2                     # ngspice processes at once (one thread each)
+HOLD_CYCLES = 2              # realigned cycles at band k before the hop
+AFTER_CYCLES = 5             # cycles measured after the hop cycle
+PASS1_CYCLES = 2.25          # pass 1 as the loop bench's (its quarter more: the last edge is whole)
+LOGIC_IN_PS = 50.0           # the loop deck's d_cosim hookup: 50 ps in the input bridge,
+LOGIC_FLOP_PS = 10.0         # 10 ps in d_cosim (the routed logic's clock-to-output)
+LINE_DELAY_PS = (60.0, 85.0) # the hop edge to the lines' midpoint must fall here (50 + 10 + half the edge, plus
+                             # the input bridge's time-step jitter), or the deck's lines are not the logic's
+LINE_EDGE_PS = 20.0          # the loop deck's output bridges' edges
+SETTLE_TOL_CODES = 0.1       # the DAC's settling: vctl within 0.1 code (the dac bench's fast_settle_ns)
+DAC_RUN_NS = 4.0             # the DAC alone after the step: the one-shot (0.64 to 1.42 ns) and the rest of the hop cycle
+VCTL_LOAD = "2f"             # the ring's vctl gates in the DAC-alone deck (loop and dac benches)
+BRACKET_TRIES = 3            # landing code: whole-code brackets tried before the bench gives up
+
+
+def logic_round(code):
+    """The DAC code of a cleared modulator at preload `code` (rtl/dsm2.sv: floor((x + 256) / 512) in LSB)."""
+    lsb = int(round(code * 2 ** loop.FRAC_BITS))
+    return (lsb + 2 ** (loop.FRAC_BITS - 1)) >> loop.FRAC_BITS
+
+
+def static_delta_ps(freq, n):
+    """Per-cycle error of a ring that runs at freq for a whole realigned cycle: its Nth edge less 4 ns."""
+    return (n / freq - TREF) * 1e12
+
+
+def band_levels(band):
+    """Band lines b1..b15 as 0/1 (doc/interfaces.md: b_k at vdd for k <= 15 - band)."""
+    return {f"b{k}": int(k <= 15 - band) for k in range(1, 16)}
+
+
+def dac_levels(code):
+    return {f"t{i}": int(code > i) for i in range(31)}
+
+
+def step_lines(before, after, t_edge, band_shift=0.0, fast=True):
+    """Voltage sources for the lines that the logic drives at a hop: each line in `after` that differs from
+    `before` ramps in LINE_EDGE_PS from t_edge (band lines from t_edge + band_shift); the others hold. fast rises
+    at t_edge and falls one reference cycle later (the registered hop is high for the hop cycle)."""
+    edge = LINE_EDGE_PS * 1e-12
+    lines = []
+    for name in before:
+        a, b = before[name], after[name]
+        if a == b:
+            lines.append(f"V{name} {name} 0 {{vdd*{a}}}")
+        else:
+            t0 = t_edge + (band_shift if name.startswith("b") else 0.0)
+            lines.append(f"V{name} {name} 0 pwl(0 {{vdd*{a}}} {t0:.6e} {{vdd*{a}}} {t0 + edge:.6e} {{vdd*{b}}})")
+    if fast:
+        t1 = t_edge + TREF
+        lines.append(f"Vfast fast 0 pwl(0 0 {t_edge:.6e} 0 {t_edge + edge:.6e} {{vdd}} {t1:.6e} {{vdd}} "
+                     f"{t1 + edge:.6e} 0)")
+    else:
+        lines.append("Vfast fast 0 0")
+    return lines
+
+
+def changed(before, after):
+    return sorted((k for k in before if before[k] != after[k]), key=lambda k: (k[0], int(k[1:])))
+
+
+def logic_lines(before, after, t_arm, band_delay):
+    """The hop's lines as the logic issues them, from the deck's own clock (refbuf's clk): two flops stand in
+    for the logic's output registers. An arming line rises a quarter of a cycle before the hop edge, while
+    the clock is low; at the hop edge one flop takes it and moves the DAC's and the band's lines for good, the
+    other takes a one-cycle arm and gives `fast` for the hop cycle. The delays are the loop deck's d_cosim
+    hookup (the routed logic's clock-to-output): 50 ps in the input bridge, 10 ps in the flop, 20 ps edges in
+    the output bridge. band_delay > 0 delays the band line alone (the stand-in for hop_band_delay)."""
+    edge = 10e-12
+    band = "q_band" if band_delay > 0 else "q_step"
+    lines = [
+        f"Varm arm 0 pwl(0 0 {t_arm:.6e} 0 {t_arm + edge:.6e} {{vdd}})",
+        f"Varm1 arm1 0 pwl(0 0 {t_arm:.6e} 0 {t_arm + edge:.6e} {{vdd}} {t_arm + TREF:.6e} {{vdd}} "
+        f"{t_arm + TREF + edge:.6e} 0)",
+        "ahop_in [clk arm arm1] [d_clk d_arm d_arm1] hop_adc",
+        "ahop_step d_arm d_clk null null q_step nq_step hop_dff",
+        "ahop_fast d_arm1 d_clk null null q_fast nq_fast hop_dff",
+        *([f"ahop_band q_step q_band hop_delay",
+           f".model hop_delay d_buffer(rise_delay={band_delay:.4e} fall_delay={band_delay:.4e})"]
+          if band_delay > 0 else []),
+        f"ahop_out [q_step {band} q_fast] [s_step s_band s_fast] hop_dac",
+        f".model hop_adc adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay={LOGIC_IN_PS}e-12 "
+        f"fall_delay={LOGIC_IN_PS}e-12)",
+        f".model hop_dff d_dff(clk_delay={LOGIC_FLOP_PS}e-12 set_delay={LOGIC_FLOP_PS}e-12 "
+        f"reset_delay={LOGIC_FLOP_PS}e-12 ic=0 rise_delay=1e-15 fall_delay=1e-15)",
+        f".model hop_dac dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise={LINE_EDGE_PS}e-12 "
+        f"t_fall={LINE_EDGE_PS}e-12)",
+        "Bfast fast 0 V={vdd}*v(s_fast)",
+    ]
+    for name in before:
+        a, b = before[name], after[name]
+        if a == b:
+            lines.append(f"V{name} {name} 0 {{vdd*{a}}}")
+        else:
+            s = "s_band" if name.startswith("b") else "s_step"
+            lines.append(f"B{name} {name} 0 V={{vdd}}*({a}+({b - a})*v({s}))")
+    return lines
+
+
+def hop_deck(name, phase, n, band, code, band_to, code_to, t_on, t_arm, band_delay, t_stop):
+    """The whole MDLL from its operating point: realignment on at t_on, the hop at the first clock edge after
+    t_arm."""
+    before = {**dac_levels(code), **band_levels(band)}
+    after = {**dac_levels(code_to), **band_levels(band_to)}
+    moved_band = next(k for k in changed(before, after) if k.startswith("b"))
+    edge = LINE_EDGE_PS * 1e-12
+    return "\n".join([
+        loop.common(phase, []),
+        "Vrestart restart 0 0",
+        *[f"Vn{k} n{k} 0 {{vdd*{(n >> k) & 1}}}" for k in range(5)],
+        f"Vrl rl_en 0 pwl(0 0 {t_on:.6e} 0 {t_on + edge:.6e} {{vdd}})",
+        *logic_lines(before, after, t_arm, band_delay),
+        loop.tran(t_stop),
+        ".control", "run",
+        f"wrdata {name}.dat v(xmdll.rop) v(xmdll.rp) v(clk) v(xmdll.vctl) v({moved_band}) v(fast)",
+        ".endc",
+    ])
+
+
+def dac_deck(name, code, code_to, t_edge, t_stop):
+    """Bias and DAC alone (the loop bench's bias_dac_op circuit) taking the hop's code step with fast."""
+    return "\n".join([
+        "Vdd vdd 0 {vdd}",
+        "xbias vdd 0 ibd vfix bias",
+        "xdac vdd 0 " + " ".join(f"t{i}" for i in range(31)) + " fast ibd vctl dac",
+        f"Cvctl vctl 0 {VCTL_LOAD}",
+        *step_lines(dac_levels(code), dac_levels(code_to), t_edge),
+        ".options method=trap",
+        f".tran {loop.STEP_PS}p {t_stop * 1e9:.4f}n 0 {loop.STEP_PS}p",
+        ".control", "run", f"wrdata {name}.dat v(vctl)", ".endc",
+    ])
+
+
+def settling(t, v, t_mid_lines, v0, v1, tol_v):
+    """Time from the lines' midpoint to vctl's first crossing of (v0 + v1) / 2, and to its last departure from
+    within tol_v of v1 (inf if it does not settle in the record)."""
+    half = (v0 + v1) / 2
+    after = t > t_mid_lines
+    cross = sr.crossings(t[after], v[after], half, rising=v1 > v0)
+    if len(cross) == 0:
+        return math.inf, math.inf
+    out = np.nonzero(after & (np.abs(v - v1) > tol_v))[0]
+    settle = math.inf if len(out) and out[-1] >= len(t) - 2 else (t[out[-1] + 1] if len(out) else t_mid_lines)
+    return cross[0] - t_mid_lines, settle - t_mid_lines
+
+
+def pool_map(fn, items):
+    with cf.ThreadPoolExecutor(max_workers=JOBS) as pool:
+        return list(pool.map(fn, items))
+
+
+def landing_code(n, band, guess, tried):
+    """The code of `band` that runs at N * 250 MHz: interpolated between the whole codes around it (open-loop
+    runs, cached in tried). Returns (code, {whole code: frequency})."""
+    target = n / TREF
+    low = int(np.clip(math.floor(guess), 0, 30))
+    for _ in range(BRACKET_TRIES):
+        for c in (low, low + 1):
+            if (band, c) not in tried:
+                tried[band, c] = loop.open_loop(f"hop_ol_b{band:02d}_c{c:02d}", c, band, n,
+                                                loop.OPEN_LOOP_NS * 1e-9, [])
+                sr.note(f"open loop: band {band:2d} code {c:2d}: {tried[band, c] / 1e9:.4f} GHz")
+        f_low, f_high = tried[band, low], tried[band, low + 1]
+        if f_high <= f_low:
+            sr.fail(f"the ring's frequency does not rise from code {low} to {low + 1} in band {band}")
+        code = low + (target - f_low) / (f_high - f_low)
+        if low <= code <= low + 1:
+            return code, {low: f_low, low + 1: f_high}
+        low = int(np.clip(math.floor(code), 0, 30))
+    sr.fail(f"no whole-code bracket of N * 250 MHz found in band {band} after {BRACKET_TRIES} tries")
+
+
+def main():
+    n, vdd = sr.ndiv(), sr.vdd()
+    target = n / TREF
+    loop.OPEN_LOOP_AT_ONCE = JOBS
+    sr.note(f"largest step {loop.STEP_PS} ps; {JOBS} ngspice processes at once")
+
+    # 1. Band k, its lock code and gain; the landing codes in bands k+1 and k-1 at the same frequency.
+    band, code, pct = loop.find_operating_point(n, [])
+    gain = pct / 100 * target                               # Hz a code at the lock code
+    hold = logic_round(code)
+    f_hold = target + (hold - code) * gain                  # the two whole codes around code were run: exact
+    if not (band - 1 >= 0 and band + 1 <= 15):
+        sr.fail(f"band {band} has no neighbour on both sides to hop to")
+    step_guess = math.log(loop.BAND_RATIO) / (pct / 100)    # codes a band (equal ratio steps)
+    tried = {}
+    plan = {"up": (band + 1, code - step_guess), "dn": (band - 1, code + step_guess)}
+    found = dict(zip(plan, pool_map(lambda d: landing_code(n, plan[d][0], plan[d][1], tried), plan)))
+    land = {}
+    for d, (land_code, bracket) in found.items():
+        to = logic_round(land_code)
+        if not loop.RAIL_CODES[0] <= to <= loop.RAIL_CODES[1]:
+            sr.fail(f"hop {d}: the landing code {land_code:.2f} lies outside the integrator's rails")
+        f_to = bracket[to] if to in bracket else tried.get((plan[d][0], to))
+        if f_to is None:
+            sr.fail(f"hop {d}: no open-loop run of code {to} in band {plan[d][0]}")
+        lo = min(bracket)
+        land[d] = dict(band=plan[d][0], code=land_code, to=to, frac=land_code - to,
+                       static=static_delta_ps(f_to, n),
+                       code_ps=(bracket[lo + 1] - bracket[lo]) / target * TREF * 1e12)
+    static_hold = static_delta_ps(f_hold, n)
+    sr.note(f"band {band}: lock code {code:.3f} ({pct:.3f} % a code), the DAC holds {hold} (static Delta "
+            f"{static_hold:+.2f} ps)")
+    for d, x in land.items():
+        sr.note(f"hop {d}: band {x['band']}, landing code {x['code']:.3f}, the DAC takes {x['to']} (preload's "
+                f"fraction {x['frac']:+.3f} code), step {abs(code - x['code']):.3f} codes; static Delta of the "
+                f"landing code {x['static']:+.2f} ps; {x['code_ps']:.1f} ps a code there")
+
+    # 2. Pass 1: band k at the holding code, realignment off: the ring's Nth edges and the clock's edges.
+    t_pass1 = PASS1_CYCLES * TREF
+    body = "\n".join([
+        loop.common(0.0, []), loop.controls(hold, band, n, rl_en=False), loop.tran(t_pass1),
+        ".control", "run", "wrdata pass1.dat v(xmdll.rop) v(xmdll.rp) v(xmdll.fb) v(clk)", ".endc",
+    ])
+    sr.run("pass1", body, "pass 1: band k at the holding code, free-running")
+    t, (rop, rp, fb, clk) = sr.wrdata(sr.folder() / "pass1.dat", 4)
+    half = vdd / 2
+    ring_edges, ref_edges, fb_edges, clk_edges = (sr.crossings(t, v, half) for v in (rop, rp, fb, clk))
+    fb_edges = fb_edges[fb_edges > loop.ALIGN_AFTER * TREF]
+    if len(fb_edges) < 1 or len(ref_edges) < 2 or len(clk_edges) < 2:
+        sr.fail("pass 1: the divider, the reference or the logic's clock does not run")
+    t_nth = ring_edges[ring_edges < fb_edges[0]][-1]
+    t_on = t_nth - 0.45 * TREF
+    shift = (ref_edges[-1] - (t_nth + loop.PHASE_ERROR_PS * 1e-12)) % TREF
+    phase = 360.0 * shift / TREF
+    # After the advance the reference's edges (rp at the mux) fall near t_nth + PHASE_ERROR_PS + m TREF (within
+    # some ps: the reference buffer's start moves with the phase), and the logic's clock keeps its offset to rp.
+    # The hop is armed a quarter of a cycle before the clock edge that follows HOLD_CYCLES realigned cycles; the
+    # deck's own clock edge then issues it.
+    clk_off = ((clk_edges[-1] - ref_edges[-1]) + TREF / 2) % TREF - TREF / 2
+    r_hop = t_nth + loop.PHASE_ERROR_PS * 1e-12 + HOLD_CYCLES * TREF   # the realignment the hop edge follows
+    t_arm = r_hop + clk_off - TREF / 4
+    t_stop = r_hop + (AFTER_CYCLES + 1.25) * TREF
+    sr.note(f"pass 1: Nth edge at {t_nth * 1e9:.4f} ns; reference advanced {shift * 1e12:.1f} ps; the logic's "
+            f"clock rises {clk_off * 1e12:+.1f} ps from rp; the hop armed at {t_arm * 1e9:.4f} ns; deck to "
+            f"{t_stop * 1e9:.2f} ns")
+
+    # 3. The DAC alone: its settling midpoint and settling time for each direction's code step.
+    step_v = {}
+    dac = {}
+    v_hold = loop.bias_dac_op(hold, [])["vctl"]
+    t_dac = 0.2e-9
+    for d, x in land.items():
+        v_to = loop.bias_dac_op(x["to"], [])["vctl"]
+        step_v[d] = (v_hold - v_to) / (hold - x["to"])
+        sr.run(f"dac_{d}", dac_deck(f"dac_{d}", hold, x["to"], t_dac, t_dac + DAC_RUN_NS * 1e-9), f"DAC alone, hop {d}")
+        td, (vctl,) = sr.wrdata(sr.folder() / f"dac_{d}.dat", 1)
+        mid, settle = settling(td, vctl, t_dac + LINE_EDGE_PS * 0.5e-12, v_hold, v_to,
+                               SETTLE_TOL_CODES * abs(step_v[d]))
+        if not math.isfinite(mid):
+            sr.fail(f"hop {d}: vctl of the DAC alone never crosses its step's midpoint")
+        left = (vctl[-1] - v_to) / step_v[d]                # codes still to go at the hop cycle's end
+        dac[d] = (mid, left)
+        sr.note(f"DAC alone, code {hold} -> {x['to']}: vctl {v_hold * 1e3:.1f} -> {v_to * 1e3:.1f} mV; midpoint "
+                f"{mid * 1e12:.0f} ps after the lines; within {SETTLE_TOL_CODES} code "
+                + (f"{settle * 1e12:.0f} ps after them" if math.isfinite(settle) else "not within the hop cycle")
+                + f"; {left:+.3f} code still to go {DAC_RUN_NS:.0f} ns after the lines")
+
+    # 4. The hop decks: as built (band line at the hop edge), and the stand-in with the band line at the DAC's
+    # settling midpoint (the band line's delay, pending key hop_band_delay, is not built).
+    decks = {}
+    for d, x in land.items():
+        decks[d] = (d, x, 0.0)
+        decks[f"{d}_delayed"] = (d, x, dac[d][0])
+
+    def run(name):
+        d, x, shift_band = decks[name]
+        body = hop_deck(f"hop_{name}", phase, n, band, hold, x["band"], x["to"], t_on, t_arm, shift_band, t_stop)
+        label = "as built" if shift_band == 0 else (f"STAND-IN: band line delayed {shift_band * 1e12:.0f} ps to "
+                                                    "the DAC's settling midpoint (hop_band_delay not built)")
+        sr.run(f"hop_{name}", body, f"hop {d}, {label}")
+        return name
+    pool_map(run, list(decks))
+
+    results = {}
+    for name, (d, x, shift_band) in decks.items():
+        t, (rop, rp, clk, vctl, bline, fast) = sr.wrdata(sr.folder() / f"hop_{name}.dat", 6)
+        ring_edges, ref_edges, clk_edges = (sr.crossings(t, v, half) for v in (rop, rp, clk))
+        # The lines against the deck's own clock: the hop edge is the first clock edge after the arm; fast's
+        # midpoint is the DAC's lines' (the same flop and bridge).
+        hop_clk = clk_edges[clk_edges > t_arm]
+        fast_up = sr.crossings(t, fast, half)
+        b_mid = sr.crossings(t, bline, half, rising=bool(bline[-1] > bline[0]))
+        if abs(fast[0]) > 1e-3 or abs(bline[0] - bline[-1]) < half or len(hop_clk) == 0 or len(fast_up) != 1 \
+                or len(b_mid) != 1:
+            sr.fail(f"deck {name}: the hop's lines did not start at their levels before the hop or did not move once")
+        t_edge = fast_up[0] - LINE_EDGE_PS * 0.5e-12             # the lines' ramps start here
+        lag_lines = (fast_up[0] - hop_clk[0]) * 1e12
+        if not LINE_DELAY_PS[0] <= lag_lines <= LINE_DELAY_PS[1]:
+            sr.fail(f"deck {name}: the lines moved {lag_lines:.1f} ps after the hop edge, not as the logic issues them")
+        refs = ref_edges[ref_edges > t_on]
+        delta = np.array([loop.nearest(ring_edges, r) - r for r in refs]) * 1e12
+        counts = [int(np.sum((ring_edges > a) & (ring_edges <= b))) for a, b in zip(refs[:-1], refs[1:])]
+        k_hop = int(np.searchsorted(refs, t_edge))              # refs[k_hop]: the first edge after the lines move
+        if k_hop < 2 or k_hop + AFTER_CYCLES >= len(refs):
+            sr.fail(f"deck {name}: {len(refs)} reference edges after realignment; the hop cycle ends at edge {k_hop}")
+        window = slice(k_hop, k_hop + AFTER_CYCLES + 1)
+        err = delta - x["static"]
+        hop_err = float(np.max(np.abs(err[window])))
+        hold_off = float(np.mean(delta[1:k_hop])) - static_hold  # cycle 0 ends the first realignment's cycle
+        # vctl's lag: its area above its settled value (the last cycle's mean) over the hop cycle, as Delta in
+        # the landing band's ps a code (a ring faster than the landing code's runs its Nth edge early).
+        last = (t > refs[-2]) & (t <= refs[-1])
+        v_end = np.trapezoid(vctl[last], t[last]) / (t[last][-1] - t[last][0])
+        cyc = (t > refs[k_hop - 1]) & (t <= refs[k_hop])
+        area = np.trapezoid(vctl[cyc] - v_end, t[cyc]) / abs(step_v[d])   # code-seconds
+        lag_ps = -area * x["code_ps"] / TREF
+        v_pre = np.mean(vctl[(t > refs[k_hop - 2]) & (t <= refs[k_hop - 1])])
+        mid, _ = settling(t, vctl, t_edge + LINE_EDGE_PS * 0.5e-12, v_pre, v_end, SETTLE_TOL_CODES * abs(step_v[d]))
+        residue = (np.mean(vctl[cyc & (t > refs[k_hop] - 0.5e-9)]) - v_end) / abs(step_v[d])
+        results[name] = dict(err=hop_err, hold=hold_off, lag=lag_ps, delta=delta, k=k_hop)
+        sr.note(f"deck {name}: hop edge at {hop_clk[0] * 1e9:.4f} ns, {(hop_clk[0] - refs[k_hop - 1]) * 1e12:+.1f} ps "
+                f"from the realignment; the DAC's lines and fast at mid-swing {lag_lines:.1f} ps after it, the band "
+                f"line {(b_mid[0] - fast_up[0]) * 1e12:.0f} ps after those; ring edges a period {sorted(set(counts))}")
+        sr.note(f"deck {name}: vctl's midpoint {mid * 1e12:.0f} ps after the lines (the ring's ripple on vctl "
+                f"hides a 0.1-code settling here); residue in the hop cycle's last 0.5 ns "
+                f"{residue:+.3f} code; lag area over the hop cycle {area / 1e-9:+.4f} code-ns, as Delta {lag_ps:+.2f} ps")
+        for k, (raw, e) in enumerate(zip(delta, err)):
+            if k == 0:
+                continue
+            tag = "hold" if k < k_hop else ("HOP" if k == k_hop else "after")
+            sr.note(f"deck {name}: cycle {k - k_hop:+d} ({tag}): Delta {raw:+8.2f} ps, less the landing code's "
+                    f"static {x['static']:+.2f}: {e:+8.2f} ps")
+        if sorted(set(counts)) != [n]:
+            sr.note(f"deck {name}: a reference period did not hold N = {n} ring edges: {counts}")
+
+    sr.figure("hop_err_ps", max(results["up"]["err"], results["dn"]["err"]))
+    for d in ("up", "dn"):
+        r = results[d]
+        sr.figure(f"hop_err_{d}_ps", r["err"])
+        sr.figure(f"hop_cycle_{d}_ps", float(r["delta"][r["k"]]))          # raw Delta of the hop cycle
+        sr.figure(f"hop_err_delayed_{d}_ps", results[f"{d}_delayed"]["err"])  # stand-in, not a row
+        sr.figure(f"static_land_{d}_ps", land[d]["static"])
+        sr.figure(f"land_code_{d}", land[d]["code"])
+        sr.figure(f"preload_frac_{d}", land[d]["frac"])
+        sr.figure(f"hold_offset_{d}_ps", r["hold"])
+        sr.figure(f"vctl_lag_{d}_ps", r["lag"])
+        sr.figure(f"dac_mid_{d}_ps", dac[d][0] * 1e12)
+        sr.figure(f"dac_left_{d}_code", dac[d][1])
+    sr.figure("hop_err_delayed_ps", max(results["up_delayed"]["err"], results["dn_delayed"]["err"]))
+    sr.figure("band", band)
+    sr.figure("lock_code", code)
+    sr.figure("hold_code", hold)
+    sr.figure("static_hold_ps", static_hold)
+    sr.figure("pct_per_code", pct)
+
+
+if __name__ == "__main__":
+    main()
