@@ -357,7 +357,11 @@ def main():
             sr.fail(f"deck {name}: the lines moved {lag_lines:.1f} ps after the hop edge, not as the logic issues them")
         refs = ref_edges[ref_edges > t_on]
         delta = np.array([loop.nearest(ring_edges, r) - r for r in refs]) * 1e12
-        counts = [int(np.sum((ring_edges > a) & (ring_edges <= b))) for a, b in zip(refs[:-1], refs[1:])]
+        # ring edges a reference period, each window moved on by half a ring period so that an Nth edge a little
+        # after its reference edge (Delta > 0) counts in its own cycle
+        half_period = TREF / n / 2
+        counts = [int(np.sum((ring_edges > a + half_period) & (ring_edges <= b + half_period)))
+                  for a, b in zip(refs[:-1], refs[1:])]
         k_hop = int(np.searchsorted(refs, t_edge))              # refs[k_hop]: the first edge after the lines move
         if k_hop < 2 or k_hop + AFTER_CYCLES >= len(refs):
             sr.fail(f"deck {name}: {len(refs)} reference edges after realignment; the hop cycle ends at edge {k_hop}")
