@@ -23,11 +23,13 @@ steps and their timing add to it.
 1. Operating point (loop.find_operating_point: short open-loop runs, realignment off): the band k that holds
    N * 250 MHz and its lock code. Then the landing codes at the same frequency in bands k+1 (hop up) and k-1
    (hop down), interpolated between the two whole codes around each (more open-loop runs): the ideal preload
-   of a measured step table. The DAC holds round(lock code) before the hop and takes round(landing code) at
+   of a measured step table. Where a neighbour cannot hold the frequency within the integrator's rails (at
+   slow, band k-1 needs more than the DAC's 31 codes), that direction hops from the other neighbour into
+   band k instead (k+1 to k for the hop down), so both hops run at N * 250 MHz between held codes. The DAC holds round(lock code) before the hop and takes round(landing code) at
    the hop, rounded as the logic's modulator rounds a cleared preload (floor(x + 1/2)); the preload's fraction
    (landing code less its rounding) is printed. The open-loop frequency of each code that the DAC shows gives
    that code's static Delta: N / f - 4 ns.
-2. Pass 1 (as the loop bench's): the deck at band k and the holding code from its operating point, realignment
+2. Pass 1 (as the loop bench's), for each starting band: the deck at that band and its holding code from its operating point, realignment
    off, 2.25 reference cycles: when the ring's Nth edges and the logic's clock edges fall; the reference is then
    advanced so that its edge reaches the mux PHASE_ERROR_PS after the ring's Nth edge.
 3. The DAC alone (bias and DAC, 2 fF for the ring's vctl gates, as the loop and dac benches stand it in) takes
@@ -217,7 +219,8 @@ def pool_map(fn, items):
 
 def landing_code(n, band, guess, tried):
     """The code of `band` that runs at N * 250 MHz: interpolated between the whole codes around it (open-loop
-    runs, cached in tried). Returns (code, {whole code: frequency})."""
+    runs, cached in tried). Returns (code, {whole code: frequency}), or None where the band does not reach the
+    frequency within the DAC's codes."""
     target = n / TREF
     low = int(np.clip(math.floor(guess), 0, 30))
     for _ in range(BRACKET_TRIES):
@@ -232,6 +235,8 @@ def landing_code(n, band, guess, tried):
         code = low + (target - f_low) / (f_high - f_low)
         if low <= code <= low + 1:
             return code, {low: f_low, low + 1: f_high}
+        if (code < low == 0) or (code > low + 1 == 31):
+            return None                                     # beyond the DAC's codes 0..31 in this band
         low = int(np.clip(math.floor(code), 0, 30))
     sr.fail(f"no whole-code bracket of N * 250 MHz found in band {band} after {BRACKET_TRIES} tries")
 
@@ -242,97 +247,109 @@ def main():
     loop.OPEN_LOOP_AT_ONCE = JOBS
     sr.note(f"largest step {loop.STEP_PS} ps; {JOBS} ngspice processes at once")
 
-    # 1. Band k, its lock code and gain; the landing codes in bands k+1 and k-1 at the same frequency.
+    # 1. Band k, its lock code and gain; the codes of bands k-1 and k+1 at the same frequency.
     band, code, pct = loop.find_operating_point(n, [])
     gain = pct / 100 * target                               # Hz a code at the lock code
-    hold = logic_round(code)
-    f_hold = target + (hold - code) * gain                  # the two whole codes around code were run: exact
-    if not (band - 1 >= 0 and band + 1 <= 15):
-        sr.fail(f"band {band} has no neighbour on both sides to hop to")
+    below = int(math.floor(code))                           # find_operating_point ran these two codes
+    bands = {band: (code, {below: target + (below - code) * gain, below + 1: target + (below + 1 - code) * gain})}
     step_guess = math.log(loop.BAND_RATIO) / (pct / 100)    # codes a band (equal ratio steps)
     tried = {}
-    plan = {"up": (band + 1, code - step_guess), "dn": (band - 1, code + step_guess)}
-    found = dict(zip(plan, pool_map(lambda d: landing_code(n, plan[d][0], plan[d][1], tried), plan)))
+    near = [b for b in (band + 1, band - 1) if 0 <= b <= 15]
+    guess = {band + 1: code - step_guess, band - 1: code + step_guess}
+    bands.update(zip(near, pool_map(lambda b: landing_code(n, b, guess[b], tried), near)))
+
+    def usable(b):
+        return bands.get(b) is not None and loop.RAIL_CODES[0] <= logic_round(bands[b][0]) <= loop.RAIL_CODES[1]
+    # Each direction hops from band k where its neighbour holds the frequency within the integrator's rails;
+    # where it does not (the band plan's top or bottom at this corner), from the other neighbour into band k.
+    hops = {}
+    for d, step in (("up", 1), ("dn", -1)):
+        pair = next(((a, a + step) for a in (band, band - step) if usable(a) and usable(a + step)), None)
+        if pair is None:
+            sr.fail(f"hop {d}: no pair of adjacent bands around band {band} holds {target / 1e9:.3f} GHz within "
+                    "the integrator's rails")
+        hops[d] = pair
     land = {}
-    for d, (land_code, bracket) in found.items():
-        to = logic_round(land_code)
-        if not loop.RAIL_CODES[0] <= to <= loop.RAIL_CODES[1]:
-            sr.fail(f"hop {d}: the landing code {land_code:.2f} lies outside the integrator's rails")
-        f_to = bracket[to] if to in bracket else tried.get((plan[d][0], to))
-        if f_to is None:
-            sr.fail(f"hop {d}: no open-loop run of code {to} in band {plan[d][0]}")
-        lo = min(bracket)
-        land[d] = dict(band=plan[d][0], code=land_code, to=to, frac=land_code - to,
-                       static=static_delta_ps(f_to, n),
-                       code_ps=(bracket[lo + 1] - bracket[lo]) / target * TREF * 1e12)
-    static_hold = static_delta_ps(f_hold, n)
-    sr.note(f"band {band}: lock code {code:.3f} ({pct:.3f} % a code), the DAC holds {hold} (static Delta "
-            f"{static_hold:+.2f} ps)")
+    for d, (b_from, b_to) in hops.items():
+        (c_from, br_from), (c_to, br_to) = bands[b_from], bands[b_to]
+        hold, to = logic_round(c_from), logic_round(c_to)
+        lo = min(br_to)
+        land[d] = dict(band_from=b_from, lock=c_from, hold=hold, static_hold=static_delta_ps(br_from[hold], n),
+                       band=b_to, code=c_to, to=to, frac=c_to - to, static=static_delta_ps(br_to[to], n),
+                       code_ps=(br_to[lo + 1] - br_to[lo]) / target * TREF * 1e12)
+    sr.note(f"band {band}: lock code {code:.3f} ({pct:.3f} % a code)")
     for d, x in land.items():
-        sr.note(f"hop {d}: band {x['band']}, landing code {x['code']:.3f}, the DAC takes {x['to']} (preload's "
-                f"fraction {x['frac']:+.3f} code), step {abs(code - x['code']):.3f} codes; static Delta of the "
-                f"landing code {x['static']:+.2f} ps; {x['code_ps']:.1f} ps a code there")
+        sr.note(f"hop {d}: band {x['band_from']} at code {x['lock']:.3f} (the DAC holds {x['hold']}, static Delta "
+                f"{x['static_hold']:+.2f} ps) to band {x['band']} at code {x['code']:.3f} (the DAC takes {x['to']}, "
+                f"preload's fraction {x['frac']:+.3f} code, static Delta {x['static']:+.2f} ps), step "
+                f"{abs(x['lock'] - x['code']):.3f} codes; {x['code_ps']:.1f} ps a code in band {x['band']}")
 
-    # 2. Pass 1: band k at the holding code, realignment off: the ring's Nth edges and the clock's edges.
-    t_pass1 = PASS1_CYCLES * TREF
-    body = "\n".join([
-        loop.common(0.0, []), loop.controls(hold, band, n, rl_en=False), loop.tran(t_pass1),
-        ".control", "run", "wrdata pass1.dat v(xmdll.rop) v(xmdll.rp) v(xmdll.fb) v(clk)", ".endc",
-    ])
-    sr.run("pass1", body, "pass 1: band k at the holding code, free-running")
-    t, (rop, rp, fb, clk) = sr.wrdata(sr.folder() / "pass1.dat", 4)
+    # 2. Pass 1 for each starting band and holding code, realignment off: the ring's Nth edges and the clock's.
     half = vdd / 2
-    ring_edges, ref_edges, fb_edges, clk_edges = (sr.crossings(t, v, half) for v in (rop, rp, fb, clk))
-    fb_edges = fb_edges[fb_edges > loop.ALIGN_AFTER * TREF]
-    if len(fb_edges) < 1 or len(ref_edges) < 2 or len(clk_edges) < 2:
-        sr.fail("pass 1: the divider, the reference or the logic's clock does not run")
-    t_nth = ring_edges[ring_edges < fb_edges[0]][-1]
-    t_on = t_nth - 0.45 * TREF
-    shift = (ref_edges[-1] - (t_nth + loop.PHASE_ERROR_PS * 1e-12)) % TREF
-    phase = 360.0 * shift / TREF
-    # After the advance the reference's edges (rp at the mux) fall near t_nth + PHASE_ERROR_PS + m TREF (within
-    # some ps: the reference buffer's start moves with the phase), and the logic's clock keeps its offset to rp.
-    # The hop is armed a quarter of a cycle before the clock edge that follows HOLD_CYCLES realigned cycles; the
-    # deck's own clock edge then issues it.
-    clk_off = ((clk_edges[-1] - ref_edges[-1]) + TREF / 2) % TREF - TREF / 2
-    r_hop = t_nth + loop.PHASE_ERROR_PS * 1e-12 + HOLD_CYCLES * TREF   # the realignment the hop edge follows
-    t_arm = r_hop + clk_off - TREF / 4
-    t_stop = r_hop + (AFTER_CYCLES + 1.25) * TREF
-    sr.note(f"pass 1: Nth edge at {t_nth * 1e9:.4f} ns; reference advanced {shift * 1e12:.1f} ps; the logic's "
-            f"clock rises {clk_off * 1e12:+.1f} ps from rp; the hop armed at {t_arm * 1e9:.4f} ns; deck to "
-            f"{t_stop * 1e9:.2f} ns")
+    t_pass1 = PASS1_CYCLES * TREF
+    starts = sorted({(x["band_from"], x["hold"]) for x in land.values()})
 
-    # 3. The DAC alone: its settling midpoint and settling time for each direction's code step.
+    def pass1(start):
+        b, c = start
+        name = f"pass1_b{b:02d}_c{c:02d}"
+        body = "\n".join([
+            loop.common(0.0, []), loop.controls(c, b, n, rl_en=False), loop.tran(t_pass1),
+            ".control", "run", f"wrdata {name}.dat v(xmdll.rop) v(xmdll.rp) v(xmdll.fb) v(clk)", ".endc",
+        ])
+        sr.run(name, body, f"pass 1: band {b} at code {c}, free-running")
+        t, (rop, rp, fb, clk) = sr.wrdata(sr.folder() / f"{name}.dat", 4)
+        ring_edges, ref_edges, fb_edges, clk_edges = (sr.crossings(t, v, half) for v in (rop, rp, fb, clk))
+        fb_edges = fb_edges[fb_edges > loop.ALIGN_AFTER * TREF]
+        if len(fb_edges) < 1 or len(ref_edges) < 2 or len(clk_edges) < 2:
+            sr.fail(f"{name}: the divider, the reference or the logic's clock does not run")
+        t_nth = ring_edges[ring_edges < fb_edges[0]][-1]
+        shift = (ref_edges[-1] - (t_nth + loop.PHASE_ERROR_PS * 1e-12)) % TREF
+        # After the advance the reference's edges (rp at the mux) fall near t_nth + PHASE_ERROR_PS + m TREF
+        # (within some ps: the reference buffer's start moves with the phase), and the logic's clock keeps its
+        # offset to rp. The hop is armed a quarter of a cycle before the clock edge that follows HOLD_CYCLES
+        # realigned cycles; the deck's own clock edge then issues it.
+        clk_off = ((clk_edges[-1] - ref_edges[-1]) + TREF / 2) % TREF - TREF / 2
+        r_hop = t_nth + loop.PHASE_ERROR_PS * 1e-12 + HOLD_CYCLES * TREF
+        timing = dict(phase=360.0 * shift / TREF, t_on=t_nth - 0.45 * TREF, t_arm=r_hop + clk_off - TREF / 4,
+                      t_stop=r_hop + (AFTER_CYCLES + 1.25) * TREF)
+        sr.note(f"{name}: Nth edge at {t_nth * 1e9:.4f} ns; reference advanced {shift * 1e12:.1f} ps; the logic's "
+                f"clock rises {clk_off * 1e12:+.1f} ps from rp; the hop armed at {timing['t_arm'] * 1e9:.4f} ns; "
+                f"deck to {timing['t_stop'] * 1e9:.2f} ns")
+        return timing
+    timings = dict(zip(starts, pool_map(pass1, starts)))
+
+    # 3. The DAC alone: its settling midpoint for each direction's code step, and what is left a cycle later.
     step_v = {}
     dac = {}
-    v_hold = loop.bias_dac_op(hold, [])["vctl"]
     t_dac = 0.2e-9
     for d, x in land.items():
+        v_hold = loop.bias_dac_op(x["hold"], [])["vctl"]
         v_to = loop.bias_dac_op(x["to"], [])["vctl"]
-        step_v[d] = (v_hold - v_to) / (hold - x["to"])
-        sr.run(f"dac_{d}", dac_deck(f"dac_{d}", hold, x["to"], t_dac, t_dac + DAC_RUN_NS * 1e-9), f"DAC alone, hop {d}")
+        step_v[d] = (v_hold - v_to) / (x["hold"] - x["to"])
+        sr.run(f"dac_{d}", dac_deck(f"dac_{d}", x["hold"], x["to"], t_dac, t_dac + DAC_RUN_NS * 1e-9),
+               f"DAC alone, hop {d}")
         td, (vctl,) = sr.wrdata(sr.folder() / f"dac_{d}.dat", 1)
         mid, settle = settling(td, vctl, t_dac + LINE_EDGE_PS * 0.5e-12, v_hold, v_to,
                                SETTLE_TOL_CODES * abs(step_v[d]))
         if not math.isfinite(mid):
             sr.fail(f"hop {d}: vctl of the DAC alone never crosses its step's midpoint")
-        left = (vctl[-1] - v_to) / step_v[d]                # codes still to go at the hop cycle's end
+        left = (vctl[-1] - v_to) / step_v[d]                # codes from its final value at the hop cycle's end
         dac[d] = (mid, left)
-        sr.note(f"DAC alone, code {hold} -> {x['to']}: vctl {v_hold * 1e3:.1f} -> {v_to * 1e3:.1f} mV; midpoint "
-                f"{mid * 1e12:.0f} ps after the lines; within {SETTLE_TOL_CODES} code "
+        sr.note(f"DAC alone, code {x['hold']} -> {x['to']}: vctl {v_hold * 1e3:.1f} -> {v_to * 1e3:.1f} mV; "
+                f"midpoint {mid * 1e12:.0f} ps after the lines; within {SETTLE_TOL_CODES} code "
                 + (f"{settle * 1e12:.0f} ps after them" if math.isfinite(settle) else "not within the hop cycle")
-                + f"; {left:+.3f} code still to go {DAC_RUN_NS:.0f} ns after the lines")
+                + f"; {left:+.3f} code from its final value {DAC_RUN_NS:.0f} ns after the lines")
 
-    # 4. The hop decks: as built (band line at the hop edge), and the stand-in with the band line at the DAC's
-    # settling midpoint (the band line's delay, pending key hop_band_delay, is not built).
-    decks = {}
-    for d, x in land.items():
-        decks[d] = (d, x, 0.0)
-        decks[f"{d}_delayed"] = (d, x, dac[d][0])
+    # 4. The hop decks: as built (band line at the hop edge) first, then the stand-in with the band line at the
+    # DAC's settling midpoint (the band line's delay, pending key hop_band_delay, is not built).
+    decks = {d: (d, x, 0.0) for d, x in land.items()}
+    decks.update({f"{d}_delayed": (d, x, dac[d][0]) for d, x in land.items()})
 
     def run(name):
         d, x, shift_band = decks[name]
-        body = hop_deck(f"hop_{name}", phase, n, band, hold, x["band"], x["to"], t_on, t_arm, shift_band, t_stop)
+        tm = timings[x["band_from"], x["hold"]]
+        body = hop_deck(f"hop_{name}", tm["phase"], n, x["band_from"], x["hold"], x["band"], x["to"], tm["t_on"],
+                        tm["t_arm"], shift_band, tm["t_stop"])
         label = "as built" if shift_band == 0 else (f"STAND-IN: band line delayed {shift_band * 1e12:.0f} ps to "
                                                     "the DAC's settling midpoint (hop_band_delay not built)")
         sr.run(f"hop_{name}", body, f"hop {d}, {label}")
@@ -341,6 +358,7 @@ def main():
 
     results = {}
     for name, (d, x, shift_band) in decks.items():
+        t_on, t_arm = (timings[x["band_from"], x["hold"]][k] for k in ("t_on", "t_arm"))
         t, (rop, rp, clk, vctl, bline, fast) = sr.wrdata(sr.folder() / f"hop_{name}.dat", 6)
         ring_edges, ref_edges, clk_edges = (sr.crossings(t, v, half) for v in (rop, rp, clk))
         # The lines against the deck's own clock: the hop edge is the first clock edge after the arm; fast's
@@ -368,7 +386,7 @@ def main():
         window = slice(k_hop, k_hop + AFTER_CYCLES + 1)
         err = delta - x["static"]
         hop_err = float(np.max(np.abs(err[window])))
-        hold_off = float(np.mean(delta[1:k_hop])) - static_hold  # cycle 0 ends the first realignment's cycle
+        hold_off = float(np.mean(delta[1:k_hop])) - x["static_hold"]  # cycle 0 ends the first realignment's cycle
         # vctl's lag: its area above its settled value (the last cycle's mean) over the hop cycle, as Delta in
         # the landing band's ps a code (a ring faster than the landing code's runs its Nth edge early).
         last = (t > refs[-2]) & (t <= refs[-1])
@@ -408,11 +426,12 @@ def main():
         sr.figure(f"vctl_lag_{d}_ps", r["lag"])
         sr.figure(f"dac_mid_{d}_ps", dac[d][0] * 1e12)
         sr.figure(f"dac_left_{d}_code", dac[d][1])
+        sr.figure(f"from_band_{d}", land[d]["band_from"])
+        sr.figure(f"hold_code_{d}", land[d]["hold"])
+        sr.figure(f"static_hold_{d}_ps", land[d]["static_hold"])
     sr.figure("hop_err_delayed_ps", max(results["up_delayed"]["err"], results["dn_delayed"]["err"]))
     sr.figure("band", band)
     sr.figure("lock_code", code)
-    sr.figure("hold_code", hold)
-    sr.figure("static_hold_ps", static_hold)
     sr.figure("pct_per_code", pct)
 
 
