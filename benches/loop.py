@@ -70,7 +70,8 @@ from model import step as step_model  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 TREF = 4e-9                  # 250 MHz reference
 SETTLE_CYCLES = 16           # the poles' move after release (at most half a code) is within 0.05 code by then
-HOLD_CYCLES = 40             # held-lock window of the realigned-cycle figure (review DR-10)
+HOLD_CYCLES = 48             # held-lock window of the realigned-cycle figure (review DR-10: at least 40); it ends
+                             # at cycle 64, where the logic's fourth lock window ends and its lock bit is read
 ACQ_CYCLES = 0               # acquisition gear after release: none, the preset is the found lock code (step 2)
 # The gains' register settings and the logic's scaling law stand in one place, model/logic.py (SETTINGS:
 # tracking 3 and 24, gear 16 and 32 at the reference gain; scale_gain: rtl/gain_norm.sv's law), shared by the
@@ -78,8 +79,10 @@ ACQ_CYCLES = 0               # acquisition gear after release: none, the preset 
 # The logic's lock window (a setting that the register block will hold): both decisions at least LOCK_MIN
 # times in 2^LW_LOCK back-to-back cycles from the release. The bench sets 16 cycles and 4 (the product's
 # default is 64 and 16, the same share), so that the lock bit can rise within the settle and held windows
-# that a 45-minute run allows (windows end at cycles 16, 32 and 48; the run ends at 57; review DR-12,
-# DR-17); the bench's own checks over the 40 held cycles stand beside it.
+# that a run allows (windows end at cycles 16, 32, 48 and 64, the held window's end, where the bit is read: with
+# 40 held cycles the bit was read at cycle 56 and the last 8 were judged by no window, and at ss the -3 sigma
+# deck's windows to cycle 48 were all one-sided enough to leave the bit low: doc/failures, loop-lock-window-
+# read; review DR-12, DR-17); the bench's own checks over the held cycles stand beside it.
 LW_LOCK, LOCK_MIN = 4, 4
 PHASE_ERROR_PS = 12.0        # the reference edge reaches the mux this long after the ring's Nth edge
 MID_CODE = 15.5
