@@ -88,6 +88,7 @@ PHASE_ERROR_PS = 12.0        # the reference edge reaches the mux this long afte
 MID_CODE = 15.5
 BAND_RATIO = 1.067           # the band plan's step (Sasra architecture, Band plan)
 RAIL_CODES = (1.0, 30.0)     # the integrator's rails (rtl/sasra_loop_cosim.sv: 512 and 15360 LSB)
+PASS1_QUIET_CYCLES = 2.25    # pass 1's quiet start is read over this many cycles from time 0
 PASS1_CYCLES = 3             # pass 1: the ring's Nth edges, the quiet start, and the loads' calibration (fb edges
                              # before and after the switch at 1.25 cycles)
 ALIGN_AFTER = 1.0            # align to the first fb pulse after this many reference cycles
@@ -588,7 +589,9 @@ def main():
     t, (rop, rp, fb, sensed, *slow) = sr.wrdata(sr.folder() / "pass1.dat", 4 + len(probes))
     half = vdd / 2
     ring_edges, ref_edges, fb_edges = (sr.crossings(t, v, half) for v in (rop, rp, fb))
-    drift1 = quiet(t, dict(zip(names, slow)), t_pass1, ring_edges, scales)
+    # pass 1's held reset is read over its first PASS1_QUIET_CYCLES, the span that the row was first measured on
+    # (pass 1 was that long until its loads' calibration needed a third cycle)
+    drift1 = quiet(t, dict(zip(names, slow)), PASS1_QUIET_CYCLES * TREF, ring_edges, scales)
     if len(ref_edges) < 2:
         sr.fail(f"pass 1 shows {len(ref_edges)} reference edges in {PASS1_CYCLES} cycles: the reference buffer does not run")
     pre, post = edge_shift(t, sensed, rp, t_cal)
