@@ -41,9 +41,12 @@ Figures:
                            delvtrand pattern scaled to give +-3 sigma (pick_seed), measured: the linearity check
   bbpd_mc_trials           transients run in all
 
-For the loop bench: device_deltas(seed, scale) gives {device: delvtrand} of a seed, scaled; alter_lines()
-turns it into .control lines for the detector instance of a deck; run_seeds() and pick_seed() give the seed
-and scale for an offset of +-3 sigma.
+The loop bench runs run_seeds() inside itself (its rows bbpd_offset and bbpd_seeds) and applies 3 sigma as a
+skew at the detector. This script is no longer a bench of the sign-off; run standalone (signoff sim with a
+[[bench]] of it, or by hand) it also prints the linearity check below. device_deltas(seed, scale) gives
+{device: delvtrand} of a seed, scaled; alter_lines() turns it into .control lines for the detector instance of
+a deck; pick_seed() and skew_lines() give the seed and scale for an offset of +-3 sigma (a loop deck with such a
+pattern did not solve its operating point: doc/failures, loop-skew-delvtrand-op).
 """
 import concurrent.futures as cf
 import re
