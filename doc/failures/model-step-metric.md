@@ -28,3 +28,11 @@ most 1.9 %; seed pairs (132 at each corner and start) at most 15.4 % (mean 2.4 t
 poles 1.3 times faster move it 0.8 to 18 %, 0.7 times 13.7 to 78 %; one more cycle of latency in the
 detector's path at most 1.5 %; and the same runs with no step at most 14.5 % (the gain shows in the loop's
 own limit cycle too).
+
+**Then (the row's figure):** the specification's limit states model_match's figure as the largest gap of the
+integrator trajectories, as a share of the transistors' excursion, so the row keeps that figure
+(model/step.py, step_err_pct) and the gain above is printed beside it as a diagnostic (step_gain_err_pct).
+In the loop bench (N = 16, 2 ps, 40 response cycles, 2026-12-21) the gap figure read 215 / 64 / 109 % (tt /
+ss / ff) and its DR-9 contrast (the model against itself with the DAC step 30 % off) 9.1 / 18.2 / 23.5 %,
+while the gain diagnostic read 5.2 / 28.5 / 6.8 %: both rows stay in signoff/pending (model_match,
+step_dac_contrast) until a step deck whose response is not the gear's limit cycle is built.
