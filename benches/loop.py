@@ -126,7 +126,8 @@ STEP_NODES = {"transistor": ("xmdll.xbbpd.gn", "xmdll.xbbpd.ckg"), "behavioural"
 # detector's delvtrand patterns, put into the loop's deck, left its operating point unsolved: doc/failures,
 # loop-skew-delvtrand-op). The skew each hold deck carries is read back against the step deck's first cycles.
 FB_LOAD_NODE = "xmdll.xdiv.fbb"
-STEP_WINDOW = HOLD_CYCLES    # the response compared with the model's: the cycles from STEP_AT
+STEP_WINDOW = 40             # the response compared with the model's: the cycles from STEP_AT (the step deck
+                             # ends there: STEP_AT + STEP_WINDOW + 1 cycles, shorter than the hold decks)
 STEP_ACQ_CYCLES = 255        # the step deck's logic stays in its gear (acquire) through the deck: acq_cyc's top
 # The DAC's nodes with slow time constants (blocks/dac.sp): the first pole's node, the pull-up's gate bias
 # and the offset's gate; vctl (the second pole) is measured by its cycle mean.
@@ -629,10 +630,12 @@ def main():
     t_stop = t_on + cycles * TREF + 0.25 * TREF
     # The step deck: the same start with the gear's gains (the logic's acquisition settings, scaled), and the
     # step's load joining dp at the sine's peak before the STEP_AT-th reference edge after release.
+    step_cycles_run = STEP_AT + STEP_WINDOW + 1
+    t_stop_step = t_on + step_cycles_run * TREF + 0.25 * TREF
     sine = sine_edges(phase, t_stop)
     k0 = int(np.searchsorted(sine, t_on))                    # the sine's first rising crossing after release
     t_step = sine[k0 + STEP_AT - 1] + TREF / 4
-    step_job = pool.submit(hold_deck, "step", phase, lib, preload, band, n, t_on, step_gains, t_stop, probes,
+    step_job = pool.submit(hold_deck, "step", phase, lib, preload, band, n, t_on, step_gains, t_stop_step, probes,
                            includes, (), step_load(c_step, t_step, load_node), sense_node)
 
     # The hold decks: the detector skewed by +3 and -3 sigma of its mismatch runs, side by side; the sign that
@@ -654,7 +657,7 @@ def main():
     # The step deck's response: per cycle after release, and the step as the detector's reference edge moved
     # against rp (rp's own edges against the sine beside it: the reference itself does not move).
     step_run = step_job.result()
-    step_cycles = per_cycle(step_run, t_on, SETTLE_CYCLES + HOLD_CYCLES + 1)
+    step_cycles = per_cycle(step_run, t_on, step_cycles_run)
     pre, post = edge_shift(step_run["t"], step_run["sense"], step_run["rp"], t_step)
     step_meas = (post - pre) * 1e12
     first = int(np.searchsorted(step_cycles["ref_edges"], t_step))
@@ -665,7 +668,7 @@ def main():
     nominal = {"ck": edge_shift(step_run["t"], step_run["sense"], step_run["rp"], t_step, t_from=t_on)[0],
                "fb": edge_shift(step_run["t"], step_run["fb"], step_run["rop"], t_step, span=0.75 * period, t_from=t_on,
                                 what="fb")[0]}
-    cycles_run = SETTLE_CYCLES + HOLD_CYCLES + 1
+    cycles_run = step_cycles_run
     transistor_step = {"delta_ps": step_cycles["delta"][:cycles_run], "integ_codes": step_cycles["integ"][:cycles_run],
                        "early": step_cycles["early"][:cycles_run]}
     if min(len(v) for v in transistor_step.values()) < cycles_run:

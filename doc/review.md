@@ -14,15 +14,15 @@ those that the run printed.
 | DR-3 | the reference buffer can't feed the mux as planned | `refbuf` at every corner | fixed: `rp rn` and `dp` come from one replica of the built ring's last stage with op's loop loads, `clk` has its own buffer; rp's rise/fall 6.65/12.87 ps against the ring's op 6.60/12.76 ps (tt), ratios 0.97 to 1.05 over the corners, the mux leg's delay after rp against after op within 0.02 to 0.11 ps, duty 49.4 to 49.8 % (`refbuf`, 2026-12-20); added jitter not measured (signoff/pending, refbuf_jitter) |
 | DR-4 | one RC pole leaves the modulator's error in every cycle | `dac` at each corner (pole figures) | fixed in the DAC: poles 6.9/12.6 MHz (tt), 5.3/8.1 (ss), 10.4/19.8 (ff); the long-run peak (model.rl_err_ps) waits for the model |
 | DR-5 | `early` is sampled on the edge where it changes | `logic` (`tb/run.sh`): the capture-latency case | fixed in the RTL and the d_cosim wrapper (capture on the falling reference edge; 0 failures in 119 cases); the flow's constraints wait for the flow |
-| DR-6 | a band hop copies the modulator's sample into the control | `hop` (transistor hop bench) | not yet run: drift tracking and the hop bench are not built; the DAC's fast one-shot exists (fast settle 1.0 ns at typical) |
+| DR-6 | a band hop copies the modulator's sample into the control | `hop` (transistor hop bench) | not fixed at ss: the hop bench (`hop`, N = 16, 1 ps, 2026-12-21; the logic's lines given by the bench as sasra_ctrl issues them, the landing code from open-loop runs) gives 9.94 / 23.0 / 8.19 ps (tt / ss / ff) against 16; after every hop the DAC's one-shot leaves vctl 0.13 to 0.44 code past the landing code (3 to 12 ps); signoff/pending, hop |
 | DR-7 | step calibration by relocking in neighbour bands | rows lock_time, ramp_* (model); `logic` (step table cases) | fixed in the logic: bands k-1 and k+1 are counted open-loop before realignment and the step is refined after each hop (RTL cases: steps within 0.13 code of the synthetic ring); the model on the whole logic locks from a cold start in 2,170 cycles (8.68 us at tt and ss, 7.79 us at ff, N = 12; limit 10 us) and holds lock through the 1 ms ramp with two hops and 15.3 to 21.5 ps at every corner and N but ff, N = 12, where the ramp's start band reaches no threshold (CI's run of 2026-12-21; signoff/pending, ramp_hops); each hop lands 15 to 20 ps early (signoff/pending, hop_step_error) |
 | DR-8 | the select window closes on the reference edge | `div` (DR-8 case, a late and an early reference edge) | fixed at typical: with the reference edge late and early against the Nth ring edge the mux makes no runt and the divider counts no extra or missed edge (dr8_runts = 0, dr8_extra_counts = 0, dr8_missed = 0, N = 16); the window opens 88 ps before the Nth edge and closes 75 ps after it, 45 ps before the next falling edge (`div`, typical, on the committed lean divider); at ss and ff (N = 16, `div` on 2026-12-20): 0 runts, 0 extra, 0 missed at both; the reference may come 82/97 ps early/late at ss and 90/62 ps at ff (56 ps needed), with 35/22 ps and 30/59 ps to the ring leg's falling edges; not yet run at N = 12 and 18 |
-| DR-9 | the phase-step comparison can't fail | row model_match | not yet run: the model and the phase step are not built |
-| DR-10 | a 20-cycle window hides the worst realigned cycle | `loop` (40 held cycles); `model` (rl_err_ps) | the loop bench holds 40 cycles after 16 to settle (the architecture allows up to 20); the model prints the long-run peak over 2,800 cycles (1.13 to 3.01 ps at every corner, N = 12 and 18, `model` in CI's run of 2026-12-21), not yet a sign-off row |
+| DR-9 | the phase-step comparison can't fail | row model_match | built, not met: the loop bench's step deck (the gear through acq_cyc 255, a 5 ps step by a load joined to the detector's gn, measured 5.00 / 5.04 / 4.91 ps) and the model fitted in the same bench taking the same start and step (model/step.py); the row's figure, the integrators' largest gap as a share of the transistors' excursion, is 215 / 64 / 109 % and its DAC-30 %-off contrast (own row step_dac_contrast) 9.1 / 18.2 / 23.5 % (`loop`, 2026-12-21): the gear's limit cycle (about +-5 ps, near 28 cycles) is as large as the step; the response-gain diagnostic reads 7 / 30 / 10 % against 30 % for the DAC case (signoff/pending, model_match) |
+| DR-10 | a 20-cycle window hides the worst realigned cycle | `loop` (48 held cycles); `model` (rl_err_ps, row model_rl_peak) | fixed: the loop bench holds 48 cycles after 16 to settle; the model's long-run peak is the own row model_rl_peak (@RLPEAK@, `model` in CI's run of 2026-12-21) |
 | DR-11 | the loop bench's own start kicks the DAC | `loop` at every corner (own row quiet_start) | fixed: every loop deck starts from its operating point (only the ring's two outputs by `.ic`; the logic's lines held at their reset values by B-sources through the operating point and the first 400 ps), the integrator preset at the found lock code; over the held reset the DAC's slow nodes and vctl's cycle mean drift 0.0027 / 0.0035 / 0.028 code (tt / ss / ff, limit 0.05); locked = 1 at every corner (`loop`, 1 ps, 2026-12-21). Two more faults of such a start were found and mended on the way: d_cosim's first events (doc/failures, loop-dcosim-first-event) and the reference's coupling capacitor charged at the sine's value at time 0, which walked the reference's edges (loop-reference-start-offset; the reference's periods now depart at most 0.3 to 1.1 ps from 4 ns) |
-| DR-12 | the transistor loop does not fit CI | `loop` at every corner; the minutes that CI prints (`benches/run_minutes.py`) | fixed in the bench runs: 35.2 / 35.8 / 37.0 minutes a run at 1 ps (tt / ss / ff) with 486 MOS (bbpd 60, refbuf 46: both within budget; rmux 46 of 30 and the divider 121 of 120 are not); the 2 ps step's comparison at typical: 1.22 against 0.99 ps, within 0.3 ps (a first comparison on the older blocks missed: doc/failures, loop-step-comparison), but the sign-off keeps 1 ps; one ngspice process a loop run; the ring bench runs in about a third of its time (doc/failures, ring-bench-run-time); CI's own minutes: see its log |
-| DR-13 | the ring's gain per code is twice the plan's | `logic` (gain normalisation cases); `loop` | the logic's gain_norm scales alpha and beta by the measured gain per code (RTL cases: the beta kick 0.516 to 0.536 ps over 0.49 to 0.97 % a code); the loop bench hands the logic the gains scaled from its own measured gain (settings 3 and 24 at the reference gain give alpha 2, beta 12 to 16; the plan's 2 and 14 gave alpha 1, too slow: doc/failures, loop-gain-normalised-alpha-one); lock tolerances in ps from the measured gain (0.84 / 0.75 / 0.91 % a code); the model, on the whole logic with the same settings, gives a bandwidth of 1.38 to 2.51 MHz over the corners and N = 12, 18 (row bandwidth, CI's run of 2026-12-21); the row realigned_cycle waits for the detector's offset in the loop's deck |
+| DR-12 | the transistor loop does not fit CI | `loop` at every corner; the minutes that CI prints (`benches/run_minutes.py`) | not met in CI: the loop's three decks a corner run side by side at 2 ps (allowed by the recorded comparison at typical: 1.22 against 0.99 ps) after the detector's 200 seeds (two processes, 10 to 16 minutes); a loop run took about 40 minutes beside other runs but @LOOPMIN@, and the whole of `.ci/run` @CIMIN@ (CI's run of 2026-12-21; signoff/pending, ci_run_time); bbpd 60 and refbuf 46 MOS within budget, rmux 46 of 30 and the divider 121 of 120 not |
+| DR-13 | the ring's gain per code is twice the plan's | `logic` (gain normalisation cases); `loop` | the logic's gain_norm scales alpha and beta by the measured gain per code (RTL cases: the beta kick 0.516 to 0.536 ps over 0.49 to 0.97 % a code); the loop bench hands the logic the gains scaled from its own measured gain (settings 3 and 24 at the reference gain give alpha 2, beta 13 to 16); lock tolerances in ps from the measured gain (0.85 / 0.74 / 0.93 % a code); the model, on the whole logic with the same settings, gives a bandwidth of @BW@ MHz over the corners and N = 12, 18 (row bandwidth, CI's run of 2026-12-21); realigned_cycle met at every corner with the 3-sigma skew (2.16 / 2.75 / 1.90 ps) |
 | DR-14 | the jitter budget leaves out the control lines | `model` (rj_ps by source; phase-noise plot) | the model's budget carries vctl and vfix as frequency-modulating sources from .noise; at typical, N = 12, they dominate (0.96 and 0.93 ps of 1.41 ps; rj 1.16 to 1.47 ps at every corner, N = 12 and 18, `model`, 2026-12-21); the control lines are not yet redesigned |
-| DR-15 | a band hop cannot meet 30 ps as planned | `hop` (transistor hop bench) | not yet run: drift tracking is in the logic (hop edge: preload, no beta kick, modulator cleared, fast), the band line's delay to the DAC's settling midpoint is not built (signoff/pending, hop_band_delay), and the DAC's one-shot settles in 1.0 ns at typical against 0.4 ns (dac_fast_settle) |
+| DR-15 | a band hop cannot meet 30 ps as planned | `hop` (transistor hop bench) | not fixed: the hop bench with the band line at the hop edge (as built) misses at ss, 23.0 ps; with the bench's stand-in moving the band line to the DAC's settling midpoint (`benches/hop.py --stand-in`, not a row) 11.1 / 12.4 / 10.4 ps; the band line's delay is not built (signoff/pending, hop_band_delay), and the one-shot's midpoint comes 221 / 417 / 129 ps after the lines (dac_fast_settle) |
 | DR-16 | the reference buffer and the detector bench copy a ring that no longer exists | `refbuf` and `bbpd` at every corner, N = 12 and 18 | fixed: refbuf's replica is the built ring's last stage with op's loop loads (DR-3 above); the detector bench's ring leg is the ring block itself; skew within 0.43 ps at every corner and N |
-| DR-17 | part of the bench's lock test cannot fail | `loop` | fixed: locked needs the logic's own lock bit (lock_detect; a 16-cycle window set for the bench, signoff/pending loop_lock_window), 16 output cycles in every held period, every held cycle within half a code in ps from the gain measured in the same run, both decisions, and the integrator's halves within a quarter of that (which a loop still walking at alpha 2 fails in 32 one-sided cycles); each part is printed with its verdict |
+| DR-17 | part of the bench's lock test cannot fail | `loop` | fixed in the bench: locked needs the logic's own lock bit (lock_detect; a 16-cycle window set for the bench, read where its fourth window ends, signoff/pending loop_lock_window), 16 output cycles in every held period, every held cycle within half a code in ps from the gain measured in the same run, both decisions, and the integrator's halves within a quarter of that; each part is printed with its verdict; the lock bit is what misses at ss in the -3 sigma deck (signoff/pending, loop_lock) |
