@@ -23,10 +23,11 @@ model with its jitter budget, and (to come) a register map, C bring-up code and 
 
 ## Results
 
-Status: the transistor loop locks at all three corners from its operating point (issue "The whole loop in
-first-cut transistors, locked at typical", and part A of "Logic, model and corners"). Every figure names the run
-that made it; runs are `signoff sim signoff/sasra.toml BENCH --corner NAME` on the blocks, logic and benches as
-committed, on 2026-12-20 and 2026-12-21, unless the row says otherwise. Only the last line `SIGNOFF PASS` of
+Status: the transistor loop runs at all three corners with the detector skewed by its 3-sigma offset, and its
+phase step is compared with the model's (issue "Logic, model and corners", parts A to D); the loop's lock bit at
+ss, the step comparison and the hop at ss are not met yet. Every figure names the run that made it; runs are
+`signoff sim signoff/sasra.toml BENCH --corner NAME` on the blocks, logic and benches as committed, on
+2026-12-20 and 2026-12-21, or CI's run (`.ci/run` on a clean clone, 2026-12-21), as the row says. Only the last line `SIGNOFF PASS` of
 `signoff run` is a sign-off; the project is not signed off while that line reads `SIGNOFF OPEN`, and
 `signoff/pending` lists every row not met and every part not built, each with its reason.
 
@@ -35,26 +36,30 @@ committed, on 2026-12-20 and 2026-12-21, unless the row says otherwise. Only the
 | range_low (ring.f_lo_ghz) | at most 3.0 GHz | met: 1.67 to 2.60 GHz | `ring`, all three corners at 0 and 100 °C |
 | range_high (ring.f_hi_ghz) | at least 4.5 GHz | met: 4.96 to 7.76 GHz | `ring`, as above |
 | band_overlap (ring.overlap_pct) | at least 5 % | met: 9.29 to 12.55 % | `ring`, as above |
-| loop_lock (loop.locked), and the project's loop_lock_typical | 1 | met: 1 at tt, ss and ff: the logic's lock bit, every held period 16 output cycles, every held cycle's error within half a code (0.87 / 1.14 / 2.22 ps at most), both decisions, the integrator steady | `loop`, N = 16, each corner, 1 ps step (2026-12-21) |
+| loop_lock (loop.locked), and the project's loop_lock_typical | 1 | met at tt and ff (both hold decks: the logic's lock bit, every held period 16 output cycles, every held cycle's error within half a code, at most 2.13 / 2.51 ps, both decisions, the integrator steady); missed at ss: in the -3 sigma deck the logic's lock bit (16-cycle window) stays low while the bench's own checks pass (signoff/pending) | `loop`, N = 16, each corner, 2 ps step, 48 held cycles (CI's run) |
 | power (loop.power_mw), typical, 4 GHz | at most 12 mW | met: 0.99 mW (0.69 at ss, 1.44 at ff) | `loop`, as above |
-| realigned_cycle (loop.rl_err_ps) | at most 8 ps | pending: the detector's 3-sigma offset is not yet put into the loop's deck; without it 0.99 / 1.44 / 1.64 ps (tt / ss / ff), and the offset is 1.07 / 1.52 / 0.88 ps at 3 sigma | `loop` as above; `bbpd_mc` |
-| jitter (model.rj_ps), an estimate | at most 3.0 ps (stretch 2.5) | met: 1.16 to 1.48 ps (worst ff, N = 12); vctl and vfix dominate (about 0.96 and 0.93 ps at tt, N = 12) | `model`, every corner, N = 12 and 18 (CI's run of 2026-12-21) |
+| realigned_cycle (loop.rl_err_ps), the detector skewed by its 3-sigma offset | at most 8 ps | met: 2.16 / 2.75 / 1.90 ps (tt / ss / ff), the larger of the +3 and -3 sigma decks (the offset 1.07 / 1.52 / 0.88 ps, read back at the detector within 0.08 ps) | `loop`, as above |
+| model_match (loop.step_err_pct): a 5 ps step at the detector's reference input, model against transistors | at most 20 % | missed: 215 / 64 / 109 % (the integrators' largest gap as a share of the transistors' excursion); the gear's limit cycle is as large as the step (signoff/pending; doc/failures, model-step-metric) | `loop`, as above, 40 response cycles (2026-12-21) |
+| jitter (model.rj_ps), an estimate | at most 3.0 ps (stretch 2.5) | met: 1.16 to 1.48 ps (worst ff, N = 12); vctl and vfix dominate (about 0.96 and 0.93 ps at tt, N = 12) | `model`, every corner, N = 12 and 18 (CI's run) |
 | bandwidth (model.bw_mhz) | 0.5 to 5 MHz | met: 1.38 to 2.51 MHz | `model`, as above |
-| lock_time (model.lock_us), cold start with the band search | at most 10 us | met: 8.68 us (2,170 reference cycles) at every corner and N but ff, N = 12: 7.79 us | `model`, every corner, N = 12 and 18 (CI's run of 2026-12-21) |
-| ramp_error, ramp_lock (model.ramp_err_ps, ramp_lost): 0 to 100 °C in 1 ms | at most 30 ps; 0 | met: 15.3 to 21.5 ps with two hops (3.7 ps at ff, N = 12, with none); 0 lost | `model`, as above |
-| ramp_hops (model.ramp_hops) | at least 1 | 2 at tt and ss (N = 12, 18) and at ff, N = 18; 0 at ff, N = 12: pending (the ramp's start band there; signoff/pending) | `model`, as above |
-| model_match, bringup_*, logic_setup/hold/drc | | pending: the phase-step deck, the register block, the bring-up and the flow are not built | `signoff/pending` |
+| lock_time (model.lock_us), cold start with the band search | at most 10 us | met: 8.68 us (2,170 reference cycles) at every corner and N but ff, N = 12: 8.89 us (2,222; its cold start settles in band 0, which now counts four times for its step) | `model`, every corner, N = 12 and 18 (CI's run) |
+| ramp_error, ramp_lock (model.ramp_err_ps, ramp_lost): 0 to 100 °C in 1 ms | at most 30 ps; 0 | met: 15.3 to 24.6 ps (24.6 at ff, N = 12); 0 lost | `model`, as above |
+| ramp_hops (model.ramp_hops) | at least 1 | met: 2 at every corner and N but ff, N = 12: 1 (the ramp starts in band 0 there, doc/failures model-ramp-band0-start-within-gear) | `model`, as above |
+| bringup_*, logic_setup/hold/drc | | pending: the register block, the bring-up and the flow are not built | `signoff/pending` |
 | logic_bench (logic.failures) | 0 | met: 0 failures (119 cases of the loop wrapper, 175 of the whole logic sasra_ctrl, lint of both wrappers, both d_cosim smoke decks) | `logic` (`tb/run.sh`) |
 
 The project's own rows (limits from the architecture and the reviews):
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
-| quiet_start (loop.quiet_start): drift of the DAC's slow nodes and vctl's cycle mean over the held reset | at most 0.05 code | met: 0.0027 / 0.0035 / 0.028 code (tt / ss / ff) | `loop`, as above |
+| quiet_start (loop.quiet_start): drift of the DAC's slow nodes and vctl's cycle mean over the held reset | at most 0.05 code | met: 0.013 / 0.0034 / 0.043 code (tt / ss / ff; 0.0027 / 0.0035 / 0.028 at a 1 ps step) | `loop`, as above (CI's run) |
+| step_dac_contrast (loop.step_err_dac_pct), review DR-9: model_match's figure between the model and the model with its DAC step 30 % off | at least 20 % | met at ff only: 9.1 / 18.2 / 23.5 % (tt / ss / ff; signoff/pending); the response-gain diagnostic beside it gives 29.6 to 31.0 % | `loop`, 40 response cycles (2026-12-21), as model_match |
+| hop (hop.hop_err_ps): a band hop up and down on the transistor MDLL, the hop cycle and five after, less the landing code's static error (review DR-6, DR-15) | at most 16 ps | met at tt 9.94 and ff 8.19 ps; missed at ss: 23.0 ps (the band line steps before the DAC has settled; signoff/pending) | `hop`, N = 16, each corner, 1 ps (2026-12-21) |
+| model_rl_peak (model.rl_err_ps), review DR-10: the model's long-run realigned-cycle peak | at most 8 ps | met: 1.13 to 3.01 ps (worst ff, N = 18) | `model`, every corner, N = 12 and 18 (CI's run) |
 | div_fmax, div_window_early, div_window_late, dr8_runts, dr8_extra_counts, dr8_missed | at least 8.2 GHz; 56 ps; 56 ps; 0; 0; 0 | met: at least 16 / 12.6 / at least 16 GHz (tt / ss / ff; 16 GHz is the search's top); early 88 / 82 / 90 ps; late at least 168 / 182 / 161 ps; 0, 0, 0 at every corner | `div`, N = 16, each corner |
 | restart_ok, restart_runts, restart_bad_counts, restart_missed (second review, case 2) | 1; 0; 0; 0 | met at every corner, N = 12 and 18: the ring's first edge after the restart 16.7 to 24.3 ps after the reference's (0.3 to 1.0 ps beyond the mux leg's delay); it waited 1.1 to 1.7 ns at the mux | `restart`, each corner, N = 12 and 18 |
 | bbpd_skew, bbpd_hysteresis, bbpd_window (review DR-2, DR-16) | within 1.5 ps; at most 0.1 ps; at most 0.3 ps | met: skew -0.11 / -0.07 (tt, N = 12 / 18), -0.08 / -0.03 (ss), -0.43 / -0.40 ps (ff); hysteresis and window at most 0.043 ps (the bench's resolution is 0.04 ps) | `bbpd`, each corner, N = 12 and 18 |
-| bbpd_offset, bbpd_seeds | at most 2.0 ps; at least 200 | met: 1.07 / 1.52 / 0.88 ps (tt / ss / ff); 200 seeds each (sigma 0.36 / 0.51 / 0.29 ps) | `bbpd_mc`, each corner |
+| bbpd_offset, bbpd_seeds | at most 2.0 ps; at least 200 | met: 1.07 / 1.52 / 0.88 ps (tt / ss / ff); 200 seeds each (sigma 0.36 / 0.51 / 0.29 ps) | the mismatch runs inside `loop`, each corner (CI's run) |
 | outbuf_rise, outbuf_fall, outbuf_duty, outbuf_power | at most 25 ps; 25 ps; 2 %; 0.4 mW | met: rise 10.8 / 19.0 / 6.5 ps, fall 10.4 / 16.9 / 6.5 ps (tt / ss / ff); duty error at most 0.49 %; 0.08 mW | `outbuf`, each corner (2026-12-20) |
 
 Block figures (not sign-off rows):
@@ -64,16 +69,17 @@ Block figures (not sign-off rows):
 | ring | fine span over codes 2..29; band step; power at 4 GHz (typical) | 15.7 to 26.3 %; 6.2 to 6.7 %; 0.57 mW | `ring`, all corners |
 | dac | step; worst DNL (static); poles at tt / ss / ff | 9.74 mV; 0.034 code; 6.9 and 12.6 / 5.3 and 8.1 / 10.4 and 19.8 MHz | `dac` at each corner (2026-12-20) |
 | refbuf | rp's rise/fall against the ring's op (review DR-3); the mux leg's delay after rp against after op; duty of dp and clk | 6.65/12.87 ps against 6.60/12.76 ps (tt; ratios 0.97 to 1.05 over the corners); 0.02 to 0.11 ps; 49.4 to 49.8 % | `refbuf` at each corner |
-| loop | the 2 ps step against 1 ps (review DR-12) | rl_err_noskew 1.22 ps at 2 ps against 0.99 ps at 1 ps (typical): within 0.3 ps, so 2 ps is allowed; the sign-off keeps 1 ps | `loop` at typical, both steps |
-| loop | minutes a run (review DR-12: at most 45) | 35.2 / 35.8 / 37.0 (tt / ss / ff) at 1 ps, 21.2 at 2 ps (typical), with seven other simulations on the machine's 8 cores; in CI's run 39.7 / 39.6 / 43.0, the whole of `.ci/run` about 57 minutes (2026-12-21) | `loop`, as above; `.ci/run` |
-| loop, behavioural blocks | locked; realigned-cycle error | 1; 1.6 ps | `loop_fast` at typical (`make fast`) |
-| model | long-run realigned-cycle peak over 2,800 cycles (review DR-10; not yet a row); speed | 1.13 to 3.01 ps (worst ff, N = 18); about 0.01 s of one core a reference cycle (0.0046 s in the ramp's run), against about 35 s for the transistor loop | `model`, every corner, N = 12 and 18 |
+| loop | the 2 ps step against 1 ps (review DR-12) | realigned-cycle error 1.22 ps at 2 ps against 0.99 ps at 1 ps (typical, no skew): within 0.3 ps, so the loop's decks run at 2 ps | `loop` at typical, both steps (2026-12-21) |
+| loop | minutes a run (review DR-12: at most 45) | in CI's run 70.3 / 70.3 / 71.2 minutes (tt / ss / ff) beside the model's runs (54 to 57 minutes each), against 45 | `loop`; `.ci/run` (CI's run) |
+| loop | the step deck's step; the model's gain per code against the transistors' (diagnostic) | 5.00 / 5.04 / 4.91 ps at ckg against rp; 7.0 / 29.6 / 10.2 % apart | `loop` (2026-12-21, CI's run) |
+| loop, behavioural blocks | locked; realigned-cycle error | 1; 2.0 ps | `loop_fast` at typical (`make fast`) |
+| model | speed | about 0.01 s of one core a reference cycle (0.0057 s in the ramp's run), against about 35 s for the transistor loop | `model`, every corner, N = 12 and 18 |
 | all | MOS devices in the loop | 486 (ring 108, divider 121, dac 87, bbpd 60, refbuf 46, rmux 46, bias 10, outbuf 8) | `grep -c '^N' blocks/*.sp` |
 
 The tuning curves at typical are in `doc/plots/ring_tuning_tt.png`, drawn by `benches/plot_ring.py` from the
 `ring` run at typical. `doc/plots/lock_transient_tt_0p70v_25c_n16.png` is the loop bench's own plot of its run at
-typical (N = 16, 1 ps, 2026-12-21): the ring's Nth edge against the reference, the integrator and vctl after
-the release. `doc/plots/phase_noise_tt_0p70v_25c_n16.png` is the model bench's phase noise by source at
+typical (N = 16, 2 ps, CI's run of 2026-12-21): the hold deck with the larger realigned-cycle error (+3 sigma): the
+ring's Nth edge against the reference, the integrator and vctl after the release. `doc/plots/phase_noise_tt_0p70v_25c_n16.png` is the model bench's phase noise by source at
 typical, N = 16.
 
 ## Set-up and use
@@ -84,12 +90,12 @@ this repository), ngspice 45 with OSDI and d_cosim, Verilator 5, Icarus Verilog,
 Python packages of `requirements.txt` first):
 
 ```
-make lock      # the transistor loop at typical, N = 16 (about 35 minutes): its figures, doc/plots/lock_transient_*.png
+make lock      # the transistor loop at typical, N = 16 (about 40 minutes on a quiet machine): its figures, doc/plots/lock_transient_*.png
 make test      # the project's tests: RTL benches, bench library, argument checks, the fast loop (what .ci/run calls)
 ```
 
-`make lock` ends with signoff's status: non-zero while a row of the loop bench is not measured yet (the
-realigned cycle with the detector's offset, the phase step), as `signoff/pending` says.
+`make lock` ends with signoff's status: non-zero while a row of the loop bench is not met (the phase step's
+comparison, model_match), as `signoff/pending` says.
 
 `make lock N=12 CORNER=ss_0p665v_100c` runs another divide ratio or corner; a bad argument (N outside 12..18,
 an unknown corner) stops at once with a message. `make fast` runs the same loop on behavioural blocks with the
@@ -104,7 +110,7 @@ signoff/sasra.toml`). One bench at one corner while designing: `signoff sim sign
 | `blocks/` | one hand-written SPICE subcircuit a file: `refbuf`, `bbpd`, `ring`, `rmux`, `divider`, `dac`, `bias`, `outbuf`; `mdll.sp` wires them (included by decks, never a cell); `params.sp` the wire loads |
 | `rtl/` | the loop logic in SystemVerilog: `sasra_ctrl` (sequencer, frequency counter, band search, gain normalisation, filter, modulator, decoders, lock detect, drift) and its d_cosim wrappers |
 | `tb/` | the RTL benches and d_cosim smoke decks (`tb/run.sh`, prints `failures = N`) |
-| `benches/` | the sign-off benches (`loop`, `ring`, `model`, `dac`, `div`, `restart`, `bbpd`, `bbpd_mc`, `refbuf`, `outbuf`, `logic`), the behavioural stand-ins of the fast bench, and `run_minutes.py` (each run's minutes, printed by CI) |
+| `benches/` | the sign-off benches (`loop`, `ring`, `model`, `hop`, `dac`, `div`, `restart`, `bbpd`, `refbuf`, `outbuf`, `logic`; `bbpd_mc`, the detector's mismatch runs, runs inside `loop`), the behavioural stand-ins of the fast bench, and `run_minutes.py` (each run's minutes, printed by CI) |
 | `model/` | the phase-domain model (the ring's time error in Verilog-A, built with OpenVAF), its fits from fresh block runs, and the jitter budget |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | block interfaces, the review tables, plots, and one note a design failure in `doc/failures/` |
