@@ -38,7 +38,7 @@ ss, the step comparison and the hop at ss are not met yet. Every figure names th
 | band_overlap (ring.overlap_pct) | at least 5 % | met: 9.29 to 12.55 % | `ring`, as above |
 | loop_lock (loop.locked), and the project's loop_lock_typical | 1 | met at tt and ff (both hold decks: the logic's lock bit, every held period 16 output cycles, every held cycle's error within half a code, at most 2.13 / 2.51 ps, both decisions, the integrator steady); missed at ss: in the -3 sigma deck the logic's lock bit (16-cycle window) stays low while the bench's own checks pass (signoff/pending) | `loop`, N = 16, each corner, 2 ps step, 48 held cycles (CI's run) |
 | power (loop.power_mw), typical, 4 GHz | at most 12 mW | met: 0.99 mW (0.69 at ss, 1.44 at ff) | `loop`, as above |
-| realigned_cycle (loop.rl_err_ps), the detector skewed by its 3-sigma offset | at most 8 ps | met: 2.16 / 2.75 / 1.90 ps (tt / ss / ff), the larger of the +3 and -3 sigma decks (the offset 1.07 / 1.52 / 0.88 ps, read back at the detector within 0.08 ps) | `loop`, as above |
+| realigned_cycle (loop.rl_err_ps), the detector skewed by its 3-sigma offset | at most 8 ps | met: 2.16 / 2.75 / 1.90 ps (tt / ss / ff), the larger of the +3 and -3 sigma decks (the offset 1.07 / 1.52 / 0.88 ps, read back at the detector within 0.10 ps) | `loop`, as above |
 | model_match (loop.step_err_pct): a 5 ps step at the detector's reference input, model against transistors | at most 20 % | missed: 215 / 64 / 109 % (the integrators' largest gap as a share of the transistors' excursion); the gear's limit cycle is as large as the step (signoff/pending; doc/failures, model-step-metric) | `loop`, as above, 40 response cycles (2026-12-21) |
 | jitter (model.rj_ps), an estimate | at most 3.0 ps (stretch 2.5) | met: 1.16 to 1.48 ps (worst ff, N = 12); vctl and vfix dominate (about 0.96 and 0.93 ps at tt, N = 12) | `model`, every corner, N = 12 and 18 (CI's run) |
 | bandwidth (model.bw_mhz) | 0.5 to 5 MHz | met: 1.38 to 2.51 MHz | `model`, as above |
@@ -53,7 +53,7 @@ The project's own rows (limits from the architecture and the reviews):
 | Row | Limit | Result | Run |
 |---|---|---|---|
 | quiet_start (loop.quiet_start): drift of the DAC's slow nodes and vctl's cycle mean over the held reset | at most 0.05 code | met: 0.013 / 0.0034 / 0.043 code (tt / ss / ff; 0.0027 / 0.0035 / 0.028 at a 1 ps step) | `loop`, as above (CI's run) |
-| step_dac_contrast (loop.step_err_dac_pct), review DR-9: model_match's figure between the model and the model with its DAC step 30 % off | at least 20 % | met at ff only: 9.1 / 18.2 / 23.5 % (tt / ss / ff; signoff/pending); the response-gain diagnostic beside it gives 29.6 to 31.0 % | `loop`, 40 response cycles (2026-12-21), as model_match |
+| step_dac_contrast (loop.step_err_dac_pct), review DR-9: model_match's figure between the model and the model with its DAC step 30 % off | at least 20 % | met at ff only: 9.1 / 18.2 / 23.5 % (tt / ss / ff; signoff/pending); the response-gain diagnostic beside it gives 29.6 to 31.0 % for the DAC case (CI's run, 48 response cycles) | `loop`, 40 response cycles (2026-12-21), as model_match |
 | hop (hop.hop_err_ps): a band hop up and down on the transistor MDLL, the hop cycle and five after, less the landing code's static error (review DR-6, DR-15) | at most 16 ps | met at tt 9.94 and ff 8.19 ps; missed at ss: 23.0 ps (the band line steps before the DAC has settled; signoff/pending) | `hop`, N = 16, each corner, 1 ps (2026-12-21) |
 | model_rl_peak (model.rl_err_ps), review DR-10: the model's long-run realigned-cycle peak | at most 8 ps | met: 1.13 to 3.01 ps (worst ff, N = 18) | `model`, every corner, N = 12 and 18 (CI's run) |
 | div_fmax, div_window_early, div_window_late, dr8_runts, dr8_extra_counts, dr8_missed | at least 8.2 GHz; 56 ps; 56 ps; 0; 0; 0 | met: at least 16 / 12.6 / at least 16 GHz (tt / ss / ff; 16 GHz is the search's top); early 88 / 82 / 90 ps; late at least 168 / 182 / 161 ps; 0, 0, 0 at every corner | `div`, N = 16, each corner |
@@ -71,7 +71,7 @@ Block figures (not sign-off rows):
 | refbuf | rp's rise/fall against the ring's op (review DR-3); the mux leg's delay after rp against after op; duty of dp and clk | 6.65/12.87 ps against 6.60/12.76 ps (tt; ratios 0.97 to 1.05 over the corners); 0.02 to 0.11 ps; 49.4 to 49.8 % | `refbuf` at each corner |
 | loop | the 2 ps step against 1 ps (review DR-12) | realigned-cycle error 1.22 ps at 2 ps against 0.99 ps at 1 ps (typical, no skew): within 0.3 ps, so the loop's decks run at 2 ps | `loop` at typical, both steps (2026-12-21) |
 | loop | minutes a run (review DR-12: at most 45) | in CI's run 70.3 / 70.3 / 71.2 minutes (tt / ss / ff) beside the model's runs (54 to 57 minutes each), against 45 | `loop`; `.ci/run` (CI's run) |
-| loop | the step deck's step; the model's gain per code against the transistors' (diagnostic) | 5.00 / 5.04 / 4.91 ps at ckg against rp; 7.0 / 29.6 / 10.2 % apart | `loop` (2026-12-21, CI's run) |
+| loop | the step deck's step; the model's gain per code against the transistors' (diagnostic) | 5.00 / 5.04 / 4.91 ps at ckg against rp; 5.2 / 28.5 / 6.8 % apart with 40 response cycles (7.0 / 29.6 / 10.2 % with 48, CI's run) | `loop` (2026-12-21) |
 | loop, behavioural blocks | locked; realigned-cycle error | 1; 2.0 ps | `loop_fast` at typical (`make fast`) |
 | model | speed | about 0.01 s of one core a reference cycle (0.0057 s in the ramp's run), against about 35 s for the transistor loop | `model`, every corner, N = 12 and 18 |
 | all | MOS devices in the loop | 486 (ring 108, divider 121, dac 87, bbpd 60, refbuf 46, rmux 46, bias 10, outbuf 8) | `grep -c '^N' blocks/*.sp` |
