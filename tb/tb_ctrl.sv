@@ -774,8 +774,20 @@ module tb_ctrl;
   // held through both hops, no search, and each step within 0.3 code of the model's (DR-7). Before band 0
   // measured the down step of the hop 1 -> 0, band 1 had none after the hop up: the cooling walked the
   // integrator to the lower rail and lock was lost.
+  // the ring's frequency ramps by rate a cycle until the drift hops (at most max_k cycles), then 600 cycles on;
+  // hop_cyc is the hop's cycle (-1 if none), lost the cycles with the lock bit low
+  task automatic drift_to_hop(input real rate, input int max_k, output int hop_cyc, output int lost);
+    hop_cyc = -1; lost = 0;
+    for (int k = 0; k < max_k && (hop_cyc < 0 || k < hop_cyc + 600); k++) begin
+      @(posedge clk); #0.4;
+      if (hop_cyc < 0) drift_rel = drift_rel + rate;
+      if (c_hop && hop_cyc < 0) hop_cyc = k;
+      if (!c_lock) lost++;
+    end
+  endtask
+
   task automatic bottom_band();
-    int k, hop_cyc, lost, lcnt0;
+    int hop_cyc, lost, lcnt0;
     real c0, s_up, s_dn;
     KK = 0.0097; RR = 1.067; K2 = -0.00003;
     F0 = 3.0 / (1.0 + KK * 2.24 + K2 * 2.24 * 2.24);  // band 0 holds 3.0 GHz at 18.24 codes
@@ -808,13 +820,7 @@ module tb_ctrl;
           $sformatf("%.3f codes, model %.3f", c_up / 512.0, s_up));
     // heat: up to band 1
     lcnt0 = c_lcnt; st_seen.delete(); st_cyc.delete();
-    hop_cyc = -1; lost = 0;
-    for (k = 0; k < 80000 && (hop_cyc < 0 || k < hop_cyc + 600); k++) begin
-      @(posedge clk); #0.4;
-      if (hop_cyc < 0) drift_rel = drift_rel - 2.0e-6;
-      if (c_hop && hop_cyc < 0) hop_cyc = k;
-      if (!c_lock) lost++;
-    end
+    drift_to_hop(-2.0e-6, 80000, hop_cyc, lost);
     check(hop_cyc > 0 && c_band == 1 && lost == 0 && c_lcnt == lcnt0 && st_list() == "6",
           "bottom band: hop up 0 -> 1 with lock held",
           $sformatf("hop at cycle %0d, band %0d, %0d cycles unlocked, %0d losses, states %s", hop_cyc, c_band,
@@ -826,13 +832,7 @@ module tb_ctrl;
     check(u_ctrl.dn_ok && $abs(c_dn / 512.0 - s_dn) <= 0.3,
           "bottom band: in band 1 after the hop, a down step 1 -> 0 within 0.3 code of the model",
           $sformatf("dn_ok %0d, %.3f codes, model %.3f", u_ctrl.dn_ok, c_dn / 512.0, s_dn));
-    hop_cyc = -1; lost = 0;
-    for (k = 0; k < 120000 && (hop_cyc < 0 || k < hop_cyc + 600); k++) begin
-      @(posedge clk); #0.4;
-      if (hop_cyc < 0) drift_rel = drift_rel + 2.0e-6;
-      if (c_hop && hop_cyc < 0) hop_cyc = k;
-      if (!c_lock) lost++;
-    end
+    drift_to_hop(2.0e-6, 120000, hop_cyc, lost);
     check(hop_cyc > 0 && c_band == 0 && lost == 0 && c_lcnt == lcnt0 && st_list() == "6",
           "bottom band: hop down 1 -> 0 with lock held",
           $sformatf("hop at cycle %0d, band %0d, %0d cycles unlocked, %0d losses, states %s", hop_cyc, c_band,
