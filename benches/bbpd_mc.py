@@ -45,8 +45,8 @@ The loop bench runs run_seeds() inside itself (its rows bbpd_offset and bbpd_see
 skew at the detector. This script is no longer a bench of the sign-off; run standalone (signoff sim with a
 [[bench]] of it, or by hand) it also prints the linearity check below. device_deltas(seed, scale) gives
 {device: delvtrand} of a seed, scaled; alter_lines() turns it into .control lines for the detector instance of
-a deck; pick_seed() and skew_lines() give the seed and scale for an offset of +-3 sigma (a loop deck with such a
-pattern did not solve its operating point: doc/failures, loop-skew-delvtrand-op).
+a deck; pick_seed() gives the seed and scale for an offset of +-3 sigma (the linearity check below; a loop deck
+with such a pattern did not solve its operating point: doc/failures, loop-skew-delvtrand-op).
 """
 import concurrent.futures as cf
 import re
@@ -322,14 +322,6 @@ def pick_seed(offsets, target):
         sr.fail(f"no seed has an offset of the sign of {target * 1e12:+.3f} ps")
     seed = min(same, key=lambda s: abs(same[s] - target))
     return seed, target / same[seed]
-
-
-def skew_lines(offsets, sigma, sign, inst="xmdll.xbbpd", devs=None):
-    """For the loop bench: the .control lines (before its run) that give its detector instance inst an offset of
-    sign x 3 sigma, from the seeds' offsets of run_seeds(); returns (lines, seed, scale). The flip moves by
-    about the offset: positive = d must come later to be taken as late, i.e. the detector calls early more."""
-    seed, scale = pick_seed(offsets, sign * 3 * sigma)
-    return alter_lines(inst, device_deltas(seed, scale, devs)), seed, scale
 
 
 def run_seeds(seeds=None):

@@ -30,19 +30,22 @@ output after (d_cosim evaluates nothing at the operating point: its outputs read
    pass 1, the mismatch runs of benches/bbpd_mc.py (the detector and its replicas alone, 200 fixed seeds of
    delvtrand, 10 mV at 2 fins scaled by sqrt(2/nfin), two ngspice processes) give sigma of the offset.
 4. Three decks side by side, each the same start, then realignment on and the logic released:
-   - hold_pos and hold_neg, the tracking gains, the loop's detector given the delvtrand pattern of the seed
-     whose offset is nearest +3 sigma (and -3 sigma), scaled to it (bbpd_mc.skew_lines). SETTLE_CYCLES to
-     settle, then HOLD_CYCLES held cycles in which lock, the realigned-cycle error and the power are measured.
-     The sign that adds to the error is the one whose figure is the larger: both are run and printed.
-   - step: the gear's gains (the logic's acquisition settings, scaled), no mismatch, and the phase step
-     (Sasra specification, Phase step; review DR-9): a load joins dp at the sine's peak before the STEP_AT-th
-     reference edge, delaying the detector's reference input by about STEP_TARGET_PS (measured in the deck:
-     dp's rising edges against the sine's crossings, before and after); the per-cycle response is printed.
+   - hold_pos and hold_neg, the tracking gains, the detector skewed by +3 (and -3) sigma: a capacitor on the
+     detector's gn (its reference input later) or on the divider's fbb (fb later), sized from pass 1's
+     calibration and read back in the deck (skew_pos_ps, skew_neg_ps). SETTLE_CYCLES to settle, then
+     HOLD_CYCLES held cycles in which lock, the realigned-cycle error and the power are measured. The sign that
+     adds to the error is the one whose figure is the larger: both are run and printed.
+   - step: the gear's gains (the logic's acquisition settings, scaled, held by acq_cyc), no skew, and the phase
+     step (Sasra specification, Phase step; review DR-9): a load joins the detector's gn at the sine's peak
+     before the STEP_AT-th reference edge, delaying the detector's reference input by about STEP_TARGET_PS
+     (measured in the deck: ckg's rising edges against rp's, before and after), then STEP_WINDOW cycles. The
+     model (model/step.py), fitted at this corner from its own block runs, takes the same start and step.
 
 Figures: locked (1 = both hold decks locked), rl_err_ps (the larger of rl_err_pos_ps and rl_err_neg_ps),
 power_mw (the hold decks' mean), quiet_start (codes), the detector's offset (bbpd_offset_sigma_ps,
-bbpd_offset_3sigma_ps, seeds_run), step_meas_ps, and the operating point. The model's side of the phase step
-(step_err_pct) is not built in this bench yet.
+bbpd_offset_3sigma_ps, seeds_run), step_meas_ps, step_err_pct (row model_match: the integrators' largest gap
+as a share of the transistors' excursion), step_err_dac_pct (review DR-9: the same against the model with its
+DAC step 30 % off), the response-gain diagnostic step_gain_*, and the operating point.
 
 `--behavioural` runs the same loop with the stand-ins of benches/behavioural/blocks.sp (the fast bench).
 `--step-ps` sets the largest time step (the sign-off runs use STEP_PS; a 1 ps run is the comparison that
@@ -428,13 +431,13 @@ def edge_shift(t, sense, ref, t_switch, span=TREF / 2, t_from=0.0, t_to=np.inf, 
     return float(np.mean(pre)), float(np.mean(post))
 
 
-def hold_deck(name, phase, lib, preload, band, n, t_on, gains, t_stop, probes, includes, before_run=(), extra="",
+def hold_deck(name, phase, lib, preload, band, n, t_on, gains, t_stop, probes, includes, extra="",
               sense="xmdll.dp"):
-    """One loop deck from the common start: the logic released at t_on with gains; before_run are .control lines
-    (the detector's mismatch), extra deck lines (the step's load). Returns the run's records."""
+    """One loop deck from the common start: the logic released at t_on with gains; extra: deck lines (the step's
+    or the skew's load); sense: the detector's reference node that is recorded. Returns the run's records."""
     body = "\n".join([
         common(phase, includes), logic_block(lib, preload, band, n, t_on, gains), extra, tran(t_stop),
-        ".control", *before_run, "run",
+        ".control", "run",
         f"wrdata {name}.dat v(xmdll.rop) v(xmdll.rp) v(out) v(clk) i(Vdd) v({sense}) v(xmdll.fb) " + " ".join(probes),
         "eprvcd q_earlyq q_lock q_loss " + " ".join(f"q_i{k}" for k in range(14)) + " "
         + " ".join(f"q_st{k}" for k in range(3)) + f" > {name}.vcd",
@@ -629,14 +632,14 @@ def main():
     cycles = SETTLE_CYCLES + HOLD_CYCLES + 1
     t_stop = t_on + cycles * TREF + 0.25 * TREF
     # The step deck: the same start with the gear's gains (the logic's acquisition settings, scaled), and the
-    # step's load joining dp at the sine's peak before the STEP_AT-th reference edge after release.
+    # step's load joining the detector's gn at the sine's peak before the STEP_AT-th reference edge after release.
     step_cycles_run = STEP_AT + STEP_WINDOW + 1
     t_stop_step = t_on + step_cycles_run * TREF + 0.25 * TREF
     sine = sine_edges(phase, t_stop)
     k0 = int(np.searchsorted(sine, t_on))                    # the sine's first rising crossing after release
     t_step = sine[k0 + STEP_AT - 1] + TREF / 4
     step_job = pool.submit(hold_deck, "step", phase, lib, preload, band, n, t_on, step_gains, t_stop_step, probes,
-                           includes, (), step_load(c_step, t_step, load_node), sense_node)
+                           includes, step_load(c_step, t_step, load_node), sense_node)
 
     # The hold decks: the detector skewed by +3 and -3 sigma of its mismatch runs, side by side; the sign that
     # adds to the error is the one whose figure is larger (Sasra specification, Realigned-cycle error).
@@ -649,7 +652,7 @@ def main():
             sr.note(f"hold deck {label}: the detector skewed by {'+' if label == 'pos' else '-'}{skew_ps:.3f} ps "
                     f"(3 sigma) by {farads * 1e15:.4f} fF on {node}")
             decks[label] = pool.submit(hold_deck, f"hold_{label}", phase, lib, preload, band, n, t_on, gains,
-                                       t_stop, probes, includes, (), f"Cskew {node} 0 {farads:.5e}", sense_node)
+                                       t_stop, probes, includes, f"Cskew {node} 0 {farads:.5e}", sense_node)
     else:
         sr.note("behavioural blocks: the detector has no devices to mismatch, so one hold deck runs unskewed")
         decks["noskew"] = pool.submit(hold_deck, "hold_noskew", phase, lib, preload, band, n, t_on, gains,
