@@ -50,7 +50,6 @@ is printed beside it.
 import concurrent.futures as cf
 import importlib.util
 import json
-import resource
 import sys
 from pathlib import Path
 
@@ -70,15 +69,11 @@ STEP_PS = 5.0               # the review's step (DR-9)
 ACQ_CYC = 255               # the gear through the whole step deck (see above)
 START_DELTA_PS = -12.0      # the transistor deck's release: the reference 12 ps after the ring's Nth edge
 RING_SIGMA_PS = 0.6         # the ring's per-cycle random error: the architecture's allocation (Budgets)
-DET_SIGMA_PS = float(np.hypot(0.2, 0.3))   # the detector's and the reference leg's allocations, one draw a cycle
+DET_SIGMA_PS = float(np.hypot(bench.SIGMA_DET, bench.SIGMA_REF)) * 1e12   # the detector's and the reference leg's
+                                                                        # allocations (the model bench's), one draw a cycle
 DAC_SCALES = (1.3, 0.7)     # the comparison that must fail (review DR-9): the DAC's code step 30 % off
 C_POLE = 200e-15            # the poles as R C with this C (as the model bench)
 RING_CODES = (-2, 0, 2)     # the ring's fit codes about the preset's rounded code
-
-
-def child_cpu():
-    r = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return r.ru_utime + r.ru_stime
 
 
 # ---------------------------------------------------------------------------------------------- fits
@@ -108,11 +103,11 @@ def fit_step(n, band, preload, vdd=None, temp=None):
     preload: the integrator's start in LSB of 2^-9 code."""
     vdd = sr.vdd() if vdd is None else vdd
     temp = float(sr.env("temp")) if temp is None else temp
-    cpu0 = child_cpu()
+    cpu0 = bench.child_cpu()
     dac = fit.dac_fit(vdd)
     ring = ring_at(vdd, n, temp, band, preload / 2 ** logic.FRAC_BITS, np.array(dac["law_v"]))
     det = fit.detector_fit(vdd)
-    out = dict(dac=dac, ring=ring, detector=det, temp=temp, cpu_s=child_cpu() - cpu0)
+    out = dict(dac=dac, ring=ring, detector=det, temp=temp, cpu_s=bench.child_cpu() - cpu0)
     (sr.folder() / "step_fit.json").write_text(json.dumps(out, indent=1))
     sr.note(f"step fit: K {ring['k_per_code'] * 100:.4f} % a code, DAC step {dac['step_v'] * 1e3:.3f} mV, poles "
             f"{dac['poles_hz'][0] / 1e6:.2f} and {dac['poles_hz'][1] / 1e6:.2f} MHz, one-shot "
