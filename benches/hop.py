@@ -95,15 +95,6 @@ def static_delta_ps(freq, n):
     return (n / freq - TREF) * 1e12
 
 
-def band_levels(band):
-    """Band lines b1..b15 as 0/1 (doc/interfaces.md: b_k at vdd for k <= 15 - band)."""
-    return {f"b{k}": int(k <= 15 - band) for k in range(1, 16)}
-
-
-def dac_levels(code):
-    return {f"t{i}": int(code > i) for i in range(31)}
-
-
 def step_lines(before, after, t_edge, band_shift=0.0, fast=True):
     """Voltage sources for the lines that the logic drives at a hop: each line in `after` that differs from
     `before` ramps in LINE_EDGE_PS from t_edge (band lines from t_edge + band_shift); the others hold. fast rises
@@ -171,8 +162,8 @@ def logic_lines(before, after, t_arm, band_delay):
 def hop_deck(name, phase, n, band, code, band_to, code_to, t_on, t_arm, band_delay, t_stop):
     """The whole MDLL from its operating point: realignment on at t_on, the hop at the first clock edge after
     t_arm."""
-    before = {**dac_levels(code), **band_levels(band)}
-    after = {**dac_levels(code_to), **band_levels(band_to)}
+    before = {**loop.dac_levels(code), **loop.band_levels(band)}
+    after = {**loop.dac_levels(code_to), **loop.band_levels(band_to)}
     moved_band = next(k for k in changed(before, after) if k.startswith("b"))
     edge = LINE_EDGE_PS * 1e-12
     return "\n".join([
@@ -195,7 +186,7 @@ def dac_deck(name, code, code_to, t_edge, t_stop):
         "xbias vdd 0 ibd vfix bias",
         "xdac vdd 0 " + " ".join(f"t{i}" for i in range(31)) + " fast ibd vctl dac",
         f"Cvctl vctl 0 {VCTL_LOAD}",
-        *step_lines(dac_levels(code), dac_levels(code_to), t_edge),
+        *step_lines(loop.dac_levels(code), loop.dac_levels(code_to), t_edge),
         ".options method=trap",
         f".tran {loop.STEP_PS}p {t_stop * 1e9:.4f}n 0 {loop.STEP_PS}p",
         ".control", "run", f"wrdata {name}.dat v(vctl)", ".endc",

@@ -138,12 +138,21 @@ SLOW_NODES = {"transistor": ("xdac.a", "xdac.pg", "xdac.vbo"), "behavioural": ("
 FRAC_BITS = 9                # integrator: 5 integer + 9 fraction bits
 
 
+def dac_levels(code):
+    """The DAC's thermometer lines t0..t30 as 0/1 at a whole code (t_i high for i < code)."""
+    return {f"t{i}": int(code > i) for i in range(31)}
+
+
+def band_levels(band):
+    """The band lines b1..b15 as 0/1 (doc/interfaces.md: b_k at vdd for k <= 15 - band)."""
+    return {f"b{k}": int(k <= 15 - band) for k in range(1, 16)}
+
+
 def controls(code, band, n, rl_en, t_on=None):
     """Sources for the mdll's logic-side inputs while the logic is not in the deck (open-loop runs)."""
     lines = [f"Vrl rl_en 0 {{vdd*{int(rl_en)}}}", "Vfast fast 0 0", "Vrestart restart 0 0"]
     lines += [f"Vn{k} n{k} 0 {{vdd*{(n >> k) & 1}}}" for k in range(5)]
-    lines += [f"Vt{i} t{i} 0 {{vdd*{int(code > i)}}}" for i in range(31)]
-    lines += [f"Vb{k} b{k} 0 {{vdd*{int(k <= 15 - band)}}}" for k in range(1, 16)]
+    lines += [f"V{name} {name} 0 {{vdd*{level}}}" for name, level in {**dac_levels(code), **band_levels(band)}.items()]
     return "\n".join(lines)
 
 
@@ -301,8 +310,7 @@ def quiet(t, traces, t_end, ring_edges, scales):
 def reset_levels(code, band, n):
     """The logic's reset values of the lines it drives into the blocks (sasra_ctrl with preset = 1 while rst
     is high: the DAC at the rounded preload, the preset band, realignment off, N), as multiples of vdd."""
-    levels = {f"t{i}": int(code > i) for i in range(31)}
-    levels.update({f"b{k}": int(k <= 15 - band) for k in range(1, 16)})
+    levels = {**dac_levels(code), **band_levels(band)}
     levels.update({f"n{k}": (n >> k) & 1 for k in range(5)})
     levels.update({"rl_en": 0, "fast": 0, "restart": 0})
     return levels

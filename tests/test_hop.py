@@ -24,8 +24,8 @@ def test_rounding_reads_the_rtl_rule():
 
 
 def test_a_hop_up_moves_one_band_line_and_the_dac_lines_between_the_codes():
-    before = {**hop.dac_levels(16), **hop.band_levels(8)}
-    after = {**hop.dac_levels(8), **hop.band_levels(9)}
+    before = {**hop.loop.dac_levels(16), **hop.loop.band_levels(8)}
+    after = {**hop.loop.dac_levels(8), **hop.loop.band_levels(9)}
     moved = hop.changed(before, after)
     assert [k for k in moved if k.startswith("b")] == ["b7"]           # band 8 -> 9 drops load 7
     assert [k for k in moved if k.startswith("t")] == [f"t{i}" for i in range(8, 16)]
@@ -33,13 +33,13 @@ def test_a_hop_up_moves_one_band_line_and_the_dac_lines_between_the_codes():
 
 
 def test_a_hop_down_connects_the_next_load():
-    moved = hop.changed({**hop.dac_levels(16), **hop.band_levels(8)}, {**hop.dac_levels(24), **hop.band_levels(7)})
+    moved = hop.changed({**hop.loop.dac_levels(16), **hop.loop.band_levels(8)}, {**hop.loop.dac_levels(24), **hop.loop.band_levels(7)})
     assert [k for k in moved if k.startswith("b")] == ["b8"]
 
 
 def test_lines_ramp_at_the_edge_and_only_the_band_line_takes_the_shift():
-    before = {**hop.dac_levels(16), **hop.band_levels(8)}
-    after = {**hop.dac_levels(15), **hop.band_levels(9)}
+    before = {**hop.loop.dac_levels(16), **hop.loop.band_levels(8)}
+    after = {**hop.loop.dac_levels(15), **hop.loop.band_levels(9)}
     lines = hop.step_lines(before, after, 10e-9, band_shift=300e-12)
     text = "\n".join(lines)
     times = lambda name: [float(x) for x in re.findall(r"(\d\.\d+e-\d+)", next(l for l in lines if l.startswith(f"V{name} ")))]  # noqa: E731,E741
@@ -59,8 +59,8 @@ def test_the_hop_lines_follow_the_clock_edge_with_the_logic_delays(tmp_path):
     """A small deck: a clock, the bench's flops and bridges; the lines move once, 70 ps after the hop edge (50 ps
     bridge, 10 ps flop, half the 20 ps edge), fast for one cycle, and the stand-in's band line later by its delay."""
     import subprocess
-    before = {**hop.dac_levels(16), **hop.band_levels(8)}
-    after = {**hop.dac_levels(9), **hop.band_levels(9)}
+    before = {**hop.loop.dac_levels(16), **hop.loop.band_levels(8)}
+    after = {**hop.loop.dac_levels(9), **hop.loop.band_levels(9)}
     found = {}
     for delay in (0.0, 220e-12):
         deck = "\n".join(["* hop lines", ".param vdd=0.7", "Vclk clk 0 pulse(0 0.7 2n 10p 10p 1.99n 4n)",
