@@ -54,7 +54,7 @@ The project's own rows (limits from the architecture and the reviews):
 |---|---|---|---|
 | quiet_start (loop.quiet_start): drift of the DAC's slow nodes and vctl's cycle mean over the held reset | at most 0.05 code | met: 0.013 / 0.0034 / 0.043 code (tt / ss / ff; 0.0027 / 0.0035 / 0.028 at a 1 ps step) | `loop`, as above (CI's run) |
 | step_dac_contrast (loop.step_err_dac_pct), review DR-9: model_match's figure between the model and the model with its DAC step 30 % off | at least 20 % | met at ff only: 9.1 / 18.2 / 23.5 % (tt / ss / ff; signoff/pending); the response-gain diagnostic beside it gives 29.6 to 31.0 % for the DAC case (CI's run, 48 response cycles) | `loop`, 40 response cycles (2026-12-21), as model_match |
-| hop (hop.hop_err_ps): a band hop up and down on the transistor MDLL, the hop cycle and five after, less the landing code's static error (review DR-6, DR-15) | at most 16 ps | met at tt 9.94 and ff 8.19 ps; missed at ss: 23.0 ps (the band line steps before the DAC has settled; signoff/pending) | `hop`, N = 16, each corner, 1 ps (CI's run; the stand-in from the hop bench's own runs with --stand-in, 2026-12-21) |
+| hop (hop.hop_err_ps): a band hop up and down on the transistor MDLL, the hop cycle and five after, less the landing code's static error (review DR-6, DR-15) | at most 16 ps | met at tt 9.94 and ff 8.19 ps; missed at ss: 23.0 ps (the band line steps before the DAC has settled; signoff/pending); with the band line delayed by the bench (a stand-in, not a row) 11.1 / 12.4 / 10.4 ps | `hop`, N = 16, each corner, 1 ps (CI's run; the stand-in from the hop bench's own runs with --stand-in, 2026-12-21) |
 | model_rl_peak (model.rl_err_ps), review DR-10: the model's long-run realigned-cycle peak | at most 8 ps | met: 1.13 to 3.01 ps (worst ff, N = 18) | `model`, every corner, N = 12 and 18 (CI's run) |
 | div_fmax, div_window_early, div_window_late, dr8_runts, dr8_extra_counts, dr8_missed | at least 8.2 GHz; 56 ps; 56 ps; 0; 0; 0 | met: at least 16 / 12.6 / at least 16 GHz (tt / ss / ff; 16 GHz is the search's top); early 88 / 82 / 90 ps; late at least 168 / 182 / 161 ps; 0, 0, 0 at every corner | `div`, N = 16, each corner |
 | restart_ok, restart_runts, restart_bad_counts, restart_missed (second review, case 2) | 1; 0; 0; 0 | met at every corner, N = 12 and 18: the ring's first edge after the restart 16.7 to 24.3 ps after the reference's (0.3 to 1.0 ps beyond the mux leg's delay); it waited 1.1 to 1.7 ns at the mux | `restart`, each corner, N = 12 and 18 |
