@@ -10,14 +10,14 @@
 * Reference buffer: the sine squared, with ring-like 10 ps edges; dp and clk are the same edge.
 .subckt refbuf vdd vss xin rp rn dp clk
 Bp vss rp I={(vdd*0.5*(1+tanh(v(xin)/0.01))-v(rp))/1k}
-Cp rp vss 10f
+Cp rp vss {10f*cscale}
 Bn vss rn I={(vdd-vdd*0.5*(1+tanh(v(xin)/0.01))-v(rn))/1k}
-Cn rn vss 10f
+Cn rn vss {10f*cscale}
 * dp leaves through 1 kohm, as a driver has an output resistance: a load on dp (the loop bench's phase
 * step) delays its edges
 Ed dpi vss rp vss 1
-Rd dpi dp 1k
-Cd dp vss 1f
+Rd dpi dp {1k*rscale}
+Cd dp vss {1f*cscale}
 Ec clk vss rp vss 1
 .ends refbuf
 
@@ -25,7 +25,7 @@ Ec clk vss rp vss 1
 * then an ideal flip-flop that samples d on its rising edge; early = d at that edge.
 .subckt bbpd vdd vss ck d early
 Bck vss ckr I={(vdd*hi(v(ck))-v(ckr))/10k}
-Cck ckr vss 1f
+Cck ckr vss {1f*cscale}
 abb_in [ckr d] [ckd dd] bb_adc
 abb_ff dd ckd null null qd nqd bb_dff
 abb_out [qd] [early] bb_dac
@@ -48,22 +48,22 @@ B3p vss s3p I={(vdd*(1-hd(v(s2p)-v(s2n)))-v(s3p))*v(g)*gring}
 B3n vss s3n I={(vdd*(1-hd(v(s2n)-v(s2p)))-v(s3n))*v(g)*gring}
 B4p vss on I={(vdd*(1-hd(v(s3p)-v(s3n)))-v(on))*v(g)*gring}
 B4n vss op I={(vdd*(1-hd(v(s3n)-v(s3p)))-v(op))*v(g)*gring}
-C1p s1p vss 1f
-C1n s1n vss 1f
-C2p s2p vss 1f
-C2n s2n vss 1f
-C3p s3p vss 1f
-C3n s3n vss 1f
-C4p on vss 1f
-C4n op vss 1f
+C1p s1p vss {1f*cscale}
+C1n s1n vss {1f*cscale}
+C2p s2p vss {1f*cscale}
+C2n s2n vss {1f*cscale}
+C3p s3p vss {1f*cscale}
+C3n s3n vss {1f*cscale}
+C4p on vss {1f*cscale}
+C4n op vss {1f*cscale}
 .ends ring
 
 * Realignment mux: sel at vdd passes rp/rn, else fp/fn; a 10 ps first-order stage.
 .subckt rmux vdd vss sel rp rn fp fn op on
 Bp vss op I={(vdd*hd(hi(v(sel))*(v(rp)-v(rn))+(1-hi(v(sel)))*(v(fp)-v(fn)))-v(op))/10k}
 Bn vss on I={(vdd*hd(hi(v(sel))*(v(rn)-v(rp))+(1-hi(v(sel)))*(v(fn)-v(fp)))-v(on))/10k}
-Cp op vss 1f
-Cn on vss 1f
+Cp op vss {1f*cscale}
+Cn on vss {1f*cscale}
 .ends rmux
 
 * Divider (restart is not modelled: the fast bench never raises it): XSPICE digital parts (one d_cosim a simulation is all ngspice takes, and the logic has it).
@@ -81,7 +81,7 @@ adv_sel [dw drl] dsel dv_and
 adv_q dck dq dv_quarter
 adv_out [dw dsel dq] [w sel cnt] dv_dac
 Bfb vss fb I={(vdd*hi(v(ckp))*hi(v(w))-v(fb))/10k}
-Cfb fb vss 1f
+Cfb fb vss {1f*cscale}
 .model dv_adc adc_bridge(in_low=0.35 in_high=0.35 rise_delay=1e-12 fall_delay=1e-12)
 .model dv_dac dac_bridge(out_low=0 out_high=0.7 out_undef=0.35 t_rise=5e-12 t_fall=5e-12)
 .model dv_nth d_fdiv(div_factor=@NDIV@ high_cycles=1 i_count=0 rise_delay=5e-12 fall_delay=5e-12)
@@ -100,7 +100,7 @@ R1 d m {10k*rscale}
 C1 m vss {2.0p*cscale}
 R2 m vctl {10k*rscale}
 C2 vctl vss {1.0p*cscale}
-Rb ibias vss 30k
+Rb ibias vss {30k*rscale}
 .ends dac
 
 * Bias: an ideal 10 uA into the DAC and an ideal vfix.
@@ -112,5 +112,5 @@ Vf vfix vss 0.45
 * Output buffer: a first-order 8 ps stage.
 .subckt outbuf vdd vss in out
 Bo vss out I={(vdd*hi(v(in))-v(out))/1k}
-Co out vss 8f
+Co out vss {8f*cscale}
 .ends outbuf
