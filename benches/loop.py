@@ -85,7 +85,8 @@ ACQ_CYCLES = 0               # acquisition gear after release: none, the preset 
 # that a run allows (windows end at cycles 16, 32, 48 and 64, the held window's end, where the bit is read: with
 # 40 held cycles the bit was read at cycle 56 and the last 8 were judged by no window, and at ss the -3 sigma
 # deck's windows to cycle 48 were all one-sided enough to leave the bit low: doc/failures, loop-lock-window-
-# read; review DR-12, DR-17); the bench's own checks over the held cycles stand beside it.
+# read; review DR-12, DR-17); the bit is read 1 ns after the logic's clock edge that closes the fourth window
+# (hold_figures); the bench's own checks over the held cycles stand beside it.
 LW_LOCK, LOCK_MIN = 4, 4
 PHASE_ERROR_PS = 12.0        # the reference edge reaches the mux this long after the ring's Nth edge
 MID_CODE = 15.5
@@ -503,8 +504,14 @@ def hold_figures(label, run, t_on, n, code_ps, period):
     lock_tol_ps = LOCK_TOL_CODES * code_ps
     halves = np.array_split(held_integ, 2)
     walk = abs(float(np.mean(halves[1]) - np.mean(halves[0]))) if len(held_integ) >= 2 else float("inf")
-    lock_bit = int(c["sample"]("q_lock", np.array([t_b]))[0])
-    state = sum(int(c["sample"](f"q_st{k}", np.array([t_b]))[0]) << k for k in range(3))
+    # The lock bit and the state are read as every logic line is (per_cycle): 1 ns after the logic's clock edge,
+    # here the last edge at or before the held window's last reference edge t_b, the edge that closes the lock
+    # window ending with the held window. Read at t_b itself, the bit came 20 ps before the logic's output
+    # delay had passed (the clock leads rp by 26 to 44 ps): doc/failures, loop-lock-window-read, third record.
+    before = rises[rises <= t_b]
+    t_read = before[-1] + 1e-9
+    lock_bit = int(c["sample"]("q_lock", np.array([t_read]))[0])
+    state = sum(int(c["sample"](f"q_st{k}", np.array([t_read]))[0]) << k for k in range(3))
     checks = {
         "lock_bit": lock_bit == 1 and state == 6,
         "counts": all(k == n for k in counts),

@@ -12,3 +12,12 @@ read at 56, so the last 8 held cycles were judged by no window, and with the ske
 of cycles long) left fewer than 4 of one decision in each of the three windows.
 **Fix:** 48 held cycles (DR-10 asks for at least 40), so that the held window ends at cycle 64, where the
 fourth lock window ends and the bit is read. The lock window's length and share are unchanged.
+
+**Third record (the same CI run of 2026-12-21, read again):** with 48 held cycles the -3 sigma deck at ss still
+showed the bit low. The deck's recorded logic lines showed the fourth window passing: the logic's clock edge
+that closes it comes 42 ps before the held window's last reference edge t_b (the clock leads rp at the mux by
+26 to 44 ps at every corner), and the lock line changed 62 ps after that edge (the logic's output delay), 20 ps
+after t_b, where the bench read it. At ss the decisions run in long one-sided stretches (the limit cycle with
+the skew), so only the fourth window held both decisions 4 times; at tt and ff an earlier window had set the bit.
+**Fix:** the bench reads the lock bit and the state as it reads every logic line, 1 ns after the logic's clock
+edge (the last one at or before t_b); no window, share or tolerance changed.
