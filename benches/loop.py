@@ -42,7 +42,8 @@ output after (d_cosim evaluates nothing at the operating point: its outputs read
      model (model/step.py), fitted at this corner from its own block runs, takes the same start and step.
 
 Figures: locked (1 = both hold decks locked), rl_err_ps (the larger of rl_err_pos_ps and rl_err_neg_ps),
-power_mw (the hold decks' mean), quiet_start (codes), the detector's offset (bbpd_offset_sigma_ps,
+power_mw (the hold decks' mean) and power_<block>_mw (each block's supply, blocks/mdll.sp's ammeters),
+quiet_start (codes), the detector's offset (bbpd_offset_sigma_ps,
 bbpd_offset_3sigma_ps, seeds_run), step_meas_ps, step_err_pct (row model_match: the integrators' largest gap
 as a share of the transistors' excursion), step_err_dac_pct (review DR-9: the same against the model with its
 DAC step 30 % off), the response-gain diagnostic step_gain_*, and the operating point.
@@ -106,6 +107,7 @@ STEADY_TOL_CODES = 0.125     # lock: the integrator's mean moves less than this 
                              # of the lock tolerance; a loop still walking at alpha 2 LSB (0.004 code a cycle)
                              # needs 32 one-sided cycles of 40 to pass it, while the bang-bang limit cycle with
                              # the DAC's poles (about 10 cycles of delay) moves the halves' means 0.02 to 0.06 code
+POWER_BLOCKS = ("refbuf", "bbpd", "rmux", "ring", "divider", "bias", "dac", "outbuf")  # blocks/mdll.sp's ammeters
 QUIET_LIMIT_CODES = 0.05     # the project's row quiet_start (review DR-11)
 STEP_PS = 2.0                # largest time step: 2 ps, allowed by the recorded comparison at typical (1.22 ps of
                              # realigned-cycle error at 2 ps against 0.99 at 1 ps, within the 0.3 ps of review
@@ -447,15 +449,18 @@ def hold_deck(name, phase, lib, preload, band, n, t_on, gains, t_stop, probes, i
     body = "\n".join([
         common(phase, includes), logic_block(lib, preload, band, n, t_on, gains), extra, tran(t_stop),
         ".control", "run",
-        f"wrdata {name}.dat v(xmdll.rop) v(xmdll.rp) v(out) v(clk) i(Vdd) v({sense}) v(xmdll.fb) " + " ".join(probes),
+        f"wrdata {name}.dat v(xmdll.rop) v(xmdll.rp) v(out) v(clk) i(Vdd) v({sense}) v(xmdll.fb) " + " ".join(probes)
+        + " " + " ".join(f"i(v.xmdll.vp_{b})" for b in POWER_BLOCKS),
         "eprvcd q_earlyq q_lock q_loss " + " ".join(f"q_i{k}" for k in range(14)) + " "
         + " ".join(f"q_st{k}" for k in range(3)) + f" > {name}.vcd",
         ".endc",
     ])
     sr.run(name, body, f"the loop: {name}")
-    t, (rop, rp, out, clk, idd, sensed, fb, *slow) = sr.wrdata(sr.folder() / f"{name}.dat", 7 + len(probes))
+    t, (rop, rp, out, clk, idd, sensed, fb, *rest) = sr.wrdata(sr.folder() / f"{name}.dat",
+                                                               7 + len(probes) + len(POWER_BLOCKS))
+    slow, blocks = rest[:len(probes)], dict(zip(POWER_BLOCKS, rest[len(probes):]))
     return {"t": t, "rop": rop, "rp": rp, "out": out, "clk": clk, "idd": idd, "sense": sensed, "fb": fb, "slow": slow,
-            "events": sr.vcd(sr.folder() / f"{name}.vcd")}
+            "i_blocks": blocks, "events": sr.vcd(sr.folder() / f"{name}.vcd")}
 
 
 def per_cycle(run, t_on, cycles):
@@ -539,11 +544,13 @@ def hold_figures(label, run, t_on, n, code_ps, period):
     t, idd = run["t"], run["idd"]
     window = (t > t_a) & (t <= t_b)
     power = -np.trapezoid(idd[window], t[window]) / (t_b - t_a) * sr.vdd() * 1e3
+    # each block's share, through its own supply ammeter in the mdll netlist (the current into the block)
+    by_block = {b: np.trapezoid(i[window], t[window]) / (t_b - t_a) * sr.vdd() * 1e3 for b, i in run["i_blocks"].items()}
     sr.note(f"{label}: realigned cycles against the mean period: mean {errors.mean():+.3f} ps, "
             f"from {errors.min():+.3f} to {errors.max():+.3f} ps")
     settled = next((k for k in range(len(delta)) if np.all(np.abs(delta[k:k + 10]) < lock_tol_ps)), -1)
     return {"locked": int(all(checks.values())), "rl_err": float(np.max(np.abs(errors))),
-            "rl_mean": float(errors.mean()), "power": power, "lock_bit": lock_bit, "mean_period": mean_period,
+            "rl_mean": float(errors.mean()), "power": power, "power_by_block": by_block, "lock_bit": lock_bit, "mean_period": mean_period,
             "settled": settled, "start_delta": float(delta[0]),
             "delta_rms": float(np.sqrt(np.mean(delta[hold] ** 2))), "cycles": c}
 
@@ -754,6 +761,9 @@ def main():
     else:
         sr.figure("rl_err_noskew_ps", main_run["rl_err"])
     sr.figure("power_mw", float(np.mean([r["power"] for r in results.values()])))
+    # the power by block (the hold decks' mean), for the datasheet; the rest of power_mw is the deck's logic inputs
+    for b in POWER_BLOCKS:
+        sr.figure(f"power_{b}_mw", float(np.mean([r["power_by_block"][b] for r in results.values()])))
     sr.figure("quiet_start", max(quiet_all))
     sr.figure("lock_bit", min(r["lock_bit"] for r in results.values()))
     sr.figure("ref_walk_ps", max(r["ref_walk"] for r in results.values()))
