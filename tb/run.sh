@@ -5,7 +5,9 @@
 #      shaping and range, the capture latency, the loop wrapper's vector map;
 #   2. tb/tb_ctrl.sv on Icarus: the counter, the searches, the gain scaling, lock, drift hops, the
 #      sequence on a behavioural loop, the whole logic's wrapper (sasra_ctrl_cosim);
-#   3. Verilator lint (-Wall) of the synthesisable sources, under each wrapper as top;
+#   2b. tb/tb_regs.sv on Icarus: the register block through the product's top sasra_top (resets and ranges
+#      from the register map, refused N and gains, review case 5 through the bus, a fixed-seed fuzz);
+#   3. Verilator lint (-Wall) of the synthesisable sources, under each wrapper and sasra_top as top;
 #   4. each d_cosim library built by benches/cosim_build.sh and driven by ngspice (tb/cosim_smoke.sp for
 #      sasra_loop_cosim, tb/ctrl_smoke.sp for sasra_ctrl_cosim).
 # Each failed case is one line on stderr; the last stdout line, and the only one, is "failures = N".
@@ -21,6 +23,9 @@ rtl=(rtl/early_capture.sv rtl/therm.sv rtl/pi_filter.sv rtl/dsm2.sv rtl/sasra_lo
 rtl_ctrl=(rtl/early_capture.sv rtl/therm.sv rtl/pi_filter.sv rtl/dsm2.sv rtl/freq_count.sv rtl/udiv.sv
   rtl/gain_norm.sv rtl/band_search.sv rtl/lock_detect.sv rtl/drift.sv rtl/seq.sv rtl/sasra_ctrl.sv
   rtl/sasra_ctrl_cosim.sv)
+rtl_top=(rtl/early_capture.sv rtl/therm.sv rtl/pi_filter.sv rtl/dsm2.sv rtl/freq_count.sv rtl/udiv.sv
+  rtl/gain_norm.sv rtl/band_search.sv rtl/lock_detect.sv rtl/drift.sv rtl/seq.sv rtl/sasra_ctrl.sv
+  rtl/regs.sv rtl/sasra_top.sv)
 failures=0
 
 # 1, 2. Icarus benches: each prints "failures = N" as its last line
@@ -42,10 +47,15 @@ run_bench() {  # run_bench NAME SOURCES...
 }
 run_bench tb_logic "${rtl[@]}"
 run_bench tb_ctrl "${rtl_ctrl[@]}"
+run_bench tb_regs "${rtl_top[@]}"
 
 # 3. Verilator lint, all warnings on
-for top in sasra_loop_cosim sasra_ctrl_cosim; do
-  if [ "$top" = sasra_loop_cosim ]; then srcs=("${rtl[@]}"); else srcs=("${rtl_ctrl[@]}"); fi
+for top in sasra_loop_cosim sasra_ctrl_cosim sasra_top; do
+  case "$top" in
+    sasra_loop_cosim) srcs=("${rtl[@]}") ;;
+    sasra_ctrl_cosim) srcs=("${rtl_ctrl[@]}") ;;
+    *) srcs=("${rtl_top[@]}") ;;
+  esac
   if ! verilator --lint-only -Wall --top-module "$top" "${srcs[@]}" >"$work/lint.log" 2>&1; then
     echo "FAIL verilator lint -Wall ($top):" >&2
     grep -E '^%' "$work/lint.log" >&2
