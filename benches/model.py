@@ -143,6 +143,14 @@ def timed_runs(decks):
         return {name: job.result() for name, job in jobs.items()}
 
 
+def model_fit_of(ring, dac, det):
+    """The model's fit (model/deck.py's dict) from the block fits: the DAC's poles as R C with 200 fF."""
+    return dict(corner=sr.corner(), ring=ring, dac=dict(law_v=dac["law_v"], oneshot_s=dac["oneshot_s"],
+                                                        c=200e-15, r1=1 / (2 * np.pi * dac["poles_hz"][0] * 200e-15),
+                                                        r2=1 / (2 * np.pi * dac["poles_hz"][1] * 200e-15)),
+                detector=det)
+
+
 def start_fit(model_fit, dac, code):
     """The model's fit with the DAC's poles started at the level of this code."""
     return dict(model_fit, start_v=float(np.interp(code, np.arange(32), dac["law_v"])))
@@ -384,10 +392,7 @@ def main():
 
     # 3. the model: the preset start without and with noise, the cold start, the ramp (two runs at a time,
     # the ramp first: it is the longest)
-    model_fit = dict(corner=sr.corner(), ring=ring, dac=dict(law_v=dac["law_v"], oneshot_s=dac["oneshot_s"],
-                                                             c=200e-15, r1=1 / (2 * np.pi * dac["poles_hz"][0] * 200e-15),
-                                                             r2=1 / (2 * np.pi * dac["poles_hz"][1] * 200e-15)),
-                     detector=det)
+    model_fit = model_fit_of(ring, dac, det)
     (sr.folder() / "model_fit.json").write_text(json.dumps(model_fit, indent=1))
     ramp_case = ramp_start(ring, dac, n)
     decks = {"ramp": ramp_deck(lib, osdi, model_fit, dac, n, ramp_case),

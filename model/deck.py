@@ -43,6 +43,16 @@ def _sum(nodes):
     return " + ".join(f"v({n})" for n in nodes)
 
 
+def _steps_pwl(level, steps):
+    """PWL points of a level that steps by ps at each (time, ps) of steps (one pair, or a list of pairs)."""
+    steps = [steps] if isinstance(steps[0], (int, float)) else sorted(steps)
+    points = [(0.0, level)]
+    for t, ps in steps:
+        points += [(t, level), (t + 1e-12, level + ps)]
+        level += ps
+    return " ".join(f"{t:.6e} {v:.6g}" for t, v in points)
+
+
 def model_deck(fit, osdi, logic_lines, n, temp, cycles, ring_sigma_ps=0.0, det_sigma_ps=0.0, seed=1,
                lines_of=None, temp_pwl=None, record="model", max_step=MAX_STEP, observe=None,
                det_step=None):
@@ -54,7 +64,8 @@ def model_deck(fit, osdi, logic_lines, n, temp, cycles, ring_sigma_ps=0.0, det_s
     (time, degrees C) pairs in place of the constant temp. max_step: the largest time step. observe: the
     MODEL_LINES keys recorded by eprvcd (None: all of them). det_step: optional (time, ps): the detector's
     offset steps by ps at time (a phase step at the detector's reference input, positive = that input later:
-    the loop then moves the ring's Nth edge later by as much, Sasra specification, Phase step)."""
+    the loop then moves the ring's Nth edge later by as much, Sasra specification, Phase step), or a list of
+    such pairs, each step added at its time (a jump and the jump back)."""
     r = fit["ring"]
     d = fit["dac"]
     det = fit["detector"]
@@ -106,9 +117,7 @@ def model_deck(fit, osdi, logic_lines, n, temp, cycles, ring_sigma_ps=0.0, det_s
         # ---- detector: comparator over the window, sampled on the reference edge
         (f"Vdn dnz 0 dc 0 trrandom(2 {TREF:.3e} {T0 + TREF / 2:.4e} {det_sigma_ps:.6g} 0)" if det_sigma_ps > 0
          else "Vdn dnz 0 0"),
-        *([] if det_step is None else
-          [f"Vdoff doff 0 pwl(0 {det['offset_ps']:.6g} {det_step[0]:.6e} {det['offset_ps']:.6g} "
-           f"{det_step[0] + 1e-12:.6e} {det['offset_ps'] + det_step[1]:.6g})"]),
+        *([] if det_step is None else [f"Vdoff doff 0 pwl({_steps_pwl(det['offset_ps'], det_step)})"]),
         (f"Bcmp cmp 0 V = 0.5 * (1 - tanh((v(err) + v(dnz) - {offset}) / "
          f"{max(det['window_ps'], 1e-3) / 2:.6g}))"),
         "Am_cmp [cmp] [d_cmp] m_adc",
