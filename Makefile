@@ -16,6 +16,7 @@ help:
 	@echo "make fast   [N=12..18]                the same loop on behavioural blocks with the real logic"
 	@echo "make ring   [CORNER=name]             ring tuning at 0 and 100 C: range, band overlap, tuning PNG at typical"
 	@echo "make model  [N=12..18] [CORNER=name]  the phase-domain model on the whole logic: jitter budget, lock time, thermal ramp (typical, N = 16 by default; about 25 min)"
+	@echo "make bringup [CORNER=name]            the C bring-up code through DPI on the model: reset to lock, a forced loss, relock (N = 16; about 5 min)"
 	@echo "make test                             the project's tests (what .ci/run calls)"
 	@echo "make signoff                          the whole sign-off: signoff run $(CONFIG)"
 	@echo "corners: $(CORNERS)"
@@ -59,6 +60,12 @@ model: check-args
 	  cp "$$png" doc/plots/phase_noise_$(CORNER)_n$(N).png && echo "phase noise: doc/plots/phase_noise_$(CORNER)_n$(N).png"; \
 	  if [ $$status -ne 0 ]; then echo "make: signoff sim ended with status $$status: a row above is not met or not measured (signoff/pending says why)" >&2; fi; \
 	  exit $$status
+
+# The C bring-up bench (rows bringup_lock and bringup_recover, N = 16 only): the model fitted at the corner,
+# the product's logic sasra_top with the C code's bus master through d_cosim; the C code's reports go to the log.
+.PHONY: bringup
+bringup: check-args
+	signoff sim $(CONFIG) bringup --corner $(CORNER) --at ndiv=16
 
 rtl-test:
 	@out=$$(bash tb/run.sh) || { echo "make: the RTL bench did not run" >&2; exit 1; }; \

@@ -25,7 +25,9 @@ module bus_master (
   logic [31:0] cycle;
   logic [15:0] rdata;
   always_ff @(posedge clk) begin : step
-    logic [31:0] req;
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic [31:0] req;  // bits 23:16 unused
+    /* verilator lint_on UNUSEDSIGNAL */
     if (rst) begin
       psel    <= 1'b0;
       penable <= 1'b0;
