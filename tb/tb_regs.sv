@@ -11,6 +11,8 @@
 //   4. refused N and gains while locked: the registers, the loop's N, lock and state unchanged;
 //   5. review case 5: an accepted N while locked clears lock, holds the divider clear (restart) before the
 //      new N reaches the divider, restarts at the band search and relocks at the new N;
+//   5b. a drift hop (the ring slowed until the integrator reaches the upper threshold): HOP_CNT counts it,
+//      lock held, no search;
 //   6. fuzz (fixed seed): random legal and illegal writes and random reads while locked; refused values
 //      flagged and kept, accepted ones read back, no unknown prdata, no lock lost for the legal writes that
 //      keep N. The legal writes keep N and CTRL.RUN = 1 and leave the loss window's two settings alone
@@ -46,9 +48,9 @@ module tb_regs;
     forever #(2.0 / f_ring) cnt = ~cnt;  // cnt = ring / 4
   end
   // f(b, c) = F0 RR^b (1 + KK (c - 16) + K2 (c - 16)^2)
-  real F0 = 4.0 / $pow(1.07, 6.4), RR = 1.07, KK = 0.008, K2 = -0.00005;
+  real F0 = 4.0 / $pow(1.07, 6.4), RR = 1.07, KK = 0.008, K2 = -0.00005, scale = 1.0;
   function automatic real fmod(input int b, input real c);
-    return F0 * $pow(RR, b) * (1.0 + KK * (c - 16.0) + K2 * (c - 16.0) * (c - 16.0));
+    return scale * F0 * $pow(RR, b) * (1.0 + KK * (c - 16.0) + K2 * (c - 16.0) * (c - 16.0));
   endfunction
 
   logic rst = 1, early = 0;
@@ -352,6 +354,31 @@ module tb_regs;
     watch = 0;
   endtask
 
+  // ---------------------------------------------------------------- 5b. a hop, counted
+  task automatic test_hop();
+    logic [15:0] d, s0, s1;
+    int k, hops, b0;
+    bus_read(M_SEARCH_CNT, s0);
+    b0 = band;
+    watch = 1; unlocked = 0; hops = 0;
+    st_seen.delete();
+    for (k = 0; k < 60000 && hops == 0; k++) begin  // the ring slows (as with heat) until a hop
+      @(posedge clk); #0.4;
+      scale = scale - 4.0e-6;
+      if (hop) hops++;
+    end
+    repeat (300) @(posedge clk);
+    #0.4;
+    bus_read(M_HOP_CNT, d);
+    bus_read(M_SEARCH_CNT, s1);
+    check(hops == 1 && d == 1 && band == b0 + 1 && unlocked == 0 && s1 == s0 && st_list() == "6",
+          "regs: a drift hop up: HOP_CNT 1, lock held, no search counted",
+          $sformatf("hop line high %0d cycles, HOP_CNT %0d, band %0d from %0d, %0d cycles unlocked, searches %0d to %0d, states %s",
+                    hops, d, band, b0, unlocked, s0, s1, st_list()));
+    note($sformatf("regs: hop up %0d -> %0d after %0d cycles of drift, HOP_CNT %0d", b0, band, k, d));
+    watch = 0;
+  endtask
+
   // ---------------------------------------------------------------- 6. fuzz
   task automatic test_fuzz();
     int shadow[64];
@@ -436,6 +463,7 @@ module tb_regs;
     test_start();
     test_refused_locked();
     test_case5();
+    test_hop();
     test_fuzz();
     check(xreads == 0 && noready == 0, "regs: no unknown prdata and pready in every access cycle, whole bench",
           $sformatf("%0d unknown reads of %0d, %0d access cycles without pready", xreads, nreads, noready));
