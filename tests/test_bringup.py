@@ -74,3 +74,12 @@ def test_reports_are_read_with_their_cycles():
 def test_a_run_that_stopped_has_no_result():
     got, result = bringup.reports("bringup: cycle 9 step 15 status 0x0000 (read at cycle 0): ID reads 0x0000\n")
     assert result is None and got[0][1] == bringup.STEP_FAILED
+
+
+def test_the_jump_and_the_jump_back_at_the_detector():
+    """model/deck.py's detector offset with two steps (the bench's forced loss), and with one as before."""
+    from model import deck
+    pts = [float(x) for x in deck._steps_pwl(1.5, [(12e-9, 90.0), (40e-9, -90.0)]).split()]
+    assert pts == [0.0, 1.5, 12e-9, 1.5, 12.001e-9, 91.5, 40e-9, 91.5, 40.001e-9, 1.5]
+    pts = [float(x) for x in deck._steps_pwl(1.5, (12e-9, 5.0)).split()]
+    assert pts == [0.0, 1.5, 12e-9, 1.5, 12.001e-9, 6.5]
