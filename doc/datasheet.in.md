@@ -33,15 +33,19 @@ Analog macro (`mdll`, the leaf blocks wired as in the Sasra architecture, sectio
 | n0..n4 | in | N, 12..18 |
 | restart | in | holds the divider clear so that the ring restarts from a reference edge |
 
-Logic (`sasra_top`: the register block and `sasra_ctrl`), reference clock domain but the counter's Gray register:
+Logic (`sasra_top`: the register block `regs` and the loop logic `sasra_ctrl`), in the reference clock domain
+but for the counter's Gray register (cnt):
 
 | Pin | Dir | Meaning |
 |---|---|---|
-| clk, rst | in | reference clock (250 MHz), synchronous reset (active high) |
-| cnt, early | in | from the macro, as above |
-| psel, penable, pwrite, paddr[5:0], pwdata[15:0] | in | the simple bus (an APB-like write and read, one wait state at most) |
-| prdata[15:0], pready | out | the bus's read data and ready |
-| t, bt, fast, rl_en, ndiv, restart | out | the lines to the macro, as above |
+| clk, rst | in | reference clock (250 MHz), synchronous reset (active high; registers and loop logic) |
+| cnt, early | in | from the macro, as above (`early` is captured on clk's falling edge) |
+| psel, penable, pwrite, paddr[5:0], pwdata[15:0] | in | the simple bus: a setup cycle (psel) and an access cycle (psel, penable); 16-bit registers at word addresses |
+| prdata[15:0], pready | out | read data while psel is high; pready high in every access cycle (no wait states) |
+| t[30:0], bt[15:1], fast, rl_en, ndiv[4:0], restart | out | the lines to the macro, as above |
+| hop, lock, loss_sticky, loss_cnt, state, band, i_q, code, early_q, n_bad | out | observation (the status registers carry the same) |
+
+After reset the loop logic is held (CTRL.RUN = 0) until software starts it.
 
 ## Register map
 Generated from the one machine-readable map (the register map source) by its generator, which also writes the

@@ -185,3 +185,20 @@ With `preset` = 1 the wrapper starts as `sasra_loop_cosim` does (preload, DAC co
 and `ndiv` on the outputs during reset), then acquires with the gear for `acq_cyc` edges (the edge at which
 `rst` is first low is the first) and tracks; the gains pass unscaled, since no K has been measured, and no
 hop is taken, since no step has been measured.
+
+## The product's top: `sasra_top` and the register block `regs`
+`rtl/sasra_top.sv` is the logic as it ships: `regs` on the simple bus and `sasra_ctrl`, whose settings come from
+the registers (the loop, model and hop benches drive `sasra_ctrl`'s settings through their own wrappers, as the
+registers would hold them). Ports: `clk`, `rst`, `cnt`, `early`; the bus `psel`, `penable`, `pwrite`,
+`paddr[5:0]`, `pwdata[15:0]`, `prdata[15:0]`, `pready` (a setup cycle and an access cycle, no wait states,
+`prdata` 0 while `psel` is low or the address is unmapped); the lines to the blocks `t`, `bt`, `fast`, `rl_en`,
+`ndiv`, `restart`; and observation lines. The register map's one source is `sw/regs.toml`; `sw/gen_regs.py`
+generates the C header `sw/sasra_regs.h`, the map's table `doc/regmap.md` and the RTL bench's `tb/regs_map.svh`.
+`CTRL.RUN` resets to 0: the loop logic is held in reset until software starts it. A write out of range, or to a
+read-only or unmapped address, is refused (the value kept, `STATUS.REFUSED` set, the address in `REFUSED_ADDR`).
+An accepted write of `NDIV` while running clears lock, holds the divider clear and restarts at the band search
+(review case 5).
+
+The bring-up (`sw/bringup.c`, C built with g++) reaches the bus only through `sasra_read` and `sasra_write`. In the
+`bringup` bench it runs as a coroutine called through DPI by a bus master (`sw/bus_master.sv`) inside the d_cosim
+wrapper `sw/sasra_bringup_cosim.sv`, on the phase-domain model.
