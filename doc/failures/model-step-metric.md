@@ -36,3 +36,17 @@ In the loop bench (N = 16, 2 ps, 40 response cycles, 2026-12-21) the gap figure 
 ss / ff) and its DR-9 contrast (the model against itself with the DAC step 30 % off) 9.1 / 18.2 / 23.5 %,
 while the gain diagnostic read 5.2 / 28.5 / 6.8 %: both rows stay in signoff/pending (model_match,
 step_dac_contrast) until a step deck whose response is not the gear's limit cycle is built.
+
+**Third record (a step deck with the tracking gains, a scratch run at tt, N = 16, 2 ps, 2026-12-21):** the loop
+bench with the step deck's logic at its tracking gains (acq_cyc 0, alpha 2 and beta 14 after scaling) and 48
+response cycles, the rest of the bench as built (the hold decks and the seeds left out of the scratch run).
+The step measured +4.99 ps. The gap figure read 64.3 % against 20; its DR-9 contrast (DAC 1.3 and 0.7 times)
+32.6 and 23.3 %, both above 20, so this comparison can fail. **Cause of the miss:** the tracking loop had not
+settled from its start when the step came: its decisions were one-sided for the first 44 cycles after release
+(the integrator slewing from the preset 15.96 codes to about 15.79 at 0.0039 code a cycle: the closed loop's
+equilibrium lies 0.17 code, about 5.7 ps a cycle, below the open-loop lock code that the preset takes), and the
+model, whose start settles within a few cycles (its delta -4.6 then -1.1 ps, the transistors' -4.6, -5.7,
+-3.2 ps), takes the step from another place on that slew. **What would serve:** a preset at the closed loop's
+equilibrium (from the hold deck of the same corner, or the model's own lock code), or the step after the slew
+(48 cycles more a deck, about 15 core-minutes a corner). The bench keeps the gear's deck that DR-9 names; the
+row stays listed with its three records.
