@@ -4,16 +4,18 @@ Sasra is a multiplying delay-locked loop (MDLL) on ASAP7 low-threshold FinFETs. 
 reference by N = 12..18 to make a 3.0 to 4.5 GHz fabric clock for a network-switch die. A bang-bang digital
 loop steers a current-starved pseudo-differential ring; a multiplexer inside the ring swaps every Nth ring edge
 for the clean reference edge, so the jitter that the ring accumulates is cleared once per reference cycle.
-It ships as transistor-level SPICE blocks, SystemVerilog logic (its OpenROAD flow to come), a phase-domain
-model with its jitter budget, and (to come) a register map, C bring-up code and a datasheet.
+It ships as transistor-level SPICE blocks, SystemVerilog logic with its register block and OpenROAD flow, a
+phase-domain model with its jitter budget, a register map with C bring-up code, and a datasheet
+(`doc/datasheet.md`, generated from a sign-off run).
 
 ```
         ┌ rp,rn (replica of the ring's last stage) ─► rmux ◄── fp,fn ─────────────┐
  xin ─► refbuf ─ dp ─► [replica mux leg + gate] ─ck─► bbpd ◄─ d = fb ── divider ◄─┤
  250 MHz  └ clk (logic clock)                          │ early (captured on the    │ ring clock
           ┌────────────────────────────────────────────▼─ falling reference edge) │
-          │ logic, SystemVerilog (sasra_ctrl): seq · freq_count · band_search ·    │
-          │ gain_norm · pi_filter · dsm2 · therm · lock_detect · drift (regs: to come)
+          │ logic, SystemVerilog (sasra_top): regs on the simple bus · seq ·       │
+          │ freq_count · band_search · gain_norm · pi_filter · dsm2 · therm ·      │
+          │ lock_detect · drift                                                    │
           └──┬──────────────┬────────────────┬───────────────┬──────────────┘     │
       therm[30:0], fast  bt[15:1]   rl_en, ndiv, restart  cnt (ring/4) ◄── divider │
              ▼              ▼                                                     │
