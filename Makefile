@@ -17,6 +17,8 @@ help:
 	@echo "make ring   [CORNER=name]             ring tuning at 0 and 100 C: range, band overlap, tuning PNG at typical"
 	@echo "make model  [N=12..18] [CORNER=name]  the phase-domain model on the whole logic: jitter budget, lock time, thermal ramp (typical, N = 16 by default; about 25 min)"
 	@echo "make bringup [CORNER=name]            the C bring-up code through DPI on the model: reset to lock, a forced loss, relock (N = 16; about 5 min)"
+	@echo "make bringup [CORNER=name]            the C bring-up code through DPI on the model (N = 16)"
+	@echo "make datasheet RUN=\"...\"               doc/datasheet.md from the last whole sign-off run (build/signoff/sasra), naming it RUN"
 	@echo "make test                             the project's tests (what .ci/run calls)"
 	@echo "make signoff                          the whole sign-off: signoff run $(CONFIG)"
 	@echo "corners: $(CORNERS)"
@@ -66,6 +68,12 @@ model: check-args
 .PHONY: bringup
 bringup: check-args
 	signoff sim $(CONFIG) bringup --corner $(CORNER) --at ndiv=16
+
+# The datasheet's tables from the last whole sign-off run (`make signoff` or .ci/run); RUN names that run in it.
+.PHONY: datasheet
+datasheet:
+	@test -n "$(RUN)" || { echo "make: name the sign-off run that the datasheet's figures come from: make datasheet RUN=\"...\"" >&2; exit 2; }
+	python3 doc/datasheet.py build/signoff/sasra --run "$(RUN)"
 
 rtl-test:
 	@out=$$(bash tb/run.sh) || { echo "make: the RTL bench did not run" >&2; exit 1; }; \
