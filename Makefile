@@ -17,7 +17,6 @@ help:
 	@echo "make ring   [CORNER=name]             ring tuning at 0 and 100 C: range, band overlap, tuning PNG at typical"
 	@echo "make model  [N=12..18] [CORNER=name]  the phase-domain model on the whole logic: jitter budget, lock time, thermal ramp (typical, N = 16 by default; about 25 min)"
 	@echo "make bringup [CORNER=name]            the C bring-up code through DPI on the model: reset to lock, a forced loss, relock (N = 16; about 5 min)"
-	@echo "make bringup [CORNER=name]            the C bring-up code through DPI on the model (N = 16)"
 	@echo "make datasheet RUN=\"...\"               doc/datasheet.md from the last whole sign-off run (build/signoff/sasra), naming it RUN"
 	@echo "make test                             the project's tests (what .ci/run calls)"
 	@echo "make signoff                          the whole sign-off: signoff run $(CONFIG)"
