@@ -49,32 +49,38 @@ set_output_delay -clock clk -min 0 [all_outputs]
 set early_q_port [get_ports -quiet early_q]
 if {[llength $early_q_port] > 0} { set_output_delay -clock clk -max 1000 $early_q_port }
 
-# The reset bypass (sasra_ctrl, output registers): while rst = 1 the lines t, bt and the observed code pass
-# the coming values combinationally (t = rst ? t_nxt : t_q), so that a deck preset at time 0 starts from the
-# preset's operating point. With rst = 1 the filter is loaded (ld = 1: y_nxt = sat(preload)) and the
-# modulator cleared (q_nxt = round(y_nxt)), and the band is band_pre or 8, so the bypass passes rst, preset,
-# preload and band_pre only; with rst = 0 it is not selected. Every path to these ports from another
-# register or input runs through the bypass's unselected leg or through logic that rst = 1 masks: false.
-# The output registers' own paths (t_q, bt_q, and dsm2's q, which also holds t15 = code bit 4) stay timed.
+# The reset bypass (sasra_ctrl, output registers): while its rst is 1 the lines t, bt and the observed code
+# pass the coming values combinationally (t = rst ? t_nxt : t_q), so that a deck preset at time 0 starts
+# from the preset's operating point. With rst = 1 the filter is loaded (ld = 1: y_nxt = sat(preload)) and
+# the modulator cleared (q_nxt = round(y_nxt)), and the band is band_pre or 8, so the bypass passes only
+# its sources: rst, preset, preload and band_pre (under sasra_top: the rst port, CTRL.RUN's register
+# u_regs.run_o, which holds sasra_ctrl in reset, and constants); with rst = 0 it is not selected. Every
+# path to these ports from another register or input runs through the bypass's unselected leg or through
+# logic that rst = 1 masks: false. The output registers' own paths (t_q, bt_q, and dsm2's q, which also
+# holds t15 = code bit 4) stay timed. (Under sasra_top the register block reads code back on prdata; with
+# its constant preset and preload the bypass's paths there are short and stay timed: no exception.)
 set bypass_ports [get_ports {t[*] bt[*] code[*]}]
-set bypass_inputs [get_ports -quiet {rst preset preload[*] band_pre[*]}]
+set bypass_sources {}
+foreach name {rst preset preload* band_pre*} { set bypass_sources [concat $bypass_sources [get_ports -quiet $name]] }
+set bypass_sources [concat $bypass_sources [get_cells -quiet {u_regs.run_o*}]]
 set bypass_kept {}
-foreach port $bypass_inputs { lappend bypass_kept [get_full_name $port] }
+foreach obj $bypass_sources { lappend bypass_kept [get_full_name $obj] }
 set bypass_masked {}
 foreach reg [all_registers] {
-  if {![regexp {(^|\.)(t_q|bt_q|u_dsm\.q)\[} [get_full_name $reg]]} { lappend bypass_masked $reg }
+  set name [get_full_name $reg]
+  if {![regexp {(^|\.)(t_q|bt_q|u_dsm\.q)\[} $name] && $name ni $bypass_kept} { lappend bypass_masked $reg }
 }
 foreach port $sync_inputs {
   if {[get_full_name $port] ni $bypass_kept} { lappend bypass_masked $port }
 }
 set_false_path -from $bypass_masked -to $bypass_ports
-# The bypassed inputs themselves: rst is held for at least two reference cycles, and preset, preload and
-# band_pre are steady from before rst rises until after it falls (the bench's start; the register block
-# holds its reset longer). The lines may therefore take two cycles to show the preset after rst rises;
-# when rst falls, t_q has just taken the value that the bypass shows, so the switch to t_q changes no line.
-# Setup over two cycles, hold kept at the launching edge.
-set_multicycle_path -setup 2 -from $bypass_inputs -to $bypass_ports
-set_multicycle_path -hold 1 -from $bypass_inputs -to $bypass_ports
+# The bypass's sources themselves: rst is held for at least two reference cycles, and preset, preload and
+# band_pre are steady from before rst rises until after it falls (the bench's start; CTRL.RUN changes only
+# by a bus write, two cycles at least). The lines may therefore take two cycles to show the preset after
+# rst rises; when rst falls, t_q has just taken the value that the bypass shows, so the switch to t_q
+# changes no line. Setup over two cycles, hold kept at the launching edge.
+set_multicycle_path -setup 2 -from $bypass_sources -to $bypass_ports
+set_multicycle_path -hold 1 -from $bypass_sources -to $bypass_ports
 
 # Crossings between clk and cnt, constrained as multi-bit crossings with a bound (not false paths):
 # cnt -> clk: freq_count's CW-bit Gray register into its two-flop synchroniser. Each bit's path, from the
