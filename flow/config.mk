@@ -32,5 +32,5 @@ export CORE_MARGIN         = 2
 # Per-corner slacks, the Gray bits' spread, area, cells and power, written after the final report
 export POST_FINAL_REPORT_TCL = $(SASRA_FLOW)/report.tcl
 
-# The reference domain has 4 ns for a few adders: ABC maps for area (15,088 cells for speed, 1,639 um2)
+# The reference domain has 4 ns for its adders and the cnt domain a 5-bit counter: ABC maps for area
 export ABC_AREA            = 1
