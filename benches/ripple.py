@@ -2,9 +2,9 @@
 """ripple bench: period jitter for 20 mV of 1 MHz supply ripple (Sasra specification, stretch row supply_ripple),
 from the ring and the bias cell on transistors, with the loop's suppression from the model's loop gain.
 
-A command bench with the ring, the realignment mux, the DAC and the bias cell in `cell`: every deck includes
-$SIGNOFF_HEADER and $SIGNOFF_NETLIST, so each figure is that of the blocks at the bench's corner; nothing is read
-from another bench. N = 16 (4 GHz) unless the row sets ndiv. The ripple is read the stricter way: 20 mV peak
+A command bench with the ring, the realignment mux, the DAC, the bias cell and the detector (the model check's
+detector fit) in `cell`: every deck includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so each figure is that of the
+blocks at the bench's corner; nothing is read from another bench. N = 16 (4 GHz) unless the row sets ndiv. The ripple is read the stricter way: 20 mV peak
 (40 mV peak to peak) on the one supply of the ring, the mux, the bias cell, the DAC and the logic's lines (the
 band lines and the DAC's thermometer lines are high at vdd).
 
@@ -71,6 +71,15 @@ band lines and the DAC's thermometer lines are high at vdd).
    filtered, so at 10 MHz its share may lag: the ratio checks the ring's quasi-static response, not the 1 MHz
    figure's filter terms (those come from the .ac).
 
+6. A check of the suppression on the model itself (a check, not the figure): the model bench's preset start
+   (benches/model.py's preset_deck: the whole logic through d_cosim, the fitted ring, DAC and detector, the
+   scaled gains), its held run of HOLD_CYCLES reference cycles, with the ripple added to the ring's frequency
+   noise node as w(t) = (|g(f_r)| / T0) A sin(2 pi f_r t) (model/ring_phase.va: d(delta)/dt = ... + w); once
+   without noise (quiet) and once with the model bench's noise (the ring's per-cycle rms from the budget, the
+   detector's and the reference's allocations). Delta_k over whole ripple periods after MODEL_SKIP cycles is
+   fitted to a sinusoid at f_r: model_supp_<run> = its amplitude / Delta_open; model_pj_ps = (N - 1) / N x the
+   noisy run's largest |Delta_k| (the ripple's and the noise's together).
+
 Run cost at typical: the model's fits and noise runs about 5 minutes of one core; the sensitivity decks (13 of
 about 6 ns) and the check transient (about 104 ns at 1 ps) a few more; two ngspice processes at a time.
 """
@@ -100,6 +109,7 @@ STEP = 1e-12                # ASAP7 asks 1 ps or less; 1 ps is the model fit's s
 CHECK_F = 10e6              # the check transient's ripple
 CHECK_SETTLE = 4e-9         # dropped at its start
 CHECK_PERIODS = 1           # ripple periods fitted
+MODEL_SKIP = 500            # model cycles dropped (the preset start's settling: two ripple periods)
 ITERATIONS = 200            # the describing function's fixed point
 
 
@@ -278,6 +288,26 @@ def check_run(vdd, band, vctl, ibd, guess_hz):
     return amp, p0, int(keep.sum())
 
 
+def model_check(vdd, n, temp, dac, ring, code, gains, w_amp, sigma_fm_ps, mb):
+    """The model's preset start with the ripple on the ring's frequency: {run: (Delta_k in ps, held cycles)}."""
+    lib = logic.build(sr.folder() / "logic")
+    osdi = mb.osdi_build()
+    det = fit.detector_fit(vdd)
+    model_fit = mb.model_fit_of(ring, dac, det)
+    ripple_src = f"Vnzr nz nzr sin(0 {w_amp * 1e3:.6g} {F_RIPPLE:g})"
+    decks = {}
+    for name, ring_ps, det_ps in (("ripple_model_quiet", 0.0, 0.0),
+                                  ("ripple_model_noisy", sigma_fm_ps, float(np.hypot(mb.SIGMA_DET, mb.SIGMA_REF)) * 1e12)):
+        text = mb.preset_deck(lib, osdi, model_fit, dac, n, temp, code, gains, name, ring_sigma_ps=ring_ps,
+                              det_sigma_ps=det_ps)
+        if text.count("\nVnz nz 0 ") != 1:
+            sr.fail("the model deck has no single source on the ring's noise node nz to add the ripple to")
+        decks[name] = text.replace("\nVnz nz 0 ", f"\n{ripple_src}\nVnz nzr 0 ")
+    mb.timed_runs(decks)
+    cycles = mb.HOLD_CYCLES + 1
+    return {name: mb.deltas(name, cycles)[0] for name in decks}
+
+
 # ------------------------------------------------------------------------------------ the bench
 def main():
     n, vdd, temp = sr.ndiv(), sr.vdd(), float(sr.env("temp"))
@@ -394,6 +424,25 @@ def main():
     sr.figure("rejection_needed", need)
     sr.figure("check_mod_ps", check_amp * 1e12)
     sr.figure("check_ratio", check_amp / (abs(g_fix) * AMP))
+
+    # 6. the check on the model
+    runs = model_check(vdd, n, temp, dac, ring, code, gains, abs(g_r) / (TREF / n) * AMP,
+                       first["sigma_fm_cycle"] * 1e12, mb)
+    per_ripple = int(round(1 / (F_RIPPLE * TREF)))
+    for name, d in runs.items():
+        whole = (len(d) - MODEL_SKIP) // per_ripple * per_ripple
+        if whole < per_ripple:
+            sr.fail(f"{name}: fewer than one ripple period after {MODEL_SKIP} cycles")
+        dk = d[MODEL_SKIP:MODEL_SKIP + whole]
+        tk = (MODEL_SKIP + np.arange(whole)) * TREF
+        amp, mean = sine_fit(tk, dk * 1e-12, F_RIPPLE)
+        kind = name.split("_")[-1]
+        sr.note(f"model {kind}: {whole} cycles ({whole // per_ripple} ripple periods): Delta at {F_RIPPLE / 1e6:g} MHz "
+                f"{amp * 1e12:.3f} ps peak (open loop {delta_open * 1e12:.3f}), mean {mean * 1e12:+.3f} ps, largest "
+                f"|Delta| {np.max(np.abs(dk)):.3f} ps, rms {np.std(dk):.3f} ps")
+        sr.figure(f"model_supp_{kind}", amp / delta_open)
+        if kind == "noisy":
+            sr.figure("model_pj_ps", (n - 1) / n * float(np.max(np.abs(dk))))
     sr.note(f"check: {check_cycles} ring cycles at {CHECK_F / 1e6:g} MHz ripple, period {check_p0 * 1e12:.3f} ps, "
             f"modulation {check_amp * 1e12:.4f} ps peak against {abs(g_fix) * AMP * 1e12:.4f} ps quasi-static "
             "(vctl held, vfix live)")
