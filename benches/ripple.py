@@ -80,8 +80,10 @@ band lines and the DAC's thermometer lines are high at vdd).
    fitted to a sinusoid at f_r: model_supp_<run> = its amplitude / Delta_open; model_pj_ps = (N - 1) / N x the
    noisy run's largest |Delta_k| (the ripple's and the noise's together).
 
-Run cost at typical: the model's fits and noise runs about 5 minutes of one core; the sensitivity decks (13 of
-about 6 ns) and the check transient (about 104 ns at 1 ps) a few more; two ngspice processes at a time.
+Run cost (measured 2026-12-21, beside other workers): 19 / 16 / 17 minutes of CPU and 11.6 / 9.3 / 10.1 minutes
+of wall time (tt / ss / ff): the model's fits and noise runs, 9 ring decks of about 6 ns, the check transient
+(about 104 ns at 1 ps), the logic's build, the detector fit and two model runs of 3,001 cycles; two ngspice
+processes at a time.
 """
 
 import concurrent.futures as cf
