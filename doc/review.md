@@ -13,7 +13,7 @@ those that the run printed.
 | DR-2 | the detector's zero is not the mux's zero | `bbpd` at every corner, N = 12 and 18 (rows bbpd_skew, bbpd_hysteresis, bbpd_window), on the ring block itself (DR-16) | fixed: the detector's clock passes replicas of the mux's reference leg and of the fb gate; with the reference buffer's replica of the built ring's last stage (DR-16) and the 60-MOS detector, skew -0.11 (tt, N = 12), -0.08/-0.03 (ss, N = 12/18), -0.43/-0.40 ps (ff, N = 12/18) against 1.5 ps; hysteresis at most 0.043 ps, window at most 0.043 ps (`bbpd`, 2026-12-21; tt at N = 18 in signoff/pending until run) |
 | DR-3 | the reference buffer can't feed the mux as planned | `refbuf` at every corner | fixed: `rp rn` and `dp` come from one replica of the built ring's last stage with op's loop loads, `clk` has its own buffer; rp's rise/fall 6.65/12.87 ps against the ring's op 6.60/12.76 ps (tt), ratios 0.97 to 1.05 over the corners, the mux leg's delay after rp against after op within 0.02 to 0.11 ps, duty 49.4 to 49.8 % (`refbuf`, 2026-12-20); added jitter not measured (signoff/pending, refbuf_jitter) |
 | DR-4 | one RC pole leaves the modulator's error in every cycle | `dac` at each corner (pole figures) | fixed in the DAC: poles 6.9/12.6 MHz (tt), 5.3/8.1 (ss), 10.4/19.8 (ff); the long-run peak (model.rl_err_ps) waits for the model |
-| DR-5 | `early` is sampled on the edge where it changes | `logic` (`tb/run.sh`): the capture-latency case | fixed in the RTL and the d_cosim wrapper (capture on the falling reference edge; 0 failures in 119 cases); the flow's constraints wait for the flow |
+| DR-5 | `early` is sampled on the edge where it changes | `logic` (`tb/run.sh`): the capture-latency case; `flow` | fixed in the RTL and the d_cosim wrapper (capture on the falling reference edge; 0 failures in 119 cases); the flow times the capture flop on the falling edge: setup 1576 / 1519 ps, hold 1840 / 1923 ps (slow / fast Liberty; `flow`, 2026-12-21) |
 | DR-6 | a band hop copies the modulator's sample into the control | `hop` (transistor hop bench) | not fixed at ss: the hop bench (`hop`, N = 16, 1 ps, 2026-12-21; the logic's lines given by the bench as sasra_ctrl issues them, the landing code from open-loop runs) gives 9.94 / 23.0 / 8.19 ps (tt / ss / ff) against 16; after every hop the DAC's one-shot leaves vctl 0.13 to 0.44 code past the landing code (3 to 12 ps); signoff/pending, hop |
 | DR-7 | step calibration by relocking in neighbour bands | rows lock_time, ramp_* (model); `logic` (step table cases) | fixed in the logic: bands k-1 and k+1 are counted open-loop before realignment and the step is refined after each hop (RTL cases: steps within 0.13 code of the synthetic ring); the model on the whole logic locks from a cold start in 2,170 cycles (8.68 us at tt and ss, 7.79 us at ff, N = 12; limit 10 us) and holds lock through the 1 ms ramp with two hops and 15.3 to 21.5 ps at every corner and N but ff, N = 12, where the ramp's start band reaches no threshold (CI's run of 2026-12-21; signoff/pending, ramp_hops); each hop lands 15 to 20 ps early (signoff/pending, hop_step_error) |
 | DR-8 | the select window closes on the reference edge | `div` (DR-8 case, a late and an early reference edge) | fixed at typical: with the reference edge late and early against the Nth ring edge the mux makes no runt and the divider counts no extra or missed edge (dr8_runts = 0, dr8_extra_counts = 0, dr8_missed = 0, N = 16); the window opens 88 ps before the Nth edge and closes 75 ps after it, 45 ps before the next falling edge (`div`, typical, on the committed lean divider); at ss and ff (N = 16, `div` on 2026-12-20): 0 runts, 0 extra, 0 missed at both; the reference may come 82/97 ps early/late at ss and 90/62 ps at ff (56 ps needed), with 35/22 ps and 30/59 ps to the ring leg's falling edges; not yet run at N = 12 and 18 |
