@@ -5,6 +5,10 @@ for one term of the loop's equations.
 
   ring      d(delta)/dt = 1 - f(vctl, band, T)/(N fref) + w        (model/ring_phase.va, OpenVAF)
             delta is the ring's Nth edge less the reference edge, in ps; w the ring's frequency noise.
+  reference a pulse train whose rising edges are the reference edges; the logic takes the detector's
+            decision at its falling edge (early_capture), half a period later, or, where the deck asks for it
+            (ref_high), at the realignment pulse's end: the decision is settled 3 ps after the rising edge, so
+            the logic sees the same values, and the fall then shares the realignment pulse's time points.
   realign   a switch across delta's node closes for RL_PULSE just after each reference edge, while the
             logic's rl_en is on: delta restarts from 0 (full realignment).
   detector  early = [delta + n_det < offset], sampled on the reference edge (before the reset), by a
@@ -16,9 +20,13 @@ for one term of the loop's equations.
   cnt       the divider's ring / 4 for the logic's frequency counter: an edge train (XSPICE d_osc) at f / 4,
             f the ring's frequency from ring_phase's node fq; it makes events only, no analog time points.
   logic     the whole logic, sasra_ctrl, through d_cosim (model/logic.py): sequencer, counter, searches,
-            PI filter, modulator, decoders, lock detection and drift; its thermometer and band lines, fast,
+            PI filter, modulator, decoders, lock detection and drift; its DAC code and band lines, fast,
             rl_en and restart drive the blocks below, hop marks a band hop's cycle.
-  DAC       vo = law(code), the 32 static levels of the DAC block (one .op a code), code = lines at 1;
+  DAC       vo = law(code), the 32 static levels of the DAC block (one .op a code), code = the number of
+            the DAC's thermometer lines at 1, taken as the logic's code lines c[4:0] weighted 1 to 16: the
+            logic registers both from the same value on the same edge (sasra_ctrl, therm), so they agree at
+            every instant, and as the bridges ramp all lines alike the sum is the same ramp; five bridges in
+            place of 31 (each bridge's output is a matrix row that costs at every iteration);
             then the two RC poles as R1 C1 and R2 C2 with a unity buffer between them, so that each pole is
             the fitted one; the one-shot (XSPICE oneshot, the fitted width) closes a switch across each
             resistor after a rising edge of fast.
@@ -28,7 +36,7 @@ for one term of the loop's equations.
 
 Figures come from the run's records: delta just before each reference edge (wrdata; the output is
 interpolated onto a grid of one point a reference cycle, SAMPLE_BEFORE ahead of each edge, so that a long
-run keeps one row a cycle) and the logic's lines (eprvcd).
+run keeps one row a cycle) and the logic's lines that the bench reads (eprvcd).
 """
 
 TREF = 4e-9            # 250 MHz reference
@@ -37,6 +45,7 @@ T0 = TREF + SAMPLE_BEFORE   # the first reference edge: the output grid k TREF s
 RL_DELAY = 20e-12      # the reset pulse starts this long after the reference edge (the detector has sampled)
 RL_PULSE = 100e-12     # and lasts this long (1 ohm on 1 pF: delta is 0 within a few ps)
 MAX_STEP = 50e-12      # largest time step: 80 points a reference cycle (with the edges' own points, about 160)
+RECORD = ("err", "vctl", "ref", "bandv", "temp")   # the nodes wrdata records unless a deck names fewer
 
 
 def _sum(nodes):
@@ -45,7 +54,7 @@ def _sum(nodes):
 
 def model_deck(fit, osdi, logic_lines, n, temp, cycles, ring_sigma_ps=0.0, det_sigma_ps=0.0, seed=1,
                lines_of=None, temp_pwl=None, record="model", max_step=MAX_STEP, observe=None,
-               det_step=None):
+               det_step=None, vectors=RECORD, ref_high=None):
     """The whole model deck as text.
 
     fit: the corner's fit (model/fit.py's dict). osdi: the compiled ring_phase. logic_lines: model/logic.py's
@@ -54,24 +63,27 @@ def model_deck(fit, osdi, logic_lines, n, temp, cycles, ring_sigma_ps=0.0, det_s
     (time, degrees C) pairs in place of the constant temp. max_step: the largest time step. observe: the
     MODEL_LINES keys recorded by eprvcd (None: all of them). det_step: optional (time, ps): the detector's
     offset steps by ps at time (a phase step at the detector's reference input, positive = that input later:
-    the loop then moves the ring's Nth edge later by as much, Sasra specification, Phase step)."""
+    the loop then moves the ring's Nth edge later by as much, Sasra specification, Phase step). vectors: the
+    nodes that wrdata records, in this order (RECORD: all five). ref_high: the reference pulse's time at 1
+    (None: half a period; RL_DELAY + RL_PULSE puts its fall at the realignment pulse's end)."""
     r = fit["ring"]
     d = fit["dac"]
     det = fit["detector"]
     # the logic's lines that the blocks take (model/logic.py, MODEL_LINES), as digital nodes d_<line>
     band_lines = [f"d_{x}" for x in lines_of["band"]]
-    dac_lines = [f"d_{x}" for x in lines_of["dac"]]
+    code_lines = [f"d_{x}" for x in lines_of["code"]]       # c0 (weight 1) .. c4 (weight 16)
     rl_line, fast_line = f"d_{lines_of['rl_en']}", f"d_{lines_of['fast']}"
     rs_line = f"d_{lines_of['restart']}"
     keys = [k for k in lines_of if k not in ("dac", "band")] if observe is None else observe
     observe = [f"d_{x}" for k in keys for x in ([lines_of[k]] if isinstance(lines_of[k], str) else lines_of[k])]
     t_stop = T0 + cycles * TREF + 0.5e-9
+    high = TREF / 2 - 1e-12 if ref_high is None else ref_high
     ftgt = n / TREF
     # white frequency noise as a PWL of one value a step TS: over Tref its integral has rms sigma when the
     # per-step value (ps a ns) has rms sigma / sqrt(Tref * TS) (TS and Tref in ns)
     ts = 0.5e-9
     nz_sigma = ring_sigma_ps / ((TREF * 1e9) * (ts * 1e9)) ** 0.5
-    a_dac = [f"a_{x[2:]}" for x in dac_lines]
+    a_code = [f"a_{x[2:]}" for x in code_lines]
     a_band = [f"a_{x[2:]}" for x in band_lines]
     law = " ".join(f"{c} {v:.7g}" for c, v in enumerate(d["law_v"]))
     offset = f"{det['offset_ps']:.6g}" if det_step is None else "v(doff)"
@@ -82,7 +94,7 @@ def model_deck(fit, osdi, logic_lines, n, temp, cycles, ring_sigma_ps=0.0, det_s
         f'.control\npre_osdi {osdi}\n.endc',
         f".options method=trap seed={seed}",
         # ---- reference clock and realignment
-        f"Vref ref 0 pulse(0 1 {T0:.6e} 1e-12 1e-12 {TREF / 2 - 1e-12:.6e} {TREF:.6e})",
+        f"Vref ref 0 pulse(0 1 {T0:.6e} 1e-12 1e-12 {high:.6e} {TREF:.6e})",
         f"Vrlp rlp 0 pulse(0 1 {T0 + RL_DELAY:.6e} 1e-12 1e-12 {RL_PULSE:.6e} {TREF:.6e})",
         "Am_ref [ref] [d_clk] m_adc",
         f"Am_rl [{rl_line} {rs_line}] [a_rl_en a_restart] m_dac",
@@ -114,8 +126,8 @@ def model_deck(fit, osdi, logic_lines, n, temp, cycles, ring_sigma_ps=0.0, det_s
         "Am_cmp [cmp] [d_cmp] m_adc",
         "Am_ff d_cmp d_clk d_zero d_zero d_early d_nearly m_dff",
         # ---- DAC: static law, two poles, one-shot
-        f"Am_dac [{' '.join(dac_lines)}] [{' '.join(a_dac)}] m_dac",
-        f"Bcode code 0 V = {_sum(a_dac)}",
+        f"Am_dac [{' '.join(code_lines)}] [{' '.join(a_code)}] m_dac",
+        "Bcode code 0 V = " + " + ".join(f"{2 ** k} * v({x})" for k, x in enumerate(a_code)),
         f"Bdac vo 0 V = pwl(v(code), {law.replace(' ', ', ')})",
         f"R1 vo p1 {d['r1']:.6g}",
         f"C1 p1 0 {d['c']:.6g}",
@@ -144,8 +156,8 @@ def model_deck(fit, osdi, logic_lines, n, temp, cycles, ring_sigma_ps=0.0, det_s
         ".options interp",
         ".control",
         f"tran {TREF:.3e} {t_stop:.6e} 0 {max_step:.3e} uic",
-        f"wrdata {record}.dat v(err) v(vctl) v(ref) v(bandv) v(temp)",
-        f"eprvcd d_clk {' '.join(observe)} > {record}.vcd",
+        f"wrdata {record}.dat {' '.join(f'v({x})' for x in vectors)}",
+        f"eprvcd {' '.join(observe)} > {record}.vcd",
         ".endc",
         ".end",
     ]

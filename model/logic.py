@@ -9,9 +9,10 @@ the settle, the reset length and the lock windows are the wrapper's parameters, 
 
 The model's digital nodes are the logic's own: clk (the reference), early (the detector's decision) and cnt
 (the ring's frequency over 4 as an edge train) go in as digital nodes with no bridge; the outputs the blocks
-take (the DAC's thermometer, the band lines, rl_en, fast, restart) come out as digital nodes named d_<line>,
-which the model bridges to analog; the rest (integrator, captured decision, code, hop, lock, loss count,
-state, band) stay digital and are recorded by eprvcd.
+take (the DAC's code, as the code lines that agree with its thermometer at every instant: model/deck.py; the
+band lines, rl_en, fast, restart) come out as digital nodes named d_<line>, which the model bridges to
+analog; the rest (integrator, captured decision, hop, lock, loss count, state, band) stay digital and are
+recorded by eprvcd.
 
 Two starts (the port `preset`):
   preset = 1  the bench's start, as the transistor loop bench uses it: the logic acquires at once from band_pre
@@ -51,7 +52,8 @@ OUT_PORTS = [f"t{i}" for i in range(31)] + [f"bt{k}" for k in range(1, 16)] + ["
             [f"nd{k}" for k in range(5)] + ["fast"] + [f"i{k}" for k in range(14)] + ["earlyq"] + \
             [f"c{k}" for k in range(5)] + ["restart", "hop", "lock", "loss"] + [f"lc{k}" for k in range(8)] + \
             [f"st{k}" for k in range(3)] + [f"bd{k}" for k in range(4)] + ["nbad"]
-# the lines the model's blocks take and the ones it records, as digital nodes d_<name>
+# the logic's lines by name, as digital nodes d_<name>: the model's DAC takes code (the number of dac lines at
+# 1), its ring the band lines; the rest are recorded
 MODEL_LINES = {"dac": [f"t{i}" for i in range(31)], "band": [f"bt{k}" for k in range(1, 16)],
                "rl_en": "rl_en", "fast": "fast", "restart": "restart", "hop": "hop", "lock": "lock",
                "integrator": [f"i{k}" for k in range(14)], "decision": "earlyq",
