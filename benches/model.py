@@ -83,6 +83,9 @@ RAMP_CYCLES = 250000         # the ramp: 1 ms
 RAMP_FORCE_CODES = 6         # the ramp's start at least this far from the lock code: twice what the gear (16 LSB
                              # for 64 edges) and the tracking alpha (3 LSB) walk before the first loss window ends
 RAMP_SPAN = RAMP_CYCLES * 4e-9
+# what the ramp run records: the nodes and the logic's lines that ramp_figures reads, no more
+RAMP_RECORD = ("err", "temp")
+RAMP_OBSERVE = ["hop", "lock", "loss_count", "state", "band_code", "integrator"]
 HOP_SETTLE_PS = 5.0          # a hop's settling: cycles until |delta| is first within this (at most HOP_SETTLE_SPAN)
 HOP_SETTLE_SPAN = 4000
 RAMP_MAX_STEP = 400e-12      # the ramp run's largest time step (the edges and the one-shot set their own)
@@ -248,8 +251,7 @@ def ramp_deck(lib, osdi, model_fit, dac, n, case):
     pwl = [(0.0, 0.0), (t0, 0.0), (t0 + RAMP_SPAN, 100.0)]
     return deck.model_deck(start_fit(model_fit, dac, case["start"]), osdi, lg, n, 0.0,
                            RAMP_START_CYCLES + RAMP_CYCLES, lines_of=logic.MODEL_LINES, temp_pwl=pwl,
-                           record="ramp", max_step=RAMP_MAX_STEP,
-                           observe=["hop", "lock", "loss_count", "state", "band_code", "integrator", "restart"])
+                           record="ramp", max_step=RAMP_MAX_STEP, vectors=RAMP_RECORD, observe=RAMP_OBSERVE)
 
 
 def ramp_figures(n, case):
@@ -257,7 +259,7 @@ def ramp_figures(n, case):
     hops (rises of the logic's hop line) and the losses of lock (falls of the lock bit, and 1 if the lock bit is
     not set when the ramp starts)."""
     cycles = RAMP_START_CYCLES + RAMP_CYCLES
-    t, (err, vctl, ref, bandv, temp) = sr.wrdata(sr.folder() / "ramp.dat", 5)
+    t, (err, temp) = sr.wrdata(sr.folder() / "ramp.dat", len(RAMP_RECORD))
     edges = deck.T0 + deck.TREF * np.arange(1, cycles + 1)
     if t[-1] < edges[-1] - deck.SAMPLE_BEFORE:
         sr.fail(f"the ramp run stopped at {t[-1] * 1e6:.3f} us, before its last reference edge")
