@@ -36,7 +36,8 @@ for one term of the loop's equations.
 
 Figures come from the run's records: delta just before each reference edge (wrdata; the output is
 interpolated onto a grid of one point a reference cycle, SAMPLE_BEFORE ahead of each edge, so that a long
-run keeps one row a cycle) and the logic's lines that the bench reads (eprvcd).
+run keeps one row a cycle, and only the recorded nodes are kept) and the logic's lines that the bench reads
+(eprvcd).
 """
 
 TREF = 4e-9            # 250 MHz reference
@@ -154,6 +155,7 @@ def model_deck(fit, osdi, logic_lines, n, temp, cycles, ring_sigma_ps=0.0, det_s
         f".ic v(err)=0 v(p1)={fit['start_v']:.7g} v(p1b)={fit['start_v']:.7g} v(vctl)={fit['start_v']:.7g}",
         # the output onto one point a reference cycle, SAMPLE_BEFORE ahead of each edge (T0's choice)
         ".options interp",
+        ".save " + " ".join(f"v({x})" for x in vectors),     # only what wrdata writes (the events are kept apart)
         ".control",
         f"tran {TREF:.3e} {t_stop:.6e} 0 {max_step:.3e} uic",
         f"wrdata {record}.dat {' '.join(f'v({x})' for x in vectors)}",
