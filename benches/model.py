@@ -90,7 +90,7 @@ RAMP_RECORD = ("err", "temp")
 RAMP_OBSERVE = ["hop", "lock", "loss_count", "state", "band_code", "integrator"]
 HOP_SETTLE_PS = 5.0          # a hop's settling: cycles until |delta| is first within this (at most HOP_SETTLE_SPAN)
 HOP_SETTLE_SPAN = 4000
-RAMP_MAX_STEP = 1e-9        # the ramp run's largest time step (the edges and the one-shot set their own)
+RAMP_MAX_STEP = 400e-12      # the ramp run's largest time step (the edges and the one-shot set their own)
 HOLD_CYCLES = 3000           # model cycles after release
 SKIP_CYCLES = 200            # cycles dropped before the long-run figures (the preset's quarter code settles)
 PRESET_OFFSET_CODES = 0.25   # as the transistor loop bench
@@ -253,8 +253,7 @@ def ramp_deck(lib, osdi, model_fit, dac, n, case):
     pwl = [(0.0, 0.0), (t0, 0.0), (t0 + RAMP_SPAN, 100.0)]
     return deck.model_deck(start_fit(model_fit, dac, case["start"]), osdi, lg, n, 0.0,
                            RAMP_START_CYCLES + RAMP_CYCLES, lines_of=logic.MODEL_LINES, temp_pwl=pwl,
-                           record="ramp", max_step=RAMP_MAX_STEP, vectors=RAMP_RECORD,
-                           ref_high=deck.RL_DELAY + deck.RL_PULSE, observe=RAMP_OBSERVE)
+                           record="ramp", max_step=RAMP_MAX_STEP, vectors=RAMP_RECORD, observe=RAMP_OBSERVE)
 
 
 def ramp_figures(n, case):
