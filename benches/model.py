@@ -55,10 +55,9 @@ Figures:
                   until |delta| is first within HOP_SETTLE_PS
   ramp_s_per_cycle, ramp_cpu_s, cold_cpu_s  the runs' own CPU (each run's, by wait4)
 Run cost at typical, N = 12, on a machine shared with other runs (2026-12-21): the fits and noise runs about
-7.5 minutes of one core, the preset and cold runs about 1 minute, the ramp (253,000 reference cycles at a 1 ns
-largest step, about 80 time points a cycle) about 15 minutes of one core (3.5 ms a cycle; 6.1 ms before the
-DAC took the logic's code lines and the ramp's reference fell with the realignment pulse, model/deck.py);
-two ngspice processes at a time: about 20 minutes of wall time in all.
+7.5 minutes of one core, the preset and cold runs about 1 minute, the ramp (253,000 reference cycles at a 400 ps
+largest step, about 100 time points a cycle) about 15 minutes of one core (3.6 ms a cycle; 6.1 ms before the
+DAC took the logic's code lines, model/deck.py); two ngspice processes at a time: about 20 minutes of wall time.
 """
 
 import concurrent.futures as cf
