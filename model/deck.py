@@ -5,10 +5,6 @@ for one term of the loop's equations.
 
   ring      d(delta)/dt = 1 - f(vctl, band, T)/(N fref) + w        (model/ring_phase.va, OpenVAF)
             delta is the ring's Nth edge less the reference edge, in ps; w the ring's frequency noise.
-  reference a pulse train whose rising edges are the reference edges; the logic takes the detector's
-            decision at its falling edge (early_capture), half a period later, or, where the deck asks for it
-            (ref_high), at the realignment pulse's end: the decision is settled 3 ps after the rising edge, so
-            the logic sees the same values, and the fall then shares the realignment pulse's time points.
   realign   a switch across delta's node closes for RL_PULSE just after each reference edge, while the
             logic's rl_en is on: delta restarts from 0 (full realignment).
   detector  early = [delta + n_det < offset], sampled on the reference edge (before the reset), by a
@@ -55,7 +51,7 @@ def _sum(nodes):
 
 def model_deck(fit, osdi, logic_lines, n, temp, cycles, ring_sigma_ps=0.0, det_sigma_ps=0.0, seed=1,
                lines_of=None, temp_pwl=None, record="model", max_step=MAX_STEP, observe=None,
-               det_step=None, vectors=RECORD, ref_high=None):
+               det_step=None, vectors=RECORD):
     """The whole model deck as text.
 
     fit: the corner's fit (model/fit.py's dict). osdi: the compiled ring_phase. logic_lines: model/logic.py's
@@ -65,8 +61,7 @@ def model_deck(fit, osdi, logic_lines, n, temp, cycles, ring_sigma_ps=0.0, det_s
     MODEL_LINES keys recorded by eprvcd (None: all of them). det_step: optional (time, ps): the detector's
     offset steps by ps at time (a phase step at the detector's reference input, positive = that input later:
     the loop then moves the ring's Nth edge later by as much, Sasra specification, Phase step). vectors: the
-    nodes that wrdata records, in this order (RECORD: all five). ref_high: the reference pulse's time at 1
-    (None: half a period; RL_DELAY + RL_PULSE puts its fall at the realignment pulse's end)."""
+    nodes that wrdata records, in this order (RECORD: all five)."""
     r = fit["ring"]
     d = fit["dac"]
     det = fit["detector"]
@@ -78,7 +73,6 @@ def model_deck(fit, osdi, logic_lines, n, temp, cycles, ring_sigma_ps=0.0, det_s
     keys = [k for k in lines_of if k not in ("dac", "band")] if observe is None else observe
     observe = [f"d_{x}" for k in keys for x in ([lines_of[k]] if isinstance(lines_of[k], str) else lines_of[k])]
     t_stop = T0 + cycles * TREF + 0.5e-9
-    high = TREF / 2 - 1e-12 if ref_high is None else ref_high
     ftgt = n / TREF
     # white frequency noise as a PWL of one value a step TS: over Tref its integral has rms sigma when the
     # per-step value (ps a ns) has rms sigma / sqrt(Tref * TS) (TS and Tref in ns)
@@ -95,7 +89,7 @@ def model_deck(fit, osdi, logic_lines, n, temp, cycles, ring_sigma_ps=0.0, det_s
         f'.control\npre_osdi {osdi}\n.endc',
         f".options method=trap seed={seed}",
         # ---- reference clock and realignment
-        f"Vref ref 0 pulse(0 1 {T0:.6e} 1e-12 1e-12 {high:.6e} {TREF:.6e})",
+        f"Vref ref 0 pulse(0 1 {T0:.6e} 1e-12 1e-12 {TREF / 2 - 1e-12:.6e} {TREF:.6e})",
         f"Vrlp rlp 0 pulse(0 1 {T0 + RL_DELAY:.6e} 1e-12 1e-12 {RL_PULSE:.6e} {TREF:.6e})",
         "Am_ref [ref] [d_clk] m_adc",
         f"Am_rl [{rl_line} {rs_line}] [a_rl_en a_restart] m_dac",
