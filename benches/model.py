@@ -54,9 +54,10 @@ Figures:
                   from the cycle before a hop to 7 after it, ramp_hop_settle_cycles the most cycles from a hop
                   until |delta| is first within HOP_SETTLE_PS
   ramp_s_per_cycle, ramp_cpu_s, cold_cpu_s  the runs' own CPU (each run's, by wait4)
-Run cost at typical, N = 16: the fits about 5 minutes of one core, the preset and cold runs about 1.5 minutes,
-the ramp (253,000 reference cycles at a 400 ps largest step) about 19 minutes of one core (4.6 ms a cycle);
-two ngspice processes at a time: about 22 minutes of wall time in all.
+Run cost at typical, N = 12, on a machine shared with other runs (2026-12-21): the fits and noise runs about
+7.5 minutes of one core, the preset and cold runs about 1 minute, the ramp (253,000 reference cycles at a 400 ps
+largest step, about 100 time points a cycle) about 15 minutes of one core (3.6 ms a cycle; 6.1 ms before the
+DAC took the logic's code lines, model/deck.py); two ngspice processes at a time: about 20 minutes of wall time.
 """
 
 import concurrent.futures as cf
@@ -83,6 +84,9 @@ RAMP_CYCLES = 250000         # the ramp: 1 ms
 RAMP_FORCE_CODES = 6         # the ramp's start at least this far from the lock code: twice what the gear (16 LSB
                              # for 64 edges) and the tracking alpha (3 LSB) walk before the first loss window ends
 RAMP_SPAN = RAMP_CYCLES * 4e-9
+# what the ramp run records: the nodes and the logic's lines that ramp_figures reads, no more
+RAMP_RECORD = ("err", "temp")
+RAMP_OBSERVE = ["hop", "lock", "loss_count", "state", "band_code", "integrator"]
 HOP_SETTLE_PS = 5.0          # a hop's settling: cycles until |delta| is first within this (at most HOP_SETTLE_SPAN)
 HOP_SETTLE_SPAN = 4000
 RAMP_MAX_STEP = 400e-12      # the ramp run's largest time step (the edges and the one-shot set their own)
@@ -256,8 +260,7 @@ def ramp_deck(lib, osdi, model_fit, dac, n, case):
     pwl = [(0.0, 0.0), (t0, 0.0), (t0 + RAMP_SPAN, 100.0)]
     return deck.model_deck(start_fit(model_fit, dac, case["start"]), osdi, lg, n, 0.0,
                            RAMP_START_CYCLES + RAMP_CYCLES, lines_of=logic.MODEL_LINES, temp_pwl=pwl,
-                           record="ramp", max_step=RAMP_MAX_STEP,
-                           observe=["hop", "lock", "loss_count", "state", "band_code", "integrator", "restart"])
+                           record="ramp", max_step=RAMP_MAX_STEP, vectors=RAMP_RECORD, observe=RAMP_OBSERVE)
 
 
 def ramp_figures(n, case):
@@ -265,7 +268,7 @@ def ramp_figures(n, case):
     hops (rises of the logic's hop line) and the losses of lock (falls of the lock bit, and 1 if the lock bit is
     not set when the ramp starts)."""
     cycles = RAMP_START_CYCLES + RAMP_CYCLES
-    t, (err, vctl, ref, bandv, temp) = sr.wrdata(sr.folder() / "ramp.dat", 5)
+    t, (err, temp) = sr.wrdata(sr.folder() / "ramp.dat", len(RAMP_RECORD))
     edges = deck.T0 + deck.TREF * np.arange(1, cycles + 1)
     if t[-1] < edges[-1] - deck.SAMPLE_BEFORE:
         sr.fail(f"the ramp run stopped at {t[-1] * 1e6:.3f} us, before its last reference edge")
