@@ -38,7 +38,7 @@ ss, the step comparison and the hop at ss are not met yet. Every figure names th
 | range_low (ring.f_lo_ghz) | at most 3.0 GHz | met: 1.67 to 2.60 GHz | `ring`, all three corners at 0 and 100 °C |
 | range_high (ring.f_hi_ghz) | at least 4.5 GHz | met: 4.96 to 7.76 GHz | `ring`, as above |
 | band_overlap (ring.overlap_pct) | at least 5 % | met: 9.29 to 12.55 % | `ring`, as above |
-| loop_lock (loop.locked), and the project's loop_lock_typical | 1 | met at tt and ff (both hold decks: the logic's lock bit, every held period 16 output cycles, every held cycle's error within half a code, at most 2.13 / 2.51 ps, both decisions, the integrator steady); missed at ss: in the -3 sigma deck the logic's lock bit (16-cycle window) stays low while the bench's own checks pass (signoff/pending) | `loop`, N = 16, each corner, 2 ps step, 48 held cycles (CI's run) |
+| loop_lock (loop.locked), and the project's loop_lock_typical | 1 | met at every corner (both hold decks: the logic's lock bit read 1 ns after the clock edge that closes the held window, every held period 16 output cycles, every held cycle's error within half a code, at most 2.13 / 2.49 / 2.51 ps, both decisions, the integrator steady) | `loop`, N = 16, each corner, 2 ps step, 48 held cycles (CI's run) |
 | power (loop.power_mw), typical, 4 GHz | at most 12 mW | met: 0.99 mW (0.69 at ss, 1.44 at ff) | `loop`, as above |
 | realigned_cycle (loop.rl_err_ps), the detector skewed by its 3-sigma offset | at most 8 ps | met: 2.16 / 2.75 / 1.90 ps (tt / ss / ff), the larger of the +3 and -3 sigma decks (the offset 1.07 / 1.52 / 0.88 ps, read back at the detector within 0.10 ps) | `loop`, as above |
 | model_match (loop.step_err_pct): a 5 ps step at the detector's reference input, model against transistors | at most 20 % | missed: 215 / 64 / 109 % (the integrators' largest gap as a share of the transistors' excursion); the gear's limit cycle is as large as the step (signoff/pending; doc/failures, model-step-metric) | `loop`, as above, 40 response cycles (2026-12-21) |
@@ -47,8 +47,10 @@ ss, the step comparison and the hop at ss are not met yet. Every figure names th
 | lock_time (model.lock_us), cold start with the band search | at most 10 us | met: 8.68 us (2,170 reference cycles) at every corner and N but ff, N = 12: 8.89 us (2,222; its cold start settles in band 0, which now counts four times for its step) | `model`, every corner, N = 12 and 18 (CI's run) |
 | ramp_error, ramp_lock (model.ramp_err_ps, ramp_lost): 0 to 100 °C in 1 ms | at most 30 ps; 0 | met: 15.3 to 24.6 ps (24.6 at ff, N = 12); 0 lost | `model`, as above |
 | ramp_hops (model.ramp_hops) | at least 1 | met: 2 at every corner and N but ff, N = 12: 1 (the ramp starts in band 0 there, doc/failures model-ramp-band0-start-within-gear) | `model`, as above |
-| bringup_*, logic_setup/hold/drc | | pending: the register block, the bring-up and the flow are not built | `signoff/pending` |
-| logic_bench (logic.failures) | 0 | met: 0 failures (119 cases of the loop wrapper, 175 of the whole logic sasra_ctrl, lint of both wrappers, both d_cosim smoke decks) | `logic` (`tb/run.sh`) |
+| bringup_lock, bringup_recover (bringup.locked, bringup.recovered) | 1, 1 | met at every corner: the C code read lock at cycle 2221 (8.88 us after the bus's reset; bands 8 / 12 / 5 at tt / ss / ff), saw the forced loss (a 3-code phase jump at the detector at cycle 3000) at cycle 3437, cleared it and read lock again at cycle 5349 | `bringup`, N = 16, each corner (CI's run) |
+| logic_setup, logic_hold, logic_drc (flow.*) | at least 0 ps, at least 0 ps, 0 | met: setup 130.54 ps (slow Liberty; 314.15 at fast), hold 19.12 ps (fast; 53.60 at slow), 0 routing violations | `flow` (ORFS on asap7, `sasra_top`, slow and fast Liberty; CI's run) |
+| logic_bench (logic.failures) | 0 | met: 0 failures (119 cases of the loop wrapper, 180 of the whole logic sasra_ctrl, 33 of the register block through sasra_top, lint of both wrappers and of sasra_top, both d_cosim smoke decks) | `logic` (`tb/run.sh`) |
+| supply_ripple (ripple.pj_ps), stretch: 20 mV peak of 1 MHz ripple | at most 2 ps | missed at tt 29.1 and ss 74.5 ps, met at ff 1.07 ps (its supply paths cancel); open loop 29.2 / 74.1 / 1.8 ps; the bang-bang loop saturates and hardly suppresses it (0.996 / 1.004 / 0.586); about 15 to 37 times more rejection needed (doc/failures, ripple-supply-sensitivity) | `ripple`, each corner, N = 16 (CI's run) |
 
 The project's own rows (limits from the architecture and the reviews):
 
@@ -75,7 +77,7 @@ Block figures (not sign-off rows):
 | loop | minutes a run (review DR-12: at most 45) | in CI's run 70.3 / 70.3 / 71.2 minutes (tt / ss / ff) beside the model's runs (54 to 57 minutes each), against 45 | `loop`; `.ci/run` (CI's run) |
 | loop | the step deck's step; the model's gain per code against the transistors' (diagnostic) | 5.00 / 5.04 / 4.91 ps at ckg against rp; 5.2 / 28.5 / 6.8 % apart with 40 response cycles (7.0 / 29.6 / 10.2 % with 48, CI's run) | `loop` (2026-12-21) |
 | loop, behavioural blocks | locked; realigned-cycle error | 1; 2.0 ps | `loop_fast` at typical (`make fast`) |
-| model | speed | about 0.01 s of one core a reference cycle (0.0057 s in the ramp's run), against about 35 s for the transistor loop | `model`, every corner, N = 12 and 18 |
+| model | speed | about 0.004 s of one core a reference cycle (0.0022 s in the ramp's run, tt, N = 12), against about 41 s for the transistor loop | `model`, tt, N = 12 (2026-12-21) |
 | all | MOS devices in the loop | 486 (ring 108, divider 121, dac 87, bbpd 60, refbuf 46, rmux 46, bias 10, outbuf 8) | `grep -c '^N' blocks/*.sp` |
 
 The tuning curves at typical are in `doc/plots/ring_tuning_tt.png`, drawn by `benches/plot_ring.py` from the
