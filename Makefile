@@ -34,7 +34,7 @@ check-args: deps
 # not met ends signoff sim non-zero (signoff/pending says which); the plot is still copied, then that status returned.
 lock: check-args
 	@status=0; signoff sim $(CONFIG) loop --corner $(CORNER) --at ndiv=$(N) || status=$$?; \
-	  png=$$(ls -t build/signoff/sasra.sim.loop/spec/loop/*/lock_transient.png 2>/dev/null | head -1); \
+	  png=$$(ls -t build/signoff/sasra-nominal.sim.loop/spec/loop/*/lock_transient.png 2>/dev/null | head -1); \
 	  test -n "$$png" || { echo "make: the loop bench wrote no lock transient" >&2; exit 1; }; \
 	  cp "$$png" doc/plots/lock_transient_$(CORNER)_n$(N).png && echo "lock transient: doc/plots/lock_transient_$(CORNER)_n$(N).png"; \
 	  if [ $$status -ne 0 ]; then echo "make: signoff sim ended with status $$status: a row above is not met or not measured (signoff/pending says why)" >&2; fi; \
@@ -45,16 +45,16 @@ fast: check-args
 
 ring: check-args
 	signoff sim $(CONFIG) ring --corner $(CORNER)
-	@csv=$$(ls -t build/signoff/sasra.sim.ring/spec/ring/$(CORNER)*/*.csv 2>/dev/null | head -1); \
+	@csv=$$(ls -t build/signoff/sasra-nominal.sim.ring/spec/ring/$(CORNER)*/*.csv 2>/dev/null | head -1); \
 	  test -n "$$csv" || { echo "make: the ring bench wrote no table" >&2; exit 1; }; \
-	  if [ "$(CORNER)" = tt_0p70v_25c ]; then python3 benches/plot_ring.py build/signoff/sasra.sim.ring/spec/ring doc/plots/ring_tuning_tt.png; fi
+	  if [ "$(CORNER)" = tt_0p70v_25c ]; then python3 benches/plot_ring.py build/signoff/sasra-nominal.sim.ring/spec/ring doc/plots/ring_tuning_tt.png; fi
 
 # The model bench runs the whole logic: the preset start (bandwidth, jitter, realigned-cycle peak), the cold
 # start (lock_us) and the 1 ms thermal ramp (ramp_*), about 22 minutes of wall time at typical with two ngspice processes.
 # A row not met ends signoff sim non-zero: the plot is still copied, then that status returned.
 model: check-args
 	@status=0; signoff sim $(CONFIG) model --corner $(CORNER) --at ndiv=$(N) || status=$$?; \
-	  png=$$(ls -t build/signoff/sasra.sim.model/spec/model/*/phase_noise.png 2>/dev/null | head -1); \
+	  png=$$(ls -t build/signoff/sasra-nominal.sim.model/spec/model/*/phase_noise.png 2>/dev/null | head -1); \
 	  test -n "$$png" || { echo "make: the model bench wrote no phase-noise plot" >&2; exit 1; }; \
 	  cp "$$png" doc/plots/phase_noise_$(CORNER)_n$(N).png && echo "phase noise: doc/plots/phase_noise_$(CORNER)_n$(N).png"; \
 	  if [ $$status -ne 0 ]; then echo "make: signoff sim ended with status $$status: a row above is not met or not measured (signoff/pending says why)" >&2; fi; \

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Prints how long each bench run of a sign-off took (review DR-12: CI prints each bench's minutes).
 
-usage: run_minutes.py BUILD_DIR   (the sign-off's build folder, e.g. build/signoff/sasra)
+usage: run_minutes.py BUILD_DIR   (the sign-off's build folder, e.g. build/signoff/sasra-nominal)
 
 A run's minutes are read from its run folder: from the oldest file that the sign-off wrote there at the
 run's start (its header, netlist and command line) to the last change of its command log. A run folder
