@@ -9,7 +9,7 @@ N ?= 16
 CORNER ?= tt_0p70v_25c
 export TMPDIR := /tmp
 
-.PHONY: help deps lock fast ring model test signoff check-args rtl-test py-test
+.PHONY: help deps lock fast ring model test signoff check-args rtl-test py-test wireload
 
 help:
 	@echo "make lock   [N=12..18] [CORNER=name]  the transistor loop (typical, N = 16 by default): figures and lock PNG"
@@ -18,6 +18,7 @@ help:
 	@echo "make model  [N=12..18] [CORNER=name]  the phase-domain model on the whole logic: jitter budget, lock time, thermal ramp (typical, N = 16 by default; about 25 min)"
 	@echo "make test                             the project's tests (what .ci/run calls)"
 	@echo "make signoff                          the whole sign-off: signoff run $(CONFIG)"
+	@echo "make wireload [NOMINAL=folder]        the wire-load study (outside CI, about 200 min): doc/wireload.md"
 	@echo "corners: $(CORNERS)"
 
 deps:
@@ -71,3 +72,28 @@ test: deps rtl-test py-test
 
 signoff:
 	signoff run $(CONFIG)
+
+# ---- The wire-load study (issue 7; outside CI) ---------------------------------------------------------------
+# The two extra variants of the one configuration as whole sign-off runs (signoff run -D wire=double, then
+# -D wire=bbpd_rmux, each in build/signoff/sasra-WIRE), then doc/wireload.md from their figures beside the
+# nominal run's (build/signoff/sasra-nominal from `make signoff` or CI; NOMINAL=folder takes another run's).
+# Each variant's run costs about what CI's sign-off does (98 minutes on the 8-core machine in CI's run of
+# 2026-12-21): about 200 minutes in all. A variant's run that misses rows ends with status 1 and the study
+# lists them; any other failure of a run (a configuration error, a crash) stops here.
+NOMINAL ?= build/signoff/sasra-nominal
+NOMINAL_LABEL ?= the nominal run in $(NOMINAL)
+WIRE_VARIANTS := double bbpd_rmux
+
+wireload: deps
+	@test -f $(NOMINAL)/spec/values.csv || { echo "make: $(NOMINAL) holds no nominal run (make signoff, or NOMINAL=folder)" >&2; exit 2; }
+	@rev=$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- blocks benches model rtl signoff || echo ' with uncommitted changes'); \
+	  labels=(); runs=(--run "nominal=$(NOMINAL)"); \
+	  for wire in $(WIRE_VARIANTS); do \
+	    echo "== wire-load variant $$wire: signoff run $(CONFIG) -D wire=$$wire"; \
+	    status=0; signoff run $(CONFIG) -D wire=$$wire -j $$(nproc) || status=$$?; \
+	    if [ $$status -gt 1 ]; then echo "make: the $$wire run ended with status $$status" >&2; exit $$status; fi; \
+	    labels+=(--label "$$wire=make wireload, signoff run -D wire=$$wire, $$(date -u +%Y-%m-%d), commit $$rev"); \
+	    runs+=(--run "$$wire=build/signoff/sasra-$$wire"); \
+	  done; \
+	  python3 benches/wireload_report.py --config $(CONFIG) --out doc/wireload.md "$${runs[@]}" \
+	    --label "nominal=$(NOMINAL_LABEL)" "$${labels[@]}"
