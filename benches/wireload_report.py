@@ -3,7 +3,7 @@
 
 usage: wireload_report.py [--config signoff/sasra.toml] [--out doc/wireload.md]
                           --run VARIANT=FOLDER[,FOLDER...] ... [--label VARIANT=TEXT ...]
-                          [--not-run VARIANT:BENCH=REASON ...]
+                          [--not-run VARIANT:BENCH[:WHERE]=REASON ...] [--note TEXT ...]
 
 The variants are those of the configuration's [vars] entry wire (blocks/wire/VARIANT.sp sets the wire loads):
 nominal (every local net 0.15 fF), double (every local net 0.30 fF) and bbpd_rmux (the detector's and the mux's
@@ -17,8 +17,10 @@ For each row and corner the study prints the limit, and under each variant the f
 inside the limit, negative when missed) and, beside the reference, the change of the figure. A margin is also
 given as a share of the limit it is nearest to, where that limit is not zero and the row has a unit; rows
 with no unit (flags and counts) are judged met or missed only. Rows are sorted thinnest margin first (the
-least share over the variants run). A row or corner with no figure in a variant prints "not run" with the
-reason: the --not-run reason given for its bench, or, where the bench ran, that the run gave no value there.
+least share over the variants run). A row or corner with no figure in a variant prints "not run" or "not
+measured" with the reason: the --not-run reason given for its bench (or for its bench at the corners whose
+name starts with WHERE), else that the run gave no value there or that the variant did not run the bench.
+Each --note is printed under Notes, after the study's fixed note on the detector's zero.
 """
 import argparse
 import csv
@@ -31,6 +33,20 @@ import tomllib
 from pathlib import Path
 
 THIN = 0.2          # a margin below this share of its limit is listed (issue 7: a fifth of the limit)
+
+# What the bbpd_rmux variant does to the detector's zero (Sasra architecture, Blocks, bbpd; review DR-2): the
+# study's fixed note, in words only; the figures are the table's.
+DETECTOR_ZERO = (
+    "The detector's zero. The reference reaches the detector's core (ck, then ckg) through the detector's own "
+    "copies of the mux's reference rail and of the divider's fb gate; the ring's edge reaches it (d) through "
+    "the divider's own copy of the mux's ring rail and its fb gate. The copies match device for device, so "
+    "the detector decides at the instant the two edges pass the mux's inputs together. Their nets carry "
+    "different wire loads: the detector's copies cw_bbpd, the divider's cw_divider. Under double both are "
+    "0.30 fF and the two paths stay matched; under bbpd_rmux the reference's copy alone is loaded, so ck "
+    "reaches the core later than the fb edge it copies, and the detector's zero moves against the mux's zero "
+    "by that extra delay, which the loop then holds as a skew of the ring's edge at the mux. cw_rmux loads the "
+    "mux's two legs alike, but the copies of its rails in the detector and the divider do not follow. The "
+    "lines below give bbpd_skew's change from the table.")
 
 
 def fail(message):
@@ -169,7 +185,7 @@ def signed(x):
 
 # ---- The study -------------------------------------------------------------------------------------------
 
-def study(config, runs, not_run, generated_by):
+def study(config, runs, not_run, generated_by, notes=()):
     rows, benches, _, root = read_config(config)
     ref = runs[0]
     lines = []
@@ -224,13 +240,14 @@ def study(config, runs, not_run, generated_by):
             table.append((least, row, bench, where, cells))
     table.sort(key=lambda t: (t[0], t[1]["name"], t[3]))
 
-    def reason(run, row, bench):
-        if (run.variant, bench) in not_run:
-            return f"not run: {not_run[(run.variant, bench)]}"
+    def reason(run, row, bench, where):
+        for (variant, b, prefix), why in not_run.items():
+            if variant == run.variant and b == bench and where.startswith(prefix):
+                return why if why.startswith(("not run", "not measured")) else f"not run: {why}"
         if row["name"] in run.where_of:
-            return "not run: the variant's run gave no value here"
+            return "not measured: the run here gave no value"
         if any(r["figure"].split(".")[0] == bench and r["name"] in run.where_of for r in rows):
-            return "not run: the bench ran but printed no value for this row"
+            return "not measured: the bench ran but gave no value for this row"
         return f"not run: no run of the bench {bench} in this variant's folders"
 
     out("## Every row at every corner, thinnest margin first")
@@ -251,7 +268,7 @@ def study(config, runs, not_run, generated_by):
         cols = [name, bench, where, limit_text(row)]
         for i, (run, cell) in enumerate(zip(runs, cells)):
             if cell is None:
-                cols += [reason(run, row, bench), ""] + ([] if i == 0 else [""])
+                cols += [reason(run, row, bench, where), ""] + ([] if i == 0 else [""])
                 continue
             value, m, share = cell
             mark = " **missed**" if m is not None and m < 0 else ""
@@ -299,9 +316,9 @@ def study(config, runs, not_run, generated_by):
     out("")
     listed = False
     for run in runs:
-        for (variant, bench), why in sorted(not_run.items()):
+        for (variant, bench, prefix), why in sorted(not_run.items()):
             if variant == run.variant:
-                out(f"- {variant}: bench {bench}: {why}")
+                out(f"- {variant}: bench {bench}{' at ' + prefix if prefix else ''}: {why}")
                 listed = True
     for row, bench in unmeasured:
         out(f"- every variant: row {row['name']} (bench {bench}): no variant's run gave it a figure"
@@ -313,6 +330,24 @@ def study(config, runs, not_run, generated_by):
     if not listed:
         out("Nothing.")
     out("")
+    out("## Notes")
+    out("")
+    out(DETECTOR_ZERO)
+    skew = [(w, [run.values.get(("bbpd_skew", w)) for run in runs]) for w in
+            dict.fromkeys(w for run in runs for w in run.where_of.get("bbpd_skew", []))]
+    for run_index, run in enumerate(runs[1:], 1):
+        moves = [cells[run_index][0] - cells[0][0] for _, cells in skew
+                 if cells[0] is not None and cells[run_index] is not None]
+        if moves:
+            out(f"- bbpd_skew under {run.variant}, figure less {ref.variant}: {signed(min(moves))} to "
+                f"{signed(max(moves))} ps over {len(moves)} corners and divide ratios.")
+        else:
+            out(f"- bbpd_skew under {run.variant}: no corner with both figures.")
+    out("")
+    for note in notes:
+        out(f"- {note}")
+    if notes:
+        out("")
     return "\n".join(lines)
 
 
@@ -322,7 +357,8 @@ def parse_args(argv):
     parser.add_argument("--out", type=Path, default=Path("doc/wireload.md"))
     parser.add_argument("--run", action="append", required=True, help="VARIANT=FOLDER[,FOLDER...]")
     parser.add_argument("--label", action="append", default=[], help="VARIANT=TEXT: how the run is named")
-    parser.add_argument("--not-run", action="append", default=[], help="VARIANT:BENCH=REASON")
+    parser.add_argument("--not-run", action="append", default=[], help="VARIANT:BENCH[:WHERE]=REASON")
+    parser.add_argument("--note", action="append", default=[], help="a note on the runs, printed under Notes")
     parser.add_argument("--generated-by", default="make wireload")
     args = parser.parse_args(argv)
     labels = {}
@@ -334,10 +370,11 @@ def parse_args(argv):
     not_run = {}
     for item in args.not_run:
         key, _, why = item.partition("=")
-        variant, _, bench = key.partition(":")
+        variant, _, rest = key.partition(":")
+        bench, _, prefix = rest.partition(":")
         if not (variant and bench and why):
-            fail(f"--not-run {item!r} is not VARIANT:BENCH=REASON")
-        not_run[(variant, bench)] = why
+            fail(f"--not-run {item!r} is not VARIANT:BENCH[:WHERE]=REASON")
+        not_run[(variant, bench, prefix)] = why
     runs = []
     for item in args.run:
         variant, _, folders = item.partition("=")
@@ -348,7 +385,7 @@ def parse_args(argv):
             if not p.is_dir():
                 fail(f"{variant}: {p} is not a folder")
         runs.append(Run(variant, paths, labels.get(variant, "run named by its folders")))
-    unknown = {v for v, _ in not_run} - {r.variant for r in runs}
+    unknown = {v for v, _, _ in not_run} - {r.variant for r in runs}
     if unknown:
         fail(f"--not-run names variants with no --run: {', '.join(sorted(unknown))}")
     return args, runs, not_run
@@ -356,7 +393,7 @@ def parse_args(argv):
 
 def main(argv=None):
     args, runs, not_run = parse_args(argv)
-    text = study(args.config, runs, not_run, args.generated_by)
+    text = study(args.config, runs, not_run, args.generated_by, args.note)
     args.out.write_text(text)
     print(f"wireload_report: wrote {args.out} ({len(runs)} variants)")
 

@@ -26,7 +26,7 @@ name = "gamma"
 command = "true"
 no_corners = "no transistor corner bears on it"
 [[spec]]
-name = "skew"
+name = "bbpd_skew"
 figure = "beta.skew_ps"
 min = -2
 max = 2
@@ -56,7 +56,7 @@ unit = "GHz"
 """
 
 NOMINAL = [("rise", "c1", 10.0, "ps"), ("rise", "c2", 15.0, "ps"), ("fmax", "c1", 12.0, "GHz"),
-           ("fmax", "c2", 11.0, "GHz"), ("skew", "c1 ndiv=12", 0.5, "ps"), ("counts", "c1 ndiv=12", 0, "")]
+           ("fmax", "c2", 11.0, "GHz"), ("bbpd_skew", "c1 ndiv=12", 0.5, "ps"), ("counts", "c1 ndiv=12", 0, "")]
 DOUBLE = [("rise", "c1", 12.0, "ps"), ("rise", "c2", 21.0, "ps"), ("fmax", "c1", 9.0, "GHz")]
 
 
@@ -107,7 +107,7 @@ def test_margins_changes_and_order(project):
     shares = [row for row in rows if row[0] in ("rise", "fmax")]
     assert len(shares) == 4
     # the two-sided row takes the nearer limit: 0.5 ps inside -2..2 is 1.5 from 2 (75 %)
-    skew = next(row for row in rows if row[0] == "skew")
+    skew = next(row for row in rows if row[0] == "bbpd_skew")
     assert skew[5] == "+1.5 (75 %)"
     assert skew[6] == "not run: left out by the made-up test"
     # a count row (no unit) is judged met or missed only, after the rows with a share
@@ -115,7 +115,7 @@ def test_margins_changes_and_order(project):
     assert counts[5] == "0" and rows.index(counts) > rows.index(skew)
     # fmax at c2 ran under nominal only; the bench alpha ran under double, so it says so
     fmax_c2 = next(row for row in rows if row[0] == "fmax" and row[2] == "c2")
-    assert fmax_c2[6] == "not run: the variant's run gave no value here"
+    assert fmax_c2[6] == "not measured: the run here gave no value"
 
 
 def test_lists_runs_thin_misses_and_not_run(project):
@@ -130,10 +130,35 @@ def test_lists_runs_thin_misses_and_not_run(project):
     missed = text.split("## Rows missed")[1].split("\n## ")[0]
     assert "| double | alpha | rise | c2 | 21 | ≤ 20 ps | 15 (met) |" in missed
     # with no reason given, a bench that a variant did not run is named as such
-    skew = next(row for row in table_rows(text) if row[0] == "skew")
+    skew = next(row for row in table_rows(text) if row[0] == "bbpd_skew")
     assert skew[6] == "not run: no run of the bench beta in this variant's folders"
     notrun = text.split("## Not run")[1]
     assert "row rtl (bench gamma): no wire load bears on it" in notrun
+
+
+def test_reasons_by_corner_and_notes(project):
+    done, text = generate(project, "--not-run", "double:alpha:c2=not measured: the made-up run stopped at c2",
+                          "--note", "a made-up note")
+    assert done.returncode == 0, done.stderr
+    fmax_c2 = next(row for row in table_rows(text) if row[0] == "fmax" and row[2] == "c2")
+    assert fmax_c2[6] == "not measured: the made-up run stopped at c2"
+    fmax_c1 = next(row for row in table_rows(text) if row[0] == "fmax" and row[2] == "c1")
+    assert fmax_c1[6] == "9"
+    notes = text.split("## Notes")[1]
+    assert "- a made-up note" in notes
+    # the detector's zero: the double run here has no bbpd_skew figure
+    assert "bbpd_skew under double: no corner with both figures" in notes
+
+
+def test_detector_zero_change(project):
+    write_run(project / "build" / "made-double.sim.beta", None, [("bbpd_skew", "c1 ndiv=12", 0.9, "ps")], report=False)
+    out = project / "wireload.md"
+    done = subprocess.run([sys.executable, str(SCRIPT), "--config", "signoff/made.toml", "--out", str(out),
+                           "--run", "nominal=build/made-nominal",
+                           "--run", "double=build/made-double.sim.alpha,build/made-double.sim.beta"],
+                          cwd=project, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert "bbpd_skew under double, figure less nominal: +0.4 to +0.4 ps over 1 corners" in out.read_text()
 
 
 def test_a_folder_without_figures_fails(project):
