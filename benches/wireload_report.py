@@ -13,6 +13,12 @@ or that of `signoff sim` (build/signoff/sasra-WIRE.sim.BENCH...). The figures at
 folder's spec/values.csv, which both commands write; report.json, where there is one, gives the run's name and
 verdict. The rows, their limits and their benches are read from the configuration and the files it includes.
 
+The sign-off writes no value of a row in spec/values.csv when any of that row's runs failed, so a row that failed
+at one corner would lose its other corners too. For such a row the study reads each run's own figure from the
+run's folder (spec/BENCH/CORNER_PARAM_VALUE/command.log, the bench's "name = number" lines), marks it with † and
+says so: only from a run whose log has no "bench stopped" line (the benches' own failure) and no ngspice error
+(a stalled step, an error line); a run with one prints "not measured" with that line.
+
 For each row and corner the study prints the limit, and under each variant the figure, its margin (how far
 inside the limit, negative when missed) and, beside the reference, the change of the figure. A margin is also
 given as a share of the limit it is nearest to, where that limit is not zero and the row has a unit; rows
@@ -33,6 +39,9 @@ import tomllib
 from pathlib import Path
 
 THIN = 0.2          # a margin below this share of its limit is listed (issue 7: a fifth of the limit)
+FROM_LOG = "†"      # marks a figure read from its run's own log (the sign-off voided the row at another corner)
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+RUN_FAILED = re.compile(r"(?im)^.*(bench stopped:.*|timestep too small.*|^\s*error\b.*|simulation\(s\) aborted.*)$")
 
 # What the bbpd_rmux variant does to the detector's zero (Sasra architecture, Blocks, bbpd; review DR-2): the
 # study's fixed note, in words only; the figures are the table's.
@@ -80,7 +89,30 @@ def read_config(path):
     load(path)
     if not rows:
         fail(f"the configuration {path} holds no [[spec]] rows")
-    return rows, benches, vars_, root
+    corners = []
+    for p in seen:
+        corners += [c["name"] for c in tomllib.loads(p.read_text()).get("corner", [])]
+    return rows, benches, vars_, root, corners
+
+
+def where_of_folder(name, corners):
+    """A run folder's name (tt_0p70v_25c_ndiv_12) as the sign-off's where (tt_0p70v_25c ndiv=12), or None."""
+    for corner in sorted(corners, key=len, reverse=True):
+        if name == corner:
+            return corner
+        if name.startswith(corner + "_"):
+            parts = name[len(corner) + 1:].split("_")
+            pairs, i = [], 0
+            while i < len(parts):
+                j = i + 1
+                while j < len(parts) and not re.fullmatch(NUMBER, parts[j]):
+                    j += 1
+                if j >= len(parts):
+                    return None
+                pairs.append(f"{'_'.join(parts[i:j])}={parts[j]}")
+                i = j + 1
+            return " ".join([corner] + pairs)
+    return None
 
 
 def wire_loads(root, variant):
@@ -117,6 +149,7 @@ class Run:
     def __init__(self, variant, folders, label):
         self.variant, self.folders, self.label = variant, folders, label
         self.values, self.where_of, self.reports, self.dates = {}, {}, [], []
+        self.from_log, self.failed = set(), {}   # (row, where) read from a log; (row, where): why not measured
         for folder in folders:
             table = folder / "spec" / "values.csv"
             if not table.exists():
@@ -142,6 +175,37 @@ class Run:
                 except json.JSONDecodeError as error:
                     fail(f"{report} can't be read: {error}")
                 self.reports.append((folder, data.get("name"), data.get("verdict")))
+
+    def read_logs(self, rows, corners):
+        """Each run's own figures for the rows that spec/values.csv left out (see the module's note)."""
+        for folder in self.folders:
+            for row in rows:
+                if row["name"] in self.where_of:
+                    continue
+                bench, _, name = row["figure"].partition(".")
+                for run in sorted((folder / "spec" / bench).glob("*/")):
+                    where = where_of_folder(run.name, corners)
+                    log = run / "command.log"
+                    if where is None or not log.exists():
+                        continue
+                    text = log.read_text(errors="replace")
+                    bad = RUN_FAILED.search(text)
+                    if bad:
+                        self.failed[(row["name"], where)] = f"not measured: {bad.group(1).strip()[:160]}"
+                        continue
+                    found = re.findall(rf"(?m)^{re.escape(name)} = ({NUMBER})\s*$", text)
+                    if not found:
+                        self.failed[(row["name"], where)] = f"not measured: the run's log has no {name}"
+                        continue
+                    self.values[(row["name"], where)] = (float(found[-1]), row.get("unit", ""))
+                    self.from_log.add((row["name"], where))
+            for row in rows:
+                for (r, w) in list(self.values):
+                    if r == row["name"] and w not in self.where_of.get(r, []):
+                        self.where_of.setdefault(r, []).append(w)
+            for (r, w) in self.failed:
+                if w not in self.where_of.get(r, []):
+                    self.where_of.setdefault(r, []).append(w)
 
 
 # ---- Margins ---------------------------------------------------------------------------------------------
@@ -186,7 +250,9 @@ def signed(x):
 # ---- The study -------------------------------------------------------------------------------------------
 
 def study(config, runs, not_run, generated_by, notes=()):
-    rows, benches, _, root = read_config(config)
+    rows, benches, _, root, corners = read_config(config)
+    for run in runs:
+        run.read_logs(rows, corners)
     ref = runs[0]
     lines = []
     out = lines.append
@@ -231,7 +297,7 @@ def study(config, runs, not_run, generated_by, notes=()):
                     cells.append(None)
                     continue
                 m, share = margin(row, got[0])
-                cells.append((got[0], m, share))
+                cells.append((got[0], m, share, (row["name"], where) in run.from_log))
                 if share is not None:
                     shares.append(share)
                 if m is not None and m < 0:
@@ -241,6 +307,8 @@ def study(config, runs, not_run, generated_by, notes=()):
     table.sort(key=lambda t: (t[0], t[1]["name"], t[3]))
 
     def reason(run, row, bench, where):
+        if (row["name"], where) in run.failed:
+            return run.failed[(row["name"], where)]
         for (variant, b, prefix), why in not_run.items():
             if variant == run.variant and b == bench and where.startswith(prefix):
                 return why if why.startswith(("not run", "not measured")) else f"not run: {why}"
@@ -255,7 +323,9 @@ def study(config, runs, not_run, generated_by, notes=()):
     out(f"Margin: how far the figure lies inside its limit (negative: missed); in brackets, as a share of the "
         f"limit it is nearest to (rows with a unit and a limit other than zero). Change: the figure less its "
         f"value under {ref.variant}. Sorted by the least share over the variants run; rows with no unit "
-        f"(flags and counts) after them, missed ones first.")
+        f"(flags and counts) after them, missed ones first. {FROM_LOG}: read from the run's own log, as the "
+        f"sign-off gave the row no value in that variant (one of its runs failed; that run says \"not measured\" "
+        f"with its log's line).")
     out("")
     head = ["Row", "Bench", "Where", "Limit"]
     for i, run in enumerate(runs):
@@ -270,8 +340,8 @@ def study(config, runs, not_run, generated_by, notes=()):
             if cell is None:
                 cols += [reason(run, row, bench, where), ""] + ([] if i == 0 else [""])
                 continue
-            value, m, share = cell
-            mark = " **missed**" if m is not None and m < 0 else ""
+            value, m, share, logged = cell
+            mark = (FROM_LOG if logged else "") + (" **missed**" if m is not None and m < 0 else "")
             mtext = (signed(m) if m is not None else "") + (f" ({share * 100:.0f} %)" if share is not None else "")
             cols += [num(value) + mark, mtext]
             if i > 0:

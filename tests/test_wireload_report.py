@@ -179,3 +179,31 @@ def test_two_figures_for_one_corner_fail(project):
                            "--run", "double=build/made-double.sim.alpha,build/made-double.sim.again"],
                           cwd=project, capture_output=True, text=True)
     assert done.returncode != 0 and "has two figures" in done.stderr
+
+
+def test_rows_voided_at_one_corner_come_from_each_runs_log(project):
+    # the sign-off left bbpd_skew out of values.csv (one run failed): each run's own log gives the others
+    folder = project / "build" / "made-double.sim.beta"
+    write_run(folder, None, [], report=False)
+    good = folder / "spec" / "beta" / "c1_ndiv_12"
+    good.mkdir(parents=True)
+    (good / "command.log").write_text("a note on stderr\nskew_ps = -1.75\ncounts = 0\n")
+    stopped = folder / "spec" / "beta" / "c2_ndiv_12"
+    stopped.mkdir(parents=True)
+    (stopped / "command.log").write_text("skew_ps = 0.1\nbench stopped: the made-up run did not settle\n")
+    (project / "signoff" / "made.limits.toml").write_text(LIMITS + '\n[[corner]]\nname = "c1"\n[[corner]]\nname = "c2"\n')
+    out = project / "wireload.md"
+    done = subprocess.run([sys.executable, str(SCRIPT), "--config", "signoff/made.toml", "--out", str(out),
+                           "--run", "nominal=build/made-nominal",
+                           "--run", "double=build/made-double.sim.alpha,build/made-double.sim.beta"],
+                          cwd=project, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    text = out.read_text()
+    rows = table_rows(text)
+    c1 = next(row for row in rows if row[0] == "bbpd_skew" and row[2] == "c1 ndiv=12")
+    assert c1[6] == "-1.75†" and c1[7] == "+0.25 (12 %)" and c1[8] == "-2.25"
+    c2 = next(row for row in rows if row[0] == "bbpd_skew" and row[2] == "c2 ndiv=12")
+    assert c2[6] == "not measured: bench stopped: the made-up run did not settle"
+    counts = next(row for row in rows if row[0] == "counts" and row[2] == "c1 ndiv=12")
+    assert counts[6] == "0†"
+    assert "| double | beta | bbpd_skew | c1 ndiv=12 | -1.75 ps | 12 % |" in text
