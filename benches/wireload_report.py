@@ -3,7 +3,7 @@
 
 usage: wireload_report.py [--config signoff/sasra.toml] [--out doc/wireload.md]
                           --run VARIANT=FOLDER[,FOLDER...] ... [--label VARIANT=TEXT ...]
-                          [--not-run VARIANT:BENCH[:WHERE]=REASON ...] [--note TEXT ...]
+                          [--not-run VARIANT:BENCH:WHERE:REASON ...] [--note TEXT ...]
 
 The variants are those of the configuration's [vars] entry wire (blocks/wire/VARIANT.sp sets the wire loads):
 nominal (every local net 0.15 fF), double (every local net 0.30 fF) and bbpd_rmux (the detector's and the mux's
@@ -24,8 +24,8 @@ inside the limit, negative when missed) and, beside the reference, the change of
 given as a share of the limit it is nearest to, where that limit is not zero and the row has a unit; rows
 with no unit (flags and counts) are judged met or missed only. Rows are sorted thinnest margin first (the
 least share over the variants run). A row or corner with no figure in a variant prints "not run" or "not
-measured" with the reason: the --not-run reason given for its bench (or for its bench at the corners whose
-name starts with WHERE), else that the run gave no value there or that the variant did not run the bench.
+measured" with the reason: the --not-run reason given for its bench at the corners whose name starts with
+WHERE (an empty WHERE: every corner), else that the run gave no value there or that the variant did not run the bench.
 Each --note is printed under Notes, after the study's fixed note on the detector's zero.
 """
 import argparse
@@ -427,7 +427,7 @@ def parse_args(argv):
     parser.add_argument("--out", type=Path, default=Path("doc/wireload.md"))
     parser.add_argument("--run", action="append", required=True, help="VARIANT=FOLDER[,FOLDER...]")
     parser.add_argument("--label", action="append", default=[], help="VARIANT=TEXT: how the run is named")
-    parser.add_argument("--not-run", action="append", default=[], help="VARIANT:BENCH[:WHERE]=REASON")
+    parser.add_argument("--not-run", action="append", default=[], help="VARIANT:BENCH:WHERE:REASON (WHERE may be empty)")
     parser.add_argument("--note", action="append", default=[], help="a note on the runs, printed under Notes")
     parser.add_argument("--generated-by", default="make wireload")
     args = parser.parse_args(argv)
@@ -439,11 +439,10 @@ def parse_args(argv):
         labels[variant] = text
     not_run = {}
     for item in args.not_run:
-        key, _, why = item.partition("=")
-        variant, _, rest = key.partition(":")
-        bench, _, prefix = rest.partition(":")
-        if not (variant and bench and why):
-            fail(f"--not-run {item!r} is not VARIANT:BENCH[:WHERE]=REASON")
+        parts = item.split(":", 3)
+        if len(parts) != 4 or not (parts[0] and parts[1] and parts[3]):
+            fail(f"--not-run {item!r} is not VARIANT:BENCH:WHERE:REASON")
+        variant, bench, prefix, why = parts
         not_run[(variant, bench, prefix)] = why
     runs = []
     for item in args.run:

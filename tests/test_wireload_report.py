@@ -97,7 +97,7 @@ def table_rows(text):
 
 
 def test_margins_changes_and_order(project):
-    done, text = generate(project, "--not-run", "double:beta=left out by the made-up test")
+    done, text = generate(project, "--not-run", "double:beta::left out by the made-up test")
     assert done.returncode == 0, done.stderr
     rows = table_rows(text)
     # rise at c2 misses under double (21 against at most 20): thinnest first; then fmax c1 (9 against 8: 12 %)
@@ -137,7 +137,7 @@ def test_lists_runs_thin_misses_and_not_run(project):
 
 
 def test_reasons_by_corner_and_notes(project):
-    done, text = generate(project, "--not-run", "double:alpha:c2=not measured: the made-up run stopped at c2",
+    done, text = generate(project, "--not-run", "double:alpha:c2:not measured: the made-up run stopped at c2",
                           "--note", "a made-up note")
     assert done.returncode == 0, done.stderr
     fmax_c2 = next(row for row in table_rows(text) if row[0] == "fmax" and row[2] == "c2")
