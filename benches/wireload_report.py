@@ -95,6 +95,16 @@ def read_config(path):
     return rows, benches, vars_, root, corners
 
 
+def norm_where(where):
+    """The sign-off's where with whole numbers written whole (ndiv=12.0, from --at, as ndiv=12)."""
+    def whole(token):
+        key, eq, value = token.partition("=")
+        if eq and re.fullmatch(NUMBER, value) and float(value).is_integer():
+            return f"{key}={int(float(value))}"
+        return token
+    return " ".join(whole(t) for t in where.split())
+
+
 def where_of_folder(name, corners):
     """A run folder's name (tt_0p70v_25c_ndiv_12) as the sign-off's where (tt_0p70v_25c ndiv=12), or None."""
     for corner in sorted(corners, key=len, reverse=True):
@@ -111,7 +121,7 @@ def where_of_folder(name, corners):
                     return None
                 pairs.append(f"{'_'.join(parts[i:j])}={parts[j]}")
                 i = j + 1
-            return " ".join([corner] + pairs)
+            return norm_where(" ".join([corner] + pairs))
     return None
 
 
@@ -162,12 +172,12 @@ class Run:
                     except (TypeError, ValueError):
                         fail(f"{table}: row {record.get('row')} at {record.get('where')}: "
                              f"the value {record.get('value')!r} is not a number")
-                    key = (record["row"], record["where"])
+                    key = (record["row"], norm_where(record["where"]))
                     if key in self.values and self.values[key][0] != value:
                         fail(f"{variant}: {key[0]} at {key[1]} has two figures ({self.values[key][0]} and {value}) "
                              f"in its folders")
                     self.values[key] = (value, record.get("unit", ""))
-                    self.where_of.setdefault(record["row"], []).append(record["where"])
+                    self.where_of.setdefault(record["row"], []).append(key[1])
             report = folder / "report.json"
             if report.exists():
                 try:

@@ -207,3 +207,15 @@ def test_rows_voided_at_one_corner_come_from_each_runs_log(project):
     counts = next(row for row in rows if row[0] == "counts" and row[2] == "c1 ndiv=12")
     assert counts[6] == "0†"
     assert "| double | beta | bbpd_skew | c1 ndiv=12 | -1.75 ps | 12 % |" in text
+
+
+def test_where_names_from_folders_and_from_at():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import wireload_report as w
+    corners = ["tt_0p70v_25c", "ss_0p665v_100c"]
+    assert w.where_of_folder("ss_0p665v_100c_ndiv_12.0", corners) == "ss_0p665v_100c ndiv=12"
+    assert w.where_of_folder("tt_0p70v_25c_temp_100", corners) == "tt_0p70v_25c temp=100"
+    assert w.where_of_folder("tt_0p70v_25c", corners) == "tt_0p70v_25c"
+    assert w.where_of_folder("nokit_ndiv_12", corners) is None
+    assert w.norm_where("tt_0p70v_25c ndiv=12.0") == "tt_0p70v_25c ndiv=12"
+    assert w.norm_where("tt_0p70v_25c vdd=0.665") == "tt_0p70v_25c vdd=0.665"
