@@ -17,5 +17,5 @@ copy and not the path it copies, so ck comes late to the core by the copy's extr
 alike and the skew moved by -0.38 ps at tt.
 
 **Fix.** None made: the variant is the unbalanced case on purpose. What it says for layout: the detector's copy
-nets must carry the wire load of the nets they copy, within about 0.05 fF a net for the 1.5 ps row at typical
+nets must carry the wire load of the nets they copy, within about 0.05 fF a net for the 1.5 ps row at typical (a linear reading of 4.5 ps for 0.15 fF, not a run)
 (and less at ss); a layout, or the copy nets' wire loads tied to the copied block's, would hold it.
