@@ -41,7 +41,7 @@ from pathlib import Path
 THIN = 0.2          # a margin below this share of its limit is listed (issue 7: a fifth of the limit)
 FROM_LOG = "†"      # marks a figure read from its run's own log (the sign-off voided the row at another corner)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-RUN_FAILED = re.compile(r"(?im)^.*(bench stopped:.*|timestep too small.*|^\s*error\b.*|simulation\(s\) aborted.*)$")
+RUN_FAILED = re.compile(r"(?im)^(.*(?:bench stopped:|timestep too small|simulation\(s\) aborted).*|\s*error\b.*)$")
 
 # What the bbpd_rmux variant does to the detector's zero (Sasra architecture, Blocks, bbpd; review DR-2): the
 # study's fixed note, in words only; the figures are the table's.
@@ -51,7 +51,8 @@ DETECTOR_ZERO = (
     "the divider's own copy of the mux's ring rail and its fb gate. The copies match device for device, so "
     "the detector decides at the instant the two edges pass the mux's inputs together. Their nets carry "
     "different wire loads: the detector's copies cw_bbpd, the divider's cw_divider. Under double both are "
-    "0.30 fF and the two paths stay matched; under bbpd_rmux the reference's copy alone is loaded, so ck "
+    "0.30 fF, so each copy carries the load of the path it copies (what else moves the zero then is in the table); "
+    "under bbpd_rmux the reference's copy alone is loaded, so ck "
     "reaches the core later than the fb edge it copies, and the detector's zero moves against the mux's zero "
     "by that extra delay, which the loop then holds as a skew of the ring's edge at the mux. cw_rmux loads the "
     "mux's two legs alike, but the copies of its rails in the detector and the divider do not follow. The "
@@ -391,6 +392,16 @@ def study(config, runs, not_run, generated_by, notes=()):
     else:
         out("None among the rows and corners run.")
     out("")
+    failed = [(run.variant, row, where, run.failed[(row["name"], where)]) for run in runs[1:] for row in rows
+              for where in run.where_of.get(row["name"], []) if (row["name"], where) in run.failed]
+    if failed:
+        out("Not measured, as a run failed (the sign-off fails such a row):")
+        out("")
+        out("| Variant | Row | Where | Why |")
+        out("|---|---|---|---|")
+        for variant, row, where, why in failed:
+            out(f"| {variant} | {row['name']} | {where} | {why} |")
+        out("")
 
     out("## Not run")
     out("")
