@@ -4,7 +4,7 @@
 (`signoff sim signoff/sasra.toml div -D wire=double`, 2026-12-21).
 
 **Seen.** ss (0.665 V, 100 C): the bench stopped ("the divider does not count at 2 GHz"): its counting runs at
-4.5 and at 2.0 GHz found fb right but cnt wrong (7 rising edges where 5 were due). At 4.5 GHz cnt sat at 0.31 to
+4.5 and at 2.0 GHz found fb right but cnt wrong (7 rising edges in each, one more than the 0.15 fF run made at 4.5 GHz). At 4.5 GHz cnt sat at 0.31 to
 0.33 V (vdd/2 is 0.3325 V) from the first ring edge to the second, crossed vdd/2 at 349 ps, fell, and rose
 again at 433 ps with no ring edge between; from there it rose every 4 ring edges. With the sign-off's rule that
 a failed run voids the row, every div row at ss is not measured under double; tt and ff counted and met every row.
