@@ -324,7 +324,7 @@ def study(config, runs, not_run, generated_by, notes=()):
             if variant == run.variant and b == bench and where.startswith(prefix):
                 return why if why.startswith(("not run", "not measured")) else f"not run: {why}"
         if row["name"] in run.where_of:
-            return "not measured: the run here gave no value"
+            return "not run: the variant's runs did not cover this corner"
         if any(r["figure"].split(".")[0] == bench and r["name"] in run.where_of for r in rows):
             return "not measured: the bench ran but gave no value for this row"
         return f"not run: no run of the bench {bench} in this variant's folders"

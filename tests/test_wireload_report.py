@@ -115,7 +115,7 @@ def test_margins_changes_and_order(project):
     assert counts[5] == "0" and rows.index(counts) > rows.index(skew)
     # fmax at c2 ran under nominal only; the bench alpha ran under double, so it says so
     fmax_c2 = next(row for row in rows if row[0] == "fmax" and row[2] == "c2")
-    assert fmax_c2[6] == "not measured: the run here gave no value"
+    assert fmax_c2[6] == "not run: the variant's runs did not cover this corner"
 
 
 def test_lists_runs_thin_misses_and_not_run(project):
