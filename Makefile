@@ -17,7 +17,7 @@ help:
 	@echo "make ring   [CORNER=name]             ring tuning at 0 and 100 C: range, band overlap, tuning PNG at typical"
 	@echo "make model  [N=12..18] [CORNER=name]  the phase-domain model on the whole logic: jitter budget, lock time, thermal ramp (typical, N = 16 by default; about 25 min)"
 	@echo "make bringup [CORNER=name]            the C bring-up code through DPI on the model: reset to lock, a forced loss, relock (N = 16; about 5 min)"
-	@echo "make datasheet RUN=\"...\"               doc/datasheet.md from the last whole sign-off run (build/signoff/sasra), naming it RUN"
+	@echo "make datasheet RUN=\"...\"               doc/datasheet.md from the last whole sign-off run (build/signoff/sasra-nominal), naming it RUN"
 	@echo "make test                             the project's tests (what .ci/run calls)"
 	@echo "make signoff                          the whole sign-off: signoff run $(CONFIG)"
 	@echo "make wireload [NOMINAL=folder]        the wire-load study (outside CI, about 200 min): doc/wireload.md"
@@ -73,7 +73,7 @@ bringup: check-args
 .PHONY: datasheet
 datasheet:
 	@test -n "$(RUN)" || { echo "make: name the sign-off run that the datasheet's figures come from: make datasheet RUN=\"...\"" >&2; exit 2; }
-	python3 doc/datasheet.py build/signoff/sasra --run "$(RUN)"
+	python3 doc/datasheet.py build/signoff/sasra-nominal --run "$(RUN)"
 
 rtl-test:
 	@out=$$(bash tb/run.sh) || { echo "make: the RTL bench did not run" >&2; exit 1; }; \

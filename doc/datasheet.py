@@ -4,7 +4,7 @@ run's results.
 
     python3 doc/datasheet.py BUILD --run "CI's run of 2026-12-21, clean clone of 1234abc" [--out doc/datasheet.md]
 
-BUILD is a sign-off run's folder (build/signoff/sasra after `signoff run signoff/sasra.toml`). The text's
+BUILD is a sign-off run's folder (build/signoff/sasra-nominal after `signoff run signoff/sasra.toml`, the nominal wire loads). The text's
 lines that are exactly one of these marks are replaced:
 
   {{diagram}}     the block diagram, the README's first fenced block (one source for both)
@@ -216,7 +216,7 @@ def diagram():
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("build", type=Path, help="the sign-off run's folder (build/signoff/sasra)")
+    parser.add_argument("build", type=Path, help="the sign-off run's folder (build/signoff/sasra-nominal)")
     parser.add_argument("--run", required=True, help="the run's name as the datasheet states it")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "datasheet.md")
     args = parser.parse_args()
