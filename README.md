@@ -41,10 +41,10 @@ line `SIGNOFF PASS` of `signoff run` is a sign-off; the project is not signed of
 | range_low (ring.f_lo_ghz) | at most 3.0 GHz | met: 1.67 to 2.60 GHz | `ring`, all three corners at 0 and 100 °C |
 | range_high (ring.f_hi_ghz) | at least 4.5 GHz | met: 4.96 to 7.76 GHz | `ring`, as above |
 | band_overlap (ring.overlap_pct) | at least 5 % | met: 9.29 to 12.55 % | `ring`, as above |
-| loop_lock (loop.locked), and the project's loop_lock_typical | 1 | met at every corner (both hold decks: the logic's lock bit read 1 ns after the clock edge that closes the held window, every held period 16 output cycles, every held cycle's error within half a code, at most 2.13 / 2.49 / 2.51 ps, both decisions, the integrator steady) | `loop`, N = 16, each corner, 2 ps step, 48 held cycles (CI's run) |
-| power (loop.power_mw), typical, 4 GHz | at most 12 mW | met: 0.99 mW (0.69 at ss, 1.44 at ff) | `loop`, as above |
-| realigned_cycle (loop.rl_err_ps), the detector skewed by its 3-sigma offset | at most 8 ps | met: 2.16 / 2.75 / 1.90 ps (tt / ss / ff), the larger of the +3 and -3 sigma decks (the offset 1.07 / 1.52 / 0.88 ps, read back at the detector within 0.10 ps) | `loop`, as above |
-| model_match (loop.step_err_pct): a 5 ps step at the detector's reference input, model against transistors | at most 20 % | missed: 215 / 64 / 109 % (the integrators' largest gap as a share of the transistors' excursion); the gear's limit cycle is as large as the step (signoff/pending; doc/failures, model-step-metric) | `loop`, as above, 40 response cycles (2026-12-21) |
+| loop_lock (loop.locked), and the project's loop_lock_typical | 1 | met at every corner (both hold decks: the logic's lock bit read 1 ns after the clock edge that closes the held window, every held period 16 output cycles, every held cycle's error within half a code, at most 2.04 / 2.53 / 3.00 ps, both decisions, the integrator steady) | `loop`, N = 16, each corner, 2 ps step, 48 held cycles (CI's run of 21d15ed) |
+| power (loop.power_mw), typical, 4 GHz | at most 12 mW | met: 0.99 mW (0.69 at ss, 1.44 at ff); the ring 0.57, the DAC 0.23, the output buffer 0.08 mW at tt (the datasheet gives every block) | `loop`, as above |
+| realigned_cycle (loop.rl_err_ps), the detector skewed by its 3-sigma offset | at most 8 ps | met: 2.00 / 2.78 / 2.52 ps (tt / ss / ff), the larger of the +3 and -3 sigma decks (the offset 1.07 / 1.52 / 0.88 ps, read back at the detector within 0.11 ps) | `loop`, as above |
+| model_match (loop.step_err_pct): a 5 ps step at the detector's reference input, model against transistors | at most 20 % | missed: 215 / 87 / 109 % (the integrators' largest gap as a share of the transistors' excursion); the gear's limit cycle is as large as the step; three records, the third a step deck with the tracking gains (64 % at tt) (signoff/pending; doc/failures, model-step-metric) | `loop`, as above, 40 response cycles (CI's run of 21d15ed) |
 | jitter (model.rj_ps), an estimate | at most 3.0 ps (stretch 2.5) | met: 1.16 to 1.48 ps (worst ff, N = 12); vctl and vfix dominate (about 0.96 and 0.93 ps at tt, N = 12) | `model`, every corner, N = 12 and 18 (CI's run) |
 | bandwidth (model.bw_mhz) | 0.5 to 5 MHz | met: 1.38 to 2.51 MHz | `model`, as above |
 | lock_time (model.lock_us), cold start with the band search | at most 10 us | met: 8.68 us (2,170 reference cycles) at every corner and N but ff, N = 12: 8.89 us (2,222; its cold start settles in band 0, which now counts four times for its step) | `model`, every corner, N = 12 and 18 (CI's run) |
@@ -59,9 +59,9 @@ The project's own rows (limits from the architecture and the reviews):
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
-| quiet_start (loop.quiet_start): drift of the DAC's slow nodes and vctl's cycle mean over the held reset | at most 0.05 code | met: 0.013 / 0.0034 / 0.043 code (tt / ss / ff; 0.0027 / 0.0035 / 0.028 at a 1 ps step) | `loop`, as above (CI's run) |
-| step_dac_contrast (loop.step_err_dac_pct), review DR-9: model_match's figure between the model and the model with its DAC step 30 % off | at least 20 % | met at ff only: 9.1 / 18.2 / 23.5 % (tt / ss / ff; signoff/pending); the response-gain diagnostic beside it gives 29.6 to 31.0 % for the DAC case (CI's run, 48 response cycles) | `loop`, 40 response cycles (2026-12-21), as model_match |
-| hop (hop.hop_err_ps): a band hop up and down on the transistor MDLL, the hop cycle and five after, less the landing code's static error (review DR-6, DR-15) | at most 16 ps | met at tt 9.94 and ff 8.19 ps; missed at ss: 23.0 ps (the band line steps before the DAC has settled; signoff/pending); with the band line delayed by the bench (a stand-in, not a row) 11.1 / 12.4 / 10.4 ps | `hop`, N = 16, each corner, 1 ps (CI's run; the stand-in from the hop bench's own runs with --stand-in, 2026-12-21) |
+| quiet_start (loop.quiet_start): drift of the DAC's slow nodes and vctl's cycle mean over the held reset | at most 0.05 code | met: 0.014 / 0.0030 / 0.046 code (tt / ss / ff) | `loop`, as above (CI's run of 21d15ed) |
+| step_dac_contrast (loop.step_err_dac_pct), review DR-9: model_match's figure between the model and the model with its DAC step 30 % off | at least 20 % | met at ss and ff, missed at tt: 9.1 / 24.2 / 23.5 % (tt / ss / ff; signoff/pending) | `loop`, 40 response cycles (CI's run of 21d15ed) |
+| hop (hop.hop_err_ps): a band hop up and down on the transistor MDLL, the hop cycle and five after, less the landing code's static error (review DR-6, DR-15) | at most 16 ps | met at tt 9.92 and ff 8.24 ps; missed at ss: 23.0 ps (the band line steps before the DAC has settled; signoff/pending); with the band line delayed by the bench (a stand-in, not a row) 11.1 / 12.4 / 10.4 ps | `hop`, N = 16, each corner, 1 ps (CI's run of 21d15ed; the stand-in from the hop bench's own runs with --stand-in, 2026-12-21) |
 | model_rl_peak (model.rl_err_ps), review DR-10: the model's long-run realigned-cycle peak | at most 8 ps | met: 1.13 to 3.01 ps (worst ff, N = 18) | `model`, every corner, N = 12 and 18 (CI's run) |
 | div_fmax, div_window_early, div_window_late, dr8_runts, dr8_extra_counts, dr8_missed | at least 8.2 GHz; 56 ps; 56 ps; 0; 0; 0 | met: at least 16 / 12.6 / at least 16 GHz (tt / ss / ff; 16 GHz is the search's top); early 88 / 82 / 90 ps; late at least 168 / 182 / 161 ps; 0, 0, 0 at every corner | `div`, N = 16, each corner |
 | restart_ok, restart_runts, restart_bad_counts, restart_missed (second review, case 2) | 1; 0; 0; 0 | met at every corner, N = 12 and 18: the ring's first edge after the restart 16.7 to 24.3 ps after the reference's (0.3 to 1.0 ps beyond the mux leg's delay); it waited 1.1 to 1.7 ns at the mux | `restart`, each corner, N = 12 and 18 |
@@ -84,7 +84,7 @@ Block figures (not sign-off rows):
 | dac | step; worst DNL (static); poles at tt / ss / ff | 9.74 mV; 0.034 code; 6.9 and 12.6 / 5.3 and 8.1 / 10.4 and 19.8 MHz | `dac` at each corner (2026-12-20) |
 | refbuf | rp's rise/fall against the ring's op (review DR-3); the mux leg's delay after rp against after op; duty of dp and clk | 6.65/12.87 ps against 6.60/12.76 ps (tt; ratios 0.97 to 1.05 over the corners); 0.02 to 0.11 ps; 49.4 to 49.8 % | `refbuf` at each corner |
 | loop | the 2 ps step against 1 ps (review DR-12) | realigned-cycle error 1.22 ps at 2 ps against 0.99 ps at 1 ps (typical, no skew): within 0.3 ps, so the loop's decks run at 2 ps | `loop` at typical, both steps (2026-12-21) |
-| loop | minutes a run (review DR-12: at most 45) | in CI's run 70.3 / 70.3 / 71.2 minutes (tt / ss / ff) beside the model's runs (54 to 57 minutes each), against 45 | `loop`; `.ci/run` (CI's run) |
+| loop | minutes a run (review DR-12: at most 45); the whole of CI (at most 90) | 81.1 / 81.3 / 82.3 minutes (tt / ss / ff) beside the model's runs (36 to 42 minutes each) and the flow (58.5); CI 109.6 minutes in all (the hard limit 120 held) | `.ci/run` (CI's run of 21d15ed) |
 | loop | the step deck's step; the model's gain per code against the transistors' (diagnostic) | 5.00 / 5.04 / 4.91 ps at ckg against rp; 5.2 / 28.5 / 6.8 % apart with 40 response cycles (7.0 / 29.6 / 10.2 % with 48, CI's run) | `loop` (2026-12-21) |
 | loop, behavioural blocks | locked; realigned-cycle error | 1; 2.0 ps | `loop_fast` at typical (`make fast`) |
 | model | speed | about 0.004 s of one core a reference cycle (0.0022 s in the ramp's run, tt, N = 12), against about 41 s for the transistor loop | `model`, tt, N = 12 (2026-12-21) |
@@ -92,7 +92,7 @@ Block figures (not sign-off rows):
 
 The tuning curves at typical are in `doc/plots/ring_tuning_tt.png`, drawn by `benches/plot_ring.py` from the
 `ring` run at typical. `doc/plots/lock_transient_tt_0p70v_25c_n16.png` is the loop bench's own plot of its run at
-typical (N = 16, 2 ps, CI's run of 2026-12-21): the hold deck with the larger realigned-cycle error (+3 sigma): the
+typical (N = 16, 2 ps, CI's run of 21d15ed, 2026-12-21): the hold deck with the larger realigned-cycle error (+3 sigma): the
 ring's Nth edge against the reference, the integrator and vctl after the release. `doc/plots/phase_noise_tt_0p70v_25c_n16.png` is the model bench's phase noise by source at
 typical, N = 16.
 

@@ -94,7 +94,7 @@ own ammeter in the MDLL netlist.
 ## Plots
 - Tuning curves at typical, 0 and 100 °C: `plots/ring_tuning_tt.png` (ring bench at typical).
 - Lock transient of the transistor loop at typical, N = 16: `plots/lock_transient_tt_0p70v_25c_n16.png` (loop
-  bench at typical, CI's run).
+  bench at typical, this datasheet's run).
 - Phase noise by source at typical, N = 16: `plots/phase_noise_tt_0p70v_25c_n16.png` (model bench at typical).
 
 ![Tuning curves](plots/ring_tuning_tt.png)
@@ -103,7 +103,9 @@ own ammeter in the MDLL netlist.
 
 ## Wire-load study (ASAP7's stand-in for layout)
 On ASAP7 nothing analog is drawn: every local net's wire load (0.15 fF) doubled to 0.30 fF, and the detector's
-and the multiplexer's nets alone doubled, stand in for layout.
+and the multiplexer's nets alone doubled, stand in for layout. The study's nominal column is an earlier CI run (the
+study names it), before the loop bench read its lock bit after the clock edge that closes the held window and
+before the model's DAC took the logic's code lines; the electrical tables above are this datasheet's run.
 
 {{wireload}}
 
