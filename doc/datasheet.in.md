@@ -7,7 +7,7 @@ reference edge, so that the ring's accumulated jitter is cleared once a referenc
 transistor-level SPICE blocks, SystemVerilog logic with its register block and OpenROAD flow, a phase-domain
 model with its jitter budget, a register map with C bring-up code, and this datasheet.
 
-Every figure in the tables below comes from one run: {{run}}. Only the sign-off's last line `SIGNOFF PASS` is a
+Every figure of the electrical, own-row, power and logic tables below comes from one run: {{run}}. Only the sign-off's last line `SIGNOFF PASS` is a
 sign-off; where that line reads `SIGNOFF OPEN`, the rows listed under Known limits are not met or not built.
 The sign-off tool `signoff` is needed to reproduce any figure (README, set-up).
 
