@@ -32,7 +32,7 @@ step's comparison (model_match and its DR-9 contrast), the hop at ss, and the st
 and ss; the wire-load study was run in part. The datasheet (`doc/datasheet.md`) holds every row at every corner
 from one whole sign-off run. Every figure here names the run that made it; runs are
 `signoff sim signoff/sasra.toml BENCH --corner NAME` on the blocks, logic and benches as committed, on
-2026-12-20 and 2026-12-21, or CI's run (`.ci/run` on a clean clone, 2026-12-21), as the row says. Only the last
+2026-12-20 and 2026-12-21, or CI's run (`.ci/run` on a clean clone of 21d15ed, 2026-12-21, unless the row names another), as the row says. Only the last
 line `SIGNOFF PASS` of `signoff run` is a sign-off; the project is not signed off while that line reads
 `SIGNOFF OPEN`, and `signoff/pending` lists every row not met and every part not built, each with its reason.
 
@@ -45,15 +45,15 @@ line `SIGNOFF PASS` of `signoff run` is a sign-off; the project is not signed of
 | power (loop.power_mw), typical, 4 GHz | at most 12 mW | met: 0.99 mW (0.69 at ss, 1.44 at ff); the ring 0.57, the DAC 0.23, the output buffer 0.08 mW at tt (the datasheet gives every block) | `loop`, as above |
 | realigned_cycle (loop.rl_err_ps), the detector skewed by its 3-sigma offset | at most 8 ps | met: 2.00 / 2.78 / 2.52 ps (tt / ss / ff), the larger of the +3 and -3 sigma decks (the offset 1.07 / 1.52 / 0.88 ps, read back at the detector within 0.11 ps) | `loop`, as above |
 | model_match (loop.step_err_pct): a 5 ps step at the detector's reference input, model against transistors | at most 20 % | missed: 215 / 87 / 109 % (the integrators' largest gap as a share of the transistors' excursion); the gear's limit cycle is as large as the step; three records, the third a step deck with the tracking gains (64 % at tt) (signoff/pending; doc/failures, model-step-metric) | `loop`, as above, 40 response cycles (CI's run of 21d15ed) |
-| jitter (model.rj_ps), an estimate | at most 3.0 ps (stretch 2.5) | met: 1.16 to 1.48 ps (worst ff, N = 12); vctl and vfix dominate (about 0.96 and 0.93 ps at tt, N = 12) | `model`, every corner, N = 12 and 18 (CI's run) |
+| jitter (model.rj_ps), an estimate | at most 3.0 ps (stretch 2.5) | met: 1.16 to 1.48 ps (worst ff, N = 12); vctl and vfix dominate (about 0.96 and 0.93 ps at tt, N = 12) | `model`, every corner, N = 12 and 18 (CI's run of 21d15ed) |
 | bandwidth (model.bw_mhz) | 0.5 to 5 MHz | met: 1.38 to 2.51 MHz | `model`, as above |
-| lock_time (model.lock_us), cold start with the band search | at most 10 us | met: 8.68 us (2,170 reference cycles) at every corner and N but ff, N = 12: 8.89 us (2,222; its cold start settles in band 0, which now counts four times for its step) | `model`, every corner, N = 12 and 18 (CI's run) |
+| lock_time (model.lock_us), cold start with the band search | at most 10 us | met: 8.68 us (2,170 reference cycles) at every corner and N but ff, N = 12: 8.89 us (2,222; its cold start settles in band 0, which now counts four times for its step) | `model`, every corner, N = 12 and 18 (CI's run of 21d15ed) |
 | ramp_error, ramp_lock (model.ramp_err_ps, ramp_lost): 0 to 100 °C in 1 ms | at most 30 ps; 0 | met: 15.3 to 24.6 ps (24.6 at ff, N = 12); 0 lost | `model`, as above |
 | ramp_hops (model.ramp_hops) | at least 1 | met: 2 at every corner and N but ff, N = 12: 1 (the ramp starts in band 0 there, doc/failures model-ramp-band0-start-within-gear) | `model`, as above |
-| bringup_lock, bringup_recover (bringup.locked, bringup.recovered) | 1, 1 | met at every corner: the C code read lock at cycle 2221 (8.88 us after the bus's reset; bands 8 / 12 / 5 at tt / ss / ff), saw the forced loss (a 3-code phase jump at the detector at cycle 3000) at cycle 3437, cleared it and read lock again at cycle 5349 | `bringup`, N = 16, each corner (CI's run) |
+| bringup_lock, bringup_recover (bringup.locked, bringup.recovered) | 1, 1 | met at every corner: the C code read lock at cycle 2221 (8.88 us after the bus's reset; bands 8 / 12 / 5 at tt / ss / ff), saw the forced loss (a 3-code phase jump at the detector at cycle 3000) at cycle 3437, cleared it and read lock again at cycle 5349 | `bringup`, N = 16, each corner (CI's run of 21d15ed) |
 | logic_setup, logic_hold, logic_drc (flow.*) | at least 0 ps, at least 0 ps, 0 | met: setup 130.54 ps (slow Liberty; 314.15 at fast), hold 19.12 ps (fast; 53.60 at slow), 0 routing violations | `flow` (ORFS on asap7, `sasra_top`, slow and fast Liberty; CI's run) |
 | logic_bench (logic.failures) | 0 | met: 0 failures (119 cases of the loop wrapper, 180 of the whole logic sasra_ctrl, 33 of the register block through sasra_top, lint of both wrappers and of sasra_top, both d_cosim smoke decks) | `logic` (`tb/run.sh`) |
-| supply_ripple (ripple.pj_ps), stretch: 20 mV peak of 1 MHz ripple | at most 2 ps | missed at tt 29.1 and ss 74.5 ps, met at ff 1.07 ps (its supply paths cancel); open loop 29.2 / 74.1 / 1.8 ps; the bang-bang loop saturates and hardly suppresses it (0.996 / 1.004 / 0.586); about 15 to 37 times more rejection needed (doc/failures, ripple-supply-sensitivity) | `ripple`, each corner, N = 16 (CI's run) |
+| supply_ripple (ripple.pj_ps), stretch: 20 mV peak of 1 MHz ripple | at most 2 ps | missed at tt 29.1 and ss 74.5 ps, met at ff 1.07 ps (its supply paths cancel); open loop 29.2 / 74.1 / 1.8 ps; the bang-bang loop saturates and hardly suppresses it (0.996 / 1.004 / 0.586); about 15 to 37 times more rejection needed (doc/failures, ripple-supply-sensitivity) | `ripple`, each corner, N = 16 (CI's run of 21d15ed) |
 
 The project's own rows (limits from the architecture and the reviews):
 
@@ -62,11 +62,11 @@ The project's own rows (limits from the architecture and the reviews):
 | quiet_start (loop.quiet_start): drift of the DAC's slow nodes and vctl's cycle mean over the held reset | at most 0.05 code | met: 0.014 / 0.0030 / 0.046 code (tt / ss / ff) | `loop`, as above (CI's run of 21d15ed) |
 | step_dac_contrast (loop.step_err_dac_pct), review DR-9: model_match's figure between the model and the model with its DAC step 30 % off | at least 20 % | met at ss and ff, missed at tt: 9.1 / 24.2 / 23.5 % (tt / ss / ff; signoff/pending) | `loop`, 40 response cycles (CI's run of 21d15ed) |
 | hop (hop.hop_err_ps): a band hop up and down on the transistor MDLL, the hop cycle and five after, less the landing code's static error (review DR-6, DR-15) | at most 16 ps | met at tt 9.92 and ff 8.24 ps; missed at ss: 23.0 ps (the band line steps before the DAC has settled; signoff/pending); with the band line delayed by the bench (a stand-in, not a row) 11.1 / 12.4 / 10.4 ps | `hop`, N = 16, each corner, 1 ps (CI's run of 21d15ed; the stand-in from the hop bench's own runs with --stand-in, 2026-12-21) |
-| model_rl_peak (model.rl_err_ps), review DR-10: the model's long-run realigned-cycle peak | at most 8 ps | met: 1.13 to 3.01 ps (worst ff, N = 18) | `model`, every corner, N = 12 and 18 (CI's run) |
+| model_rl_peak (model.rl_err_ps), review DR-10: the model's long-run realigned-cycle peak | at most 8 ps | met: 1.13 to 3.01 ps (worst ff, N = 18) | `model`, every corner, N = 12 and 18 (CI's run of 21d15ed) |
 | div_fmax, div_window_early, div_window_late, dr8_runts, dr8_extra_counts, dr8_missed | at least 8.2 GHz; 56 ps; 56 ps; 0; 0; 0 | met: at least 16 / 12.6 / at least 16 GHz (tt / ss / ff; 16 GHz is the search's top); early 88 / 82 / 90 ps; late at least 168 / 182 / 161 ps; 0, 0, 0 at every corner | `div`, N = 16, each corner |
 | restart_ok, restart_runts, restart_bad_counts, restart_missed (second review, case 2) | 1; 0; 0; 0 | met at every corner, N = 12 and 18: the ring's first edge after the restart 16.7 to 24.3 ps after the reference's (0.3 to 1.0 ps beyond the mux leg's delay); it waited 1.1 to 1.7 ns at the mux | `restart`, each corner, N = 12 and 18 |
 | bbpd_skew, bbpd_hysteresis, bbpd_window (review DR-2, DR-16) | within 1.5 ps; at most 0.1 ps; at most 0.3 ps | met: skew -0.11 / -0.07 (tt, N = 12 / 18), -0.08 / -0.03 (ss), -0.43 / -0.40 ps (ff); hysteresis and window at most 0.043 ps (the bench's resolution is 0.04 ps) | `bbpd`, each corner, N = 12 and 18 |
-| bbpd_offset, bbpd_seeds | at most 2.0 ps; at least 200 | met: 1.07 / 1.52 / 0.88 ps (tt / ss / ff); 200 seeds each (sigma 0.36 / 0.51 / 0.29 ps) | the mismatch runs inside `loop`, each corner (CI's run) |
+| bbpd_offset, bbpd_seeds | at most 2.0 ps; at least 200 | met: 1.07 / 1.52 / 0.88 ps (tt / ss / ff); 200 seeds each (sigma 0.36 / 0.51 / 0.29 ps) | the mismatch runs inside `loop`, each corner (CI's run of 21d15ed) |
 | outbuf_rise, outbuf_fall, outbuf_duty, outbuf_power | at most 25 ps; 25 ps; 2 %; 0.4 mW | met: rise 10.8 / 19.0 / 6.5 ps, fall 10.4 / 16.9 / 6.5 ps (tt / ss / ff); duty error at most 0.49 %; 0.08 mW | `outbuf`, each corner (2026-12-20) |
 
 Wire-load study (ASAP7's stand-in for layout; `doc/wireload.md`, generated by `benches/wireload_report.py` from
@@ -85,7 +85,7 @@ Block figures (not sign-off rows):
 | refbuf | rp's rise/fall against the ring's op (review DR-3); the mux leg's delay after rp against after op; duty of dp and clk | 6.65/12.87 ps against 6.60/12.76 ps (tt; ratios 0.97 to 1.05 over the corners); 0.02 to 0.11 ps; 49.4 to 49.8 % | `refbuf` at each corner |
 | loop | the 2 ps step against 1 ps (review DR-12) | realigned-cycle error 1.22 ps at 2 ps against 0.99 ps at 1 ps (typical, no skew): within 0.3 ps, so the loop's decks run at 2 ps | `loop` at typical, both steps (2026-12-21) |
 | loop | minutes a run (review DR-12: at most 45); the whole of CI (at most 90) | 81.1 / 81.3 / 82.3 minutes (tt / ss / ff) beside the model's runs (36 to 42 minutes each) and the flow (58.5); CI 109.6 minutes in all (the hard limit 120 held) | `.ci/run` (CI's run of 21d15ed) |
-| loop | the step deck's step; the model's gain per code against the transistors' (diagnostic) | 5.00 / 5.04 / 4.91 ps at ckg against rp; 5.2 / 28.5 / 6.8 % apart with 40 response cycles (7.0 / 29.6 / 10.2 % with 48, CI's run) | `loop` (2026-12-21) |
+| loop | the step deck's step; the model's gain per code against the transistors' (diagnostic) | 5.01 / 5.04 / 5.01 ps at ckg against rp; 3.7 / 31.3 / 7.4 % apart with 40 response cycles | `loop` (CI's run of 21d15ed) |
 | loop, behavioural blocks | locked; realigned-cycle error | 1; 2.0 ps | `loop_fast` at typical (`make fast`) |
 | model | speed | about 0.004 s of one core a reference cycle (0.0022 s in the ramp's run, tt, N = 12), against about 41 s for the transistor loop | `model`, tt, N = 12 (2026-12-21) |
 | all | MOS devices in the loop | 486 (ring 108, divider 121, dac 87, bbpd 60, refbuf 46, rmux 46, bias 10, outbuf 8) | `grep -c '^N' blocks/*.sp` |

@@ -17,12 +17,12 @@ those that the run printed.
 | DR-6 | a band hop copies the modulator's sample into the control | `hop` (transistor hop bench) | not fixed at ss: the hop bench (`hop`, N = 16, 1 ps, 2026-12-21; the logic's lines given by the bench as sasra_ctrl issues them, the landing code from open-loop runs) gives 9.94 / 23.0 / 8.19 ps (tt / ss / ff) against 16; after every hop the DAC's one-shot leaves vctl 0.13 to 0.44 code past the landing code (3 to 12 ps); signoff/pending, hop |
 | DR-7 | step calibration by relocking in neighbour bands | rows lock_time, ramp_* (model); `logic` (step table cases) | fixed in the logic: bands k-1 and k+1 are counted open-loop before realignment and the step is refined after each hop (RTL cases: steps within 0.13 code of the synthetic ring); the model on the whole logic locks from a cold start in 2,170 cycles (8.68 us at tt and ss, 7.79 us at ff, N = 12; limit 10 us) and holds lock through the 1 ms ramp with two hops and 15.3 to 21.5 ps at every corner and N but ff, N = 12, where the ramp's start band reaches no threshold (CI's run of 2026-12-21; signoff/pending, ramp_hops); each hop lands 15 to 20 ps early (signoff/pending, hop_step_error) |
 | DR-8 | the select window closes on the reference edge | `div` (DR-8 case, a late and an early reference edge) | fixed at typical: with the reference edge late and early against the Nth ring edge the mux makes no runt and the divider counts no extra or missed edge (dr8_runts = 0, dr8_extra_counts = 0, dr8_missed = 0, N = 16); the window opens 88 ps before the Nth edge and closes 75 ps after it, 45 ps before the next falling edge (`div`, typical, on the committed lean divider); at ss and ff (N = 16, `div` on 2026-12-20): 0 runts, 0 extra, 0 missed at both; the reference may come 82/97 ps early/late at ss and 90/62 ps at ff (56 ps needed), with 35/22 ps and 30/59 ps to the ring leg's falling edges; not yet run at N = 12 and 18 |
-| DR-9 | the phase-step comparison can't fail | row model_match | built, not met: the loop bench's step deck (the gear through acq_cyc 255, a 5 ps step by a load joined to the detector's gn, measured 5.00 / 5.04 / 4.91 ps) and the model fitted in the same bench taking the same start and step (model/step.py); the row's figure, the integrators' largest gap as a share of the transistors' excursion, is 215 / 64 / 109 % and its DAC-30 %-off contrast (own row step_dac_contrast) 9.1 / 18.2 / 23.5 % (`loop`, 2026-12-21): the gear's limit cycle (about +-5 ps, near 28 cycles) is as large as the step; the response-gain diagnostic reads 7 / 30 / 10 % against 30 % for the DAC case (48 response cycles, CI's run; signoff/pending, model_match) |
+| DR-9 | the phase-step comparison can't fail | row model_match | built, not met: the loop bench's step deck (the gear through acq_cyc 255, a 5 ps step by a load joined to the detector's gn, measured 5.01 / 5.04 / 5.01 ps) and the model fitted in the same bench taking the same start and step (model/step.py); the row's figure, the integrators' largest gap as a share of the transistors' excursion, is 215 / 87 / 109 % and its DAC-30 %-off contrast (own row step_dac_contrast) 9.1 / 24.2 / 23.5 % (`loop`, CI's run of 21d15ed, 2026-12-21): the gear's limit cycle (about +-5 ps, near 28 cycles) is as large as the step; the response-gain diagnostic reads 3.7 / 31.3 / 7.4 % (same run); a third record, the step with the tracking gains at tt, gave 64 % with a contrast of 32.6 and 23.3 % (doc/failures, model-step-metric; signoff/pending, model_match) |
 | DR-10 | a 20-cycle window hides the worst realigned cycle | `loop` (48 held cycles); `model` (rl_err_ps, row model_rl_peak) | fixed: the loop bench holds 48 cycles after 16 to settle; the model's long-run peak is the own row model_rl_peak (1.13 to 3.01 ps (worst ff, N = 18), `model` in CI's run of 2026-12-21) |
 | DR-11 | the loop bench's own start kicks the DAC | `loop` at every corner (own row quiet_start) | fixed: every loop deck starts from its operating point (only the ring's two outputs by `.ic`; the logic's lines held at their reset values by B-sources through the operating point and the first 400 ps), the integrator preset at the found lock code; over the held reset the DAC's slow nodes and vctl's cycle mean drift 0.0027 / 0.0035 / 0.028 code (tt / ss / ff, limit 0.05); locked = 1 at every corner (`loop`, 1 ps, 2026-12-21). Two more faults of such a start were found and mended on the way: d_cosim's first events (doc/failures, loop-dcosim-first-event) and the reference's coupling capacitor charged at the sine's value at time 0, which walked the reference's edges (loop-reference-start-offset; the reference's periods now depart at most 0.3 to 1.1 ps from 4 ns) |
-| DR-12 | the transistor loop does not fit CI | `loop` at every corner; the minutes that CI prints (`benches/run_minutes.py`) | not met in CI: the loop's three decks a corner run side by side at 2 ps (allowed by the recorded comparison at typical: 1.22 against 0.99 ps) after the detector's 200 seeds (two processes, 10 to 16 minutes); a loop run took about 40 minutes beside other runs but in CI's run 70.3 / 70.3 / 71.2 minutes (tt / ss / ff) beside the model's runs (54 to 57 minutes each), against 45, and the whole of `.ci/run` took 102 minutes (the sign-off 98), against 90 (CI's run of 2026-12-21; signoff/pending, ci_run_time); bbpd 60 and refbuf 46 MOS within budget, rmux 46 of 30 and the divider 121 of 120 not |
+| DR-12 | the transistor loop does not fit CI | `loop` at every corner; the minutes that CI prints (`benches/run_minutes.py`) | not met in CI: the loop's three decks a corner run side by side at 2 ps (allowed by the recorded comparison at typical: 1.22 against 0.99 ps) after the detector's 200 seeds (two processes, 10 to 16 minutes); a loop run took about 40 minutes beside other runs but in CI's run of 21d15ed 81.1 / 81.3 / 82.3 minutes (tt / ss / ff) beside the model's runs (36 to 42 minutes each) and the new flow (58.5), against 45, and the whole of `.ci/run` took 109.6 minutes, against 90 (102 in the run of e843fab; signoff/pending, ci_run_time); bbpd 60 and refbuf 46 MOS within budget, rmux 46 of 30 and the divider 121 of 120 not |
 | DR-13 | the ring's gain per code is twice the plan's | `logic` (gain normalisation cases); `loop` | the logic's gain_norm scales alpha and beta by the measured gain per code (RTL cases: the beta kick 0.516 to 0.536 ps over 0.49 to 0.97 % a code); the loop bench hands the logic the gains scaled from its own measured gain (settings 3 and 24 at the reference gain give alpha 2, beta 13 to 16); lock tolerances in ps from the measured gain (0.85 / 0.74 / 0.93 % a code); the model, on the whole logic with the same settings, gives a bandwidth of 1.38 to 2.51 MHz over the corners and N = 12, 18 (row bandwidth, CI's run of 2026-12-21); realigned_cycle met at every corner with the 3-sigma skew (2.16 / 2.75 / 1.90 ps) |
 | DR-14 | the jitter budget leaves out the control lines | `model` (rj_ps by source; phase-noise plot) | the model's budget carries vctl and vfix as frequency-modulating sources from .noise; at typical, N = 12, they dominate (0.96 and 0.93 ps of 1.41 ps; rj 1.16 to 1.47 ps at every corner, N = 12 and 18, `model`, 2026-12-21); the control lines are not yet redesigned |
 | DR-15 | a band hop cannot meet 30 ps as planned | `hop` (transistor hop bench) | not fixed: the hop bench with the band line at the hop edge (as built) misses at ss, 23.0 ps; with the bench's stand-in moving the band line to the DAC's settling midpoint (`benches/hop.py --stand-in`, not a row) 11.1 / 12.4 / 10.4 ps; the band line's delay is not built (signoff/pending, hop_band_delay), and the one-shot's midpoint comes 221 / 417 / 129 ps after the lines (dac_fast_settle) |
 | DR-16 | the reference buffer and the detector bench copy a ring that no longer exists | `refbuf` and `bbpd` at every corner, N = 12 and 18 | fixed: refbuf's replica is the built ring's last stage with op's loop loads (DR-3 above); the detector bench's ring leg is the ring block itself; skew within 0.43 ps at every corner and N |
-| DR-17 | part of the bench's lock test cannot fail | `loop` | fixed in the bench: locked needs the logic's own lock bit (lock_detect; a 16-cycle window set for the bench, read where its fourth window ends, signoff/pending loop_lock_window), 16 output cycles in every held period, every held cycle within half a code in ps from the gain measured in the same run, both decisions, and the integrator's halves within a quarter of that; each part is printed with its verdict; the lock bit is what misses at ss in the -3 sigma deck (signoff/pending, loop_lock) |
+| DR-17 | part of the bench's lock test cannot fail | `loop` | fixed in the bench: locked needs the logic's own lock bit (lock_detect; a 16-cycle window set for the bench, read 1 ns after the clock edge that closes its fourth window, signoff/pending loop_lock_window), 16 output cycles in every held period, every held cycle within half a code in ps from the gain measured in the same run, both decisions, and the integrator's halves within a quarter of that; each part is printed with its verdict; locked = 1 at every corner (`loop`, CI's run of 21d15ed; the bit read at ss before this fix came 20 ps too early: doc/failures, loop-lock-window-read) |
