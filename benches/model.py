@@ -147,6 +147,26 @@ def timed_runs(decks):
         return {name: job.result() for name, job in jobs.items()}
 
 
+def first_budget(vdd, n, ring, dac, code, vctl_lock):
+    """The jitter budget's first pass at the lock point (band ring["band"], fine code `code`, vctl_lock on the
+    DAC's law): the ring's ISF and bias points, the control lines' .noise, the frequency-modulating sources,
+    the tracking loop at the fitted gain per code, and budget.evaluate's self-consistent detector rms with the
+    detector's and the reference's allocations. Returns (sources, loop, gains, first)."""
+    isf, waves, period = noise.isf(vdd, ring["band"], vctl_lock, dac["vfix"], deck.TREF / n)
+    bias = noise.bias_points(vdd, ring["band"], vctl_lock, dac["vfix"], waves, period)
+    fc, s_vctl, s_vfix = noise.controls(vdd, code)
+    f = budget.freq_grid()
+    white, flick = budget.ring_fm(isf, bias, f=f)
+    sources = dict(f=f, ring_white=white, ring_flicker=flick,
+                   vctl=ring["kv_per_v"] ** 2 * budget.interp_psd(f, fc, s_vctl),
+                   vfix=ring["kfix_per_v"] ** 2 * budget.interp_psd(f, fc, s_vfix))
+    k_code = ring["k_per_code"]
+    gains = logic.scaled_gains(k_code)          # the preset start's gains (gain_norm's law at the fitted K)
+    loop = dict(alpha=gains["alpha_trk"] / 512, beta=gains["beta_trk"] / 512, k_code=k_code, poles=dac["poles_hz"])
+    first = budget.evaluate(sources, loop, sigma_det=SIGMA_DET, sigma_ref=SIGMA_REF)
+    return sources, loop, gains, first
+
+
 def model_fit_of(ring, dac, det):
     """The model's fit (model/deck.py's dict) from the block fits: the DAC's poles as R C with 200 fF."""
     return dict(corner=sr.corner(), ring=ring, dac=dict(law_v=dac["law_v"], oneshot_s=dac["oneshot_s"],
@@ -375,18 +395,8 @@ def main():
     sr.note(f"lock: band {ring['band']}, code {code:.3f}, vctl {vctl_lock * 1e3:.2f} mV")
 
     # 2. noise
-    isf, waves, period = noise.isf(vdd, ring["band"], vctl_lock, dac["vfix"], deck.TREF / n)
-    bias = noise.bias_points(vdd, ring["band"], vctl_lock, dac["vfix"], waves, period)
-    fc, s_vctl, s_vfix = noise.controls(vdd, code)
-    f = budget.freq_grid()
-    white, flick = budget.ring_fm(isf, bias, f=f)
-    sources = dict(f=f, ring_white=white, ring_flicker=flick,
-                   vctl=ring["kv_per_v"] ** 2 * budget.interp_psd(f, fc, s_vctl),
-                   vfix=ring["kfix_per_v"] ** 2 * budget.interp_psd(f, fc, s_vfix))
-    k_code = ring["k_per_code"]
-    gains = logic.scaled_gains(k_code)          # the preset start's gains (gain_norm's law at the fitted K)
-    loop = dict(alpha=gains["alpha_trk"] / 512, beta=gains["beta_trk"] / 512, k_code=k_code, poles=dac["poles_hz"])
-    first = budget.evaluate(sources, loop, sigma_det=SIGMA_DET, sigma_ref=SIGMA_REF)
+    sources, loop, gains, first = first_budget(vdd, n, ring, dac, code, vctl_lock)
+    white, k_code = sources["ring_white"], ring["k_per_code"]
     sigma_fm = first["sigma_fm_cycle"]
     sr.note(f"budget: ring white S_w {white:.3e} /Hz; per-cycle rms of the FM sources above 10 kHz, open loop, "
             f"{sigma_fm * 1e12:.3f} ps; "

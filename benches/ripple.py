@@ -98,7 +98,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 import spicerun as sr  # noqa: E402
-from model import budget, fit, logic, noise  # noqa: E402
+from model import budget, fit, logic  # noqa: E402
 
 TREF = budget.TREF
 AMP = 0.020                 # ripple, V peak (the specification's 20 mV, read as the peak: the stricter way)
@@ -381,18 +381,8 @@ def main():
             f"the realigned cycle {abs(rl_dev) * 1e12:.3f} ps")
 
     # 4. the loop (the model bench's first budget: its functions, the fitted K, the scaled gains)
-    isf, waves, period = noise.isf(vdd, band, vctl_lock, dac["vfix"], TREF / n)
-    bias = noise.bias_points(vdd, band, vctl_lock, dac["vfix"], waves, period)
-    fc, s_vctl, s_vfix = noise.controls(vdd, code)
-    f = budget.freq_grid()
-    white, flick = budget.ring_fm(isf, bias, f=f)
-    sources = dict(f=f, ring_white=white, ring_flicker=flick,
-                   vctl=ring["kv_per_v"] ** 2 * budget.interp_psd(f, fc, s_vctl),
-                   vfix=ring["kfix_per_v"] ** 2 * budget.interp_psd(f, fc, s_vfix))
+    _, loop, gains, first = mb.first_budget(vdd, n, ring, dac, code, vctl_lock)
     k_code = ring["k_per_code"]
-    gains = logic.scaled_gains(k_code)
-    loop = dict(alpha=gains["alpha_trk"] / 512, beta=gains["beta_trk"] / 512, k_code=k_code, poles=dac["poles_hz"])
-    first = budget.evaluate(sources, loop, sigma_det=mb.SIGMA_DET, sigma_ref=mb.SIGMA_REF)
     sigma, kbb = first["sigma_delta"], first["kbb"]
     supp_lin = suppression(F_RIPPLE, kbb, loop)
     supp, a, k_rip = ripple_suppression(delta_open, sigma, F_RIPPLE, loop)
