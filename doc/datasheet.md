@@ -658,7 +658,7 @@ Every row not met or not built yet, as the pending list states it (each with its
 
 - **sasra:spec:model_match**: missed at every corner: the integrators' largest gap after the 5 ps step, as a share of the transistors' excursion (the limit's own words), 215 / 87 / 109 % (tt / ss / ff) against 20 (loop, N = 16, 2 ps, the step deck with 40 response cycles, CI's run of 2026-12-21 on a clean clone of 21d15ed; 64 % at ss before the model's DAC took the logic's code lines); the response-gain diagnostic beside it (model/step.py: the gain per code fitted through the DAC's poles) differs 3.7 / 31.3 / 7.4 %. The step deck: the logic in its gear (acq_cyc 255, the gear's settings scaled), released with the deck's phase error, 16 cycles, then the step (a load joined to the detector's gn, measured 5.01 / 5.04 / 5.01 ps at ckg against rp); the model fitted at the corner from its own block runs (band, DAC law and poles, detector), its ring law scaled to run at N fref at the transistors' lock code, takes the same start and step. Cause found so far: with the gear's gains the loop answers with a limit cycle of about +-5 ps and a period near 28 cycles, as large as the step, and the two limit cycles' phases part within a few cycles (model runs against model runs with another noise seed moved a gap metric 14 to 49 %: doc/failures, model-step-metric). Records: (1) this deck, 40 response cycles (figures above); (2) the same deck with 48 response cycles (CI's run); (3) the step deck with the tracking gains and 48 response cycles (a scratch run at tt, 2026-12-21): 64.3 %, its DR-9 contrast 32.6 and 23.3 %; the tracking loop was still slewing from its start (one-sided for 44 cycles: the closed loop's equilibrium lies 0.17 code below the open-loop lock code that the preset takes) when the step came (doc/failures, model-step-metric). Three records: the row stays listed as unmet; what would serve next is a preset at the closed loop's equilibrium, or the step after the slew
 - **sasra:spec:step_dac_contrast**: review DR-9's own row: model_match's figure between the fitted model and the model with its DAC step 30 % off misses at tt: 9.1 / 24.2 / 23.5 % (tt / ss / ff; the smaller of the 1.3 and 0.7 times cases, 9.1 and 36.4 at tt, 30.3 and 24.2 at ss, 23.5 and 35.3 at ff; loop, CI's run of 2026-12-21 on a clean clone of 21d15ed): the gear's limit cycle hides a 30 % gain error from a gap metric at tt. Records: as model_match; with the tracking gains (record 3, tt) the contrast read 32.6 and 23.3 %, above 20
-- **sasra:spec:hop**: missed at ss_0p665v_100c: 23.0 ps against 16 (hop up, band 12 code 19 to band 13 code 10; the band line steps at the hop edge while the DAC's one-shot reaches its midpoint 417 ps later, so the hop cycle runs a band fast); met at tt 9.94 and ff 8.19 ps (hop bench, N = 16, 1 ps, 2026-12-21). The bench's stand-in with the band line moved to the DAC's settling midpoint (benches/hop.py --stand-in, not a row): 11.1 / 12.4 / 10.4 ps. The rest: the one-shot leaves vctl 0.13 to 0.44 code past the landing code, 3 to 12 ps after every hop (doc/failures, hop-slow-band-line-at-edge). Records: (1) the hop bench as built, 23.0 ps at ss; to build: hop_band_delay, then the DAC's turn-off charge (dac_fast_settle)
+- **sasra:spec:hop**: missed at ss_0p665v_100c: 23.0 ps against 16 (hop up, band 12 code 19 to band 13 code 10; the band line steps at the hop edge while the DAC's one-shot reaches its midpoint 417 ps later, so the hop cycle runs a band fast); met at tt 9.92 and ff 8.24 ps (hop bench, N = 16, 1 ps, CI's run of 21d15ed, 2026-12-21; 23.0 ps at ss in that run too). The bench's stand-in with the band line moved to the DAC's settling midpoint (benches/hop.py --stand-in, not a row): 11.1 / 12.4 / 10.4 ps. The rest: the one-shot leaves vctl 0.13 to 0.44 code past the landing code, 3 to 12 ps after every hop (doc/failures, hop-slow-band-line-at-edge). Records: (1) the hop bench as built, 23.0 ps at ss; to build: hop_band_delay, then the DAC's turn-off charge (dac_fast_settle)
 - **cnt_constraint**: review case 1: the flow clocks cnt at 2.05 GHz (8.2 GHz / 4) and bounds each Gray bit by set_max_delay -ignore_clock_latency 487.8 ps (OpenSTA has no set_bus_skew); the bits' spread with clock latency, 43.47 / 16.07 ps (slow / fast; flow, 2026-12-21), is printed but is no row
 - **flow_run_time**: the flow bench took 58.5 minutes of wall time in CI's run of 2026-12-21 (two threads, beside the loop's and the model's runs), 35 minutes in signoff sim with a load of 8 on 8 cores (59 minutes of CPU; the detailed router 22 of them), against the 15 aimed for (ci_run_time)
 - **flow_signoff_checks**: signoff's timing, layout and deck checks do not judge the routed logic (this configuration's kind, models, has no [files] for a block); the rows logic_setup, logic_hold and logic_drc come from the flow's own timing analysis on its extracted parasitics and the router's violation count; a kind-block configuration of the logic, derates in its SDC and port budgets at the mean clock arrival are not built
@@ -669,7 +669,6 @@ Every row not met or not built yet, as the pending list states it (each with its
 - **wire_double_div**: under double: the div rows (div_fmax, div_window_*, dr8_*) not measured at ss: the bench stopped in its counting runs, cnt's first toggle from the bench's preset start making one extra edge (with t1 and cnt preset the deck counts right: a start-state fault of the div bench, doc/failures, wire-double-div-cnt-start); met at tt and ff
 - **wire_double_restart**: under double: the restart rows not measured at ff, N = 12: the main transient stalled once (an ngspice error voids the run); the bench's rerun with a 3 % smaller step printed restart_ok 1, runts 0, bad counts 0, missed 0; met at every other corner and N
 - **wire_bbpd_rmux_bbpd**: under bbpd_rmux (cw_bbpd and cw_rmux 0.30 fF alone): bbpd_skew missed, +4.44 ps at tt and +1.55 at ff (N = 12) against 1.5; bbpd_hysteresis missed at ff, 0.142 ps against 0.1; at ss early does not flip inside the bench's +-5 ps (the zero lies beyond +4.9 ps), so skew, hysteresis and window are not measured there (doc/failures, wire-bbpd-rmux-detector-zero)
-- **datasheet**: datasheet not written
 - **hop_band_delay**: review DR-15: sasra_ctrl issues the band line, the DAC code and fast on one reference edge; the band line's delay to the DAC's settling midpoint (a replica of the one-shot's timing in the ring's band drivers) is not built; the hop bench's stand-in (the band line moved by the bench) takes ss from 23.0 to 12.4 ps
 - **model_noise**: the model's detector and reference noise are the architecture's allocations (0.2 and 0.3 ps rms), not measured; its detector fit is the core alone (no DR-2 skew, no 3-sigma offset); the ring's kick-back on vctl (3.1 mV mean, DR-14) is not in its DAC law
 - **bbpd_mux_mismatch**: the mux legs' mismatch loop (the budget's 1.5 ps of rmux leg mismatch) is not built
@@ -681,8 +680,8 @@ Every row not met or not built yet, as the pending list states it (each with its
 - **dac_mismatch**: the lean DAC's unit cells have no degeneration: a mismatch trial outside the repository (12 fixed seeds, delvtrand, on undegenerated cells like these) gave sigma(DNL) 0.17 code and a worst 0.99, so DNL <= 0.5 code at 3 sigma is likely missed; planned fix: an ideal resistor in each cell's source (no MOS added)
 - **dac_fast_settle**: the DAC's fast-settle one-shot settles a 1-code step in 1.0 ns at typical (dac bench), against about 0.4 ns (10 % of a reference cycle) in the architecture's hop budget; in the hop bench the midpoint of a 7 to 9-code hop step comes 221 / 417 / 129 ps after the lines (tt / ss / ff) and 0.13 to 0.44 code is left 4 ns after them
 - **fine_resolution**: the fine search resolves the integrator's integer code: K/2 of frequency, 0.49 % at K = 0.97 % a code; above 1 % a code the +-0.5 % of DR-8 needs an interpolated preload
-- **model_ramp_time**: the model bench's 1 ms thermal ramp (253,000 reference cycles, about 100 time points a cycle) took 1,555 s of one core at tt, N = 12, before the model's DAC took the logic's five code lines in place of its 31 thermometer lines, and 560 s after, with the same figures to every printed digit (the two runs on different machine loads; measured side by side, 35 to 45 % less; 2026-12-21); the other corners and N = 18 were not run on it before CI; what is left is the realignment pulse's discharge and edges (about 60 points a cycle) and the 15 band-line bridges (about a quarter of each iteration)
+- **model_ramp_time**: the model bench's 1 ms thermal ramp (253,000 reference cycles, about 100 time points a cycle) took 1,555 s of one core at tt, N = 12, before the model's DAC took the logic's five code lines in place of its 31 thermometer lines, and 560 s after, with the same figures to every printed digit (the two runs on different machine loads; measured side by side, 35 to 45 % less; 2026-12-21); in CI's run of 21d15ed the ramp took 901 to 989 s of one core at every corner and N (3.6 to 3.9 ms a cycle, beside the loop's runs); what is left is the realignment pulse's discharge and edges (about 60 points a cycle) and the 15 band-line bridges (about a quarter of each iteration)
 - **hop_step_error**: the model's ramp hops land early, the largest |delta| of each ramp 15.3 to 24.6 ps (24.6 at ff, N = 12, where the ramp now starts in band 0, settling in 149 cycles), at the hop, settling to 5 ps in 92 to 149 cycles (model bench in CI's run of 2026-12-21 and at ff, N = 12, on the end bands' step measurement): inside the 30 ps row, above the architecture's 16 ps hop budget; the step is measured at the ramp's start temperature and refined from an integrator that may not have settled
 - **model_preset_steps**: the logic's preset start takes no hop-step table: the transistor hop bench therefore drives the hop's lines itself (as sasra_ctrl issues them, from its own open-loop landing codes), and the model's ramp starts through a forced loss of lock (its own fine search and step measurement in the band nearest the rail); proposed: step_up_pre and step_dn_pre inputs to sasra_ctrl, loaded while rst and preset
-- **loop_start_phase**: the loop decks' release error is not the 12 ps that the bench asks for: delta at the first reference edge after release is -4.5 / -4.0 / -0.4 ps (tt / ss / ff; loop, 2026-12-21): pass 1 aligns the reference to the ring's Nth edge about a cycle before the release, while the DAC shows the preset's rounded code (up to half a code, 0.4 % of frequency, 17 ps a cycle, away from the preset's mean); the start still holds a phase error at tt and ss, hardly one at ff
+- **loop_start_phase**: the loop decks' release error is not the 12 ps that the bench asks for: delta at the first reference edge after release is -4.4 / -4.1 / -0.3 ps (tt / ss / ff; loop, CI's run of 21d15ed, 2026-12-21): pass 1 aligns the reference to the ring's Nth edge about a cycle before the release, while the DAC shows the preset's rounded code (up to half a code, 0.4 % of frequency, 17 ps a cycle, away from the preset's mean); the start still holds a phase error at tt and ss, hardly one at ff
 - **ci_run_time**: the whole of .ci/run took 109.6 minutes on a clean clone of 21d15ed (2026-12-21; the sign-off 6,575 s, the tests beside it; 822 minutes of CPU on the 8 cores; a helper's two hop processes ran beside it for its first 30 minutes), against the 90 of the project's budget (the hard limit 120 held), and each transistor loop run 81.1 / 81.3 / 82.3 minutes (tt / ss / ff) against 45 (review DR-12). The run carried the new flow (58.5 minutes, two threads), ripple (about 21 minutes a corner) and bring-up (about 5 minutes a corner) benches; the model's runs took 36 to 42 minutes each (half the CPU of the run before, since its DAC takes the logic's code lines). A loop run is about 100 core-minutes (the detector's 200 seeds in two processes, about 20; three decks of 57 to 65 cycles at 2 ps, about 25 each); the runs start in the rows' order, so the flow starts behind the model's six runs and the bring-up's three. Records: (1) 102 minutes (CI's run of e843fab); (2) 109.6 minutes with the flow, ripple and bring-up benches added. Still to do: fewer core-minutes a loop run (the decks' device count, the seeds' search) and the flow's router
