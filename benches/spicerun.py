@@ -9,8 +9,10 @@ Only figures go to standard output ('name = number'); everything else goes to st
 failed simulation stops the bench with a non-zero exit.
 """
 
+import atexit
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -21,6 +23,24 @@ ERRORS = re.compile(r"(?im)^\s*(error\b(?!\s*=)|fatal\b)|simulation\(s\) aborted
                     r"doAnalyses: .*(abort|too small)|no such command|Unable to open input file|"
                     r"Too (few|many) parameters for subcircuit|Undefined parameter|syntax error|PPerror")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+CPU_FILE = "cpu_s.txt"     # the run's CPU seconds, read by benches/run_minutes.py
+
+
+def _write_cpu():
+    """The bench's own CPU and its waited-for children's, into its run folder (CI's minutes table)."""
+    run = os.environ.get("SIGNOFF_DIR")
+    if not run or not Path(run).is_dir():
+        return
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        r = resource.getrusage(who)
+        total += r.ru_utime + r.ru_stime
+    (Path(run) / CPU_FILE).write_text(f"{total:.1f}\n")
+
+
+atexit.register(_write_cpu)
 
 
 def fail(message):

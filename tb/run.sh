@@ -86,5 +86,11 @@ smoke() {  # smoke TOP DECK
 smoke sasra_loop_cosim tb/cosim_smoke.sp
 smoke sasra_ctrl_cosim tb/ctrl_smoke.sp
 
+# the run's CPU seconds for CI's minutes table (benches/run_minutes.py), when run by the sign-off
+if [ -n "${SIGNOFF_DIR:-}" ] && [ -d "$SIGNOFF_DIR" ]; then
+  times >"$work/times"
+  awk '{for (i = 1; i <= NF; i++) {split($i, a, /[ms]/); s += a[1] * 60 + a[2]}} END {printf "%.1f\n", s}' \
+    "$work/times" >"$SIGNOFF_DIR/cpu_s.txt"
+fi
 echo "failures = $failures"
 exit 0
