@@ -1,94 +1,23 @@
 #!/usr/bin/env python3
-"""ripple bench: period jitter for 20 mV of 1 MHz supply ripple (Sasra specification, stretch row supply_ripple),
-from the ring and the bias cell on transistors, with the loop's suppression from the model's loop gain.
+"""ripple bench: period jitter for 20 mV of 1 MHz supply ripple (Sasra specification, stretch row supply_ripple).
 
-A command bench with the ring, the realignment mux, the DAC, the bias cell and the detector (the model check's
-detector fit) in `cell`: every deck includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so each figure is that of the
-blocks at the bench's corner; nothing is read from another bench. N = 16 (4 GHz) unless the row sets ndiv. The ripple is read the stricter way: 20 mV peak
-(40 mV peak to peak) on the one supply of the ring, the mux, the bias cell, the DAC and the logic's lines (the
-band lines and the DAC's thermometer lines are high at vdd).
-
-1. The operating point: the model's own fits (model/fit.py, as the model bench runs them): the DAC's static law
-   and poles, the ring's lock band b0 for N fref at the corner's temperature and its gain per code, and the lock
-   code c* (fractional) on the DAC's law.
-
-2. The ring's supply sensitivity, quasi-static. The ring closed through the mux (passing the ring) as the model's
-   fit wires it (model/fit.py, ring_circuit), band b0, run from its operating point for SETTLE + COUNT cycles at a
-   1 ps step; its mean period T(v) over the COUNT cycles at v = vdd + dv, dv = -20, -10, 0, +10, +20 mV. At each v
-   the DAC and the bias cell are solved at codes floor(c*) and floor(c*) + 1 (.op) and vctl is interpolated to
-   c*; the bias cell runs live in the ring deck (vfix), its DAC current into a source at the DAC's input level at
-   that v. Three sets of decks split the paths by which the supply reaches the period:
-     total       vctl at its level at v, vfix live: T_tot(dv)
-     vctl held   vctl at its level at vdd, vfix live: T_fix(dv)         (the ring's own and vfix's)
-     both held   vctl and vfix at their levels at vdd: T_own(dv)        (the ring's and the mux's own)
-   Slopes (central differences at +-20 mV): g_x = (T_x(+20) - T_x(-20)) / 40 mV in s/V, and the paths
-     g_own,  g_vfix = g_fix - g_own,  g_vctl = g_tot - g_fix.
-   Linearity: the slope at +-10 mV against that at +-20 mV (lin_err_pct). A ripple of 1 MHz is 4,000 ring
-   cycles a period: the ring itself follows it quasi-statically, which is exact to the order of
-   (f_ripple / f_ring), 2.5e-4.
-   The control lines are filtered: an .ac of the DAC and the bias cell at the lock code with the supply's source
-   (and the thermometer lines) at 1 V gives H_c(f) = vctl / vdd and H_f(f) = vfix / vdd; the quasi-static paths
-   are scaled by their transfer at the ripple's frequency against its low-frequency value:
-     g(f_r) = g_own + g_vfix H_f(f_r) / H_f(f_lo) + g_vctl H_c(f_r) / H_c(f_lo)      (complex; f_lo = 1 kHz)
-   Figures: sens_pct_per_100mv = -100 g_tot / T(0) x 0.1 V (frequency's relative change a 100 mV, as the
-   design review states it), sens_ps_per_mv = g_tot x 1e-3 (period, quasi-static), sens_1mhz_ps_per_mv =
-   |g(f_r)| x 1e-3.
-
-3. Open loop (the model's realignment, as budget.py treats a frequency-modulating source). A supply v(t) =
-   A sin(2 pi f_r t) modulates the ring's relative period by e(t) = (|g(f_r)| / T0) A sin(...), T0 = Tref / N.
-   With full realignment the ring's error accumulates over the N ring cycles of reference cycle k:
-     Delta_k = integral over the cycle of e(t) dt,   peak  Delta_open = (|g(f_r)| / T0) A Tref sinc(f_r Tref)
-   (sinc(x) = sin(pi x)/(pi x), budget.py's gate). Each free ring cycle of reference cycle k lasts T0 +
-   Delta_k / N, and the realigned cycle, which ends on the reference edge, T0 - (N - 1) Delta_k / N: the
-   realigned cycle takes the accumulated error and is the largest deviation of any output cycle:
-     pj_open_ps = (N - 1) / N x Delta_open                    (ol_mod_ps = Delta_open, the per-cycle error)
-
-4. The loop's suppression (model/budget.py): per-cycle error under the loop is Delta / (1 + L(f)) (budget.py:
-   a frequency-modulating source reaches delta through the cycle's gate and 1 / (1 + L)), with
-   L(z) = K_bb z^-1 D(z) P(z) from budget.loop_gain: alpha and beta the tracking settings normalised by the
-   fitted gain per code (logic.scaled_gains, as the model bench), the fitted DAC poles, and the bang-bang gain
-   K_bb = sqrt(2/pi) / sigma, sigma the detector's rms input, found self-consistently by budget.evaluate from
-   the ring's, vctl's, vfix's and the modulator's noise (model/noise.py; the model bench's own first budget;
-   the model bench's final bandwidth uses the rms of its noisy model run instead, which needs the logic's build
-   and the model runs and is not run here).
-     supp_lin = |1 / (1 + L(f_r))| at that K_bb                  (suppression, linear, noise only)
-   The ripple adds to the detector's input a sinusoid of amplitude a = Delta_open x |1 / (1 + L)| that may be
-   larger than sigma: the detector then saturates, and its gain for the ripple is the describing function of a
-   sign detector for a sinusoid a in Gaussian noise sigma:
-     N(a) = (2 / (pi a)) x integral_0^pi erf(a sin(theta) / (sigma sqrt 2)) sin(theta) d(theta)
-   (sqrt(2/pi) / sigma for a << sigma, 4 / (pi a) for a >> sigma). The loop's suppression of the ripple is
-   found with L at K = N(a), a = Delta_open x |1 / (1 + L(f_r; N(a)))| (fixed point, damped iteration):
-     supp = |1 / (1 + L(f_r; N(a)))|,                   pj_ps = (N - 1) / N x Delta_open x supp
-   pj_ps is the row's figure: the largest period deviation of any output cycle (the realigned one), peak,
-   under the ripple with the loop's suppression; pj_lin_ps beside it with the noise-only K_bb.
-   Left out, said here: the ripple's effect on the reference buffer's and the detector's delays (a reference
-   edge's timing passes straight to the output), and the modulator's dither at the lock code.
-
-5. A check of the quasi-static figure (a check, not the figure): one transient of the ring deck with vctl held
-   and the bias cell live, the supply a sine of A at CHECK_F (10 MHz, 400 ring cycles a ripple period) for
-   CHECK_PERIODS periods after CHECK_SETTLE; the single ring periods fitted to p0 + p1 t + c cos + s sin at
-   CHECK_F over whole ripple periods: check_ratio = sqrt(c^2 + s^2) / (|g_fix| A). The bias cell's vfix is
-   filtered, so at 10 MHz its share may lag: the ratio checks the ring's quasi-static response, not the 1 MHz
-   figure's filter terms (those come from the .ac).
-
-6. A check of the suppression on the model itself (a check, not the figure): the model bench's preset start
-   (benches/model.py's preset_deck: the whole logic through d_cosim, the fitted ring, DAC and detector, the
-   scaled gains), its held run of HOLD_CYCLES reference cycles, with the ripple added to the ring's frequency
-   noise node as w(t) = (|g(f_r)| / T0) A sin(2 pi f_r t) (model/ring_phase.va: d(delta)/dt = ... + w); once
-   without noise (quiet) and once with the model bench's noise (the ring's per-cycle rms from the budget, the
-   detector's and the reference's allocations). Delta_k over whole ripple periods after MODEL_SKIP cycles is
-   fitted to a sinusoid at f_r: model_supp_<run> = its amplitude / Delta_open; model_pj_ps = (N - 1) / N x the
-   noisy run's largest |Delta_k| (the ripple's and the noise's together).
-
-Run cost (measured 2026-12-21, beside other workers): 19 / 16 / 17 minutes of CPU and 11.6 / 9.3 / 10.1 minutes
-of wall time (tt / ss / ff): the model's fits and noise runs, 9 ring decks of about 6 ns, the check transient
-(about 104 ns at 1 ps), the logic's build, the detector fit and two model runs of 3,001 cycles; two ngspice
-processes at a time.
+At the lock band and code of the ring's law at the corner's temperature (model/fit.py's decks; N = 16 unless the
+row sets ndiv), 20 mV peak on the one supply of the ring, the mux, the DAC, the bias cell and the logic's lines.
+The supply's three paths into the ring's period (review DR-28), split by superposition: short ring decks, each
+moving one path to its level at vdd +-20 mV (the ring's and mux's own supply; vfix and vctl at the bias cell's
+and the DAC's .op levels), central differences, scaled to 1 MHz by the .ac transfer of the DAC and the bias
+cell. Open loop the realigned cycle takes (N - 1)/N of the error a reference cycle accumulates; the loop's
+suppression is |1/(1 + L)| at 1 MHz from the model's budget, with the detector's gain for the ripple by its
+describing function: pj_ps. Checks, not the figure: one transient with the three paths at once (check_ratio;
+its second harmonic gives lin_err_pct), and the model's preset start with the ripple on the ring's frequency
+(model_supp_*). Method: doc/ripple.md.
 """
 
 import concurrent.futures as cf
 import importlib.util
+import json
 import math
+import resource
 import sys
 from pathlib import Path
 
@@ -104,15 +33,26 @@ TREF = budget.TREF
 AMP = 0.020                 # ripple, V peak (the specification's 20 mV, read as the peak: the stricter way)
 F_RIPPLE = 1e6              # the specification's 1 MHz
 F_LOW = 1e3                 # the .ac's low-frequency reference (the DAC's and bias's slowest node is near 1 MHz)
-DVS = (-0.020, -0.010, 0.0, 0.010, 0.020)
-SETTLE = 8                  # ring cycles dropped: the bias cell's start kick (ring bench: 1.2 mV, gone in 0.6 ns)
-COUNT = 16                  # ring cycles in the mean period
-STEP = 1e-12                # ASAP7 asks 1 ps or less; 1 ps is the model fit's step
-CHECK_F = 10e6              # the check transient's ripple
-CHECK_SETTLE = 4e-9         # dropped at its start
-CHECK_PERIODS = 1           # ripple periods fitted
+DV = 0.020                  # each path's central difference: its level at vdd +- DV (the ripple's own span)
+DV_LIN = 0.010              # linearity, one side: the total's slope from vdd to vdd + DV_LIN (from the check)
+DVS = (-DV, 0.0, DV)        # the .op levels (no +-10 mV decks: the check's second harmonic gives the bend)
+PATHS = ("own", "vfix", "vctl")
+SETTLE = 3                  # ring cycles dropped: the start from .ic (as the ring fit; vfix from a source, so
+                            # no bias cell's start kick)
+COUNT = 8                   # ring cycles in the mean period (at 1 ps the paths' slopes at tt move under 0.5 %
+                            # from 16 cycles)
+MARGIN = 1.1                # a deck's stop: SETTLE + COUNT + 1 cycles at N fref, 10 % over (a path moves 2 %)
+STEP = 1e-12                # as the ring fit: at tt 2 and 3 ps moved the own path's slope 3.1 and 8.5 % (doc)
+CHECK_RING_CYCLES = 40      # the check's ripple: N fref / 40 (100 MHz at N = 16), quasi-static to 1e-3; one
+                            # period of 40 cycles in place of 400 at 10 MHz (a tenth of the transient)
+CHECK_SETTLE = 1e-9         # dropped at the check's start (the ring's start from .ic)
 MODEL_SKIP = 500            # model cycles dropped (the preset start's settling: two ripple periods)
 ITERATIONS = 200            # the describing function's fixed point
+
+
+def child_cpu():
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
 
 
 def _model_bench():
@@ -124,11 +64,16 @@ def _model_bench():
 
 
 # ------------------------------------------------------------------------------------ pure computation
-def slopes(periods):
-    """periods: {dv (V): T (s)} with -20, -10, +10, +20 mV. Returns (slope at +-20 mV, slope at +-10 mV), s/V."""
-    g20 = (periods[0.020] - periods[-0.020]) / 0.040
-    g10 = (periods[0.010] - periods[-0.010]) / 0.020
-    return g20, g10
+def path_slopes(per, dv=DV):
+    """per: {(path, +-dv): T (s)} for each of PATHS. Returns {path: slope} (central differences, s per V of
+    supply) and their sum g_tot (superposition: to third order the central difference of the joint move)."""
+    g = {p: (per[(p, dv)] - per[(p, -dv)]) / (2 * dv) for p in PATHS}
+    return g, sum(g.values())
+
+
+def vfix_gain(per, vfix_lo, vfix_hi, t0, dv=DV):
+    """The ring's relative frequency a volt of vfix, (1/f) df/dvfix = -(dT/dvfix) / T0, from the vfix decks."""
+    return -(per[("vfix", dv)] - per[("vfix", -dv)]) / (vfix_hi - vfix_lo) / t0
 
 
 def open_loop_delta(g_s_per_v, amp, f, n, tref=TREF):
@@ -185,7 +130,50 @@ def sine_fit(t, p, f):
     return float(np.hypot(coef[2], coef[3])), float(coef[0])
 
 
+def harmonic_fit(t, p, f, harmonics=2):
+    """Least squares p = p0 + p1 (t - mean) + sum_k c_k cos(2 pi k f t) + s_k sin(2 pi k f t): (p0, c, s)."""
+    w = 2 * np.pi * f
+    cols = [np.ones_like(t), t - t.mean()]
+    for k in range(1, harmonics + 1):
+        cols += [np.cos(k * w * t), np.sin(k * w * t)]
+    coef, *_ = np.linalg.lstsq(np.vstack(cols).T, p, rcond=None)
+    return float(coef[0]), coef[2::2], coef[3::2]
+
+
+def check_linearity(c, s, amp=AMP, dv_lin=DV_LIN):
+    """For T = T0 + g v + k v^2 under v = amp sin(w t): s_1 = g amp, c_2 = -k amp^2 / 2. Returns the one-sided
+    slope's excess from vdd to vdd + dv_lin, k dv_lin / g, in %."""
+    return -2 * dv_lin * c[1] / (amp * s[0]) * 100
+
+
 # ------------------------------------------------------------------------------------ decks
+def ring_law(vdd, n, temp, dac):
+    """model/fit.py's ring decks at the corner's temperature only (the ripple holds one temperature), by the
+    ring fit's rules: band 8 at mid-code names the lock band b0; b0 at FIT_CODES gives the quadratic law in
+    vctl, its gain at mid-code and the lock code. As model/step.py's ring law: the same law at 0 and 100 C and
+    the band plan's step for the band steps (the preset start takes no hop)."""
+    law = np.array(dac["law_v"])
+    target = n / TREF
+    g8 = {"ss": 2.5e9, "tt": 3.2e9, "ff": 3.6e9}.get(sr.env("process", "tt"), 2.5e9)     # as the ring fit
+    f8 = fit._ring_runs("ripple_ring_b8", [(8, law[fit.MID], temp, None, g8)], vdd,
+                        f"ripple: ring band 8 at mid-code, {temp:g} C")[0]
+    b0 = int(np.clip(round(8 + math.log(target / f8) / math.log(fit.BAND_RATIO)), 1, 14))
+    g = 0.85 * f8 * fit.BAND_RATIO ** (b0 - 8)       # below code 4 of band b0
+    with cf.ThreadPoolExecutor(2) as pool:
+        # band 8's mid-code run is that case again where b0 is band 8
+        jobs = [None if (b0, c) == (8, fit.MID) else
+                pool.submit(fit._ring_runs, f"ripple_ring_c{c:02d}", [(b0, law[c], temp, None, g)], vdd,
+                            f"ripple: ring band {b0} at code {c}, {temp:g} C") for c in fit.FIT_CODES]
+        fc = np.array([f8 if job is None else job.result()[0] for job in jobs])
+    vm = float(law[fit.MID])
+    c2, c1, c0 = np.polyfit(law[list(fit.FIT_CODES)] - vm, fc, 2)
+    sr.note(f"ring law at {temp:g} C: band 8 at code {fit.MID} {f8 / 1e9:.4f} GHz: lock band {b0}; band {b0} at codes "
+            f"{fit.FIT_CODES}: " + ", ".join(f"{f / 1e9:.4f}" for f in fc) + " GHz")
+    coef = [float(c0), float(c1), float(c2)]
+    return dict(band=b0, vm=vm, a=coef, b=coef, q_bow=0.0, rup=fit.BAND_RATIO, rdn=fit.BAND_RATIO,
+                kv_per_v=float(c1 / c0), k_per_code=float(c1 / c0 * dac["step_v"]), f_mid=float(c0))
+
+
 def dac_levels(vdd, code):
     """The DAC and the bias cell at codes floor(code) and floor(code) + 1, at each vdd + dv (.op): {dv: (vctl at
     code interpolated, ibd, vfix)}."""
@@ -238,17 +226,27 @@ def dac_ac(vdd, code):
     return {"hc_lo": at(hc, F_LOW), "hc_r": at(hc, F_RIPPLE), "hf_lo": at(hf, F_LOW), "hf_r": at(hf, F_RIPPLE)}
 
 
-def ring_text(v, band, vctl, ibd, vfix=None, supply=None):
-    """model/fit.py's ring deck at supply v, with the bias cell's DAC current into a source at ibd; vfix from a
-    source when given. supply: a source's value text for vdd (a sine); every other supply-level source then
-    hangs from vdd (the ring's own supply, the band lines and the mux's idle reference input)."""
+def quadratic(lo, mid, hi, dv=DV):
+    """The parabola through (-dv, lo), (0, mid), (dv, hi): (mid, slope, curvature) of mid + a x + b x^2."""
+    return mid, (hi - lo) / (2 * dv), (hi - 2 * mid + lo) / (2 * dv * dv)
+
+
+def ring_text(v, band, vctl, vfix, ripple=None):
+    """model/fit.py's ring deck (the ring and the mux) at supply v, vctl and vfix from sources. ripple: (f, amp,
+    vctl's and vfix's .op levels at v - DV, v, v + DV) makes the supply a sine about v and vctl and vfix follow
+    it along the parabolas through their levels; every other supply-level source then hangs from vdd (the
+    ring's own supply, the band lines and the mux's idle reference input)."""
     text = fit.ring_circuit(v, band, vctl, vfix)
     swaps = []
-    if vfix is None:
-        swaps.append(("Vibd ibd 0 0.3", f"Vibd ibd 0 {ibd:.6f}"))
-    if supply is not None:
-        swaps += [(f"Vdd vdd 0 {v}", f"Vdd vdd 0 {supply}"), (f"Vring vddr 0 {v}", "Vring vddr vdd 0"),
-                  (f"Vrn rn 0 {v}", "Vrn rn vdd 0")]
+    if ripple is not None:
+        f, amp, vc3, vf3 = ripple
+        x = f"(v(vdd) - {v})"
+        follow = {name: "{:.6f} {:+.6g} * {x} {:+.6g} * {x} * {x}".format(*quadratic(*lv), x=x)
+                  for name, lv in (("ctl", vc3), ("fix", vf3))}
+        swaps += [(f"Vdd vdd 0 {v}", f"Vdd vdd 0 sin({v} {amp:.6g} {f:.6g})"), (f"Vring vddr 0 {v}", "Vring vddr vdd 0"),
+                  (f"Vrn rn 0 {v}", "Vrn rn vdd 0"),
+                  (f"Vctl vctl 0 {vctl:.6f}", f"Bctl vctl 0 V = {follow['ctl']}"),
+                  (f"Vfix vfix 0 {vfix:.6f}", f"Bfix vfix 0 V = {follow['fix']}")]
         swaps += [(f"Vt{k} t{k} 0 {lv}", f"Vt{k} t{k} vdd 0") for k, lv in fit.band_levels(band, v).items() if lv]
     for old, new in swaps:
         if f"{old}\n" not in text:
@@ -257,37 +255,42 @@ def ring_text(v, band, vctl, ibd, vfix=None, supply=None):
     return text
 
 
-def ring_period(name, text, cycles_guess_hz):
-    """Mean period over COUNT ring cycles after SETTLE, from one deck at STEP."""
-    stop = (SETTLE + COUNT + 2) / cycles_guess_hz + 20e-12
+def ring_edges(name, text, stop):
+    """One ring deck at STEP to stop: the rising crossings of op - on."""
     sr.run(name, text + "\n".join([".control", f"tran {STEP:.3g} {stop:.6e} 0 {STEP:.3g}",
-                                   f"wrdata {name}.txt v(op) v(on) v(vfix)", ".endc"]), f"ripple: {name}")
-    t, (vp, vn, vf) = sr.wrdata(sr.folder() / f"{name}.txt", 3)
-    up = sr.crossings(t, vp - vn, 0.0, True)
-    if up.size < SETTLE + COUNT + 1:
-        sr.fail(f"{name}: {up.size} rising crossings of op - on, {SETTLE + COUNT + 1} needed")
-    edges = up[SETTLE:SETTLE + COUNT + 1]
-    inside = (t >= edges[0]) & (t <= edges[-1])
-    return (edges[-1] - edges[0]) / COUNT, float(np.mean(vf[inside]))
-
-
-def check_run(vdd, band, vctl, ibd, guess_hz):
-    """The check transient: vctl held, the bias cell live, the supply vdd + AMP sin(2 pi CHECK_F t)."""
-    stop = CHECK_SETTLE + CHECK_PERIODS / CHECK_F + 2 / guess_hz
-    text = ring_text(vdd, band, vctl, ibd, supply=f"sin({vdd} {AMP} {CHECK_F:g})")
-    name = "ripple_check"
-    sr.run(name, text + "\n".join([".control", f"tran {STEP:.3g} {stop:.6e} 0 {STEP:.3g}",
-                                   f"wrdata {name}.txt v(op) v(on)", ".endc"]),
-           f"ripple: check transient, {AMP * 1e3:g} mV at {CHECK_F / 1e6:g} MHz")
+                                   f"wrdata {name}.txt v(op) v(on)", ".endc"]), f"ripple: {name}")
     t, (vp, vn) = sr.wrdata(sr.folder() / f"{name}.txt", 2)
-    up = sr.crossings(t, vp - vn, 0.0, True)
+    return sr.crossings(t, vp - vn, 0.0, True)
+
+
+def ring_period(name, text, f_expect):
+    """Mean period over COUNT ring cycles after SETTLE, from a deck of SETTLE + COUNT + 1 cycles at f_expect
+    (MARGIN over); and the single periods' spread (the step's numerical noise)."""
+    up = ring_edges(name, text, (SETTLE + COUNT + 1) * MARGIN / f_expect)
+    if up.size < SETTLE + COUNT + 1:
+        sr.fail(f"{name}: {up.size} rising crossings of op - on, {SETTLE + COUNT + 1} needed (the ring is more "
+                f"than {(MARGIN - 1) * 100:.0f} % slower than N fref)")
+    edges = up[SETTLE:SETTLE + COUNT + 1]
+    return (edges[-1] - edges[0]) / COUNT, float(np.std(np.diff(edges)))
+
+
+def check_run(vdd, band, levels, f_expect):
+    """The check transient: the three paths at once, the supply vdd + AMP sin(2 pi f t), f = f_expect /
+    CHECK_RING_CYCLES, vctl and vfix following it along their .op levels (quasi-static, as the decks take them),
+    over one ripple period after CHECK_SETTLE. The single periods fitted with two harmonics: (p0, c, s, cycles, f)."""
+    f_check = f_expect / CHECK_RING_CYCLES
+    stop = CHECK_SETTLE + 1 / f_check + 2 / f_expect
+    vc3, vf3 = ([levels[dv][k] for dv in (-DV, 0.0, DV)] for k in (0, 2))
+    text = ring_text(vdd, band, levels[0.0][0], levels[0.0][2], ripple=(f_check, AMP, vc3, vf3))
+    up = ring_edges("ripple_check", text, stop)
     p = np.diff(up)
     mid = 0.5 * (up[1:] + up[:-1])
-    keep = (mid >= CHECK_SETTLE) & (mid <= CHECK_SETTLE + CHECK_PERIODS / CHECK_F)
-    if keep.sum() < 100:
-        sr.fail(f"the check transient made {keep.sum()} ring cycles in its fitted window")
-    amp, p0 = sine_fit(mid[keep], p[keep], CHECK_F)
-    return amp, p0, int(keep.sum())
+    keep = (mid >= CHECK_SETTLE) & (mid <= CHECK_SETTLE + 1 / f_check)
+    if keep.sum() < 0.9 * CHECK_RING_CYCLES:
+        sr.fail(f"the check transient made {keep.sum()} ring cycles in its fitted window, "
+                f"{0.9 * CHECK_RING_CYCLES:.0f} needed")
+    p0, c, s = harmonic_fit(mid[keep], p[keep], f_check)
+    return p0, c, s, int(keep.sum()), f_check
 
 
 def model_check(vdd, n, temp, dac, ring, code, gains, w_amp, sigma_fm_ps, mb):
@@ -315,64 +318,83 @@ def main():
     n, vdd, temp = sr.ndiv(), sr.vdd(), float(sr.env("temp"))
     mb = _model_bench()
 
-    # 1. the operating point (the model's fits)
+    cpu = {}
+
+    # 1. the operating point: the DAC's fit and the ring's law at the corner's temperature (model/fit.py's decks)
+    cpu0 = child_cpu()
     dac = fit.dac_fit(vdd)
-    ring = fit.ring_fit(vdd, n, temp, dac)
+    ring = ring_law(vdd, n, temp, dac)        # 4 ring runs (3 at band 8) in place of the whole fit's 16
+    cpu["the fits"] = child_cpu() - cpu0
     code = fit.lock_code(ring, dac, n, temp)
     if code is None or not 0 <= code <= 30:
         sr.fail(f"the lock band {ring['band']} does not hold {n / TREF / 1e9:.2f} GHz on the DAC's law (code {code})")
     band = ring["band"]
     vctl_lock = float(np.interp(code, np.arange(32), dac["law_v"]))
-    sr.note(f"lock: band {band}, code {code:.3f}, vctl {vctl_lock * 1e3:.2f} mV (the model's fit)")
+    sr.note(f"lock: band {band}, code {code:.3f}, vctl {vctl_lock * 1e3:.2f} mV; K {ring['k_per_code'] * 100:.4f} % a "
+            "code at mid-code")
 
     # 2. the supply's paths to vctl and vfix; the ring decks
+    cpu0 = child_cpu()
     levels = dac_levels(vdd, code)
     h = dac_ac(vdd, code)
-    vc0, ib0, vf0 = levels[0.0]
+    vc0, _, vf0 = levels[0.0]
     for dv in DVS:
         sr.note(f"DAC and bias at vdd {dv * 1e3:+.0f} mV: vctl {levels[dv][0] * 1e3:.3f} mV, ibd "
                 f"{levels[dv][1] * 1e3:.2f} mV, vfix {levels[dv][2] * 1e3:.3f} mV")
-    dvc = (levels[0.020][0] - levels[-0.020][0]) / 0.040
-    dvf = (levels[0.020][2] - levels[-0.020][2]) / 0.040
+    dvc = (levels[DV][0] - levels[-DV][0]) / (2 * DV)
+    dvf = (levels[DV][2] - levels[-DV][2]) / (2 * DV)
     sr.note(f".ac from the supply: vctl {abs(h['hc_lo']):.4f} V/V at {F_LOW:g} Hz (op slope {dvc:.4f}), "
             f"{abs(h['hc_r']):.4f} at {F_RIPPLE / 1e6:g} MHz ({np.degrees(np.angle(h['hc_r'] / h['hc_lo'])):+.1f} deg); "
             f"vfix {abs(h['hf_lo']):.4f} (op slope {dvf:.4f}), {abs(h['hf_r']):.4f} "
             f"({np.degrees(np.angle(h['hf_r'] / h['hf_lo'])):+.1f} deg)")
 
-    guess = 0.8 * n / TREF
-    decks = {}
-    for dv in DVS:
-        vc, ib, _ = levels[dv]
-        decks[("tot", dv)] = ring_text(vdd + dv, band, vc, ib)
-    for dv in (-0.020, 0.020):
-        ib = levels[dv][1]
-        decks[("fix", dv)] = ring_text(vdd + dv, band, vc0, ib)
-        decks[("own", dv)] = ring_text(vdd + dv, band, vc0, ib, vfix=vf0)
+    # the ring decks, 7 in place of 9: the centre and each path alone at its levels at vdd -+ DV (superposition;
+    # no path by the difference of two decks, no +-10 mV decks)
+    f_expect = n / TREF
+    point = dict(v=vdd, vctl=vc0, vfix=vf0)
+    decks = {("centre", 0.0): point}
+    for dv in (-DV, DV):
+        decks[("own", dv)] = dict(point, v=vdd + dv)
+        decks[("vfix", dv)] = dict(point, vfix=levels[dv][2])
+        decks[("vctl", dv)] = dict(point, vctl=levels[dv][0])
+    (sr.folder() / "ripple_decks.json").write_text(json.dumps(dict(
+        band=band, code=code, f_expect=f_expect, step=STEP, decks=[[k[0], k[1], d] for k, d in decks.items()]),
+        indent=1))
 
     def one(key):
+        d = decks[key]
         tag = f"ripple_{key[0]}_{'m' if key[1] < 0 else 'p'}{abs(key[1]) * 1e3:02.0f}mv"
-        return key, ring_period(tag, decks[key], guess)
+        return key, ring_period(tag, ring_text(d["v"], band, d["vctl"], d["vfix"]), f_expect)
 
-    check_args = (vdd, band, vc0, ib0, guess)
     with cf.ThreadPoolExecutor(2) as pool:
-        job_check = pool.submit(check_run, *check_args)
+        job_check = pool.submit(check_run, vdd, band, levels, f_expect)
         results = dict(pool.map(one, list(decks)))
-        check_amp, check_p0, check_cycles = job_check.result()
+        check_p0, check_c, check_s, check_cycles, f_check = job_check.result()
+    cpu["the supply's paths and the check"] = child_cpu() - cpu0
     per = {k: v[0] for k, v in results.items()}
-    for (kind, dv), (p, vf) in sorted(results.items()):
-        sr.note(f"ring {kind:3s} at vdd {dv * 1e3:+.0f} mV: period {p * 1e12:.4f} ps ({1 / p / 1e9:.5f} GHz), "
-                f"vfix {vf * 1e3:.3f} mV")
+    for (kind, dv), (p, spread) in sorted(results.items()):
+        d = decks[(kind, dv)]
+        sr.note(f"ring {kind:6s} at vdd {dv * 1e3:+.0f} mV (supply {d['v'] * 1e3:.1f}, vctl {d['vctl'] * 1e3:.3f}, "
+                f"vfix {d['vfix'] * 1e3:.3f} mV): period {p * 1e12:.4f} ps ({1 / p / 1e9:.5f} GHz), single periods' "
+                f"spread {spread * 1e12:.4f} ps")
 
-    t0 = per[("tot", 0.0)]
-    g_tot, g_tot10 = slopes({dv: per[("tot", dv)] for dv in DVS})
-    g_fix = (per[("fix", 0.020)] - per[("fix", -0.020)]) / 0.040
-    g_own = (per[("own", 0.020)] - per[("own", -0.020)]) / 0.040
-    g_vfix, g_vctl = g_fix - g_own, g_tot - g_fix
+    t0 = per[("centre", 0.0)]
+    g, g_tot = path_slopes(per)
+    g_own, g_vfix, g_vctl = g["own"], g["vfix"], g["vctl"]
     g_r = g_own + g_vfix * h["hf_r"] / h["hf_lo"] + g_vctl * h["hc_r"] / h["hc_lo"]
-    lin_err = (g_tot10 / g_tot - 1) * 100
-    sr.note(f"sensitivity (period, ps/mV): total {g_tot * 1e9:+.4f} (+-10 mV: {g_tot10 * 1e9:+.4f}), the ring's own "
+    sr.note(f"sensitivity (period, ps/mV): total {g_tot * 1e9:+.4f} (the sum of the paths), the ring's own "
             f"{g_own * 1e9:+.4f}, through vfix {g_vfix * 1e9:+.4f}, through vctl {g_vctl * 1e9:+.4f}; at "
             f"{F_RIPPLE / 1e6:g} MHz {abs(g_r) * 1e9:.4f} ps/mV ({np.degrees(np.angle(g_r / g_tot)):+.1f} deg)")
+    check_amp = float(np.hypot(check_c[0], check_s[0]))
+    lin_err = check_linearity(check_c, check_s)
+    sr.note(f"check: {check_cycles} ring cycles at {f_check / 1e6:g} MHz ripple on the three paths at once, period "
+            f"{check_p0 * 1e12:.3f} ps; modulation {check_amp * 1e12:.4f} ps peak (sin {check_s[0] * 1e12:+.4f}, cos "
+            f"{check_c[0] * 1e12:+.4f}) against {g_tot * AMP * 1e12:+.4f} ps quasi-static (the paths' sum); second "
+            f"harmonic sin {check_s[1] * 1e12:+.4f}, cos {check_c[1] * 1e12:+.4f} ps: the slope from vdd to "
+            f"+{DV_LIN * 1e3:g} mV {lin_err:+.2f} % off the central one")
+    # vfix's gain for the budget's vfix noise, at the lock code (the ring fit's probe, without its two runs)
+    ring["kfix_per_v"] = vfix_gain(per, levels[-DV][2], levels[DV][2], t0)
+    sr.note(f"vfix: the ring's frequency {ring['kfix_per_v']:.4f} a volt of vfix (relative)")
 
     # 3. open loop
     delta_open = open_loop_delta(abs(g_r), AMP, F_RIPPLE, n)
@@ -381,7 +403,9 @@ def main():
             f"the realigned cycle {abs(rl_dev) * 1e12:.3f} ps")
 
     # 4. the loop (the model bench's first budget: its functions, the fitted K, the scaled gains)
+    cpu0 = child_cpu()
     _, loop, gains, first = mb.first_budget(vdd, n, ring, dac, code, vctl_lock)
+    cpu["the model's noise runs"] = child_cpu() - cpu0
     k_code = ring["k_per_code"]
     sigma, kbb = first["sigma_delta"], first["kbb"]
     supp_lin = suppression(F_RIPPLE, kbb, loop)
@@ -415,11 +439,13 @@ def main():
     sr.figure("pj_ps", pj * 1e12)
     sr.figure("rejection_needed", need)
     sr.figure("check_mod_ps", check_amp * 1e12)
-    sr.figure("check_ratio", check_amp / (abs(g_fix) * AMP))
+    sr.figure("check_ratio", check_amp / (abs(g_tot) * AMP))
 
     # 6. the check on the model
+    cpu0 = child_cpu()
     runs = model_check(vdd, n, temp, dac, ring, code, gains, abs(g_r) / (TREF / n) * AMP,
                        first["sigma_fm_cycle"] * 1e12, mb)
+    cpu["the model check"] = child_cpu() - cpu0
     per_ripple = int(round(1 / (F_RIPPLE * TREF)))
     for name, d in runs.items():
         whole = (len(d) - MODEL_SKIP) // per_ripple * per_ripple
@@ -435,9 +461,8 @@ def main():
         sr.figure(f"model_supp_{kind}", amp / delta_open)
         if kind == "noisy":
             sr.figure("model_pj_ps", (n - 1) / n * float(np.max(np.abs(dk))))
-    sr.note(f"check: {check_cycles} ring cycles at {CHECK_F / 1e6:g} MHz ripple, period {check_p0 * 1e12:.3f} ps, "
-            f"modulation {check_amp * 1e12:.4f} ps peak against {abs(g_fix) * AMP * 1e12:.4f} ps quasi-static "
-            "(vctl held, vfix live)")
+    sr.note("CPU (s): " + ", ".join(f"{k} {v:.0f}" for k, v in cpu.items()) + f"; the bench {child_cpu():.0f}")
+    sr.figure("bench_cpu_s", child_cpu())
 
 
 if __name__ == "__main__":

@@ -15,14 +15,51 @@ import ripple  # noqa: E402
 TREF = 4e-9
 
 
-def test_slopes_are_central_differences():
-    # T = 250 ps - 0.06 ps/mV dv + 0.5 ps/mV^2... made up: 250, 249.4, 248.8 at +-10 mV with a bend at +-20 mV:
-    # T(-20) = 251.25, T(-10) = 250.6, T(+10) = 249.4, T(+20) = 248.85 ps
-    # slope at +-20: (248.85 - 251.25) / 40 mV = -0.06 ps/mV; at +-10: (249.4 - 250.6) / 20 = -0.06 ps/mV
-    periods = {-0.020: 251.25e-12, -0.010: 250.6e-12, 0.0: 250e-12, 0.010: 249.4e-12, 0.020: 248.85e-12}
-    g20, g10 = ripple.slopes(periods)
-    assert g20 == pytest.approx(-0.06e-12 / 1e-3, rel=1e-9)
-    assert g10 == pytest.approx(-0.06e-12 / 1e-3, rel=1e-9)
+def test_paths_by_superposition():
+    # made up, ps: the ring's own path -0.05 ps/mV (249 and 251 ps at +-20 mV), vfix's -0.02 (249.6, 250.4),
+    # vctl's -0.03 (249.4, 250.6): the total -0.10 ps/mV, -1e-10 s/V
+    per = {("own", -0.020): 251.0e-12, ("own", 0.020): 249.0e-12, ("vfix", -0.020): 250.4e-12,
+           ("vfix", 0.020): 249.6e-12, ("vctl", -0.020): 250.6e-12, ("vctl", 0.020): 249.4e-12}
+    g, g_tot = ripple.path_slopes(per)
+    assert g["own"] == pytest.approx(-0.05e-12 / 1e-3, rel=1e-9)
+    assert g["vfix"] == pytest.approx(-0.02e-12 / 1e-3, rel=1e-9)
+    assert g["vctl"] == pytest.approx(-0.03e-12 / 1e-3, rel=1e-9)
+    assert g_tot == pytest.approx(-1e-10, rel=1e-9)
+    # paths of opposite sign nearly cancel in the total (as at ff): vctl's +0.06 ps/mV leaves -0.01 ps/mV
+    per[("vctl", -0.020)], per[("vctl", 0.020)] = 248.8e-12, 251.2e-12
+    g, g_tot = ripple.path_slopes(per)
+    assert g["vctl"] == pytest.approx(0.06e-12 / 1e-3, rel=1e-9)
+    assert g_tot == pytest.approx(-0.01e-12 / 1e-3, rel=1e-6)
+    # vfix's gain: the vfix decks' 0.8 ps over vfix levels 2 mV apart, of a 250 ps period: 0.4 ps/mV, 1.6 /V
+    assert ripple.vfix_gain(per, 0.446e0, 0.448e0, 250e-12) == pytest.approx(1.6, rel=1e-9)
+
+
+def test_control_line_parabola():
+    # vctl 462.824, 467.283, 471.416 mV at vdd -20, 0, +20 mV (tt's levels): slope 0.21480 V/V, curvature
+    # (471.416 - 2 x 467.283 + 462.824) mV / (2 x 400 mV^2) = -0.4075 / V
+    mid, a, b = ripple.quadratic(0.462824, 0.467283, 0.471416)
+    assert mid == 0.467283
+    assert a == pytest.approx(0.2148, rel=1e-9)
+    assert b == pytest.approx(-0.326e-3 / (2 * 0.02 ** 2), rel=1e-9)
+    for x, want in ((-0.02, 0.462824), (0.0, 0.467283), (0.02, 0.471416)):
+        assert mid + a * x + b * x * x == pytest.approx(want, abs=1e-12)
+
+
+def test_check_linearity_from_the_second_harmonic():
+    # T(v) = 250 ps - 0.1 ps/mV v - 0.0008 ps/mV^2 v^2 (made up) under v = 20 mV sin(2 pi f t), sampled 40 times a
+    # period with a drift: the one-sided slope from 0 to +10 mV is -0.1 - 0.008 = -0.108 ps/mV, 8 % steeper
+    f = 100e6
+    t = 1e-9 + (np.arange(40) + 0.5) / 40 / f
+    v = 20 * np.sin(2 * np.pi * f * t)
+    p = (250 - 0.1 * v - 0.0008 * v ** 2) * 1e-12 + 0.01e-12 * (t - t[0]) / 1e-8
+    p0, c, s = ripple.harmonic_fit(t, p, f)
+    assert s[0] == pytest.approx(-0.1e-12 * 20, rel=1e-6)                 # g A
+    assert c[1] == pytest.approx(0.0008e-12 * 400 / 2, rel=1e-6)          # -k A^2 / 2
+    assert ripple.check_linearity(c, s) == pytest.approx(8.0, rel=1e-6)
+    # a bend of the other sign: 8 % less steep
+    p = (250 - 0.1 * v + 0.0008 * v ** 2) * 1e-12
+    p0, c, s = ripple.harmonic_fit(t, p, f)
+    assert ripple.check_linearity(c, s) == pytest.approx(-8.0, rel=1e-6)
 
 
 def test_open_loop_accumulation_over_a_reference_cycle():
