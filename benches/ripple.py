@@ -439,7 +439,10 @@ def main():
     sr.figure("pj_ps", pj * 1e12)
     sr.figure("rejection_needed", need)
     sr.figure("check_mod_ps", check_amp * 1e12)
-    sr.figure("check_ratio", check_amp / (abs(g_tot) * AMP))
+    # the part in phase with the supply against the paths' sum (1 if quasi-static); the quadrature apart (at ff,
+    # where the paths cancel, it is larger than the in-phase part: a term of the supply's rate at 100 MHz)
+    sr.figure("check_ratio", check_s[0] / (g_tot * AMP))
+    sr.figure("check_quad_ps", check_c[0] * 1e12)
 
     # 6. the check on the model
     cpu0 = child_cpu()

@@ -86,7 +86,10 @@ passes straight to the output), and the modulator's dither at the lock code.
   supply of the ring and the mux 20 mV peak at N fref / 40 (100 MHz at N = 16; a period's sample averages the
   ripple over 1/40 of its period, 1e-3 of the fundamental), vctl and vfix as sines in phase of half their .op
   swing over vdd +-20 mV; 40 single ring periods after 1 ns fitted to p0 + p1 t + c_1 cos + s_1 sin + c_2 cos 2 +
-  s_2 sin 2: check_ratio = sqrt(c_1^2 + s_1^2) / (|g_tot| A).
+  s_2 sin 2: check_ratio = s_1 / (g_tot A), the part in phase with the supply against the paths' sum (1 when
+  quasi-static), and check_quad_ps = c_1 apart: a term of the supply's rate, about 0.06 to 0.07 ps at 100 MHz at
+  every corner, half that at 50 MHz (ff, a side run of the check, 2026-12-21), so about 0.0007 ps at 1 MHz. At ff,
+  where the paths cancel (an in-phase part of 0.09 ps), it is most of the amplitude check_mod_ps.
 - Linearity, one side: for T = T0 + g v + k v^2 under v = A sin, s_1 = g A and c_2 = -k A^2 / 2, so the slope from
   vdd to vdd + 10 mV is g (1 + k 10 mV / g), and lin_err_pct = 100 k 10 mV / g = -100 x 2 x 10 mV c_2 / (A s_1).
   (The old bench compared central slopes at +-10 and +-20 mV, a third-order figure: -0.85 % at tt; its decks give
