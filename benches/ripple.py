@@ -39,12 +39,13 @@ DVS = (-DV, 0.0, DV)        # the .op levels (no +-10 mV decks: the check's seco
 PATHS = ("own", "vfix", "vctl")
 SETTLE = 3                  # ring cycles dropped: the start from .ic (as the ring fit; vfix from a source, so
                             # no bias cell's start kick)
-COUNT = 8                   # ring cycles in the mean period (at 1 ps the paths' slopes at tt move under 0.5 %
+COUNT = 6                   # ring cycles in the mean period (at 1 ps the paths' slopes at tt move under 0.15 %
                             # from 16 cycles)
-MARGIN = 1.1                # a deck's stop: SETTLE + COUNT + 1 cycles at N fref, 10 % over (a path moves 2 %)
+MARGIN = 1.05               # a deck's stop: SETTLE + COUNT + 1 cycles at N fref, 5 % over (one path moves the
+                            # period at most 1.1 %, at ss); a deck short of cycles runs again half as long again
 STEP = 1e-12                # as the ring fit: at tt 2 and 3 ps moved the own path's slope 3.1 and 8.5 % (doc)
-CHECK_RING_CYCLES = 40      # the check's ripple: N fref / 40 (100 MHz at N = 16), quasi-static to 1e-3; one
-                            # period of 40 cycles in place of 400 at 10 MHz (a tenth of the transient)
+CHECK_RING_CYCLES = 32      # the check's ripple: N fref / 32 (125 MHz at N = 16), quasi-static to 2e-3; one
+                            # period of 32 cycles in place of 400 at 10 MHz (a tenth of the transient)
 CHECK_SETTLE = 1e-9         # dropped at the check's start (the ring's start from .ic)
 MODEL_SKIP = 500            # model cycles dropped (the preset start's settling: two ripple periods)
 ITERATIONS = 200            # the describing function's fixed point
@@ -266,10 +267,14 @@ def ring_edges(name, text, stop):
 def ring_period(name, text, f_expect):
     """Mean period over COUNT ring cycles after SETTLE, from a deck of SETTLE + COUNT + 1 cycles at f_expect
     (MARGIN over); and the single periods' spread (the step's numerical noise)."""
-    up = ring_edges(name, text, (SETTLE + COUNT + 1) * MARGIN / f_expect)
-    if up.size < SETTLE + COUNT + 1:
-        sr.fail(f"{name}: {up.size} rising crossings of op - on, {SETTLE + COUNT + 1} needed (the ring is more "
-                f"than {(MARGIN - 1) * 100:.0f} % slower than N fref)")
+    for margin in (MARGIN, 1.5 * MARGIN):
+        up = ring_edges(name, text, (SETTLE + COUNT + 1) * margin / f_expect)
+        if up.size >= SETTLE + COUNT + 1:
+            break
+        sr.note(f"{name}: {up.size} rising crossings of op - on, {SETTLE + COUNT + 1} needed: the ring is more than "
+                f"{(margin - 1) * 100:.0f} % slower than N fref")
+    else:
+        sr.fail(f"{name}: too few ring cycles in a deck half as long again")
     edges = up[SETTLE:SETTLE + COUNT + 1]
     return (edges[-1] - edges[0]) / COUNT, float(np.std(np.diff(edges)))
 

@@ -38,8 +38,9 @@ central differences of separate moves add up to that of the joint move to third 
 even and cancel). The vfix decks also give vfix's gain for the budget's vfix noise, (1/f) df/dvfix at the lock
 code, in place of the ring fit's two runs at mid-code +-5 mV.
 
-Each deck runs SETTLE + COUNT + 1 ring cycles (3 + 8 + 1, 10 % over at N fref) at a 1 ps largest step; its period
-is the mean over the COUNT cycles. The step and the count, from the same decks at tt (N = 16):
+Each deck runs SETTLE + COUNT + 1 ring cycles (3 + 6 + 1, 5 % over at N fref; a deck short of cycles runs again
+half as long again) at a 1 ps largest step; its period is the mean over the COUNT cycles. The step and the count,
+from the same decks at tt (N = 16):
 
 | largest step | CPU of the 8 decks (16 cycles) | period against 1 ps | own | vfix | vctl | total (ps/mV) |
 |---|---|---|---|---|---|---|
@@ -49,9 +50,10 @@ is the mean over the COUNT cycles. The step and the count, from the same decks a
 
 (side runs of benches/ripple_step.py, 2026-12-21, beside other workers.) The larger steps' period error is not
 the same at each supply: 2 and 3 ps move the own path's slope 3.1 and 8.5 %, and at ff, where the paths nearly
-cancel (doc/failures, ripple-supply-sensitivity), that would move the total by about its own size. At 1 ps the
-slopes from 6, 8, 10, 12 and 16 counted cycles agree within 0.5 % (own -0.02015 to -0.02029 ps/mV); the old
-bench's decks (1 ps, 16 cycles after 8, the bias cell live) gave -0.02022, -0.02806 and -0.04585.
+cancel (doc/failures, ripple-supply-sensitivity), that would move the total by about its own size
+(doc/failures, ripple-step-3ps). At 1 ps, 3 cycles dropped, the slopes from 6, 8, 10, 12 and 16 counted cycles
+agree within 0.15 % (own -0.02022 to -0.02025, vfix -0.02800 to -0.02805, vctl -0.04595 to -0.04600 ps/mV); the
+old bench's decks (1 ps, 16 cycles after 8, the bias cell live) gave -0.02022, -0.02806 and -0.04585.
 
 ## 3. Open loop
 A supply v(t) = A sin(2 pi f_r t) modulates the ring's relative period by e(t) = (|g(f_r)| / T0) A sin(...),
@@ -83,13 +85,15 @@ passes straight to the output), and the modulator's dither at the lock code.
 
 ## 5. Checks (not the figure)
 - Quasi-statics and superposition: one transient of the centre deck with the three paths moving at once, the
-  supply of the ring and the mux 20 mV peak at N fref / 40 (100 MHz at N = 16; a period's sample averages the
-  ripple over 1/40 of its period, 1e-3 of the fundamental), vctl and vfix as sines in phase of half their .op
-  swing over vdd +-20 mV; 40 single ring periods after 1 ns fitted to p0 + p1 t + c_1 cos + s_1 sin + c_2 cos 2 +
-  s_2 sin 2: check_ratio = s_1 / (g_tot A), the part in phase with the supply against the paths' sum (1 when
-  quasi-static), and check_quad_ps = c_1 apart: a term of the supply's rate, about 0.06 to 0.07 ps at 100 MHz at
-  every corner, half that at 50 MHz (ff, a side run of the check, 2026-12-21), so about 0.0007 ps at 1 MHz. At ff,
-  where the paths cancel (an in-phase part of 0.09 ps), it is most of the amplitude check_mod_ps.
+  supply of the ring and the mux 20 mV peak at N fref / 32 (125 MHz at N = 16; a period's sample averages the
+  ripple over 1/32 of its period, 2e-3 of the fundamental), vctl and vfix following the supply along the
+  parabolas through their .op levels at vdd -20, 0 and +20 mV (plain sines leave out their bend: doc/failures,
+  ripple-check-linear-control-lines); 32 single ring periods after 1 ns fitted to
+  p0 + p1 t + c_1 cos + s_1 sin + c_2 cos 2 + s_2 sin 2: check_ratio = s_1 / (g_tot A), the part in phase with
+  the supply against the paths' sum (1 when quasi-static), and check_quad_ps = c_1 apart: a term of the supply's
+  rate, about 0.06 to 0.07 ps at 100 MHz at every corner, half that at 50 MHz (ff, side runs of the check,
+  2026-12-21), so under 0.001 ps at 1 MHz. At ff, where the paths cancel (an in-phase part of 0.09 ps), it is
+  most of the amplitude check_mod_ps.
 - Linearity, one side: for T = T0 + g v + k v^2 under v = A sin, s_1 = g A and c_2 = -k A^2 / 2, so the slope from
   vdd to vdd + 10 mV is g (1 + k 10 mV / g), and lin_err_pct = 100 k 10 mV / g = -100 x 2 x 10 mV c_2 / (A s_1).
   (The old bench compared central slopes at +-10 and +-20 mV, a third-order figure: -0.85 % at tt; its decks give
