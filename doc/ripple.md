@@ -105,4 +105,19 @@ passes straight to the output), and the modulator's dither at the lock code.
   model_supp_<run> = its amplitude / Delta_open; model_pj_ps = (N - 1) / N x the noisy run's largest |Delta_k|.
 
 ## Cost
-bench_cpu_s is the bench's CPU (its ngspice and build processes); the bench's log splits it by part.
+bench_cpu_s is the bench's CPU (its ngspice and build processes); the bench's log splits it by part. Measured
+(signoff sim of d933dcf, 2026-12-21, N = 16, one corner at a time beside other workers, load about 10 on 8
+cores), seconds of CPU:
+
+| corner | the fits (DAC, ring law) | the paths and the check | the model's noise runs | the model check | bench | wall |
+|---|---|---|---|---|---|---|
+| tt | 43 | 80 | 98 | 70 | 291 | 3.3 min |
+| ss | 77 | 112 | 107 | 63 | 359 | 4.1 min |
+| ff | 56 | 92 | 81 | 63 | 292 | 2.9 min |
+
+Before (the bench comment's measurement): 19 / 16 / 17 minutes of CPU and 11.6 / 9.3 / 10.1 of wall time; the
+old bench at tt again on this machine, 2026-12-21: 10.9 minutes of wall time. What was cut: the whole ring fit
+(16 ring runs at 0, 50, 100 C and the corner's) for the ring's law at the corner's temperature (4 runs, 3 where
+the lock band is band 8); nine ring decks of 32 cycles for seven of 10.5; a check transient of 400 cycles at
+10 MHz for 32 at 125 MHz. The model's noise runs (first_budget) and the model check (the logic's build, the
+detector's fit, two model runs of 3,001 cycles) are the model bench's own, unchanged.
