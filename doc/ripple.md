@@ -14,8 +14,8 @@ N fref), band b0 at the fit's three codes (4, 16, 27) gives the quadratic law in
 mid-code (K, which scales the loop's gains) and the lock code c* (fractional) on the DAC's law. The ripple holds
 one temperature, so the ring fit's 0 and 100 C law, its 50 C bow and its band steps are not run; as the phase-step
 model's ring law, the same law stands at 0 and 100 C and the band plan's step for the band steps (the preset start
-takes no hop). At tt this gives code 16.832 against the whole fit's 16.829 (ss and ff sit at the fit's own 100
-and 0 C). The DAC and the bias cell are solved (.op) at codes floor(c*) and floor(c*) + 1 at vdd and vdd +-20 mV;
+takes no hop). At tt this gives code 16.832 against the whole fit's 16.829 (signoff sim at tt, 2026-12-21; ss and
+ff sit at the fit's own 100 and 0 C). The DAC and the bias cell are solved (.op) at codes floor(c*) and floor(c*) + 1 at vdd and vdd +-20 mV;
 vctl is interpolated to c*.
 
 ## 2. The supply's paths, by superposition
@@ -36,11 +36,13 @@ vfix(v) and vctl(v) are the .op levels of section 1. Slopes are central differen
 g_x = (T_x(+20) - T_x(-20)) / 40 mV in s/V of supply, and the total is their sum g_tot = g_own + g_vfix + g_vctl:
 central differences of separate moves add up to that of the joint move to third order (the cross terms are
 even and cancel). The vfix decks also give vfix's gain for the budget's vfix noise, (1/f) df/dvfix at the lock
-code, in place of the ring fit's two runs at mid-code +-5 mV.
+code, in place of the ring fit's two runs at mid-code +-5 mV. With vfix from a source the ring runs 0.06 %
+slower than with the bias cell live (250.03 against 249.89 ps at tt, as doc/failures, ring-bench-run-time saw);
+the slopes are the old bench's within 0.3 % (below).
 
 Each deck runs SETTLE + COUNT + 1 ring cycles (3 + 6 + 1, 5 % over at N fref; a deck short of cycles runs again
 half as long again) at a 1 ps largest step; its period is the mean over the COUNT cycles. The step and the count,
-from the same decks at tt (N = 16):
+from the same decks at tt (N = 16; the centre, the paths at +-20 mV and the total at +10 mV, 3 + 16 + 1 cycles):
 
 | largest step | CPU of the 8 decks (16 cycles) | period against 1 ps | own | vfix | vctl | total (ps/mV) |
 |---|---|---|---|---|---|---|
