@@ -14,7 +14,13 @@ Figures:
   dac_power_mw     the DAC's supply power (largest over codes), bias_power_mw the bias cell's (with the
                    10 uA it sources into the DAC)
   vfix_v           the bias cell's vfix
-The ring's vctl gates are stood in for by 2 fF at vctl.
+  dac_fall16_mv    vctl at code 16 at 0 C less that at 100 C (review DR-20; model/fit.py's static sweep)
+  hop_mid_dn_ps, hop_mid_up_ps          a hop's code step with fast (28 -> 20 and 3 -> 11, fast as sasra_ctrl
+                   issues it; review DR-21): vctl's midpoint after the lines' midpoint (model/fit.py's step runs)
+  hop_residue_dn_code, hop_residue_up_code   what is left 4 ns after the lines, in codes (positive: past the
+                   landing level)
+The ring's vctl gates are stood in for by their capacitance at mid-code (RING_LOAD: the ring is not among this
+bench's cells; the model's fit measures it on the ring itself, and takes C(vctl) for its steps).
 """
 
 import sys
@@ -24,11 +30,16 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import spicerun as sr  # noqa: E402
+from model import fit  # noqa: E402
 
 CODES = 32
 CELLS = 31
-LOAD = "2f"            # the ring's vctl gate load
+# the ring's vctl input capacitance at mid-code (.ac of the ring block at its operating point, model/fit.py's
+# ring_load, at the corners of signoff/sasra.toml; review DR-22)
+RING_LOAD = {"tt": 6.17e-15, "ss": 4.90e-15, "ff": 7.93e-15}
+LOAD = f"{RING_LOAD[sr.env('process', 'tt')]:.4e}"
 STEP_FROM, STEP_TO = 15, 16
 
 
@@ -172,6 +183,16 @@ def main():
     sr.figure("dac_power_mw", float(np.max(idac)) * vdd * 1e3)
     sr.figure("bias_power_mw", m["ib_bias"] * vdd * 1e3)
     sr.figure("vfix_v", m["vfix_v"])
+
+    # the law at 0 and 100 C, and a hop's code steps with fast (model/fit.py's decks, with this bench's load)
+    temp = float(sr.env("temp"))
+    law_t, laws, _ = fit.static_laws(vdd, temp, name="dac_temp")
+    sr.note(f"vctl at code 16: " + ", ".join(f"{x[16] * 1e3:.2f} mV at {tc:g} C" for tc, x in zip(law_t, laws)))
+    sr.figure("dac_fall16_mv", (laws[0][16] - laws[2][16]) * 1e3)
+    steps = fit.hop_steps(vdd, laws[1], f"cload vctl 0 {LOAD}", "dac_hop")
+    for tag, k in (("dn", 0), ("up", 1)):
+        sr.figure(f"hop_mid_{tag}_ps", steps["mid"][k] * 1e12)
+        sr.figure(f"hop_residue_{tag}_code", steps["residue"][k])
 
 
 if __name__ == "__main__":

@@ -5,7 +5,8 @@
 * bias cell; R_L and the feedback resistors are ideal too, so the law follows the ratio R_L/R_bias and holds over
 * rscale. The cells feed a low node x (0.1..0.2 V) so that their PMOS sources stay saturated at 0.665 V; the
 * amplifier lifts it to the ring's 0.30..0.60 V.
-* Poles: R1-C1 and R2-C2 in series after the amplifier (about 6.5 and 13 MHz at typical).
+* Poles: R1-C1 and R2-C2 in series after the amplifier; on the ring's vctl gates 6.2 and 11.6 MHz at typical
+* (model fit, review DR-22).
 * A rising edge at fast starts a one-shot that shorts R1 and R2 for about a nanosecond.
 * Trades forced by the device budget (first cut):
 * - a unit cell is one PMOS source and one NMOS switch: no cascode, no dump switch, no inverter. An off cell's
@@ -159,7 +160,7 @@ C1020 pg vss {cw_dac}
 * ---- two RC poles; vctl is the second capacitor's node
 RF1 vo a {90e3*rscale}                          $ first pole with C1
 CF1 a vss {200e-15*cscale}
-RF2 a vctl {800e3*rscale}                       $ second pole with C2 (the ring's ~2 fF gate load adds to it)
+RF2 a vctl {800e3*rscale}                       $ second pole with C2 (the ring's vctl gates add 6.2 fF at mid-code at typical, 4.9 at ss, 7.9 at ff)
 CF2 vctl vss {18e-15*cscale}
 * ---- fast-settle switches across R1 and R2, closed while os = vdd
 NS1N vo os a vss nmos_lvt nfin=48 l=21n         $ transmission gate across R1: ~40 ps with C1

@@ -3,9 +3,12 @@ budget). Every deck includes the sign-off header and netlist of the bench's corn
 figure is that of the blocks as committed, at that corner; nothing is read from another bench.
 
 The smallest decks that give each figure:
-  dac       the DAC and the bias cell: 32 operating points (the static law, one a code), an .ac of the RC path
-            (its two poles, fitted as the dac bench does) and a 3 ns transient of one edge on fast (the one-shot's
-            width, on its internal node os).
+  dac       the DAC and the bias cell: a .dc sweep of the code at the corner's temperature, 0 and 100 C (the
+            static law at each, review DR-20); the ring's vctl input capacitance (.ac of the ring at its operating
+            point at nine codes' levels); an .ac of the RC path on that load at mid-code (its two poles, fitted as
+            the dac bench does; review DR-22); two code steps like a hop's with fast as sasra_ctrl issues it, the
+            ring's C(vctl) on vctl (the midpoint's lag after the lines, the residue 4 ns after them, the share of
+            the step done every 25 ps, and the one-shot's width on its node os; review DR-21).
   ring      the ring, the realignment mux (passing the ring) and the bias cell, vctl from an ideal source at
             the DAC's levels: band 8 at mid-code at 0 and 100 C names the lock band b0 (nearest N fref at the
             corner's temperature); then at 0 and 100 C, band b0 at three codes (the gain per code and its bend)
@@ -42,64 +45,207 @@ SETTLE = 3                  # ring cycles dropped after the start (as the ring b
 COUNT = 8                   # ring cycles counted for the mean period
 STEP = 1e-12                # ASAP7 needs 1 ps or less
 BAND_RATIO = 1.067          # the band plan's step, only to pick the lock band from band 8
-DAC_LOAD = "2f"             # the ring's vctl gates (as the dac bench)
 
 
 # ---------------------------------------------------------------------------------------------- DAC
-def _dac_circuit(vdd, thermo, fast):
+LAW_TEMPS = (0.0, 100.0)    # the DAC's law also at both ends of the junction's range (review DR-20)
+HOP_STEPS = ((28, 20), (3, 11))  # code steps like a hop's (review DR-21): from the hop thresholds (sasra_ctrl's
+                            # THR_HI and THR_LO) by 8 codes, vctl down (a hop up) and up (a hop down)
+LINE_EDGE = 20e-12          # the logic's lines' edges (the loop deck's output bridges)
+LINE_AT = 0.2e-9            # the lines' ramps start here in the step runs
+RESIDUE_AFTER = 4e-9        # the step's residue is read this long after the lines' midpoint
+WAVE_STEP = 25e-12          # the step's response is kept at this spacing
+LOAD_BAND = 8               # the ring's vctl load is measured in this band (the band loads are not on vctl)
+_LOAD = {}                  # the ring's vctl load at mid-code (F), by vdd, once dac_fit has measured it
+
+
+def _dac_circuit(vdd, thermo, fast, load=None):
+    """Bias cell and DAC; vctl loaded by `load` (F, a number, or a B-source line), by default the ring's vctl
+    input capacitance at mid-code as dac_fit measured it at this corner."""
+    if load is None:
+        if vdd not in _LOAD:
+            sr.fail("the ring's vctl load is not measured yet at this corner: dac_fit measures it first")
+        load = _LOAD[vdd]
+    cload = load if isinstance(load, str) else f"cload vctl 0 {load:.6e}"
     ports = " ".join(f"t{i}" for i in range(CELLS))
     return "\n".join([f"vsb vddb 0 {vdd}", f"vsd vddd 0 {vdd}", *thermo, fast,
-                      "xb vddb 0 ib vfix bias", f"xd vddd 0 {ports} fast ib vctl dac", f"cload vctl 0 {DAC_LOAD}"])
+                      "xb vddb 0 ib vfix bias", f"xd vddd 0 {ports} fast ib vctl dac", cload])
 
 
-def dac_fit(vdd):
-    """The DAC's static law (vctl at codes 0..31), its two poles (Hz) and the one-shot's width (s)."""
-    thermo = [f"vt{i} t{i} 0 0" for i in range(CELLS)]
+def static_laws(vdd, temp, name="fit_dac_static"):
+    """The DAC's static law (vctl at codes 0..31) and vfix at the corner's temperature, 0 C and 100 C, bias cell
+    and DAC together: a .dc sweep of the code (each thermometer line a B-source on one swept code source, each
+    point started from the last) at each temperature. Returns ([0, temp, 100], [law at each], [vfix at each])
+    in C and V."""
+    thermo = [f"bt{i} t{i} 0 V = {vdd} * (v(code) > {i + 0.5})" for i in range(CELLS)] + ["vcode code 0 0"]
+    temps = (temp, *LAW_TEMPS)
     steps = []
-    for code in range(32):
-        if code:
-            steps.append(f"alter vt{code - 1} dc = {vdd}")
-        steps += ["op", f"let v_{code} = v(vctl)", f"print v_{code}", f"let vf_{code} = v(vfix)", f"print vf_{code}"]
-    text = sr.run("fit_dac_static", "\n".join([_dac_circuit(vdd, thermo, "vf fast 0 0"), ".control", *steps, ".endc"]),
-                  "model fit: the DAC's static law")
-    m = sr.measures(text)
-    law = np.array([m[f"v_{c}"] for c in range(32)])
-    vfix = np.array([m[f"vf_{c}"] for c in range(32)])
-    if np.any(np.diff(law) <= 0):
-        sr.fail("the DAC's static law is not monotonic: the model can't be fitted")
+    for j, tc in enumerate(temps):
+        if j:
+            steps.append(f"option temp = {tc:g}")
+        steps += ["dc vcode 0 31 1", f"wrdata {name}_{j}.txt v(vctl) v(vfix)", "destroy all"]
+    # the load is a capacitor: it does not bear on the .dc
+    sr.run(name, "\n".join([_dac_circuit(vdd, thermo, "vf fast 0 0", load=1e-15), ".control", *steps, ".endc"]),
+           "model fit: the DAC's static law at the corner's temperature, 0 and 100 C")
+    laws, vfix = [], []
+    for j, tc in enumerate(temps):
+        code, (v, vf) = sr.wrdata(sr.folder() / f"{name}_{j}.txt", 2)
+        if len(code) != 32 or np.any(np.abs(code - np.arange(32)) > 1e-9):
+            sr.fail(f"the DAC's static sweep at {tc:g} C did not give codes 0..31")
+        if np.any(np.diff(v) <= 0):
+            sr.fail(f"the DAC's static law at {tc:g} C is not monotonic: the model can't be fitted")
+        laws.append(v)
+        vfix.append(float(np.mean(vf)))
+    order = [1, 0, 2]                                   # 0 C, the corner's, 100 C
+    return [float(temps[k]) for k in order], [laws[k] for k in order], [vfix[k] for k in order]
 
-    # the RC path's poles: vctl over the amplifier's output, 1/H - 1 = a s + b s^2 below 100 MHz (as the dac bench)
-    thermo = [f"vt{i} t{i} 0 {vdd if i < MID else 0}" for i in range(CELLS)]
-    sr.run("fit_dac_ac", "\n".join([_dac_circuit(vdd, thermo, "vf fast 0 0"), "iac 0 ib dc 0 ac 10n", ".control",
-                                   "ac dec 40 100k 1g", "wrdata fit_dac_ac.txt v(vctl) v(xd.vo)", ".endc"]),
-           "model fit: the DAC's RC path (.ac)")
-    d = np.loadtxt(sr.folder() / "fit_dac_ac.txt", ndmin=2)
-    f = d[:, 0]
-    h = (d[:, 1] + 1j * d[:, 2]) / (d[:, 4] + 1j * d[:, 5])
+
+LOAD_CODES = (0, 4, 8, 12, 16, 20, 24, 28, 31)    # the ring's load is measured at these codes' levels and
+                                                   # interpolated between (within 0.02 fF of every code at typical)
+
+
+def ring_load(vdd, levels, name="fit_ring_load"):
+    """The ring's vctl input capacitance (F) at each vctl level: .ac of the ring deck (band LOAD_BAND, the mux,
+    the bias cell live) at its operating point, 10 MHz (near the DAC's poles). The ring's cycle holds it within
+    about 0.5 % at mid-code and 5 % at code 4 of that figure (held points of a cycle at typical)."""
+    v0 = float(levels[0])
+    body = ring_circuit(vdd, LOAD_BAND, v0)
+    body = body.replace(f"Vctl vctl 0 {v0:.6f}", f"Vctl vctl 0 dc {v0:.6f} ac 1")
+    body = body.replace(f".ic v(ip)={vdd} v(in)=0 v(op)=0 v(on)={vdd}", "")
+    lines = [body, ".control"]
+    for k, v in enumerate(levels):
+        lines += [f"alter Vctl dc = {float(v):.6f}", "ac lin 1 10meg 10meg",
+                  f"let c_{k} = -imag(i(vctl)) / (2 * pi * 1e7)", f"print c_{k}", "destroy all"]
+    lines.append(".endc")
+    m = sr.measures(sr.run(name, "\n".join(lines), "model fit: the ring's vctl input capacitance (.ac)"))
+    caps = np.array([m.get(f"c_{k}", np.nan) for k in range(len(levels))])
+    if not np.all(np.isfinite(caps)) or np.any(caps <= 0) or np.any(caps > 100e-15):
+        sr.fail(f"the ring's vctl capacitance is not a small positive number at every level: {caps}")
+    return caps
+
+
+def two_pole_fit(f, h, f_max=100e6):
+    """The two real poles (Hz, ascending) of H = 1 / (1 + a s + b s^2), by least squares on 1/H - 1 below f_max;
+    None where the fit's poles are complex."""
+    f, h = np.asarray(f), np.asarray(h)
     s = 2j * np.pi * f
-    use = f <= 100e6
+    use = f <= f_max
     y = 1 / h[use] - 1
     a = np.vstack([s[use], s[use] ** 2]).T
     coef, *_ = np.linalg.lstsq(np.vstack([a.real, a.imag]), np.concatenate([y.real, y.imag]), rcond=None)
     roots = np.roots([coef[1], coef[0], 1])
     if np.any(np.abs(roots.imag) > 1e-6 * np.abs(roots.real)):
-        sr.fail(f"the DAC's RC path fits complex poles ({roots}): the two-pole model does not hold")
-    poles = np.sort(np.abs(roots.real)) / (2 * np.pi)
+        return None
+    return np.sort(np.abs(roots.real)) / (2 * np.pi)
 
-    # the one-shot: one rising edge on fast at 0.5 ns; its width on the DAC's node os (above vdd/2)
-    sr.run("fit_dac_oneshot", "\n".join([
-        _dac_circuit(vdd, thermo, f"vf fast 0 pwl(0 0 0.5n 0 0.52n {vdd})"),
-        ".options method=trap", ".control", "tran 1p 3n 0 1p", "wrdata fit_dac_os.txt v(xd.os)", ".endc"]),
-        "model fit: the DAC's one-shot")
-    t, (os_,) = sr.wrdata(sr.folder() / "fit_dac_os.txt", 1)
-    up, down = sr.crossings(t, os_, vdd / 2, True), sr.crossings(t, os_, vdd / 2, False)
-    if len(up) < 1 or len(down[down > up[0]]) < 1:
-        sr.fail("the DAC's one-shot made no whole pulse within 2.5 ns of fast's edge")
-    width = down[down > up[0]][0] - up[0]
-    sr.note(f"fit dac: {law[0] * 1e3:.2f} .. {law[-1] * 1e3:.2f} mV, step {(law[-1] - law[0]) / 31 * 1e3:.3f} mV, "
-            f"poles {poles[0] / 1e6:.2f} and {poles[1] / 1e6:.2f} MHz, one-shot {width * 1e9:.3f} ns")
-    return dict(law_v=law.tolist(), vfix=float(np.mean(vfix)), poles_hz=poles.tolist(), oneshot_s=float(width),
-                step_v=float((law[-1] - law[0]) / 31))
+
+def hop_response(t, v, t_lines, v_from, v_to, code_v):
+    """A code step's response: the time from the lines' midpoint t_lines to vctl's first crossing of the step's
+    midpoint (s, inf if none), the residue RESIDUE_AFTER after t_lines in codes (positive: past the landing
+    level in the step's direction), and the share of the step done at t_lines + k WAVE_STEP."""
+    sign = 1.0 if v_to > v_from else -1.0
+    after = t > t_lines
+    cross = sr.crossings(t[after], v[after], 0.5 * (v_from + v_to), rising=sign > 0)
+    mid = float(cross[0] - t_lines) if len(cross) else math.inf
+    residue = sign * (float(np.interp(t_lines + RESIDUE_AFTER, t, v)) - v_to) / code_v
+    grid = t_lines + WAVE_STEP * np.arange(int(round(RESIDUE_AFTER / WAVE_STEP)) + 1)
+    done = (np.interp(grid, t, v) - v_from) / (v_to - v_from)
+    return mid, residue, done
+
+
+def _step_deck(vdd, code_from, code_to, load_line, name):
+    """Bias and DAC with the ring's load: the thermometer lines move from code_from to code_to in LINE_EDGE
+    from LINE_AT, and fast rises with them and falls one reference cycle later, as sasra_ctrl issues a hop."""
+    thermo = []
+    for i in range(CELLS):
+        a, b = (vdd if i < code_from else 0), (vdd if i < code_to else 0)
+        thermo.append(f"vt{i} t{i} 0 {a}" if a == b else
+                      f"vt{i} t{i} 0 pwl(0 {a} {LINE_AT:.4e} {a} {LINE_AT + LINE_EDGE:.4e} {b})")
+    t1 = LINE_AT + TREF
+    fast = (f"vf fast 0 pwl(0 0 {LINE_AT:.4e} 0 {LINE_AT + LINE_EDGE:.4e} {vdd} {t1:.4e} {vdd} "
+            f"{t1 + LINE_EDGE:.4e} 0)")
+    stop = LINE_AT + LINE_EDGE / 2 + RESIDUE_AFTER + 0.1e-9
+    return "\n".join([_dac_circuit(vdd, thermo, fast, load=load_line), ".options method=trap", ".control",
+                      f"tran 1p {stop:.4e} 0 1p", f"wrdata {name}.txt v(vctl) v(xd.os)", ".endc"])
+
+
+def hop_steps(vdd, law, load_line, prefix="fit_dac_step"):
+    """HOP_STEPS on bias and DAC with load_line on vctl, two runs side by side: {'mid': s, 'residue': codes,
+    'wave': share of the step done every WAVE_STEP, 'width': the one-shot's width, s, 'code_v': V a code over the
+    step}, a list over HOP_STEPS each."""
+    step_v = (law[-1] - law[0]) / 31
+    names = [f"{prefix}_{a:02d}_{b:02d}" for a, b in HOP_STEPS]
+    with cf.ThreadPoolExecutor(2) as pool:
+        jobs = [pool.submit(sr.run, nm, _step_deck(vdd, a, b, load_line, nm),
+                            f"the DAC's step {a} -> {b} with fast") for nm, (a, b) in zip(names, HOP_STEPS)]
+        for job in jobs:
+            job.result()
+    t_lines = LINE_AT + LINE_EDGE / 2
+    out = {k: [] for k in ("mid", "residue", "wave", "width", "code_v")}
+    for nm, (a, b) in zip(names, HOP_STEPS):
+        t, (vc, os_) = sr.wrdata(sr.folder() / f"{nm}.txt", 2)
+        if abs(vc[0] - law[a]) > 0.05 * step_v:
+            sr.fail(f"{nm}: vctl starts {vc[0] * 1e3:.2f} mV, not at code {a}'s static {law[a] * 1e3:.2f} mV")
+        code_v = abs(law[b] - law[a]) / abs(b - a)
+        mid, residue, done = hop_response(t, vc, t_lines, law[a], law[b], code_v)
+        if not math.isfinite(mid):
+            sr.fail(f"{nm}: vctl never crosses its step's midpoint")
+        up, down = sr.crossings(t, os_, vdd / 2, True), sr.crossings(t, os_, vdd / 2, False)
+        if len(up) < 1 or len(down[down > up[0]]) < 1:
+            sr.fail(f"{nm}: the DAC's one-shot made no whole pulse after fast's edge")
+        out["width"].append(float(down[down > up[0]][0] - up[0]))
+        out["mid"].append(mid)
+        out["residue"].append(float(residue))
+        out["wave"].append([float(x) for x in done])
+        out["code_v"].append(float(code_v))
+        sr.note(f"step {a} -> {b} with fast: midpoint {mid * 1e12:.0f} ps after the lines, {residue:+.3f} code past "
+                f"the landing level {RESIDUE_AFTER * 1e9:.0f} ns after them; one-shot {out['width'][-1] * 1e9:.3f} ns")
+    return out
+
+
+def dac_fit(vdd, temp=None):
+    """The DAC's static law at the corner's temperature (law_v, V at codes 0..31) and at 0 and 100 C, the ring's
+    vctl load, the RC path's two poles on that load (Hz), the one-shot's width (s) and its response to a hop's
+    code step with fast (review DR-20, DR-21, DR-22)."""
+    temp = float(sr.env("temp")) if temp is None else float(temp)
+    law_t, laws, vfix_t = static_laws(vdd, temp)
+    law = laws[1]
+    step_v = float((law[-1] - law[0]) / 31)
+
+    # the ring's vctl gates as the load: measured at each code's level (the poles take mid-code's)
+    caps = np.interp(law, law[list(LOAD_CODES)], ring_load(vdd, law[list(LOAD_CODES)]))
+    _LOAD[vdd] = float(caps[MID])
+
+    # the RC path's poles: vctl over the amplifier's output, 1/H - 1 = a s + b s^2 below 100 MHz (as the dac bench)
+    thermo = [f"vt{i} t{i} 0 {vdd if i < MID else 0}" for i in range(CELLS)]
+    sr.run("fit_dac_ac", "\n".join([_dac_circuit(vdd, thermo, "vf fast 0 0"), "iac 0 ib dc 0 ac 10n", ".control",
+                                   "ac dec 40 100k 1g", "wrdata fit_dac_ac.txt v(vctl) v(xd.vo)", ".endc"]),
+           "model fit: the DAC's RC path (.ac) on the ring's vctl load")
+    d = np.loadtxt(sr.folder() / "fit_dac_ac.txt", ndmin=2)
+    poles = two_pole_fit(d[:, 0], (d[:, 1] + 1j * d[:, 2]) / (d[:, 4] + 1j * d[:, 5]))
+    if poles is None:
+        sr.fail("the DAC's RC path fits complex poles: the two-pole model does not hold")
+
+    # a hop's code steps with fast, the ring's load as C(vctl) by the measured table; the one-shot's width from
+    # the same runs (on the DAC's node os, above vdd/2, after fast's rising edge)
+    table = ", ".join(f"{v:.6f}, {c:.6e}" for v, c in zip(law, caps))
+    load_line = f"bload vctl 0 I = ddt(v(vctl)) * pwl(v(vctl), {table})"
+    steps = hop_steps(vdd, law, load_line)
+    mids, residues, waves, widths, code_vs = (steps[k] for k in ("mid", "residue", "wave", "width", "code_v"))
+    width = float(np.mean(widths))
+    fall16 = float(laws[0][MID] - laws[2][MID])
+    sr.note(f"fit dac: {law[0] * 1e3:.2f} .. {law[-1] * 1e3:.2f} mV, step {step_v * 1e3:.3f} mV; at code {MID} "
+            + ", ".join(f"{v[MID] * 1e3:.2f}" for v in laws) + f" mV at {law_t[0]:g} / {law_t[1]:g} / {law_t[2]:g} C "
+            f"(falls {fall16 * 1e3:.2f} mV from 0 to 100 C); ring's vctl load {caps[MID] * 1e15:.2f} fF at code {MID} "
+            f"({caps.min() * 1e15:.2f} .. {caps.max() * 1e15:.2f} fF over the codes); poles {poles[0] / 1e6:.2f} and "
+            f"{poles[1] / 1e6:.2f} MHz, one-shot {width * 1e9:.3f} ns")
+    return dict(law_v=law.tolist(), vfix=vfix_t[1], poles_hz=poles.tolist(), oneshot_s=width, step_v=step_v,
+                law_t=law_t, law_v_t=[x.tolist() for x in laws], vfix_t=vfix_t,
+                step_v_t=[float((x[-1] - x[0]) / 31) for x in laws], fall16_v=fall16,
+                load_f=float(caps[MID]), ring_c_f=caps.tolist(),
+                step_codes=[list(s) for s in HOP_STEPS], step_dir=[1 if b > a else -1 for a, b in HOP_STEPS],
+                step_code_v=code_vs, step_mid_s=mids, step_residue_code=residues,
+                step_wave_dt_s=WAVE_STEP, step_wave=waves)
 
 
 # ---------------------------------------------------------------------------------------------- ring
@@ -266,9 +412,21 @@ def ring_fit(vdd, n, temp, dac, vfix_probe=True):
     return fit
 
 
+def law_at(dac, temp):
+    """The DAC's static law (V at codes 0..31) at temp: linear in temperature between the laws at law_t (0 C, the
+    corner's, 100 C), held at the ends; the corner's law_v where dac has no law_t."""
+    if "law_t" not in dac:
+        return np.array(dac["law_v"])
+    t, keep = np.unique(np.array(dac["law_t"], dtype=float), return_index=True)
+    laws = np.array(dac["law_v_t"], dtype=float)[keep]
+    if len(t) == 1:
+        return laws[0]
+    return np.array([np.interp(temp, t, laws[:, c]) for c in range(laws.shape[1])])
+
+
 def lock_code(fit, dac, n, temp):
-    """The code (fractional, on the DAC's static law) at which the lock band runs at N fref at temp."""
-    law = np.array(dac["law_v"])
+    """The code (fractional, on the DAC's static law at temp) at which the lock band runs at N fref at temp."""
+    law = law_at(dac, temp)
     target = n / TREF
     codes = np.linspace(0, 31, 3101)
     v = np.interp(codes, np.arange(32), law) - fit["vm"]
