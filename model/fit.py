@@ -10,12 +10,13 @@ The smallest decks that give each figure:
             ring's C(vctl) on vctl (the midpoint's lag after the lines, the residue 4 ns after them, the share of
             the step done every 25 ps, and the one-shot's width on its node os; review DR-21).
   ring      the ring, the realignment mux (passing the ring) and the bias cell, vctl from an ideal source at
-            the DAC's levels: band 8 at mid-code at 0 and 100 C names the lock band b0 (nearest N fref at the
-            corner's temperature); then at 0 and 100 C, band b0 at three codes (the gain per code and its bend)
-            and bands b0 - 1 and b0 + 1 at mid-code (the band steps); band b0 at mid-code at 50 C (the bow of
-            the temperature law) and, at a corner between 0 and 100 C, at its own temperature (a check); band
-            b0 at mid-code with vfix 5 mV either side of the bias cell's level (vfix's sensitivity). Each case runs SETTLE + COUNT cycles, as
-            the ring bench does, at a 1 ps step.
+            the DAC's levels: band 8 at mid-code at the corner's temperature names the lock band b0 (nearest
+            N fref); then at 0 and 100 C, band b0 at three codes (the gain per code and its bend) and bands
+            b0 - 1 and b0 + 1 at mid-code (the band steps); band b0 at mid-code at 50 C (the bow of the
+            temperature law) and, at a corner between 0 and 100 C, at its own temperature (a check); band b0 at
+            mid-code with vfix from a source 5 mV either side of the bias cell's level (vfix's sensitivity). The
+            cases at one temperature are segments of one transient (_ring_sweep: the lines step between them),
+            each SEG_SETTLE + SEG_COUNT ring cycles, at a 1 ps step.
   detector  the detector cell alone, ck and d from ideal edges of a ring stage's rise time, its catchers
             cleared and its latches holding a prior decision (early or late) from the operating point; a
             bisection over d's time finds the flip point after each prior decision, against ck's time after
@@ -329,37 +330,119 @@ def _ring_once(name, cases, vdd, title):
     return out
 
 
+SEG_SETTLE = (5, 2)         # ring cycles dropped in a sweep: after the start from .ic (the period creeps 0.03 %
+                            # over cycles 4 to 8), after a step of the lines (within 0.01 % two cycles after)
+SEG_COUNT = 4               # ring cycles counted a segment (the period is steady to 0.01 % within a cycle after
+                            # the first few: a 1 ps step and no noise)
+SEG_EDGE = 10e-12           # the lines' ramps between segments
+SEG_MARGIN = 1.0            # ring cycles of margin on each segment's guessed length
+
+
+def _pwl(levels, times):
+    """A PWL that holds levels[k] from times[k] (ramps of SEG_EDGE) to times[k + 1]."""
+    pts = [f"0 {levels[0]:.6f}"]
+    for k in range(1, len(levels)):
+        if levels[k] != levels[k - 1]:
+            pts += [f"{times[k]:.6e} {levels[k - 1]:.6f}", f"{times[k] + SEG_EDGE:.6e} {levels[k]:.6f}"]
+    return f"pwl({' '.join(pts)})"
+
+
+def _ring_sweep(name, segs, vdd, temp, title, vfix=None):
+    """segs: list of (band, vctl, vfix offset, guess Hz). One transient at temp of the ring deck (ring_circuit:
+    vfix from the bias cell, live, or where vfix is given from a source at vfix plus each segment's offset) in
+    which the band lines, vctl and the offset step from one segment to the next; each segment lasts its settle,
+    SEG_COUNT and SEG_MARGIN cycles at its guess. Returns the frequency of each segment (SEG_SETTLE dropped
+    after its start, SEG_COUNT counted), None where a segment holds too few cycles."""
+    if vfix is None and any(sg[2] for sg in segs):
+        sr.fail(f"{name}: an offset on vfix needs vfix from a source (the bias cell settles slowly after a step)")
+    settle = [SEG_SETTLE[0] if k == 0 else SEG_SETTLE[1] for k in range(len(segs))]
+    times = [0.0]
+    for k, (_, _, _, guess) in enumerate(segs):
+        times.append(times[-1] + (settle[k] + SEG_COUNT + SEG_MARGIN) / guess + (SEG_EDGE if k else 0.0))
+    stop = times[-1]
+    with _SIMULATED_LOCK:
+        SIMULATED[0] += stop * 1e9
+    b0, v0, _, _ = segs[0]
+    text = ring_circuit(vdd, b0, v0, None if vfix is None else vfix + segs[0][2])
+    swaps = [(f"Vctl vctl 0 {v0:.6f}", f"Vctl vctl 0 {_pwl([sg[1] for sg in segs], times)}")]
+    if vfix is not None:
+        swaps.append((f"Vfix vfix 0 {vfix + segs[0][2]:.6f}",
+                      f"Vfix vfix 0 {_pwl([vfix + sg[2] for sg in segs], times)}"))
+    for k, lv in band_levels(b0, vdd).items():
+        levels = [band_levels(s[0], vdd)[k] for s in segs]
+        if len(set(levels)) > 1:
+            swaps.append((f"Vt{k} t{k} 0 {lv}", f"Vt{k} t{k} 0 {_pwl(levels, times)}"))
+    for old, new in swaps:
+        if f"{old}\n" not in text:
+            sr.fail(f"the ring deck has no line '{old}' to step")
+        text = text.replace(f"{old}\n", f"{new}\n")
+    sr.run(name, "\n".join([text, ".control", f"option temp = {temp:g}", f"tran {STEP:.3g} {stop:.6e} 0 {STEP:.3g}",
+                            f"wrdata {name}.txt v(op) v(on)", ".endc"]), title)
+    t, (vp, vn) = sr.wrdata(sr.folder() / f"{name}.txt", 2)
+    up = sr.crossings(t, vp - vn, 0.0, True)
+    out = []
+    for k in range(len(segs)):
+        edges = up[(up > times[k] + SEG_EDGE) & (up < times[k + 1])][settle[k]:]
+        out.append(SEG_COUNT / (edges[SEG_COUNT] - edges[0]) if len(edges) > SEG_COUNT else None)
+    return out
+
+
+def _sweep_runs(name, segs, vdd, temp, title, vfix=None):
+    """As _ring_sweep; where a segment holds too few cycles, the whole sweep runs again with its guesses at 0.7."""
+    found = _ring_sweep(name, segs, vdd, temp, title, vfix)
+    if any(f is None for f in found):
+        sr.note(f"{name}: a segment held too few ring cycles at its guess; run again with longer segments")
+        found = _ring_sweep(name + "_again", [sg[:3] + (0.7 * sg[3],) for sg in segs], vdd, temp,
+                            title + " (again, longer)", vfix)
+        if any(f is None for f in found):
+            sr.fail(f"{name}: too few ring cycles in a segment at 0.7 of its guess (the ring does not oscillate)")
+    return found
+
+
+GUESS = 0.92                # a segment's guessed frequency against the estimate from band 8 (below it)
+GUESS_CODE = 0.008          # the estimate's gain a code and
+GUESS_TEMP = -0.0011        # its drift a degree (relative)
+
+
 def ring_fit(vdd, n, temp, dac, vfix_probe=True):
-    """The ring's law around the lock band at 0 and 100 C (and vfix's sensitivity at the corner's temperature)."""
+    """The ring's law around the lock band at 0 and 100 C (and vfix's sensitivity at the corner's temperature).
+    The runs: band 8 at mid-code at the corner's temperature (the lock band b0, nearest N fref); then one sweep
+    (_ring_sweep) at each of 0 and 100 C: band b0 at FIT_CODES, bands b0 - 1 and b0 + 1 at mid-code; one at
+    50 C (band b0 at mid-code: the bow of the temperature law); at a corner between 0 and 100 C, one at its own
+    temperature (band b0 at mid-code, a check of that law); and at the corner's temperature, vfix from a source
+    at the bias cell's level, 5 mV below and above it (vfix's sensitivity)."""
     law = np.array(dac["law_v"])
     target = n / TREF
     simulated0 = SIMULATED[0]
-    # a frequency a little below band 8 at mid-code, at 100 C and the corner's process (a case that comes out
-    # slower than its guess is run again, longer)
+    # a frequency a little below band 8 at mid-code at the corner's process (a short segment runs again, longer)
     g8 = {"ss": 2.5e9, "tt": 3.2e9, "ff": 3.6e9}.get(sr.env("process", "tt"), 2.5e9)
-    temps = (0.0, 100.0)
-    f8 = dict(zip(temps, [None, None]))
-    with cf.ThreadPoolExecutor(2) as pool:
-        jobs = {tc: pool.submit(_ring_runs, f"fit_ring_b8_{tc:g}c", [(8, law[MID], tc, None, g8)], vdd,
-                                f"model fit: ring band 8 at mid-code, {tc:g} C") for tc in temps}
-        for tc in temps:
-            f8[tc] = jobs[tc].result()[0]
-    f8_t = f8[0.0] + (f8[100.0] - f8[0.0]) * temp / 100
-    b0 = int(np.clip(round(8 + math.log(target / f8_t) / math.log(BAND_RATIO)), 1, 14))
-    sr.note(f"fit ring: band 8 at code {MID}: {f8[0.0] / 1e9:.4f} GHz at 0 C, {f8[100.0] / 1e9:.4f} GHz at 100 C; "
-            f"lock band {b0} for {target / 1e9:.3f} GHz")
+    f8 = _sweep_runs("fit_ring_b8", [(8, law[MID], 0.0, g8)], vdd, temp,
+                     f"model fit: ring band 8 at mid-code, {temp:g} C")[0]
+    b0 = int(np.clip(round(8 + math.log(target / f8) / math.log(BAND_RATIO)), 1, 14))
+    sr.note(f"fit ring: band 8 at code {MID}: {f8 / 1e9:.4f} GHz at {temp:g} C; lock band {b0} for "
+            f"{target / 1e9:.3f} GHz")
 
-    # at each temperature: b0 at FIT_CODES, b0 - 1 and b0 + 1 at mid-code; at the corner's temperature also vfix +-
-    g = 0.85 * min(f8.values()) * BAND_RATIO ** (b0 - 8)    # below code 4 of band b0 at either temperature
-    runs = {}
+    def seg(band, code, tc, dvfix=0.0):
+        est = f8 * BAND_RATIO ** (band - 8) * (1 + GUESS_CODE * (code - MID)) * (1 + GUESS_TEMP * (tc - temp))
+        return (band, float(law[code]), dvfix, GUESS * est)
+
+    dv = 0.005
+    temps = (0.0, 100.0)
+    between = 0 < temp < 100
+    decks = {f"{tc:g}c": (tc, [seg(b0, c, tc) for c in FIT_CODES] + [seg(b0 - 1, MID, tc), seg(b0 + 1, MID, tc)], None)
+             for tc in temps}
+    if between:
+        decks["corner"] = (temp, [seg(b0, MID, temp)], None)
+    decks["50c"] = (50.0, [seg(b0, MID, 50.0)], None)
+    if vfix_probe:
+        decks["vfix"] = (temp, [seg(b0, MID, temp, -dv), seg(b0, MID, temp, dv)], dac["vfix"])
     with cf.ThreadPoolExecutor(2) as pool:
-        jobs = {}
-        for tc in temps:
-            cases = [(b0, law[c], tc, None, g) for c in FIT_CODES] + \
-                    [(b0 - 1, law[MID], tc, None, g / BAND_RATIO), (b0 + 1, law[MID], tc, None, g)]
-            jobs[tc] = pool.submit(_ring_runs, f"fit_ring_{tc:g}c", cases, vdd, f"model fit: ring at {tc:g} C")
-        for tc in temps:
-            runs[tc] = jobs[tc].result()
+        jobs = {k: pool.submit(_sweep_runs, f"fit_ring_{k}", segs, vdd, tc, f"model fit: ring at {tc:g} C" +
+                               (" (vfix from a source)" if vf is not None else ""), vf)
+                for k, (tc, segs, vf) in decks.items()}
+        found = {k: job.result() for k, job in jobs.items()}
+    found.update({f"{tc:g}": found[f"{tc:g}c"] for tc in temps})
+    runs = {tc: found[f"{tc:g}"][:5] for tc in temps}
     vm = float(law[MID])
     x = np.array([law[c] for c in FIT_CODES]) - vm
     coef = {}
@@ -373,39 +456,29 @@ def ring_fit(vdd, n, temp, dac, vfix_probe=True):
     rup = float(np.mean([runs[tc][4] / f_mid[tc] for tc in temps]))
     rdn = float(np.mean([f_mid[tc] / runs[tc][3] for tc in temps]))
     fit = dict(band=b0, vm=vm, a=list(coef[0.0]), b=list(coef[100.0]), rup=rup, rdn=rdn,
-               f_band_codes={f"{tc:g}": runs[tc] for tc in temps})
+               f_band_codes={f"{tc:g}": runs[tc] for tc in temps}, f8_hz=f8)
     # the gain per code at the corner's temperature, at mid-code: relative frequency a code
     c0 = coef[0.0][0] + (coef[100.0][0] - coef[0.0][0]) * temp / 100
     c1 = coef[0.0][1] + (coef[100.0][1] - coef[0.0][1]) * temp / 100
     fit["kv_per_v"] = c1 / c0                       # (1/f) df/dvctl at mid-code
     fit["k_per_code"] = c1 / c0 * dac["step_v"]     # relative frequency a code
-    fit["f_mid"] = c0
     # the temperature law's bow: band b0 at mid-code at 50 C (bias cell live, as in the fits) against the line
     # between the 0 and 100 C fits gives q in f(v, T) = line(v, T) (1 + q T (100 - T) / 2500); a corner
     # between 0 and 100 C also runs at its own temperature, a check of that law
-    cases = [(b0, vm, 50.0, None, g)]
-    between = 0 < temp < 100
-    if between:
-        cases.append((b0, vm, temp, None, g))
-    dv = 0.005
-    with cf.ThreadPoolExecutor(2) as pool:
-        job_t = pool.submit(_ring_runs, "fit_ring_temp", cases, vdd,
-                            "model fit: ring at 50 C (and at the corner's temperature)")
-        job_v = (pool.submit(_ring_runs, "fit_ring_vfix", [(b0, vm, temp, dac["vfix"] + s * dv, g) for s in (-1, 1)],
-                             vdd, "model fit: ring's vfix sensitivity") if vfix_probe else None)
-        found = job_t.result()
-        fm, fp = job_v.result() if job_v else (None, None)
     line50 = 0.5 * (coef[0.0][0] + coef[100.0][0])
-    fit["q_bow"] = found[0] / line50 - 1
-    sr.note(f"fit ring: band {b0} at code {MID} at 50 C: {found[0] / 1e9:.4f} GHz run, {line50 / 1e9:.4f} GHz on the "
+    f50 = found["50c"][0]
+    fit["q_bow"] = f50 / line50 - 1
+    sr.note(f"fit ring: band {b0} at code {MID} at 50 C: {f50 / 1e9:.4f} GHz run, {line50 / 1e9:.4f} GHz on the "
             f"line between 0 and 100 C: bow {fit['q_bow'] * 100:+.3f} %")
     bow = 1 + fit["q_bow"] * temp * (100 - temp) / 2500
     if between:
-        fit["temp_law_err_pct"] = (c0 * bow / found[1] - 1) * 100
-        sr.note(f"fit ring: band {b0} at code {MID} at {temp:g} C: {found[1] / 1e9:.4f} GHz run, "
+        f_t = found["corner"][0]
+        fit["temp_law_err_pct"] = (c0 * bow / f_t - 1) * 100
+        sr.note(f"fit ring: band {b0} at code {MID} at {temp:g} C: {f_t / 1e9:.4f} GHz run, "
                 f"{c0 * bow / 1e9:.4f} GHz by the temperature law")
     fit["f_mid"] = c0 * bow
     if vfix_probe:
+        fm, fp = found["vfix"]
         fit["kfix_per_v"] = (fp - fm) / (2 * dv) / (c0 * bow)
         sr.note(f"fit ring: vfix {dac['vfix'] * 1e3:.1f} mV +-5 mV: {fm / 1e9:.4f} / {fp / 1e9:.4f} GHz")
     fit["simulated_ns"] = SIMULATED[0] - simulated0

@@ -201,3 +201,98 @@ def test_lock_code_reads_the_law_at_its_temperature():
     hot = fit.lock_code(ring, dac, 12, 100.0)
     assert hot == pytest.approx(16 + float(law(16, 25) - law(16, 100)) / 0.0097, abs=0.05)
     assert hot > 18
+
+
+# ---------------------------------------------------------------------------------------------- the ring
+F0, KV, KT, KF, BOW, RATIO = 3.6e9, 1.0, -0.0011, 3.0, -0.007, 1.06
+
+
+def ring_f(band, vctl, temp, vfix):
+    """A stand-in ring: 6 % a band, 1 %/10 mV of vctl, -0.11 %/C with a bow, 3 %/10 mV of vfix."""
+    return F0 * RATIO ** (band - 8) * (1 + KV * (vctl - 0.45)) * (1 + KT * temp) \
+        * (1 + BOW * temp * (100 - temp) / 2500) * (1 + KF * (vfix - 0.45))
+
+
+def source(body, line_start, t, default):
+    m = re.search(rf"(?m)^{line_start} (.*)$", body)
+    if not m:
+        return np.full_like(t, default)
+    value = m[1].strip()
+    if value.startswith("pwl("):
+        pts = np.array(value[4:-1].split(), dtype=float).reshape(-1, 2)
+        return np.interp(t, pts[:, 0], pts[:, 1])
+    return np.full_like(t, float(value.split()[-1]))
+
+
+class RingStandIn:
+    """Answers model/fit.py's ring sweeps: op and on of a ring at ring_f of the deck's lines at each instant."""
+
+    def __init__(self, folder):
+        self.folder, self.decks = folder, []
+
+    def run(self, name, body, title=None):
+        self.decks.append(name)
+        temp = float(re.search(r"option temp = (\S+)", body)[1])
+        stop = float(re.search(r"tran \S+ (\S+)", body)[1])
+        t = np.arange(0, stop, 1e-12)
+        vctl = source(body, "Vctl vctl 0", t, np.nan)
+        vfix = source(body, "Vfix vfix 0", t, 0.45)
+        high = sum((source(body, f"Vt{k} t{k} 0", t, np.nan) > VDD / 2).astype(int) for k in range(1, 16))
+        f = ring_f(15 - high, vctl, temp, vfix)
+        phase = np.cumsum(f) * 1e-12
+        op = np.sin(2 * np.pi * phase)
+        out = re.search(r"wrdata (\S+) v\(op\) v\(on\)", body)[1]
+        np.savetxt(self.folder / out, np.column_stack([t, op, t, -op]))
+        return ""
+
+
+@pytest.fixture
+def ring_stand_in(tmp_path, monkeypatch):
+    for key, value in dict(dir=tmp_path, temp=25, corner="tt_0p70v_25c", process="tt").items():
+        monkeypatch.setenv(f"SIGNOFF_{key.upper()}", str(value))
+    sim = RingStandIn(tmp_path)
+    monkeypatch.setattr(sr, "run", sim.run)
+    return sim
+
+
+def test_a_sweep_gives_each_segments_frequency(ring_stand_in):
+    segs = [(4, 0.45, 0.0, 2.5e9), (4, 0.55, 0.0, 2.5e9), (5, 0.45, 0.0, 2.5e9), (3, 0.40, 0.0, 2.5e9)]
+    got = fit._ring_sweep("sweep", segs, VDD, 0.0, "stand-in")
+    want = [ring_f(b, v, 0.0, 0.45) for b, v, _, _ in segs]
+    assert got == pytest.approx(want, rel=2e-5)
+    assert abs(got[1] / got[0] - 1) > 0.05          # the lines stepped between the segments
+
+
+def test_a_sweep_steps_vfix_only_from_a_source(ring_stand_in, capsys):
+    segs = [(4, 0.45, -0.005, 2.5e9), (4, 0.45, 0.005, 2.5e9)]
+    got = fit._ring_sweep("vfix", segs, VDD, 25.0, "stand-in", vfix=0.45)
+    assert got == pytest.approx([ring_f(4, 0.45, 25.0, 0.445), ring_f(4, 0.45, 25.0, 0.455)], rel=2e-5)
+    with pytest.raises(SystemExit):
+        fit._ring_sweep("vfix_live", segs, VDD, 25.0, "stand-in")
+
+
+def test_a_short_segment_runs_again_longer(ring_stand_in):
+    segs = [(8, 0.45, 0.0, 1.3 * F0), (8, 0.50, 0.0, 1.3 * F0)]      # guessed 30 % above the frequency
+    got = fit._sweep_runs("short", segs, VDD, 0.0, "stand-in")
+    assert ring_stand_in.decks == ["short", "short_again"]
+    assert got == pytest.approx([ring_f(8, v, 0.0, 0.45) for _, v, _, _ in segs], rel=2e-5)
+
+
+def test_the_ring_fit_gives_the_stand_ins_law_back(ring_stand_in):
+    codes = np.arange(32)
+    law_v = 0.30 + 0.0097 * codes
+    dac = dict(law_v=law_v.tolist(), step_v=0.0097, vfix=0.45)
+    r = fit.ring_fit(VDD, 12, 25.0, dac)
+    f8 = ring_f(8, law_v[16], 25.0, 0.45)
+    assert r["band"] == int(round(8 + math.log(3e9 / f8) / math.log(fit.BAND_RATIO)))
+    vm = law_v[16]
+    assert r["kv_per_v"] == pytest.approx(KV / (1 + KV * (vm - 0.45)), rel=1e-3)
+    assert r["k_per_code"] == pytest.approx(r["kv_per_v"] * 0.0097, rel=1e-9)
+    assert r["rup"] == pytest.approx(RATIO, rel=1e-4) and r["rdn"] == pytest.approx(RATIO, rel=1e-4)
+    assert r["q_bow"] == pytest.approx(BOW, abs=2e-5)
+    assert r["temp_law_err_pct"] == pytest.approx(0.0, abs=2e-3)
+    assert r["kfix_per_v"] == pytest.approx(KF, rel=1e-3)
+    assert r["a"][0] == pytest.approx(ring_f(r["band"], vm, 0.0, 0.45), rel=2e-5)
+    assert r["b"][0] == pytest.approx(ring_f(r["band"], vm, 100.0, 0.45), rel=2e-5)
+    assert r["f_mid"] == pytest.approx(ring_f(r["band"], vm, 25.0, 0.45), rel=2e-5)
+    assert set(r["f_band_codes"]) == {"0", "100"} and all(len(v) == 5 for v in r["f_band_codes"].values())
