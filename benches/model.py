@@ -149,21 +149,30 @@ def timed_runs(decks):
 
 def first_budget(vdd, n, ring, dac, code, vctl_lock):
     """The jitter budget's first pass at the lock point (band ring["band"], fine code `code`, vctl_lock on the
-    DAC's law): the ring's ISF and bias points, the control lines' .noise, the frequency-modulating sources,
-    the tracking loop at the fitted gain per code, and budget.evaluate's self-consistent detector rms with the
-    detector's and the reference's allocations. Returns (sources, loop, gains, first)."""
+    DAC's law): the ISF and bias points of the ring's and the mux's nodes, the control lines' .noise, the
+    frequency-modulating sources, the tracking loop at the fitted gain per code, and budget.evaluate's
+    self-consistent detector rms with the detector's and the reference's allocations; notes the nodes counted,
+    each with its share. Returns (sources, loop, gains, first)."""
     isf, waves, period = noise.isf(vdd, ring["band"], vctl_lock, dac["vfix"], deck.TREF / n)
-    bias = noise.bias_points(vdd, ring["band"], vctl_lock, dac["vfix"], waves, period)
+    bias = noise.bias_points(vdd, ring["band"], vctl_lock, dac["vfix"], waves, period, isf)
     fc, s_vctl, s_vfix = noise.controls(vdd, code)
     f = budget.freq_grid()
-    white, flick = budget.ring_fm(isf, bias, f=f)
-    sources = dict(f=f, ring_white=white, ring_flicker=flick,
-                   vctl=ring["kv_per_v"] ** 2 * budget.interp_psd(f, fc, s_vctl),
+    nodes = budget.node_fm(isf, bias, noise.KINDS, f)
+    white, flick = budget.source_fm(nodes, noise.KINDS, "ring")
+    mux_white, mux_flick = budget.source_fm(nodes, noise.KINDS, "mux")
+    sources = dict(f=f, ring_white=white, ring_flicker=flick, mux_white=mux_white, mux_flicker=mux_flick,
+                   nodes=nodes, vctl=ring["kv_per_v"] ** 2 * budget.interp_psd(f, fc, s_vctl),
                    vfix=ring["kfix_per_v"] ** 2 * budget.interp_psd(f, fc, s_vfix))
     k_code = ring["k_per_code"]
     gains = logic.scaled_gains(k_code)          # the preset start's gains (gain_norm's law at the fitted K)
     loop = dict(alpha=gains["alpha_trk"] / 512, beta=gains["beta_trk"] / 512, k_code=k_code, poles=dac["poles_hz"])
     first = budget.evaluate(sources, loop, sigma_det=SIGMA_DET, sigma_ref=SIGMA_REF)
+    for node, copies, source in noise.KINDS:
+        sr.note(f"budget counts {', '.join(copies)} (term {source}, as {node}): white S_w {nodes[node][0]:.3e} /Hz, "
+                f"{first['nodes'][node] * 1e12:.3f} ps rms together (first pass)")
+    sr.note("budget: the images' share of each FM term (first pass, rms): " + ", ".join(
+        f"{name} {first['rms_images'][name] * 1e12:.3f} of {first['rms'][name] * 1e12:.3f} ps"
+        for name in first["rms_images"]))
     return sources, loop, gains, first
 
 

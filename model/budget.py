@@ -1,20 +1,32 @@
 """Sasra's jitter budget: the realignment transfer functions H_rl and H_up (thesis "Reference Buffer, CML Driver
 and Multiplying Delay Locked Loop (MDLL)", section 4.1.3, with full realignment, beta_rl = 1) applied to the
-ring's noise and the loop's other sources, in the time domain (seconds of edge error), one-sided PSDs.
+ring's and the mux's noise and the loop's other sources, in the time domain (seconds of edge error), one-sided
+PSDs.
 
 Every quantity below is time error of the output's edges, x, or its rate w = dx/dt (s/s):
-  ring      w from the ring's own devices: the impulse sensitivity h_n(phase) (s/C, model/noise.py) times the
-            current noise S_n(phase, f) at the cycle's bias points (.noise), over the ring's 8 nodes (four of
-            each kicked kind). White part: S_w = sum_n <h_n^2 S_n,white>_cycle; flicker part (slow, so it
-            acts through the cycle's mean sensitivity): S_w = sum_n <h_n sqrt(S_n,flicker(f))>_cycle^2.
+  ring, mux  w from the devices on each node kind of model/noise.py (KINDS: the kicked node and the nodes it
+            stands for): its impulse sensitivity h(phase) (s/C) times the current noise S(phase, f) at the
+            cycle's bias points (.noise). White part: S_w = copies <h^2 S_white>_cycle; flicker part (slow, so it
+            acts through the cycle's mean sensitivity): S_w = copies <h sqrt(S_flicker(f))>_cycle^2. The ring's
+            stage nodes make the term ring, the mux's ring leg and output inverter the term mux (review DR-23).
   vctl      S_w = (kv S_vctl(f))^2 scaled: kv = (1/f) df/dvctl of the ring fit, S_vctl from .noise of the DAC
   vfix      S_w = (kfix)^2 S_vfix(f), kfix from the ring at vfix +- 5 mV (review DR-14)
   modulator the second-order modulator's quantisation, 1/12 code^2 a sample, shaped by |1 - z^-1|^4, held a
             cycle (zero-order hold), through the DAC's two poles and the gain per code
   detector  an input-referred time noise of the detector, white, sigma_det a decision
   reference the reference buffer's and the mux's reference leg's edge noise, white, sigma_ref an edge
-A frequency-modulating source reaches the output as x = w / (j 2 pi f) times H_rl / (1 + L); the reference
-directly as H_up / N and, with the detector's noise, through the loop as H_rl / (1 - z^-1) L / (1 + L).
+A frequency-modulating source reaches the output as y = w / (j 2 pi f) (its time error free running), realigned
+at each reference edge: x(t) = y(t) - y(t_k) for t in [t_k, t_k + Tref). Its time average (review DR-23):
+  baseband  S_y |H_rl / (1 + L)|^2
+  images    S_a |H_p + L|^2 / |1 + L|^2, S_a(f) = sum over m != 0 of S_y(|f - m / Tref|), H_p = H_up / N:
+            the held sample y(t_k) aliases S_y near every multiple of fref down to f, and the loop, which sees
+            the same samples, follows the aliases (at L = 0: sinc^2(f Tref) S_a). IMAGES images each side, then
+            the tail in closed form from S_w at the last one held flat (for white FM the tail beyond 64 is 0.9 %
+            of the sum); only below fref / 2 (the band ends at 100 MHz). For white FM, open loop, baseband and
+            images add to S_w 2 (1 - sinc(2 f Tref)) / (2 pi f)^2, and the images are 35 % of the baseband's
+            power from 10 kHz to 100 MHz.
+The reference reaches the output directly as H_up / N and, with the detector's noise, through the loop as
+H_rl / (1 - z^-1) L / (1 + L).
 
 The loop, per reference cycle (z = exp(j 2 pi f Tref)): the detector's decision on delta_k (bang-bang gain
 K_bb = sqrt(2/pi) / sigma_delta, thesis section 4.1.1), captured half a cycle later and applied at the next
@@ -24,8 +36,9 @@ k alone, so P(z) = k_code (1 - z^-1)^2 G1(z), G1 the integral of the two poles' 
 (s of delta a code).
 L(z) = K_bb z^-1 D(z) P(z). The closed-loop bandwidth is the -3 dB frequency of L / (1 + L).
 The integrated jitter (10 kHz to 100 MHz) is an estimate: linear (the bang-bang detector as K_bb), the sources
-uncorrelated, the ring's eight nodes as two kinds, the detector's and the reference's figures the
-architecture's allocations where no run measures them (said in the report).
+uncorrelated, each node kind's copies alike and uncorrelated, the output's edges as a continuous time error, the
+detector's and the reference's figures the architecture's allocations where no run measures them (said in the
+report).
 """
 
 import numpy as np
@@ -39,20 +52,51 @@ def freq_grid():
     return np.logspace(2, np.log10(40e9), 4000)
 
 
-def ring_fm(isf, bias, n_nodes_each=4, f=None):
-    """S_w of the ring's own noise on the grid f: (white part as a constant, flicker part S_w(f))."""
-    white = 0.0
-    flick = np.zeros_like(f)
-    for node, (ph_h, h) in isf.items():
+FINE = 2000                       # points over the cycle for its averages
+
+
+def interp_matrix(phases, fine=FINE):
+    """The periodic linear interpolation from values at the sorted phases (in [0, 1)) to an even grid of
+    `fine` phases, as a matrix (fine x len(phases))."""
+    grid = (np.arange(fine) + 0.5) / fine
+    ext = np.concatenate([phases[-1:] - 1, phases, phases[:1] + 1])
+    k = np.clip(np.searchsorted(ext, grid, side="right") - 1, 0, len(ext) - 2)
+    frac = (grid - ext[k]) / (ext[k + 1] - ext[k])
+    m = np.zeros((fine, len(phases) + 2))
+    m[np.arange(fine), k] = 1 - frac
+    m[np.arange(fine), k + 1] += frac
+    out = m[:, 1:-1].copy()
+    out[:, -1] += m[:, 0]
+    out[:, 0] += m[:, -1]
+    return out
+
+
+def node_fm(isf, bias, kinds, f):
+    """S_w of each node kind, its copies together: {node: (white part as a constant, flicker part S_w(f))}.
+    kinds: (node, the nodes it stands for, source) as model/noise.py's KINDS. The cycle's averages are of
+    h and S each interpolated linearly between the bias points (the kicks' phases; a narrow lobe of h sampled
+    on its flanks is not spread over the gap beside it, as a trapezoid of h^2 S would)."""
+    out = {}
+    for node, copies, _ in kinds:
+        ph_h, h = isf[node]
         phases, fs, spectra = bias[node]
-        # h at the bias points' phases (periodic interpolation)
+        # h at the bias points' phases (periodic interpolation; the same phases give h itself)
         hp = np.interp(phases, np.concatenate([ph_h - 1, ph_h, ph_h + 1]), np.concatenate([h, h, h]))
+        m = interp_matrix(phases)
+        hf = m @ hp
         s_white = spectra[:, -1]                                # at the top of the .noise range
-        white += n_nodes_each * float(np.mean(hp ** 2 * s_white))
+        white = len(copies) * float(np.mean(hf ** 2 * (m @ s_white)))
         s_fl = np.clip(spectra - s_white[:, None], 0, None)     # the rest: flicker
-        amp = np.mean(hp[:, None] * np.sqrt(s_fl), axis=0) ** 2   # <h sqrt(S_fl)>^2 at each .noise frequency
-        flick += n_nodes_each * np.exp(np.interp(np.log(f), np.log(fs), np.log(np.maximum(amp, 1e-80)),
-                                                 right=-184.2))
+        amp = np.mean(hf[:, None] * (m @ np.sqrt(s_fl)), axis=0) ** 2   # <h sqrt(S_fl)>^2 a frequency
+        flick = len(copies) * np.exp(np.interp(np.log(f), np.log(fs), np.log(np.maximum(amp, 1e-80)), right=-184.2))
+        out[node] = (white, flick)
+    return out
+
+
+def source_fm(nodes, kinds, source):
+    """The white and flicker S_w of one source (ring or mux): its node kinds' sum."""
+    white = sum(nodes[n][0] for n, _, s in kinds if s == source)
+    flick = sum(nodes[n][1] for n, _, s in kinds if s == source)
     return white, flick
 
 
@@ -95,10 +139,48 @@ def h_up_over_n(f):
     return np.exp(-1j * w / 2) * np.sinc(w / (2 * np.pi))
 
 
+IMAGES = 64                       # images each side in the sum (then the tail in closed form)
+
+
+def images(f, s_w):
+    """S_a(f) = sum over m != 0 of S_y(|f - m / Tref|), S_y = S_w / (2 pi f)^2, below fref / 2 (0 above)."""
+    out = np.zeros_like(f)
+    low = f < 0.5 / TREF
+    fl = f[low]
+    m = np.arange(1, IMAGES + 1)[:, None] / TREF
+    x = np.concatenate([m - fl, m + fl])
+    s_y = interp_psd(x.ravel(), f, s_w).reshape(x.shape) / (2 * np.pi * x) ** 2
+    u = fl * TREF
+    top = interp_psd(np.array([(IMAGES + 0.5) / TREF]), f, s_w)[0]
+    tail = top * TREF ** 2 / (4 * np.pi ** 2) * (1 / (IMAGES + 0.5 - u) + 1 / (IMAGES + 0.5 + u))
+    out[low] = s_y.sum(axis=0) + tail
+    return out
+
+
+def hold(f, edges=None):
+    """H_p = H_up / N: the held sample's average over the cycle, continuous (thesis) or over `edges` edges."""
+    if edges is None:
+        return h_up_over_n(f)
+    n = np.arange(edges)[:, None]
+    return np.mean(np.exp(-2j * np.pi * f[None, :] * TREF * n / edges), axis=0)
+
+
+def fm_output(f, s_w, lg, edges=None):
+    """A frequency-modulating source's S_x at the output under realignment and the loop L: (baseband, images);
+    edges: the output read at that many evenly spaced edges a cycle (None: continuously, as the thesis)."""
+    w = 2 * np.pi * f
+    hp = hold(f, edges)
+    base = s_w * np.abs((1 - hp) / (1 + lg)) ** 2 / w ** 2
+    img = images(f, s_w) * np.abs(hp + lg) ** 2 / np.abs(1 + lg) ** 2
+    return base, img
+
+
 def evaluate(sources, loop, sigma_delta=None, sigma_det=0.2e-12, sigma_ref=0.3e-12, iterations=40):
-    """The budget. sources: {'f': grid, 'ring_white': S, 'ring_flicker': S(f), 'vctl': S(f), 'vfix': S(f)} as
-    S_w in 1/Hz; loop: dict(alpha, beta in codes, k_code, poles). sigma_delta: the detector's input rms (s)
-    that sets K_bb; None: found self-consistently from the sources. Returns a dict of figures and spectra."""
+    """The budget. sources: {'f': grid, 'ring_white': S, 'ring_flicker': S(f), 'mux_white': S, 'mux_flicker':
+    S(f), 'vctl': S(f), 'vfix': S(f)} as S_w in 1/Hz, and 'nodes': {node: (white, flicker)} of the ring's and
+    the mux's node kinds (each figured alone in 'nodes' of the result); loop: dict(alpha, beta in codes, k_code,
+    poles). sigma_delta: the detector's input rms (s) that sets K_bb; None: found self-consistently from the
+    sources. Returns a dict of figures and spectra."""
     f = sources["f"]
     w = 2 * np.pi * f
     zi = np.exp(-1j * w * TREF)
@@ -106,8 +188,10 @@ def evaluate(sources, loop, sigma_delta=None, sigma_det=0.2e-12, sigma_ref=0.3e-
     lpf = 1 / ((1 + 1j * f / loop["poles"][0]) * (1 + 1j * f / loop["poles"][1]))
     zoh = np.sinc(f * TREF)
     s_mod = (2 / 12 * TREF) * np.abs(1 - zi) ** 4 * zoh ** 2 * np.abs(lpf) ** 2 * loop["k_code"] ** 2
-    fm = {"ring": sources["ring_white"] + sources["ring_flicker"], "vctl": sources["vctl"],
-          "vfix": sources["vfix"], "modulator": s_mod}
+    fm = {"ring": sources["ring_white"] + sources["ring_flicker"]}
+    if "mux_white" in sources:
+        fm["mux"] = sources["mux_white"] + sources["mux_flicker"]
+    fm.update(vctl=sources["vctl"], vfix=sources["vfix"], modulator=s_mod)
     gate = (np.sin(np.pi * f * TREF) / (np.pi * f)) ** 2       # |G|^2 of the cycle's integral
 
     def sigma_from(kbb):
@@ -128,19 +212,26 @@ def evaluate(sources, loop, sigma_delta=None, sigma_det=0.2e-12, sigma_ref=0.3e-
     band = f < 0.5 / TREF
     above = np.nonzero(band & (mag < 1 / np.sqrt(2)) & (f > f[np.argmax(np.where(band, mag, 0))]))[0]
     bw = float(f[above[0]]) if len(above) else float("nan")
-    out_x = {}
-    ntf_fm = np.abs(h_rl(f) / (1 + lg)) ** 2 / w ** 2
+    out_x, out_img = {}, {}
     for name, s in fm.items():
-        out_x[name] = s * ntf_fm
+        base, img = fm_output(f, s, lg)
+        out_x[name], out_img[name] = base + img, img
     loop_path = np.abs(h_rl(f) / (1 - zi) * closed) ** 2
     out_x["detector"] = (2 * sigma_det ** 2 * TREF) * loop_path
     out_x["reference"] = (2 * sigma_ref ** 2 * TREF) * (np.abs(h_up_over_n(f)) ** 2 + loop_path)
     inband = (f >= F_LO) & (f <= F_HI)
-    rms = {name: float(np.sqrt(np.trapezoid(s[inband], f[inband]))) for name, s in out_x.items()}
+
+    def in_band(s):
+        return float(np.sqrt(np.trapezoid(s[inband], f[inband])))
+
+    rms = {name: in_band(s) for name, s in out_x.items()}
     total = float(np.sqrt(sum(r ** 2 for r in rms.values())))
+    nodes = {node: in_band(sum(fm_output(f, white + flick, lg))) for node, (white, flick) in
+             sources.get("nodes", {}).items()}
+    slow = sum(s for name, s in fm.items() if name != "modulator")
     return dict(f=f, out_x=out_x, rms=rms, rj=total, bw=bw, kbb=kbb, sigma_delta=sigma_delta, closed=closed,
-                sigma_fm_cycle=float(np.sqrt(np.trapezoid(((fm["ring"] + fm["vctl"] + fm["vfix"]) * gate)[f >= F_LO],
-                                                         f[f >= F_LO]))))
+                rms_images={name: in_band(s) for name, s in out_img.items()}, nodes=nodes,
+                sigma_fm_cycle=float(np.sqrt(np.trapezoid((slow * gate)[f >= F_LO], f[f >= F_LO]))))
 
 
 def interp_at(f, s, f0):
