@@ -1,31 +1,20 @@
-"""Sasra's jitter budget: the realignment transfer functions H_rl and H_up (thesis "Reference Buffer, CML Driver
-and Multiplying Delay Locked Loop (MDLL)", section 4.1.3, with full realignment, beta_rl = 1) applied to the
-ring's and the mux's noise and the loop's other sources, in the time domain (seconds of edge error), one-sided
-PSDs.
+"""Sasra's jitter budget: H_rl and H_up (thesis "Reference Buffer, CML Driver and Multiplying Delay Locked Loop
+(MDLL)", section 4.1.3, full realignment, beta_rl = 1) with the sample-and-hold's images, applied to the ring's and
+the mux's noise and the loop's other sources; time error of the output's edges x (s), or its rate w (s/s),
+one-sided PSDs. How the terms are built and checked: Sasra jitter budget notes (doc/budget.md).
 
-Every quantity below is time error of the output's edges, x, or its rate w = dx/dt (s/s):
-  ring, mux  w from the devices on each node kind of model/noise.py (KINDS: the kicked node and the nodes it
-            stands for): its impulse sensitivity h(phase) (s/C) times the current noise S(phase, f) at the
-            cycle's bias points (.noise). White part: S_w = copies <h^2 S_white>_cycle; flicker part (slow, so it
-            acts through the cycle's mean sensitivity): S_w = copies <h sqrt(S_flicker(f))>_cycle^2. The ring's
-            stage nodes make the term ring, the mux's ring leg and output inverter the term mux (review DR-23).
-  vctl      S_w = (kv S_vctl(f))^2 scaled: kv = (1/f) df/dvctl of the ring fit, S_vctl from .noise of the DAC
-  vfix      S_w = (kfix)^2 S_vfix(f), kfix from the ring at vfix +- 5 mV (review DR-14)
+  ring, mux  w from each node kind of model/noise.py (KINDS): h(phase) (s/C) times the current noise S(phase,
+            f) at the kicks' bias points. White: S_w = copies <h^2 S_white>; flicker (slow, through the cycle's
+            mean sensitivity): S_w = copies <h sqrt(S_flicker(f))>^2
+  vctl      S_w = kv^2 S_vctl(f): kv = (1/f) df/dvctl of the ring fit, S_vctl from .noise of the DAC
+  vfix      S_w = kfix^2 S_vfix(f), kfix from the ring at vfix +- 5 mV (review DR-14)
   modulator the second-order modulator's quantisation, 1/12 code^2 a sample, shaped by |1 - z^-1|^4, held a
-            cycle (zero-order hold), through the DAC's two poles and the gain per code
-  detector  an input-referred time noise of the detector, white, sigma_det a decision
-  reference the reference buffer's and the mux's reference leg's edge noise, white, sigma_ref an edge
-A frequency-modulating source reaches the output as y = w / (j 2 pi f) (its time error free running), realigned
-at each reference edge: x(t) = y(t) - y(t_k) for t in [t_k, t_k + Tref). Its time average (review DR-23):
+            cycle, through the DAC's two poles and the gain per code
+  detector  white, sigma_det a decision; reference: white, sigma_ref an edge
+A frequency-modulating source, y = w / (j 2 pi f), realigned at each reference edge (x = y(t) - y(t_k)):
   baseband  S_y |H_rl / (1 + L)|^2
-  images    S_a |H_p + L|^2 / |1 + L|^2, S_a(f) = sum over m != 0 of S_y(|f - m / Tref|), H_p = H_up / N:
-            the held sample y(t_k) aliases S_y near every multiple of fref down to f, and the loop, which sees
-            the same samples, follows the aliases (at L = 0: sinc^2(f Tref) S_a). IMAGES images each side, then
-            the tail in closed form from S_w at the last one held flat (for white FM the tail beyond 64 is 0.9 %
-            of the sum); only below fref / 2 (the band ends at 100 MHz). For white FM, open loop, baseband and
-            images add to S_w 2 (1 - sinc(2 f Tref)) / (2 pi f)^2, and the images are 35 % of the baseband's
-            power from 10 kHz to 100 MHz.
-The reference reaches the output directly as H_up / N and, with the detector's noise, through the loop as
+  images    S_a |H_p + L|^2 / |1 + L|^2, S_a(f) = sum over m != 0 of S_y(|f - m / Tref|), H_p = H_up / N
+The reference reaches the output as H_up / N and, with the detector's noise, through the loop as
 H_rl / (1 - z^-1) L / (1 + L).
 
 The loop, per reference cycle (z = exp(j 2 pi f Tref)): the detector's decision on delta_k (bang-bang gain
@@ -37,8 +26,7 @@ k alone, so P(z) = k_code (1 - z^-1)^2 G1(z), G1 the integral of the two poles' 
 L(z) = K_bb z^-1 D(z) P(z). The closed-loop bandwidth is the -3 dB frequency of L / (1 + L).
 The integrated jitter (10 kHz to 100 MHz) is an estimate: linear (the bang-bang detector as K_bb), the sources
 uncorrelated, each node kind's copies alike and uncorrelated, the output's edges as a continuous time error, the
-detector's and the reference's figures the architecture's allocations where no run measures them (said in the
-report).
+detector's and the reference's figures the architecture's allocations where no run measures them.
 """
 
 import numpy as np
@@ -139,7 +127,7 @@ def h_up_over_n(f):
     return np.exp(-1j * w / 2) * np.sinc(w / (2 * np.pi))
 
 
-IMAGES = 64                       # images each side in the sum (then the tail in closed form)
+IMAGES = 64                       # images each side in the sum, then the white tail in closed form (notes)
 
 
 def images(f, s_w):
