@@ -40,7 +40,7 @@ not counted.
 - The cycle's averages take h and S linearly interpolated between the bias points (the kicks' phases): a
   narrow lobe sampled on its flanks is not spread over the gap beside it, as the trapezoid of h^2 S spreads it
   (the trapezoid, on a first placement of the kicks that followed the edges only, gave the mux 0.325 ps against
-  the 150 kicks' 0.200).
+  the 150 kicks' 0.209 by the same sum).
 - Check against 150 kicks (30 a kind, even): driver at tt, N = 12, 2026-12-21, commit 096bb93:
 
 | | 150 kicks, even | 50 kicks at the edges |
