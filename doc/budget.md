@@ -107,3 +107,7 @@ First pass (the detector rms found self-consistently), N = 12, rj and its terms 
 The detector's term is 0.012 to 0.014 ps throughout. The images are about half of the ring's and the mux's rms
 (0.19 of 0.38 ps and 0.10 of 0.19 at tt) and 0.30 to 0.40 ps of vfix's; the ring's term before had neither
 its images nor op's own ISF (op counted as stage 2), and its 12 even kicks a node missed the narrow lobes.
+
+The whole model bench at tt, N = 12 (signoff sim, 2026-12-21, commit 7ad0860), at the model's detector rms
+(2.973 ps): rj 1.480 ps (ring 0.383, mux 0.192, vctl 0.963, vfix 0.998, modulator 0.150, reference 0.247),
+bandwidth 1.59 MHz, row jitter met; before (commit f61b218, at 2.952 ps): rj 1.407, bandwidth 1.60 MHz.
