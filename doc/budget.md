@@ -108,6 +108,11 @@ The detector's term is 0.012 to 0.014 ps throughout. The images are about half o
 (0.19 of 0.38 ps and 0.10 of 0.19 at tt) and 0.30 to 0.40 ps of vfix's; the ring's term before had neither
 its images nor op's own ISF (op counted as stage 2), and its 12 even kicks a node missed the narrow lobes.
 
-The whole model bench at tt, N = 12 (signoff sim, 2026-12-21, commit 7ad0860), at the model's detector rms
-(2.973 ps): rj 1.480 ps (ring 0.383, mux 0.192, vctl 0.963, vfix 0.998, modulator 0.150, reference 0.247),
-bandwidth 1.59 MHz, row jitter met; before (commit f61b218, at 2.952 ps): rj 1.407, bandwidth 1.60 MHz.
+The whole model bench, N = 12, at the model's detector rms (signoff sim, 2026-12-21; after: commit 7ad0860 at tt,
+d2a614d at ss and ff; before: commit f61b218), ps rms; row jitter met at every corner:
+
+| corner | rj | ring | mux | vctl | vfix | modulator | reference | bw (MHz) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.407 / 1.480 | 0.337 / 0.383 | - / 0.192 | 0.962 / 0.963 | 0.925 / 0.998 | 0.150 / 0.150 | 0.247 / 0.247 | 1.60 / 1.59 |
+| ss | 1.344 / 1.408 | 0.470 / 0.465 | - / 0.295 | 0.823 / 0.823 | 0.918 / 0.968 | 0.063 / 0.063 | 0.247 / 0.247 | 1.38 / 1.38 |
+| ff | 1.475 / 1.543 | 0.287 / 0.322 | - / 0.144 | 1.086 / 1.088 | 0.857 / 0.945 | 0.345 / 0.345 | 0.247 / 0.247 | 1.49 / 1.49 |
