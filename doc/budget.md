@@ -108,8 +108,8 @@ The detector's term is 0.012 to 0.014 ps throughout. The images are about half o
 (0.19 of 0.38 ps and 0.10 of 0.19 at tt) and 0.30 to 0.40 ps of vfix's; the ring's term before had neither
 its images nor op's own ISF (op counted as stage 2), and its 12 even kicks a node missed the narrow lobes.
 
-The whole model bench, N = 12, at the model's detector rms (signoff sim, 2026-12-21; after: commit 7ad0860 at tt,
-d2a614d at ss and ff; before: commit f61b218), ps rms; row jitter met at every corner:
+The whole model bench, N = 12, at the model's detector rms (signoff sim, 2026-12-21; after: commit 7ad0860, whose code
+is unchanged since; before: commit f61b218), ps rms; row jitter met at every corner:
 
 | corner | rj | ring | mux | vctl | vfix | modulator | reference | bw (MHz) |
 |---|---|---|---|---|---|---|---|---|
