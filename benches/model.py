@@ -89,7 +89,6 @@ RAMP_RECORD = ("err", "temp")
 RAMP_OBSERVE = ["hop", "lock", "loss_count", "state", "band_code", "integrator"]
 HOP_SETTLE_PS = 5.0          # a hop's settling: cycles until |delta| is first within this (at most HOP_SETTLE_SPAN)
 HOP_SETTLE_SPAN = 4000
-RAMP_MAX_STEP = 400e-12      # the ramp run's largest time step (the edges and the one-shot set their own)
 HOLD_CYCLES = 3000           # model cycles after release
 SKIP_CYCLES = 200            # cycles dropped before the long-run figures (the preset's quarter code settles)
 PRESET_OFFSET_CODES = 0.25   # as the transistor loop bench
@@ -138,6 +137,14 @@ def run_model(name, text):
     if proc.returncode != 0 or found:
         sr.fail(f"model run {name} failed ({(found or ['exit %d' % proc.returncode])[0][:160]}); see {log}")
     return usage.ru_utime + usage.ru_stime
+
+
+def points(name):
+    """The accepted time points of a model run, as ngspice counts them (its `rusage accept` line in the log)."""
+    found = re.findall(r"(?m)^Accepted timepoints = (\d+)", (sr.folder() / f"{name}.log").read_text(errors="replace"))
+    if len(found) != 1:
+        sr.fail(f"model run {name}: no single count of accepted time points in its log")
+    return int(found[0])
 
 
 def timed_runs(decks):
@@ -280,7 +287,7 @@ def ramp_deck(lib, osdi, model_fit, dac, n, case):
     pwl = [(0.0, 0.0), (t0, 0.0), (t0 + RAMP_SPAN, 100.0)]
     return deck.model_deck(start_fit(model_fit, dac, case["start"]), osdi, lg, n, 0.0,
                            RAMP_START_CYCLES + RAMP_CYCLES, lines_of=logic.MODEL_LINES, temp_pwl=pwl,
-                           record="ramp", max_step=RAMP_MAX_STEP, vectors=RAMP_RECORD, observe=RAMP_OBSERVE)
+                           record="ramp", vectors=RAMP_RECORD, observe=RAMP_OBSERVE)
 
 
 def ramp_figures(n, case):
@@ -378,7 +385,8 @@ def deltas(name, cycles):
 def main():
     n, vdd, temp = sr.ndiv(), sr.vdd(), float(sr.env("temp"))
     cpu0 = child_cpu()
-    lib = logic.build(sr.folder() / "logic")
+    builder = cf.ThreadPoolExecutor(1)      # the logic's library builds while the fits run
+    lib_job = builder.submit(logic.build, sr.folder() / "logic")
     osdi = osdi_build()
 
     # 1. fits
@@ -393,9 +401,24 @@ def main():
                 f"{temp:g} C (lock code {code})")
     vctl_lock = float(np.interp(code, np.arange(32), dac["law_v"]))
     sr.note(f"lock: band {ring['band']}, code {code:.3f}, vctl {vctl_lock * 1e3:.2f} mV")
+    lib = lib_job.result()
+    builder.shutdown()
 
-    # 2. noise
-    sources, loop, gains, first = first_budget(vdd, n, ring, dac, code, vctl_lock)
+    # 2. the noise-free model runs (one at a time, the ramp first) while the noise runs: neither needs the other
+    gains = logic.scaled_gains(ring["k_per_code"])
+    model_fit = model_fit_of(ring, dac, det)
+    (sr.folder() / "model_fit.json").write_text(json.dumps(model_fit, indent=1))
+    ramp_case = ramp_start(ring, dac, n)
+    decks = {"ramp": ramp_deck(lib, osdi, model_fit, dac, n, ramp_case),
+             "quiet": preset_deck(lib, osdi, model_fit, dac, n, temp, code, gains, "quiet"),
+             "cold": cold_deck(lib, osdi, model_fit, dac, n, temp)}
+    runner = cf.ThreadPoolExecutor(1)
+    jobs = {name: runner.submit(run_model, name, text) for name, text in decks.items()}
+
+    # 3. noise
+    sources, loop, gains_budget, first = first_budget(vdd, n, ring, dac, code, vctl_lock)
+    if gains_budget != gains:
+        sr.fail(f"the budget's gains {gains_budget} are not the preset start's {gains}")
     white, k_code = sources["ring_white"], ring["k_per_code"]
     sigma_fm = first["sigma_fm_cycle"]
     sr.note(f"budget: ring white S_w {white:.3e} /Hz; per-cycle rms of the FM sources above 10 kHz, open loop, "
@@ -403,18 +426,12 @@ def main():
             f"self-consistent detector rms {first['sigma_delta'] * 1e12:.3f} ps; preset gains {gains} "
             f"(settings {logic.SETTINGS} at K {k_code * 100:.3f} % a code)")
 
-    # 3. the model: the preset start without and with noise, the cold start, the ramp (two runs at a time,
-    # the ramp first: it is the longest)
-    model_fit = model_fit_of(ring, dac, det)
-    (sr.folder() / "model_fit.json").write_text(json.dumps(model_fit, indent=1))
-    ramp_case = ramp_start(ring, dac, n)
-    decks = {"ramp": ramp_deck(lib, osdi, model_fit, dac, n, ramp_case),
-             "quiet": preset_deck(lib, osdi, model_fit, dac, n, temp, code, gains, "quiet"),
-             "noisy": preset_deck(lib, osdi, model_fit, dac, n, temp, code, gains, "noisy",
-                                  ring_sigma_ps=sigma_fm * 1e12,
-                                  det_sigma_ps=float(np.hypot(SIGMA_DET, SIGMA_REF)) * 1e12),
-             "cold": cold_deck(lib, osdi, model_fit, dac, n, temp)}
-    cpu_run = timed_runs(decks)
+    # 4. the noisy preset start (it needs the budget's FM rms), beside the runs still going
+    cpu_run = {"noisy": run_model("noisy", preset_deck(lib, osdi, model_fit, dac, n, temp, code, gains, "noisy",
+                                                       ring_sigma_ps=sigma_fm * 1e12,
+                                                       det_sigma_ps=float(np.hypot(SIGMA_DET, SIGMA_REF)) * 1e12))}
+    cpu_run.update({name: job.result() for name, job in jobs.items()})
+    runner.shutdown()
     cycles = HOLD_CYCLES + 1
     dq, iq = deltas("quiet", cycles)
     dn, inn = deltas("noisy", cycles)
@@ -428,7 +445,7 @@ def main():
     ramp = ramp_figures(n, ramp_case)
     cpu_model = cpu_run["quiet"] + cpu_run["noisy"]
 
-    # 4. the budget at the model's detector rms
+    # 5. the budget at the model's detector rms
     result = budget.evaluate(sources, loop, sigma_delta=sigma_model, sigma_det=SIGMA_DET, sigma_ref=SIGMA_REF)
     budget.plot(result, n / deck.TREF, sr.folder() / "phase_noise.png",
                 f"Sasra output phase noise by source, {sr.corner()}, N = {n} (estimate)")
@@ -449,6 +466,11 @@ def main():
     for name, value in ramp.items():
         sr.figure(name, value)
     sr.figure("ramp_s_per_cycle", ramp_rate)
+    # accepted time points a reference cycle, ngspice's own count over each run's reference cycles (the
+    # row's figure is the ramp's: RAMP_START_CYCLES + RAMP_CYCLES)
+    sr.figure("points_per_cycle", points("ramp") / (RAMP_START_CYCLES + RAMP_CYCLES))
+    for name, cyc in (("quiet", cycles), ("noisy", cycles), ("cold", COLD_CYCLES)):
+        sr.figure(f"points_per_cycle_{name}", points(name) / cyc)
     sr.figure("ramp_cpu_s", cpu_run["ramp"])
     sr.figure("cold_cpu_s", cpu_run["cold"])
     for name, value in result["rms"].items():

@@ -174,12 +174,10 @@ def model_step(fits, n, band, preload, gains, step_at, step_ps, cycles, *, acq_c
     lg = logic.instance(lib, n, t_release, preset=1, band=band, preload=preload, gains=gains, acq_cyc=acq_cyc)
 
     def text_of(k, err0):
-        text = deck.model_deck(model_fit, osdi, lg, n, fits["temp"], k, ring_sigma_ps=ring_sigma_ps,
+        return deck.model_deck(model_fit, osdi, lg, n, fits["temp"], k, ring_sigma_ps=ring_sigma_ps,
                                det_sigma_ps=det_sigma_ps, seed=seed, lines_of=logic.MODEL_LINES, record=name,
-                               observe=["integrator", "decision", "state"], det_step=(t_step, step_ps))
-        if text.count(".ic v(err)=0 ") != 1:
-            sr.fail("the model deck's start of delta (.ic v(err)=0) is not where model/step.py sets the phase error")
-        return text.replace(".ic v(err)=0 ", f".ic v(err)={err0:.9g} ")
+                               observe=["integrator", "decision", "state"], det_step=(t_step, step_ps),
+                               delta0_ps=err0)
 
     # the phase error at release: delta runs free from time 0 to the first edge after release (nothing that
     # it drives acts before then), so a first short run from delta = 0 gives the start that makes delta there
