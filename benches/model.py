@@ -7,9 +7,9 @@ $SIGNOFF_NETLIST and reads no other bench's results. Steps, at one corner and on
  1. Fits (model/fit.py): the DAC's static law, poles and one-shot; the ring's lock band, its gain per code and
     its band steps at 0 and 100 C; the detector's offset and window.
  2. Noise (model/noise.py): the ring's impulse sensitivity from charge kicks in one transient, .noise at the
-    cycle's bias points, .noise of vctl and vfix.
+    cycle's bias points, .noise of vctl and vfix; beside it, one after another, the model's noise-free runs.
  3. The model (model/deck.py, model/ring_phase.va through OpenVAF, the whole logic sasra_ctrl through d_cosim
-    as model/logic.py hooks it up), four runs, two at a time:
+    as model/logic.py hooks it up), four runs: ramp, quiet and cold while the noise runs, noisy after it:
     quiet, noisy  the preset start (as the transistor loop bench): band b0, a quarter code above the lock
                   code, GEAR_CYCLES with the gear's gains, then the tracking gains for HOLD_CYCLES, the gains
                   normalised by the fitted K by gain_norm's law; once with no noise (the long-run
@@ -54,10 +54,9 @@ Figures:
                   from the cycle before a hop to 7 after it, ramp_hop_settle_cycles the most cycles from a hop
                   until |delta| is first within HOP_SETTLE_PS
   ramp_s_per_cycle, ramp_cpu_s, cold_cpu_s  the runs' own CPU (each run's, by wait4)
-Run cost at typical, N = 12, on a machine shared with other runs (2026-12-21): the fits and noise runs about
-7.5 minutes of one core, the preset and cold runs about 1 minute, the ramp (253,000 reference cycles at a 400 ps
-largest step, about 100 time points a cycle) about 15 minutes of one core (3.6 ms a cycle; 6.1 ms before the
-DAC took the logic's code lines, model/deck.py); two ngspice processes at a time: about 20 minutes of wall time.
+  points_per_cycle   ngspice's accepted time points of the ramp run over its reference cycles (review DR-18's
+                  figure); points_per_cycle_quiet, _noisy, _cold the same for the other runs
+Run cost: the README's section "Model stepping: old against new deck".
 """
 
 import concurrent.futures as cf
@@ -132,8 +131,9 @@ def run_model(name, text):
         proc = subprocess.Popen(["ngspice", "-b", path.name], cwd=path.parent, stdout=out, stderr=errors)
         _, status, usage = os.wait4(proc.pid, 0)
         proc.returncode = os.waitstatus_to_exitcode(status)
+    # d_cosim's own complaint of a clock edge behind its time (doc/failures, model-ramp-reference-fall-shared)
     found = [line for line in (log.read_text(errors="replace") + err.read_text(errors="replace")).split("\n")
-             if sr.ERRORS.search(line)]
+             if sr.ERRORS.search(line) or "is behind vtime" in line]
     if proc.returncode != 0 or found:
         sr.fail(f"model run {name} failed ({(found or ['exit %d' % proc.returncode])[0][:160]}); see {log}")
     return usage.ru_utime + usage.ru_stime

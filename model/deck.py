@@ -42,9 +42,10 @@ SAMPLE_BEFORE = 1e-12  # delta is read this long before each reference edge
 T0 = TREF + SAMPLE_BEFORE   # the first reference edge: the output grid k TREF sits SAMPLE_BEFORE ahead of edges
 TICK = 1e-15           # the logic's clock follows the analog time point of its edge by this much
 EDGE = 1e-12           # the detector's bridge and flop
-LOGIC_DELAY = 10e-12   # the logic's clock to output (as the transistor loop bench)
-RL_LATCH = 2 * LOGIC_DELAY   # rl_en is latched this long after each edge (after the logic's outputs)
+LOGIC_DELAY = 10e-12   # the logic's clock to output (model/logic.py, as the transistor loop bench)
+RL_LATCH = 10e-12      # rl_en is latched this long after each edge (after the logic's outputs)
 TAU_HOLD = 0.2e-9      # hold's tracking time constant (restart lasts two cycles: e^-40)
+TAU_FAST = 2e-12       # the one-shot's switches on the poles' C (the old deck's 10 ohm)
 MAX_STEP = 4e-9        # largest time step
 RECORD = ("err", "vctl", "ref", "bandv", "temp")   # the nodes wrdata records unless a deck names fewer
 SEARCH_STATES = (2, 3, 4)   # the logic's states that count cnt (band search, fine search, step measurement)
@@ -140,8 +141,10 @@ def model_deck(fit, osdi, logic_lines, n, temp, cycles, ring_sigma_ps=0.0, det_s
         "Rref ref 0 1k",
         "Vclk clk_on 0 1",
         "Am_clk clk_on d_clk m_clk",
+        # rising LOGIC_DELAY before each edge, so that the logic's lines step TICK after the edge's time point
         (f".model m_clk d_osc(cntl_array=[0 1] freq_array=[{1 / TREF:.6e} {1 / TREF:.6e}] duty_cycle=0.5 "
-         f"init_phase={360 * (0.5 - (T0 / TREF - 1)):.9f} rise_delay={TICK:.1e} fall_delay={TICK:.1e})"),
+         f"init_phase={360 * (0.5 - (T0 - LOGIC_DELAY) / TREF % 1.0):.9f} rise_delay={TICK:.1e} "
+         f"fall_delay={TICK:.1e})"),
         # ---- ring: tie, the per-cycle time error summed from time 0
         "Nring vctl bandv temp nz tie fq m_ring",
         (f".model m_ring ring_phase ftgt={ftgt:.8e} vm={r['vm']:.6f} a0={r['a'][0]:.8e} a1={r['a'][1]:.8e} "
@@ -158,7 +161,7 @@ def model_deck(fit, osdi, logic_lines, n, temp, cycles, ring_sigma_ps=0.0, det_s
         "Rtl_l tl_b 0 1",
         # rl_en latched once the logic's outputs have settled after each edge; restart as it comes
         "Am_rld d_clk d_clk_rl m_rld",
-        f".model m_rld d_buffer(rise_delay={RL_LATCH:.3e} fall_delay={RL_LATCH:.3e})",
+        f".model m_rld d_buffer(rise_delay={LOGIC_DELAY + RL_LATCH:.3e} fall_delay={LOGIC_DELAY + RL_LATCH:.3e})",
         f"Am_rlq {rl_line} d_clk_rl d_zero d_zero d_rlq d_nrlq m_dff",
         *_bridges(["d_rlq", rs_line]),
         # hold: tie while restarting, tie a cycle ago while realigning, else held
@@ -182,7 +185,7 @@ def model_deck(fit, osdi, logic_lines, n, temp, cycles, ring_sigma_ps=0.0, det_s
          f"{max(det['window_ps'], 1e-3) / 2:.6g}))"),
         "Am_cmp [cmp] [d_cmp] m_adc",
         "Am_ffc d_clk d_clk_ff m_ffc",
-        f".model m_ffc d_buffer(rise_delay={2 * EDGE:.1e} fall_delay={2 * EDGE:.1e})",
+        f".model m_ffc d_buffer(rise_delay={LOGIC_DELAY + 2 * EDGE:.3e} fall_delay={LOGIC_DELAY + 2 * EDGE:.3e})",
         "Am_ff d_cmp d_clk_ff d_zero d_zero d_early d_nearly m_dff",
         # ---- DAC: static law, two poles, one-shot
         *_bridges(code_lines),
@@ -195,17 +198,19 @@ def model_deck(fit, osdi, logic_lines, n, temp, cycles, ring_sigma_ps=0.0, det_s
         f"C2 vctl 0 {d['c']:.6g}",
         "S1 vo p1 a_os 0 m_fastsw",
         "S2 p1b vctl a_os 0 m_fastsw",
-        ".model m_fastsw sw(vt=0.75 vh=0.01 ron=10 roff=1e15)",   # off while the line is unknown (0.5)
+        # on: TAU_FAST on the poles' C (the step's own time points resolve it; a stiffer switch rang under trap)
+        f".model m_fastsw sw(vt=0.75 vh=0.01 ron={TAU_FAST / d['c']:.6g} roff=1e15)",   # off while unknown (0.5)
         # the one-shot: fast and not fast delayed by its width
-        f"Am_fastf {fast_line} d_fastf m_glitch",    # the logic's first evaluation shows a 1 ps pulse on fast
-        ".model m_glitch d_buffer(rise_delay=2e-12 fall_delay=2e-12 inertial_delay=true)",
-        "Am_osd d_fastf d_fast_late m_osd",
+        f"Am_osd {fast_line} d_fast_late m_osd",
         f".model m_osd d_buffer(rise_delay={d['oneshot_s']:.6e} fall_delay={d['oneshot_s']:.6e})",
         f"Am_osn d_fast_late d_fast_nlate m_inv",
         ".model m_inv d_inverter(rise_delay=1e-15 fall_delay=1e-15)",
-        "Am_os [d_fastf d_fast_nlate] d_os m_and0",
+        f"Am_os [{fast_line} d_fast_nlate d_started] d_os m_and0",
         ".model m_and0 d_and(rise_delay=1e-15 fall_delay=1e-15)",
-        *_bridges(["d_os"]),
+        # a dac_bridge: its breakpoints at the one-shot's ends start backward-Euler steps there (a switch
+        # opening mid-step under trap carried the closed switch's current into the step: vctl 45 mV off)
+        "Am_osa [d_os] [a_os] m_dac_os",
+        ".model m_dac_os dac_bridge(out_low=0 out_high=1 out_undef=0 t_rise=1e-12 t_fall=1e-12)",
         # ---- bridges and flops: every delay set (XSPICE's default is 1 ns)
         f".model m_adc adc_bridge(in_low=0.5 in_high=0.5 rise_delay={EDGE:.1e} fall_delay={EDGE:.1e})",
         ".model m_d2r d_to_real(zero=0 one=1 delay=1e-15)",
@@ -213,6 +218,9 @@ def model_deck(fit, osdi, logic_lines, n, temp, cycles, ring_sigma_ps=0.0, det_s
         (f".model m_dff d_dff(clk_delay={EDGE:.1e} set_delay={EDGE:.1e} reset_delay={EDGE:.1e} "
          f"rise_delay={EDGE:.1e} fall_delay={EDGE:.1e})"),
         "Vm_zero m_zero 0 0",
+        # the logic's first evaluation shows fast for 1 ps: the one-shot starts with the first edge
+        f"Vm_started m_started 0 pwl(0 0 {T0 / 2:.6e} 0 {T0 / 2 + EDGE:.6e} 1)",
+        "Am_started [m_started] [d_started] m_adc",
         "Am_zero [m_zero] [d_zero] m_adc",
         logic_lines,
         # ---- start: delta at delta0 (hold at -delta0: .ic holds on a capacitor, not on the OSDI's own charge),

@@ -1,15 +1,15 @@
-// ring_phase: the ring's per-cycle time error, as an integrator (Sasra architecture, Model and budget).
+// ring_phase: the ring's time error summed from time 0, as an integrator (Sasra architecture, Model and budget).
 //
 // The ring runs at f(vctl, band, T); the divider counts N of its cycles for each reference cycle Tref, so the
 // ring's Nth edge drifts from the reference edge at the rate
 //
-//     d(delta)/dt = 1 - f(vctl, band, T) / (N * fref) + w(t)
+//     d(tie)/dt = 1 - f(vctl, band, T) / (N * fref) + w(t)
 //
-// where delta is the time by which the Nth edge comes after the reference edge (late > 0; early < 0: the ring
-// is fast) and w is the ring's own frequency noise. Realignment sets delta to 0 at each reference edge; that
-// is done outside this module, by a switch across the node (Verilog-A here is continuous-time only).
+// where tie is that drift summed from time 0 (late > 0: the ring is slow) and w is the ring's own frequency
+// noise. It is never reset: the deck takes each cycle's error as tie's difference over the cycle (realignment)
+// or since the last realigned edge (model/deck.py); Verilog-A here is continuous-time only.
 //
-// Node err carries delta in ps (1 V = 1 ps): a 1 pF capacitance fed by the rate in s/s makes 1 V a ps.
+// Node err carries tie in ps (1 V = 1 ps): a 1 pF capacitance fed by the rate in s/s makes 1 V a ps.
 // Node fq gives the ring's frequency f in GHz (1 V a GHz), from which the model makes the divider's cnt
 // (ring / 4) for the logic's frequency counter.
 // Node nz carries w in ps a ns (1 V = 1e-3 s/s). Node band carries the band code 0..15 (1 V a band), node
