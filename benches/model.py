@@ -325,8 +325,10 @@ def ramp_figures(n, case):
                                                     for h in hops[:12])
             + f"; largest |delta| {peak:.2f} ps at {(edges[k_peak] - t0) * 1e6:.3f} us ({tc[k_peak]:.1f} C)")
     settle = []
+    # a hop's lines step just after its edge (eprvcd's 1 ps grid can put that a hair before): k, the edge that
+    # closes the hop's cycle, is the first a quarter cycle after the hop line's rise
     for h in hops:
-        k = int(np.searchsorted(edges, h))
+        k = int(np.searchsorted(edges, h + deck.TREF / 4))
         window = slice(max(k - 2, 0), min(k + 8, cycles))
         after = np.abs(d[k:min(k + HOP_SETTLE_SPAN, cycles)])
         small = np.nonzero(after <= HOP_SETTLE_PS)[0]
@@ -339,7 +341,7 @@ def ramp_figures(n, case):
            "ramp_lost": len(falls) + (0 if locked0 else 1),
            "ramp_loss_count": loss_end - loss0, "ramp_start_code": code0, "ramp_start_band": band0}
     if len(hops):
-        k = np.searchsorted(edges, hops)
+        k = np.searchsorted(edges, hops + deck.TREF / 4)
         hop_err = max(float(np.max(np.abs(d[max(j - 1, 0):min(j + 8, cycles)]))) for j in k)
         out["ramp_hop_err_ps"] = hop_err * (n - 1) / n
         out["ramp_hop_settle_cycles"] = max(settle)
