@@ -122,21 +122,40 @@ def osdi_build():
     return folder / "ring_phase.osdi"
 
 
+BEHIND = "is behind vtime"   # d_cosim: ngspice took back a step that d_cosim had run past
+
+
 def run_model(name, text):
-    """One model deck in ngspice; returns the run's CPU seconds (its own, also when two run at once)."""
+    """One model deck in ngspice; returns the run's CPU seconds (its own, also when two run at once). When
+    d_cosim reports that ngspice took back a step it had run past (a step into a reference edge rejected after
+    the logic's clock edge in it: doc/failures, model-cosim-ahead), the deck runs once more with its largest
+    step 0.9 times (other steps, the same equations) and that run's records stand; a second report fails."""
     path = sr.folder() / f"{name}.sp"
-    path.write_text(text)
-    log, err = path.with_suffix(".log"), path.with_suffix(".err")
-    with open(log, "w") as out, open(err, "w") as errors:
-        proc = subprocess.Popen(["ngspice", "-b", path.name], cwd=path.parent, stdout=out, stderr=errors)
-        _, status, usage = os.wait4(proc.pid, 0)
-        proc.returncode = os.waitstatus_to_exitcode(status)
-    # d_cosim's own complaint of a clock edge behind its time (doc/failures, model-ramp-reference-fall-shared)
-    found = [line for line in (log.read_text(errors="replace") + err.read_text(errors="replace")).split("\n")
-             if sr.ERRORS.search(line) or "is behind vtime" in line]
-    if proc.returncode != 0 or found:
-        sr.fail(f"model run {name} failed ({(found or ['exit %d' % proc.returncode])[0][:160]}); see {log}")
-    return usage.ru_utime + usage.ru_stime
+    cpu = 0.0
+    for attempt in (0, 1):
+        path.write_text(text)
+        log, err = path.with_suffix(".log"), path.with_suffix(".err")
+        with open(log, "w") as out, open(err, "w") as errors:
+            proc = subprocess.Popen(["ngspice", "-b", path.name], cwd=path.parent, stdout=out, stderr=errors)
+            _, status, usage = os.wait4(proc.pid, 0)
+            proc.returncode = os.waitstatus_to_exitcode(status)
+        cpu += usage.ru_utime + usage.ru_stime
+        lines = (log.read_text(errors="replace") + err.read_text(errors="replace")).split("\n")
+        found = [line for line in lines if sr.ERRORS.search(line)]
+        behind = [line for line in lines if BEHIND in line]
+        if proc.returncode != 0 or found or (behind and attempt):
+            sr.fail(f"model run {name} failed ({(found or behind or ['exit %d' % proc.returncode])[0][:160]}); "
+                    f"see {log}")
+        if not behind:
+            return cpu
+        path.with_suffix(".log").rename(path.with_name(f"{name}_behind.log"))
+        tran = re.search(r"(?m)^tran (\S+) (\S+) 0 (\S+) uic$", text)
+        if not tran:
+            sr.fail(f"model run {name}: d_cosim ran ahead and the deck has no tran line to step otherwise")
+        text = text.replace(tran.group(0), f"tran {tran.group(1)} {tran.group(2)} 0 {0.9 * float(tran.group(3)):.4e} uic")
+        sr.note(f"model run {name}: d_cosim ran ahead of a step ngspice took back ({behind[0].strip()}); run again "
+                f"with the largest step 0.9 times (the first run's log: {name}_behind.log)")
+    return cpu
 
 
 def points(name):

@@ -1,0 +1,17 @@
+# d_cosim ran ahead of a step that ngspice took back (the model at the reference rate)
+
+**Tried:** the model stepped at the reference rate, the logic's clock (an XSPICE d_osc) rising 10 ps before
+each reference edge's time point so that its lines step just after that point; then, to keep every event that
+d_cosim takes after an accepted point, the clock just after the edge (its fall a femtosecond pulse, or at a
+second breakpoint half a cycle later, or from bridges on a triangle's corners).
+**Seen:** at ff, N = 12, the noisy preset start stopped at its tenth cycle on d_cosim's "XSPICE time is behind
+vtime" (XSPICE 42.80 ns, Cosim 43.991 ns: the clock edge 10 ps before the edge at 44.001 ns); tt and ss ran
+clean, as did every other run. The variants with the clock after the edge moved the preset start's dynamics
+(realigned-cycle peak 3.2 to 3.4 ps against 2.0; the pulse-shaped clock took the decision two cycles late) and
+reported the same message four to six times in 3,000 cycles; the triangle's bridges did not see its corners.
+**Cause:** ngspice takes the events due within the next step before it solves the step; d_cosim runs its
+logic on them at once and cannot go back (no rollback), so a step into the edge that is rejected after the
+clock edge in it was taken, and then accepted shorter, leaves d_cosim ahead.
+**Fix:** the clock 10 ps before the edge (the dynamics as the old deck's); the model bench reruns a deck once
+with its largest step 0.9 times when d_cosim reports this, and fails on a second report. Still open: a clock
+that d_cosim takes only after accepted points, with the old deck's dynamics.
