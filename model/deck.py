@@ -46,7 +46,7 @@ LOGIC_DELAY = 10e-12   # the logic's clock to output (model/logic.py, as the tra
 RL_LATCH = 10e-12      # rl_en is latched this long after each edge (after the logic's outputs)
 TAU_HOLD = 0.2e-9      # hold's tracking time constant (restart lasts two cycles: e^-40)
 TAU_FAST = 2e-12       # the one-shot's switches on the poles' C (the old deck's 10 ohm)
-MAX_STEP = 4e-9        # largest time step
+MAX_STEP = 2e-9        # largest time step: at most half a cycle into an edge (doc/failures, model-cosim-ahead)
 RECORD = ("err", "vctl", "ref", "bandv", "temp")   # the nodes wrdata records unless a deck names fewer
 SEARCH_STATES = (2, 3, 4)   # the logic's states that count cnt (band search, fine search, step measurement)
 

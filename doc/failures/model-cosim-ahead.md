@@ -12,6 +12,8 @@ reported the same message four to six times in 3,000 cycles; the triangle's brid
 **Cause:** ngspice takes the events due within the next step before it solves the step; d_cosim runs its
 logic on them at once and cannot go back (no rollback), so a step into the edge that is rejected after the
 clock edge in it was taken, and then accepted shorter, leaves d_cosim ahead.
-**Fix:** the clock 10 ps before the edge (the dynamics as the old deck's); the model bench reruns a deck once
-with its largest step 0.9 times when d_cosim reports this, and fails on a second report. Still open: a clock
-that d_cosim takes only after accepted points, with the old deck's dynamics.
+**Fix:** the clock 10 ps before the edge (the dynamics as the old deck's) and the largest step 2 ns in place
+of 4 (the ff deck's step into that edge had been 2.07 ns; at 2 ns it ran clean, 8.2 in place of 7.9 points a
+cycle; the same deck's 0.9-times rerun at 3.6 ns had met the message again); the model bench reruns a deck
+once with its largest step 0.9 times when d_cosim reports this, and fails on a second report. Still open: a
+clock that d_cosim takes only after accepted points, with the old deck's dynamics.
