@@ -122,7 +122,17 @@ def osdi_build():
     return folder / "ring_phase.osdi"
 
 
-BEHIND = "is behind vtime"   # d_cosim: ngspice took back a step that d_cosim had run past
+BEHIND = re.compile(r"is behind vtime:\s*XSPICE\s+(\S+)\s+Cosim\s+(\S+)")   # d_cosim's report of its time
+
+
+def cosim_ahead(text):
+    """d_cosim's reports in a run's log in which it stood past ngspice's accepted time (a step that it had run
+    through, taken back); a report of the same time (d_cosim called twice at one accepted time) is not one.
+    A report that can't be read counts as ahead."""
+    reports = BEHIND.findall(text)
+    if text.count("is behind vtime") != len(reports):
+        return ["an unreadable d_cosim report"]
+    return [f"XSPICE {a}, Cosim {b}" for a, b in reports if float(b) > float(a)]
 
 
 def run_model(name, text):
@@ -140,9 +150,9 @@ def run_model(name, text):
             _, status, usage = os.wait4(proc.pid, 0)
             proc.returncode = os.waitstatus_to_exitcode(status)
         cpu += usage.ru_utime + usage.ru_stime
-        lines = (log.read_text(errors="replace") + err.read_text(errors="replace")).split("\n")
-        found = [line for line in lines if sr.ERRORS.search(line)]
-        behind = [line for line in lines if BEHIND in line]
+        whole = log.read_text(errors="replace") + err.read_text(errors="replace")
+        found = [line for line in whole.split("\n") if sr.ERRORS.search(line)]
+        behind = cosim_ahead(whole)
         if proc.returncode != 0 or found or (behind and attempt):
             sr.fail(f"model run {name} failed ({(found or behind or ['exit %d' % proc.returncode])[0][:160]}); "
                     f"see {log}")
@@ -153,7 +163,7 @@ def run_model(name, text):
         if not tran:
             sr.fail(f"model run {name}: d_cosim ran ahead and the deck has no tran line to step otherwise")
         text = text.replace(tran.group(0), f"tran {tran.group(1)} {tran.group(2)} 0 {0.9 * float(tran.group(3)):.4e} uic")
-        sr.note(f"model run {name}: d_cosim ran ahead of a step ngspice took back ({behind[0].strip()}); run again "
+        sr.note(f"model run {name}: d_cosim ran ahead of a step ngspice took back ({behind[0]}); run again "
                 f"with the largest step 0.9 times (the first run's log: {name}_behind.log)")
     return cpu
 

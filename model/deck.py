@@ -5,7 +5,7 @@ Stepped at the reference rate (review DR-18): one breakpoint a reference cycle, 
   ring      d(tie)/dt = 1 - f(vctl, band, T)/(N fref) + w, never reset     (model/ring_phase.va, OpenVAF)
             tie: the ring's Nth edge less the reference edge, summed from time 0 (ps); w its frequency noise.
   realign   delta = tie(t) - tie(t - Tref), tie a cycle ago from a matched lossless line, for a cycle that
-            began at a realigned edge (rl_en high after it: latched RL_LATCH after each edge); else
+            began at a realigned edge (rl_en high after it, latched after the logic's lines move); else
             delta = tie - hold, hold being tie at the last realigned edge (it tracks the line's output while
             realigning, within TAU_HOLD), so that delta accumulates across cycles.
   restart   delta = 0 while the logic's restart line is high; hold tracks tie meanwhile, so the ring counts
@@ -28,10 +28,11 @@ Stepped at the reference rate (review DR-18): one breakpoint a reference cycle, 
   T         the junction temperature, a source in degrees C (1 V a degree): a ramp is a PWL.
 
 Stepping: the reference edge is the one breakpoint of each cycle (a sawtooth's corner); the logic's clock
-follows it by TICK, so its lines step just after that time point (d_to_real and real_to_v: no breakpoint of
-their own; the first step after a breakpoint is backward Euler, which takes the new level over it). Noise is
-one seeded draw a cycle, stepping at the edges. ngspice's accepted time points (`rusage accept`, printed in
-each run's log) give the bench's points_per_cycle.
+rises LOGIC_DELAY before it, so that its lines step TICK after the edge's time point, without a breakpoint
+of their own (d_to_real, real_to_v; the first step after a breakpoint is backward Euler, which takes the new
+level over it); the one-shot's line keeps a dac_bridge's breakpoints. The largest step is half a cycle
+(doc/failures, model-cosim-ahead). Noise is one seeded draw a cycle, stepping at the edges. ngspice's
+accepted time points (`rusage accept`, printed in each run's log) give the bench's points_per_cycle.
 
 Figures come from the run's records: delta just before each reference edge (wrdata, interpolated onto one
 point a cycle, SAMPLE_BEFORE ahead of each edge) and the logic's lines that the bench reads (eprvcd).
@@ -40,10 +41,10 @@ point a cycle, SAMPLE_BEFORE ahead of each edge) and the logic's lines that the 
 TREF = 4e-9            # 250 MHz reference
 SAMPLE_BEFORE = 1e-12  # delta is read this long before each reference edge
 T0 = TREF + SAMPLE_BEFORE   # the first reference edge: the output grid k TREF sits SAMPLE_BEFORE ahead of edges
-TICK = 1e-15           # the logic's clock follows the analog time point of its edge by this much
+TICK = 1e-15           # the logic's lines follow the time point of their edge by this much
 EDGE = 1e-12           # the detector's bridge and flop
 LOGIC_DELAY = 10e-12   # the logic's clock to output (model/logic.py, as the transistor loop bench)
-RL_LATCH = 10e-12      # rl_en is latched this long after each edge (after the logic's outputs)
+RL_LATCH = 10e-12      # rl_en is latched this long after the logic's lines move
 TAU_HOLD = 0.2e-9      # hold's tracking time constant (restart lasts two cycles: e^-40)
 TAU_FAST = 2e-12       # the one-shot's switches on the poles' C (the old deck's 10 ohm)
 MAX_STEP = 2e-9        # largest time step: at most half a cycle into an edge (doc/failures, model-cosim-ahead)

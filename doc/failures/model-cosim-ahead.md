@@ -15,5 +15,8 @@ clock edge in it was taken, and then accepted shorter, leaves d_cosim ahead.
 **Fix:** the clock 10 ps before the edge (the dynamics as the old deck's) and the largest step 2 ns in place
 of 4 (the ff deck's step into that edge had been 2.07 ns; at 2 ns it ran clean, 8.2 in place of 7.9 points a
 cycle; the same deck's 0.9-times rerun at 3.6 ns had met the message again); the model bench reruns a deck
-once with its largest step 0.9 times when d_cosim reports this, and fails on a second report. Still open: a
-clock that d_cosim takes only after accepted points, with the old deck's dynamics.
+once with its largest step 0.9 times when d_cosim reports this, and fails on a second report. At 2 ns the ff
+ramp then reported d_cosim at the accepted time itself (XSPICE = Cosim = 978.188001 us, about 50 times, its
+records normal: ramp_err 25.5 ps, one hop, no loss): d_cosim called twice at one accepted time, not ahead, so
+only a report with d_cosim past the accepted time counts. Still open: a clock that d_cosim takes only after
+accepted points, with the old deck's dynamics.
