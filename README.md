@@ -87,7 +87,7 @@ Block figures (not sign-off rows):
 | loop | minutes a run (review DR-12: at most 45); the whole of CI (at most 90) | 81.1 / 81.3 / 82.3 minutes (tt / ss / ff) beside the model's runs (36 to 42 minutes each) and the flow (58.5); CI 109.6 minutes in all (the hard limit 120 held) | `.ci/run` (CI's run of 21d15ed) |
 | loop | the step deck's step; the model's gain per code against the transistors' (diagnostic) | 5.01 / 5.04 / 5.01 ps at ckg against rp; 3.7 / 31.3 / 7.4 % apart with 40 response cycles | `loop` (CI's run of 21d15ed) |
 | loop, behavioural blocks | locked; realigned-cycle error | 1; 2.0 ps | `loop_fast` at typical (`make fast`) |
-| model | speed | about 0.004 s of one core a reference cycle (0.0022 s in the ramp's run, tt, N = 12), against about 41 s for the transistor loop | `model`, tt, N = 12 (2026-12-21) |
+| model | speed | 0.00056 s of one core a reference cycle (0.00039 s in the ramp's run; 7.6 accepted time points a cycle), against about 46 s for the transistor loop | `model`, tt, N = 12, commit 1b6fedd (2026-12-21) |
 | all | MOS devices in the loop | 486 (ring 108, divider 121, dac 87, bbpd 60, refbuf 46, rmux 46, bias 10, outbuf 8) | `grep -c '^N' blocks/*.sp` |
 
 The tuning curves at typical are in `doc/plots/ring_tuning_tt.png`, drawn by `benches/plot_ring.py` from the
@@ -95,6 +95,52 @@ The tuning curves at typical are in `doc/plots/ring_tuning_tt.png`, drawn by `be
 typical (N = 16, 2 ps, CI's run of 21d15ed, 2026-12-21): the hold deck with the larger realigned-cycle error (+3 sigma): the
 ring's Nth edge against the reference, the integrator and vctl after the release. `doc/plots/phase_noise_tt_0p70v_25c_n16.png` is the model bench's phase noise by source at
 typical, N = 16.
+
+## Model stepping: old against new deck
+
+Review DR-18 (issue 13): the model deck (`model/deck.py`) is stepped at the reference rate. Each cycle has one
+breakpoint, the reference edge; realignment needs no pulse (the ring's error is summed from time 0 and
+differenced over the cycle through a one-cycle lossless line, or from the last realigned edge when rl_en is
+low); the logic's lines step just after the edge without breakpoints of their own; the divider's cnt reaches
+the logic only while it counts (its searches); the largest step is 2 ns. Both columns are
+`signoff sim signoff/sasra.toml model --corner C --at ndiv=12 -j 1`: old on main at f61b218 (the three
+corners side by side, started 18:09 UTC, 2026-12-21, beside other runs); new at commit 1b6fedd (one corner
+at a time, 19:39 to 19:57 UTC the same day, beside other runs). Change is new / old - 1.
+
+| figure | tt old | tt new | change | ss old | ss new | change | ff old | ff new | change |
+|---|---|---|---|---|---|---|---|---|---|
+| bw_mhz (MHz) | 1.596 | 1.534 | -3.9 % | 1.383 | 1.323 | -4.4 % | 1.49 | 1.425 | -4.4 % |
+| rj_ps | 1.407 | 1.407 | +0.0 % | 1.344 | 1.344 | +0.0 % | 1.475 | 1.475 | +0.0 % |
+| rl_err_ps | 1.987 | 1.993 | +0.3 % | 1.134 | 1.226 | +8.2 % | 2.701 | 2.809 | +4.0 % |
+| lock_us | 8.682 | 8.682 | -0.0 % | 8.682 | 8.682 | -0.0 % | 8.89 | 8.89 | -0.0 % |
+| ramp_err_ps | 17.23 | 17.96 | +4.2 % | 17.37 | 18.21 | +4.8 % | 24.63 | 25.47 | +3.4 % |
+| ramp_hops | 2 | 2 | +0 | 2 | 2 | +0 | 1 | 1 | +0 |
+| ramp_lost | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| ramp_hop_settle_cycles | 85 | 85 | +0.0 % | 105 | 105 | +0.0 % | 149 | 142 | -4.7 % |
+| delta_rms_ps (noisy run) | 2.952 | 3.059 | +3.6 % | 2.82 | 2.926 | +3.8 % | 3.089 | 3.216 | +4.1 % |
+| sigma_budget_ps | 2.971 | 2.971 | +0.0 % | 2.846 | 2.846 | +0.0 % | 3.097 | 3.097 | +0.0 % |
+| cold_band | 3 | 3 | +0 | 8 | 8 | +0 | 0 | 0 | 0 |
+| cold_code | 17.92 | 17.92 | +0.0 % | 13.04 | 13 | -0.3 % | 18.28 | 18.28 | +0.0 % |
+| ramp_start_code | 20.95 | 20.94 | -0.1 % | 20.95 | 20.95 | -0.0 % | 18.27 | 18.28 | +0.0 % |
+| points_per_cycle (ramp) | 94.6 | 7.572 | -92.0 % | - | 7.475 |  | - | 8.227 |  |
+| points_per_cycle_quiet | 158.7 | 7.55 | -95.2 % | - | 7.337 |  | - | 7.988 |  |
+| points_per_cycle_noisy | - | 7.957 |  | - | 7.831 |  | - | 8.169 |  |
+| points_per_cycle_cold | 141 | 7.256 | -94.9 % | - | 7.194 |  | - | 7.501 |  |
+| ramp_cpu_s | 977.6 | 99.84 | -89.8 % | 979.7 | 92.03 | -90.6 % | 986.8 | 113.2 | -88.5 % |
+| the four model runs, CPU s | 1032 | 104.5 | -89.9 % | 1033 | 96.12 | -90.7 % | 1038 | 117.9 | -88.6 % |
+| fits, noise and builds, CPU s | 484.4 | 484.2 | -0.0 % | 454.7 | 402.5 | -11.5 % | 465.9 | 454.1 | -2.5 % |
+| bench_cpu_s | 1516 | 588.7 | -61.2 % | 1487 | 498.7 | -66.5 % | 1504 | 572.1 | -62.0 % |
+| wall minutes | 47.75 | 5.13 | -89.3 % | 47.83 | 4.092 | -91.4 % | 47.72 | 5.279 | -88.9 % |
+
+points_per_cycle is ngspice's own count of accepted time points (`rusage accept` at the end of each run's
+log) over the run's reference cycles; the old bench printed none, so the old figures at tt come from its decks
+run again with that count (quiet and cold whole, the ramp's first 23,000 cycles). Every model figure is within
+10 % of the old deck's; the largest changes are bw_mhz (-3 to -4 %, through delta_rms_ps +3 to +4 %: a
+realigned cycle now lasts the whole 4 ns where the old reset pulse took 120 ps of it) and ramp_err_ps
+(+3 to +5 %). The four model runs cost 9 to 10 times less CPU; the fits, noise runs and builds (about
+450 to 580 s of one core, `model/fit.py`, `model/noise.py`) are now most of the bench, so the bench as a
+whole is 2.6 to 3.0 times cheaper in CPU (not the 5 times asked: that waits on the fits' cost) and 9 to 12 times
+faster in wall minutes (the old three ran side by side, the new one at a time: not like for like).
 
 ## Set-up and use
 
