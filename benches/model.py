@@ -203,17 +203,62 @@ def first_budget(vdd, n, ring, dac, code, vctl_lock):
     return sources, loop, gains, first
 
 
+DAC_KEYS = ("law_t", "law_v_t", "step_codes", "step_dir", "step_mid_s", "step_residue_code")   # passed as fitted
+
+
 def model_fit_of(ring, dac, det):
-    """The model's fit (model/deck.py's dict) from the block fits: the DAC's poles as R C with 200 fF."""
-    return dict(corner=sr.corner(), ring=ring, dac=dict(law_v=dac["law_v"], oneshot_s=dac["oneshot_s"],
-                                                        c=200e-15, r1=1 / (2 * np.pi * dac["poles_hz"][0] * 200e-15),
-                                                        r2=1 / (2 * np.pi * dac["poles_hz"][1] * 200e-15)),
+    """The model's fit (model/deck.py's dict) from the block fits: the DAC's poles (fitted on the ring's vctl
+    load) as R C with 200 fF; its laws at 0 C, the corner's temperature and 100 C, and its measured code steps
+    with fast, as dac_fit gives them."""
+    c = 200e-15
+    return dict(corner=sr.corner(), ring=ring,
+                dac=dict(law_v=dac["law_v"], oneshot_s=dac["oneshot_s"], c=c, r1=1 / (2 * np.pi * dac["poles_hz"][0] * c),
+                         r2=1 / (2 * np.pi * dac["poles_hz"][1] * c), **{k: dac[k] for k in DAC_KEYS if k in dac}),
                 detector=det)
 
 
-def start_fit(model_fit, dac, code):
-    """The model's fit with the DAC's poles started at the level of this code."""
-    return dict(model_fit, start_v=float(np.interp(code, np.arange(32), dac["law_v"])))
+def start_fit(model_fit, dac, code, temp=None):
+    """The model's fit with the DAC's poles started at the level of this code (by the law at temp: the corner's
+    when None)."""
+    law = dac["law_v"] if temp is None else fit.law_at(dac, temp)
+    return dict(model_fit, start_v=float(np.interp(code, np.arange(32), law)))
+
+
+def dac_step_check(osdi, model_fit, n, temp):
+    """The deck's own DAC given the DAC block's code steps with fast (dac_fit's step_codes, at the corner's
+    temperature, the lines stepping right after an edge): vctl's midpoint after the lines and its residue
+    deck.RESIDUE_AFTER after them (codes past the landing level), against the block's. Figures
+    dac_mid_<fall|rise>_ps and dac_residue_<fall|rise>_code, model and circuit (_circuit)."""
+    d = model_fit["dac"]
+    if "step_codes" not in d:
+        sr.note("the DAC fit has no code steps with fast: the model's one-shot is not shaped, nothing to check")
+        return {}
+    law = np.array(d["law_v"])
+    at = deck.T0 + 2 * deck.TREF + deck.TICK
+    t_lines = at + deck.EDGE                      # the stand-in's bridges
+    band = model_fit["ring"]["band"]
+    out = {}
+    for (a, b), mid_c, res_c in zip(d["step_codes"], d["step_mid_s"], d["step_residue_code"]):
+        name = f"dac_step_{a:02d}_{b:02d}"
+        lines = deck.stand_in(logic.MODEL_LINES, dict(band=band, code=a), dict(band=band, code=b, fast=1), at)
+        run_model(name, deck.model_deck(dict(model_fit, start_v=float(law[a])), osdi, lines, n, temp, 5,
+                                        lines_of=logic.MODEL_LINES, record=name, observe=["fast"],
+                                        vectors=("vctl",), interp=False))
+        t, (v,) = sr.wrdata(sr.folder() / f"{name}.dat", 1)
+        sign = 1.0 if law[b] > law[a] else -1.0
+        after = t > t_lines
+        cross = sr.crossings(t[after], v[after], 0.5 * (law[a] + law[b]), rising=sign > 0)
+        if not len(cross):
+            sr.fail(f"{name}: the model's vctl never crosses the step's midpoint")
+        mid = float(cross[0] - t_lines)
+        residue = sign * (float(np.interp(t_lines + deck.RESIDUE_AFTER, t, v)) - law[b]) / (abs(law[b] - law[a]) / abs(b - a))
+        tag = "rise" if sign > 0 else "fall"
+        out.update({f"dac_mid_{tag}_ps": mid * 1e12, f"dac_mid_{tag}_circuit_ps": mid_c * 1e12,
+                    f"dac_residue_{tag}_code": residue, f"dac_residue_{tag}_circuit_code": res_c})
+        sr.note(f"DAC step {a} -> {b} with fast: midpoint {mid * 1e12:.0f} ps after the lines (circuit "
+                f"{mid_c * 1e12:.0f} ps), {residue:+.3f} code past the landing level {deck.RESIDUE_AFTER * 1e9:.0f} "
+                f"ns after them (circuit {res_c:+.3f})")
+    return out
 
 
 def preset_deck(lib, osdi, model_fit, dac, n, temp, code, gains, record, ring_sigma_ps=0.0, det_sigma_ps=0.0):
@@ -314,7 +359,7 @@ def ramp_deck(lib, osdi, model_fit, dac, n, case):
                         gains=logic.SETTINGS, acq_cyc=logic.ACQ_CYC_COLD)
     t0 = deck.T0 + RAMP_START_CYCLES * deck.TREF
     pwl = [(0.0, 0.0), (t0, 0.0), (t0 + RAMP_SPAN, 100.0)]
-    return deck.model_deck(start_fit(model_fit, dac, case["start"]), osdi, lg, n, 0.0,
+    return deck.model_deck(start_fit(model_fit, dac, case["start"], 0.0), osdi, lg, n, 0.0,
                            RAMP_START_CYCLES + RAMP_CYCLES, lines_of=logic.MODEL_LINES, temp_pwl=pwl,
                            record="ramp", vectors=RAMP_RECORD, observe=RAMP_OBSERVE)
 
@@ -439,6 +484,7 @@ def main():
     gains = logic.scaled_gains(ring["k_per_code"])
     model_fit = model_fit_of(ring, dac, det)
     (sr.folder() / "model_fit.json").write_text(json.dumps(model_fit, indent=1))
+    dac_check = dac_step_check(osdi, model_fit, n, temp)
     ramp_case = ramp_start(ring, dac, n)
     decks = {"ramp": ramp_deck(lib, osdi, model_fit, dac, n, ramp_case),
              "quiet": preset_deck(lib, osdi, model_fit, dac, n, temp, code, gains, "quiet"),
@@ -493,6 +539,8 @@ def main():
     sr.figure("rj_ps", result["rj"] * 1e12)
     sr.figure("rl_err_ps", rl_err)
     for name, value in cold.items():
+        sr.figure(name, value)
+    for name, value in dac_check.items():
         sr.figure(name, value)
     for name, value in ramp.items():
         sr.figure(name, value)

@@ -46,7 +46,11 @@ EDGE = 1e-12           # the detector's bridge and flop
 LOGIC_DELAY = 10e-12   # the logic's clock to output (model/logic.py, as the transistor loop bench)
 RL_LATCH = 10e-12      # rl_en is latched this long after the logic's lines move
 TAU_HOLD = 0.2e-9      # hold's tracking time constant (restart lasts two cycles: e^-40)
-TAU_FAST = 2e-12       # the one-shot's switches on the poles' C (the old deck's 10 ohm)
+TAU_FAST = 2e-12       # the one-shot's time constant without the DAC's measured steps (the old deck's 10 ohm)
+TAU_VS = 0.5e-9        # vs (vctl before a one-shot) tracks vctl within this
+RESIDUE_AFTER = 4e-9   # the DAC's step residue is read this long after the lines (model/fit.py)
+BAND_DELAY = 0.0       # the band lines reach the ring at the logic's edge, as the circuit's (no band-line
+                       # delay is built: review DR-15, DR-21); a delay here would follow the circuit's
 MAX_STEP = 2e-9        # largest time step: at most half a cycle into an edge (doc/failures, model-cosim-ahead)
 RECORD = ("err", "vctl", "ref", "bandv", "temp")   # the nodes wrdata records unless a deck names fewer
 SEARCH_STATES = (2, 3, 4)   # the logic's states that count cnt (band search, fine search, step measurement)
@@ -76,19 +80,142 @@ def _cycle_pwl(values, t_first):
     return " ".join(f"{t:.9e} {v:.6g}" for t, v in points)
 
 
-def _bridges(lines, prefix="r"):
-    """Digital lines to analog levels a_<name>: d_to_real and real_to_v, whose output steps right after the
-    event (no breakpoint; the edge's time point sees the old level)."""
+def _bridges(lines, suffix=""):
+    """Digital lines d_<name><suffix> to analog levels a_<name>: d_to_real and real_to_v, whose output steps
+    right after the event (no breakpoint; the edge's time point sees the old level)."""
     out = []
     for x in lines:
         name = x[2:]
-        out += [f"A{prefix}d_{name} {x} NULL q_{name} m_d2r", f"A{prefix}v_{name} q_{name} a_{name} m_r2v"]
+        out += [f"Ard_{name} {x}{suffix} NULL q_{name} m_d2r", f"Arv_{name} q_{name} a_{name} m_r2v"]
     return out
+
+
+def stand_in(lines_of, before, after=None, at=None):
+    """Fixed lines in place of the logic (the tests, the model bench's DAC check): before and after are dicts of
+    band, code, state, rl_en, restart, fast (numbers; state default 6, tracking), the lines stepping from before
+    to after at time at; each line a source through an adc_bridge (1 ps)."""
+    after = before if after is None else after
+
+    def bits(v):
+        out = {}
+        for k, x in enumerate(lines_of["band"]):                  # band = 15 - (band lines at 1)
+            out[x] = int(k < 15 - v["band"])
+        out.update({x: (int(v["code"]) >> k) & 1 for k, x in enumerate(lines_of["code"])})
+        out.update({x: (int(v.get("state", 6)) >> k) & 1 for k, x in enumerate(lines_of["state"])})
+        out.update({lines_of[k]: int(v.get(k, d)) for k, d in (("rl_en", 1), ("restart", 0), ("fast", 0))})
+        return out
+    b0, b1 = bits(before), bits(after)
+    text = ["* fixed lines in place of the logic", "Vs_hi s_hi 0 1", "Vs_lo s_lo 0 0",
+            f".model s_adc adc_bridge(in_low=0.5 in_high=0.5 rise_delay={EDGE:.1e} fall_delay={EDGE:.1e})"]
+    for x in b0:
+        if b0[x] == b1[x]:
+            text.append(f"As_{x} [{'s_hi' if b0[x] else 's_lo'}] [d_{x}] s_adc")
+        else:
+            text += [f"Vs_{x} s_{x} 0 pwl(0 {b0[x]} {at:.9e} {b0[x]} {at + 1e-15:.9e} {b1[x]})",
+                     f"As_{x} [s_{x}] [d_{x}] s_adc"]
+    return "\n".join(text)
+
+
+def law_lines(d):
+    """vo = the DAC's static law at the code, linear in the junction temperature between the laws measured at
+    law_t (0 C, the corner's, 100 C; model/fit.py's dac_fit), held beyond them (review DR-20); the corner's
+    law_v alone where the fit has no law_t."""
+    temps, laws = ([0.0], [d["law_v"]]) if "law_t" not in d else (list(d["law_t"]), list(d["law_v_t"]))
+    keep = sorted({float(t): k for k, t in reversed(list(enumerate(temps)))}.items())
+    lines = [f"Bdac{i} vo{i} 0 V = pwl(v(code), " + ", ".join(f"{c}, {v:.7g}" for c, v in enumerate(laws[k])) + ")"
+             for i, (_, k) in enumerate(keep)]
+    if len(keep) == 1:
+        return lines + ["Bdac vo 0 V = v(vo0)"]
+    t = [x for x, _ in keep]
+    tc = f"min(max(v(temp), {t[0]:g}), {t[-1]:g})"
+    weights = [f"pwl({tc}, " + ", ".join(f"{x:g}, {int(j == i)}" for j, x in enumerate(t)) + ")" for i in range(len(t))]
+    return lines + ["Bdac vo 0 V = " + " + ".join(f"v(vo{i}) * {w}" for i, w in enumerate(weights))]
+
+
+def fast_lines(d):
+    """The one-shot: while it is high, p1 runs to a target and vctl to p1 with the time constant tau, the target
+    being vo plus over times the step (vo less vs, vctl held from the one-shot's start), tau and over by the
+    step's direction (hop_shape: the measured midpoint lag and residue of the DAC block's code steps with fast,
+    review DR-21); without those measurements tau = TAU_FAST and over = 0."""
+    shape = hop_shape(d)
+    c = d["c"]
+    pick = "(v(vo) > v(vs) ? {up:.6g} : {dn:.6g})"
+    tau = pick.format(up=c / shape[1][0], dn=c / shape[-1][0])
+    over = pick.format(up=shape[1][1], dn=shape[-1][1])
+    return [
+        # vs: vctl, held while the one-shot is high
+        f"Bvs 0 vs I = (1 - v(a_os)) * {1e-12 / TAU_VS:.6e} * (v(vctl) - v(vs))",
+        "Cvs vs 0 1p",
+        f"Btgt tgt 0 V = v(vo) + {over} * (v(vo) - v(vs))",
+        f"Bos1 0 p1 I = v(a_os) * {tau} * (v(tgt) - v(p1))",
+        f"Bos2 0 vctl I = v(a_os) * {tau} * (v(p1b) - v(vctl))",
+    ]
+
+
+def hop_shape(d):
+    """{direction: (tau, over)} for vctl's falling (-1) and rising (+1) steps: the one-shot's time constant and
+    overshoot with which the deck's own DAC (R1 C, R2 C, the one-shot of width oneshot_s from the lines' step)
+    crosses the step's midpoint step_mid_s after the lines and sits step_residue_code past the landing level
+    RESIDUE_AFTER after them, as the DAC block's runs measured (model/fit.py, dac_fit); (TAU_FAST, 0) for both
+    without those measurements."""
+    if "step_mid_s" not in d:
+        return {1: (TAU_FAST, 0.0), -1: (TAU_FAST, 0.0)}
+    out = {}
+    for mid, res, direction, codes in zip(d["step_mid_s"], d["step_residue_code"], d["step_dir"], d["step_codes"]):
+        out[int(direction)] = _shape_for(d, mid, res / abs(codes[1] - codes[0]))
+    return out
+
+
+def dac_step(d, tau, over, t_end=None, dt=0.5e-12):
+    """The deck's DAC after a unit step of vo at time 0 with the one-shot (p1 and vctl from 0, vs held at 0):
+    times and vctl, in closed form (p1 first order, vctl first order behind it, in each of the one-shot's two
+    phases)."""
+    import numpy as np
+    t_end = RESIDUE_AFTER if t_end is None else t_end
+    c, r1, r2, width = d["c"], d["r1"], d["r2"], min(d["oneshot_s"], t_end)
+    t = np.arange(int(round(t_end / dt)) + 1) * dt
+
+    def phase(tt, p0, v0, g1, g2, target):
+        if abs(g2 - g1) < 1e-9 * g1:
+            g2 = g1 * (1 + 1e-9)
+        e1, e2 = np.exp(-g1 * tt), np.exp(-g2 * tt)
+        return (target + (p0 - target) * e1,
+                target + (v0 - target) * e2 + (p0 - target) * g2 / (g2 - g1) * (e1 - e2))
+    g1_on, g2_on = 1 / (r1 * c) + 1 / tau, 1 / (r2 * c) + 1 / tau
+    target_on = (1 / (r1 * c) + (1 + over) / tau) / g1_on
+    on = t <= width
+    out = np.empty_like(t)
+    out[on] = phase(t[on], 0.0, 0.0, g1_on, g2_on, target_on)[1]
+    p_w, v_w = phase(np.array([width]), 0.0, 0.0, g1_on, g2_on, target_on)
+    out[~on] = phase(t[~on] - width, p_w[0], v_w[0], 1 / (r1 * c), 1 / (r2 * c), 1.0)[1]
+    return t, out
+
+
+def _shape_for(d, mid, residue):
+    """(tau, over) with dac_step's midpoint crossing at mid and vctl at 1 + residue (steps) RESIDUE_AFTER after
+    the step; a few rounds of bisection in each (the midpoint is mostly tau's, the residue mostly over's)."""
+    import numpy as np
+
+    def measure(tau, over):
+        t, v = dac_step(d, tau, over)
+        k = int(np.argmax(v >= 0.5))
+        return (t[k - 1] + (0.5 - v[k - 1]) / (v[k] - v[k - 1]) * (t[k] - t[k - 1]) if v[k] >= 0.5 else np.inf), v[-1] - 1
+    tau, over = TAU_FAST, 0.0
+    for _ in range(4):
+        lo, hi = 1e-13, 2e-9
+        for _ in range(30):
+            tau = (lo * hi) ** 0.5
+            lo, hi = (tau, hi) if measure(tau, over)[0] < mid else (lo, tau)
+        lo, hi = -0.5, 0.5
+        for _ in range(30):
+            over = 0.5 * (lo + hi)
+            lo, hi = (over, hi) if measure(tau, over)[1] < residue else (lo, over)
+    return tau, over
 
 
 def model_deck(fit, osdi, logic_lines, n, temp, cycles, ring_sigma_ps=0.0, det_sigma_ps=0.0, seed=1,
                lines_of=None, temp_pwl=None, record="model", max_step=MAX_STEP, observe=None,
-               det_step=None, vectors=RECORD, delta0_ps=0.0):
+               det_step=None, vectors=RECORD, delta0_ps=0.0, interp=True):
     """The whole model deck as text.
 
     fit: the corner's fit (model/fit.py's dict). osdi: the compiled ring_phase. logic_lines: model/logic.py's
@@ -100,7 +227,8 @@ def model_deck(fit, osdi, logic_lines, n, temp, cycles, ring_sigma_ps=0.0, det_s
     reference input, positive = that input later: the loop then moves the ring's Nth edge later by as much,
     Sasra specification, Phase step), or a list of such pairs, each step added at its time (a jump and the
     jump back). vectors: the nodes that wrdata records, in this order (RECORD: all five). delta0_ps: delta at
-    time 0 (it runs free until the first realigned edge)."""
+    time 0 (it runs free until the first realigned edge). interp: the records on one point a cycle (else every
+    time point)."""
     import numpy as np
     r = fit["ring"]
     d = fit["dac"]
@@ -153,7 +281,10 @@ def model_deck(fit, osdi, logic_lines, n, temp, cycles, ring_sigma_ps=0.0, det_s
          f"rup={r['rup']:.8f} rdn={r['rdn']:.8f}"),
         temp_src,
         nz,
-        *_bridges(band_lines),
+        *([] if BAND_DELAY <= 0 else
+          [f"Am_bd_{x[2:]} {x} {x}_late m_band_delay" for x in band_lines]
+          + [f".model m_band_delay d_buffer(rise_delay={BAND_DELAY:.4e} fall_delay={BAND_DELAY:.4e})"]),
+        *_bridges(band_lines, "_late" if BAND_DELAY > 0 else ""),
         f"Bband bandv 0 V = 15 - ({_sum(a_band)})",
         # ---- realignment: tie a reference cycle ago (a matched 1 ohm lossless line: its far end is half its input)
         "Etl tl_in 0 tie 0 1",
@@ -191,16 +322,13 @@ def model_deck(fit, osdi, logic_lines, n, temp, cycles, ring_sigma_ps=0.0, det_s
         # ---- DAC: static law, two poles, one-shot
         *_bridges(code_lines),
         "Bcode code 0 V = " + " + ".join(f"{2 ** k} * v({x})" for k, x in enumerate(a_code)),
-        f"Bdac vo 0 V = pwl(v(code), {law.replace(' ', ', ')})",
+        *law_lines(d),
         f"R1 vo p1 {d['r1']:.6g}",
         f"C1 p1 0 {d['c']:.6g}",
         "Ebuf p1b 0 p1 0 1",
         f"R2 p1b vctl {d['r2']:.6g}",
         f"C2 vctl 0 {d['c']:.6g}",
-        "S1 vo p1 a_os 0 m_fastsw",
-        "S2 p1b vctl a_os 0 m_fastsw",
-        # on: TAU_FAST on the poles' C (the step's own time points resolve it; a stiffer switch rang under trap)
-        f".model m_fastsw sw(vt=0.75 vh=0.01 ron={TAU_FAST / d['c']:.6g} roff=1e15)",   # off while unknown (0.5)
+        *fast_lines(d),
         # the one-shot: fast and not fast delayed by its width
         f"Am_osd {fast_line} d_fast_late m_osd",
         f".model m_osd d_buffer(rise_delay={d['oneshot_s']:.6e} fall_delay={d['oneshot_s']:.6e})",
@@ -229,7 +357,7 @@ def model_deck(fit, osdi, logic_lines, n, temp, cycles, ring_sigma_ps=0.0, det_s
         f".ic v(tie)=0 v(hold)={-delta0_ps:.9g} v(p1)={fit['start_v']:.7g} v(p1b)={fit['start_v']:.7g} "
         f"v(vctl)={fit['start_v']:.7g}",
         # the output onto one point a reference cycle, SAMPLE_BEFORE ahead of each edge (T0's choice)
-        ".options interp",
+        ".options interp" if interp else "* every time point recorded",
         ".save " + " ".join(f"v({x})" for x in vectors),     # only what wrdata writes (the events are kept apart)
         ".control",
         f"tran {TREF:.3e} {t_stop:.6e} 0 {max_step:.3e} uic",

@@ -46,19 +46,15 @@ def _fit(ppm):
 
 
 def _stand_in(rl_en, restart="0"):
-    """Fixed lines in place of the logic: band BAND (15 - BAND band lines at 1), code 16, state 6 (tracking),
-    fast 0; rl_en and restart as the given source values (a number, or a pwl)."""
-    ones = {f"d_bt{k}" for k in range(1, 16 - BAND)} | {"d_c4", "d_st1", "d_st2"}
-    lines = logic.MODEL_LINES
-    names = ([f"d_{x}" for x in lines["band"]] + [f"d_{x}" for x in lines["code"]]
-             + [f"d_{x}" for x in lines["state"]] + ["d_" + lines["fast"]])
-    text = ["* stand-in for the logic: fixed lines", "Vs_hi s_hi 0 1", "Vs_lo s_lo 0 0",
-            f"Vs_rl s_rl 0 {rl_en}", f"Vs_rs s_rs 0 {restart}",
-            ".model s_adc adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1e-12 fall_delay=1e-12)"]
-    for k, name in enumerate(names):
-        text.append(f"As_{k} [{'s_hi' if name in ones else 's_lo'}] [{name}] s_adc")
-    text += [f"As_rl [s_rl] [d_{lines['rl_en']}] s_adc", f"As_rs [s_rs] [d_{lines['restart']}] s_adc"]
-    return "\n".join(text)
+    """Fixed lines in place of the logic (band BAND, code 16, tracking, fast 0), rl_en and restart from the given
+    source values (a number, or a pwl)."""
+    text = deck.stand_in(logic.MODEL_LINES, dict(band=BAND, code=16))
+    for key, value in (("rl_en", rl_en), ("restart", restart)):
+        line = logic.MODEL_LINES[key]
+        old = [x for x in text.split("\n") if x.startswith(f"As_{line} ")]
+        assert len(old) == 1
+        text = text.replace(old[0], f"Vs_{line} s_{line} 0 {value}\nAs_{line} [s_{line}] [d_{line}] s_adc")
+    return text
 
 
 def _deltas(tmp_path, osdi, ppm, rl_en, restart="0", delta0=0.0):
@@ -109,3 +105,32 @@ def test_restart_holds_the_error_at_zero(tmp_path, osdi):
     for rl in ("0", "1"):
         d, _ = _deltas(tmp_path, osdi, 1000.0, rl_en=rl, restart="1")
         assert np.all(np.abs(d) <= TOL * 1000.0 * 1e-6 * deck.TREF * 1e12)
+
+
+def _run(tmp_path, text, name):
+    (tmp_path / f"{name}.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0 and "rror" not in done.stdout, done.stdout[-2000:] + done.stderr[-2000:]
+    return np.loadtxt(tmp_path / f"{name}.dat", ndmin=2)
+
+
+LAW_T = [0.0, 40.0, 100.0]
+LAW16 = [0.50, 0.48, 0.44]       # V at code 16: 0.5 mV a degree to 40 C, then 0.667 mV a degree
+
+
+@pytest.mark.parametrize("temp, want", [(0.0, 0.50), (20.0, 0.49), (40.0, 0.48), (70.0, 0.46), (100.0, 0.44),
+                                        (-10.0, 0.50), (110.0, 0.44)])
+def test_the_dac_law_follows_the_temperature_node(tmp_path, osdi, temp, want):
+    """vo at code 16 from three laws (0, 40, 100 C), linear in between, held beyond: the ends, the corner and a
+    point in each segment. The slopes move vo 10 to 20 mV from the nearest measured law: a factor of 2 on a
+    slope or a swapped sign is 10 mV or more off at 20 and 70 C (and the ends' values are 60 mV apart),
+    against a tolerance of 0.5 mV."""
+    fit = _fit(0.0)
+    base = np.array(fit["dac"]["law_v"])
+    fit["dac"].update(law_t=LAW_T, law_v_t=[list(base - base[16] + v) for v in LAW16])
+    text = deck.model_deck(fit, osdi, deck.stand_in(logic.MODEL_LINES, dict(band=BAND, code=16)), N, temp, 3,
+                           lines_of=logic.MODEL_LINES, record="law", observe=["rl_en"], vectors=("vo", "temp"))
+    data = _run(tmp_path, text, "law")
+    at = deck.T0 + 2 * deck.TREF
+    assert float(np.interp(at, data[:, 0], data[:, 3])) == pytest.approx(temp, abs=1e-9)   # wrdata: t, vo, t, temp
+    assert float(np.interp(at, data[:, 0], data[:, 1])) == pytest.approx(want, abs=0.5e-3)
