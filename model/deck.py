@@ -20,11 +20,16 @@ Stepped at the reference rate (review DR-18): one breakpoint a reference cycle, 
             running all along gives. Outside the searches the logic is not woken at 2 GHz.
   logic     the whole logic, sasra_ctrl, through d_cosim (model/logic.py); its DAC code and band lines, fast,
             rl_en and restart drive the blocks, hop marks a band hop's cycle.
-  DAC       vo = law(code), the 32 static levels of the DAC block, code = the logic's code lines c[4:0]
-            weighted 1 to 16 (they agree with the thermometer lines at every instant: sasra_ctrl, therm); the
-            two RC poles as R1 C1 and R2 C2 with a unity buffer between them; the one-shot (fast, and not fast
-            delayed by the fitted width) closes a switch across each resistor.
-  band      band = 15 - (band lines at 1), into the ring's law.
+  DAC       vo = law(code, T), the DAC block's 32 static levels at 0 C, the corner's temperature and 100 C,
+            linear in T between them (review DR-20); code = the logic's code lines c[4:0] weighted 1 to 16
+            (they agree with the thermometer lines at every instant: sasra_ctrl, therm); the two RC poles,
+            fitted on the ring's own vctl load (DR-22), as R1 C1 and R2 C2 with a unity buffer between them;
+            while the one-shot (fast, and not fast delayed by the fitted width) is high, p1 runs to vo plus an
+            overshoot of the step and vctl to p1, with a time constant and overshoot by the step's direction
+            that make the deck's DAC cross a hop step's midpoint and leave its residue 4 ns on as the DAC
+            block did (hop_shape, DR-21).
+  band      band = 15 - (band lines at 1), into the ring's law, at the logic's edge as the circuit's band
+            lines (BAND_DELAY).
   T         the junction temperature, a source in degrees C (1 V a degree): a ramp is a PWL.
 
 Stepping: the reference edge is the one breakpoint of each cycle (a sawtooth's corner); the logic's clock

@@ -134,3 +134,18 @@ def test_the_dac_law_follows_the_temperature_node(tmp_path, osdi, temp, want):
     at = deck.T0 + 2 * deck.TREF
     assert float(np.interp(at, data[:, 0], data[:, 3])) == pytest.approx(temp, abs=1e-9)   # wrdata: t, vo, t, temp
     assert float(np.interp(at, data[:, 0], data[:, 1])) == pytest.approx(want, abs=0.5e-3)
+
+
+def test_the_one_shot_shape_meets_its_midpoint_and_residue():
+    """hop_shape's (tau, over) put dac_step's midpoint and its level RESIDUE_AFTER on where they were asked,
+    each direction; a shape without the measurements is the plain switch (TAU_FAST, no overshoot)."""
+    d = dict(_fit(0.0)["dac"], oneshot_s=0.95e-9, step_codes=[[28, 20], [3, 11]], step_dir=[-1, 1],
+             step_mid_s=[227e-12, 173e-12], step_residue_code=[0.50, 0.21])
+    shape = deck.hop_shape(d)
+    for (mid, res, codes), direction in zip(zip(d["step_mid_s"], d["step_residue_code"], d["step_codes"]), (-1, 1)):
+        t, v = deck.dac_step(d, *shape[direction])
+        k = int(np.argmax(v >= 0.5))
+        assert t[k] == pytest.approx(mid, abs=2e-12)
+        assert (v[-1] - 1) * abs(codes[1] - codes[0]) == pytest.approx(res, abs=0.01)
+    plain = deck.hop_shape(_fit(0.0)["dac"])
+    assert plain == {1: (deck.TAU_FAST, 0.0), -1: (deck.TAU_FAST, 0.0)}
