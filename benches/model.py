@@ -135,37 +135,30 @@ def cosim_ahead(text):
     return [f"XSPICE {a}, Cosim {b}" for a, b in reports if float(b) > float(a)]
 
 
+AHEAD = {}                   # d_cosim's reports of a time past ngspice's accepted one, by run
+
+
 def run_model(name, text):
-    """One model deck in ngspice; returns the run's CPU seconds (its own, also when two run at once). When
-    d_cosim reports that ngspice took back a step it had run past (a step into a reference edge rejected after
-    the logic's clock edge in it: doc/failures, model-cosim-ahead), the deck runs once more with its largest
-    step 0.9 times (other steps, the same equations) and that run's records stand; a second report fails."""
+    """One model deck in ngspice; returns the run's CPU seconds (its own, also when two run at once). d_cosim's
+    reports that it stood past ngspice's accepted time (a step through the logic's clock edge, taken back:
+    doc/failures, model-cosim-ahead) are counted in AHEAD and noted, not a failure: the logic's state holds
+    (an input edge delivered again is no new edge), and a run with one gave the same figures."""
     path = sr.folder() / f"{name}.sp"
-    cpu = 0.0
-    for attempt in (0, 1):
-        path.write_text(text)
-        log, err = path.with_suffix(".log"), path.with_suffix(".err")
-        with open(log, "w") as out, open(err, "w") as errors:
-            proc = subprocess.Popen(["ngspice", "-b", path.name], cwd=path.parent, stdout=out, stderr=errors)
-            _, status, usage = os.wait4(proc.pid, 0)
-            proc.returncode = os.waitstatus_to_exitcode(status)
-        cpu += usage.ru_utime + usage.ru_stime
-        whole = log.read_text(errors="replace") + err.read_text(errors="replace")
-        found = [line for line in whole.split("\n") if sr.ERRORS.search(line)]
-        behind = cosim_ahead(whole)
-        if proc.returncode != 0 or found or (behind and attempt):
-            sr.fail(f"model run {name} failed ({(found or behind or ['exit %d' % proc.returncode])[0][:160]}); "
-                    f"see {log}")
-        if not behind:
-            return cpu
-        path.with_suffix(".log").rename(path.with_name(f"{name}_behind.log"))
-        tran = re.search(r"(?m)^tran (\S+) (\S+) 0 (\S+) uic$", text)
-        if not tran:
-            sr.fail(f"model run {name}: d_cosim ran ahead and the deck has no tran line to step otherwise")
-        text = text.replace(tran.group(0), f"tran {tran.group(1)} {tran.group(2)} 0 {0.9 * float(tran.group(3)):.4e} uic")
-        sr.note(f"model run {name}: d_cosim ran ahead of a step ngspice took back ({behind[0]}); run again "
-                f"with the largest step 0.9 times (the first run's log: {name}_behind.log)")
-    return cpu
+    path.write_text(text)
+    log, err = path.with_suffix(".log"), path.with_suffix(".err")
+    with open(log, "w") as out, open(err, "w") as errors:
+        proc = subprocess.Popen(["ngspice", "-b", path.name], cwd=path.parent, stdout=out, stderr=errors)
+        _, status, usage = os.wait4(proc.pid, 0)
+        proc.returncode = os.waitstatus_to_exitcode(status)
+    whole = log.read_text(errors="replace") + err.read_text(errors="replace")
+    found = [line for line in whole.split("\n") if sr.ERRORS.search(line)]
+    if proc.returncode != 0 or found:
+        sr.fail(f"model run {name} failed ({(found or ['exit %d' % proc.returncode])[0][:160]}); see {log}")
+    AHEAD[name] = cosim_ahead(whole)
+    if AHEAD[name]:
+        sr.note(f"model run {name}: d_cosim stood past ngspice's accepted time {len(AHEAD[name])} times (first: "
+                f"{AHEAD[name][0]})")
+    return usage.ru_utime + usage.ru_stime
 
 
 def points(name):
@@ -577,6 +570,7 @@ def main():
     sr.figure("temp_bow_pct", ring["q_bow"] * 100)
     if "temp_law_err_pct" in ring:
         sr.figure("temp_law_err_pct", ring["temp_law_err_pct"])
+    sr.figure("cosim_ahead_reports", sum(len(x) for x in AHEAD.values()))
     sr.figure("bench_cpu_s", child_cpu() - cpu0)
 
 

@@ -18,5 +18,10 @@ cycle; the same deck's 0.9-times rerun at 3.6 ns had met the message again); the
 once with its largest step 0.9 times when d_cosim reports this, and fails on a second report. At 2 ns the ff
 ramp then reported d_cosim at the accepted time itself (XSPICE = Cosim = 978.188001 us, about 50 times, its
 records normal: ramp_err 25.5 ps, one hop, no loss): d_cosim called twice at one accepted time, not ahead, so
-only a report with d_cosim past the accepted time counts. Still open: a clock that d_cosim takes only after
-accepted points, with the old deck's dynamics.
+only a report with d_cosim past the accepted time counts. With the DAC's shaped one-shot (issue 13, item 2) the
+tt cold start reported d_cosim 0.16 ns past the accepted time at the clock's fall before 8.43 us, in both of
+its runs, and still locked at 8.682 us, as every run without a report: an input edge delivered again is no
+new edge, and the logic's state holds. The bench now counts these reports (figure cosim_ahead_reports, a
+note for each run) and does not rerun. A clock whose edges come only after accepted time points (from
+bridges on the reference's corners) moved the dynamics in this ngspice: its pulse source gave no points at the
+corners, and edges within one picosecond of each other reach the logic as one. Still open.
