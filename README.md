@@ -142,6 +142,45 @@ realigned cycle now lasts the whole 4 ns where the old reset pulse took 120 ps o
 whole is 2.6 to 3.0 times cheaper in CPU (not the 5 times asked: that waits on the fits' cost) and 9 to 12 times
 faster in wall minutes (the old three ran side by side, the new one at a time: not like for like).
 
+## Model fidelity: the DAC's temperature law and hop step (DR-20 to DR-22)
+
+The model takes the DAC's static law at 0 C, the corner's temperature and 100 C (linear in the temperature node
+between them), the poles fitted on the ring's own vctl load, and a one-shot shaped so that the deck's own DAC
+crosses a hop step's midpoint and leaves its residue 4 ns on as the DAC block did (`model/fit.py`'s dac_fit,
+`model/deck.py`'s hop_shape; the bench prints the deck's step against the block's, `dac_mid_*` and
+`dac_residue_*`); the band lines switch at the logic's edge, as the circuit's do (no band-line delay is built,
+DR-15). Runs: `signoff sim signoff/sasra.toml model --corner C --at ndiv=N -j 1` at commit d41696c, one at a time,
+2026-12-21, 20:08 to 20:27 UTC.
+
+| figure | tt N=12 | ss N=12 | ff N=12 | tt N=18 | ss N=18 | ff N=18 |
+|---|---|---|---|---|---|---|
+| ramp_err_ps | 19.15 | 36.88 | 20.47 | 18.59 | 39.85 | 21.42 |
+| ramp_hops | 2 | 3 | 2 | 2 | 2 | 2 |
+| ramp_lost | 0 | 0 | 0 | 0 | 0 | 0 |
+| rj_ps | 1.371 | 1.307 | 1.394 | 1.215 | 1.131 | 1.248 |
+| bw_mhz | 1.62 | 1.397 | 1.581 | 1.604 | 2.543 | 1.557 |
+| lock_us | 8.682 | 8.682 | 8.89 | 8.682 | 8.682 | 8.682 |
+| rl_err_ps | 1.851 | 1.074 | 2.384 | 1.82 | 1.181 | 2.605 |
+| points_per_cycle | 7.502 | 7.425 | 7.804 | 7.473 | 7.366 | 7.7 |
+| cosim_ahead_reports | 2 | 1 | 2 | 2 | 1 | 0 |
+| dac_mid_fall_ps | 234.2 | 423.9 | 147.9 | 234.2 | 423.9 | 147.9 |
+| dac_mid_fall_circuit_ps | 227.4 | 417.3 | 141.3 | 227.4 | 417.3 | 141.3 |
+| dac_residue_fall_code | 0.5337 | 0.5304 | 0.4013 | 0.5337 | 0.5304 | 0.4013 |
+| dac_residue_fall_circuit_code | 0.4976 | 0.4532 | 0.3731 | 0.4976 | 0.4532 | 0.3731 |
+| dac_mid_rise_ps | 177.6 | 352.8 | 101.3 | 177.6 | 352.8 | 101.3 |
+| dac_mid_rise_circuit_ps | 173.3 | 345.1 | 98.83 | 173.3 | 345.1 | 98.83 |
+| dac_residue_rise_code | 0.2208 | 0.2373 | -0.02706 | 0.2208 | 0.2373 | -0.02706 |
+| dac_residue_rise_circuit_code | 0.2109 | 0.2034 | -0.02819 | 0.2109 | 0.2034 | -0.02819 |
+| bench_cpu_s | 372.1 | 363.3 | 333.4 | 315.6 | 301 | 329.9 |
+| ramp_cpu_s | 110.1 | 91.77 | 95.71 | 108.6 | 97.28 | 107.1 |
+| wall_min | 3.278 | 3.201 | 2.883 | 3.084 | 2.906 | 3.004 |
+
+The ramp rows on the repaired model: ramp_error misses at ss (36.9 ps at N = 12, 39.9 at N = 18, against 30):
+each hop cycle runs -26 to -40 ps, the ring a band fast while vctl, through the one-shot, reaches the step's
+midpoint 417 ps after the band line (the transistor hop bench's case at ss, DR-15); the hops then settle in
+112 to 159 cycles. tt and ff meet it (18.6 to 20.5 ps); no run lost lock. cosim_ahead_reports counts d_cosim's
+reports of a time past ngspice's accepted one (doc/failures, model-cosim-ahead).
+
 ## Set-up and use
 
 Sasra needs the sign-off tool `signoff` (on the machine's PATH; it is the project's sign-off and is not part of
