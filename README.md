@@ -140,7 +140,9 @@ realigned cycle now lasts the whole 4 ns where the old reset pulse took 120 ps o
 (+3 to +5 %). The four model runs cost 9 to 10 times less CPU; the fits, noise runs and builds (about
 450 to 580 s of one core, `model/fit.py`, `model/noise.py`) are now most of the bench, so the bench as a
 whole is 2.6 to 3.0 times cheaper in CPU (not the 5 times asked: that waits on the fits' cost) and 9 to 12 times
-faster in wall minutes (the old three ran side by side, the new one at a time: not like for like).
+faster in wall minutes (the old three ran side by side, the new one at a time: not like for like). With the cheaper fits merged since (the next
+section's runs, which add the DAC's steps and laws), the bench takes 333 to 372 s of one core at N = 12, 4.1 to
+4.5 times less than the old deck's bench at the same corner (4.1 / 4.1 / 4.5 at tt / ss / ff): still short of 5.
 
 ## Model fidelity: the DAC's temperature law and hop step (DR-20 to DR-22)
 
