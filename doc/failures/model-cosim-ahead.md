@@ -24,4 +24,5 @@ its runs, and still locked at 8.682 us, as every run without a report: an input 
 new edge, and the logic's state holds. The bench now counts these reports (figure cosim_ahead_reports, a
 note for each run) and does not rerun. A clock whose edges come only after accepted time points (from
 bridges on the reference's corners) moved the dynamics in this ngspice: its pulse source gave no points at the
-corners, and edges within one picosecond of each other reach the logic as one. Still open.
+corners, and the femtosecond pulse (edges within one picosecond) likely reached the logic as one edge (not
+established). Still open.
