@@ -7,9 +7,9 @@ $SIGNOFF_NETLIST and reads no other bench's results. Steps, at one corner and on
  1. Fits (model/fit.py): the DAC's static law, poles and one-shot; the ring's lock band, its gain per code and
     its band steps at 0 and 100 C; the detector's offset and window.
  2. Noise (model/noise.py): the ring's impulse sensitivity from charge kicks in one transient, .noise at the
-    cycle's bias points, .noise of vctl and vfix.
+    cycle's bias points, .noise of vctl and vfix; beside it, one after another, the model's noise-free runs.
  3. The model (model/deck.py, model/ring_phase.va through OpenVAF, the whole logic sasra_ctrl through d_cosim
-    as model/logic.py hooks it up), four runs, two at a time:
+    as model/logic.py hooks it up), four runs: ramp, quiet and cold while the noise runs, noisy after it:
     quiet, noisy  the preset start (as the transistor loop bench): band b0, a quarter code above the lock
                   code, GEAR_CYCLES with the gear's gains, then the tracking gains for HOLD_CYCLES, the gains
                   normalised by the fitted K by gain_norm's law; once with no noise (the long-run
@@ -54,10 +54,9 @@ Figures:
                   from the cycle before a hop to 7 after it, ramp_hop_settle_cycles the most cycles from a hop
                   until |delta| is first within HOP_SETTLE_PS
   ramp_s_per_cycle, ramp_cpu_s, cold_cpu_s  the runs' own CPU (each run's, by wait4)
-Run cost at typical, N = 12, on a machine shared with other runs (2026-12-21): the fits and noise runs about
-7.5 minutes of one core, the preset and cold runs about 1 minute, the ramp (253,000 reference cycles at a 400 ps
-largest step, about 100 time points a cycle) about 15 minutes of one core (3.6 ms a cycle; 6.1 ms before the
-DAC took the logic's code lines, model/deck.py); two ngspice processes at a time: about 20 minutes of wall time.
+  points_per_cycle   ngspice's accepted time points of the ramp run over its reference cycles (review DR-18's
+                  figure); points_per_cycle_quiet, _noisy, _cold the same for the other runs
+Run cost: the README's section "Model stepping: old against new deck".
 """
 
 import concurrent.futures as cf
@@ -89,7 +88,6 @@ RAMP_RECORD = ("err", "temp")
 RAMP_OBSERVE = ["hop", "lock", "loss_count", "state", "band_code", "integrator"]
 HOP_SETTLE_PS = 5.0          # a hop's settling: cycles until |delta| is first within this (at most HOP_SETTLE_SPAN)
 HOP_SETTLE_SPAN = 4000
-RAMP_MAX_STEP = 400e-12      # the ramp run's largest time step (the edges and the one-shot set their own)
 HOLD_CYCLES = 3000           # model cycles after release
 SKIP_CYCLES = 200            # cycles dropped before the long-run figures (the preset's quarter code settles)
 PRESET_OFFSET_CODES = 0.25   # as the transistor loop bench
@@ -124,8 +122,27 @@ def osdi_build():
     return folder / "ring_phase.osdi"
 
 
+BEHIND = re.compile(r"is behind vtime:\s*XSPICE\s+(\S+)\s+Cosim\s+(\S+)")   # d_cosim's report of its time
+
+
+def cosim_ahead(text):
+    """d_cosim's reports in a run's log in which it stood past ngspice's accepted time (a step that it had run
+    through, taken back); a report of the same time (d_cosim called twice at one accepted time) is not one.
+    A report that can't be read counts as ahead."""
+    reports = BEHIND.findall(text)
+    if text.count("is behind vtime") != len(reports):
+        return ["an unreadable d_cosim report"]
+    return [f"XSPICE {a}, Cosim {b}" for a, b in reports if float(b) > float(a)]
+
+
+AHEAD = {}                   # d_cosim's reports of a time past ngspice's accepted one, by run
+
+
 def run_model(name, text):
-    """One model deck in ngspice; returns the run's CPU seconds (its own, also when two run at once)."""
+    """One model deck in ngspice; returns the run's CPU seconds (its own, also when two run at once). d_cosim's
+    reports that it stood past ngspice's accepted time (a step through the logic's clock edge, taken back:
+    doc/failures, model-cosim-ahead) are counted in AHEAD and noted, not a failure: the logic's state holds
+    (an input edge delivered again is no new edge), and a run with one gave the same figures."""
     path = sr.folder() / f"{name}.sp"
     path.write_text(text)
     log, err = path.with_suffix(".log"), path.with_suffix(".err")
@@ -133,11 +150,23 @@ def run_model(name, text):
         proc = subprocess.Popen(["ngspice", "-b", path.name], cwd=path.parent, stdout=out, stderr=errors)
         _, status, usage = os.wait4(proc.pid, 0)
         proc.returncode = os.waitstatus_to_exitcode(status)
-    found = [line for line in (log.read_text(errors="replace") + err.read_text(errors="replace")).split("\n")
-             if sr.ERRORS.search(line)]
+    whole = log.read_text(errors="replace") + err.read_text(errors="replace")
+    found = [line for line in whole.split("\n") if sr.ERRORS.search(line)]
     if proc.returncode != 0 or found:
         sr.fail(f"model run {name} failed ({(found or ['exit %d' % proc.returncode])[0][:160]}); see {log}")
+    AHEAD[name] = cosim_ahead(whole)
+    if AHEAD[name]:
+        sr.note(f"model run {name}: d_cosim stood past ngspice's accepted time {len(AHEAD[name])} times (first: "
+                f"{AHEAD[name][0]})")
     return usage.ru_utime + usage.ru_stime
+
+
+def points(name):
+    """The accepted time points of a model run, as ngspice counts them (its `rusage accept` line in the log)."""
+    found = re.findall(r"(?m)^Accepted timepoints = (\d+)", (sr.folder() / f"{name}.log").read_text(errors="replace"))
+    if len(found) != 1:
+        sr.fail(f"model run {name}: no single count of accepted time points in its log")
+    return int(found[0])
 
 
 def timed_runs(decks):
@@ -176,17 +205,62 @@ def first_budget(vdd, n, ring, dac, code, vctl_lock):
     return sources, loop, gains, first
 
 
+DAC_KEYS = ("law_t", "law_v_t", "step_codes", "step_dir", "step_mid_s", "step_residue_code")   # passed as fitted
+
+
 def model_fit_of(ring, dac, det):
-    """The model's fit (model/deck.py's dict) from the block fits: the DAC's poles as R C with 200 fF."""
-    return dict(corner=sr.corner(), ring=ring, dac=dict(law_v=dac["law_v"], oneshot_s=dac["oneshot_s"],
-                                                        c=200e-15, r1=1 / (2 * np.pi * dac["poles_hz"][0] * 200e-15),
-                                                        r2=1 / (2 * np.pi * dac["poles_hz"][1] * 200e-15)),
+    """The model's fit (model/deck.py's dict) from the block fits: the DAC's poles (fitted on the ring's vctl
+    load) as R C with 200 fF; its laws at 0 C, the corner's temperature and 100 C, and its measured code steps
+    with fast, as dac_fit gives them."""
+    c = 200e-15
+    return dict(corner=sr.corner(), ring=ring,
+                dac=dict(law_v=dac["law_v"], oneshot_s=dac["oneshot_s"], c=c, r1=1 / (2 * np.pi * dac["poles_hz"][0] * c),
+                         r2=1 / (2 * np.pi * dac["poles_hz"][1] * c), **{k: dac[k] for k in DAC_KEYS if k in dac}),
                 detector=det)
 
 
-def start_fit(model_fit, dac, code):
-    """The model's fit with the DAC's poles started at the level of this code."""
-    return dict(model_fit, start_v=float(np.interp(code, np.arange(32), dac["law_v"])))
+def start_fit(model_fit, dac, code, temp=None):
+    """The model's fit with the DAC's poles started at the level of this code (by the law at temp: the corner's
+    when None)."""
+    law = dac["law_v"] if temp is None else fit.law_at(dac, temp)
+    return dict(model_fit, start_v=float(np.interp(code, np.arange(32), law)))
+
+
+def dac_step_check(osdi, model_fit, n, temp):
+    """The deck's own DAC given the DAC block's code steps with fast (dac_fit's step_codes, at the corner's
+    temperature, the lines stepping right after an edge): vctl's midpoint after the lines and its residue
+    deck.RESIDUE_AFTER after them (codes past the landing level), against the block's. Figures
+    dac_mid_<fall|rise>_ps and dac_residue_<fall|rise>_code, model and circuit (_circuit)."""
+    d = model_fit["dac"]
+    if "step_codes" not in d:
+        sr.note("the DAC fit has no code steps with fast: the model's one-shot is not shaped, nothing to check")
+        return {}
+    law = np.array(d["law_v"])
+    at = deck.T0 + 2 * deck.TREF + deck.TICK
+    t_lines = at + deck.EDGE                      # the stand-in's bridges
+    band = model_fit["ring"]["band"]
+    out = {}
+    for (a, b), mid_c, res_c in zip(d["step_codes"], d["step_mid_s"], d["step_residue_code"]):
+        name = f"dac_step_{a:02d}_{b:02d}"
+        lines = deck.stand_in(logic.MODEL_LINES, dict(band=band, code=a), dict(band=band, code=b, fast=1), at)
+        run_model(name, deck.model_deck(dict(model_fit, start_v=float(law[a])), osdi, lines, n, temp, 5,
+                                        lines_of=logic.MODEL_LINES, record=name, observe=["fast"],
+                                        vectors=("vctl",), interp=False))
+        t, (v,) = sr.wrdata(sr.folder() / f"{name}.dat", 1)
+        sign = 1.0 if law[b] > law[a] else -1.0
+        after = t > t_lines
+        cross = sr.crossings(t[after], v[after], 0.5 * (law[a] + law[b]), rising=sign > 0)
+        if not len(cross):
+            sr.fail(f"{name}: the model's vctl never crosses the step's midpoint")
+        mid = float(cross[0] - t_lines)
+        residue = sign * (float(np.interp(t_lines + deck.RESIDUE_AFTER, t, v)) - law[b]) / (abs(law[b] - law[a]) / abs(b - a))
+        tag = "rise" if sign > 0 else "fall"
+        out.update({f"dac_mid_{tag}_ps": mid * 1e12, f"dac_mid_{tag}_circuit_ps": mid_c * 1e12,
+                    f"dac_residue_{tag}_code": residue, f"dac_residue_{tag}_circuit_code": res_c})
+        sr.note(f"DAC step {a} -> {b} with fast: midpoint {mid * 1e12:.0f} ps after the lines (circuit "
+                f"{mid_c * 1e12:.0f} ps), {residue:+.3f} code past the landing level {deck.RESIDUE_AFTER * 1e9:.0f} "
+                f"ns after them (circuit {res_c:+.3f})")
+    return out
 
 
 def preset_deck(lib, osdi, model_fit, dac, n, temp, code, gains, record, ring_sigma_ps=0.0, det_sigma_ps=0.0):
@@ -287,9 +361,9 @@ def ramp_deck(lib, osdi, model_fit, dac, n, case):
                         gains=logic.SETTINGS, acq_cyc=logic.ACQ_CYC_COLD)
     t0 = deck.T0 + RAMP_START_CYCLES * deck.TREF
     pwl = [(0.0, 0.0), (t0, 0.0), (t0 + RAMP_SPAN, 100.0)]
-    return deck.model_deck(start_fit(model_fit, dac, case["start"]), osdi, lg, n, 0.0,
+    return deck.model_deck(start_fit(model_fit, dac, case["start"], 0.0), osdi, lg, n, 0.0,
                            RAMP_START_CYCLES + RAMP_CYCLES, lines_of=logic.MODEL_LINES, temp_pwl=pwl,
-                           record="ramp", max_step=RAMP_MAX_STEP, vectors=RAMP_RECORD, observe=RAMP_OBSERVE)
+                           record="ramp", vectors=RAMP_RECORD, observe=RAMP_OBSERVE)
 
 
 def ramp_figures(n, case):
@@ -327,8 +401,10 @@ def ramp_figures(n, case):
                                                     for h in hops[:12])
             + f"; largest |delta| {peak:.2f} ps at {(edges[k_peak] - t0) * 1e6:.3f} us ({tc[k_peak]:.1f} C)")
     settle = []
+    # a hop's lines step just after its edge (eprvcd's 1 ps grid can put that a hair before): k, the edge that
+    # closes the hop's cycle, is the first a quarter cycle after the hop line's rise
     for h in hops:
-        k = int(np.searchsorted(edges, h))
+        k = int(np.searchsorted(edges, h + deck.TREF / 4))
         window = slice(max(k - 2, 0), min(k + 8, cycles))
         after = np.abs(d[k:min(k + HOP_SETTLE_SPAN, cycles)])
         small = np.nonzero(after <= HOP_SETTLE_PS)[0]
@@ -341,7 +417,7 @@ def ramp_figures(n, case):
            "ramp_lost": len(falls) + (0 if locked0 else 1),
            "ramp_loss_count": loss_end - loss0, "ramp_start_code": code0, "ramp_start_band": band0}
     if len(hops):
-        k = np.searchsorted(edges, hops)
+        k = np.searchsorted(edges, hops + deck.TREF / 4)
         hop_err = max(float(np.max(np.abs(d[max(j - 1, 0):min(j + 8, cycles)]))) for j in k)
         out["ramp_hop_err_ps"] = hop_err * (n - 1) / n
         out["ramp_hop_settle_cycles"] = max(settle)
@@ -387,7 +463,8 @@ def deltas(name, cycles):
 def main():
     n, vdd, temp = sr.ndiv(), sr.vdd(), float(sr.env("temp"))
     cpu0 = child_cpu()
-    lib = logic.build(sr.folder() / "logic")
+    builder = cf.ThreadPoolExecutor(1)      # the logic's library builds while the fits run
+    lib_job = builder.submit(logic.build, sr.folder() / "logic")
     osdi = osdi_build()
 
     # 1. fits
@@ -402,9 +479,25 @@ def main():
                 f"{temp:g} C (lock code {code})")
     vctl_lock = float(np.interp(code, np.arange(32), dac["law_v"]))
     sr.note(f"lock: band {ring['band']}, code {code:.3f}, vctl {vctl_lock * 1e3:.2f} mV")
+    lib = lib_job.result()
+    builder.shutdown()
 
-    # 2. noise
-    sources, loop, gains, first = first_budget(vdd, n, ring, dac, code, vctl_lock)
+    # 2. the noise-free model runs (one at a time, the ramp first) while the noise runs: neither needs the other
+    gains = logic.scaled_gains(ring["k_per_code"])
+    model_fit = model_fit_of(ring, dac, det)
+    (sr.folder() / "model_fit.json").write_text(json.dumps(model_fit, indent=1))
+    dac_check = dac_step_check(osdi, model_fit, n, temp)
+    ramp_case = ramp_start(ring, dac, n)
+    decks = {"ramp": ramp_deck(lib, osdi, model_fit, dac, n, ramp_case),
+             "quiet": preset_deck(lib, osdi, model_fit, dac, n, temp, code, gains, "quiet"),
+             "cold": cold_deck(lib, osdi, model_fit, dac, n, temp)}
+    runner = cf.ThreadPoolExecutor(1)
+    jobs = {name: runner.submit(run_model, name, text) for name, text in decks.items()}
+
+    # 3. noise
+    sources, loop, gains_budget, first = first_budget(vdd, n, ring, dac, code, vctl_lock)
+    if gains_budget != gains:
+        sr.fail(f"the budget's gains {gains_budget} are not the preset start's {gains}")
     white, k_code = sources["ring_white"], ring["k_per_code"]
     sigma_fm = first["sigma_fm_cycle"]
     sr.note(f"budget: ring white S_w {white:.3e} /Hz; per-cycle rms of the FM sources above 10 kHz, open loop, "
@@ -412,18 +505,12 @@ def main():
             f"self-consistent detector rms {first['sigma_delta'] * 1e12:.3f} ps; preset gains {gains} "
             f"(settings {logic.SETTINGS} at K {k_code * 100:.3f} % a code)")
 
-    # 3. the model: the preset start without and with noise, the cold start, the ramp (two runs at a time,
-    # the ramp first: it is the longest)
-    model_fit = model_fit_of(ring, dac, det)
-    (sr.folder() / "model_fit.json").write_text(json.dumps(model_fit, indent=1))
-    ramp_case = ramp_start(ring, dac, n)
-    decks = {"ramp": ramp_deck(lib, osdi, model_fit, dac, n, ramp_case),
-             "quiet": preset_deck(lib, osdi, model_fit, dac, n, temp, code, gains, "quiet"),
-             "noisy": preset_deck(lib, osdi, model_fit, dac, n, temp, code, gains, "noisy",
-                                  ring_sigma_ps=sigma_fm * 1e12,
-                                  det_sigma_ps=float(np.hypot(SIGMA_DET, SIGMA_REF)) * 1e12),
-             "cold": cold_deck(lib, osdi, model_fit, dac, n, temp)}
-    cpu_run = timed_runs(decks)
+    # 4. the noisy preset start (it needs the budget's FM rms), beside the runs still going
+    cpu_run = {"noisy": run_model("noisy", preset_deck(lib, osdi, model_fit, dac, n, temp, code, gains, "noisy",
+                                                       ring_sigma_ps=sigma_fm * 1e12,
+                                                       det_sigma_ps=float(np.hypot(SIGMA_DET, SIGMA_REF)) * 1e12))}
+    cpu_run.update({name: job.result() for name, job in jobs.items()})
+    runner.shutdown()
     cycles = HOLD_CYCLES + 1
     dq, iq = deltas("quiet", cycles)
     dn, inn = deltas("noisy", cycles)
@@ -437,7 +524,7 @@ def main():
     ramp = ramp_figures(n, ramp_case)
     cpu_model = cpu_run["quiet"] + cpu_run["noisy"]
 
-    # 4. the budget at the model's detector rms
+    # 5. the budget at the model's detector rms
     result = budget.evaluate(sources, loop, sigma_delta=sigma_model, sigma_det=SIGMA_DET, sigma_ref=SIGMA_REF)
     budget.plot(result, n / deck.TREF, sr.folder() / "phase_noise.png",
                 f"Sasra output phase noise by source, {sr.corner()}, N = {n} (estimate)")
@@ -455,9 +542,16 @@ def main():
     sr.figure("rl_err_ps", rl_err)
     for name, value in cold.items():
         sr.figure(name, value)
+    for name, value in dac_check.items():
+        sr.figure(name, value)
     for name, value in ramp.items():
         sr.figure(name, value)
     sr.figure("ramp_s_per_cycle", ramp_rate)
+    # accepted time points a reference cycle, ngspice's own count over each run's reference cycles (the
+    # row's figure is the ramp's: RAMP_START_CYCLES + RAMP_CYCLES)
+    sr.figure("points_per_cycle", points("ramp") / (RAMP_START_CYCLES + RAMP_CYCLES))
+    for name, cyc in (("quiet", cycles), ("noisy", cycles), ("cold", COLD_CYCLES)):
+        sr.figure(f"points_per_cycle_{name}", points(name) / cyc)
     sr.figure("ramp_cpu_s", cpu_run["ramp"])
     sr.figure("cold_cpu_s", cpu_run["cold"])
     for name, value in result["rms"].items():
@@ -485,6 +579,7 @@ def main():
     sr.figure("temp_bow_pct", ring["q_bow"] * 100)
     if "temp_law_err_pct" in ring:
         sr.figure("temp_law_err_pct", ring["temp_law_err_pct"])
+    sr.figure("cosim_ahead_reports", sum(len(x) for x in AHEAD.values()))
     sr.figure("bench_cpu_s", child_cpu() - cpu0)
 
 
