@@ -1,7 +1,8 @@
 # Sasra review table
 
 The plan's design review (Design review of the Sasra plan, DR-1 to DR-10) named ten faults and their fixes,
-and the review of the first transistor loop (same document, DR-11 to DR-17) seven more.
+the review of the first transistor loop (same document, DR-11 to DR-17) seven more, and the review of the
+built loop (same document, DR-18 to DR-29) twelve more.
 This table names, for each, the run that shows whether the fix holds in the blocks as built, and its status.
 "Not yet run" marks the findings whose run belongs to a later part (the model, the hop bench, the mismatch
 runs). Runs are `signoff sim signoff/sasra.toml BENCH --corner NAME` unless said otherwise; the figures are
@@ -26,3 +27,15 @@ those that the run printed.
 | DR-15 | a band hop cannot meet 30 ps as planned | `hop` (transistor hop bench) | not fixed: the hop bench with the band line at the hop edge (as built) misses at ss, 23.0 ps; with the bench's stand-in moving the band line to the DAC's settling midpoint (`benches/hop.py --stand-in`, not a row) 11.1 / 12.4 / 10.4 ps; the band line's delay is not built (signoff/pending, hop_band_delay), and the one-shot's midpoint comes 221 / 417 / 129 ps after the lines (dac_fast_settle) |
 | DR-16 | the reference buffer and the detector bench copy a ring that no longer exists | `refbuf` and `bbpd` at every corner, N = 12 and 18 | fixed: refbuf's replica is the built ring's last stage with op's loop loads (DR-3 above); the detector bench's ring leg is the ring block itself; skew within 0.43 ps at every corner and N |
 | DR-17 | part of the bench's lock test cannot fail | `loop` | fixed in the bench: locked needs the logic's own lock bit (lock_detect; a 16-cycle window set for the bench, read 1 ns after the clock edge that closes its fourth window, signoff/pending loop_lock_window), 16 output cycles in every held period, every held cycle within half a code in ps from the gain measured in the same run, both decisions, and the integrator's halves within a quarter of that; each part is printed with its verdict; locked = 1 at every corner (`loop`, CI's run of 21d15ed; the bit read at ss before this fix came 20 ps too early: doc/failures, loop-lock-window-read) |
+| DR-18 | CI has no room, and the model is not stepped at the reference rate | `model` at every corner (points_per_cycle, bench_cpu_s; README, Model stepping: old against new deck); the minutes that CI prints (`benches/run_minutes.py`, wall and CPU a run) | model: fixed in its stepping: 7.4 to 8.2 time points a cycle (at most 16), every figure within 10 % of the old deck's at tt, ss and ff, N = 12, the 1 ms ramp 92 to 113 s of one core against about 980 (signoff sim, 2026-12-21); the bench's CPU 4.1 to 4.5 times less, against 5 (signoff/pending, model_bench_cpu); CI's minutes: see ci_run_time |
+| DR-19 | the phase-step comparison cannot pass at 5 ps | `loop` (model_match, step_dac_contrast) | not yet run: the phase-step issue |
+| DR-20 | the model's DAC has no temperature law | `model` at every corner and N = 12, 18 (ramp_error, ramp_hops, ramp_lock); tests/test_model_deck.py (the interpolation at both ends and the middle) | fixed in the model: the DAC's law at 0 °C, the corner's temperature and 100 °C (vctl at code 16 falls 27.50 / 25.69 / 28.22 mV, tt / ss / ff), linear in the model's temperature node; the ramps rerun on the repaired model: ramp_error 19.2 / 36.9 / 20.5 ps at N = 12 and 18.6 / 39.9 / 21.4 at N = 18, missed at ss (signoff/pending, sasra:spec:ramp_error: the hop's band line, DR-15, DR-21); ramp_hops 2 to 3, ramp_lost 0 (model, signoff sim of d41696c) |
+| DR-21 | the model's hop is ideal; the hop row measures less than a hop | `model` (the deck's DAC step against the DAC block's, printed by the bench); `hop` | model: fixed: the deck's hop step crosses its midpoint 234 / 424 / 148 ps after the lines (block 227 / 417 / 141) and leaves +0.53 / +0.53 / +0.40 code 4 ns on (block +0.50 / +0.45 / +0.37), falling, tt / ss / ff; the band line at the logic's edge, as the circuit's; the circuit's band-line delay and the hop bench on the logic's step table: not yet run (the tracking issue) |
+| DR-22 | the DAC's poles are fitted on the wrong load | `model` (pole1_mhz, pole2_mhz); `dac` | fixed: the poles fitted on the ring's measured vctl capacitance (6.17 / 4.90 / 7.93 fF at mid-code): 6.19 / 11.61 MHz at tt (6.87 / 12.62 on 2 fF), 4.98 / 7.62 at ss, 8.58 / 17.67 at ff; blocks/dac.sp's comment corrected; model_match with them: not yet run (the phase-step issue) |
+| DR-23 | the jitter budget leaves out the mux and the sample-and-hold's images | `model` (rj_ps, rj_mux_ps; doc/budget.md); tests/test_budget.py | fixed: the mux's ring leg and output inverter kicked and in the .noise (rj_mux_ps 0.19 / 0.30 / 0.14 ps), the images in every frequency-modulating term; rj 1.48 / 1.41 / 1.54 ps (tt / ss / ff, N = 12, signoff sim, 2026-12-21), row jitter met |
+| DR-24 | parts of the specification are neither built nor listed | `flow` (logic_setup, logic_hold with the 5 % derate); the faults and crossings | the derate: FLOWROW; the planted faults and the crossings: not yet run (the faults-and-crossings issue) |
+| DR-25 | some size reasons are not true | reading blocks/*.sp against the benches | dac.sp's ring load corrected (the ring's 6 fF, DR-22); ring.sp's fine span and refbuf.sp's fins: not yet mended |
+| DR-26 | the loop bench's start is not the start it states | `loop` (start_delta_ps, quiet_start) | not yet run: the phase-step issue |
+| DR-27 | the detector's zero follows its own wire loads | `bbpd` under the wire-load variants | not yet run: the faults-and-crossings issue |
+| DR-28 | the tracking loop cannot follow a frequency step | a frequency-step case on the model and the loop; `ripple` | not yet run: the tracking issue (the ripple bench now separates the ring's own, vfix's and vctl's paths at a third of its cost) |
+| DR-29 | the detector's skew row cannot see the mux's own legs | `bbpd` (skew at the mux's output) | not yet run: the faults-and-crossings issue |
