@@ -9,7 +9,9 @@ folder ($SIGNOFF_DIR/orfs), then reads what the flow left:
   - the detailed router's log: the violations left after its last iteration.
 Figures (stdout): setup_slack_ps and hold_slack_ps (the worse corner; rows logic_setup, logic_hold),
 drc_errors (row logic_drc), each corner's slacks, early_setup_ps_*, early_hold_ps_*, early_capture_edge_ps,
-gray_bits_*, gray_slack_ps_*, gray_skew_ps_*, area_um2, core_area_um2, cells, power_mw_* (vectorless).
+gray_bits_*, gray_slack_ps_*, gray_skew_ps_*, area_um2, core_area_um2, cells, power_mw_* (vectorless),
+derate_late_* and derate_early_* (the derate the timing ran with, measured; any other than the specification's
+1.05 and 0.95 stops the bench).
 A flow that fails, a report that is missing, or a line that can't be read stops the bench with a non-zero
 exit; no figure is ever given a default.
 """
@@ -23,6 +25,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("slow", "fast")
 THREADS = 2
+# The final report without the GDS: the rows need the routed database, its parasitics and the router's log
+STAGE = "report"
 # ORFS's folders for PLATFORM asap7, DESIGN_NICKNAME sasra and the default FLOW_VARIANT (flow/config.mk)
 RUN = Path("asap7") / "sasra" / "base"
 # The figures of flow/report.tcl, each of which must be there
@@ -31,7 +35,11 @@ REPORT_KEYS = (
                                            "gray_bits", "gray_slack_ps", "gray_skew_ps", "power_mw",
                                            "power_clock_mw")]
     + ["early_capture_edge_ps", "cells", "physical_cells", "area_um2", "core_area_um2"]
+    + [f"derate_{k}_{c}" for c in CORNERS for k in ("late", "early")]
 )
+# The specification's 5 % derate; the report measures the one its timing ran with
+DERATE = {"late": 1.05, "early": 0.95}
+DERATE_TOLERANCE = 5e-4
 LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (-?[0-9]+(?:\.[0-9]+)?(?:[eE][-+]?[0-9]+)?)$")
 VIOLATIONS = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = ([0-9]+)\.?\s*$")
 
@@ -59,6 +67,32 @@ def read_report(path):
     missing = [k for k in REPORT_KEYS if k not in found]
     if missing:
         raise FlowError(f"{path.name} lacks {', '.join(missing)}")
+    for c in CORNERS:
+        for side, want in DERATE.items():
+            seen = found[f"derate_{side}_{c}"]
+            if abs(seen - want) > DERATE_TOLERANCE:
+                raise FlowError(f"the flow's timing at {c} ran with a {side} derate of {seen:g}, not {want:g}")
+    return found
+
+
+def sdc_derates(text):
+    """The derates that an SDC sets for every delay: {'early': x, 'late': y} from its top-level
+    set_timing_derate commands with no other option and no object; a derate set in a block, removed, or set
+    twice is an error, so that the bench stops before a flow run that would time without the derate."""
+    found = {}
+    for n, line in enumerate(text.splitlines(), 1):
+        code = line.split("#", 1)[0].rstrip()
+        if "timing_derate" not in code:
+            continue
+        m = re.fullmatch(r"set_timing_derate -(early|late) ([0-9.]+)", code)
+        if not m:
+            raise FlowError(f"the SDC's line {n} is not a plain top-level derate: {line.strip()!r}")
+        if m.group(1) in found:
+            raise FlowError(f"the SDC sets the {m.group(1)} derate twice")
+        found[m.group(1)] = float(m.group(2))
+    for side, want in DERATE.items():
+        if found.get(side) != want:
+            raise FlowError(f"the SDC's {side} derate is {found.get(side)}, not the specification's {want:g}")
     return found
 
 
@@ -75,7 +109,8 @@ def read_violations(log):
 
 def run_flow(work, log):
     """flow/Makefile into WORK; its output into LOG. Non-zero exit: FlowError."""
-    cmd = ["make", "--no-print-directory", "-C", str(ROOT / "flow"), f"WORK={work}", f"THREADS={THREADS}"]
+    cmd = ["make", "--no-print-directory", "-C", str(ROOT / "flow"), f"WORK={work}", f"THREADS={THREADS}",
+           f"STAGE={STAGE}"]
     with open(log, "w") as fh:
         done = subprocess.run(cmd, stdout=fh, stderr=subprocess.STDOUT, cwd=ROOT)
     if done.returncode != 0:
@@ -104,6 +139,7 @@ def main():
         return 2
     work = Path(run_dir).resolve() / "orfs"
     try:
+        sdc_derates((ROOT / "flow" / "constraint.sdc").read_text())
         run_flow(work, Path(run_dir) / "flow.log")
         report = read_report(work / "reports" / RUN / "sasra_flow.rpt")
         violations = read_violations(work / "logs" / RUN / "5_2_route.log")

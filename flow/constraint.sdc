@@ -14,6 +14,10 @@ set_clock_uncertainty -setup 50 [get_clocks clk]
 set_clock_uncertainty -hold 10 [get_clocks clk]
 set_clock_uncertainty -setup 20 [get_clocks cnt]
 set_clock_uncertainty -hold 10 [get_clocks cnt]
+# The specification's 5 % derate, on every cell and net delay of clock and data paths at both Liberty corners
+# (OpenSTA takes -early and -late in two commands); flow/report.tcl measures it on the routed design
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
 
 # Ports: each input driven by the kit's smallest listed buffer, each output loaded by a gate and a short wire
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [all_inputs]

@@ -14,7 +14,8 @@ import flow  # noqa: E402
 def full_report(**changed):
     values = {k: 1.5 for k in flow.REPORT_KEYS}
     values.update(setup_slack_ps_slow=120.25, setup_slack_ps_fast=310.0, hold_slack_ps_slow=22.5,
-                  hold_slack_ps_fast=-3.75)
+                  hold_slack_ps_fast=-3.75, derate_late_slow=1.05, derate_early_slow=0.95, derate_late_fast=1.0501,
+                  derate_early_fast=0.9499)
     values.update(changed)
     return "\n".join(f"{k} = {v}" for k, v in values.items()) + "\n"
 
@@ -63,3 +64,31 @@ def test_a_router_log_without_the_count_fails(tmp_path):
         flow.read_violations(log)
     with pytest.raises(flow.FlowError, match="missing"):
         flow.read_violations(tmp_path / "absent.log")
+
+
+@pytest.mark.parametrize("key", ["derate_late_slow", "derate_early_fast"])
+def test_a_report_timed_without_the_derate_fails(tmp_path, key):
+    rpt = tmp_path / "sasra_flow.rpt"
+    rpt.write_text(full_report(**{key: 1.0}))
+    with pytest.raises(flow.FlowError, match="derate of 1"):
+        flow.read_report(rpt)
+
+
+def test_the_flows_sdc_sets_the_specifications_derate():
+    assert flow.sdc_derates((ROOT / "flow" / "constraint.sdc").read_text()) == {"early": 0.95, "late": 1.05}
+
+
+def sdc_without(changed):
+    text = (ROOT / "flow" / "constraint.sdc").read_text()
+    line = "set_timing_derate -late 1.05"
+    assert text.count(line) == 1
+    return text.replace(line, changed)
+
+
+@pytest.mark.parametrize("changed", ["", "# set_timing_derate -late 1.05", "set_timing_derate -late 1.0",
+                                     "if {0} {\n  set_timing_derate -late 1.05\n}",
+                                     "set_timing_derate -late 1.05\nunset_timing_derate",
+                                     "set_timing_derate -late 1.05 -cell_delay"])
+def test_an_sdc_that_loses_the_derate_fails(changed):
+    with pytest.raises(flow.FlowError, match="derate"):
+        flow.sdc_derates(sdc_without(changed))
