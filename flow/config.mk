@@ -34,3 +34,12 @@ export POST_FINAL_REPORT_TCL = $(SASRA_FLOW)/report.tcl
 
 # The reference domain has 4 ns for its adders and the cnt domain a 5-bit counter: ABC maps for area
 export ABC_AREA            = 1
+
+# Run time (issue 13: the flow within about 15 minutes on two threads)
+# The per-stage timing reports: the rows come from flow/report.tcl alone
+export SKIP_REPORT_METRICS = 1
+# No IR drop analysis at the final report: no row reads it
+export PWR_NETS_VOLTAGES   =
+export GND_NETS_VOLTAGES   =
+# The detailed router's iterations bounded by count (ORFS's default 64); violations left are logic_drc's
+export DETAILED_ROUTE_END_ITERATION = 20
