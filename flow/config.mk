@@ -24,8 +24,14 @@ export FAST_LIB_FILES      = $(BC_NLDM_LIB_FILES)
 export HOLD_SLACK_MARGIN   = 20
 export SETUP_SLACK_MARGIN  = 0
 
-# A small block: 45 % of the core in cells leaves the router room at the platform's 60 % placement density
-export CORE_UTILIZATION    = 45
+# A small block in a floorplan that routes easily (45 % with no padding: 2,598 violations after the detailed
+# router's first pass, mostly M1 spacing and M2 end-of-line, and 45 of its 66 CPU minutes): 40 % of the core in
+# cells, one site of padding beside each cell in placement (pins and their vias kept apart) and a placement
+# density a little above the padded cells' share
+export CORE_UTILIZATION    = 40
+export PLACE_DENSITY       = 0.55
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 export CORE_ASPECT_RATIO   = 1
 export CORE_MARGIN         = 2
 
