@@ -47,5 +47,7 @@ export SKIP_REPORT_METRICS = 1
 # No IR drop analysis at the final report: no row reads it
 export PWR_NETS_VOLTAGES   =
 export GND_NETS_VOLTAGES   =
+# Global routing's layers: M2 and M3 eased (flow/fastroute.tcl)
+export FASTROUTE_TCL       = $(SASRA_FLOW)/fastroute.tcl
 # The detailed router's iterations bounded by count (ORFS's default 64); violations left are logic_drc's
 export DETAILED_ROUTE_END_ITERATION = 20

@@ -146,3 +146,5 @@ puts $fh [join $lines "\n"]
 close $fh
 puts "sasra report: $out_name"
 puts [join $lines "\n"]
+# The session ends here: what ORFS's final report does next (its images) no row reads
+exit
