@@ -1,8 +1,8 @@
 # Sasra's flow report: run by ORFS after its final report (POST_FINAL_REPORT_TCL), in the session that holds
 # the routed design, both corners (slow: SS Liberty, fast: FF), the SDC as the flow wrote it and the parasitics
 # extracted from the routed layout. Writes REPORTS_DIR/sasra_flow.rpt, one "name = value" a line (times in ps,
-# power in mW, area in um2, derates as factors), which benches/flow.py reads. Any figure that can't be found stops the script with
-# an error, so that the stage fails and no line is written for it.
+# power in mW, area in um2, derates as factors), which benches/flow.py reads. Any figure that can't be found
+# stops the script with an error, so that the stage fails and no line is written for it.
 
 set out_name $::env(REPORTS_DIR)/sasra_flow.rpt
 set lines {}
@@ -116,9 +116,9 @@ foreach corner $corners {
 
 # The derate in force (the specification's 5 %: early 0.95, late 1.05), measured, not read back: at each corner
 # the worst path from a register of clk's rising edge to a register (launched at time 0 with no port's delay,
-# so that its arrival is clock tree and data path only, every delay derated), max and min; then the same path with the derate removed. The
-# ratio of the arrivals is the derate that the figures above were timed with. Last: it leaves the session
-# without the derate.
+# so that its arrival is clock tree and data path only, every delay derated), max and min; then the same path
+# with the derate removed. The ratio of the arrivals is the derate that the figures above were timed with.
+# Last: it leaves the session without the derate.
 proc arrival_of {end} { return [get_property [lindex [get_property $end points] end] arrival] }
 set launch [all_registers -clock_pins -rise_clock clk]
 set measured {}
@@ -128,7 +128,8 @@ foreach corner $corners {
                 -to [all_registers -data_pins -clock clk]]
     if {[llength $ends] != 1} { error "sasra report: no register-to-register path of clk at $corner ($side)" }
     set end [lindex $ends 0]
-    lappend measured [list $corner $side [get_property $end startpoint] [get_property $end endpoint] [arrival_of $end]]
+    lappend measured [list $corner $side [get_property $end startpoint] [get_property $end endpoint] \
+                        [arrival_of $end]]
   }
 }
 unset_timing_derate
