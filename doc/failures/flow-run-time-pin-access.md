@@ -11,7 +11,7 @@ after the fifth.
 **Cause:** pin access solves its patterns over each group of abutting cells (with the cells kept apart below,
 its time fell with its groups' size). The router's first two passes reroute the whole block: their cost follows
 its 15,500 cells (yosys finds 13 multiply-adds and 22 32-bit adders in the RTL) and the crowding of M2 and M3
-beside the pins, where global routing left nearly all the wires (M4 and M5 held an eighth).
+beside the pins, where global routing left nearly all the wires (M4 and M5 held 11 to 15 %).
 **Fix:** one site of padding beside each cell in placement, 40 % utilisation and density 0.55 (flow-2): 15,623
 groups, pin access 15 s each time; passes 0 and 1 still 12.4 and 16.0 minutes of CPU; 26.3 minutes of wall time,
 45 of CPU, at a load of 6 to 11. With M2 and M3 held to half their tracks in global routing (flow-3, commit
