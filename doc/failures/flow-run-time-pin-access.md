@@ -18,5 +18,5 @@ groups, pin access 15 s each time; passes 0 and 1 still 12.4 and 16.0 minutes of
 70fc906): 2,193 violations after the first pass, passes 0 and 1 at 12.3 and 13.8 minutes of CPU; 23.5 minutes of
 wall time, 41 of CPU, at a load of about 7. With 40 % of M2 and M3 (flow-4, commit b206673): 2,046 violations,
 passes 0 and 1 at 9.2 and 10.9 minutes of CPU, the router 22; 17.5 minutes of wall time, 31 of CPU, at a load of
-5 to 7. Still open: the 15 minutes aimed for (signoff/pending, flow_run_time); fewer cells (the multipliers done
+5 to 7. With 30 % (flow-5) nothing more: the router 23, 17.8 minutes of wall time. Still open: the 15 minutes aimed for (signoff/pending, flow_run_time); fewer cells (the multipliers done
 over several cycles) would cut the passes.
