@@ -23,6 +23,8 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import spicerun  # noqa: E402,F401  (writes the run's CPU seconds at exit, for CI's minutes table)
 CORNERS = ("slow", "fast")
 THREADS = 2
 # The final report without the GDS: the rows need the routed database, its parasitics and the router's log
