@@ -33,7 +33,7 @@ those that the run printed.
 | DR-21 | the model's hop is ideal; the hop row measures less than a hop | `model` (the deck's DAC step against the DAC block's, printed by the bench); `hop` | model: fixed: the deck's hop step crosses its midpoint 234 / 424 / 148 ps after the lines (block 227 / 417 / 141) and leaves +0.53 / +0.53 / +0.40 code 4 ns on (block +0.50 / +0.45 / +0.37), falling, tt / ss / ff; the band line at the logic's edge, as the circuit's; the circuit's band-line delay and the hop bench on the logic's step table: not yet run (the tracking issue) |
 | DR-22 | the DAC's poles are fitted on the wrong load | `model` (pole1_mhz, pole2_mhz); `dac` | fixed: the poles fitted on the ring's measured vctl capacitance (6.17 / 4.90 / 7.93 fF at mid-code): 6.19 / 11.61 MHz at tt (6.87 / 12.62 on 2 fF), 4.98 / 7.62 at ss, 8.58 / 17.67 at ff; blocks/dac.sp's comment corrected; model_match with them: not yet run (the phase-step issue) |
 | DR-23 | the jitter budget leaves out the mux and the sample-and-hold's images | `model` (rj_ps, rj_mux_ps; doc/budget.md); tests/test_budget.py | fixed: the mux's ring leg and output inverter kicked and in the .noise (rj_mux_ps 0.19 / 0.30 / 0.14 ps), the images in every frequency-modulating term; rj 1.48 / 1.41 / 1.54 ps (tt / ss / ff, N = 12, signoff sim, 2026-12-21), row jitter met |
-| DR-24 | parts of the specification are neither built nor listed | `flow` (logic_setup, logic_hold with the 5 % derate); the faults and crossings | the derate: FLOWROW; the planted faults and the crossings: not yet run (the faults-and-crossings issue) |
+| DR-24 | parts of the specification are neither built nor listed | `flow` (logic_setup, logic_hold with the 5 % derate); the faults and crossings | the derate: fixed: `set_timing_derate -early 0.95` and `-late 1.05` in the flow's SDC at both Liberty corners (its report measures 1.0500 / 0.9500 on the worst path); setup 102.17 / 303.17 ps, hold 57.88 / 24.49 ps (slow / fast), 0 routing violations (flow, signoff sim of b206673, 2026-12-21); the planted faults and the crossings: not yet run (the faults-and-crossings issue) |
 | DR-25 | some size reasons are not true | reading blocks/*.sp against the benches | dac.sp's ring load corrected (the ring's 6 fF, DR-22); ring.sp's fine span and refbuf.sp's fins: not yet mended |
 | DR-26 | the loop bench's start is not the start it states | `loop` (start_delta_ps, quiet_start) | not yet run: the phase-step issue |
 | DR-27 | the detector's zero follows its own wire loads | `bbpd` under the wire-load variants | not yet run: the faults-and-crossings issue |
