@@ -21,8 +21,9 @@ One trial is a short transient from its operating point (ck and d high):
   (dt below the flip) to late (dt above it).
 
 Offset of one seed = its flip dt less the zero-mismatch run's flip. The search in each seed starts at the
-zero-mismatch flip, steps out (STEP, doubling) until it holds a bracket, then halves it down to RESOLUTION;
-a seed with no bracket within SPAN of the start, or no result after MAX_RUNS trials, stops the bench.
+zero-mismatch flip, steps out (STEP, doubling) until it holds a bracket, then halves it down to RESOLUTION
+(ZERO_RESOLUTION for the zero-mismatch runs, which every offset is taken from); a seed with no bracket within
+SPAN of the start, or no result after MAX_RUNS trials, stops the bench.
 
 Mismatch: every MOS device of the detector (the N lines of the bbpd subcircuit, read from the netlist) gets
 delvtrand drawn from a normal distribution of sigma 10 mV x sqrt(2/nfin), nfin read from the device's line,
@@ -70,11 +71,14 @@ PRIOR_EARLY = -5e-12   # for the run after an early decision: d this long before
 PRIOR_HIGH = 30e-12    # how long d stays high in the preceding cycle
 T2 = 330e-12           # the trial edge of ck
 READ = 130e-12         # early is read this long after T2 (the transient's stop)
-STEP = 1.25e-12        # first step out of the search from the zero-mismatch flip (1.25 ps halves to 0.0195 in 6); doubles each step
-RESOLUTION = 0.02e-12  # the search stops when its bracket is this narrow or narrower
+STEP = 0.5e-12         # first step out of the search from the zero-mismatch flip (about 1.4 sigma at typical); doubles each
+                       # step: a seed within 0.5 ps takes 5 trials, within 1.5 ps 7 (8 and more with 1.25 ps and 0.02 ps)
+RESOLUTION = 0.07e-12  # a seed's search stops when its bracket is narrower (0.5 ps halves to 0.0625 in 3): the midpoint's
+                       # error (sd 0.018 ps) adds 0.13 % to sigma at typical (0.36 ps) and 0.2 % at ff (0.29 ps)
+ZERO_RESOLUTION = 0.02e-12  # the zero-mismatch runs' bracket (two searches; every seed's offset is taken from them)
 SPAN = 20e-12          # the search steps out at most this far from its start: the trial edge of d stays after the
                        # preceding cycle's reset and well before the read (an offset this large is no detector)
-MAX_RUNS = 16          # trials a seed before the bench stops (the start, at most 4 steps out, at most 9 halvings)
+MAX_RUNS = 16          # trials a seed before the bench stops (the start, at most 5 steps out, at most 9 halvings)
 TSTEP = 2e-12          # largest step of each transient (seeds 1 and 4: the same offsets within 0.001 ps as at 0.5 ps)
 
 
@@ -133,8 +137,9 @@ def edges(d_rise, d_fall, prior):
             f"Vd2 dm 0 pulse(0 {{vdd}} {T2:.6e} {rd:.6e} {fd:.6e} 1n 2n)"), rck, rd, fd
 
 
-def search_lines(vdd, start_ps, rck, rd, fd, tag, prior_early=False):
-    """nutmeg lines: the search of one flip (dt in ps), from start_ps; prints 'FLIP tag lo hi runs' or 'NOFLIP',
+def search_lines(vdd, start_ps, rck, rd, fd, tag, prior_early=False, resolution=RESOLUTION):
+    """nutmeg lines: the search of one flip (dt in ps), from start_ps, down to a bracket narrower than resolution
+    (s); prints 'FLIP tag lo hi runs' or 'NOFLIP',
     and 'BADPRIOR tag count' if early did not hold the preceding cycle's decision at T2 in some trial."""
     shift = T2 * 1e12 + 0.5 * (rck - rd) * 1e12      # d's trial start, in ps, is dt + shift
     wrong = "pe < " if prior_early else "pe > "
@@ -167,7 +172,7 @@ while runs < {MAX_RUNS}
   end
   destroy all
   if nlo + nhi > 1.5
-    if hi - lo < {RESOLUTION * 1e12:.6f}
+    if hi - lo < {resolution * 1e12:.6f}
       let done = 1
       break
     end
@@ -273,15 +278,15 @@ class Bench:
         self.d_rise, self.d_fall, self.delay = calibrate(self.vdd)
         self.trials = 0
 
-    def run(self, name, groups, prior=PRIOR_LATE, start_ps=None):
-        """One ngspice process: for each (tag, deltas) in groups, set delvtrand and search the flip.
-        Returns {tag: flip dt in s}."""
+    def run(self, name, groups, prior=PRIOR_LATE, start_ps=None, resolution=RESOLUTION):
+        """One ngspice process: for each (tag, deltas) in groups, set delvtrand and search the flip down to
+        resolution. Returns {tag: flip dt in s}."""
         text, rck, rd, fd = edges(self.d_rise, self.d_fall, prior)
         start = self.delay * 1e12 if start_ps is None else start_ps
         ctl = []
         for tag, deltas in groups:
             ctl += alter_lines("xdut", deltas)
-            ctl.append(search_lines(self.vdd, start, rck, rd, fd, tag, prior < 0))
+            ctl.append(search_lines(self.vdd, start, rck, rd, fd, tag, prior < 0, resolution))
         log = sr.run(name, body(text, "\n".join(ctl)), f"bbpd_mc {name}")
         found = flips(log, [tag for tag, _ in groups])
         self.trials += sum(r for _, _, r in found.values())
@@ -291,8 +296,8 @@ class Bench:
         """The zero-mismatch flips after a late and after an early decision (two processes)."""
         nil = {name: 0.0 for name, _ in self.devs}
         with cf.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            late = pool.submit(self.run, "zero_late", [("zero", nil)], PRIOR_LATE)
-            early = pool.submit(self.run, "zero_early", [("zero", nil)], PRIOR_EARLY)
+            late = pool.submit(self.run, "zero_late", [("zero", nil)], PRIOR_LATE, None, ZERO_RESOLUTION)
+            early = pool.submit(self.run, "zero_early", [("zero", nil)], PRIOR_EARLY, None, ZERO_RESOLUTION)
             self.flip0 = late.result()["zero"]
             self.flip0_early = early.result()["zero"]
         sr.note(f"bbpd_mc: zero-mismatch flip at dt = {self.flip0 * 1e12:.4f} ps after a late decision, "

@@ -84,7 +84,7 @@ Be early vss V = {vdd} * (0.5 + 0.5 * tanh((v(x) - x0) / 1e-16)) * (time > T2 + 
 """
 
 
-def standin_run(tmp_path, monkeypatch, x0, name, held=0):
+def standin_run(tmp_path, monkeypatch, x0, name, held=0, resolution=bbpd_mc.RESOLUTION):
     (tmp_path / "header.spice").write_text(f".param vdd=0.7 cscale=1 cw_mdll=0.15f x0={x0:.6e} "
                                            f"T2={bbpd_mc.T2:.6e} held={held}\n")
     (tmp_path / "cells.spice").write_text(STANDIN)
@@ -94,14 +94,23 @@ def standin_run(tmp_path, monkeypatch, x0, name, held=0):
     bench = bbpd_mc.Bench.__new__(bbpd_mc.Bench)
     bench.vdd, bench.devs, bench.trials = 0.7, [], 0
     bench.d_rise, bench.d_fall = 9e-12, 6e-12
-    return bench.run(name, [("a", {})], start_ps=0.0)["a"], bench.trials
+    return bench.run(name, [("a", {})], start_ps=0.0, resolution=resolution)["a"], bench.trials
 
 
+@pytest.mark.parametrize("resolution", [bbpd_mc.RESOLUTION, bbpd_mc.ZERO_RESOLUTION])
 @pytest.mark.parametrize("flip", [0.83e-12, -3.1e-12, 11.0e-12])
-def test_the_search_finds_a_known_flip(tmp_path, monkeypatch, flip):
-    found, runs = standin_run(tmp_path, monkeypatch, -0.7 * flip, "a")
-    assert abs(found - flip) <= bbpd_mc.RESOLUTION
+def test_the_search_finds_a_known_flip(tmp_path, monkeypatch, flip, resolution):
+    found, runs = standin_run(tmp_path, monkeypatch, -0.7 * flip, "a", resolution=resolution)
+    assert abs(found - flip) <= resolution
     assert runs <= bbpd_mc.MAX_RUNS
+
+
+@pytest.mark.parametrize("flip, most", [(0.31e-12, 5), (-0.47e-12, 5), (1.2e-12, 7), (-1.4e-12, 7)])
+def test_a_seed_within_a_sigma_or_two_takes_few_trials(tmp_path, monkeypatch, flip, most):
+    # the seeds' cost (sigma about 0.3 to 0.5 ps over the corners): the start, one or two steps out, the halvings
+    found, runs = standin_run(tmp_path, monkeypatch, -0.7 * flip, "few")
+    assert abs(found - flip) <= bbpd_mc.RESOLUTION
+    assert runs <= most
 
 
 def test_a_detector_that_never_flips_stops_the_bench(tmp_path, monkeypatch, capsys):
