@@ -551,7 +551,8 @@ def hold_figures(label, run, t_on, n, code_ps, period):
     settled = next((k for k in range(len(delta)) if np.all(np.abs(delta[k:k + 10]) < lock_tol_ps)), -1)
     return {"locked": int(all(checks.values())), "rl_err": float(np.max(np.abs(errors))),
             "rl_mean": float(errors.mean()), "power": power, "power_by_block": by_block, "lock_bit": lock_bit, "mean_period": mean_period,
-            "settled": settled, "start_delta": float(delta[0]),
+            "settled": settled, "start_delta": float(delta[0]), "checks": checks,
+            "delta_max": float(np.max(np.abs(delta[hold]))),
             "delta_rms": float(np.sqrt(np.mean(delta[hold] ** 2))), "cycles": c}
 
 
@@ -560,9 +561,18 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--behavioural", action="store_true", help="run with the behavioural stand-ins")
     parser.add_argument("--step-ps", type=float, default=STEP_PS, help="largest time step in ps (default %(default)s)")
+    parser.add_argument("--hold-only", choices=("pos", "neg", "both"),
+                        help="the step comparison (review DR-12) only: the search, pass 1 and this hold deck (both: "
+                             "the two side by side) at --step-ps, no mismatch seeds and no step deck; needs --skew-ps")
+    parser.add_argument("--skew-ps", type=float,
+                        help="with --hold-only: the detector's 3-sigma offset in ps (a recorded bbpd_offset_3sigma_ps)")
     args = parser.parse_args()
-    if not 0 < args.step_ps <= 2.0:
-        sr.fail(f"a largest step of {args.step_ps} ps: the loop deck runs at 2 ps or less (review DR-12)")
+    if not 0 < args.step_ps <= 3.0:
+        sr.fail(f"a largest step of {args.step_ps} ps: the loop deck runs at 3 ps or less (kit notes: 5 ps aborts)")
+    if (args.hold_only is None) != (args.skew_ps is None) or (args.skew_ps is not None and args.skew_ps <= 0):
+        sr.fail("--hold-only and --skew-ps (a positive 3-sigma offset in ps) go together")
+    if args.hold_only and args.behavioural:
+        sr.fail("--hold-only compares the transistor decks: not with --behavioural")
     STEP_PS = args.step_ps
     n, vdd = sr.ndiv(), sr.vdd()
     includes = behavioural_netlist(n) if args.behavioural else []
@@ -574,7 +584,7 @@ def main():
     # Up to three ngspice processes at once from here: the detector's mismatch seeds (two) beside the
     # operating-point search and pass 1; then the step deck beside the seeds; then the two hold decks beside it.
     pool = cf.ThreadPoolExecutor(max_workers=3)
-    seeds_job = pool.submit(bbpd_mc.run_seeds) if transistor else None
+    seeds_job = pool.submit(bbpd_mc.run_seeds) if transistor and not args.hold_only else None
 
     band, code, pct_per_code = find_operating_point(n, includes)
     code_ps = pct_per_code / 100 * TREF * 1e12              # per-cycle error of one code, ps (DR-13)
@@ -660,6 +670,12 @@ def main():
     sine = sine_edges(phase, t_stop)
     k0 = int(np.searchsorted(sine, t_on))                    # the sine's first rising crossing after release
     t_step = sine[k0 + STEP_AT - 1] + TREF / 4
+    if args.hold_only:
+        loads = {"pos": (load_node, STEP_CAL_F * args.skew_ps / cal_ps),
+                 "neg": (FB_LOAD_NODE, STEP_CAL_F * args.skew_ps / fb_cal_ps)}
+        hold_only(args.hold_only, loads, args.skew_ps, pool, (phase, lib, preload, band, n, t_on, gains, t_stop, probes,
+                                                              includes), sense_node, code_ps, period, names, scales, drift1)
+        return
     step_job = pool.submit(hold_deck, "step", phase, lib, preload, band, n, t_on, step_gains, t_stop_step, probes,
                            includes, step_load(c_step, t_step, load_node), sense_node)
 
@@ -782,6 +798,36 @@ def main():
                     "step_gain_model", "model_lock_moved_codes", "decision_lag_transistor", "decision_lag_model",
                     "decision_share_transistor"):
             sr.figure(key, step_out[key])
+    sr.figure("step_ps", STEP_PS)
+
+
+def hold_only(which, loads, skew_ps, pool, deck_args, sense_node, code_ps, period, names, scales, drift1):
+    """The step comparison (review DR-12): the hold decks alone at this step, skewed by a given 3-sigma offset;
+    their figures under the labels' names (the same figures as the whole bench's)."""
+    labels = ("pos", "neg") if which == "both" else (which,)
+    jobs = {}
+    for label in labels:
+        node, farads = loads[label]
+        sr.note(f"hold deck {label}: the detector skewed by {'+' if label == 'pos' else '-'}{skew_ps:.3f} ps "
+                f"(3 sigma, given) by {farads * 1e15:.4f} fF on {node}")
+        jobs[label] = pool.submit(hold_deck, f"hold_{label}", *deck_args, f"Cskew {node} 0 {farads:.5e}", sense_node)
+    t_on, n = deck_args[5], deck_args[4]
+    quiet_all = [max(drift1.values())]
+    for label, job in jobs.items():
+        run = job.result()
+        r = hold_figures(f"hold deck {label}", run, t_on, n, code_ps, period)
+        drift = quiet(run["t"], dict(zip(names, run["slow"])), t_on, r["cycles"]["ring_edges"], scales)
+        quiet_all.append(max(drift.values()))
+        for key in ("locked", "lock_bit", "rl_err", "rl_mean", "power", "settled", "start_delta", "delta_rms"):
+            sr.figure(f"{key}_{label}", r[key])
+        for key, value in r["checks"].items():
+            sr.figure(f"check_{key}_{label}", int(value))
+        sr.figure(f"delta_max_{label}_ps", r["delta_max"])
+        sr.figure(f"mean_period_{label}_ps", r["mean_period"] * 1e12)
+        for b in POWER_BLOCKS:
+            sr.figure(f"power_{b}_{label}_mw", r["power_by_block"][b])
+    pool.shutdown()
+    sr.figure("quiet_start", max(quiet_all))
     sr.figure("step_ps", STEP_PS)
 
 
