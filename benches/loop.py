@@ -114,9 +114,10 @@ STEADY_TOL_CODES = 0.125     # lock: the integrator's mean moves less than this 
                              # the DAC's poles (about 10 cycles of delay) moves the halves' means 0.02 to 0.06 code
 POWER_BLOCKS = ("refbuf", "bbpd", "rmux", "ring", "divider", "bias", "dac", "outbuf")  # blocks/mdll.sp's ammeters
 QUIET_LIMIT_CODES = 0.05     # the project's row quiet_start (review DR-11)
-STEP_PS = 2.0                # largest time step: 2 ps, allowed by the recorded comparison at typical (1.22 ps of
-                             # realigned-cycle error at 2 ps against 0.99 at 1 ps, within the 0.3 ps of review
-                             # DR-12; doc/failures, loop-step-comparison); three decks a corner fit 45 minutes so
+STEP_PS = 3.0                # largest time step: 3 ps, allowed by the comparison at typical, N = 16 (review DR-12:
+                             # within 0.3 ps): the +3 sigma hold deck (the larger figure at 2 ps) gave 2.04 ps of
+                             # realigned-cycle error at 1 ps (0.97 ps after a stall) and 1.85 ps at 3 ps (--hold-only,
+                             # 2026-12-21; doc/failures, loop-step-comparison); a deck costs about 0.4 of its 1 ps CPU
 # The phase step (Sasra specification, Phase step; review DR-9): a load switched onto the detector's dp.
 STEP_AT = SETTLE_CYCLES      # the first reference edge after release whose decision sees the step
 STEP_TARGET_PS = 5.0         # the step asked for; the deck measures the step it made (dp's edges against the sine)

@@ -18,3 +18,12 @@ which was the walk behind the large limit cycle above). Typical, N = 16, 2026-12
 1 ps (35.2 minutes) and 1.22 ps at 2 ps (21.2 minutes), 0.23 ps apart, within the 0.3 ps. The 2 ps step is
 therefore allowed; the sign-off still runs the loop at 1 ps, since the 1 ps run fits the 45-minute budget at
 every corner (35 to 37 minutes) and the 2 ps runs were made at typical only.
+
+**The 3 ps step (2026-12-21):** the +3 sigma hold deck alone (the deck with the larger figure at 2 ps), typical,
+N = 16, skew 1.07 ps (CI's bbpd_offset_3sigma_ps), each step finding its own operating point (`loop.py
+--hold-only pos --skew-ps 1.07 --step-ps 1` and `--step-ps 3`, signoff sim at tt, commit 2ff50ae). 3 ps: lock code 15.852, locked (lock bit,
+counts 16, |delta| at most 2.28 ps, 28 of 48 early, steady), rl_err 1.85 ps, power 0.993 mW, 31 core-minutes.
+1 ps: lock code 16.011, locked (counts 16, |delta| at most 2.01 ps, 26 of 48 early, steady), rl_err 2.04 ps,
+power 0.994 mW (the deck stalled at 241 ns and the bench ran it again at 0.97 ps: loop-step-stall). 0.19 ps apart,
+within the 0.3 ps, so the decks run at 3 ps. The -3 sigma deck at 3 ps: locked, rl_err 1.84 ps, so 1.85 stays
+the 3 ps figure (no -3 sigma deck at 1 ps: it was stopped to give the +3 sigma deck the core).
