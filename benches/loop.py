@@ -49,8 +49,9 @@ as a share of the transistors' excursion), step_err_dac_pct (review DR-9: the sa
 DAC step 30 % off), the response-gain diagnostic step_gain_*, and the operating point.
 
 `--behavioural` runs the same loop with the stand-ins of benches/behavioural/blocks.sp (the fast bench).
-`--step-ps` sets the largest time step (the sign-off runs use STEP_PS; a 1 ps run is the comparison that
-allows the 2 ps step: review DR-12).
+`--step-ps` sets the largest time step (the sign-off runs use STEP_PS). `--hold-only pos|neg|both` with
+`--skew-ps` (a recorded bbpd_offset_3sigma_ps) runs only the search, pass 1 and the hold decks at that step, for
+the comparison with 1 ps that allows STEP_PS (review DR-12); it prints the hold decks' figures by label.
 """
 
 import argparse
@@ -97,6 +98,10 @@ PASS1_QUIET_CYCLES = 2.25    # pass 1's quiet start is read over this many cycle
 PASS1_CYCLES = 3             # pass 1: the ring's Nth edges, the quiet start, and the loads' calibration (fb edges
                              # before and after the switch at 1.25 cycles)
 ALIGN_AFTER = 1.0            # align to the first fb pulse after this many reference cycles
+RELEASE_LEAD = 0.45          # release this many reference cycles before the ring's Nth edge (the reference edge follows it)
+READ_AFTER = 1e-9            # the logic's lines are read this long after the clock edge that sets them
+END_AFTER = 1.5e-9           # a deck ends this long after its last reference edge that a figure reads (that edge's
+                             # lines are read READ_AFTER after the clock edge just before it; the rest is margin)
 XIN_PEAK = 0.3               # the reference sine's peak (Sasra architecture, refbuf: 0.3 V peak)
 HANDOVER_PS = 400.0          # the B-sources give the reset values until then, the bridges after (DR-11)
 WAKE_PS = 200.0              # the logic's clock reaches it from then on (after its reset has)
@@ -109,9 +114,10 @@ STEADY_TOL_CODES = 0.125     # lock: the integrator's mean moves less than this 
                              # the DAC's poles (about 10 cycles of delay) moves the halves' means 0.02 to 0.06 code
 POWER_BLOCKS = ("refbuf", "bbpd", "rmux", "ring", "divider", "bias", "dac", "outbuf")  # blocks/mdll.sp's ammeters
 QUIET_LIMIT_CODES = 0.05     # the project's row quiet_start (review DR-11)
-STEP_PS = 2.0                # largest time step: 2 ps, allowed by the recorded comparison at typical (1.22 ps of
-                             # realigned-cycle error at 2 ps against 0.99 at 1 ps, within the 0.3 ps of review
-                             # DR-12; doc/failures, loop-step-comparison); three decks a corner fit 45 minutes so
+STEP_PS = 3.0                # largest time step: 3 ps, allowed by the comparison at typical, N = 16 (review DR-12:
+                             # within 0.3 ps): the +3 sigma hold deck (the larger figure at 2 ps) gave 2.04 ps of
+                             # realigned-cycle error at 1 ps (0.97 ps after a stall) and 1.85 ps at 3 ps (--hold-only,
+                             # 2026-12-21; doc/failures, loop-step-comparison); a deck costs about 0.4 of its 1 ps CPU
 # The phase step (Sasra specification, Phase step; review DR-9): a load switched onto the detector's dp.
 STEP_AT = SETTLE_CYCLES      # the first reference edge after release whose decision sees the step
 STEP_TARGET_PS = 5.0         # the step asked for; the deck measures the step it made (dp's edges against the sine)
@@ -187,6 +193,12 @@ def common(phase_deg, extra_includes):
         ".ic v(xmdll.rop)={vdd} v(xmdll.ron)=0",
         ".options method=trap",
     ])
+
+
+def deck_end(t_on, cycles):
+    """The stop time of a deck released at t_on whose figures read its first `cycles` reference edges after
+    release (the last of them about RELEASE_LEAD + cycles - 1 cycles after t_on)."""
+    return t_on + (RELEASE_LEAD + cycles - 1) * TREF + END_AFTER
 
 
 def tran(t_stop):
@@ -476,6 +488,8 @@ def per_cycle(run, t_on, cycles):
 
     def sample(node, times):
         """The digital node's value just before each of these times (from its recorded changes)."""
+        if np.any(times > t[-1]):
+            sr.fail(f"the logic's {node} is read at {np.max(times) * 1e9:.3f} ns, after the deck's end at {t[-1] * 1e9:.3f} ns")
         when, value = events[node]
         index = np.searchsorted(when, times, side="right") - 1
         if np.any(index < 0) or np.any(value[index] < 0):
@@ -483,9 +497,9 @@ def per_cycle(run, t_on, cycles):
         return value[index]
 
     clk_rise = sr.crossings(t, run["clk"], half)
-    rises = clk_rise[clk_rise > t_on]
-    word = sum(sample(f"q_i{k}", rises + 1e-9).astype(int) << k for k in range(14))
-    return {"delta": delta, "integ": word / 2 ** FRAC_BITS, "early": sample("q_earlyq", rises + 1e-9).astype(int),
+    rises = clk_rise[(clk_rise > t_on) & (clk_rise + READ_AFTER <= t[-1])]   # edges whose lines the deck still holds
+    word = sum(sample(f"q_i{k}", rises + READ_AFTER).astype(int) << k for k in range(14))
+    return {"delta": delta, "integ": word / 2 ** FRAC_BITS, "early": sample("q_earlyq", rises + READ_AFTER).astype(int),
             "rises": rises, "ring_edges": ring_edges, "ref_edges": ref_edges, "ref_all": ref_all,
             "out_edges": out_edges, "sample": sample}
 
@@ -514,7 +528,7 @@ def hold_figures(label, run, t_on, n, code_ps, period):
     # window ending with the held window. Read at t_b itself, the bit came 20 ps before the logic's output
     # delay had passed (the clock leads rp by 26 to 44 ps): doc/failures, loop-lock-window-read, third record.
     before = rises[rises <= t_b]
-    t_read = before[-1] + 1e-9
+    t_read = before[-1] + READ_AFTER
     lock_bit = int(c["sample"]("q_lock", np.array([t_read]))[0])
     state = sum(int(c["sample"](f"q_st{k}", np.array([t_read]))[0]) << k for k in range(3))
     checks = {
@@ -551,7 +565,8 @@ def hold_figures(label, run, t_on, n, code_ps, period):
     settled = next((k for k in range(len(delta)) if np.all(np.abs(delta[k:k + 10]) < lock_tol_ps)), -1)
     return {"locked": int(all(checks.values())), "rl_err": float(np.max(np.abs(errors))),
             "rl_mean": float(errors.mean()), "power": power, "power_by_block": by_block, "lock_bit": lock_bit, "mean_period": mean_period,
-            "settled": settled, "start_delta": float(delta[0]),
+            "settled": settled, "start_delta": float(delta[0]), "checks": checks,
+            "delta_max": float(np.max(np.abs(delta[hold]))),
             "delta_rms": float(np.sqrt(np.mean(delta[hold] ** 2))), "cycles": c}
 
 
@@ -560,9 +575,18 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--behavioural", action="store_true", help="run with the behavioural stand-ins")
     parser.add_argument("--step-ps", type=float, default=STEP_PS, help="largest time step in ps (default %(default)s)")
+    parser.add_argument("--hold-only", choices=("pos", "neg", "both"),
+                        help="the step comparison (review DR-12) only: the search, pass 1 and this hold deck (both: "
+                             "the two side by side) at --step-ps, no mismatch seeds and no step deck; needs --skew-ps")
+    parser.add_argument("--skew-ps", type=float,
+                        help="with --hold-only: the detector's 3-sigma offset in ps (a recorded bbpd_offset_3sigma_ps)")
     args = parser.parse_args()
-    if not 0 < args.step_ps <= 2.0:
-        sr.fail(f"a largest step of {args.step_ps} ps: the loop deck runs at 2 ps or less (review DR-12)")
+    if not 0 < args.step_ps <= 3.0:
+        sr.fail(f"a largest step of {args.step_ps} ps: the loop deck runs at 3 ps or less (kit notes: 5 ps aborts)")
+    if (args.hold_only is None) != (args.skew_ps is None) or (args.skew_ps is not None and args.skew_ps <= 0):
+        sr.fail("--hold-only and --skew-ps (a positive 3-sigma offset in ps) go together")
+    if args.hold_only and args.behavioural:
+        sr.fail("--hold-only compares the transistor decks: not with --behavioural")
     STEP_PS = args.step_ps
     n, vdd = sr.ndiv(), sr.vdd()
     includes = behavioural_netlist(n) if args.behavioural else []
@@ -574,7 +598,7 @@ def main():
     # Up to three ngspice processes at once from here: the detector's mismatch seeds (two) beside the
     # operating-point search and pass 1; then the step deck beside the seeds; then the two hold decks beside it.
     pool = cf.ThreadPoolExecutor(max_workers=3)
-    seeds_job = pool.submit(bbpd_mc.run_seeds) if transistor else None
+    seeds_job = pool.submit(bbpd_mc.run_seeds) if transistor and not args.hold_only else None
 
     band, code, pct_per_code = find_operating_point(n, includes)
     code_ps = pct_per_code / 100 * TREF * 1e12              # per-cycle error of one code, ps (DR-13)
@@ -644,7 +668,7 @@ def main():
         sr.fail(f"pass 1 shows no fb pulse after {ALIGN_AFTER} reference cycles: the divider does not run")
     t_nth = ring_edges[ring_edges < fb_edges[0]][-1]       # the ring's Nth edge that made this fb pulse
     period = float(np.mean(np.diff(ring_edges[ring_edges > 0.5 * TREF])))
-    t_on = t_nth - 0.45 * TREF                               # realignment on, logic released, window closed
+    t_on = t_nth - RELEASE_LEAD * TREF                       # realignment on, logic released, window closed
     wanted = t_nth + PHASE_ERROR_PS * 1e-12
     shift = (ref_edges[-1] - wanted) % TREF                  # advance the reference by this much
     phase = 360.0 * shift / TREF
@@ -652,14 +676,20 @@ def main():
             f"{shift * 1e12:.1f} ps; drift in reset (codes): " + ", ".join(f"{k} {v:.4f}" for k, v in drift1.items()))
 
     cycles = SETTLE_CYCLES + HOLD_CYCLES + 1
-    t_stop = t_on + cycles * TREF + 0.25 * TREF
+    t_stop = deck_end(t_on, cycles)
     # The step deck: the same start with the gear's gains (the logic's acquisition settings, scaled), and the
     # step's load joining the detector's gn at the sine's peak before the STEP_AT-th reference edge after release.
     step_cycles_run = STEP_AT + STEP_WINDOW + 1
-    t_stop_step = t_on + step_cycles_run * TREF + 0.25 * TREF
+    t_stop_step = deck_end(t_on, step_cycles_run)
     sine = sine_edges(phase, t_stop)
     k0 = int(np.searchsorted(sine, t_on))                    # the sine's first rising crossing after release
     t_step = sine[k0 + STEP_AT - 1] + TREF / 4
+    if args.hold_only:
+        loads = {"pos": (load_node, STEP_CAL_F * args.skew_ps / cal_ps),
+                 "neg": (FB_LOAD_NODE, STEP_CAL_F * args.skew_ps / fb_cal_ps)}
+        hold_only(args.hold_only, loads, args.skew_ps, pool, (phase, lib, preload, band, n, t_on, gains, t_stop, probes,
+                                                              includes), sense_node, code_ps, period, names, scales, drift1)
+        return
     step_job = pool.submit(hold_deck, "step", phase, lib, preload, band, n, t_on, step_gains, t_stop_step, probes,
                            includes, step_load(c_step, t_step, load_node), sense_node)
 
@@ -782,6 +812,36 @@ def main():
                     "step_gain_model", "model_lock_moved_codes", "decision_lag_transistor", "decision_lag_model",
                     "decision_share_transistor"):
             sr.figure(key, step_out[key])
+    sr.figure("step_ps", STEP_PS)
+
+
+def hold_only(which, loads, skew_ps, pool, deck_args, sense_node, code_ps, period, names, scales, drift1):
+    """The step comparison (review DR-12): the hold decks alone at this step, skewed by a given 3-sigma offset;
+    their figures under the labels' names (the same figures as the whole bench's)."""
+    labels = ("pos", "neg") if which == "both" else (which,)
+    jobs = {}
+    for label in labels:
+        node, farads = loads[label]
+        sr.note(f"hold deck {label}: the detector skewed by {'+' if label == 'pos' else '-'}{skew_ps:.3f} ps "
+                f"(3 sigma, given) by {farads * 1e15:.4f} fF on {node}")
+        jobs[label] = pool.submit(hold_deck, f"hold_{label}", *deck_args, f"Cskew {node} 0 {farads:.5e}", sense_node)
+    t_on, n = deck_args[5], deck_args[4]
+    quiet_all = [max(drift1.values())]
+    for label, job in jobs.items():
+        run = job.result()
+        r = hold_figures(f"hold deck {label}", run, t_on, n, code_ps, period)
+        drift = quiet(run["t"], dict(zip(names, run["slow"])), t_on, r["cycles"]["ring_edges"], scales)
+        quiet_all.append(max(drift.values()))
+        for key in ("locked", "lock_bit", "rl_err", "rl_mean", "power", "settled", "start_delta", "delta_rms"):
+            sr.figure(f"{key}_{label}", r[key])
+        for key, value in r["checks"].items():
+            sr.figure(f"check_{key}_{label}", int(value))
+        sr.figure(f"delta_max_{label}_ps", r["delta_max"])
+        sr.figure(f"mean_period_{label}_ps", r["mean_period"] * 1e12)
+        for b in POWER_BLOCKS:
+            sr.figure(f"power_{b}_{label}_mw", r["power_by_block"][b])
+    pool.shutdown()
+    sr.figure("quiet_start", max(quiet_all))
     sr.figure("step_ps", STEP_PS)
 
 
