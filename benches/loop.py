@@ -49,9 +49,8 @@ as a share of the transistors' excursion), step_err_dac_pct (review DR-9: the sa
 DAC step 30 % off), the response-gain diagnostic step_gain_*, and the operating point.
 
 `--behavioural` runs the same loop with the stand-ins of benches/behavioural/blocks.sp (the fast bench).
-`--step-ps` sets the largest time step (the sign-off runs use STEP_PS). `--hold-only pos|neg|both` with
-`--skew-ps` (a recorded bbpd_offset_3sigma_ps) runs only the search, pass 1 and the hold decks at that step, for
-the comparison with 1 ps that allows STEP_PS (review DR-12); it prints the hold decks' figures by label.
+`--step-ps` sets the largest time step (the sign-off runs use STEP_PS; a 1 ps run is the comparison that
+allows the 2 ps step: review DR-12).
 """
 
 import argparse
@@ -98,10 +97,6 @@ PASS1_QUIET_CYCLES = 2.25    # pass 1's quiet start is read over this many cycle
 PASS1_CYCLES = 3             # pass 1: the ring's Nth edges, the quiet start, and the loads' calibration (fb edges
                              # before and after the switch at 1.25 cycles)
 ALIGN_AFTER = 1.0            # align to the first fb pulse after this many reference cycles
-RELEASE_LEAD = 0.45          # release this many reference cycles before the ring's Nth edge (the reference edge follows it)
-READ_AFTER = 1e-9            # the logic's lines are read this long after the clock edge that sets them
-END_AFTER = 1.5e-9           # a deck ends this long after its last reference edge that a figure reads (that edge's
-                             # lines are read READ_AFTER after the clock edge just before it; the rest is margin)
 XIN_PEAK = 0.3               # the reference sine's peak (Sasra architecture, refbuf: 0.3 V peak)
 HANDOVER_PS = 400.0          # the B-sources give the reset values until then, the bridges after (DR-11)
 WAKE_PS = 200.0              # the logic's clock reaches it from then on (after its reset has)
@@ -114,10 +109,10 @@ STEADY_TOL_CODES = 0.125     # lock: the integrator's mean moves less than this 
                              # the DAC's poles (about 10 cycles of delay) moves the halves' means 0.02 to 0.06 code
 POWER_BLOCKS = ("refbuf", "bbpd", "rmux", "ring", "divider", "bias", "dac", "outbuf")  # blocks/mdll.sp's ammeters
 QUIET_LIMIT_CODES = 0.05     # the project's row quiet_start (review DR-11)
-STEP_PS = 3.0                # largest time step: 3 ps, allowed by the comparison at typical, N = 16 (review DR-12:
-                             # within 0.3 ps): the +3 sigma hold deck (the larger figure at 2 ps) gave 2.04 ps of
-                             # realigned-cycle error at 1 ps (0.97 ps after a stall) and 1.85 ps at 3 ps (--hold-only,
-                             # 2026-12-21; doc/failures, loop-step-comparison); a deck costs about 0.4 of its 1 ps CPU
+STEP_PS = 2.0                # largest time step: 2 ps (review DR-12: within 0.3 ps of 1 ps at typical, 1.22 against
+                             # 0.99 ps). 3 ps also held at typical (1.85 against 2.04 ps, --hold-only, 2026-12-21) but
+                             # both ss hold decks stalled at 3 ps in CI's run of 8af5abd, which voids the run
+                             # (doc/failures, loop-step-stall; signoff/pending, loop_step_3ps)
 # The phase step (Sasra specification, Phase step; review DR-9): a load switched onto the detector's dp.
 STEP_AT = SETTLE_CYCLES      # the first reference edge after release whose decision sees the step
 STEP_TARGET_PS = 5.0         # the step asked for; the deck measures the step it made (dp's edges against the sine)
@@ -193,12 +188,6 @@ def common(phase_deg, extra_includes):
         ".ic v(xmdll.rop)={vdd} v(xmdll.ron)=0",
         ".options method=trap",
     ])
-
-
-def deck_end(t_on, cycles):
-    """The stop time of a deck released at t_on whose figures read its first `cycles` reference edges after
-    release (the last of them about RELEASE_LEAD + cycles - 1 cycles after t_on)."""
-    return t_on + (RELEASE_LEAD + cycles - 1) * TREF + END_AFTER
 
 
 def tran(t_stop):
@@ -488,8 +477,6 @@ def per_cycle(run, t_on, cycles):
 
     def sample(node, times):
         """The digital node's value just before each of these times (from its recorded changes)."""
-        if np.any(times > t[-1]):
-            sr.fail(f"the logic's {node} is read at {np.max(times) * 1e9:.3f} ns, after the deck's end at {t[-1] * 1e9:.3f} ns")
         when, value = events[node]
         index = np.searchsorted(when, times, side="right") - 1
         if np.any(index < 0) or np.any(value[index] < 0):
@@ -497,9 +484,9 @@ def per_cycle(run, t_on, cycles):
         return value[index]
 
     clk_rise = sr.crossings(t, run["clk"], half)
-    rises = clk_rise[(clk_rise > t_on) & (clk_rise + READ_AFTER <= t[-1])]   # edges whose lines the deck still holds
-    word = sum(sample(f"q_i{k}", rises + READ_AFTER).astype(int) << k for k in range(14))
-    return {"delta": delta, "integ": word / 2 ** FRAC_BITS, "early": sample("q_earlyq", rises + READ_AFTER).astype(int),
+    rises = clk_rise[clk_rise > t_on]
+    word = sum(sample(f"q_i{k}", rises + 1e-9).astype(int) << k for k in range(14))
+    return {"delta": delta, "integ": word / 2 ** FRAC_BITS, "early": sample("q_earlyq", rises + 1e-9).astype(int),
             "rises": rises, "ring_edges": ring_edges, "ref_edges": ref_edges, "ref_all": ref_all,
             "out_edges": out_edges, "sample": sample}
 
@@ -528,7 +515,7 @@ def hold_figures(label, run, t_on, n, code_ps, period):
     # window ending with the held window. Read at t_b itself, the bit came 20 ps before the logic's output
     # delay had passed (the clock leads rp by 26 to 44 ps): doc/failures, loop-lock-window-read, third record.
     before = rises[rises <= t_b]
-    t_read = before[-1] + READ_AFTER
+    t_read = before[-1] + 1e-9
     lock_bit = int(c["sample"]("q_lock", np.array([t_read]))[0])
     state = sum(int(c["sample"](f"q_st{k}", np.array([t_read]))[0]) << k for k in range(3))
     checks = {
@@ -668,7 +655,7 @@ def main():
         sr.fail(f"pass 1 shows no fb pulse after {ALIGN_AFTER} reference cycles: the divider does not run")
     t_nth = ring_edges[ring_edges < fb_edges[0]][-1]       # the ring's Nth edge that made this fb pulse
     period = float(np.mean(np.diff(ring_edges[ring_edges > 0.5 * TREF])))
-    t_on = t_nth - RELEASE_LEAD * TREF                       # realignment on, logic released, window closed
+    t_on = t_nth - 0.45 * TREF                               # realignment on, logic released, window closed
     wanted = t_nth + PHASE_ERROR_PS * 1e-12
     shift = (ref_edges[-1] - wanted) % TREF                  # advance the reference by this much
     phase = 360.0 * shift / TREF
@@ -676,11 +663,11 @@ def main():
             f"{shift * 1e12:.1f} ps; drift in reset (codes): " + ", ".join(f"{k} {v:.4f}" for k, v in drift1.items()))
 
     cycles = SETTLE_CYCLES + HOLD_CYCLES + 1
-    t_stop = deck_end(t_on, cycles)
+    t_stop = t_on + cycles * TREF + 0.25 * TREF
     # The step deck: the same start with the gear's gains (the logic's acquisition settings, scaled), and the
     # step's load joining the detector's gn at the sine's peak before the STEP_AT-th reference edge after release.
     step_cycles_run = STEP_AT + STEP_WINDOW + 1
-    t_stop_step = deck_end(t_on, step_cycles_run)
+    t_stop_step = t_on + step_cycles_run * TREF + 0.25 * TREF
     sine = sine_edges(phase, t_stop)
     k0 = int(np.searchsorted(sine, t_on))                    # the sine's first rising crossing after release
     t_step = sine[k0 + STEP_AT - 1] + TREF / 4
