@@ -14,3 +14,12 @@ smaller (at most twice), which the bench says on standard error and keeps in the
 the bench ran it again at 0.97 ps from the start, as it should. The same deck with another stop time (the
 decks' new end, 262.6 ns), run beside it at 1 ps by hand, stalled at the same 241.159 ns: at this deck the stall
 follows the step, not the stop time, so the bench's rerun with a smaller step is the remedy.
+
+**Again (CI's run of 8af5abd, decks at 3 ps, 2026-12-21):** at ss both hold decks stalled at bh_fast#branch
+(238.7 and 262.7 ns) and were rerun at 2.91 ps, which completed with every figure; but the bench's note of the
+stall ("Timestep too small ...") makes the sign-off give the run no value, so every loop row at ss read as not
+measured and CI's verdict was FAIL. **Cause:** the fast line's hand-over B-source steps with edges the trap
+step control cannot take at some steps; the rerun remedies the simulation, not the sign-off's reading of it.
+**Fix for now:** the decks back at 2 ps and at their earlier end, as in CI's run of 21d15ed (no stall at any
+corner there). **Still open:** a hand-over source for fast that steps without a stall, then 3 ps
+(signoff/pending, loop_step_3ps).
