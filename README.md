@@ -45,15 +45,15 @@ line `SIGNOFF PASS` of `signoff run` is a sign-off; the project is not signed of
 | power (loop.power_mw), typical, 4 GHz | at most 12 mW | met: 0.99 mW (0.69 at ss, 1.44 at ff); the ring 0.57, the DAC 0.23, the output buffer 0.08 mW at tt (the datasheet gives every block) | `loop`, as above |
 | realigned_cycle (loop.rl_err_ps), the detector skewed by its 3-sigma offset | at most 8 ps | met: 2.00 / 2.78 / 2.52 ps (tt / ss / ff), the larger of the +3 and -3 sigma decks (the offset 1.07 / 1.52 / 0.88 ps, read back at the detector within 0.11 ps) | `loop`, as above |
 | model_match (loop.step_err_pct): a 5 ps step at the detector's reference input, model against transistors | at most 20 % | missed: 215 / 87 / 109 % (the integrators' largest gap as a share of the transistors' excursion); the gear's limit cycle is as large as the step; three records, the third a step deck with the tracking gains (64 % at tt) (signoff/pending; doc/failures, model-step-metric) | `loop`, as above, 40 response cycles (CI's run of 21d15ed) |
-| jitter (model.rj_ps), an estimate | at most 3.0 ps (stretch 2.5) | met: 1.16 to 1.48 ps (worst ff, N = 12); vctl and vfix dominate (about 0.96 and 0.93 ps at tt, N = 12) | `model`, every corner, N = 12 and 18 (CI's run of 21d15ed) |
-| bandwidth (model.bw_mhz) | 0.5 to 5 MHz | met: 1.38 to 2.51 MHz | `model`, as above |
-| lock_time (model.lock_us), cold start with the band search | at most 10 us | met: 8.68 us (2,170 reference cycles) at every corner and N but ff, N = 12: 8.89 us (2,222; its cold start settles in band 0, which now counts four times for its step) | `model`, every corner, N = 12 and 18 (CI's run of 21d15ed) |
-| ramp_error, ramp_lock (model.ramp_err_ps, ramp_lost): 0 to 100 °C in 1 ms | at most 30 ps; 0 | met: 15.3 to 24.6 ps (24.6 at ff, N = 12); 0 lost | `model`, as above |
-| ramp_hops (model.ramp_hops) | at least 1 | met: 2 at every corner and N but ff, N = 12: 1 (the ramp starts in band 0 there, doc/failures model-ramp-band0-start-within-gear) | `model`, as above |
-| bringup_lock, bringup_recover (bringup.locked, bringup.recovered) | 1, 1 | met at every corner: the C code read lock at cycle 2221 (8.88 us after the bus's reset; bands 8 / 12 / 5 at tt / ss / ff), saw the forced loss (a 3-code phase jump at the detector at cycle 3000) at cycle 3437, cleared it and read lock again at cycle 5349 | `bringup`, N = 16, each corner (CI's run of 21d15ed) |
-| logic_setup, logic_hold, logic_drc (flow.*) | at least 0 ps, at least 0 ps, 0 | met: setup 130.54 ps (slow Liberty; 314.15 at fast), hold 19.12 ps (fast; 53.60 at slow), 0 routing violations | `flow` (ORFS on asap7, `sasra_top`, slow and fast Liberty; CI's run) |
+| jitter (model.rj_ps), an estimate | at most 3.0 ps (stretch 2.5) | met: 1.23 to 1.45 ps (worst ff, N = 12); vctl and vfix dominate (0.90 and 1.00 ps at tt, N = 12); the mux's leg and output inverter and the sample-and-hold's images now counted (rj_mux_ps 0.14 to 0.34 ps; doc/budget.md) | `model`, every corner, N = 12 and 18 (CI's run of 8af5abd) |
+| bandwidth (model.bw_mhz) | 0.5 to 5 MHz | met: 1.38 to 2.41 MHz | `model`, as above |
+| lock_time (model.lock_us), cold start with the band search | at most 10 us | met: 8.68 us (2,170 reference cycles) at every corner and N but ff, N = 12: 8.89 us | `model`, every corner, N = 12 and 18 (CI's run of 8af5abd) |
+| ramp_error, ramp_lock (model.ramp_err_ps, ramp_lost): 0 to 100 °C in 1 ms | at most 30 ps; 0 | ramp_error missed at ss: 36.9 / 39.8 ps (N = 12 / 18), met at tt 19.1 / 18.6 and ff 20.5 / 21.4 ps; 0 lost. The model now has the DAC's law at 0 and 100 °C and its measured hop step (review DR-20, DR-21): each hop cycle at ss runs a band fast until vctl's midpoint, 417 ps after the band line (signoff/pending, sasra:spec:ramp_error; 17.4 / 18.2 ps at ss before) | `model`, as above |
+| ramp_hops (model.ramp_hops) | at least 1 | met: 2 at every corner and N but ss, N = 12: 3 | `model`, as above |
+| bringup_lock, bringup_recover (bringup.locked, bringup.recovered) | 1, 1 | met at every corner: the C code read lock 8.88 us after the bus's reset, saw the forced loss (a phase jump at the detector), cleared it and read lock again | `bringup`, N = 16, each corner (CI's run of 8af5abd) |
+| logic_setup, logic_hold, logic_drc (flow.*), with the specification's 5 % derate | at least 0 ps, at least 0 ps, 0 | met: setup 102.17 ps (slow Liberty; 303.17 at fast), hold 24.49 ps (fast; 57.88 at slow), 0 routing violations; the report measures the derate, 1.05 / 0.95 at both corners | `flow` (ORFS on asap7, `sasra_top`, slow and fast Liberty; CI's run of 8af5abd) |
 | logic_bench (logic.failures) | 0 | met: 0 failures (119 cases of the loop wrapper, 180 of the whole logic sasra_ctrl, 33 of the register block through sasra_top, lint of both wrappers and of sasra_top, both d_cosim smoke decks) | `logic` (`tb/run.sh`) |
-| supply_ripple (ripple.pj_ps), stretch: 20 mV peak of 1 MHz ripple | at most 2 ps | missed at tt 29.1 and ss 74.5 ps, met at ff 1.07 ps (its supply paths cancel); open loop 29.2 / 74.1 / 1.8 ps; the bang-bang loop saturates and hardly suppresses it (0.996 / 1.004 / 0.586); about 15 to 37 times more rejection needed (doc/failures, ripple-supply-sensitivity) | `ripple`, each corner, N = 16 (CI's run of 21d15ed) |
+| supply_ripple (ripple.pj_ps), stretch: 20 mV peak of 1 MHz ripple | at most 2 ps | missed at tt 29.2 and ss 74.5 ps, met at ff 1.16 ps (its supply paths cancel); the bang-bang loop saturates and hardly suppresses it; about 15 to 37 times more rejection needed (doc/failures, ripple-supply-sensitivity; the bench's method in doc/ripple.md) | `ripple`, each corner, N = 16 (CI's run of 8af5abd) |
 
 The project's own rows (limits from the architecture and the reviews):
 
@@ -61,8 +61,8 @@ The project's own rows (limits from the architecture and the reviews):
 |---|---|---|---|
 | quiet_start (loop.quiet_start): drift of the DAC's slow nodes and vctl's cycle mean over the held reset | at most 0.05 code | met: 0.014 / 0.0030 / 0.046 code (tt / ss / ff) | `loop`, as above (CI's run of 21d15ed) |
 | step_dac_contrast (loop.step_err_dac_pct), review DR-9: model_match's figure between the model and the model with its DAC step 30 % off | at least 20 % | met at ss and ff, missed at tt: 9.1 / 24.2 / 23.5 % (tt / ss / ff; signoff/pending) | `loop`, 40 response cycles (CI's run of 21d15ed) |
-| hop (hop.hop_err_ps): a band hop up and down on the transistor MDLL, the hop cycle and five after, less the landing code's static error (review DR-6, DR-15) | at most 16 ps | met at tt 9.92 and ff 8.24 ps; missed at ss: 23.0 ps (the band line steps before the DAC has settled; signoff/pending); with the band line delayed by the bench (a stand-in, not a row) 11.1 / 12.4 / 10.4 ps | `hop`, N = 16, each corner, 1 ps (CI's run of 21d15ed; the stand-in from the hop bench's own runs with --stand-in, 2026-12-21) |
-| model_rl_peak (model.rl_err_ps), review DR-10: the model's long-run realigned-cycle peak | at most 8 ps | met: 1.13 to 3.01 ps (worst ff, N = 18) | `model`, every corner, N = 12 and 18 (CI's run of 21d15ed) |
+| hop (hop.hop_err_ps): a band hop up and down on the transistor MDLL, the hop cycle and five after, less the landing code's static error (review DR-6, DR-15) | at most 16 ps | met at tt 9.92 and ff 8.24 ps; missed at ss: 23.0 ps (the band line steps before the DAC has settled; signoff/pending); with the band line delayed by the bench (a stand-in, not a row) 11.1 / 12.4 / 10.4 ps | `hop`, N = 16, each corner, 1 ps (CI's run of 8af5abd; the stand-in from the hop bench's own runs with --stand-in, 2026-12-21) |
+| model_rl_peak (model.rl_err_ps), review DR-10: the model's long-run realigned-cycle peak | at most 8 ps | met: 1.07 to 2.60 ps (worst ff, N = 18) | `model`, every corner, N = 12 and 18 (CI's run of 8af5abd) |
 | div_fmax, div_window_early, div_window_late, dr8_runts, dr8_extra_counts, dr8_missed | at least 8.2 GHz; 56 ps; 56 ps; 0; 0; 0 | met: at least 16 / 12.6 / at least 16 GHz (tt / ss / ff; 16 GHz is the search's top); early 88 / 82 / 90 ps; late at least 168 / 182 / 161 ps; 0, 0, 0 at every corner | `div`, N = 16, each corner |
 | restart_ok, restart_runts, restart_bad_counts, restart_missed (second review, case 2) | 1; 0; 0; 0 | met at every corner, N = 12 and 18: the ring's first edge after the restart 16.7 to 24.3 ps after the reference's (0.3 to 1.0 ps beyond the mux leg's delay); it waited 1.1 to 1.7 ns at the mux | `restart`, each corner, N = 12 and 18 |
 | bbpd_skew, bbpd_hysteresis, bbpd_window (review DR-2, DR-16) | within 1.5 ps; at most 0.1 ps; at most 0.3 ps | met: skew -0.11 / -0.07 (tt, N = 12 / 18), -0.08 / -0.03 (ss), -0.43 / -0.40 ps (ff); hysteresis and window at most 0.043 ps (the bench's resolution is 0.04 ps) | `bbpd`, each corner, N = 12 and 18 |
@@ -81,13 +81,13 @@ Block figures (not sign-off rows):
 | Block | Figure | Result | Run |
 |---|---|---|---|
 | ring | fine span over codes 2..29; band step; power at 4 GHz (typical) | 15.7 to 26.3 %; 6.2 to 6.7 %; 0.57 mW | `ring`, all corners |
-| dac | step; worst DNL (static); poles at tt / ss / ff | 9.74 mV; 0.034 code; 6.9 and 12.6 / 5.3 and 8.1 / 10.4 and 19.8 MHz | `dac` at each corner (2026-12-20) |
+| dac | step; worst DNL (static); poles on the ring's measured vctl load (6.17 / 4.90 / 7.93 fF at mid-code, review DR-22); vctl's fall at code 16 from 0 to 100 °C | 9.74 mV; 0.034 code; 6.19 and 11.61 / 4.98 and 7.62 / 8.58 and 17.67 MHz (tt / ss / ff); 27.50 / 25.69 / 28.22 mV | `dac` and the model's fits at each corner (2026-12-21) |
 | refbuf | rp's rise/fall against the ring's op (review DR-3); the mux leg's delay after rp against after op; duty of dp and clk | 6.65/12.87 ps against 6.60/12.76 ps (tt; ratios 0.97 to 1.05 over the corners); 0.02 to 0.11 ps; 49.4 to 49.8 % | `refbuf` at each corner |
 | loop | the 2 ps step against 1 ps (review DR-12) | realigned-cycle error 1.22 ps at 2 ps against 0.99 ps at 1 ps (typical, no skew): within 0.3 ps, so the loop's decks run at 2 ps | `loop` at typical, both steps (2026-12-21) |
 | loop | minutes a run (review DR-12: at most 45); the whole of CI (at most 90) | 81.1 / 81.3 / 82.3 minutes (tt / ss / ff) beside the model's runs (36 to 42 minutes each) and the flow (58.5); CI 109.6 minutes in all (the hard limit 120 held) | `.ci/run` (CI's run of 21d15ed) |
 | loop | the step deck's step; the model's gain per code against the transistors' (diagnostic) | 5.01 / 5.04 / 5.01 ps at ckg against rp; 3.7 / 31.3 / 7.4 % apart with 40 response cycles | `loop` (CI's run of 21d15ed) |
 | loop, behavioural blocks | locked; realigned-cycle error | 1; 2.0 ps | `loop_fast` at typical (`make fast`) |
-| model | speed | 0.00056 s of one core a reference cycle (0.00039 s in the ramp's run; 7.6 accepted time points a cycle), against about 46 s for the transistor loop | `model`, tt, N = 12, commit 1b6fedd (2026-12-21) |
+| model | time points a cycle (review DR-18: at most 16); the bench's CPU | 7.37 to 7.80 (points_per_cycle, the 1 ms ramp); 206 to 260 s a run (bench_cpu_s), against 1,487 to 1,516 s for the old deck (signoff sim, N = 12): 5.7 to 7.4 times less | `model`, every corner and N (CI's run of 8af5abd) |
 | all | MOS devices in the loop | 486 (ring 108, divider 121, dac 87, bbpd 60, refbuf 46, rmux 46, bias 10, outbuf 8) | `grep -c '^N' blocks/*.sp` |
 
 The tuning curves at typical are in `doc/plots/ring_tuning_tt.png`, drawn by `benches/plot_ring.py` from the
@@ -142,7 +142,10 @@ realigned cycle now lasts the whole 4 ns where the old reset pulse took 120 ps o
 whole is 2.6 to 3.0 times cheaper in CPU (not the 5 times asked: that waits on the fits' cost) and 9 to 12 times
 faster in wall minutes (the old three ran side by side, the new one at a time: not like for like). With the cheaper fits merged since (the next
 section's runs, which add the DAC's steps and laws), the bench takes 333 to 372 s of one core at N = 12, 4.1 to
-4.5 times less than the old deck's bench at the same corner (4.1 / 4.1 / 4.5 at tt / ss / ff): still short of 5.
+4.5 times less than the old deck's bench at the same corner (4.1 / 4.1 / 4.5 at tt / ss / ff). With the jitter
+budget's cheaper noise runs merged too, CI's run of 8af5abd gave 206 to 260 s a run (bench_cpu_s, every corner,
+N = 12 and 18) and 4.4 to 5.6 wall minutes: 5.7 to 7.4 times less CPU than the old deck's 1,487 to 1,516 s,
+and about 7 times less wall time than its 36 to 42 minutes in CI's run of 21d15ed.
 
 ## Model fidelity: the DAC's temperature law and hop step (DR-20 to DR-22)
 
