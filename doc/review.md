@@ -21,13 +21,13 @@ those that the run printed.
 | DR-9 | the phase-step comparison can't fail | row model_match | built, not met: the loop bench's step deck (the gear through acq_cyc 255, a 5 ps step by a load joined to the detector's gn, measured 5.01 / 5.04 / 5.01 ps) and the model fitted in the same bench taking the same start and step (model/step.py); the row's figure, the integrators' largest gap as a share of the transistors' excursion, is 215 / 87 / 109 % and its DAC-30 %-off contrast (own row step_dac_contrast) 9.1 / 24.2 / 23.5 % (`loop`, CI's run of 21d15ed, 2026-12-21): the gear's limit cycle (about +-5 ps, near 28 cycles) is as large as the step; the response-gain diagnostic reads 3.7 / 31.3 / 7.4 % (same run); a third record, the step with the tracking gains at tt, gave 64 % with a contrast of 32.6 and 23.3 % (doc/failures, model-step-metric; signoff/pending, model_match) |
 | DR-10 | a 20-cycle window hides the worst realigned cycle | `loop` (48 held cycles); `model` (rl_err_ps, row model_rl_peak) | fixed: the loop bench holds 48 cycles after 16 to settle; the model's long-run peak is the own row model_rl_peak (1.13 to 3.01 ps (worst ff, N = 18), `model` in CI's run of 2026-12-21) |
 | DR-11 | the loop bench's own start kicks the DAC | `loop` at every corner (own row quiet_start) | fixed: every loop deck starts from its operating point (only the ring's two outputs by `.ic`; the logic's lines held at their reset values by B-sources through the operating point and the first 400 ps), the integrator preset at the found lock code; over the held reset the DAC's slow nodes and vctl's cycle mean drift 0.0027 / 0.0035 / 0.028 code (tt / ss / ff, limit 0.05); locked = 1 at every corner (`loop`, 1 ps, 2026-12-21). Two more faults of such a start were found and mended on the way: d_cosim's first events (doc/failures, loop-dcosim-first-event) and the reference's coupling capacitor charged at the sine's value at time 0, which walked the reference's edges (loop-reference-start-offset; the reference's periods now depart at most 0.3 to 1.1 ps from 4 ns) |
-| DR-12 | the transistor loop does not fit CI | `loop` at every corner; the minutes that CI prints (`benches/run_minutes.py`) | not met in CI: the loop's three decks a corner run side by side at 2 ps (allowed by the recorded comparison at typical: 1.22 against 0.99 ps) after the detector's 200 seeds (two processes, 10 to 16 minutes); a loop run took about 40 minutes beside other runs but in CI's run of 21d15ed 81.1 / 81.3 / 82.3 minutes (tt / ss / ff) beside the model's runs (36 to 42 minutes each) and the new flow (58.5), against 45, and the whole of `.ci/run` took 109.6 minutes, against 90 (102 in the run of e843fab; signoff/pending, ci_run_time); bbpd 60 and refbuf 46 MOS within budget, rmux 46 of 30 and the divider 121 of 120 not |
+| DR-12 | the transistor loop does not fit CI | `loop` at every corner; the minutes that CI prints (`benches/run_minutes.py`, wall and CPU a run) | not met: `.ci/run` took 53.5 minutes on a clean clone of 8af5abd with the decks at 3 ps (3 ps against 1 ps at typical: 1.85 against 2.04 ps, within 0.3), loop runs 39.5 / 53.4 / 40.6 minutes (tt / ss / ff) against 45, but both ss hold decks stalled at 3 ps and the run gave no value (signoff/pending, loop_step_3ps); the decks are back at 2 ps (1.22 against 0.99 ps at 1 ps), about 1.4 times the 3 ps decks' CPU (signoff/pending, ci_run_time); the detector's seeds take about 5 trials a seed against 8; bbpd 60 and refbuf 46 MOS within budget, rmux 46 of 30 and the divider 121 of 120 not |
 | DR-13 | the ring's gain per code is twice the plan's | `logic` (gain normalisation cases); `loop` | the logic's gain_norm scales alpha and beta by the measured gain per code (RTL cases: the beta kick 0.516 to 0.536 ps over 0.49 to 0.97 % a code); the loop bench hands the logic the gains scaled from its own measured gain (settings 3 and 24 at the reference gain give alpha 2, beta 13 to 16); lock tolerances in ps from the measured gain (0.85 / 0.74 / 0.93 % a code); the model, on the whole logic with the same settings, gives a bandwidth of 1.38 to 2.51 MHz over the corners and N = 12, 18 (row bandwidth, CI's run of 2026-12-21); realigned_cycle met at every corner with the 3-sigma skew (2.16 / 2.75 / 1.90 ps) |
 | DR-14 | the jitter budget leaves out the control lines | `model` (rj_ps by source; phase-noise plot) | the model's budget carries vctl and vfix as frequency-modulating sources from .noise; at typical, N = 12, they dominate (0.96 and 0.93 ps of 1.41 ps; rj 1.16 to 1.47 ps at every corner, N = 12 and 18, `model`, 2026-12-21); the control lines are not yet redesigned |
 | DR-15 | a band hop cannot meet 30 ps as planned | `hop` (transistor hop bench) | not fixed: the hop bench with the band line at the hop edge (as built) misses at ss, 23.0 ps; with the bench's stand-in moving the band line to the DAC's settling midpoint (`benches/hop.py --stand-in`, not a row) 11.1 / 12.4 / 10.4 ps; the band line's delay is not built (signoff/pending, hop_band_delay), and the one-shot's midpoint comes 221 / 417 / 129 ps after the lines (dac_fast_settle) |
 | DR-16 | the reference buffer and the detector bench copy a ring that no longer exists | `refbuf` and `bbpd` at every corner, N = 12 and 18 | fixed: refbuf's replica is the built ring's last stage with op's loop loads (DR-3 above); the detector bench's ring leg is the ring block itself; skew within 0.43 ps at every corner and N |
 | DR-17 | part of the bench's lock test cannot fail | `loop` | fixed in the bench: locked needs the logic's own lock bit (lock_detect; a 16-cycle window set for the bench, read 1 ns after the clock edge that closes its fourth window, signoff/pending loop_lock_window), 16 output cycles in every held period, every held cycle within half a code in ps from the gain measured in the same run, both decisions, and the integrator's halves within a quarter of that; each part is printed with its verdict; locked = 1 at every corner (`loop`, CI's run of 21d15ed; the bit read at ss before this fix came 20 ps too early: doc/failures, loop-lock-window-read) |
-| DR-18 | CI has no room, and the model is not stepped at the reference rate | `model` at every corner (points_per_cycle, bench_cpu_s; README, Model stepping: old against new deck); the minutes that CI prints (`benches/run_minutes.py`, wall and CPU a run) | model: fixed in its stepping: 7.4 to 8.2 time points a cycle (at most 16), every figure within 10 % of the old deck's at tt, ss and ff, N = 12, the 1 ms ramp 92 to 113 s of one core against about 980 (signoff sim, 2026-12-21); the bench's CPU 4.1 to 4.5 times less, against 5 (signoff/pending, model_bench_cpu); CI's minutes: see ci_run_time |
+| DR-18 | CI has no room, and the model is not stepped at the reference rate | `model` at every corner (points_per_cycle, bench_cpu_s; README, Model stepping: old against new deck); the minutes that CI prints (`benches/run_minutes.py`, wall and CPU a run) | fixed in the model: 7.4 to 7.8 time points a cycle over the 1 ms ramp (at most 16), every figure within 10 % of the old deck's at tt, ss and ff, N = 12 (signoff sim, 2026-12-21), the bench 206 to 260 s of CPU a run and 4.4 to 5.6 minutes in CI's run of 8af5abd against about 1,500 s and 36 to 42 minutes; CI 53.5 minutes in that run (388 minutes of CPU in the bench runs), the flow 31.8 minutes (17.5 in signoff sim), the ripple bench 3 to 4; CI's verdict in that run: see DR-12 |
 | DR-19 | the phase-step comparison cannot pass at 5 ps | `loop` (model_match, step_dac_contrast) | not yet run: the phase-step issue |
 | DR-20 | the model's DAC has no temperature law | `model` at every corner and N = 12, 18 (ramp_error, ramp_hops, ramp_lock); tests/test_model_deck.py (the interpolation at both ends and the middle) | fixed in the model: the DAC's law at 0 °C, the corner's temperature and 100 °C (vctl at code 16 falls 27.50 / 25.69 / 28.22 mV, tt / ss / ff), linear in the model's temperature node; the ramps rerun on the repaired model: ramp_error 19.2 / 36.9 / 20.5 ps at N = 12 and 18.6 / 39.9 / 21.4 at N = 18, missed at ss (signoff/pending, sasra:spec:ramp_error: the hop's band line, DR-15, DR-21); ramp_hops 2 to 3, ramp_lost 0 (model, signoff sim of d41696c) |
 | DR-21 | the model's hop is ideal; the hop row measures less than a hop | `model` (the deck's DAC step against the DAC block's, printed by the bench); `hop` | model: fixed: the deck's hop step crosses its midpoint 234 / 424 / 148 ps after the lines (block 227 / 417 / 141) and leaves +0.53 / +0.53 / +0.40 code 4 ns on (block +0.50 / +0.45 / +0.37), falling, tt / ss / ff; the band line at the logic's edge, as the circuit's; the circuit's band-line delay and the hop bench on the logic's step table: not yet run (the tracking issue) |
