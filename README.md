@@ -25,11 +25,13 @@ phase-domain model with its jitter budget, a register map with C bring-up code, 
 
 ## Results
 
-Status: every block, bench and part of the specification is built: the transistor loop at all three corners
-with the detector skewed by its 3-sigma offset, the phase-domain model, the register block with the C bring-up
-through DPI, the logic's OpenROAD flow, the supply-ripple bench and the wire-load study. Not met yet: the phase
-step's comparison (model_match and its DR-9 contrast), the hop at ss, and the stretch row supply_ripple at tt
-and ss; the wire-load study was run in part. The datasheet (`doc/datasheet.md`) holds every row at every corner
+Status: every block and bench of the loop is built: the transistor loop at all three corners with the detector
+skewed by its 3-sigma offset, the phase-domain model stepped at the reference rate, the register block with the
+C bring-up through DPI, the logic's OpenROAD flow with the 5 % derate, the supply-ripple bench and the wire-load
+study. Not met yet: the phase step's comparison (model_match), the hop at ss, the thermal ramp's error at ss on
+the repaired model (the hop's band line, review DR-15), and the stretch row supply_ripple at tt and ss; the
+wire-load study was run in part. Not built yet: the planted faults and the crossings run (review DR-24).
+The datasheet (`doc/datasheet.md`) holds every row at every corner
 from one whole sign-off run. Every figure here names the run that made it; runs are
 `signoff sim signoff/sasra.toml BENCH --corner NAME` on the blocks, logic and benches as committed, on
 2026-12-20 and 2026-12-21, or CI's run (`.ci/run` on a clean clone of 21d15ed, 2026-12-21, unless the row names another), as the row says. Only the last
