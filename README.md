@@ -43,10 +43,10 @@ line `SIGNOFF PASS` of `signoff run` is a sign-off; the project is not signed of
 | range_low (ring.f_lo_ghz) | at most 3.0 GHz | met: 1.67 to 2.60 GHz | `ring`, all three corners at 0 and 100 °C |
 | range_high (ring.f_hi_ghz) | at least 4.5 GHz | met: 4.96 to 7.76 GHz | `ring`, as above |
 | band_overlap (ring.overlap_pct) | at least 5 % | met: 9.29 to 12.55 % | `ring`, as above |
-| loop_lock (loop.locked), and the project's loop_lock_typical | 1 | met at every corner (both hold decks: the logic's lock bit read 1 ns after the clock edge that closes the held window, every held period 16 output cycles, every held cycle's error within half a code, at most 2.04 / 2.53 / 3.00 ps, both decisions, the integrator steady) | `loop`, N = 16, each corner, 2 ps step, 48 held cycles (CI's run of 21d15ed) |
+| loop_lock (loop.locked), and the project's loop_lock_typical | 1 | met at every corner (both hold decks: the logic's lock bit read 1 ns after the clock edge that closes the held window, every held period 16 output cycles, every held cycle's error within half a code, both decisions, the integrator steady) | `loop`, N = 16, each corner, 2 ps, 48 held cycles (signoff sim of 6f00b69, the three corners side by side, 2026-12-21) |
 | power (loop.power_mw), typical, 4 GHz | at most 12 mW | met: 0.99 mW (0.69 at ss, 1.44 at ff); the ring 0.57, the DAC 0.23, the output buffer 0.08 mW at tt (the datasheet gives every block) | `loop`, as above |
-| realigned_cycle (loop.rl_err_ps), the detector skewed by its 3-sigma offset | at most 8 ps | met: 2.00 / 2.78 / 2.52 ps (tt / ss / ff), the larger of the +3 and -3 sigma decks (the offset 1.07 / 1.52 / 0.88 ps, read back at the detector within 0.11 ps) | `loop`, as above |
-| model_match (loop.step_err_pct): a 5 ps step at the detector's reference input, model against transistors | at most 20 % | missed: 215 / 87 / 109 % (the integrators' largest gap as a share of the transistors' excursion); the gear's limit cycle is as large as the step; three records, the third a step deck with the tracking gains (64 % at tt) (signoff/pending; doc/failures, model-step-metric) | `loop`, as above, 40 response cycles (CI's run of 21d15ed) |
+| realigned_cycle (loop.rl_err_ps), the detector skewed by its 3-sigma offset | at most 8 ps | met: 2.00 / 2.78 / 2.48 ps (tt / ss / ff), the larger of the +3 and -3 sigma decks (the offset 1.08 / 1.52 / 0.88 ps) | `loop`, as above |
+| model_match (loop.step_err_pct): a 5 ps step at the detector's reference input, model against transistors | at most 20 % | missed: 200 / 95.7 / 109 % (the integrators' largest gap as a share of the transistors' excursion); the gear's limit cycle is as large as the step (signoff/pending; doc/failures, model-step-metric; the phase-step issue) | `loop`, as above, 40 response cycles |
 | jitter (model.rj_ps), an estimate | at most 3.0 ps (stretch 2.5) | met: 1.23 to 1.45 ps (worst ff, N = 12); vctl and vfix dominate (0.90 and 1.00 ps at tt, N = 12); the mux's leg and output inverter and the sample-and-hold's images now counted (rj_mux_ps 0.14 to 0.34 ps; doc/budget.md) | `model`, every corner, N = 12 and 18 (CI's run of 8af5abd) |
 | bandwidth (model.bw_mhz) | 0.5 to 5 MHz | met: 1.38 to 2.41 MHz | `model`, as above |
 | lock_time (model.lock_us), cold start with the band search | at most 10 us | met: 8.68 us (2,170 reference cycles) at every corner and N but ff, N = 12: 8.89 us | `model`, every corner, N = 12 and 18 (CI's run of 8af5abd) |
@@ -61,14 +61,14 @@ The project's own rows (limits from the architecture and the reviews):
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
-| quiet_start (loop.quiet_start): drift of the DAC's slow nodes and vctl's cycle mean over the held reset | at most 0.05 code | met: 0.014 / 0.0030 / 0.046 code (tt / ss / ff) | `loop`, as above (CI's run of 21d15ed) |
-| step_dac_contrast (loop.step_err_dac_pct), review DR-9: model_match's figure between the model and the model with its DAC step 30 % off | at least 20 % | met at ss and ff, missed at tt: 9.1 / 24.2 / 23.5 % (tt / ss / ff; signoff/pending) | `loop`, 40 response cycles (CI's run of 21d15ed) |
+| quiet_start (loop.quiet_start): drift of the DAC's slow nodes and vctl's cycle mean over the held reset | at most 0.05 code | met: 0.014 / 0.0030 / 0.046 code (tt / ss / ff) | `loop`, as above |
+| step_dac_contrast (loop.step_err_dac_pct), review DR-9: model_match's figure between the model and the model with its DAC step 30 % off | at least 20 % | met at ff, missed at tt and ss: 17.4 / 17.6 / 21.1 % (signoff/pending) | `loop`, as above |
 | hop (hop.hop_err_ps): a band hop up and down on the transistor MDLL, the hop cycle and five after, less the landing code's static error (review DR-6, DR-15) | at most 16 ps | met at tt 9.92 and ff 8.24 ps; missed at ss: 23.0 ps (the band line steps before the DAC has settled; signoff/pending); with the band line delayed by the bench (a stand-in, not a row) 11.1 / 12.4 / 10.4 ps | `hop`, N = 16, each corner, 1 ps (CI's run of 8af5abd; the stand-in from the hop bench's own runs with --stand-in, 2026-12-21) |
 | model_rl_peak (model.rl_err_ps), review DR-10: the model's long-run realigned-cycle peak | at most 8 ps | met: 1.07 to 2.60 ps (worst ff, N = 18) | `model`, every corner, N = 12 and 18 (CI's run of 8af5abd) |
 | div_fmax, div_window_early, div_window_late, dr8_runts, dr8_extra_counts, dr8_missed | at least 8.2 GHz; 56 ps; 56 ps; 0; 0; 0 | met: at least 16 / 12.6 / at least 16 GHz (tt / ss / ff; 16 GHz is the search's top); early 88 / 82 / 90 ps; late at least 168 / 182 / 161 ps; 0, 0, 0 at every corner | `div`, N = 16, each corner |
 | restart_ok, restart_runts, restart_bad_counts, restart_missed (second review, case 2) | 1; 0; 0; 0 | met at every corner, N = 12 and 18: the ring's first edge after the restart 16.7 to 24.3 ps after the reference's (0.3 to 1.0 ps beyond the mux leg's delay); it waited 1.1 to 1.7 ns at the mux | `restart`, each corner, N = 12 and 18 |
 | bbpd_skew, bbpd_hysteresis, bbpd_window (review DR-2, DR-16) | within 1.5 ps; at most 0.1 ps; at most 0.3 ps | met: skew -0.11 / -0.07 (tt, N = 12 / 18), -0.08 / -0.03 (ss), -0.43 / -0.40 ps (ff); hysteresis and window at most 0.043 ps (the bench's resolution is 0.04 ps) | `bbpd`, each corner, N = 12 and 18 |
-| bbpd_offset, bbpd_seeds | at most 2.0 ps; at least 200 | met: 1.07 / 1.52 / 0.88 ps (tt / ss / ff); 200 seeds each (sigma 0.36 / 0.51 / 0.29 ps) | the mismatch runs inside `loop`, each corner (CI's run of 21d15ed) |
+| bbpd_offset, bbpd_seeds | at most 2.0 ps; at least 200 | met: 1.08 / 1.52 / 0.88 ps (tt / ss / ff); 200 seeds each | the mismatch runs inside `loop`, as above |
 | outbuf_rise, outbuf_fall, outbuf_duty, outbuf_power | at most 25 ps; 25 ps; 2 %; 0.4 mW | met: rise 10.8 / 19.0 / 6.5 ps, fall 10.4 / 16.9 / 6.5 ps (tt / ss / ff); duty error at most 0.49 %; 0.08 mW | `outbuf`, each corner (2026-12-20) |
 
 Wire-load study (ASAP7's stand-in for layout; `doc/wireload.md`, generated by `benches/wireload_report.py` from
@@ -114,7 +114,7 @@ since back at 2 ps, which adds about 40 % to their CPU: signoff/pending, ci_run_
 
 The tuning curves at typical are in `doc/plots/ring_tuning_tt.png`, drawn by `benches/plot_ring.py` from the
 `ring` run at typical. `doc/plots/lock_transient_tt_0p70v_25c_n16.png` is the loop bench's own plot of its run at
-typical (N = 16, 2 ps, CI's run of 21d15ed, 2026-12-21): the hold deck with the larger realigned-cycle error (+3 sigma): the
+typical (N = 16, 2 ps, signoff sim of 6f00b69, 2026-12-21): the hold deck with the larger realigned-cycle error (+3 sigma): the
 ring's Nth edge against the reference, the integrator and vctl after the release. `doc/plots/phase_noise_tt_0p70v_25c_n16.png` is the model bench's phase noise by source at
 typical, N = 16.
 
