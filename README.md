@@ -34,7 +34,7 @@ wire-load study was run in part. Not built yet: the planted faults and the cross
 The datasheet (`doc/datasheet.md`) holds every row at every corner
 from one whole sign-off run. Every figure here names the run that made it; runs are
 `signoff sim signoff/sasra.toml BENCH --corner NAME` on the blocks, logic and benches as committed, on
-2026-12-20 and 2026-12-21, or CI's run (`.ci/run` on a clean clone of 21d15ed, 2026-12-21, unless the row names another), as the row says. Only the last
+2026-12-20 and 2026-12-21, or CI's run (`.ci/run` on a clean clone of 8af5abd, 2026-12-21, unless the row names another), as the row says. Only the last
 line `SIGNOFF PASS` of `signoff run` is a sign-off; the project is not signed off while that line reads
 `SIGNOFF OPEN`, and `signoff/pending` lists every row not met and every part not built, each with its reason.
 
