@@ -84,14 +84,18 @@ class StandIn:
         return "\n".join(out)
 
 
-@pytest.fixture
-def stand_in(tmp_path, monkeypatch):
+def install(sim, tmp_path, monkeypatch):
+    """A stand-in simulator in place of ngspice, with the sign-off's environment of a typical run."""
     for key, value in dict(dir=tmp_path, temp=25, corner="tt_0p70v_25c", process="tt").items():
         monkeypatch.setenv(f"SIGNOFF_{key.upper()}", str(value))
-    sim = StandIn(tmp_path)
     monkeypatch.setattr(sr, "run", sim.run)
-    fit._LOAD.clear()
     return sim
+
+
+@pytest.fixture
+def stand_in(tmp_path, monkeypatch):
+    fit._LOAD.clear()
+    return install(StandIn(tmp_path), tmp_path, monkeypatch)
 
 
 def test_the_temperature_law_is_there_in_order(stand_in):
@@ -248,11 +252,7 @@ class RingStandIn:
 
 @pytest.fixture
 def ring_stand_in(tmp_path, monkeypatch):
-    for key, value in dict(dir=tmp_path, temp=25, corner="tt_0p70v_25c", process="tt").items():
-        monkeypatch.setenv(f"SIGNOFF_{key.upper()}", str(value))
-    sim = RingStandIn(tmp_path)
-    monkeypatch.setattr(sr, "run", sim.run)
-    return sim
+    return install(RingStandIn(tmp_path), tmp_path, monkeypatch)
 
 
 def test_a_sweep_gives_each_segments_frequency(ring_stand_in):
