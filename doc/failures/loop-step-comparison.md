@@ -25,5 +25,6 @@ N = 16, skew 1.07 ps (CI's bbpd_offset_3sigma_ps), each step finding its own ope
 counts 16, |delta| at most 2.28 ps, 28 of 48 early, steady), rl_err 1.85 ps, power 0.993 mW, 31 core-minutes.
 1 ps: lock code 16.011, locked (counts 16, |delta| at most 2.01 ps, 26 of 48 early, steady), rl_err 2.04 ps,
 power 0.994 mW (the deck stalled at 241 ns and the bench ran it again at 0.97 ps: loop-step-stall). 0.19 ps apart,
-within the 0.3 ps, so the decks run at 3 ps. The -3 sigma deck at 3 ps: locked, rl_err 1.84 ps, so 1.85 stays
+within the 0.3 ps, so the decks ran at 3 ps, until both ss hold decks stalled at 3 ps in CI's run of
+8af5abd (loop-step-stall): they run at 2 ps again. The -3 sigma deck at 3 ps: locked, rl_err 1.84 ps, so 1.85 stays
 the 3 ps figure (no -3 sigma deck at 1 ps: it was stopped to give the +3 sigma deck the core).
