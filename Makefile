@@ -40,6 +40,9 @@ lock: check-args
 	  png=$$(ls -t build/signoff/sasra-nominal.sim.loop/spec/loop/*/lock_transient.png 2>/dev/null | head -1); \
 	  test -n "$$png" || { echo "make: the loop bench wrote no lock transient" >&2; exit 1; }; \
 	  cp "$$png" doc/plots/lock_transient_$(CORNER)_n$(N).png && echo "lock transient: doc/plots/lock_transient_$(CORNER)_n$(N).png"; \
+	  step=$$(ls -t build/signoff/sasra-nominal.sim.loop/spec/loop/*/step_response.png 2>/dev/null | head -1); \
+	  if [ -n "$$step" ]; then cp "$$step" doc/plots/step_response_$(CORNER)_n$(N).png && echo "step response: doc/plots/step_response_$(CORNER)_n$(N).png"; \
+	  else echo "make: the loop bench wrote no step response" >&2; status=1; fi; \
 	  if [ $$status -ne 0 ]; then echo "make: signoff sim ended with status $$status: a row above is not met or not measured (signoff/pending says why)" >&2; fi; \
 	  exit $$status
 

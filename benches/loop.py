@@ -55,6 +55,7 @@ allows the 2 ps step: review DR-12).
 
 import argparse
 import concurrent.futures as cf
+import json
 import math
 import re
 import subprocess
@@ -113,9 +114,12 @@ STEP_PS = 2.0                # largest time step: 2 ps (review DR-12: within 0.3
                              # 0.99 ps). 3 ps also held at typical (1.85 against 2.04 ps, --hold-only, 2026-12-21) but
                              # both ss hold decks stalled at 3 ps in CI's run of 8af5abd, which voids the run
                              # (doc/failures, loop-step-stall; signoff/pending, loop_step_3ps)
-# The phase step (Sasra specification, Phase step; review DR-9): a load switched onto the detector's dp.
-STEP_AT = SETTLE_CYCLES      # the first reference edge after release whose decision sees the step
-STEP_TARGET_PS = 5.0         # the step asked for; the deck measures the step it made (dp's edges against the sine)
+# The phase step (Sasra specification, Phase step; review DR-9, DR-19): after the -3 sigma deck's held window the
+# logic's tracking gains become the gear's at a reference edge, then a step large against the gear's limit cycle
+# (about +-5 ps) joins the detector's reference input, and the response runs through the slew and the turn-around.
+GEAR_AT = SETTLE_CYCLES + HOLD_CYCLES + 1   # alpha_trk and beta_trk take the gear's values half a cycle before this edge
+STEP_AT = GEAR_AT + 1        # the first reference edge after release whose decision sees the step
+STEP_TARGET_PS = 40.0        # the step asked for; the deck measures the step it made (ckg's edges against rp's)
 STEP_CAL_F = 0.5e-15         # pass 1's calibration load (about 4.5 ps on gn at typical): its delay sets the step deck's load by ratio
 STEP_R = 100.0               # ohms between dp and the load once joined (small against dp's driver)
 STEP_RAMP = 5e-12            # the join's ramp
@@ -133,9 +137,14 @@ STEP_NODES = {"transistor": ("xmdll.xbbpd.gn", "xmdll.xbbpd.ckg"), "behavioural"
 # detector's delvtrand patterns, put into the loop's deck, left its operating point unsolved: doc/failures,
 # loop-skew-delvtrand-op). The skew each hold deck carries is read back against the step deck's first cycles.
 FB_LOAD_NODE = "xmdll.xdiv.fbb"
-STEP_WINDOW = 40             # the response compared with the model's: the cycles from STEP_AT (the step deck
-                             # ends there: STEP_AT + STEP_WINDOW + 1 cycles, shorter than the hold decks)
-STEP_ACQ_CYCLES = 255        # the step deck's logic stays in its gear (acquire) through the deck: acq_cyc's top
+STEP_WINDOW = 100            # the response compared with the model's: the cycles from STEP_AT (the deck ends there)
+FIRST_REALIGNED = 1          # the first reference edge after release comes with the logic's first clock, before its
+                             # rl_en: the next is the first realigned one (each deck reads it from rl_en)
+LANDING_PASSES = 2           # the start run again at the phase found, at most this many times (review DR-26)
+LANDING_TOL_PS = 0.5         # until the phase error at the first realigned edge is this close to the asked
+FRAC_HAND_PS = 100.0         # the DAC's held line goes to the logic this long after the first reference edge after
+                             # release (the logic's clock leads it by about 30 ps, its outputs follow 80 ps later)
+START_TOL_PS = 2.0           # the start's phase error at the first realigned edge within this of PHASE_ERROR_PS (DR-26)
 # The DAC's nodes with slow time constants (blocks/dac.sp): the first pole's node, the pull-up's gate bias
 # and the offset's gate; vctl (the second pole) is measured by its cycle mean.
 SLOW_NODES = {"transistor": ("xdac.a", "xdac.pg", "xdac.vbo"), "behavioural": ("xdac.m",)}
@@ -258,11 +267,15 @@ def op_nodes(name, body_lines, prefixes, title):
             for key, value in re.findall(rf"(?m)^\s*((?:{pattern})[\w.]*)\s*=\s*({sr.NUMBER})", text)}
 
 
-def bias_dac_op(code, includes, inject=None):
+def bias_dac_op(code, includes, inject=None, level=None):
     """The bias cell and the DAC alone at a static code (with the deck's supply): vctl and the DAC's slow
     nodes. inject = (node, amps) adds a small current into one node: the change it makes at vctl, over the
     change at the node, is that node's gain to vctl (quiet_start states every slow node's drift in codes)."""
     tag = f"bias_dac_op_c{code:02d}" + (f"_{inject[0].replace('.', '_')}" if inject else "")
+    tag += f"_l{level:.6f}".replace(".", "p") if level is not None else ""
+    lines = {i: f"{{vdd*{int(code > i)}}}" for i in range(31)}
+    if level is not None:
+        lines[code] = f"{{vdd*{level:.6f}}}"     # line t<code> part on: the DAC between code and code + 1
     found = op_nodes(tag, [
         *[f'.include "{path}"' for path in includes],
         "Vdd vdd 0 {vdd}",
@@ -270,7 +283,7 @@ def bias_dac_op(code, includes, inject=None):
         "xdac vdd 0 " + " ".join(f"t{i}" for i in range(31)) + " fast ibd vctl dac",
         "Cvctl vctl 0 2f",
         "Vfast fast 0 0",
-        *[f"Vt{i} t{i} 0 {{vdd*{int(code > i)}}}" for i in range(31)],
+        *[f"Vt{i} t{i} 0 {lines[i]}" for i in range(31)],
         *([f"Iinj 0 {inject[0]} {inject[1]:.3e}"] if inject else []),
     ], ("xdac.", "vctl"), f"bias and DAC at code {code}")
     if "vctl" not in found:
@@ -293,6 +306,26 @@ def code_scales(code, slow_nodes, includes):
             sr.fail(f"a 10 nA probe current does not move the DAC's node {node}: its gain to vctl can't be read")
         scales[node] = abs((moved["vctl"] - base["vctl"]) / (moved[node] - base[node])) / step
     return step, scales
+
+
+def mean_level(mean, includes, steps=12):
+    """The DAC at a preset's mean while the logic is held (review DR-26): line t<c> (c the mean's whole part)
+    at a share of vdd, found by bisection on the bias cell's and the DAC's operating point, that puts vctl at
+    the mean's level between codes c and c + 1 (as the modulator's mean puts it once the logic runs).
+    Returns (c, share, vctl error in codes)."""
+    c = int(np.clip(math.floor(mean), 0, 30))
+    v_lo, v_hi = bias_dac_op(c, includes)["vctl"], bias_dac_op(c + 1, includes)["vctl"]
+    target = v_lo + (mean - c) * (v_hi - v_lo)
+    lo, hi = 0.0, 1.0
+    for _ in range(steps):
+        mid = (lo + hi) / 2
+        if bias_dac_op(c, includes, level=mid)["vctl"] < target:
+            lo = mid
+        else:
+            hi = mid
+    share = (lo + hi) / 2
+    err = (bias_dac_op(c, includes, level=share)["vctl"] - target) / (v_hi - v_lo)
+    return c, share, float(err)
 
 
 def quiet(t, traces, t_end, ring_edges, scales):
@@ -328,12 +361,15 @@ def scaled_gains(pct_per_code, names=("alpha_trk", "beta_trk")):
     return tuple(logic_settings.scale_gain(logic_settings.SETTINGS[name], k) for name in names)
 
 
-def logic_block(lib, preload, band, n, t_on, gains):
+def logic_block(lib, preload, band, n, t_on, gains, switch=None, frac=None):
     """The loop logic (sasra_ctrl through its d_cosim wrapper, preset start): one input and one output vector,
     most significant bit first. Every line it drives into the blocks passes a B-source that gives the reset
     value while `hand` is high (the operating point and the first HANDOVER_PS), then the bridge's output
     (review DR-11). The line that no block takes yet (hop) and the status stay digital and are
-    recorded by eprvcd. restart reaches the divider (0 throughout the preset start)."""
+    recorded by eprvcd. restart reaches the divider (0 throughout the preset start).
+    switch = (t, {'alpha_trk': a, 'beta_trk': b}): those inputs take the new values at t (the gear's, before the
+    step). frac = (line, level, t_hand): the DAC line t<line> holds level (a share of vdd) from the operating point
+    until t_hand, then takes the logic's output: the DAC at the preset's mean through the held reset (DR-26)."""
     def level(bit):
         return "hi" if bit else "lo"
 
@@ -342,7 +378,23 @@ def logic_block(lib, preload, band, n, t_on, gains):
     # din: clk early cnt rst preset clr_status ndiv band_pre preload alpha_trk beta_trk alpha_acq beta_acq
     # acq_cyc (doc/interfaces.md, sasra_ctrl_cosim). cnt is held low: the preset start runs no search.
     din = ["clkl", "early", "lo", "rst", "hi", "lo"] + bits(n, 5) + bits(band, 4) + bits(preload, 14)
-    din += bits(gains["alpha_trk"], 8) + bits(gains["beta_trk"], 8) + bits(gains["alpha_acq"], 8)
+    switched = []
+
+    def gain_bits(name):
+        if not switch or name not in switch[1]:
+            return bits(gains[name], 8)
+        out = []
+        for k, (a, b) in enumerate(zip(bits(gains[name], 8), bits(switch[1][name], 8))):
+            if a == b:
+                out.append(a)
+            else:
+                node = f"sw_{name}{k}"
+                lo_hi = ("0", "{vdd}") if b == "hi" else ("{vdd}", "0")
+                switched.append(f"V{node} {node} 0 pwl(0 {lo_hi[0]} {switch[0]:.5e} {lo_hi[0]} "
+                                f"{switch[0] + 10e-12:.5e} {lo_hi[1]})")
+                out.append(node)
+        return out
+    din += gain_bits("alpha_trk") + gain_bits("beta_trk") + bits(gains["alpha_acq"], 8)
     din += bits(gains["beta_acq"], 8) + bits(gains["acq_cyc"], 8)
     dout = [f"t{i}" for i in range(31)] + [f"b{k}" for k in range(1, 16)] + ["rl_en"]
     dout += [f"n{k}" for k in range(5)] + ["fast"] + [f"i{k}" for k in range(14)] + ["earlyq"]
@@ -355,6 +407,18 @@ def logic_block(lib, preload, band, n, t_on, gains):
     msb_first = lambda names: " ".join(reversed(names))  # noqa: E731
     edge = 10e-12
     t_hand = HANDOVER_PS * 1e-12
+    held = {}
+    if frac:
+        line, share, t_frac = frac
+        held[f"t{line}"] = share
+        hand_lines = [f"Vhandf handf 0 pwl(0 1 {t_frac:.5e} 1 {t_frac + 2 * edge:.5e} 0)"]
+    else:
+        hand_lines = []
+
+    def handover(name):
+        if name in held:
+            return f"Bh_{name} {name} 0 V={{v(handf)*vdd*{held[name]:.6f}+(1-v(handf))*v(l_{name})}}"
+        return f"Bh_{name} {name} 0 V={{v(hand)*vdd*{reset[name]}+(1-v(hand))*v(l_{name})}}"
     return "\n".join([
         # The logic's constant inputs, and rst, rise in the first picosecond: from an operating point d_cosim
         # sees no event on a line that holds its level from time 0 and keeps its own 0 there, so a constant
@@ -362,7 +426,7 @@ def logic_block(lib, preload, band, n, t_on, gains):
         # that its reset outputs reach the bridges within their delays, long before the hand-over.
         "Vhi hi 0 pwl(0 0 1p {vdd})", "Vlo lo 0 0",
         f"Vrst rst 0 pwl(0 0 1p {{vdd}} {t_on:.5e} {{vdd}} {t_on + edge:.5e} 0)",
-        f"Vhand hand 0 pwl(0 1 {t_hand:.5e} 1 {t_hand + 2 * edge:.5e} 0)",
+        f"Vhand hand 0 pwl(0 1 {t_hand:.5e} 1 {t_hand + 2 * edge:.5e} 0)", *hand_lines, *switched,
         # The logic's clock is held low until the logic has taken its reset (WAKE_PS): a clock edge that reaches
         # d_cosim before its first other event leaves some of its outputs wrong through the reset (doc/failures:
         # loop-dcosim-first-event); from then on clkl is clk itself.
@@ -371,7 +435,7 @@ def logic_block(lib, preload, band, n, t_on, gains):
         f"alg_in [{msb_first(din)}] [{msb_first(digital_in)}] lg_adc",
         f"alg [{msb_first(digital_in)}] [{msb_first(digital_out)}] lg_logic",
         f"alg_out [{msb_first([f'q_{name}' for name in driven])}] [{msb_first([f'l_{name}' for name in driven])}] lg_dac",
-        *[f"Bh_{name} {name} 0 V={{v(hand)*vdd*{reset[name]}+(1-v(hand))*v(l_{name})}}" for name in driven],
+        *[handover(name) for name in driven],
         # Explicit delays (XSPICE's defaults are 1 ns): 50 ps in the input bridge and 10 ps in d_cosim stand for
         # the routed logic's clock-to-output; edges of 20 ps at its outputs.
         ".model lg_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=50e-12 fall_delay=50e-12)",
@@ -444,24 +508,33 @@ def edge_shift(t, sense, ref, t_switch, span=TREF / 2, t_from=0.0, t_to=np.inf, 
 
 
 def hold_deck(name, phase, lib, preload, band, n, t_on, gains, t_stop, probes, includes, extra="",
-              sense="xmdll.dp"):
-    """One loop deck from the common start: the logic released at t_on with gains; extra: deck lines (the step's
-    or the skew's load); sense: the detector's reference node that is recorded. Returns the run's records."""
+              sense="xmdll.dp", switch=None, frac=None):
+    """One loop deck from the common start: the logic released at t_on with gains (switch, frac: logic_block's);
+    extra: deck lines (the step's or the skew's load); sense: the detector's reference node that is recorded.
+    Returns the run's records."""
     body = "\n".join([
-        common(phase, includes), logic_block(lib, preload, band, n, t_on, gains), extra, tran(t_stop),
+        common(phase, includes), logic_block(lib, preload, band, n, t_on, gains, switch, frac), extra, tran(t_stop),
         ".control", "run",
-        f"wrdata {name}.dat v(xmdll.rop) v(xmdll.rp) v(out) v(clk) i(Vdd) v({sense}) v(xmdll.fb) " + " ".join(probes)
-        + " " + " ".join(f"i(v.xmdll.vp_{b})" for b in POWER_BLOCKS),
+        f"wrdata {name}.dat v(xmdll.rop) v(xmdll.rp) v(out) v(clk) i(Vdd) v({sense}) v(xmdll.fb) v(rl_en) "
+        + " ".join(probes) + " " + " ".join(f"i(v.xmdll.vp_{b})" for b in POWER_BLOCKS),
         "eprvcd q_earlyq q_lock q_loss " + " ".join(f"q_i{k}" for k in range(14)) + " "
         + " ".join(f"q_st{k}" for k in range(3)) + f" > {name}.vcd",
         ".endc",
     ])
     sr.run(name, body, f"the loop: {name}")
-    t, (rop, rp, out, clk, idd, sensed, fb, *rest) = sr.wrdata(sr.folder() / f"{name}.dat",
-                                                               7 + len(probes) + len(POWER_BLOCKS))
+    t, (rop, rp, out, clk, idd, sensed, fb, rl, *rest) = sr.wrdata(sr.folder() / f"{name}.dat",
+                                                                   8 + len(probes) + len(POWER_BLOCKS))
     slow, blocks = rest[:len(probes)], dict(zip(POWER_BLOCKS, rest[len(probes):]))
-    return {"t": t, "rop": rop, "rp": rp, "out": out, "clk": clk, "idd": idd, "sense": sensed, "fb": fb, "slow": slow,
-            "i_blocks": blocks, "events": sr.vcd(sr.folder() / f"{name}.vcd")}
+    return {"t": t, "rop": rop, "rp": rp, "out": out, "clk": clk, "idd": idd, "sense": sensed, "fb": fb, "rl_en": rl,
+            "slow": slow, "i_blocks": blocks, "events": sr.vcd(sr.folder() / f"{name}.vcd")}
+
+
+def first_realigned(run, ref_edges):
+    """The index of the first reference edge after release at which rl_en is high (the mux's swap enabled)."""
+    high = np.interp(ref_edges - 50e-12, run["t"], run["rl_en"]) > sr.vdd() / 2
+    if not high.any():
+        sr.fail("rl_en never rises after the logic's release: no realigned edge")
+    return int(np.argmax(high))
 
 
 def per_cycle(run, t_on, cycles):
@@ -592,32 +665,39 @@ def main():
     sr.note(f"operating point: band {band}, lock code {code:.3f}, {pct_per_code:.3f} % a code ({code_ps:.1f} ps)")
     if not RAIL_CODES[0] <= code <= RAIL_CODES[1]:
         sr.fail(f"the lock code {code:.2f} lies outside the integrator's rails in the nearest band {band}")
-    preload = int(round(code * 2 ** FRAC_BITS))
     # The logic's gains in the preset start (no fine search measures K there, so the bench hands the logic its
-    # settings scaled by the K it measured): tracking from the release (ACQ_CYCLES of gear first, none) in the
-    # hold decks; the step deck holds the gear through the deck (STEP_ACQ_CYCLES).
+    # settings scaled by the K it measured): tracking from the release; the step deck's alpha_trk and beta_trk
+    # lines take the gear's values before the step.
     names = ("alpha_trk", "beta_trk", "alpha_acq", "beta_acq")
     gains = dict(zip(names, scaled_gains(pct_per_code, names)), acq_cyc=ACQ_CYCLES)
-    step_gains = dict(gains, acq_cyc=STEP_ACQ_CYCLES)
-    mean = preload / 2 ** FRAC_BITS
-    reset_code = int(np.floor(mean + 0.5))      # what the DAC shows while in reset (the logic's round)
+    gear = {"alpha_trk": gains["alpha_acq"], "beta_trk": gains["beta_acq"]}
+    reset_code = int(np.floor(code + 0.5))
     step_v, scales = code_scales(reset_code, slow_nodes, includes)
-    sr.note(f"preset: integrator {mean:.4f} codes, DAC {reset_code} in reset ({step_v * 1e3:.2f} mV a code at vctl); "
+    sr.note(f"lock code {code:.4f}, DAC {reset_code} nearest ({step_v * 1e3:.2f} mV a code at vctl); "
             "slow nodes' gain to vctl: " + ", ".join(f"{k} {v * step_v:.3g}" for k, v in scales.items())
             + f"; tracking gains alpha {gains['alpha_trk']}, beta {gains['beta_trk']} (scaled from "
-            f"{logic_settings.SETTINGS['alpha_trk']}, {logic_settings.SETTINGS['beta_trk']}); the step deck's gear "
-            f"alpha {gains['alpha_acq']}, beta {gains['beta_acq']} (from {logic_settings.SETTINGS['alpha_acq']}, "
+            f"{logic_settings.SETTINGS['alpha_trk']}, {logic_settings.SETTINGS['beta_trk']}); the gear alpha "
+            f"{gains['alpha_acq']}, beta {gains['beta_acq']} (from {logic_settings.SETTINGS['alpha_acq']}, "
             f"{logic_settings.SETTINGS['beta_acq']})")
     probes = ["v(xmdll.vctl)"] + [f"v(xmdll.{node})" for node in slow_nodes]
     names = ["vctl", *slow_nodes]
     load_node, sense_node = STEP_NODES["transistor" if transistor else "behavioural"]
 
-    # Pass 1: logic held in reset at the preset, realignment off: when do the ring's Nth edges fall? The step's
-    # load is calibrated here too: STEP_CAL_F joins dp at the sine's peak after the first cycle.
+    def preset_of(mean):
+        """The integrator's preload (LSB) and the DAC's held line at a preset mean (codes)."""
+        c, share, err = mean_level(mean, includes)
+        sr.note(f"preset {mean:.4f} codes: DAC line t{c} held at {share:.4f} vdd through the reset "
+                f"(vctl {err:+.4f} code from the mean's level)")
+        return int(round(mean * 2 ** FRAC_BITS)), (c, share)
+    preload0, held0 = preset_of(code)
+
+    # Pass 1: logic held in reset at the lock code, the DAC at its mean, realignment off: when do the ring's Nth
+    # edges fall? The step's and the skews' loads are calibrated here too (joined at the sine's peak after the
+    # first cycle).
     t_pass1 = (PASS1_CYCLES + 0.25) * TREF                 # a quarter more: the edge at the end is whole
     t_cal = 1.25 * TREF
     body = "\n".join([
-        common(0.0, includes), logic_block(lib, preload, band, n, t_pass1, gains),
+        common(0.0, includes), logic_block(lib, preload0, band, n, t_pass1, gains, frac=(*held0, t_pass1)),
         step_load(STEP_CAL_F, t_cal, load_node), step_load(STEP_CAL_F, t_cal, FB_LOAD_NODE, "fbcal") if transistor else "",
         tran(t_pass1), ".control", "run",
         f"wrdata pass1.dat v(xmdll.rop) v(xmdll.rp) v(xmdll.fb) v({sense_node}) " + " ".join(probes), ".endc",
@@ -627,7 +707,6 @@ def main():
     half = vdd / 2
     ring_edges, ref_edges, fb_edges = (sr.crossings(t, v, half) for v in (rop, rp, fb))
     # pass 1's held reset is read over its first PASS1_QUIET_CYCLES, the span that the row was first measured on
-    # (pass 1 was that long until its loads' calibration needed a third cycle)
     drift1 = quiet(t, dict(zip(names, slow)), PASS1_QUIET_CYCLES * TREF, ring_edges, scales)
     if len(ref_edges) < 2:
         sr.fail(f"pass 1 shows {len(ref_edges)} reference edges in {PASS1_CYCLES} cycles: the reference buffer does not run")
@@ -638,7 +717,8 @@ def main():
                 "the step's load can't be calibrated")
     c_step = STEP_CAL_F * STEP_TARGET_PS / cal_ps
     sr.note(f"pass 1: {STEP_CAL_F * 1e15:.1f} fF on {load_node} delays {sense_node}'s rising edge {cal_ps:.3f} ps "
-            f"against rp's; the step deck's load {c_step * 1e15:.3f} fF")
+            f"against rp's; the step's load {c_step * 1e15:.3f} fF (linear)")
+    fb_cal_ps = None
     if transistor:
         ring_period = float(np.mean(np.diff(ring_edges[ring_edges > 0.5 * TREF])))
         pre, post = edge_shift(t, fb, rop, t_cal, span=0.75 * ring_period, what="fb")
@@ -648,8 +728,6 @@ def main():
                     "can't be calibrated")
         sr.note(f"pass 1: {STEP_CAL_F * 1e15:.1f} fF on {FB_LOAD_NODE} delays fb's rising edge {fb_cal_ps:.3f} ps "
                 "against the ring's edge before it")
-    # Every node starts at its operating point, so the ring's period and the reference's phase hold from the
-    # first nanoseconds: align to the first fb pulse after ALIGN_AFTER cycles.
     fb_edges = fb_edges[fb_edges > ALIGN_AFTER * TREF]
     if len(fb_edges) < 1:
         sr.fail(f"pass 1 shows no fb pulse after {ALIGN_AFTER} reference cycles: the divider does not run")
@@ -662,123 +740,185 @@ def main():
     sr.note(f"pass 1: Nth edge at {t_nth * 1e9:.4f} ns, ring period {period * 1e12:.2f} ps; reference advanced "
             f"{shift * 1e12:.1f} ps; drift in reset (codes): " + ", ".join(f"{k} {v:.4f}" for k, v in drift1.items()))
 
-    cycles = SETTLE_CYCLES + HOLD_CYCLES + 1
-    t_stop = t_on + cycles * TREF + 0.25 * TREF
-    # The step deck: the same start with the gear's gains (the logic's acquisition settings, scaled), and the
-    # step's load joining the detector's gn at the sine's peak before the STEP_AT-th reference edge after release.
-    step_cycles_run = STEP_AT + STEP_WINDOW + 1
-    t_stop_step = t_on + step_cycles_run * TREF + 0.25 * TREF
-    sine = sine_edges(phase, t_stop)
-    k0 = int(np.searchsorted(sine, t_on))                    # the sine's first rising crossing after release
-    t_step = sine[k0 + STEP_AT - 1] + TREF / 4
-    if args.hold_only:
-        loads = {"pos": (load_node, STEP_CAL_F * args.skew_ps / cal_ps),
-                 "neg": (FB_LOAD_NODE, STEP_CAL_F * args.skew_ps / fb_cal_ps)}
-        hold_only(args.hold_only, loads, args.skew_ps, pool, (phase, lib, preload, band, n, t_on, gains, t_stop, probes,
-                                                              includes), sense_node, code_ps, period, names, scales, drift1)
-        return
-    step_job = pool.submit(hold_deck, "step", phase, lib, preload, band, n, t_on, step_gains, t_stop_step, probes,
-                           includes, step_load(c_step, t_step, load_node), sense_node)
+    # Landing passes (review DR-26): the reference buffer's delay depends on the sine's starting phase, so the
+    # start is run again at the phase found, to the first realigned edge (FIRST_REALIGNED after release; each
+    # deck checks it), and the phase moved by what is left, until within LANDING_TOL_PS.
+    def landing(tag, phase):
+        t_end = t_on + (FIRST_REALIGNED + 1.25) * TREF
+        body = "\n".join([
+            common(phase, includes), logic_block(lib, preload0, band, n, t_end, gains, frac=(*held0, t_end)),
+            tran(t_end), ".control", "run", f"wrdata {tag}.dat v(xmdll.rop) v(xmdll.rp)", ".endc"])
+        sr.run(tag, body, f"{tag}: the start at phase {phase:.4f} degrees, logic in reset")
+        tt, (rop2, rp2) = sr.wrdata(sr.folder() / f"{tag}.dat", 2)
+        refs = sr.crossings(tt, rp2, half)
+        refs = refs[refs > t_on]
+        if len(refs) <= FIRST_REALIGNED:
+            sr.fail(f"{tag} shows {len(refs)} reference edges after the release time: the start can't be measured")
+        r = refs[FIRST_REALIGNED]
+        return (nearest(sr.crossings(tt, rop2, half), r) - r) * 1e12, r
 
-    # The hold decks: the detector skewed by +3 and -3 sigma of its mismatch runs, side by side; the sign that
-    # adds to the error is the one whose figure is larger (Sasra specification, Realigned-cycle error).
-    decks = {}
+    landed = None
+    for attempt in range(LANDING_PASSES):
+        delta_k, t_first = landing(f"pass{attempt + 2}", phase)
+        sr.note(f"pass {attempt + 2}: phase error at reference edge {FIRST_REALIGNED} after release {delta_k:+.3f} ps "
+                f"(asked {-PHASE_ERROR_PS:+.1f})")
+        landed = (delta_k, t_first)
+        if abs(delta_k + PHASE_ERROR_PS) <= LANDING_TOL_PS:
+            break
+        phase -= 360.0 * (delta_k + PHASE_ERROR_PS) * 1e-12 / TREF    # the reference later by what is left
+    delta_k, t_first = landed
+    if abs(delta_k + PHASE_ERROR_PS) > LANDING_TOL_PS:
+        phase -= 360.0 * (delta_k + PHASE_ERROR_PS) * 1e-12 / TREF
+
+    def deck_phase(mean):
+        """The phase for a deck preset at another mean: the ring's edges move by the code's difference times
+        code_ps each reference cycle from time 0, and the reference with them."""
+        moved_ps = (mean - code) * code_ps * t_first / TREF          # the Nth edge earlier by this much
+        return phase + 360.0 * moved_ps * 1e-12 / TREF
+
+    # The decks (each preset at its own closed-loop equilibrium: a detector skew s moves the lock point to a
+    # per-cycle error of s, so the code by s / code_ps from the open-loop lock code; review DR-26, DR-28):
+    # - transistors: hold_pos and hold_neg, the detector skewed by +3 and -3 sigma of its mismatch runs, side by
+    #   side; the sign that adds to the error is the one whose figure is larger (Sasra specification,
+    #   Realigned-cycle error); hold_neg goes on past its held window: the gear's gains at GEAR_AT, the step at
+    #   STEP_AT, STEP_WINDOW cycles (review DR-19);
+    # - behavioural blocks: one unskewed deck, with the step.
+    hold_cycles = SETTLE_CYCLES + HOLD_CYCLES + 1
+    step_cycles_run = STEP_AT + STEP_WINDOW + 1
     if transistor:
-        mc_bench, offsets, mc_mean, sigma = seeds_job.result()
-        skew_ps = 3 * sigma * 1e12
-        loads = {"pos": (load_node, STEP_CAL_F * skew_ps / cal_ps), "neg": (FB_LOAD_NODE, STEP_CAL_F * skew_ps / fb_cal_ps)}
-        for label, (node, farads) in loads.items():
-            sr.note(f"hold deck {label}: the detector skewed by {'+' if label == 'pos' else '-'}{skew_ps:.3f} ps "
-                    f"(3 sigma) by {farads * 1e15:.4f} fF on {node}")
-            decks[label] = pool.submit(hold_deck, f"hold_{label}", phase, lib, preload, band, n, t_on, gains,
-                                       t_stop, probes, includes, f"Cskew {node} 0 {farads:.5e}", sense_node)
+        fits_job = None if args.hold_only else pool.submit(step_model.fit_step, n, band, preload0)
+        if args.hold_only:
+            skew_ps, sigma, mc_mean, offsets = args.skew_ps, None, None, []
+        else:
+            mc_bench, offsets, mc_mean, sigma = seeds_job.result()
+            skew_ps = 3 * sigma * 1e12
+        plan = {"pos": (load_node, STEP_CAL_F * skew_ps / cal_ps, +skew_ps),
+                "neg": (FB_LOAD_NODE, STEP_CAL_F * skew_ps / fb_cal_ps, -skew_ps)}
+        if args.hold_only:
+            plan = {k: v for k, v in plan.items() if args.hold_only in (k, "both")}
     else:
-        sr.note("behavioural blocks: the detector has no devices to mismatch, so one hold deck runs unskewed")
-        decks["noskew"] = pool.submit(hold_deck, "hold_noskew", phase, lib, preload, band, n, t_on, gains,
-                                      t_stop, probes, includes)
-    # The step deck's response: per cycle after release, and the step as the detector's reference edge moved
-    # against rp (rp's own edges against the sine beside it: the reference itself does not move).
-    step_run = step_job.result()
-    step_cycles = per_cycle(step_run, t_on, step_cycles_run)
-    pre, post = edge_shift(step_run["t"], step_run["sense"], step_run["rp"], t_step)
-    step_meas = (post - pre) * 1e12
-    first = int(np.searchsorted(step_cycles["ref_edges"], t_step))
-    if first != STEP_AT:
-        sr.fail(f"the step's load joined before reference edge {first} after release, not {STEP_AT}")
-    sr.note(f"step deck: {sense_node}'s rising edge moved {step_meas:+.3f} ps against rp's at {t_step * 1e9:.3f} ns, "
-            f"before reference edge {first} after release")
-    nominal = {"ck": edge_shift(step_run["t"], step_run["sense"], step_run["rp"], t_step, t_from=t_on)[0],
-               "fb": edge_shift(step_run["t"], step_run["fb"], step_run["rop"], t_step, span=0.75 * period, t_from=t_on,
-                                what="fb")[0]}
-    cycles_run = step_cycles_run
-    transistor_step = {"delta_ps": step_cycles["delta"][:cycles_run], "integ_codes": step_cycles["integ"][:cycles_run],
-                       "early": step_cycles["early"][:cycles_run]}
-    if min(len(v) for v in transistor_step.values()) < cycles_run:
-        sr.fail(f"the step deck holds fewer than {cycles_run} cycles after release")
-    sr.note("step deck, per cycle after release: delta (ps) " + " ".join(f"{d:+.2f}" for d in transistor_step["delta_ps"]))
-    sr.note("step deck, per cycle after release: integrator (codes) "
-            + " ".join(f"{v:.4f}" for v in transistor_step["integ_codes"]))
-    sr.note("step deck, per cycle after release: early " + "".join(str(v) for v in transistor_step["early"]))
-    # The model takes the same start and step at this corner, fitted from its own block runs (model/step.py;
-    # two ngspice processes, beside the hold decks, about a minute of CPU).
-    step_out = None
-    if transistor:
-        step_out = step_model.step_figures(transistor_step, n, band, preload, step_gains, STEP_AT, step_meas,
-                                           STEP_WINDOW, acq_cyc=STEP_ACQ_CYCLES, lock_code=code, lib=lib)
-        sr.note("step: model against transistors, integrator gap as a share of the transistors' excursion "
-                f"{step_out['step_err_pct']:.2f} %; the model against itself with its DAC step 1.3 and 0.7 times "
-                f"{step_out['step_err_dac13_pct']:.2f} and {step_out['step_err_dac07_pct']:.2f} %")
-    else:
-        sr.note("behavioural blocks: the step's model comparison is not made (the model's fits need the "
-                "transistor blocks)")
+        fits_job, sigma, skew_ps = None, None, 0.0
+        plan = {"noskew": (None, 0.0, 0.0)}
+    stepped = None if args.hold_only else ("neg" if transistor else "noskew")
+    decks, setup = {}, {}
+    for label, (node, farads, skew) in plan.items():
+        mean = code - skew / code_ps
+        preload, held = preset_of(mean)
+        ph = deck_phase(mean)
+        sine = sine_edges(ph, t_on + (step_cycles_run + 2) * TREF)
+        k0 = int(np.searchsorted(sine, t_on))                # the sine's first rising crossing after release
+        t_frac = sine[k0] + FRAC_HAND_PS * 1e-12              # the held line to the logic after its first edge
+        extra = [f"Cskew {node} 0 {farads:.5e}"] if node else []
+        switch, t_stop = None, t_on + hold_cycles * TREF + 0.25 * TREF
+        if label == stepped:
+            t_gear = sine[k0 + GEAR_AT - 1] + TREF / 4
+            t_step = sine[k0 + STEP_AT - 1] + TREF / 4
+            switch = (t_gear, gear)
+            extra.append(step_load(c_step, t_step, load_node))
+            t_stop = t_on + step_cycles_run * TREF + 0.25 * TREF
+            setup["t_gear"], setup["t_step"] = t_gear, t_step
+        setup[label] = dict(mean=mean, preload=preload, skew=skew)
+        if node:
+            sr.note(f"deck {label}: the detector skewed by {skew:+.3f} ps by {farads * 1e15:.4f} fF on {node}")
+        sr.note(f"deck {label}: preset {mean:.4f} codes, reference phase {ph:.4f} degrees"
+                + (", the gear's gains and the step after the held window" if label == stepped else ""))
+        decks[label] = pool.submit(hold_deck, f"hold_{label}", ph, lib, preload, band, n, t_on, gains, t_stop,
+                                   probes, includes, "\n".join(extra), sense_node, switch, (*held, t_frac))
 
     runs = {label: job.result() for label, job in decks.items()}
-    pool.shutdown()
     results = {}
     quiet_all = [max(drift1.values())]
-    for label, run in list(runs.items()) + [("step", step_run)]:
-        if label != "step":
-            results[label] = hold_figures(f"hold deck {label}", run, t_on, n, code_ps, period)
-            edges_of = results[label]["cycles"]
-        else:
-            edges_of = step_cycles
-        drift = quiet(run["t"], dict(zip(names, run["slow"])), t_on, edges_of["ring_edges"], scales)
+    for label, run in runs.items():
+        r = hold_figures(f"deck {label}", run, t_on, n, code_ps, period)
+        results[label] = r
+        c = r["cycles"]
+        drift = quiet(run["t"], dict(zip(names, run["slow"])), t_on, c["ring_edges"], scales)
         quiet_all.append(max(drift.values()))
-        sr.note(f"deck {label}: drift in reset (codes): " + ", ".join(f"{k} {v:.4f}" for k, v in drift.items()))
-        if label in ("pos", "neg"):
-            # the skew the deck carried: the detector's reference edge (pos) or fb (neg) against the step deck's
-            # first cycles (the same start, no load), over the same cycles
-            if label == "pos":
-                lag = np.mean([d for r, d in edge_lags(run["t"], run["sense"], run["rp"], TREF / 2) if t_on <= r < t_step])
-                results[label]["skew_ps"] = (lag - nominal["ck"]) * 1e12
-            else:
-                lag = np.mean([d for r, d in edge_lags(run["t"], run["fb"], run["rop"], 0.75 * period) if t_on <= r < t_step])
-                results[label]["skew_ps"] = -(lag - nominal["fb"]) * 1e12
-            sr.note(f"hold deck {label}: the skew read back at the detector {results[label]['skew_ps']:+.3f} ps")
-        if label != "step":
-            ref_walk = float(np.max(np.abs(np.diff(edges_of["ref_all"]) - TREF))) * 1e12
-            results[label]["ref_walk"] = ref_walk
-            sr.note(f"hold deck {label}: the reference's periods at the mux depart at most {ref_walk:.2f} ps from 4 ns")
+        k_rl = first_realigned(run, c["ref_edges"])
+        r["k_rl"], r["start_delta"] = k_rl, float(c["delta"][k_rl])
+        held = (c["rises"] > c["ref_edges"][SETTLE_CYCLES]) & (c["rises"] <= c["ref_edges"][SETTLE_CYCLES + HOLD_CYCLES])
+        r["preset_offset"] = float(np.mean(c["integ"][held]) - setup[label]["preload"] / 2 ** FRAC_BITS)
+        ref_walk = float(np.max(np.abs(np.diff(c["ref_all"]) - TREF))) * 1e12
+        r["ref_walk"] = ref_walk
+        sr.note(f"deck {label}: drift in reset (codes): " + ", ".join(f"{k} {v:.4f}" for k, v in drift.items())
+                + f"; first realigned edge {k_rl}, phase error there {r['start_delta']:+.3f} ps (asked "
+                f"{-PHASE_ERROR_PS:+.1f}); held integrator's mean {r['preset_offset']:+.4f} code from the preset; the "
+                f"reference's periods depart at most {ref_walk:.2f} ps from 4 ns")
+    # the skew each deck carried, against the other deck's unloaded node over the held window
+    if transistor and len(runs) == 2:
+        t_a = lambda run: per_cycle(run, t_on, hold_cycles)["ref_edges"][SETTLE_CYCLES + HOLD_CYCLES]  # noqa: E731
+        lag = {lab: np.mean([d for rr, d in edge_lags(runs[lab]["t"], runs[lab]["sense"], runs[lab]["rp"], TREF / 2)
+                             if t_on <= rr < t_a(runs[lab])]) for lab in runs}
+        lag_fb = {lab: np.mean([d for rr, d in edge_lags(runs[lab]["t"], runs[lab]["fb"], runs[lab]["rop"], 0.75 * period)
+                                if t_on <= rr < t_a(runs[lab])]) for lab in runs}
+        results["pos"]["skew_ps"] = (lag["pos"] - lag["neg"]) * 1e12
+        results["neg"]["skew_ps"] = -(lag_fb["neg"] - lag_fb["pos"]) * 1e12
+        for label in runs:
+            sr.note(f"deck {label}: the skew read back at the detector {results[label]['skew_ps']:+.3f} ps")
+
+    # The step: the response per cycle after release, and the step as the detector's reference edge moved
+    # against rp (rp's own drift drops out).
+    step_out, step_meas = None, None
+    if stepped:
+        run = runs[stepped]
+        sc = per_cycle(run, t_on, step_cycles_run)
+        pre, post = edge_shift(run["t"], run["sense"], run["rp"], setup["t_step"], t_from=t_on)
+        step_meas = (post - pre) * 1e12
+        first = int(np.searchsorted(sc["ref_edges"], setup["t_step"]))
+        if first != STEP_AT:
+            sr.fail(f"the step's load joined before reference edge {first} after release, not {STEP_AT}")
+        sr.note(f"deck {stepped}: {sense_node}'s rising edge moved {step_meas:+.3f} ps against rp's at "
+                f"{setup['t_step'] * 1e9:.3f} ns, before reference edge {first} after release ({STEP_TARGET_PS:.1f} "
+                "asked of the load sized linearly from pass 1)")
+        transistor_step = {"delta_ps": sc["delta"][:step_cycles_run], "integ_codes": sc["integ"][:step_cycles_run],
+                           "early": sc["early"][:step_cycles_run]}
+        if min(len(v) for v in transistor_step.values()) < step_cycles_run:
+            sr.fail(f"the step deck holds fewer than {step_cycles_run} cycles after release")
+        sr.note("step deck, per cycle after release: delta (ps) " + " ".join(f"{d:+.2f}" for d in transistor_step["delta_ps"]))
+        sr.note("step deck, per cycle after release: integrator (codes) "
+                + " ".join(f"{v:.4f}" for v in transistor_step["integ_codes"]))
+        sr.note("step deck, per cycle after release: early " + "".join(str(v) for v in transistor_step["early"]))
+        (sr.folder() / "step_transistor.json").write_text(json.dumps(dict(
+            {k: np.asarray(v).tolist() for k, v in transistor_step.items()}, n=n, band=band,
+            preload=setup[stepped]["preload"], gains=gains, step_at=STEP_AT, gear_at=GEAR_AT, step_ps=step_meas,
+            window=STEP_WINDOW, skew_ps=setup[stepped]["skew"], lock_code=code), indent=0))
+        if transistor:
+            # the model takes the same start, skew and step at this corner, fitted from its own block runs
+            step_out = step_model.step_figures(
+                transistor_step, n, band, setup[stepped]["preload"], dict(gains), STEP_AT, step_meas, STEP_WINDOW,
+                gear_at=GEAR_AT, skew_ps=setup[stepped]["skew"], lock_code=code, lib=lib, fits=fits_job.result())
+            sr.note(f"step: model against transistors {step_out['step_err_pct']:.2f} % (floor, the model against "
+                    f"itself with another noise seed, {step_out['step_floor_pct']:.2f} %); the model against itself "
+                    f"with its DAC step 1.3 and 0.7 times {step_out['step_err_dac13_pct']:.2f} and "
+                    f"{step_out['step_err_dac07_pct']:.2f} %")
+        else:
+            sr.note("behavioural blocks: the step's model comparison is not made (the model's fits need the "
+                    "transistor blocks)")
+    pool.shutdown()
 
     worst = max(results, key=lambda label: results[label]["rl_err"])
     main_run = results[worst]
-    c = main_run["cycles"]
-    plot(runs[worst]["t"], runs[worst]["slow"][0], c["ref_edges"], c["delta"], c["rises"], c["integ"], t_on, n, band)
+    if not args.hold_only:
+        c = main_run["cycles"]
+        plot(runs[worst]["t"], runs[worst]["slow"][0], c["ref_edges"], c["delta"], c["rises"], c["integ"], t_on, n, band)
+    start_err = {label: abs(r["start_delta"] + PHASE_ERROR_PS) for label, r in results.items()}
+    far = max(start_err, key=start_err.get)
     sr.figure("locked", int(all(r["locked"] for r in results.values())))
     if transistor:
         sr.figure("rl_err_ps", main_run["rl_err"])
-        for label in ("pos", "neg"):
+        for label in results:
             sr.figure(f"rl_err_{label}_ps", results[label]["rl_err"])
             sr.figure(f"rl_mean_{label}_ps", results[label]["rl_mean"])
-            sr.figure(f"skew_{label}_ps", results[label]["skew_ps"])
-        sr.figure("bbpd_offset_sigma_ps", sigma * 1e12)
-        sr.figure("bbpd_offset_3sigma_ps", 3 * sigma * 1e12)
-        sr.figure("bbpd_offset_mean_ps", mc_mean * 1e12)
-        sr.figure("seeds_run", len(offsets))
+            if "skew_ps" in results[label]:
+                sr.figure(f"skew_{label}_ps", results[label]["skew_ps"])
+        if sigma is not None:
+            sr.figure("bbpd_offset_sigma_ps", sigma * 1e12)
+            sr.figure("bbpd_offset_3sigma_ps", 3 * sigma * 1e12)
+            sr.figure("bbpd_offset_mean_ps", mc_mean * 1e12)
+            sr.figure("seeds_run", len(offsets))
     else:
         sr.figure("rl_err_noskew_ps", main_run["rl_err"])
     sr.figure("power_mw", float(np.mean([r["power"] for r in results.values()])))
-    # the power by block (the hold decks' mean), for the datasheet; the rest of power_mw is the deck's logic inputs
     for b in POWER_BLOCKS:
         sr.figure(f"power_{b}_mw", float(np.mean([r["power_by_block"][b] for r in results.values()])))
     sr.figure("quiet_start", max(quiet_all))
@@ -789,46 +929,25 @@ def main():
     sr.figure("pct_per_code", pct_per_code)
     sr.figure("code_ps", code_ps)
     sr.figure("settle_cycles", max(r["settled"] for r in results.values()))
-    sr.figure("start_delta_ps", main_run["start_delta"])   # the phase error at the first reference edge after release
+    sr.figure("first_realigned", max(r["k_rl"] for r in results.values()))
+    sr.figure("start_delta_ps", results[far]["start_delta"])   # the phase error at the first realigned edge
+    sr.figure("start_err_ps", start_err[far])                  # its distance from the asked PHASE_ERROR_PS
+    for label, r in results.items():
+        sr.figure(f"preset_offset_{label}_codes", r["preset_offset"])
     sr.figure("delta_rms_ps", main_run["delta_rms"])
     sr.figure("mean_period_ps", main_run["mean_period"] * 1e12)
-    sr.figure("step_meas_ps", step_meas)
+    if step_meas is not None:
+        sr.figure("step_meas_ps", step_meas)
+        sr.figure("step_linear_pct", 100 * (step_meas / STEP_TARGET_PS - 1))
     if step_out:
-        for key in ("step_err_pct", "step_err_dac_pct", "step_err_dac13_pct", "step_err_dac07_pct",
+        for key in ("step_err_pct", "step_floor_pct", "step_err_dac_pct", "step_err_dac13_pct", "step_err_dac07_pct",
                     "step_gain_err_pct", "step_gain_dac13_pct", "step_gain_dac07_pct", "step_gain_transistor",
-                    "step_gain_model", "model_lock_moved_codes", "decision_lag_transistor", "decision_lag_model",
-                    "decision_share_transistor"):
-            sr.figure(key, step_out[key])
-    sr.figure("step_ps", STEP_PS)
-
-
-def hold_only(which, loads, skew_ps, pool, deck_args, sense_node, code_ps, period, names, scales, drift1):
-    """The step comparison (review DR-12): the hold decks alone at this step, skewed by a given 3-sigma offset;
-    their figures under the labels' names (the same figures as the whole bench's)."""
-    labels = ("pos", "neg") if which == "both" else (which,)
-    jobs = {}
-    for label in labels:
-        node, farads = loads[label]
-        sr.note(f"hold deck {label}: the detector skewed by {'+' if label == 'pos' else '-'}{skew_ps:.3f} ps "
-                f"(3 sigma, given) by {farads * 1e15:.4f} fF on {node}")
-        jobs[label] = pool.submit(hold_deck, f"hold_{label}", *deck_args, f"Cskew {node} 0 {farads:.5e}", sense_node)
-    t_on, n = deck_args[5], deck_args[4]
-    quiet_all = [max(drift1.values())]
-    for label, job in jobs.items():
-        run = job.result()
-        r = hold_figures(f"hold deck {label}", run, t_on, n, code_ps, period)
-        drift = quiet(run["t"], dict(zip(names, run["slow"])), t_on, r["cycles"]["ring_edges"], scales)
-        quiet_all.append(max(drift.values()))
-        for key in ("locked", "lock_bit", "rl_err", "rl_mean", "power", "settled", "start_delta", "delta_rms"):
-            sr.figure(f"{key}_{label}", r[key])
-        for key, value in r["checks"].items():
-            sr.figure(f"check_{key}_{label}", int(value))
-        sr.figure(f"delta_max_{label}_ps", r["delta_max"])
-        sr.figure(f"mean_period_{label}_ps", r["mean_period"] * 1e12)
-        for b in POWER_BLOCKS:
-            sr.figure(f"power_{b}_{label}_mw", r["power_by_block"][b])
-    pool.shutdown()
-    sr.figure("quiet_start", max(quiet_all))
+                    "step_gain_model", "model_lock_moved_codes", "model_hold_offset_codes", "decision_lag_transistor",
+                    "decision_lag_model", "decision_share_transistor"):
+            if key in step_out:
+                sr.figure(key, step_out[key])
+            else:
+                sr.fail(f"the model's step comparison gave no figure {key}")
     sr.figure("step_ps", STEP_PS)
 
 
