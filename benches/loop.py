@@ -1,56 +1,10 @@
 #!/usr/bin/env python3
-"""Sasra loop bench: the whole MDLL in transistors, with the loop logic through d_cosim (Verilator).
+"""Transistor loop bench.
 
-The sign-off bench `loop` (rows loop_lock, realigned_cycle, power, model_match, loop_lock_typical and the
-project's quiet_start). It runs at one corner and one N (SIGNOFF_NDIV) and, like every bench of the project,
-measures only the blocks it is given ($SIGNOFF_NETLIST at the corner of $SIGNOFF_HEADER): it reads no other
-bench's results.
-
-Every deck starts from its operating point, not from a power-up (review DR-11): only the ring's two output
-nodes are set by .ic (held through the operating point, released at time 0, which starts the ring), and
-every line that the logic drives into the blocks comes from a B-source that gives the logic's reset value
-while the hand-over line is high (through the operating point and the first HANDOVER_PS) and the bridge's
-output after (d_cosim evaluates nothing at the operating point: its outputs read 0 there).
-
-1. Find the operating point, standing in for the start-up sequence's searches (Sasra architecture,
-   Operating sequence, steps 2 and 3; the sequencer itself is not built yet): short open-loop runs of the
-   whole deck, logic held in reset, realignment off, give the ring's frequency in band 8 at mid-code; the
-   band plan's ratio then names the band nearest N * 250 MHz, and two codes of that band give the lock code
-   by interpolation, refined from the two whole codes on either side of it, which also give the gain per
-   code (the ps a code of per-cycle error that every tolerance below is stated in; review DR-13, DR-17).
-2. Preset: the integrator is loaded with the found lock code; while the logic is in reset the DAC shows its
-   rounded code (the operating point is solved there) and after release the modulator's mean is the preset,
-   so the two RC poles move by less than half a code within the settle window. A first run (pass 1, two
-   reference cycles, logic in reset, realignment off) finds when the ring's Nth edges fall and how quiet the
-   start is; the reference's phase is then set so that its edge reaches the mux PHASE_ERROR_PS after the
-   ring's Nth edge (the phase error that the specification's start asks for). Pass 1 also calibrates the
-   phase step's load: STEP_CAL_F joined to the detector's dp at the sine's peak, and the delay it adds to dp's
-   rising edge.
-3. The detector's offset (Sasra specification, Realigned-cycle error): from the start, beside the search and
-   pass 1, the mismatch runs of benches/bbpd_mc.py (the detector and its replicas alone, 200 fixed seeds of
-   delvtrand, 10 mV at 2 fins scaled by sqrt(2/nfin), two ngspice processes) give sigma of the offset.
-4. Three decks side by side, each the same start, then realignment on and the logic released:
-   - hold_pos and hold_neg, the tracking gains, the detector skewed by +3 (and -3) sigma: a capacitor on the
-     detector's gn (its reference input later) or on the divider's fbb (fb later), sized from pass 1's
-     calibration and read back in the deck (skew_pos_ps, skew_neg_ps). SETTLE_CYCLES to settle, then
-     HOLD_CYCLES held cycles in which lock, the realigned-cycle error and the power are measured. The sign that
-     adds to the error is the one whose figure is the larger: both are run and printed.
-   - step: the gear's gains (the logic's acquisition settings, scaled, held by acq_cyc), no skew, and the phase
-     step (Sasra specification, Phase step; review DR-9): a load joins the detector's gn at the sine's peak
-     before the STEP_AT-th reference edge, delaying the detector's reference input by about STEP_TARGET_PS
-     (measured in the deck: ckg's rising edges against rp's, before and after), then STEP_WINDOW cycles. The
-     model (model/step.py), fitted at this corner from its own block runs, takes the same start and step.
-
-Figures: locked (1 = both hold decks locked), rl_err_ps (the larger of rl_err_pos_ps and rl_err_neg_ps),
-power_mw (the hold decks' mean) and power_<block>_mw (each block's supply, blocks/mdll.sp's ammeters),
-quiet_start (codes), the detector's offset (bbpd_offset_sigma_ps,
-bbpd_offset_3sigma_ps, seeds_run), step_meas_ps, step_err_pct (row model_match: the integrators' largest gap
-as a share of the transistors' excursion), step_err_dac_pct (review DR-9: the same against the model with its
-DAC step 30 % off), the response-gain diagnostic step_gain_*, and the operating point.
-
-`--behavioural` runs the same loop with the stand-ins of benches/behavioural/blocks.sp (the fast bench).
-`--step-ps` sets the largest time step (the sign-off runs use STEP_PS; a 1 ps run is the comparison that
-allows the 2 ps step: review DR-12).
+The whole MDLL in transistors with the loop logic through d_cosim: rows loop_lock, realigned_cycle, power,
+model_match and the project's loop_lock_typical, quiet_start, start_phase, step_dac_contrast. The method
+(search, passes, decks, figures) is in Sasra verification, Loop bench. `--behavioural` runs the stand-ins of
+the fast bench; `--step-ps` sets the largest time step; `--hold-only` runs the hold decks alone.
 """
 
 import argparse
