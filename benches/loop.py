@@ -711,18 +711,26 @@ def main():
         r = refs[FIRST_REALIGNED]
         return (nearest(sr.crossings(tt, rop2, half), r) - r) * 1e12, r
 
-    landed = None
+    # the landing moves less than the phase does (about 0.9 ps a ps at typical): after two passes the slope
+    # between them sizes the last move (a secant step)
+    history = []                                              # (the reference's delay asked, ps; delta there, ps)
+    later_ps = 0.0
     for attempt in range(LANDING_PASSES):
-        delta_k, t_first = landing(f"pass{attempt + 2}", phase)
+        delta_k, t_first = landing(f"pass{attempt + 2}", phase - 360.0 * later_ps * 1e-12 / TREF)
         sr.note(f"pass {attempt + 2}: phase error at reference edge {FIRST_REALIGNED} after release {delta_k:+.3f} ps "
                 f"(asked {-PHASE_ERROR_PS:+.1f})")
-        landed = (delta_k, t_first)
+        history.append((later_ps, delta_k))
         if abs(delta_k + PHASE_ERROR_PS) <= LANDING_TOL_PS:
             break
-        phase -= 360.0 * (delta_k + PHASE_ERROR_PS) * 1e-12 / TREF    # the reference later by what is left
-    delta_k, t_first = landed
-    if abs(delta_k + PHASE_ERROR_PS) > LANDING_TOL_PS:
-        phase -= 360.0 * (delta_k + PHASE_ERROR_PS) * 1e-12 / TREF
+        slope = -1.0                                          # delta falls a ps for each ps the reference is later
+        if len(history) >= 2 and abs(history[-1][0] - history[-2][0]) > 0.1:
+            slope = (history[-1][1] - history[-2][1]) / (history[-1][0] - history[-2][0])
+            if not -2.0 < slope < -0.3:
+                sr.fail(f"the start's phase error moves {slope:.2f} ps for each ps the reference is later: the landing "
+                        "can't be steered")
+        later_ps += (-PHASE_ERROR_PS - delta_k) / slope
+    phase -= 360.0 * later_ps * 1e-12 / TREF
+    sr.note(f"landing: the reference {later_ps:+.3f} ps later than pass 1 put it")
 
     def deck_phase(mean):
         """The phase for a deck preset at another mean: the ring's edges move by the code's difference times
