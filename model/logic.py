@@ -82,14 +82,29 @@ def scaled_gains(k):
     return {name: scale_gain(g, k) for name, g in SETTINGS.items()}
 
 
-def instance(lib, n, t_release, preset, band=8, preload=MID << FRAC_BITS, gains=None, acq_cyc=ACQ_CYC_COLD):
+GAIN_PORTS = (("atrk", "alpha_trk"), ("btrk", "beta_trk"), ("aacq", "alpha_acq"), ("bacq", "beta_acq"))
+
+
+def gain_levels(gains, switch=None):
+    """The gain lines' bits, {port: (level before, level after)}: the four settings, and at switch's time the
+    settings that switch names (a dict of any of the four) in their place."""
+    after = dict(gains, **(switch[1] if switch else {}))
+    return {f"{short}{k}": ((gains[name] >> k) & 1, (after[name] >> k) & 1)
+            for short, name in GAIN_PORTS for k in range(8)}
+
+
+def instance(lib, n, t_release, preset, band=8, preload=MID << FRAC_BITS, gains=None, acq_cyc=ACQ_CYC_COLD,
+             switch=None):
     """The logic's d_cosim instance and the sources of its static and timed inputs.
 
     clk, early and cnt are the model's digital nodes d_clk, d_early and d_cnt. rst is held until t_release.
     preset = 1: band and preload are the start's, gains the four settings as given (scaled_gains for the
     preset start); preset = 0: the cold start, band and preload unused, gains the settings (the logic scales
-    them by its own K). Digital levels come from d_hi / d_lo."""
+    them by its own K). switch: optional (t, {setting: value}): those gain lines take the new values at time t
+    (a 1 ps edge; gain_norm registers its inputs every clock). Digital levels come from d_hi / d_lo."""
     gains = dict(SETTINGS if gains is None else gains)
+    if switch and not set(switch[1]) <= set(SETTINGS):
+        raise ValueError(f"the switch names settings that are not gains: {sorted(set(switch[1]) - set(SETTINGS))}")
     edge = 1e-12
     lines = [
         "* ---- the loop logic (model/logic.py): " + NAME + " through d_cosim, one input and one output vector",
@@ -106,8 +121,18 @@ def instance(lib, n, t_release, preset, band=8, preload=MID << FRAC_BITS, gains=
     din.update({f"ndiv{k}": level[(n >> k) & 1] for k in range(5)})
     din.update({f"band{k}": level[(band >> k) & 1] for k in range(4)})
     din.update({f"pre{k}": level[(preload >> k) & 1] for k in range(14)})
-    for short, name in (("atrk", "alpha_trk"), ("btrk", "beta_trk"), ("aacq", "alpha_acq"), ("bacq", "beta_acq")):
-        din.update({f"{short}{k}": level[(gains[name] >> k) & 1] for k in range(8)})
+    moving = []
+    for port, (b0, b1) in gain_levels(gains, switch).items():
+        if b0 == b1:
+            din[port] = level[b0]
+        else:
+            # a switched gain bit: a source stepping at the switch's time
+            t = switch[0]
+            lines.append(f"Vl_{port} l_{port} 0 pwl(0 {b0} {t:.6e} {b0} {t + edge:.6e} {b1})")
+            din[port] = f"d_{port}"
+            moving.append(port)
+    if moving:
+        lines.append(f"Al_sw [{' '.join('l_' + p for p in moving)}] [{' '.join('d_' + p for p in moving)}] l_adc")
     din.update({f"acq{k}": level[(acq_cyc >> k) & 1] for k in range(8)})
     nodes_in = " ".join(din[p] for p in reversed(IN_PORTS))
     nodes_out = " ".join(f"d_{p}" for p in reversed(OUT_PORTS))
