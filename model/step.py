@@ -1,50 +1,9 @@
-"""The model's side of the phase-step comparison (Sasra specification, row model_match; review DR-9).
+"""The model's side of the phase-step comparison (Sasra specification, row model_match; review DR-9, DR-19).
 
-The transistor loop bench runs its step deck (preset near lock, released with a phase error, a settle window,
-then a step in the timing of the detector's reference input and the response) and hands this module what it
-measured, one entry a reference cycle k = 0, 1, ... after the logic's release: delta_ps (the ring's Nth edge
-less the reference edge at the mux), integ_codes (the logic's integrator, read 1 ns after the k-th logic clock
-rise) and early (the captured decision, read at the same time). The model takes the same start and the same
-step at the bench's corner, fitted from fresh runs of the blocks through $SIGNOFF_HEADER and $SIGNOFF_NETLIST
-(benches/spicerun.py), and returns the same arrays.
-
-Sign of the step: step_ps > 0 is the detector's reference input later. The detector then says "early" while
-the ring's Nth edge comes before the later reference, so the loop slows the ring (the integrator falls) until
-the Nth edge comes step_ps later than before: delta's lock point moves by +step_ps, the integrator's by
--step_ps / (K Tref) codes, K the gain per code (relative frequency a code).
-
-The gear: in the preset start (preset = 1) the logic takes the gear's gains from its alpha_acq and beta_acq
-inputs for acq_cyc reference edges, the release edge being the first (rtl/seq.sv: acq_cyc - 1 edges in acquire
-after the release edge), then the tracking gains; acq_cyc is 8 bits, so acq_cyc = 255 holds the gear for 255
-edges, more than the step deck's 57 cycles. With no fine search no K is measured and gain_norm passes the
-settings unscaled, so the bench hands the gear's settings already scaled by its K (logic.scale_gain).
-
-Fits (the least block runs the step needs, model/fit.py's decks):
-  dac       the static law (32 operating points), the two poles (.ac) and the one-shot (one edge on fast)
-  ring      the lock band at the corner's temperature at three codes about the preset (a quadratic law in
-            vctl: the gain per code where the loop runs); no band steps (no hop), no temperature law (none
-            moves)
-  detector  the core's offset and window (bisections over d's time after an early and a late decision)
-
-The row's figure (step_err_pct), as the specification's limit states it: the largest gap of the integrator
-trajectories, each from its value in the cycle before the step, over the `window` cycles from step_at, as a
-share of the transistor's excursion over them (step_err_pct below).
-
-A diagnostic beside it (gain_err_pct), over the same window:
-  y[k] = I[k] + beta e[k] / 512         the filter's output, whose mean the modulator puts on the DAC at edge k
-                                        (e = -1 after an early decision, +1 after a late one)
-  x[k] = sum_n w[n] y[k - 1 - n]        the code the ring saw over the cycle that delta[k] closes: y through
-                                        the DAC's two fitted poles (w: pole_kernel)
-  delta[k] = c - G x[k]                 fitted by least squares over the window: G, the response's gain, ps of
-                                        the ring's Nth edge a code (K Tref, the gain per code, as the loop sees it)
-  e = 100 |G_model - G_transistor| / G_transistor
-With the gear's gains the bang-bang loop answers the step with a limit cycle of about +-5 ps and a period
-near 28 cycles, as large as the step itself: a comparison cycle by cycle (or of a smoothed response, or of
-the two swings' ratio) measures that cycle's phase, which a 0.5 ps offset or a noise seed moves. The fit
-takes each response through its own decisions, so the dither is its excitation, not its error. It was found
-from model runs at each corner (the metrics tried and their figures: doc/failures, model-step-metric), where a
-gap metric swung 14 to 49 % between noise seeds; the row keeps the specification's gap metric, and the gain
-is printed beside it.
+The transistor loop bench hands its step deck's per-cycle arrays (delta_ps, integ_codes, early; k = 0 the first
+reference edge after the logic's release); the model, fitted at the bench's corner from its own block runs,
+takes the same start, skew, gear switch and step, and step_figures returns the row's figures. The scenario,
+the signs and the study behind the step and window: doc/step-study.md.
 """
 
 import concurrent.futures as cf
@@ -65,15 +24,17 @@ _spec = importlib.util.spec_from_file_location("sasra_model_bench", ROOT / "benc
 bench = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(bench)
 
-STEP_PS = 5.0               # the review's step (DR-9)
-ACQ_CYC = 255               # the gear through the whole step deck (see above)
-START_DELTA_PS = -12.0      # the transistor deck's release: the reference 12 ps after the ring's Nth edge
+ACQ_CYC = 0                 # no gear after release: tracking from the release edge
+GEAR_AT = 65                # the reference edge before which the tracking lines take the gear's settings
+HOLD_FROM = 16              # the held window: edges HOLD_FROM to gear_at - 1 (the loop bench's)
+START_DELTA_PS = -12.0      # delta at the first edge after release, unless the transistors' is given
 RING_SIGMA_PS = 0.6         # the ring's per-cycle random error: the architecture's allocation (Budgets)
-DET_SIGMA_PS = float(np.hypot(bench.SIGMA_DET, bench.SIGMA_REF)) * 1e12   # the detector's and the reference leg's
-                                                                        # allocations (the model bench's), one draw a cycle
+DET_SIGMA_PS = float(np.hypot(bench.SIGMA_DET, bench.SIGMA_REF)) * 1e12   # detector and reference leg (allocations)
+SEED, FLOOR_SEED = 1, 2     # the row's model, and the floor's
 DAC_SCALES = (1.3, 0.7)     # the comparison that must fail (review DR-9): the DAC's code step 30 % off
 C_POLE = 200e-15            # the poles as R C with this C (as the model bench)
 RING_CODES = (-2, 0, 2)     # the ring's fit codes about the preset's rounded code
+PLOT_SIZE, PLOT_DPI = (6.4, 5.0), 80
 
 
 # ---------------------------------------------------------------------------------------------- fits
@@ -124,42 +85,85 @@ def _law(dac, preset_code, dac_scale):
     return centre + dac_scale * (law - centre)
 
 
-def aligned_ring(ring, v_lock, n):
-    """The ring law scaled by one factor so that it runs at N fref at vctl v_lock; returns (law, codes moved
-    = the factor's log over the gain per code: how far the model's own lock code lay from the given one)."""
-    x = v_lock - ring["vm"]
-    f = ring["a"][0] + ring["a"][1] * x + ring["a"][2] * x * x
-    factor = n / deck.TREF / f
+def ring_freq(ring, v):
+    """The ring law's frequency at vctl v (its corner's temperature)."""
+    x = v - ring["vm"]
+    return ring["a"][0] + ring["a"][1] * x + ring["a"][2] * x * x
+
+
+def aligned_ring(ring, v_lock, n, delta_eq_ps=0.0):
+    """The ring law scaled by one factor so that at vctl v_lock each realigned cycle ends delta_eq_ps late
+    (f = N fref (1 - delta_eq / Tref)): with full realignment the closed loop settles where delta meets the
+    detector's threshold, so delta_eq_ps = offset + skew puts the model's closed-loop equilibrium at v_lock.
+    Returns (law, codes moved = the factor's log over the gain per code)."""
+    f_eq = n / deck.TREF * (1 - delta_eq_ps * 1e-12 / deck.TREF)
+    factor = f_eq / ring_freq(ring, v_lock)
     law = dict(ring, a=[c * factor for c in ring["a"]], b=[c * factor for c in ring["b"]])
     return law, float(np.log(factor) / ring["k_per_code"])
 
 
-def model_step(fits, n, band, preload, gains, step_at, step_ps, cycles, *, acq_cyc=ACQ_CYC,
-               start_delta_ps=START_DELTA_PS, dac_scale=1.0, offset_shift_ps=0.0, ring_sigma_ps=0.0,
-               det_sigma_ps=0.0, seed=1, lock_code=None, lib=None, osdi=None, name="step_model"):
+def open_lock_code(ring, law_v, n):
+    """The code at which the ring law runs at N fref (the DAC's law linear between codes), or None."""
+    f = np.array([ring_freq(ring, v) for v in law_v]) - n / deck.TREF
+    k = np.nonzero(np.sign(f[:-1]) != np.sign(f[1:]))[0]
+    if not len(k):
+        return None
+    k = int(k[0])
+    return float(k + f[k] / (f[k] - f[k + 1]))
+
+
+def detector_of(det, skew_ps=0.0, offset_shift_ps=0.0):
+    """The detector as the deck takes it: its threshold moved by the skew (> 0: the reference input later), as a
+    step of that size present from time 0 (model/deck.py's det_step starts from this offset)."""
+    return dict(det, offset_ps=det["offset_ps"] + offset_shift_ps + skew_ps)
+
+
+def step_times(step_at, gear_at):
+    """(t_gear, t_step): half a cycle before edges gear_at and step_at (k = 0 the first edge after release)."""
+    first = deck.T0 + deck.TREF
+    return first + (gear_at - 0.5) * deck.TREF, first + (step_at - 0.5) * deck.TREF
+
+
+def gear_switch(gains, t_gear):
+    """The tracking lines take the gear's settings at t_gear (logic.instance's switch)."""
+    return (t_gear, {"alpha_trk": gains["alpha_acq"], "beta_trk": gains["beta_acq"]})
+
+
+def beta_in_use(gains, cycles, acq_cyc, gear_at):
+    """The filter's beta each cycle: the gear's for acq_cyc edges, the tracking's, then the gear's from the edge
+    after gear_at (gain_norm registers the switched lines at edge gear_at)."""
+    k = np.arange(cycles)
+    return np.where((k < acq_cyc) | (k > gear_at), gains["beta_acq"], gains["beta_trk"])
+
+
+def model_step(fits, n, band, preload, gains, step_at, step_ps, cycles, *, gear_at=GEAR_AT, skew_ps=0.0,
+               align_skew_ps=None, start_delta_ps=START_DELTA_PS, dac_scale=1.0, offset_shift_ps=0.0,
+               ring_sigma_ps=0.0, det_sigma_ps=0.0, seed=SEED, lib=None, osdi=None, name="step_model"):
     """The model's response to the phase step, from the transistor deck's start.
 
-    fits: fit_step's. preload: LSB of 2^-9 code. gains: {'alpha_trk', 'beta_trk', 'alpha_acq', 'beta_acq'}
-    in LSB as the logic takes them (already scaled: the preset start measures no K). step_at: the first
-    reference edge after release whose decision sees the step; step_ps its size (> 0: the detector's
-    reference input later). cycles: reference cycles after release. start_delta_ps: delta at the first edge
-    after release (the deck's phase error). dac_scale: the DAC's code step scaled about the preset code.
-    offset_shift_ps: the detector's offset moved (a robustness case). ring_sigma_ps, det_sigma_ps, seed: the
-    seeded noise (model/deck.py). lock_code: when given, the ring law is scaled to run at N fref there
-    (aligned_ring). lib: the logic's d_cosim library (built here if None); osdi: ring_phase (built if None).
+    fits: fit_step's. preload: LSB of 2^-9 code. gains: {'alpha_trk', 'beta_trk', 'alpha_acq', 'beta_acq'} in LSB
+    as the logic takes them (already scaled: the preset start measures no K), and optionally 'acq_cyc' (default
+    ACQ_CYC). gear_at: the edge half a cycle after which the tracking lines carry the gear's settings (None: no
+    switch). step_at: the first edge whose decision sees the step, step_ps its size, skew_ps the detector's skew
+    from time 0 (both > 0: the detector's reference input later). cycles: reference cycles after release.
+    The ring law is scaled (aligned_ring) so that the closed-loop equilibrium with the fitted offset and
+    align_skew_ps (default skew_ps) lies at the preload. start_delta_ps: delta at the first edge after release.
+    dac_scale: the DAC's code step scaled about the preset code. ring_sigma_ps, det_sigma_ps, seed: the seeded
+    noise (model/deck.py). lib: the logic's d_cosim library (built if None); osdi: ring_phase (built if None).
 
-    Returns {'delta_ps', 'integ_codes', 'early', 'state'}: numpy arrays of `cycles` entries, read as the
-    transistor bench reads its own (delta just before each reference edge, the rest 1 ns after it); 'cpu_s';
-    'lock_moved_codes' (aligned_ring's, or None); 'plant' (the terms step_err_pct reads: the beta in use each
-    cycle, the DAC's code before release, the fitted poles)."""
+    Returns {'delta_ps', 'integ_codes', 'early', 'state'}: arrays of `cycles` entries, read as the transistor
+    bench reads its own (delta just before each edge, the rest 1 ns after it); 'cpu_s'; 'lock_moved_codes'
+    (aligned_ring's); 'open_lock_code' (where the aligned law runs at N fref); 'plant' (response_gain's terms)."""
     folder = sr.folder()
     lib = lib or logic.build(folder / "logic_step")
     osdi = osdi or bench.osdi_build()
+    acq_cyc = int(gains.get("acq_cyc", ACQ_CYC))
     code = preload / 2 ** logic.FRAC_BITS
     law = _law(fits["dac"], code, dac_scale)
-    ring, moved = fits["ring"], None
-    if lock_code is not None:
-        ring, moved = aligned_ring(ring, float(np.interp(lock_code, np.arange(32), law)), n)
+    det = detector_of(fits["detector"], skew_ps, offset_shift_ps)
+    align = skew_ps if align_skew_ps is None else align_skew_ps
+    ring, moved = aligned_ring(fits["ring"], float(np.interp(code, np.arange(32), law)), n,
+                               fits["detector"]["offset_ps"] + offset_shift_ps + align)
     poles = fits["dac"]["poles_hz"]
     # the DAC shows round(preload) while the logic is held (as the transistor deck's operating point)
     start_code = int(np.floor(code + 0.5))
@@ -167,11 +171,13 @@ def model_step(fits, n, band, preload, gains, step_at, step_ps, cycles, *, acq_c
     model_fit = dict(corner=sr.corner(), ring=ring, start_v=start_v,
                      dac=dict(law_v=law.tolist(), oneshot_s=fits["dac"]["oneshot_s"], c=C_POLE,
                               r1=1 / (2 * np.pi * poles[0] * C_POLE), r2=1 / (2 * np.pi * poles[1] * C_POLE)),
-                     detector=dict(fits["detector"], offset_ps=fits["detector"]["offset_ps"] + offset_shift_ps))
+                     detector=det)
     t_release = deck.T0 + 0.5 * deck.TREF
     first = deck.T0 + deck.TREF                      # the first reference edge after release (k = 0)
-    t_step = first + (step_at - 0.5) * deck.TREF      # half a cycle before edge step_at
-    lg = logic.instance(lib, n, t_release, preset=1, band=band, preload=preload, gains=gains, acq_cyc=acq_cyc)
+    t_gear, t_step = step_times(step_at, GEAR_AT if gear_at is None else gear_at)
+    switch = gear_switch(gains, t_gear) if gear_at is not None else None
+    lg = logic.instance(lib, n, t_release, preset=1, band=band, preload=preload, gains=gains, acq_cyc=acq_cyc,
+                        switch=switch)
 
     def text_of(k, err0):
         return deck.model_deck(model_fit, osdi, lg, n, fits["temp"], k, ring_sigma_ps=ring_sigma_ps,
@@ -181,8 +187,7 @@ def model_step(fits, n, band, preload, gains, step_at, step_ps, cycles, *, acq_c
 
     # the phase error at release: delta runs free from time 0 to the first edge after release (nothing that
     # it drives acts before then), so a first short run from delta = 0 gives the start that makes delta there
-    # start_delta_ps (d_cosim's outputs, the band lines among them, read 0 until its first event: model-step-
-    # start-phase in doc/failures)
+    # start_delta_ps (d_cosim's outputs read 0 until its first event)
     cpu = bench.run_model(name, text_of(1, 0.0))
     t, (err, *_rest) = sr.wrdata(folder / f"{name}.dat", 5)
     err0 = start_delta_ps - float(np.interp(first - deck.SAMPLE_BEFORE, t, err))
@@ -197,7 +202,8 @@ def model_step(fits, n, band, preload, gains, step_at, step_ps, cycles, *, acq_c
                 integ_codes=bench.word(events, bench.lines("integrator"), at) / 2 ** logic.FRAC_BITS,
                 early=bench.word(events, ["d_" + logic.MODEL_LINES["decision"]], at),
                 state=bench.word(events, bench.lines("state"), at), cpu_s=cpu, lock_moved_codes=moved,
-                plant=dict(beta_lsb=np.where(np.arange(cycles) < acq_cyc, gains["beta_acq"], gains["beta_trk"]),
+                open_lock_code=open_lock_code(ring, law, n),
+                plant=dict(beta_lsb=beta_in_use(gains, cycles, acq_cyc, cycles if gear_at is None else gear_at),
                            start_code=start_code, poles_hz=list(poles)))
 
 
@@ -314,36 +320,78 @@ def decision_lag(response, step_at, step_ps, max_lag=4):
     return best
 
 
+# ---------------------------------------------------------------------------------------------- the plot
+def step_plot(transistor, model, gear_at, step_at, path, title=""):
+    """step_response.png: integrator (codes) and delta (ps) per cycle, model against transistors, from release to
+    the end, the gear switch and the step marked."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=PLOT_SIZE, sharex=True)
+    for ax, key, unit in ((top, "integ_codes", "integrator (codes)"), (bottom, "delta_ps", "delta (ps)")):
+        for run, label, style in ((transistor, "transistors", "-"), (model, "model", "--")):
+            y = np.asarray(run[key], dtype=float)
+            ax.step(np.arange(len(y)), y, style, where="post", label=label, lw=1.0)
+        for k, text in ((gear_at, "gear"), (step_at, "step")):
+            ax.axvline(k, color="0.5", lw=0.8, ls=":")
+        ax.set_ylabel(unit)
+        ax.grid(alpha=0.3)
+    top.legend(loc="best", fontsize=8)
+    top.set_title(title, fontsize=9)
+    bottom.set_xlabel("reference cycle after release (dotted: gear switch, step)")
+    fig.tight_layout()
+    fig.savefig(path, dpi=PLOT_DPI)
+    plt.close(fig)
+    return path
+
+
 # ---------------------------------------------------------------------------------------------- the bench's call
-def step_figures(transistor, n, band, preload, gains, step_at, step_ps, window, *, acq_cyc=ACQ_CYC,
+def held_offset_codes(response, preload, gear_at, hold_from=HOLD_FROM):
+    """The integrator's mean over the held window (edges hold_from to gear_at - 1) less the preload, in codes."""
+    i = np.asarray(response["integ_codes"], dtype=float)
+    if not 0 <= hold_from < gear_at <= len(i):
+        raise ValueError(f"a held window from edge {hold_from} to {gear_at} in {len(i)} cycles")
+    return float(i[hold_from:gear_at].mean() - preload / 2 ** logic.FRAC_BITS)
+
+
+def step_figures(transistor, n, band, preload, gains, step_at, step_ps, window, *, gear_at=GEAR_AT, skew_ps=0.0,
                  lock_code=None, fits=None, lib=None):
     """The comparison as the transistor loop bench makes it at its corner, after its step deck.
 
-    transistor: {'delta_ps', 'integ_codes', 'early'} of its deck, one entry a cycle after release (delta_ps[0]
-    is the phase error it released with). n, band, preload (LSB), gains, acq_cyc: its operating point and the
-    logic's settings as it gave them. lock_code: the code at which the bench found the ring at N fref
-    (default preload / 512): the model's ring law is scaled by one factor to run at N fref there, and how far
-    that moved the model's own lock code is a figure. Fits at the bench's corner unless fits are given.
-    Three model runs (the fitted model, and its DAC step 1.3 and 0.7 times), two at a time.
+    transistor: {'delta_ps', 'integ_codes', 'early'} of its deck, one entry a cycle after release from k = 0
+    (delta_ps[0], the phase error it released with, is the model's start). n, band, preload (LSB), gains: its
+    operating point and the logic's settings as given (scaled; acq_cyc in gains, default 0). gear_at, step_at:
+    the edges before which the gear's settings and the step come; step_ps the step measured in the deck, skew_ps
+    its detector's skew (both > 0: the detector's reference input later); window: the compared cycles from
+    step_at. The model's ring law puts its closed-loop equilibrium (fitted offset plus skew) at the preload.
+    lock_code: the bench's open-loop lock code, for the figure model_open_lock_gap_codes. Fits at the bench's
+    corner unless fits are given. Four model runs, two at a time, with the architecture's noise: the model
+    (seed 1), the floor (seed 2), the DAC step 1.3 and 0.7 times (seed 1).
 
-    Returns the figures: step_err_pct (model against transistor, row model_match: the integrators' largest
-    gap as a share of the transistor's excursion), step_err_dac13_pct and step_err_dac07_pct (the same between
-    the fitted model and the one with its DAC step 30 % off: review DR-9's own row, step_err_dac_pct their
-    smaller), the response-gain diagnostic step_gain_err_pct (and _dac13, _dac07), step_gain_transistor and step_gain_model (G, ps a code),
-    model_lock_moved_codes, step_fit_cpu_s and step_model_cpu_s."""
+    Returns the figures: step_err_pct (row model_match: the integrators' largest gap as a share of the
+    transistors' excursion), step_floor_pct (the same, the model against itself with seed 2),
+    step_err_dac13_pct, step_err_dac07_pct and step_err_dac_pct their smaller (review DR-9), the response-gain
+    diagnostic step_gain_err_pct (and _dac13, _dac07, step_gain_transistor, step_gain_model in ps a code),
+    model_hold_offset_codes (the model's held-window mean integrator less the preload), model_lock_moved_codes,
+    model_open_lock_gap_codes, the decisions' lag, step_fit_cpu_s and step_model_cpu_s; and writes
+    step_response.png in the run folder."""
     fits = fits or fit_step(n, band, preload)
     cycles = len(transistor["delta_ps"])
+    if cycles < step_at + window:
+        sr.fail(f"the transistors' arrays hold {cycles} cycles, fewer than the step at {step_at} and {window} more")
     lib = lib or logic.build(sr.folder() / "logic_step")
     osdi = bench.osdi_build()
-    common = dict(acq_cyc=acq_cyc, start_delta_ps=float(transistor["delta_ps"][0]),
-                  lock_code=preload / 2 ** logic.FRAC_BITS if lock_code is None else lock_code, lib=lib, osdi=osdi)
-    scales = {"model": 1.0, "dac13": DAC_SCALES[0], "dac07": DAC_SCALES[1]}
+    common = dict(gear_at=gear_at, skew_ps=skew_ps, start_delta_ps=float(transistor["delta_ps"][0]), lib=lib,
+                  osdi=osdi, ring_sigma_ps=RING_SIGMA_PS, det_sigma_ps=DET_SIGMA_PS)
+    cases = {"model": dict(seed=SEED), "floor": dict(seed=FLOOR_SEED),
+             "dac13": dict(seed=SEED, dac_scale=DAC_SCALES[0]), "dac07": dict(seed=SEED, dac_scale=DAC_SCALES[1])}
     with cf.ThreadPoolExecutor(2) as pool:
         jobs = {name: pool.submit(model_step, fits, n, band, preload, gains, step_at, step_ps, cycles,
-                                  dac_scale=scale, name=f"step_{name}", **common) for name, scale in scales.items()}
+                                  name=f"step_{name}", **case, **common) for name, case in cases.items()}
         runs = {name: job.result() for name, job in jobs.items()}
     model = runs["model"]
     out = {"step_err_pct": step_err_pct(transistor, model, step_at, window),
+           "step_floor_pct": step_err_pct(model, runs["floor"], step_at, window),
            "step_err_dac13_pct": step_err_pct(model, runs["dac13"], step_at, window),
            "step_err_dac07_pct": step_err_pct(model, runs["dac07"], step_at, window),
            "step_gain_err_pct": gain_err_pct(transistor, model, step_at, window),
@@ -351,6 +399,7 @@ def step_figures(transistor, n, band, preload, gains, step_at, step_ps, window, 
            "step_gain_dac07_pct": gain_err_pct(model, runs["dac07"], step_at, window),
            "step_gain_transistor": response_gain(transistor, model["plant"], step_at, window),
            "step_gain_model": response_gain(model, model["plant"], step_at, window),
+           "model_hold_offset_codes": held_offset_codes(model, preload, gear_at),
            "model_lock_moved_codes": model["lock_moved_codes"],
            "decision_lag_transistor": decision_lag(transistor, step_at, step_ps)[0],
            "decision_lag_model": decision_lag(model, step_at, step_ps)[0],
@@ -358,6 +407,16 @@ def step_figures(transistor, n, band, preload, gains, step_at, step_ps, window, 
            "step_fit_cpu_s": fits["cpu_s"],
            "step_model_cpu_s": sum(r["cpu_s"] for r in runs.values())}
     out["step_err_dac_pct"] = min(out["step_err_dac13_pct"], out["step_err_dac07_pct"])
+    if lock_code is not None and model["open_lock_code"] is not None:
+        out["model_open_lock_gap_codes"] = model["open_lock_code"] - float(lock_code)
+    sr.note(f"step: the model's held-window integrator {out['model_hold_offset_codes']:+.4f} code from the preload "
+            f"{preload / 2 ** logic.FRAC_BITS:.4f} (edges {HOLD_FROM} to {gear_at - 1}); its law scaled by "
+            f"{out['model_lock_moved_codes']:+.3f} code to put its equilibrium (offset "
+            f"{fits['detector']['offset_ps']:+.3f} ps, skew {skew_ps:+.3f} ps) there")
     sr.note("step: model delta " + " ".join(f"{x:+.1f}" for x in model["delta_ps"]))
+    sr.note("step: model integrator " + " ".join(f"{x:.4f}" for x in model["integ_codes"]))
     sr.note("step: transistor delta " + " ".join(f"{x:+.1f}" for x in transistor["delta_ps"]))
+    step_plot(transistor, model, gear_at, step_at, sr.folder() / "step_response.png",
+              f"phase step {step_ps:+.1f} ps at {sr.corner()}, N = {n}: step_err {out['step_err_pct']:.1f} %, "
+              f"floor {out['step_floor_pct']:.1f} %")
     return out

@@ -1,8 +1,9 @@
-"""The phase-step comparison's figures (model/step.py) on known answers, with no simulation: the row's
-figure step_err_pct (the integrators' largest gap as a share of the reference's excursion after the step), and
-the diagnostic gain_err_pct (x = the code the ring saw, delta = c - G x fitted over the response,
-e = 100 |G_model - G_transistor| / G_transistor)."""
+"""The phase-step comparison (model/step.py) on known answers: the row's figure step_err_pct and the diagnostic
+gain_err_pct with no simulation; the gear switch's lines, the skew's and the alignment's signs on the text and
+in three short ngspice decks of the model (the logic replaced by fixed lines)."""
 
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -11,7 +12,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from model import step  # noqa: E402
+from model import deck, logic, step  # noqa: E402
 
 STEP_AT, WINDOW, CYCLES = 16, 40, 57
 PLANT = {"beta_lsb": 19, "start_code": 16, "poles_hz": [6.87e6, 12.62e6]}
@@ -158,3 +159,181 @@ def test_a_still_reference_fails():
     flat = _trajectory(np.full(CYCLES, 16.0))
     with pytest.raises(ValueError):
         step.step_err_pct(flat, _trajectory(np.linspace(16, 17, CYCLES)), STEP_AT, WINDOW)
+
+
+# ---- the gear switch's lines
+GAINS = {"alpha_trk": 2, "beta_trk": 14, "alpha_acq": 9, "beta_acq": 18}
+T_SWITCH = 262e-9
+
+
+def _pwl_at(text, t):
+    """The value at time t of a `pwl(t0 v0 t1 v1 ...)` source."""
+    values = [float(x) for x in text.split()]
+    times, levels = values[0::2], values[1::2]
+    return float(np.interp(t, times, levels))
+
+
+def _settings_at(text, t):
+    """The four gain settings that logic.instance's text gives the logic at time t, read from its input vector
+    (msb first) and the sources of the switched bits."""
+    nodes = text.split("Al_logic [", 1)[1].split("]", 1)[0].split()[::-1]          # bit 0 first
+    sources = dict(re.findall(r"(?m)^Vl_(\w+) l_\w+ 0 pwl\(([^)]*)\)", text))
+    bits = {}
+    gain_ports = {f"{short}{k}" for short, _ in logic.GAIN_PORTS for k in range(8)}
+    for port, node in zip(logic.IN_PORTS, nodes):
+        if port not in gain_ports:
+            continue
+        if node in ("d_hi", "d_lo"):
+            bits[port] = int(node == "d_hi")
+        elif node == f"d_{port}" and port in sources:
+            assert f"l_{port}" in text.split("Al_sw [", 1)[1].split("]", 1)[0].split()
+            bits[port] = int(_pwl_at(sources[port], t) > 0.5)
+    return {name: sum(bits[f"{short}{k}"] << k for k in range(8)) for short, name in logic.GAIN_PORTS}
+
+
+def test_the_switch_gives_the_tracking_lines_the_gears_settings_after_its_time():
+    t_gear, _ = step.step_times(66, 65)
+    text = logic.instance("lib.so", 16, 6e-9, 1, band=8, preload=8172, gains=GAINS, acq_cyc=0,
+                          switch=step.gear_switch(GAINS, t_gear))
+    before, after = _settings_at(text, t_gear - 1e-9), _settings_at(text, t_gear + 1e-9)
+    assert before == GAINS
+    assert after == dict(GAINS, alpha_trk=9, beta_trk=18)
+
+
+def test_without_a_switch_the_lines_are_static():
+    text = logic.instance("lib.so", 16, 6e-9, 1, band=8, preload=8172, gains=GAINS, acq_cyc=0)
+    assert "Vl_atrk" not in text and "Vl_btrk" not in text and "Al_sw" not in text
+    assert _settings_at(text, 0.0) == GAINS == _settings_at(text, 1e-6)
+    # a switch to the same values moves no line
+    same = logic.instance("lib.so", 16, 6e-9, 1, band=8, preload=8172, gains=GAINS, acq_cyc=0,
+                          switch=(T_SWITCH, {"alpha_trk": 2}))
+    assert same == text
+
+
+def test_a_switch_of_a_setting_that_is_no_gain_fails():
+    with pytest.raises(ValueError):
+        logic.instance("lib.so", 16, 6e-9, 1, gains=GAINS, switch=(T_SWITCH, {"acq_cyc": 3}))
+
+
+def test_the_switch_and_the_step_come_half_a_cycle_before_their_edges():
+    t_gear, t_step = step.step_times(66, 65)
+    first = deck.T0 + deck.TREF                        # edge 0, the first after release
+    assert t_gear == pytest.approx(first + 64.5 * deck.TREF)
+    assert t_step == pytest.approx(first + 65.5 * deck.TREF)
+
+
+def test_the_gear_beta_is_in_use_from_the_edge_after_the_switch():
+    beta = step.beta_in_use(GAINS, 70, 0, 65)
+    assert np.all(beta[:66] == 14) and np.all(beta[66:] == 18)
+    assert np.all(step.beta_in_use(GAINS, 10, 4, 65)[:4] == 18)
+
+
+# ---- the skew's and the alignment's signs
+def test_the_skew_moves_the_threshold_as_a_step_from_time_zero():
+    det = {"offset_ps": -0.9, "window_ps": 0.08}
+    assert step.detector_of(det, 1.5)["offset_ps"] == pytest.approx(0.6)
+    assert step.detector_of(det, -1.5, 0.25)["offset_ps"] == pytest.approx(-2.15)
+    # the deck's threshold: the skew's level from time 0, then the step on top of it
+    t_step = 100e-9
+    pwl = deck._steps_pwl(step.detector_of(det, 1.5)["offset_ps"], (t_step, 30.0))
+    assert _pwl_at(pwl, 50e-9) == pytest.approx(0.6)
+    assert _pwl_at(pwl, 101e-9) == pytest.approx(30.6)
+    # the same as det_step's steps with the skew's taken at once
+    both = deck._steps_pwl(det["offset_ps"], [(1e-15, 1.5), (t_step, 30.0)])
+    for t in (1e-9, 50e-9, 101e-9):
+        assert _pwl_at(both, t) == pytest.approx(_pwl_at(pwl, t))
+
+
+def _flat_ring(f, band=4):
+    return dict(band=band, vm=0.45, a=[f, 0.0, 0.0], b=[f, 0.0, 0.0], q_bow=0.0, rup=1.06, rdn=1.06, k_per_code=0.008)
+
+
+@pytest.mark.parametrize("delta_eq", [2.0, -1.5])
+def test_the_aligned_ring_runs_late_by_the_equilibrium_delta(delta_eq):
+    n = 16
+    law, moved = step.aligned_ring(_flat_ring(3.9e9), 0.45, n, delta_eq)
+    f = step.ring_freq(law, 0.45)
+    # delta = Tref (1 - f / (N fref)) ps a realigned cycle (model/deck.py): +2 ps is a ring 500 ppm slow
+    assert deck.TREF * (1 - f * deck.TREF / n) * 1e12 == pytest.approx(delta_eq, rel=1e-9)
+    assert moved == pytest.approx(np.log(f / 3.9e9) / 0.008, rel=1e-12)
+
+
+def test_the_open_lock_code_is_where_the_law_meets_n_fref():
+    ring = dict(_flat_ring(4.0e9), a=[4.0e9, 4.0e9 * 0.8, 0.0], b=[4.0e9, 4.0e9 * 0.8, 0.0])
+    law_v = 0.45 + 0.01 * (np.arange(32) - 15.0)     # 0.8 % a code from 4 GHz at code 15
+    # N fref 1 % above the law at code 15: 1.25 codes up
+    assert step.open_lock_code(ring, law_v, 4.0e9 * 1.01 * deck.TREF) == pytest.approx(16.25, abs=1e-9)
+    assert step.open_lock_code(ring, law_v, 4.0e9 * 1.5 * deck.TREF) is None
+
+
+def test_the_held_offset_is_the_mean_less_the_preload():
+    integ = np.concatenate([np.full(16, 9.0), np.full(49, 16.05), np.full(10, 3.0)])
+    assert step.held_offset_codes({"integ_codes": integ}, 16 << 9, 65) == pytest.approx(0.05)
+    with pytest.raises(ValueError):
+        step.held_offset_codes({"integ_codes": integ[:40]}, 16 << 9, 65)
+
+
+@pytest.fixture(scope="module")
+def osdi(tmp_path_factory):
+    out = tmp_path_factory.mktemp("osdi") / "ring_phase.osdi"
+    done = subprocess.run(["openvaf", str(ROOT / "model" / "ring_phase.va"), "-o", str(out)], capture_output=True,
+                          text=True)
+    assert done.returncode == 0 and out.exists(), done.stderr
+    return out
+
+
+N_KAT, CYCLES_KAT = 16, 10
+
+
+def _kat_run(tmp_path, osdi, ring, det, det_step=None):
+    """delta before edges 1 .. CYCLES_KAT - 1 and the detector's decision 2 ps after each (realignment on, the
+    logic replaced by fixed lines: band 4, code 16)."""
+    c = 200e-15
+    fit = dict(corner="nokit", ring=ring, start_v=0.45, detector=det,
+               dac=dict(law_v=list(0.3 + 0.01 * np.arange(32)), oneshot_s=1e-9, c=c,
+                        r1=1 / (2 * np.pi * 7e6 * c), r2=1 / (2 * np.pi * 12e6 * c)))
+    lines_of = dict(logic.MODEL_LINES, det="early")                 # the deck's own decision node d_early
+    text = deck.model_deck(fit, osdi, deck.stand_in(logic.MODEL_LINES, dict(band=4, code=16)), N_KAT, 25.0,
+                           CYCLES_KAT, lines_of=lines_of, record="kat", observe=["det"], vectors=("err",),
+                           det_step=det_step)
+    (tmp_path / "kat.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", "kat.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0 and "rror" not in done.stdout, done.stdout[-2000:] + done.stderr[-2000:]
+    data = np.loadtxt(tmp_path / "kat.dat", ndmin=2)
+    edges = deck.T0 + deck.TREF * np.arange(1, CYCLES_KAT)
+    delta = np.interp(edges - deck.SAMPLE_BEFORE, data[:, 0], data[:, 1])
+    sys.path.insert(0, str(ROOT / "benches"))
+    import spicerun
+    when, bits = spicerun.vcd(tmp_path / "kat.vcd")["d_early"]
+    early = bits[np.searchsorted(when, edges + 2 * deck.EDGE + deck.LOGIC_DELAY + 1e-12, side="right") - 1]
+    return delta, early
+
+
+@pytest.mark.parametrize("skew", [1.0, -1.0])
+def test_a_positive_skew_makes_the_detector_say_early_at_zero_delta(tmp_path, osdi, skew):
+    """A ring at N fref (delta 0 each realigned cycle), the detector's offset 0 and window 0.2 ps: the reference
+    input 1 ps later makes delta = 0 early (delta below the threshold), 1 ps earlier late; a step of -2 skew at
+    edge 5's half cycle turns every later decision over."""
+    det = step.detector_of({"offset_ps": 0.0, "window_ps": 0.2}, skew)
+    t_step = deck.T0 + 4.5 * deck.TREF
+    delta, early = _kat_run(tmp_path, osdi, _flat_ring(N_KAT / deck.TREF), det, (t_step, -2 * skew))
+    assert np.all(np.abs(delta) < 0.01)
+    want = int(skew > 0)
+    assert list(early[:4]) == [want] * 4 and list(early[4:]) == [1 - want] * (CYCLES_KAT - 5)
+
+
+@pytest.mark.parametrize("delta_eq", [2.0, -1.5])
+def test_the_aligned_ring_holds_delta_at_the_equilibrium_in_the_deck(tmp_path, osdi, delta_eq):
+    """aligned_ring at vctl 0.45 V (code 15 of the stand-in's law is 0.45 V; the lines hold code 16 = 0.46 V on a
+    flat law): each realigned cycle ends delta_eq late, within 1 %."""
+    ring, _ = step.aligned_ring(_flat_ring(3.9e9), 0.45, N_KAT, delta_eq)
+    delta, _ = _kat_run(tmp_path, osdi, ring, {"offset_ps": 0.0, "window_ps": 0.2})
+    assert delta == pytest.approx(np.full(CYCLES_KAT - 1, delta_eq), rel=0.01)
+
+
+def test_the_plot_is_written_at_its_size(tmp_path):
+    import matplotlib.image
+    r = _response()
+    path = step.step_plot(r, dict(r, integ_codes=r["integ_codes"] + 0.01), 30, 31, tmp_path / "step_response.png")
+    h, w = matplotlib.image.imread(path).shape[:2]
+    assert (w, h) == (round(step.PLOT_SIZE[0] * step.PLOT_DPI), round(step.PLOT_SIZE[1] * step.PLOT_DPI))
