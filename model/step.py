@@ -3,7 +3,7 @@
 The transistor loop bench hands its step deck's per-cycle arrays (delta_ps, integ_codes, early; k = 0 the first
 reference edge after the logic's release); the model, fitted at the bench's corner from its own block runs,
 takes the same start, skew, gear switch and step, and step_figures returns the row's figures. The scenario,
-the signs and the study behind the step and window: doc/step-study.md.
+the signs and the study behind the step and window: Phase-step study.
 """
 
 import concurrent.futures as cf
