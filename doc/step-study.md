@@ -95,6 +95,10 @@ Skew check (32 ps, 95 cycles): the "transistor" with its skew moved by ±0.5 ps.
 - **Preset at the nominal skew's equilibrium** (0.014 to 0.020 code off): 9.8 to 13.3 % at tt, 2.6 % at ss,
   and 6.8 to 13.3 % at ff. That is at most 6.6 points, within the floor's spread.
 
+Start check (32 ps, 95 cycles, both loops released at the same start): at -4 ps the floor's largest of 16
+pairs was 16.1 / 7.9 / 12.9 % and the contrast at least 38.1 / 38.5 / 36.1 %. At 0 ps they were 13.6 / 10.4 /
+9.8 % and 33.9 / 38.5 / 32.8 %.
+
 Held window: the model's mean integrator over edges 16 to 64 lies -0.009 to +0.022 code from the preload (48
 runs a corner). The ring law's scaling moved the model's own lock code by +0.85 / +1.25 / +0.72 code. That
 is the gap between the ring fitted alone and the loop's lock code, as before.
