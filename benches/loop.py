@@ -73,7 +73,7 @@ STEP_PS = 2.0                # largest time step: 2 ps (review DR-12: within 0.3
 # (about +-5 ps) joins the detector's reference input, and the response runs through the slew and the turn-around.
 GEAR_AT = SETTLE_CYCLES + HOLD_CYCLES + 1   # alpha_trk and beta_trk take the gear's values half a cycle before this edge
 STEP_AT = GEAR_AT + 1        # the first reference edge after release whose decision sees the step
-STEP_TARGET_PS = 40.0        # the step asked for; the deck measures the step it made (ckg's edges against rp's)
+STEP_TARGET_PS = 32.0        # the step asked for (Sasra step study: the floor and the DR-9 contrast at every corner); the deck measures the step it made (ckg's edges against rp's)
 STEP_CAL_F = 0.5e-15         # pass 1's calibration load (about 4.5 ps on gn at typical): its delay sets the step deck's load by ratio
 STEP_R = 100.0               # ohms between dp and the load once joined (small against dp's driver)
 STEP_RAMP = 5e-12            # the join's ramp
@@ -91,7 +91,7 @@ STEP_NODES = {"transistor": ("xmdll.xbbpd.gn", "xmdll.xbbpd.ckg"), "behavioural"
 # detector's delvtrand patterns, put into the loop's deck, left its operating point unsolved: doc/failures,
 # loop-skew-delvtrand-op). The skew each hold deck carries is read back against the step deck's first cycles.
 FB_LOAD_NODE = "xmdll.xdiv.fbb"
-STEP_WINDOW = 100            # the response compared with the model's: the cycles from STEP_AT (the deck ends there)
+STEP_WINDOW = 95             # the response compared with the model's: the cycles from STEP_AT (the deck ends there)
 FIRST_REALIGNED = 1          # the first reference edge after release comes with the logic's first clock, before its
                              # rl_en: the next is the first realigned one (each deck reads it from rl_en)
 LANDING_PASSES = 2           # the start run again at the phase found, at most this many times (review DR-26)

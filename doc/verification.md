@@ -29,7 +29,7 @@ first 400 ps, then the logic's bridges.
    lock (the logic's lock bit and the bench's own checks), the realigned-cycle error, power. The larger of the
    two decks' errors is the row's.
 7. **The phase step (review DR-9, DR-19).** The -3 sigma deck goes on: the logic's alpha_trk and beta_trk
-   inputs take the gear's values half a cycle before edge 65, a load joins gn before edge 66 (about 40 ps,
+   inputs take the gear's values half a cycle before edge 65, a load joins gn before edge 66 (about 32 ps,
    sized linearly from pass 1 and measured in the deck; step_linear_pct says how far from linear), then the
    response. The model (model/step.py), fitted at the corner from its own block runs, takes the same preset,
    start, skew, gear and step; the row model_match is the integrators' largest gap from the cycle before the
