@@ -140,6 +140,10 @@ STEP_ACQ_CYCLES = 255        # the step deck's logic stays in its gear (acquire)
 # and the offset's gate; vctl (the second pole) is measured by its cycle mean.
 SLOW_NODES = {"transistor": ("xdac.a", "xdac.pg", "xdac.vbo"), "behavioural": ("xdac.m",)}
 FRAC_BITS = 9                # integrator: 5 integer + 9 fraction bits
+# The divider's flop outputs held through the operating point at the levels that the free operating point
+# gives at typical (the ring's clock high): a count state like any other, rewritten within 18 ring edges.
+# The behavioural stand-in (extra includes) has no such nets.
+DIVIDER_HELD = "".join(f" v(xmdll.xdiv.{net})={{vdd}}" for net in ("s0", "s1", "s2", "s3", "s4", "t1")) + " v(cnt)={vdd}"
 
 
 def dac_levels(code):
@@ -169,9 +173,11 @@ def mdll_instance():
 
 
 def common(phase_deg, extra_includes):
-    """The deck's supply, reference and blocks. The ring's two outputs are the only .ic: held through the
-    operating point in one phase of the ring's balance, released at time 0, which starts the ring (kit notes,
-    ngspice: with .ic on many nodes the whole deck's operating point fails)."""
+    """The deck's supply, reference and blocks. The ring's two outputs are held by .ic through the operating
+    point in one phase of the ring's balance and released at time 0, which starts the ring (kit notes, ngspice:
+    with .ic on many nodes the whole deck's operating point fails). The transistor divider's flop outputs are
+    held too (DIVIDER_HELD): with the ring's clock held high their stage nodes have only leakage and bleeds,
+    and above about 40 C the operating point failed (doc/failures, loop-start-divider-leakage)."""
     return "\n".join([
         *[f'.include "{path}"' for path in extra_includes],
         f'.include "{ROOT / "blocks" / "mdll.sp"}"',
@@ -185,7 +191,7 @@ def common(phase_deg, extra_includes):
         f"Vx xin xs sin(0 {XIN_PEAK} 250meg 0 0 {phase_deg:.6f})",
         f"Vx0 xs 0 pwl(0 {-XIN_PEAK * math.sin(math.radians(phase_deg)):.6f} 1p 0)",
         mdll_instance(),
-        ".ic v(xmdll.rop)={vdd} v(xmdll.ron)=0",
+        ".ic v(xmdll.rop)={vdd} v(xmdll.ron)=0" + ("" if extra_includes else DIVIDER_HELD),
         ".options method=trap",
     ])
 
