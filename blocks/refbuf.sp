@@ -83,7 +83,7 @@ Nmh1 rnh rn vdd vdd pmos_lvt nfin=2 l=21n        $ copy of the mux's hand-back d
 Nmh2 rnh rn vss vss nmos_lvt nfin=2 l=21n        $ as above (rmux Nhd_nb)
 Nmc1 rnc rn vdd vdd pmos_lvt nfin=3 l=21n        $ copy of the divider's clock inverter on ckn (divider Nck_p)
 Nmc2 rnc rn vss vss nmos_lvt nfin=3 l=21n        $ as above (divider Nck_n)
-Nmw vss rn vss vss nmos_lvt nfin=3 l=21n         $ copy of the divider's window gate on ckn (divider Nwx_n1): its gate load, drain and source at vss
+Nmw rnc rn vss vss nmos_lvt nfin=3 l=21n         $ copy of the divider's window gate on ckn (divider Nwx_n1): its gate load; drain on rnc, which always has a path
 
 * ---- logic clock: its own two inverters from m
 Np8 c1 m vdd vdd pmos_lvt nfin=2 l=21n           $ small: the splitter keeps m's load
