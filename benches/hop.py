@@ -36,7 +36,7 @@ steps and their timing add to it.
    the same code step with `fast`: the time from the lines' midpoint to vctl's midpoint (the DAC's settling
    midpoint, where review DR-15 puts the band line), and what is left of the step a reference cycle later.
 4. Two hop decks (four with --stand-in), JOBS at a time, each started from its operating point (review DR-11: no uic, only the ring's
-   two outputs by .ic): realignment on after pass 1's alignment, HOLD_CYCLES realigned cycles at band k, the hop
+   two outputs and the divider's flop outputs by .ic, loop.common): realignment on after pass 1's alignment, HOLD_CYCLES realigned cycles at band k, the hop
    up (or down), AFTER_CYCLES cycles more. Decks "up" and "dn" are the design as built (the band line switches
    with the DAC code at the hop edge). Decks "up_delayed" and "dn_delayed" (only with --stand-in; the sign-off
    runs without them) are a stand-in, labelled as such, for the band line's delay that is not built (pending key

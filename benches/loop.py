@@ -7,7 +7,8 @@ measures only the blocks it is given ($SIGNOFF_NETLIST at the corner of $SIGNOFF
 bench's results.
 
 Every deck starts from its operating point, not from a power-up (review DR-11): only the ring's two output
-nodes are set by .ic (held through the operating point, released at time 0, which starts the ring), and
+nodes and the divider's flop outputs are set by .ic (held through the operating point, released at time 0,
+which starts the ring), and
 every line that the logic drives into the blocks comes from a B-source that gives the logic's reset value
 while the hand-over line is high (through the operating point and the first HANDOVER_PS) and the bridge's
 output after (d_cosim evaluates nothing at the operating point: its outputs read 0 there).
