@@ -5,6 +5,7 @@ open-loop run, with each corner's devices and both supplies' extremes, 0 to 100 
 operating point and a short run from it in which the ring oscillates and the reference buffer follows the
 sine. Any point that does not converge is a listed miss. Each deck's header is written as signoff writes
 $SIGNOFF_HEADER (the kit's models, .temp, vdd, the corner's rscale and cscale, the wire loads).
+66 runs, two at a time: 5 minutes of wall time and 9.3 of CPU (2026-12-21, beside other helpers' runs).
 """
 
 import concurrent.futures as cf
