@@ -178,7 +178,7 @@ def common(phase_deg, extra_includes):
     point in one phase of the ring's balance and released at time 0, which starts the ring (kit notes, ngspice:
     with .ic on many nodes the whole deck's operating point fails). The transistor divider's flop outputs are
     held too (DIVIDER_HELD): with the ring's clock held high their stage nodes have only leakage and bleeds,
-    and above about 40 C the operating point failed (doc/failures, loop-start-divider-leakage)."""
+    and between about 40 and 80 C the operating point failed (doc/failures, loop-start-divider-leakage)."""
     return "\n".join([
         *[f'.include "{path}"' for path in extra_includes],
         f'.include "{ROOT / "blocks" / "mdll.sp"}"',
