@@ -5,7 +5,8 @@ How the benches measure; the figures are in the README and the datasheet.
 ## Loop bench
 
 The whole MDLL in transistors (`benches/loop.py`), the loop logic `sasra_ctrl` through d_cosim, one corner and
-one N a run. Every deck starts from its operating point (review DR-11): only the ring's two outputs by `.ic`;
+one N a run. Every deck starts from its operating point (review DR-11): only the ring's two outputs and the
+divider's flop outputs by `.ic`;
 the lines the logic drives come from sources that give its reset values through the operating point and the
 first 400 ps, then the logic's bridges.
 
