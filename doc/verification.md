@@ -6,8 +6,7 @@ How the benches measure; the figures are in the README and the datasheet.
 
 The whole MDLL in transistors (`benches/loop.py`), the loop logic `sasra_ctrl` through d_cosim, one corner and
 one N a run. Every deck starts from its operating point (review DR-11): only the ring's two outputs and the
-divider's flop outputs by `.ic`;
-the lines the logic drives come from sources that give its reset values through the operating point and the
+divider's flop outputs by `.ic`; the lines the logic drives come from sources that give its reset values through the operating point and the
 first 400 ps, then the logic's bridges.
 
 1. **Operating point.** Short open-loop runs (logic in reset, realignment off) find the band nearest N·fref,
