@@ -31,6 +31,10 @@
 //     that band's two counts, which bracket the landing code: step_up of band 0 by band 0's (THR_HI, L_lo),
 //     step_dn of band 0 by band 1's (L_hi, THR_LO); step_up of band 15 by band 14's (THR_HI, L_lo), step_dn
 //     of band 15 by band 15's (L_hi, THR_LO).
+//  Reach (a loss's start, from step 3 with reach = 1; window 2^lw_band): band_in counted at the rail that the
+//     lost decisions point to (reach_up: the upper rail, for a slow ring), before the fine search. A count
+//     beyond the target there (under it at the upper rail, over it at the lower) means band_in cannot hold
+//     N * fref: the band search at once; else the fine search as from step 3. The phase shows the fine search.
 // `done` pulses when the counts are over (band_found and code_found valid); the two step divisions finish
 // about 70 cycles later (st_valid), while the caller already acquires.
 module band_search #(
@@ -46,6 +50,8 @@ module band_search #(
     input  logic        abort,      // back to idle at once (a change of N)
     input  logic        start,      // one-cycle pulse
     input  logic        from_band,  // 1: from step 2; 0: from step 3 in band_in
+    input  logic        reach,      // with from_band 0: band_in's reach counted first (a loss)
+    input  logic        reach_up,   // the reach count's rail: 1 the upper, 0 the lower
     input  logic [3:0]  band_in,
     input  logic [4:0]  n,          // divide ratio N
     input  logic [3:0]  lw_band,    // log2 windows, 2..12
@@ -73,7 +79,8 @@ module band_search #(
     output logic [13:0] step_up,    // LSB of 2^-9 code
     output logic [13:0] step_dn,
     output logic        up_ok,
-    output logic        dn_ok
+    output logic        dn_ok,
+    output logic        reach_out   // the last reach count found the target beyond band_in's rail
 );
   localparam logic [1:0] PH_IDLE = 2'd0, PH_BAND = 2'd1, PH_FINE = 2'd2, PH_STEP = 2'd3;
   typedef enum logic [2:0] {S_IDLE, S_SET, S_WAIT, S_CNT, S_EVAL} st_t;
@@ -88,6 +95,7 @@ module band_search #(
   logic [7:0]  wcnt, wcnt_n;
   logic [15:0] nl, nl_n, best_d, best_d_n, n_lo, n_lo_n, n_hi, n_hi_n;
   logic [15:0] n_a, n_a_n, n_b, n_b_n, n_c, n_c_n, n_d, n_d_n, n_e, n_e_n;
+  logic        rc, rc_n, rc_up, rc_up_n, rc_out, rc_out_n;  // reach count, its rail, its finding
   logic        done_n, x_valid_n, k_bad_n, st_valid_n, up_ok_n, dn_ok_n;
   logic [17:0] x_q8_n;
   logic [13:0] step_up_n, step_dn_n;
@@ -131,7 +139,7 @@ module band_search #(
   // current targets and windows
   logic [15:0] t_cur, w_cur;
   always_comb begin
-    case (ph)
+    case (rc ? PH_BAND : ph)
       PH_BAND: begin t_cur = tgt(n, lw_band); w_cur = win(lw_band); end
       PH_FINE: begin t_cur = tgt(n, lw_fine); w_cur = win(lw_fine); end
       default: begin t_cur = tgt(n, lw_step); w_cur = win(lw_step); end
@@ -205,16 +213,19 @@ module band_search #(
     n_a_n = n_a; n_b_n = n_b; n_c_n = n_c; n_d_n = n_d; n_e_n = n_e;
     done_n = 1'b0; fc_start = 1'b0; x_valid_n = x_valid; x_q8_n = x_q8; k_bad_n = k_bad;
     st_valid_n = 1'b0; step_up_n = step_up; step_dn_n = step_dn; up_ok_n = up_ok; dn_ok_n = dn_ok;
-    dj_n = dj; dv_start = 1'b0; dv_num = '0; dv_den = '0;
+    dj_n = dj; dv_start = 1'b0; dv_num = '0; dv_den = '0; rc_n = rc; rc_up_n = rc_up; rc_out_n = rc_out;
 
     case (st)
       S_IDLE:
         if (start) begin
-          ph_n  = from_band ? PH_BAND : PH_FINE;
-          tb_n  = from_band ? 4'd8 : band_in;
-          tc_n  = 5'(MID);
-          idx_n = '0;
-          st_n  = S_SET;
+          ph_n    = from_band ? PH_BAND : PH_FINE;
+          tb_n    = from_band ? 4'd8 : band_in;
+          rc_n    = !from_band && reach;
+          rc_up_n = reach_up;
+          rc_out_n = 1'b0;
+          tc_n    = !from_band && reach ? (reach_up ? 5'(CODE_HI) : 5'(CODE_LO)) : 5'(MID);
+          idx_n   = '0;
+          st_n    = S_SET;
         end
       S_SET: begin
         wcnt_n = settle;
@@ -232,7 +243,14 @@ module band_search #(
         end
       default: begin  // S_EVAL
         st_n = S_SET;
-        case (ph)
+        if (rc) begin  // reach: the band search where band_in cannot hold the target, else the fine search
+          rc_n     = 1'b0;
+          rc_out_n = rc_up ? nl < t_cur : nl > t_cur;
+          ph_n     = rc_out_n ? PH_BAND : PH_FINE;
+          tb_n     = rc_out_n ? 4'd8 : tb;
+          tc_n     = 5'(MID);
+          idx_n    = '0;
+        end else case (ph)
           PH_BAND: begin
             if (better) begin best_b_n = tb; best_d_n = d_cur; end
             if (idx < 3) begin
@@ -361,7 +379,7 @@ module band_search #(
     endcase
 
     if (abort) begin
-      st_n = S_IDLE; ph_n = PH_IDLE; dj_n = DJ_IDLE; done_n = 1'b0; st_valid_n = 1'b0;
+      st_n = S_IDLE; ph_n = PH_IDLE; dj_n = DJ_IDLE; done_n = 1'b0; st_valid_n = 1'b0; rc_n = 1'b0;
     end
   end
 
@@ -371,14 +389,16 @@ module band_search #(
       nl <= '0; best_b <= '0; best_c <= '0; best_d <= '0; kb <= '0; c_lo <= '0; c_hi <= '0;
       n_lo <= '0; n_hi <= '0; lh <= '0; ll <= '0; n_a <= '0; n_b <= '0; n_c <= '0; n_d <= '0; n_e <= '0;
       done <= 1'b0; x_valid <= 1'b0; x_q8 <= '0; k_bad <= 1'b0; st_valid <= 1'b0;
-      step_up <= '0; step_dn <= '0; up_ok <= 1'b0; dn_ok <= 1'b0;
+      step_up <= '0; step_dn <= '0; up_ok <= 1'b0; dn_ok <= 1'b0; rc <= 1'b0; rc_up <= 1'b0;
+      rc_out <= 1'b0;
     end else begin
       st <= st_n; ph <= ph_n; dj <= dj_n; idx <= idx_n; tb <= tb_n; tc <= tc_n; wcnt <= wcnt_n;
       nl <= nl_n; best_b <= best_b_n; best_c <= best_c_n; best_d <= best_d_n; kb <= kb_n;
       c_lo <= c_lo_n; c_hi <= c_hi_n; n_lo <= n_lo_n; n_hi <= n_hi_n; lh <= lh_n; ll <= ll_n;
       n_a <= n_a_n; n_b <= n_b_n; n_c <= n_c_n; n_d <= n_d_n; n_e <= n_e_n;
       done <= done_n; x_valid <= x_valid_n; x_q8 <= x_q8_n; k_bad <= k_bad_n; st_valid <= st_valid_n;
-      step_up <= step_up_n; step_dn <= step_dn_n; up_ok <= up_ok_n; dn_ok <= dn_ok_n;
+      step_up <= step_up_n; step_dn <= step_dn_n; up_ok <= up_ok_n; dn_ok <= dn_ok_n; rc <= rc_n;
+      rc_up <= rc_up_n; rc_out <= rc_out_n;
     end
   end
 
@@ -389,4 +409,5 @@ module band_search #(
   assign busy       = st != S_IDLE || dj != DJ_IDLE;
   assign band_found = kb;
   assign code_found = best_c;
+  assign reach_out  = rc_out;
 endmodule

@@ -10,7 +10,8 @@
 //          and no band beyond). A loss while not locked is a failed acquisition and counts the same.
 // Both windows start when en rises; en low clears lock and the windows. The loss bit is sticky (cleared by
 // clr_status, the register block's write-one-to-clear) and the loss count saturates at 255; reset clears
-// both.
+// both. loss_slow, set with each loss: its decisions said late (the ring slow), most of the loss window's or
+// the rail's.
 module lock_detect (
     input  logic       clk,
     input  logic       rst,
@@ -24,6 +25,7 @@ module lock_detect (
     input  logic       clr_status,
     output logic       lock,
     output logic       loss,       // one-cycle pulse
+    output logic       loss_slow,  // the last loss's decisions: 1 late (ring slow), 0 early
     output logic       loss_sticky,
     output logic [7:0] loss_cnt
 );
@@ -51,7 +53,7 @@ module lock_detect (
   always_ff @(posedge clk) begin
     if (rst) begin
       cl <= '0; el <= '0; cs <= '0; es <= '0;
-      lock <= 1'b0; loss <= 1'b0; loss_sticky <= 1'b0; loss_cnt <= '0;
+      lock <= 1'b0; loss <= 1'b0; loss_slow <= 1'b0; loss_sticky <= 1'b0; loss_cnt <= '0;
     end else begin
       loss <= 1'b0;
       if (clr_status) loss_sticky <= 1'b0;
@@ -62,6 +64,7 @@ module lock_detect (
         cl <= '0; el <= '0; cs <= '0; es <= '0;
         lock <= 1'b0;
         loss <= 1'b1;
+        loss_slow <= rail_loss ? !early_q : es_n < ws - es_n;
         loss_sticky <= 1'b1;
         if (loss_cnt != 8'hFF) loss_cnt <= loss_cnt + 1'b1;
       end else begin

@@ -81,19 +81,20 @@ module sasra_ctrl #(
     output logic [13:0] step_dn
 );
   // ---- sequencer
-  logic       bs_start, bs_from_band, bs_abort, bs_done, s_reset, s_search, s_load, rs_seq, rl_seq;
+  logic       bs_start, bs_from_band, bs_reach, bs_abort, bs_done, s_reset, s_search, s_load, rs_seq, rl_seq;
   logic       gear, track, lock_en, loss;
   logic [1:0] bs_phase, fails;
   logic [4:0] n_q;
   seq #(.RESTART_CYC(RESTART_CYC), .OK_CYC(OK_CYC)) u_seq (
       .clk(clk), .rst(rst), .preset(preset), .n_in(ndiv_in), .rst_cyc(rst_cyc), .acq_cyc(acq_cyc),
-      .bs_start(bs_start), .bs_from_band(bs_from_band), .bs_abort(bs_abort), .bs_done(bs_done),
+      .bs_start(bs_start), .bs_from_band(bs_from_band), .bs_reach(bs_reach), .bs_abort(bs_abort), .bs_done(bs_done),
       .bs_phase(bs_phase), .lock(lock), .loss(loss), .state(state), .s_reset(s_reset),
       .s_search(s_search), .s_load(s_load), .restart(rs_seq), .rl_en(rl_seq), .gear(gear),
       .track(track), .lock_en(lock_en), .n_q(n_q), .n_bad(n_bad), .fails(fails));
 
   // ---- counter and searches
   logic        fc_start, fc_busy, fc_done, bs_set, bs_busy, x_valid, st_valid, up_ok_m, dn_ok_m;
+  logic        loss_slow, reach_out;
   logic [15:0] fc_win, fc_count;
   logic [3:0]  bs_band, band_found;
   logic [4:0]  bs_code, code_found;
@@ -104,12 +105,13 @@ module sasra_ctrl #(
   band_search #(.MID(MID), .CODE_LO(RAIL_LO / 512), .CODE_HI(RAIL_HI / 512), .THR_LO(THR_LO),
                 .THR_HI(THR_HI), .R_M1_Q16(R_M1_Q16)) u_bs (
       .clk(clk), .rst(rst), .abort(bs_abort), .start(bs_start), .from_band(bs_from_band),
-      .band_in(band), .n(n_q), .lw_band(lw_band), .lw_fine(lw_fine), .lw_step(lw_step),
+      .reach(bs_reach), .reach_up(loss_slow), .band_in(band), .n(n_q), .lw_band(lw_band),
+      .lw_fine(lw_fine), .lw_step(lw_step),
       .settle(settle), .fc_start(fc_start), .fc_win(fc_win), .fc_done(fc_done),
       .fc_count(fc_count), .band(bs_band), .code(bs_code), .set(bs_set), .phase(bs_phase),
       .busy(bs_busy), .done(bs_done), .band_found(band_found), .code_found(code_found),
       .x_valid(x_valid), .x_q8(x_q8), .k_bad(k_bad), .st_valid(st_valid), .step_up(st_up_m),
-      .step_dn(st_dn_m), .up_ok(up_ok_m), .dn_ok(dn_ok_m));
+      .step_dn(st_dn_m), .up_ok(up_ok_m), .dn_ok(dn_ok_m), .reach_out(reach_out));
 
   // ---- gains (DR-13)
   logic [7:0] a_trk, b_trk, a_acq, b_acq;
@@ -142,7 +144,7 @@ module sasra_ctrl #(
   lock_detect u_lock (
       .clk(clk), .rst(rst), .en(lock_en), .early_q(early_q), .rail_loss(rail_loss),
       .lw_lock(lw_lock), .lock_min(lock_min), .lw_loss(lw_loss), .loss_min(loss_min),
-      .clr_status(clr_status), .lock(lock), .loss(loss), .loss_sticky(loss_sticky),
+      .clr_status(clr_status), .lock(lock), .loss(loss), .loss_slow(loss_slow), .loss_sticky(loss_sticky),
       .loss_cnt(loss_cnt));
 
   // ---- the filter's and modulator's owner
@@ -213,6 +215,6 @@ module sasra_ctrl #(
 
   /* verilator lint_off UNUSEDSIGNAL */
   logic unused;
-  assign unused = ^{y_q, fc_busy, bs_busy, refined, up_ok, dn_ok, fails};
+  assign unused = ^{y_q, fc_busy, bs_busy, refined, up_ok, dn_ok, fails, reach_out};
   /* verilator lint_on UNUSEDSIGNAL */
 endmodule

@@ -8,8 +8,10 @@
 //                started again from a reference edge), realignment on, the gear's gains for acq_cyc
 //                reference edges (the filter's updates), then the tracking gains
 //   6 track      tracking gains; drift hops enabled
-//   7 loss       a loss of lock in 5 or 6 goes back to 3 (fine search in the present band); the second
-//                failure in a row goes to 2. Lock held for OK_CYC cycles clears the failure count.
+//   7 loss       a loss of lock in 5 or 6 counts the present band at the rail its decisions point to
+//                (band_search's reach count, shown as 3): where the band cannot hold N * fref, to 2 at
+//                once, else 3 (fine search in the present band); the second failure in a row goes to 2.
+//                Lock held for OK_CYC cycles clears the failure count.
 // A new legal N (12..18) accepted outside reset clears lock and restarts at the band search: restart
 // rises one edge before the new N reaches the divider and stays up at least RESTART_CYC cycles after it
 // (case 5). An illegal N is refused (n_bad) and the last legal one kept.
@@ -29,6 +31,7 @@ module seq #(
     input  logic [7:0] acq_cyc,
     output logic       bs_start,
     output logic       bs_from_band,
+    output logic       bs_reach,    // a loss's search: the present band's reach counted first
     output logic       bs_abort,
     input  logic       bs_done,
     input  logic [1:0] bs_phase,
@@ -64,6 +67,7 @@ module seq #(
   always_comb begin
     bs_start     = 1'b0;
     bs_from_band = 1'b1;
+    bs_reach     = 1'b0;
     case (q)
       Q_RESET: bs_start = cnt == 0 && !n_new;
       Q_NCHG:  bs_start = cnt == 0;
@@ -71,6 +75,7 @@ module seq #(
         if (loss && !n_new) begin
           bs_start     = 1'b1;
           bs_from_band = fail2;
+          bs_reach     = !fail2;
         end
       default: ;
     endcase

@@ -133,7 +133,7 @@ module tb_ctrl;
   endtask
 
   // ---------------------------------------------------------------- 2..4. band_search on the ring model
-  logic bs_rst = 1, bs_abort = 0, bs_start = 0, bs_from_band = 1;
+  logic bs_rst = 1, bs_abort = 0, bs_start = 0, bs_from_band = 1, bs_reach = 0, bs_reach_up = 0, bs_rout;
   logic [3:0] bs_band_in = 8;
   logic [4:0] bs_n = 16;
   logic bs_fcs, bs_fcbusy, bs_fcdone, bs_set, bs_busy, bs_done, bs_xv, bs_kbad, bs_stv, bs_upok, bs_dnok;
@@ -148,11 +148,12 @@ module tb_ctrl;
       .done(bs_fcdone), .count(bs_fccount));
   band_search u_bs (
       .clk(clk), .rst(bs_rst), .abort(bs_abort), .start(bs_start), .from_band(bs_from_band),
-      .band_in(bs_band_in), .n(bs_n), .lw_band(4'd5), .lw_fine(4'd7), .lw_step(4'd8), .settle(8'd16),
+      .reach(bs_reach), .reach_up(bs_reach_up), .band_in(bs_band_in), .n(bs_n), .lw_band(4'd5), .lw_fine(4'd7), .lw_step(4'd8), .settle(8'd16),
       .fc_start(bs_fcs), .fc_win(bs_fcwin), .fc_done(bs_fcdone), .fc_count(bs_fccount),
       .band(bs_band), .code(bs_code), .set(bs_set), .phase(bs_phase), .busy(bs_busy), .done(bs_done),
       .band_found(bs_bfound), .code_found(bs_cfound), .x_valid(bs_xv), .x_q8(bs_x), .k_bad(bs_kbad),
-      .st_valid(bs_stv), .step_up(bs_up), .step_dn(bs_dn), .up_ok(bs_upok), .dn_ok(bs_dnok));
+      .st_valid(bs_stv), .step_up(bs_up), .step_dn(bs_dn), .up_ok(bs_upok), .dn_ok(bs_dnok),
+      .reach_out(bs_rout));
   always @(bs_band or bs_code or mode) if (mode == 1) f_ring = fmod(bs_band, bs_code);
 
   // one search on the model with the target sitting at band position `pos` at mid-code
@@ -227,6 +228,39 @@ module tb_ctrl;
     end
   endtask
 
+  // one search from a loss in band 9 (reach = 1): the ring's target at band position pos at mid-code; the
+  // reach count's rail up; expected: out (the target beyond band 9's rail: the band search), the found band
+  // (or b_alt, where two bands' mid-codes lie within two counts of the target)
+  task automatic reach_case(input real pos, input bit up, input bit out, input int b_exp, input int b_alt,
+                            input string nm);
+    string ph, ph_exp;
+    int n_set, cyc_r;
+    F0 = 4.0 / $pow(RR, pos); mode = 1; bs_n = 16;
+    bs_rst = 1; repeat (3) @(posedge clk); #0.5 bs_rst = 0;
+    bs_from_band = 0; bs_reach = 1; bs_reach_up = up; bs_band_in = 9; bs_start = 1;
+    @(posedge clk); #0.1;
+    check(bs_code == (up ? 30 : 1) && bs_band == 9 && bs_phase == 2,
+          {"reach count at the rail in the present band, fine search's phase, ", nm},
+          $sformatf("band %0d, code %0d, phase %0d", bs_band, bs_code, bs_phase));
+    #0.4 bs_start = 0; bs_reach = 0;
+    ph = "2"; n_set = 1; cyc_r = 0;
+    while (!bs_done && cyc_r < 6000) begin
+      @(posedge clk); #0.1 cyc_r++;
+      if (bs_set) n_set++;
+      if ($sformatf("%0d", bs_phase) != ph.substr(ph.len() - 1, ph.len() - 1))
+        ph = {ph, $sformatf("%0d", bs_phase)};
+    end
+    ph_exp = "230";
+    if (out) ph_exp = "21230";
+    check(bs_rout == out && ph == ph_exp && (bs_bfound == b_exp || bs_bfound == b_alt),
+          {"reach: ", out ? "the band search at once" : "the fine search as from step 3", ", ", nm},
+          $sformatf("reach_out %0d, phases %s, band %0d (expected %0d), %0d trials, %0d cycles", bs_rout, ph,
+                    bs_bfound, b_exp, n_set, cyc_r));
+    note($sformatf("band_search reach, %s: reach_out %0d, phases %s, band %0d, %0d trials, %0d cycles", nm,
+                   bs_rout, ph, bs_bfound, n_set, cyc_r));
+    bs_from_band = 1;
+  endtask
+
   task automatic test_band_search();
     int n0;
     bs_case(16, 7.3);
@@ -256,6 +290,17 @@ module tb_ctrl;
     while (!bs_done) begin @(posedge clk); #0.1 if (bs_set) n0++; if (bs_phase == 1) n0 = 100; end
     check(bs_bfound == 9 && n0 == 9, "fine search from step 3 in band 9: 5 fine and 4 step trials",
           $sformatf("band %0d, %0d trials", bs_bfound, n0));
+    // a loss's start: band 9's reach counted at one rail first (the band search's window), then the band
+    // search where band 9 cannot hold the target, else the fine search in band 9
+    reach_case(9.1, 0, 0, 9, 9, "target within band 9, lower rail");
+    reach_case(9.1, 1, 0, 9, 9, "target within band 9, upper rail");
+    reach_case(5.0, 0, 1, 5, 5, "target 4 bands below band 9, lower rail");
+    reach_case(12.9, 1, 1, 13, 13, "target 4 bands above band 9, upper rail");
+    // band 9's rails hold band positions 6.92 and 10.44 (codes 1 and 30 of the model); 2.5 codes either side
+    reach_case(6.52, 0, 1, 7, 6, "target 2.5 codes below the lower rail");
+    reach_case(10.66, 1, 1, 11, 11, "target 2.5 codes above the upper rail");
+    reach_case(7.32, 0, 0, 9, 9, "target 2.5 codes above the lower rail");
+    reach_case(10.22, 1, 0, 9, 9, "target 2.5 codes below the upper rail");
     // a ring that does not tune (no gain per code): k_bad, no K, the search still ends
     KK = 0.0; K2 = 0.0; F0 = 4.0 / $pow(RR, 9.1); mode = 1; bs_n = 16;
     bs_rst = 1; repeat (3) @(posedge clk); #0.5 bs_rst = 0;
@@ -364,12 +409,12 @@ module tb_ctrl;
   endtask
 
   // ---------------------------------------------------------------- 6. lock_detect
-  logic ld_rst = 1, ld_en = 0, ld_eq = 0, ld_rail = 0, ld_clr = 0, ld_lock, ld_loss, ld_sticky;
+  logic ld_rst = 1, ld_en = 0, ld_eq = 0, ld_rail = 0, ld_clr = 0, ld_lock, ld_loss, ld_sticky, ld_slow;
   logic [7:0] ld_cnt;
   lock_detect u_ld (
       .clk(clk), .rst(ld_rst), .en(ld_en), .early_q(ld_eq), .rail_loss(ld_rail), .lw_lock(4'd6),
       .lock_min(8'd16), .lw_loss(4'd8), .loss_min(8'd16), .clr_status(ld_clr), .lock(ld_lock),
-      .loss(ld_loss), .loss_sticky(ld_sticky), .loss_cnt(ld_cnt));
+      .loss(ld_loss), .loss_slow(ld_slow), .loss_sticky(ld_sticky), .loss_cnt(ld_cnt));
 
   task automatic ld_cycle(input bit e);
     #0.5 ld_eq = e;
@@ -403,15 +448,24 @@ module tb_ctrl;
           $sformatf("loss at cycle %0d (%0d events), expected 255 (1)", when, nloss));
     check(!ld_lock && ld_sticky && ld_cnt == 1, "loss clears lock, sets the sticky bit, counts 1",
           $sformatf("lock %0d, sticky %0d, count %0d", ld_lock, ld_sticky, ld_cnt));
+    check(!ld_slow, "loss on early decisions: loss_slow 0 (the ring fast)", $sformatf("loss_slow %0d", ld_slow));
     // relock (the windows restarted at the loss, 44 cycles ago), then the rail with no band left
     for (int k = 0; k < 84; k++) ld_cycle(k % 2);
     #0.1 check(ld_lock, "relock after a loss", "no lock");
     #0.5 ld_rail = 1; @(posedge clk); #0.5 ld_rail = 0;
-    #0.1 check(!ld_lock && ld_cnt == 2 && ld_loss, "loss on a rail with no band left",
-               $sformatf("lock %0d, count %0d", ld_lock, ld_cnt));
+    #0.1 check(!ld_lock && ld_cnt == 2 && ld_loss && ld_slow == !ld_eq, "loss on a rail with no band left",
+               $sformatf("lock %0d, count %0d, loss_slow %0d with early %0d", ld_lock, ld_cnt, ld_slow, ld_eq));
     ld_clr = 1; @(posedge clk); #0.5 ld_clr = 0;
     check(!ld_sticky && ld_cnt == 2, "clr_status clears the sticky bit, keeps the count",
           $sformatf("sticky %0d, count %0d", ld_sticky, ld_cnt));
+    // late decisions (6 early in the window): loss_slow 1
+    nloss = 0;
+    for (int k = 0; k < 600 && nloss == 0; k++) begin
+      ld_cycle(k < 64 ? k % 2 : (k % 40 == 0));
+      #0.1 if (ld_loss) nloss++;
+    end
+    check(nloss == 1 && ld_slow && ld_cnt == 3, "loss on late decisions: loss_slow 1 (the ring slow)",
+          $sformatf("%0d losses, loss_slow %0d, count %0d", nloss, ld_slow, ld_cnt));
     // en low clears lock
     for (int k = 0; k < 64; k++) ld_cycle(k % 2);
     #0.5 ld_en = 0; @(posedge clk); #0.1;
@@ -639,6 +693,59 @@ module tb_ctrl;
                    d, b0, c_band, hop_cyc, st0 / 512.0, (up ? c_up : c_dn) / 512.0, s_mod));
   endtask
 
+  // relock from any band (issue 14): the ring's law multiplied by ratio while tracking; out: the present band
+  // can no longer hold the target. Known answers: one loss; the reach count at the rail the decisions point
+  // to; then the fine search in the present band (states 6 3 4 7 5 6) or the band search at once (6 3 2 3 4 7
+  // 5 6); lock in the present band (in reach) or the band whose mid-code count is nearest the target (the band
+// search's choice; either of two within two counts), at the model's code, within 2,500 cycles (10 us) of the
+// loss (as the cold start's from reset); the time from the step is printed.
+  bit rc_seen = 0;
+  always @(posedge clk) if (mode == 2 && u_ctrl.u_bs.rc) rc_seen = 1;
+  task automatic ring_step(input real ratio, input bit out, input string nm);
+    int lc0, t_lock, t_loss, b0, up_exp, b_exp, b_alt;
+    real c_true, d, dbest;
+    string st_exp, b;
+    lc0 = c_lcnt; b0 = c_band; t_lock = -1; t_loss = -1; rc_seen = 0;
+    up_exp = ratio < 1.0;  // a slower ring: late decisions, the upper rail
+    st_seen.delete(); st_cyc.delete();
+    @(posedge clk); #0.1 drift_rel = (1.0 + drift_rel) * ratio - 1.0;
+    for (int k = 0; k < 6000 && t_lock < 0; k++) begin
+      @(posedge clk); #0.4;
+      if (c_lcnt > lc0 && t_loss < 0) t_loss = k;
+      if (c_lock && c_lcnt > lc0) t_lock = k;
+    end
+    repeat (200) @(posedge clk);
+    #0.4;
+    st_exp = "634756";
+    if (out) st_exp = "63234756";
+    c_true = code_for(c_band, 4.0);
+    b_exp = b0; b_alt = b0;
+    if (out) begin  // the band search's choice on the model (fmod carries the step)
+      dbest = 1e9;
+      for (int j = 0; j < 16; j++) begin
+        d = $abs(fmod(j, 16.0) - 4.0);
+        if (d < dbest) begin dbest = d; b_exp = j; end
+      end
+      for (int j = 0; j < 16; j++)
+        if (j != b_exp && $abs(fmod(j, 16.0) - 4.0) - dbest < 2.0 * 4.0 / 128.0) b_alt = j;
+    end
+    b = "";
+    foreach (st_seen[i]) if (i > 0) b = {b, $sformatf(" %0d@%0d", st_seen[i], st_cyc[i] - st_cyc[0])};
+    check(c_lcnt == lc0 + 1 && st_list() == st_exp && rc_seen && u_ctrl.reach_out == out
+          && u_ctrl.loss_slow == up_exp,
+          {"relock, ", nm, out ? ": the reach count, then the band search at once" :
+                                 ": the reach count, then the fine search in the present band"},
+          $sformatf("losses %0d (expected %0d), states %s (expected %s), reach count %0d, reach_out %0d, loss_slow %0d",
+                    c_lcnt - lc0, 1, st_list(), st_exp, rc_seen, u_ctrl.reach_out, u_ctrl.loss_slow));
+    check(t_lock > 0 && t_lock - t_loss <= 2500 && c_lock && (c_band == b_exp || c_band == b_alt)
+          && $abs(c_i / 512.0 - c_true) < 0.3,
+          {"relock, ", nm, ": locked in the expected band at the model's code within 2,500 cycles of the loss"},
+          $sformatf("lock %0d cycles after the loss, lock %0d, band %0d from %0d (expected %0d or %0d), I %.3f codes, model %.3f",
+                    t_lock - t_loss, c_lock, c_band, b0, b_exp, b_alt, c_i / 512.0, c_true));
+    note($sformatf("ctrl: relock, %s: ring x %.4f, band %0d -> %0d, loss %0d cycles after the step, lock %0d after the loss (%.2f us from the step); state entries from the step:%s",
+                   nm, ratio, b0, c_band, t_loss, t_lock - t_loss, t_lock * 0.004, b));
+  endtask
+
   task automatic test_ctrl();
     int t0, t_lock, k, ok, rs_before, t_n;
     real ft, c_true;
@@ -716,6 +823,15 @@ module tb_ctrl;
     check(t_lock > 0, "relock after the losses", "no lock in 4000 cycles");
     c_clr = 1; @(posedge clk); #0.5 c_clr = 0;
     check(!c_sticky && c_lcnt == 2, "clr_status clears the sticky loss bit", $sformatf("sticky %0d", c_sticky));
+    // ---- relock from any band: in reach (8 % fast, about 10 codes), then out of reach (4 bands fast, then
+    // back), each after the failure count has cleared
+    repeat (4200) @(posedge clk);
+    ring_step(1.08, 0, "ring 8 % fast, within the present band's reach");
+    repeat (4200) @(posedge clk);
+    ring_step(RR * RR * RR * RR, 1, "ring 4 bands fast, beyond the present band's lower rail");
+    repeat (4200) @(posedge clk);
+    ring_step(1.0 / (1.08 * RR * RR * RR * RR), 1, "ring back (4 bands and 8 % slow), beyond the present band's upper rail");
+    c_clr = 1; @(posedge clk); #0.5 c_clr = 0;
     // ---- case 5: a new N while locked clears lock; restart before the new N; band search; relock
     repeat (100) @(posedge clk);
     #0.5 c_n = 15;
