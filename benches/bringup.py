@@ -13,11 +13,12 @@ g++) inside. The C code runs from the bus's reset:
   check the ID, hold the loop (CTRL.RUN = 0), configure N = 16 and the gains (each read back, STATUS.REFUSED
   checked), start (CTRL.RUN = 1), poll STATUS to lock (a bounded count of polls), read the status; then poll
   STATUS.LOSS (bounded), read the status, clear it (CTRL.CLR_STATUS), poll to lock again and read the status.
-The forced loss of lock, at the model: a phase jump at the detector's reference input of JUMP_CODES codes of
-per-cycle error (the fitted gain per code), JUMP_CYCLE reference cycles after the bus's reset, toward the
-side that moves the integrator to mid-code, and back JUMP_HOLD cycles later (the loss detection fires within
-two 256-cycle loss windows, while the tracking gain walks the integrator about 2 codes; the jump back comes
-during the searches that follow, which do not use the detector).
+The forced loss of lock, at the model: JUMP_CYCLE reference cycles after the bus's reset the ring's law steps by
+whole bands (the ring then runs as its band b + shift would), the fewest that leave the lock band unable to hold
+N fref at any code from rail to rail by REACH_MARGIN, toward the middle of the band plan (faster from band 8 up,
+else slower). The logic sees one-sided decisions, declares the loss, counts the lock band at the rail the
+decisions point to, finds the target beyond it and goes to the band search at once (issue 14; the RTL bench
+holds the case where the band can still hold the target).
 
 Figures:
   locked      1 when the C code read STATUS.LOCK and the logic's lock line was high at that read
@@ -25,8 +26,14 @@ Figures:
               STATUS.LOCK again with STATUS.LOSS clear, the logic's lock line high at that read, and its loss
               count above the one at the first lock
   lock_cycle, lock_us        the first lock's read: reference cycles and us after the bus's reset
-  loss_seen_cycle            the cycle of the read that saw STATUS.LOSS (JUMP_CYCLE is the jump's)
-  relock_cycle, relock_us    the second lock's read, and its time after the jump
+  loss_seen_cycle            the cycle of the read that saw STATUS.LOSS (JUMP_CYCLE is the step's)
+  relock_cycle, relock_us    the second lock's read, and its time after the step
+  relock_from_loss_us        that read's time after the logic's loss (its loss count's step)
+  shift_bands, lost_band, relock_band   the step in bands (positive: faster), the band at the loss, the band
+                             at the relock
+  relock_band_search         1 when the logic counted once (state 3, the reach count) and then went to the band
+                             search (state 2) with no other state between the loss and the band search, and
+                             the loss count rose by one from the step to the relock
   c_steps     the C code's last step (10: done)
   bringup_cpu_s, bench_cpu_s the model run's CPU, the bench's (fits and build included)
 The C code's reports (each status word it read and the cycle of that read) are printed on stderr.
@@ -53,9 +60,9 @@ _spec.loader.exec_module(mb)
 NAME = "sasra_bringup_cosim"
 BUILD = ["bash", str(ROOT / "benches" / "cosim_build.sh"), "--top", NAME]
 N_BRINGUP = 16                # the rows' N, and the C code's configuration (sw/bringup_dpi.c)
-JUMP_CYCLE = 3000             # the jump, cycles after the bus's reset: after the lock-time limit (2,500 cycles)
-JUMP_HOLD = 800               # cycles until the jump back
-JUMP_CODES = 3.0              # the jump in codes of per-cycle error (K Tref a code)
+JUMP_CYCLE = 3000             # the step, cycles after the bus's reset: after the lock-time limit (2,500 cycles)
+REACH_MARGIN = 0.03           # the step leaves N fref this far beyond the lock band's rails
+RAIL_CODES = tuple(r / 2 ** logic.FRAC_BITS for r in logic.RAILS)   # the integrator's rails, codes
 CYCLES = 6500                 # the run after the bus's reset
 # din[3:0], bit 0 first: clk early cnt rst; dout[96:0], bit 0 first: sasra_ctrl_cosim's 93 lines, then the phase
 IN_PORTS = ["clk", "early", "cnt", "rst"]
@@ -109,6 +116,19 @@ def reports(log_text):
     return out, result
 
 
+def band_shift(ring, dac, n, temp):
+    """The ring's step in whole bands (positive: faster) that leaves the lock band unable to hold N fref at any
+    code between the rails by REACH_MARGIN: toward the middle of the band plan."""
+    target = n / deck.TREF
+    f_lo, f_hi = fit.band_freq(ring, dac, temp, np.array(RAIL_CODES))
+    if ring["band"] >= 8:   # faster: the lowest code's frequency beyond the target
+        need, ratio = target * (1 + REACH_MARGIN) / f_lo, ring["rup"]
+    else:                   # slower: the highest code's frequency short of it
+        need, ratio = f_hi * (1 + REACH_MARGIN) / target, ring["rdn"]
+    bands = max(1, int(np.ceil(np.log(need) / np.log(ratio))))
+    return bands if ring["band"] >= 8 else -bands
+
+
 def main():
     n, vdd, temp = sr.ndiv(), sr.vdd(), float(sr.env("temp"))
     if n != N_BRINGUP:
@@ -126,18 +146,19 @@ def main():
         sr.fail(f"the lock band {ring['band']} does not hold {n * 0.25:.2f} GHz at {temp:g} C by the fitted law")
     ring.pop("simulated_ns", None)
     model_fit = mb.model_fit_of(ring, dac, det)
-    k_ps = ring["k_per_code"] * deck.TREF * 1e12
-    jump_ps = JUMP_CODES * k_ps * (1 if code > logic.MID else -1)   # positive: the integrator walks down
-    sr.note(f"fit: lock band {ring['band']}, lock code {code:.3f}, K {ring['k_per_code'] * 100:.3f} % a code "
-            f"({k_ps:.2f} ps a code); the jump {jump_ps:+.1f} ps at cycle {JUMP_CYCLE}, back at cycle "
-            f"{JUMP_CYCLE + JUMP_HOLD}")
+    shift = band_shift(ring, dac, n, temp)
+    if not 0 <= ring["band"] - shift <= 15:
+        sr.fail(f"the step of {shift} bands from band {ring['band']} leaves no band for the relock")
+    f_lo, f_hi = fit.band_freq(ring, dac, temp, np.array(RAIL_CODES))
+    sr.note(f"fit: lock band {ring['band']}, lock code {code:.3f}, K {ring['k_per_code'] * 100:.3f} % a code, the "
+            f"band {f_lo / 1e9:.3f} to {f_hi / 1e9:.3f} GHz from rail to rail; the ring's law steps {shift:+d} bands "
+            f"(x {(ring['rup'] if shift > 0 else ring['rdn']) ** shift:.3f}) at cycle {JUMP_CYCLE}")
 
     # the model run from the bus's reset
     t_release = deck.T0 + 0.5 * deck.TREF
     t_jump = edge_time(JUMP_CYCLE) - 0.5 * deck.TREF
     text = deck.model_deck(mb.start_fit(model_fit, dac, logic.MID), osdi, instance(lib, t_release), n, temp, CYCLES,
-                           lines_of=LINES, record="bringup",
-                           det_step=[(t_jump, jump_ps), (t_jump + JUMP_HOLD * deck.TREF, -jump_ps)],
+                           lines_of=LINES, record="bringup", ring_shift=(t_jump, float(shift)),
                            observe=["lock", "loss", "loss_count", "state", "band_code", "integrator", "phase",
                                     "restart", "rl_en"])
     cpu_run = mb.run_model("bringup", text)
@@ -190,6 +211,26 @@ def main():
         sr.figure("loss_seen_cycle", rd_loss)
         sr.figure("relock_cycle", rd_relock)
         sr.figure("relock_us", (edge_time(rd_relock) - t_jump) * 1e6)
+        # the logic's own record from the step to the relock's read: the loss, the states, the bands
+        cycles = np.arange(JUMP_CYCLE, rd_relock + 1)
+        times = np.array([edge_time(c) for c in cycles]) - 0.5e-9
+        counts = mb.word(events, [f"d_{x}" for x in LINES["loss_count"]], times)
+        states = mb.word(events, [f"d_{x}" for x in LINES["state"]], times)
+        bands = mb.word(events, [f"d_{x}" for x in LINES["band_code"]], times)
+        rose = np.nonzero(counts > counts[0])[0]
+        if len(rose) == 0:
+            sr.fail("the logic's loss count did not rise between the step and the relock's read")
+        at_loss = rose[0]
+        runs = [int(states[at_loss])] + [int(s) for a, s in zip(states[at_loss:-1], states[at_loss + 1:]) if s != a]
+        searched = runs[1:] if runs[0] in (5, 6) else runs   # the loss's own edge still shows acquire or track
+        sr.note(f"the logic after the step: loss at cycle {cycles[at_loss]} in band {bands[at_loss]}, states "
+                f"{' '.join(str(x) for x in runs)}, band {bands[-1]} at the relock's read, loss count "
+                f"{counts[0]} to {counts[-1]}")
+        sr.figure("relock_from_loss_us", (rd_relock - cycles[at_loss]) * deck.TREF * 1e6)
+        sr.figure("shift_bands", shift)
+        sr.figure("lost_band", int(bands[at_loss]))
+        sr.figure("relock_band", int(bands[-1]))
+        sr.figure("relock_band_search", int(searched[:2] == [3, 2] and counts[-1] == counts[0] + 1))
     elif locked:
         sr.note("the C code did not report the loss, its clearing and the relock: "
                 + ", ".join(f"step {r[1]} at cycle {r[0]}" for r in got))

@@ -29,7 +29,8 @@ Stepped at the reference rate (review DR-18): one breakpoint a reference cycle, 
             that make the deck's DAC cross a hop step's midpoint and leave its residue 4 ns on as the DAC
             block did (hop_shape, DR-21).
   band      band = 15 - (band lines at 1), into the ring's law, at the logic's edge as the circuit's band
-            lines (BAND_DELAY).
+            lines (BAND_DELAY); plus a shift of the ring's law by whole bands where a deck asks one (a forced
+            loss: the ring then runs as its band b + shift would).
   T         the junction temperature, a source in degrees C (1 V a degree): a ramp is a PWL.
 
 Stepping: the reference edge is the one breakpoint of each cycle (a sawtooth's corner); the logic's clock
@@ -220,7 +221,7 @@ def _shape_for(d, mid, residue):
 
 def model_deck(fit, osdi, logic_lines, n, temp, cycles, ring_sigma_ps=0.0, det_sigma_ps=0.0, seed=1,
                lines_of=None, temp_pwl=None, record="model", max_step=MAX_STEP, observe=None,
-               det_step=None, vectors=RECORD, delta0_ps=0.0, interp=True):
+               det_step=None, vectors=RECORD, delta0_ps=0.0, interp=True, ring_shift=None):
     """The whole model deck as text.
 
     fit: the corner's fit (model/fit.py's dict). osdi: the compiled ring_phase. logic_lines: model/logic.py's
@@ -231,7 +232,8 @@ def model_deck(fit, osdi, logic_lines, n, temp, cycles, ring_sigma_ps=0.0, det_s
     det_step: optional (time, ps): the detector's offset steps by ps at time (a phase step at the detector's
     reference input, positive = that input later: the loop then moves the ring's Nth edge later by as much,
     Sasra specification, Phase step), or a list of such pairs, each step added at its time (a jump and the
-    jump back). vectors: the nodes that wrdata records, in this order (RECORD: all five). delta0_ps: delta at
+    jump back). ring_shift: optional (time, bands) or a list of such pairs: the ring's law steps by that many
+    bands at time (positive: faster), as det_step steps the offset. vectors: the nodes that wrdata records, in this order (RECORD: all five). delta0_ps: delta at
     time 0 (it runs free until the first realigned edge). interp: the records on one point a cycle (else every
     time point)."""
     import numpy as np
@@ -290,7 +292,8 @@ def model_deck(fit, osdi, logic_lines, n, temp, cycles, ring_sigma_ps=0.0, det_s
           [f"Am_bd_{x[2:]} {x} {x}_late m_band_delay" for x in band_lines]
           + [f".model m_band_delay d_buffer(rise_delay={BAND_DELAY:.4e} fall_delay={BAND_DELAY:.4e})"]),
         *_bridges(band_lines, "_late" if BAND_DELAY > 0 else ""),
-        f"Bband bandv 0 V = 15 - ({_sum(a_band)})",
+        *([] if ring_shift is None else [f"Vrsh rshift 0 pwl({_steps_pwl(0.0, ring_shift)})"]),
+        f"Bband bandv 0 V = 15 - ({_sum(a_band)})" + ("" if ring_shift is None else " + v(rshift)"),
         # ---- realignment: tie a reference cycle ago (a matched 1 ohm lossless line: its far end is half its input)
         "Etl tl_in 0 tie 0 1",
         "Rtl_s tl_in tl_a 1",

@@ -497,15 +497,19 @@ def law_at(dac, temp):
     return np.array([np.interp(temp, t, laws[:, c]) for c in range(laws.shape[1])])
 
 
-def lock_code(fit, dac, n, temp):
-    """The code (fractional, on the DAC's static law at temp) at which the lock band runs at N fref at temp."""
-    law = law_at(dac, temp)
-    target = n / TREF
-    codes = np.linspace(0, 31, 3101)
-    v = np.interp(codes, np.arange(32), law) - fit["vm"]
+def band_freq(fit, dac, temp, codes):
+    """The lock band's frequency (Hz) at the codes (fractional, on the DAC's static law at temp) at temp."""
+    v = np.interp(codes, np.arange(32), law_at(dac, temp)) - fit["vm"]
     f0 = fit["a"][0] + fit["a"][1] * v + fit["a"][2] * v * v
     f1 = fit["b"][0] + fit["b"][1] * v + fit["b"][2] * v * v
-    f = (f0 + (f1 - f0) * temp / 100) * (1 + fit["q_bow"] * temp * (100 - temp) / 2500)
+    return (f0 + (f1 - f0) * temp / 100) * (1 + fit["q_bow"] * temp * (100 - temp) / 2500)
+
+
+def lock_code(fit, dac, n, temp):
+    """The code (fractional, on the DAC's static law at temp) at which the lock band runs at N fref at temp."""
+    target = n / TREF
+    codes = np.linspace(0, 31, 3101)
+    f = band_freq(fit, dac, temp, codes)
     if not (f[0] <= target <= f[-1]):
         return None
     return float(np.interp(target, f, codes))

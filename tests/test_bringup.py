@@ -7,6 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -83,3 +84,23 @@ def test_the_jump_and_the_jump_back_at_the_detector():
     assert pts == [0.0, 1.5, 12e-9, 1.5, 12.001e-9, 91.5, 40e-9, 91.5, 40.001e-9, 1.5]
     pts = [float(x) for x in deck._steps_pwl(1.5, (12e-9, 5.0)).split()]
     assert pts == [0.0, 1.5, 12e-9, 1.5, 12.001e-9, 6.5]
+
+
+@pytest.mark.parametrize("band, want", [(10, 6), (3, -5)])
+def test_the_forced_loss_leaves_the_lock_band_out_of_reach(band, want):
+    """band_shift on a synthetic lock band (4 GHz at 0.45 V, 0.72 and 1.30 times that at the rails' codes 1 and 30,
+    band ratio 1.07): from band 10 faster by 6 bands (1.07^6 x 0.72 = 1.080, 3 % beyond; 5 bands give 1.010), from
+    band 3 slower by 5 (1.30 / 1.07^5 = 0.927 against 1 / 1.03; 4 bands give 0.992)."""
+    from model import deck
+    ring = dict(band=band, vm=0.45, a=[4e9, 8e9, 0.0], b=[4e9, 8e9, 0.0], q_bow=0.0, rup=1.07, rdn=1.07)
+    dac = dict(law_v=list(0.3 + 0.01 * np.arange(32)))
+    assert bringup.RAIL_CODES == (1.0, 30.0)
+    shift = bringup.band_shift(ring, dac, 16, 25.0)
+    assert shift == want
+    f_lo, f_hi = 0.72 * 4e9, 1.30 * 4e9
+    target = 16 / deck.TREF
+    ratio = 1.07 ** abs(shift)
+    if shift > 0:
+        assert f_lo * ratio >= target * 1.03 > f_lo * ratio / 1.07
+    else:
+        assert f_hi / ratio <= target / 1.03 < f_hi / ratio * 1.07

@@ -107,6 +107,23 @@ def test_restart_holds_the_error_at_zero(tmp_path, osdi):
         assert np.all(np.abs(d) <= TOL * 1000.0 * 1e-6 * deck.TREF * 1e12)
 
 
+@pytest.mark.parametrize("bands", [2, -1])
+def test_a_ring_shift_runs_the_ring_as_another_band(tmp_path, osdi, bands):
+    """The ring's law shifted by whole bands in the middle of cycle 5 (a forced loss, benches/bringup.py): the ring
+    at N fref before, rup^bands (rdn below) times as fast after, each realigned cycle (1 - that ratio) Tref:
+    -494 ps at +2 bands, +226 ps at -1 (a factor of 2 or a swapped sign is far beyond TOL)."""
+    fit = _fit(0.0)
+    t_step = deck.T0 + 5.5 * deck.TREF
+    text = deck.model_deck(fit, osdi, _stand_in("1"), N, 25.0, CYCLES, lines_of=logic.MODEL_LINES, record="kat",
+                           observe=["rl_en"], vectors=("err",), ring_shift=(t_step, float(bands)))
+    data = _run(tmp_path, text, "kat")
+    edges = deck.T0 + deck.TREF * np.arange(CYCLES)
+    d = np.interp(edges - deck.SAMPLE_BEFORE, data[:, 0], data[:, 1])
+    ratio = (fit["ring"]["rup"] if bands > 0 else fit["ring"]["rdn"]) ** bands
+    assert np.all(np.abs(d[1:6]) <= 1e-3)
+    assert d[7:] == pytest.approx(np.full(CYCLES - 7, (1 - ratio) * deck.TREF * 1e12), rel=TOL)
+
+
 def _run(tmp_path, text, name):
     (tmp_path / f"{name}.sp").write_text(text)
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
