@@ -13,7 +13,7 @@ g++) inside. The C code runs from the bus's reset:
   check the ID, hold the loop (CTRL.RUN = 0), configure N = 16 and the gains (each read back, STATUS.REFUSED
   checked), start (CTRL.RUN = 1), poll STATUS to lock (a bounded count of polls), read the status; then poll
   STATUS.LOSS (bounded), read the status, clear it (CTRL.CLR_STATUS), poll to lock again and read the status.
-The forced loss of lock, at the model: JUMP_CYCLE reference cycles after the bus's reset the ring's law steps by
+The forced loss of lock, at the model: STEP_CYCLE reference cycles after the bus's reset the ring's law steps by
 whole bands (the ring then runs as its band b + shift would), the fewest that leave the lock band unable to hold
 N fref at any code from rail to rail by REACH_MARGIN, toward the middle of the band plan (faster from band 8 up,
 else slower). The logic sees one-sided decisions, declares the loss, counts the lock band at the rail the
@@ -22,11 +22,11 @@ holds the case where the band can still hold the target).
 
 Figures:
   locked      1 when the C code read STATUS.LOCK and the logic's lock line was high at that read
-  recovered   1 when, after the jump, the C code read STATUS.LOSS (with LOSS_CNT counted), cleared it, read
+  recovered   1 when, after the step, the C code read STATUS.LOSS (with LOSS_CNT counted), cleared it, read
               STATUS.LOCK again with STATUS.LOSS clear, the logic's lock line high at that read, and its loss
               count above the one at the first lock
   lock_cycle, lock_us        the first lock's read: reference cycles and us after the bus's reset
-  loss_seen_cycle            the cycle of the read that saw STATUS.LOSS (JUMP_CYCLE is the step's)
+  loss_seen_cycle            the cycle of the read that saw STATUS.LOSS (STEP_CYCLE is the step's)
   relock_cycle, relock_us    the second lock's read, and its time after the step
   relock_from_loss_us        that read's time after the logic's loss (its loss count's step)
   shift_bands, lost_band, relock_band   the step in bands (positive: faster), the band at the loss, the band
@@ -60,7 +60,7 @@ _spec.loader.exec_module(mb)
 NAME = "sasra_bringup_cosim"
 BUILD = ["bash", str(ROOT / "benches" / "cosim_build.sh"), "--top", NAME]
 N_BRINGUP = 16                # the rows' N, and the C code's configuration (sw/bringup_dpi.c)
-JUMP_CYCLE = 3000             # the step, cycles after the bus's reset: after the lock-time limit (2,500 cycles)
+STEP_CYCLE = 3000             # the step, cycles after the bus's reset: after the lock-time limit (2,500 cycles)
 REACH_MARGIN = 0.03           # the step leaves N fref this far beyond the lock band's rails
 RAIL_CODES = tuple(r / 2 ** logic.FRAC_BITS for r in logic.RAILS)   # the integrator's rails, codes
 CYCLES = 6500                 # the run after the bus's reset
@@ -152,13 +152,13 @@ def main():
     f_lo, f_hi = fit.band_freq(ring, dac, temp, np.array(RAIL_CODES))
     sr.note(f"fit: lock band {ring['band']}, lock code {code:.3f}, K {ring['k_per_code'] * 100:.3f} % a code, the "
             f"band {f_lo / 1e9:.3f} to {f_hi / 1e9:.3f} GHz from rail to rail; the ring's law steps {shift:+d} bands "
-            f"(x {(ring['rup'] if shift > 0 else ring['rdn']) ** shift:.3f}) at cycle {JUMP_CYCLE}")
+            f"(x {(ring['rup'] if shift > 0 else ring['rdn']) ** shift:.3f}) at cycle {STEP_CYCLE}")
 
     # the model run from the bus's reset
     t_release = deck.T0 + 0.5 * deck.TREF
-    t_jump = edge_time(JUMP_CYCLE) - 0.5 * deck.TREF
+    t_step = edge_time(STEP_CYCLE) - 0.5 * deck.TREF
     text = deck.model_deck(mb.start_fit(model_fit, dac, logic.MID), osdi, instance(lib, t_release), n, temp, CYCLES,
-                           lines_of=LINES, record="bringup", ring_shift=(t_jump, float(shift)),
+                           lines_of=LINES, record="bringup", ring_shift=(t_step, float(shift)),
                            observe=["lock", "loss", "loss_count", "state", "band_code", "integrator", "phase",
                                     "restart", "rl_en"])
     cpu_run = mb.run_model("bringup", text)
@@ -203,16 +203,16 @@ def main():
         _, _, st_relock, rd_relock, _ = by_step[STEP_RELOCKED]
         line = line_at("lock", rd_relock)
         losses = line_at("loss_count", rd_relock)
-        sr.note(f"loss seen: STATUS 0x{st_loss:04X} read at cycle {rd_loss} (the jump at cycle {JUMP_CYCLE}); relock: "
+        sr.note(f"loss seen: STATUS 0x{st_loss:04X} read at cycle {rd_loss} (the step at cycle {STEP_CYCLE}); relock: "
                 f"STATUS 0x{st_relock:04X} read at cycle {rd_relock}, the logic's lock line {line}, loss count "
                 f"{losses0} at the first lock, {losses} at the relock")
-        recovered = int(rd_loss >= JUMP_CYCLE and bool(st_loss & 2) and bool(st_relock & 1) and not st_relock & 2
+        recovered = int(rd_loss >= STEP_CYCLE and bool(st_loss & 2) and bool(st_relock & 1) and not st_relock & 2
                         and line == 1 and losses > losses0)
         sr.figure("loss_seen_cycle", rd_loss)
         sr.figure("relock_cycle", rd_relock)
-        sr.figure("relock_us", (edge_time(rd_relock) - t_jump) * 1e6)
+        sr.figure("relock_us", (edge_time(rd_relock) - t_step) * 1e6)
         # the logic's own record from the step to the relock's read: the loss, the states, the bands
-        cycles = np.arange(JUMP_CYCLE, rd_relock + 1)
+        cycles = np.arange(STEP_CYCLE, rd_relock + 1)
         times = np.array([edge_time(c) for c in cycles]) - 0.5e-9
         counts = mb.word(events, [f"d_{x}" for x in LINES["loss_count"]], times)
         states = mb.word(events, [f"d_{x}" for x in LINES["state"]], times)

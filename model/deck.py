@@ -73,7 +73,7 @@ def _steps_pwl(level, steps):
     for t, ps in steps:
         points += [(t, level), (t + 1e-12, level + ps)]
         level += ps
-    return " ".join(f"{t:.6e} {v:.6g}" for t, v in points)
+    return " ".join(f"{t:.12e} {v:.6g}" for t, v in points)   # 1 ps apart at 10 us and more: 12 digits
 
 
 def _cycle_pwl(values, t_first):

@@ -84,6 +84,9 @@ def test_the_jump_and_the_jump_back_at_the_detector():
     assert pts == [0.0, 1.5, 12e-9, 1.5, 12.001e-9, 91.5, 40e-9, 91.5, 40.001e-9, 1.5]
     pts = [float(x) for x in deck._steps_pwl(1.5, (12e-9, 5.0)).split()]
     assert pts == [0.0, 1.5, 12e-9, 1.5, 12.001e-9, 6.5]
+    # 12 us in (the bench's step): the step's two points still 1 ps apart (ngspice warns of non-increasing ones)
+    pts = [float(x) for x in deck._steps_pwl(0.0, (12.002e-6, 3.0)).split()]
+    assert pts[4] - pts[2] == pytest.approx(1e-12, rel=1e-3)
 
 
 @pytest.mark.parametrize("band, want", [(10, 6), (3, -5)])

@@ -125,6 +125,13 @@ Facts of ngspice's d_cosim met here:
 clock's rising edge except `early_capture` (falling edge) and the counter's Gray register (on `cnt`). The
 settings that the register block will hold are inputs until it exists.
 
+A loss of lock (Sasra architecture, Operating sequence step 7) first counts the present band at the rail that
+the lost decisions point to (the upper rail for late decisions, the lower for early ones), over the band
+search's window after `settle`: about 50 cycles, shown as state 3. A count beyond the target there (under it at
+the upper rail, over it at the lower) means the band cannot hold N × 250 MHz: the band search at once (state
+2); else the fine search in the present band as before. The second failure in a row still goes to the band
+search. On the model a step of the ring's law by whole bands relocks in one search (bring-up bench).
+
 New lines to the blocks, besides `t0..t30`, `t1..t15`, `rl_en`, `n0..n4` and `fast`:
 
 | Line | Meaning |
