@@ -218,14 +218,14 @@ module band_search #(
     case (st)
       S_IDLE:
         if (start) begin
-          ph_n    = from_band ? PH_BAND : PH_FINE;
-          tb_n    = from_band ? 4'd8 : band_in;
-          rc_n    = !from_band && reach;
-          rc_up_n = reach_up;
+          ph_n     = from_band ? PH_BAND : PH_FINE;
+          tb_n     = from_band ? 4'd8 : band_in;
+          rc_n     = !from_band && reach;
+          rc_up_n  = reach_up;
           rc_out_n = 1'b0;
-          tc_n    = !from_band && reach ? (reach_up ? 5'(CODE_HI) : 5'(CODE_LO)) : 5'(MID);
-          idx_n   = '0;
-          st_n    = S_SET;
+          tc_n     = !from_band && reach ? (reach_up ? 5'(CODE_HI) : 5'(CODE_LO)) : 5'(MID);
+          idx_n    = '0;
+          st_n     = S_SET;
         end
       S_SET: begin
         wcnt_n = settle;

@@ -148,7 +148,8 @@ module tb_ctrl;
       .done(bs_fcdone), .count(bs_fccount));
   band_search u_bs (
       .clk(clk), .rst(bs_rst), .abort(bs_abort), .start(bs_start), .from_band(bs_from_band),
-      .reach(bs_reach), .reach_up(bs_reach_up), .band_in(bs_band_in), .n(bs_n), .lw_band(4'd5), .lw_fine(4'd7), .lw_step(4'd8), .settle(8'd16),
+      .reach(bs_reach), .reach_up(bs_reach_up), .band_in(bs_band_in), .n(bs_n), .lw_band(4'd5),
+      .lw_fine(4'd7), .lw_step(4'd8), .settle(8'd16),
       .fc_start(bs_fcs), .fc_win(bs_fcwin), .fc_done(bs_fcdone), .fc_count(bs_fccount),
       .band(bs_band), .code(bs_code), .set(bs_set), .phase(bs_phase), .busy(bs_busy), .done(bs_done),
       .band_found(bs_bfound), .code_found(bs_cfound), .x_valid(bs_xv), .x_q8(bs_x), .k_bad(bs_kbad),
@@ -697,8 +698,8 @@ module tb_ctrl;
   // can no longer hold the target. Known answers: one loss; the reach count at the rail the decisions point
   // to; then the fine search in the present band (states 6 3 4 7 5 6) or the band search at once (6 3 2 3 4 7
   // 5 6); lock in the present band (in reach) or the band whose mid-code count is nearest the target (the band
-// search's choice; either of two within two counts), at the model's code, within 2,500 cycles (10 us) of the
-// loss (as the cold start's from reset); the time from the step is printed.
+  // search's choice; either of two within two counts), at the model's code, within 2,500 cycles (10 us) of the
+  // loss (as the cold start's from reset); the time from the step is printed.
   bit rc_seen = 0;
   always @(posedge clk) if (mode == 2 && u_ctrl.u_bs.rc) rc_seen = 1;
   task automatic ring_step(input real ratio, input bit out, input string nm);
