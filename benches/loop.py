@@ -74,7 +74,9 @@ STEP_PS = 2.0                # largest time step: 2 ps (review DR-12: within 0.3
 GEAR_AT = SETTLE_CYCLES + HOLD_CYCLES + 1   # alpha_trk and beta_trk take the gear's values half a cycle before this edge
 STEP_AT = GEAR_AT + 1        # the first reference edge after release whose decision sees the step
 STEP_TARGET_PS = 32.0        # the step asked for (Sasra step study: the floor and the DR-9 contrast at every corner); the deck measures the step it made (ckg's edges against rp's)
-STEP_CAL_F = 0.5e-15         # pass 1's calibration load (about 4.5 ps on gn at typical): its delay sets the step deck's load by ratio
+STEP_CAL_F = 0.5e-15         # pass 1's calibration load of the skews (about 4.8 ps on gn or fbb at typical)
+STEP_CAL2_F = 2e-15          # the step's first calibration load on cr (in the first landing pass); the second is sized
+                             # from it, and the step's load found between the two (the delay bends at this size)
 STEP_R = 100.0               # ohms between dp and the load once joined (small against dp's driver)
 STEP_RAMP = 5e-12            # the join's ramp
 STEP_FOLLOW_S = 1e-3         # siemens: the load's node follows dp until the join (a time constant of a few ps)
@@ -82,7 +84,13 @@ STEP_FOLLOW_S = 1e-3         # siemens: the load's node follows dp until the joi
 # the divider's fb gate's first stage (gn, which drives only the gate's inverter to ckg), so that the detector's
 # reference input alone moves (refbuf's dp is rp through 1 ohm, so a load there would move the mux's reference
 # edge too: a step of the reference itself); read at ckg against rp. The behavioural detector's ck stage is ckr.
-STEP_NODES = {"transistor": ("xmdll.xbbpd.gn", "xmdll.xbbpd.ckg"), "behavioural": ("xmdll.xbbpd.ckr", "xmdll.xbbpd.ckr")}
+STEP_NODES = {"transistor": ("xmdll.xbbpd.cr", "xmdll.xbbpd.ckg"), "behavioural": ("xmdll.xbbpd.ckr", "xmdll.xbbpd.ckr")}
+# The +3 sigma skew's load (a fraction of a fF on gn: ckg later, within the latch clock's margin). The step goes on
+# cr, before gn and before hr, where the latch clock starts, so that the whole decision moves with it: a 36 ps
+# step on gn alone came within 2 ps of the latch clock (about 38 ps after ckg) and the loop moved its lock point
+# only about 10 ps (doc/failures, loop-step-on-gn-latch-clock).
+SKEW_NODES = {"transistor": "xmdll.xbbpd.gn", "behavioural": "xmdll.xbbpd.ckr"}
+LATCH_NODE = "xmdll.xbbpd.hr"
 # The detector's 3-sigma offset is applied as a skew at the detector (Sasra specification, Realigned-cycle error):
 # +3 sigma as a load on gn (the reference input later), -3 sigma as a load on the divider's fbb, the same
 # stage in the fb path (the divider's fb gate, of which the detector's gate is a device-for-device copy), so
@@ -94,8 +102,8 @@ FB_LOAD_NODE = "xmdll.xdiv.fbb"
 STEP_WINDOW = 95             # the response compared with the model's: the cycles from STEP_AT (the deck ends there)
 FIRST_REALIGNED = 1          # the first reference edge after release comes with the logic's first clock, before its
                              # rl_en: the next is the first realigned one (each deck reads it from rl_en)
-LANDING_PASSES = 2           # the start run again at the phase found, at most this many times (review DR-26)
-LANDING_TOL_PS = 0.5         # until the phase error at the first realigned edge is this close to the asked
+LANDING_PASSES = 2           # the start run again at the phase found, this many times (review DR-26)
+LANDING_TOL_PS = 0.5         # the phase is moved while the phase error at the first realigned edge is farther than this
 FRAC_HAND_PS = 100.0         # the DAC's held line goes to the logic this long after the first reference edge after
                              # release (the logic's clock leads it by about 30 ps, its outputs follow 80 ps later)
 START_TOL_PS = 2.0           # the start's phase error at the first realigned edge within this of PHASE_ERROR_PS (DR-26)
@@ -468,7 +476,7 @@ def edge_shift(t, sense, ref, t_switch, span=TREF / 2, t_from=0.0, t_to=np.inf, 
 
 
 def hold_deck(name, phase, lib, preload, band, n, t_on, gains, t_stop, probes, includes, extra="",
-              sense="xmdll.dp", switch=None, frac=None):
+              sense="xmdll.dp", switch=None, frac=None, latch=None):
     """One loop deck from the common start: the logic released at t_on with gains (switch, frac: logic_block's);
     extra: deck lines (the step's or the skew's load); sense: the detector's reference node that is recorded.
     Returns the run's records."""
@@ -476,17 +484,19 @@ def hold_deck(name, phase, lib, preload, band, n, t_on, gains, t_stop, probes, i
         common(phase, includes), logic_block(lib, preload, band, n, t_on, gains, switch, frac), extra, tran(t_stop),
         ".control", "run",
         f"wrdata {name}.dat v(xmdll.rop) v(xmdll.rp) v(out) v(clk) i(Vdd) v({sense}) v(xmdll.fb) v(rl_en) "
-        + " ".join(probes) + " " + " ".join(f"i(v.xmdll.vp_{b})" for b in POWER_BLOCKS),
+        + " ".join(probes) + " " + " ".join(f"i(v.xmdll.vp_{b})" for b in POWER_BLOCKS) + (f" v({latch})" if latch else ""),
         "eprvcd q_earlyq q_lock q_loss " + " ".join(f"q_i{k}" for k in range(14)) + " "
         + " ".join(f"q_st{k}" for k in range(3)) + f" > {name}.vcd",
         ".endc",
     ])
     sr.run(name, body, f"the loop: {name}")
     t, (rop, rp, out, clk, idd, sensed, fb, rl, *rest) = sr.wrdata(sr.folder() / f"{name}.dat",
-                                                                   8 + len(probes) + len(POWER_BLOCKS))
-    slow, blocks = rest[:len(probes)], dict(zip(POWER_BLOCKS, rest[len(probes):]))
+                                                                   8 + len(probes) + len(POWER_BLOCKS) + bool(latch))
+    slow = rest[:len(probes)]
+    blocks = dict(zip(POWER_BLOCKS, rest[len(probes):len(probes) + len(POWER_BLOCKS)]))
     return {"t": t, "rop": rop, "rp": rp, "out": out, "clk": clk, "idd": idd, "sense": sensed, "fb": fb, "rl_en": rl,
-            "slow": slow, "i_blocks": blocks, "events": sr.vcd(sr.folder() / f"{name}.vcd")}
+            "slow": slow, "i_blocks": blocks, "latch": rest[-1] if latch else None,
+            "events": sr.vcd(sr.folder() / f"{name}.vcd")}
 
 
 def first_realigned(run, ref_edges):
@@ -642,6 +652,7 @@ def main():
     probes = ["v(xmdll.vctl)"] + [f"v(xmdll.{node})" for node in slow_nodes]
     names = ["vctl", *slow_nodes]
     load_node, sense_node = STEP_NODES["transistor" if transistor else "behavioural"]
+    skew_node = SKEW_NODES["transistor" if transistor else "behavioural"]
 
     def preset_of(mean):
         """The integrator's preload (LSB) and the DAC's held line at a preset mean (codes)."""
@@ -658,11 +669,11 @@ def main():
     t_cal = 1.25 * TREF
     body = "\n".join([
         common(0.0, includes), logic_block(lib, preload0, band, n, t_pass1, gains, frac=(*held0, t_pass1)),
-        step_load(STEP_CAL_F, t_cal, load_node), step_load(STEP_CAL_F, t_cal, FB_LOAD_NODE, "fbcal") if transistor else "",
+        step_load(STEP_CAL_F, t_cal, skew_node), step_load(STEP_CAL_F, t_cal, FB_LOAD_NODE, "fbcal") if transistor else "",
         tran(t_pass1), ".control", "run",
         f"wrdata pass1.dat v(xmdll.rop) v(xmdll.rp) v(xmdll.fb) v({sense_node}) " + " ".join(probes), ".endc",
     ])
-    sr.run("pass1", body, "pass 1: preset, logic in reset, free-running; the step's and the skews' loads calibrated")
+    sr.run("pass1", body, "pass 1: preset, logic in reset, free-running; the skews' loads calibrated")
     t, (rop, rp, fb, sensed, *slow) = sr.wrdata(sr.folder() / "pass1.dat", 4 + len(probes))
     half = vdd / 2
     ring_edges, ref_edges, fb_edges = (sr.crossings(t, v, half) for v in (rop, rp, fb))
@@ -673,11 +684,10 @@ def main():
     pre, post = edge_shift(t, sensed, rp, t_cal)
     cal_ps = (post - pre) * 1e12
     if cal_ps <= 0.2:
-        sr.fail(f"{STEP_CAL_F * 1e15:.1f} fF on {load_node} delays the detector's reference edge by {cal_ps:.3f} ps: "
-                "the step's load can't be calibrated")
-    c_step = STEP_CAL_F * STEP_TARGET_PS / cal_ps
-    sr.note(f"pass 1: {STEP_CAL_F * 1e15:.1f} fF on {load_node} delays {sense_node}'s rising edge {cal_ps:.3f} ps "
-            f"against rp's; the step's load {c_step * 1e15:.3f} fF (linear)")
+        sr.fail(f"{STEP_CAL_F * 1e15:.1f} fF on {skew_node} delays the detector's reference edge by {cal_ps:.3f} ps: "
+                "the skew's load can't be calibrated")
+    sr.note(f"pass 1: {STEP_CAL_F * 1e15:.1f} fF on {skew_node} delays {sense_node}'s rising edge {cal_ps:.3f} ps "
+            f"against rp's")
     fb_cal_ps = None
     if transistor:
         ring_period = float(np.mean(np.diff(ring_edges[ring_edges > 0.5 * TREF])))
@@ -703,31 +713,47 @@ def main():
     # Landing passes (review DR-26): the reference buffer's delay depends on the sine's starting phase, so the
     # start is run again at the phase found, to the first realigned edge (FIRST_REALIGNED after release; each
     # deck checks it), and the phase moved by what is left, until within LANDING_TOL_PS.
-    def landing(tag, phase):
+    def landing(tag, phase, c_cal):
+        """A landing pass: the phase error at the first realigned edge, and the step's calibration: c_cal on
+        the step's node from t_cal, the delay it adds to ckg's rising edge and to the latch clock's (hr)."""
         t_end = t_on + (FIRST_REALIGNED + 1.25) * TREF
         body = "\n".join([
             common(phase, includes), logic_block(lib, preload0, band, n, t_end, gains, frac=(*held0, t_end)),
-            tran(t_end), ".control", "run", f"wrdata {tag}.dat v(xmdll.rop) v(xmdll.rp)", ".endc"])
-        sr.run(tag, body, f"{tag}: the start at phase {phase:.4f} degrees, logic in reset")
-        tt, (rop2, rp2) = sr.wrdata(sr.folder() / f"{tag}.dat", 2)
+            step_load(c_cal, t_cal, load_node), tran(t_end), ".control", "run",
+            f"wrdata {tag}.dat v(xmdll.rop) v(xmdll.rp) v({sense_node}) v({LATCH_NODE if transistor else sense_node})",
+            ".endc"])
+        sr.run(tag, body, f"{tag}: the start at phase {phase:.4f} degrees, logic in reset; {c_cal * 1e15:.3f} fF on "
+               f"{load_node}")
+        tt, (rop2, rp2, ck2, hr2) = sr.wrdata(sr.folder() / f"{tag}.dat", 4)
         refs = sr.crossings(tt, rp2, half)
         refs = refs[refs > t_on]
         if len(refs) <= FIRST_REALIGNED:
             sr.fail(f"{tag} shows {len(refs)} reference edges after the release time: the start can't be measured")
         r = refs[FIRST_REALIGNED]
-        return (nearest(sr.crossings(tt, rop2, half), r) - r) * 1e12, r
+        delays = [np.subtract(*reversed(edge_shift(tt, v, rp2, t_cal, what=what))) * 1e12
+                  for v, what in ((ck2, "the detector's reference edge"), (hr2, "the latch clock's edge"))]
+        return (nearest(sr.crossings(tt, rop2, half), r) - r) * 1e12, r, delays
 
-    # the landing moves less than the phase does (about 0.9 ps a ps at typical): after two passes the slope
-    # between them sizes the last move (a secant step)
-    history = []                                              # (the reference's delay asked, ps; delta there, ps)
+    # Landing passes: the landing moves less than the phase does (about 0.9 ps a ps at typical): after two passes
+    # the slope between them sizes the last move (a secant step). Both passes run, for the step's calibration:
+    # STEP_CAL2_F on cr in the first, the load that a straight line through zero gives for the step in the
+    # second, and the step's load from the line through the two.
+    history, cals = [], []                                    # (the reference later, ps; delta there, ps); (F, ps)
     later_ps = 0.0
+    c_cal = STEP_CAL2_F
     for attempt in range(LANDING_PASSES):
-        delta_k, t_first = landing(f"pass{attempt + 2}", phase - 360.0 * later_ps * 1e-12 / TREF)
+        delta_k, t_first, (d_ck, d_hr) = landing(f"pass{attempt + 2}", phase - 360.0 * later_ps * 1e-12 / TREF, c_cal)
         sr.note(f"pass {attempt + 2}: phase error at reference edge {FIRST_REALIGNED} after release {delta_k:+.3f} ps "
-                f"(asked {-PHASE_ERROR_PS:+.1f})")
+                f"(asked {-PHASE_ERROR_PS:+.1f}); {c_cal * 1e15:.3f} fF on {load_node} delays {sense_node} {d_ck:.3f} ps "
+                f"and the latch clock {d_hr:.3f} ps")
+        if d_ck <= 0.5:
+            sr.fail(f"{c_cal * 1e15:.3f} fF on {load_node} delays the detector's reference edge by {d_ck:.3f} ps: the "
+                    "step's load can't be calibrated")
+        cals.append((c_cal, d_ck, d_hr))
+        c_cal = c_cal * STEP_TARGET_PS / d_ck
         history.append((later_ps, delta_k))
         if abs(delta_k + PHASE_ERROR_PS) <= LANDING_TOL_PS:
-            break
+            continue
         slope = -1.0                                          # delta falls a ps for each ps the reference is later
         if len(history) >= 2 and abs(history[-1][0] - history[-2][0]) > 0.1:
             slope = (history[-1][1] - history[-2][1]) / (history[-1][0] - history[-2][0])
@@ -736,7 +762,11 @@ def main():
                         "can't be steered")
         later_ps += (-PHASE_ERROR_PS - delta_k) / slope
     phase -= 360.0 * later_ps * 1e-12 / TREF
-    sr.note(f"landing: the reference {later_ps:+.3f} ps later than pass 1 put it")
+    (c1, d1, _), (c2, d2, h2) = cals[0], cals[-1]
+    c_step = c2 if abs(d2 - d1) < 0.1 else c1 + (STEP_TARGET_PS - d1) * (c2 - c1) / (d2 - d1)
+    sr.note(f"landing: the reference {later_ps:+.3f} ps later than pass 1 put it; the step's load {c_step * 1e15:.3f} fF "
+            f"on {load_node} ({d1:.2f} ps at {c1 * 1e15:.3f} fF, {d2:.2f} ps at {c2 * 1e15:.3f} fF; the latch clock "
+            f"{h2:.2f} ps at the second)")
 
     def deck_phase(mean):
         """The phase for a deck preset at another mean: the ring's edges move by the code's difference times
@@ -760,7 +790,7 @@ def main():
         else:
             mc_bench, offsets, mc_mean, sigma = seeds_job.result()
             skew_ps = 3 * sigma * 1e12
-        plan = {"pos": (load_node, STEP_CAL_F * skew_ps / cal_ps, +skew_ps),
+        plan = {"pos": (skew_node, STEP_CAL_F * skew_ps / cal_ps, +skew_ps),
                 "neg": (FB_LOAD_NODE, STEP_CAL_F * skew_ps / fb_cal_ps, -skew_ps)}
         if args.hold_only:
             plan = {k: v for k, v in plan.items() if args.hold_only in (k, "both")}
@@ -791,7 +821,8 @@ def main():
         sr.note(f"deck {label}: preset {mean:.4f} codes, reference phase {ph:.4f} degrees"
                 + (", the gear's gains and the step after the held window" if label == stepped else ""))
         decks[label] = pool.submit(hold_deck, f"hold_{label}", ph, lib, preload, band, n, t_on, gains, t_stop,
-                                   probes, includes, "\n".join(extra), sense_node, switch, (*held, t_frac))
+                                   probes, includes, "\n".join(extra), sense_node, switch, (*held, t_frac),
+                                   LATCH_NODE if label == stepped and transistor else None)
 
     runs = {label: job.result() for label, job in decks.items()}
     results = {}
@@ -832,6 +863,12 @@ def main():
         sc = per_cycle(run, t_on, step_cycles_run)
         pre, post = edge_shift(run["t"], run["sense"], run["rp"], setup["t_step"], t_from=t_on)
         step_meas = (post - pre) * 1e12
+        step_latch = None
+        if run["latch"] is not None:
+            pre, post = edge_shift(run["t"], run["latch"], run["rp"], setup["t_step"], t_from=t_on,
+                                   what="the latch clock's edge")
+            step_latch = (post - pre) * 1e12
+            sr.note(f"deck {stepped}: the latch clock ({LATCH_NODE}) moved {step_latch:+.3f} ps with the step")
         first = int(np.searchsorted(sc["ref_edges"], setup["t_step"]))
         if first != STEP_AT:
             sr.fail(f"the step's load joined before reference edge {first} after release, not {STEP_AT}")
@@ -907,6 +944,8 @@ def main():
     if step_meas is not None:
         sr.figure("step_meas_ps", step_meas)
         sr.figure("step_linear_pct", 100 * (step_meas / STEP_TARGET_PS - 1))
+        if step_latch is not None:
+            sr.figure("step_latch_ps", step_latch)
     if step_out:
         for key in ("step_err_pct", "step_floor_pct", "step_err_dac_pct", "step_err_dac13_pct", "step_err_dac07_pct",
                     "step_gain_err_pct", "step_gain_dac13_pct", "step_gain_dac07_pct", "step_gain_transistor",
