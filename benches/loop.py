@@ -90,7 +90,12 @@ STEP_NODES = {"transistor": ("xmdll.xbbpd.cr", "xmdll.xbbpd.ckg"), "behavioural"
 # step on gn alone came within 2 ps of the latch clock (about 38 ps after ckg) and the loop moved its lock point
 # only about 10 ps (doc/failures, loop-step-on-gn-latch-clock).
 SKEW_NODES = {"transistor": "xmdll.xbbpd.gn", "behavioural": "xmdll.xbbpd.ckr"}
-LATCH_NODE = "xmdll.xbbpd.hr"
+LATCH_NODE = "xmdll.xbbpd.hr"   # falls as the reference rises (the inverter after cr): read inverted
+
+
+def hr_rise(v):
+    """The latch clock's start as a rising edge: hr falls when cr rises."""
+    return sr.vdd() - np.asarray(v)
 # The detector's 3-sigma offset is applied as a skew at the detector (Sasra specification, Realigned-cycle error):
 # +3 sigma as a load on gn (the reference input later), -3 sigma as a load on the divider's fbb, the same
 # stage in the fb path (the divider's fb gate, of which the detector's gate is a device-for-device copy), so
@@ -731,7 +736,7 @@ def main():
             sr.fail(f"{tag} shows {len(refs)} reference edges after the release time: the start can't be measured")
         r = refs[FIRST_REALIGNED]
         delays = [np.subtract(*reversed(edge_shift(tt, v, rp2, t_cal, what=what))) * 1e12
-                  for v, what in ((ck2, "the detector's reference edge"), (hr2, "the latch clock's edge"))]
+                  for v, what in ((ck2, "the detector's reference edge"), (hr_rise(hr2), "the latch clock's edge"))]
         return (nearest(sr.crossings(tt, rop2, half), r) - r) * 1e12, r, delays
 
     # Landing passes: the landing moves less than the phase does (about 0.9 ps a ps at typical): after two passes
@@ -865,7 +870,7 @@ def main():
         step_meas = (post - pre) * 1e12
         step_latch = None
         if run["latch"] is not None:
-            pre, post = edge_shift(run["t"], run["latch"], run["rp"], setup["t_step"], t_from=t_on,
+            pre, post = edge_shift(run["t"], hr_rise(run["latch"]), run["rp"], setup["t_step"], t_from=t_on,
                                    what="the latch clock's edge")
             step_latch = (post - pre) * 1e12
             sr.note(f"deck {stepped}: the latch clock ({LATCH_NODE}) moved {step_latch:+.3f} ps with the step")
