@@ -7,8 +7,8 @@ reference edge, so that the ring's accumulated jitter is cleared once a referenc
 transistor-level SPICE blocks, SystemVerilog logic with its register block and OpenROAD flow, a phase-domain
 model with its jitter budget, a register map with C bring-up code, and this datasheet.
 
-Every figure of the electrical, own-row, power and logic tables below comes from one run: {{run}}. Only the sign-off's last line `SIGNOFF PASS` is a
-sign-off; where that line reads `SIGNOFF OPEN`, the rows listed under Known limits are not met or not built.
+Every figure of the electrical, own-row, power, spur and logic tables comes from one run: {{run}}. Only the
+sign-off's last line `SIGNOFF PASS` is a sign-off; otherwise the rows under Known limits are not met or not built.
 The sign-off tool `signoff` is needed to reproduce any figure (README, set-up).
 
 ## Block diagram
@@ -73,8 +73,9 @@ sticky bit, clears it and polls to lock again. The bring-up bench runs it throug
 the logic, on the phase-domain model of each corner (rows bringup_lock and bringup_recover).
 
 ## Electrical characteristics (the specification's rows)
-Every row at every corner and condition that the run made; the margin is the figure's distance inside its
-limit in the row's unit (negative: missed).
+One line a row: its figure at each corner (one a condition, in the Conditions column's order; "(missed)" where
+it misses), the least margin (the figure's distance inside its limit, in the row's unit) and where it falls;
+"(pending)": listed under Known limits.
 
 {{electrical}}
 
@@ -83,34 +84,40 @@ limit in the row's unit (negative: missed).
 {{own}}
 
 ## Power by block
-The transistor loop in lock at N = 16 (4 GHz), the mean of its two hold decks, each block's supply through its
+The transistor loop in lock at N = 16 (4 GHz), the mean of its two hold decks; each block's supply through its
 own ammeter in the MDLL netlist.
 
 {{power}}
+
+## Reference spur (estimate)
+An estimate, not a row: from the loop bench's 48 held realigned cycles at N = 16 in each hold deck (the detector
+skewed by its 3-sigma offset, + and −). A realigned cycle e off the mean period once a reference period makes
+the edges' time error a sawtooth of step d = e·N/(N−1); its fundamental gives each sideband at f_out ± fref
+
+    spur (dBc) = 20·log10(π·fref·d / sin(π/N))  ≈ 20·log10(f_out·d)
+
+The estimate takes e as the deck's mean offset (rl_mean: the discrete line); the bound takes its largest
+(rl_err), as if the worst cycle came every period.
+
+{{spur}}
 
 ## Logic: area, cells, power and timing (the OpenROAD flow on ASAP7)
 
 {{logic}}
 
 ## Plots
-- Tuning curves at typical, 0 and 100 °C: `plots/ring_tuning_tt.png` (ring bench at typical).
-- Lock transient of the transistor loop at typical, N = 16: `plots/lock_transient_tt_0p70v_25c_n16.png` (loop
-  bench at typical, this datasheet's run).
-- Phase noise by source at typical, N = 16: `plots/phase_noise_tt_0p70v_25c_n16.png` (model bench at typical).
-
-![Tuning curves](plots/ring_tuning_tt.png)
-![Lock transient](plots/lock_transient_tt_0p70v_25c_n16.png)
-![Phase noise by source](plots/phase_noise_tt_0p70v_25c_n16.png)
+![Tuning curves at typical, 0 and 100 °C (ring bench)](plots/ring_tuning_tt.png)
+![Lock transient of the transistor loop at typical, N = 16 (loop bench)](plots/lock_transient_tt_0p70v_25c_n16.png)
+![Phase noise by source at typical, N = 16 (model bench)](plots/phase_noise_tt_0p70v_25c_n16.png)
 
 ## Wire-load study (ASAP7's stand-in for layout)
-On ASAP7 nothing analog is drawn: every local net's wire load (0.15 fF) doubled to 0.30 fF, and the detector's
-and the multiplexer's nets alone doubled, stand in for layout. The study's nominal column is an earlier CI run (the
-study names it), before the loop bench read its lock bit after the clock edge that closes the held window and
-before the model's DAC took the logic's code lines; the electrical tables above are this datasheet's run.
+Every local net's wire load doubled (0.15 to 0.30 fF), and the detector's and the mux's nets alone doubled,
+stand in for layout. The margins that move most, from the Sasra wire-load study (Every row at every corner),
+which names its runs and holds every row.
 
 {{wireload}}
 
 ## Known limits
-Every row not met or not built yet, as the pending list states it (each with its best figure and its records).
+Each row not met or not built yet, its first clause; the whole reasons and records are in signoff/pending.
 
 {{pending}}
