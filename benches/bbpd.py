@@ -1,40 +1,8 @@
 #!/usr/bin/env python3
-"""bbpd bench: the detector's zero against the mux's zero (review DR-2), hysteresis and window.
+"""Detector bench.
 
-Cells refbuf, bbpd, rmux, divider, wired as in the loop: xin -> refbuf; rp rn -> the mux's reference
-leg; dp -> the detector's ck; the divider's sel -> the mux; its fb -> the detector's d. The ring leg is the
-ring block itself (review DR-16), driven as in the loop: its input pair from a multiplexer (a second rmux
-instance, sel held on its ring leg, passing ideal pulses at N x 250 MHz), vctl and vfix at the ring's
-mid-band 0.45 V (scaled with vdd), the band lines of the band that gives N x 250 MHz at mid-code (N = 12:
-band 4, about 3 GHz; N = 18: band 10, about 4.5 GHz, from the ring's 3.87 GHz at band 8 and its 6.7 %
-steps); its op on drive the mux's fp fn and the divider's ckp ckn, with the output buffer (and the clock
-spine's 30 fF) on op, as in the loop. Where the sign-off configuration does not list the ring or the
-output buffer among this bench's cells, the deck includes their blocks' netlists and the bench says so.
-
-The time that counts is measured at the mux's inputs: dt = (fp's rising crossing of vdd/2 at the
-divider's Nth edge) - (rp's rising crossing), the mux's zero being dt = 0. The divider starts every run
-from one preset: its count state set by .ic two ring edges before its terminal period (the divider
-block's state 3). A calibration run finds the ring edge on which the divider, from that preset, makes fb,
-and checks that its next fb edge comes N ring edges later. Each trial then places that edge at dt from
-the first reference edge with room for it, with the detector's previous decision (its master and slave
-latches, the delay stage between them, and early) set by .ic to early = vdd or to 0, checks that early
-holds that decision from the start up to rp's edge, and reads early 150 ps after rp's edge. A bisection
-(counted steps) finds the dt where early flips, after each previous decision (the two run side by side).
-
-Figures:
-  bbpd_skew_ps     mean of the two flip points: the detector's zero less the mux's zero
-  bbpd_hyst_ps     |flip after a late decision - flip after an early one|
-  bbpd_skew_out_ps the flip point less the mux's output zero: the dt at which the mux's output edge for the
-                   reference (sel on the reference) and the one it would make for the ring's edge (sel on the
-                   ring, measured on the ring's edge before the Nth) coincide; the two edges' shapes differ
-                   (the ring's with N, the reference's at mid-band), and this is the skew the realigned
-                   cycle sees
-  bbpd_window_ps   width of the dt band where early has not settled (10 % / 90 % of vdd) 150 ps after
-                   rp's edge (the metastable band), bounded by the last bisection bracket (both its ends
-                   settled; the run fails if either has not)
-  bbpd_settle_ps   the time, after rp's edge, at which early crossed vdd/2 when a clear decision (dt at the
-                   ends of the search span, +-5 ps) changed it (the interface asks for about 100 ps)
-  bbpd_steps       bisection runs made for each flip point
+The detector's zero against the mux's zero, its hysteresis and window: rows bbpd_skew, bbpd_hysteresis,
+bbpd_window. Method and figures: Sasra verification, Detector bench.
 """
 import concurrent.futures as cf
 import re

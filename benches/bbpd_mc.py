@@ -1,53 +1,8 @@
 #!/usr/bin/env python3
-"""bbpd_mc bench: the detector's offset from its mismatch runs (Sasra specification, "Realigned-cycle error").
+"""Detector mismatch runs.
 
-The detector alone, with its replicas of the mux's reference leg and of the divider's fb gate (they are inside
-the bbpd subcircuit), from $SIGNOFF_NETLIST at the corner of $SIGNOFF_HEADER:
-
-    xdut vdd 0 ck d early bbpd
-
-Inputs (each an ideal source; the detector's own replicas shape ck's edge as the loop shapes fb's):
-  ck  the reference buffer's dp in the loop: linear ramps whose 10-90 % times are dp's in the loop at typical,
-      6.6 ps rising and 12.9 ps falling (CK_RISE, CK_FALL; the ramp is those over 0.8), at every corner.
-  d   the divider's fb in the loop, the output of its fb gate: its 10-90 % times are those of ckg, the output of
-      the detector's own copy of that gate, measured in the zero-mismatch run at the corner (calibration), so
-      that d reaches the core with the edge that ckg has. This reads the net ckg of the detector by name.
-
-One trial is a short transient from its operating point (ck and d high):
-  ck falls (the reset pulse clears both catchers), then a preceding cycle with the opposite decision to an
-  early one: d rises PRIOR_LATE after ck, so the slave latch holds "late"; ck falls again (reset), then the
-  trial edge: ck rises at T2 and d at T2 + dt, where dt is the time between the two sources' vdd/2 crossings.
-  early is read at T2 + READ (the transient's last point) against vdd/2. The decision flips from early
-  (dt below the flip) to late (dt above it).
-
-Offset of one seed = its flip dt less the zero-mismatch run's flip. The search in each seed starts at the
-zero-mismatch flip, steps out (STEP, doubling) until it holds a bracket, then halves it down to RESOLUTION
-(ZERO_RESOLUTION for the zero-mismatch runs, which every offset is taken from); a seed with no bracket within
-SPAN of the start, or no result after MAX_RUNS trials, stops the bench.
-
-Mismatch: every MOS device of the detector (the N lines of the bbpd subcircuit, read from the netlist) gets
-delvtrand drawn from a normal distribution of sigma 10 mV x sqrt(2/nfin), nfin read from the device's line,
-numpy default_rng(seed) drawing one number a device in netlist order, seeds 1..SEEDS. The seeds run in
-WORKERS ngspice processes, each one .control loop over its share (alter of delvtrand and of d's trial edge;
-no new process per trial).
-
-Figures:
-  bbpd_offset_sigma_ps     standard deviation of the seeds' offsets
-  bbpd_offset_3sigma_ps    3 x that
-  bbpd_offset_mean_ps      mean of the seeds' offsets (shift of the mean against the zero-mismatch run)
-  bbpd_offset_worst_ps     the seed's offset of largest magnitude (signed); bbpd_offset_worst_seed its seed
-  seeds_run                seeds whose flip was found (the bench stops before printing if one was not)
-  bbpd_offset_hyst_ps      zero-mismatch flip after an early decision less the one after a late decision
-  bbpd_offset_scaled_pos_ps, _neg_ps  the offset of the seed picked for +3 sigma (and -3 sigma) with its
-                           delvtrand pattern scaled to give +-3 sigma (pick_seed), measured: the linearity check
-  bbpd_mc_trials           transients run in all
-
-The loop bench runs run_seeds() inside itself (its rows bbpd_offset and bbpd_seeds) and applies 3 sigma as a
-skew at the detector. This script is no longer a bench of the sign-off; run standalone (signoff sim with a
-[[bench]] of it, or by hand) it also prints the linearity check below. device_deltas(seed, scale) gives
-{device: delvtrand} of a seed, scaled; alter_lines() turns it into .control lines for the detector instance of
-a deck; pick_seed() gives the seed and scale for an offset of +-3 sigma (the linearity check below; a loop deck
-with such a pattern did not solve its operating point: doc/failures, loop-skew-delvtrand-op).
+The detector's offset from 200 seeds of mismatch, run inside the loop bench (rows bbpd_offset, bbpd_seeds) or by
+hand. Method and figures: Sasra verification, Detector mismatch runs.
 """
 import concurrent.futures as cf
 import re

@@ -1,42 +1,8 @@
 #!/usr/bin/env python3
-"""Sasra bring-up bench: the C bring-up code takes the phase-domain model from reset to lock through the
-register block, and recovers from a forced loss of lock (Sasra specification, rows bringup_lock and
-bringup_recover; Sasra architecture, Benches and sign-off).
+"""Bring-up bench.
 
-A command bench with every block in `cell`, the model bench's script (benches/model.py) in a short form: it
-fits the model at its corner from fresh block runs (model/fit.py: the DAC's law, poles and one-shot; the
-ring's lock band, gain per code, band steps and temperature law; the detector's offset and window; no noise
-runs, no thermal ramp), then runs one model deck (model/deck.py) with the product's logic in place of the
-model's logic wrapper: sasra_top (the register block regs and the loop logic sasra_ctrl) and the C code's bus
-master, one d_cosim instance (sw/sasra_bringup_cosim.sv, Verilator) with the C code (sw/bringup.c, built with
-g++) inside. The C code runs from the bus's reset:
-  check the ID, hold the loop (CTRL.RUN = 0), configure N = 16 and the gains (each read back, STATUS.REFUSED
-  checked), start (CTRL.RUN = 1), poll STATUS to lock (a bounded count of polls), read the status; then poll
-  STATUS.LOSS (bounded), read the status, clear it (CTRL.CLR_STATUS), poll to lock again and read the status.
-The forced loss of lock, at the model: STEP_CYCLE reference cycles after the bus's reset the ring's law steps by
-whole bands (the ring then runs as its band b + shift would), the fewest that leave the lock band unable to hold
-N fref at any code from rail to rail by REACH_MARGIN, toward the middle of the band plan (faster from band 8 up,
-else slower). The logic sees one-sided decisions, declares the loss, counts the lock band at the rail the
-decisions point to, finds the target beyond it and goes to the band search at once (issue 14; the RTL bench
-holds the case where the band can still hold the target).
-
-Figures:
-  locked      1 when the C code read STATUS.LOCK and the logic's lock line was high at that read
-  recovered   1 when, after the step, the C code read STATUS.LOSS (with LOSS_CNT counted), cleared it, read
-              STATUS.LOCK again with STATUS.LOSS clear, the logic's lock line high at that read, and its loss
-              count above the one at the first lock
-  lock_cycle, lock_us        the first lock's read: reference cycles and us after the bus's reset
-  loss_seen_cycle            the cycle of the read that saw STATUS.LOSS (STEP_CYCLE is the step's)
-  relock_cycle, relock_us    the second lock's read, and its time after the step
-  relock_from_loss_us        that read's time after the logic's loss (its loss count's step)
-  shift_bands, lost_band, relock_band   the step in bands (positive: faster), the band at the loss, the band
-                             at the relock
-  relock_band_search         1 when the logic counted once (state 3, the reach count) and then went to the band
-                             search (state 2) with no other state between the loss and the band search, and
-                             the loss count rose by one from the step to the relock
-  c_steps     the C code's last step (10: done)
-  bringup_cpu_s, bench_cpu_s the model run's CPU, the bench's (fits and build included)
-The C code's reports (each status word it read and the cycle of that read) are printed on stderr.
+The C bring-up code on the phase-domain model: rows bringup_lock, bringup_recover, relock_time. Method and
+figures: Sasra verification, Bring-up bench.
 """
 
 import importlib.util

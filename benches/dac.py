@@ -1,26 +1,7 @@
-"""Sign-off bench 'dac' (cells dac, bias): the DAC's static law, its poles, its fast settling, and the bias cell.
+"""DAC bench.
 
-Figures:
-  dac_step_mv      mean step of vctl over codes 0..31 (static, one .op a code)
-  dac_dnl_max      worst |DNL| in codes, from the same static codes
-  dac_monotonic    1 when every step is positive
-  vctl_lo_v, vctl_hi_v   vctl at codes 0 and 31
-  dac_rscale_dev_pct     largest deviation of vctl (codes 0 and 31) when rscale alone is set to 0.8 and to 1.2,
-                         in % of the corner's own value (the law is a ratio of ideal resistors)
-  pole1_mhz, pole2_mhz   poles of the RC path, from an .ac analysis of vctl over the amplifier's output
-                         (a two-pole fit of 1/H - 1 = a s + b s^2)
-  fast_settle_ns   time for vctl to come within 0.1 code of its static value (and stay there) after a 1-code
-                   step (15 to 16) with a rising edge on fast; slow_settle_ns the same without it
-  dac_power_mw     the DAC's supply power (largest over codes), bias_power_mw the bias cell's (with the
-                   10 uA it sources into the DAC)
-  vfix_v           the bias cell's vfix
-  dac_fall16_mv    vctl at code 16 at 0 C less that at 100 C (review DR-20; model/fit.py's static sweep)
-  hop_mid_dn_ps, hop_mid_up_ps          a hop's code step with fast (28 -> 20 and 3 -> 11, fast as sasra_ctrl
-                   issues it; review DR-21): vctl's midpoint after the lines' midpoint (model/fit.py's step runs)
-  hop_residue_dn_code, hop_residue_up_code   what is left 4 ns after the lines, in codes (positive: past the
-                   landing level)
-The ring's vctl gates are stood in for by their capacitance at mid-code (RING_LOAD: the ring is not among this
-bench's cells; the model's fit measures it on the ring itself, and takes C(vctl) for its steps).
+The DAC's static law, poles and fast settling, and the bias cell. Method and figures: Sasra verification, DAC
+bench.
 """
 
 import sys

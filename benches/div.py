@@ -1,34 +1,7 @@
-"""Sasra sign-off bench `div`: the divider and the realignment multiplexer.
+"""Divider bench.
 
-1. Top counting frequency: the divider alone on an ideal ring-like clock (complementary PWL, 15 ps
-   edges), started two edges before its terminal cycle; a run passes when fb rises once every N ring
-   edges and cnt once every 4. Bisection on the clock frequency (to 4 %) gives div_fmax_ghz. The first run
-   (4.5 GHz) has realignment off: sel must not move (sel_off_edges = 0).
-2. Window at the locked rate N * 250 MHz (N = SIGNOFF_NDIV): divider and multiplexer on the ideal
-   clock. The window is timed at the multiplexer's legs (its buffered select sele, selb), against the
-   ring leg's Nth rising edge at ckp and the falling edges either side: win_early_ps and win_late_ps
-   are how early and how late the reference may come and still be passed (both >= 56 ps wanted, 1.4 %
-   of 4 ns), win_after_fall_ps the margin to the ring leg's falling edge before (> 0). The window now
-   closes only once the ring leg has fallen after its Nth edge (the divider's closing waits for ck low,
-   so that a ring held at the mux keeps its window until the reference comes; the mux's latch has handed
-   back to the ring before that fall whenever a reference edge came): win_shut_after_fall_ps, the legs'
-   return to the ring less that falling edge, is > 0 by design, and win_late_ps is a lower bound (the
-   clock of this run does not wait; a ring in the loop does). Supply power of each block over one divider
-   cycle at that rate. Then both of the
-   multiplexer's legs on one edge (as in lock): rmux_skew_ps, their largest delay difference.
-3. Review DR-8: divider and multiplexer in a loop closed by an ideal ring (inverting delay line whose
-   period is set 1 % fast or 1 % slow of 4 ns / N), realignment on, a 250 MHz reference at rp rn. The
-   reference then arrives 1 % of N periods late (ring fast) or early (ring slow) against the ring's
-   Nth edge. Each reference cycle must give one clean rising edge at op (no runt), one fb edge per N
-   ring edges, and the realigned edge must follow the reference.
-
-4. Restart (Sasra block interfaces, the restart line): the divider alone on the ideal clock, held
-   by restart and released; its first fb edge must come E = 9 + 2 n4 + n0 ring edges after the
-   release, none while held.
-
-Figures (stdout): win_early_ps, win_late_ps, win_after_fall_ps, win_shut_after_fall_ps, fb_delay_ps,
-win_extra_edges, div_power_uw, rmux_power_uw, rmux_skew_ps, dr8_late_ps, dr8_early_ps, dr8_runts, dr8_extra_counts,
-dr8_missed, sel_off_edges, restart_edges, restart_edges_err, div_fmax_ghz.
+The divider and the realignment multiplexer: rows div_fmax, div_window_early, div_window_late and the DR-8
+rows. Method and figures: Sasra verification, Divider bench.
 """
 
 import math

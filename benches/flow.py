@@ -1,19 +1,7 @@
-"""Sasra sign-off bench `flow`: the loop logic through OpenROAD-flow-scripts on asap7 (issue 8, part 3).
+"""Flow bench.
 
-Runs flow/Makefile (ORFS from $FLOW_HOME with flow/config.mk, two threads) with its work folders in the run
-folder ($SIGNOFF_DIR/orfs), then reads what the flow left:
-  - the flow's own report (flow/report.tcl, written in the final stage's session on the routed layout and
-    its extracted parasitics, at the kit's slow and fast Liberty corners): the worst setup and hold slack
-    at each corner, the capture of `early` on the falling edge (Sasra design review, DR-5), the Gray
-    crossing's bound and bit spread (second review of the plan, case 1), area, cells and power;
-  - the detailed router's log: the violations left after its last iteration.
-Figures (stdout): setup_slack_ps and hold_slack_ps (the worse corner; rows logic_setup, logic_hold),
-drc_errors (row logic_drc), each corner's slacks, early_setup_ps_*, early_hold_ps_*, early_capture_edge_ps,
-gray_bits_*, gray_slack_ps_*, gray_skew_ps_*, area_um2, core_area_um2, cells, power_mw_* (vectorless),
-derate_late_* and derate_early_* (the derate the timing ran with, measured; any other than the specification's
-1.05 and 0.95 stops the bench).
-A flow that fails, a report that is missing, or a line that can't be read stops the bench with a non-zero
-exit; no figure is ever given a default.
+The loop logic through OpenROAD-flow-scripts on asap7: rows logic_setup, logic_hold, logic_drc. Method and
+figures: Sasra verification, Flow bench.
 """
 
 import os

@@ -1,58 +1,8 @@
 #!/usr/bin/env python3
-"""Sasra hop bench: one band hop of drift tracking on the whole MDLL in transistors (review DR-6, DR-15).
+"""Hop bench.
 
-The sign-off bench `hop` (row hop: the hop cycle's per-cycle error Delta within 16 ps at every corner, N = 16;
-Sasra architecture, Budgets, drift hop). It runs at one corner and one N (SIGNOFF_NDIV) on the blocks it is
-given ($SIGNOFF_NETLIST at the corner of $SIGNOFF_HEADER), through the loop bench's own deck: the blocks wired
-by the mdll top level, the reference, the operating-point start and the open-loop frequency runs are imported
-from benches/loop.py (common, controls, tran, open_loop, find_operating_point, bias_dac_op), not copied.
-
-What the bench stands in for. The logic is not in these decks: the lines that sasra_ctrl drives into the blocks
-are given by the bench, timed as sasra_ctrl issues them on a hop (rtl/drift.sv, rtl/sasra_ctrl.sv). The drift's
-decision acts at a rising edge of the logic's clock (refbuf's clk), the hop edge, right after the realignment
-that the reference edge makes; at that edge the DAC's thermometer takes round(preload) (the modulator is
-cleared and the beta path frozen), the band lines move by one, and `fast` (the registered hop) rises and stays
-high for one reference cycle; all three are registers of the same edge. Here two XSPICE flops on the deck's own
-clock stand in for those registers, with the loop bench's d_cosim hookup as the routed logic's clock-to-output
-(50 ps in the input bridge, 10 ps in the logic, 20 ps edges at the output bridges), and B-sources turn their
-outputs into the lines that move; the other lines are constant sources. No filter runs in the deck (the loop is
-open apart from realignment): the DAC holds one whole code before the hop and the rounded preload after it, so
-each cycle's Delta is the ring's own over that cycle, and the hop's transient is what the bands' and vctl's
-steps and their timing add to it.
-
-1. Operating point (loop.find_operating_point: short open-loop runs, realignment off): the band k that holds
-   N * 250 MHz and its lock code. Then the landing codes at the same frequency in bands k+1 (hop up) and k-1
-   (hop down), interpolated between the two whole codes around each (more open-loop runs): the ideal preload
-   of a measured step table. Where a neighbour cannot hold the frequency within the integrator's rails (at
-   slow, band k-1 needs more than the DAC's 31 codes), that direction hops from the other neighbour into
-   band k instead (k+1 to k for the hop down), so both hops run at N * 250 MHz between held codes. The DAC holds round(lock code) before the hop and takes round(landing code) at
-   the hop, rounded as the logic's modulator rounds a cleared preload (floor(x + 1/2)); the preload's fraction
-   (landing code less its rounding) is printed. The open-loop frequency of each code that the DAC shows gives
-   that code's static Delta: N / f - 4 ns.
-2. Pass 1 (as the loop bench's), for each starting band: the deck at that band and its holding code from its operating point, realignment
-   off, 2.25 reference cycles: when the ring's Nth edges and the logic's clock edges fall; the reference is then
-   advanced so that its edge reaches the mux PHASE_ERROR_PS after the ring's Nth edge.
-3. The DAC alone (bias and DAC, 2 fF for the ring's vctl gates, as the loop and dac benches stand it in) takes
-   the same code step with `fast`: the time from the lines' midpoint to vctl's midpoint (the DAC's settling
-   midpoint, where review DR-15 puts the band line), and what is left of the step a reference cycle later.
-4. Two hop decks (four with --stand-in), JOBS at a time, each started from its operating point (review DR-11: no uic, only the ring's
-   two outputs and the divider's flop outputs by .ic, loop.common): realignment on after pass 1's alignment, HOLD_CYCLES realigned cycles at band k, the hop
-   up (or down), AFTER_CYCLES cycles more. Decks "up" and "dn" are the design as built (the band line switches
-   with the DAC code at the hop edge). Decks "up_delayed" and "dn_delayed" (only with --stand-in; the sign-off
-   runs without them) are a stand-in, labelled as such, for the band line's delay that is not built (pending key
-   hop_band_delay): the bench moves the band line's PWL to the DAC's settling midpoint of step 3; nothing else
-   changes. The decks run at STEP_PS (1 ps), whatever the loop bench's step.
-
-Figures. Per cycle (standard error): the raw Delta (the ring's Nth edge against the reference at the mux, as
-the loop bench measures it) and Delta less the landing code's static Delta. hop_err_ps, the row: over both
-directions, the largest |Delta - static Delta of the landing code| over the hop cycle (the cycle in which the
-lines change) and the AFTER_CYCLES cycles after it, so that the figure is the hop's transient, not the
-whole-code quantisation of an open loop. hop_err_up_ps, hop_err_dn_ps per direction; hop_err_delayed_*_ps the
-same for the stand-in decks (not a row). hold_offset_*_ps: the held cycles' mean Delta less the holding code's
-static Delta (how far the open-loop statics stand from the realigned deck's own). vctl_lag_*_ps: vctl's lag
-after the hop (its area above its settled value over the hop cycle, in codes of the landing band's gain) as
-Delta; dac_mid_*_ps: the DAC's settling midpoint for the step (the DAC alone), dac_left_*_code: how much of
-the step vctl has still to go one reference cycle after the lines (the DAC alone, in codes).
+One band hop of drift tracking on the whole MDLL in transistors: row hop. `--stand-in` adds the decks with the
+band line at the DAC's settling midpoint. Method and figures: Sasra verification, Hop bench.
 """
 
 import concurrent.futures as cf

@@ -1,62 +1,8 @@
 #!/usr/bin/env python3
-"""Sasra model bench: the phase-domain loop and the jitter budget, fitted at the bench's corner (Sasra
-architecture, Model and budget; rows jitter, bandwidth and the project's model.rl_err_ps).
+"""Model bench.
 
-A command bench with every block in `cell`: it measures the blocks of its corner through $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST and reads no other bench's results. Steps, at one corner and one N (SIGNOFF_NDIV):
- 1. Fits (model/fit.py): the DAC's static law, poles and one-shot; the ring's lock band, its gain per code and
-    its band steps at 0 and 100 C; the detector's offset and window.
- 2. Noise (model/noise.py): the ring's impulse sensitivity from charge kicks in one transient, .noise at the
-    cycle's bias points, .noise of vctl and vfix; beside it, one after another, the model's noise-free runs.
- 3. The model (model/deck.py, model/ring_phase.va through OpenVAF, the whole logic sasra_ctrl through d_cosim
-    as model/logic.py hooks it up), four runs: ramp, quiet and cold while the noise runs, noisy after it:
-    quiet, noisy  the preset start (as the transistor loop bench): band b0, a quarter code above the lock
-                  code, GEAR_CYCLES with the gear's gains, then the tracking gains for HOLD_CYCLES, the gains
-                  normalised by the fitted K by gain_norm's law; once with no noise (the long-run
-                  realigned-cycle peak), once with the ring's, the control lines' and the detector's noise from
-                  seeded sources (the detector's rms input, which sets the bang-bang gain).
-    cold          the cold start at the corner's temperature: reset, band search, fine search, step
-                  measurement, acquire, lock, with the logic's own windows (the wrapper's defaults); the
-                  counter counts cnt, an edge train at the model ring's frequency over 4.
-    ramp          0 C; the preset start in the band whose lock code at 0 C is nearest the hop threshold
-                  that the drift drives toward, at mid-code or, where that band's lock code is within
-                  RAMP_FORCE_CODES of mid-code, that far from it away from the drift's rail: so far off that the
-                  logic's loss detection fires;
-                  the logic then runs its own fine search in that band (K), its step measurement, acquires at
-                  the code near the rail and locks (Sasra architecture, Operating sequence, step 7: a forced
-                  loss of lock, since the preset start measures no hop step); RAMP_START_CYCLES after release
-                  the junction ramps 0 to 100 C in 1 ms by the fitted temperature law.
- 4. The budget (model/budget.py) at that bang-bang gain: closed-loop bandwidth and integrated jitter.
-
-Figures:
-  bw_mhz          closed-loop bandwidth (-3 dB of L/(1+L)) at the model's detector rms
-  rj_ps           integrated random jitter, 10 kHz to 100 MHz, an estimate (budget.py's words)
-  rl_err_ps       long-run realigned-cycle peak: max over the held cycles of |delta| (N-1)/N, noise-free run,
-                  with the detector's fitted offset (not its 3-sigma mismatch offset: no mismatch runs here)
-  model_s_per_cycle, transistor_est_s_per_cycle, speedup
-                  seconds of one core a reference cycle: the model's (its two runs), and the transistor loop's
-                  estimated from this bench's own ring runs by device count (the whole loop's MOS over the ring
-                  deck's; every device costs the same at every point, kit notes), a benchmark figure; the loop
-                  deck itself, with its bridges and logic, measured about 80 s (kit notes: 20 s a ns)
-  and the fit: lock_band, lock_code, k_pct_per_code, k_ps_per_code, temp_shift_pct (0 to 100 C at the lock
-  code), band_up_pct, band_dn_pct, dac_step_mv, pole1_mhz, pole2_mhz, oneshot_ns, det_offset_ps,
-  det_window_ps, det_hyst_ps, delta_rms_ps (noisy run), sigma_budget_ps (budget's own detector rms),
-  rj_<source>_ps for each source; temp_bow_pct (the ring at 50 C against the line between 0 and 100 C);
-  temp_law_err_pct (a corner between 0 and 100 C: the temperature law against a run at the corner's own
-  temperature); bench_cpu_s (the bench's ngspice and build processes).
-  lock_us         the cold start: from the end of reset to the logic's lock bit (not printed when the bit does
-                  not rise within COLD_CYCLES); lock_cycles, and cold_band, cold_code, cold_losses at lock
-  ramp_err_ps     the ramp: largest realigned-cycle error over the ramp, max |delta| (N-1)/N, noise-free
-  ramp_hops       band hops during the ramp (rises of the logic's hop line)
-  ramp_lost       losses of lock during the ramp (falls of the logic's lock bit, and 1 if the bit is not set
-                  when the ramp starts); ramp_loss_count the logic's own loss count over the ramp,
-                  ramp_start_band and ramp_start_code the start, ramp_hop_err_ps the largest |delta| (N-1)/N
-                  from the cycle before a hop to 7 after it, ramp_hop_settle_cycles the most cycles from a hop
-                  until |delta| is first within HOP_SETTLE_PS
-  ramp_s_per_cycle, ramp_cpu_s, cold_cpu_s  the runs' own CPU (each run's, by wait4)
-  points_per_cycle   ngspice's accepted time points of the ramp run over its reference cycles (review DR-18's
-                  figure); points_per_cycle_quiet, _noisy, _cold the same for the other runs
-Run cost: the README's section "Model stepping: old against new deck".
+The phase-domain loop and the jitter budget, fitted at the bench's corner: rows jitter, bandwidth, lock_time,
+the ramp rows and model_rl_peak. Method and figures: Sasra verification, Model bench.
 """
 
 import concurrent.futures as cf

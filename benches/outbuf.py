@@ -1,14 +1,8 @@
 #!/usr/bin/env python3
-"""outbuf bench: the fabric clock buffer driving the 30 fF clock spine at 4 GHz.
+"""Output buffer bench.
 
-The input is a ring-like 4 GHz square: a sharp pulse through a resistor into the buffer's input and a
-small capacitor, so its edges are the exponential edges of a ring stage (about 20 ps from 20 to 80 %),
-mirror-symmetric so that the input's duty at vdd/2 is 50 %. The spine is 30 fF (C*cscale) at the output.
-Figures (20-80 % edges, averaged over the measured cycles):
-  ob_rise_ps, ob_fall_ps   output edges
-  ob_duty_err_pct          |output duty - input duty| at vdd/2, in percent points
-  ob_power_mw              outbuf supply power at 4 GHz
-  ob_cin_ff                charge the input takes on a rising edge, over vdd (the ring's load)
+The fabric clock buffer into the 30 fF clock spine at 4 GHz: rows outbuf_rise, outbuf_fall, outbuf_duty,
+outbuf_power. Method and figures: Sasra verification, Output buffer bench.
 """
 import numpy as np
 

@@ -1,14 +1,9 @@
 #!/usr/bin/env python3
-"""Draw the ring's tuning ranges from the ring bench's CSV: plot_ring.py CSV|FOLDER [...] PNG [RUN].
+"""Ring tuning plot.
 
-A FOLDER stands for every ring_bands_*.csv beneath it (the sign-off's run folder of the bench, with one
-sub-folder a temperature, as `make ring` passes it); one that holds none stops the plot.
+usage: plot_ring.py CSV|FOLDER [...] PNG [RUN]
 
-For every band the frequencies at the two held DAC codes (2 and 29) are drawn as a bar from one to the other,
-against the band; with two or more CSVs (the two temperatures of a run, say) the bars stand side by side. The
-dashed lines are the range the loop must cover with its 5 % margin (3.0/1.05 GHz and 4.5 x 1.05 GHz). The
-title names the corner and temperatures read from the CSVs, and RUN (the run's name, for instance its
-sign-off command) when it is given.
+Notes: Sasra verification, Ring plot.
 """
 import csv
 import sys

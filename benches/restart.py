@@ -1,41 +1,7 @@
-"""Sasra sign-off bench `restart`: the ring restarted from a reference edge (second review, case 2).
+"""Restart bench.
 
-Transistor ring, realignment multiplexer and divider, wired as in the MDLL (ring op on -> mux fp fn and
-divider ckp ckn; mux op on -> ring ip in; divider sel -> mux), the bias cell giving vfix; vctl from an ideal
-source at the level that puts the ring near N * 250 MHz (the DAC's output, held static; the DAC's own
-devices would double the deck). The reference is an ideal complementary 250 MHz pair at rp rn with
-15 ps edges; restart and rl_en are ideal lines that change 40 ps after a reference edge, as the logic's
-registers do (Sasra block interfaces, section The whole logic).
-
-The sequence is the logic's entering acquisition (its states 7 then 5): the ring free-running (rl_en = 0,
-restart = 0) at a phase of its own against the reference; restart raised after reference edge 0 and
-dropped after edge 2, rl_en raised with that fall; then the ring should wait at the mux for edge 3, start
-from it, and run realigned at edges 4 and 5 (N ring edges a period).
-
-1. Calibration: bias cell and DAC alone at codes 2, 16 and 29 (.op) give vfix and the DAC's vctl levels;
-   then the ring, mux and divider free-running (realignment off) at codes 2 and 29 in the band of the
-   corner's guess and the two either side; the band whose codes 2..29 hold the target nearest their middle is kept
-   (as the logic's band search would), and vctl is interpolated in it (linear in frequency). The main
-   deck's free-running cycles before the restart give the ring's actual error (ring_err_pct).
-2. Restart deck: one transient at a largest step of 1 ps, 21.6 ns (the ring free from time 0, reference
-   edges 0..5 from 1 ns).
-
-Figures (stdout):
-  restart_ok            1 when every check below holds, else 0
-  restart_first_ps      op's first rising edge after the restart less the reference edge at rp (both 50 %)
-  restart_first_err_ps  that delay less the mux's leg delay (op after fp on the free-running ring); the
-                        check: within 5 ps, the tolerance of the div bench's DR-8 realignment test
-  restart_stall_ps      how long the ring waited at the mux: reference edge 3 less the ring leg's last rise
-                        before it (> 0: the ring was stopped, its Nth edge before the reference); the slack
-                        on the slow side
-  restart_open_ps       sel's rise before edge 3 less rp's fall before it (> 0: the window opened with the
-                        reference leg low, so the switch made no edge); the slack on the fast side
-  restart_runts         op or on pulses, high or low, shorter than a quarter ring period from restart's rise
-                        to the end
-  restart_bad_counts    over the periods after edges 3 and 4: |ring edges in the period - N| summed, and fb
-                        edges other than one a period from edge 3 on
-  restart_missed        realigned edges 4 and 5 whose op lag from rp is more than 5 ps off the leg delay
-  ring_err_pct          the free-running ring's frequency against N * 250 MHz, in per cent
+The ring restarted from a reference edge: rows restart_ok, restart_runts, restart_bad_counts, restart_missed.
+Method and figures: Sasra verification, Restart bench.
 """
 
 import math

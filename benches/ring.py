@@ -1,49 +1,8 @@
 #!/usr/bin/env python3
-"""ring bench: the band plan of the ring oscillator (review DR-1; rows range_low, range_high, band_overlap).
+"""Ring bench.
 
-The ring and the realignment mux close the loop as in the MDLL: ring op/on -> rmux fp/fn -> rmux op/on ->
-ring ip/in, the mux passing the ring (sel = 0, rp = 0, rn = vdd). The DAC, fed by the bias cell, holds vctl at
-a static thermometer code; the bias cell also gives vfix. For every band 0..15 the ring runs at codes 2 and
-29: the integrator's rails less the modulator's excursion, the codes the loop can hold, so 'covered' in the
-specification means reached with these codes. Temperature, supply, models, rscale and cscale come from the
-sign-off header; the rows run this bench at 0 and 100 C at every corner.
-
-Load on the ring's outputs, as in the MDLL: op drives the divider's ckp and the output buffer's input, on the
-divider's ckn; each of those inputs is represented by 1 fF (a few fins of gate), so op carries 2 fF, on 1 fF.
-The ring has its own supply source, so its power is measured alone.
-
-The DAC is held static, so its output is its operating point: a first deck solves the whole DAC, fed by the
-bias cell, at codes 2 and 29 (.op) and reads vctl. The ring decks then drive vctl from an ideal source at
-that level (the DAC's static devices would more than double the run time, and its output filter's
-capacitors make its impedance nil at the ring's frequency), while the bias cell runs live in every ring
-deck, so vfix carries the ring's gate kicks. Each case starts from an operating point with the ring's ports
-held in one phase (.ic); the ring then runs a counted number of cycles: SETTLE cycles are dropped and the
-mean period is taken over COUNT cycles (rising zero crossings of op - on).
-
-Run time (review DR-12: each ring run about 10 minutes of CI's 90). The bands run from 0 up, one deck a band
-(one ngspice process at a time, the two codes in one deck), and each case's stop time is counted in cycles:
-SETTLE + COUNT + MARGIN periods of the same code one band down, the slower band (a band step is 6 to 7 %), so
-the stop falls at least a period after the last counted edge. Band 0, the first, is sized from the band
-plan's nominal law and a slow guess of the corner. A case that comes out short of cycles (a ring slower than
-its lower band, or than the guess) runs again, three times as long, in a deck of its own. The largest step is
-2 ps: at least 64 steps a cycle at the fastest band of the fastest corner (7.8 GHz, ff at 0 C), against the
-50 that Notes on the kit and the tools (ngspice) ask for a frequency. Against this bench as it was (1 ps, 8
-cycles counted after 3, every case from one static guess), at all three corners, 0 and 100 C: every band's
-two frequencies within 0.1 % (most at band 15, which runs slow at 2 ps), the overlap, step and span figures
-within 0.04 points, power_4g_mw within 0.06 %, in 0.3 of the CPU time. The comparison, and why the live bias
-cell needs 3 settling cycles, are in the failure note 'Ring bench: over its share of CI's time'.
-
-Figures:
-  f_lo_ghz        band 0 at code 2 (the lowest frequency the loop can hold)
-  f_hi_ghz        band 15 at code 29 (the highest)
-  overlap_pct     least over adjacent bands of (f_high(k) - f_low(k+1)) / f_low(k+1) * 100
-  step_max_pct    largest step between adjacent bands at code 2, f_low(k+1)/f_low(k) - 1, in percent
-  span_min_pct    least fine span over the bands, f(29)/f(2) - 1, in percent
-  span_max_pct    largest fine span over the bands
-  power_4g_mw     ring supply power at 4 GHz, interpolated in the band whose codes 2..29 hold 4 GHz
-                  nearest their middle
-Every band's two frequencies, ring powers and vctl levels go to ring_bands_<corner>_<temp>c.csv in the run
-folder (benches/plot_ring.py draws it).
+The ring's band plan at codes 2 and 29 in every band: rows range_low, range_high, band_overlap. Method and
+figures: Sasra verification, Ring bench.
 """
 import csv
 

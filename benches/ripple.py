@@ -1,16 +1,8 @@
 #!/usr/bin/env python3
-"""ripple bench: period jitter for 20 mV of 1 MHz supply ripple (Sasra specification, stretch row supply_ripple).
+"""Ripple bench.
 
-At the lock band and code of the ring's law at the corner's temperature (model/fit.py's decks; N = 16 unless the
-row sets ndiv), 20 mV peak on the one supply of the ring, the mux, the DAC, the bias cell and the logic's lines.
-The supply's three paths into the ring's period (review DR-28), split by superposition: short ring decks, each
-moving one path to its level at vdd +-20 mV (the ring's and mux's own supply; vfix and vctl at the bias cell's
-and the DAC's .op levels), central differences, scaled to 1 MHz by the .ac transfer of the DAC and the bias
-cell. Open loop the realigned cycle takes (N - 1)/N of the error a reference cycle accumulates; the loop's
-suppression is |1/(1 + L)| at 1 MHz from the model's budget, with the detector's gain for the ripple by its
-describing function: pj_ps. Checks, not the figure: one transient with the three paths at once (check_ratio;
-its second harmonic gives lin_err_pct), and the model's preset start with the ripple on the ring's frequency
-(model_supp_*). Method: doc/ripple.md.
+Period jitter for 20 mV of 1 MHz supply ripple: the stretch row supply_ripple. Method: Sasra verification,
+Ripple bench, and the ripple bench's method.
 """
 
 import concurrent.futures as cf

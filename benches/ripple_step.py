@@ -1,11 +1,9 @@
 #!/usr/bin/env python3
-"""ripple bench's step check: its ring decks at 1 ps and at larger steps.
+"""Ripple bench's step check.
 
-Reads ripple_decks.json from a ripple run's folder (the lock band, each deck's supply, vctl and vfix) and runs the
-same decks, with that run's header, netlist and ngspice start-up file, at each step given, two at a time, in a
-new folder:
     python3 benches/ripple_step.py RIPPLE_RUN_FOLDER OUT_FOLDER 1 2 3
-Prints each deck's mean period at each step, each path's slope, and their differences from the first step.
+
+Notes: Sasra verification, Ripple bench's step check.
 """
 
 import concurrent.futures as cf

@@ -1,13 +1,9 @@
 #!/usr/bin/env python3
-"""Bench minutes of a sign-off run: wall and CPU of each bench run (review DR-12, DR-18).
+"""Bench run minutes.
 
 usage: run_minutes.py BUILD_DIR   (the sign-off's build folder, e.g. build/signoff/sasra-nominal)
 
-Wall: from the oldest file that the sign-off wrote in a run folder at the run's start (its header, netlist and
-command line) to the last change of its command log. CPU: the bench's own and its children's, which the bench
-writes into its run folder at exit (cpu_s.txt: benches/spicerun.py, tb/run.sh, benches/flow.py). A run folder
-without a command log, or without its CPU file, is said, not skipped. One line a run, slowest first; then the
-slowest run, and the CPU of all runs.
+Notes: Sasra verification, Run minutes.
 """
 import sys
 from pathlib import Path

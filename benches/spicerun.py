@@ -1,12 +1,6 @@
-"""Runs ngspice decks for Sasra's command benches, and reads what they wrote.
+"""ngspice runner for the command benches.
 
-A command bench of the sign-off configuration starts with these variables set: SIGNOFF_HEADER (models,
-temperature, vdd, rscale, cscale and the wire-load parameters), SIGNOFF_NETLIST (the blocks under test),
-SIGNOFF_DIR (the run folder) and SIGNOFF_CORNER, _PROCESS, _VDD, _TEMP and the row's conditions. Every deck
-written here includes the first two, so its figures are those of the blocks at that corner.
-
-Only figures go to standard output ('name = number'); everything else goes to standard error, and any
-failed simulation stops the bench with a non-zero exit.
+Notes: Sasra verification, ngspice runner.
 """
 
 import atexit

@@ -1,32 +1,11 @@
 #!/usr/bin/env python3
-"""Writes the wire-load study (doc/wireload.md): every row of the sign-off at every corner, under each variant.
+"""Wire-load study report.
 
 usage: wireload_report.py [--config signoff/sasra.toml] [--out doc/wireload.md]
                           --run VARIANT=FOLDER[,FOLDER...] ... [--label VARIANT=TEXT ...]
                           [--not-run VARIANT:BENCH:WHERE:REASON ...] [--note TEXT ...]
 
-The variants are those of the configuration's [vars] entry wire (blocks/wire/VARIANT.sp sets the wire loads):
-nominal (every local net 0.15 fF), double (every local net 0.30 fF) and bbpd_rmux (the detector's and the mux's
-nets alone at 0.30 fF), in the order given; the first --run is the reference that the changes are taken from.
-Each FOLDER is a build folder of the sign-off: that of a whole run (build/signoff/sasra-WIRE, with report.json)
-or that of `signoff sim` (build/signoff/sasra-WIRE.sim.BENCH...). The figures at each corner are read from the
-folder's spec/values.csv, which both commands write; report.json, where there is one, gives the run's name and
-verdict. The rows, their limits and their benches are read from the configuration and the files it includes.
-
-The sign-off writes no value of a row in spec/values.csv when any of that row's runs failed, so a row that failed
-at one corner would lose its other corners too. For such a row the study reads each run's own figure from the
-run's folder (spec/BENCH/CORNER_PARAM_VALUE/command.log, the bench's "name = number" lines), marks it with † and
-says so: only from a run whose log has no "bench stopped" line (the benches' own failure) and no ngspice error
-(a stalled step, an error line); a run with one prints "not measured" with that line.
-
-For each row and corner the study prints the limit, and under each variant the figure, its margin (how far
-inside the limit, negative when missed) and, beside the reference, the change of the figure. A margin is also
-given as a share of the limit it is nearest to, where that limit is not zero and the row has a unit; rows
-with no unit (flags and counts) are judged met or missed only. Rows are sorted thinnest margin first (the
-least share over the variants run). A row or corner with no figure in a variant prints "not run" or "not
-measured" with the reason: the --not-run reason given for its bench at the corners whose name starts with
-WHERE (an empty WHERE: every corner), else that the run gave no value there or that the variant did not run the bench.
-Each --note is printed under Notes, after the study's fixed note on the detector's zero.
+Notes: Sasra verification, Wire-load study's report.
 """
 import argparse
 import csv
