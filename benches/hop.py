@@ -30,7 +30,7 @@ LINE_DELAY_PS = (60.0, 85.0) # the hop edge to the lines' midpoint must fall her
 LINE_EDGE_PS = 20.0          # the loop deck's output bridges' edges
 SETTLE_TOL_CODES = 0.1       # the DAC's settling: vctl within 0.1 code (the dac bench's fast_settle_ns)
 DAC_RUN_NS = 4.0             # the DAC alone after the step: the one-shot (0.64 to 1.42 ns) and the rest of the hop cycle
-VCTL_LOAD = "2f"             # the ring's vctl gates in the DAC-alone deck (loop and dac benches)
+VCTL_LOAD = "2f"             # the ring's vctl gates in the DAC-alone deck (the ring measures 4.9 to 7.9 fF: pending hop_vctl_load)
 BRACKET_TRIES = 3            # landing code: whole-code brackets tried before the bench gives up
 
 
