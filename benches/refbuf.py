@@ -1,30 +1,8 @@
 #!/usr/bin/env python3
-"""refbuf bench: the reference buffer against a ring stage (review DR-3, DR-16).
+"""Reference buffer bench.
 
-xin is the reference, a 250 MHz sine of 0.3 V peak from an ideal source to ground. rp rn and dp each carry
-a copy of the mux's reference rail (what they drive in the loop: the rmux block's rail, and the detector's
-replica of it), clk 5 fF of logic clock; rp, rn and dp also carry the top level's wire load. Beside it the ring block
-runs free at mid-band (band 8: loads t1..t7 on; vctl and vfix at 0.45 V, where the bias cell's vfix and
-the DAC's mid-code vctl sit at every corner), its output pair closed on its input pair through a copy of
-the mux's rail each (the ring inverts once, the rails do not). op and on also carry what they carry in
-the loop (the Sasra block diagram, the mdll level): on op the divider's copy of the mux's ring rail, the
-mux's hand-back gate and the outbuf's first stage; on on the divider's clock inverter and window gate and
-the mux's hand-back dummy; both the top level's wire load. The ring's op, the edge the mux sees on fp, is
-the yardstick for rp's.
-
-Figures:
-  refbuf_rp_rise_ps, refbuf_ring_rise_ps   20-80 % rising edges of rp and of the ring's op
-  refbuf_rp_fall_ps, refbuf_ring_fall_ps   the same, falling
-  refbuf_slew_ratio                       rp's rising 20-80 % time over the ring's op's (1 = the same edge)
-  refbuf_fall_ratio                       the same for the falling edges
-  refbuf_dp_rise_ps, refbuf_dp_fall_ps    20-80 % edges of dp, the detector's tap
-  refbuf_dp_delay_ps                      from xin's rising zero crossing to dp's rising edge at vdd/2
-  refbuf_dp_duty_pct, refbuf_clk_duty_pct duty at vdd/2 of one whole reference cycle
-  refbuf_rp_dp_skew_ps                    |rp - dp| at vdd/2 on the rising (reference) edge
-  refbuf_leg_skew_ps                      the mux rail's shared node x falls that much later after rp's rising
-                                          edge than after the ring's op's (each from vdd/2 to vdd/2): what the
-                                          edges' difference in shape adds to the realigned cycle in the mux's leg
-  refbuf_power_mw                         refbuf supply power over that cycle
+The reference buffer's rp against the ring's op, and its taps dp and clk (review DR-3, DR-16). Method and
+figures: Sasra verification, Reference buffer bench.
 """
 import numpy as np
 
@@ -123,7 +101,7 @@ Cclk clk 0 {{5f*cscale}}
 .tran 1p {stop:.6e}
 .control
 run
-wrdata refbuf_wave.txt v(rp) v(dp) v(clk) i(vdd) v(rn) v(xin) v(xlp.x)
+wrdata refbuf_wave.txt v(rp) v(dp) v(clk) i(vdd) v(rn) v(xin) v(xlp.x) v(xrb.sa)
 .endc
 """
     sr.run("refbuf", body, "refbuf: rp rn dp into copies of the mux's reference rail")
@@ -153,12 +131,12 @@ Cwn ron 0 {{cw_mdll}}
 .tran 1p {ring_stop:.6e} uic
 .control
 run
-wrdata ring_wave.txt v({RING_STAGE}) v(xrp.x)
+wrdata ring_wave.txt v({RING_STAGE}) v(xrp.x) v(xring.s3p) v(xring.s3n)
 .endc
 """
     sr.run("ring", body, "the ring at mid-band, closed through copies of the mux's ring rail")
-    t, (rp, dp, clk, idd, rn, xin, xrp) = sr.wrdata(sr.folder() / "refbuf_wave.txt", 7)
-    tr, (ring, xring) = sr.wrdata(sr.folder() / "ring_wave.txt", 2)
+    t, (rp, dp, clk, idd, rn, xin, xrp, sa) = sr.wrdata(sr.folder() / "refbuf_wave.txt", 8)
+    tr, (ring, xring, s3p, s3n) = sr.wrdata(sr.folder() / "ring_wave.txt", 4)
     half = 0.5 * vdd
 
     # the reference cycle measured: from rp's rising edge after the first reference period to the next
@@ -192,6 +170,13 @@ wrdata ring_wave.txt v({RING_STAGE}) v(xrp.x)
     ring_fall = edge_times(tr, ring, vdd, False, ring_stop / 2, ring_stop)
     if not (rp_rise.size and rp_fall.size and ring_rise.size and ring_fall.size):
         sr.fail("missing edges on rp or on the ring stage")
+    # the replica's input sa against the ring's third stage (both rails), whose edges it copies
+    sa_rise = edge_times(t, sa, vdd, True, c0 - 0.1e-9, c1)
+    sa_fall = edge_times(t, sa, vdd, False, c0 - 0.1e-9, c1)
+    s3_rise = np.concatenate([edge_times(tr, v, vdd, True, ring_stop / 2, ring_stop) for v in (s3p, s3n)])
+    s3_fall = np.concatenate([edge_times(tr, v, vdd, False, ring_stop / 2, ring_stop) for v in (s3p, s3n)])
+    if not (sa_rise.size and sa_fall.size and s3_rise.size and s3_fall.size):
+        sr.fail("missing edges on sa or on the ring's third stage")
     if not (dp_rise.size and dp_fall.size and dp_late.size):
         sr.fail("missing edges on dp, or no rising zero crossing of xin before the measured cycle")
     ring_up = sr.crossings(tr, ring, half, True)
@@ -217,6 +202,10 @@ wrdata ring_wave.txt v({RING_STAGE}) v(xrp.x)
     sr.figure("refbuf_ring_fall_ps", np.mean(ring_fall) * 1e12)
     sr.figure("refbuf_slew_ratio", np.mean(rp_rise) / np.mean(ring_rise))
     sr.figure("refbuf_fall_ratio", np.mean(rp_fall) / np.mean(ring_fall))
+    sr.figure("refbuf_sa_rise_ps", np.mean(sa_rise) * 1e12)
+    sr.figure("refbuf_sa_fall_ps", np.mean(sa_fall) * 1e12)
+    sr.figure("refbuf_ring_s3_rise_ps", np.mean(s3_rise) * 1e12)
+    sr.figure("refbuf_ring_s3_fall_ps", np.mean(s3_fall) * 1e12)
     sr.figure("refbuf_dp_rise_ps", np.mean(dp_rise) * 1e12)
     sr.figure("refbuf_dp_fall_ps", np.mean(dp_fall) * 1e12)
     sr.figure("refbuf_dp_delay_ps", (dp_late[0] - xin_up[-1]) * 1e12)
