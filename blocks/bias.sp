@@ -1,9 +1,5 @@
-* Sasra bias cell: Vgs/R current reference with start-up, 10 uA into the DAC and vfix for the ring.
-* NN1's gate-source voltage stands across RA: I = Vgs(NN1)/RA. The loop NN1 -> b -> NN3 -> PMOS diode c -> NPA
-* holds node a at Vgs(NN1) with the PMOS mirror's current I; NPB feeds NN1 the same I. At 0.7 V every device
-* keeps >= 0.25 V across it. I*R is nearly flat in temperature (-0.1 %/K: NN1's Vgs falls slowly; this kit's
-* lvt models have no kt1) and follows rscale to -3..+4 % (Vgs moves a little with I), so the DAC's law, the
-* current times another ideal resistor, holds over the corners.
+* Sasra bias cell
+* Notes: Sasra block interfaces, Bias cell.
 .subckt bias vdd vss ibdac vfix
 NPC c c vdd vdd pmos_lvt nfin=4 l=84n        $ PMOS mirror diode, 2.5 uA/fin; 84 nm for matching
 NPA a c vdd vdd pmos_lvt nfin=4 l=84n        $ feeds RA: I = Vgs(NN1)/RA

@@ -1,28 +1,5 @@
-* Sasra DAC, lean (87 MOS, budget 100): 31 thermometer current cells into R_L, a gain-of-3 amplifier, two RC
-* poles and a fast-settle one-shot.
-* Law: x = R_L*(31 + code)*Iu, vctl = 3*x (about 0.30 V at code 0, 0.60 V at code 31, ~9.7 mV a code).
-* Iu = ibias/4 (the 10 uA of the bias cell, copied 4x into a 16-unit reference diode) with ibias ~ V/R from the
-* bias cell; R_L and the feedback resistors are ideal too, so the law follows the ratio R_L/R_bias and holds over
-* rscale. The cells feed a low node x (0.1..0.2 V) so that their PMOS sources stay saturated at 0.665 V; the
-* amplifier lifts it to the ring's 0.30..0.60 V.
-* Poles: R1-C1 and R2-C2 in series after the amplifier; on the ring's vctl gates 6.2 and 11.6 MHz at typical
-* (model fit, review DR-22).
-* A rising edge at fast starts a one-shot that shorts R1 and R2 for about a nanosecond.
-* Trades forced by the device budget (first cut):
-* - a unit cell is one PMOS source and one NMOS switch: no cascode, no dump switch, no inverter. An off cell's
-*   drain floats up to vdd and its source stops. When it turns on, that drain's charge goes into x: x peaks about
-*   3 codes' worth above its new value for some tens of ps and is within 0.01 code of it in about 1 ns, in the
-*   direction of the step, so vctl steps monotonically and the two poles filter the rest. The drain's swing also
-*   kicks the gate line vbp through the source's Cgd (0.2 mV for one cell, 6.6 mV for a 0 -> 31 hop); the
-*   reference runs at 40 uA (4x the gm) so vbp recovers within about 1 ns, and the offset's 31 units take vbp
-*   through an RC so the kick does not reach them. Matching is the cascoded version's: 8 fins a source.
-* - without a cascode the cells see ~0.5 V across them and the reference diode ~0.3 V, so each cell carries ~6 %
-*   more than its ratio (R_L and the offset are set for it); 5 % of vdd moves vctl 1.4..1.9 % (the
-*   cascoded version 1.1..1.6 %), and x's own 0.1 V swing bows the law by well under a code (INL, not DNL).
-*   vctl at ss spans 0.295..0.578 V (the amplifier's output runs into triode at the top, as in the cascoded
-*   version, which spans 0.300..0.586 V there).
-* - the one-shot drives its NAND straight from the delay RC (no buffer inverters): its width follows the
-*   NAND's threshold over the corners (0.64 ns at ff, 0.95 at typical, 1.42 at ss).
+* Sasra DAC
+* Notes: Sasra block interfaces, DAC.
 .subckt dac vdd vss t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 fast ibias vctl
 * ---- current reference: ibias (10 uA from the bias cell) -> PMOS gate line vbp, amplifier bias vba
 NDI ibias ibias vss vss nmos_lvt nfin=4 l=84n   $ input diode for the 10 uA of the bias cell; long for matching with NM1, NM3
@@ -160,7 +137,7 @@ C1020 pg vss {cw_dac}
 * ---- two RC poles; vctl is the second capacitor's node
 RF1 vo a {90e3*rscale}                          $ first pole with C1
 CF1 a vss {200e-15*cscale}
-RF2 a vctl {800e3*rscale}                       $ second pole with C2 (the ring's vctl gates add 6.2 fF at mid-code at typical, 4.9 at ss, 7.9 at ff)
+RF2 a vctl {800e3*rscale}                       $ second pole with C2 (the ring's vctl gates add 6.2 fF at mid-code at typical, 4.9 at ss, 7.9 at ff: the loop bench's fit, CI's run of 8af5abd)
 CF2 vctl vss {18e-15*cscale}
 * ---- fast-settle switches across R1 and R2, closed while os = vdd
 NS1N vo os a vss nmos_lvt nfin=48 l=21n         $ transmission gate across R1: ~40 ps with C1

@@ -1,69 +1,5 @@
-* Sasra divider, lean version (device budget 120 MOS): modulo-N counter on the ring clock (N = 12..18
-* from n4..n0), the realignment select window, the detector's feedback edge and the ring clock / 4.
-*
-* Input: one copy of the multiplexer's ring rail (ring leg on, reference leg held off with its input at
-* vss, 4/4-fin output inverter) takes ckp to rr. rr carries the fb gate and a 2/2-fin inverter (ckb,
-* which drives nothing): the load that the detector's clock path repeats. ckn carries one 3/3-fin
-* inverter and one 3-fin gate of the window, about the rail's 4/4-fin input; the inverter's output ck
-* (ckp's phase) clocks the counter and cnt.
-*
-* Counter. Over 12..18, n3 = n2 = not n4, so N = 12 + 4 n4 + 2 n1 + n0; n2 and n3 carry nothing and are
-* not used. A: three TSPC flops on ck, a shift register whose feedback makes a cycle of 3, 4 or 5 ring
-* periods (a1a2a3: 100 010 001 / 100 110 011 001 / 100 110 111 011 001), a1' = not g,
-* g = a2 (a3 + m + w) + m a1: m = 1 gives 3 periods, m = w = 0 gives 5, w = 1 gives 4. B: two ripple
-* toggle flops, the first clocked when a3 falls (A's cycle end): four slots X Y Z W, whose literal
-* mb = not m (four transmission gates from the n ports: n4, n1, n4, n0) sets A's length to
-* 3 + 2 n4, 3 + 2 n1, 3 + 2 n4 and 3 + n0 (w = 1 in slot W), so that four A cycles are N ring periods.
-* (Y takes n1 and Z n4, not the other way round, so that the count held in slot Y by a restart is
-* E = 3 + Z + W = 9 + 2 n4 + n0 ring edges from its terminal edge at every N: see Restart.)
-* The terminal period (the one that ends on the Nth rising edge) is A in 001 in slot W. From any state
-* the count is in this cycle after at most 18 ring edges. No binary count exists: the nodes named
-* s0..s4 are the flop outputs s0 = a2, s1 = B's second bit, s2 = not a1, s3 = not a3, s4 = B's first
-* bit (s1b, s4b their complements), chosen so that the benches' preset "state 3" (s0 = s1 = 1, others
-* 0) is A = 111 in slot W, two ring edges before the terminal period at every N, with B's clocks low.
-*
-* Window (interface conventions, section The select window): xb (low = open) is pulled down through a
-* five-high stack while ckn is high (the ring leg low) in the terminal period: it opens on the ring
-* leg's falling edge before the Nth rising edge. It closes once slot W has ended (s4 rises two flop
-* delays after the Nth edge: A3, then B's first flop) AND the ring leg has fallen again (ck low): xb's
-* pull-up is s4b in series with ck. The multiplexer has by then handed back to the ring by itself (its
-* latch, set by op and fp), so sel's later fall changes nothing at the legs; but a ring that reached its
-* Nth edge before the reference stays held at the mux (the reference leg low, fp high: no further edge,
-* ck stays high) with the window open until the reference edge restarts it. That is the restart below.
-* w = not xb; fb = rr and w (rises with the Nth edge, falls with rr, the window being open through rr's
-* high phase, as in the detector's copy whose window is held open); sel = not xb, its pull-up taken from
-* rl_en, so that rl_en = 0 holds sel at 0 with no gate of its own.
-* At N = 16 (4 GHz) the window at the multiplexer's legs, tt / ss / ff: opens 88 / 82 / 90 ps before the
-* Nth edge, after the ring leg's fall by 31 / 35 / 30 ps; shut 168 / 182 / 161 ps after it (with the ring
-* leg's fall, in the div bench's clock that does not wait). The counter and cnt count right to at least
-* 16 / 12.6 / 16 GHz (div bench; its search ends at 16 GHz): with X and Z on n4, B's second bit (s1, a
-* ripple flop later than s4) only picks between n1 and n0 while s4 is low, off the literal's critical path.
-*
-* Restart (Sasra block interfaces, the `restart` line; second review of the plan, case 2): while restart
-* is high, A1's stage-1 node is held low (g = 0, a1 = 1 at every ring edge), so A fills with ones within
-* three ring edges and stays at 111 (a3 = 1: s3 low, so B's clock stops and its flops no longer drive
-* their outputs); s4 and s1 are held low: B in slot Y (s4 low also stops B's second flop), held for as
-* long as restart is. The ring runs free meanwhile (rl_en is 0 in the logic's restart). When restart falls
-* (just after a reference edge) the count runs again from there: A 111 -> 011 -> 001 -> 100 ends that
-* slot's A cycle, then slots Z and W run, so the terminal edge comes E = 9 + 2 n4 + n0 ring edges after
-* the release (9 to 12): (E - 1) to E ring periods, 2.22 to 3.08 ns of the 4 ns reference period as the
-* ring's phase falls, and the window opens half a ring period before it (plus about 40 ps to the legs), so
-* both fall in the reference's low half (2 to 4 ns after the edge that restart fell after) for a ring up
-* to about 9 % fast (N = 18, the least margin: 190 ps at the nominal rate, 204 to 318 ps in the restart
-* bench; 65 ps with the ring 6.5 % fast at ss) or 25 % slow of N times the reference. The window then
-* opens with the reference leg low (no edge at op), the ring stops at its Nth edge, and the next reference
-* edge restarts the ring through the mux (its latch hands back); the count is then at the start of slot X,
-* exactly as after a realigned Nth edge. No reference input is needed: the restart's timing comes from
-* restart's own fall (the logic's register, just after the reference edge) and the count.
-*
-* Trades for the budget, acceptable for a first cut: no keepers on the flops (each is rewritten within
-* a few ring periods, B's within two A cycles, about 2 ns at most) and the operating point is defined by
-* 1 Gohm bleed resistors on the dynamic nodes instead; no clock buffer (the balancing inverter drives
-* the clocks); the opening's lead is that of the stack, not a matched delay, so it spreads with the
-* gates over the corners; sel's pull-up draws from rl_en.
-* Restart: four devices (three NMOS gated by restart, one PMOS in the closing), 121 in all, one over
-* the block's budget of 120. Holding every forced node low, each while its own flop does not drive it,
-* keeps the restart free of contention except at A1's stage-1 node, a ring half-period at a time.
+* Sasra divider
+* Notes: Sasra block interfaces, Divider.
 .subckt divider vdd vss ckp ckn n0 n1 n2 n3 n4 rl_en sel fb cnt restart
 * ---- input: copy of the mux's ring rail p (see the multiplexer's header), select held on the ring
 NIpfl_p1 vdd vss xr_af vdd pmos_lvt nfin=4 l=21n         $ ring leg enable PMOS, held on (gate vss); 4 fins as in the mux

@@ -1,9 +1,5 @@
-* Sasra MDLL: the leaf blocks wired as in the Sasra architecture (block diagram and section Blocks).
-* Included by the decks that need the whole loop, never listed as a cell: the leaves come from the
-* sign-off netlist ($SIGNOFF_NETLIST) or, in the fast bench, from their behavioural stand-ins.
-* Ports: supplies; the reference input; the logic's clock, decision and count; the fabric clock; then the
-* logic's controls (realignment, N, the DAC's one-shot, the divider's restart, DAC thermometer t0..t30,
-* band loads b1..b15).
+* Sasra MDLL top level
+* Notes: Sasra block interfaces, The MDLL's wiring and the wire loads.
 .subckt mdll vdd vss xin clk early cnt out rl_en n0 n1 n2 n3 n4 fast restart
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28
 + t29 t30

@@ -1,8 +1,5 @@
-* outbuf: the fabric clock buffer (Sasra architecture, section Blocks).
-* Four inverters tapering by about 2.5 a stage from the ring's op to the clock spine (30 fF placed by
-* the level above), non-inverting. The first stage keeps the ring's load near 0.4 fF; the last is sized
-* for 20-80 % edges under 25 ps at the slow corner. Each stage's PMOS is about 1.2 times its NMOS, the
-* ratio at which an ASAP7 low-threshold inverter rises as fast as it falls, so the duty stays near 50 %.
+* Sasra output buffer
+* Notes: Sasra block interfaces, Output buffer.
 .subckt outbuf vdd vss in out
 Np1 b in vdd vdd pmos_lvt nfin=4 l=21n      $ stage 1, the ring's load (4+3 fins, about 0.4 fF); one PMOS fin more puts the trip point at vdd/2 for the ring's slow edges
 Nn1 b in vss vss nmos_lvt nfin=3 l=21n      $ stage 1 NMOS: as small as drives stage 2 in about 10 ps

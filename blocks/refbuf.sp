@@ -1,27 +1,5 @@
-* refbuf: the reference buffer (Sasra architecture, section Blocks; review DR-3, DR-16).
-* xin, a 250 MHz sine of 0.3 V peak from an ideal source, is AC-coupled into a self-biased inverter
-* (resistive feedback holds it at its own trip point, as the reference buffer of the thesis "Reference
-* Buffer, CML Driver and Multiplying Delay Locked Loop (MDLL)", section 2.1). A second inverter of the same
-* PMOS:NMOS ratio (same trip point) and two more square it to a 50 % clock m, in phase with xin.
-* A phase splitter makes the complementary pair sa (= m) and sb (= not m), pulled together by a weak
-* cross-coupled pair. Its drivers are small and load sa and sb with a scaled copy of a band load (a switch
-* held on and a capacitor), so that the replica's inputs rise and fall as the ring's third-stage outputs do
-* (they carry the band loads): the replica's output edge depends on its input edge as much as on its load.
-* The replica is the ring block's last stage as built (pull-ups and pull-downs 28 fins at 21 nm, feet of
-* 20 + 8 fins at 42 nm, here one 28-fin device a rail since both shares' gates sit at one level,
-* cross-coupled pair 14 fins), rp on rail a (input sb), rn on rail b (input sa).
-* rp and rn carry what the ring's op and on carry in the loop (Sasra block diagram, the mdll level) beside
-* the mux's ring leg: on op the divider's copy of the mux's ring rail, the mux's hand-back gate and the
-* outbuf's first stage; on on the divider's clock inverter and window gate and the mux's hand-back dummy.
-* The mux's reference leg stands for the ring leg (the same devices). dp is the replica's rail a itself,
-* through a short: the detector's copy of the mux's reference rail hangs on it as the divider's copy of the
-* ring rail hangs on op, so rp and dp are one edge with one load. The ring's op carries no band load (the
-* band loads sit on the first and third stages' outputs).
-* The replica's feet are gated by vbias, a copy of the bias cell's vfix diode (same device, same current
-* density at typical) fed from vdd through a resistor: vbias follows the diode's threshold over process and
-* temperature as the ring's vfix does, and the DAC's vctl at code 16 sits within 22 mV of vfix at every
-* corner (operating points of the bias and dac blocks), so one level serves both shares of the foot.
-* clk has its own two inverters from m, so the logic's load is off the matched tap.
+* Sasra reference buffer
+* Notes: Sasra block interfaces, Reference buffer.
 .subckt refbuf vdd vss xin rp rn dp clk
 
 * ---- AC coupling and self-biased first inverter
@@ -42,15 +20,15 @@ Np5 ma m vdd vdd pmos_lvt nfin=2 l=21n           $ path a, first inverter: its d
 Nn5 ma m vss vss nmos_lvt nfin=2 l=21n           $ as the PMOS
 Ntgn mb vdd m vss nmos_lvt nfin=2 l=21n          $ path b pass gate, always on: the delay of one inverter, no inversion
 Ntgp mb vss m vdd pmos_lvt nfin=2 l=21n          $ as the NMOS
-Np6 sa ma vdd vdd pmos_lvt nfin=8 l=21n          $ path a driver into the replica's rail b input (28/28 fins): sa rises in about 19 ps (ring's s3: 28)
-Nn6 sa ma vss vss nmos_lvt nfin=3 l=21n          $ weaker than the PMOS: sa falls in about 37 ps (ring's s3, starved: 40), which sets rn's rise and so rp's fall
+Np6 sa ma vdd vdd pmos_lvt nfin=8 l=21n          $ path a driver into the replica's rail b input (28/28 fins): sa rises in 19 ps (ring's s3: 28), 20-80 % at tt (refbuf bench, signoff sim at tt, 2026-12-22, commit 0a81dfd)
+Nn6 sa ma vss vss nmos_lvt nfin=3 l=21n          $ weaker than the PMOS: sa falls in 38 ps (ring's s3, starved: 40; same run), which sets rn's rise and so rp's fall
 Np7 sb mb vdd vdd pmos_lvt nfin=8 l=21n          $ path b driver into rail a, as path a's
 Nn7 sb mb vss vss nmos_lvt nfin=3 l=21n          $ as path a's
-Nxa sb sa vdd vdd pmos_lvt nfin=2 l=21n          $ weak cross-coupled pair: pulls sa and sb into complementary timing (1 fin: rp's fall 20 % slow)
+Nxa sb sa vdd vdd pmos_lvt nfin=2 l=21n          $ weak cross-coupled pair: pulls sa and sb into complementary timing (at 1 fin rp's fall is 17 % slower, 15.1 against 12.9 ps at tt: copies of the refbuf bench's decks, 2026-12-22)
 Nxb sb sa vss vss nmos_lvt nfin=2 l=21n          $ as above
 Nxc sa sb vdd vdd pmos_lvt nfin=2 l=21n          $ as above, the other way
 Nxd sa sb vss vss nmos_lvt nfin=2 l=21n          $ as above
-Nsa sa vdd xsa vss nmos_lvt nfin=100 l=21n       $ band-load copy, switch held on: its channel, like the ring's switches, does not spread with cscale, so the edge tracks the ring's over the corners (an ideal 12 fF alone: rp's rise 26 % slow at ss)
+Nsa sa vdd xsa vss nmos_lvt nfin=100 l=21n       $ band-load copy, switch held on: its channel, like the ring's switches, does not spread with cscale, so the edge tracks the ring's over the corners (an ideal 12 fF alone: rp's rise 21 % and fall 59 % slower than the ring's op at ss, against 3 and 5 % as built; copies of the refbuf bench's decks, 2026-12-22)
 Csa xsa vss {2f*cscale}                          $ the copy's capacitor; with the switch and the drivers it sets the edge above
 Nsb sb vdd xsb vss nmos_lvt nfin=100 l=21n       $ as on sa
 Csb xsb vss {2f*cscale}                          $ as on sa

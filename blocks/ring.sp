@@ -1,49 +1,12 @@
-* Sasra ring oscillator (ring): four pseudo-differential current-starved stages with cross-coupled
-* inverters, fine control by vctl, 15 thermometer band loads. Sasra architecture, section Blocks.
-*
-* Loop: ip/in (from the rmux) -> stage 1 -> stage 2 -> stage 3 -> stage 4 -> op/on (to the rmux fp/fn).
-* Each stage inverts; the last stage's outputs are crossed (op is driven from s3n, on from s3p), so the
-* ring inverts once overall and closes through the non-inverting mux with no crossing outside.
-* Half a period is the mux's delay plus four stage delays.
-*
-* A half-stage is an inverter whose NMOS is starved by a foot of two parallel NMOS: a fixed share gated
-* by vfix (about 0.45 V, from the bias cell) and a control share gated by vctl (0.30 to 0.60 V from the
-* DAC; higher vctl = more pull-down current = faster). Starving is light and on the pull-down only:
-* the foot is as wide as the inverter's NMOS and mostly the fixed share, so vctl moves the frequency
-* by 15 to 22.5 % over the held codes 2..29 (about 0.55 to 0.8 % a code) and the range comes from the
-* band loads. A foot that limits the current over the whole vctl range keeps the gain per code
-* within about 1.5:1 across the codes; a lighter foot saturates at high vctl (4:1). The span is
-* wider than the 13 % minimum so that the slow, hot corner keeps about 8 % of band overlap.
-* The unstarved pull-ups rise faster than the starved pull-downs fall (about 17 and 28 ps at band 8):
-* each half-period holds two rises and two falls, so the outputs' duty stays near 52 %.
-* Two cross-coupled inverters between each stage's outputs keep the two rails complementary.
-*
-* Band loads: on four of the 8 stage outputs (both rails of stages 1 and 3), load k (k = 1..15) is an
-* NMOS switch gated by t_k in series with an ideal capacitor {C*cscale}; t_k at vdd connects load k.
-* Band b sets t_k for k <= 15 - b (band 15: no load, fastest). Load k is 1.067^(k-1) times load 1
-* (switch fins and capacitor alike), so each band adds the same share of the total and adjacent bands
-* sit about 7 % apart (equal ratio steps). The loads sit on half the outputs, each twice the size it
-* would have on all eight, so the ring's switched load is the same with 60 switches instead of 120:
-* the transistor loop's simulation time goes with its device count (Sasra block interfaces; the loop
-* bench), and a stage's delay need not equal its neighbour's, only the sum of the four counts. About three quarters of a connected load is the switch's own channel
-* capacitance, which does not spread with cscale: the band steps and the range move less over the
-* corners than ideal capacitors alone would. The switches' off capacitance is also the fixed load
-* that sets the top band near 6.5 GHz at typical.
-* A 10 Gohm resistor {R*rscale} from each capacitor node to vss gives that node a DC path when its
-* switch is off (the models have no junction leakage, and the operating point fails with a floating
-* node); it draws under 0.1 nA and its time constant is microseconds.
-*
-* Lengths: the starving feet, which set the stage current and its flicker noise, are 42 nm (twice the
-* minimum). The switching devices and the cross-coupled pairs are 21 nm: at 42 nm the ring with the mux
-* and the loads' device capacitance tops out near 4.7 GHz, short of the band plan. The load switches
-* are 21 nm (static; a short switch has the lowest resistance per capacitance).
+* Sasra ring oscillator
+* Notes: Sasra block interfaces, Ring.
 .subckt ring vdd vss vctl vfix t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 ip in op on
 
 * ---- stage 1: ip/in -> s1p/s1n
-Np1p s1p ip vdd vdd pmos_lvt nfin=28 l=21n   $ pull-up, not starved, 21 nm for speed; 28 fins: 14 times a 2-fin stage, about 0.5 mW at 4 GHz, and a load the rmux's 4-fin output drives within the band plan
-Nn1p s1p ip f1p vss nmos_lvt nfin=28 l=21n   $ pull-down, as wide as the pull-up; the foot below limits its current (falls in ~28 ps, rises in ~17 ps at band 8)
+Np1p s1p ip vdd vdd pmos_lvt nfin=28 l=21n   $ pull-up, not starved, 21 nm for speed; 28 fins: 14 times a 2-fin stage, 0.54 to 0.57 mW at 4 GHz at tt (ring bench, CI's run of 8af5abd), and a load the rmux's 4-fin output drives within the band plan
+Nn1p s1p ip f1p vss nmos_lvt nfin=28 l=21n   $ pull-down, as wide as the pull-up; the foot below limits its current (s3 at band 8, tt: falls in 40 ps, rises in 28 ps, 20-80 %; refbuf bench, signoff sim at tt, 2026-12-22, commit 0a81dfd)
 Nf1p f1p vfix vss vss nmos_lvt nfin=20 l=42n   $ fixed share of the foot (vfix): 20 of its 28 fins, so vctl moves the current by a part only (light starving); 42 nm against flicker
-Nc1p f1p vctl vss vss nmos_lvt nfin=8 l=42n   $ control share of the foot (vctl): 8 fins set the fine span (15 to 22.5 % over codes 2..29 at every corner and temperature) with the gain per code within 1.5:1 across the codes; 42 nm against flicker
+Nc1p f1p vctl vss vss nmos_lvt nfin=8 l=42n   $ control share of the foot (vctl): 8 fins set the fine span (15.7 to 26.3 % over codes 2..29, every corner at 0 and 100 C; ring bench, CI's run of 8af5abd); 42 nm against flicker
 Np1n s1n in vdd vdd pmos_lvt nfin=28 l=21n   $ as stage 1
 Nn1n s1n in f1n vss nmos_lvt nfin=28 l=21n   $ as stage 1
 Nf1n f1n vfix vss vss nmos_lvt nfin=20 l=42n   $ as stage 1

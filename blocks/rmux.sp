@@ -1,33 +1,8 @@
-* Sasra realignment multiplexer (rmux): pseudo-differential 2:1, one loop delay element.
-* sel = vdd passes the reference (rp rn), sel = 0 passes the ring (fp fn); non-inverting.
-*
-* Each rail is a 2:1 mux of two clocked (tri-state) inverter LEGS into a shared node (xp or xn), then
-* an output inverter; a small cross-coupled pair ties op and on. Every leg is the same four devices,
-* written in the same order, all nfin=4 l=21n:
-*   LEG(in, en, enb, x):  N.._p1 vdd enb a   vdd pmos_lvt   enable PMOS, at the rail
-*                         N.._p2 x   in  a   vdd pmos_lvt   input PMOS, at the shared node
-*                         N.._n2 x   in  b   vss nmos_lvt   input NMOS, at the shared node
-*                         N.._n1 b   en  vss vss nmos_lvt   enable NMOS, at the rail
-*   with C {cw_<block>} on a and b. Reference leg: in = rp (rn), en = sele, enb = selb.
-*   Ring leg: in = fp (fn), en = selb, enb = sele.
-* RAIL (what a replica copies): reference leg + ring leg on x, C on x, output inverter 4/4 fins.
-* Replicas (interface conventions, section The detector's zero):
-* - the divider's fb path copies rail p with the ring leg on (en = vdd, enb = vss, in = ring op) and
-*   the reference leg off (en = vss, enb = vdd) with its input held at vss;
-* - the detector's clock path copies rail p with the reference leg on (en = vdd, enb = vss, in = dp)
-*   and the ring leg off (en = vss, enb = vdd) with its input held at vss.
-*   Both copies drive the same load: the fb gate (NAND2 2/2 fins, the rail on the top NMOS input; the
-*   other input is the window, held at vdd in the detector's copy; then an inverter 2/2 fins), plus
-*   one inverter of 2/2 fins (the divider's ckb inverter; a dummy in the detector's copy).
-* The enables are made locally (selb, then sele) from sel and the hand-back latch described below.
+* Sasra realignment multiplexer
+* Notes: Sasra block interfaces, Realignment multiplexer.
 .subckt rmux vdd vss sel rp rn fp fn op on
 
-* ---- select. sel opens the reference path; the mux hands back to the ring by itself as soon as both
-*      its output op and the ring leg fp are high (both rising edges have passed: the reference's is at
-*      op, the ring's at fp), through the latch l (set by op and fp, cleared while sel is low). Then a
-*      reference early by e ends the pass before the ring leg's shortened high phase (T/2 - e) ends,
-*      and a late one is passed until it comes; the divider's sel only has to close after the latest
-*      reference it must pass. Legs: selb = not(sel and not l), sele = not selb.
+* ---- select: the hand-back latch l (Sasra block interfaces, Realignment multiplexer)
 Nha_pa ha op vdd vdd pmos_lvt nfin=2 l=21n       $ ha = not(op and fp): both edges passed; 2 fins, a light load on op and fp
 Nha_pb ha fp vdd vdd pmos_lvt nfin=2 l=21n       $ as above
 Nha_na ha op ha_m vss nmos_lvt nfin=2 l=21n      $ as above

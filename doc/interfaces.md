@@ -89,6 +89,226 @@ ring's Nth edge and the reference edge reach the mux together.
   cycle count.
 - ASAP7 aborts can exit 0: read the log for `aborted` or `Timestep too small`.
 
+## Ring (`ring`)
+Four pseudo-differential current-starved stages with cross-coupled inverters, fine control by vctl, 15
+thermometer band loads (Sasra architecture, Blocks). Figures below: CI's run of 2026-12-21 on a clean clone of
+8af5abd (ring bench at every corner, 0 and 100 °C; loop bench at N = 16) unless named.
+
+- **Loop.** ip/in (from the rmux) → stage 1 → 2 → 3 → 4 → op/on (to the rmux's fp/fn). Each stage inverts; the
+  last stage's outputs are crossed (op from s3n, on from s3p), so the ring inverts once overall and closes
+  through the non-inverting mux with no crossing outside. Half a period is the mux's delay plus four stage
+  delays.
+- **Starving.** A half-stage is an inverter whose NMOS is starved by a foot of two parallel NMOS: a fixed
+  share gated by vfix (about 0.45 V, from the bias cell) and a control share gated by vctl (about 0.30 to 0.60
+  V from the DAC; higher vctl, more pull-down current, faster). Starving is light and on the pull-down only:
+  the foot is as wide as the inverter's NMOS and mostly the fixed share, so vctl moves the frequency by 15.7
+  to 26.3 % over the held codes 2..29 (0.58 to 0.97 % a code on average; ring bench, span_min_pct and
+  span_max_pct) and the range comes from the band loads. The gain per code is even across the codes: 0.77 to
+  0.89 % a code between codes 8 and 23 at band 8, tt (the loop bench's open-loop runs); at the lock code 0.84
+  / 0.75 / 0.90 % (tt / ss / ff; loop bench, pct_per_code). A lighter foot saturates at high vctl (an earlier
+  cut's finding, not rerun). The span is wider than the 13 % of the band plan (Sasra architecture, Budgets) so
+  that the slow, hot corner keeps its band overlap: 9.29 % at ss, 100 °C (row band_overlap, at least 5).
+- **Edges.** The unstarved pull-ups rise faster than the starved pull-downs fall; each half-period holds two
+  rises and two falls, so the outputs' duty stays near half. At band 8 and typical, 20-80 %: the band-loaded
+  s3 rises in 28.0 ps and falls in 39.8 ps, op in 6.6 and 12.8 ps (refbuf bench's ring deck, signoff sim at
+  tt, 2026-12-22, commit 0a81dfd). Two cross-coupled inverters between each stage's outputs keep the two rails
+  complementary.
+- **Band loads.** On four of the 8 stage outputs (both rails of stages 1 and 3), load k (k = 1..15) is an NMOS
+  switch gated by t_k in series with an ideal capacitor {C*cscale}; t_k at vdd connects load k. Band b sets
+  t_k for k ≤ 15 − b (band 15: no load, fastest). Load k is 1.067^(k−1) times load 1 (switch fins and
+  capacitor alike), so each band adds the same share of the total: adjacent bands sit at most 6.2 to 6.7 %
+  apart (ring bench, step_max_pct). The loads sit on half the outputs, each twice the size it would have on
+  all eight, so the ring's switched load is the same with 60 switches instead of 120: the transistor loop's
+  simulation time goes with its device count (Simulation, above), and a stage's delay need not equal its
+  neighbour's, only the sum of the four counts. About three quarters of a connected load is the switch's own
+  channel capacitance, which does not spread with cscale: the band steps and the range move less over the
+  corners than ideal capacitors alone would. The switches' off capacitance is also the fixed load that sets
+  the top band: 5.57 to 6.63 GHz at tt and 0 °C (codes 2..29), 5.08 to 5.91 GHz at 100 °C.
+- **Bleeds.** A 10 GΩ resistor {R*rscale} from each capacitor node to vss gives that node a DC path when its
+  switch is off (the models have no junction leakage, and the operating point fails with a floating node); it
+  draws under 0.1 nA and its time constant is microseconds.
+- **Lengths.** The starving feet, which set the stage current and its flicker noise, are 42 nm (twice the
+  minimum). The switching devices and the cross-coupled pairs are 21 nm: at 42 nm the ring with the mux and
+  the loads' device capacitance topped out near 4.7 GHz, short of the band plan (an earlier cut). The load
+  switches are 21 nm (static; a short switch has the lowest resistance per capacitance).
+
+## Reference buffer (`refbuf`)
+Review DR-3, DR-16. xin, a 250 MHz sine of 0.3 V peak from an ideal source, is AC-coupled into a self-biased
+inverter (resistive feedback holds it at its own trip point, as the reference buffer of the thesis "Reference
+Buffer, CML Driver and Multiplying Delay Locked Loop (MDLL)", section 2.1). A second inverter of the same
+PMOS:NMOS ratio (same trip point) and two more square it to a 50 % clock m, in phase with xin.
+
+- **Splitter.** A phase splitter makes the complementary pair sa (= m) and sb (= not m), pulled together by a
+  weak cross-coupled pair. Its drivers are small and load sa and sb with a scaled copy of a band load (a
+  switch held on and a capacitor), so that the replica's inputs rise and fall as the ring's third-stage
+  outputs do (they carry the band loads): the replica's output edge depends on its input edge as much as on
+  its load.
+- **Replica.** The ring block's last stage as built (pull-ups and pull-downs 28 fins at 21 nm, feet of 20 + 8
+  fins at 42 nm, here one 28-fin device a rail since both shares' gates sit at one level, cross-coupled pair
+  14 fins), rp on rail a (input sb), rn on rail b (input sa). rp and rn carry what the ring's op and on carry
+  in the loop (Sasra architecture, block diagram, the mdll level) beside the mux's ring leg: on op the
+  divider's copy of the mux's ring rail, the mux's hand-back gate and the outbuf's first stage; on on the
+  divider's clock inverter and window gate and the mux's hand-back dummy. The mux's reference leg stands for
+  the ring leg (the same devices). dp is the replica's rail a itself, through a short: the detector's copy of
+  the mux's reference rail hangs on it as the divider's copy of the ring rail hangs on op, so rp and dp are
+  one edge with one load. The ring's op carries no band load (the band loads sit on the first and third
+  stages' outputs). At tt, 20-80 %: sa rises in 19.1 ps and falls in 37.5 ps against the ring's s3 in 28.0 and
+  39.8; rp rises in 6.64 ps and falls in 12.88 against the ring's op in 6.60 and 12.76 (8.29 and 16.46 against
+  8.06 and 15.68 at ss; refbuf bench, signoff sim at tt and ss, 2026-12-22, commit 0a81dfd). The figures of
+  variants beside the devices (the cross-coupled pair at 1 fin; an ideal 12 fF in place of the band-load copy)
+  came from copies of the refbuf bench's decks with that device changed, 2026-12-22.
+- **Replica bias.** The replica's feet are gated by vbias, a copy of the bias cell's vfix diode (same device,
+  same current density at typical) fed from vdd through a resistor: vbias follows the diode's threshold over
+  process and temperature as the ring's vfix does, and the DAC's vctl at code 16 sits within 22 mV of vfix at
+  every corner (operating points of the bias and dac blocks), so one level serves both shares of the foot.
+- **Logic clock.** clk has its own two inverters from m, so the logic's load is off the matched tap.
+
+## DAC (`dac`)
+Lean: 87 MOS against a budget of 100. 31 thermometer current cells into R_L, a gain-of-3 amplifier, two RC
+poles and a fast-settle one-shot. Figures below: the loop bench's model fit (fit dac), CI's run of 2026-12-21
+on a clean clone of 8af5abd, unless named.
+
+- **Law.** x = R_L·(31 + code)·Iu, vctl = 3·x: 302 mV at code 0, 604 mV at code 31, 9.74 mV a code at tt
+  (295..578 mV at ss, 305..612 at ff). Iu = ibias/4 (the 10 uA of the bias cell, copied 4× into a 16-unit
+  reference diode) with ibias about V/R from the bias cell; R_L and the feedback resistors are ideal too, so
+  the law follows the ratio R_L/R_bias and holds over rscale. The cells feed a low node x (0.1..0.2 V) so that
+  their PMOS sources stay saturated at 0.665 V; the amplifier lifts it to the ring's 0.30..0.60 V.
+- **Poles.** R1-C1 and R2-C2 in series after the amplifier; on the ring's vctl gates 6.19 and 11.61 MHz at tt
+  (4.98 and 7.62 at ss, 8.58 and 17.67 at ff; review DR-22). The ring's vctl gates add 6.17 / 4.90 / 7.93 fF
+  at code 16 (tt / ss / ff; 3.4 to 9.2 fF over the codes and corners).
+- **One-shot.** A rising edge at fast starts a one-shot that shorts R1 and R2 for 0.95 ns at tt (1.42 at ss,
+  0.64 at ff): it drives its NAND straight from the delay RC (no buffer inverters), so its width follows the
+  NAND's threshold over the corners.
+- **Trades forced by the device budget (first cut).** A unit cell is one PMOS source and one NMOS switch: no
+  cascode, no dump switch, no inverter. An off cell's drain floats up to vdd and its source stops. When it
+  turns on, that drain's charge goes into x: x peaks about 3 codes' worth above its new value for some tens of
+  ps and is within 0.01 code of it in about 1 ns, in the direction of the step, so vctl steps monotonically
+  and the two poles filter the rest. The drain's swing also kicks the gate line vbp through the source's Cgd
+  (0.2 mV for one cell, 6.6 mV for a 0 → 31 hop); the reference runs at 40 uA (4× the gm) so vbp recovers
+  within about 1 ns, and the offset's 31 units take vbp through an RC so the kick does not reach them.
+  Matching is the cascoded version's: 8 fins a source. Without a cascode the cells see about 0.5 V across them
+  and the reference diode about 0.3 V, so each cell carries about 6 % more than its ratio (R_L and the offset
+  are set for it); 5 % of vdd moves vctl 1.4..1.9 % (the cascoded version 1.1..1.6 %), and x's own 0.1 V swing
+  bows the law by well under a code (INL, not DNL). At ss the amplifier's output runs into triode at the top,
+  as in the cascoded version (0.300..0.586 V there). These figures are the first cut's design runs.
+
+## Divider (`divider`)
+Lean: a budget of 120 MOS. A modulo-N counter on the ring clock (N = 12..18 from n4..n0), the realignment
+select window, the detector's feedback edge and the ring clock / 4.
+
+- **Input.** One copy of the multiplexer's ring rail (ring leg on, reference leg held off with its input at
+  vss, 4/4-fin output inverter) takes ckp to rr. rr carries the fb gate and a 2/2-fin inverter (ckb, which
+  drives nothing): the load that the detector's clock path repeats. ckn carries one 3/3-fin inverter and one
+  3-fin gate of the window, about the rail's 4/4-fin input; the inverter's output ck (ckp's phase) clocks the
+  counter and cnt.
+- **Counter.** Over 12..18, n3 = n2 = not n4, so N = 12 + 4·n4 + 2·n1 + n0; n2 and n3 carry nothing and are
+  not used. A: three TSPC flops on ck, a shift register whose feedback makes a cycle of 3, 4 or 5 ring periods
+  (a1a2a3: 100 010 001 / 100 110 011 001 / 100 110 111 011 001), a1' = not g, g = a2 (a3 + m + w) + m a1: m =
+  1 gives 3 periods, m = w = 0 gives 5, w = 1 gives 4. B: two ripple toggle flops, the first clocked when a3
+  falls (A's cycle end): four slots X Y Z W, whose literal mb = not m (four transmission gates from the n
+  ports: n4, n1, n4, n0) sets A's length to 3 + 2·n4, 3 + 2·n1, 3 + 2·n4 and 3 + n0 (w = 1 in slot W), so that
+  four A cycles are N ring periods. (Y takes n1 and Z n4, not the other way round, so that the count held in
+  slot Y by a restart is E = 3 + Z + W = 9 + 2·n4 + n0 ring edges from its terminal edge at every N: see
+  Restart.) The terminal period (the one that ends on the Nth rising edge) is A in 001 in slot W. From any
+  state the count is in this cycle after at most 18 ring edges. No binary count exists: the nodes named s0..s4
+  are the flop outputs s0 = a2, s1 = B's second bit, s2 = not a1, s3 = not a3, s4 = B's first bit (s1b, s4b
+  their complements), chosen so that the benches' preset "state 3" (s0 = s1 = 1, others 0) is A = 111 in slot
+  W, two ring edges before the terminal period at every N, with B's clocks low.
+- **Window** (The select window, above). xb (low = open) is pulled down through a five-high stack while ckn is
+  high (the ring leg low) in the terminal period: it opens on the ring leg's falling edge before the Nth
+  rising edge. It closes once slot W has ended (s4 rises two flop delays after the Nth edge: A3, then B's
+  first flop) and the ring leg has fallen again (ck low): xb's pull-up is s4b in series with ck. The
+  multiplexer has by then handed back to the ring by itself (its latch, set by op and fp), so sel's later fall
+  changes nothing at the legs; but a ring that reached its Nth edge before the reference stays held at the mux
+  (the reference leg low, fp high: no further edge, ck stays high) with the window open until the reference
+  edge restarts it. That is the restart below. w = not xb; fb = rr and w (rises with the Nth edge, falls with
+  rr, the window being open through rr's high phase, as in the detector's copy whose window is held open); sel
+  = not xb, its pull-up taken from rl_en, so that rl_en = 0 holds sel at 0 with no gate of its own. At N = 16
+  (4 GHz) the window at the multiplexer's legs opens 88 / 82 / 90 ps before the Nth edge (tt / ss / ff) and
+  shuts 168 / 182 / 161 ps after it (rows div_window_early and div_window_late, div bench, CI's run of
+  2026-12-21 on a clean clone of 8af5abd; the late side with the ring leg's fall, in the div bench's clock
+  that does not wait). The counter and cnt count right to at least 16 / 12.6 / 16 GHz (row div_fmax, same run;
+  the search ends at 16 GHz): with X and Z on n4, B's second bit (s1, a ripple flop later than s4) only picks
+  between n1 and n0 while s4 is low, off the literal's critical path.
+- **Restart** (the `restart` line, Levels and polarities above; second review of the plan, case 2). While
+  restart is high, A1's stage-1 node is held low (g = 0, a1 = 1 at every ring edge), so A fills with ones
+  within three ring edges and stays at 111 (a3 = 1: s3 low, so B's clock stops and its flops no longer drive
+  their outputs); s4 and s1 are held low: B in slot Y (s4 low also stops B's second flop), held for as long as
+  restart is. The ring runs free meanwhile (rl_en is 0 in the logic's restart). When restart falls (just after
+  a reference edge) the count runs again from there: A 111 → 011 → 001 → 100 ends that slot's A cycle, then
+  slots Z and W run, so the terminal edge comes E = 9 + 2·n4 + n0 ring edges after the release (9 to 12): (E −
+  1) to E ring periods, 2.22 to 3.08 ns of the 4 ns reference period as the ring's phase falls, and the window
+  opens half a ring period before it (plus about 40 ps to the legs), so both fall in the reference's low half
+  (2 to 4 ns after the edge that restart fell after) for a ring up to about 9 % fast (N = 18, the least
+  margin: 190 ps at the nominal rate, 204 to 318 ps in the restart bench; 65 ps with the ring 6.5 % fast at
+  ss) or 25 % slow of N times the reference. The window then opens with the reference leg low (no edge at op),
+  the ring stops at its Nth edge, and the next reference edge restarts the ring through the mux (its latch
+  hands back); the count is then at the start of slot X, exactly as after a realigned Nth edge. No reference
+  input is needed: the restart's timing comes from restart's own fall (the logic's register, just after the
+  reference edge) and the count.
+- **Trades for the budget** (a first cut). No keepers on the flops (each is rewritten within a few ring
+  periods, B's within two A cycles, about 2 ns at most): the operating point is defined by 1 GΩ bleed
+  resistors on the dynamic nodes instead; no clock buffer (the balancing inverter drives the clocks); the
+  opening's lead is that of the stack, not a matched delay, so it spreads with the gates over the corners;
+  sel's pull-up draws from rl_en. Restart: four devices (three NMOS gated by restart, one PMOS in the
+  closing), 121 in all, one over the block's budget. Holding every forced node low, each while its own flop
+  does not drive it, keeps the restart free of contention except at A1's stage-1 node, a ring half-period at a
+  time.
+
+## Realignment multiplexer (`rmux`)
+Pseudo-differential 2:1, one loop delay element. sel = vdd passes the reference (rp rn), sel = 0 passes the
+ring (fp fn); non-inverting.
+
+- **Legs.** Each rail is a 2:1 mux of two clocked (tri-state) inverter legs into a shared node (xp or xn),
+  then an output inverter; a small cross-coupled pair ties op and on. Every leg is the same four devices,
+  written in the same order, all nfin=4 l=21n: LEG(in, en, enb, x) is `N.._p1 vdd enb a vdd pmos_lvt` (enable
+  PMOS, at the rail), `N.._p2 x in a vdd pmos_lvt` (input PMOS, at the shared node), `N.._n2 x in b vss
+  nmos_lvt` (input NMOS, at the shared node), `N.._n1 b en vss vss nmos_lvt` (enable NMOS, at the rail), with
+  C {cw_<block>} on a and b. Reference leg: in = rp (rn), en = sele, enb = selb. Ring leg: in = fp (fn), en =
+  selb, enb = sele. A rail (what a replica copies): reference leg + ring leg on x, C on x, output inverter 4/4
+  fins.
+- **Replicas** (The detector's zero, above). The divider's fb path copies rail p with the ring leg on (en =
+  vdd, enb = vss, in = ring op) and the reference leg off (en = vss, enb = vdd) with its input held at vss;
+  the detector's clock path copies rail p with the reference leg on (en = vdd, enb = vss, in = dp) and the
+  ring leg off (en = vss, enb = vdd) with its input held at vss. Both copies drive the same load: the fb gate
+  (NAND2 2/2 fins, the rail on the top NMOS input; the other input is the window, held at vdd in the
+  detector's copy; then an inverter 2/2 fins), plus one inverter of 2/2 fins (the divider's ckb inverter; a
+  dummy in the detector's copy).
+- **Select.** The enables are made locally (selb, then sele) from sel and a hand-back latch. sel opens the
+  reference path; the mux hands back to the ring by itself as soon as both its output op and the ring leg fp
+  are high (both rising edges have passed: the reference's is at op, the ring's at fp), through the latch l
+  (set by op and fp, cleared while sel is low). Then a reference early by e ends the pass before the ring
+  leg's shortened high phase (T/2 − e) ends, and a late one is passed until it comes; the divider's sel only
+  has to close after the latest reference it must pass. Legs: selb = not(sel and not l), sele = not selb.
+
+## Bias cell (`bias`)
+A Vgs/R current reference with start-up: 10 uA into the DAC and vfix for the ring. NN1's gate-source voltage
+stands across RA: I = Vgs(NN1)/RA. The loop NN1 → b → NN3 → PMOS diode c → NPA holds node a at Vgs(NN1) with
+the PMOS mirror's current I; NPB feeds NN1 the same I. At 0.7 V every device keeps at least 0.25 V across it.
+I·R is nearly flat in temperature (−0.1 %/K: NN1's Vgs falls slowly; this kit's lvt models have no kt1) and
+follows rscale to −3..+4 % (Vgs moves a little with I), so the DAC's law, the current times another ideal
+resistor, holds over the corners (the first cut's design runs).
+
+## Output buffer (`outbuf`)
+Four inverters tapering by about 2.5 a stage from the ring's op to the clock spine (30 fF placed by the level
+above), non-inverting. The first stage keeps the ring's load near 0.4 fF (0.42 / 0.37 / 0.50 fF at tt / ss /
+ff, ob_cin_ff); the last is sized for 20-80 % edges under 25 ps at the slow corner: 10.9 / 19.0 / 6.5 ps
+rising and 10.4 / 16.9 / 6.5 ps falling (rows outbuf_rise and outbuf_fall; outbuf bench, CI's run of
+2026-12-21 on a clean clone of 8af5abd). Each stage's PMOS is about 1.2 times its NMOS, the ratio at which an
+ASAP7 low-threshold inverter rises as fast as it falls, so the duty stays near 50 % (row outbuf_duty: at most
+0.49 % of error, same run).
+
+## The MDLL's wiring (`mdll`) and the wire loads (`params`)
+`mdll` wires the leaf blocks as in the Sasra architecture (block diagram and section Blocks). The decks that
+need the whole loop include it; it is never listed as a cell: the leaves come from the sign-off netlist
+($SIGNOFF_NETLIST) or, in the fast bench, from their behavioural stand-ins. Ports: supplies; the reference
+input; the logic's clock, decision and count; the fabric clock; then the logic's controls (realignment, N, the
+DAC's one-shot, the divider's restart, DAC thermometer t0..t30, band loads b1..b15).
+
+`params` holds the wire-load parameters, read by every deck through the sign-off header: every local net of a
+block carries C {cw_<block>}, 0.15 fF by default (the specification's figure); the wire-load study sets cwire,
+or cw_bbpd and cw_rmux alone, to 0.30 fF.
+
 ## The logic through d_cosim (`rtl/sasra_loop_cosim.sv`)
 ngspice's d_cosim (Verilator, built by `ngspice vlnggen`) reorders ports, so the wrapper has one input vector
 and one output vector. Gains are in LSBs of 2^-9 of a DAC code (the integrator is 5 integer + 9 fraction bits).
