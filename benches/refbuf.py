@@ -101,7 +101,7 @@ Cclk clk 0 {{5f*cscale}}
 .tran 1p {stop:.6e}
 .control
 run
-wrdata refbuf_wave.txt v(rp) v(dp) v(clk) i(vdd) v(rn) v(xin) v(xlp.x) v(xrb.sa)
+wrdata refbuf_wave.txt v(rp) v(dp) v(clk) i(vdd) v(rn) v(xin) v(xlp.x) v(xrb.sa) v(xrb.vbias)
 .endc
 """
     sr.run("refbuf", body, "refbuf: rp rn dp into copies of the mux's reference rail")
@@ -135,7 +135,7 @@ wrdata ring_wave.txt v({RING_STAGE}) v(xrp.x) v(xring.s3p) v(xring.s3n)
 .endc
 """
     sr.run("ring", body, "the ring at mid-band, closed through copies of the mux's ring rail")
-    t, (rp, dp, clk, idd, rn, xin, xrp, sa) = sr.wrdata(sr.folder() / "refbuf_wave.txt", 8)
+    t, (rp, dp, clk, idd, rn, xin, xrp, sa, vbias) = sr.wrdata(sr.folder() / "refbuf_wave.txt", 9)
     tr, (ring, xring, s3p, s3n) = sr.wrdata(sr.folder() / "ring_wave.txt", 4)
     half = 0.5 * vdd
 
@@ -206,6 +206,7 @@ wrdata ring_wave.txt v({RING_STAGE}) v(xrp.x) v(xring.s3p) v(xring.s3n)
     sr.figure("refbuf_sa_fall_ps", np.mean(sa_fall) * 1e12)
     sr.figure("refbuf_ring_s3_rise_ps", np.mean(s3_rise) * 1e12)
     sr.figure("refbuf_ring_s3_fall_ps", np.mean(s3_fall) * 1e12)
+    sr.figure("refbuf_vbias_v", float(np.mean(vbias[inside])))
     sr.figure("refbuf_dp_rise_ps", np.mean(dp_rise) * 1e12)
     sr.figure("refbuf_dp_fall_ps", np.mean(dp_fall) * 1e12)
     sr.figure("refbuf_dp_delay_ps", (dp_late[0] - xin_up[-1]) * 1e12)

@@ -113,6 +113,7 @@ Figures:
 - `refbuf_sa_rise_ps, refbuf_sa_fall_ps`: 20-80 % edges of sa, the replica's input (rail b)
 - `refbuf_ring_s3_rise_ps, refbuf_ring_s3_fall_ps`: the same of the ring's third stage (both rails), whose
   edges sa copies
+- `refbuf_vbias_v`: the replica's foot bias vbias, its mean over the measured cycle
 - `refbuf_dp_rise_ps, refbuf_dp_fall_ps`: 20-80 % edges of dp, the detector's tap
 - `refbuf_dp_delay_ps`: from xin's rising zero crossing to dp's rising edge at vdd/2
 - `refbuf_dp_duty_pct, refbuf_clk_duty_pct`: duty at vdd/2 of one whole reference cycle
