@@ -1,8 +1,5 @@
-* Behavioural stand-ins for Sasra's leaf blocks, with the transistor blocks' names and ports, for the fast
-* loop bench (benches/loop.py --behavioural). Each is an ideal element with the block's planned figures
-* (Sasra architecture, sections Blocks and Budgets); none is a design. vdd comes from the deck's header.
-* hi(x) is a smooth logic threshold at vdd/2, hd(x) a differential one (each rail of a pseudo-differential
-* stand-in follows the difference of its inputs, as the cross-coupled pairs of the real stages enforce).
+* Sasra behavioural stand-ins
+* Notes: Sasra verification, Behavioural stand-ins.
 .func hi(x) {0.5*(1+tanh((x-vdd/2)/0.03))}
 .func hd(x) {0.5*(1+tanh(x/0.03))}
 .param gring=2.24e-5

@@ -298,7 +298,7 @@ rising and 10.4 / 16.9 / 6.5 ps falling (rows outbuf_rise and outbuf_fall; outbu
 ASAP7 low-threshold inverter rises as fast as it falls, so the duty stays near 50 % (row outbuf_duty: at most
 0.49 % of error, same run).
 
-## The MDLL's wiring (`mdll`) and the wire loads (`params`)
+## The MDLL's wiring and the wire loads
 `mdll` wires the leaf blocks as in the Sasra architecture (block diagram and section Blocks). The decks that
 need the whole loop include it; it is never listed as a cell: the leaves come from the sign-off netlist
 ($SIGNOFF_NETLIST) or, in the fast bench, from their behavioural stand-ins. Ports: supplies; the reference
@@ -308,6 +308,17 @@ DAC's one-shot, the divider's restart, DAC thermometer t0..t30, band loads b1..b
 `params` holds the wire-load parameters, read by every deck through the sign-off header: every local net of a
 block carries C {cw_<block>}, 0.15 fF by default (the specification's figure); the wire-load study sets cwire,
 or cw_bbpd and cw_rmux alone, to 0.30 fF.
+
+The wire-load study's variants (`blocks/wire/VARIANT.sp`, included after `params` by `signoff run
+signoff/sasra.toml -D wire=VARIANT`; the sign-off includes `nominal` when [vars] wire = "nominal", the default
+run):
+
+- `nominal`: every local net 0.15 fF, as `params` sets them.
+- `double`: every local net of every block and of mdll 0.30 fF, twice the specification's 0.15 fF, standing in
+  for layout (nothing analog is drawn on ASAP7).
+- `bbpd_rmux`: the detector's and the realignment mux's local nets alone at 0.30 fF, every other net at 0.15
+  fF. The detector's copies of the divider's fb path carry cw_bbpd while the divider's own nets carry
+  cw_divider, so this variant unbalances those two paths on purpose.
 
 ## The logic through d_cosim (`rtl/sasra_loop_cosim.sv`)
 ngspice's d_cosim (Verilator, built by `ngspice vlnggen`) reorders ports, so the wrapper has one input vector

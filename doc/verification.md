@@ -37,6 +37,13 @@ first 400 ps, then the logic's bridges.
    noise seed) and the DR-9 contrast (the model against itself with its DAC step 1.3 and 0.7 times, row
    step_dac_contrast), and doc/plots/step_response_*.png.
 
+## Behavioural stand-ins
+`benches/behavioural/blocks.sp`: stand-ins for the leaf blocks, with the transistor blocks' names and ports,
+for the fast loop bench (`benches/loop.py --behavioural`). Each is an ideal element with the block's planned
+figures (Sasra architecture, sections Blocks and Budgets); none is a design. vdd comes from the deck's header.
+hi(x) is a smooth logic threshold at vdd/2, hd(x) a differential one (each rail of a pseudo-differential
+stand-in follows the difference of its inputs, as the cross-coupled pairs of the real stages enforce).
+
 ## Ring bench
 
 The ring's band plan (`benches/ring.py`; review DR-1): rows range_low, range_high, band_overlap.
