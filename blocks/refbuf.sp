@@ -34,7 +34,7 @@ Nsb sb vdd xsb vss nmos_lvt nfin=100 l=21n       $ as on sa
 Csb xsb vss {2f*cscale}                          $ as on sa
 
 * ---- replica bias: a copy of the bias cell's vfix diode (NNF: 2 fins, 42 nm, 11 uA a fin at typical)
-Rb vdd vbias {11k*rscale}                        $ 22 uA at typical: (0.7 - 0.45) V / 11 kOhm, the vfix diode's current (vbias 0.448 / 0.453 / 0.459 V at ss / tt / ff; vfix 0.449 / 0.448 / 0.442)
+Rb vdd vbias {11k*rscale}                        $ 22 uA at typical: (0.7 - 0.45) V / 11 kOhm, the vfix diode's current (vbias 0.448 / 0.453 / 0.459 V at ss / tt / ff: refbuf bench, signoff sim, 2026-12-22, commit 3cad417; vfix 0.449 / 0.448 / 0.442: ring and model benches, CI's run of 8af5abd)
 Nbd vbias vbias vss vss nmos_lvt nfin=2 l=42n    $ the vfix diode's device and current density: its threshold moves as vfix's does
 Cb vbias vss {100f*cscale}                       $ as the bias cell's CF: holds vbias against the feet's gate kicks
 
