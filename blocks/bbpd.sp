@@ -1,34 +1,5 @@
-* bbpd: the bang-bang phase detector (Sasra architecture, section Blocks; review DR-2).
-* ck (refbuf's dp) passes a copy of the mux's reference rail (rmux block) and a copy of the divider's fb
-* gate held open, so that it reaches the detector's core as late as fb (the ring leg through the divider's
-* copy of the mux's ring rail and its gate) does from the same instant at the mux's inputs.
-* The core is symmetric in ck and d, so it has no setup time of its own to balance:
-*   catchers  two identical precharged nodes (cnb for ckg, tnb for d), pulled low by their input's rising
-*             edge and left low until a reset pulse after ck's falling edge, so fb may fall at any time;
-*   arbiter   two cross-coupled NOR gates on the catchers' nodes: the first to fall wins, whichever input
-*             it is; the loser stays low. a2 high = d (the ring's Nth edge) came first = early;
-*   latches   a master latch follows the arbiter (through a buffer on each arbiter output, the second a
-*             twin for equal loads) while the latch clock cm is low and holds from cm's rise, about 38 ps
-*             after ckg's (the arbiter and the master have settled by then, even from a near tie); a one-inverter delay stage; then the slave,
-*             transparent while cm is high (thesis "Reference Buffer, CML Driver and Multiplying Delay
-*             Locked Loop (MDLL)", section 4.1.1: the delay between master and slave removes the
-*             hysteresis); early follows the slave and holds a whole cycle, from about 100 ps after one
-*             reference edge (at rp) to the same after the next (the logic captures it on the falling edge, DR-5).
-* The latch clock and the catchers' reset start at hr, the output of the copy of the divider's ckb inverter
-* (which drives nothing else in the divider), so ckg and d carry the same load (one catcher's set device
-* and the same wire each) with no dummy gates on d; hr's extra gates reach cr only through the 2-fin
-* inverter's gate-drain capacitance.
-* The master's feedback is clocked (its input is then a pure load on the arbiter's buffer); the slave's is a
-* weak unclocked inverter that the delay stage overpowers. The master always starts a decision from the
-* arbiter's reset state (it follows the reset while cm is low), so no previous decision sits on the
-* arbiter's nodes, and the delay stage keeps the slave's kick from the master.
-*
-* The copies follow the divider block's fb path device for device (names beside each copy), so a change
-* there must be made here too.
-* bbpd bench on the ring block (review DR-16): the first, 100-device detector and this one agree at typical,
-* N = 12 (skew 3.01 and 2.97 ps, against the mux's output zero 0.50 and 0.46 ps, hysteresis 0, window
-* 0.04 ps), with cm 42 ps after ckg. The skew at the mux's inputs (2.5 to 4.7 ps over the corners) comes from
-* rp's slow edge (the reference buffer's replica of the old ring stage, review DR-3), not from this block.
+* Sasra bang-bang phase detector
+* Notes: Sasra block interfaces, Detector.
 .subckt bbpd vdd vss ck d early
 
 * ---- copy of the divider block's fb path input (its copy of the mux's ring rail, devices NIpfl_*,

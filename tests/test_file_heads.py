@@ -9,8 +9,7 @@ TITLE_WORDS = 8          # a title a few words long
 HEAD_LINES = 8           # a bench's docstring: the title, a few lines of use and a pointer
 BLOCKS = sorted((ROOT / "blocks").glob("**/*.sp")) + [ROOT / "benches" / "behavioural" / "blocks.sp"]
 BENCHES = sorted((ROOT / "benches").glob("*.py"))
-# not moved yet: another helper edits this file this round (a listed miss)
-NOT_YET = {"bbpd.sp": "its head moves with the detector's work (review DR-27, DR-29)"}
+NOT_YET = {}             # files whose heads are not moved yet (a listed miss each)
 
 
 def block_case(p):

@@ -255,6 +255,35 @@ select window, the detector's feedback edge and the ring clock / 4.
   does not drive it, keeps the restart free of contention except at A1's stage-1 node, a ring half-period at a
   time.
 
+## Detector (`bbpd`)
+A bang-bang phase detector (Sasra architecture, Blocks; review DR-2). ck (refbuf's dp) passes a copy of the
+mux's reference rail and a copy of the divider's fb gate held open, so that it reaches the core as late as fb
+(the ring leg through the divider's copy of the mux's ring rail and its gate) does from the same instant at the
+mux's inputs. The copies follow the divider's fb path device for device (names beside each copy): a change there
+is made here too. The core is symmetric in ck and d, so it has no setup time of its own to balance:
+
+- **Catchers.** Two identical precharged nodes (cnb for ckg, tnb for d), pulled low by their input's rising edge
+  and left low until a reset pulse after ck's falling edge, so fb may fall at any time.
+- **Arbiter.** Two cross-coupled NOR gates on the catchers' nodes: the first to fall wins; the loser stays low.
+  a2 high = d (the ring's Nth edge) came first = early.
+- **Latches.** A master latch follows the arbiter (through a buffer on each output, the second a twin for equal
+  loads) while the latch clock cm is low and holds from cm's rise, about 38 ps after ckg's; a one-inverter delay
+  stage; then the slave, transparent while cm is high (thesis "Reference Buffer, CML Driver and Multiplying
+  Delay Locked Loop (MDLL)", section 4.1.1: the delay between master and slave removes the hysteresis). early
+  follows the slave and holds a whole cycle, from about 100 ps after one reference edge to the same after the
+  next (the logic captures it on the falling edge, DR-5).
+- **Latch clock.** The latch clock and the catchers' reset start at hr, the output of the copy of the divider's
+  ckb inverter on cr, so ckg and d carry the same load with no dummy gates on d. A delay of ckg alone (a load on
+  gn) of more than about 10 ps nears the latch clock and stops moving the decision; a load on cr moves ckg and
+  hr together (the loop bench's phase step: doc/failures, loop-step-on-gn-latch-clock).
+- **Feedback.** The master's is clocked (its input a pure load on the arbiter's buffer); the slave's is a weak
+  unclocked inverter that the delay stage overpowers. The master starts each decision from the arbiter's reset
+  state, so no previous decision sits on the arbiter's nodes.
+- **Figures.** bbpd bench on the ring block (review DR-16), typical, N = 12: skew 2.97 ps against the mux's
+  output zero 0.46 ps, hysteresis 0, window 0.04 ps, cm 42 ps after ckg (the first, 100-device detector: 3.01 and
+  0.50 ps). The skew at the mux's inputs (2.5 to 4.7 ps over the corners) comes from rp's slow edge (review DR-3),
+  not from this block.
+
 ## Realignment multiplexer (`rmux`)
 Pseudo-differential 2:1, one loop delay element. sel = vdd passes the reference (rp rn), sel = 0 passes the
 ring (fp fn); non-inverting.
