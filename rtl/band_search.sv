@@ -35,6 +35,10 @@
 //     lost decisions point to (reach_up: the upper rail, for a slow ring), before the fine search. A count
 //     beyond the target there (under it at the upper rail, over it at the lower) means band_in cannot hold
 //     N * fref: the band search at once; else the fine search as from step 3. The phase shows the fine search.
+//  Table kept (a loss's search, reach = 1, with a whole step table from the drift, tab_ok): no step
+//     measurement; the drift's table (tab_up, tab_dn, taken at start) is reported again after X's division:
+//     steps further out are the same number of codes by the load law, and the drift refines them at each hop
+//     (DR-7). Where the fine search's counts did not rise, the steps are measured as from step 3.
 // `done` pulses when the counts are over (band_found and code_found valid); the two step divisions finish
 // about 70 cycles later (st_valid), while the caller already acquires.
 module band_search #(
@@ -53,6 +57,9 @@ module band_search #(
     input  logic        reach,      // with from_band 0: band_in's reach counted first (a loss)
     input  logic        reach_up,   // the reach count's rail: 1 the upper, 0 the lower
     input  logic [3:0]  band_in,
+    input  logic        tab_ok,     // the drift's step table whole (both steps valid)
+    input  logic [13:0] tab_up,     // the drift's steps, LSB of 2^-9 code
+    input  logic [13:0] tab_dn,
     input  logic [4:0]  n,          // divide ratio N
     input  logic [3:0]  lw_band,    // log2 windows, 2..12
     input  logic [3:0]  lw_fine,
@@ -96,6 +103,8 @@ module band_search #(
   logic [15:0] nl, nl_n, best_d, best_d_n, n_lo, n_lo_n, n_hi, n_hi_n;
   logic [15:0] n_a, n_a_n, n_b, n_b_n, n_c, n_c_n, n_d, n_d_n, n_e, n_e_n;
   logic        rc, rc_n, rc_up, rc_up_n, rc_out, rc_out_n;  // reach count, its rail, its finding
+  logic        ru, ru_n;                                    // table kept
+  logic [13:0] tu, tu_n, td, td_n;                          // the kept table
   logic        done_n, x_valid_n, k_bad_n, st_valid_n, up_ok_n, dn_ok_n;
   logic [17:0] x_q8_n;
   logic [13:0] step_up_n, step_dn_n;
@@ -214,6 +223,7 @@ module band_search #(
     done_n = 1'b0; fc_start = 1'b0; x_valid_n = x_valid; x_q8_n = x_q8; k_bad_n = k_bad;
     st_valid_n = 1'b0; step_up_n = step_up; step_dn_n = step_dn; up_ok_n = up_ok; dn_ok_n = dn_ok;
     dj_n = dj; dv_start = 1'b0; dv_num = '0; dv_den = '0; rc_n = rc; rc_up_n = rc_up; rc_out_n = rc_out;
+    ru_n = ru; tu_n = tu; td_n = td;
 
     case (st)
       S_IDLE:
@@ -223,6 +233,9 @@ module band_search #(
           rc_n     = !from_band && reach;
           rc_up_n  = reach_up;
           rc_out_n = 1'b0;
+          ru_n     = !from_band && reach && tab_ok;
+          tu_n     = tab_up;
+          td_n     = tab_dn;
           tc_n     = !from_band && reach ? (reach_up ? 5'(CODE_HI) : 5'(CODE_LO)) : 5'(MID);
           idx_n    = '0;
           st_n     = S_SET;
@@ -280,10 +293,19 @@ module band_search #(
               dj_n      = DJ_X;
               x_valid_n = 1'b0;
               k_bad_n   = dn_e == 0;
-              ph_n      = PH_STEP;
               kb_n      = tb;
-              tc_n      = tb == 4'd15 ? 5'(THR_LO) : 5'(THR_HI);  // band 15 starts with C, the others A
-              idx_n     = tb == 4'd15 ? 3'd1 : 3'd0;
+              if (ru && dn_e != 0) begin  // table kept: counts over; reported after X's division
+                st_n    = S_IDLE;
+                ph_n    = PH_IDLE;
+                done_n  = 1'b1;
+                up_ok_n = 1'b0;
+                dn_ok_n = 1'b0;
+              end else begin
+                ru_n    = 1'b0;
+                ph_n    = PH_STEP;
+                tc_n    = tb == 4'd15 ? 5'(THR_LO) : 5'(THR_HI);  // band 15 starts with C, the others A
+                idx_n   = tb == 4'd15 ? 3'd1 : 3'd0;
+              end
             end
           end
           default: begin  // PH_STEP: idx names the trial counted: A (k, THR_HI), C (k, THR_LO), B (k+1, L_hi),
@@ -354,6 +376,9 @@ module band_search #(
           x_q8_n    = dv_sat;
           x_valid_n = !k_bad;  // no K from counts that did not rise: the gains stay unscaled
           dj_n      = DJ_IDLE;
+          if (ru) begin  // table kept
+            step_up_n = tu; step_dn_n = td; up_ok_n = 1'b1; dn_ok_n = 1'b1; st_valid_n = 1'b1;
+          end
         end
       DJ_UP:
         if (!dv_busy && !dv_done && st == S_IDLE && !done) begin
@@ -380,6 +405,7 @@ module band_search #(
 
     if (abort) begin
       st_n = S_IDLE; ph_n = PH_IDLE; dj_n = DJ_IDLE; done_n = 1'b0; st_valid_n = 1'b0; rc_n = 1'b0;
+      ru_n = 1'b0;
     end
   end
 
@@ -390,7 +416,7 @@ module band_search #(
       n_lo <= '0; n_hi <= '0; lh <= '0; ll <= '0; n_a <= '0; n_b <= '0; n_c <= '0; n_d <= '0; n_e <= '0;
       done <= 1'b0; x_valid <= 1'b0; x_q8 <= '0; k_bad <= 1'b0; st_valid <= 1'b0;
       step_up <= '0; step_dn <= '0; up_ok <= 1'b0; dn_ok <= 1'b0; rc <= 1'b0; rc_up <= 1'b0;
-      rc_out <= 1'b0;
+      rc_out <= 1'b0; ru <= 1'b0; tu <= '0; td <= '0;
     end else begin
       st <= st_n; ph <= ph_n; dj <= dj_n; idx <= idx_n; tb <= tb_n; tc <= tc_n; wcnt <= wcnt_n;
       nl <= nl_n; best_b <= best_b_n; best_c <= best_c_n; best_d <= best_d_n; kb <= kb_n;
@@ -398,7 +424,7 @@ module band_search #(
       n_a <= n_a_n; n_b <= n_b_n; n_c <= n_c_n; n_d <= n_d_n; n_e <= n_e_n;
       done <= done_n; x_valid <= x_valid_n; x_q8 <= x_q8_n; k_bad <= k_bad_n; st_valid <= st_valid_n;
       step_up <= step_up_n; step_dn <= step_dn_n; up_ok <= up_ok_n; dn_ok <= dn_ok_n; rc <= rc_n;
-      rc_up <= rc_up_n; rc_out <= rc_out_n;
+      rc_up <= rc_up_n; rc_out <= rc_out_n; ru <= ru_n; tu <= tu_n; td <= td_n;
     end
   end
 

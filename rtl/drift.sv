@@ -37,6 +37,7 @@ module drift #(
     input  logic [13:0] i_q,        // integrator
     input  logic [3:0]  band,       // present band
     input  logic        st_ld,      // load the measured steps
+    input  logic        st_clr,     // a search starts: no hop on the table until st_ld (values kept)
     input  logic [13:0] st_up_in,
     input  logic [13:0] st_dn_in,
     input  logic        up_ok_in,
@@ -114,6 +115,9 @@ module drift #(
         step_dn <= st_dn_in;
         up_ok   <= up_ok_in;
         dn_ok   <= dn_ok_in;
+      end else if (st_clr) begin
+        up_ok   <= 1'b0;
+        dn_ok   <= 1'b0;
       end
       case (st)
         D_IDLE:
