@@ -129,8 +129,12 @@ A loss of lock (Sasra architecture, Operating sequence step 7) first counts the 
 the lost decisions point to (the upper rail for late decisions, the lower for early ones), over the band
 search's window after `settle`: about 50 cycles, shown as state 3. A count beyond the target there (under it at
 the upper rail, over it at the lower) means the band cannot hold N × 250 MHz: the band search at once (state
-2); else the fine search in the present band as before. The second failure in a row still goes to the band
-search. On the model a step of the ring's law by whole bands relocks in one search (bring-up bench).
+2); else the fine search in the present band as before. Where the drift holds a whole step table, the search
+ends after the fine search (no step measurement, state 4 skipped) and the table is kept: steps further out
+are the same number of codes by the load law and each hop refines them (review DR-7); the drift takes no hop
+from a search's start until the search reports its table. The second failure in a row goes to the band
+search with the step measurement. On the model a step of the ring's law by whole bands relocks in one search
+(bring-up bench).
 
 New lines to the blocks, besides `t0..t30`, `t1..t15`, `rl_en`, `n0..n4` and `fast`:
 
