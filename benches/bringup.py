@@ -17,8 +17,9 @@ The forced loss of lock, at the model: STEP_CYCLE reference cycles after the bus
 whole bands (the ring then runs as its band b + shift would), the fewest that leave the lock band unable to hold
 N fref at any code from rail to rail by REACH_MARGIN, toward the middle of the band plan (faster from band 8 up,
 else slower). The logic sees one-sided decisions, declares the loss, counts the lock band at the rail the
-decisions point to, finds the target beyond it and goes to the band search at once, keeping the drift's step
-table (no step measurement; issue 14; the RTL bench holds the case where the band can still hold the target).
+decisions point to, finds the target beyond it and goes to the band search at once; after the fine search it
+counts the new band at its two hop thresholds only and scales the last step table by the load law (issue 14;
+the RTL bench holds the case where the band can still hold the target).
 
 Figures:
   locked      1 when the C code read STATUS.LOCK and the logic's lock line was high at that read
@@ -32,9 +33,8 @@ Figures:
   shift_bands, lost_band, relock_band   the step in bands (positive: faster), the band at the loss, the band
                              at the relock
   relock_band_search         1 when the logic counted once (state 3, the reach count) and then went to the band
-                             search (state 2) with no other state between the loss and the band search, the
-                             loss count rose by one from the step to the relock, and no step measurement
-                             (state 4) came before the relock (the drift's table kept)
+                             search (state 2) with no other state between the loss and the band search, and
+                             the loss count rose by one from the step to the relock
   c_steps     the C code's last step (10: done)
   bringup_cpu_s, bench_cpu_s the model run's CPU, the bench's (fits and build included)
 The C code's reports (each status word it read and the cycle of that read) are printed on stderr.
@@ -231,7 +231,7 @@ def main():
         sr.figure("shift_bands", shift)
         sr.figure("lost_band", int(bands[at_loss]))
         sr.figure("relock_band", int(bands[-1]))
-        sr.figure("relock_band_search", int(searched[:2] == [3, 2] and counts[-1] == counts[0] + 1 and 4 not in runs))
+        sr.figure("relock_band_search", int(searched[:2] == [3, 2] and counts[-1] == counts[0] + 1))
     elif locked:
         sr.note("the C code did not report the loss, its clearing and the relock: "
                 + ", ".join(f"step {r[1]} at cycle {r[0]}" for r in got))

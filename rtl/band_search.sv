@@ -35,10 +35,13 @@
 //     lost decisions point to (reach_up: the upper rail, for a slow ring), before the fine search. A count
 //     beyond the target there (under it at the upper rail, over it at the lower) means band_in cannot hold
 //     N * fref: the band search at once; else the fine search as from step 3. The phase shows the fine search.
-//  Table kept (a loss's search, reach = 1, with a whole step table from the drift, tab_ok): no step
-//     measurement; the drift's table (tab_up, tab_dn, taken at start) is reported again after X's division:
-//     steps further out are the same number of codes by the load law, and the drift refines them at each hop
-//     (DR-7). Where the fine search's counts did not rise, the steps are measured as from step 3.
+//  Table scaled (a loss's search, reach = 1, with a whole table from this block measured or scaled in bands
+//     1..14): after the fine search only A (k, THR_HI) and C (k, THR_LO); the last table is scaled by the load
+//     law, a step in codes being (R - 1) over the relative gain per code: step = step_tab * g_tab / g, with
+//     g = (n_a - n_c) / n_a for the up step, / n_c for the down step (g_tab the table's own, from its A and C),
+//     not the fine search's local X (DR-7;
+//     doc/failures, relock-table-scaled-by-x). Where the fine counts or A and C do not rise, the steps are
+//     measured as from step 3.
 // `done` pulses when the counts are over (band_found and code_found valid); the two step divisions finish
 // about 70 cycles later (st_valid), while the caller already acquires.
 module band_search #(
@@ -57,9 +60,6 @@ module band_search #(
     input  logic        reach,      // with from_band 0: band_in's reach counted first (a loss)
     input  logic        reach_up,   // the reach count's rail: 1 the upper, 0 the lower
     input  logic [3:0]  band_in,
-    input  logic        tab_ok,     // the drift's step table whole (both steps valid)
-    input  logic [13:0] tab_up,     // the drift's steps, LSB of 2^-9 code
-    input  logic [13:0] tab_dn,
     input  logic [4:0]  n,          // divide ratio N
     input  logic [3:0]  lw_band,    // log2 windows, 2..12
     input  logic [3:0]  lw_fine,
@@ -103,8 +103,8 @@ module band_search #(
   logic [15:0] nl, nl_n, best_d, best_d_n, n_lo, n_lo_n, n_hi, n_hi_n;
   logic [15:0] n_a, n_a_n, n_b, n_b_n, n_c, n_c_n, n_d, n_d_n, n_e, n_e_n;
   logic        rc, rc_n, rc_up, rc_up_n, rc_out, rc_out_n;  // reach count, its rail, its finding
-  logic        ru, ru_n;                                    // table kept
-  logic [13:0] tu, tu_n, td, td_n;                          // the kept table
+  logic        ru, ru_n, g_ok, g_ok_n;                      // table scaled; g_tab valid
+  logic [10:0] gs, gs_n, gl, gl_n, glc, glc_n;              // g_tab: n_a - n_c over n_a (up), n_c (down)
   logic        done_n, x_valid_n, k_bad_n, st_valid_n, up_ok_n, dn_ok_n;
   logic [17:0] x_q8_n;
   logic [13:0] step_up_n, step_dn_n;
@@ -197,6 +197,23 @@ module band_search #(
   assign d_dn   = $signed({1'b0, kb == 4'd0 ? n_e : n_c}) - $signed({1'b0, n_d});
   assign m_up   = d_up < 0 ? 16'(-d_up) : d_up[15:0];
   assign m_dn   = d_dn < 0 ? 16'(-d_dn) : d_dn[15:0];
+  // table scaled: band k's span over the thresholds (A less C); the up step by the gain at A, the down step by
+  // the gain at C: step * gs * n / (g_n * sp_ac), both sides shifted 6 bits (counts under 2048: the divisor
+  // within 16 bits)
+  logic [10:0] sp_ac;
+  logic [37:0] g_up38, g_dn38;
+  logic [21:0] g_dnu22, g_dnd22;
+  logic [31:0] g_num_up, g_num_dn;
+  logic [15:0] g_den_up, g_den_dn;
+  assign sp_ac    = 11'(n_a - n_c);
+  assign g_up38   = 38'(step_up) * 38'(gs) * 38'(n_a[10:0]);
+  assign g_dn38   = 38'(step_dn) * 38'(gs) * 38'(n_c[10:0]);
+  assign g_dnu22  = 22'(gl) * 22'(sp_ac);
+  assign g_dnd22  = 22'(glc) * 22'(sp_ac);
+  assign g_num_up = 32'(g_up38 >> 6);
+  assign g_num_dn = 32'(g_dn38 >> 6);
+  assign g_den_up = 16'(g_dnu22 >> 6);
+  assign g_den_dn = 16'(g_dnd22 >> 6);
 
   // fine search: the lowest and highest trial codes after this evaluation
   logic [4:0]  c_lo_e, c_hi_e;
@@ -223,7 +240,7 @@ module band_search #(
     done_n = 1'b0; fc_start = 1'b0; x_valid_n = x_valid; x_q8_n = x_q8; k_bad_n = k_bad;
     st_valid_n = 1'b0; step_up_n = step_up; step_dn_n = step_dn; up_ok_n = up_ok; dn_ok_n = dn_ok;
     dj_n = dj; dv_start = 1'b0; dv_num = '0; dv_den = '0; rc_n = rc; rc_up_n = rc_up; rc_out_n = rc_out;
-    ru_n = ru; tu_n = tu; td_n = td;
+    ru_n = ru; g_ok_n = g_ok; gs_n = gs; gl_n = gl; glc_n = glc;
 
     case (st)
       S_IDLE:
@@ -233,9 +250,7 @@ module band_search #(
           rc_n     = !from_band && reach;
           rc_up_n  = reach_up;
           rc_out_n = 1'b0;
-          ru_n     = !from_band && reach && tab_ok;
-          tu_n     = tab_up;
-          td_n     = tab_dn;
+          ru_n     = !from_band && reach && up_ok && dn_ok && g_ok;
           tc_n     = !from_band && reach ? (reach_up ? 5'(CODE_HI) : 5'(CODE_LO)) : 5'(MID);
           idx_n    = '0;
           st_n     = S_SET;
@@ -294,15 +309,12 @@ module band_search #(
               x_valid_n = 1'b0;
               k_bad_n   = dn_e == 0;
               kb_n      = tb;
-              if (ru && dn_e != 0) begin  // table kept: counts over; reported after X's division
-                st_n    = S_IDLE;
-                ph_n    = PH_IDLE;
-                done_n  = 1'b1;
-                up_ok_n = 1'b0;
-                dn_ok_n = 1'b0;
+              ph_n      = PH_STEP;
+              ru_n      = ru && dn_e != 0;
+              if (ru && dn_e != 0) begin  // table scaled: A then C in band k
+                tc_n    = 5'(THR_HI);
+                idx_n   = 3'd0;
               end else begin
-                ru_n    = 1'b0;
-                ph_n    = PH_STEP;
                 tc_n    = tb == 4'd15 ? 5'(THR_LO) : 5'(THR_HI);  // band 15 starts with C, the others A
                 idx_n   = tb == 4'd15 ? 3'd1 : 3'd0;
               end
@@ -313,7 +325,7 @@ module band_search #(
             case (idx)
               3'd0: begin  // A
                 n_a_n = nl;
-                if (kb != 4'd0) begin
+                if (kb != 4'd0 || ru) begin
                   tc_n = 5'(THR_LO); idx_n = 3'd1;
                 end else if (dj == DJ_X) st_n = S_EVAL;  // S0 not known yet: wait for the division
                 else begin  // band 0: D in band 0 itself
@@ -325,7 +337,9 @@ module band_search #(
               3'd1: begin  // C
                 n_c_n = nl;
                 if (dj == DJ_X) st_n = S_EVAL;  // S0 not known yet: wait for the division
+                else if (ru && n_a > nl && n_a < 16'd2048) st_n = S_IDLE;  // table scaled: counts over
                 else begin  // B in band k+1 (band 15: itself)
+                  ru_n  = 1'b0;
                   lh_n  = clampc(THR_HI - int'(s0_c));
                   ll_n  = clampc(THR_LO + int'(s0_c));
                   tb_n  = kb == 4'd15 ? kb : kb + 1'b1;
@@ -376,29 +390,34 @@ module band_search #(
           x_q8_n    = dv_sat;
           x_valid_n = !k_bad;  // no K from counts that did not rise: the gains stay unscaled
           dj_n      = DJ_IDLE;
-          if (ru) begin  // table kept
-            step_up_n = tu; step_dn_n = td; up_ok_n = 1'b1; dn_ok_n = 1'b1; st_valid_n = 1'b1;
-          end
         end
       DJ_UP:
         if (!dv_busy && !dv_done && st == S_IDLE && !done) begin
           dv_start = 1'b1;
-          dv_num   = 32'(m_up) * 32'(spc_up) * 32'd512 + 32'(span_up >> 1);
-          dv_den   = span_up;
+          dv_num   = ru ? g_num_up + 32'(g_den_up >> 1) : 32'(m_up) * 32'(spc_up) * 32'd512 + 32'(span_up >> 1);
+          dv_den   = ru ? g_den_up : span_up;
         end else if (dv_done) begin
-          step_up_n = clamps(20'sd512 * 20'(THR_HI - int'(lh))
-                             - (d_up < 0 ? -$signed(20'(dv_q19)) : $signed(20'(dv_q19))));
+          step_up_n = ru ? clamps($signed(20'(dv_q19)))
+                         : clamps(20'sd512 * 20'(THR_HI - int'(lh))
+                                  - (d_up < 0 ? -$signed(20'(dv_q19)) : $signed(20'(dv_q19))));
           dj_n = DJ_DN;
         end
       DJ_DN:
         if (!dv_busy && !dv_done && st == S_IDLE && !done) begin
           dv_start = 1'b1;
-          dv_num   = 32'(m_dn) * 32'(spc_dn) * 32'd512 + 32'(span_dn >> 1);
-          dv_den   = span_dn;
+          dv_num   = ru ? g_num_dn + 32'(g_den_dn >> 1) : 32'(m_dn) * 32'(spc_dn) * 32'd512 + 32'(span_dn >> 1);
+          dv_den   = ru ? g_den_dn : span_dn;
         end else if (dv_done) begin
-          step_dn_n = clamps(20'sd512 * 20'(int'(ll) - THR_LO)
-                             + (d_dn < 0 ? -$signed(20'(dv_q19)) : $signed(20'(dv_q19))));
+          step_dn_n = ru ? clamps($signed(20'(dv_q19)))
+                         : clamps(20'sd512 * 20'(int'(ll) - THR_LO)
+                                  + (d_dn < 0 ? -$signed(20'(dv_q19)) : $signed(20'(dv_q19))));
           dj_n = DJ_IDLE; up_ok_n = 1'b1; dn_ok_n = 1'b1; st_valid_n = 1'b1;
+          // g_tab: band k's A and C, counted in every search that ends here but an end band's measurement
+          gs_n   = sp_ac;
+          gl_n   = n_a[10:0];
+          glc_n  = n_c[10:0];
+          g_ok_n = (ru || (kb != 4'd0 && kb != 4'd15)) && n_a > n_c && n_a < 16'd2048;
+          ru_n   = 1'b0;
         end
       default: ;
     endcase
@@ -416,7 +435,7 @@ module band_search #(
       n_lo <= '0; n_hi <= '0; lh <= '0; ll <= '0; n_a <= '0; n_b <= '0; n_c <= '0; n_d <= '0; n_e <= '0;
       done <= 1'b0; x_valid <= 1'b0; x_q8 <= '0; k_bad <= 1'b0; st_valid <= 1'b0;
       step_up <= '0; step_dn <= '0; up_ok <= 1'b0; dn_ok <= 1'b0; rc <= 1'b0; rc_up <= 1'b0;
-      rc_out <= 1'b0; ru <= 1'b0; tu <= '0; td <= '0;
+      rc_out <= 1'b0; ru <= 1'b0; g_ok <= 1'b0; gs <= '0; gl <= '0; glc <= '0;
     end else begin
       st <= st_n; ph <= ph_n; dj <= dj_n; idx <= idx_n; tb <= tb_n; tc <= tc_n; wcnt <= wcnt_n;
       nl <= nl_n; best_b <= best_b_n; best_c <= best_c_n; best_d <= best_d_n; kb <= kb_n;
@@ -424,7 +443,8 @@ module band_search #(
       n_a <= n_a_n; n_b <= n_b_n; n_c <= n_c_n; n_d <= n_d_n; n_e <= n_e_n;
       done <= done_n; x_valid <= x_valid_n; x_q8 <= x_q8_n; k_bad <= k_bad_n; st_valid <= st_valid_n;
       step_up <= step_up_n; step_dn <= step_dn_n; up_ok <= up_ok_n; dn_ok <= dn_ok_n; rc <= rc_n;
-      rc_up <= rc_up_n; rc_out <= rc_out_n; ru <= ru_n; tu <= tu_n; td <= td_n;
+      rc_up <= rc_up_n; rc_out <= rc_out_n; ru <= ru_n; g_ok <= g_ok_n; gs <= gs_n; gl <= gl_n;
+      glc <= glc_n;
     end
   end
 

@@ -93,7 +93,6 @@ module sasra_ctrl #(
       .track(track), .lock_en(lock_en), .n_q(n_q), .n_bad(n_bad), .fails(fails));
 
   // ---- counter and searches
-  logic        up_ok, dn_ok;  // the drift's table
   logic        fc_start, fc_busy, fc_done, bs_set, bs_busy, x_valid, st_valid, up_ok_m, dn_ok_m;
   logic        loss_slow, reach_out;
   logic [15:0] fc_win, fc_count;
@@ -106,8 +105,7 @@ module sasra_ctrl #(
   band_search #(.MID(MID), .CODE_LO(RAIL_LO / 512), .CODE_HI(RAIL_HI / 512), .THR_LO(THR_LO),
                 .THR_HI(THR_HI), .R_M1_Q16(R_M1_Q16)) u_bs (
       .clk(clk), .rst(rst), .abort(bs_abort), .start(bs_start), .from_band(bs_from_band),
-      .reach(bs_reach), .reach_up(loss_slow), .band_in(band), .tab_ok(up_ok && dn_ok), .tab_up(step_up),
-      .tab_dn(step_dn), .n(n_q), .lw_band(lw_band),
+      .reach(bs_reach), .reach_up(loss_slow), .band_in(band), .n(n_q), .lw_band(lw_band),
       .lw_fine(lw_fine), .lw_step(lw_step),
       .settle(settle), .fc_start(fc_start), .fc_win(fc_win), .fc_done(fc_done),
       .fc_count(fc_count), .band(bs_band), .code(bs_code), .set(bs_set), .phase(bs_phase),
@@ -130,7 +128,7 @@ module sasra_ctrl #(
   logic        hop_load, hop_freeze, refined;
   logic [13:0] hop_pre;
   logic [3:0]  band_hop;
-  logic        rail_loss;
+  logic        up_ok, dn_ok, rail_loss;
   drift #(.THR_LO(THR_LO), .THR_HI(THR_HI), .RAIL_LO(RAIL_LO), .RAIL_HI(RAIL_HI),
           .FRAC_TOL(FRAC_TOL), .HOLD(HOLD), .REFINE(REFINE)) u_drift (
       .clk(clk), .rst(rst), .en(track), .i_q(i_q), .band(band), .st_ld(st_valid), .st_clr(bs_start),
@@ -217,6 +215,6 @@ module sasra_ctrl #(
 
   /* verilator lint_off UNUSEDSIGNAL */
   logic unused;
-  assign unused = ^{y_q, fc_busy, bs_busy, refined, fails, reach_out};
+  assign unused = ^{y_q, fc_busy, bs_busy, refined, up_ok, dn_ok, fails, reach_out};
   /* verilator lint_on UNUSEDSIGNAL */
 endmodule

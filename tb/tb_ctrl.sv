@@ -135,8 +135,6 @@ module tb_ctrl;
   // ---------------------------------------------------------------- 2..4. band_search on the ring model
   logic bs_rst = 1, bs_abort = 0, bs_start = 0, bs_from_band = 1, bs_reach = 0, bs_reach_up = 0, bs_rout;
   logic [3:0] bs_band_in = 8;
-  logic bs_tok = 0;
-  logic [13:0] bs_tup = 0, bs_tdn = 0;
   logic [4:0] bs_n = 16;
   logic bs_fcs, bs_fcbusy, bs_fcdone, bs_set, bs_busy, bs_done, bs_xv, bs_kbad, bs_stv, bs_upok, bs_dnok;
   logic [15:0] bs_fcwin, bs_fccount;
@@ -150,8 +148,7 @@ module tb_ctrl;
       .done(bs_fcdone), .count(bs_fccount));
   band_search u_bs (
       .clk(clk), .rst(bs_rst), .abort(bs_abort), .start(bs_start), .from_band(bs_from_band),
-      .reach(bs_reach), .reach_up(bs_reach_up), .band_in(bs_band_in), .tab_ok(bs_tok), .tab_up(bs_tup),
-      .tab_dn(bs_tdn), .n(bs_n), .lw_band(4'd5),
+      .reach(bs_reach), .reach_up(bs_reach_up), .band_in(bs_band_in), .n(bs_n), .lw_band(4'd5),
       .lw_fine(4'd7), .lw_step(4'd8), .settle(8'd16),
       .fc_start(bs_fcs), .fc_win(bs_fcwin), .fc_done(bs_fcdone), .fc_count(bs_fccount),
       .band(bs_band), .code(bs_code), .set(bs_set), .phase(bs_phase), .busy(bs_busy), .done(bs_done),
@@ -265,23 +262,23 @@ module tb_ctrl;
     bs_from_band = 1;
   endtask
 
-  // table kept (a loss's search with a whole step table): a search from step 3 in band 9 measures the steps;
-  // the ring's law then moves 3 % faster (the target still in band 9's reach) and a loss's search in band 9
-  // with the drift's table given runs the reach count and the fine search only (phases 2 0, 6 trials) and
-  // reports the given table unchanged (known answer), within 0.3 code of the model's steps (DR-7); the note
-  // prints the model's steps had the gain per code risen 10 % instead (what a kept table does not follow)
-  task automatic table_kept();
-    int u0, d0, n_set, cyc_r;
-    real s_up, s_dn, g_up, g_dn;
+  // table scaled (a loss's search with a whole table): a search from step 3 in band 9 measures the steps; the
+  // ring's gain per code then rises 10 % (K and its curvature) and the law moves 3 % faster (the target still
+  // in band 9's reach); a loss's search in band 9 runs the reach count, the fine search and A and C only
+  // (phases 2 3 0, 8 trials) and scales the table by the relative gains (A less C over A, over C): known answer
+  // round(step * g_tab / g) as the logic truncates it, exact; within 0.3 code of the model's steps (DR-7)
+  task automatic table_scaled();
+    int u0, d0, s0, s1, a0, a1, c0, c1, n_set, cyc_r, up_exp, dn_exp;
+    longint den, den_c;
+    real s_up, s_dn;
     string ph;
     F0 = 4.0 / $pow(RR, 9.1); mode = 1; bs_n = 16;
     bs_rst = 1; repeat (3) @(posedge clk); #0.5 bs_rst = 0;
     bs_from_band = 0; bs_reach = 0; bs_band_in = 9; bs_start = 1; @(posedge clk); #0.5 bs_start = 0;
     @(posedge bs_stv); #0.5;
-    u0 = bs_up; d0 = bs_dn;
+    u0 = bs_up; d0 = bs_dn; s0 = u_bs.n_a - u_bs.n_c; a0 = u_bs.n_a; c0 = u_bs.n_c;
     repeat (4) @(posedge clk);
-    F0 = F0 * 1.03;
-    bs_tok = 1; bs_tup = 14'(u0); bs_tdn = 14'(d0);
+    KK = 0.0088; K2 = -0.000055; F0 = F0 * 1.03;
     bs_reach = 1; bs_reach_up = 0; bs_start = 1; @(posedge clk); #0.1;
     #0.4 bs_start = 0; bs_reach = 0;
     ph = "2"; n_set = 1; cyc_r = 0;
@@ -291,24 +288,26 @@ module tb_ctrl;
       if ($sformatf("%0d", bs_phase) != ph.substr(ph.len() - 1, ph.len() - 1))
         ph = {ph, $sformatf("%0d", bs_phase)};
     end
+    s1 = u_bs.n_a - u_bs.n_c; a1 = u_bs.n_a; c1 = u_bs.n_c;
+    den = (longint'(a0) * s1) >> 6;
+    den_c = (longint'(c0) * s1) >> 6;
+    up_exp = int'((((longint'(u0) * s0 * a1) >> 6) + den / 2) / den);
+    dn_exp = int'((((longint'(d0) * s0 * c1) >> 6) + den_c / 2) / den_c);
     s_up = 28.0 - code_for(10, fmod(9, 28.0));
     s_dn = code_for(8, fmod(9, 3.0)) - 3.0;
-    check(bs_stv && ph == "20" && n_set == 6 && bs_bfound == 9 && !bs_rout && bs_up == u0 && bs_dn == d0
+    check(bs_stv && ph == "230" && n_set == 8 && bs_bfound == 9 && !bs_rout && bs_up == up_exp && bs_dn == dn_exp
           && bs_upok && bs_dnok,
-          "table kept: the reach count and the fine search only, the drift's table reported unchanged",
-          $sformatf("phases %s, %0d trials, band %0d, reach_out %0d, steps %0d and %0d (given %0d and %0d)",
-                    ph, n_set, bs_bfound, bs_rout, bs_up, bs_dn, u0, d0));
+          "table scaled: the reach count, the fine search, A and C only, the table scaled by the spans",
+          $sformatf("phases %s, %0d trials, band %0d, reach_out %0d, steps %0d and %0d (expected %0d and %0d), spans %0d then %0d",
+                    ph, n_set, bs_bfound, bs_rout, bs_up, bs_dn, up_exp, dn_exp, s0, s1));
     check($abs(bs_up / 512.0 - s_up) <= 0.3 && $abs(bs_dn / 512.0 - s_dn) <= 0.3,
-          "table kept: the steps within 0.3 code of the model's after the ring's law moved (DR-7)",
+          "table scaled: the steps within 0.3 code of the model's at the new gain (DR-7)",
           $sformatf("up %.3f (model %.3f), down %.3f (model %.3f) codes", bs_up / 512.0, s_up, bs_dn / 512.0,
                     s_dn));
-    KK = 0.0088; K2 = -0.000055;
-    g_up = 28.0 - code_for(10, fmod(9, 28.0));
-    g_dn = code_for(8, fmod(9, 3.0)) - 3.0;
+    note($sformatf("band_search table scaled: steps up %.3f -> %.3f (model %.3f), down %.3f -> %.3f (model %.3f) codes, spans %0d -> %0d, %0d cycles to the table",
+                   u0 / 512.0, bs_up / 512.0, s_up, d0 / 512.0, bs_dn / 512.0, s_dn, s0, s1, cyc_r));
+    bs_from_band = 1;
     KK = 0.008; K2 = -0.00005;
-    note($sformatf("band_search table kept: steps up %.3f (model %.3f), down %.3f (model %.3f) codes, %0d cycles to the table; with the gain per code 10 %% higher the model's steps would be %.3f and %.3f",
-                   bs_up / 512.0, s_up, bs_dn / 512.0, s_dn, cyc_r, g_up, g_dn));
-    bs_tok = 0; bs_from_band = 1;
   endtask
 
   task automatic test_band_search();
@@ -346,7 +345,7 @@ module tb_ctrl;
     reach_case(9.1, 1, 0, 9, 9, "target within band 9, upper rail");
     reach_case(5.0, 0, 1, 5, 5, "target 4 bands below band 9, lower rail");
     reach_case(12.9, 1, 1, 13, 13, "target 4 bands above band 9, upper rail");
-    table_kept();
+    table_scaled();
     // band 9's rails hold band positions 6.92 and 10.44 (codes 1 and 30 of the model); 2.5 codes either side
     reach_case(6.52, 0, 1, 7, 6, "target 2.5 codes below the lower rail");
     reach_case(10.66, 1, 1, 11, 11, "target 2.5 codes above the upper rail");
@@ -746,8 +745,9 @@ module tb_ctrl;
 
   // relock from any band (issue 14): the ring's law multiplied by ratio while tracking; out: the present band
   // can no longer hold the target. Known answers: one loss; the reach count at the rail the decisions point
-  // to; then the fine search in the present band (states 6 3 7 5 6) or the band search at once (6 3 2 3 7 5
-  // 6), no step measurement (the drift's table kept, within 0.3 code of the model's steps: DR-7); lock in the
+  // to; then the fine search in the present band (states 6 3 4 7 5 6) or the band search at once (6 3 2 3 4 7
+  // 5 6), the step phase counting A and C only and scaling the table (within 0.3 code of the model's steps:
+  // DR-7); lock in the
   // present band (in reach) or the band whose mid-code count is nearest the target (the band search's choice;
   // either of two within two counts), at the model's code, within 2,500 cycles (10 us) of the loss (as the
   // cold start's from reset); the time from the step is printed.
@@ -768,8 +768,8 @@ module tb_ctrl;
     end
     repeat (200) @(posedge clk);
     #0.4;
-    st_exp = "63756";
-    if (out) st_exp = "6323756";
+    st_exp = "634756";
+    if (out) st_exp = "63234756";
     c_true = code_for(c_band, 4.0);
     b_exp = b0; b_alt = b0;
     if (out) begin  // the band search's choice on the model (fmod carries the step)
@@ -799,7 +799,7 @@ module tb_ctrl;
       s_up = 28.0 - code_for(c_band + 1, fmod(c_band, 28.0));
       s_dn = code_for(c_band - 1, fmod(c_band, 3.0)) - 3.0;
       check(u_ctrl.up_ok && u_ctrl.dn_ok && $abs(c_up / 512.0 - s_up) <= 0.3 && $abs(c_dn / 512.0 - s_dn) <= 0.3,
-            {"relock, ", nm, ": the kept table within 0.3 code of the model's steps"},
+            {"relock, ", nm, ": the scaled table within 0.3 code of the model's steps"},
             $sformatf("up_ok %0d, dn_ok %0d, up %.3f (model %.3f), down %.3f (model %.3f) codes", u_ctrl.up_ok,
                       u_ctrl.dn_ok, c_up / 512.0, s_up, c_dn / 512.0, s_dn));
     end
