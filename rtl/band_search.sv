@@ -35,13 +35,13 @@
 //     lost decisions point to (reach_up: the upper rail, for a slow ring), before the fine search. A count
 //     beyond the target there (under it at the upper rail, over it at the lower) means band_in cannot hold
 //     N * fref: the band search at once; else the fine search as from step 3. The phase shows the fine search.
-//  Table scaled (a loss's search, reach = 1, with a whole table from this block measured or scaled in bands
-//     1..14): after the fine search only A (k, THR_HI) and C (k, THR_LO); the last table is scaled by the load
-//     law, a step in codes being (R - 1) over the relative gain per code: step = step_tab * g_tab / g, with
-//     g = (n_a - n_c) / n_a for the up step, / n_c for the down step (g_tab the table's own, from its A and C),
-//     not the fine search's local X (DR-7;
-//     doc/failures, relock-table-scaled-by-x). Where the fine counts or A and C do not rise, the steps are
-//     measured as from step 3.
+//  Table scaled (a loss's search, reach = 1, with a whole table from this block, measured or scaled in bands
+//     1..14, and band k within SCALE_BANDS of the table's band): after the fine search only A (k, THR_HI) and
+//     C (k, THR_LO), and the last table scaled by the load law, a step in codes being (R - 1) over the
+//     relative gain per code: step = step_tab * g_tab / g, g = (n_a - n_c) / n_a for the up step, / n_c for
+//     the down step (g_tab from the table's own A and C), not by the fine search's local X (doc/failures,
+//     relock-table-scaled-by-x). On the ring's measured bands the scaled steps stay within about 0.27 code
+//     over 4 bands (DR-7). Elsewhere, or where the counts do not rise, the steps are measured as from step 3.
 // `done` pulses when the counts are over (band_found and code_found valid); the two step divisions finish
 // about 70 cycles later (st_valid), while the caller already acquires.
 module band_search #(
@@ -50,7 +50,8 @@ module band_search #(
     parameter int CODE_HI  = 30,
     parameter int THR_LO   = 3,     // hop thresholds, codes (within 2 codes of a rail)
     parameter int THR_HI   = 28,
-    parameter int R_M1_Q16 = 4391   // band ratio less one, 2^-16 (6.7 %)
+    parameter int R_M1_Q16 = 4391,  // band ratio less one, 2^-16 (6.7 %)
+    parameter int SCALE_BANDS = 4   // table scaled within this many bands of its own, else measured
 ) (
     input  logic        clk,
     input  logic        rst,
@@ -105,6 +106,7 @@ module band_search #(
   logic        rc, rc_n, rc_up, rc_up_n, rc_out, rc_out_n;  // reach count, its rail, its finding
   logic        ru, ru_n, g_ok, g_ok_n;                      // table scaled; g_tab valid
   logic [10:0] gs, gs_n, gl, gl_n, glc, glc_n;              // g_tab: n_a - n_c over n_a (up), n_c (down)
+  logic [3:0]  gb, gb_n;                                    // the table's band
   logic        done_n, x_valid_n, k_bad_n, st_valid_n, up_ok_n, dn_ok_n;
   logic [17:0] x_q8_n;
   logic [13:0] step_up_n, step_dn_n;
@@ -201,6 +203,8 @@ module band_search #(
   // the gain at C: step * gs * n / (g_n * sp_ac), both sides shifted 6 bits (counts under 2048: the divisor
   // within 16 bits)
   logic [10:0] sp_ac;
+  logic        near;  // the fine search's band within SCALE_BANDS of the table's
+  assign near = (tb > gb ? tb - gb : gb - tb) <= 4'(SCALE_BANDS);
   logic [37:0] g_up38, g_dn38;
   logic [21:0] g_dnu22, g_dnd22;
   logic [31:0] g_num_up, g_num_dn;
@@ -240,7 +244,7 @@ module band_search #(
     done_n = 1'b0; fc_start = 1'b0; x_valid_n = x_valid; x_q8_n = x_q8; k_bad_n = k_bad;
     st_valid_n = 1'b0; step_up_n = step_up; step_dn_n = step_dn; up_ok_n = up_ok; dn_ok_n = dn_ok;
     dj_n = dj; dv_start = 1'b0; dv_num = '0; dv_den = '0; rc_n = rc; rc_up_n = rc_up; rc_out_n = rc_out;
-    ru_n = ru; g_ok_n = g_ok; gs_n = gs; gl_n = gl; glc_n = glc;
+    ru_n = ru; g_ok_n = g_ok; gs_n = gs; gl_n = gl; glc_n = glc; gb_n = gb;
 
     case (st)
       S_IDLE:
@@ -310,8 +314,8 @@ module band_search #(
               k_bad_n   = dn_e == 0;
               kb_n      = tb;
               ph_n      = PH_STEP;
-              ru_n      = ru && dn_e != 0;
-              if (ru && dn_e != 0) begin  // table scaled: A then C in band k
+              ru_n      = ru && dn_e != 0 && near;
+              if (ru && dn_e != 0 && near) begin  // table scaled: A then C in band k
                 tc_n    = 5'(THR_HI);
                 idx_n   = 3'd0;
               end else begin
@@ -416,6 +420,7 @@ module band_search #(
           gs_n   = sp_ac;
           gl_n   = n_a[10:0];
           glc_n  = n_c[10:0];
+          gb_n   = kb;
           g_ok_n = (ru || (kb != 4'd0 && kb != 4'd15)) && n_a > n_c && n_a < 16'd2048;
           ru_n   = 1'b0;
         end
@@ -435,7 +440,7 @@ module band_search #(
       n_lo <= '0; n_hi <= '0; lh <= '0; ll <= '0; n_a <= '0; n_b <= '0; n_c <= '0; n_d <= '0; n_e <= '0;
       done <= 1'b0; x_valid <= 1'b0; x_q8 <= '0; k_bad <= 1'b0; st_valid <= 1'b0;
       step_up <= '0; step_dn <= '0; up_ok <= 1'b0; dn_ok <= 1'b0; rc <= 1'b0; rc_up <= 1'b0;
-      rc_out <= 1'b0; ru <= 1'b0; g_ok <= 1'b0; gs <= '0; gl <= '0; glc <= '0;
+      rc_out <= 1'b0; ru <= 1'b0; g_ok <= 1'b0; gs <= '0; gl <= '0; glc <= '0; gb <= '0;
     end else begin
       st <= st_n; ph <= ph_n; dj <= dj_n; idx <= idx_n; tb <= tb_n; tc <= tc_n; wcnt <= wcnt_n;
       nl <= nl_n; best_b <= best_b_n; best_c <= best_c_n; best_d <= best_d_n; kb <= kb_n;
@@ -444,7 +449,7 @@ module band_search #(
       done <= done_n; x_valid <= x_valid_n; x_q8 <= x_q8_n; k_bad <= k_bad_n; st_valid <= st_valid_n;
       step_up <= step_up_n; step_dn <= step_dn_n; up_ok <= up_ok_n; dn_ok <= dn_ok_n; rc <= rc_n;
       rc_up <= rc_up_n; rc_out <= rc_out_n; ru <= ru_n; g_ok <= g_ok_n; gs <= gs_n; gl <= gl_n;
-      glc <= glc_n;
+      glc <= glc_n; gb <= gb_n;
     end
   end
 

@@ -746,14 +746,14 @@ module tb_ctrl;
   // relock from any band (issue 14): the ring's law multiplied by ratio while tracking; out: the present band
   // can no longer hold the target. Known answers: one loss; the reach count at the rail the decisions point
   // to; then the fine search in the present band (states 6 3 4 7 5 6) or the band search at once (6 3 2 3 4 7
-  // 5 6), the step phase counting A and C only and scaling the table (within 0.3 code of the model's steps:
-  // DR-7); lock in the
+  // 5 6), the step phase counting A and C only and scaling the table where the table's band is within 4
+  // (else measuring; the table within 0.3 code of the model's steps: DR-7); lock in the
   // present band (in reach) or the band whose mid-code count is nearest the target (the band search's choice;
   // either of two within two counts), at the model's code, within 2,500 cycles (10 us) of the loss (as the
   // cold start's from reset); the time from the step is printed.
   bit rc_seen = 0;
   always @(posedge clk) if (mode == 2 && u_ctrl.u_bs.rc) rc_seen = 1;
-  task automatic ring_step(input real ratio, input bit out, input string nm);
+  task automatic ring_step(input real ratio, input bit out, input bit scaled, input string nm);
     int lc0, t_lock, t_loss, b0, up_exp, b_exp, b_alt;
     real c_true, d, dbest;
     string st_exp, b;
@@ -783,6 +783,14 @@ module tb_ctrl;
     end
     b = "";
     foreach (st_seen[i]) if (i > 0) b = {b, $sformatf(" %0d@%0d", st_seen[i], st_cyc[i] - st_cyc[0])};
+    begin  // the step phase: A and C only where the table is scaled (about 560 cycles), else all four
+      int d4;
+      d4 = -1;
+      foreach (st_seen[i]) if (st_seen[i] == 4 && i + 1 < st_seen.size()) d4 = st_cyc[i + 1] - st_cyc[i];
+      check(scaled ? d4 > 0 && d4 < 700 : d4 > 1000,
+            {"relock, ", nm, scaled ? ": the table scaled (A and C only)" : ": the steps measured (no table within reach)"},
+            $sformatf("%0d cycles in state 4", d4));
+    end
     check(c_lcnt == lc0 + 1 && st_list() == st_exp && rc_seen && u_ctrl.reach_out == out
           && u_ctrl.loss_slow == up_exp,
           {"relock, ", nm, out ? ": the reach count, then the band search at once" :
@@ -887,11 +895,11 @@ module tb_ctrl;
     // ---- relock from any band: in reach (8 % fast, about 10 codes), then out of reach (4 bands fast, then
     // back), each after the failure count has cleared
     repeat (4200) @(posedge clk);
-    ring_step(1.08, 0, "ring 8 % fast, within the present band's reach");
+    ring_step(1.08, 0, 1, "ring 8 % fast, within the present band's reach");
     repeat (4200) @(posedge clk);
-    ring_step(RR * RR * RR * RR, 1, "ring 4 bands fast, beyond the present band's lower rail");
+    ring_step(RR * RR * RR * RR, 1, 0, "ring 4 bands fast, beyond the present band's lower rail (band 0, 5 bands away)");
     repeat (4200) @(posedge clk);
-    ring_step(1.0 / (1.08 * RR * RR * RR * RR), 1, "ring back (4 bands and 8 % slow), beyond the present band's upper rail");
+    ring_step(1.0 / (1.08 * RR * RR * RR * RR), 1, 0, "ring back (4 bands and 8 % slow), beyond the present band's upper rail (from band 0's table)");
     c_clr = 1; @(posedge clk); #0.5 c_clr = 0;
     // ---- case 5: a new N while locked clears lock; restart before the new N; band search; relock
     repeat (100) @(posedge clk);
