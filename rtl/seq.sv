@@ -10,8 +10,8 @@
 //   6 track      tracking gains; drift hops enabled
 //   7 loss       a loss of lock in 5 or 6 counts the present band at the rail its decisions point to
 //                (band_search's reach count, shown as 3): where the band cannot hold N * fref, to 2 at
-//                once, else 3 (fine search in the present band); a whole step table is kept (no 4); the
-//                second failure in a row goes to 2 and measures the steps.
+//                once, else 3 (fine search in the present band); 4 then scales the last step table where
+//                it can (band_search); the second failure in a row goes to 2.
 //                Lock held for OK_CYC cycles clears the failure count.
 // A new legal N (12..18) accepted outside reset clears lock and restarts at the band search: restart
 // rises one edge before the new N reaches the divider and stays up at least RESTART_CYC cycles after it

@@ -65,8 +65,8 @@ The logic runs the Sasra architecture's operating sequence:
 6. track: drift tracking hops the band near a rail, with the integrator preloaded by the measured step;
 7. loss of lock (one-sided decisions over a window, or a rail with no band left): one count of the present
    band at the rail the decisions point to; back to 2 at once where that band cannot hold N × 250 MHz, else
-   to 3; the hop steps already held are kept (no step 4); to 2, with step 4, if this fails twice; a sticky
-   status bit and a count.
+   to 3; in step 4 the hop steps held are scaled by the new band's gain where it lies within 4 bands of
+   theirs; to 2 if this fails twice; a sticky status bit and a count.
 
 The C bring-up code (the `sw` part of the delivery) does, over the bus: reset, write N and the gains, start,
 poll the status register to lock (bounded by a count of polls), read the status; on a loss of lock it sees the

@@ -129,12 +129,14 @@ A loss of lock (Sasra architecture, Operating sequence step 7) first counts the 
 the lost decisions point to (the upper rail for late decisions, the lower for early ones), over the band
 search's window after `settle`: about 50 cycles, shown as state 3. A count beyond the target there (under it at
 the upper rail, over it at the lower) means the band cannot hold N × 250 MHz: the band search at once (state
-2); else the fine search in the present band as before. Where the drift holds a whole step table, the search
-ends after the fine search (no step measurement, state 4 skipped) and the table is kept: steps further out
-are the same number of codes by the load law and each hop refines them (review DR-7); the drift takes no hop
-from a search's start until the search reports its table. The second failure in a row goes to the band
-search with the step measurement. On the model a step of the ring's law by whole bands relocks in one search
-(bring-up bench).
+2); else the fine search in the present band as before. Where the search holds a whole step table measured
+or scaled in bands 1 to 14 and the new band lies within 4 bands of it, the step measurement counts only the
+new band at its two hop thresholds (about 560 cycles instead of 1,100) and scales the table by the load law:
+a step in codes is the band ratio less one over the relative gain per code, taken over those thresholds
+(review DR-7; on the ring's measured bands within 0.27 code over 4 bands). Elsewhere the steps are measured.
+The drift takes no hop from a search's start until the search reports its table. The second failure in a row
+goes to the band search with the step measurement. On the model a step of the ring's law by 3 bands relocks
+in one search (bring-up bench).
 
 New lines to the blocks, besides `t0..t30`, `t1..t15`, `rl_en`, `n0..n4` and `fast`:
 

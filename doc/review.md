@@ -16,7 +16,7 @@ those that the run printed.
 | DR-4 | one RC pole leaves the modulator's error in every cycle | `dac` at each corner (pole figures) | fixed in the DAC: poles 6.9/12.6 MHz (tt), 5.3/8.1 (ss), 10.4/19.8 (ff); the long-run peak (model.rl_err_ps) waits for the model |
 | DR-5 | `early` is sampled on the edge where it changes | `logic` (`tb/run.sh`): the capture-latency case; `flow` | fixed in the RTL and the d_cosim wrapper (capture on the falling reference edge; 0 failures in 119 cases); the flow times the capture flop on the falling edge: setup 1576 / 1519 ps, hold 1840 / 1923 ps (slow / fast Liberty; `flow`, 2026-12-21) |
 | DR-6 | a band hop copies the modulator's sample into the control | `hop` (transistor hop bench) | not fixed at ss: the hop bench (`hop`, N = 16, 1 ps, 2026-12-21; the logic's lines given by the bench as sasra_ctrl issues them, the landing code from open-loop runs) gives 9.94 / 23.0 / 8.19 ps (tt / ss / ff) against 16; after every hop the DAC's one-shot leaves vctl 0.13 to 0.44 code past the landing code (3 to 12 ps); signoff/pending, hop |
-| DR-7 | step calibration by relocking in neighbour bands | rows lock_time, ramp_* (model); `logic` (step table cases) | fixed in the logic: bands k-1 and k+1 are counted open-loop before realignment and the step is refined after each hop (RTL cases: steps within 0.13 code of the synthetic ring); the model on the whole logic locks from a cold start in 2,170 cycles (8.68 us at tt and ss, 7.79 us at ff, N = 12; limit 10 us) and holds lock through the 1 ms ramp with two hops and 15.3 to 21.5 ps at every corner and N but ff, N = 12, where the ramp's start band reaches no threshold (CI's run of 2026-12-21; signoff/pending, ramp_hops); each hop lands 15 to 20 ps early (signoff/pending, hop_step_error); a loss's relock keeps the drift's table (no step measurement; the second loss in a row measures it): RTL relock cases hold the kept table within 0.3 code of the synthetic ring's steps |
+| DR-7 | step calibration by relocking in neighbour bands | rows lock_time, ramp_* (model); `logic` (step table cases) | fixed in the logic: bands k-1 and k+1 are counted open-loop before realignment and the step is refined after each hop (RTL cases: steps within 0.13 code of the synthetic ring); the model on the whole logic locks from a cold start in 2,170 cycles (8.68 us at tt and ss, 7.79 us at ff, N = 12; limit 10 us) and holds lock through the 1 ms ramp with two hops and 15.3 to 21.5 ps at every corner and N but ff, N = 12, where the ramp's start band reaches no threshold (CI's run of 2026-12-21; signoff/pending, ramp_hops); each hop lands 15 to 20 ps early (signoff/pending, hop_step_error); a loss's relock within 4 bands of the table's band counts the new band at its two thresholds only and scales the table by its relative gain (RTL cases within 0.3 code of the synthetic ring's steps, 10 % gain change included; on the ring's measured bands at tt within 0.27 code over 4 bands), farther relocks measure |
 | DR-8 | the select window closes on the reference edge | `div` (DR-8 case, a late and an early reference edge) | fixed at typical: with the reference edge late and early against the Nth ring edge the mux makes no runt and the divider counts no extra or missed edge (dr8_runts = 0, dr8_extra_counts = 0, dr8_missed = 0, N = 16); the window opens 88 ps before the Nth edge and closes 75 ps after it, 45 ps before the next falling edge (`div`, typical, on the committed lean divider); at ss and ff (N = 16, `div` on 2026-12-20): 0 runts, 0 extra, 0 missed at both; the reference may come 82/97 ps early/late at ss and 90/62 ps at ff (56 ps needed), with 35/22 ps and 30/59 ps to the ring leg's falling edges; not yet run at N = 12 and 18 |
 | DR-9 | the phase-step comparison can't fail | row model_match | built, not met: the loop bench's step deck (the gear through acq_cyc 255, a 5 ps step by a load joined to the detector's gn, measured 5.01 / 5.04 / 5.01 ps) and the model fitted in the same bench taking the same start and step (model/step.py); the row's figure, the integrators' largest gap as a share of the transistors' excursion, is 215 / 87 / 109 % and its DAC-30 %-off contrast (own row step_dac_contrast) 9.1 / 24.2 / 23.5 % (`loop`, CI's run of 21d15ed, 2026-12-21): the gear's limit cycle (about +-5 ps, near 28 cycles) is as large as the step; the response-gain diagnostic reads 3.7 / 31.3 / 7.4 % (same run); a third record, the step with the tracking gains at tt, gave 64 % with a contrast of 32.6 and 23.3 % (doc/failures, model-step-metric; signoff/pending, model_match) |
 | DR-10 | a 20-cycle window hides the worst realigned cycle | `loop` (48 held cycles); `model` (rl_err_ps, row model_rl_peak) | fixed: the loop bench holds 48 cycles after 16 to settle; the model's long-run peak is the own row model_rl_peak (1.13 to 3.01 ps (worst ff, N = 18), `model` in CI's run of 2026-12-21) |

@@ -9,5 +9,5 @@ model's 9.77; with K raised 10 % the scaled steps were 9.16 and 6.53 codes again
 **Cause:** the fine search's X is the secant of its widest trial pair near the lock code, so it moves with the
 lock code along a curved law (about +-15 % over the range), while a step spans the band's upper and lower
 thresholds; the ratio of two such X carries the curvature, not a change of gain.
-**Fix:** the table kept unscaled (exact where the ring's law scales, as at a forced loss; a gain change at the
-loss is left to the drift's refinement after the first hop); the second loss in a row measures the steps.
+**Fix:** the table scaled by the relative gain over the new band's own hop thresholds (A and C counted after
+the fine search), within 4 bands of the table's band (doc/failures, relock-table-kept-unscaled).
