@@ -200,8 +200,8 @@ module band_search #(
   assign m_up   = d_up < 0 ? 16'(-d_up) : d_up[15:0];
   assign m_dn   = d_dn < 0 ? 16'(-d_dn) : d_dn[15:0];
   // table scaled: band k's span over the thresholds (A less C); the up step by the gain at A, the down step by
-  // the gain at C: step * gs * n / (g_n * sp_ac), both sides shifted 6 bits (counts under 2048: the divisor
-  // within 16 bits)
+  // the gain at C: step * gs * n / (g_n * sp_ac), both sides shifted 6 bits (counts from 256 to 2047: the
+  // divisor within 16 bits and not zero)
   logic [10:0] sp_ac;
   logic        near;  // the fine search's band within SCALE_BANDS of the table's
   assign near = (tb > gb ? tb - gb : gb - tb) <= 4'(SCALE_BANDS);
@@ -341,7 +341,7 @@ module band_search #(
               3'd1: begin  // C
                 n_c_n = nl;
                 if (dj == DJ_X) st_n = S_EVAL;  // S0 not known yet: wait for the division
-                else if (ru && n_a > nl && n_a < 16'd2048) st_n = S_IDLE;  // table scaled: counts over
+                else if (ru && n_a > nl && nl >= 16'd256 && n_a < 16'd2048) st_n = S_IDLE;  // table scaled: over
                 else begin  // B in band k+1 (band 15: itself)
                   ru_n  = 1'b0;
                   lh_n  = clampc(THR_HI - int'(s0_c));
@@ -421,7 +421,7 @@ module band_search #(
           gl_n   = n_a[10:0];
           glc_n  = n_c[10:0];
           gb_n   = kb;
-          g_ok_n = (ru || (kb != 4'd0 && kb != 4'd15)) && n_a > n_c && n_a < 16'd2048;
+          g_ok_n = (ru || (kb != 4'd0 && kb != 4'd15)) && n_a > n_c && n_c >= 16'd256 && n_a < 16'd2048;
           ru_n   = 1'b0;
         end
       default: ;
