@@ -131,7 +131,7 @@ module sasra_ctrl #(
   logic        up_ok, dn_ok, rail_loss;
   drift #(.THR_LO(THR_LO), .THR_HI(THR_HI), .RAIL_LO(RAIL_LO), .RAIL_HI(RAIL_HI),
           .FRAC_TOL(FRAC_TOL), .HOLD(HOLD), .REFINE(REFINE)) u_drift (
-      .clk(clk), .rst(rst), .en(track), .i_q(i_q), .band(band), .st_ld(st_valid),
+      .clk(clk), .rst(rst), .en(track), .i_q(i_q), .band(band), .st_ld(st_valid), .st_clr(bs_start),
       .st_up_in(st_up_m), .st_dn_in(st_dn_m), .up_ok_in(up_ok_m), .dn_ok_in(dn_ok_m),
       .hop_load(hop_load), .hop_pre(hop_pre), .hop_freeze(hop_freeze), .band_nxt(band_hop),
       .hop(hop), .refined(refined), .step_up(step_up), .step_dn(step_dn), .up_ok(up_ok),

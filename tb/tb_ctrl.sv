@@ -262,6 +262,54 @@ module tb_ctrl;
     bs_from_band = 1;
   endtask
 
+  // table scaled (a loss's search with a whole table): a search from step 3 in band 9 measures the steps; the
+  // ring's gain per code then rises 10 % (K and its curvature) and the law moves 3 % faster (the target still
+  // in band 9's reach); a loss's search in band 9 runs the reach count, the fine search and A and C only
+  // (phases 2 3 0, 8 trials) and scales the table by the relative gains (A less C over A, over C): known answer
+  // round(step * g_tab / g) as the logic truncates it, exact; within 0.3 code of the model's steps (DR-7)
+  task automatic table_scaled();
+    int u0, d0, s0, s1, a0, a1, c0, c1, n_set, cyc_r, up_exp, dn_exp;
+    longint den, den_c;
+    real s_up, s_dn;
+    string ph;
+    F0 = 4.0 / $pow(RR, 9.1); mode = 1; bs_n = 16;
+    bs_rst = 1; repeat (3) @(posedge clk); #0.5 bs_rst = 0;
+    bs_from_band = 0; bs_reach = 0; bs_band_in = 9; bs_start = 1; @(posedge clk); #0.5 bs_start = 0;
+    @(posedge bs_stv); #0.5;
+    u0 = bs_up; d0 = bs_dn; s0 = u_bs.n_a - u_bs.n_c; a0 = u_bs.n_a; c0 = u_bs.n_c;
+    repeat (4) @(posedge clk);
+    KK = 0.0088; K2 = -0.000055; F0 = F0 * 1.03;
+    bs_reach = 1; bs_reach_up = 0; bs_start = 1; @(posedge clk); #0.1;
+    #0.4 bs_start = 0; bs_reach = 0;
+    ph = "2"; n_set = 1; cyc_r = 0;
+    while (!bs_stv && cyc_r < 6000) begin
+      @(posedge clk); #0.1 cyc_r++;
+      if (bs_set) n_set++;
+      if ($sformatf("%0d", bs_phase) != ph.substr(ph.len() - 1, ph.len() - 1))
+        ph = {ph, $sformatf("%0d", bs_phase)};
+    end
+    s1 = u_bs.n_a - u_bs.n_c; a1 = u_bs.n_a; c1 = u_bs.n_c;
+    den = (longint'(a0) * s1) >> 6;
+    den_c = (longint'(c0) * s1) >> 6;
+    up_exp = int'((((longint'(u0) * s0 * a1) >> 6) + den / 2) / den);
+    dn_exp = int'((((longint'(d0) * s0 * c1) >> 6) + den_c / 2) / den_c);
+    s_up = 28.0 - code_for(10, fmod(9, 28.0));
+    s_dn = code_for(8, fmod(9, 3.0)) - 3.0;
+    check(bs_stv && ph == "230" && n_set == 8 && bs_bfound == 9 && !bs_rout && bs_up == up_exp && bs_dn == dn_exp
+          && bs_upok && bs_dnok,
+          "table scaled: the reach count, the fine search, A and C only, the table scaled by the spans",
+          $sformatf("phases %s, %0d trials, band %0d, reach_out %0d, steps %0d and %0d (expected %0d and %0d), spans %0d then %0d",
+                    ph, n_set, bs_bfound, bs_rout, bs_up, bs_dn, up_exp, dn_exp, s0, s1));
+    check($abs(bs_up / 512.0 - s_up) <= 0.3 && $abs(bs_dn / 512.0 - s_dn) <= 0.3,
+          "table scaled: the steps within 0.3 code of the model's at the new gain (DR-7)",
+          $sformatf("up %.3f (model %.3f), down %.3f (model %.3f) codes", bs_up / 512.0, s_up, bs_dn / 512.0,
+                    s_dn));
+    note($sformatf("band_search table scaled: steps up %.3f -> %.3f (model %.3f), down %.3f -> %.3f (model %.3f) codes, spans %0d -> %0d, %0d cycles to the table",
+                   u0 / 512.0, bs_up / 512.0, s_up, d0 / 512.0, bs_dn / 512.0, s_dn, s0, s1, cyc_r));
+    bs_from_band = 1;
+    KK = 0.008; K2 = -0.00005;
+  endtask
+
   task automatic test_band_search();
     int n0;
     bs_case(16, 7.3);
@@ -297,6 +345,7 @@ module tb_ctrl;
     reach_case(9.1, 1, 0, 9, 9, "target within band 9, upper rail");
     reach_case(5.0, 0, 1, 5, 5, "target 4 bands below band 9, lower rail");
     reach_case(12.9, 1, 1, 13, 13, "target 4 bands above band 9, upper rail");
+    table_scaled();
     // band 9's rails hold band positions 6.92 and 10.44 (codes 1 and 30 of the model); 2.5 codes either side
     reach_case(6.52, 0, 1, 7, 6, "target 2.5 codes below the lower rail");
     reach_case(10.66, 1, 1, 11, 11, "target 2.5 codes above the upper rail");
@@ -479,7 +528,7 @@ module tb_ctrl;
   logic [13:0] dr_i = 8192, dr_pre, dr_up, dr_dn;
   logic [3:0] dr_band = 7, dr_bn;
   drift u_dr (
-      .clk(clk), .rst(dr_rst), .en(dr_en), .i_q(dr_i), .band(dr_band), .st_ld(dr_ld),
+      .clk(clk), .rst(dr_rst), .en(dr_en), .i_q(dr_i), .band(dr_band), .st_ld(dr_ld), .st_clr(1'b0),
       .st_up_in(14'd5120 + 14'd100), .st_dn_in(14'd5376), .up_ok_in(1'b1), .dn_ok_in(1'b1),
       .hop_load(dr_load), .hop_pre(dr_pre), .hop_freeze(dr_frz), .band_nxt(dr_bn), .hop(dr_hop),
       .refined(dr_ref), .step_up(dr_up), .step_dn(dr_dn), .up_ok(dr_upok), .dn_ok(dr_dnok));
@@ -489,7 +538,7 @@ module tb_ctrl;
   logic [13:0] d3_pre, d3_up, d3_dn;
   logic [3:0] d3_bn;
   drift #(.HOLD(3), .REFINE(16)) u_d3 (
-      .clk(clk), .rst(dr_rst), .en(dr_en), .i_q(dr_i), .band(dr_band), .st_ld(dr_ld),
+      .clk(clk), .rst(dr_rst), .en(dr_en), .i_q(dr_i), .band(dr_band), .st_ld(dr_ld), .st_clr(1'b0),
       .st_up_in(14'd5120 + 14'd100), .st_dn_in(14'd5376), .up_ok_in(1'b1), .dn_ok_in(1'b1),
       .hop_load(d3_load), .hop_pre(d3_pre), .hop_freeze(d3_frz), .band_nxt(d3_bn), .hop(d3_hop),
       .refined(d3_ref), .step_up(d3_up), .step_dn(d3_dn), .up_ok(d3_upok), .dn_ok(d3_dnok));
@@ -697,12 +746,14 @@ module tb_ctrl;
   // relock from any band (issue 14): the ring's law multiplied by ratio while tracking; out: the present band
   // can no longer hold the target. Known answers: one loss; the reach count at the rail the decisions point
   // to; then the fine search in the present band (states 6 3 4 7 5 6) or the band search at once (6 3 2 3 4 7
-  // 5 6); lock in the present band (in reach) or the band whose mid-code count is nearest the target (the band
-  // search's choice; either of two within two counts), at the model's code, within 2,500 cycles (10 us) of the
-  // loss (as the cold start's from reset); the time from the step is printed.
+  // 5 6), the step phase counting A and C only and scaling the table where the table's band is within 4
+  // (else measuring; the table within 0.3 code of the model's steps: DR-7); lock in the
+  // present band (in reach) or the band whose mid-code count is nearest the target (the band search's choice;
+  // either of two within two counts), at the model's code, within 2,500 cycles (10 us) of the loss (as the
+  // cold start's from reset); the time from the step is printed.
   bit rc_seen = 0;
   always @(posedge clk) if (mode == 2 && u_ctrl.u_bs.rc) rc_seen = 1;
-  task automatic ring_step(input real ratio, input bit out, input string nm);
+  task automatic ring_step(input real ratio, input bit out, input bit scaled, input string nm);
     int lc0, t_lock, t_loss, b0, up_exp, b_exp, b_alt;
     real c_true, d, dbest;
     string st_exp, b;
@@ -732,6 +783,14 @@ module tb_ctrl;
     end
     b = "";
     foreach (st_seen[i]) if (i > 0) b = {b, $sformatf(" %0d@%0d", st_seen[i], st_cyc[i] - st_cyc[0])};
+    begin  // the step phase: A and C only where the table is scaled (about 560 cycles), else all four
+      int d4;
+      d4 = -1;
+      foreach (st_seen[i]) if (st_seen[i] == 4 && i + 1 < st_seen.size()) d4 = st_cyc[i + 1] - st_cyc[i];
+      check(scaled ? d4 > 0 && d4 < 700 : d4 > 1000,
+            {"relock, ", nm, scaled ? ": the table scaled (A and C only)" : ": the steps measured (no table within reach)"},
+            $sformatf("%0d cycles in state 4", d4));
+    end
     check(c_lcnt == lc0 + 1 && st_list() == st_exp && rc_seen && u_ctrl.reach_out == out
           && u_ctrl.loss_slow == up_exp,
           {"relock, ", nm, out ? ": the reach count, then the band search at once" :
@@ -743,6 +802,15 @@ module tb_ctrl;
           {"relock, ", nm, ": locked in the expected band at the model's code within 2,500 cycles of the loss"},
           $sformatf("lock %0d cycles after the loss, lock %0d, band %0d from %0d (expected %0d or %0d), I %.3f codes, model %.3f",
                     t_lock - t_loss, c_lock, c_band, b0, b_exp, b_alt, c_i / 512.0, c_true));
+    begin
+      real s_up, s_dn;
+      s_up = 28.0 - code_for(c_band + 1, fmod(c_band, 28.0));
+      s_dn = code_for(c_band - 1, fmod(c_band, 3.0)) - 3.0;
+      check(u_ctrl.up_ok && u_ctrl.dn_ok && $abs(c_up / 512.0 - s_up) <= 0.3 && $abs(c_dn / 512.0 - s_dn) <= 0.3,
+            {"relock, ", nm, ": the scaled table within 0.3 code of the model's steps"},
+            $sformatf("up_ok %0d, dn_ok %0d, up %.3f (model %.3f), down %.3f (model %.3f) codes", u_ctrl.up_ok,
+                      u_ctrl.dn_ok, c_up / 512.0, s_up, c_dn / 512.0, s_dn));
+    end
     note($sformatf("ctrl: relock, %s: ring x %.4f, band %0d -> %0d, loss %0d cycles after the step, lock %0d after the loss (%.2f us from the step); state entries from the step:%s",
                    nm, ratio, b0, c_band, t_loss, t_lock - t_loss, t_lock * 0.004, b));
   endtask
@@ -827,11 +895,11 @@ module tb_ctrl;
     // ---- relock from any band: in reach (8 % fast, about 10 codes), then out of reach (4 bands fast, then
     // back), each after the failure count has cleared
     repeat (4200) @(posedge clk);
-    ring_step(1.08, 0, "ring 8 % fast, within the present band's reach");
+    ring_step(1.08, 0, 1, "ring 8 % fast, within the present band's reach");
     repeat (4200) @(posedge clk);
-    ring_step(RR * RR * RR * RR, 1, "ring 4 bands fast, beyond the present band's lower rail");
+    ring_step(RR * RR * RR * RR, 1, 0, "ring 4 bands fast, beyond the present band's lower rail (band 0, 5 bands away)");
     repeat (4200) @(posedge clk);
-    ring_step(1.0 / (1.08 * RR * RR * RR * RR), 1, "ring back (4 bands and 8 % slow), beyond the present band's upper rail");
+    ring_step(1.0 / (1.08 * RR * RR * RR * RR), 1, 0, "ring back (4 bands and 8 % slow), beyond the present band's upper rail (from band 0's table)");
     c_clr = 1; @(posedge clk); #0.5 c_clr = 0;
     // ---- case 5: a new N while locked clears lock; restart before the new N; band search; relock
     repeat (100) @(posedge clk);

@@ -487,8 +487,9 @@ reference cycles after the bus's reset the ring's law steps by whole bands (the 
 shift would), the fewest that leave the lock band unable to hold N fref at any code from rail to rail by
 REACH_MARGIN, toward the middle of the band plan (faster from band 8 up, else slower). The logic sees one-
 sided decisions, declares the loss, counts the lock band at the rail the decisions point to, finds the target
-beyond it and goes to the band search at once (issue 14; the RTL bench holds the case where the band can still
-hold the target).
+beyond it and goes to the band search at once; after the fine search it counts the new band at its two hop
+thresholds only and scales the last step table by the load law (the RTL bench holds the case where the band can
+still hold the target, and relocks more than 4 bands from the table's band, which measure the steps).
 
 Figures:
 
