@@ -4,6 +4,9 @@
 // the fast-settle, a detector with jitter on every realigned cycle). The bus is driven as the simple bus's
 // master does it: a setup cycle, then an access cycle. Known answers come from the register map
 // (tb/regs_map.svh, generated from the map with the C header), not from the RTL:
+//   0. reset (review DR-24): every output of sasra_top known from the second rising clock edge in reset (one
+//      whole cycle: early_q has no reset and takes early on the falling edge), through the reset and the
+//      held loop after it, and on every cycle of the whole bench;
 //   1. every register reads its reset value (the map's), prdata never unknown, pready in the access cycle;
 //   2. every read-write register: the ends of its range accepted, one past each end refused (the value
 //      kept, STATUS.REFUSED and REFUSED_ADDR set), writes to read-only and unmapped addresses refused;
@@ -151,6 +154,36 @@ module tb_regs;
   function automatic int readback(input int a, input int v);
     return a == M_CTRL ? (v & (1 << M_CTRL_RUN_LSB)) : v;
   endfunction
+
+  // ---------------------------------------------------------------- 0. reset: every output known
+  // every output of sasra_top, prdata as it stands between accesses too
+  function automatic bit outputs_known();
+    return (^{prdata, pready, t, bt, fast, rl_en, ndiv, restart, hop, lock, loss_sticky, loss_cnt, state, band,
+              i_q, code, early_q, n_bad}) !== 1'bx;
+  endfunction
+  int xout = 0;    // clock cycles with an unknown output bit, from the second rising edge in reset on
+  bit xwatch = 0;
+  always @(posedge clk) begin
+    #0.3;
+    if (xwatch && !outputs_known()) begin
+      xout++;
+      if (xout <= 3)
+        note($sformatf("unknown output at %0t: t %b bt %b fast %b rl_en %b ndiv %b restart %b hop %b lock %b loss %b loss_cnt %b state %b band %b i_q %b code %b early_q %b n_bad %b prdata %b pready %b",
+                       $time, t, bt, fast, rl_en, ndiv, restart, hop, lock, loss_sticky, loss_cnt, state, band, i_q, code,
+                       early_q, n_bad, prdata, pready));
+    end
+  end
+  task automatic test_reset_outputs();
+    rst = 1;
+    repeat (2) @(posedge clk);
+    xwatch = 1;            // this edge on: the first rising edge set every register with a reset, the falling early_q
+    repeat (2) @(posedge clk);
+    #0.5 rst = 0;
+    repeat (20) @(posedge clk);  // the loop held (CTRL.RUN 0 after reset)
+    #0.4;
+    check(xout == 0, "regs: reset: every output of sasra_top known from the second clock edge in reset and 20 cycles after",
+          $sformatf("%0d cycles with an unknown output bit", xout));
+  endtask
 
   // ---------------------------------------------------------------- 1, 2. resets and ranges
   task automatic test_resets_ranges();
@@ -459,12 +492,15 @@ module tb_regs;
   endtask
 
   initial begin
+    test_reset_outputs();
     test_resets_ranges();
     test_start();
     test_refused_locked();
     test_case5();
     test_hop();
     test_fuzz();
+    check(xout == 0, "regs: no unknown output bit of sasra_top on any cycle, whole bench",
+          $sformatf("%0d cycles with an unknown output bit", xout));
     check(xreads == 0 && noready == 0, "regs: no unknown prdata and pready in every access cycle, whole bench",
           $sformatf("%0d unknown reads of %0d, %0d access cycles without pready", xreads, nreads, noready));
     note($sformatf("%0d cases, %0d failed", ncase, nfail));
