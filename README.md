@@ -30,7 +30,8 @@ skewed by its 3-sigma offset, the phase-domain model stepped at the reference ra
 C bring-up through DPI, the logic's OpenROAD flow with the 5 % derate, the supply-ripple bench and the wire-load
 study. Not met yet: the phase step's comparison (model_match), the hop at ss, the thermal ramp's error at ss on
 the repaired model (the hop's band line, review DR-15), and the stretch row supply_ripple at tt and ss; the
-wire-load study was run in part. Not built yet: the planted faults and the crossings run (review DR-24).
+wire-load study was run in part. Three planted faults are built (below); not built yet: the crossings run,
+and the layout's planted fault, which has no layout to plant in on ASAP7 (review DR-24).
 The datasheet (`doc/datasheet.md`) holds every row at every corner
 from one whole sign-off run. Every figure here names the run that made it; runs are
 `signoff sim signoff/sasra.toml BENCH --corner NAME` on the blocks, logic and benches as committed, on
@@ -77,6 +78,21 @@ at ff (skew -2.00 ps against 1.5, hysteresis 0.156 ps against 0.1) and its bench
 detector's and the mux's nets alone moves its zero +4.4 ps at tt; the ring's range and overlap, the divider, the
 restart, the output buffer and the hop hold (the hop at ss 14.1 ps). The loop and the model were not run under
 the variants (signoff/pending, wire_load_study and the wire_* rows).
+
+Planted faults (review DR-24): `[[fault]]` entries in `signoff/sasra.toml`, each a patch in
+`tests/cases/faults/` that the sign-off applies to a copy and whose row must then fail at every corner and N it
+runs at. Checked by hand with `signoff sim` on a patched copy and on a clean one (2026-12-22, the tree of
+6bc814a):
+
+| Fault | The slip | Row | Clean | With the fault |
+|---|---|---|---|---|
+| dac_pole_resistor | the DAC's first pole resistor typed 90e6 for 90e3 | bandwidth (`model`, 6 runs) | 1.38 to 2.41 MHz | 0.00010 to 0.00015 MHz at every corner and N: the fitted first pole 3 to 6 kHz, the loop no longer holds lock (its per-cycle error 25 to 90 ns rms); the jitter row does not move (1.13 to 1.30 ps) |
+| outbuf_driver_fins | the output buffer's spine driver PMOS with 16 fins for 46 | outbuf_duty (`outbuf`, 3 runs) | 0.04 / 0.49 / 0.21 % | 5.54 / 10.43 / 3.11 % (tt / ss / ff) |
+| drift_hop_no_reset | the drift block's hop register left out of its reset | logic_bench (`logic`, 1 run) | 0 failures | 2: the RTL bench's reset test (every output of `sasra_top` known from the second clock edge in reset; its prdata checks alone pass) |
+| the layout's | not built: nothing analog is drawn on ASAP7, so there is no layout to plant it in | | | `signoff/pending`, planted_fault_layout |
+
+They add about 30 minutes of CPU to CI: six model runs of 4.0 to 5.2 minutes (bench_cpu_s), three outbuf runs of
+2 s and one logic run of 2 minutes.
 
 Block figures (not sign-off rows):
 
