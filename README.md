@@ -91,8 +91,11 @@ runs at. Checked by hand with `signoff sim` on a patched copy and on a clean one
 | drift_hop_no_reset | the drift block's hop register left out of its reset | logic_bench (`logic`, 1 run) | 0 failures | 2: the RTL bench's reset test (every output of `sasra_top` known from the second clock edge in reset; its prdata checks alone pass) |
 | the layout's | not built: nothing analog is drawn on ASAP7, so there is no layout to plant it in | | | `signoff/pending`, planted_fault_layout |
 
-They add about 30 minutes of CPU to CI: six model runs of 4.0 to 5.2 minutes (bench_cpu_s), three outbuf runs of
-2 s and one logic run of 2 minutes.
+They add 25 to 30 minutes of CPU to CI: six model runs of 3.0 to 5.2 minutes (bench_cpu_s), three outbuf runs of
+2 s and one logic run of 2 minutes. `signoff run signoff/sasra.toml --only faults -j 3` (2026-12-22) ran each
+fault's row on its patched copy (bandwidth: 6 of 6 values outside, 0.00010 to 0.00015 MHz; outbuf_duty: 3 of 3,
+3.11 to 10.43 %; logic_bench: 2) in 11.8 minutes, but it also started the whole of the specification's rows on a
+clean copy, one run at a time (hours), which was stopped: its verdict was therefore ERROR for the three faults.
 
 Block figures (not sign-off rows):
 
