@@ -116,6 +116,7 @@ START_TOL_PS = 2.0           # the start's phase error at the first realigned ed
 # and the offset's gate; vctl (the second pole) is measured by its cycle mean.
 SLOW_NODES = {"transistor": ("xdac.a", "xdac.pg", "xdac.vbo"), "behavioural": ("xdac.m",)}
 FRAC_BITS = 9                # integrator: 5 integer + 9 fraction bits
+LINE_R = 200.0               # ohms: the logic's output driver on each line it drives (a few fF of gates: under a ps)
 # The divider's flop outputs held through the operating point at the levels that the free operating point
 # gives at typical (the ring's clock high): a count state like any other, rewritten within 18 ring edges.
 # The behavioural stand-in (extra includes) has no such nets.
@@ -389,9 +390,13 @@ def logic_block(lib, preload, band, n, t_on, gains, switch=None, frac=None):
         hand_lines = []
 
     def handover(name):
+        """The line's source and its driver's resistance (LINE_R): a source straight on the blocks' gates
+        stalled trap's step control at its branch (doc/failures, loop-step-stall)."""
         if name in held:
-            return f"Bh_{name} {name} 0 V={{v(handf)*vdd*{held[name]:.6f}+(1-v(handf))*v(l_{name})}}"
-        return f"Bh_{name} {name} 0 V={{v(hand)*vdd*{reset[name]}+(1-v(hand))*v(l_{name})}}"
+            src = f"Bh_{name} hb_{name} 0 V={{v(handf)*vdd*{held[name]:.6f}+(1-v(handf))*v(l_{name})}}"
+        else:
+            src = f"Bh_{name} hb_{name} 0 V={{v(hand)*vdd*{reset[name]}+(1-v(hand))*v(l_{name})}}"
+        return f"{src}\nRh_{name} hb_{name} {name} {LINE_R:g}"
     return "\n".join([
         # The logic's constant inputs, and rst, rise in the first picosecond: from an operating point d_cosim
         # sees no event on a line that holds its level from time 0 and keeps its own 0 there, so a constant
@@ -736,7 +741,7 @@ def main():
             sr.fail(f"{tag} shows {len(refs)} reference edges after the release time: the start can't be measured")
         r = refs[FIRST_REALIGNED]
         delays = [np.subtract(*reversed(edge_shift(tt, v, rp2, t_cal, what=what))) * 1e12
-                  for v, what in ((ck2, "the detector's reference edge"), (hr_rise(hr2), "the latch clock's edge"))]
+                  for v, what in ((ck2, "the detector's reference edge"), (hr_rise(hr2) if transistor else hr2, "the latch clock's edge"))]
         return (nearest(sr.crossings(tt, rop2, half), r) - r) * 1e12, r, delays
 
     # Landing passes: the landing moves less than the phase does (about 0.9 ps a ps at typical): after two passes
