@@ -43,7 +43,8 @@
 //     relock-table-scaled-by-x). On the ring's measured bands the scaled steps stay within about 0.27 code
 //     over 4 bands (DR-7). Elsewhere, or where the counts do not rise, the steps are measured as from step 3.
 // `done` pulses when the counts are over (band_found and code_found valid); the two step divisions finish
-// about 70 cycles later (st_valid), while the caller already acquires.
+// about 70 cycles later (st_valid), while the caller already acquires; a scaled table's three products a step
+// (in the divider) add about 100 cycles.
 module band_search #(
     parameter int MID      = 16,    // mid-code of the band search and first fine trial
     parameter int CODE_LO  = 1,     // integrator rails, codes
@@ -112,16 +113,20 @@ module band_search #(
   logic [13:0] step_up_n, step_dn_n;
 
   // divider
-  logic        dv_start, dv_busy, dv_done;
+  logic        dv_start, dv_mul, dv_busy, dv_done;
+  logic [5:0]  dv_mbits;
   logic [31:0] dv_num, dv_quo;
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [47:0] dv_p;  // a product, of which the slices below are read
+  /* verilator lint_on UNUSEDSIGNAL */
   logic [15:0] dv_den;
   logic [18:0] dv_q19;  // a remainder's quotient (< 2^19 for any count)
   logic [17:0] dv_sat;  // X, saturated
   assign dv_q19 = dv_quo[31:19] != '0 ? 19'h7FFFF : dv_quo[18:0];
   assign dv_sat = dv_quo[31:18] != '0 ? 18'h3FFFF : dv_quo[17:0];
   udiv #(.NW(32), .DW(16)) u_div (
-      .clk(clk), .rst(rst), .start(dv_start), .num(dv_num), .den(dv_den),
-      .busy(dv_busy), .done(dv_done), .quo(dv_quo));
+      .clk(clk), .rst(rst), .start(dv_start), .mul(dv_mul), .mbits(dv_mbits), .num(dv_num), .den(dv_den),
+      .busy(dv_busy), .done(dv_done), .quo(dv_quo), .p(dv_p));
 
   function automatic logic [15:0] tgt(input logic [4:0] nn, input logic [3:0] lw);
     logic [3:0] l;
@@ -201,23 +206,23 @@ module band_search #(
   assign m_dn   = d_dn < 0 ? 16'(-d_dn) : d_dn[15:0];
   // table scaled: band k's span over the thresholds (A less C); the up step by the gain at A, the down step by
   // the gain at C: step * gs * n / (g_n * sp_ac), both sides shifted 6 bits (counts from 256 to 2047: the
-  // divisor within 16 bits and not zero)
+  // divisor within 16 bits and not zero). The products in the divider, one after another: the divisor
+  // g_n * sp_ac, then step * gs, then that times n (about 50 cycles a step before its division)
   logic [10:0] sp_ac;
   logic        near;  // the fine search's band within SCALE_BANDS of the table's
-  assign near = (tb > gb ? tb - gb : gb - tb) <= 4'(SCALE_BANDS);
-  logic [37:0] g_up38, g_dn38;
-  logic [21:0] g_dnu22, g_dnd22;
-  logic [31:0] g_num_up, g_num_dn;
-  logic [15:0] g_den_up, g_den_dn;
-  assign sp_ac    = 11'(n_a - n_c);
-  assign g_up38   = 38'(step_up) * 38'(gs) * 38'(n_a[10:0]);
-  assign g_dn38   = 38'(step_dn) * 38'(gs) * 38'(n_c[10:0]);
-  assign g_dnu22  = 22'(gl) * 22'(sp_ac);
-  assign g_dnd22  = 22'(glc) * 22'(sp_ac);
-  assign g_num_up = 32'(g_up38 >> 6);
-  assign g_num_dn = 32'(g_dn38 >> 6);
-  assign g_den_up = 16'(g_dnu22 >> 6);
-  assign g_den_dn = 16'(g_dnd22 >> 6);
+  assign near  = (tb > gb ? tb - gb : gb - tb) <= 4'(SCALE_BANDS);
+  assign sp_ac = 11'(n_a - n_c);
+  logic [1:0]  mj, mj_n;              // the product in hand: 1 the divisor, 2 step * gs, 3 times n
+  logic [15:0] g_den, g_den_n;        // the divisor, (g_n * sp_ac) >> 6
+  logic [10:0] na11, nc11;
+  logic [15:0] mu_den;
+  logic [24:0] mu_sg;
+  logic [29:0] mu_num;
+  assign na11   = n_a[10:0];
+  assign nc11   = n_c[10:0];
+  assign mu_den = dv_p[42:27];  // products of 11-bit multipliers sit 21 bits up, of 25-bit ones 7 bits up
+  assign mu_sg  = dv_p[45:21];
+  assign mu_num = dv_p[42:13];
 
   // fine search: the lowest and highest trial codes after this evaluation
   logic [4:0]  c_lo_e, c_hi_e;
@@ -245,6 +250,7 @@ module band_search #(
     st_valid_n = 1'b0; step_up_n = step_up; step_dn_n = step_dn; up_ok_n = up_ok; dn_ok_n = dn_ok;
     dj_n = dj; dv_start = 1'b0; dv_num = '0; dv_den = '0; rc_n = rc; rc_up_n = rc_up; rc_out_n = rc_out;
     ru_n = ru; g_ok_n = g_ok; gs_n = gs; gl_n = gl; glc_n = glc; gb_n = gb;
+    mj_n = mj; g_den_n = g_den; dv_mul = 1'b0; dv_mbits = 6'd32;
 
     case (st)
       S_IDLE:
@@ -396,10 +402,15 @@ module band_search #(
           dj_n      = DJ_IDLE;
         end
       DJ_UP:
-        if (!dv_busy && !dv_done && st == S_IDLE && !done) begin
-          dv_start = 1'b1;
-          dv_num   = ru ? g_num_up + 32'(g_den_up >> 1) : 32'(m_up) * 32'(spc_up) * 32'd512 + 32'(span_up >> 1);
-          dv_den   = ru ? g_den_up : span_up;
+        if (ru && mj != 2'd0) ;  // table scaled: the products in hand (below)
+        else if (!dv_busy && !dv_done && st == S_IDLE && !done) begin
+          if (ru) begin
+            dv_start = 1'b1; dv_mul = 1'b1; dv_mbits = 6'd11; dv_num = 32'(gl); dv_den = 16'(sp_ac); mj_n = 2'd1;
+          end else begin
+            dv_start = 1'b1;
+            dv_num   = 32'(m_up) * 32'(spc_up) * 32'd512 + 32'(span_up >> 1);
+            dv_den   = span_up;
+          end
         end else if (dv_done) begin
           step_up_n = ru ? clamps($signed(20'(dv_q19)))
                          : clamps(20'sd512 * 20'(THR_HI - int'(lh))
@@ -407,10 +418,15 @@ module band_search #(
           dj_n = DJ_DN;
         end
       DJ_DN:
-        if (!dv_busy && !dv_done && st == S_IDLE && !done) begin
-          dv_start = 1'b1;
-          dv_num   = ru ? g_num_dn + 32'(g_den_dn >> 1) : 32'(m_dn) * 32'(spc_dn) * 32'd512 + 32'(span_dn >> 1);
-          dv_den   = ru ? g_den_dn : span_dn;
+        if (ru && mj != 2'd0) ;
+        else if (!dv_busy && !dv_done && st == S_IDLE && !done) begin
+          if (ru) begin
+            dv_start = 1'b1; dv_mul = 1'b1; dv_mbits = 6'd11; dv_num = 32'(glc); dv_den = 16'(sp_ac); mj_n = 2'd1;
+          end else begin
+            dv_start = 1'b1;
+            dv_num   = 32'(m_dn) * 32'(spc_dn) * 32'd512 + 32'(span_dn >> 1);
+            dv_den   = span_dn;
+          end
         end else if (dv_done) begin
           step_dn_n = ru ? clamps($signed(20'(dv_q19)))
                          : clamps(20'sd512 * 20'(int'(ll) - THR_LO)
@@ -427,9 +443,36 @@ module band_search #(
       default: ;
     endcase
 
+    // table scaled: the next product, then the division
+    if ((dj == DJ_UP || dj == DJ_DN) && ru && mj != 2'd0 && dv_done) begin
+      dv_start = 1'b1;
+      case (mj)
+        2'd1: begin  // the divisor; then step * gs
+          g_den_n = mu_den;
+          dv_mul  = 1'b1;
+          dv_mbits = 6'd11;
+          dv_num  = 32'(gs);
+          dv_den  = 16'(dj == DJ_UP ? step_up : step_dn);
+          mj_n    = 2'd2;
+        end
+        2'd2: begin  // times n
+          dv_mul  = 1'b1;
+          dv_mbits = 6'd25;
+          dv_num  = 32'(mu_sg);
+          dv_den  = 16'(dj == DJ_UP ? na11 : nc11);
+          mj_n    = 2'd3;
+        end
+        default: begin  // the division, rounded
+          dv_num  = {2'b00, mu_num} + 32'(g_den >> 1);
+          dv_den  = g_den;
+          mj_n    = 2'd0;
+        end
+      endcase
+    end
+
     if (abort) begin
       st_n = S_IDLE; ph_n = PH_IDLE; dj_n = DJ_IDLE; done_n = 1'b0; st_valid_n = 1'b0; rc_n = 1'b0;
-      ru_n = 1'b0;
+      ru_n = 1'b0; mj_n = 2'd0;
     end
   end
 
@@ -441,6 +484,7 @@ module band_search #(
       done <= 1'b0; x_valid <= 1'b0; x_q8 <= '0; k_bad <= 1'b0; st_valid <= 1'b0;
       step_up <= '0; step_dn <= '0; up_ok <= 1'b0; dn_ok <= 1'b0; rc <= 1'b0; rc_up <= 1'b0;
       rc_out <= 1'b0; ru <= 1'b0; g_ok <= 1'b0; gs <= '0; gl <= '0; glc <= '0; gb <= '0;
+      mj <= '0; g_den <= '0;
     end else begin
       st <= st_n; ph <= ph_n; dj <= dj_n; idx <= idx_n; tb <= tb_n; tc <= tc_n; wcnt <= wcnt_n;
       nl <= nl_n; best_b <= best_b_n; best_c <= best_c_n; best_d <= best_d_n; kb <= kb_n;
@@ -449,7 +493,7 @@ module band_search #(
       done <= done_n; x_valid <= x_valid_n; x_q8 <= x_q8_n; k_bad <= k_bad_n; st_valid <= st_valid_n;
       step_up <= step_up_n; step_dn <= step_dn_n; up_ok <= up_ok_n; dn_ok <= dn_ok_n; rc <= rc_n;
       rc_up <= rc_up_n; rc_out <= rc_out_n; ru <= ru_n; g_ok <= g_ok_n; gs <= gs_n; gl <= gl_n;
-      glc <= glc_n; gb <= gb_n;
+      glc <= glc_n; gb <= gb_n; mj <= mj_n; g_den <= g_den_n;
     end
   end
 

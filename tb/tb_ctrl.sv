@@ -1,7 +1,7 @@
 `timescale 1ns / 1fs
-// RTL bench of the loop's sequencing logic: freq_count, band_search (with udiv), gain_norm, lock_detect,
-// drift, seq through sasra_ctrl, and the d_cosim wrapper sasra_ctrl_cosim. Known answers on a synthetic
-// ring model written here (bands in equal ratio RR, a gain per code with curvature), a behavioural loop
+// RTL bench of the loop's sequencing logic: freq_count, band_search (with udiv), gain_norm,
+// lock_detect, drift, seq through sasra_ctrl, and the d_cosim wrapper sasra_ctrl_cosim. Known answers on a
+// synthetic ring model written here (bands in equal ratio RR, a gain per code with curvature), a behavioural loop
 // (DAC pole, fast-settle, detector with jitter) for the sequence from reset to track, a hop and the losses.
 // Each failed case prints one line on stderr ("FAIL name: ..."); figures go to stderr as "info:"; the only
 // stdout line is the last: "failures = N". Icarus Verilog 13, -g2012; fixed seeds; lengths by cycle count.
@@ -370,11 +370,13 @@ module tb_ctrl;
   endtask
 
   // ---------------------------------------------------------------- the searches' divider
-  logic ud_rst = 1, ud_start = 0, ud_busy, ud_done;
+  logic ud_rst = 1, ud_start = 0, ud_mul = 0, ud_busy, ud_done;
+  logic [5:0] ud_mb = 32;
   logic [31:0] ud_num = 0, ud_quo;
   logic [15:0] ud_den = 1;
-  udiv #(.NW(32), .DW(16)) u_ud (.clk(clk), .rst(ud_rst), .start(ud_start), .num(ud_num), .den(ud_den),
-                                 .busy(ud_busy), .done(ud_done), .quo(ud_quo));
+  logic [47:0] ud_p;
+  udiv #(.NW(32), .DW(16)) u_ud (.clk(clk), .rst(ud_rst), .start(ud_start), .mul(ud_mul), .mbits(ud_mb),
+                                 .num(ud_num), .den(ud_den), .busy(ud_busy), .done(ud_done), .quo(ud_quo), .p(ud_p));
   task automatic test_udiv();
     int bad, cyc_n;
     longint unsigned q;
@@ -398,7 +400,28 @@ module tb_ctrl;
     ud_start = 1; @(posedge clk); #0.5 ud_start = 0;
     @(posedge ud_done); #0.5;
     check(ud_quo == 32'hFFFF_FFFF, "udiv: a zero divisor saturates", $sformatf("quotient %h", ud_quo));
+    // products (the table scaling's), the quotient kept
+    bad = 0;
+    for (int k = 0; k < 300; k++) begin
+      longint unsigned p;
+      ud_mb  = k < 3 ? 6'd32 : k < 6 ? (k == 3 ? 6'd11 : k == 4 ? 6'd25 : 6'd1) : 6'(1 + rnd() % 32);
+      ud_num = k < 3 ? (k == 0 ? 32'hFFFF_FFFF : k == 1 ? 32'd0 : 32'd1)
+                     : 32'((64'(rnd()) >> (rnd() % 32)) & ((64'd1 << ud_mb) - 1));
+      ud_den = k < 3 ? (k == 0 ? 16'hFFFF : k == 1 ? 16'hFFFF : 16'd0) : 16'(rnd() >> (16 + rnd() % 16));
+      ud_mul = 1; ud_start = 1; @(posedge clk); #0.5 ud_start = 0; ud_mul = 0;
+      cyc_n = 0;
+      while (!ud_done && cyc_n < 100) begin @(posedge clk); #0.1 cyc_n++; end
+      p = (longint'(ud_num) * longint'(ud_den)) << (32 - ud_mb);
+      if (ud_p != 48'(p) || cyc_n != ud_mb || ud_quo != 32'hFFFF_FFFF) begin
+        bad++;
+        if (bad <= 3) note($sformatf("udiv product %0d * %0d (%0d bits) = %0d, expected %0d, %0d cycles, quotient %h",
+                                     ud_num, ud_den, ud_mb, ud_p, p, cyc_n, ud_quo));
+      end
+    end
+    check(bad == 0, "udiv: 300 products against integer multiplication, mbits cycles each, the quotient kept",
+          $sformatf("%0d wrong", bad));
   endtask
+
 
   // ---------------------------------------------------------------- 5. gain_norm
   logic gn_xv = 0;

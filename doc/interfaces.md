@@ -393,7 +393,9 @@ the upper rail, over it at the lower) means the band cannot hold N × 250 MHz: t
 or scaled in bands 1 to 14 and the new band lies within 4 bands of it, the step measurement counts only the
 new band at its two hop thresholds (about 560 cycles instead of 1,100) and scales the table by the load law:
 a step in codes is the band ratio less one over the relative gain per code, taken over those thresholds
-(review DR-7; on the ring's measured bands within 0.27 code over 4 bands). Elsewhere the steps are measured.
+(review DR-7; on the ring's measured bands within 0.27 code over 4 bands); the products of that scaling run
+serially in the searches' divider (`udiv`'s shift and add), about 100 cycles to the table beyond the two
+divisions. Elsewhere the steps are measured.
 The drift takes no hop from a search's start until the search reports its table. The second failure in a row
 goes to the band search with the step measurement. On the model a step of the ring's law by 3 bands relocks
 in one search (bring-up bench).
