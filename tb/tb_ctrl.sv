@@ -400,7 +400,15 @@ module tb_ctrl;
     ud_start = 1; @(posedge clk); #0.5 ud_start = 0;
     @(posedge ud_done); #0.5;
     check(ud_quo == 32'hFFFF_FFFF, "udiv: a zero divisor saturates", $sformatf("quotient %h", ud_quo));
-    // products (the table scaling's), the quotient kept
+  endtask
+
+  // the divider's products (the table scaling's), the quotient kept; run last, so that the other cases draw
+  // the random numbers and reference edges they drew before
+  task automatic test_udiv_mul();
+    int bad, cyc_n;
+    ud_num = 12345; ud_den = 0;
+    ud_start = 1; @(posedge clk); #0.5 ud_start = 0;
+    @(posedge ud_done); #0.5;
     bad = 0;
     for (int k = 0; k < 300; k++) begin
       longint unsigned p;
@@ -1126,6 +1134,7 @@ module tb_ctrl;
     test_ctrl();
     bottom_band();
     test_wrapper();
+    test_udiv_mul();
     note($sformatf("%0d cases, %0d failed", ncase, nfail));
     $display("failures = %0d", nfail);
     $finish(0);
