@@ -403,7 +403,7 @@ module tb_ctrl;
   endtask
 
   // the divider's products (the table scaling's), the quotient kept; run last, so that the other cases draw
-  // the random numbers and reference edges they drew before
+  // the random numbers they drew before
   task automatic test_udiv_mul();
     int bad, cyc_n;
     ud_num = 12345; ud_den = 0;
