@@ -135,10 +135,11 @@ def band_levels(band):
 
 def controls(code, band, n, rl_en, t_on=None):
     """Sources for the mdll's logic-side inputs while the logic is not in the deck (open-loop runs)."""
-    lines = [f"Vrl rl_en 0 {{vdd*{int(rl_en)}}}", "Vfast fast 0 0", "Vrestart restart 0 0"]
-    lines += [f"Vn{k} n{k} 0 {{vdd*{(n >> k) & 1}}}" for k in range(5)]
-    lines += [f"V{name} {name} 0 {{vdd*{level}}}" for name, level in {**dac_levels(code), **band_levels(band)}.items()]
-    return "\n".join(lines)
+    levels = {"rl_en": int(rl_en), "fast": 0, "restart": 0, **{f"n{k}": (n >> k) & 1 for k in range(5)},
+              **dac_levels(code), **band_levels(band)}
+    # each through the logic's driver resistance, as in the loop decks (logic_block)
+    return "\n".join(f"V{name} hb_{name} 0 {{vdd*{level}}}\nRh_{name} hb_{name} {name} {LINE_R:g}"
+                     for name, level in levels.items())
 
 
 def mdll_instance():
