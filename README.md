@@ -54,7 +54,7 @@ line `SIGNOFF PASS` of `signoff run` is a sign-off; the project is not signed of
 | ramp_error, ramp_lock (model.ramp_err_ps, ramp_lost): 0 to 100 °C in 1 ms | at most 30 ps; 0 | ramp_error missed at ss: 36.9 / 39.8 ps (N = 12 / 18), met at tt 19.1 / 18.6 and ff 20.5 / 21.4 ps; 0 lost. The model now has the DAC's law at 0 and 100 °C and its measured hop step (review DR-20, DR-21): each hop cycle at ss runs a band fast until vctl's midpoint, 417 ps after the band line (signoff/pending, sasra:spec:ramp_error; 17.4 / 18.2 ps at ss before) | `model`, as above |
 | ramp_hops (model.ramp_hops) | at least 1 | met: 2 at every corner and N but ss, N = 12: 3 | `model`, as above |
 | bringup_lock, bringup_recover (bringup.locked, bringup.recovered) | 1, 1 | met at every corner: the C code read lock 8.88 us after the bus's reset, saw the forced loss (the ring's law stepped 3 bands out of the lock band's reach), cleared it and read lock again 8.23 us after the step (relock_us, row relock_time, at most 10; 6.49 us after the loss), the logic going to the band search at once with one loss and scaling its step table by the new band's gain (two counts instead of the four of the step measurement; before: 10.44 us, and 18.65 us with two losses on the logic before that, tt) | `bringup`, N = 16, each corner (signoff sim of 4c38e35, 2026-12-22) |
-| logic_setup, logic_hold, logic_drc (flow.*), with the specification's 5 % derate | at least 0 ps, at least 0 ps, 0 | met: setup 112.4 ps (slow Liberty; 305.86 at fast), hold 24.21 ps (fast; 57.67 at slow), 0 routing violations; the report measures the derate, 1.05 / 0.95 at both corners | `flow` (ORFS on asap7, `sasra_top`, slow and fast Liberty; signoff sim of 4c38e35, 2026-12-22, 21,291 cells: the relock's table scaling added about 5,500 with its parallel products) |
+| logic_setup, logic_hold, logic_drc (flow.*), with the specification's 5 % derate | at least 0 ps, at least 0 ps, 0 | met: setup 113.01 ps (slow Liberty; 306.4 at fast), hold 24.7 ps (fast; 58.11 at slow), 0 routing violations; the report measures the derate, 1.05 / 0.95 at both corners | `flow` (ORFS on asap7, `sasra_top`, slow and fast Liberty; signoff sim of 85dfc16, 2026-12-22: 16,546 cells, the relock's table scaling done serially in the searches' divider; 21,291 cells with parallel products) |
 | logic_bench (logic.failures) | 0 | met: 0 failures (119 cases of the loop wrapper, 212 of the whole logic sasra_ctrl, 33 of the register block through sasra_top, lint of both wrappers and of sasra_top, both d_cosim smoke decks) | `logic` (`tb/run.sh`) |
 | supply_ripple (ripple.pj_ps), stretch: 20 mV peak of 1 MHz ripple | at most 2 ps | missed at tt 29.2 and ss 74.5 ps, met at ff 1.16 ps (its supply paths cancel); the bang-bang loop saturates and hardly suppresses it; about 15 to 37 times more rejection needed (doc/failures, ripple-supply-sensitivity; the bench's method in doc/ripple.md) | `ripple`, each corner, N = 16 (CI's run of 8af5abd) |
 
