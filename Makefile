@@ -9,7 +9,7 @@ N ?= 16
 CORNER ?= tt_0p70v_25c
 export TMPDIR := /tmp
 
-.PHONY: help deps lock fast ring model test signoff check-args rtl-test py-test wireload
+.PHONY: help deps lock fast ring model test signoff check-args rtl-test py-test wireload crossings
 
 help:
 	@echo "make lock   [N=12..18] [CORNER=name]  the transistor loop (typical, N = 16 by default): figures and lock PNG"
@@ -21,6 +21,7 @@ help:
 	@echo "make test                             the project's tests (what .ci/run calls)"
 	@echo "make signoff                          the whole sign-off: signoff run $(CONFIG)"
 	@echo "make wireload [NOMINAL=folder]        the wire-load study (outside CI, about 200 min): doc/wireload.md"
+	@echo "make crossings [CROSS_JOBS=3]         each block's shortest bench at the four crossings (outside CI): doc/crossings.md"
 	@echo "corners: $(CORNERS)"
 
 deps:
@@ -114,3 +115,18 @@ wireload: deps
 	  done; \
 	  python3 benches/wireload_report.py --config $(CONFIG) --out doc/wireload.md "$${runs[@]}" \
 	    --label "nominal=$(NOMINAL_LABEL)" "$${labels[@]}"
+
+# ---- The crossings (review DR-24; outside CI) -------------------------------------------------------------------
+# Each block's shortest bench (outbuf, refbuf, ring, div, dac, bbpd) once at each crossing: ss at 0.665 V and
+# 0 C, ff at 0.665 V and 100 C, ss with rscale and cscale 0.8, ff with 1.2; 24 signoff sim runs in CROSS_OUT, at
+# most CROSS_JOBS ngspice processes at once (dac and bbpd run two each), then doc/crossings.md from them. A run
+# already claimed in CROSS_OUT is not started again. A run that misses a row ends non-zero; the table says which.
+CROSS_OUT ?= build/crossings
+CROSS_JOBS ?= 3
+
+crossings: deps
+	@command -v signoff >/dev/null || { echo "make: the sign-off tool 'signoff' is not on PATH; Sasra needs it" >&2; exit 2; }
+	@status=0; python3 benches/crossings.py run --out $(CROSS_OUT) --jobs $(CROSS_JOBS) || status=$$?; \
+	  python3 benches/crossings.py report --out $(CROSS_OUT) --doc doc/crossings.md || exit $$?; \
+	  if [ $$status -ne 0 ]; then echo "make: a crossing run ended non-zero: doc/crossings.md says which" >&2; fi; \
+	  exit $$status
