@@ -174,8 +174,13 @@ def one_run(folder, record, bench, rows, about_to_row):
         got = values.get(row["name"], [])
         if verdict != "not measured" and not got:
             fail(f"{folder.name}: the row {row['name']} is {verdict} with no value in spec/values.csv")
-        shown = " / ".join(num(v) + where_note(w, len(got)) for w, v, _ in got) or "-"
-        texts.append(f"{row['name']} {shown} ({limit}): {verdict}")
+        shown = " / ".join(num(v) + where_note(w, len(got)) for w, v, _ in got)
+        logged = figures.get(row["figure"].split(".", 1)[1], [])
+        if verdict == "not measured" and not got:
+            printed = f" (its log printed {' / '.join(num(v) for v in logged)}, not judged)" if logged else ""
+            texts.append(f"{row['name']} ({limit}): not measured{printed}")
+        else:
+            texts.append(f"{row['name']} {shown} ({limit}): {verdict}")
         (missed if verdict == "missed" else unmeasured if verdict == "not measured" else []).append(row["name"])
     for name, (lo, hi, unit) in BUDGETS.get(bench, {}).items():
         limit = limit_text(lo, hi, unit)
@@ -265,7 +270,9 @@ def report(args):
         "",
         "Each block's shortest bench once at each crossing (review DR-24). A row's verdict is the sign-off's own;",
         "figures marked architecture are no sign-off row, judged against the block's budget in the Sasra",
-        "architecture (Blocks). Where a run gives a row at two temperatures (the ring's rows), both are given.",
+        "architecture (Blocks). Where a bench stopped, a row's figure that its log printed before the stop is given",
+        "but not judged (the sign-off voids the run). Where a run gives a row at two temperatures (the ring's",
+        "rows), both are given.",
         "",
         "| Bench (blocks) | Crossing | Figures against limits | Verdict | Run |",
         "|---|---|---|---|---|",
