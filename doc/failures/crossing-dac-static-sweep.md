@@ -15,4 +15,4 @@ every other code) and swept codes 20 to 31 in quarter-code steps without a stall
 one code it stalled at code 25. The bias cell's c, the mirror's gate, held 0.1943 V at every solved code.
 
 **Fix.** Not made here (the crossings run changes no bench or block): the static sweep (model/fit.py) in finer
-steps or one .op a code, then this crossing rerun (signoff/pending, crossing_dac_static_sweep).
+steps or one .op a code, then this crossing rerun (signoff/pending, crossing_ss_rc0p8_dac).

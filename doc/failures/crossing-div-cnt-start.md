@@ -16,4 +16,5 @@ four decks with `.ic v(x1.t1)=0 v(cnt)=0` added (scratch reruns, not committed) 
 ring edges from the first at both crossings and both frequencies.
 
 **Fix.** Not made here (the crossings run changes no bench or block): the div bench's preset should set the cnt
-toggles with the counter, then the two crossings rerun (signoff/pending, crossing_div_cnt_start).
+toggles with the counter, then the two crossings rerun (signoff/pending, crossing_ff_hot_low_div and
+crossing_ss_rc0p8_div).
