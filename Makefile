@@ -121,6 +121,9 @@ wireload: deps
 # 0 C, ff at 0.665 V and 100 C, ss with rscale and cscale 0.8, ff with 1.2; 24 signoff sim runs in CROSS_OUT, at
 # most CROSS_JOBS ngspice processes at once (dac and bbpd run two each), then doc/crossings.md from them. A run
 # already claimed in CROSS_OUT is not started again. A run that misses a row ends non-zero; the table says which.
+# Measured (2026-12-22, one or two runs at a time beside other work): 48 minutes of wall time for the 24 runs one
+# after another (a run: outbuf 5 s, refbuf 0.6 minutes, ring 2.3 to 4.9, div 1.5 to 1.9, dac 1.3 to 2.7, bbpd 3.8
+# to 4.3); about 25 minutes at CROSS_JOBS=3.
 CROSS_OUT ?= build/crossings
 CROSS_JOBS ?= 3
 

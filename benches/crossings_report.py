@@ -130,7 +130,8 @@ def read_logs(folder, bench):
             if match:
                 figures.setdefault(match.group(1), []).append(float(match.group(2)))
             elif stopped is None and STOPPED.search(line):
-                stopped = line.strip()
+                # the run folder's paths are this machine's, not the table's
+                stopped = re.sub(r"\s*\S*/\S+", "", re.sub(r";?\s*see /.*$", "", line.strip()))
     return figures, stopped, len(logs)
 
 

@@ -37,7 +37,8 @@ def test_table_of_the_runs(tmp_path):
     assert "| missed: dac_power_mw |" in dac
     stopped = next(line for line in lines if line.startswith("| dac") and "fast and hot" in line)
     assert "not measured: dac_monotonic" in stopped
-    assert "bench stopped: the DAC's static law is not monotonic at code 3" in stopped
+    assert "(bench stopped: the DAC's static law is not monotonic at code 3)" in stopped
+    assert "/tmp/run" not in text
     div = next(line for line in lines if line.startswith("| div") and "fast and hot" in line)
     assert "div_window_early (at least 56 ps): not measured (its log printed 87.6, not judged)" in div
     assert "div_fmax (at least 8.2 GHz): not measured;" in div
