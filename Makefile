@@ -123,7 +123,7 @@ wireload: deps
 # already claimed in CROSS_OUT is not started again. A run that misses a row ends non-zero; the table says which.
 # Measured (2026-12-22, one or two runs at a time beside other work): 48 minutes of wall time for the 24 runs one
 # after another (a run: outbuf 5 s, refbuf 0.6 minutes, ring 2.3 to 4.9, div 1.5 to 1.9, dac 1.3 to 2.7, bbpd 3.8
-# to 4.3); about 25 minutes at CROSS_JOBS=3.
+# to 4.3); at CROSS_JOBS=3 about 25 minutes (an estimate, not a run).
 CROSS_OUT ?= build/crossings
 CROSS_JOBS ?= 3
 
