@@ -7,7 +7,7 @@ How the benches measure; the figures are in the README and the datasheet.
 The whole MDLL in transistors (`benches/loop.py`), the loop logic `sasra_ctrl` through d_cosim, one corner and
 one N a run. Every deck starts from its operating point (review DR-11): only the ring's two outputs and the
 divider's flop outputs by `.ic`; the lines the logic drives come from sources that give its reset values through the operating point and the
-first 400 ps, then the logic's bridges.
+first 400 ps, then the logic's bridges, each through a 200 ohm driver resistance (in the open-loop runs too).
 
 1. **Operating point.** Short open-loop runs (logic in reset, realignment off) find the band nearest N·fref,
    the open-loop lock code and the gain per code K; every tolerance is in ps from K (review DR-13, DR-17).
@@ -29,13 +29,16 @@ first 400 ps, then the logic's bridges.
    lock (the logic's lock bit and the bench's own checks), the realigned-cycle error, power. The larger of the
    two decks' errors is the row's.
 7. **The phase step (review DR-9, DR-19).** The -3 sigma deck goes on: the logic's alpha_trk and beta_trk
-   inputs take the gear's values half a cycle before edge 65, a load joins gn before edge 66 (about 32 ps,
-   sized linearly from pass 1 and measured in the deck; step_linear_pct says how far from linear), then the
-   response. The model (model/step.py), fitted at the corner from its own block runs, takes the same preset,
-   start, skew, gear and step; the row model_match is the integrators' largest gap from the cycle before the
-   step, as a share of the transistors' excursion. Beside it: the floor (the model against itself with another
-   noise seed) and the DR-9 contrast (the model against itself with its DAC step 1.3 and 0.7 times, row
-   step_dac_contrast), and doc/plots/step_response_*.png.
+   inputs take the gear's values half a cycle before edge 65, and a load joins the detector's cr before edge 66:
+   about 32 ps (Sasra step study), on cr so that ckg and the latch clock move together (a step on gn alone meets
+   the latch clock: doc/failures, loop-step-on-gn-latch-clock). The load is found between two calibrations in
+   the landing passes (the delay bends at that size); the deck measures the step at ckg against rp
+   (step_meas_ps) and the latch clock's move beside it (step_latch_ps). Then 95 cycles of response. The model
+   (model/step.py), fitted at the corner from its own block runs, takes the same preset, start, skew, gear and
+   step; the row model_match is the integrators' largest gap from the cycle before the step, as a share of the
+   transistors' excursion. Beside it: the floor (the model against itself with another noise seed) and the DR-9
+   contrast (the model against itself with its DAC step 1.3 and 0.7 times, row step_dac_contrast), and
+   doc/plots/step_response_*.png.
 
 ## Behavioural stand-ins
 `benches/behavioural/blocks.sp`: stand-ins for the leaf blocks, with the transistor blocks' names and ports,
