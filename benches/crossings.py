@@ -1,15 +1,9 @@
 #!/usr/bin/env python3
-"""Crossings run: each block's shortest bench at four crossing conditions (review DR-24).
+"""Crossings run.
 
 usage: crossings.py run --out FOLDER [--jobs N] [--only BENCH,...] [--cases CASE,...]
        crossings.py report --out FOLDER [--doc doc/crossings.md]
-
-run: one `signoff sim` a bench and crossing, each in FOLDER/BENCH-CASE, its output in FOLDER/BENCH-CASE.log and
-its record (command, commit, start, end, exit status) in FOLDER/BENCH-CASE.json. A run is claimed by
-FOLDER/BENCH-CASE.claim, so two drivers on one folder share the work; a claimed run is not started again (delete
-its claim, folder, log and record to rerun it). --jobs is the ngspice processes at once: a bench that runs two
-ngspice processes side by side (dac, bbpd) takes two.
-report: crossings_report.py on FOLDER (doc/crossings.md).
+Method: Sasra verification, Crossings.
 """
 import argparse
 import json

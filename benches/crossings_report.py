@@ -1,15 +1,9 @@
 #!/usr/bin/env python3
-"""Crossings table: doc/crossings.md from the runs of benches/crossings.py (review DR-24).
+"""Crossings table.
 
 usage: crossings_report.py --runs FOLDER [--doc doc/crossings.md] [--config signoff/sasra.toml]
                            [--benches BENCH,...] [--cases CASE,...] [--not-run BENCH-CASE=REASON ...]
-
-Each expected run (every bench and crossing of benches/crossings.py, or those named) must be in FOLDER:
-BENCH-CASE.json (the driver's record) and BENCH-CASE/spec/values.csv and table.md (the sign-off's tables). A run
-that is missing fails the report unless --not-run gives its reason; so does any line of those tables that can't
-be read. Rows and limits come from the configuration; a row's verdict is the sign-off's own (table.md's Status).
-Figures that are no sign-off row but have a budget in the Sasra architecture (section Blocks) are read from the
-run's log ("name = number" lines) and judged against that budget, marked as such.
+Method: Sasra verification, Crossings.
 """
 import argparse
 import csv

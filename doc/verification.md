@@ -632,3 +632,11 @@ written here includes the first two, so its figures are those of the blocks at t
 
 Only figures go to standard output ('name = number'); everything else goes to standard error, and any failed
 simulation stops the bench with a non-zero exit.
+
+## Crossings
+
+Each block's shortest bench once at four crossings (review DR-24; `make crossings`, outside CI): ss at 0.665 V
+and 0 °C, ff at 0.665 V and 100 °C, ss with rscale and cscale 0.8, ff with 1.2, through `signoff sim --at`.
+
+- **Driver** (`benches/crossings.py`). run: one `signoff sim` a bench and crossing, each in FOLDER/BENCH-CASE, its output in FOLDER/BENCH-CASE.log and its record (command, commit, start, end, exit status) in FOLDER/BENCH-CASE.json. A run is claimed by FOLDER/BENCH-CASE.claim, so two drivers on one folder share the work; a claimed run is not started again (delete its claim, folder, log and record to rerun it). --jobs is the ngspice processes at once: a bench that runs two ngspice processes side by side (dac, bbpd) takes two. report: crossings_report.py on FOLDER (doc/crossings.md).
+- **Table** (`benches/crossings_report.py`, writes `doc/crossings.md`). Each expected run (every bench and crossing of benches/crossings.py, or those named) must be in FOLDER: BENCH-CASE.json (the driver's record) and BENCH-CASE/spec/values.csv and table.md (the sign-off's tables). A run that is missing fails the report unless --not-run gives its reason; so does any line of those tables that can't be read. Rows and limits come from the configuration; a row's verdict is the sign-off's own (table.md's Status). Figures that are no sign-off row but have a budget in the Sasra architecture (section Blocks) are read from the run's log ("name = number" lines) and judged against that budget, marked as such.
