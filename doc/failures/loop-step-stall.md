@@ -23,3 +23,12 @@ step control cannot take at some steps; the rerun remedies the simulation, not t
 **Fix for now:** the decks back at 2 ps and at their earlier end, as in CI's run of 21d15ed (no stall at any
 corner there). **Still open:** a hand-over source for fast that steps without a stall, then 3 ps
 (signoff/pending, loop_step_3ps).
+
+**Again (the 162-cycle step deck, 2 ps, every corner, 2026-12-22):** all three -3 sigma decks stalled late in the
+response, 477 to 496 ns in ("trouble with node bh_fast#branch", at ss "bh_b7#branch"), 52 to 57 cycles after the
+step. **Tried:** a 200 ohm driver resistance after each hand-over source (the logic's output driver), so that
+no source drives the blocks' gates straight. **Seen:** the same decks at tt and ss ran to their end with no
+stall (signoff sim of d03ef23). The resistance moves the ring's period in pass 1 by 0.42 % at tt (0.08 % at ss):
+ring edges couple into the driven lines, so the open-loop runs that find the lock code drive the lines through
+the same resistance (378bd0b); with the search left on ideal lines the decks started 0.1 to 0.5 code off their
+equilibrium and slewed through the held window (lock bit low at tt and ss in that run).
