@@ -26,13 +26,13 @@ phase-domain model with its jitter budget, a register map with C bring-up code, 
 ## Results
 
 Status: every block and bench of the loop is built: the transistor loop at all three corners with the detector
-skewed by its 3-sigma offset, the phase-domain model stepped at the reference rate, the register block with the
-C bring-up through DPI, the logic's OpenROAD flow with the 5 % derate, the supply-ripple bench and the wire-load
-study. Not met yet: the phase step's comparison (model_match), the hop at ss, the thermal ramp's error at ss on
-the repaired model (the hop's band line, review DR-15), and the stretch row supply_ripple at tt and ss; the
-wire-load study was run in part. Three planted faults and the crossings run are built (below); not built yet:
-the layout's planted fault, which has no layout to plant in on ASAP7 (review DR-24).
-The datasheet (`doc/datasheet.md`) holds every row at every corner
+skewed by its 3-sigma offset and the phase step after its held window, the phase-domain model stepped at the
+reference rate, the register block with the C bring-up through DPI (relock from another band), the logic's
+OpenROAD flow with the 5 % derate, the supply-ripple bench, the wire-load study, three planted faults and the
+crossings run. Not met yet: the hop at ss, the thermal ramp's error at ss on the repaired model (the hop's band
+line, review DR-15), and the stretch row supply_ripple at tt and ss; the wire-load study was run in part (not
+the loop and the model); not built: the layout's planted fault, which has no layout to plant in on ASAP7
+(review DR-24). The datasheet (`doc/datasheet.md`) holds every row at every corner
 from one whole sign-off run, and the reference spur's estimate from the loop's held realigned cycles. Every figure here names the run that made it; runs are
 `signoff sim signoff/sasra.toml BENCH --corner NAME` on the blocks, logic and benches as committed, on
 2026-12-20 and 2026-12-21, or CI's run (`.ci/run` on a clean clone of 8af5abd, 2026-12-21, unless the row names another), as the row says. Only the last

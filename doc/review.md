@@ -18,7 +18,7 @@ those that the run printed.
 | DR-6 | a band hop copies the modulator's sample into the control | `hop` (transistor hop bench) | not fixed at ss: the hop bench (`hop`, N = 16, 1 ps, 2026-12-21; the logic's lines given by the bench as sasra_ctrl issues them, the landing code from open-loop runs) gives 9.94 / 23.0 / 8.19 ps (tt / ss / ff) against 16; after every hop the DAC's one-shot leaves vctl 0.13 to 0.44 code past the landing code (3 to 12 ps); signoff/pending, hop |
 | DR-7 | step calibration by relocking in neighbour bands | rows lock_time, ramp_* (model); `logic` (step table cases) | fixed in the logic: bands k-1 and k+1 are counted open-loop before realignment and the step is refined after each hop (RTL cases: steps within 0.13 code of the synthetic ring); the model on the whole logic locks from a cold start in 2,170 cycles (8.68 us at tt and ss, 7.79 us at ff, N = 12; limit 10 us) and holds lock through the 1 ms ramp with two hops and 15.3 to 21.5 ps at every corner and N but ff, N = 12, where the ramp's start band reaches no threshold (CI's run of 2026-12-21; signoff/pending, ramp_hops); each hop lands 15 to 20 ps early (signoff/pending, hop_step_error); a loss's relock within 4 bands of the table's band counts the new band at its two thresholds only and scales the table by its relative gain (RTL cases within 0.3 code of the synthetic ring's steps, 10 % gain change included; on the ring's measured bands at tt within 0.27 code over 4 bands), farther relocks measure |
 | DR-8 | the select window closes on the reference edge | `div` (DR-8 case, a late and an early reference edge) | fixed at typical: with the reference edge late and early against the Nth ring edge the mux makes no runt and the divider counts no extra or missed edge (dr8_runts = 0, dr8_extra_counts = 0, dr8_missed = 0, N = 16); the window opens 88 ps before the Nth edge and closes 75 ps after it, 45 ps before the next falling edge (`div`, typical, on the committed lean divider); at ss and ff (N = 16, `div` on 2026-12-20): 0 runts, 0 extra, 0 missed at both; the reference may come 82/97 ps early/late at ss and 90/62 ps at ff (56 ps needed), with 35/22 ps and 30/59 ps to the ring leg's falling edges; not yet run at N = 12 and 18 |
-| DR-9 | the phase-step comparison can't fail | row model_match | built, not met: the loop bench's step deck (the gear through acq_cyc 255, a 5 ps step by a load joined to the detector's gn, measured 5.01 / 5.04 / 5.01 ps) and the model fitted in the same bench taking the same start and step (model/step.py); the row's figure, the integrators' largest gap as a share of the transistors' excursion, is 215 / 87 / 109 % and its DAC-30 %-off contrast (own row step_dac_contrast) 9.1 / 24.2 / 23.5 % (`loop`, CI's run of 21d15ed, 2026-12-21): the gear's limit cycle (about +-5 ps, near 28 cycles) is as large as the step; the response-gain diagnostic reads 3.7 / 31.3 / 7.4 % (same run); a third record, the step with the tracking gains at tt, gave 64 % with a contrast of 32.6 and 23.3 % (doc/failures, model-step-metric; signoff/pending, model_match) |
+| DR-9 | the phase-step comparison can't fail | rows model_match, step_dac_contrast | built: the step after the -3 sigma deck's held window with the gear's gains, about 32 ps on the detector's cr, 95 response cycles; the model takes the same preset, start, skew, gear and step; its floor (another noise seed) and its DAC-30 %-off contrast printed beside the row (figures: README, CI's run of 2d88202, 2026-12-22; records before: doc/failures, model-step-metric, loop-step-on-gn-latch-clock) |
 | DR-10 | a 20-cycle window hides the worst realigned cycle | `loop` (48 held cycles); `model` (rl_err_ps, row model_rl_peak) | fixed: the loop bench holds 48 cycles after 16 to settle; the model's long-run peak is the own row model_rl_peak (1.13 to 3.01 ps (worst ff, N = 18), `model` in CI's run of 2026-12-21) |
 | DR-11 | the loop bench's own start kicks the DAC | `loop` at every corner (own row quiet_start) | fixed: every loop deck starts from its operating point (only the ring's two outputs by `.ic`; the logic's lines held at their reset values by B-sources through the operating point and the first 400 ps), the integrator preset at the found lock code; over the held reset the DAC's slow nodes and vctl's cycle mean drift 0.0027 / 0.0035 / 0.028 code (tt / ss / ff, limit 0.05); locked = 1 at every corner (`loop`, 1 ps, 2026-12-21). Two more faults of such a start were found and mended on the way: d_cosim's first events (doc/failures, loop-dcosim-first-event) and the reference's coupling capacitor charged at the sine's value at time 0, which walked the reference's edges (loop-reference-start-offset; the reference's periods now depart at most 0.3 to 1.1 ps from 4 ns) |
 | DR-12 | the transistor loop does not fit CI | `loop` at every corner; the minutes that CI prints (`benches/run_minutes.py`, wall and CPU a run) | not met: `.ci/run` took 53.5 minutes on a clean clone of 8af5abd with the decks at 3 ps (3 ps against 1 ps at typical: 1.85 against 2.04 ps, within 0.3), loop runs 39.5 / 53.4 / 40.6 minutes (tt / ss / ff) against 45, but both ss hold decks stalled at 3 ps and the run gave no value (signoff/pending, loop_step_3ps); the decks are back at 2 ps (1.22 against 0.99 ps at 1 ps), about 1.4 times the 3 ps decks' CPU (signoff/pending, ci_run_time); the detector's seeds take about 5 trials a seed against 8; bbpd 60 and refbuf 46 MOS within budget, rmux 46 of 30 and the divider 121 of 120 not |
@@ -28,14 +28,14 @@ those that the run printed.
 | DR-16 | the reference buffer and the detector bench copy a ring that no longer exists | `refbuf` and `bbpd` at every corner, N = 12 and 18 | fixed: refbuf's replica is the built ring's last stage with op's loop loads (DR-3 above); the detector bench's ring leg is the ring block itself; skew within 0.43 ps at every corner and N |
 | DR-17 | part of the bench's lock test cannot fail | `loop` | fixed in the bench: locked needs the logic's own lock bit (lock_detect; a 16-cycle window set for the bench, read 1 ns after the clock edge that closes its fourth window, signoff/pending loop_lock_window), 16 output cycles in every held period, every held cycle within half a code in ps from the gain measured in the same run, both decisions, and the integrator's halves within a quarter of that; each part is printed with its verdict; locked = 1 at every corner (`loop`, CI's run of 21d15ed; the bit read at ss before this fix came 20 ps too early: doc/failures, loop-lock-window-read) |
 | DR-18 | CI has no room, and the model is not stepped at the reference rate | `model` at every corner (points_per_cycle, bench_cpu_s; README, Model stepping: old against new deck); the minutes that CI prints (`benches/run_minutes.py`, wall and CPU a run) | fixed in the model: 7.4 to 7.8 time points a cycle over the 1 ms ramp (at most 16), every figure within 10 % of the old deck's at tt, ss and ff, N = 12 (signoff sim, 2026-12-21), the bench 206 to 260 s of CPU a run and 4.4 to 5.6 minutes in CI's run of 8af5abd against about 1,500 s and 36 to 42 minutes; CI 53.5 minutes in that run (388 minutes of CPU in the bench runs), the flow 31.8 minutes (17.5 in signoff sim), the ripple bench 3 to 4; CI's verdict in that run: see DR-12 |
-| DR-19 | the phase-step comparison cannot pass at 5 ps | `loop` (model_match, step_dac_contrast) | not yet run: the phase-step issue |
+| DR-19 | the phase-step comparison cannot pass at 5 ps | `loop` (model_match, step_dac_contrast) | fixed as DR-9 says: the step and window from the model alone (Sasra step study: 32 ps over 95 cycles; 40 ps over 100 gave a 10.5 % contrast at ss); the step on cr, not gn, so that the latch clock moves with it (a 36 ps step on gn moved the lock point about 10 ps); figures: README, CI's run of 2d88202, 2026-12-22 |
 | DR-20 | the model's DAC has no temperature law | `model` at every corner and N = 12, 18 (ramp_error, ramp_hops, ramp_lock); tests/test_model_deck.py (the interpolation at both ends and the middle) | fixed in the model: the DAC's law at 0 °C, the corner's temperature and 100 °C (vctl at code 16 falls 27.50 / 25.69 / 28.22 mV, tt / ss / ff), linear in the model's temperature node; the ramps rerun on the repaired model: ramp_error 19.2 / 36.9 / 20.5 ps at N = 12 and 18.6 / 39.9 / 21.4 at N = 18, missed at ss (signoff/pending, sasra:spec:ramp_error: the hop's band line, DR-15, DR-21); ramp_hops 2 to 3, ramp_lost 0 (model, signoff sim of d41696c) |
 | DR-21 | the model's hop is ideal; the hop row measures less than a hop | `model` (the deck's DAC step against the DAC block's, printed by the bench); `hop` | model: fixed: the deck's hop step crosses its midpoint 234 / 424 / 148 ps after the lines (block 227 / 417 / 141) and leaves +0.53 / +0.53 / +0.40 code 4 ns on (block +0.50 / +0.45 / +0.37), falling, tt / ss / ff; the band line at the logic's edge, as the circuit's; the circuit's band-line delay and the hop bench on the logic's step table: not yet run (the tracking issue) |
 | DR-22 | the DAC's poles are fitted on the wrong load | `model` (pole1_mhz, pole2_mhz); `dac` | fixed: the poles fitted on the ring's measured vctl capacitance (6.17 / 4.90 / 7.93 fF at mid-code): 6.19 / 11.61 MHz at tt (6.87 / 12.62 on 2 fF), 4.98 / 7.62 at ss, 8.58 / 17.67 at ff; blocks/dac.sp's comment corrected; model_match with them: not yet run (the phase-step issue) |
 | DR-23 | the jitter budget leaves out the mux and the sample-and-hold's images | `model` (rj_ps, rj_mux_ps; doc/budget.md); tests/test_budget.py | fixed: the mux's ring leg and output inverter kicked and in the .noise (rj_mux_ps 0.19 / 0.30 / 0.14 ps), the images in every frequency-modulating term; rj 1.48 / 1.41 / 1.54 ps (tt / ss / ff, N = 12, signoff sim, 2026-12-21), row jitter met |
-| DR-24 | parts of the specification are neither built nor listed | `flow` (logic_setup, logic_hold with the 5 % derate); the faults and crossings | the derate: fixed: `set_timing_derate -early 0.95` and `-late 1.05` in the flow's SDC at both Liberty corners (its report measures 1.0500 / 0.9500 on the worst path); setup 102.17 / 303.17 ps, hold 57.88 / 24.49 ps (slow / fast), 0 routing violations (flow, signoff sim of b206673, 2026-12-21); the planted faults and the crossings: not yet run (the faults-and-crossings issue) |
-| DR-25 | some size reasons are not true | reading blocks/*.sp against the benches | dac.sp's ring load corrected (the ring's 6 fF, DR-22); ring.sp's fine span and refbuf.sp's fins: not yet mended |
-| DR-26 | the loop bench's start is not the start it states | `loop` (start_delta_ps, quiet_start) | not yet run: the phase-step issue |
+| DR-24 | parts of the specification are neither built nor listed | `flow` (the 5 % derate); the faults; `make crossings` | the derate: fixed (the flow's SDC at both Liberty corners, measured by its report); the faults: three [[fault]] entries (a DAC pole resistor typo caught by bandwidth in `model`, an output-buffer fin count caught by outbuf_duty, a drift register out of reset caught by the RTL bench's new reset test on every output of sasra_top), the layout's listed as having no layout to plant in; the crossings: 24 runs, 21 met every row, 3 not measured (signoff/pending, crossing_*; doc/crossings.md) |
+| DR-25 | some size reasons are not true | reading blocks/*.sp against the benches | mended: the ring's fine span, refbuf's fins and edges and the DAC's load now cite the bench runs they come from (Sasra block interfaces); not done: the fine search's error at the code and corner of the largest gain per code |
+| DR-26 | the loop bench's start is not the start it states | `loop` (start_phase, quiet_start); tests/test_loop_start.py | fixed: the DAC at the preset's mean through the held reset (one thermometer line held at a share of vdd), each deck preset at its own equilibrium (the skew over the gain per code), two landing passes steer the phase error at the first realigned edge to the asked 12 ps (row start_phase, at most 2 ps); the deck's start converges at 0 to 100 C in 10 C steps, every corner's devices, 0.665 and 0.735 V (66 points: the divider's flop outputs held by .ic with the ring's; refbuf's dummy on rnc); figures: README, CI's run of 2d88202, 2026-12-22 |
 | DR-27 | the detector's zero follows its own wire loads | `bbpd` under the wire-load variants | not yet run: the faults-and-crossings issue |
 | DR-28 | the tracking loop cannot follow a frequency step | a frequency-step case on the model and the loop; `ripple` | not yet run: the tracking issue (the ripple bench now separates the ring's own, vfix's and vctl's paths at a third of its cost) |
 | DR-29 | the detector's skew row cannot see the mux's own legs | `bbpd` (skew at the mux's output) | not yet run: the faults-and-crossings issue |
