@@ -47,7 +47,7 @@ line `SIGNOFF PASS` of `signoff run` is a sign-off; the project is not signed of
 | loop_lock (loop.locked), and the project's loop_lock_typical | 1 | met at every corner (both hold decks: the logic's lock bit read 1 ns after the clock edge that closes the held window, every held period 16 output cycles, every held cycle's error within half a code, both decisions, the integrator steady) | `loop`, N = 16, each corner, 2 ps, 48 held cycles (signoff sim of 6f00b69, the three corners side by side, 2026-12-21) |
 | power (loop.power_mw), typical, 4 GHz | at most 12 mW | met: 0.99 mW (0.69 at ss, 1.44 at ff); the ring 0.57, the DAC 0.23, the output buffer 0.08 mW at tt (the datasheet gives every block) | `loop`, as above |
 | realigned_cycle (loop.rl_err_ps), the detector skewed by its 3-sigma offset | at most 8 ps | met: 2.00 / 2.78 / 2.48 ps (tt / ss / ff), the larger of the +3 and -3 sigma decks (the offset 1.08 / 1.52 / 0.88 ps) | `loop`, as above |
-| model_match (loop.step_err_pct): a phase step of about 32 ps at the detector's reference input (a load on its cr: ckg and the latch clock together) after the -3 sigma deck's held window, the gear's gains from the edge before it, 95 response cycles; model against transistors | at most 20 % | met: 9.4 / 2.7 % at tt / ss (floor, the model against itself with another noise seed, 6.6 / 5.3 %; CI's run of 2d88202, 2026-12-22) and 14.0 % at ff (floor 7.4 %; the step 31.5 ps at ckg, 28.8 at the latch clock; signoff sim of 378bd0b, the same bench, 2026-12-22; CI's ff run had not ended when this was written; Sasra verification, Loop bench; doc/step-study.md) | `loop`, N = 16, 2 ps |
+| model_match (loop.step_err_pct): a phase step of about 32 ps at the detector's reference input (a load on its cr: ckg and the latch clock together) after the -3 sigma deck's held window, the gear's gains from the edge before it, 95 response cycles; model against transistors | at most 20 % | met: 9.4 / 2.7 % at tt / ss (floor, the model against itself with another noise seed, 6.6 / 5.3 %; CI's run of 2d88202, 2026-12-22) and 14.0 % at ff (floor 7.4 %; the step 31.5 ps at ckg, 28.8 at the latch clock; CI's run of 2d88202 and signoff sim of 378bd0b agree; Sasra verification, Loop bench; doc/step-study.md) | `loop`, N = 16, 2 ps |
 | jitter (model.rj_ps), an estimate | at most 3.0 ps (stretch 2.5) | met: 1.23 to 1.45 ps (worst ff, N = 12); vctl and vfix dominate (0.90 and 1.00 ps at tt, N = 12); the mux's leg and output inverter and the sample-and-hold's images now counted (rj_mux_ps 0.14 to 0.34 ps; doc/budget.md) | `model`, every corner, N = 12 and 18 (CI's run of 8af5abd) |
 | bandwidth (model.bw_mhz) | 0.5 to 5 MHz | met: 1.38 to 2.41 MHz | `model`, as above |
 | lock_time (model.lock_us), cold start with the band search | at most 10 us | met: 8.68 us (2,170 reference cycles) at every corner and N but ff, N = 12: 8.89 us | `model`, every corner, N = 12 and 18 (CI's run of 8af5abd) |
