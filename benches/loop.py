@@ -28,9 +28,9 @@ from model import step as step_model  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 TREF = 4e-9                  # 250 MHz reference
-SETTLE_CYCLES = 16           # the poles' move after release (at most half a code) is within 0.05 code by then
-HOLD_CYCLES = 48             # held-lock window of the realigned-cycle figure (review DR-10: at least 40); it ends
-                             # at cycle 64, where the logic's fourth lock window ends and its lock bit is read
+SETTLE_CYCLES = 8            # preset at its equilibrium, the DAC at its mean: the per-cycle error within 4 ps by edge 3
+HOLD_CYCLES = 40             # held-lock window of the realigned-cycle figure (review DR-10: at least 40); it ends
+                             # at cycle 48, where the logic's third lock window ends and its lock bit is read
 ACQ_CYCLES = 0               # acquisition gear after release: none, the preset is the found lock code (step 2)
 # The gains' register settings and the logic's scaling law stand in one place, model/logic.py (SETTINGS:
 # tracking 3 and 24, gear 16 and 32 at the reference gain; scale_gain: rtl/gain_norm.sv's law), shared by the
@@ -38,10 +38,11 @@ ACQ_CYCLES = 0               # acquisition gear after release: none, the preset 
 # The logic's lock window (a setting that the register block will hold): both decisions at least LOCK_MIN
 # times in 2^LW_LOCK back-to-back cycles from the release. The bench sets 16 cycles and 4 (the product's
 # default is 64 and 16, the same share), so that the lock bit can rise within the settle and held windows
-# that a run allows (windows end at cycles 16, 32, 48 and 64, the held window's end, where the bit is read: with
-# 40 held cycles the bit was read at cycle 56 and the last 8 were judged by no window, and at ss the -3 sigma
-# deck's windows to cycle 48 were all one-sided enough to leave the bit low: doc/failures, loop-lock-window-
-# read; review DR-12, DR-17); the bit is read 1 ns after the logic's clock edge that closes the fourth window
+# that a run allows (windows end at cycles 16, 32 and 48, the held window's end, where the bit is read: with
+# 40 held cycles after 16 the bit was read at cycle 56 and the last 8 were judged by no window, and at ss the -3 sigma
+# deck's windows to cycle 48 were all one-sided enough to leave the bit low before the start's repairs of review
+# DR-26: doc/failures, loop-lock-window-read; review DR-12, DR-17); the bit is read 1 ns after the logic's clock
+# edge that closes the third window
 # (hold_figures); the bench's own checks over the held cycles stand beside it.
 LW_LOCK, LOCK_MIN = 4, 4
 PHASE_ERROR_PS = 12.0        # the reference edge reaches the mux this long after the ring's Nth edge
@@ -902,7 +903,8 @@ def main():
             # the model takes the same start, skew and step at this corner, fitted from its own block runs
             step_out = step_model.step_figures(
                 transistor_step, n, band, setup[stepped]["preload"], dict(gains), STEP_AT, step_meas, STEP_WINDOW,
-                gear_at=GEAR_AT, skew_ps=setup[stepped]["skew"], lock_code=code, lib=lib, fits=fits_job.result())
+                gear_at=GEAR_AT, skew_ps=setup[stepped]["skew"], lock_code=code, lib=lib, fits=fits_job.result(),
+                hold_from=SETTLE_CYCLES)
             sr.note(f"step: model against transistors {step_out['step_err_pct']:.2f} % (floor, the model against "
                     f"itself with another noise seed, {step_out['step_floor_pct']:.2f} %); the model against itself "
                     f"with its DAC step 1.3 and 0.7 times {step_out['step_err_dac13_pct']:.2f} and "

@@ -355,7 +355,7 @@ def held_offset_codes(response, preload, gear_at, hold_from=HOLD_FROM):
 
 
 def step_figures(transistor, n, band, preload, gains, step_at, step_ps, window, *, gear_at=GEAR_AT, skew_ps=0.0,
-                 lock_code=None, fits=None, lib=None):
+                 lock_code=None, fits=None, lib=None, hold_from=HOLD_FROM):
     """The comparison as the transistor loop bench makes it at its corner, after its step deck.
 
     transistor: {'delta_ps', 'integ_codes', 'early'} of its deck, one entry a cycle after release from k = 0
@@ -363,7 +363,7 @@ def step_figures(transistor, n, band, preload, gains, step_at, step_ps, window, 
     operating point and the logic's settings as given (scaled; acq_cyc in gains, default 0). gear_at, step_at:
     the edges before which the gear's settings and the step come; step_ps the step measured in the deck, skew_ps
     its detector's skew (both > 0: the detector's reference input later); window: the compared cycles from
-    step_at. The model's ring law puts its closed-loop equilibrium (fitted offset plus skew) at the preload.
+    step_at; hold_from: the held window's first edge (it ends at gear_at - 1). The model's ring law puts its closed-loop equilibrium (fitted offset plus skew) at the preload.
     lock_code: the bench's open-loop lock code, for the figure model_open_lock_gap_codes. Fits at the bench's
     corner unless fits are given. Four model runs, two at a time, with the architecture's noise: the model
     (seed 1), the floor (seed 2), the DAC step 1.3 and 0.7 times (seed 1).
@@ -399,7 +399,7 @@ def step_figures(transistor, n, band, preload, gains, step_at, step_ps, window, 
            "step_gain_dac07_pct": gain_err_pct(model, runs["dac07"], step_at, window),
            "step_gain_transistor": response_gain(transistor, model["plant"], step_at, window),
            "step_gain_model": response_gain(model, model["plant"], step_at, window),
-           "model_hold_offset_codes": held_offset_codes(model, preload, gear_at),
+           "model_hold_offset_codes": held_offset_codes(model, preload, gear_at, hold_from),
            "model_lock_moved_codes": model["lock_moved_codes"],
            "decision_lag_transistor": decision_lag(transistor, step_at, step_ps)[0],
            "decision_lag_model": decision_lag(model, step_at, step_ps)[0],
@@ -410,7 +410,7 @@ def step_figures(transistor, n, band, preload, gains, step_at, step_ps, window, 
     if lock_code is not None and model["open_lock_code"] is not None:
         out["model_open_lock_gap_codes"] = model["open_lock_code"] - float(lock_code)
     sr.note(f"step: the model's held-window integrator {out['model_hold_offset_codes']:+.4f} code from the preload "
-            f"{preload / 2 ** logic.FRAC_BITS:.4f} (edges {HOLD_FROM} to {gear_at - 1}); its law scaled by "
+            f"{preload / 2 ** logic.FRAC_BITS:.4f} (edges {hold_from} to {gear_at - 1}); its law scaled by "
             f"{out['model_lock_moved_codes']:+.3f} code to put its equilibrium (offset "
             f"{fits['detector']['offset_ps']:+.3f} ps, skew {skew_ps:+.3f} ps) there")
     sr.note("step: model delta " + " ".join(f"{x:+.1f}" for x in model["delta_ps"]))
