@@ -10,11 +10,11 @@ import csv
 import json
 import re
 import sys
-import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from crossings import BENCHES, CASES  # noqa: E402
+from wireload_report import read_config  # noqa: E402
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"^(\w+) = ({NUMBER})$")
@@ -43,27 +43,8 @@ def fail(message):
 
 
 def read_rows(config):
-    """The configuration's rows and those of the files it includes, in order."""
-    root = config.parent.parent if config.parent.name == "signoff" else config.parent
-    rows, seen = [], set()
-
-    def load(path):
-        if path in seen:
-            return
-        seen.add(path)
-        try:
-            data = tomllib.loads(path.read_text())
-        except (OSError, tomllib.TOMLDecodeError) as error:
-            fail(f"can't read the configuration {path}: {error}")
-        includes = data.get("include", [])
-        for inc in [includes] if isinstance(includes, str) else includes:
-            load(root / inc)
-        rows.extend(data.get("spec", []))
-
-    load(config)
-    if not rows:
-        fail(f"the configuration {config} holds no [[spec]] rows")
-    return rows
+    """The configuration's rows and those of the files it includes, in order (the wire-load report's reader)."""
+    return read_config(config)[0]
 
 
 def split_md(line):

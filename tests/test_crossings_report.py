@@ -5,6 +5,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches" / "crossings_report.py"
 CASES = ROOT / "tests" / "cases" / "crossings"
@@ -60,30 +62,29 @@ def test_missing_run_fails_unless_named(tmp_path):
     assert "not run: stopped at the deadline" in (tmp_path / "b.md").read_text()
 
 
-def test_unparsed_table_line_fails(tmp_path):
-    runs = tmp_path / "runs"
-    shutil.copytree(CASES, runs)
+def _corrupt_table(runs):
     table = runs / "outbuf-ss_cold" / "spec" / "table.md"
     table.write_text(table.read_text() + "a line that is no row\n")
-    done = report(runs, tmp_path / "a.md")
-    assert done.returncode != 0
-    assert "not a line of the table" in done.stderr
 
 
-def test_unparsed_value_fails(tmp_path):
-    runs = tmp_path / "runs"
-    shutil.copytree(CASES, runs)
+def _corrupt_values(runs):
     values = runs / "outbuf-ff_hot_low" / "spec" / "values.csv"
     values.write_text(values.read_text() + "outbuf_rise,ff_0p735v_0c,fast,ps,schematic\n")
-    done = report(runs, tmp_path / "a.md")
-    assert done.returncode != 0
-    assert "not a record of the sign-off's values" in done.stderr
 
 
-def test_unfinished_run_fails(tmp_path):
+def _drop_values(runs):
+    (runs / "outbuf-ss_cold" / "spec" / "values.csv").unlink()
+
+
+@pytest.mark.parametrize("corrupt, message", [
+    (_corrupt_table, "not a line of the table"),
+    (_corrupt_values, "not a record of the sign-off's values"),
+    (_drop_values, "outbuf-ss_cold: no spec/values.csv"),
+])
+def test_bad_run_fails(tmp_path, corrupt, message):
     runs = tmp_path / "runs"
     shutil.copytree(CASES, runs)
-    (runs / "outbuf-ss_cold" / "spec" / "values.csv").unlink()
+    corrupt(runs)
     done = report(runs, tmp_path / "a.md")
     assert done.returncode != 0
-    assert "outbuf-ss_cold: no spec/values.csv" in done.stderr
+    assert message in done.stderr
