@@ -27,10 +27,11 @@ def nbits():
 
 def preset(inst, state):
     """.ic for the divider's state nets: state 3, two ring edges before the terminal period (the only
-    state the bench uses; benches/spicerun.py, DIVIDER_PRESET)."""
+    state the bench uses; benches/spicerun.py, DIVIDER_PRESET), and cnt's two toggles (t1 and the port cnt) at
+    0, so that cnt counts ring / 4 from the first edge (doc/failures, crossing-div-cnt-start)."""
     if state != 3:
         sr.fail(f"the divider's preset knows state 3 only, not {state}")
-    return sr.divider_preset(inst, f"{VDD}")
+    return sr.divider_preset(inst, f"{VDD}") + f" v({inst}.t1)=0 v(cnt)=0"
 
 
 def pwl_clock(name_p, name_n, t_first, period, count):
