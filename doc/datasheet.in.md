@@ -91,7 +91,7 @@ own ammeter in the MDLL netlist.
 {{power}}
 
 ## Reference spur (estimate)
-An estimate, not a row: from the loop bench's 48 held realigned cycles at N = 16 in each hold deck (the detector
+An estimate, not a row: from the loop bench's held realigned cycles at N = 16 in each hold deck (the detector
 skewed by its 3-sigma offset, + and −). A realigned cycle e off the mean period once a reference period makes
 the edges' time error a sawtooth of step d = e·N/(N−1); its fundamental gives each sideband at f_out ± fref
 

@@ -19,7 +19,7 @@ those that the run printed.
 | DR-7 | step calibration by relocking in neighbour bands | rows lock_time, ramp_* (model); `logic` (step table cases) | fixed in the logic: bands k-1 and k+1 are counted open-loop before realignment and the step is refined after each hop (RTL cases: steps within 0.13 code of the synthetic ring); the model on the whole logic locks from a cold start in 2,170 cycles (8.68 us at tt and ss, 7.79 us at ff, N = 12; limit 10 us) and holds lock through the 1 ms ramp with two hops and 15.3 to 21.5 ps at every corner and N but ff, N = 12, where the ramp's start band reaches no threshold (CI's run of 2026-12-21; signoff/pending, ramp_hops); each hop lands 15 to 20 ps early (signoff/pending, hop_step_error); a loss's relock within 4 bands of the table's band counts the new band at its two thresholds only and scales the table by its relative gain (RTL cases within 0.3 code of the synthetic ring's steps, 10 % gain change included; on the ring's measured bands at tt within 0.27 code over 4 bands), farther relocks measure |
 | DR-8 | the select window closes on the reference edge | `div` (DR-8 case, a late and an early reference edge) | fixed at typical: with the reference edge late and early against the Nth ring edge the mux makes no runt and the divider counts no extra or missed edge (dr8_runts = 0, dr8_extra_counts = 0, dr8_missed = 0, N = 16); the window opens 88 ps before the Nth edge and closes 75 ps after it, 45 ps before the next falling edge (`div`, typical, on the committed lean divider); at ss and ff (N = 16, `div` on 2026-12-20): 0 runts, 0 extra, 0 missed at both; the reference may come 82/97 ps early/late at ss and 90/62 ps at ff (56 ps needed), with 35/22 ps and 30/59 ps to the ring leg's falling edges; not yet run at N = 12 and 18 |
 | DR-9 | the phase-step comparison can't fail | rows model_match, step_dac_contrast | built: the step after the -3 sigma deck's held window with the gear's gains, about 32 ps on the detector's cr, 95 response cycles; the model takes the same preset, start, skew, gear and step; its floor (another noise seed) and its DAC-30 %-off contrast printed beside the row (figures: README, CI's run of 2d88202, 2026-12-22; records before: doc/failures, model-step-metric, loop-step-on-gn-latch-clock) |
-| DR-10 | a 20-cycle window hides the worst realigned cycle | `loop` (48 held cycles); `model` (rl_err_ps, row model_rl_peak) | fixed: the loop bench holds 48 cycles after 16 to settle; the model's long-run peak is the own row model_rl_peak (1.13 to 3.01 ps (worst ff, N = 18), `model` in CI's run of 2026-12-21) |
+| DR-10 | a 20-cycle window hides the worst realigned cycle | `loop` (40 held cycles); `model` (rl_err_ps, row model_rl_peak) | fixed: the loop bench holds 40 cycles after 8 to settle (48 after 16 until 2026-12-22); the model's long-run peak is the own row model_rl_peak (1.13 to 3.01 ps (worst ff, N = 18), `model` in CI's run of 2026-12-21) |
 | DR-11 | the loop bench's own start kicks the DAC | `loop` at every corner (own row quiet_start) | fixed: every loop deck starts from its operating point (only the ring's two outputs by `.ic`; the logic's lines held at their reset values by B-sources through the operating point and the first 400 ps), the integrator preset at the found lock code; over the held reset the DAC's slow nodes and vctl's cycle mean drift 0.0027 / 0.0035 / 0.028 code (tt / ss / ff, limit 0.05); locked = 1 at every corner (`loop`, 1 ps, 2026-12-21). Two more faults of such a start were found and mended on the way: d_cosim's first events (doc/failures, loop-dcosim-first-event) and the reference's coupling capacitor charged at the sine's value at time 0, which walked the reference's edges (loop-reference-start-offset; the reference's periods now depart at most 0.3 to 1.1 ps from 4 ns) |
 | DR-12 | the transistor loop does not fit CI | `loop` at every corner; the minutes that CI prints (`benches/run_minutes.py`, wall and CPU a run) | not met: `.ci/run` took 53.5 minutes on a clean clone of 8af5abd with the decks at 3 ps (3 ps against 1 ps at typical: 1.85 against 2.04 ps, within 0.3), loop runs 39.5 / 53.4 / 40.6 minutes (tt / ss / ff) against 45, but both ss hold decks stalled at 3 ps and the run gave no value (signoff/pending, loop_step_3ps); the decks are back at 2 ps (1.22 against 0.99 ps at 1 ps), about 1.4 times the 3 ps decks' CPU (signoff/pending, ci_run_time); the detector's seeds take about 5 trials a seed against 8; bbpd 60 and refbuf 46 MOS within budget, rmux 46 of 30 and the divider 121 of 120 not |
 | DR-13 | the ring's gain per code is twice the plan's | `logic` (gain normalisation cases); `loop` | the logic's gain_norm scales alpha and beta by the measured gain per code (RTL cases: the beta kick 0.516 to 0.536 ps over 0.49 to 0.97 % a code); the loop bench hands the logic the gains scaled from its own measured gain (settings 3 and 24 at the reference gain give alpha 2, beta 13 to 16); lock tolerances in ps from the measured gain (0.85 / 0.74 / 0.93 % a code); the model, on the whole logic with the same settings, gives a bandwidth of 1.38 to 2.51 MHz over the corners and N = 12, 18 (row bandwidth, CI's run of 2026-12-21); realigned_cycle met at every corner with the 3-sigma skew (2.16 / 2.75 / 1.90 ps) |

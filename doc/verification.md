@@ -25,11 +25,11 @@ first 400 ps, then the logic's bridges, each through a 200 ohm driver resistance
    applied as a skew with each sign: +3 sigma a load on gn (the reference input later), -3 sigma on fbb.
 6. **Decks, side by side.** Each preset at its own closed-loop equilibrium: a skew s moves the lock point to a
    per-cycle error of s, so the code by s / (K·Tref) from the open-loop lock code (review DR-26); its phase moved
-   by what that code does to the ring's edges up to the first realigned edge. 16 cycles to settle, 48 held:
+   by what that code does to the ring's edges up to the first realigned edge. 8 cycles to settle, 40 held (ending where the logic's third 16-cycle lock window ends):
    lock (the logic's lock bit and the bench's own checks), the realigned-cycle error, power. The larger of the
    two decks' errors is the row's.
 7. **The phase step (review DR-9, DR-19).** The -3 sigma deck goes on: the logic's alpha_trk and beta_trk
-   inputs take the gear's values half a cycle before edge 65, and a load joins the detector's cr before edge 66:
+   inputs take the gear's values half a cycle before edge 49, and a load joins the detector's cr before edge 50:
    about 32 ps (Sasra step study), on cr so that ckg and the latch clock move together (a step on gn alone meets
    the latch clock: doc/failures, loop-step-on-gn-latch-clock). The load is found between two calibrations in
    the landing passes (the delay bends at that size); the deck measures the step at ckg against rp
