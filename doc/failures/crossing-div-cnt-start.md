@@ -15,6 +15,6 @@ counter's state is set by .ic, the two toggles that make cnt (t1, cnt) start fro
 four decks with `.ic v(x1.t1)=0 v(cnt)=0` added (scratch reruns, not committed) gave cnt's rising edges every 4
 ring edges from the first at both crossings and both frequencies.
 
-**Fix.** Not made here (the crossings run changes no bench or block): the div bench's preset should set the cnt
-toggles with the counter, then the two crossings rerun (signoff/pending, crossing_ff_hot_low_div and
-crossing_ss_rc0p8_div).
+**Fix.** The div bench presets cnt's two toggles at 0 with the counter's state. Rerun (`make crossings`'
+runner, signoff sim of a4be9a9, 2026-12-22): both crossings met every div row (div_fmax 16 / 12.61 GHz, early
+87.6 / 82.3 ps, late 168.3 / 181.3 ps, no runt, extra or missed count), and so did ss under double wire loads.
