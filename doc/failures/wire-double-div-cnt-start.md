@@ -15,6 +15,6 @@ ring edge leaves the cnt toggle between its levels with the doubled loads at ss.
 `.ic v(x1.t1)=0 v(x1.cnt)=0` added (a scratch rerun of the bench's 4.5 GHz deck, not committed) gave cnt's rising
 edges every 4 ring edges from the first (615 ps on).
 
-**Fix.** Not made here (the bench is not the wire-load study's file): the div bench's preset should set the cnt
-toggles' state with the counter's (spicerun's divider preset), or judge cnt from its first full toggle. Whether
-the logic's frequency counter minds one extra cnt edge after the ring starts is for the counter's owner.
+**Fix.** The div bench presets cnt's two toggles at 0 with the counter's state (signoff sim of a4be9a9,
+2026-12-22): under double at ss every div row met (div_fmax 9.56 GHz, window 79.2 / 191.8 ps, no runt, extra or
+missed count), and at tt with nominal loads the rows stand as before (window 88.0 / 168.2 ps).
