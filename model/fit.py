@@ -73,25 +73,32 @@ def _dac_circuit(vdd, thermo, fast, load=None):
                       "xb vddb 0 ib vfix bias", f"xd vddd 0 {ports} fast ib vctl dac", cload])
 
 
+SWEEP_SUB = 4               # the static sweep's points a code
+
+
 def static_laws(vdd, temp, name="fit_dac_static"):
     """The DAC's static law (vctl at codes 0..31) and vfix at the corner's temperature, 0 C and 100 C, bias cell
-    and DAC together: a .dc sweep of the code (each thermometer line a B-source on one swept code source, each
-    point started from the last) at each temperature. Returns ([0, temp, 100], [law at each], [vfix at each])
-    in C and V."""
+    and DAC together: a .dc sweep of the code in quarter codes (each thermometer line a B-source on one swept code
+    source, each point started from the last; whole-code steps stalled at ss with passives 0.8: doc/failures,
+    crossing-dac-static-sweep) at each temperature, read at the whole codes. Returns ([0, temp, 100], [law at
+    each], [vfix at each]) in C and V."""
     thermo = [f"bt{i} t{i} 0 V = {vdd} * (v(code) > {i + 0.5})" for i in range(CELLS)] + ["vcode code 0 0"]
     temps = (temp, *LAW_TEMPS)
     steps = []
     for j, tc in enumerate(temps):
         if j:
             steps.append(f"option temp = {tc:g}")
-        steps += ["dc vcode 0 31 1", f"wrdata {name}_{j}.txt v(vctl) v(vfix)", "destroy all"]
+        steps += [f"dc vcode 0 31 {1 / SWEEP_SUB}", f"wrdata {name}_{j}.txt v(vctl) v(vfix)", "destroy all"]
     # the load is a capacitor: it does not bear on the .dc
     sr.run(name, "\n".join([_dac_circuit(vdd, thermo, "vf fast 0 0", load=1e-15), ".control", *steps, ".endc"]),
            "model fit: the DAC's static law at the corner's temperature, 0 and 100 C")
     laws, vfix = [], []
     for j, tc in enumerate(temps):
         code, (v, vf) = sr.wrdata(sr.folder() / f"{name}_{j}.txt", 2)
-        if len(code) != 32 or np.any(np.abs(code - np.arange(32)) > 1e-9):
+        if len(code) != 31 * SWEEP_SUB + 1:
+            sr.fail(f"the DAC's static sweep at {tc:g} C gave {len(code)} points, not {31 * SWEEP_SUB + 1}")
+        code, v, vf = code[::SWEEP_SUB], v[::SWEEP_SUB], vf[::SWEEP_SUB]
+        if np.any(np.abs(code - np.arange(32)) > 1e-9):
             sr.fail(f"the DAC's static sweep at {tc:g} C did not give codes 0..31")
         if np.any(np.diff(v) <= 0):
             sr.fail(f"the DAC's static law at {tc:g} C is not monotonic: the model can't be fitted")
