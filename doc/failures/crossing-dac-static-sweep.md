@@ -14,5 +14,6 @@ bias 0.047 mW, vfix 0.509 V. dac_fall16_mv and the hop-step figures were not mea
 every other code) and swept codes 20 to 31 in quarter-code steps without a stall; swept down from 31 in steps of
 one code it stalled at code 25. The bias cell's c, the mirror's gate, held 0.1943 V at every solved code.
 
-**Fix.** Not made here (the crossings run changes no bench or block): the static sweep (model/fit.py) in finer
-steps or one .op a code, then this crossing rerun (signoff/pending, crossing_ss_rc0p8_dac).
+**Fix.** The static sweep (model/fit.py) runs in quarter codes and is read at the whole codes. Rerun
+(`make crossings`' runner, signoff sim of 696ce16, 2026-12-22): the dac bench at ss with passives 0.8 ran through
+and met every figure it prints against the architecture's budgets (dac_fall16_mv 27.49, one-shot 0.97 ns).
