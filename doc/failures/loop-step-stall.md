@@ -32,3 +32,8 @@ stall (signoff sim of d03ef23). The resistance moves the ring's period in pass 1
 ring edges couple into the driven lines, so the open-loop runs that find the lock code drive the lines through
 the same resistance (378bd0b); with the search left on ideal lines the decks started 0.1 to 0.5 code off their
 equilibrium and slewed through the held window (lock bit low at tt and ss in that run).
+
+**3 ps with the lines' driver resistance (2026-12-22).** signoff sim of 89e95b2 with the largest step at 3 ps:
+ss ran through (realigned cycle 2.67 ps, 2.44 at 2 ps), but at ff both hold decks stalled three times each
+(timestep too small at 1.1 and 63 ns, then at the 3 % smaller steps too), and the bench stopped. The decks
+stay at 2 ps.
