@@ -116,6 +116,7 @@ START_TOL_PS = 2.0           # the start's phase error at the first realigned ed
 # The DAC's nodes with slow time constants (blocks/dac.sp): the first pole's node, the pull-up's gate bias
 # and the offset's gate; vctl (the second pole) is measured by its cycle mean.
 SLOW_NODES = {"transistor": ("xdac.a", "xdac.pg", "xdac.vbo"), "behavioural": ("xdac.m",)}
+MEAN_TOL_CODES = 0.02       # the held DAC's vctl within this many codes of the preset's mean level
 FRAC_BITS = 9                # integrator: 5 integer + 9 fraction bits
 LINE_R = 200.0               # ohms: the logic's output driver on each line it drives (a few fF of gates: under a ps)
 # The divider's flop outputs held through the operating point at the levels that the free operating point
@@ -287,20 +288,32 @@ def code_scales(code, slow_nodes, includes):
 def mean_level(mean, includes, steps=12):
     """The DAC at a preset's mean while the logic is held (review DR-26): line t<c> (c the mean's whole part)
     at a share of vdd, found by bisection on the bias cell's and the DAC's operating point, that puts vctl at
-    the mean's level between codes c and c + 1 (as the modulator's mean puts it once the logic runs).
+    the mean's level between codes c and c + 1 (as the modulator's mean puts it once the logic runs). An
+    operating point that breaks the bracket's order (a solution off the DAC's branch) is taken again a little
+    higher; the bench stops if the share leaves vctl farther than MEAN_TOL_CODES from the level.
     Returns (c, share, vctl error in codes)."""
     c = int(np.clip(math.floor(mean), 0, 30))
     v_lo, v_hi = bias_dac_op(c, includes)["vctl"], bias_dac_op(c + 1, includes)["vctl"]
     target = v_lo + (mean - c) * (v_hi - v_lo)
-    lo, hi = 0.0, 1.0
+    lo, hi, at_lo, at_hi = 0.0, 1.0, v_lo, v_hi
     for _ in range(steps):
         mid = (lo + hi) / 2
-        if bias_dac_op(c, includes, level=mid)["vctl"] < target:
-            lo = mid
+        v = bias_dac_op(c, includes, level=mid)["vctl"]
+        if not at_lo <= v <= at_hi:
+            mid += (hi - lo) / 64
+            v = bias_dac_op(c, includes, level=mid)["vctl"]
+            if not at_lo <= v <= at_hi:
+                sr.fail(f"the DAC's vctl at line t{c}'s share {mid:.6f} lies outside the bracket's "
+                        f"{at_lo * 1e3:.3f} .. {at_hi * 1e3:.3f} mV twice: no monotonic level to bisect")
+        if v < target:
+            lo, at_lo = mid, v
         else:
-            hi = mid
+            hi, at_hi = mid, v
     share = (lo + hi) / 2
     err = (bias_dac_op(c, includes, level=share)["vctl"] - target) / (v_hi - v_lo)
+    if abs(err) > MEAN_TOL_CODES:
+        sr.fail(f"line t{c} at {share:.6f} vdd leaves vctl {err:+.4f} code from the preset's mean level "
+                f"(at most {MEAN_TOL_CODES} code)")
     return c, share, float(err)
 
 
