@@ -168,31 +168,43 @@ def ring_law(vdd, n, temp, dac):
 
 
 def dac_levels(vdd, code):
-    """The DAC and the bias cell at codes floor(code) and floor(code) + 1, at each vdd + dv (.op): {dv: (vctl at
-    code interpolated, ibd, vfix)}."""
+    """The DAC and the bias cell at codes floor(code) and floor(code) + 1 (.op): {key: (vctl at code interpolated,
+    ibd, vfix)}, key dv for the one supply at vdd + dv, and ("bias", dv) and ("dac", dv) for the bias cell's supply
+    alone and the DAC's alone (its supply and the thermometer lines) at vdd + dv, dv = +-DV."""
     lo = int(math.floor(code))
     frac = code - lo
     thermo = [f"vt{i} t{i} 0 0" for i in range(fit.CELLS)]
+    moves = [(dv, dv, dv) for dv in DVS] + [(("bias", dv), dv, 0.0) for dv in (-DV, DV)] + \
+        [(("dac", dv), 0.0, dv) for dv in (-DV, DV)]
     steps = []
-    for j, dv in enumerate(DVS):
-        v = vdd + dv
+    for j, (_, db, dd) in enumerate(moves):
         for c in (lo, lo + 1):
-            steps += [f"alter vsb dc = {v:.6f}", f"alter vsd dc = {v:.6f}"]
-            steps += [f"alter vt{i} dc = {v if i < c else 0.0:.6f}" for i in range(fit.CELLS)]
+            steps += [f"alter vsb dc = {vdd + db:.6f}", f"alter vsd dc = {vdd + dd:.6f}"]
+            steps += [f"alter vt{i} dc = {vdd + dd if i < c else 0.0:.6f}" for i in range(fit.CELLS)]
             steps += ["op", f"let vc_{j}_{c} = v(vctl)", f"let ib_{j}_{c} = v(ib)", f"let vf_{j}_{c} = v(vfix)",
                       f"print vc_{j}_{c} ib_{j}_{c} vf_{j}_{c}", "destroy all"]
     text = sr.run("ripple_dac_levels", "\n".join([fit._dac_circuit(vdd, thermo, "vf fast 0 0"), ".control", *steps,
                                                   ".endc"]), "ripple: the DAC and bias at the lock code over vdd")
     m = sr.measures(text)
     out = {}
-    for j, dv in enumerate(DVS):
+    for j, (key, _, _) in enumerate(moves):
         names = [f"{k}_{j}_{c}" for k in ("vc", "ib", "vf") for c in (lo, lo + 1)]
         missing = [x for x in names if x not in m]
         if missing:
             sr.fail(f"the DAC deck printed no {', '.join(missing)}")
         vc = m[f"vc_{j}_{lo}"] + frac * (m[f"vc_{j}_{lo + 1}"] - m[f"vc_{j}_{lo}"])
-        out[dv] = (vc, m[f"ib_{j}_{lo}"], m[f"vf_{j}_{lo}"])
+        out[key] = (vc, m[f"ib_{j}_{lo}"], m[f"vf_{j}_{lo}"])
     return out
+
+
+def block_paths(g, levels, dv=DV):
+    """The ring's, the bias cell's and the DAC's paths (s/V): vctl's path shared out by the vctl moves of the bias
+    cell's supply alone and the DAC's alone (first order); vfix's path is the bias cell's. Returns ({"ring", "bias",
+    "dac": slope}, {"bias", "dac": share of vctl's move}); the shares add to 1 where the moves superpose."""
+    joint = levels[dv][0] - levels[-dv][0]
+    share = {b: (levels[(b, dv)][0] - levels[(b, -dv)][0]) / joint for b in ("bias", "dac")}
+    return ({"ring": g["own"], "bias": g["vfix"] + g["vctl"] * share["bias"], "dac": g["vctl"] * share["dac"]},
+            share)
 
 
 def dac_ac(vdd, code):
@@ -338,6 +350,10 @@ def main():
     for dv in DVS:
         sr.note(f"DAC and bias at vdd {dv * 1e3:+.0f} mV: vctl {levels[dv][0] * 1e3:.3f} mV, ibd "
                 f"{levels[dv][1] * 1e3:.2f} mV, vfix {levels[dv][2] * 1e3:.3f} mV")
+    for b in ("bias", "dac"):
+        sr.note(f"{'the bias cell' if b == 'bias' else 'the DAC'}'s supply alone at -+{DV * 1e3:.0f} mV: vctl "
+                f"{levels[(b, -DV)][0] * 1e3:.3f} / {levels[(b, DV)][0] * 1e3:.3f} mV, vfix {levels[(b, -DV)][2] * 1e3:.3f}"
+                f" / {levels[(b, DV)][2] * 1e3:.3f} mV")
     dvc = (levels[DV][0] - levels[-DV][0]) / (2 * DV)
     dvf = (levels[DV][2] - levels[-DV][2]) / (2 * DV)
     sr.note(f".ac from the supply: vctl {abs(h['hc_lo']):.4f} V/V at {F_LOW:g} Hz (op slope {dvc:.4f}), "
@@ -392,6 +408,13 @@ def main():
     # vfix's gain for the budget's vfix noise, at the lock code (the ring fit's probe, without its two runs)
     ring["kfix_per_v"] = vfix_gain(per, levels[-DV][2], levels[DV][2], t0)
     sr.note(f"vfix: the ring's frequency {ring['kfix_per_v']:.4f} a volt of vfix (relative)")
+    blocks, share = block_paths(g, levels)
+    pct = {b: -v / t0 * 0.1 * 100 for b, v in blocks.items()}
+    sr.note(f"the blocks' paths (ps/mV; % of frequency a 100 mV): the ring and the mux {blocks['ring'] * 1e9:+.4f} "
+            f"({pct['ring']:+.2f} %), the bias cell {blocks['bias'] * 1e9:+.4f} ({pct['bias']:+.2f} %: vfix and "
+            f"{share['bias'] * 100:.1f} % of vctl's move), the DAC {blocks['dac'] * 1e9:+.4f} ({pct['dac']:+.2f} %: its "
+            f"supply and thermometer lines, {share['dac'] * 100:.1f} % of vctl's move); the shares' sum "
+            f"{(share['bias'] + share['dac']) * 100:.2f} %")
 
     # 3. open loop
     delta_open = open_loop_delta(abs(g_r), AMP, F_RIPPLE, n)
@@ -423,6 +446,11 @@ def main():
     sr.figure("sens_own_ps_per_mv", g_own * 1e9)
     sr.figure("sens_vfix_ps_per_mv", g_vfix * 1e9)
     sr.figure("sens_vctl_ps_per_mv", g_vctl * 1e9)
+    for b in ("ring", "bias", "dac"):
+        sr.figure(f"sens_{b}_ps_per_mv", blocks[b] * 1e9)
+        sr.figure(f"sens_{b}_pct_per_100mv", pct[b])
+    sr.figure("vctl_share_bias", share["bias"])
+    sr.figure("vctl_share_dac", share["dac"])
     sr.figure("lin_err_pct", lin_err)
     sr.figure("ring_period_ps", t0 * 1e12)
     sr.figure("ol_mod_ps", delta_open * 1e12)

@@ -34,6 +34,29 @@ def test_paths_by_superposition():
     assert ripple.vfix_gain(per, 0.446e0, 0.448e0, 250e-12) == pytest.approx(1.6, rel=1e-9)
 
 
+def test_block_paths_share_out_vctl():
+    # made up: the ring's own path -0.05 ps/mV, vfix's -0.02, vctl's -0.03; vctl moves 8 mV over the +-20 mV of
+    # the one supply, 2 mV of it with the bias cell's supply alone and 6 mV with the DAC's alone: the bias cell's
+    # path -0.02 - 0.03 / 4 = -0.0275 ps/mV, the DAC's -0.0225, and the three add up to the total -0.10
+    g = {"own": -0.05e-9, "vfix": -0.02e-9, "vctl": -0.03e-9}
+    levels = {-0.020: (0.466, 0.36, 0.447), 0.0: (0.470, 0.36, 0.448), 0.020: (0.474, 0.36, 0.449),
+              ("bias", -0.020): (0.469, 0.36, 0.447), ("bias", 0.020): (0.471, 0.36, 0.449),
+              ("dac", -0.020): (0.467, 0.36, 0.448), ("dac", 0.020): (0.473, 0.36, 0.448)}
+    paths, share = ripple.block_paths(g, levels)
+    assert share["bias"] == pytest.approx(0.25, rel=1e-9)
+    assert share["dac"] == pytest.approx(0.75, rel=1e-9)
+    assert paths["ring"] == pytest.approx(-0.05e-9, rel=1e-12)
+    assert paths["bias"] == pytest.approx(-0.0275e-9, rel=1e-9)
+    assert paths["dac"] == pytest.approx(-0.0225e-9, rel=1e-9)
+    assert sum(paths.values()) == pytest.approx(-0.10e-9, rel=1e-9)
+    # moves that do not superpose: the shares' sum shows it (2 + 5 of 8 mV), and the paths miss the total by
+    # vctl's path times the rest
+    levels[("dac", 0.020)] = (0.472, 0.36, 0.448)
+    paths, share = ripple.block_paths(g, levels)
+    assert share["bias"] + share["dac"] == pytest.approx(0.875, rel=1e-9)
+    assert sum(paths.values()) == pytest.approx(-0.10e-9 + 0.125 * 0.03e-9, rel=1e-9)
+
+
 def test_control_line_parabola():
     # vctl 462.824, 467.283, 471.416 mV at vdd -20, 0, +20 mV (tt's levels): slope 0.21480 V/V, curvature
     # (471.416 - 2 x 467.283 + 462.824) mV / (2 x 400 mV^2) = -0.4075 / V
