@@ -108,30 +108,43 @@ def calibrate(lv):
     # the band plan's nominal law at mid-code (about 6 GHz at band 15, 7 % a band), times the corner's speed
     b0 = int(round(15 + math.log(target / (5.96e9 * speed)) / math.log(1.07)))
     b0 = min(max(b0, 1), 14)
-    cands = (b0 - 1, b0, b0 + 1)
     stop = 10 / (0.85 * target)   # at least 8 cycles in the slowest case (band b0 - 1, code 2), 3 dropped
-    runs = []
-    for n, (b, c) in enumerate([(b, c) for b in cands for c in (CODES[0], CODES[2])]):
-        lines = [f"alter vt{k} dc = {VDD if k <= 15 - b else 0}" for k in range(1, 16)]
-        lines += [f"alter vctl dc = {lv[f'vctl_{c}']:.6f}", f"tran 1p {stop:.4e}",
-                  f"wrdata cal_{n}.txt v(rop)", "destroy all"]
-        runs.append("\n".join(lines))
-    sr.run("cal", loop_deck(cands[0], lv["vctl_16"], lv["ibd_16"], free_lines(), "\n".join(runs)),
-           "restart bench: ring calibration")
-    best = None
-    for i, b in enumerate(cands):
-        f = []
-        for j in range(2):
-            t, (v,) = sr.wrdata(sr.folder() / f"cal_{2 * i + j}.txt", 1)
-            p = period(t, v)
-            if p is None:
-                sr.fail(f"calibration: band {b} made too few cycles")
-            f.append(1 / p)
-        sr.note(f"calibration: band {b}: {f[0] / 1e9:.4f} GHz (code 2) .. {f[1] / 1e9:.4f} GHz (code 29)")
-        x = (target - f[0]) / (f[1] - f[0])           # 0 at code 2, 1 at code 29
-        if best is None or abs(x - 0.5) < abs(best[1] - 0.5):
-            best = (b, x)
-    band, x = best
+    found = {}
+
+    def run_bands(cands, tag):
+        runs = []
+        for n, (b, c) in enumerate([(b, c) for b in cands for c in (CODES[0], CODES[2])]):
+            lines = [f"alter vt{k} dc = {VDD if k <= 15 - b else 0}" for k in range(1, 16)]
+            lines += [f"alter vctl dc = {lv[f'vctl_{c}']:.6f}", f"tran 1p {stop:.4e}",
+                      f"wrdata {tag}_{n}.txt v(rop)", "destroy all"]
+            runs.append("\n".join(lines))
+        sr.run(tag, loop_deck(cands[0], lv["vctl_16"], lv["ibd_16"], free_lines(), "\n".join(runs)),
+               "restart bench: ring calibration")
+        for i, b in enumerate(cands):
+            f = []
+            for j in range(2):
+                t, (v,) = sr.wrdata(sr.folder() / f"{tag}_{2 * i + j}.txt", 1)
+                p = period(t, v)
+                if p is None:
+                    sr.fail(f"calibration: band {b} made too few cycles")
+                f.append(1 / p)
+            sr.note(f"calibration: band {b}: {f[0] / 1e9:.4f} GHz (code 2) .. {f[1] / 1e9:.4f} GHz (code 29)")
+            found[b] = f
+
+    def best():
+        # x: 0 at code 2, 1 at code 29
+        xs = {b: (target - f[0]) / (f[1] - f[0]) for b, f in found.items()}
+        return min(xs.items(), key=lambda item: abs(item[1] - 0.5))
+
+    run_bands((b0 - 1, b0, b0 + 1), "cal")
+    # the guess a band or two off: up to two more bands on the side where the target lies
+    for extra in range(2):
+        band, x = best()
+        nxt = min(found) - 1 if x < 0 else max(found) + 1
+        if 0 <= x <= 1 or not 0 <= nxt <= 15:
+            break
+        run_bands((nxt,), f"cal_more{extra}")
+    band, x = best()
     if not 0 <= x <= 1:
         sr.fail(f"calibration: no band holds {target / 1e9:.3f} GHz between codes 2 and 29 (nearest band {band})")
     vctl = lv["vctl_2"] + x * (lv["vctl_29"] - lv["vctl_2"])
