@@ -213,7 +213,8 @@ run realigned at edges 4 and 5 (N ring edges a period).
 
 1. Calibration: bias cell and DAC alone at codes 2, 16 and 29 (.op) give vfix and the DAC's vctl levels; then
    the ring, mux and divider free-running (realignment off) at codes 2 and 29 in the band of the corner's
-   guess and the two either side; the band whose codes 2..29 hold the target nearest their middle is kept (as
+   guess and the two either side, and up to two more beyond them where none of the three holds the target (the
+   guess is the band plan's nominal law); the band whose codes 2..29 hold the target nearest their middle is kept (as
    the logic's band search would), and vctl is interpolated in it (linear in frequency). The main deck's free-
    running cycles before the restart give the ring's actual error (ring_err_pct).
 2. Restart deck: one transient at a largest step of 1 ps, 21.6 ns (the ring free from time 0, reference edges
@@ -523,7 +524,8 @@ the row sets ndiv), 20 mV peak on the one supply of the ring, the mux, the DAC, 
 lines. The supply's three paths into the ring's period (review DR-28), split by superposition: short ring
 decks, each moving one path to its level at vdd +-20 mV (the ring's and mux's own supply; vfix and vctl at the
 bias cell's and the DAC's .op levels), central differences, scaled to 1 MHz by the .ac transfer of the DAC and
-the bias cell. Open loop the realigned cycle takes (N - 1)/N of the error a reference cycle accumulates; the
+the bias cell; vctl's path shared out between the bias cell and the DAC by each block's supply alone, so that
+each block's path prints apart. Open loop the realigned cycle takes (N - 1)/N of the error a reference cycle accumulates; the
 loop's suppression is |1/(1 + L)| at 1 MHz from the model's budget, with the detector's gain for the ripple by
 its describing function: pj_ps. Checks, not the figure: one transient with the three paths at once
 (check_ratio; its second harmonic gives lin_err_pct), and the model's preset start with the ripple on the
