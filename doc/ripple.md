@@ -40,6 +40,13 @@ code, in place of the ring fit's two runs at mid-code +-5 mV. With vfix from a s
 slower than with the bias cell live (250.03 against 249.89 ps at tt, as doc/failures, ring-bench-run-time saw);
 the slopes are the old bench's within 0.3 % (below).
 
+The blocks' paths (review DR-28 names the ring's, the bias cell's and the DAC's): vctl moves with both the bias
+cell's supply (its current into the DAC) and the DAC's own (its supply and the thermometer lines), so the DAC
+deck is solved again with each block's supply alone at vdd +-20 mV, and vctl's path is shared out by those two
+moves of vctl (first order; the shares' sum, printed, is 1 where they superpose). The bias cell's path is vfix's
+plus its share of vctl's, the DAC's the rest, the ring's (and the mux's) its own; each is printed in ps a mV and
+in % of frequency a 100 mV (sens_ring_*, sens_bias_*, sens_dac_*).
+
 Each deck runs SETTLE + COUNT + 1 ring cycles (3 + 6 + 1, 5 % over at N fref; a deck short of cycles runs again
 half as long again) at a 1 ps largest step; its period is the mean over the COUNT cycles. The step and the count,
 from the same decks at tt (N = 16; the centre, the paths at +-20 mV and the total at +10 mV, 3 + 16 + 1 cycles):
