@@ -316,9 +316,7 @@ stands across RA: I = Vgs(NN1)/RA. The loop NN1 → b → NN3 → PMOS diode c �
 the PMOS mirror's current I; NPB feeds NN1 the same I. At 0.7 V every device keeps at least 0.25 V across it.
 I·R is nearly flat in temperature (−0.1 %/K: NN1's Vgs falls slowly; this kit's lvt models have no kt1) and
 follows rscale to −3..+4 % (Vgs moves a little with I), so the DAC's law, the current times another ideal
-resistor, holds over the corners (the first cut's design runs). The PMOS mirror runs at 1.25 uA a fin (fins
-doubled, review DR-28): at ss NP4 keeps more headroom above vfix, and less of the supply reaches vfix and the
-DAC's current (vfix 0.13 to 0.084 V/V at ss; side .op runs, 2026-12-22; doc/failures, supply-longer-mirrors).
+resistor, holds over the corners (the first cut's design runs).
 
 ## Output buffer (`outbuf`)
 Four inverters tapering by about 2.5 a stage from the ring's op to the clock spine (30 fF placed by the level

@@ -13,4 +13,4 @@ moved vctl at the lock code by 1.0 to 1.9 % from corner to corner.
 **Cause.** The cancelling current follows rscale and the supply's level, and the ring's own path has the other
 sign at ff: what RC takes from ss it adds at ff.
 
-**Fix.** Not kept: the PMOS at half density alone (Sasra block interfaces, Bias cell).
+**Fix.** Not kept (doc/failures, supply-bias-half-density, for the PMOS at half density alone).

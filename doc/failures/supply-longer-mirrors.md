@@ -12,5 +12,5 @@ supply: tt 0.156 V/V; NMOS mirror at 168 nm 0.158, PMOS sources at 168 nm 0.167.
 **Cause.** The slopes come from headroom and from NM1's drain following the supply, not from channel-length
 modulation that a longer channel would cut: the longer PMOS need more Vsg, which takes NP4's headroom at ss.
 
-**Fix.** The bias cell's PMOS at half the current density instead (fins doubled, same length): see Sasra block
-interfaces, Bias cell.
+**Fix.** The bias cell's PMOS at half the current density instead (fins doubled, same length); tried and held
+back for its move of the lock code (doc/failures, supply-bias-half-density).
