@@ -13,9 +13,9 @@ below its three calibration bands (band 9 at code 2: 3.013 GHz), and at tt, N = 
 stalled once, which voids the run.
 
 **Cause.** The PMOS at half density cut the supply's share in vfix and in the DAC's current (vfix 0.130 to
-0.084 V/V at ss), but NP4 also got back the current it lost at ss, and the wider mirror carries more noise into
-vfix.
+0.084 V/V at ss, side .op runs), but NP4 also got back the current it had lost at ss, so vfix rose; the
+detector's noise rose with the change (the budget's terms not split here).
 
-**Fix (not made: a change that moves the lock code beyond a few % is reported, not committed).** Kept out. With the loop's gains refitted and the model bench's jitter rerun it would take 13 % off the ss
-figure; the ring's own path (5.6 % a 100 mV at ss) stays, and only a regulated ring removes it (Sasra regulated
-ring).
+**Fix (not made: a change that moves the lock code beyond a few % is reported, not committed).** With the
+loop's gains refitted and the model bench's jitter rerun it would take 13 % off the ss figure; the ring's own
+path (5.6 % a 100 mV at ss) stays, and only a regulated ring removes it (Sasra regulated ring).
