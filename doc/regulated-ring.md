@@ -37,9 +37,10 @@ larger than today's whole path: the ring, the mux and the band lines' drivers go
 - Pass device: a PMOS lvt fin fully on (gate at vss) at ss and 100 C carries 2.3 / 4.4 / 6.5 / 8.4 uA at
   25 / 50 / 75 / 100 mV across it (side .op, 2026-12-22). 0.61 mA takes 140 fins at 50 mV, 74 at 100 mV,
   with no gate swing left for the error amplifier; a gate that regulates needs a larger device or more drop.
-- The DAC cannot share the rail: its vctl reaches 0.58 V at code 31 at ss (dac bench, 2026-12-21), above a
-  0.565 V rail. The bias cell's and the DAC's paths (4.2 % at ss) need their own cure: an RC of 20 dB at
-  1 MHz for the DAC's 0.26 mA with 50 mV of drop is 190 ohm and 8 nF, beyond the die.
+- The DAC cannot share the rail: its vctl reaches 0.58 V at code 31 at ss (dac bench at ss, 2026-12-22, the
+  blocks of acff2ba), above a 0.565 V rail. The bias cell's and the DAC's paths (4.2 % at ss) need their own
+  cure: an RC of 20 dB at 1 MHz for the DAC's 0.26 mA (0.175 mW, the same run) with 50 mV of drop is 190 ohm
+  and 8 nF, beyond the die.
 - Rejection: the rail 27 dB below the supply at 1 MHz (5.6 % to 0.26 %) with the other paths gone.
 
 ## The range it costs
