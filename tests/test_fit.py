@@ -60,13 +60,14 @@ class StandIn:
         out = []
         if "dc vcode" in body:
             temp = float(sr.env("temp"))
+            step = float(re.search(r"dc vcode 0 31 (\S+)", body)[1])
             for line in body.split("\n"):
                 m = re.match(r"option temp = (\S+)", line)
                 if m:
                     temp = float(m[1])
                 m = re.match(r"wrdata (\S+) ", line)
                 if m:
-                    c = np.arange(32.0)
+                    c = np.linspace(0, 31, round(31 / step) + 1)
                     np.savetxt(self.folder / m[1], np.column_stack([c, law(c, temp), c, 0.45 + 0 * c]))
         elif "alter Vctl" in body:
             levels = [float(x) for x in re.findall(r"alter Vctl dc = (\S+)", body)]
