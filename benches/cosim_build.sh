@@ -47,14 +47,14 @@ c_objs=()
 rtl="$root/rtl"
 case "$top" in
   sasra_loop_cosim)
-    sources=("$rtl/sasra_loop_cosim.sv" "$rtl/early_capture.sv" "$rtl/pi_filter.sv" "$rtl/dsm2.sv"
+    sources=("$rtl/sasra_loop_cosim.sv" "$rtl/early_capture.sv" "$rtl/run_gear.sv" "$rtl/pi_filter.sv" "$rtl/dsm2.sv"
       "$rtl/therm.sv")
     want_in='VL_DATA(,din,27,0)'
     want_out=$'VL_DATA(,dout_hi,24,0)\nVL_DATA(,dout_mid,23,0)\nVL_DATA(,dout_lo,23,0)'
     ;;
   sasra_ctrl_cosim)
     sources=("$rtl/sasra_ctrl_cosim.sv" "$rtl/sasra_ctrl.sv" "$rtl/seq.sv" "$rtl/freq_count.sv"
-      "$rtl/band_search.sv" "$rtl/udiv.sv" "$rtl/gain_norm.sv" "$rtl/lock_detect.sv" "$rtl/drift.sv"
+      "$rtl/band_search.sv" "$rtl/udiv.sv" "$rtl/gain_norm.sv" "$rtl/run_gear.sv" "$rtl/gain_run.sv" "$rtl/lock_detect.sv" "$rtl/drift.sv"
       "$rtl/early_capture.sv" "$rtl/pi_filter.sv" "$rtl/dsm2.sv" "$rtl/therm.sv")
     want_in=$'VL_DATA(,din_hi,22,0)\nVL_DATA(,din_mid,22,0)\nVL_DATA(,din_lo,22,0)'
     want_out=$'VL_DATA(,dout_3,20,0)\nVL_DATA(,dout_2,23,0)\nVL_DATA(,dout_1,23,0)\nVL_DATA(,dout_0,23,0)'
@@ -63,7 +63,7 @@ case "$top" in
     sw="$root/sw"
     sources=("$sw/sasra_bringup_cosim.sv" "$sw/bus_master.sv" "$rtl/sasra_top.sv" "$rtl/regs.sv"
       "$rtl/sasra_ctrl.sv" "$rtl/seq.sv" "$rtl/freq_count.sv" "$rtl/band_search.sv" "$rtl/udiv.sv"
-      "$rtl/gain_norm.sv" "$rtl/lock_detect.sv" "$rtl/drift.sv" "$rtl/early_capture.sv" "$rtl/pi_filter.sv"
+      "$rtl/gain_norm.sv" "$rtl/run_gear.sv" "$rtl/gain_run.sv" "$rtl/lock_detect.sv" "$rtl/drift.sv" "$rtl/early_capture.sv" "$rtl/pi_filter.sv"
       "$rtl/dsm2.sv" "$rtl/therm.sv")
     want_in='VL_DATA(8,din,3,0)'
     want_out=$'VL_DATA(,dout_3,24,0)\nVL_DATA(,dout_2,23,0)\nVL_DATA(,dout_1,23,0)\nVL_DATA(,dout_0,23,0)'

@@ -6,7 +6,7 @@
 //   y[n] = sat(I[n]   + beta *e[n])          the modulator's input: Y/E = beta + alpha/(1 - z^-1)
 //
 // One DAC code is 512 LSB; alpha and beta are in LSB (2^-9 of a code), inputs so that registers or a
-// gear shift can set them. sat() clamps to RAIL_LO..RAIL_HI, the widest range in which dsm2's output
+// gear can set them, one pair a sign of e (_up for e = +1, _dn for e = -1: the run gear's, rtl/run_gear). sat() clamps to RAIL_LO..RAIL_HI, the widest range in which dsm2's output
 // stays in 0..31 with no clamp of its own (see dsm2). The preload is clamped the same way.
 //   load   : I and y take sat(preload) at the rising edge (reset, fine search, band hop)
 //   freeze : I and y hold (load wins over freeze)
@@ -22,8 +22,10 @@ module pi_filter #(
     input  logic [13:0]   preload,
     input  logic          freeze,
     input  logic          early_q,
-    input  logic [GW-1:0] alpha,
-    input  logic [GW-1:0] beta,
+    input  logic [GW-1:0] alpha_up,  // late, e = +1
+    input  logic [GW-1:0] alpha_dn,  // early, e = -1
+    input  logic [GW-1:0] beta_up,
+    input  logic [GW-1:0] beta_dn,
     output logic [13:0]   i_q,      // integrator I
     output logic [13:0]   y_q,      // filter output y
     output logic [13:0]   y_nxt     // y after the coming rising edge
@@ -37,13 +39,15 @@ module pi_filter #(
     else return 14'(v);
   endfunction
 
-  logic signed [15:0] i_s, a_s, b_s;
+  logic signed [15:0] i_s, au_s, ad_s, bu_s, bd_s;
   logic [13:0] i_nxt;
 
   always_comb begin
     i_s = $signed({2'b00, i_q});
-    a_s = $signed(16'(alpha));
-    b_s = $signed(16'(beta));
+    au_s = $signed(16'(alpha_up));
+    ad_s = $signed(16'(alpha_dn));
+    bu_s = $signed(16'(beta_up));
+    bd_s = $signed(16'(beta_dn));
     if (load) begin
       i_nxt = sat($signed({2'b00, preload}));
       y_nxt = i_nxt;
@@ -51,11 +55,11 @@ module pi_filter #(
       i_nxt = i_q;
       y_nxt = y_q;
     end else if (early_q) begin  // early: ring fast, e = -1
-      i_nxt = sat(i_s - a_s);
-      y_nxt = sat($signed({2'b00, i_nxt}) - b_s);
+      i_nxt = sat(i_s - ad_s);
+      y_nxt = sat($signed({2'b00, i_nxt}) - bd_s);
     end else begin  // late: ring slow, e = +1
-      i_nxt = sat(i_s + a_s);
-      y_nxt = sat($signed({2'b00, i_nxt}) + b_s);
+      i_nxt = sat(i_s + au_s);
+      y_nxt = sat($signed({2'b00, i_nxt}) + bu_s);
     end
   end
 

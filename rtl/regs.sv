@@ -48,6 +48,9 @@ module regs (
     output logic [7:0]  lock_min,
     output logic [3:0]  lw_loss,
     output logic [7:0]  loss_min,
+    output logic [7:0]  run_len,
+    output logic [7:0]  alpha_run,
+    output logic [7:0]  beta_run,
     // status from the loop logic
     input  logic        lock,
     input  logic        loss_sticky,
@@ -58,6 +61,7 @@ module regs (
     input  logic [4:0]  code,
     input  logic        n_bad,
     input  logic        k_bad,
+    input  logic        run_on,      // the run gear is armed
     input  logic [7:0]  alpha,       // effective gains
     input  logic [7:0]  beta,
     input  logic [17:0] x_q8,
@@ -132,6 +136,18 @@ module regs (
   localparam logic [15:0] R_LOSS_MIN     = 16'd16;
   localparam logic [15:0] LO_LOSS_MIN    = 16'd1;
   localparam logic [15:0] HI_LOSS_MIN    = 16'd255;
+  localparam logic [5:0]  A_RUN_LEN      = 6'h11;
+  localparam logic [15:0] R_RUN_LEN      = 16'd16;   // the run gear (review DR-28); 0: off
+  localparam logic [15:0] LO_RUN_LEN     = 16'd0;
+  localparam logic [15:0] HI_RUN_LEN     = 16'd255;
+  localparam logic [5:0]  A_ALPHA_RUN    = 6'h12;
+  localparam logic [15:0] R_ALPHA_RUN    = 16'd16;
+  localparam logic [15:0] LO_ALPHA_RUN   = 16'd1;
+  localparam logic [15:0] HI_ALPHA_RUN   = 16'd64;
+  localparam logic [5:0]  A_BETA_RUN     = 6'h13;
+  localparam logic [15:0] R_BETA_RUN     = 16'd32;
+  localparam logic [15:0] LO_BETA_RUN    = 16'd1;
+  localparam logic [15:0] HI_BETA_RUN    = 16'd64;
   localparam logic [5:0]  A_STATUS       = 6'h20;
   localparam logic [5:0]  A_LOSS_CNT     = 6'h21;
   localparam logic [5:0]  A_INTEG        = 6'h22;
@@ -177,6 +193,9 @@ module regs (
       A_LOCK_MIN:  ok = inr(pwdata, LO_LOCK_MIN, HI_LOCK_MIN);
       A_LW_LOSS:   ok = inr(pwdata, LO_LW_LOSS, HI_LW_LOSS);
       A_LOSS_MIN:  ok = inr(pwdata, LO_LOSS_MIN, HI_LOSS_MIN);
+      A_RUN_LEN:   ok = inr(pwdata, LO_RUN_LEN, HI_RUN_LEN);
+      A_ALPHA_RUN: ok = inr(pwdata, LO_ALPHA_RUN, HI_ALPHA_RUN);
+      A_BETA_RUN:  ok = inr(pwdata, LO_BETA_RUN, HI_BETA_RUN);
       default:     ok = 1'b0;
     endcase
   end
@@ -200,6 +219,9 @@ module regs (
       lock_min     <= R_LOCK_MIN[7:0];
       lw_loss      <= R_LW_LOSS[3:0];
       loss_min     <= R_LOSS_MIN[7:0];
+      run_len      <= R_RUN_LEN[7:0];
+      alpha_run    <= R_ALPHA_RUN[7:0];
+      beta_run     <= R_BETA_RUN[7:0];
       refused      <= 1'b0;
       refused_addr <= '0;
     end else begin
@@ -227,6 +249,9 @@ module regs (
           A_LOCK_MIN:  lock_min  <= pwdata[7:0];
           A_LW_LOSS:   lw_loss   <= pwdata[3:0];
           A_LOSS_MIN:  loss_min  <= pwdata[7:0];
+          A_RUN_LEN:   run_len   <= pwdata[7:0];
+          A_ALPHA_RUN: alpha_run <= pwdata[7:0];
+          A_BETA_RUN:  beta_run  <= pwdata[7:0];
           default: ;
         endcase
       end
@@ -272,7 +297,10 @@ module regs (
       A_LOCK_MIN:     rd = {8'd0, lock_min};
       A_LW_LOSS:      rd = {12'd0, lw_loss};
       A_LOSS_MIN:     rd = {8'd0, loss_min};
-      A_STATUS:       rd = {band, 1'b0, state, 2'b00, run_o, k_bad, n_bad, refused, loss_sticky, lock};
+      A_RUN_LEN:      rd = {8'd0, run_len};
+      A_ALPHA_RUN:    rd = {8'd0, alpha_run};
+      A_BETA_RUN:     rd = {8'd0, beta_run};
+      A_STATUS:       rd = {band, 1'b0, state, 1'b0, run_on, run_o, k_bad, n_bad, refused, loss_sticky, lock};
       A_LOSS_CNT:     rd = {8'd0, loss_cnt};
       A_INTEG:        rd = {2'd0, i_q};
       A_CODE:         rd = {11'd0, code};

@@ -10,7 +10,9 @@
 //   2..4 searches       load the trial code, band = the trial band (fast on each trial)
 //   entering acquire    load the found code, band = the found band (fast), restart
 //   5 acquire           the filter with the gear's gains (scaled by gain_norm)
-//   6 track             the filter with the tracking gains; drift loads the hop's preload and moves the band
+//   6 track             the filter with the tracking gains, or the run gear's once the decisions stay
+//                       one-sided over run_len (run_gear, review DR-28); drift loads the hop's preload and
+//                       moves the band
 // Every line to the blocks (t, bt, fast, rl_en, ndiv, restart) is a register that changes just after the
 // rising reference edge. While rst = 1 the DAC code (round(preload) or mid-code), the band lines, rl_en
 // (0: the ring runs free while held, and realignment starts at the first edge after rst falls, as the
@@ -50,6 +52,9 @@ module sasra_ctrl #(
     input  logic [7:0]  settle,      // cycles from a trial's change to its count
     input  logic [7:0]  rst_cyc,     // step 1 length
     input  logic [7:0]  acq_cyc,     // gear length
+    input  logic [7:0]  run_len,     // run gear: one-sided decisions before the run gains (0: off)
+    input  logic [7:0]  alpha_run,   // run gear's gains, LSB at the reference gain per code
+    input  logic [7:0]  beta_run,
     input  logic [3:0]  lw_lock,     // lock window, log2 cycles
     input  logic [7:0]  lock_min,
     input  logic [3:0]  lw_loss,     // loss window, log2 cycles
@@ -74,7 +79,8 @@ module sasra_ctrl #(
     output logic        early_q,
     output logic        n_bad,
     output logic        k_bad,
-    output logic [7:0]  alpha,       // effective gains
+    output logic        run_on,      // the run gear is armed
+    output logic [7:0]  alpha,       // effective gains (the run's sign while the run gear is armed)
     output logic [7:0]  beta,
     output logic [17:0] x_q8,        // 1 / K, codes, Q8
     output logic [13:0] step_up,
@@ -113,16 +119,27 @@ module sasra_ctrl #(
       .x_valid(x_valid), .x_q8(x_q8), .k_bad(k_bad), .st_valid(st_valid), .step_up(st_up_m),
       .step_dn(st_dn_m), .up_ok(up_ok_m), .dn_ok(dn_ok_m), .reach_out(reach_out));
 
-  // ---- gains (DR-13)
-  logic [7:0] a_trk, b_trk, a_acq, b_acq;
-  gain_norm #(.GW(8), .XW(18), .K_REF_Q16(K_REF_Q16)) u_gn_trk (
-      .clk(clk), .x_valid(x_valid), .x_q8(x_q8), .alpha_in(alpha_trk), .beta_in(beta_trk),
-      .alpha(a_trk), .beta(b_trk));
+  // ---- gains (DR-13); the run gear (DR-28)
+  logic [7:0] a_up, a_dn, b_up, b_dn, a_acq, b_acq;
+  logic       run_en, run_up, run_dn, early_q_run;
+  always_ff @(posedge clk) early_q_run <= early_q;  // the run's sign, for the read-back
   gain_norm #(.GW(8), .XW(18), .K_REF_Q16(K_REF_Q16)) u_gn_acq (
       .clk(clk), .x_valid(x_valid), .x_q8(x_q8), .alpha_in(alpha_acq), .beta_in(beta_acq),
       .alpha(a_acq), .beta(b_acq));
-  assign alpha = gear ? a_acq : a_trk;
-  assign beta  = gear ? b_acq : b_trk;
+  run_gear u_run (
+      .clk(clk), .en(run_en), .early_q(early_q), .run_len(run_len), .up_nxt(run_up), .dn_nxt(run_dn),
+      .on(run_on));
+  gain_run #(.GW(8), .XW(18), .K_REF_Q16(K_REF_Q16)) u_gn_trk (
+      .clk(clk), .x_valid(x_valid), .x_q8(x_q8), .alpha_trk(alpha_trk), .beta_trk(beta_trk),
+      .alpha_run(alpha_run), .beta_run(beta_run), .run_up(run_up), .run_dn(run_dn), .alpha_up(a_up),
+      .alpha_dn(a_dn), .beta_up(b_up), .beta_dn(b_dn));
+  logic [7:0] alpha_up, alpha_dn, beta_up, beta_dn;
+  assign alpha_up = gear ? a_acq : a_up;
+  assign alpha_dn = gear ? a_acq : a_dn;
+  assign beta_up  = gear ? b_acq : b_up;
+  assign beta_dn  = gear ? b_acq : b_dn;
+  assign alpha    = gear ? a_acq : (run_on && early_q_run ? a_dn : a_up);
+  assign beta     = gear ? b_acq : (run_on && early_q_run ? b_dn : b_up);
 
   // ---- drift and lock
   logic        hop_load, hop_freeze, refined;
@@ -177,10 +194,12 @@ module sasra_ctrl #(
     end
   end
 
+  assign run_en = track && !ld && !hop_freeze;
+
   logic [13:0] y_q, y_nxt;
   pi_filter #(.GW(8), .RAIL_LO(RAIL_LO), .RAIL_HI(RAIL_HI)) u_pi (
-      .clk(clk), .load(ld), .preload(pre), .freeze(hop_freeze), .early_q(early_q), .alpha(alpha),
-      .beta(beta), .i_q(i_q), .y_q(y_q), .y_nxt(y_nxt));
+      .clk(clk), .load(ld), .preload(pre), .freeze(hop_freeze), .early_q(early_q), .alpha_up(alpha_up),
+      .alpha_dn(alpha_dn), .beta_up(beta_up), .beta_dn(beta_dn), .i_q(i_q), .y_q(y_q), .y_nxt(y_nxt));
 
   logic [4:0] code_q, code_nxt;
   dsm2 u_dsm (.clk(clk), .clr(ld), .freeze(hop_freeze), .x(y_nxt), .q(code_q), .q_nxt(code_nxt));

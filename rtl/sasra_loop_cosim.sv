@@ -21,6 +21,9 @@ module sasra_loop_cosim #(
     parameter int BETA_TRK  = 14,
     parameter int ALPHA_ACQ = 16,    // acquisition (gear) gains
     parameter int BETA_ACQ  = 32,
+    parameter int RUN_LEN   = 16,    // run gear (register block's reset values), unscaled; 0: off
+    parameter int ALPHA_RUN = 16,
+    parameter int BETA_RUN  = 32,
     parameter int RAIL_LO   = 512,   // integrator and y rails, LSB (1.0 and 30.0 codes)
     parameter int RAIL_HI   = 15360
 ) (
@@ -42,10 +45,31 @@ module sasra_loop_cosim #(
   logic [15:1] bt_nxt, bt_q;
   logic        rl_en_q;
   logic [4:0]  ndiv_q;
-  logic [7:0]  alpha, beta;
+  logic [7:0]  a_up, a_dn, b_up, b_dn, alpha_up, alpha_dn, beta_up, beta_dn;
+  logic        run_up, run_dn;
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic        run_on;
+  /* verilator lint_on UNUSEDSIGNAL */
 
-  assign alpha = acq ? 8'(ALPHA_ACQ) : 8'(ALPHA_TRK);
-  assign beta  = acq ? 8'(BETA_ACQ)  : 8'(BETA_TRK);
+  run_gear u_run (
+      .clk    (clk),
+      .en     (!rst && !acq),
+      .early_q(early_q),
+      .run_len(8'(RUN_LEN)),
+      .up_nxt (run_up),
+      .dn_nxt (run_dn),
+      .on     (run_on)
+  );
+  always_ff @(posedge clk) begin  // the gains registered by sign (as gain_run)
+    a_up <= run_up ? 8'(ALPHA_RUN) : 8'(ALPHA_TRK);
+    a_dn <= run_dn ? 8'(ALPHA_RUN) : 8'(ALPHA_TRK);
+    b_up <= run_up ? 8'(BETA_RUN) : 8'(BETA_TRK);
+    b_dn <= run_dn ? 8'(BETA_RUN) : 8'(BETA_TRK);
+  end
+  assign alpha_up = acq ? 8'(ALPHA_ACQ) : a_up;
+  assign alpha_dn = acq ? 8'(ALPHA_ACQ) : a_dn;
+  assign beta_up  = acq ? 8'(BETA_ACQ) : b_up;
+  assign beta_dn  = acq ? 8'(BETA_ACQ) : b_dn;
 
   early_capture u_cap (
       .clk    (clk),
@@ -63,8 +87,10 @@ module sasra_loop_cosim #(
       .preload(preload),
       .freeze (1'b0),
       .early_q(early_q),
-      .alpha  (alpha),
-      .beta   (beta),
+      .alpha_up(alpha_up),
+      .alpha_dn(alpha_dn),
+      .beta_up(beta_up),
+      .beta_dn(beta_dn),
       .i_q    (i_q),
       .y_q    (y_q),
       .y_nxt  (y_nxt)

@@ -36,9 +36,10 @@ module sasra_top (
     output logic        early_q,
     output logic        n_bad
 );
-  logic        run, clr_status, k_bad;
+  logic        run, clr_status, k_bad, run_on;
   logic [4:0]  ndiv_set;
   logic [7:0]  alpha_trk, beta_trk, alpha_acq, beta_acq, acq_cyc, settle, rst_cyc, lock_min, loss_min;
+  logic [7:0]  run_len, alpha_run, beta_run;
   logic [3:0]  lw_band, lw_fine, lw_step, lw_lock, lw_loss;
   logic [7:0]  alpha, beta;
   logic [17:0] x_q8;
@@ -50,18 +51,20 @@ module sasra_top (
       .ndiv(ndiv_set), .alpha_trk(alpha_trk), .beta_trk(beta_trk), .alpha_acq(alpha_acq),
       .beta_acq(beta_acq), .acq_cyc(acq_cyc), .lw_band(lw_band), .lw_fine(lw_fine), .lw_step(lw_step),
       .settle(settle), .rst_cyc(rst_cyc), .lw_lock(lw_lock), .lock_min(lock_min), .lw_loss(lw_loss),
-      .loss_min(loss_min), .lock(lock), .loss_sticky(loss_sticky), .loss_cnt(loss_cnt), .state(state),
-      .band(band), .i_q(i_q), .code(code), .n_bad(n_bad), .k_bad(k_bad), .alpha(alpha), .beta(beta),
-      .x_q8(x_q8), .step_up(step_up), .step_dn(step_dn), .hop(hop));
+      .loss_min(loss_min), .run_len(run_len), .alpha_run(alpha_run), .beta_run(beta_run), .lock(lock),
+      .loss_sticky(loss_sticky), .loss_cnt(loss_cnt), .state(state),
+      .band(band), .i_q(i_q), .code(code), .n_bad(n_bad), .k_bad(k_bad), .run_on(run_on), .alpha(alpha),
+      .beta(beta), .x_q8(x_q8), .step_up(step_up), .step_dn(step_dn), .hop(hop));
 
   sasra_ctrl u_ctrl (
       .clk(clk), .rst(rst || !run), .cnt(cnt), .early(early), .preset(1'b0), .band_pre(4'd8),
       .preload(14'd8192), .ndiv_in(ndiv_set), .alpha_trk(alpha_trk), .beta_trk(beta_trk),
       .alpha_acq(alpha_acq), .beta_acq(beta_acq), .lw_band(lw_band), .lw_fine(lw_fine),
-      .lw_step(lw_step), .settle(settle), .rst_cyc(rst_cyc), .acq_cyc(acq_cyc), .lw_lock(lw_lock),
+      .lw_step(lw_step), .settle(settle), .rst_cyc(rst_cyc), .acq_cyc(acq_cyc), .run_len(run_len),
+      .alpha_run(alpha_run), .beta_run(beta_run), .lw_lock(lw_lock),
       .lock_min(lock_min), .lw_loss(lw_loss), .loss_min(loss_min), .clr_status(clr_status), .t(t),
       .bt(bt), .fast(fast), .rl_en(rl_en), .ndiv(ndiv), .restart(restart), .hop(hop), .lock(lock),
       .loss_sticky(loss_sticky), .loss_cnt(loss_cnt), .state(state), .band(band), .i_q(i_q),
-      .code(code), .early_q(early_q), .n_bad(n_bad), .k_bad(k_bad), .alpha(alpha), .beta(beta),
+      .code(code), .early_q(early_q), .n_bad(n_bad), .k_bad(k_bad), .run_on(run_on), .alpha(alpha), .beta(beta),
       .x_q8(x_q8), .step_up(step_up), .step_dn(step_dn));
 endmodule

@@ -107,6 +107,24 @@
 #define SASRA_LOSS_MIN_MIN 1u
 #define SASRA_LOSS_MIN_MAX 255u
 
+/* RUN_LEN: Run gear (review DR-28): after this many decisions of one sign in a row while tracking, the next decision of that sign takes ALPHA_RUN and BETA_RUN; the first of the other sign takes the tracking gains again. 0: off. Reset 16: never reached in the model's locked runs */
+#define SASRA_RUN_LEN_ADDR 0x11u
+#define SASRA_RUN_LEN_RESET 16u
+#define SASRA_RUN_LEN_MIN 0u
+#define SASRA_RUN_LEN_MAX 255u
+
+/* ALPHA_RUN: Run gear's integral gain, LSB at the reference gain per code (scaled as ALPHA_TRK) */
+#define SASRA_ALPHA_RUN_ADDR 0x12u
+#define SASRA_ALPHA_RUN_RESET 16u
+#define SASRA_ALPHA_RUN_MIN 1u
+#define SASRA_ALPHA_RUN_MAX 64u
+
+/* BETA_RUN: Run gear's proportional gain, LSB at the reference gain per code (scaled as BETA_TRK) */
+#define SASRA_BETA_RUN_ADDR 0x13u
+#define SASRA_BETA_RUN_RESET 32u
+#define SASRA_BETA_RUN_MIN 1u
+#define SASRA_BETA_RUN_MAX 64u
+
 /* STATUS: Loop status */
 #define SASRA_STATUS_ADDR 0x20u
 #define SASRA_STATUS_LOCK_SHIFT 0u
@@ -121,6 +139,8 @@
 #define SASRA_STATUS_K_BAD_MASK 0x0010u
 #define SASRA_STATUS_RUN_SHIFT 5u
 #define SASRA_STATUS_RUN_MASK 0x0020u
+#define SASRA_STATUS_GEAR_SHIFT 6u
+#define SASRA_STATUS_GEAR_MASK 0x0040u
 #define SASRA_STATUS_STATE_SHIFT 8u
 #define SASRA_STATUS_STATE_MASK 0x0700u
 #define SASRA_STATUS_BAND_SHIFT 12u

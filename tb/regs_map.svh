@@ -18,6 +18,9 @@ localparam logic [5:0] M_LW_LOCK = 6'h0D;
 localparam logic [5:0] M_LOCK_MIN = 6'h0E;
 localparam logic [5:0] M_LW_LOSS = 6'h0F;
 localparam logic [5:0] M_LOSS_MIN = 6'h10;
+localparam logic [5:0] M_RUN_LEN = 6'h11;
+localparam logic [5:0] M_ALPHA_RUN = 6'h12;
+localparam logic [5:0] M_BETA_RUN = 6'h13;
 localparam logic [5:0] M_STATUS = 6'h20;
 localparam logic [5:0] M_LOSS_CNT = 6'h21;
 localparam logic [5:0] M_INTEG = 6'h22;
@@ -31,7 +34,7 @@ localparam logic [5:0] M_HOP_CNT = 6'h29;
 localparam logic [5:0] M_KINV = 6'h2A;
 localparam logic [5:0] M_REFUSED_ADDR = 6'h2B;
 
-localparam int M_NRW = 16;  // read-write registers
+localparam int M_NRW = 19;  // read-write registers
 localparam int M_NRO = 13;  // read-only registers
 function automatic int m_rw_addr(input int i);
   case (i)
@@ -51,6 +54,9 @@ function automatic int m_rw_addr(input int i);
     13: return 14;
     14: return 15;
     15: return 16;
+    16: return 17;
+    17: return 18;
+    18: return 19;
     default: return -1;
   endcase
 endfunction
@@ -72,6 +78,9 @@ function automatic int m_rw_reset(input int i);
     13: return 16;
     14: return 8;
     15: return 16;
+    16: return 16;
+    17: return 16;
+    18: return 32;
     default: return -1;
   endcase
 endfunction
@@ -93,6 +102,9 @@ function automatic int m_rw_min(input int i);
     13: return 1;
     14: return 2;
     15: return 1;
+    16: return 0;
+    17: return 1;
+    18: return 1;
     default: return -1;
   endcase
 endfunction
@@ -114,6 +126,9 @@ function automatic int m_rw_max(input int i);
     13: return 255;
     14: return 12;
     15: return 255;
+    16: return 255;
+    17: return 64;
+    18: return 64;
     default: return -1;
   endcase
 endfunction
@@ -152,6 +167,8 @@ localparam int M_STATUS_K_BAD_LSB = 4;
 localparam int M_STATUS_K_BAD_W = 1;
 localparam int M_STATUS_RUN_LSB = 5;
 localparam int M_STATUS_RUN_W = 1;
+localparam int M_STATUS_GEAR_LSB = 6;
+localparam int M_STATUS_GEAR_W = 1;
 localparam int M_STATUS_STATE_LSB = 8;
 localparam int M_STATUS_STATE_W = 3;
 localparam int M_STATUS_BAND_LSB = 12;

@@ -19,12 +19,12 @@ cd "$root" || exit 2
 work=$(mktemp -d -t sasra_logic.XXXXXX) || exit 2
 trap 'rm -rf "$work"' EXIT
 
-rtl=(rtl/early_capture.sv rtl/therm.sv rtl/pi_filter.sv rtl/dsm2.sv rtl/sasra_loop_cosim.sv)
+rtl=(rtl/early_capture.sv rtl/therm.sv rtl/run_gear.sv rtl/pi_filter.sv rtl/dsm2.sv rtl/sasra_loop_cosim.sv)
 rtl_ctrl=(rtl/early_capture.sv rtl/therm.sv rtl/pi_filter.sv rtl/dsm2.sv rtl/freq_count.sv rtl/udiv.sv
-  rtl/gain_norm.sv rtl/band_search.sv rtl/lock_detect.sv rtl/drift.sv rtl/seq.sv rtl/sasra_ctrl.sv
+  rtl/gain_norm.sv rtl/run_gear.sv rtl/gain_run.sv rtl/band_search.sv rtl/lock_detect.sv rtl/drift.sv rtl/seq.sv rtl/sasra_ctrl.sv
   rtl/sasra_ctrl_cosim.sv)
 rtl_top=(rtl/early_capture.sv rtl/therm.sv rtl/pi_filter.sv rtl/dsm2.sv rtl/freq_count.sv rtl/udiv.sv
-  rtl/gain_norm.sv rtl/band_search.sv rtl/lock_detect.sv rtl/drift.sv rtl/seq.sv rtl/sasra_ctrl.sv
+  rtl/gain_norm.sv rtl/run_gear.sv rtl/gain_run.sv rtl/band_search.sv rtl/lock_detect.sv rtl/drift.sv rtl/seq.sv rtl/sasra_ctrl.sv
   rtl/regs.sv rtl/sasra_top.sv)
 failures=0
 

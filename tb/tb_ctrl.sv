@@ -644,10 +644,10 @@ module tb_ctrl;
   logic [3:0] c_bpre = 8;
   logic [13:0] c_pre = 8192;
   logic [4:0] c_n = 16;
-  logic [7:0] c_acq = 64, c_atrk = 2, c_btrk = 14;
+  logic [7:0] c_acq = 64, c_atrk = 2, c_btrk = 14, c_rlen = 16;
   logic [30:0] c_t;
   logic [15:1] c_bt;
-  logic c_fast, c_rl, c_rs, c_hop, c_lock, c_sticky, c_eq, c_nbad, c_kbad;
+  logic c_fast, c_rl, c_rs, c_hop, c_lock, c_sticky, c_eq, c_nbad, c_kbad, c_ron;
   logic [4:0] c_ndiv, c_code;
   logic [7:0] c_lcnt, c_a, c_b;
   logic [2:0] c_state;
@@ -658,11 +658,12 @@ module tb_ctrl;
       .clk(clk), .rst(c_rst), .cnt(cnt), .early(c_early), .preset(c_preset), .band_pre(c_bpre),
       .preload(c_pre), .ndiv_in(c_n), .alpha_trk(c_atrk), .beta_trk(c_btrk), .alpha_acq(8'd16),
       .beta_acq(8'd32), .lw_band(4'd5), .lw_fine(4'd7), .lw_step(4'd8), .settle(8'd16),
-      .rst_cyc(8'd50), .acq_cyc(c_acq), .lw_lock(4'd6), .lock_min(8'd16), .lw_loss(4'd8),
+      .rst_cyc(8'd50), .acq_cyc(c_acq), .run_len(c_rlen), .alpha_run(8'd16), .beta_run(8'd32),
+      .lw_lock(4'd6), .lock_min(8'd16), .lw_loss(4'd8),
       .loss_min(8'd16), .clr_status(c_clr), .t(c_t), .bt(c_bt), .fast(c_fast), .rl_en(c_rl),
       .ndiv(c_ndiv), .restart(c_rs), .hop(c_hop), .lock(c_lock), .loss_sticky(c_sticky),
       .loss_cnt(c_lcnt), .state(c_state), .band(c_band), .i_q(c_i), .code(c_code), .early_q(c_eq),
-      .n_bad(c_nbad), .k_bad(c_kbad), .alpha(c_a), .beta(c_b), .x_q8(c_x), .step_up(c_up),
+      .n_bad(c_nbad), .k_bad(c_kbad), .run_on(c_ron), .alpha(c_a), .beta(c_b), .x_q8(c_x), .step_up(c_up),
       .step_dn(c_dn));
 
   // behavioural loop: the DAC's output v (codes) follows the thermometer count through one pole of
@@ -980,6 +981,96 @@ module tb_ctrl;
     mode = 0;
   endtask
 
+  // ---------------------------------------------------------------- 8b. the run gear (review DR-28)
+  // The register block's reset values: run_len 16, alpha_run 16, beta_run 32 (unscaled in the preset start,
+  // as the tracking 2 and 14). Known answers: in the locked behavioural loop's limit cycle the gear is never
+  // armed; from a preset start (acq_cyc 0: tracking from the release) the first edge is the sequencer's hold
+  // (tracking gains, no run counted), so 16 late decisions are counted at edges 2 to 17 and edges 1 to 17
+  // step I by +2 (y = I + 14), edges 18 on by +16 (y = I + 32), the gear armed after edge 17; the first early
+  // decision steps by -2 (y = I - 14) and disarms it; 16 early decisions later the gear steps by -16. Runs of
+  // 15 never arm it; run_len 0 never.
+  function automatic string steps_of(input int n, input int v);
+    string r;
+    r = "";
+    for (int j = 0; j < n; j++) r = {r, $sformatf(" %0d", v)};
+    return r;
+  endfunction
+
+  task automatic test_run_gear();
+    int k, armed, run, run_max, e_prev, i0, ybad, lcnt0;
+    string s, want;
+    // the locked loop's limit cycle (sasra_ctrl locked at N = 15 by test_ctrl's preset start)
+    mode = 2; armed = 0; run = 0; run_max = 0; e_prev = -1; lcnt0 = c_lcnt;
+    for (k = 0; k < 4000; k++) begin
+      @(posedge clk); #0.4;
+      if (c_ron) armed++;
+      run = (int'(c_eq) == e_prev) ? run + 1 : 1;
+      e_prev = int'(c_eq);
+      if (run > run_max) run_max = run;
+    end
+    check(c_lock && c_state == 6 && armed == 0 && c_lcnt == lcnt0,
+          "run gear: never armed in the locked loop's limit cycle (4,000 cycles)",
+          $sformatf("lock %0d, state %0d, armed %0d cycles, losses %0d, longest run %0d", c_lock, c_state,
+                    armed, c_lcnt - lcnt0, run_max));
+    note($sformatf("ctrl: run gear: the locked behavioural loop's longest one-sided run in 4,000 cycles: %0d",
+                   run_max));
+    mode = 0;
+    // one-sided late decisions from a preset start
+    c_rst = 1; c_preset = 1; c_bpre = 4'd8; c_pre = 14'd8192; c_acq = 0; c_early = 0;
+    repeat (3) @(posedge clk);
+    #0.5 c_rst = 0;
+    s = ""; i0 = c_i; ybad = 0;
+    for (k = 0; k < 24; k++) begin
+      @(posedge clk); #0.4;
+      s = {s, $sformatf(" %0d", int'(c_i) - i0)};
+      if (int'(u_ctrl.y_q) - int'(c_i) != (k < 17 ? 14 : 32)) ybad++;
+      i0 = c_i;
+    end
+    want = {steps_of(17, 2), steps_of(7, 16)};
+    check(s == want && ybad == 0 && c_ron && c_a == 16 && c_b == 32,
+          "run gear: engages after 16 one-sided decisions (alpha 2 to 16, beta 14 to 32)",
+          $sformatf("steps of I:%s (want%s), %0d edges with y - I off, armed %0d, alpha %0d, beta %0d", s, want,
+                    ybad, c_ron, c_a, c_b));
+    // the first sign change
+    c_early = 1;
+    s = ""; ybad = 0;
+    for (k = 0; k < 21; k++) begin
+      @(posedge clk); #0.4;
+      s = {s, $sformatf(" %0d", int'(c_i) - i0)};
+      if (int'(u_ctrl.y_q) - int'(c_i) != (k < 16 ? -14 : -32)) ybad++;
+      if (k == 0 && c_ron) ybad += 100;
+      i0 = c_i;
+    end
+    want = {steps_of(16, -2), steps_of(5, -16)};
+    check(s == want && ybad == 0,
+          "run gear: releases at the first sign change, engages again 16 decisions into the new run",
+          $sformatf("steps of I:%s (want%s), %0d edges with y - I off (100: armed after the change)", s, want,
+                    ybad));
+    // runs of 15: never armed
+    armed = 0; ybad = 0;
+    for (k = 0; k < 300; k++) begin
+      c_early = (k / 15) % 2 == 1;  // late first: the early run before ends at k = 0
+      @(posedge clk); #0.4;
+      if (c_ron) armed++;
+      if (k > 0 && int'(c_i) - i0 != (c_eq ? -2 : 2)) ybad++;
+      i0 = c_i;
+    end
+    check(armed == 0 && ybad == 0, "run gear: runs of 15 decisions never arm it",
+          $sformatf("armed %0d cycles, %0d steps not the tracking alpha", armed, ybad));
+    // run_len 0: off
+    c_rlen = 0; c_early = 0; armed = 0; ybad = 0;
+    for (k = 0; k < 200; k++) begin
+      @(posedge clk); #0.4;
+      if (c_ron) armed++;
+      if (k > 0 && int'(c_i) - i0 != 2) ybad++;
+      i0 = c_i;
+    end
+    check(armed == 0 && ybad == 0, "run gear: run_len 0 is off (200 one-sided decisions at the tracking alpha)",
+          $sformatf("armed %0d cycles, %0d steps not 2", armed, ybad));
+    c_rlen = 16; c_preset = 0; c_acq = 64; c_early = 0;
+    mode = 0;
+  endtask
+
 
   // ---- the bottom band (doc/failures, model-ramp-bottom-band): N = 12 held at 0 C only in bands 0 to 2
   // (lock codes about 18.2, 11.5 and 5.0, as the model's fit at fast, N = 12), the model's settings
@@ -1132,6 +1223,7 @@ module tb_ctrl;
     test_lock_detect();
     test_drift();
     test_ctrl();
+    test_run_gear();
     bottom_band();
     test_wrapper();
     test_udiv_mul();

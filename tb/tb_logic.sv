@@ -18,7 +18,8 @@ module tb_logic;
 
   pi_filter #(.GW(8), .RAIL_LO(LO), .RAIL_HI(HI)) u_pf (
       .clk(pf_clk), .load(pf_load), .preload(pf_pre), .freeze(pf_frz), .early_q(pf_eq),
-      .alpha(pf_a), .beta(pf_b), .i_q(pf_i), .y_q(pf_y), .y_nxt(pf_yn));
+      .alpha_up(pf_a), .alpha_dn(pf_a), .beta_up(pf_b), .beta_dn(pf_b), .i_q(pf_i), .y_q(pf_y),
+      .y_nxt(pf_yn));
 
   task pf_tick();
     #1 pf_clk = 1;

@@ -25,6 +25,9 @@
 | 0x0E | LOCK_MIN | 7:0 | rw | 16 | 1..255 | Lock: both decisions at least this many times in one lock window (above half the window lock never comes) |
 | 0x0F | LW_LOSS | 3:0 | rw | 8 | 2..12 | Loss window, log2 of reference cycles (8: 256 cycles) |
 | 0x10 | LOSS_MIN | 7:0 | rw | 16 | 1..255 | Loss of lock: one decision fewer than this many times in one loss window |
+| 0x11 | RUN_LEN | 7:0 | rw | 16 | 0..255 | Run gear (review DR-28): after this many decisions of one sign in a row while tracking, the next decision of that sign takes ALPHA_RUN and BETA_RUN; the first of the other sign takes the tracking gains again. 0: off. Reset 16: never reached in the model's locked runs |
+| 0x12 | ALPHA_RUN | 6:0 | rw | 16 | 1..64 | Run gear's integral gain, LSB at the reference gain per code (scaled as ALPHA_TRK) |
+| 0x13 | BETA_RUN | 6:0 | rw | 32 | 1..64 | Run gear's proportional gain, LSB at the reference gain per code (scaled as BETA_TRK) |
 | 0x20 | STATUS | 15:0 | ro | - | - | Loop status |
 | | STATUS.LOCK | 0 | ro | | | Locked (lock detection: both decisions at least LOCK_MIN times in a lock window) |
 | | STATUS.LOSS | 1 | ro | | | Sticky: a loss of lock since the last CLR_STATUS (one-sided decisions over a loss window, or a rail with no band left) |
@@ -32,6 +35,7 @@
 | | STATUS.N_BAD | 3 | ro | | | The loop logic sees an illegal N (never, through this register block) |
 | | STATUS.K_BAD | 4 | ro | | | The last fine search measured no gain per code (the gains run unscaled) |
 | | STATUS.RUN | 5 | ro | | | CTRL.RUN |
+| | STATUS.GEAR | 6 | ro | | | The run gear is armed: RUN_LEN decisions of one sign in a row while tracking, so the next of that sign takes the run gains |
 | | STATUS.STATE | 10:8 | ro | | | Sequencer: 0 held in reset, 1 reset, 2 band search, 3 fine search, 4 step measurement, 5 acquire, 6 track, 7 ring restart |
 | | STATUS.BAND | 15:12 | ro | | | Present band, 0..15 |
 | 0x21 | LOSS_CNT | 7:0 | ro | - | - | Losses of lock since the loop left reset (saturates at 255) |
