@@ -649,6 +649,13 @@ def main():
     slow_nodes = SLOW_NODES["transistor" if transistor else "behavioural"]
     lib = build(["bash", "benches/cosim_build.sh", "--top", "sasra_ctrl_cosim", "--param", f"LW_LOCK={LW_LOCK}",
                  "--param", f"LOCK_MIN={LOCK_MIN}", str(sr.folder() / "logic")], "the loop logic")
+    # the step deck's logic: the run gear off (its run length 0), as model/step.py's; with it on, the model's
+    # floor rises above 20 % at every corner. The other hold deck keeps the reset values
+    lib_step = None if args.hold_only else build(
+        ["bash", "benches/cosim_build.sh", "--top", "sasra_ctrl_cosim", "--param", f"LW_LOCK={LW_LOCK}",
+         "--param", f"LOCK_MIN={LOCK_MIN}"]
+        + [x for k, v in logic_settings.RUN_OFF.items() for x in ("--param", f"{k}={v}")]
+        + [str(sr.folder() / "logic_step")], "the loop logic for the step deck")
     sr.note(f"largest step {STEP_PS} ps")
     # Up to three ngspice processes at once from here: the detector's mismatch seeds (two) beside the
     # operating-point search and pass 1; then the step deck beside the seeds; then the two hold decks beside it.
@@ -844,8 +851,10 @@ def main():
         if node:
             sr.note(f"deck {label}: the detector skewed by {skew:+.3f} ps by {farads * 1e15:.4f} fF on {node}")
         sr.note(f"deck {label}: preset {mean:.4f} codes, reference phase {ph:.4f} degrees"
-                + (", the gear's gains and the step after the held window" if label == stepped else ""))
-        decks[label] = pool.submit(hold_deck, f"hold_{label}", ph, lib, preload, band, n, t_on, gains, t_stop,
+                + (", the gear's gains and the step after the held window, the run gear off" if label == stepped
+                   else ""))
+        decks[label] = pool.submit(hold_deck, f"hold_{label}", ph, lib_step if label == stepped else lib, preload,
+                                   band, n, t_on, gains, t_stop,
                                    probes, includes, "\n".join(extra), sense_node, switch, (*held, t_frac),
                                    LATCH_NODE if label == stepped and transistor else None)
 
@@ -916,7 +925,7 @@ def main():
             # the model takes the same start, skew and step at this corner, fitted from its own block runs
             step_out = step_model.step_figures(
                 transistor_step, n, band, setup[stepped]["preload"], dict(gains), STEP_AT, step_meas, STEP_WINDOW,
-                gear_at=GEAR_AT, skew_ps=setup[stepped]["skew"], lock_code=code, lib=lib, fits=fits_job.result(),
+                gear_at=GEAR_AT, skew_ps=setup[stepped]["skew"], lock_code=code, lib=lib_step, fits=fits_job.result(),
                 hold_from=SETTLE_CYCLES)
             sr.note(f"step: model against transistors {step_out['step_err_pct']:.2f} % (floor, the model against "
                     f"itself with another noise seed, {step_out['step_floor_pct']:.2f} %); the model against itself "

@@ -26,8 +26,10 @@ GEAR_CYCLES = 4              # the gear gains after release (as the transistor l
 COLD_CYCLES = 3500           # the cold start's run after release: 14 us (the lock time's limit is 10 us)
 RAMP_START_CYCLES = 3000     # the ramp's start after release: the forced loss, searches, acquisition and lock
 RAMP_CYCLES = 250000         # the ramp: 1 ms
-RAMP_FORCE_CODES = 6         # the ramp's start at least this far from the lock code: twice what the gear (16 LSB
-                             # for 64 edges) and the tracking alpha (3 LSB) walk before the first loss window ends
+RAMP_FORCE_CODES = 10        # the ramp's start at least this far from the lock code: more than the gear (16 LSB
+                             # for 64 edges), the tracking alpha (3 LSB) and the run gear (16 LSB after 16
+                             # one-sided decisions), unscaled, walk before the first loss window ends (7.6 codes)
+RAMP_START_RAILS = (1.5, 29.5)   # the start's code is held this far inside the integrator's rails
 RAMP_SPAN = RAMP_CYCLES * 4e-9
 # what the ramp run records: the nodes and the logic's lines that ramp_figures reads, no more
 RAMP_RECORD = ("err", "temp")
@@ -289,6 +291,7 @@ def ramp_start(ring, dac, n):
     start = float(logic.MID)
     if abs(code - start) < RAMP_FORCE_CODES:
         start = code - RAMP_FORCE_CODES if up else code + RAMP_FORCE_CODES
+        start = min(max(start, RAMP_START_RAILS[0]), RAMP_START_RAILS[1])
     sr.note(f"ramp: the drift drives the integrator {'up' if up else 'down'}; lock codes at 0 C by band: "
             + ", ".join(f"{b}: {c:.2f}" for b, c in codes.items() if c is not None)
             + f"; start in band {band} (lock code {code:.2f}) at code {start:.2f}")

@@ -5,7 +5,8 @@ band search with step measurement, gain normalisation, PI filter, modulator, dec
 tracking) through its d_cosim wrapper sasra_ctrl_cosim (Verilator, built by benches/cosim_build.sh --top
 sasra_ctrl_cosim): one input and one output vector, listed from the most significant bit (Sasra block
 interfaces, section The whole logic: sasra_ctrl and its d_cosim wrapper sasra_ctrl_cosim). The count windows,
-the settle, the reset length and the lock windows are the wrapper's parameters, left at their defaults here.
+the settle, the reset length, the lock windows and the run gear are the wrapper's parameters, left at their
+defaults (the register block's reset values) unless build is given others (the step comparison's RUN_OFF).
 
 The model's digital nodes are the logic's own: clk (the reference), early (the detector's decision) and cnt
 (the ring's frequency over 4 as an edge train) go in as digital nodes with no bridge; the outputs the blocks
@@ -40,6 +41,10 @@ K_REF = 321 / 65536           # the settings' reference gain per code (gain_norm
 # architecture, Budgets)
 SETTINGS = {"alpha_trk": 3, "beta_trk": 24, "alpha_acq": 16, "beta_acq": 32}
 ACQ_CYC_COLD = 64             # the gear's edges in the cold start (the interface's value)
+# the run gear (review DR-28): the wrapper's defaults, the register block's reset values (unscaled in the preset
+# start, which measures no K; the cold start scales them); RUN_OFF builds the logic with the gear off
+RUN_GEAR = {"RUN_LEN": 16, "ALPHA_RUN": 16, "BETA_RUN": 32}
+RUN_OFF = {"RUN_LEN": 0}
 
 # din[68:0], bit 0 first: clk early cnt rst preset clr_status ndiv[4:0] band_pre[3:0] preload[13:0]
 # alpha_trk[7:0] beta_trk[7:0] alpha_acq[7:0] beta_acq[7:0] acq_cyc[7:0]
@@ -61,9 +66,11 @@ MODEL_LINES = {"dac": [f"t{i}" for i in range(31)], "band": [f"bt{k}" for k in r
                "state": [f"st{k}" for k in range(3)], "band_code": [f"bd{k}" for k in range(4)]}
 
 
-def build(folder):
-    """Build the logic's d_cosim library in folder; returns its path (raises with the builder's words)."""
-    done = subprocess.run(BUILD + [str(folder)], cwd=ROOT, capture_output=True, text=True)
+def build(folder, params=None):
+    """Build the logic's d_cosim library in folder, with the wrapper's parameters params ({NAME: value}, the
+    defaults otherwise); returns its path (raises with the builder's words)."""
+    extra = [x for name, value in (params or {}).items() for x in ("--param", f"{name}={int(value)}")]
+    done = subprocess.run(BUILD + extra + [str(folder)], cwd=ROOT, capture_output=True, text=True)
     if done.returncode != 0 or not done.stdout.strip():
         raise RuntimeError(f"the loop logic did not build: {(done.stderr or done.stdout).strip()[-400:]}")
     return done.stdout.strip().split("\n")[-1]

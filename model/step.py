@@ -2,8 +2,9 @@
 
 The transistor loop bench hands its step deck's per-cycle arrays (delta_ps, integ_codes, early; k = 0 the first
 reference edge after the logic's release); the model, fitted at the bench's corner from its own block runs,
-takes the same start, skew, gear switch and step, and step_figures returns the row's figures. The scenario,
-the signs and the study behind the step and window: Phase-step study.
+takes the same start, skew, gear switch and step, and step_figures returns the row's figures. The logic is built
+with the run gear off (logic.RUN_OFF, as the loop bench's step deck): with it on, the floor rises above 20 % at
+every corner. The scenario, the signs and the study behind the step and window: Phase-step study.
 """
 
 import concurrent.futures as cf
@@ -149,13 +150,14 @@ def model_step(fits, n, band, preload, gains, step_at, step_ps, cycles, *, gear_
     The ring law is scaled (aligned_ring) so that the closed-loop equilibrium with the fitted offset and
     align_skew_ps (default skew_ps) lies at the preload. start_delta_ps: delta at the first edge after release.
     dac_scale: the DAC's code step scaled about the preset code. ring_sigma_ps, det_sigma_ps, seed: the seeded
-    noise (model/deck.py). lib: the logic's d_cosim library (built if None); osdi: ring_phase (built if None).
+    noise (model/deck.py). lib: the logic's d_cosim library, the run gear off (built so if None); osdi: ring_phase
+    (built if None).
 
     Returns {'delta_ps', 'integ_codes', 'early', 'state'}: arrays of `cycles` entries, read as the transistor
     bench reads its own (delta just before each edge, the rest 1 ns after it); 'cpu_s'; 'lock_moved_codes'
     (aligned_ring's); 'open_lock_code' (where the aligned law runs at N fref); 'plant' (response_gain's terms)."""
     folder = sr.folder()
-    lib = lib or logic.build(folder / "logic_step")
+    lib = lib or logic.build(folder / "logic_step", logic.RUN_OFF)
     osdi = osdi or bench.osdi_build()
     acq_cyc = int(gains.get("acq_cyc", ACQ_CYC))
     code = preload / 2 ** logic.FRAC_BITS
@@ -365,7 +367,7 @@ def step_figures(transistor, n, band, preload, gains, step_at, step_ps, window, 
     its detector's skew (both > 0: the detector's reference input later); window: the compared cycles from
     step_at; hold_from: the held window's first edge (it ends at gear_at - 1). The model's ring law puts its closed-loop equilibrium (fitted offset plus skew) at the preload.
     lock_code: the bench's open-loop lock code, for the figure model_open_lock_gap_codes. Fits at the bench's
-    corner unless fits are given. Four model runs, two at a time, with the architecture's noise: the model
+    corner unless fits are given; lib: the logic with the run gear off (built so if None). Four model runs, two at a time, with the architecture's noise: the model
     (seed 1), the floor (seed 2), the DAC step 1.3 and 0.7 times (seed 1).
 
     Returns the figures: step_err_pct (row model_match: the integrators' largest gap as a share of the
@@ -379,7 +381,7 @@ def step_figures(transistor, n, band, preload, gains, step_at, step_ps, window, 
     cycles = len(transistor["delta_ps"])
     if cycles < step_at + window:
         sr.fail(f"the transistors' arrays hold {cycles} cycles, fewer than the step at {step_at} and {window} more")
-    lib = lib or logic.build(sr.folder() / "logic_step")
+    lib = lib or logic.build(sr.folder() / "logic_step", logic.RUN_OFF)
     osdi = bench.osdi_build()
     common = dict(gear_at=gear_at, skew_ps=skew_ps, start_delta_ps=float(transistor["delta_ps"][0]), lib=lib,
                   osdi=osdi, ring_sigma_ps=RING_SIGMA_PS, det_sigma_ps=DET_SIGMA_PS)

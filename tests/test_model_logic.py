@@ -99,12 +99,17 @@ def test_ramp_starts_near_the_rail_the_drift_drives_to():
     ring = _ring(4.0e9, 4.0e9 * 0.8, 0.9)
     case = bench.ramp_start(ring, dac, 16)
     assert case["up"] and case["band"] == 7 and 20 < case["code"] < 27.5
+    # within RAMP_FORCE_CODES (10) of mid-code: the start that far below the lock code, away from the rail
+    assert abs(case["start"] - (case["code"] - bench.RAMP_FORCE_CODES)) < 1e-9
     # a ring that speeds up when hot drives the integrator down: the band whose code is nearest the lower rail
     ring = _ring(4.0e9, 4.0e9 * 0.8, 1.1)
     case = bench.ramp_start(ring, dac, 16)
     assert not case["up"] and case["band"] == 9 and 3.5 < case["code"] < 10
-    # both start at mid-code: their lock codes are more than RAMP_FORCE_CODES from it
-    assert case["start"] == logic.MID
+    assert abs(case["start"] - (case["code"] + bench.RAMP_FORCE_CODES)) < 1e-9
+    # a lock code more than RAMP_FORCE_CODES from mid-code: the start at mid-code
+    ring = _ring(3.0e9, 3.0e9 * 0.8, 0.9)                        # band 11 holds 4 GHz near code 27.3
+    case = bench.ramp_start(ring, dac, 16)
+    assert case["up"] and abs(case["code"] - logic.MID) >= bench.RAMP_FORCE_CODES and case["start"] == logic.MID
 
 
 def test_ramp_starts_in_an_end_band_with_a_band_to_hop_to():
