@@ -426,6 +426,7 @@ of the one-shot's timing). That delay is analog and not built yet; without it th
 | `alpha_trk`, `beta_trk`, `alpha_acq`, `beta_acq` | in | 8 each | gains in LSB of 2^-9 code at the reference gain per code 0.49 %, scaled by the measured K |
 | `lw_band`, `lw_fine`, `lw_step` | in | 4 each | log2 of the count windows (5, 7, 8: 32, 128, 256 cycles) |
 | `settle`, `rst_cyc`, `acq_cyc` | in | 8 each | cycles from a trial's change to its count (16); step 1 (50); the gear's edges (64) |
+| `run_len`, `alpha_run`, `beta_run` | in | 8 each | run gear (review DR-28): after `run_len` decisions of one sign in a row while tracking, the next of that sign takes `alpha_run`, `beta_run` (scaled as the tracking gains), the first of the other sign the tracking gains (16, 16, 32; `run_len` 0: off) |
 | `lw_lock`, `lock_min` | in | 4, 8 | lock: both decisions at least `lock_min` times in 2^`lw_lock` cycles (6, 16) |
 | `lw_loss`, `loss_min` | in | 4, 8 | loss: one decision fewer than `loss_min` times in 2^`lw_loss` cycles (8, 16) |
 | `clr_status` | in | 1 | clears the sticky loss bit |
@@ -434,12 +435,14 @@ of the one-shot's timing). That delay is analog and not built yet; without it th
 | `state` | out | 3 | 0 held in reset, 1 reset, 2 band search, 3 fine search, 4 step measurement, 5 acquire, 6 track, 7 ring restart |
 | `band`, `i_q`, `code`, `early_q` | out | 4, 14, 5, 1 | band, integrator, DAC code, captured decision |
 | `n_bad`, `k_bad` | out | 1, 1 | N refused; the fine search's counts did not rise with the code |
+| `run_on` | out | 1 | the run gear is armed |
 | `alpha`, `beta`, `x_q8`, `step_up`, `step_dn` | out | 8, 8, 18, 14, 14 | gains in use, 1/K in codes (Q8), hop steps in LSB (at band 0, step_dn is the 1 to 0 hop's; at band 15, step_up is the 14 to 15 hop's) |
 
 `sasra_ctrl_cosim` (`benches/cosim_build.sh --top sasra_ctrl_cosim DIR`): din is 69 bits in three ports
 (`din_hi[22:0]` = din[68:46], `din_mid`, `din_lo`), dout 93 bits in four (`dout_3[20:0]` = dout[92:72],
 `dout_2`, `dout_1`, `dout_0`); node lists run from din[68] and dout[92]. The windows, settle, reset
-length and lock windows are the wrapper's parameters (the values in brackets above).
+length, lock windows and the run gear (RUN_LEN, ALPHA_RUN, BETA_RUN) are the wrapper's parameters (the values
+in brackets above).
 
 | Bits | Input `din` | Bits | Output `dout` |
 |---|---|---|---|

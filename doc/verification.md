@@ -38,7 +38,9 @@ first 400 ps, then the logic's bridges, each through a 200 ohm driver resistance
    step; the row model_match is the integrators' largest gap from the cycle before the step, as a share of the
    transistors' excursion. Beside it: the floor (the model against itself with another noise seed) and the DR-9
    contrast (the model against itself with its DAC step 1.3 and 0.7 times, row step_dac_contrast), and
-   doc/plots/step_response_*.png.
+   doc/plots/step_response_*.png. The step deck (its held window too) and the model's step runs take the
+   logic built with the run gear off (run length 0, a register setting: review DR-28): with it on, a study on
+   the model put the floor above 20 % at every corner. The other hold deck keeps the reset values.
 
 ## Behavioural stand-ins
 `benches/behavioural/blocks.sp`: stand-ins for the leaf blocks, with the transistor blocks' names and ports,
@@ -421,7 +423,9 @@ $SIGNOFF_NETLIST and reads no other bench's results. Steps, at one corner and on
 2. Noise (model/noise.py): the ring's impulse sensitivity from charge kicks in one transient, .noise at the
    cycle's bias points, .noise of vctl and vfix; beside it, one after another, the model's noise-free runs.
 3. The model (model/deck.py, model/ring_phase.va through OpenVAF, the whole logic sasra_ctrl through d_cosim
-   as model/logic.py hooks it up), four runs: ramp, quiet and cold while the noise runs, noisy after it:
+   as model/logic.py hooks it up, with the register block's reset values: the run gear on, its gains unscaled
+   in the preset start, which measures no K), four runs: ramp, quiet and cold while the noise runs, noisy
+   after it:
 
 - `quiet, noisy`: the preset start (as the transistor loop bench): band b0, a quarter code above the lock
   code, GEAR_CYCLES with the gear's gains, then the tracking gains for HOLD_CYCLES, the gains normalised by
