@@ -27,8 +27,8 @@ COLD_CYCLES = 3500           # the cold start's run after release: 14 us (the lo
 RAMP_START_CYCLES = 3000     # the ramp's start after release: the forced loss, searches, acquisition and lock
 RAMP_CYCLES = 250000         # the ramp: 1 ms
 RAMP_FORCE_CODES = 10        # the ramp's start at least this far from the lock code: more than the gear (16 LSB
-                             # for 64 edges), the tracking alpha (3 LSB) and the run gear (16 LSB after 16
-                             # one-sided decisions), unscaled, walk before the first loss window ends (7.6 codes)
+                             # for 64 edges), the tracking alpha (3 LSB) and the run gear (16 LSB after 96
+                             # one-sided decisions), unscaled, walk before the first loss window ends (5.6 codes)
 RAMP_START_RAILS = (1.5, 29.5)   # the start's code is held this far inside the integrator's rails
 RAMP_SPAN = RAMP_CYCLES * 4e-9
 # what the ramp run records: the nodes and the logic's lines that ramp_figures reads, no more

@@ -43,7 +43,7 @@ SETTINGS = {"alpha_trk": 3, "beta_trk": 24, "alpha_acq": 16, "beta_acq": 32}
 ACQ_CYC_COLD = 64             # the gear's edges in the cold start (the interface's value)
 # the run gear (review DR-28): the wrapper's defaults, the register block's reset values (unscaled in the preset
 # start, which measures no K; the cold start scales them); RUN_OFF builds the logic with the gear off
-RUN_GEAR = {"RUN_LEN": 16, "ALPHA_RUN": 16, "BETA_RUN": 32}
+RUN_GEAR = {"RUN_LEN": 96, "ALPHA_RUN": 16, "BETA_RUN": 32}
 RUN_OFF = {"RUN_LEN": 0}
 
 # din[68:0], bit 0 first: clk early cnt rst preset clr_status ndiv[4:0] band_pre[3:0] preload[13:0]

@@ -137,7 +137,7 @@ module regs (
   localparam logic [15:0] LO_LOSS_MIN    = 16'd1;
   localparam logic [15:0] HI_LOSS_MIN    = 16'd255;
   localparam logic [5:0]  A_RUN_LEN      = 6'h11;
-  localparam logic [15:0] R_RUN_LEN      = 16'd16;   // the run gear (review DR-28); 0: off
+  localparam logic [15:0] R_RUN_LEN      = 16'd96;   // the run gear (review DR-28); 0: off
   localparam logic [15:0] LO_RUN_LEN     = 16'd0;
   localparam logic [15:0] HI_RUN_LEN     = 16'd255;
   localparam logic [5:0]  A_ALPHA_RUN    = 6'h12;

@@ -22,7 +22,7 @@ module sasra_ctrl_cosim #(
     parameter int LOCK_MIN = 16,
     parameter int LW_LOSS  = 8,    // loss: one decision fewer than 16 times in 256 cycles
     parameter int LOSS_MIN = 16,
-    parameter int RUN_LEN   = 16,  // run gear: 16 one-sided decisions (0: off)
+    parameter int RUN_LEN   = 96,  // run gear: 96 one-sided decisions (0: off)
     parameter int ALPHA_RUN = 16,  // its gains, at the reference gain per code
     parameter int BETA_RUN  = 32
 ) (

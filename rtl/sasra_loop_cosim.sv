@@ -21,7 +21,7 @@ module sasra_loop_cosim #(
     parameter int BETA_TRK  = 14,
     parameter int ALPHA_ACQ = 16,    // acquisition (gear) gains
     parameter int BETA_ACQ  = 32,
-    parameter int RUN_LEN   = 16,    // run gear (register block's reset values), unscaled; 0: off
+    parameter int RUN_LEN   = 96,    // run gear (register block's reset values), unscaled; 0: off
     parameter int ALPHA_RUN = 16,
     parameter int BETA_RUN  = 32,
     parameter int RAIL_LO   = 512,   // integrator and y rails, LSB (1.0 and 30.0 codes)

@@ -107,9 +107,9 @@
 #define SASRA_LOSS_MIN_MIN 1u
 #define SASRA_LOSS_MIN_MAX 255u
 
-/* RUN_LEN: Run gear (review DR-28): after this many decisions of one sign in a row while tracking, the next decision of that sign takes ALPHA_RUN and BETA_RUN; the first of the other sign takes the tracking gains again. 0: off. Reset 16: never reached in the model's locked runs */
+/* RUN_LEN: Run gear (review DR-28): after this many decisions of one sign in a row while tracking, the next decision of that sign takes ALPHA_RUN and BETA_RUN; the first of the other sign takes the tracking gains again. 0: off. Reset 96: longer than the run back after the gear's own overshoot (the loop's lag through the DAC's poles), so that the gear does not keep itself going */
 #define SASRA_RUN_LEN_ADDR 0x11u
-#define SASRA_RUN_LEN_RESET 16u
+#define SASRA_RUN_LEN_RESET 96u
 #define SASRA_RUN_LEN_MIN 0u
 #define SASRA_RUN_LEN_MAX 255u
 

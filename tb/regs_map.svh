@@ -78,7 +78,7 @@ function automatic int m_rw_reset(input int i);
     13: return 16;
     14: return 8;
     15: return 16;
-    16: return 16;
+    16: return 96;
     17: return 16;
     18: return 32;
     default: return -1;

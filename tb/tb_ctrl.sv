@@ -982,8 +982,9 @@ module tb_ctrl;
   endtask
 
   // ---------------------------------------------------------------- 8b. the run gear (review DR-28)
-  // The register block's reset values: run_len 16, alpha_run 16, beta_run 32 (unscaled in the preset start,
-  // as the tracking 2 and 14). Known answers: in the locked behavioural loop's limit cycle the gear is never
+  // run_len 16 (shorter than the register block's reset, 96, so that the cases are short and the limit-cycle
+  // case stricter), alpha_run 16, beta_run 32 (unscaled in the preset start, as the tracking 2 and 14). Known
+  // answers: in the locked behavioural loop's limit cycle the gear is never
   // armed; from a preset start (acq_cyc 0: tracking from the release) the first edge is the sequencer's hold
   // (tracking gains, no run counted), so 16 late decisions are counted at edges 2 to 17 and edges 1 to 17
   // step I by +2 (y = I + 14), edges 18 on by +16 (y = I + 32), the gear armed after edge 17; the first early

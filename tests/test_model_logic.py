@@ -157,3 +157,15 @@ def test_cnt_counts_the_ring_over_four(tmp_path):
     rising = len(re.findall(r"^1\S+$", vcd.split("$enddefinitions", 1)[1], flags=re.M))
     assert abs(rising - f0 / 4 * 200e-9) <= 1, rising
     assert deck.T0 > 0
+
+
+def test_the_run_gear_defaults_are_the_register_resets():
+    """The wrappers' run-gear parameters, model/logic.py's RUN_GEAR and the register map's resets agree."""
+    import tomllib
+    regs = {r["name"]: r.get("reset") for r in tomllib.loads((ROOT / "sw" / "regs.toml").read_text())["register"]}
+    assert logic.RUN_GEAR == {k: regs[k] for k in ("RUN_LEN", "ALPHA_RUN", "BETA_RUN")}
+    for wrapper in ("sasra_ctrl_cosim.sv", "sasra_loop_cosim.sv"):
+        text = (ROOT / "rtl" / wrapper).read_text()
+        for name, value in logic.RUN_GEAR.items():
+            assert re.search(rf"parameter int {name}\s*=\s*{value}\b", text), (wrapper, name)
+    assert logic.RUN_OFF == {"RUN_LEN": 0}

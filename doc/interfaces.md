@@ -426,7 +426,7 @@ of the one-shot's timing). That delay is analog and not built yet; without it th
 | `alpha_trk`, `beta_trk`, `alpha_acq`, `beta_acq` | in | 8 each | gains in LSB of 2^-9 code at the reference gain per code 0.49 %, scaled by the measured K |
 | `lw_band`, `lw_fine`, `lw_step` | in | 4 each | log2 of the count windows (5, 7, 8: 32, 128, 256 cycles) |
 | `settle`, `rst_cyc`, `acq_cyc` | in | 8 each | cycles from a trial's change to its count (16); step 1 (50); the gear's edges (64) |
-| `run_len`, `alpha_run`, `beta_run` | in | 8 each | run gear (review DR-28): after `run_len` decisions of one sign in a row while tracking, the next of that sign takes `alpha_run`, `beta_run` (scaled as the tracking gains), the first of the other sign the tracking gains (16, 16, 32; `run_len` 0: off) |
+| `run_len`, `alpha_run`, `beta_run` | in | 8 each | run gear (review DR-28): after `run_len` decisions of one sign in a row while tracking, the next of that sign takes `alpha_run`, `beta_run` (scaled as the tracking gains), the first of the other sign the tracking gains (96, 16, 32; `run_len` 0: off) |
 | `lw_lock`, `lock_min` | in | 4, 8 | lock: both decisions at least `lock_min` times in 2^`lw_lock` cycles (6, 16) |
 | `lw_loss`, `loss_min` | in | 4, 8 | loss: one decision fewer than `loss_min` times in 2^`lw_loss` cycles (8, 16) |
 | `clr_status` | in | 1 | clears the sticky loss bit |

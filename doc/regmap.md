@@ -25,7 +25,7 @@
 | 0x0E | LOCK_MIN | 7:0 | rw | 16 | 1..255 | Lock: both decisions at least this many times in one lock window (above half the window lock never comes) |
 | 0x0F | LW_LOSS | 3:0 | rw | 8 | 2..12 | Loss window, log2 of reference cycles (8: 256 cycles) |
 | 0x10 | LOSS_MIN | 7:0 | rw | 16 | 1..255 | Loss of lock: one decision fewer than this many times in one loss window |
-| 0x11 | RUN_LEN | 7:0 | rw | 16 | 0..255 | Run gear (review DR-28): after this many decisions of one sign in a row while tracking, the next decision of that sign takes ALPHA_RUN and BETA_RUN; the first of the other sign takes the tracking gains again. 0: off. Reset 16: never reached in the model's locked runs |
+| 0x11 | RUN_LEN | 7:0 | rw | 96 | 0..255 | Run gear (review DR-28): after this many decisions of one sign in a row while tracking, the next decision of that sign takes ALPHA_RUN and BETA_RUN; the first of the other sign takes the tracking gains again. 0: off. Reset 96: longer than the run back after the gear's own overshoot (the loop's lag through the DAC's poles), so that the gear does not keep itself going |
 | 0x12 | ALPHA_RUN | 6:0 | rw | 16 | 1..64 | Run gear's integral gain, LSB at the reference gain per code (scaled as ALPHA_TRK) |
 | 0x13 | BETA_RUN | 6:0 | rw | 32 | 1..64 | Run gear's proportional gain, LSB at the reference gain per code (scaled as BETA_TRK) |
 | 0x20 | STATUS | 15:0 | ro | - | - | Loop status |
