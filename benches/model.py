@@ -24,6 +24,10 @@ from model import budget, deck, fit, logic, noise  # noqa: E402
 
 GEAR_CYCLES = 4              # the gear gains after release (as the transistor loop bench)
 COLD_CYCLES = 3500           # the cold start's run after release: 14 us (the lock time's limit is 10 us)
+FSTEP_AT = 3000              # the cold run's frequency step (review DR-28): the ring's law 1 % faster before this
+FSTEP_PCT = 1.0              # edge after release, the rest of the run to follow it
+FSTEP_RECENTRE_PS = 5.0      # recentred: |delta| within this for FSTEP_HOLD cycles
+FSTEP_HOLD = 20
 RAMP_START_CYCLES = 3000     # the ramp's start after release: the forced loss, searches, acquisition and lock
 RAMP_CYCLES = 250000         # the ramp: 1 ms
 RAMP_FORCE_CODES = 10        # the ramp's start at least this far from the lock code: more than the gear (16 LSB
@@ -223,17 +227,62 @@ def preset_deck(lib, osdi, model_fit, dac, n, temp, code, gains, record, ring_si
                            seed=SEED, lines_of=logic.MODEL_LINES, record=record)
 
 
+def fstep_bands(ring, pct=FSTEP_PCT):
+    """The ring's law shifts, in bands, that make it pct faster at and above the fit's band (by rup) and below
+    it (by rdn)."""
+    return float(np.log(1 + pct / 100) / np.log(ring["rup"])), float(np.log(1 + pct / 100) / np.log(ring["rdn"]))
+
+
 def cold_deck(lib, osdi, model_fit, dac, n, temp):
     """The cold start at the corner's temperature: preset = 0, the logic's own windows (the wrapper's defaults)
-    and gear length, the settings unscaled (the fine search's K scales them); COLD_CYCLES after release."""
+    and gear length, the settings unscaled (the fine search's K scales them); COLD_CYCLES after release. Half a
+    cycle before edge FSTEP_AT after release (after lock) the ring's law steps FSTEP_PCT faster (its shift in
+    bands by the fit's ratio above its band: cold_figures checks the band it locked in)."""
     t_release = deck.T0 + 0.5 * deck.TREF
     lg = logic.instance(lib, n, t_release, preset=0)
+    t_step = t_release + (FSTEP_AT - 1) * deck.TREF     # half a cycle before edge FSTEP_AT
     return deck.model_deck(start_fit(model_fit, dac, logic.MID), osdi, lg, n, temp, COLD_CYCLES,
-                           lines_of=logic.MODEL_LINES, record="cold")
+                           lines_of=logic.MODEL_LINES, record="cold",
+                           ring_shift=(t_step, fstep_bands(model_fit["ring"])[0]))
 
 
-def cold_figures(n):
-    """lock_us: from the end of reset to the logic's lock bit; the band, code and state it locked with."""
+def fstep_figures(n, ring, band, events, t_release):
+    """The frequency step in the cold run (FSTEP_PCT at edge FSTEP_AT after release): fstep_peak_ps the largest
+    realigned-cycle error |delta| (N-1)/N from that edge on, fstep_recentre_cycles the cycles from it until
+    |delta| stays within FSTEP_RECENTRE_PS for FSTEP_HOLD cycles (not printed if never), fstep_lost the falls of
+    the lock bit from it, fstep_run_gear_edges the edges at which the integrator moved by more than the tracking
+    alpha (the run gear: steps of more than 4 LSB, less than a hop's load), fstep_pct the step as the ring took it
+    in the band it locked in."""
+    edges = t_release + deck.TREF * (np.arange(1, COLD_CYCLES) - 0.5)
+    t, (err, *_rest) = sr.wrdata(sr.folder() / "cold.dat", 5)
+    d = np.interp(edges - deck.SAMPLE_BEFORE, t, err)
+    k0 = FSTEP_AT - 1
+    after = np.abs(d[k0:])
+    small = after <= FSTEP_RECENTRE_PS
+    rec = next((j for j in range(len(small) - FSTEP_HOLD) if small[j:j + FSTEP_HOLD].all()), None)
+    when, bits = events["d_" + logic.MODEL_LINES["lock"]]
+    falls = when[1:][(bits[1:] == 0) & (bits[:-1] == 1)]
+    integ = word(events, lines("integrator"), edges + 1e-9)
+    moved = np.abs(np.diff(integ[k0 - 1:]))
+    shift = fstep_bands(ring)[0]
+    ratio = ring["rup"] ** shift if band >= ring["band"] else ring["rdn"] ** shift
+    out = {"fstep_peak_ps": float(after.max()) * (n - 1) / n,
+           "fstep_lost": int(np.sum(falls >= edges[k0] - deck.TREF)),
+           "fstep_run_gear_edges": int(np.sum((moved > 4) & (moved < 256))),
+           "fstep_pct": (ratio - 1) * 100}
+    if rec is not None:
+        out["fstep_recentre_cycles"] = rec
+    sr.note(f"frequency step: the ring {FSTEP_PCT:g} % faster before edge {FSTEP_AT} after release: delta over the "
+            "first 12 cycles " + " ".join(f"{x:+.1f}" for x in d[k0:k0 + 12]) + "; 20, 40, 80, 160 cycles after: "
+            + " ".join(f"{d[min(k0 + j, len(d) - 1)]:+.1f}" for j in (20, 40, 80, 160))
+            + f"; recentred (|delta| within {FSTEP_RECENTRE_PS:g} ps for {FSTEP_HOLD} cycles) "
+            + (f"{rec} cycles after" if rec is not None else "never"))
+    return out
+
+
+def cold_figures(n, ring):
+    """lock_us: from the end of reset to the logic's lock bit; the band, code and state it locked with; and the
+    frequency step's figures (fstep_figures)."""
     t_release = deck.T0 + 0.5 * deck.TREF
     events = sr.vcd(sr.folder() / "cold.vcd")
     up = rises(events, "d_" + logic.MODEL_LINES["lock"], t_release)
@@ -258,6 +307,10 @@ def cold_figures(n):
     out["cold_band"] = band
     out["cold_code"] = code
     out["cold_losses"] = loss
+    if out["lock_cycles"] < FSTEP_AT - 100:
+        out.update(fstep_figures(n, ring, band, events, t_release))
+    else:
+        sr.note(f"frequency step: lock came later than {FSTEP_AT - 100} cycles: not measured")
     return out
 
 
@@ -469,7 +522,7 @@ def main():
     sr.note(f"model: quiet run delta {dq[held].min():+.2f} .. {dq[held].max():+.2f} ps (mean {dq[held].mean():+.3f}), "
             f"integrator {iq[held].min():.3f} .. {iq[held].max():.3f}; noisy run delta rms {sigma_model * 1e12:.3f} ps, "
             f"mean {dn[held].mean():+.3f} ps")
-    cold = cold_figures(n)
+    cold = cold_figures(n, ring)
     ramp = ramp_figures(n, ramp_case)
     cpu_model = cpu_run["quiet"] + cpu_run["noisy"]
 

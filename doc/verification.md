@@ -434,7 +434,8 @@ $SIGNOFF_NETLIST and reads no other bench's results. Steps, at one corner and on
   sets the bang-bang gain).
 - `cold`: the cold start at the corner's temperature: reset, band search, fine search, step measurement,
   acquire, lock, with the logic's own windows (the wrapper's defaults); the counter counts cnt, an edge train
-  at the model ring's frequency over 4.
+  at the model ring's frequency over 4. Half a cycle before edge FSTEP_AT (3000) after release the ring's law
+  steps 1 % faster (review DR-28's frequency step), and the run goes on to COLD_CYCLES.
 - `ramp`: 0 C; the preset start in the band whose lock code at 0 C is nearest the hop threshold that the drift
   drives toward, at mid-code or, where that band's lock code is within RAMP_FORCE_CODES of mid-code, that far
   from it away from the drift's rail: so far off that the logic's loss detection fires; the logic then runs
@@ -463,6 +464,11 @@ Figures:
   bench's ngspice and build processes).
 - `lock_us`: the cold start: from the end of reset to the logic's lock bit (not printed when the bit does not
   rise within COLD_CYCLES); lock_cycles, and cold_band, cold_code, cold_losses at lock
+- `fstep_peak_ps, fstep_recentre_cycles, fstep_lost, fstep_run_gear_edges, fstep_pct`: the cold run's
+  frequency step: the largest |delta| (N-1)/N from edge FSTEP_AT on; the cycles until |delta| stays within
+  5 ps for 20 cycles (not printed if never); falls of the lock bit; edges at which the integrator moved by
+  more than 4 LSB and less than a hop's load (the run gear's); the step as the ring took it in its lock band.
+  Project figures, no row (review DR-28 asks recentring within 40 cycles and at most 30 ps throughout)
 - `ramp_err_ps`: the ramp: largest realigned-cycle error over the ramp, max |delta| (N-1)/N, noise-free
 - `ramp_hops`: band hops during the ramp (rises of the logic's hop line)
 - `ramp_lost`: losses of lock during the ramp (falls of the logic's lock bit, and 1 if the bit is not set when
