@@ -11,3 +11,4 @@
   loss windows split the run.
 - **Fix:** the hop's error and the slow tracking themselves (review DR-15, DR-21, DR-28): the band line switched at
   the DAC's settling midpoint, and the gear on one-sided runs.
+- **Since:** the run gear (96 decisions of one sign, then alpha 16 and beta 32 until the first sign change): ramp_lost 0 at ss, N = 12 and 18, the gear engaged 96 cycles after each hop (signoff sim of 35309f9, run gear-model-ss3).
