@@ -37,5 +37,5 @@ those that the run printed.
 | DR-25 | some size reasons are not true | reading blocks/*.sp against the benches | mended: the ring's fine span, refbuf's fins and edges and the DAC's load now cite the bench runs they come from (Sasra block interfaces); not done: the fine search's error at the code and corner of the largest gain per code |
 | DR-26 | the loop bench's start is not the start it states | `loop` (start_phase, quiet_start); tests/test_loop_start.py | fixed: the DAC at the preset's mean through the held reset (one thermometer line held at a share of vdd), each deck preset at its own equilibrium (the skew over the gain per code), two landing passes steer the phase error at the first realigned edge to the asked 12 ps (row start_phase, at most 2 ps); the deck's start converges at 0 to 100 C in 10 C steps, every corner's devices, 0.665 and 0.735 V (66 points: the divider's flop outputs held by .ic with the ring's; refbuf's dummy on rnc); figures: README, CI's run of 2d88202, 2026-12-22 |
 | DR-27 | the detector's zero follows its own wire loads | `bbpd` under the wire-load variants | not yet run: the faults-and-crossings issue |
-| DR-28 | the tracking loop cannot follow a frequency step | a frequency-step case on the model and the loop; `ripple` | the run gear built (RUN_LEN 96, ALPHA_RUN 16, BETA_RUN 32; RTL cases in `logic`); on the model (`model`, fstep_*; tests/test_model_fstep.py) a 1 % step holds lock but recentres in 135 to 144 cycles and peaks at 37.5 to 39.2 ps (tt, ff; against 40 cycles and 30 ps: signoff/pending freq_step); ramp_lock met at ss, N = 18; the transistor case not run; the supply's paths: the ripple bench separates the ring's own, vfix's and vctl's at a third of its cost |
+| DR-28 | the tracking loop cannot follow a frequency step | a frequency-step case on the model and the loop; `ripple` | the run gear built (RUN_LEN 96, ALPHA_RUN 16, BETA_RUN 32; RTL cases in `logic`); on the model (`model`, fstep_*; tests/test_model_fstep.py) a 1 % step holds lock but recentres in 135 to 150 cycles and peaks at 37.0 to 39.2 ps (every corner; against 40 cycles and 30 ps: signoff/pending freq_step); ramp_lock met at ss, N = 18; the transistor case not run; the supply's paths: the ripple bench separates the ring's own, vfix's and vctl's at a third of its cost |
 | DR-29 | the detector's skew row cannot see the mux's own legs | `bbpd` (skew at the mux's output) | not yet run: the faults-and-crossings issue |

@@ -9,4 +9,5 @@ from its lock code, took the forced loss and held lock (ramp_error 29.9 ps, ramp
 **Cause:** unscaled in the preset start, the gear (16 LSB for 64 edges), the tracking alpha (3 LSB for 16
 decisions) and then the run gear (16 LSB a decision) walk about 7.6 codes in the first 256-cycle loss window;
 6 codes closed within it.
-**Fix:** RAMP_FORCE_CODES 10, the start held 1.5 codes inside the rails.
+**Fix:** RAMP_FORCE_CODES 10, the start held 1.5 codes inside the rails (with run_len 96, the reset since, the
+walk is about 5.6 codes). Run gear-model-ss3: the forced loss at both N, ramp_lost 0.
