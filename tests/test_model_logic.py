@@ -99,12 +99,17 @@ def test_ramp_starts_near_the_rail_the_drift_drives_to():
     ring = _ring(4.0e9, 4.0e9 * 0.8, 0.9)
     case = bench.ramp_start(ring, dac, 16)
     assert case["up"] and case["band"] == 7 and 20 < case["code"] < 27.5
+    # within RAMP_FORCE_CODES (10) of mid-code: the start that far below the lock code, away from the rail
+    assert abs(case["start"] - (case["code"] - bench.RAMP_FORCE_CODES)) < 1e-9
     # a ring that speeds up when hot drives the integrator down: the band whose code is nearest the lower rail
     ring = _ring(4.0e9, 4.0e9 * 0.8, 1.1)
     case = bench.ramp_start(ring, dac, 16)
     assert not case["up"] and case["band"] == 9 and 3.5 < case["code"] < 10
-    # both start at mid-code: their lock codes are more than RAMP_FORCE_CODES from it
-    assert case["start"] == logic.MID
+    assert abs(case["start"] - (case["code"] + bench.RAMP_FORCE_CODES)) < 1e-9
+    # a lock code more than RAMP_FORCE_CODES from mid-code: the start at mid-code
+    ring = _ring(3.0e9, 3.0e9 * 0.8, 0.9)                        # band 11 holds 4 GHz near code 27.3
+    case = bench.ramp_start(ring, dac, 16)
+    assert case["up"] and abs(case["code"] - logic.MID) >= bench.RAMP_FORCE_CODES and case["start"] == logic.MID
 
 
 def test_ramp_starts_in_an_end_band_with_a_band_to_hop_to():
@@ -152,3 +157,15 @@ def test_cnt_counts_the_ring_over_four(tmp_path):
     rising = len(re.findall(r"^1\S+$", vcd.split("$enddefinitions", 1)[1], flags=re.M))
     assert abs(rising - f0 / 4 * 200e-9) <= 1, rising
     assert deck.T0 > 0
+
+
+def test_the_run_gear_defaults_are_the_register_resets():
+    """The wrappers' run-gear parameters, model/logic.py's RUN_GEAR and the register map's resets agree."""
+    import tomllib
+    regs = {r["name"]: r.get("reset") for r in tomllib.loads((ROOT / "sw" / "regs.toml").read_text())["register"]}
+    assert logic.RUN_GEAR == {k: regs[k] for k in ("RUN_LEN", "ALPHA_RUN", "BETA_RUN")}
+    for wrapper in ("sasra_ctrl_cosim.sv", "sasra_loop_cosim.sv"):
+        text = (ROOT / "rtl" / wrapper).read_text()
+        for name, value in logic.RUN_GEAR.items():
+            assert re.search(rf"parameter int {name}\s*=\s*{value}\b", text), (wrapper, name)
+    assert logic.RUN_OFF == {"RUN_LEN": 0}
