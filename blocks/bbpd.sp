@@ -4,14 +4,15 @@
 
 * ---- copy of the divider block's fb path input (its copy of the mux's ring rail, devices NIpfl_*,
 * NIprl_*, NIpo_*), the other way round: the reference leg enabled with ck on its input, the ring leg
-* disabled with its input held at vss; the same devices, order and sizes as the rmux block's rail
+* disabled with ck on its input too, as the mux's ring leg sees the ring's edge at the zero; the same devices,
+* order and sizes as the rmux block's rail, and the copied nets' wire loads (cw_divider, cw_mdll on ckg)
 Nrp_p1 vdd vss arp vdd pmos_lvt nfin=4 l=21n     $ reference leg enable PMOS, held on (rmux Nrp_p1); 4 fins as in the mux
 Nrp_p2 xr ck arp vdd pmos_lvt nfin=4 l=21n       $ reference leg input PMOS at the shared node (rmux Nrp_p2); 4 fins as in the mux
 Nrp_n2 xr ck brp vss nmos_lvt nfin=4 l=21n       $ reference leg input NMOS at the shared node (rmux Nrp_n2); 4 fins as in the mux
 Nrp_n1 brp vdd vss vss nmos_lvt nfin=4 l=21n     $ reference leg enable NMOS, held on (rmux Nrp_n1); 4 fins as in the mux
 Nfp_p1 vdd vdd afp vdd pmos_lvt nfin=4 l=21n     $ ring leg enable PMOS, held off (rmux Nfp_p1); 4 fins as in the mux
-Nfp_p2 xr vss afp vdd pmos_lvt nfin=4 l=21n      $ ring leg input PMOS, input held at vss (rmux Nfp_p2): its drain loads xr as in the mux
-Nfp_n2 xr vss bfp vss nmos_lvt nfin=4 l=21n      $ ring leg input NMOS, input held at vss (rmux Nfp_n2)
+Nfp_p2 xr ck afp vdd pmos_lvt nfin=4 l=21n       $ ring leg input PMOS on ck (rmux Nfp_p2 on fp, which rises with rp at the zero): its drain and gate couple into xr as in the mux
+Nfp_n2 xr ck bfp vss nmos_lvt nfin=4 l=21n       $ ring leg input NMOS on ck (rmux Nfp_n2)
 Nfp_n1 bfp vss vss vss nmos_lvt nfin=4 l=21n     $ ring leg enable NMOS, held off (rmux Nfp_n1); 4 fins as in the mux
 Nop_p cr xr vdd vdd pmos_lvt nfin=4 l=21n        $ rail output inverter (rmux Nop_p, divider NIpo_p), 4/4 fins
 Nop_n cr xr vss vss nmos_lvt nfin=4 l=21n        $ as the PMOS (rmux Nop_n, divider NIpo_n)
@@ -70,8 +71,8 @@ Nr2n rbs w1 vss vss nmos_lvt nfin=2 l=21n        $ series pull-down, w1 at the r
 
 * ---- master latch: transparent while cm is low (it then follows the arbiter, from its reset state), holds from
 * cm's rise; its feedback is clocked, so the buffer charges m1 with nothing to overpower
-Nma1 e2 cm m1 vdd pmos_lvt nfin=1 l=21n          $ master input pass gate, PMOS (on while cm low); 1 fin: m1 is a light node
-Nma2 e2 cmb m1 vss nmos_lvt nfin=1 l=21n         $ master input pass gate, NMOS
+Nma1 e2 cm m1 vdd pmos_lvt nfin=2 l=21n          $ master input pass gate, PMOS (on while cm low); 2 fins: m1 follows the arbiter within cm's delay at ss under doubled wire loads
+Nma2 e2 cmb m1 vss nmos_lvt nfin=2 l=21n         $ master input pass gate, NMOS, as the PMOS
 Nmi1 m2 m1 vdd vdd pmos_lvt nfin=1 l=21n         $ master forward inverter: drives the feedback and the delay stage
 Nmi2 m2 m1 vss vss nmos_lvt nfin=1 l=21n         $ as the PMOS
 Nmf1 m3 m2 vdd vdd pmos_lvt nfin=1 l=21n         $ master feedback inverter
@@ -90,17 +91,19 @@ Nsf1 s1 early vdd vdd pmos_lvt nfin=1 l=42n      $ slave feedback: weak by its l
 Nsf2 s1 early vss vss nmos_lvt nfin=1 l=42n      $ as the PMOS
 * polarity: e2 = not a2, m1 = m3 = not a2, m2 = a2, y1 = not a2, s1 = not a2, early = a2 (high when d came first)
 
-* ---- wire load of the local nets
-C1 arp vss {cw_bbpd}
-C2 brp vss {cw_bbpd}
-C3 afp vss {cw_bbpd}
-C4 bfp vss {cw_bbpd}
-C5 xr vss {cw_bbpd}
-C6 cr vss {cw_bbpd}
-C7 hr vss {cw_bbpd}
-C8 gn vss {cw_bbpd}
-C9 gs vss {cw_bbpd}
-C10 ckg vss {cw_bbpd}
+* ---- wire load of the copies: the copied nets' own (divider xr_af, xr_bf, xr_ar, xr_br, xr, rr, ckb, fbb,
+* gfb_m; the top level's fb), so that a wire load that moves the fb path moves ck's copy alike
+C1 arp vss {cw_divider}
+C2 brp vss {cw_divider}
+C3 afp vss {cw_divider}
+C4 bfp vss {cw_divider}
+C5 xr vss {cw_divider}
+C6 cr vss {cw_divider}
+C7 hr vss {cw_divider}
+C8 gn vss {cw_divider}
+C9 gs vss {cw_divider}
+C10 ckg vss {cw_mdll}
+* ---- wire load of the core's local nets
 C11 cnb vss {cw_bbpd}
 C12 tnb vss {cw_bbpd}
 C13 a1 vss {cw_bbpd}
