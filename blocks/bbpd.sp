@@ -71,14 +71,14 @@ Nr2n rbs w1 vss vss nmos_lvt nfin=2 l=21n        $ series pull-down, w1 at the r
 
 * ---- master latch: transparent while cm is low (it then follows the arbiter, from its reset state), holds from
 * cm's rise; its feedback is clocked, so the buffer charges m1 with nothing to overpower
-Nma1 e2 cm m1 vdd pmos_lvt nfin=2 l=21n          $ master input pass gate, PMOS (on while cm low); 2 fins: m1 follows the arbiter within cm's delay at ss under doubled wire loads
+Nma1 e2 cm m1 vdd pmos_lvt nfin=2 l=21n          $ master input pass gate, PMOS (on while cm low); 2 fins as the master's loop
 Nma2 e2 cmb m1 vss nmos_lvt nfin=2 l=21n         $ master input pass gate, NMOS, as the PMOS
-Nmi1 m2 m1 vdd vdd pmos_lvt nfin=1 l=21n         $ master forward inverter: drives the feedback and the delay stage
-Nmi2 m2 m1 vss vss nmos_lvt nfin=1 l=21n         $ as the PMOS
-Nmf1 m3 m2 vdd vdd pmos_lvt nfin=1 l=21n         $ master feedback inverter
-Nmf2 m3 m2 vss vss nmos_lvt nfin=1 l=21n         $ as the PMOS
-Nmk1 m3 cmb m1 vdd pmos_lvt nfin=1 l=21n         $ master feedback pass gate, PMOS (on while cm high)
-Nmk2 m3 cm m1 vss nmos_lvt nfin=1 l=21n          $ master feedback pass gate, NMOS
+Nmi1 m2 m1 vdd vdd pmos_lvt nfin=2 l=21n         $ master forward inverter: drives the feedback and the delay stage; 2 fins: a near tie settles by 150 ps at ss under doubled wire loads
+Nmi2 m2 m1 vss vss nmos_lvt nfin=2 l=21n         $ as the PMOS
+Nmf1 m3 m2 vdd vdd pmos_lvt nfin=2 l=21n         $ master feedback inverter, 2 fins as the forward one
+Nmf2 m3 m2 vss vss nmos_lvt nfin=2 l=21n         $ as the PMOS
+Nmk1 m3 cmb m1 vdd pmos_lvt nfin=2 l=21n         $ master feedback pass gate, PMOS (on while cm high); 2 fins as the loop
+Nmk2 m3 cm m1 vss nmos_lvt nfin=2 l=21n          $ master feedback pass gate, NMOS
 * ---- delay stage between master and slave (the slave's kick cannot reach m1; no race when cm falls)
 Ndl1 y1 m2 vdd vdd pmos_lvt nfin=2 l=21n         $ delay stage: one inverter; 2 fins overpower the slave's feedback
 Ndl2 y1 m2 vss vss nmos_lvt nfin=2 l=21n         $ as the PMOS
