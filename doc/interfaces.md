@@ -59,9 +59,12 @@ falling edge.
 
 ## The detector's zero (bbpd and divider; review DR-2)
 `fb` = ring leg -> replica of the mux's ring leg -> the divider's gate. `ck` = `dp` -> replica of the mux's
-reference leg (its select held on the reference) -> replica of the divider's gate (held open), with loads
-equal to the `fb` path; the latch's setup is balanced in that path. The detector then flips where the
-ring's Nth edge and the reference edge reach the mux together.
+reference leg (its select held on the reference, its disabled ring leg's input on `ck` as the mux's is on the
+ring's edge at the zero) -> replica of the divider's gate (held open), with the devices and the wire loads of
+the `fb` path (the copied nets' own `cw_divider`, `cw_mdll` on the copy of `fb`), so that a wire load that
+moves one path moves the other; the latch's setup is balanced in that path. The detector then flips where
+the mux's output edge for the reference and the one it would make for the ring's Nth edge coincide (review
+DR-27, DR-29: the row bbpd_skew is taken there).
 
 ## Simulation
 - Corners are those of the locked limits: `tt_0p70v_25c`, `ss_0p665v_100c`, `ff_0p735v_0c`.
@@ -256,18 +259,22 @@ select window, the detector's feedback edge and the ring clock / 4.
   time.
 
 ## Detector (`bbpd`)
-A bang-bang phase detector (Sasra architecture, Blocks; review DR-2). ck (refbuf's dp) passes a copy of the
-mux's reference rail and a copy of the divider's fb gate held open, so that it reaches the core as late as fb
-(the ring leg through the divider's copy of the mux's ring rail and its gate) does from the same instant at the
-mux's inputs. The copies follow the divider's fb path device for device (names beside each copy): a change there
-is made here too. The core is symmetric in ck and d, so it has no setup time of its own to balance:
+A bang-bang phase detector (Sasra architecture, Blocks; review DR-2). ck (refbuf's dp) passes a copy of the mux's
+reference rail and a copy of the divider's fb gate held open, so that it reaches the core as late as fb (the ring
+leg through the divider's copy of the mux's ring rail and its gate) does from the same instant at the mux's
+inputs. The copies follow the divider's fb path device for device (names beside each copy) and carry its nets'
+wire loads (cw_divider; cw_mdll on ckg, the copy of fb): a change there is made here too. The copy's disabled ring
+leg takes ck on its input, as the mux's ring leg takes the ring's edge with the reference's at the zero, so ck's
+copy has the mux's reference-leg delay; those 8 fins on dp are not in the reference buffer's copy of the ring's op
+loads (rp and dp, one node, now carry 8 fins more than the ring's op). The core is symmetric in ck and d, so it
+has no setup time of its own to balance:
 
 - **Catchers.** Two identical precharged nodes (cnb for ckg, tnb for d), pulled low by their input's rising edge
   and left low until a reset pulse after ck's falling edge, so fb may fall at any time.
 - **Arbiter.** Two cross-coupled NOR gates on the catchers' nodes: the first to fall wins; the loser stays low.
   a2 high = d (the ring's Nth edge) came first = early.
-- **Latches.** A master latch follows the arbiter (through a buffer on each output, the second a twin for equal
-  loads) while the latch clock cm is low and holds from cm's rise, about 38 ps after ckg's; a one-inverter delay
+- **Latches.** A master latch (2 fins a device) follows the arbiter (through a buffer on each output, the second
+  a twin for equal loads) while the latch clock cm is low and holds from cm's rise, about 38 ps after ckg's; a one-inverter delay
   stage; then the slave, transparent while cm is high (thesis "Reference Buffer, CML Driver and Multiplying
   Delay Locked Loop (MDLL)", section 4.1.1: the delay between master and slave removes the hysteresis). early
   follows the slave and holds a whole cycle, from about 100 ps after one reference edge to the same after the
@@ -279,10 +286,11 @@ is made here too. The core is symmetric in ck and d, so it has no setup time of 
 - **Feedback.** The master's is clocked (its input a pure load on the arbiter's buffer); the slave's is a weak
   unclocked inverter that the delay stage overpowers. The master starts each decision from the arbiter's reset
   state, so no previous decision sits on the arbiter's nodes.
-- **Figures.** bbpd bench on the ring block (review DR-16), typical, N = 12: skew 2.97 ps against the mux's
-  output zero 0.46 ps, hysteresis 0, window 0.04 ps, cm 42 ps after ckg (the first, 100-device detector: 3.01 and
-  0.50 ps). The skew at the mux's inputs (2.5 to 4.7 ps over the corners) comes from rp's slow edge (review DR-3),
-  not from this block.
+- **Figures.** bbpd bench on the ring block (review DR-16), nominal wire loads, N = 12 / 18 (signoff sim,
+  2026-12-22): skew at the mux's output (the row bbpd_skew) -0.12 / -0.07 ps at tt, +0.04 / +0.16 at ss,
+  -0.47 / -0.47 at ff; at the mux's inputs -0.84 / -0.76, -0.95 / -0.84, -1.06 / -1.06 ps; hysteresis at most
+  0.035 ps, window at most 0.040 ps; a clear decision settles 78.6 ps after the reference edge at tt. Under
+  the wire-load variants: signoff/pending, wire_double_bbpd and wire_bbpd_rmux_bbpd.
 
 ## Realignment multiplexer (`rmux`)
 Pseudo-differential 2:1, one loop delay element. sel = vdd passes the reference (rp rn), sel = 0 passes the

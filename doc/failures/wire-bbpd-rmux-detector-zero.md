@@ -19,3 +19,7 @@ alike and the skew moved by -0.38 ps at tt.
 **Fix.** None made: the variant is the unbalanced case on purpose. What it says for layout: the detector's copy
 nets must carry the wire load of the nets they copy, within about 0.05 fF a net for the 1.5 ps row at typical (a linear reading of 4.5 ps for 0.15 fF, not a run)
 (and less at ss); a layout, or the copy nets' wire loads tied to the copied block's, would hold it.
+
+**Since.** The detector's copies carry the copied nets' own wire loads (cw_divider, cw_mdll on ckg, 2026-12-22),
+so bbpd_rmux no longer loads the copy alone; its figures on that detector stand in signoff/pending,
+wire_bbpd_rmux_bbpd.

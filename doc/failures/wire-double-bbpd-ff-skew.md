@@ -16,3 +16,8 @@ master latch's clock cm against ckg (the hysteresis is the master's or the slave
 bbpd-master-race-hysteresis).
 
 **Fix.** None yet: a listed miss of the variant double (signoff/pending, wire_load_study).
+
+**Since.** The detector's copies now carry the fb path's own wire loads and its master latch is at 2 fins
+(2026-12-22): the skew at the mux's output, which the row now reads, is -1.62 / -1.54 ps at ff under double
+(-0.47 / -0.47 nominal), still missed; the hysteresis 0.038 / 0.084 ps, met (doc/failures,
+bbpd-master-two-fins-ff-double-skew).

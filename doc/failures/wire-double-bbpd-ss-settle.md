@@ -17,3 +17,7 @@ about 100 ps.
 
 **Fix.** None yet: a listed miss of the variant double (signoff/pending, wire_load_study); to look at: the
 latch chain's drive against its loads at ss (the master's buffer, the delay stage, the slave's output).
+
+**Since.** With the master latch at 2 fins throughout (2026-12-22) the bench settles at ss under double and meets
+every bbpd row there: early 0.053 / 0.984 of vdd at +150 ps at the last bracket's ends (N = 12), skew at the
+mux's output +0.22 / +0.34 ps (doc/failures, bbpd-copy-loads-one-fin-master).
