@@ -269,7 +269,7 @@ Figures:
 - `bbpd_skew_out_ps`: the flip point less the mux's output zero: the dt at which the mux's output edge for the reference (sel on the reference) and
   the one it would make for the ring's edge (sel on the ring, measured on the ring's edge before the Nth)
   coincide; the two edges' shapes differ (the ring's with N, the reference's at mid-band), and this is the
-  skew the realigned cycle sees
+  skew the realigned cycle sees (the row bbpd_skew; review DR-29)
 - `bbpd_window_ps`: width of the dt band where early has not settled (10 % / 90 % of vdd) 150 ps after rp's
   edge (the metastable band), bounded by the last bisection bracket (both its ends settled; the run fails if
   either has not)
