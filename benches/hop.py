@@ -97,16 +97,21 @@ def logic_lines(before, after, t_arm, band_delay):
         f"reset_delay={LOGIC_FLOP_PS}e-12 ic=0 rise_delay=1e-15 fall_delay=1e-15)",
         f".model hop_dac dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise={LINE_EDGE_PS}e-12 "
         f"t_fall={LINE_EDGE_PS}e-12)",
-        "Bfast fast 0 V={vdd}*v(s_fast)",
+        *driven("fast", "B", "V={vdd}*v(s_fast)"),
     ]
     for name in before:
         a, b = before[name], after[name]
         if a == b:
-            lines.append(f"V{name} {name} 0 {{vdd*{a}}}")
+            lines += driven(name, "V", f"{{vdd*{a}}}")
         else:
             s = "s_band" if name.startswith("b") else "s_step"
-            lines.append(f"B{name} {name} 0 V={{vdd}}*({a}+({b - a})*v({s}))")
+            lines += driven(name, "B", f"V={{vdd}}*({a}+({b - a})*v({s}))")
     return lines
+
+
+def driven(name, kind, value):
+    """A line through the logic's driver resistance, as the loop bench's decks and open-loop runs drive it."""
+    return [f"{kind}{name} hb_{name} 0 {value}", f"Rh_{name} hb_{name} {name} {loop.LINE_R:g}"]
 
 
 def hop_deck(name, phase, n, band, code, band_to, code_to, t_on, t_arm, band_delay, t_stop):
@@ -118,9 +123,9 @@ def hop_deck(name, phase, n, band, code, band_to, code_to, t_on, t_arm, band_del
     edge = LINE_EDGE_PS * 1e-12
     return "\n".join([
         loop.common(phase, []),
-        "Vrestart restart 0 0",
-        *[f"Vn{k} n{k} 0 {{vdd*{(n >> k) & 1}}}" for k in range(5)],
-        f"Vrl rl_en 0 pwl(0 0 {t_on:.6e} 0 {t_on + edge:.6e} {{vdd}})",
+        *driven("restart", "V", "0"),
+        *[x for k in range(5) for x in driven(f"n{k}", "V", f"{{vdd*{(n >> k) & 1}}}")],
+        *driven("rl_en", "V", f"pwl(0 0 {t_on:.6e} 0 {t_on + edge:.6e} {{vdd}})"),
         *logic_lines(before, after, t_arm, band_delay),
         loop.tran(t_stop),
         ".control", "run",
