@@ -40,7 +40,9 @@ first 400 ps, then the logic's bridges, each through a 200 ohm driver resistance
    contrast (the model against itself with its DAC step 1.3 and 0.7 times, row step_dac_contrast), and
    doc/plots/step_response_*.png. The step deck (its held window too) and the model's step runs take the
    logic built with the run gear off (run length 0, a register setting: review DR-28): with it on, a study on
-   the model put the floor above 20 % at every corner. The other hold deck keeps the reset values.
+   the model put the floor above 20 % at every corner. The other hold deck keeps the reset values. The held
+   window (48 cycles) is shorter than the reset run length (96 one-sided decisions), so the gear cannot engage
+   in either deck's held window; the two builds part only after the step.
 
 ## Behavioural stand-ins
 `benches/behavioural/blocks.sp`: stand-ins for the leaf blocks, with the transistor blocks' names and ports,
