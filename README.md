@@ -27,17 +27,19 @@ phase-domain model with its jitter budget, a register map with C bring-up code, 
 
 Status: every block and bench of the loop is built: the transistor loop at all three corners with the detector
 skewed by its 3-sigma offset and the phase step after its held window, the phase-domain model stepped at the
-reference rate, the register block with the C bring-up through DPI (relock from another band), the logic's
-OpenROAD flow with the 5 % derate, the supply-ripple bench, the wire-load study, three planted faults and the
-crossings run. Not met yet: the hop at ss, the thermal ramp's error at ss on the repaired model (the hop's band
-line, review DR-15), and the stretch row supply_ripple at tt and ss; the wire-load study was run in part (not
-the loop and the model); not built: the layout's planted fault, which has no layout to plant in on ASAP7
-(review DR-24). The datasheet (`doc/datasheet.md`) holds every row at every corner
-from one whole sign-off run, and the reference spur's estimate from the loop's held realigned cycles. Every figure here names the run that made it; runs are
-`signoff sim signoff/sasra.toml BENCH --corner NAME` on the blocks, logic and benches as committed, on
-2026-12-20 and 2026-12-21, or CI's run (`.ci/run` on a clean clone of 8af5abd, 2026-12-21, unless the row names another), as the row says. Only the last
-line `SIGNOFF PASS` of `signoff run` is a sign-off; the project is not signed off while that line reads
-`SIGNOFF OPEN`, and `signoff/pending` lists every row not met and every part not built, each with its reason.
+reference rate, the register block with the C bring-up through DPI (relock from another band), the run gear on
+one-sided runs (review DR-28), the logic's OpenROAD flow with the 5 % derate, the supply-ripple bench, three
+planted faults and the crossings run. Not met yet: the hop at ss and the thermal ramp's error at ss (the hop's
+band line, review DR-15), the stretch row supply_ripple at tt and ss, and the model's 1 % frequency step
+(recentring and peak error: signoff/pending, freq_step). The wire-load study is run in part (its table holds
+the earlier blocks' runs; the model, blocks and hop since, and not the loop); not built: the layout's planted
+fault, which has no layout to plant it in on ASAP7 (review DR-24). The datasheet (`doc/datasheet.md`) holds every
+row at every corner from one whole sign-off run, and the reference spur's estimate from the loop's held
+realigned cycles. Every figure here names the run that made it; runs are `signoff sim signoff/sasra.toml BENCH
+--corner NAME` on the blocks, logic and benches as committed, or CI's run (`.ci/run` on a clean clone), as the
+row says. Only the last line `SIGNOFF PASS` of `signoff run` is a sign-off; the project is not signed off while
+that line reads `SIGNOFF OPEN`, and `signoff/pending` lists every row not met and every part not built, each
+with its reason.
 
 | Specification row | Limit | Result | Run |
 |---|---|---|---|
@@ -65,20 +67,25 @@ The project's own rows (limits from the architecture and the reviews):
 | quiet_start (loop.quiet_start): drift of the DAC's slow nodes and vctl's cycle mean over the held reset | at most 0.05 code | met: 0.014 / 0.0030 / 0.046 code (tt / ss / ff) | `loop`, as above |
 | step_dac_contrast (loop.step_err_dac_pct), review DR-9: model_match's figure between the model and the model with its DAC step 30 % off | at least 20 % | met: 38.1 / 36.1 / 37.0 % (tt and ss: signoff sim of d03ef23; ff: 378bd0b; 2026-12-22) | `loop`, N = 16, 2 ps |
 | start_phase (loop.start_err_ps), review DR-26: the phase error at the first realigned edge against the asked 12 ps | at most 2 ps | met: 0.71 / 1.15 / 0.96 ps (the deck farthest from it; as above) | `loop`, as above |
-| hop (hop.hop_err_ps): a band hop up and down on the transistor MDLL, the hop cycle and five after, less the landing code's static error (review DR-6, DR-15) | at most 16 ps | met at tt 9.92 and ff 8.24 ps; missed at ss: 23.0 ps (the band line steps before the DAC has settled; signoff/pending); with the band line delayed by the bench (a stand-in, not a row) 11.1 / 12.4 / 10.4 ps | `hop`, N = 16, each corner, 1 ps (CI's run of 8af5abd; the stand-in from the hop bench's own runs with --stand-in, 2026-12-21) |
+| hop (hop.hop_err_ps): a band hop up and down on the transistor MDLL, the hop cycle and five after, less the landing code's static error (review DR-6, DR-15) | at most 16 ps | met at tt 10.34 and ff 8.31 ps; missed at ss: 23.07 ps (the band line steps before the DAC has settled; signoff/pending). The bench's decks now drive the logic's lines through the driver resistance its calibrating runs use (before: a 32 ps hold offset at ff, 44.35 ps; doc/failures, hop-bench-lines-without-driver) | `hop`, N = 16, each corner, 1 ps (signoff sim of d7ca8c6's bench on 90c6307's blocks, 2026-12-22) |
 | model_rl_peak (model.rl_err_ps), review DR-10: the model's long-run realigned-cycle peak | at most 8 ps | met: 1.07 to 2.60 ps (worst ff, N = 18) | `model`, every corner, N = 12 and 18 (CI's run of 8af5abd) |
 | div_fmax, div_window_early, div_window_late, dr8_runts, dr8_extra_counts, dr8_missed | at least 8.2 GHz; 56 ps; 56 ps; 0; 0; 0 | met: at least 16 / 12.6 / at least 16 GHz (tt / ss / ff; 16 GHz is the search's top); early 88 / 82 / 90 ps; late at least 168 / 182 / 161 ps; 0, 0, 0 at every corner | `div`, N = 16, each corner |
 | restart_ok, restart_runts, restart_bad_counts, restart_missed (second review, case 2) | 1; 0; 0; 0 | met at every corner, N = 12 and 18: the ring's first edge after the restart 16.7 to 24.3 ps after the reference's (0.3 to 1.0 ps beyond the mux leg's delay); it waited 1.1 to 1.7 ns at the mux | `restart`, each corner, N = 12 and 18 |
-| bbpd_skew, bbpd_hysteresis, bbpd_window (review DR-2, DR-16) | within 1.5 ps; at most 0.1 ps; at most 0.3 ps | met: skew -0.11 / -0.07 (tt, N = 12 / 18), -0.08 / -0.03 (ss), -0.43 / -0.40 ps (ff); hysteresis and window at most 0.043 ps (the bench's resolution is 0.04 ps) | `bbpd`, each corner, N = 12 and 18 |
+| bbpd_skew (at the mux's output, review DR-27, DR-29), bbpd_hysteresis, bbpd_window (review DR-2, DR-16) | within 1.5 ps; at most 0.1 ps; at most 0.3 ps | met: skew at the mux's output -0.12 / -0.07 (tt, N = 12 / 18), +0.04 / +0.16 (ss), -0.47 / -0.47 ps (ff); at the mux's inputs -0.84 to -1.06 ps; hysteresis at most 0.035 ps, window at most 0.040 ps (the bench's resolution is 0.04 ps). The detector's copies carry the copied nets' wire loads and its master latch 2 fins: under double the skew is +0.22 / +0.34 at ss and -1.62 / -1.54 ps at ff (missed; signoff/pending, wire_double_bbpd) | `bbpd`, each corner, N = 12 and 18 (signoff sim of b388fcd, 2026-12-22) |
 | bbpd_offset, bbpd_seeds | at most 2.0 ps; at least 200 | met: 1.08 / 1.52 / 0.88 ps (tt / ss / ff); 200 seeds each | the mismatch runs inside `loop`, as above |
 | outbuf_rise, outbuf_fall, outbuf_duty, outbuf_power | at most 25 ps; 25 ps; 2 %; 0.4 mW | met: rise 10.8 / 19.0 / 6.5 ps, fall 10.4 / 16.9 / 6.5 ps (tt / ss / ff); duty error at most 0.49 %; 0.08 mW | `outbuf`, each corner (2026-12-20) |
 
 Wire-load study (ASAP7's stand-in for layout; `doc/wireload.md`, generated by `benches/wireload_report.py` from
-signoff sim runs of 2026-12-21, the nominal column from CI's earlier run of e843fab): with every wire load doubled the detector misses
-at ff (skew -2.00 ps against 1.5, hysteresis 0.156 ps against 0.1) and its bench stops at ss; doubling the
-detector's and the mux's nets alone moves its zero +4.4 ps at tt; the ring's range and overlap, the divider, the
-restart, the output buffer and the hop hold (the hop at ss 14.1 ps). The loop and the model were not run under
-the variants (signoff/pending, wire_load_study and the wire_* rows).
+signoff sim runs of 2026-12-21, the nominal column from CI's earlier run of e843fab): with every wire load doubled
+the detector of then missed at ff and its bench stopped at ss; doubling the detector's and the mux's nets alone
+moved its zero +4.4 ps at tt. The detector's copies now carry the copied nets' loads: under double its skew is
++0.22 / +0.34 ps at ss and -1.62 / -1.54 ps at ff (missed), under bbpd_rmux +0.68 ps at tt and -0.36 ps at ff
+(signoff sim of b388fcd, 2026-12-22). Run since and not yet in the table (signoff sim, 2026-12-22): the model
+under both variants at every corner and N (jitter 1.21 to 1.46 ps, bandwidth 1.37 to 2.40 MHz, lock time at most
+9.15 us, ramp_error at ss missed as at nominal), the ring, divider, restart and output buffer (all met but the
+restart's stall at ff, N = 12 under double), and the hop (double 10.08 / 14.71 / 6.48 ps, bbpd_rmux 10.27 /
+25.33 / 7.10 ps at tt / ss / ff). The loop was not run under the variants (signoff/pending, wire_load_study and
+the wire_* rows).
 
 Planted faults (review DR-24): `[[fault]]` entries in `signoff/sasra.toml`, each a patch in
 `tests/cases/faults/` that the sign-off applies to a copy and whose row must then fail at every corner and N it

@@ -36,6 +36,6 @@ those that the run printed.
 | DR-24 | parts of the specification are neither built nor listed | `flow` (the 5 % derate); the faults; `make crossings` | the derate: fixed (the flow's SDC at both Liberty corners, measured by its report); the faults: three [[fault]] entries (a DAC pole resistor typo caught by bandwidth in `model`, an output-buffer fin count caught by outbuf_duty, a drift register out of reset caught by the RTL bench's new reset test on every output of sasra_top), the layout's listed as having no layout to plant in; the crossings: 24 runs, 21 met every row, 3 not measured (signoff/pending, crossing_*; doc/crossings.md) |
 | DR-25 | some size reasons are not true | reading blocks/*.sp against the benches | mended: the ring's fine span, refbuf's fins and edges and the DAC's load now cite the bench runs they come from (Sasra block interfaces); not done: the fine search's error at the code and corner of the largest gain per code |
 | DR-26 | the loop bench's start is not the start it states | `loop` (start_phase, quiet_start); tests/test_loop_start.py | fixed: the DAC at the preset's mean through the held reset (one thermometer line held at a share of vdd), each deck preset at its own equilibrium (the skew over the gain per code), two landing passes steer the phase error at the first realigned edge to the asked 12 ps (row start_phase, at most 2 ps); the deck's start converges at 0 to 100 C in 10 C steps, every corner's devices, 0.665 and 0.735 V (66 points: the divider's flop outputs held by .ic with the ring's; refbuf's dummy on rnc); figures: README, CI's run of 2d88202, 2026-12-22 |
-| DR-27 | the detector's zero follows its own wire loads | `bbpd` under the wire-load variants | not yet run: the faults-and-crossings issue |
+| DR-27 | the detector's zero follows its own wire loads | `bbpd` under the wire-load variants (signoff sim of b388fcd, 2026-12-22) | the copies carry the copied nets' loads: under bbpd_rmux +0.68 ps at tt, -0.36 at ff (N = 12; +4.44 / +1.55 before); under double +0.22 / +0.34 at ss (the bench now settles) and -1.62 / -1.54 ps at ff, missed (signoff/pending, wire_double_bbpd); tt under double and ss under bbpd_rmux not run |
 | DR-28 | the tracking loop cannot follow a frequency step | a frequency-step case on the model and the loop; `ripple` | the run gear built (RUN_LEN 96, ALPHA_RUN 16, BETA_RUN 32; RTL cases in `logic`); on the model (`model`, fstep_*; tests/test_model_fstep.py) a 1 % step holds lock but recentres in 135 to 150 cycles and peaks at 37.0 to 39.2 ps (every corner; against 40 cycles and 30 ps: signoff/pending freq_step); ramp_lock met at ss, N = 18; the transistor case not run; the supply's paths: the ripple bench separates the ring's own, vfix's and vctl's at a third of its cost |
-| DR-29 | the detector's skew row cannot see the mux's own legs | `bbpd` (skew at the mux's output) | not yet run: the faults-and-crossings issue |
+| DR-29 | the detector's skew row cannot see the mux's own legs | `bbpd` (skew at the mux's output; signoff sim of b388fcd, 2026-12-22) | row bbpd_skew now reads bbpd_skew_out_ps: -0.12 / -0.07 (tt), +0.04 / +0.16 (ss), -0.47 / -0.47 ps (ff) at N = 12 / 18, met; the input figure beside it; the mux-leg mismatch loop is not built (signoff/pending, bbpd_mux_mismatch) |
