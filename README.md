@@ -46,33 +46,33 @@ with its reason.
 | range_low (ring.f_lo_ghz) | at most 3.0 GHz | met: 1.67 to 2.60 GHz | `ring`, all three corners at 0 and 100 °C |
 | range_high (ring.f_hi_ghz) | at least 4.5 GHz | met: 4.96 to 7.76 GHz | `ring`, as above |
 | band_overlap (ring.overlap_pct) | at least 5 % | met: 9.29 to 12.55 % | `ring`, as above |
-| loop_lock (loop.locked), and the project's loop_lock_typical | 1 | met at every corner (both hold decks: the logic's lock bit read 1 ns after the clock edge that closes the held window, every held period 16 output cycles, every held cycle's error within half a code, both decisions, the integrator steady) | `loop`, N = 16, each corner, 2 ps, 48 held cycles (signoff sim of 6f00b69, the three corners side by side, 2026-12-21) |
-| power (loop.power_mw), typical, 4 GHz | at most 12 mW | met: 0.99 mW (0.69 at ss, 1.44 at ff); the ring 0.57, the DAC 0.23, the output buffer 0.08 mW at tt (the datasheet gives every block) | `loop`, as above |
-| realigned_cycle (loop.rl_err_ps), the detector skewed by its 3-sigma offset | at most 8 ps | met: 2.00 / 2.78 / 2.48 ps (tt / ss / ff), the larger of the +3 and -3 sigma decks (the offset 1.08 / 1.52 / 0.88 ps) | `loop`, as above |
-| model_match (loop.step_err_pct): a phase step of about 32 ps at the detector's reference input (a load on its cr: ckg and the latch clock together) after the -3 sigma deck's held window, the gear's gains from the edge before it, 95 response cycles; model against transistors | at most 20 % | met: 9.4 / 2.7 % at tt / ss (floor, the model against itself with another noise seed, 6.6 / 5.3 %; CI's run of 2d88202, 2026-12-22) and 14.0 % at ff (floor 7.4 %; the step 31.5 ps at ckg, 28.8 at the latch clock; CI's run of 2d88202 and signoff sim of 378bd0b agree; Sasra verification, Loop bench; doc/step-study.md) | `loop`, N = 16, 2 ps |
-| jitter (model.rj_ps), an estimate | at most 3.0 ps (stretch 2.5) | met: 1.23 to 1.45 ps (worst ff, N = 12); vctl and vfix dominate (0.90 and 1.00 ps at tt, N = 12); the mux's leg and output inverter and the sample-and-hold's images now counted (rj_mux_ps 0.14 to 0.34 ps; doc/budget.md) | `model`, every corner, N = 12 and 18 (CI's run of 8af5abd) |
-| bandwidth (model.bw_mhz) | 0.5 to 5 MHz | met: 1.38 to 2.41 MHz | `model`, as above |
-| lock_time (model.lock_us), cold start with the band search | at most 10 us | met: 8.68 us (2,170 reference cycles) at every corner and N but ff, N = 12: 8.89 us | `model`, every corner, N = 12 and 18 (CI's run of 8af5abd) |
-| ramp_error, ramp_lock (model.ramp_err_ps, ramp_lost): 0 to 100 °C in 1 ms | at most 30 ps; 0 | ramp_error missed at ss: 36.9 / 39.8 ps (N = 12 / 18), met at tt 19.1 / 18.6 and ff 20.5 / 21.4 ps; 0 lost. The model now has the DAC's law at 0 and 100 °C and its measured hop step (review DR-20, DR-21): each hop cycle at ss runs a band fast until vctl's midpoint, 417 ps after the band line (signoff/pending, sasra:spec:ramp_error; 17.4 / 18.2 ps at ss before) | `model`, as above |
+| loop_lock (loop.locked), and the project's loop_lock_typical | 1 | met at every corner (both hold decks: the logic's lock bit read 1 ns after the clock edge that closes the held window, every held period 16 output cycles, every held cycle's error within half a code, both decisions, the integrator steady) | `loop`, N = 16, each corner, 2 ps, 8 settle and 40 held cycles (CI's run of 9740509, 2026-12-22) |
+| power (loop.power_mw), typical, 4 GHz | at most 12 mW | met: 0.99 mW (0.69 at ss, 1.43 at ff); the ring 0.57, the DAC 0.23, the output buffer 0.08 mW at tt (the datasheet gives every block) | `loop`, as above |
+| realigned_cycle (loop.rl_err_ps), the detector skewed by its 3-sigma offset | at most 8 ps | met: 2.02 / 2.30 / 3.00 ps (tt / ss / ff), the larger of the +3 and -3 sigma decks (the offset 1.10 / 1.51 / 0.87 ps) | `loop`, as above |
+| model_match (loop.step_err_pct): a phase step of about 32 ps at the detector's reference input (a load on its cr: ckg and the latch clock together) after the -3 sigma deck's held window, the gear's gains from the edge before it, 95 response cycles, the run gear off in both; model against transistors | at most 20 % | met: 6.25 / 10.81 / 10.34 % at tt / ss / ff (floor, the model against itself with another noise seed, 12.9 / 5.3 / 17.9 %; Sasra verification, Loop bench; doc/step-study.md) | `loop`, N = 16, 2 ps (CI's run of 9740509, 2026-12-22) |
+| jitter (model.rj_ps), an estimate | at most 3.0 ps (stretch 2.5) | met: 1.23 to 1.45 ps (worst ff, N = 12); vctl and vfix dominate; the mux's leg and output inverter and the sample-and-hold's images counted (doc/budget.md) | `model`, every corner, N = 12 and 18 (CI's run of 9740509, 2026-12-22) |
+| bandwidth (model.bw_mhz) | 0.5 to 5 MHz | met: 1.37 to 2.41 MHz | `model`, as above |
+| lock_time (model.lock_us), cold start with the band search | at most 10 us | met: 8.68 us (2,170 reference cycles) at every corner and N but ff, N = 12: 8.89 us | `model`, as above |
+| ramp_error, ramp_lock (model.ramp_err_ps, ramp_lost): 0 to 100 °C in 1 ms | at most 30 ps; 0 | ramp_error missed at ss: 36.7 / 40.1 ps (N = 12 / 18), met at tt 22.7 / 22.2 and ff 24.1 / 21.3 ps: each hop cycle at ss runs a band fast until vctl's midpoint, 417 ps after the band line (signoff/pending, sasra:spec:ramp_error); 0 lost at every corner and N (the run gear shortens the one-sided run after a hop: ss, N = 18 lost lock once before it) | `model`, as above |
 | ramp_hops (model.ramp_hops) | at least 1 | met: 2 at every corner and N but ss, N = 12: 3 | `model`, as above |
 | bringup_lock, bringup_recover (bringup.locked, bringup.recovered) | 1, 1 | met at every corner: the C code read lock 8.88 us after the bus's reset, saw the forced loss (the ring's law stepped 3 bands out of the lock band's reach), cleared it and read lock again 8.23 us after the step (relock_us, row relock_time, at most 10; 6.49 us after the loss), the logic going to the band search at once with one loss and scaling its step table by the new band's gain (two counts instead of the four of the step measurement; before: 10.44 us, and 18.65 us with two losses on the logic before that, tt) | `bringup`, N = 16, each corner (signoff sim of 4c38e35, 2026-12-22) |
-| logic_setup, logic_hold, logic_drc (flow.*), with the specification's 5 % derate | at least 0 ps, at least 0 ps, 0 | met: setup 113.01 ps (slow Liberty; 306.4 at fast), hold 24.7 ps (fast; 58.11 at slow), 0 routing violations; the report measures the derate, 1.05 / 0.95 at both corners | `flow` (ORFS on asap7, `sasra_top`, slow and fast Liberty; signoff sim of 85dfc16, 2026-12-22: 16,546 cells, the relock's table scaling done serially in the searches' divider; 21,291 cells with parallel products) |
-| logic_bench (logic.failures) | 0 | met: 0 failures (119 cases of the loop wrapper, 212 of the whole logic sasra_ctrl, 33 of the register block through sasra_top, lint of both wrappers and of sasra_top, both d_cosim smoke decks) | `logic` (`tb/run.sh`) |
-| supply_ripple (ripple.pj_ps), stretch: 20 mV peak of 1 MHz ripple | at most 2 ps | missed at tt 29.2 and ss 74.5 ps, met at ff 1.16 ps (its supply paths cancel); the bang-bang loop saturates and hardly suppresses it; about 15 to 37 times more rejection needed (doc/failures, ripple-supply-sensitivity; the bench's method in doc/ripple.md) | `ripple`, each corner, N = 16 (CI's run of 8af5abd) |
+| logic_setup, logic_hold, logic_drc (flow.*), with the specification's 5 % derate | at least 0 ps, at least 0 ps, 0 | met: setup 115.15 ps (slow Liberty; 307.99 at fast), hold 22.75 ps (fast; 57.82 at slow), 0 routing violations; the report measures the derate, 1.05 / 0.95 at both corners | `flow` (ORFS on asap7, `sasra_top` with the run gear, slow and fast Liberty: 19,987 cells; CI's run of 9740509, 2026-12-22) |
+| logic_bench (logic.failures) | 0 | met: 0 failures (119 cases of the loop wrapper, 218 of the whole logic sasra_ctrl with the run gear's, 35 of the register block through sasra_top, lint of both wrappers and of sasra_top, both d_cosim smoke decks) | `logic` (`tb/run.sh`; CI's run of 9740509, 2026-12-22) |
+| supply_ripple (ripple.pj_ps), stretch: 20 mV peak of 1 MHz ripple | at most 2 ps | missed at tt 29.2 and ss 74.5 ps, met at ff 1.16 ps (its supply paths cancel); the bang-bang loop saturates and hardly suppresses it (doc/failures, ripple-supply-sensitivity; doc/regulated-ring.md); the same figures at the printed digits as before the run gear (whether the ripple bench's loop suppression takes the gear was not checked) | `ripple`, each corner, N = 16 (CI's run of 9740509, 2026-12-22) |
 
 The project's own rows (limits from the architecture and the reviews):
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
-| quiet_start (loop.quiet_start): drift of the DAC's slow nodes and vctl's cycle mean over the held reset | at most 0.05 code | met: 0.014 / 0.0030 / 0.046 code (tt / ss / ff) | `loop`, as above |
-| step_dac_contrast (loop.step_err_dac_pct), review DR-9: model_match's figure between the model and the model with its DAC step 30 % off | at least 20 % | met: 38.1 / 36.1 / 37.0 % (tt and ss: signoff sim of d03ef23; ff: 378bd0b; 2026-12-22) | `loop`, N = 16, 2 ps |
-| start_phase (loop.start_err_ps), review DR-26: the phase error at the first realigned edge against the asked 12 ps | at most 2 ps | met: 0.71 / 1.15 / 0.96 ps (the deck farthest from it; as above) | `loop`, as above |
+| quiet_start (loop.quiet_start): drift of the DAC's slow nodes and vctl's cycle mean over the held reset | at most 0.05 code | met: 0.013 / 0.0028 / 0.044 code (tt / ss / ff) | `loop`, as above |
+| step_dac_contrast (loop.step_err_dac_pct), review DR-9: model_match's figure between the model and the model with its DAC step 30 % off | at least 20 % | met: 38.7 / 42.1 / 39.3 % | `loop`, N = 16, 2 ps (CI's run of 9740509, 2026-12-22) |
+| start_phase (loop.start_err_ps), review DR-26: the phase error at the first realigned edge against the asked 12 ps | at most 2 ps | met: 0.65 / 1.54 / 0.84 ps (the deck farthest from it) | `loop`, as above |
 | hop (hop.hop_err_ps): a band hop up and down on the transistor MDLL, the hop cycle and five after, less the landing code's static error (review DR-6, DR-15) | at most 16 ps | met at tt 10.34 and ff 8.31 ps; missed at ss: 23.07 ps (the band line steps before the DAC has settled; signoff/pending). The bench's decks now drive the logic's lines through the driver resistance its calibrating runs use (before: a 32 ps hold offset at ff, 44.35 ps; doc/failures, hop-bench-lines-without-driver) | `hop`, N = 16, each corner, 1 ps (signoff sim of d7ca8c6's bench on 90c6307's blocks, 2026-12-22) |
-| model_rl_peak (model.rl_err_ps), review DR-10: the model's long-run realigned-cycle peak | at most 8 ps | met: 1.07 to 2.60 ps (worst ff, N = 18) | `model`, every corner, N = 12 and 18 (CI's run of 8af5abd) |
+| model_rl_peak (model.rl_err_ps), review DR-10: the model's long-run realigned-cycle peak | at most 8 ps | met: 1.11 to 2.85 ps (worst ff, N = 12) | `model`, every corner, N = 12 and 18 (CI's run of 9740509, 2026-12-22) |
 | div_fmax, div_window_early, div_window_late, dr8_runts, dr8_extra_counts, dr8_missed | at least 8.2 GHz; 56 ps; 56 ps; 0; 0; 0 | met: at least 16 / 12.6 / at least 16 GHz (tt / ss / ff; 16 GHz is the search's top); early 88 / 82 / 90 ps; late at least 168 / 182 / 161 ps; 0, 0, 0 at every corner | `div`, N = 16, each corner |
 | restart_ok, restart_runts, restart_bad_counts, restart_missed (second review, case 2) | 1; 0; 0; 0 | met at every corner, N = 12 and 18: the ring's first edge after the restart 16.7 to 24.3 ps after the reference's (0.3 to 1.0 ps beyond the mux leg's delay); it waited 1.1 to 1.7 ns at the mux | `restart`, each corner, N = 12 and 18 |
 | bbpd_skew (at the mux's output, review DR-27, DR-29), bbpd_hysteresis, bbpd_window (review DR-2, DR-16) | within 1.5 ps; at most 0.1 ps; at most 0.3 ps | met: skew at the mux's output -0.12 / -0.07 (tt, N = 12 / 18), +0.04 / +0.16 (ss), -0.47 / -0.47 ps (ff); at the mux's inputs -0.84 to -1.06 ps; hysteresis at most 0.035 ps, window at most 0.040 ps (the bench's resolution is 0.04 ps). The detector's copies carry the copied nets' wire loads and its master latch 2 fins: under double the skew is +0.22 / +0.34 at ss and -1.62 / -1.54 ps at ff (missed; signoff/pending, wire_double_bbpd) | `bbpd`, each corner, N = 12 and 18 (signoff sim of b388fcd, 2026-12-22) |
-| bbpd_offset, bbpd_seeds | at most 2.0 ps; at least 200 | met: 1.08 / 1.52 / 0.88 ps (tt / ss / ff); 200 seeds each | the mismatch runs inside `loop`, as above |
+| bbpd_offset, bbpd_seeds | at most 2.0 ps; at least 200 | met: 1.10 / 1.51 / 0.87 ps (tt / ss / ff); 200 seeds each | the mismatch runs inside `loop`, as above |
 | outbuf_rise, outbuf_fall, outbuf_duty, outbuf_power | at most 25 ps; 25 ps; 2 %; 0.4 mW | met: rise 10.8 / 19.0 / 6.5 ps, fall 10.4 / 16.9 / 6.5 ps (tt / ss / ff); duty error at most 0.49 %; 0.08 mW | `outbuf`, each corner (2026-12-20) |
 
 Wire-load study (ASAP7's stand-in for layout; `doc/wireload.md`, generated by `benches/wireload_report.py` from
@@ -121,31 +121,31 @@ Block figures (not sign-off rows):
 | dac | step; worst DNL (static); poles on the ring's measured vctl load (6.17 / 4.90 / 7.93 fF at mid-code, review DR-22); vctl's fall at code 16 from 0 to 100 °C | 9.74 mV; 0.034 code; 6.19 and 11.61 / 4.98 and 7.62 / 8.58 and 17.67 MHz (tt / ss / ff); 27.50 / 25.69 / 28.22 mV | `dac` and the model's fits at each corner (2026-12-21) |
 | refbuf | rp's rise/fall against the ring's op (review DR-3); the mux leg's delay after rp against after op; duty of dp and clk | 6.65/12.87 ps against 6.60/12.76 ps (tt; ratios 0.97 to 1.05 over the corners); 0.02 to 0.11 ps; 49.4 to 49.8 % | `refbuf` at each corner |
 | loop | the largest step against 1 ps (review DR-12: within 0.3 ps) | 2 ps: 1.22 against 0.99 ps (typical, no skew); 3 ps: 1.85 against 2.04 ps (the +3 sigma hold deck, typical), but at 3 ps both ss hold decks stalled in CI, so the decks run at 2 ps (signoff/pending, loop_step_3ps) | `loop` at typical (2026-12-21; the 3 ps case with --hold-only) |
-| loop | minutes a run (review DR-12: at most 45) | 39.5 / 53.4 / 40.6 minutes (tt / ss / ff) at 3 ps, ss with two decks run twice after their stall; at 2 ps see the minutes below | `.ci/run` (CI's run of 8af5abd) |
+| loop | minutes a run (review DR-12: at most 45) | 2 ps, 8 settle and 40 held cycles: 44.7 (tt) and 47.8 (ff) with two loop runs side by side (signoff sim of 01a5609), 51.1 (ss) and 55.9 (ff) on 90c6307, 69.9 to 71.5 in CI (below); at 3 ps the ss hold decks stalled (signoff/pending, loop_step_3ps, ci_run_time) | `loop` (signoff sim, 2026-12-22, at a load of about 8) and `.ci/run` |
 | loop | the step deck's step; the model's gain per code against the transistors' (diagnostic) | 5.01 / 5.04 / 5.01 ps at ckg against rp; 3.7 / 31.3 / 7.4 % apart with 40 response cycles | `loop` (CI's run of 21d15ed) |
 | loop, behavioural blocks | locked; realigned-cycle error | 1; 2.0 ps | `loop_fast` at typical (`make fast`) |
 | model | time points a cycle (review DR-18: at most 16); the bench's CPU | 7.37 to 7.80 (points_per_cycle, the 1 ms ramp); 206 to 260 s a run (bench_cpu_s), against 1,487 to 1,516 s for the old deck (signoff sim, N = 12): 5.7 to 7.4 times less | `model`, every corner and N (CI's run of 8af5abd) |
 | all | MOS devices in the loop | 486 (ring 108, divider 121, dac 87, bbpd 60, refbuf 46, rmux 46, bias 10, outbuf 8) | `grep -c '^N' blocks/*.sp` |
 
-Minutes of CI's run of 8af5abd (`.ci/run` on a clean clone, 8 cores, 2026-12-21; `benches/run_minutes.py`, wall
-and CPU of each run; the sign-off 3,206 s, 53.5 minutes in all with the tests beside it; the loop's decks at 3 ps,
-since back at 2 ps, which adds about 40 % to their CPU: signoff/pending, ci_run_time):
+Minutes of CI's run of 9740509 (`.ci/run` on a clean clone, 8 cores, 2026-12-22; `benches/run_minutes.py`, wall
+and CPU of each run; 4,787 s, 79.8 minutes in all with the tests beside it, against the 75 aimed for: signoff/pending,
+ci_run_time):
 
 | bench | runs | wall minutes a run | CPU minutes a run |
 |---|---|---|---|
-| loop | 3 | 39.5 / 53.4 / 40.6 (tt / ss / ff) | 54.9 / 75.9 / 59.0 |
-| flow | 1 | 31.8 | 27.1 |
-| hop | 3 | 22.3 to 23.4 | 18.3 to 20.3 |
-| bbpd | 6 | 5.4 to 6.3 | 6.4 to 7.5 |
-| model | 6 | 4.4 to 5.6 | 3.5 to 4.4 |
-| restart | 6 | 3.8 to 9.0 | 2.6 to 4.0 |
-| ripple | 3 | 3.2 to 4.0 | 2.6 to 3.1 |
-| ring | 6 | 2.3 to 3.6 | 1.5 to 2.0 |
-| div | 3 | 2.6 to 3.9 | 1.3 to 1.9 |
-| logic | 1 | 3.0 | 1.5 |
-| bringup | 3 | 1.9 to 2.0 | 1.4 to 1.5 |
+| loop | 3 | 71.5 / 69.9 / 70.5 (tt / ss / ff) | 75.8 / 75.2 / 75.4 |
+| flow | 1 | 37.1 | 37.2 |
+| hop | 3 | 18.8 to 19.6 | 17.3 to 19.4 |
+| bbpd | 6 | 3.5 to 8.0 | 5.7 to 8.8 |
+| model | 6 | 4.3 to 7.4 | 4.1 to 6.4 |
+| restart | 6 | 4.5 to 6.2 | 2.9 to 3.9 |
+| ripple | 3 | 3.4 to 4.4 | 3.1 to 3.6 |
+| ring | 6 | 3.7 to 5.5 | 2.5 to 3.4 |
+| div | 3 | 2.4 to 3.4 | 1.4 to 1.9 |
+| logic | 1 | 3.3 | 1.7 |
+| bringup | 3 | 1.8 to 2.0 | 1.6 to 1.7 |
 | outbuf | 3 | under 0.1 | under 0.1 |
-| all | 44 | | 388 |
+| all | 44 | | 454 |
 
 The tuning curves at typical are in `doc/plots/ring_tuning_tt.png`, drawn by `benches/plot_ring.py` from the
 `ring` run at typical. `doc/plots/lock_transient_tt_0p70v_25c_n16.png` is the loop bench's own plot of its run at
